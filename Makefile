@@ -1,0 +1,23 @@
+# Recolo
+PYTHON ?= python3
+CONFIG = signoff/recolo.toml
+
+.PHONY: all setup lock whole test signoff clean
+
+all: lock
+
+setup:
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+
+# typical lock run, with its plot
+lock: setup
+	RECOLO_PLOT=$(CURDIR)/doc/lock_tt.png signoff sim $(CONFIG) loop --corner tt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+"""Edge, phase-error, lock, duty and power measurements"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _check(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise")
+    return time, signal
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level, by linear interpolation."""
+    time, signal = _check(time, signal)
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} edges are not a list of times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges do not rise")
+    return edges
+
+
+def phase_errors(ref_edges, fb_edges):
+    """fb edge minus the nearest reference edge, for every reference edge.
+
+    Positive means fb lags the reference. An fb edge is paired only within half
+    the mean reference period; a reference edge without one gets NaN.
+    """
+    ref = _edges(ref_edges, "reference")
+    fb = _edges(fb_edges, "fb")
+    if ref.size < 2 or fb.size < 1:
+        raise MeasurementError("too few edges to pair")
+    half = 0.5 * np.mean(np.diff(ref))
+    index = np.searchsorted(fb, ref)
+    before = fb[np.clip(index - 1, 0, fb.size - 1)]
+    after = fb[np.clip(index, 0, fb.size - 1)]
+    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
+    error = nearest - ref
+    return np.where(np.abs(error) < half, error, np.nan)
+
+
+def lock(ref_edges, fb_edges, out_edges, period, cycles=20, band=5e-12, tolerance=1e-3):
+    """Lock over the last cycles reference edges.
+
+    Locked when the phase error stays within band (largest less smallest) and the
+    mean output period over the same interval lies within tolerance of period. The
+    static phase error is the mean error there. A reference edge with no fb edge
+    near it means a slipped cycle, so the loop is not locked.
+    """
+    ref = _edges(ref_edges, "reference")
+    out = _edges(out_edges, "output")
+    if ref.size < cycles + 1:
+        raise MeasurementError(f"only {ref.size} reference edges, {cycles + 1} needed")
+    errors = phase_errors(ref, fb_edges)[-cycles:]
+    first, last = ref[-cycles], ref[-1]
+    out = out[(out >= first) & (out <= last)]
+    if out.size < 2:
+        raise MeasurementError("no output edges in the lock window")
+    mean_period = (out[-1] - out[0]) / (out.size - 1)
+    period_error = float(mean_period / period - 1)
+    if np.any(np.isnan(errors)):
+        spread, static = float("inf"), float("nan")
+    else:
+        spread, static = float(np.max(errors) - np.min(errors)), float(np.mean(errors))
+    return {
+        "locked": int(spread <= band and abs(period_error) <= tolerance),
+        "phase_error": static,
+        "spread": spread,
+        "period": float(mean_period),
+        "period_error": period_error,
+        "start": float(first),
+        "stop": float(last),
+    }
+
+
+def duty(time, signal, level, start, stop):
+    """Mean high time over period, for whole cycles from rising edge to rising edge in [start, stop]."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasurementError("fewer than two rising edges in the window")
+    shares = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise MeasurementError("a cycle without exactly one falling edge")
+        shares.append((inside[0] - first) / (second - first))
+    return float(np.mean(shares))
+
+
+def power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    current is the source's branch current as ngspice gives it, which is negative
+    while the source delivers power, so the sign is turned.
+    """
+    time, current = _check(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the window is outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return float(-volts * charge / (stop - start))

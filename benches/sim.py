@@ -1,0 +1,200 @@
+"""ngspice runs for the Recolo benches"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+FATAL = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|aborted|singular matrix|"
+    r"^error|fatal|could not find|unknown subckt|no such vector|"
+    r"measure .* failed|is not defined|undefined)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff/recolo.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner {name} in the limits")
+
+
+def corner_header(name, temp=None):
+    """Header as signoff writes it, for runs outside signoff."""
+    entry = corner(name)
+    process = entry["process"].upper()
+    lines = [f"* {name}",
+             f".include {KIT_CELLS.parent.parent}/models/ngspice/7nm_{process}.pm",
+             f".temp {entry['temp'] if temp is None else temp}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def header(temp=None):
+    """The corner's header: signoff's when it runs the bench, else RECOLO_CORNER (tt)."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        text = Path(path).read_text()
+        if temp is not None:
+            text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.MULTILINE)
+        return text
+    return corner_header(os.environ.get("RECOLO_CORNER", "tt"), temp)
+
+
+def corner_value(key):
+    """vdd, rscale, cscale, cwire, vt_sigma or temp of the corner in use."""
+    text = header()
+    if key == "temp":
+        return float(re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE).group(1))
+    match = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"the header sets no {key}")
+    return float(match.group(1))
+
+
+def kit_cell(name):
+    """One kit cell with the parasitic subcircuits it calls."""
+    text = KIT_CELLS.read_text()
+    blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    bodies = re.findall(r"^(\.subckt\s+\S+.*?^\.ends.*?$)", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    wanted = [body for block, body in zip(blocks, bodies)
+              if block == name or block.startswith(f"PM_{name}%")]
+    if not wanted:
+        raise SimulationError(f"no kit cell {name}")
+    # rename devices for OSDI and drop the width, as signoff does
+    text = "\n".join(wanted) + "\n"
+    text = re.sub(r"^M(\S+)", r"NM\1", text, flags=re.MULTILINE)
+    return re.sub(r"\s[Ww]=\S+", "", text)
+
+
+def netlist(cells):
+    """The cells: signoff's netlist when it runs the bench, else spice/ and the kit."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    parts = []
+    for cell in cells:
+        own = ROOT / "spice" / f"{cell}.sp"
+        parts.append(own.read_text() if own.exists() else kit_cell(cell))
+    return "\n".join(parts)
+
+
+def deck(title, body, cells, temp=None, extra=()):
+    """A whole deck: title, header, cells, upper levels (extra) and the bench body."""
+    parts = [f"* {title}", header(temp), netlist(cells)]
+    parts += [(ROOT / "spice" / f"{name}.sp").read_text() for name in extra]
+    parts.append(body)
+    return "\n".join(parts) + "\n.end\n"
+
+
+def run(text, folder, name):
+    """Run one deck in batch mode and return its log; any abort or error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {OSDI}\n")
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    bad = FATAL.search(output)
+    if bad:
+        raise SimulationError(f"{name}: '{bad.group(0)}' in {log}")
+    return output
+
+
+def measures(log):
+    """Figures printed by meas and print as 'name = value'."""
+    found = {}
+    for key, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
+        found[key.lower()] = float(value)
+    return found
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    try:
+        with path.open() as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: columns do not match the names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def cost(log):
+    """Load time per device evaluation and iterations per time point, from 'rusage all'."""
+    figures = {}
+    for key, pattern in (("load_s", r"Transient load time = (\S+)"),
+                         ("iterations", r"Transient iterations = (\S+)"),
+                         ("points", r"Transient timepoints = (\S+)"),
+                         ("analysis_s", r"Transient analysis time = (\S+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise SimulationError(f"no '{key}' in the run's statistics")
+        figures[key] = float(match.group(1))
+    return figures
+
+
+def subcircuits(text):
+    """Names and bodies of the subcircuits in a netlist, in order."""
+    found = re.findall(r"^(\.subckt\s+(\S+).*?^\.ends.*?$)", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return {name.lower(): body for body, name in found}
+
+
+def without(text, names):
+    """The netlist less the named subcircuits."""
+    drop = {name.lower() for name in names}
+    for name, body in subcircuits(text).items():
+        if name in drop:
+            text = text.replace(body, "")
+    return text
+
+
+def device_count(text, top):
+    """Transistors under one subcircuit, counting every instance of every level."""
+    bodies = subcircuits(text)
+    memo = {}
+
+    def count(name):
+        if name not in memo:
+            if name not in bodies:
+                raise SimulationError(f"no subcircuit {name} in the netlist")
+            total = 0
+            joined = re.sub(r"\n\+", " ", bodies[name])
+            for line in joined.splitlines()[1:]:
+                word = re.split(r"\s[$;]", line)[0].split()
+                if not word:
+                    continue
+                if word[0][0] in "nN":
+                    total += 1
+                elif word[0][0] in "xX":
+                    callee = [token for token in word[1:] if "=" not in token][-1].lower()
+                    total += count(callee)
+            memo[name] = total
+        return memo[name]
+
+    return count(top.lower())

@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan, and who worked concrete cases through it by hand.
+Each fault below comes with the case that shows it. The plan was fixed for each,
+and no limit was eased. A second reading of the fixed plan found five more cases,
+listed after the first eleven.
+
+The last column names the test or run that covers the fault. Where that test is
+not built yet it is marked *pending*, and the same item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Standby and n_sel shared one register, so the wake write restarted
+       calibration (a 6.5 us search) and discarded the kept code.
+     - Blocks relock
+     - Standby has its own register (STBY). Calibration restarts only on
+       restart = 1 or a changed n_sel.
+     - Logic bench case "standby and wake keep the code"; model row relock
+       (*pending*)
+   * - 2
+     - A 20 ps static phase error budget made the 10 ps relock and ramp
+       figures unreachable, and a model without the offset missed the
+       transistors by 20% of a 100 ps step.
+     - Blocks relock, ramp_settle, model_agreement
+     - Static error budgeted at 5 ps. The model carries the fitted pump
+       mismatch and reset width. The phase step is 200 ps.
+     - Rows phase_error (loop run), relock, ramp_settle and model_agreement
+       (*pending*)
+   * - 3
+     - The corrector's common mode was undefined. It integrates the
+       source-to-sink difference until one device is in triode, giving about
+       3.4% duty error.
+     - Blocks duty_low, duty_high
+     - A common-mode loop in dcc_pump holds (vcp + vcn)/2 near vdd/2, and
+       (gs + gn)/I <= 0.5 /V is budgeted.
+     - Loop run prints the common mode; corrector bench with four seeds at
+       every corner (*pending*)
+   * - 4
+     - The corrector bench sensed and measured ahead of outbuf, so outbuf's
+       skew under mismatch was neither corrected nor measured.
+     - Degrades duty margin
+     - dcc_pump senses at clk_p and clk_n, and the bench measures there with
+       outbuf and its 20 fF loads.
+     - Loop run measures duty at the pins; corrector bench (*pending*)
+   * - 5
+     - In standby fb stops, so the fb-domain counter's handshake never ends
+       and the detector holds lock or sets lol on every standby.
+     - False status
+     - The lock detector, its fb counter and drift tracking are held in reset
+       in standby, and the counter is cleared from the reference side.
+     - Logic bench case "standby raises no lol" (*pending*)
+   * - 6
+     - After standby, a needed band step waited for the lock flag, so relock
+       took about 4.7 us, or never ended if vctrl had to leave the window.
+     - Blocks relock
+     - Drift tracking is armed at the end of the wake preset from the
+       comparators alone, and the sequencer falls back to a search after
+       eight windows without lock.
+     - Model row relock in both temperature directions; logic bench case
+       (*pending*)
+   * - 7
+     - Characterised at one temperature, the model had df/dT = 0, so no band
+       ever stepped in the ramp.
+     - Ramp and relock test nothing
+     - The ring is measured at -40, 25 and 125 C, the pump and window at both
+       ends, and an assertion fails on a zero slope.
+     - Model rows ramp_flags, ramp_settle, relock and the assertion
+       (*pending*)
+   * - 8
+     - With C1/C2 of about 19, phase margin fell to 49.1 degrees at the edge
+       of the gain and R*C spread.
+     - Blocks phase_margin
+     - R of about 3.0 kOhm, C1 of 33 pF and C2 of 1.2 pF, re-derived from the
+       measured oscillator gain. The model evaluates every band and N at R and
+       C x0.8 and x1.2.
+     - Rows phase_margin, bandwidth_low, bandwidth_high (*pending*)
+   * - 9
+     - The whole transistor loop may take 25 to 50 minutes a corner, and ten
+       transistor cycles alone cannot give lock or phase error.
+     - Blocks the loop rows on a time-out
+     - The cost is measured first. Past 30 minutes at any corner, CI uses a
+       settling run with a fitted behavioural oscillator and dividers, and
+       ten transistor cycles for count and correction sign.
+     - Loop bench, which prints the measured cost and projected time
+   * - 10
+     - Thirty corrector cases with three to five seeds of 300 ns each came to
+       470 CPU minutes or more.
+     - Blocks the CI time limit
+     - Each seed starts from a preset near balance and runs 100 ns, four
+       fixed seeds, 120 CPU minutes in all.
+     - CI time recorded at each landing (*pending*, with the corrector bench)
+   * - 11
+     - 128 separate ring transients per point cost 35 CPU minutes over nine
+       points.
+     - Degrades the CI time
+     - Band codes are stepped inside one transient at each threshold.
+     - Ring tuning measurement (stepped codes); CI time (*pending*, with the
+       ring bench)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The cal_fail limit of 8 counts is smaller than one top band step (9
+       counts in 256). A search that ends on code 60 at 5.80 GHz, with code
+       61 at 6.003 GHz, reports failure although the loop would lock.
+     - False calibration failure
+     - After the sixth step the neighbouring code is measured too and the
+       nearer is kept. The cal_fail limit is set from the frequency range
+       that vctrl covers inside the window, less a margin.
+     - Logic bench case with a target between two bands; model rows lock_n16
+       to lock_n24 over the band spread (*pending*)
+   * - 13
+     - The corrector bench started near balance and ran 100 ns with no
+       settling rule, so a slow duty loop settling at 53% read 51.2%.
+     - Hides a duty failure
+     - Each case starts from presets on both sides of balance, and the two
+       final duties must agree within 0.2%, or the run is extended and then
+       fails.
+     - Corrector bench (*pending*)
+   * - 14
+     - Static phase error was never simulated with mismatch. One diode device
+       per mirror at 10 mV sigma gives about 12% up/down mismatch, 4.9 ps at
+       one sigma over a 40 ps reset pulse.
+     - Blocks relock and ramp_settle
+     - The pfd and pump are characterised with the fixed seeds at each
+       corner, the worst static error is carried into phase_error and the
+       model, and the mirrors and reset pulse are sized for it.
+     - Pump and pfd seed runs; loop run with mismatch and model rows
+       (*pending*)
+   * - 15
+     - dcc_eq only shorted vcp to vcn, so after a long standby both could sit
+       at vdd, where the pump's source has no headroom, with nothing bringing
+       them back quickly.
+     - Blocks relock
+     - eq also ties both nodes to a vdd/2 reference inside dcc_filter, which
+       gains a vdd port, and is held through standby.
+     - dcc_filter circuit; transistor wake run from leaked nodes (*pending*)
+   * - 16
+     - The 32-cycle wake preset is about one R*C1 time constant, so C1 keeps
+       27 to 41% of its leaked error and vctrl returns above vhi when preset
+       opens.
+     - Blocks relock
+     - preset is held through standby, since the bias stays on, and the model
+       charges C1 through R and the ladder's resistance, starting relock from
+       both leaked extremes.
+     - Logic and model (*pending*)
