@@ -1,0 +1,68 @@
+* Charge pump
+.subckt pump up upb dn dnb m5 m6 en preset vmid ibn vctrl vdd vss
+
+* mirror the unit current
+Ndiode ibn ibn diode_source vdd pmos_lvt l=20n nfin=8  ; 2.5 uA per fin
+Nbase up_common ibn base_source vdd pmos_lvt l=20n nfin=32  ; four unit cells
+Nunit5 up_common gate5 unit5_source vdd pmos_lvt l=20n nfin=8
+Nunit6 up_common gate6 unit6_source vdd pmos_lvt l=20n nfin=16  ; two unit cells
+Rdiode vdd diode_source {4.4k*rscale}  ; 10% high, trims the cells up for their lower Vds
+Rbase vdd base_source {1k*rscale}  ; 80 mV, as every cell
+Runit5 vdd unit5_source {4k*rscale}
+Runit6 vdd unit6_source {2k*rscale}
+Cibn ibn vdd {100f*cscale}
+
+* add cells for N = 20 and 24
+Npass5 ibn m5 gate5 vss nmos_lvt l=20n nfin=1
+Nhold5 gate5 m5 vdd vdd pmos_lvt l=20n nfin=1
+Nstop5 gate5 en vdd vdd pmos_lvt l=20n nfin=1
+Npass6 ibn m6 gate6 vss nmos_lvt l=20n nfin=1
+Nhold6 gate6 m6 vdd vdd pmos_lvt l=20n nfin=1
+Nstop6 gate6 en vdd vdd pmos_lvt l=20n nfin=1
+Cgate5 gate5 vdd {50f*cscale}
+Cgate6 gate6 vdd {50f*cscale}
+
+* stop the source cells
+* The pull-up carries the bias current while en is low, because the bias stays on in standby.
+Nstop ibn en vdd vdd pmos_lvt l=20n nfin=4
+
+* steer both currents
+Nup_out vctrl upb up_common vdd pmos_slvt l=20n nfin=16
+Nup_replica replica up up_common vdd pmos_slvt l=20n nfin=16
+Ndown_out vctrl dn down_common vss nmos_slvt l=20n nfin=8
+Ndown_replica replica dnb down_common vss nmos_slvt l=20n nfin=8
+
+* servo the sink to the source
+* The amplifier sets the sink gate to hold the replica node at vctrl while both currents pass
+* through it, which makes the sink equal the source at the control voltage whatever the mirror
+* mismatch. The loop is slow and the sink gate holds its value through the short pulses in lock.
+Nsink down_common sink vss vss nmos_slvt l=20n nfin=24
+Namp_replica mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl sink vctrl tail vdd pmos_slvt l=20n nfin=2
+Nmirror mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out sink mirror vss vss nmos_lvt l=20n nfin=1
+Rtail vdd tail {50k*rscale}
+Csink sink vss {2p*cscale}  ; dominant pole of the replica loop
+Creplica replica vss {0.5p*cscale}
+
+* preset vctrl to vmid
+Npreset_n vctrl preset vmid vss nmos_slvt l=20n nfin=8
+Npreset_p vctrl presetb vmid vdd pmos_slvt l=20n nfin=8
+Npresetb_p presetb preset vdd vdd pmos_lvt l=20n nfin=1
+Npresetb_n presetb preset vss vss nmos_lvt l=20n nfin=1
+
+* load local nets
+Cwdiode_source diode_source vss {cwire}
+Cwbase_source base_source vss {cwire}
+Cwunit5_source unit5_source vss {cwire}
+Cwunit6_source unit6_source vss {cwire}
+Cwgate5 gate5 vss {cwire}
+Cwgate6 gate6 vss {cwire}
+Cwup_common up_common vss {cwire}
+Cwdown_common down_common vss {cwire}
+Cwreplica replica vss {cwire}
+Cwsink sink vss {cwire}
+Cwmirror mirror vss {cwire}
+Cwtail tail vss {cwire}
+Cwpresetb presetb vss {cwire}
+.ends
