@@ -22,35 +22,46 @@ N = 24
 F_REF = 250e6
 F_OUT = N * F_REF
 STEP_PS = 200
-PROBE_DELAY_NS = 1.0
-DIVIDER_NS = 1.0
-RELEASE_NS = 0.5
+
+# start-up timing in ns
+RAMP_NS = 0.1
+PRE_NS = 150.0
+DRIFT_LIMIT = 5e-3
+RING_NS = 0.3
 EQUALISE_NS = 1.0
-SETTLE_NS = 450
-PROBE_NS = 20
+DIVIDER_NS = 3.0
+PROBE_NS = 20.0
+PROBE_REFERENCE_NS = 18.0
+FITTED_REFERENCE_NS = 1.0
+SETTLE_NS = 450.0
+
 LOCK_CYCLES = 20
 SHORT_CYCLES = 10
 SHORT_LAG_PS = 20
 BUDGET_MIN = 30
 
-# Whole transistor run or two runs (settling run and ten transistor cycles)
+# The whole transistor run was projected at 46 minutes at tt (doc/failures.md), over
+# BUDGET_MIN, so CI uses the two-run form and the whole run is a make target.
 FORM = "two-run"
 
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "b5", "m5", "m6", "pump_en", "preset",
             "ring_en", "div_rst", "dcc_en", "dcc_eq", "bias_en"]
 PROBES = ["ref_buf", "fb", "clk_p", "clk_n", "xdut.ring_out", "xdut.vctrl", "xdut.vcp", "xdut.vcn"]
+SOURCES = {"vdd_ip", "vdd_bench", "ref_source"} | {f"{name}_n" for name in CONTROLS}
 
 
 def say(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def cells_text(stand_ins):
+def cells_text(stand_ins, fitted=False):
     """Transistor cells, with behavioural stand-ins in place of the named blocks."""
-    text = sim.netlist([block for block in BLOCKS if block not in stand_ins] + KIT)
-    text = sim.without(text, stand_ins)
+    replaced = set(stand_ins) | ({"ring", "prescaler", "counter"} if fitted else set())
+    text = sim.netlist([block for block in BLOCKS if block not in replaced] + KIT)
+    text = sim.without(text, replaced)
     for block in stand_ins:
-        text += "\n" + (BEHAVIOURAL / f"{block}.sp").read_text()
+        if block not in replaced - set(stand_ins):
+            text += "\n" + (BEHAVIOURAL / f"{block}.sp").read_text()
     return text
 
 
@@ -63,9 +74,20 @@ def top_text(fitted):
              if not re.match(r"(X(ring|prescaler|counter)|Cw_prescaled)\s", line)]
     if len(lines) != len(text.splitlines()) - 4:
         raise sim.SimulationError("spice/recolo.sp has not exactly one ring, prescaler and counter")
-    index = lines.index(".ends")
-    lines.insert(index, "Xosc_div vctrl ring_en ring_out fb vdd vss osc_div")
+    lines.insert(lines.index(".ends"), "Xosc_div vctrl ring_en ring_out fb vdd vss osc_div")
     return "\n".join(lines) + "\n"
+
+
+def fitted_oscillator(vctrl, gain, first_ref):
+    """The oscillator and dividers fitted at the corner, fb lagging the first reference edge."""
+    line = (f".param osc_nominal={F_OUT} osc_f0={F_OUT:.6e} osc_gain={gain:.6e} "
+            f"osc_v0={vctrl:.6f} osc_n={N} "
+            f"osc_offset={-(first_ref + STEP_PS * 1e-12) * F_REF:.6f} osc_out=0")
+    text, count = re.subn(r"^\.param osc_.*$", line, (BEHAVIOURAL / "osc_div.sp").read_text(),
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise sim.SimulationError("the fitted stand-in has no single parameter line")
+    return text
 
 
 def filter_node(text):
@@ -95,28 +117,49 @@ def control_sources(levels, vdd):
     return "\n".join(lines)
 
 
-def loop_deck(name, cells, top, code, vctrl, delay_ns, stop_ns, release_ns, corrector=True,
-              max_step="1p"):
-    """The loop at N = 24 from a preset vctrl, with the reference delayed by delay_ns."""
+def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=None,
+              max_step="1p", save_all=False):
+    """The loop at N = 24.
+
+    With no start state the supplies ramp from 0 and only the filter is preset, since the
+    cold operating point of the kit cells can fail. Otherwise every node starts where the
+    start state left it and the filter starts at vctrl.
+    """
     vdd = sim.corner_value("vdd")
-    bits = {f"b{index}": (code >> index) & 1 for index in range(6)}
-    levels = dict(bits, m5=0, m6=1, preset=0, ring_en=(0, 1, 0.1), div_rst=(1, 0, DIVIDER_NS),
-                  dcc_en=int(corrector), dcc_eq=(1, 0, EQUALISE_NS), bias_en=1,
-                  pump_en=(0, 1, release_ns))
+    controls = dict({f"b{index}": (code >> index) & 1 for index in range(6)},
+                    m5=0, m6=1, preset=0, bias_en=1)
+    controls.update(levels)
     node = filter_node(cells)
     probes = " ".join(f"v({probe})" for probe in PROBES)
+    if start is None:
+        supply = f"PWL(0 0 {RAMP_NS}n {{vdd}})"
+        initial = ""
+    else:
+        supply = "DC {vdd}"
+        initial = start
+    if reference is None:
+        source = "DC 0"
+    else:
+        delay, period = reference
+        source = f"PULSE(0 {{vdd}} {delay:.6f}n 20p 20p {min(period / 2, 2.0) - 0.02:.6f}n {period}n)"
+    if save_all:
+        output = f"set filetype=ascii\nwrite {name}.raw"
+        saves = ""
+    else:
+        output = f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {probes} i(vip)"
+        saves = f".save {probes} i(vip)"
     body = f"""
 * supplies
-Vip vdd_ip 0 {{vdd}}
-Vbench vdd_bench 0 {{vdd}}
+Vip vdd_ip 0 {supply}
+Vbench vdd_bench 0 {supply}
 
 * reference through 50 ohm
-Vref ref_source 0 PULSE(0 {{vdd}} {delay_ns:.6f}n 20p 20p 1.98n 4n)
+Vref ref_source 0 {source}
 Rref ref_source ref 50
 Cw_ref ref 0 {{cwire}}
 
 * controls
-{control_sources(levels, vdd)}
+{control_sources(controls, vdd)}
 
 * device under test
 Xdut ref clk_p clk_n b0 b1 b2 b3 b4 b5 m5 m6 pump_en preset ring_en div_rst dcc_en dcc_eq
@@ -136,17 +179,16 @@ Cw_ref_buf ref_buf 0 {{cwire}}
 Cw_hi hi 0 {{cwire}}
 Cw_lo lo 0 {{cwire}}
 
-* preset filter
+* start state
+{initial}
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.{node})={vctrl:.6f}
 
 .options method=trap
-.save {probes} i(vip)
-.tran 1p {stop_ns:.3f}n 0 {max_step}
+{saves}
+.tran 1p {stop_ns:.3f}n {stop_ns - 1 if save_all else 0:.3f}n {max_step} uic
 .control
-set wr_singlescale
-set wr_vecnames
 run
-wrdata {name}.txt {probes} i(vip)
+{output}
 rusage all
 .endc
 """
@@ -161,8 +203,9 @@ def waves(folder, name):
     return dict(zip(["time"] + PROBES + ["i(vip)"], columns))
 
 
-def edges(run, probe, vdd):
-    return measure.crossings(run["time"], run[probe], vdd / 2)
+def edges(run, probe, vdd, after=0.0):
+    found = measure.crossings(run["time"], run[probe], vdd / 2)
+    return found[found > after]
 
 
 def preset_point(stand_ins, folder):
@@ -178,6 +221,12 @@ def preset_point(stand_ins, folder):
     return code, vctrl, gain
 
 
+def running():
+    """Controls of a run from the start state: ring started, dividers and corrector released."""
+    return dict(ring_en=(0, 1, RING_NS), div_rst=(1, 0, DIVIDER_NS), dcc_en=1,
+                dcc_eq=(1, 0, EQUALISE_NS), pump_en=1)
+
+
 def window_figures(run, start, stop, vdd):
     """Power, output duties and the corrector's common mode over [start, stop]."""
     time = run["time"]
@@ -190,15 +239,16 @@ def window_figures(run, start, stop, vdd):
     }
 
 
-def settle(folder, name, cells, top, code, vctrl, delay_ns, stop_ns, out_probe, out_period,
-           corrector, max_step="1p"):
+def settle(folder, name, cells, top, code, vctrl, start, reference_ns, stop_ns, levels,
+           out_probe, out_period, max_step="1p"):
     """Run the loop from the phase step and judge lock over its last cycles."""
     vdd = sim.corner_value("vdd")
-    log = sim.run(loop_deck(name, cells, top, code, vctrl, delay_ns, stop_ns, RELEASE_NS,
-                            corrector, max_step), folder, name)
+    log = sim.run(loop_deck(name, cells, top, code, vctrl, stop_ns, (reference_ns, 4.0), levels,
+                            start, max_step), folder, name)
     run = waves(folder, name)
-    ref = edges(run, "ref_buf", vdd)
-    fb = edges(run, "fb", vdd)
+    first = reference_ns * 1e-9
+    ref = edges(run, "ref_buf", vdd, first)
+    fb = edges(run, "fb", vdd, first)
     ref = ref[ref < run["time"][-1] - 2e-9]
     result = measure.lock(ref, fb, edges(run, out_probe, vdd), out_period, cycles=LOCK_CYCLES)
     errors = measure.phase_errors(ref, fb)
@@ -208,7 +258,7 @@ def settle(folder, name, cells, top, code, vctrl, delay_ns, stop_ns, out_probe, 
         "spread_ps": result["spread"] * 1e12,
         "period_error_ppm": result["period_error"] * 1e6,
         "step_ps": errors[0] * 1e12,
-        "run_min": sim.cost(log)["analysis_s"] / 60,
+        f"{name}_run_min": sim.cost(log)["analysis_s"] / 60,
     }
     return figures, run, ref, errors, result
 
@@ -242,41 +292,55 @@ def main():
     code, vctrl, gain = preset_point(stand_ins, folder)
     say(f"band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V")
 
-    # probe the fb phase with the pump off, and measure the cost
-    say(f"probe run, {PROBE_NS} ns, pump off")
-    log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_DELAY_NS, PROBE_NS,
-                            PROBE_NS + 10), folder, "probe")
+    # settle bias, pump and corrector with the ring stopped and the dividers in reset
+    # The PFD must come out of the supply ramp idle, or the pump runs away with vctrl.
+    say(f"start-up run, {PRE_NS:.0f} ns, ring stopped")
+    levels = dict(ring_en=0, div_rst=1, dcc_en=1, dcc_eq=1, pump_en=1)
+    sim.run(loop_deck("start", cells, top, code, vctrl, PRE_NS, None, levels, max_step="5p",
+                      save_all=True), folder, "start")
+    vectors = sim.read_raw(folder / "start.raw")
+    start = sim.state(vectors, skip=SOURCES)
+    drift = vectors["v(xdut.vctrl)"][-1] - vctrl
+    say(f"vctrl moved {drift * 1e3:.2f} mV in the start-up run")
+    if abs(drift) > DRIFT_LIMIT:
+        raise measure.MeasurementError(f"vctrl moved {drift * 1e3:.1f} mV with no reference edge, "
+                                       "so the PFD did not start idle")
+
+    # find the first fb edge after reset and the buffer's delay, and measure the cost
+    say(f"probe run, {PROBE_NS:.0f} ns")
+    log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, (PROBE_REFERENCE_NS, 1000.0),
+                            running(), start), folder, "probe")
     cost = sim.cost(log)
     per_eval = cost["load_s"] / (cost["iterations"] * max(devices, 1))
-    projected = cost["analysis_s"] * (PROBE_NS / 4 + args.settle_ns) / PROBE_NS / 60
+    projected = cost["analysis_s"] * (DIVIDER_NS + 3 + args.settle_ns) / PROBE_NS / 60
     say(f"cost {per_eval * 1e6:.2f} us per device evaluation, "
         f"{cost['iterations'] / cost['points']:.2f} iterations a point, "
         f"whole run projected at {projected:.1f} min")
     probe = waves(folder, "probe")
-    fb = edges(probe, "fb", vdd)
-    ref = edges(probe, "ref_buf", vdd)
-    fb = fb[fb > DIVIDER_NS * 1e-9]
+    fb = edges(probe, "fb", vdd, DIVIDER_NS * 1e-9)
+    ref = edges(probe, "ref_buf", vdd, PROBE_REFERENCE_NS * 1e-9)
     if fb.size < 2 or ref.size == 0:
         raise measure.MeasurementError("too few fb or reference edges in the probe run")
-    refbuf_delay = ref[0] - PROBE_DELAY_NS * 1e-9
+    refbuf_delay = ref[0] - PROBE_REFERENCE_NS * 1e-9
+    first_fb = fb[0]
 
     figures = {"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9,
                "devices": devices, "cost_us_per_eval": per_eval * 1e6,
                "whole_projected_min": projected}
 
     if args.form == "whole":
-        # place the reference so that the first fb edge lags it by the step
-        delay_ns = (fb[0] - STEP_PS * 1e-12 - refbuf_delay) * 1e9
-        stop_ns = fb[0] * 1e9 + args.settle_ns
+        reference_ns = (first_fb - STEP_PS * 1e-12 - refbuf_delay) * 1e9
+        stop_ns = first_fb * 1e9 + args.settle_ns
         say(f"whole run, {stop_ns:.0f} ns")
-        result, run, ref, errors, lock = settle(folder, "whole", cells, top, code, vctrl,
-                                                delay_ns, stop_ns, "xdut.ring_out", 1 / F_OUT,
-                                                corrector=True)
+        result, run, ref, errors, lock = settle(folder, "whole", cells, top, code, vctrl, start,
+                                                reference_ns, stop_ns, running(),
+                                                "xdut.ring_out", 1 / F_OUT)
         figures.update(result)
         figures.update(window_figures(run, lock["start"], lock["stop"], vdd))
     else:
-        figures.update(two_runs(folder, args, stand_ins, code, vctrl, gain, fb, refbuf_delay, vdd))
-        run, ref, errors = figures.pop("_plot")
+        result, run, ref, errors = two_runs(folder, args, stand_ins, code, vctrl, gain, start,
+                                            first_fb, refbuf_delay, vdd)
+        figures.update(result)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -284,57 +348,45 @@ def main():
         plot(args.plot, run["time"], run["xdut.vctrl"], ref, errors)
 
 
-def two_runs(folder, args, stand_ins, code, vctrl, gain, fb, refbuf_delay, vdd):
+def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf_delay, vdd):
     """Settling run on the fitted oscillator and dividers, then ten transistor cycles."""
-    figures = {}
 
     # settle on the oscillator and dividers fitted at this corner
-    cells = sim.without(cells_text(stand_ins), ["ring", "prescaler", "counter"])
-    fb_period = float(np.mean(np.diff(fb)))
-    first_ref = PROBE_DELAY_NS * 1e-9 + refbuf_delay
-    fitted = (f".param osc_nominal={F_OUT} osc_f0={N / fb_period:.6e} osc_gain={gain:.6e} "
-              f"osc_v0={vctrl:.6f} osc_n={N} osc_offset={-(first_ref + STEP_PS * 1e-12) * F_REF:.6f} "
-              f"osc_out=0")
-    stand_in, count = re.subn(r"^\.param osc_.*$", fitted, (BEHAVIOURAL / "osc_div.sp").read_text(),
-                              flags=re.MULTILINE)
-    if count != 1:
-        raise sim.SimulationError("the fitted stand-in has no single parameter line")
-    cells += "\n" + stand_in
-    stop_ns = PROBE_DELAY_NS + args.settle_ns
+    cells = cells_text(stand_ins, fitted=True)
+    cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + refbuf_delay)
+    fitted_start = "\n".join(line for line in start.splitlines()
+                             if not re.search(r"v\(xdut\.(xring|xprescaler|xcounter)\.|"
+                                              r"v\(xdut\.(ring_out|prescaled)\)|v\(fb\)", line))
+    stop_ns = FITTED_REFERENCE_NS + args.settle_ns
     say(f"settling run on the fitted oscillator, {stop_ns:.0f} ns")
-    result, run, settle_ref, errors, lock = settle(folder, "settling", cells, top_text(fitted=True),
-                                                   code, vctrl, PROBE_DELAY_NS, stop_ns, "fb",
-                                                   1 / F_REF, corrector=False, max_step="5p")
-    figures.update(result)
-    figures["_plot"] = (run, settle_ref, errors)
-    locked_vctrl = float(np.mean(run["xdut.vctrl"][(run["time"] >= lock["start"])]))
+    levels = dict(ring_en=1, div_rst=0, dcc_en=0, dcc_eq=1, pump_en=1)
+    figures, run, ref, errors, lock = settle(folder, "settling", cells, top_text(fitted=True),
+                                             code, vctrl, fitted_start, FITTED_REFERENCE_NS, stop_ns,
+                                             levels, "fb", 1 / F_REF, max_step="5p")
+    locked_vctrl = float(np.mean(run["xdut.vctrl"][run["time"] >= lock["start"]]))
 
     # ten transistor cycles from lock, with fb lagging a little more
-    cells = cells_text(stand_ins)
     lag = lock["phase_error"] + SHORT_LAG_PS * 1e-12
-    delay_ns = (fb[0] - lag - refbuf_delay) * 1e9
-    stop_ns = fb[0] * 1e9 + SHORT_CYCLES * 4 + 1
+    reference_ns = (first_fb - lag - refbuf_delay) * 1e9
+    stop_ns = first_fb * 1e9 + SHORT_CYCLES * 4 + 1
     say(f"transistor run from lock, {stop_ns:.0f} ns, fb lagging by {lag * 1e12:.1f} ps")
-    sim.run(loop_deck("cycles", cells, top_text(fitted=False), code, locked_vctrl, delay_ns,
-                      stop_ns, RELEASE_NS), folder, "cycles")
+    sim.run(loop_deck("cycles", cells_text(stand_ins), top_text(fitted=False), code, locked_vctrl,
+                      stop_ns, (reference_ns, 4.0), running(), start), folder, "cycles")
     short = waves(folder, "cycles")
-    ref = edges(short, "ref_buf", vdd)
-    fb = edges(short, "fb", vdd)
+    ref_short = edges(short, "ref_buf", vdd, reference_ns * 1e-9)[:SHORT_CYCLES + 1]
     out = edges(short, "xdut.ring_out", vdd)
-    ref = ref[ref >= fb[0] - 1e-9][:SHORT_CYCLES + 1]
-    if ref.size < SHORT_CYCLES + 1:
+    if ref_short.size < SHORT_CYCLES + 1:
         raise measure.MeasurementError("the transistor run has too few reference cycles")
-    count = int(np.sum((out > ref[0]) & (out <= ref[-1])))
-    time = short["time"]
-    start_vctrl = float(np.interp(ref[0], time, short["xdut.vctrl"]))
-    stop_vctrl = float(np.interp(ref[-1], time, short["xdut.vctrl"]))
+    count = int(np.sum((out > ref_short[0]) & (out <= ref_short[-1])))
+    errors_short = measure.phase_errors(ref_short, edges(short, "fb", vdd, DIVIDER_NS * 1e-9))
+    slope = measure.correction(errors_short, np.interp(ref_short, short["time"], short["xdut.vctrl"]))
     figures.update({
         "cycles_per_ten": count,
-        "correction_mv": (stop_vctrl - start_vctrl) * 1e3,
-        "correction_sign": int(np.sign(stop_vctrl - start_vctrl)),
+        "correction_uv_per_ps": slope * 1e6 * 1e-12,
+        "correction_sign": int(np.sign(slope)),
     })
-    figures.update(window_figures(short, ref[2], ref[-1], vdd))
-    return figures
+    figures.update(window_figures(short, ref_short[2], ref_short[-1], vdd))
+    return figures, run, ref, errors
 
 
 def plot(path, time, vctrl, ref, errors):

@@ -123,3 +123,22 @@ def power(time, current, volts, start, stop):
     values = np.interp(grid, time, current)
     charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return float(-volts * charge / (stop - start))
+
+
+def correction(errors, levels):
+    """Slope of the control voltage's change over each cycle against that cycle's phase error.
+
+    errors[k] is the phase error at reference edge k and levels[k] the control voltage
+    there. A positive slope means a lagging fb raises the control voltage.
+    """
+    errors = np.asarray(errors, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if errors.ndim != 1 or errors.shape != levels.shape or errors.size < 3:
+        raise MeasurementError("need equal lists of at least three errors and levels")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(levels))):
+        raise MeasurementError("an error or level is not finite")
+    change = np.diff(levels)
+    spread = errors[:-1] - np.mean(errors[:-1])
+    if np.sum(spread ** 2) == 0:
+        raise MeasurementError("the phase error does not vary, so no slope can be fitted")
+    return float(np.sum(spread * (change - np.mean(change))) / np.sum(spread ** 2))

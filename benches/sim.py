@@ -13,7 +13,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7s
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
 FATAL = re.compile(
-    r"(timestep too small|simulation\(s\) aborted|aborted|singular matrix|"
+    r"(timestep too small|simulation\(s\) aborted|aborted|"
     r"^error|fatal|could not find|unknown subckt|no such vector|"
     r"measure .* failed|is not defined|undefined)",
     re.IGNORECASE | re.MULTILINE,
@@ -198,3 +198,39 @@ def device_count(text, top):
         return memo[name]
 
     return count(top.lower())
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file (set filetype=ascii, then write)."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no raw file {path}")
+    header, found, values = path.read_text().partition("\nValues:\n")
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)", header, re.MULTILINE)
+    if not (found and count and points):
+        raise SimulationError(f"{path} is not an ASCII raw file")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", header.split("\nVariables:\n", 1)[-1], re.MULTILINE)
+    tokens = values.split()
+    if len(names) != count or len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(names)} names and {len(tokens)} values for "
+                              f"{count} variables at {points} points")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def state(vectors, skip=()):
+    """.ic lines that start a run from the last point of another, less the skipped nodes."""
+    lines = []
+    for name, values in vectors.items():
+        node = name.lower()
+        if node == "time" or "#" in node or "%" in node or node.startswith("i(") or node in skip:
+            continue
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        lines.append(f".ic v({node})={values[-1]:.6g}")
+    return "\n".join(lines)

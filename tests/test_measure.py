@@ -123,3 +123,27 @@ def test_duty_without_edges_raises():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasurementError):
         measure.duty(time, np.zeros(100), 0.35, 0, 1e-9)
+
+
+@pytest.mark.parametrize("slope", [2e7, -2e7])
+def test_correction_slope_and_sign(slope):
+    errors = np.array([10, 6, 0, -5, -10, -14, -17]) * 1e-12
+    levels = np.concatenate(([0.3375], 0.3375 + np.cumsum(slope * errors[:-1])))
+    assert measure.correction(errors, levels) == pytest.approx(slope, rel=1e-6)
+
+
+def test_correction_ignores_common_drift():
+    errors = np.array([10, 5, 0, -5, -10]) * 1e-12
+    levels = 0.3 + np.arange(5) * 1e-3 + np.concatenate(([0], np.cumsum(1e7 * errors[:-1])))
+    assert measure.correction(errors, levels) == pytest.approx(1e7, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, levels", [
+    ([1e-12, 2e-12], [0.3, 0.31]),
+    ([1e-12, 2e-12, 3e-12], [0.3, 0.31]),
+    ([1e-12, 1e-12, 1e-12], [0.3, 0.31, 0.32]),
+    ([1e-12, np.nan, 3e-12], [0.3, 0.31, 0.32]),
+])
+def test_correction_bad_input_raises(errors, levels):
+    with pytest.raises(MeasurementError):
+        measure.correction(errors, levels)

@@ -39,3 +39,20 @@ def test_measures_reads_figures():
 ])
 def test_fatal_lines(line):
     assert sim.FATAL.search("Circuit: x\n" + line + "\n")
+
+
+def test_raw_last_point_to_state():
+    vectors = sim.read_raw(CASES / "raw_ascii.txt")
+    assert vectors["xdut.vctrl"][-1] == pytest.approx(0.3375)
+    lines = sim.state(vectors, skip={"xdut.xring.n1"}).splitlines()
+    assert lines == [".ic v(xdut.vctrl)=0.3375"]
+
+
+def test_raw_cut_short_raises():
+    with pytest.raises(sim.SimulationError):
+        sim.read_raw(CASES / "raw_ascii_cut.txt")
+
+
+def test_raw_missing_raises(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.read_raw(tmp_path / "none.raw")

@@ -10,7 +10,7 @@ Rphase deviation vss 1e9
 Bout raw vss V = osc_out*v(vdd)/2*(1 + tanh(4*sin(6.283185307*(osc_nominal*time + v(deviation)))))
 Rout raw out 100
 Cout out vss 10f
-Bfb fbraw vss V = v(vdd)/2*(1 + tanh(40*sin(6.283185307*((osc_nominal*time + v(deviation))/osc_n + osc_offset))))
+Bfb fbraw vss V = v(vdd)/2*(1 + tanh(150*sin(6.283185307*((osc_nominal*time + v(deviation))/osc_n + osc_offset))))
 Rfb fbraw fb 100
 Cfb fb vss 10f
 .ends
