@@ -25,6 +25,9 @@ STEP_PS = 200
 
 # start-up timing in ns
 RAMP_NS = 0.1
+RAMP_RUN_NS = 20.0
+PRE_REFERENCE_NS = 2.0
+PRE_PUMP_NS = 5.0
 PRE_NS = 150.0
 DRIFT_LIMIT = 5e-3
 RING_NS = 0.3
@@ -265,7 +268,7 @@ def settle(folder, name, cells, top, code, vctrl, start, reference_ns, stop_ns, 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--form", choices=["whole", "two-run"], default=FORM)
+    parser.add_argument("--form", choices=["whole", "two-run"], default=os.environ.get("RECOLO_FORM", FORM))
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, or all")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(sim.ROOT / "build/loop")))
     parser.add_argument("--plot", default=os.environ.get("RECOLO_PLOT"),
@@ -292,19 +295,32 @@ def main():
     code, vctrl, gain = preset_point(stand_ins, folder)
     say(f"band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V")
 
-    # settle bias, pump and corrector with the ring stopped and the dividers in reset
-    # The PFD must come out of the supply ramp idle, or the pump runs away with vctrl.
-    say(f"start-up run, {PRE_NS:.0f} ns, ring stopped")
-    levels = dict(ring_en=0, div_rst=1, dcc_en=1, dcc_eq=1, pump_en=1)
-    sim.run(loop_deck("start", cells, top, code, vctrl, PRE_NS, None, levels, max_step="5p",
-                      save_all=True), folder, "start")
+    # ramp the supplies with the ring stopped, the dividers in reset and the pump off
+    say(f"supply ramp, {RAMP_RUN_NS:.0f} ns, ring stopped and pump off")
+    levels = dict(ring_en=0, div_rst=1, dcc_en=1, dcc_eq=1, pump_en=0)
+    sim.run(loop_deck("ramp", cells, top, code, vctrl, RAMP_RUN_NS, None, levels, max_step="5p",
+                      save_all=True), folder, "ramp")
+    vectors = sim.read_raw(folder / "ramp.raw")
+    up, down = (vectors[f"v(xdut.{name})"][-1] > vdd / 2 for name in ("up", "dn"))
+    if up:
+        raise measure.MeasurementError("the PFD raised up with no reference edge")
+
+    # clear the PFD if the divider's reset edge set dn, then settle with the pump on
+    # Whether dn is set depends on how the counter and PFD power up, so the
+    # reference gives one edge only where it is needed.
+    say(f"start-up run, {PRE_NS:.0f} ns, pump on{', one reference edge to clear dn' if down else ''}")
+    levels["pump_en"] = (0, 1, PRE_PUMP_NS)
+    reference = (PRE_REFERENCE_NS, 1000.0) if down else None
+    sim.run(loop_deck("start", cells, top, code, vctrl, PRE_NS, reference, levels,
+                      sim.state(vectors, skip=SOURCES), max_step="5p", save_all=True),
+            folder, "start")
     vectors = sim.read_raw(folder / "start.raw")
     start = sim.state(vectors, skip=SOURCES)
     drift = vectors["v(xdut.vctrl)"][-1] - vctrl
     say(f"vctrl moved {drift * 1e3:.2f} mV in the start-up run")
-    if abs(drift) > DRIFT_LIMIT:
-        raise measure.MeasurementError(f"vctrl moved {drift * 1e3:.1f} mV with no reference edge, "
-                                       "so the PFD did not start idle")
+    if abs(drift) > DRIFT_LIMIT or any(vectors[f"v(xdut.{name})"][-1] > vdd / 2 for name in ("up", "dn")):
+        raise measure.MeasurementError(f"the PFD is not idle after the start-up run "
+                                       f"(vctrl moved {drift * 1e3:.1f} mV)")
 
     # find the first fb edge after reset and the buffer's delay, and measure the cost
     say(f"probe run, {PROBE_NS:.0f} ns")
@@ -362,7 +378,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     levels = dict(ring_en=1, div_rst=0, dcc_en=0, dcc_eq=1, pump_en=1)
     figures, run, ref, errors, lock = settle(folder, "settling", cells, top_text(fitted=True),
                                              code, vctrl, fitted_start, FITTED_REFERENCE_NS, stop_ns,
-                                             levels, "fb", 1 / F_REF, max_step="5p")
+                                             levels, "fb", 1 / F_REF, max_step="2p")
     locked_vctrl = float(np.mean(run["xdut.vctrl"][run["time"] >= lock["start"]]))
 
     # ten transistor cycles from lock, with fb lagging a little more
@@ -379,7 +395,9 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
         raise measure.MeasurementError("the transistor run has too few reference cycles")
     count = int(np.sum((out > ref_short[0]) & (out <= ref_short[-1])))
     errors_short = measure.phase_errors(ref_short, edges(short, "fb", vdd, DIVIDER_NS * 1e-9))
-    slope = measure.correction(errors_short, np.interp(ref_short, short["time"], short["xdut.vctrl"]))
+    # sample vctrl half a cycle ahead of each reference edge, between pulses
+    halfway = ref_short - 0.5 / F_REF
+    slope = measure.correction(errors_short, np.interp(halfway, short["time"], short["xdut.vctrl"]))
     figures.update({
         "cycles_per_ten": count,
         "correction_uv_per_ps": slope * 1e6 * 1e-12,

@@ -129,7 +129,8 @@ def correction(errors, levels):
     """Slope of the control voltage's change over each cycle against that cycle's phase error.
 
     errors[k] is the phase error at reference edge k and levels[k] the control voltage
-    there. A positive slope means a lagging fb raises the control voltage.
+    before that edge's pulses, so levels[k + 1] - levels[k] is the correction that
+    errors[k] made. A positive slope means a lagging fb raises the control voltage.
     """
     errors = np.asarray(errors, dtype=float)
     levels = np.asarray(levels, dtype=float)
