@@ -13,6 +13,10 @@ setup:
 lock: setup
 	RECOLO_PLOT=$(CURDIR)/doc/lock_tt.png signoff sim $(CONFIG) loop --corner tt
 
+# whole transistor loop at tt, about an hour, outside the sign-off's time limit
+whole: setup
+	RECOLO_CORNER=tt $(PYTHON) benches/loop.py --form whole --folder build/whole/tt
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 

@@ -298,7 +298,7 @@ def main():
     # ramp the supplies with the ring stopped, the dividers in reset and the pump off
     say(f"supply ramp, {RAMP_RUN_NS:.0f} ns, ring stopped and pump off")
     levels = dict(ring_en=0, div_rst=1, dcc_en=1, dcc_eq=1, pump_en=0)
-    sim.run(loop_deck("ramp", cells, top, code, vctrl, RAMP_RUN_NS, None, levels, max_step="5p",
+    sim.run(loop_deck("ramp", cells, top, code, vctrl, RAMP_RUN_NS, None, levels, max_step="1p",
                       save_all=True), folder, "ramp")
     vectors = sim.read_raw(folder / "ramp.raw")
     up, down = (vectors[f"v(xdut.{name})"][-1] > vdd / 2 for name in ("up", "dn"))

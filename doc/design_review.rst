@@ -95,7 +95,9 @@ First review
      - The cost is measured first. Past 30 minutes at any corner, CI uses a
        settling run with a fitted behavioural oscillator and dividers, and
        ten transistor cycles for count and correction sign.
-     - Loop bench, which prints the measured cost and projected time
+     - Loop bench, which prints the measured cost and projected time. The
+       measured projection at tt was over 30 minutes, so CI uses the two-run
+       form and the whole run is ``make whole``
    * - 10
      - Thirty corrector cases with three to five seeds of 300 ns each came to
        470 CPU minutes or more.
@@ -148,9 +150,11 @@ Second review
      - Blocks relock and ramp_settle
      - The pfd and pump are characterised with the fixed seeds at each
        corner, the worst static error is carried into phase_error and the
-       model, and the mirrors and reset pulse are sized for it.
-     - Pump and pfd seed runs; loop run with mismatch and model rows
-       (*pending*)
+       model, and the mirrors and reset pulse are sized for it. Four seeds at
+       tt gave 5 to 17 ps with the planned mirrored sink, so the pump's sink
+       is servoed to its source by an amplifier instead (1.9 ps worst seed).
+     - Pump and pfd seed runs at tt (development benches); loop run with
+       mismatch at every corner and model rows (*pending*)
    * - 15
      - dcc_eq only shorted vcp to vcn, so after a long standby both could sit
        at vdd, where the pump's source has no headroom, with nothing bringing
@@ -158,7 +162,9 @@ Second review
      - Blocks relock
      - eq also ties both nodes to a vdd/2 reference inside dcc_filter, which
        gains a vdd port, and is held through standby.
-     - dcc_filter circuit; transistor wake run from leaked nodes (*pending*)
+     - dcc_filter circuit. A development run from both nodes at vdd brought
+       the common mode to 0.342 V and the duty within 0.2% by 39 ns; the
+       transistor wake run as a bench row (*pending*)
    * - 16
      - The 32-cycle wake preset is about one R*C1 time constant, so C1 keeps
        27 to 41% of its leaked error and vctrl returns above vhi when preset

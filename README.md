@@ -1,0 +1,68 @@
+# Recolo
+
+Recolo is a 4.0 to 6.0 GHz integer-N charge-pump PLL for the PHY of a wide stacked-memory interface, designed on the ASAP7 predictive FinFET kit at 0.7 V. It multiplies a 250 MHz reference by N = 16, 20 or 24, and a pulse-width control loop after the oscillator holds the complementary output clock at 50% duty, because the PHY clocks data on both edges. Every analog block is a hand-written SPICE subcircuit in `spice/`, and the analog top is `spice/recolo.sp`.
+
+```
+ref ──► refbuf ──► pfd ──► pump ──► vctrl ──► ring ──┬──► prescaler ──► counter ──► fb ──► pfd
+250 MHz                                │ lpf         │       ÷4           ÷4/5/6
+                                       └──► window ──┼──► hi, lo ──► logic
+                                                     │
+                                                     └──► dcc_input ──► dcc_chain ──► outbuf ──► clk_p, clk_n
+                                                             ▲ vcon                                 │
+                                                          dcc_ota ◄── dcc_filter ◄── dcc_pump ◄─────┘
+```
+
+The PFD is two TSPC flops with a NAND-and-delay reset. The pump steers 20 uA unit cells (80, 100 or 120 uA for N = 16, 20, 24), and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. The oscillator is a three-stage inverter ring of 115 nm devices, starved by a vctrl device beside a fixed one, with a 64-band binary switched-capacitor bank on each stage. The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA.
+
+## Results
+
+All figures are from the schematic netlists in ngspice 45 (no layout exists). The runs are named in the last column and described below the table. Rows not listed here are open, and `signoff/pending` gives the reason for each.
+
+| Figure | Value | Limit | Corner | Run |
+|---|---|---|---|---|
+| Lock at N = 24 (loop.locked) | 1 | 1 | tt | settling run, fitted oscillator and dividers |
+| Static phase error | RESULT | 30 ps | tt | settling run |
+| Phase step at the start | RESULT | 200 ps | tt | settling run |
+| Ring cycles in ten reference cycles | RESULT | 240 | tt | ten-cycle transistor run |
+| Correction of a lagging fb | RESULT | positive | tt | ten-cycle transistor run |
+| Supply power at 6.0 GHz, corrector included | RESULT | 24 mW | tt | ten-cycle transistor run |
+| Output duty, clk_p and clk_n | RESULT | 50 ±2% (extra figure) | tt | ten-cycle transistor run |
+| Corrector common mode | RESULT | near vdd/2 (extra figure) | tt | ten-cycle transistor run |
+| Band code holding 6.0 GHz nearest vmid | RESULT |  | tt | ring tuning measurement |
+| Oscillator gain at 6.0 GHz | RESULT |  | tt | ring tuning measurement |
+
+The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl.
+
+![Phase error and vctrl against time, settling run at tt](doc/lock_tt.png)
+
+## Simulation cost and the two-run form
+
+A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`, 287 transistors) costs RESULT us per device evaluation at RESULT iterations a time point, with the time step held at 1 ps by the 6 GHz ring. That projects the whole run of about 460 ns at RESULT minutes, over the 30 minutes allowed for one corner. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). Its recorded result at tt is given in `doc/failures.md` under "Whole transistor run".
+
+## Using the project
+
+You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command installed on the design machine. `signoff` runs the project's benches at every corner and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, and draws `doc/lock_tt.png` |
+| `make test` | Installs the Python packages and runs the tests of the measurement code |
+| `make whole` | The whole transistor loop at tt (about an hour) |
+| `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
+
+CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signoff/recolo.toml` whole and fails on its exit status, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | One subcircuit per block, and the analog top `recolo.sp` |
+| `benches/loop.py` | Closed-loop bench (`signoff` bench `loop`) |
+| `benches/ring_tuning.py` | Band search and tuning measurement of the ring with its loads |
+| `benches/measure.py` | Edge, phase-error, lock, duty, power and correction measurements |
+| `benches/sim.py` | Deck assembly and ngspice runs |
+| `benches/behavioural/` | Behavioural stand-ins, used to close the loop first and as the fitted oscillator of the settling run |
+| `signoff/` | The locked limits, the configuration and the pending list |
+| `doc/design_review.rst` | Faults found in the plan, their fixes and the tests that cover them |
+| `doc/failures.md` | Design failures met, with cause and fix |
+| `tests/` | Tests of the measurement code; `tests/cases/` holds the inputs written for them |

@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on the schematic netlists unless an entry says otherwise.
+
+## Loop and benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Behavioural loop: operating point failed with NaN on every node | The phase-integrator node of the stand-in oscillator had no DC path, and expressions divided by v(vdd), which is zero during source stepping | A large resistor gives the node a DC path, expressions divide by the vdd parameter, and the frequency current is gated to zero while en is low |
+| Behavioural loop: vctrl ran to the rail against a 200 ps lag | The divider gave an fb edge before the first reference edge, so the PFD paired every edge one cycle off and saw a 3.8 ns lead | The reference is placed from the first fb edge after reset, and one more reference edge is placed before the pump is released, so the PFD state is cleared first |
+| Settling run: vctrl settled 143 mV away from its preset | The fitted oscillator took its frequency from the probe run, while vctrl was still disturbed by the pump's start-up | The fitted oscillator takes f(vctrl) and its gain from the ring tuning bench at the corner, which is what the loop is preset from |
+| Decks with kit cells failed their operating point at ff -40 C | The cold operating point of the kit's extracted cells gives NaN | Every loop and tuning deck starts with uic and ramps its supplies from 0 over 100 ps |
+| With uic, vctrl fell by 170 mV in the first nanosecond of the probe run | The pump's servo and the bias started from zero while the filter was preset | A start-up run settles bias, pump and corrector with the ring stopped, and every later run starts from its final node voltages |
+| The start-up run drove vctrl to the rail | A reference edge given to clear the PFD set up, because the divider's reset edge had come before the PFD was powered and left it idle | A short supply-ramp run looks at up and dn first, and the start-up run gives one reference edge only when dn is set. A drift of more than 5 mV in the start-up run fails the bench |
+| "Timestep too small, trouble with node ref" at 5 to 50 ps maximum steps | The 50 ohm reference node is very stiff against the trapezoidal rule at large steps | The settling run uses a 2 ps maximum step and the start-up runs 5 ps |
+| The correction slope came out negative for a lagging fb | vctrl was sampled at the reference edge, after a leading fb had already started its dn pulse | vctrl is sampled half a cycle before each reference edge, between pulses |
+| Whole transistor run at tt (before the start-up run existed) did not lock in 404 ns | The PFD started paired one cycle off and the pump disturbed vctrl at start; the run also took 46 minutes | The start-up run and reference placement above; the cost decided the two-run form |
+
+## Ring, prescaler and counter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A self-loaded ring at l = 40 nm ran near 30 GHz | Gate load alone was far too small, so a large ideal capacitor would have been needed, and it would follow cscale | Stages at l = 115 nm, whose own gate load sets the top band |
+| The MSB band step was larger than the top LSB step | One-fin LSB switches had an RC near 9 ps | Every bit's switch is sized for an RC near 3 ps |
+| Gain was about 4% over the window and almost nothing in the low bands | A plain resistive tail | A tail capacitor holds the tail steady over the cycle |
+| ff -40 C aborted with "timestep too small" at 1 ps | Floating bank plates swung above vdd, so the switch conducted backwards | A small NMOS per bit ties each plate to its stage node when the bit is set |
+| Frequency drifted 2 to 3% for 2 ns after a band change at ss | The same floating plates | The same plate switch; the frequency now settles at once |
+| At ss 125 C the top-band overlap was 3.2% | The step (5.1%) was large against the tuning range (8.5%) | Nfix cut from 40 to 37 fins, giving 4.1% |
+| The counter lost a count at ff 125 C with a 250 MHz clock | Dynamic nodes of lvt devices leaked | The counter is all rvt |
+| A ring enabled at t = 0 sat at its metastable point for about 2 ns | Symmetric operating point | Benches raise en after the supply ramp |
+| The tuning bench gave a non-monotonic code-0 value | Measurement windows ran into the next code | Each window's last crossing must lie inside its segment, and windows are sized from a slowest-corner estimate |
+| vctrl_for missed a curved tuning law's gain by 5% | A two-point secant | Three points and a parabola |
+| Parallel tuning runs in one folder failed with ngspice exit 1 | They raced on .spiceinit | One run folder for each process |
+
+## Pump, PFD, bias and window
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 12 to 35% up/down mismatch and 5 to 17 ps static phase error over four seeds | The plan's pump mirrored its sink from an NMOS diode and buffered the replica with a follower | An amplifier servos the sink gate so that the replica node sits at vctrl with both currents through it; worst seed 1.94 ps |
+| Iu sigma of 30% under mismatch | Bias mirrors at high gm/I without source resistors, and a PMOS copy stage | An NMOS pass device shares its gate with the sinks, each degenerated by 0.15 V; sigma 7.7% |
+| The pump's mirror ratio had a sigma of 19% | No degeneration | 80 mV source resistors; sigma 7.7% |
+| 34 uA still flowed with bias en low | The pull-up on the amplifier's mirror could not beat its tail | An inverted en and an NMOS pull-down on the sink gate; 18 nA |
+| Iu 3.6% low at ss with a 13 mV offset | The bias amplifier's input pair was in triode | lvt input pair, more fins on the pass device, matched mirror resistors |
+| The PFD's operating point failed at ff -40 C | A dynamic latch node had no DC path | Weak keepers |
+| upb lagged up by 15 ps | upb came from an extra inverter | A matched transmission gate in the up path; skew 3 ps or less |
+| Reset pulse 45 ps at tt | The pump's load on the reset path | Delay chain resized; 38 ps at tt. At ss it is 51 to 52 ps and at ff 29 to 30 ps, which a 30 to 50 ps window cannot hold over a 1.75x corner spread (open) |
+| Icp 6% low at N = 24 | Drop across the steering switches | 16-fin up switches and the diode resistor 10% high |
+| The window's lo output tripped 6 mV late at ff | Comparator kickback into the ladder | 0.5 pF on vlo and vhi |
+
+## Duty corrector
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Both outputs at 47.9% at ss, 6 GHz, 65% input | The pump nulls the clk_p/clk_n crossing, which cannot see a rise/fall difference common to both outputs, and the output drivers rose slowly at ss | Predriver and driver sized together (slvt 7/6 and 36/30) so that the crossing sits at vdd/2 at every corner |
+| (gs + gn)/I of 0.54 /V | Plain long weak-inversion mirrors; these cards bottom out near 0.26 /V per device | Cascoded source and sink |
+| The source cascode starved | 1-fin lvt steering switches dropped 130 mV | 3-fin slvt switches |
+| The pump behaved as a 1.4 /V conductance at 6 GHz | Switching charge of long 8-fin cascodes on the steered nodes | Short 4-fin cascodes, about 0.95 /V |
+| (gs + gn)/I of 0.73 /V at ss | Only 0.33 V across the source stack | Higher PMOS cascode bias and 3-fin switches; 0.44 /V |
+| Common mode collapsed to 0.21 V and duty to 45.3% on one seed | A fixed mirrored share of the sink let weak-inversion mismatch exceed the trim | The whole sink is the vcp/vcn-gated pair; common-mode spread over 16 seeds fell from 66 to 15 mV |
+| 100 mV of clock kick on vcon | Coupling through the input stage's pull-up gate | 30 fF on vcon inside the OTA, which also sets its single pole |
+| 0.7% duty error at 4 GHz, 35% input | The chains split directly at the slow, ratioed edge of the input stage, so the crossing moved with vcon | The edge is squared first, then split |
+| Settling took 65 to 70 ns | Low loop gain mid-range of vcon | Filter capacitors halved |
+| After a 4 ns eq from a leaked vdd, the common mode was still 0.55 V | NMOS-only ties cannot pull the filter down from vdd | PMOS tie halves gated by the divider's lower node, and a 1k/1k divider |
+| Doubling the pump current did not lower the effective conductance | It scales with switch and cascode size | Kept the single-unit path (7.8 uA) |
