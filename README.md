@@ -16,20 +16,20 @@ The PFD is two TSPC flops with a NAND-and-delay reset. The pump steers 20 uA uni
 
 ## Results
 
-All figures are from the schematic netlists in ngspice 45 (no layout exists). The runs are named in the last column and described below the table. Rows not listed here are open, and `signoff/pending` gives the reason for each.
+All figures are from the schematic netlists in ngspice 45 (no layout exists), made by `make lock` (`signoff sim signoff/recolo.toml loop --corner tt`) on 2026-12-20, whose logs are in `build/signoff/recolo.sim.loop/spec/loop/tt/`. The runs are named in the last column and described below the table. Rows not listed here are open, and `signoff/pending` gives the reason for each.
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
 | Lock at N = 24 (loop.locked) | 1 | 1 | tt | settling run, fitted oscillator and dividers |
-| Static phase error | RESULT | 30 ps | tt | settling run |
-| Phase step at the start | RESULT | 200 ps | tt | settling run |
-| Ring cycles in ten reference cycles | RESULT | 240 | tt | ten-cycle transistor run |
-| Correction of a lagging fb | RESULT | positive | tt | ten-cycle transistor run |
-| Supply power at 6.0 GHz, corrector included | RESULT | 24 mW | tt | ten-cycle transistor run |
-| Output duty, clk_p and clk_n | RESULT | 50 ±2% (extra figure) | tt | ten-cycle transistor run |
-| Corrector common mode | RESULT | near vdd/2 (extra figure) | tt | ten-cycle transistor run |
-| Band code holding 6.0 GHz nearest vmid | RESULT |  | tt | ring tuning measurement |
-| Oscillator gain at 6.0 GHz | RESULT |  | tt | ring tuning measurement |
+| Static phase error | 2.69 ps (fb leads) | 30 ps | tt | settling run |
+| Phase step at the start | 200.3 ps | 200 ps | tt | settling run |
+| Ring cycles in ten reference cycles | 240 | 240 | tt | ten-cycle transistor run |
+| Correction of a lagging fb | +48.0 uV/ps on vctrl (sign +1) | positive | tt | ten-cycle transistor run |
+| Supply power at 6.0 GHz, corrector included | 1.16 mW | 24 mW | tt | ten-cycle transistor run |
+| Output duty, clk_p and clk_n | 49.57%, 50.23% | 50 ±2% (extra figure) | tt | ten-cycle transistor run |
+| Corrector common mode | 343 mV | near vdd/2 (extra figure) | tt | ten-cycle transistor run |
+| Band code holding 6.0 GHz nearest vmid | 53 (vctrl 337.4 mV) |  | tt | ring tuning measurement |
+| Oscillator gain at 6.0 GHz | 3.39 GHz/V |  | tt | ring tuning measurement |
 
 The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl.
 
@@ -37,7 +37,7 @@ The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window
 
 ## Simulation cost and the two-run form
 
-A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`, 287 transistors) costs RESULT us per device evaluation at RESULT iterations a time point, with the time step held at 1 ps by the 6 GHz ring. That projects the whole run of about 460 ns at RESULT minutes, over the 30 minutes allowed for one corner. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). Its recorded result at tt is given in `doc/failures.md` under "Whole transistor run".
+A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`, 287 transistors) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine, with the time step held at 1 ps by the 6 GHz ring, and 7.38 us in the `make lock` run above, which shared the machine with five other simulations. That projects the whole run of about 460 ns at 52.8 and 58.5 minutes, over the 30 minutes allowed for one corner. An earlier whole run at tt, with 231 transistors and a behavioural corrector, took 46 minutes. The settling run itself took 13.4 minutes in the `make lock` run. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). Its recorded result at tt is given in `doc/failures.md` under "Whole transistor run".
 
 ## Using the project
 
@@ -45,7 +45,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, and `s
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, and draws `doc/lock_tt.png` |
+| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges, and draws `doc/lock_tt.png`. Until the loop model and the spur measurement exist, `signoff sim` reports model_agreement and reference_spur as not measured and the command ends with a non-zero status, after lock_typical, phase_error and power have been printed |
 | `make test` | Installs the Python packages and runs the tests of the measurement code |
 | `make whole` | The whole transistor loop at tt (about an hour) |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
@@ -59,6 +59,8 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signof
 | `spice/` | One subcircuit per block, and the analog top `recolo.sp` |
 | `benches/loop.py` | Closed-loop bench (`signoff` bench `loop`) |
 | `benches/ring_tuning.py` | Band search and tuning measurement of the ring with its loads |
+| `benches/plot_tuning.py` | Draws the tuning curves from the table that `ring_tuning.py curves` writes |
+| `doc/bring_up.md` | The loop closed on stand-ins, then one block at a time on transistors |
 | `benches/measure.py` | Edge, phase-error, lock, duty, power and correction measurements |
 | `benches/sim.py` | Deck assembly and ngspice runs |
 | `benches/behavioural/` | Behavioural stand-ins, used to close the loop first and as the fitted oscillator of the settling run |

@@ -13,6 +13,8 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | With uic, vctrl fell by 170 mV in the first nanosecond of the probe run | The pump's servo and the bias started from zero while the filter was preset | A start-up run settles bias, pump and corrector with the ring stopped, and every later run starts from its final node voltages |
 | The start-up run drove vctrl to the rail | A reference edge given to clear the PFD set up, because the divider's reset edge had come before the PFD was powered and left it idle | A short supply-ramp run looks at up and dn first, and the start-up run gives one reference edge only when dn is set. A drift of more than 5 mV in the start-up run fails the bench |
 | "Timestep too small, trouble with node ref" at 5 to 50 ps maximum steps | The 50 ohm reference node is very stiff against the trapezoidal rule at large steps | The settling run uses a 2 ps maximum step and the start-up runs 5 ps |
+| "Timestep too small" in the supply-ramp run once dcc_input was on transistors | The pseudo-NMOS input stage and the ramping supplies together were too stiff at a 5 ps step | The supply-ramp run uses a 1 ps maximum step |
+| With only part of the corrector on transistors, the ten-cycle run gave duties of 25 to 44% | The behavioural stand-ins of the corrector's parts were scaled to one another, not to the transistor parts beside them, so the mixed corrector loop had the wrong gain or operating point | None needed in the circuit: the corrector is judged whole, and with all five of its blocks on transistors the run gives 49.6 and 50.2%. The stand-ins stay only for the loop's bring-up |
 | The correction slope came out negative for a lagging fb | vctrl was sampled at the reference edge, after a leading fb had already started its dn pulse | vctrl is sampled half a cycle before each reference edge, between pulses |
 | Whole transistor run at tt (before the start-up run existed) did not lock in 404 ns | The PFD started paired one cycle off and the pump disturbed vctrl at start; the run also took 46 minutes | The start-up run and reference placement above; the cost decided the two-run form |
 
