@@ -170,7 +170,15 @@ Second review
        27 to 41% of its leaked error and vctrl returns above vhi when preset
        opens.
      - Blocks relock
-     - preset is held through standby, since the bias stays on, and the model
-       charges C1 through R and the ladder's resistance, starting relock from
-       both leaked extremes.
-     - Logic and model (*pending*)
+     - preset is held through standby, since the bias stays on, and at
+       power-up for at least 2 us, and the model charges C1 through R and the
+       ladder's resistance, starting relock from both leaked extremes.
+     - Development preset runs at ss (bias, pump and lpf on transistors, the
+       preset through kit inverters) confirmed the case and found it worse:
+       from C1 at vdd or at 0 V, 128 ns of preset left C1 at 0.548 or
+       0.096 V against vmid 0.299 V, and vctrl went back to 0.535 V, 136 mV
+       above vhi, when preset opened, because the ladder's Thevenin resistance
+       (about 3 kOhm at ss) adds to R1 and vmid itself moved 100 mV under the
+       load. With preset held, C1 came within 12 mV of vmid by 1.1 us (a time
+       constant near 320 ns). A development run at tt took 748 ns from 0 V to
+       within 5 mV. Logic and model (*pending*)

@@ -5,6 +5,12 @@
 Nup_arm_ref up_charge ref vdd vdd pmos_lvt l=20n nfin=2
 Nup_arm_reset up_armed reset up_charge vdd pmos_lvt l=20n nfin=2
 Nup_disarm up_armed reset vss vss nmos_lvt l=20n nfin=2
+* hold the armed node against leakage while ref stays high; without it up_armed drifts
+* like dn_armed below. The holders are weak, so the arm and disarm devices overpower them.
+Nup_sense_p up_armed_b up_armed vdd vdd pmos_lvt l=20n nfin=1
+Nup_sense_n up_armed_b up_armed vss vss nmos_lvt l=20n nfin=1
+Nup_hold_p up_armed up_armed_b vdd vdd pmos_rvt l=40n nfin=1
+Nup_hold_n up_armed up_armed_b vss vss nmos_rvt l=40n nfin=1
 
 * fire on the rising ref edge, release on reset
 Nup_fire_ref up_latch ref up_stack vss nmos_lvt l=20n nfin=2
@@ -25,6 +31,12 @@ Nupb_n upb up_drive vss vss nmos_lvt l=20n nfin=3
 Ndn_arm_fb dn_charge fb vdd vdd pmos_lvt l=20n nfin=2
 Ndn_arm_reset dn_armed reset dn_charge vdd pmos_lvt l=20n nfin=2
 Ndn_disarm dn_armed reset vss vss nmos_lvt l=20n nfin=2
+* hold the armed node against leakage while fb stays high: at ss 125 C, with fb held high
+* by the divider's reset, dn_armed leaked from 0.10 to 0.37 V in 28 ns and dn fired
+Ndn_sense_p dn_armed_b dn_armed vdd vdd pmos_lvt l=20n nfin=1
+Ndn_sense_n dn_armed_b dn_armed vss vss nmos_lvt l=20n nfin=1
+Ndn_hold_p dn_armed dn_armed_b vdd vdd pmos_rvt l=40n nfin=1
+Ndn_hold_n dn_armed dn_armed_b vss vss nmos_rvt l=40n nfin=1
 
 * fire on the rising fb edge, release on reset
 Ndn_fire_fb dn_latch fb dn_stack vss nmos_lvt l=20n nfin=2
@@ -56,11 +68,13 @@ Nreset_n reset delay2 vss vss nmos_lvt l=20n nfin=3
 * load local nets
 Cwup_charge up_charge vss {cwire}
 Cwup_armed up_armed vss {cwire}
+Cwup_armed_b up_armed_b vss {cwire}
 Cwup_latch up_latch vss {cwire}
 Cwup_stack up_stack vss {cwire}
 Cwup_drive up_drive vss {cwire}
 Cwdn_charge dn_charge vss {cwire}
 Cwdn_armed dn_armed vss {cwire}
+Cwdn_armed_b dn_armed_b vss {cwire}
 Cwdn_latch dn_latch vss {cwire}
 Cwdn_stack dn_stack vss {cwire}
 Cwdn_drive dn_drive vss {cwire}

@@ -12,7 +12,7 @@ ref ──► refbuf ──► pfd ──► pump ──► vctrl ──► ring
                                                           dcc_ota ◄── dcc_filter ◄── dcc_pump ◄─────┘
 ```
 
-The PFD is two TSPC flops with a NAND-and-delay reset. The pump steers 20 uA unit cells (80, 100 or 120 uA for N = 16, 20, 24), and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. The oscillator is a three-stage inverter ring of 115 nm devices, starved by a vctrl device beside a fixed one, with a 64-band binary switched-capacitor bank on each stage. The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA.
+The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 20 uA unit cells (80, 100 or 120 uA for N = 16, 20, 24), and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. The oscillator is a three-stage inverter ring of 115 nm devices, starved by a vctrl device beside a fixed one, with a 64-band binary switched-capacitor bank on each stage. The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA.
 
 ## Results
 

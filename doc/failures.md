@@ -44,6 +44,7 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | 34 uA still flowed with bias en low | The pull-up on the amplifier's mirror could not beat its tail | An inverted en and an NMOS pull-down on the sink gate; 18 nA |
 | Iu 3.6% low at ss with a 13 mV offset | The bias amplifier's input pair was in triode | lvt input pair, more fins on the pass device, matched mirror resistors |
 | The PFD's operating point failed at ff -40 C | A dynamic latch node had no DC path | Weak keepers |
+| Loop bench at ss 125 C: dn fired 28 ns into the start-up run with no fb edge, and the pump pulled vctrl down 98 mV | The TSPC flop's armed node was dynamic while fb stayed high (the divider held in reset): it leaked from 0.10 to 0.37 V until the fire stack beat the latch keeper | Weak rvt holders on both armed nodes, overpowered by the arm and disarm devices; the PFD stays idle for 150 ns at ss. The reset pulse grew by about 3 ps: 41, 55 and 32 ps at tt, ss and ff |
 | upb lagged up by 15 ps | upb came from an extra inverter | A matched transmission gate in the up path; skew 3 ps or less |
 | Reset pulse 45 ps at tt | The pump's load on the reset path | Delay chain resized; 38 ps at tt. At ss it is 51 to 52 ps and at ff 29 to 30 ps, which a 30 to 50 ps window cannot hold over a 1.75x corner spread (open) |
 | Icp 6% low at N = 24 | Drop across the steering switches | 16-fin up switches and the diode resistor 10% high |
