@@ -133,7 +133,12 @@ Second review
      - After the sixth step the neighbouring code is measured too and the
        nearer is kept. The cal_fail limit is set from the frequency range
        that vctrl covers inside the window, less a margin.
-     - Logic bench case with a target between two bands; model rows lock_n16
+     - The ring tuning table at tt (``doc/ring_tuning_tt.txt``) confirms the
+       case: the band step is 2.9% (7.5 counts) at code 53, which holds
+       6.0 GHz at tt, and 3.6% (9.2 counts) at the top codes, which hold it at
+       ss (code 62 in the loop bench). vctrl covers 13.4% inside the window at
+       code 53, so a limit set from that range can be well above one step.
+       Logic bench case with a target between two bands; model rows lock_n16
        to lock_n24 over the band spread (*pending*)
    * - 13
      - The corrector bench started near balance and ran 100 ns with no
@@ -152,8 +157,10 @@ Second review
        corner, the worst static error is carried into phase_error and the
        model, and the mirrors and reset pulse are sized for it. Four seeds at
        tt gave 5 to 17 ps with the planned mirrored sink, so the pump's sink
-       is servoed to its source by an amplifier instead (1.9 ps worst seed).
-     - Pump and pfd seed runs at tt (development benches); loop run with
+       is servoed to its source by an amplifier instead. With the PFD's
+       holders added, the four seeds give a worst zero-charge offset of
+       3.6 ps at tt, 5.7 ps at ss and 2.6 ps at ff.
+     - Pfd and pump seed runs at tt, ss and ff (development benches); loop run with
        mismatch at every corner and model rows (*pending*)
    * - 15
      - dcc_eq only shorted vcp to vcn, so after a long standby both could sit
