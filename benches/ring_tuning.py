@@ -266,7 +266,7 @@ def main(arguments):
         return 2
     path = Path(arguments[1])
     step = int(arguments[2]) if len(arguments) == 3 else 1
-    curves(path, path.parent / "ring_tuning_runs", step)
+    curves(path, sim.ROOT / "build" / "ring_tuning_runs", step)
     return 0
 
 

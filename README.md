@@ -30,10 +30,16 @@ All figures are from the schematic netlists in ngspice 45 (no layout exists), ma
 | Corrector common mode | 343 mV | near vdd/2 (extra figure) | tt | ten-cycle transistor run |
 | Band code holding 6.0 GHz nearest vmid | 53 (vctrl 337.4 mV) |  | tt | ring tuning measurement |
 | Oscillator gain at 6.0 GHz | 3.39 GHz/V |  | tt | ring tuning measurement |
+| Slowest band at vlo, fastest band at vhi | 2.115 GHz, 8.484 GHz | at most 4.0, at least 6.0 GHz (rows range_low and range_high, judged by the ring bench, not built) | tt | ring tuning curves, `doc/ring_tuning_tt.txt` |
+| Band step and vctrl range at code 53 | 2.9%, 13.4% |  | tt | ring tuning curves |
 
 The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl.
 
 ![Phase error and vctrl against time, settling run at tt](doc/lock_tt.png)
+
+The tuning curves below are every band code at vlo, vmid and vhi of the window at tt, from `python3 benches/ring_tuning.py curves doc/ring_tuning_tt.txt` (the ring with its loads, schematic) and drawn by `benches/plot_tuning.py`.
+
+![Ring tuning curves at tt](doc/ring_tuning_tt.png)
 
 ## Simulation cost and the two-run form
 
