@@ -16,22 +16,25 @@ The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-an
 
 ## Results
 
-All figures are from the schematic netlists in ngspice 45 (no layout exists), made by `make lock` (`signoff sim signoff/recolo.toml loop --corner tt`) on 2026-12-20, whose logs are in `build/signoff/recolo.sim.loop/spec/loop/tt/`. The runs are named in the last column and described below the table. Rows not listed here are open, and `signoff/pending` gives the reason for each.
+All figures are from the schematic netlists in ngspice 45 (no layout exists), made on 2026-12-20. The tt column is the `make lock` run (`signoff sim signoff/recolo.toml loop --corner tt`, logs in `build/signoff/recolo.sim.loop/spec/loop/tt/`); ss is `signoff sim signoff/recolo.toml loop --corner ss` on the same design; ff is the same command at ff on the design before the PFD's holders were added (commit 9b2e6bb). Each row names its run. Rows not listed here are open, and `signoff/pending` gives the reason for each.
 
-| Figure | Value | Limit | Corner | Run |
-|---|---|---|---|---|
-| Lock at N = 24 (loop.locked) | 1 | 1 | tt | settling run, fitted oscillator and dividers |
-| Static phase error | 2.69 ps (fb leads) | 30 ps | tt | settling run |
-| Phase step at the start | 200.3 ps | 200 ps | tt | settling run |
-| Ring cycles in ten reference cycles | 240 | 240 | tt | ten-cycle transistor run |
-| Correction of a lagging fb | +48.0 uV/ps on vctrl (sign +1) | positive | tt | ten-cycle transistor run |
-| Supply power at 6.0 GHz, corrector included | 1.16 mW | 24 mW | tt | ten-cycle transistor run |
-| Output duty, clk_p and clk_n | 49.57%, 50.23% | 50 ±2% (extra figure) | tt | ten-cycle transistor run |
-| Corrector common mode | 343 mV | near vdd/2 (extra figure) | tt | ten-cycle transistor run |
-| Band code holding 6.0 GHz nearest vmid | 53 (vctrl 337.4 mV) |  | tt | ring tuning measurement |
-| Oscillator gain at 6.0 GHz | 3.39 GHz/V |  | tt | ring tuning measurement |
-| Slowest band at vlo, fastest band at vhi | 2.115 GHz, 8.484 GHz | at most 4.0, at least 6.0 GHz (rows range_low and range_high, judged by the ring bench, not built) | tt | ring tuning curves, `doc/ring_tuning_tt.txt` |
-| Band step and vctrl range at code 53 | 2.9%, 13.4% |  | tt | ring tuning curves |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lock at N = 24 (loop.locked) | 1 | 1 | 1 | 1 | settling run, fitted oscillator and dividers |
+| Static phase error | 2.67 ps | 3.61 ps | 2.52 ps | 30 ps | settling run |
+| Phase step at the start | 200.3 ps | 200.6 ps | 198.9 ps | 200 ps | settling run |
+| Ring cycles in ten reference cycles | 240 | 240 | 240 | 240 | ten-cycle transistor run |
+| Correction of a lagging fb, on vctrl | +48.3 uV/ps | +38.1 uV/ps | +33.8 uV/ps | positive | ten-cycle transistor run |
+| Supply power at 6.0 GHz, corrector included | 1.16 mW | 0.78 mW | 1.81 mW | 24 mW at tt | ten-cycle transistor run |
+| Output duty, clk_p and clk_n | 49.57%, 50.23% | 51.95%, 47.86% | 49.74%, 50.06% | 50 ±2% (extra figure here; judged by the corrector bench, not built) | ten-cycle transistor run, 40 ns |
+| Corrector common mode | 343 mV | 325 mV | 356 mV | near vdd/2 (extra figure) | ten-cycle transistor run |
+| Band code holding 6.0 GHz nearest vmid | 53 | 62 | 34 |  | ring tuning measurement |
+| vctrl preset | 337.4 mV | 300.7 mV | 329.9 mV |  | ring tuning measurement |
+| Oscillator gain at 6.0 GHz | 3.39 GHz/V | 2.85 GHz/V | 5.70 GHz/V |  | ring tuning measurement |
+| Slowest band at vlo, fastest band at vhi | 2.115, 8.484 GHz | | | at most 4.0, at least 6.0 GHz (rows range_low and range_high, judged by the ring bench, not built) | ring tuning curves, `doc/ring_tuning_tt.txt` |
+| Band step and vctrl range at code 53 | 2.9%, 13.4% | | |  | ring tuning curves |
+
+The whole transistor loop, every block on transistors for all 456 ns, was run once at tt with `make whole` (commit 9b2e6bb, before the PFD's holders): it locked with a static phase error of 2.35 ps, a step of 199.9 ps, 1.19 mW, duties of 49.87% and 49.92% and a common mode of 342 mV, and took 59.3 minutes.
 
 The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl.
 
@@ -43,7 +46,7 @@ The tuning curves below are every band code at vlo, vmid and vhi of the window a
 
 ## Simulation cost and the two-run form
 
-A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`, 287 transistors) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine, with the time step held at 1 ps by the 6 GHz ring, and 7.38 us in the `make lock` run above, which shared the machine with five other simulations. That projects the whole run of about 460 ns at 52.8 and 58.5 minutes, over the 30 minutes allowed for one corner. An earlier whole run at tt, with 231 transistors and a behavioural corrector, took 46 minutes. The settling run itself took 13.4 minutes in the `make lock` run. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). Its recorded result at tt is given in `doc/failures.md` under "Whole transistor run".
+A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
 ## Using the project
 

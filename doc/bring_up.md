@@ -1,6 +1,6 @@
 # Closing the loop block by block
 
-The loop was first closed in ngspice on behavioural stand-ins (`benches/behavioural/`), then one block at a time was put on transistors, in the order of the table, with every earlier block kept on transistors. Each step is one run of `benches/loop.py --stand-in LIST` in its two-run form at tt (schematic netlists, ngspice 45), made on 2026-12-20; step 15 is the `make lock` run of the README. The settling run holds the blocks on transistors except the ring, prescaler and counter, which it replaces by the oscillator and dividers fitted at the corner; the ten-cycle run holds every block that the step has put on transistors.
+The loop was first closed in ngspice on behavioural stand-ins (`benches/behavioural/`), then one block at a time was put on transistors, in the order of the table, with every earlier block kept on transistors. Each step is one run of `benches/loop.py --stand-in LIST` in its two-run form at tt (schematic netlists, ngspice 45), made on 2026-12-20 on the design before the PFD's holders were added; step 15 is the first `make lock` run, on commit 970c9d7. The settling run holds the blocks on transistors except the ring, prescaler and counter, which it replaces by the oscillator and dividers fitted at the corner; the ten-cycle run holds every block that the step has put on transistors.
 
 | Step | Block put on transistors | Locked | Static error (ps) | Cycles in ten | Correction (uV/ps) | Power (mW) | Duty clk_p / clk_n (%) | Common mode (mV) |
 |---|---|---|---|---|---|---|---|---|
