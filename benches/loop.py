@@ -43,8 +43,9 @@ SHORT_CYCLES = 10
 SHORT_LAG_PS = 20
 BUDGET_MIN = 30
 
-# The whole transistor run was projected at 46 minutes at tt (doc/failures.md), over
-# BUDGET_MIN, so CI uses the two-run form and the whole run is a make target.
+# The whole transistor run was projected at 53 to 60 minutes at tt and 76 at ss (README,
+# simulation cost), over BUDGET_MIN, so CI uses the two-run form and the whole run is a
+# make target.
 FORM = "two-run"
 
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "b5", "m5", "m6", "pump_en", "preset",
