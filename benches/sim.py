@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tomllib
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -234,3 +235,43 @@ def state(vectors, skip=()):
             node = node[2:-1]
         lines.append(f".ic v({node})={values[-1]:.6g}")
     return "\n".join(lines)
+
+
+def mismatch(text, seed, sigma, cells):
+    """The netlist with a threshold offset (delvtrand) on every transistor of the named subcircuits.
+
+    Each device draws its offset from a normal distribution of the given sigma, seeded by the
+    seed and the device's own subcircuit and name, so a device keeps its offset when others are
+    added or removed. A device that already carries delvtrand raises.
+    """
+    if sigma <= 0:
+        raise SimulationError("mismatch needs a positive sigma")
+    wanted = {name.lower() for name in cells}
+    found = set()
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    current = None
+    for index, line in enumerate(lines):
+        word = line.split()
+        if not word:
+            continue
+        if word[0].lower() == ".subckt":
+            current = word[1].lower() if len(word) > 1 else None
+            if current in wanted:
+                found.add(current)
+            continue
+        if word[0].lower() == ".ends":
+            current = None
+            continue
+        if current not in wanted or word[0][0] not in "nN":
+            continue
+        match = re.search(r"\s[;$]", line)
+        body, comment = (line[:match.start()], line[match.start():]) if match else (line, "")
+        if "delvtrand" in body.lower():
+            raise SimulationError(f"{current}: {word[0]} already has a threshold offset")
+        key = zlib.crc32(f"{current}/{word[0].lower()}".encode())
+        offset = float(np.random.default_rng([seed, key]).normal(0.0, sigma))
+        lines[index] = f"{body.rstrip()} delvtrand={offset:.6g}{comment}"
+    missing = wanted - found
+    if missing:
+        raise SimulationError(f"no subcircuit {', '.join(sorted(missing))} to put mismatch on")
+    return "\n".join(lines) + "\n"

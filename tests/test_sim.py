@@ -1,5 +1,7 @@
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import sim
@@ -56,3 +58,49 @@ def test_raw_cut_short_raises():
 def test_raw_missing_raises(tmp_path):
     with pytest.raises(sim.SimulationError):
         sim.read_raw(tmp_path / "none.raw")
+
+
+def _offsets(text):
+    return [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]
+
+
+def _cell(count, name="block"):
+    lines = [f".subckt {name} a b"]
+    lines += [f"N{index} a b 0 0 nmos_lvt l=20n nfin=2 ; device {index}" for index in range(count)]
+    return "\n".join(lines + ["R1 a b 1k", ".ends"]) + "\n"
+
+
+def test_mismatch_draws_the_given_sigma():
+    offsets = _offsets(sim.mismatch(_cell(2000), 3, 0.010, ["block"]))
+    assert len(offsets) == 2000
+    assert np.std(offsets) == pytest.approx(0.010, rel=0.08)
+    assert abs(np.mean(offsets)) < 0.001
+
+
+def test_mismatch_repeats_by_seed_and_keeps_each_device():
+    text = _cell(20)
+    first = _offsets(sim.mismatch(text, 1, 0.01, ["block"]))
+    assert first == _offsets(sim.mismatch(text, 1, 0.01, ["block"]))
+    assert first != _offsets(sim.mismatch(text, 2, 0.01, ["block"]))
+    assert first == _offsets(sim.mismatch(_cell(30), 1, 0.01, ["block"]))[:20]
+
+
+def test_mismatch_touches_only_the_named_cells_and_keeps_comments():
+    text = sim.mismatch(_cell(3) + _cell(3, "other"), 1, 0.01, ["block"])
+    assert len(_offsets(text)) == 3
+    assert "; device 2" in text
+    assert "R1 a b 1k" in text
+
+
+def test_mismatch_joins_continuation_lines():
+    text = ".subckt block a b\nN1 a b 0 0 nmos_lvt\n+ l=20n nfin=2\n.ends\n"
+    assert re.search(r"nfin=2 delvtrand=", sim.mismatch(text, 1, 0.01, ["block"]))
+
+
+def test_mismatch_refuses_bad_input():
+    with pytest.raises(sim.SimulationError):
+        sim.mismatch(_cell(3), 1, 0.01, ["missing"])
+    with pytest.raises(sim.SimulationError):
+        sim.mismatch(_cell(3), 1, 0.0, ["block"])
+    with pytest.raises(sim.SimulationError):
+        sim.mismatch(sim.mismatch(_cell(3), 1, 0.01, ["block"]), 2, 0.01, ["block"])
