@@ -1,0 +1,460 @@
+// Real-number model of the analog top
+
+`timescale 1ns/1fs
+
+module recolo_analog #(
+    parameter int BAND_BITS = 6
+) (
+    // to the logic
+    output logic                 ref_buf,
+    output logic                 fb,
+    output logic                 hi,
+    output logic                 lo,
+
+    // from the logic
+    input  logic [BAND_BITS-1:0] band,
+    input  logic                 m5,
+    input  logic                 m6,
+    input  logic                 pump_en,
+    input  logic                 preset,
+    input  logic                 ring_en,
+    input  logic                 div_rst,
+    input  logic                 dcc_en,
+    input  logic                 dcc_eq,
+    input  logic                 bias_en,
+
+    // conditions a testbench sets
+    input  real                  temperature,
+    input  real                  ring_scale,
+    input  logic                 ref_run,
+
+    // observations
+    output real                  vctrl,
+    output real                  phase_error,
+    output longint               pairs,
+    output real                  duty_p,
+    output real                  duty_n,
+    output real                  f_ring,
+    output longint               events
+);
+
+    import recolo_model_pkg::*;
+
+    localparam int CODES = 1 << BAND_BITS;
+    localparam int MAX_POINTS = 8;
+    localparam int TEMPS = 3;
+    localparam real NEVER = 1.0e30;
+
+    // fitted parameters, SI units
+    real vdd, f_ref, vlo, vmid, vhi;
+    real r_filter, c1, c2, r_ladder;
+    real icp [0:2];
+    real div_first [0:2];
+    real pfd_offset, pfd_reset, logic_delay;
+    real dcc_tau, dcc_duty_start, dcc_duty_p, dcc_duty_n, dcc_cm;
+    real vc1_start;
+    int points;
+    real ring_vctrl [0:MAX_POINTS-1];
+    real ring_temp [0:TEMPS-1];
+    real ring_f [0:CODES-1][0:TEMPS-1][0:MAX_POINTS-1];
+
+    // state
+    real t_now;
+    real v2, v1;
+    real phase, phase_next;
+    real i_pump;
+    real curve [0:MAX_POINTS-1];
+    real curve_temp, curve_scale;
+    int curve_code;
+    int n_index, n_div;
+    logic up, dn, released;
+    real t_up, t_dn, t_reset;
+    longint ref_index;
+    real t_tick, t_controls, t_fall, t_fb_fall;
+    real t_dcc_start;
+    logic dcc_running;
+
+    // trajectory of vctrl (v2) and the C1 node (v1) over the present interval:
+    // v(t) = a + b t + c1 exp(-k1 t) + c2 exp(-k2 t)
+    real a2, a1, slope_b, ck1, ck2, v2_c1, v2_c2, v1_c1, v1_c2;
+    real f0, gain0;
+
+    // parameter file reader
+    `include "recolo_model_params.svh"
+
+    // Ring frequency of the present curve at v and its slope. A parabola through the three
+    // nearest points is used inside the table, and its end slope carries on outside it.
+    function automatic int curve_start(input real v);
+        int i;
+        i = 0;
+        while (i < points - 3 && v > ring_vctrl[i+1])
+            i++;
+        return i;
+    endfunction
+
+    function automatic real clamp_to_table(input real v);
+        if (v < ring_vctrl[0])
+            return ring_vctrl[0];
+        if (v > ring_vctrl[points-1])
+            return ring_vctrl[points-1];
+        return v;
+    endfunction
+
+    function automatic real ring_gain(input real v);
+        real x;
+        int i;
+        x = clamp_to_table(v);
+        i = curve_start(x);
+        return parabola_slope(ring_vctrl[i], curve[i], ring_vctrl[i+1], curve[i+1],
+                              ring_vctrl[i+2], curve[i+2], x);
+    endfunction
+
+    function automatic real ring_frequency(input real v);
+        real x;
+        int i;
+        x = clamp_to_table(v);
+        i = curve_start(x);
+        return parabola(ring_vctrl[i], curve[i], ring_vctrl[i+1], curve[i+1],
+                        ring_vctrl[i+2], curve[i+2], x) + ring_gain(v) * (v - x);
+    endfunction
+
+    // frequencies of the band at the present temperature, interpolated in temperature
+    task automatic load_curve();
+        int low;
+        int code;
+        code = int'(band);
+        low = (temperature > ring_temp[1]) ? 1 : 0;
+        for (int p = 0; p < points; p++)
+            curve[p] = ring_scale * lerp(ring_temp[low], ring_f[code][low][p],
+                                         ring_temp[low+1], ring_f[code][low+1][p], temperature);
+        curve_code = code;
+        curve_temp = temperature;
+        curve_scale = ring_scale;
+    endtask
+
+    // filter trajectory from the present state, pump current and preset
+    task automatic trajectory();
+        real ctot, tau, d0, dinf, q0;
+        real rs, vs, g11, g12, g21, g22, tr, det, disc, l1, l2, s, alpha1, alpha2, vinf;
+        if (preset) begin
+            // vctrl tied to vmid through the ladder, C1 charging through R
+            rs = r_ladder;
+            vs = bias_en ? vmid : 0.0;
+            vinf = vs + i_pump * rs;
+            g11 = -(1.0 / rs + 1.0 / r_filter) / c2;
+            g12 = 1.0 / (r_filter * c2);
+            g21 = 1.0 / (r_filter * c1);
+            g22 = -1.0 / (r_filter * c1);
+            tr = g11 + g22;
+            det = g11 * g22 - g12 * g21;
+            disc = $sqrt(0.25 * tr * tr - det);
+            l1 = 0.5 * tr + disc;
+            l2 = 0.5 * tr - disc;
+            s = (v2 - vinf) / g12;
+            alpha1 = ((v1 - vinf) - s * (l2 - g11)) / (l1 - l2);
+            alpha2 = s - alpha1;
+            a2 = vinf;
+            a1 = vinf;
+            slope_b = 0.0;
+            ck1 = -l1;
+            ck2 = -l2;
+            v2_c1 = alpha1 * g12;
+            v2_c2 = alpha2 * g12;
+            v1_c1 = alpha1 * (l1 - g11);
+            v1_c2 = alpha2 * (l2 - g11);
+        end else begin
+            // charge on C1 + C2 integrates the pump current, the difference relaxes through R
+            ctot = c1 + c2;
+            tau = r_filter * c1 * c2 / ctot;
+            q0 = c2 * v2 + c1 * v1;
+            d0 = v2 - v1;
+            dinf = i_pump * r_filter * c1 / ctot;
+            a2 = (q0 + c1 * dinf) / ctot;
+            a1 = (q0 - c2 * dinf) / ctot;
+            slope_b = i_pump / ctot;
+            ck1 = 1.0 / tau;
+            ck2 = 1.0 / tau;
+            v2_c1 = c1 / ctot * (d0 - dinf);
+            v2_c2 = 0.0;
+            v1_c1 = -c2 / ctot * (d0 - dinf);
+            v1_c2 = 0.0;
+        end
+        if (ring_en) begin
+            f0 = ring_frequency(v2);
+            gain0 = ring_gain(v2);
+        end else begin
+            f0 = 0.0;
+            gain0 = 0.0;
+        end
+    endtask
+
+    function automatic real vctrl_at(input real t);
+        return a2 + slope_b * t + v2_c1 * $exp(-ck1 * t) + v2_c2 * $exp(-ck2 * t);
+    endfunction
+
+    // ring cycles in t, with f linearised about the interval's start
+    function automatic real cycles_in(input real t);
+        return f0 * t + gain0 * ((a2 - v2) * t + 0.5 * slope_b * t * t
+                                 + v2_c1 * decay_integral(ck1, t) + v2_c2 * decay_integral(ck2, t));
+    endfunction
+
+    function automatic real frequency_at(input real t);
+        return f0 + gain0 * (vctrl_at(t) - v2);
+    endfunction
+
+    // time from now at which the ring has run cycles more, or NEVER beyond horizon
+    function automatic real crossing(input real cycles, input real horizon);
+        real t, step, low, high, error;
+        if (cycles <= 0.0)
+            return 0.0;
+        if (f0 <= 0.0 || cycles_in(horizon) < cycles)
+            return NEVER;
+        low = 0.0;
+        high = horizon;
+        t = cycles / f0;
+        if (t > high)
+            t = 0.5 * high;
+        // Newton steps, kept inside a shrinking bracket
+        for (int i = 0; i < 60; i++) begin
+            error = cycles_in(t) - cycles;
+            if (error > 0.0)
+                high = t;
+            else
+                low = t;
+            step = error / frequency_at(t);
+            if (step < 1e-18 && step > -1e-18)
+                return t - step;
+            t = t - step;
+            if (t <= low || t >= high)
+                t = 0.5 * (low + high);
+        end
+        $fatal(1, "model: no fb edge found in %g s for %g cycles", horizon, cycles);
+        return t;
+    endfunction
+
+    // advance the filter and the ring's phase to time t
+    task automatic advance(input real t);
+        real dt;
+        dt = t - t_now;
+        if (dt > 0.0) begin
+            phase = phase + cycles_in(dt);
+            v2 = vctrl_at(dt);
+            v1 = a1 + slope_b * dt + v1_c1 * $exp(-ck1 * dt) + v1_c2 * $exp(-ck2 * dt);
+
+            // the pump cannot drive vctrl beyond the rails
+            if (v2 < 0.0) v2 = 0.0;
+            if (v2 > vdd) v2 = vdd;
+            if (v1 < 0.0) v1 = 0.0;
+            if (v1 > vdd) v1 = vdd;
+        end
+        t_now = t;
+    endtask
+
+    task automatic update_pump();
+        real imbalance, current;
+        current = icp[n_index];
+        imbalance = pump_imbalance(pfd_offset, pfd_reset);
+        if (pump_en && bias_en)
+            i_pump = (up ? current * (1.0 + 0.5 * imbalance) : 0.0)
+                   - (dn ? current * (1.0 - 0.5 * imbalance) : 0.0);
+        else
+            i_pump = 0.0;
+    endtask
+
+    // phase-frequency detector edges
+    task automatic pfd_edge(input logic is_ref);
+        if (t_reset < NEVER)
+            return;
+        if (is_ref && !up) begin
+            up = 1'b1;
+            t_up = t_now;
+        end
+        if (!is_ref && !dn) begin
+            dn = 1'b1;
+            t_dn = t_now;
+        end
+        if (up && dn)
+            t_reset = t_now + pfd_reset;
+    endtask
+
+    // controls from the logic, which change only after a reference edge
+    task automatic read_controls();
+        n_index = m6 ? 2 : (m5 ? 1 : 0);
+        n_div = 16 + 4 * n_index;
+
+        // the counter takes a new modulus at its next wrap
+        if (div_rst) begin
+            released = 1'b0;
+            phase_next = NEVER;
+        end else if (!released) begin
+            released = 1'b1;
+            phase = 0.0;
+            phase_next = div_first[n_index];
+        end
+
+        if (dcc_en && !dcc_eq && !dcc_running) begin
+            dcc_running = 1'b1;
+            t_dcc_start = t_now;
+        end
+        if (!dcc_en || dcc_eq)
+            dcc_running = 1'b0;
+    endtask
+
+    task automatic update_duty();
+        real settle;
+        if (dcc_running && ring_en) begin
+            settle = $exp(-(t_now - t_dcc_start) / dcc_tau);
+            duty_p = dcc_duty_p + (dcc_duty_start - dcc_duty_p) * settle;
+            duty_n = dcc_duty_n + (dcc_duty_start - dcc_duty_n) * settle;
+        end else begin
+            duty_p = 0.0;
+            duty_n = 0.0;
+        end
+    endtask
+
+    task automatic wait_until(input real t);
+        real delay;
+        delay = t * 1e9 - $realtime;
+        if (delay > 0.0)
+            #(delay);
+    endtask
+
+    // event loop
+    initial begin : kernel
+        string path;
+        real t_next, t_edge, period;
+        int kind;
+
+        ref_buf = 1'b0;
+        fb = 1'b0;
+        hi = 1'b0;
+        lo = 1'b0;
+        pairs = 0;
+        events = 0;
+        phase_error = 0.0;
+        duty_p = 0.0;
+        duty_n = 0.0;
+        f_ring = 0.0;
+
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "model: no +params=FILE");
+        read_parameters(path);
+        check_parameters();
+        if (!$value$plusargs("vc1_start=%f", vc1_start))
+            vc1_start = 0.0;
+
+        period = 1.0 / f_ref;
+        t_now = 0.0;
+        v2 = vc1_start;
+        v1 = vc1_start;
+        vctrl = v2;
+        phase = 0.0;
+        phase_next = NEVER;
+        released = 1'b0;
+        up = 1'b0;
+        dn = 1'b0;
+        t_up = 0.0;
+        t_dn = 0.0;
+        t_reset = NEVER;
+        i_pump = 0.0;
+        n_index = 0;
+        n_div = 16;
+        dcc_running = 1'b0;
+        t_dcc_start = 0.0;
+        ref_index = 1;
+        t_tick = period;
+        t_controls = NEVER;
+        t_fall = NEVER;
+        t_fb_fall = NEVER;
+        load_curve();
+
+        forever begin
+            // earliest scheduled event
+            t_next = t_tick;
+            kind = 0;
+            if (t_controls < t_next) begin t_next = t_controls; kind = 1; end
+            if (t_fall < t_next) begin t_next = t_fall; kind = 2; end
+            if (t_fb_fall < t_next) begin t_next = t_fb_fall; kind = 3; end
+            if (t_reset < t_next) begin t_next = t_reset; kind = 4; end
+
+            // an fb edge before it, from the ring's phase in closed form
+            trajectory();
+            if (released && phase_next < NEVER) begin
+                t_edge = crossing(phase_next - phase, t_next - t_now);
+                if (t_edge < NEVER && t_now + t_edge <= t_next) begin
+                    t_next = t_now + t_edge;
+                    kind = 5;
+                end
+            end
+
+            wait_until(t_next);
+            advance(t_next);
+            events++;
+
+            case (kind)
+                // reference rising edge
+                0: begin
+                    if (ref_run) begin
+                        ref_buf = 1'b1;
+                        pfd_edge(1'b1);
+                        update_pump();
+                    end
+                    t_fall = t_now + 0.5 * period;
+                    t_controls = t_now + logic_delay;
+                    ref_index++;
+                    t_tick = ref_index * period;
+                    if (temperature != curve_temp || ring_scale != curve_scale)
+                        load_curve();
+                    update_duty();
+                end
+
+                // logic outputs
+                1: begin
+                    read_controls();
+                    if (int'(band) != curve_code)
+                        load_curve();
+                    update_pump();
+                    t_controls = NEVER;
+                end
+
+                // reference falling edge, where the window samples vctrl
+                2: begin
+                    ref_buf = 1'b0;
+                    hi = bias_en && v2 > vhi;
+                    lo = bias_en && v2 < vlo;
+                    t_fall = NEVER;
+                end
+
+                3: begin
+                    fb = 1'b0;
+                    t_fb_fall = NEVER;
+                end
+
+                // PFD reset: both pulses end, and the pair gives one phase error
+                4: begin
+                    up = 1'b0;
+                    dn = 1'b0;
+                    t_reset = NEVER;
+                    update_pump();
+                    phase_error = t_dn - t_up;
+                    pairs++;
+                end
+
+                // feedback rising edge
+                5: begin
+                    fb = 1'b1;
+                    phase = 0.0;
+                    phase_next = n_div;
+                    f_ring = ring_en ? ring_frequency(v2) : 0.0;
+                    t_fb_fall = t_now + (f_ring > 0.0 ? 0.5 * n_div / f_ring : 0.5 * period);
+                    pfd_edge(1'b0);
+                    update_pump();
+                end
+
+                default: ;
+            endcase
+            vctrl = v2;
+        end
+    end
+
+endmodule
