@@ -67,6 +67,7 @@ module recolo_logic #(
     logic search_fail;
     logic [BAND_BITS-1:0] search_code;
     logic lock_start;
+    logic lock_flag;
     logic lol_event;
     logic no_lock;
     logic measure_done;
@@ -169,7 +170,7 @@ module recolo_logic #(
         .measure_start(lock_start),
         .measure_done(measure_done),
         .measure_count(measure_count),
-        .lock(lock),
+        .lock(lock_flag),
         .lol_event(lol_event),
         .no_lock(no_lock)
     );
@@ -213,6 +214,9 @@ module recolo_logic #(
         .step_down(step_down),
         .limit_hit(limit_hit)
     );
+
+    // lock falls on the same edge that leaves the loop, standby included
+    assign lock = lock_flag && tracking;
 
     // live band code: the search's while it runs, then stepped by drift tracking
     always_ff @(posedge ref_buf or negedge rst_sync_n) begin

@@ -49,9 +49,11 @@ module recolo_sequencer #(
     logic [EQ_BITS-1:0] eq_age;
     logic preset_ready;
     logic calibrate;
+    logic corrector_on;
 
     assign preset_ready = preset_age == PRESET_BITS'(PRESET_CYCLES);
     assign calibrate = !cal_done || cal_fail;
+    assign corrector_on = next != POWER && next != STANDBY;
 
     // next state
     always_comb begin
@@ -139,10 +141,10 @@ module recolo_sequencer #(
         end else begin
             bias_en <= 1'b1;
             preset <= next != TRACK;
-            ring_en <= next != POWER && next != STANDBY;
+            ring_en <= corrector_on;
             div_rst <= next == POWER || next == STANDBY || next == RING || next == ALIGN;
             pump_en <= next == TRACK;
-            dcc_en <= next != POWER && next != STANDBY;
+            dcc_en <= corrector_on;
             stby <= next == STANDBY;
         end
     end
@@ -157,12 +159,12 @@ module recolo_sequencer #(
             preset_age <= preset_age + 1'b1;
     end
 
-    // equalise the corrector's filter until EQ_CYCLES after it starts
+    // equalise the corrector's filter from the edge that stops it until EQ_CYCLES after it starts
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             eq_age <= '0;
             dcc_eq <= 1'b1;
-        end else if (!dcc_en) begin
+        end else if (!corrector_on) begin
             eq_age <= '0;
             dcc_eq <= 1'b1;
         end else if (eq_age != EQ_BITS'(EQ_CYCLES)) begin
