@@ -74,49 +74,50 @@ module recolo_analog #(
     real t_dcc_start;
     logic dcc_running;
 
-    // trajectory of vctrl (v2) and the C1 node (v1) over the present interval:
-    // v(t) = a + b t + c1 exp(-k1 t) + c2 exp(-k2 t)
+    // controls as the analog blocks see them, from logic_delay after the reference edge
+    logic preset_on, bias_on, ring_on, pump_on;
+
+    // trajectory of vctrl (v2) and the C1 node (v1) from t_now, until the pump current, the
+    // preset or an enable changes: v(t) = a + b t + c1 exp(-k1 t) + c2 exp(-k2 t)
     real a2, a1, slope_b, ck1, ck2, v2_c1, v2_c2, v1_c1, v1_c2;
+    logic stale;
+
+    // ring frequency and its slope at v2, for the phase over the next interval
     real f0, gain0;
+
+    // preset eigenvalues and eigenvector slopes, fixed by R, C1, C2 and the ladder
+    real preset_l1, preset_l2, preset_g11, preset_g12;
 
     // parameter file reader
     `include "recolo_model_params.svh"
 
-    // Ring frequency of the present curve at v and its slope. A parabola through the three
-    // nearest points is used inside the table, and its end slope carries on outside it.
-    function automatic int curve_start(input real v);
+    // Linearise the present curve at v. A parabola through the three nearest points is used
+    // inside the table, and its end slope carries on outside it.
+    task automatic linearise(input real v);
+        real x, x0, x1, x2, y0, y1, y2;
         int i;
+        if (!ring_on) begin
+            f0 = 0.0;
+            gain0 = 0.0;
+            return;
+        end
+        x = v;
+        if (x < ring_vctrl[0])
+            x = ring_vctrl[0];
+        if (x > ring_vctrl[points-1])
+            x = ring_vctrl[points-1];
         i = 0;
-        while (i < points - 3 && v > ring_vctrl[i+1])
+        while (i < points - 3 && x > ring_vctrl[i+1])
             i++;
-        return i;
-    endfunction
-
-    function automatic real clamp_to_table(input real v);
-        if (v < ring_vctrl[0])
-            return ring_vctrl[0];
-        if (v > ring_vctrl[points-1])
-            return ring_vctrl[points-1];
-        return v;
-    endfunction
-
-    function automatic real ring_gain(input real v);
-        real x;
-        int i;
-        x = clamp_to_table(v);
-        i = curve_start(x);
-        return parabola_slope(ring_vctrl[i], curve[i], ring_vctrl[i+1], curve[i+1],
-                              ring_vctrl[i+2], curve[i+2], x);
-    endfunction
-
-    function automatic real ring_frequency(input real v);
-        real x;
-        int i;
-        x = clamp_to_table(v);
-        i = curve_start(x);
-        return parabola(ring_vctrl[i], curve[i], ring_vctrl[i+1], curve[i+1],
-                        ring_vctrl[i+2], curve[i+2], x) + ring_gain(v) * (v - x);
-    endfunction
+        x0 = ring_vctrl[i];
+        x1 = ring_vctrl[i+1];
+        x2 = ring_vctrl[i+2];
+        y0 = curve[i];
+        y1 = curve[i+1];
+        y2 = curve[i+2];
+        gain0 = parabola_slope(x0, y0, x1, y1, x2, y2, x);
+        f0 = parabola(x0, y0, x1, y1, x2, y2, x) + gain0 * (v - x);
+    endtask
 
     // frequencies of the band at the present temperature, interpolated in temperature
     task automatic load_curve();
@@ -130,62 +131,55 @@ module recolo_analog #(
         curve_code = code;
         curve_temp = temperature;
         curve_scale = ring_scale;
+        linearise(v2);
+    endtask
+
+    task automatic preset_poles();
+        real tr, det, disc;
+        preset_g11 = -(1.0 / r_ladder + 1.0 / r_filter) / c2;
+        preset_g12 = 1.0 / (r_filter * c2);
+        tr = preset_g11 - 1.0 / (r_filter * c1);
+        det = -preset_g11 / (r_filter * c1) - preset_g12 / (r_filter * c1);
+        disc = $sqrt(0.25 * tr * tr - det);
+        preset_l1 = 0.5 * tr + disc;
+        preset_l2 = 0.5 * tr - disc;
     endtask
 
     // filter trajectory from the present state, pump current and preset
     task automatic trajectory();
-        real ctot, tau, d0, dinf, q0;
-        real rs, vs, g11, g12, g21, g22, tr, det, disc, l1, l2, s, alpha1, alpha2, vinf;
-        if (preset) begin
+        real ctot, d0, dinf, q0, vinf, s, alpha1, alpha2;
+        if (preset_on) begin
             // vctrl tied to vmid through the ladder, C1 charging through R
-            rs = r_ladder;
-            vs = bias_en ? vmid : 0.0;
-            vinf = vs + i_pump * rs;
-            g11 = -(1.0 / rs + 1.0 / r_filter) / c2;
-            g12 = 1.0 / (r_filter * c2);
-            g21 = 1.0 / (r_filter * c1);
-            g22 = -1.0 / (r_filter * c1);
-            tr = g11 + g22;
-            det = g11 * g22 - g12 * g21;
-            disc = $sqrt(0.25 * tr * tr - det);
-            l1 = 0.5 * tr + disc;
-            l2 = 0.5 * tr - disc;
-            s = (v2 - vinf) / g12;
-            alpha1 = ((v1 - vinf) - s * (l2 - g11)) / (l1 - l2);
+            vinf = (bias_on ? vmid : 0.0) + i_pump * r_ladder;
+            s = (v2 - vinf) / preset_g12;
+            alpha1 = ((v1 - vinf) - s * (preset_l2 - preset_g11)) / (preset_l1 - preset_l2);
             alpha2 = s - alpha1;
             a2 = vinf;
             a1 = vinf;
             slope_b = 0.0;
-            ck1 = -l1;
-            ck2 = -l2;
-            v2_c1 = alpha1 * g12;
-            v2_c2 = alpha2 * g12;
-            v1_c1 = alpha1 * (l1 - g11);
-            v1_c2 = alpha2 * (l2 - g11);
+            ck1 = -preset_l1;
+            ck2 = -preset_l2;
+            v2_c1 = alpha1 * preset_g12;
+            v2_c2 = alpha2 * preset_g12;
+            v1_c1 = alpha1 * (preset_l1 - preset_g11);
+            v1_c2 = alpha2 * (preset_l2 - preset_g11);
         end else begin
             // charge on C1 + C2 integrates the pump current, the difference relaxes through R
             ctot = c1 + c2;
-            tau = r_filter * c1 * c2 / ctot;
             q0 = c2 * v2 + c1 * v1;
             d0 = v2 - v1;
             dinf = i_pump * r_filter * c1 / ctot;
             a2 = (q0 + c1 * dinf) / ctot;
             a1 = (q0 - c2 * dinf) / ctot;
             slope_b = i_pump / ctot;
-            ck1 = 1.0 / tau;
-            ck2 = 1.0 / tau;
+            ck1 = ctot / (r_filter * c1 * c2);
+            ck2 = ck1;
             v2_c1 = c1 / ctot * (d0 - dinf);
             v2_c2 = 0.0;
             v1_c1 = -c2 / ctot * (d0 - dinf);
             v1_c2 = 0.0;
         end
-        if (ring_en) begin
-            f0 = ring_frequency(v2);
-            gain0 = ring_gain(v2);
-        end else begin
-            f0 = 0.0;
-            gain0 = 0.0;
-        end
+        stale = 1'b0;
     endtask
 
     function automatic real vctrl_at(input real t);
@@ -204,17 +198,26 @@ module recolo_analog #(
 
     // time from now at which the ring has run cycles more, or NEVER beyond horizon
     function automatic real crossing(input real cycles, input real horizon);
-        real t, step, low, high, error;
+        real t, step, low, high, error, reach;
         if (cycles <= 0.0)
             return 0.0;
-        if (f0 <= 0.0 || cycles_in(horizon) < cycles)
+        if (f0 <= 0.0)
             return NEVER;
+
+        // skip the exact test when even the fastest frequency on the way falls short
+        reach = (slope_b < 0.0 ? -slope_b : slope_b) * horizon + (v2_c1 < 0.0 ? -v2_c1 : v2_c1)
+              + (v2_c2 < 0.0 ? -v2_c2 : v2_c2);
+        if ((f0 + (gain0 < 0.0 ? -gain0 : gain0) * reach) * horizon < cycles)
+            return NEVER;
+        if (cycles_in(horizon) < cycles)
+            return NEVER;
+
+        // Newton steps, kept inside a shrinking bracket
         low = 0.0;
         high = horizon;
         t = cycles / f0;
         if (t > high)
             t = 0.5 * high;
-        // Newton steps, kept inside a shrinking bracket
         for (int i = 0; i < 60; i++) begin
             error = cycles_in(t) - cycles;
             if (error > 0.0)
@@ -232,33 +235,49 @@ module recolo_analog #(
         return t;
     endfunction
 
-    // advance the filter and the ring's phase to time t
+    // advance the filter and the ring's phase to time t, moving the trajectory's origin with it
     task automatic advance(input real t);
-        real dt;
+        real dt, e1, e2, integral1, integral2;
         dt = t - t_now;
         if (dt > 0.0) begin
-            phase = phase + cycles_in(dt);
-            v2 = vctrl_at(dt);
-            v1 = a1 + slope_b * dt + v1_c1 * $exp(-ck1 * dt) + v1_c2 * $exp(-ck2 * dt);
+            e1 = $exp(-ck1 * dt);
+            e2 = (v2_c2 != 0.0 || v1_c2 != 0.0) ? $exp(-ck2 * dt) : 0.0;
+            integral1 = (ck1 * dt < 1e-9) ? dt : (1.0 - e1) / ck1;
+            integral2 = (ck2 * dt < 1e-9) ? dt : (1.0 - e2) / ck2;
+            phase = phase + f0 * dt + gain0 * ((a2 - v2) * dt + 0.5 * slope_b * dt * dt
+                                               + v2_c1 * integral1 + v2_c2 * integral2);
+            a2 = a2 + slope_b * dt;
+            a1 = a1 + slope_b * dt;
+            v2_c1 = v2_c1 * e1;
+            v1_c1 = v1_c1 * e1;
+            v2_c2 = v2_c2 * e2;
+            v1_c2 = v1_c2 * e2;
+            v2 = a2 + v2_c1 + v2_c2;
+            v1 = a1 + v1_c1 + v1_c2;
 
             // the pump cannot drive vctrl beyond the rails
-            if (v2 < 0.0) v2 = 0.0;
-            if (v2 > vdd) v2 = vdd;
-            if (v1 < 0.0) v1 = 0.0;
-            if (v1 > vdd) v1 = vdd;
+            if (v2 < 0.0 || v2 > vdd || v1 < 0.0 || v1 > vdd) begin
+                v2 = v2 < 0.0 ? 0.0 : (v2 > vdd ? vdd : v2);
+                v1 = v1 < 0.0 ? 0.0 : (v1 > vdd ? vdd : v1);
+                stale = 1'b1;
+            end
+            linearise(v2);
         end
         t_now = t;
     endtask
 
     task automatic update_pump();
-        real imbalance, current;
+        real imbalance, current, next;
         current = icp[n_index];
         imbalance = pump_imbalance(pfd_offset, pfd_reset);
-        if (pump_en && bias_en)
-            i_pump = (up ? current * (1.0 + 0.5 * imbalance) : 0.0)
-                   - (dn ? current * (1.0 - 0.5 * imbalance) : 0.0);
+        if (pump_on && bias_on)
+            next = (up ? current * (1.0 + 0.5 * imbalance) : 0.0)
+                 - (dn ? current * (1.0 - 0.5 * imbalance) : 0.0);
         else
-            i_pump = 0.0;
+            next = 0.0;
+        if (next != i_pump)
+            stale = 1'b1;
+        i_pump = next;
     endtask
 
     // phase-frequency detector edges
@@ -279,6 +298,15 @@ module recolo_analog #(
 
     // controls from the logic, which change only after a reference edge
     task automatic read_controls();
+        if (preset != preset_on || bias_en != bias_on)
+            stale = 1'b1;
+        preset_on = preset;
+        bias_on = bias_en;
+        pump_on = pump_en;
+        if (ring_en != ring_on) begin
+            ring_on = ring_en;
+            linearise(v2);
+        end
         n_index = m6 ? 2 : (m5 ? 1 : 0);
         n_div = 16 + 4 * n_index;
 
@@ -302,7 +330,7 @@ module recolo_analog #(
 
     task automatic update_duty();
         real settle;
-        if (dcc_running && ring_en) begin
+        if (dcc_running && ring_on) begin
             settle = $exp(-(t_now - t_dcc_start) / dcc_tau);
             duty_p = dcc_duty_p + (dcc_duty_start - dcc_duty_p) * settle;
             duty_n = dcc_duty_n + (dcc_duty_start - dcc_duty_n) * settle;
@@ -340,6 +368,7 @@ module recolo_analog #(
             $fatal(1, "model: no +params=FILE");
         read_parameters(path);
         check_parameters();
+        preset_poles();
         if (!$value$plusargs("vc1_start=%f", vc1_start))
             vc1_start = 0.0;
 
@@ -359,6 +388,11 @@ module recolo_analog #(
         i_pump = 0.0;
         n_index = 0;
         n_div = 16;
+        preset_on = 1'b1;
+        bias_on = 1'b0;
+        ring_on = 1'b0;
+        pump_on = 1'b0;
+        stale = 1'b1;
         dcc_running = 1'b0;
         t_dcc_start = 0.0;
         ref_index = 1;
@@ -378,7 +412,8 @@ module recolo_analog #(
             if (t_reset < t_next) begin t_next = t_reset; kind = 4; end
 
             // an fb edge before it, from the ring's phase in closed form
-            trajectory();
+            if (stale)
+                trajectory();
             if (released && phase_next < NEVER) begin
                 t_edge = crossing(phase_next - phase, t_next - t_now);
                 if (t_edge < NEVER && t_now + t_edge <= t_next) begin
@@ -420,8 +455,8 @@ module recolo_analog #(
                 // reference falling edge, where the window samples vctrl
                 2: begin
                     ref_buf = 1'b0;
-                    hi = bias_en && v2 > vhi;
-                    lo = bias_en && v2 < vlo;
+                    hi = bias_on && v2 > vhi;
+                    lo = bias_on && v2 < vlo;
                     t_fall = NEVER;
                 end
 
@@ -445,8 +480,8 @@ module recolo_analog #(
                     fb = 1'b1;
                     phase = 0.0;
                     phase_next = n_div;
-                    f_ring = ring_en ? ring_frequency(v2) : 0.0;
-                    t_fb_fall = t_now + (f_ring > 0.0 ? 0.5 * n_div / f_ring : 0.5 * period);
+                    f_ring = f0;
+                    t_fb_fall = t_now + (f0 > 0.0 ? 0.5 * n_div / f0 : 0.5 * period);
                     pfd_edge(1'b0);
                     update_pump();
                 end
