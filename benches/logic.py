@@ -77,7 +77,7 @@ def main(arguments):
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
     args = parser.parse_args(arguments)
-    folder = Path(args.folder)
+    folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = Path(args.params).resolve()
 

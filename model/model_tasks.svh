@@ -55,7 +55,7 @@ task automatic wait_lock(input int limit, output logic locked);
 endtask
 
 // spread of the phase error and mean ring frequency over the next count PFD pairs
-task automatic measure_lock(input int count, input int n, output real band_ps, output real mean_f);
+task automatic measure_lock(input int count, output real band_ps, output real mean_f);
     real low, high, sum;
     low = 1.0;
     high = -1.0;

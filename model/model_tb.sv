@@ -18,7 +18,7 @@ module model_tb;
     logic ref_run;
     logic ref_buf, lock, lol, stby;
     logic [BAND_BITS-1:0] band;
-    real vctrl, phase_error, duty_p, duty_n, f_ring;
+    real vctrl, phase_error, duty_p, duty_n, common_mode, f_ring;
     longint pairs, events;
 
     logic watch_arm, watch_duty;
@@ -56,11 +56,12 @@ module model_tb;
         lock_us = $realtime * 1e-3;
         if (locked)
             cycles(400);
-        measure_lock(20, n, band_ps, mean_f);
+        measure_lock(20, band_ps, mean_f);
         locked = locked && !lol && band_ps <= 5.0 && (mean_f - n * 250e6) / (n * 250e6) < 1e-3
                  && (n * 250e6 - mean_f) / (n * 250e6) < 1e-3;
-        $display("model: %s: lock flag at %.2f us, code %0d, vctrl %.1f mV, phase error %.2f ps, band %.2f ps, %.4f GHz",
-                 name, lock_us, band, vctrl * 1e3, phase_error * 1e12, band_ps, mean_f * 1e-9);
+        $display("model: %s: lock flag at %.2f us, code %0d, vctrl %.1f mV, phase error %.2f ps, band %.2f ps, %.4f GHz, duty %.2f%% and %.2f%%, common mode %.1f mV",
+                 name, lock_us, band, vctrl * 1e3, phase_error * 1e12, band_ps, mean_f * 1e-9, duty_p, duty_n,
+                 common_mode * 1e3);
         $display("%s = %0d", name, locked);
         $display("%s_us = %.3f", name, lock_us);
     endtask

@@ -34,6 +34,7 @@ module recolo_analog #(
     output longint               pairs,
     output real                  duty_p,
     output real                  duty_n,
+    output real                  common_mode,
     output real                  f_ring,
     output longint               events
 );
@@ -334,9 +335,11 @@ module recolo_analog #(
             settle = $exp(-(t_now - t_dcc_start) / dcc_tau);
             duty_p = dcc_duty_p + (dcc_duty_start - dcc_duty_p) * settle;
             duty_n = dcc_duty_n + (dcc_duty_start - dcc_duty_n) * settle;
+            common_mode = dcc_cm + (0.5 * vdd - dcc_cm) * settle;
         end else begin
             duty_p = 0.0;
             duty_n = 0.0;
+            common_mode = 0.5 * vdd;
         end
     endtask
 
@@ -362,6 +365,7 @@ module recolo_analog #(
         phase_error = 0.0;
         duty_p = 0.0;
         duty_n = 0.0;
+        common_mode = 0.0;
         f_ring = 0.0;
 
         if (!$value$plusargs("params=%s", path))

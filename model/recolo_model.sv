@@ -29,6 +29,7 @@ module recolo_model #(
     output longint               pairs,
     output real                  duty_p,
     output real                  duty_n,
+    output real                  common_mode,
     output real                  f_ring,
     output longint               events
 );
@@ -84,6 +85,7 @@ module recolo_model #(
         .pairs(pairs),
         .duty_p(duty_p),
         .duty_n(duty_n),
+        .common_mode(common_mode),
         .f_ring(f_ring),
         .events(events)
     );

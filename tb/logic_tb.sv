@@ -24,7 +24,7 @@ module logic_tb;
     logic ref_run;
     logic ref_buf, lock, lol, stby;
     logic [BAND_BITS-1:0] band;
-    real vctrl, phase_error, duty_p, duty_n, f_ring;
+    real vctrl, phase_error, duty_p, duty_n, common_mode, f_ring;
     longint pairs, events;
     logic watch_arm, watch_duty;
     real settle_ns, longest_ns;
@@ -468,12 +468,14 @@ module logic_tb;
               $sformatf("lock at code %0d after the fallback", band));
     endtask
 
-    // every output defined during and after reset
+    // every output defined before the first clock edge of reset, later in it and after it
     task automatic reset_case();
         int unknown;
         logic [7:0] value;
         unknown = 0;
         rst_n = 1'b0;
+        #1.0;
+        unknown += unknown_bits({outputs(), rdata});
         cycles(3);
         #1.0;
         unknown += unknown_bits({outputs(), rdata});
