@@ -458,9 +458,11 @@ module recolo_analog #(
 
                 // reference falling edge, where the window samples vctrl
                 2: begin
+                    if (ref_run) begin
+                        hi = bias_on && v2 > vhi;
+                        lo = bias_on && v2 < vlo;
+                    end
                     ref_buf = 1'b0;
-                    hi = bias_on && v2 > vhi;
-                    lo = bias_on && v2 < vlo;
                     t_fall = NEVER;
                 end
 

@@ -65,3 +65,15 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | Settling took 65 to 70 ns | Low loop gain mid-range of vcon | Filter capacitors halved |
 | After a 4 ns eq from a leaked vdd, the common mode was still 0.55 V | NMOS-only ties cannot pull the filter down from vdd | PMOS tie halves gated by the divider's lower node, and a 1k/1k divider |
 | Doubling the pump current did not lower the effective conductance | It scales with switch and cascode size | Kept the single-unit path (7.8 uA) |
+
+## Logic and model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Logic bench: for one cycle after stby rose, lock was still high and dcc_eq still low | The lock detector and the equaliser were cleared from registered enables, a cycle behind the sequencer's other outputs | lock is gated by the tracking state, and dcc_eq follows the sequencer's next state, so both move on the edge that enters standby |
+| Model: during the search fb ran at exactly the reference frequency from the third step on, and the search kept code 56 for 6.0 GHz at tt | The Newton search for the next fb edge replaced its converged root with the bracket's midpoint | The convergence test comes before the bracket step |
+| Model: the parameter reader split keys at every letter r in Icarus | Icarus reads the escape `\r` in a string literal as the letter r | Blanks are compared by their character codes |
+| Model: Verilator stopped on every parameter line | Verilator's `$sscanf` returns −1 when a line ends before all its conversions | The reader splits each line into words and checks every number itself |
+| Model: the test named on the command line did not run in Icarus | Icarus compares strings in a case statement wrongly | Tests and cases are chosen by if |
+| Model: the two-way ramp is too slow for CI in Icarus | Icarus spends about 90 us on each event's arithmetic | Moving the trajectory's origin instead of re-deriving it made Icarus 1.7 times faster; the model rows run in Verilator |
+| Logic bench: with the ring made 50% faster the fallback case locked again instead of searching | Below vlo the model continues each tuning curve with its end slope, so vctrl near 0 V reached the target after four drift steps | The case makes the ring 80% faster, beyond what drift can follow within eight windows |
