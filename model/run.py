@@ -132,7 +132,10 @@ def run(params, test, simulator="verilator", folder=ROOT / "build/model", trace=
     if n_sel is not None:
         command.append(f"+n_sel={n_sel}")
     say(f"running {test} in {simulator}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"{test} took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU in {simulator}")
     text = result.stdout + result.stderr
     if result.returncode != 0 or FAILED.search(text):
         raise ModelError(f"{test} failed in {simulator}:\n{text[-3000:]}")
@@ -152,9 +155,11 @@ def main(arguments):
     parser.add_argument("--trace", help="write the compact phase-error trace here")
     parser.add_argument("--temp", type=float, help="starting temperature in C (default 25)")
     parser.add_argument("--n-sel", type=int, choices=[0, 1, 2], help="N select for relock and ramp (default 2)")
+    parser.add_argument("--timeout", type=float, default=3600, help="seconds before the run is stopped and failed")
     args = parser.parse_args(arguments)
     try:
-        _, text = run(args.params, args.test, args.simulator, args.folder, args.trace, args.temp, args.n_sel)
+        _, text = run(args.params, args.test, args.simulator, args.folder, args.trace, args.temp, args.n_sel,
+                      args.timeout)
     except (ModelError, subprocess.TimeoutExpired) as error:
         print(error, file=sys.stderr)
         return 1

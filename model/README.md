@@ -1,0 +1,83 @@
+# Loop model
+
+The loop model is the logic of `rtl/` wrapped in a real-number model of the analog top, in SystemVerilog with immediate assertions. `recolo_model` joins `recolo_logic` to `recolo_analog`, which holds the reference, PFD, pump, filter, window, ring, dividers and corrector. It runs in Icarus and in Verilator from the same sources.
+
+`recolo_analog` is event driven. A reference cycle has about six events: the reference's rising edge, the read of the logic's outputs `logic_delay` later, the falling edge (where the window samples vctrl), the rising and falling fb edges, and the end of the PFD's reset pulse. Between events the pump current is constant, the filter's state moves in closed form and the ring's phase is integrated in closed form, so no event falls on a ring cycle. The time of the next fb edge is found by Newton steps on the phase inside the interval.
+
+## Equations
+
+The filter is R in series with C1 from vctrl to ground, with C2 across. With a pump current I and no preset, the charge Q = C2·v2 + C1·v1 grows as I·t, and the difference d = v2 − v1 relaxes with τ = R·C1·C2/(C1 + C2) towards I·R·C1/(C1 + C2). During the preset vctrl is also tied to vmid through the ladder's Thevenin resistance (`r_ladder`), and the two-node network is solved by its two real eigenvalues. Between events vctrl is therefore v(t) = a + b·t + c1·exp(−k1·t) + c2·exp(−k2·t). vctrl and C1 are held inside 0 to vdd.
+
+The ring's frequency f(code, vctrl, T) comes from the table. At a temperature between two table temperatures the frequencies are interpolated linearly, and across vctrl a parabola through the three nearest points is used, continued beyond the table with its end slope. The result is scaled by `ring_scale`, a testbench input described below. Over each interval f is linearised about the starting vctrl, f ≈ f0 + K·(v − v0), and the phase in ring cycles is φ(t) = φ0 + f0·t + K·∫(v − v0) dt, which has a closed form for the v(t) above.
+
+The PFD is tri-state. A reference edge sets up and an fb edge sets dn, and both clear `pfd_reset` after the later one. The phase error of each pair is the fb edge time minus the reference edge time. The pump sources Icp·(1 + δ/2) on up and sinks Icp·(1 − δ/2) on dn, with δ = −e0/(tr + |e0|/2), so that the net charge of a pair is zero at a phase error of e0 (`pfd_offset`) for a reset width tr. Icp is `icp_n16`, `icp_n20` or `icp_n24` as m5 and m6 select.
+
+The dividers give their first fb edge `div_first_nN` ring cycles after div_rst falls, and then one every N ring cycles. A new N takes effect at the next fb edge. The window sets hi when vctrl is above `vhi` and lo when it is below `vlo`, at the falling reference edge, and gives neither while the bias is off.
+
+The corrector is a first-order duty loop. From the moment dcc_eq opens with dcc_en high, each duty moves from `dcc_duty_start` towards its final value (`dcc_duty_p`, `dcc_duty_n`) with the time constant `dcc_tau`, and the common mode moves from vdd/2 to `dcc_cm`. With the corrector or the ring off both duties read 0.
+
+## Parameter file
+
+The model reads its parameters at run time from the file given by `+params=FILE`. Each line holds a key and its value, and `#` starts a comment. Values are in SI units, duties in percent and `div_first` in ring cycles.
+
+| Key | Meaning |
+|---|---|
+| `vdd`, `f_ref` | Supply and reference frequency |
+| `vlo`, `vmid`, `vhi` | Window trip points and the preset level |
+| `r_filter`, `c1`, `c2` | Loop filter |
+| `r_ladder` | Thevenin resistance that the preset adds in series with vmid |
+| `icp_n16`, `icp_n20`, `icp_n24` | Pump current at each N |
+| `pfd_offset`, `pfd_reset` | Phase error of zero net charge (fb minus reference), and the reset pulse width |
+| `div_first_n16`, `div_first_n20`, `div_first_n24` | Ring cycles from the divider release to the first fb edge |
+| `logic_delay` | Time from a reference edge to the logic's outputs at the analog blocks |
+| `dcc_tau`, `dcc_duty_start`, `dcc_duty_p`, `dcc_duty_n`, `dcc_cm` | Corrector settling, starting and final duties, final common mode |
+| `ring_vctrl V1 V2 ...` | The vctrl points of the ring table, 3 to 8 |
+| `ring_temps T1 T2 T3` | The three table temperatures in C, rising |
+| `ring T CODE F1 F2 ...` | One row for every temperature and code, with the frequency at each vctrl point |
+
+A missing or unknown key, a value that is not a number, a short row or a missing row stops the run. The assertions then check that the window is ordered inside the supply, that every value that must be positive is, that the offset is smaller than the reset width, and that every code rises with vctrl. An assertion also fails when any code's frequency does not move between the coldest and hottest table temperatures, because a table taken at one temperature has df/dT = 0 and then no ramp or wake ever needs a band step.
+
+## Tests and figures
+
+`python3 model/run.py PARAMS TEST` builds the model with its testbench `model_tb` and runs one test. `--simulator icarus` or `verilator` (the default) picks the simulator, `--trace FILE` writes the phase-error trace, `--temp` sets the starting temperature (25 C by default) and `--n-sel` the N of relock and ramp (2, so N = 24, by default). The command exits non-zero when the build or the run fails or a figure is missing, and prints the test's figures as `name = number`.
+
+| Test | What it does | Figures |
+|---|---|---|
+| `lock_n16`, `lock_n20`, `lock_n24` | Cold start from C1 at 0 V with the real band search, then 400 cycles in lock. The figure is 1 when the lock flag is raised, lol is clear, the phase error stays within a 5 ps band over the next 20 pairs and the mean ring frequency is within 0.1% of N·f_ref | `lock_nN`, `lock_nN_us` |
+| `relock` | Lock, then move the loop to 5 mV inside each end of the window by scaling the ring slowly, enter standby, change the temperature by +25 C or −25 C, and wake after 10 us. The relock time runs from the wake write to the start of the run of cycles, lasting 8 us, that each give a PFD pair under 10 ps with both duties within 50 ±2% | `relock_ns` (the worst of four), `relock_hi_warmer_ns` and the other three |
+| `ramp` | Cold start at −40 C, then −40 to 125 C and back at 20 C/ms (4.1 million reference cycles). The settle figure is the longest run of cycles, after the first lock, whose phase error is 10 ps or more or which give no PFD pair | `ramp_lol_count`, `ramp_settle_ns`, `ramp_band_steps` |
+
+Both filter nodes start at 0 V, or at the voltage given by `+vc1_start=V`. `temperature`, `ring_scale` and `ref_run` are inputs of `recolo_model` that a testbench can change at any time. The model reads the temperature and the scale at every reference edge. `ring_scale` stands for any slow change in the ring's speed and is used to place the loop at an end of the window, and `ref_run` stops the reference.
+
+The trace has one line for each PFD pair whose phase error has moved 0.1 ps, or vctrl 1 mV, since the last line, or where the code, lock or lol has changed. Each line gives the time in ns, the phase error in ps, vctrl in mV, the code, lock, lol and both duties. A four-million-cycle ramp gives about 2000 lines.
+
+## Speed
+
+Measured with `python3 model/run.py tests/cases/model_tt.txt ramp`, one core each. Both simulators gave the same figures and the same 24,770,124 events (6.0 a reference cycle).
+
+| Simulator | Build | Ramp, 4.13 million reference cycles | Per cycle |
+|---|---|---|---|
+| Verilator 5.046 | about 50 s | 22.7 s | 5.5 us |
+| Icarus 13.0 | 1 s | 2345 s (39.1 min) | 568 us |
+
+The model rows need the ramp, so the model bench should run the model in Verilator. Icarus serves the logic bench, whose cases are short and whose reset test needs four-state logic.
+
+## Parameters of the logic bench
+
+`tests/cases/model_tt.txt` is written by `python3 model/bench_parameters.py` from the ring tuning table `doc/ring_tuning_tt.txt` (schematic, tt, 25 C, `benches/ring_tuning.py curves`). The model bench will write fitted files at every corner. The values below that are not measured are assumed.
+
+| Parameter | Value | Source |
+|---|---|---|
+| Ring at 25 C | 64 codes at 0.21, 0.315, 0.42 V | Ring tuning table at tt |
+| Ring at −40 and 125 C | 25 C values × (1 − 0.0182%/C × (T − 25)) | Assumed: 3% slower from −40 to 125 C at every code, as the kit inverter's delay moves |
+| vlo, vmid, vhi | 0.21, 0.315, 0.42 V | Ladder ratios 0.30, 0.45, 0.60 of 0.7 V |
+| R, C1, C2 | 2.65 kΩ, 37 pF, 1.36 pF | `spice/lpf.sp` at scale 1 |
+| r_ladder | 3 kΩ | Assumed, near the 3 kΩ found at ss |
+| Icp | 80, 100, 120 µA | Pump unit cells |
+| pfd_offset, pfd_reset | 3.6 ps (fb late, sign assumed), 41 ps | Worst zero-charge offset of the four seeds at tt, and the reset pulse at tt |
+| div_first | N | Assumed nominal |
+| logic_delay | 50 ps | Assumed |
+| dcc_tau, dcc_duty_start | 12 ns, 45% | Assumed from the corrector's development wake run (within 0.2% by 39 ns) |
+| dcc_duty_p, dcc_duty_n, dcc_cm | 49.57%, 50.23%, 343 mV | Ten-cycle transistor run at tt |
+
+With these parameters (model, Verilator) the cold starts lock at codes 36, 47 and 54 for N = 16, 20 and 24, with the lock flag 14.7 us after reset and a static phase error of 3.60 ps. The worst relock takes 504 ns (low end of the window, 25 C cooler), and the two-way ramp raises no lol, holds the phase error under 10 ps throughout and needs no band step, because the assumed slope moves the ring by less than vctrl covers. These runs check the model and the logic only. The model rows are made by the model bench from fitted parameters at every corner.
