@@ -41,14 +41,21 @@ def slowest(code):
     return SLOWEST_TOP / (1 + WIDEST_STEP * (CODES - 1 - code))
 
 
-def schedule(points):
-    """Start, measurement start and end of each point's segment."""
+def schedule(points, floors=None):
+    """Start, measurement start and end of each point's segment.
+
+    floors, if given, holds a frequency known to lie below each point's own, which
+    shortens the segments that slowest() would size for the slowest corner.
+    """
+    floors = floors or [None] * len(points)
+    if len(floors) != len(points):
+        raise TuningError(f"{len(floors)} floors for {len(points)} points")
     segments = []
     time = 0.0
-    for index, (code, _) in enumerate(points):
+    for index, ((code, _), floor) in enumerate(zip(points, floors)):
         begin = time
         measure_from = begin + SETTLE + (START if index == 0 else 0.0)
-        end = measure_from + 1.2 * CYCLES / slowest(code)
+        end = measure_from + 1.2 * CYCLES / (floor or slowest(code))
         segments.append((begin, measure_from, end))
         time = end
     return segments
@@ -62,12 +69,12 @@ def pwl(levels, segments):
     return "pwl(" + " ".join(values) + ")"
 
 
-def build(points):
+def build(points, floors=None):
     """Deck body for one transient through every (code, vctrl) point."""
     for code, _ in points:
         if not 0 <= code < CODES:
             raise TuningError(f"no band code {code}")
-    segments = schedule(points)
+    segments = schedule(points, floors)
     stop = segments[-1][2]
     # The supply ramps up from zero with no operating point, because the
     # operating point of this deck fails to converge with the ff cards at -40 C.
@@ -135,21 +142,33 @@ def parse(log, segments):
     return frequencies
 
 
+def with_ring(text, ring):
+    """The deck with its ring subcircuit replaced by the one in another netlist file."""
+    old = sim.subcircuits(text).get("ring")
+    new = sim.subcircuits(Path(ring).read_text()).get("ring")
+    if old is None or new is None:
+        raise TuningError(f"no ring subcircuit to swap ({ring})")
+    return text.replace(old, new)
+
+
 class Simulator:
     """Measures (code, vctrl) points in one transient per call.
 
     Give each process a folder of its own, because every run rewrites the
-    folder's .spiceinit.
+    folder's .spiceinit. A ring file, if given, stands in for spice/ring.sp.
     """
 
-    def __init__(self, folder, temp=None):
+    def __init__(self, folder, temp=None, ring=None):
         self.folder = Path(folder)
         self.temp = temp
+        self.ring = ring
         self.runs = 0
 
-    def __call__(self, points):
-        body, segments = build(points)
+    def __call__(self, points, floors=None):
+        body, segments = build(points, floors)
         text = sim.deck("ring tuning", body, CELLS, self.temp)
+        if self.ring:
+            text = with_ring(text, self.ring)
         self.runs += 1
         name = f"ring_tuning_{self.runs}"
         log = sim.run(text, self.folder, name)

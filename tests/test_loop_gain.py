@@ -1,0 +1,164 @@
+"""Linear loop figures and the gain spread over ring tables"""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import loop_gain
+import ring_tables
+
+CASES = Path(__file__).parent / "cases"
+DESIGN = dict(icp=100e-6, kvco=3.4e9, n=20, r=2.65e3, c1=37e-12, c2=1.36e-12)
+
+
+# known answers
+def test_design_point():
+    result = loop_gain.response(**DESIGN)
+    assert result.crossover_hz == pytest.approx(7.016e6, rel=2e-3)
+    assert result.phase_margin_deg == pytest.approx(63.21, abs=0.05)
+    assert result.bandwidth_hz == pytest.approx(10.95e6, rel=2e-3)
+    assert result.peaking_db == pytest.approx(1.461, abs=0.01)
+
+
+def test_crossover_at_the_phase_peak():
+    # With b = (C1 + C2)/C2 and the gain set for a crossover at 1/sqrt(tau_zero tau_pole),
+    # |L| = 1 there and the margin is atan(sqrt b) - atan(1/sqrt b) less the lag.
+    r, c1, c2, n, icp = 3e3, 30e-12, 1.5e-12, 20, 100e-6
+    b = (c1 + c2) / c2
+    w = 1 / np.sqrt(r * c1 * r * c1 * c2 / (c1 + c2))
+    kvco = w ** 2 * (c1 + c2) * n / (icp * np.sqrt(b))
+    result = loop_gain.response(icp, kvco, n, r, c1, c2)
+    assert result.crossover_hz == pytest.approx(w / (2 * np.pi), rel=1e-6)
+    expected = np.degrees(np.arctan(np.sqrt(b)) - np.arctan(1 / np.sqrt(b)) - w / (2 * 250e6))
+    assert result.phase_margin_deg == pytest.approx(expected, abs=1e-4)
+
+
+def test_second_order_bandwidth():
+    # With C2 and the lag negligible the loop is s^2 + K R s + K/C1 over K R s + K/C1.
+    r, c1, n, icp, kvco = 2e3, 40e-12, 20, 100e-6, 3e9
+    gain = icp * kvco / n
+    natural = np.sqrt(gain / c1)
+    damping = gain * r / (2 * natural)
+    term = 1 + 2 * damping ** 2
+    expected = natural * np.sqrt(term + np.sqrt(term ** 2 + 1)) / (2 * np.pi)
+    result = loop_gain.response(icp, kvco, n, r, c1, 1e-20, f_ref=1e15)
+    assert result.bandwidth_hz == pytest.approx(expected, rel=1e-4)
+
+
+def test_gain_moves_the_crossover():
+    low = loop_gain.response(**DESIGN)
+    high = loop_gain.response(**dict(DESIGN, kvco=2 * DESIGN["kvco"]))
+    assert 1.8 < high.crossover_hz / low.crossover_hz < 2.1
+    assert high.bandwidth_hz > low.bandwidth_hz
+
+
+def test_lag_costs_margin():
+    slow = loop_gain.response(**DESIGN, f_ref=125e6)
+    fast = loop_gain.response(**DESIGN)
+    assert fast.phase_margin_deg - slow.phase_margin_deg == pytest.approx(
+        np.degrees(np.pi * fast.crossover_hz / 250e6), rel=0.02)
+
+
+def test_as_built_extremes():
+    found = [item for kvco in (1.53e9, 5.99e9) for share in (0.85, 1.15)
+             for item in loop_gain.extremes(100e-6 * share, kvco, 20, 2.65e3, 37e-12, 1.36e-12)]
+    assert min(item.bandwidth_hz for item in found) / 1e6 == pytest.approx(4.13, abs=0.02)
+    assert max(item.bandwidth_hz for item in found) / 1e6 == pytest.approx(25.19, abs=0.05)
+    assert min(item.phase_margin_deg for item in found) == pytest.approx(47.6, abs=0.05)
+
+
+@pytest.mark.parametrize("bad", [dict(icp=0.0), dict(kvco=-3e9), dict(c2=float("nan")), dict(n=0)])
+def test_bad_values_raise(bad):
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.response(**dict(DESIGN, **bad))
+
+
+# filter netlist
+def test_filter_values():
+    assert loop_gain.filter_values(CASES / "lpf_case.sp") == pytest.approx((2650.0, 37e-12, 1.36e-12))
+
+
+def test_filter_missing_part_raises():
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.filter_values(CASES / "lpf_no_c2.sp")
+
+
+@pytest.mark.parametrize("text", ["2.65k", "37p", "1meg", "4.7e-12"])
+def test_values(text):
+    expected = {"2.65k": 2650.0, "37p": 37e-12, "1meg": 1e6, "4.7e-12": 4.7e-12}[text]
+    assert loop_gain.value(text) == pytest.approx(expected)
+
+
+def test_garbled_value_raises():
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.value("2.6.5k")
+
+
+# bands that hold a target
+def linear():
+    return ring_tables.read(CASES / "ring_table_linear.txt")
+
+
+def test_holds_every_band_with_its_gain():
+    found = loop_gain.holds(linear(), 5.0e9)
+    assert [hold.code for hold in found] == [0, 1, 2, 3]
+    for hold in found:
+        assert hold.vctrl == pytest.approx(0.315 + (1 / (1 + 0.04 * hold.code) - 1) / 2, abs=1e-6)
+        assert hold.kvco == pytest.approx(1e10 * (1 + 0.04 * hold.code), rel=1e-6)
+
+
+def test_holds_only_inside_the_window():
+    assert [hold.code for hold in loop_gain.holds(linear(), 4.0e9)] == [0]
+    assert loop_gain.holds(linear(), 3.0e9) == []
+
+
+def test_falling_band_raises():
+    table = linear()
+    table.hz[2] = table.hz[2][::-1]
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.holds(table, 5.0e9)
+
+
+def test_narrow_table_raises():
+    table = linear()
+    narrow = dataclasses.replace(table, volts=table.volts[2:], hz=table.hz[:, 2:])
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.holds(narrow, 5.0e9)
+
+
+# spread and its worst cases
+def halved():
+    table = linear()
+    volts = table.volts[None, :]
+    codes = table.codes[:, None]
+    return dataclasses.replace(table, corner="ss", hz=5e9 * (1 + 0.04 * codes) * (1 + 1 * (volts - 0.315)))
+
+
+def test_spread_both_orders():
+    filter_ = (2.65e3, 37e-12, 1.36e-12)
+    icp = {20: 100e-6}
+    first = loop_gain.summary(loop_gain.spread([linear(), halved()], icp, filter_))
+    second = loop_gain.summary(loop_gain.spread([halved(), linear()], icp, filter_))
+    assert first == second
+    assert first["gain_min"] == pytest.approx(100e-6 * 5e9 / 20, rel=1e-6)
+    assert first["gain_max"] == pytest.approx(100e-6 * 1.12e10 / 20, rel=1e-6)
+    assert first["gain_spread_mismatch"] == pytest.approx(2.24 * 1.15 / 0.85, rel=1e-6)
+
+
+def test_spread_without_a_band_raises():
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.spread([linear()], {24: 120e-6}, (2.65e3, 37e-12, 1.36e-12), f_ref=1e9)
+
+
+def test_icp_follows_the_supply():
+    table = dataclasses.replace(linear(), vdd=0.735)
+    rows = loop_gain.spread([table], {20: 100e-6}, (2.65e3, 37e-12, 1.36e-12))
+    lowest = min(hold.kvco for hold in loop_gain.holds(table, 5.0e9))
+    assert rows[0]["gain"][0] == pytest.approx(100e-6 * 1.05 * lowest / 20, rel=1e-9)
+
+
+def test_window_shares():
+    inside = loop_gain.holds(linear(), 5.0e9, shares=(0.44, 0.46))
+    assert [hold.code for hold in inside] == [0]
