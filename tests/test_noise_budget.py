@@ -1,0 +1,377 @@
+"""Noise budget: integration, loop shaping, kicked sensitivity and noise reading"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+import noise_budget as budget  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+F_OUT = 6.0e9
+TT_LOOP = budget.Loop(icp=120e-6, kvco=3.4e9, n=24, r=2.65e3, c1=37e-12, c2=1.36e-12)
+
+
+class FirstOrder:
+    """A loop whose open-loop gain is fc/(j f), so 1/(1 + G) is a first-order high-pass at fc."""
+
+    def __init__(self, fc, n=24):
+        self.fc, self.n = fc, n
+
+    def gain(self, f):
+        return self.fc / (1j * np.asarray(f, dtype=float))
+
+
+# integration
+def test_flat_spectrum():
+    # -100 dBc/Hz from 10 kHz to 100 MHz: sqrt(2e-10 * 99.99e6) rad over 2 pi 6 GHz is 3.7511 ps
+    f = budget.grid()
+    result = budget.jitter(f, np.full(f.shape, 1e-10))
+    assert result == pytest.approx(3.7511e-12, rel=2e-4)
+
+
+def test_falling_spectrum():
+    # A/f^2 integrates to A (1/f1 - 1/f2)
+    f = budget.grid()
+    level = 1e-2
+    expected = np.sqrt(2 * level * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * F_OUT)
+    assert budget.jitter(f, level / f ** 2) == pytest.approx(expected, rel=1e-4)
+
+
+def test_only_the_band_counts():
+    f = budget.grid((1e3, 1e9))
+    inside = budget.jitter(budget.grid(), np.full(budget.grid().shape, 1e-10))
+    assert budget.jitter(f, np.full(f.shape, 1e-10)) == pytest.approx(inside, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["negative", "nan", "short", "narrow", "unequal"])
+def test_garbled_spectrum_fails(bad):
+    f = budget.grid()
+    ssb = np.full(f.shape, 1e-10)
+    if bad == "negative":
+        ssb[5] = -1e-10
+    elif bad == "nan":
+        ssb[5] = np.nan
+    elif bad == "short":
+        f, ssb = f[:1], ssb[:1]
+    elif bad == "narrow":
+        f, ssb = f[10:], ssb[10:]
+    else:
+        ssb = ssb[:-1]
+    with pytest.raises(budget.NoiseError):
+        budget.jitter(f, ssb)
+
+
+# loop shaping
+def test_ring_is_high_passed():
+    # A/f^2 under 1/(1 + fc/jf) is A/(f^2 + fc^2), whose integral is (A/fc)(atan(f2/fc) - atan(f1/fc))
+    f = budget.grid()
+    level, fc = 1e2, 2e6
+    shaped = budget.shape(f, FirstOrder(fc), oscillator=level / f ** 2)["ring"]
+    area = level / fc * (np.arctan(1e8 / fc) - np.arctan(1e4 / fc))
+    assert budget.jitter(f, shaped) == pytest.approx(np.sqrt(2 * area) / (2 * np.pi * F_OUT), rel=1e-4)
+
+
+def test_reference_is_low_passed_and_multiplied():
+    # N^2 L fc^2/(f^2 + fc^2) integrates to N^2 L fc (atan(f2/fc) - atan(f1/fc))
+    f = budget.grid()
+    level, fc, n = 1e-15, 2e6, 24
+    shaped = budget.shape(f, FirstOrder(fc, n), reference=np.full(f.shape, level))["reference"]
+    area = n ** 2 * level * fc * (np.arctan(1e8 / fc) - np.arctan(1e4 / fc))
+    assert budget.jitter(f, shaped) == pytest.approx(np.sqrt(2 * area) / (2 * np.pi * F_OUT), rel=1e-4)
+
+
+def test_pump_in_band():
+    # Far inside the loop the output phase is i 2 pi N / Icp, and L is half its square.
+    f = np.array([1e4, 2e4])
+    density = 1e-24
+    shaped = budget.shape(f, TT_LOOP, pump=np.full(f.shape, density))["pump"]
+    expected = 0.5 * density * (2 * np.pi * TT_LOOP.n / TT_LOOP.icp) ** 2
+    assert shaped == pytest.approx(np.full(f.shape, expected), rel=1e-3)
+
+
+def test_resistor_in_band():
+    # Far inside the loop the resistor's voltage reaches the output as v 2 pi N / (Icp |R + 1/(j w C1)|).
+    f = np.array([1e4, 2e4])
+    density = 4e-17
+    shaped = budget.shape(f, TT_LOOP, resistor=np.full(f.shape, density))["resistor"]
+    branch = np.abs(TT_LOOP.r + 1 / (2j * np.pi * f * TT_LOOP.c1))
+    expected = 0.5 * density * (2 * np.pi * TT_LOOP.n / (TT_LOOP.icp * branch)) ** 2
+    assert shaped == pytest.approx(expected, rel=1e-3)
+
+
+def test_ring_passes_far_out():
+    f = np.array([1e9])
+    assert budget.shape(f, TT_LOOP, oscillator=np.array([1e-15]))["ring"][0] == pytest.approx(1e-15, rel=1e-3)
+
+
+def test_corner_loop(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("RECOLO_CORNER", "ss")
+    loop = budget.corner_loop(3e9)
+    assert loop.r == pytest.approx(1.2 * 2.65e3)
+    assert loop.c1 == pytest.approx(1.2 * 37e-12)
+    assert loop.icp == pytest.approx(120e-6 * 0.665 / 0.70 / 1.2)
+    assert loop.n == 24 and loop.kvco == 3e9
+
+
+# kicked sensitivity
+def kicked_sine(kicks, sensitivity, pattern=80e-15, step=0.5e-12, stop=None):
+    """A 6 GHz sine whose phase jumps at each kick by 2 pi f times sensitivity(phase) times charge.
+
+    Returns the waveform, and each kick's true phase and advance per coulomb.
+    """
+    stop = stop or kicks[-1].time + 2e-9
+    time = np.arange(0, stop, step)
+    jumps, phases, advances = [], [], []
+    total = 0.0
+    for kick in kicks:
+        phase = np.mod(F_OUT * kick.time + total / (2 * np.pi), 1.0)
+        advance = sensitivity(phase)
+        jump = 2 * np.pi * F_OUT * advance * kick.charge
+        phases.append(phase)
+        advances.append(advance)
+        jumps.append(jump)
+        total += jump
+    excess = np.zeros_like(time)
+    for kick, jump in zip(kicks, jumps):
+        excess[time >= kick.time] += jump
+    # alternate the rising edges by a small pattern that follows the cycles, as the divider's load does
+    phase = 2 * np.pi * F_OUT * time + excess
+    wave = 0.35 + 0.35 * np.sin(phase + 2 * np.pi * F_OUT * pattern * np.cos(phase / 2))
+    return time, wave, np.array(phases), np.array(advances)
+
+
+def edges_of(time, wave):
+    return {"rise": measure.crossings(time, wave, 0.35, rising=True),
+            "fall": measure.crossings(time, wave, 0.35, rising=False)}
+
+
+def shape_isf(phase):
+    return 600 * np.sin(2 * np.pi * phase) + 50 * np.cos(4 * np.pi * phase) - 20
+
+
+def test_known_phase_steps():
+    period = 1 / F_OUT
+    kicks, _ = budget.kick_schedule(period)
+    time, wave, phases, advances = kicked_sine(kicks, shape_isf)
+    found, found_advances, fitted, rms = budget.sensitivities(edges_of(time, wave), kicks, period)
+    assert fitted == pytest.approx(period, rel=1e-6)
+    assert rms < 2e-15
+    distance = np.abs(np.mod(found - phases + 0.5, 1.0) - 0.5)
+    assert np.all(distance < 2e-3)
+    assert found_advances == pytest.approx(advances, rel=0.01, abs=0.3)
+
+
+def test_a_delay_reads_negative():
+    period = 1 / F_OUT
+    kicks, _ = budget.kick_schedule(period)
+    time, wave, _, advances = kicked_sine(kicks, lambda phase: -400.0)
+    _, found, _, _ = budget.sensitivities(edges_of(time, wave), kicks, period)
+    assert np.all(found < 0)
+    assert found == pytest.approx(advances, rel=0.01)
+
+
+def test_charge_scales_the_reading():
+    # the same phase steps read from kicks of twice the charge give half the advance per coulomb
+    period = 1 / F_OUT
+    kicks, _ = budget.kick_schedule(period)
+    time, wave, _, advances = kicked_sine(kicks, shape_isf)
+    doubled = [budget.Kick(kick.node, kick.time, 2 * kick.charge) for kick in kicks]
+    _, found, _, _ = budget.sensitivities(edges_of(time, wave), doubled, period)
+    assert found == pytest.approx(advances / 2, rel=0.01, abs=0.3)
+
+
+def test_kick_schedule():
+    kicks, stop = budget.kick_schedule(1 / F_OUT)
+    assert 20 <= len(kicks) <= 50
+    assert all(later.time > earlier.time for earlier, later in zip(kicks, kicks[1:]))
+    assert stop > kicks[-1].time + budget.SETTLE / F_OUT
+    assert {kick.node for kick in kicks} == set(budget.HELD)
+    halved = [kick for kick in kicks if kick.charge < budget.KICK_CHARGE]
+    assert len(halved) == len(budget.HALVED)
+    assert all(kick.charge == pytest.approx(budget.KICK_CHARGE / 2) for kick in halved)
+
+
+def test_flat_waveform_fails():
+    period = 1 / F_OUT
+    kicks, stop = budget.kick_schedule(period)
+    time = np.arange(0, stop, 1e-12)
+    with pytest.raises(measure.MeasurementError):
+        budget.sensitivities(edges_of(time, np.full(time.shape, 0.2)), kicks, period)
+
+
+def test_crowded_kicks_fail():
+    period = 1 / F_OUT
+    kicks = [budget.Kick("n1", 2.5e-9, 4e-15), budget.Kick("n2", 2.5e-9 + period, 4e-15)]
+    time, wave, _, _ = kicked_sine(kicks, shape_isf)
+    with pytest.raises(measure.MeasurementError):
+        budget.sensitivities(edges_of(time, wave), kicks, period)
+
+
+def test_linearity():
+    kicks = [budget.Kick("n1", 1e-9, 4e-15), budget.Kick("n1", 2e-9, 2e-15), budget.Kick("n1", 3e-9, 4e-15)]
+    assert budget.linearity(kicks, np.array([1e5, 0.9e5, 1e5])) == pytest.approx(0.1)
+    assert budget.linearity(kicks, np.array([1e5, 1.2e5, 1e5])) == pytest.approx(0.2)
+
+
+def test_linearity_needs_a_sensitive_phase():
+    kicks = [budget.Kick("n2", 0.5e-9, 4e-15), budget.Kick("n1", 1e-9, 4e-15),
+             budget.Kick("n1", 2e-9, 2e-15), budget.Kick("n1", 3e-9, 4e-15)]
+    with pytest.raises(budget.NoiseError):
+        budget.linearity(kicks, np.array([1e6, 1e4, 1e4, 1e4]))
+
+
+def test_periodic_interpolation():
+    phases = np.array([0.9, 0.1, 0.5])
+    values = np.array([1.0, 3.0, 5.0])
+    assert budget.periodic(phases, values, np.array([0.0, 0.3, 0.95])) == pytest.approx([2.0, 4.0, 1.5])
+
+
+# ring phase noise from device densities
+def spectra_of(devices, count=64, frequency=(6e3, 6e4, 6e5, 6e6, 6e7, 6e9)):
+    """Spectra with each device's (node, flicker at 1 Hz, white) the same at every bias point."""
+    frequency = np.array(frequency)
+    densities = {node: [] for node in budget.HELD}
+    for _ in range(count):
+        for node in budget.HELD:
+            parts = {}
+            for name, (where, flicker, white) in devices.items():
+                if node in where:
+                    parts[name] = (flicker / frequency, np.full(frequency.shape, white))
+            densities[node].append(parts)
+    return budget.Spectra(frequency, densities)
+
+
+def test_white_noise_on_a_constant_sensitivity():
+    # S_x' = W h^2, so L = (f0/f)^2 W h^2 / 2
+    f = budget.grid()
+    spectra = spectra_of({"n.xring.na": (("n1",), 0.0, 1e-22)})
+    signs = budget.device_signs(spectra, {})
+    points = (np.arange(64) + 0.5) / 64
+    sensitivity = {node: (np.array([0.0, 0.5]), np.array([3e4, 3e4])) for node in budget.HELD}
+    flicker, thermal, _, _ = budget.ring_phase_noise(spectra, signs, sensitivity, points, f)
+    assert thermal == pytest.approx(0.5 * (F_OUT / f) ** 2 * 1e-22 * 9e8, rel=1e-9)
+    assert np.all(flicker < 1e-6 * thermal)
+
+
+def test_flicker_needs_a_mean_sensitivity():
+    # A sensitivity with no mean converts no flicker; with a mean h0, L = (f0/f)^2 h0^2 K/f / 2.
+    f = budget.grid()
+    spectra = spectra_of({"n.xring.na": (("n1",), 1e-16, 0.0)})
+    signs = budget.device_signs(spectra, {})
+    points = (np.arange(64) + 0.5) / 64
+    grid = np.arange(32) / 32
+    for mean in (0.0, 2e4):
+        sensitivity = {node: (grid, mean + 5e4 * np.sin(2 * np.pi * grid)) for node in budget.HELD}
+        flicker, thermal, _, slope = budget.ring_phase_noise(spectra, signs, sensitivity, points, f)
+        scale = 0.5 * (F_OUT / f) ** 2 * 1e-16 / f
+        assert np.allclose(flicker / scale, mean ** 2, rtol=1e-3, atol=1e-3)
+        if mean:
+            assert slope == pytest.approx(-1, abs=1e-6)
+
+
+def test_a_device_between_equal_sensitivities_cancels():
+    # Its current leaves one node and enters the other, so equal sensitivities give no noise.
+    f = budget.grid()
+    spectra = spectra_of({"n.xring.nn1": (("n1", "tail"), 1e-16, 1e-22)})
+    signs = budget.device_signs(spectra, {"nn1": ("n1", "n3", "tail")})
+    assert signs["n.xring.nn1"] == {"n1": -1.0, "tail": 1.0}
+    points = (np.arange(64) + 0.5) / 64
+    equal = {node: (np.array([0.0, 0.5]), np.array([3e4, 3e4])) for node in budget.HELD}
+    flicker, thermal, _, _ = budget.ring_phase_noise(spectra, signs, equal, points, f)
+    assert np.all(thermal == 0) and np.all(flicker < 1e-30)
+    apart = dict(equal, tail=(np.array([0.0, 0.5]), np.array([-3e4, -3e4])))
+    flicker, thermal, _, _ = budget.ring_phase_noise(spectra, signs, apart, points, f)
+    assert thermal == pytest.approx(0.5 * (F_OUT / f) ** 2 * 1e-22 * 36e8, rel=1e-9)
+
+
+def test_signs():
+    spectra = spectra_of({"n.xring.na": (("n2",), 0.0, 1e-22),
+                          "n.xb0.nm0": (("n1", "n2", "n3"), 0.0, 1e-26)})
+    signs = budget.device_signs(spectra, {"na": ("n2", "n1", "vdd")})
+    assert signs["n.xring.na"] == {"n2": 1.0}
+    assert signs["n.xb0.nm0"] == {"n1": 1.0, "n2": 1.0, "n3": 1.0}
+
+
+def test_a_direct_device_reaching_a_third_node_fails():
+    spectra = spectra_of({"n.xring.nn1": (("n1", "n2", "tail"), 0.0, 1e-22)})
+    with pytest.raises(budget.NoiseError):
+        budget.device_signs(spectra, {"nn1": ("n1", "n3", "tail")})
+
+
+# ngspice noise files
+def test_read_noise():
+    frequency, parts = budget.read_noise(CASES / "noise_spectrum.txt")
+    assert frequency == pytest.approx([1e6, 1e7])
+    flicker, white = parts["n.xring.nn1"]
+    assert flicker == pytest.approx([9e-24, 9e-25])
+    assert white == pytest.approx([16e-24, 16e-24])
+    assert parts["r.xbias.rset"][1] == pytest.approx([1e-24, 1e-24])
+    assert parts["r.xbias.rset"][0] == pytest.approx([0, 0])
+
+
+def test_pump_density_scales_with_the_pulse():
+    # white by the share, flicker by its square
+    share = 0.01
+    f = np.array([1e6, 1e7])
+    density = budget.pump_density(CASES / "noise_spectrum.txt", share, f)
+    expected = share * np.array([17e-24, 17e-24]) + share ** 2 * np.array([9e-24, 9e-25])
+    assert density == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["noise_spectrum_cut.txt", "noise_spectrum_unknown.txt", "noise_missing.txt",
+                                  "wrdata_good.txt"])
+def test_bad_noise_file_fails(name):
+    with pytest.raises(budget.NoiseError):
+        budget.read_noise(CASES / name)
+
+
+# netlist reading
+RING = """* test ring
+.subckt ring vctrl b0 b1 b2 b3 b4 b5 en out vdd vss
+Np1 n1 n3 vdd vdd pmos_slvt l=115n nfin=4
+Nn1 n1 n3 tail vss nmos_slvt l=115n nfin=4
+Np2 n2 n1 vdd vdd pmos_slvt l=115n nfin=4
+Nn2 n2 n1 tail vss nmos_slvt l=115n nfin=4
+Np3 n3 n2 vdd vdd pmos_slvt l=115n nfin=4
+Nn3 n3 n2 tail vss nmos_slvt l=115n nfin=4
+Ntail tail vctrl vss vss nmos_slvt l=20n nfin=4 ; tail
+.ends
+"""
+
+
+def test_ring_netlist():
+    ports = budget.ring_ports(RING)
+    assert ports == ["vctrl", "b0", "b1", "b2", "b3", "b4", "b5", "en", "out", "vdd", "vss"]
+    assert budget.ring_instance(ports) == "Xring vctrl b0 b1 b2 b3 b4 b5 en out vdd 0 ring"
+    devices = budget.ring_devices(RING)
+    assert devices["nn1"] == ("n1", "n3", "tail")
+    assert devices["ntail"] == ("tail", "vctrl", "vss")
+
+
+def test_a_new_ring_port_fails():
+    text = RING.replace("en out vdd vss", "en trim out vdd vss")
+    with pytest.raises(budget.NoiseError):
+        budget.ring_instance(budget.ring_ports(text))
+
+
+def test_a_ring_without_its_tail_fails():
+    with pytest.raises(budget.NoiseError):
+        budget.ring_devices(RING.replace("tail", "foot"))
+
+
+def test_no_ring_fails():
+    with pytest.raises(budget.NoiseError):
+        budget.ring_ports(RING.replace(".subckt ring", ".subckt oscillator"))
+
+
+def test_pulse_width():
+    time = np.linspace(0, 10e-9, 10001)
+    signal = np.where((time > 5e-9) & (time < 5.041e-9), 0.7, 0.0)
+    assert budget.pulse_width(time, signal, 0.35, 4.9e-9) == pytest.approx(41e-12, abs=2e-12)
+    with pytest.raises(measure.MeasurementError):
+        budget.pulse_width(time, signal, 0.35, 6e-9)
