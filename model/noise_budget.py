@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Noise budget at 6.0 GHz"""
 
+import argparse
 import os
 import re
 import resource
@@ -31,7 +32,7 @@ STAGES = ("n1", "n2", "n3")
 TAIL = "tail"
 HELD = STAGES + (TAIL,)
 RING_CELLS = ["ring", "prescaler", "counter", "dcc_input", "INVx2_ASAP7_75t_R"]
-PUMP_CELLS = ["refbuf", "pfd", "pump", "bias", "lpf", "INVx2_ASAP7_75t_R"]
+PUMP_CELLS = ["refbuf", "pfd", "pump", "bias", "INVx2_ASAP7_75t_R"]
 
 # kick run, times in ring cycles unless named otherwise
 KICK_CHARGE = 4e-15
@@ -201,14 +202,6 @@ def kick_source(name, node, kicks):
                             (start + 2 * KICK_RISE + KICK_FLAT, 0)):
             points.append(f"{time:.6e} {value:.6e}")
     return f"I{name} 0 {node} pwl({' '.join(points)})"
-
-
-@dataclass
-class Sensitivity:
-    node: str
-    phase: np.ndarray
-    advance: np.ndarray
-    charge: np.ndarray
 
 
 def settled_offsets(edges, kicks, period, start=FIT_FROM, settle=SETTLE, pattern=PATTERN):
@@ -632,25 +625,110 @@ def pump_noise_deck(vctrl, sink):
     return "\n".join(lines) + "\n"
 
 
-def reset_deck(vctrl, stop=6e-9, edges=(1e-9, 5e-9)):
-    """refbuf, PFD and pump through two aligned reference and fb edges."""
-    period = edges[1] - edges[0]
+EDGE_NETS = ("ref", "ref_buf", "fb", "up", "upb", "dn", "dnb")
+EDGE_CHAINS = (("ref", "xrefbuf.mid", "ref_buf", "xpfd.up_latch", "xpfd.up_drive", "upb"),
+               ("fb", "xpfd.dn_latch", "xpfd.dn_drive", "dn"))
+ALIGNED = (1e-9, 5e-9)
+
+
+def internal_nodes(text, cells=("refbuf", "pfd")):
+    """Flattened names of the nodes inside the named subcircuits, ports and rails left out."""
+    bodies = sim.subcircuits(text)
+    found = []
+    for cell in cells:
+        if cell not in bodies:
+            raise NoiseError(f"no {cell} subcircuit in the netlist")
+        lines = re.sub(r"\n\+", " ", bodies[cell]).splitlines()
+        ports = set(lines[0].lower().split()[2:])
+        for line in lines[1:]:
+            word = re.split(r"\s[$;]", line)[0].split()
+            if not word or word[0][0] not in "nNcCrR":
+                continue
+            terminals = word[1:5] if word[0][0] in "nN" else word[1:3]
+            for node in terminals:
+                node = node.lower()
+                name = f"x{cell}.{node}"
+                if node not in ports and node not in ("0", "vss", "vdd") and name not in found:
+                    found.append(name)
+    return found
+
+
+def reset_deck(vctrl, nodes, stop=6e-9):
+    """refbuf, PFD and pump through two aligned reference and fb edges, every node saved."""
+    period = ALIGNED[1] - ALIGNED[0]
     lines = [f"Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
-             f"Vref ref_source 0 pulse(0 {{vdd}} {edges[0]:.4g} 20p 20p {period / 2:.4g} {period:.4g})",
+             f"Vref ref_source 0 pulse(0 {{vdd}} {ALIGNED[0]:.4g} 20p 20p {period / 2:.4g} {period:.4g})",
              "Rref ref_source ref 50",
-             f"Vfb fb_in 0 pulse({{vdd}} 0 {edges[0]:.4g} 20p 20p {period / 2:.4g} {period:.4g})",
+             f"Vfb fb_in 0 pulse({{vdd}} 0 {ALIGNED[0]:.4g} 20p 20p {period / 2:.4g} {period:.4g})",
              "Xfb 0 vdd fb_in fb INVx2_ASAP7_75t_R",
              "Xrefbuf ref ref_buf vdd 0 refbuf",
              "Xpfd ref_buf fb up upb dn dnb vdd 0 pfd",
              f"Vctrl vctrl 0 {vctrl:.6f}"]
     lines += pump_controls(PUMP_AT_N24)
     lines += pump_block()
-    lines += [f"Cw{net} {net} 0 {{cwire}}" for net in ("ref", "ref_buf", "fb", "up", "upb", "dn", "dnb")]
-    lines += [".options method=trap", ".save v(up) v(dn) v(ref_buf) v(fb)",
-              f".tran 2p {stop:.4g} 0 2p uic",
+    lines += [f"Cw{net} {net} 0 {{cwire}}" for net in EDGE_NETS]
+    probes = " ".join(f"v({node})" for node in EDGE_NETS + tuple(nodes))
+    lines += [".options method=trap", f".save {probes}",
+              f".tran 1p {stop:.4g} 0 1p uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata reset.txt v(up) v(dn) v(ref_buf) v(fb)", ".endc"]
+              f"wrdata reset.txt {probes}", ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def edge_times(data, vdd, chains=EDGE_CHAINS, after=ALIGNED[1] - 0.1e-9):
+    """Each chain node's first crossing after the one before it, from the aligned edge on."""
+    found = {}
+    for chain in chains:
+        previous = after
+        for node in chain:
+            name = f"v({node})"
+            if name not in data:
+                raise NoiseError(f"the reset run saved no {name}")
+            both = np.concatenate([measure.crossings(data["time"], data[name], vdd / 2, rising=edge)
+                                   for edge in (True, False)])
+            both = np.sort(both[both > previous])
+            if both.size == 0:
+                raise measure.MeasurementError(f"{node} does not switch after {previous * 1e9:.4f} ns")
+            found[node] = previous = float(both[0])
+    return found
+
+
+def edge_noise_deck(nodes, levels, switching, vctrl):
+    """refbuf, PFD and pump frozen at the moment each switching node crosses vdd/2.
+
+    Every node of refbuf and the PFD is held at its level at that moment, so the noise
+    current into the switching node comes only from the devices on it.
+    """
+    held = list(EDGE_NETS) + list(nodes)
+    lines = ["Vdd vdd 0 dc {vdd} ac 1", f"Vctrl vctrl 0 {vctrl:.6f}"]
+    lines += pump_controls(PUMP_AT_N24)
+    lines += ["Xrefbuf ref ref_buf vdd 0 refbuf", "Xpfd ref_buf fb up upb dn dnb vdd 0 pfd"]
+    lines += pump_block()
+    for index, node in enumerate(held):
+        lines += [f"Vhold{index} hold{index} 0 {levels[switching[0]][node]:.6f}",
+                  f"Vsense{index} hold{index} {node} 0",
+                  f"Hsense{index} sense{index} 0 Vsense{index} 1"]
+    lines += [".control", "set filetype=ascii"]
+    for number, node in enumerate(switching):
+        lines += [f"alter Vhold{index} dc = {levels[node][other]:.6f}" for index, other in enumerate(held)]
+        index = held.index(node)
+        lines += ["op", f"let edge_current_{number} = i(Vsense{index})", f"print edge_current_{number}",
+                  f"noise v(sense{index}) Vdd dec 5 {BAND[0] / 10:.6g} {BAND[1] * 10:.6g} 1",
+                  "setplot noise1", f"write edge_{number}.raw", "destroy all"]
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_timing(f, flicker, white, window, current, f_ref=F_REF):
+    """Timing noise density of one edge (s^2/Hz), sampled once a reference period.
+
+    Noise charge gathered while the node slews for the window moves the crossing by
+    charge over current. White noise gives a variance of white window / (2 current^2)
+    an edge, spread over f_ref/2; slow flicker moves every edge alike.
+    """
+    if current == 0 or window <= 0:
+        raise NoiseError("an edge needs a slewing current and a positive window")
+    return (window / current) ** 2 * np.asarray(flicker) + np.asarray(white) * window / (current ** 2 * f_ref)
 
 
 def pulse_width(time, signal, level, after):
@@ -666,12 +744,11 @@ def pulse_width(time, signal, level, after):
     return float(falls[0] - rises[0])
 
 
-def reset_width(path, vdd, after):
+def reset_width(data, vdd, after):
     """The PFD's reset pulse: the shorter of the up and dn pulses on the aligned edges."""
-    data = sim.read_wrdata(path)
     for name in ("time", "v(up)", "v(dn)"):
         if name not in data:
-            raise NoiseError(f"{path}: no {name}")
+            raise NoiseError(f"the reset run saved no {name}")
     return min(pulse_width(data["time"], data[name], vdd / 2, after) for name in ("v(up)", "v(dn)"))
 
 
@@ -750,6 +827,7 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     code, vctrl and kvco may come from a bench that has already found them; otherwise
     the band nearest 6.0 GHz at vmid is found, then the vctrl and gain for 6.0 GHz.
     """
+    started = cpu_minutes()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_name()
@@ -800,15 +878,41 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     if "sink_gate" not in found:
         raise NoiseError("the idle pump run printed no sink gate level")
     sim.run(sim.deck("pump noise", pump_noise_deck(vctrl, found["sink_gate"]), PUMP_CELLS), folder, "pump_noise")
-    sim.run(sim.deck("PFD reset pulse", reset_deck(vctrl), PUMP_CELLS), folder, "reset")
-    reset = reset_width(folder / "reset.txt", vdd, 4.9e-9)
+    nodes = internal_nodes(sim.netlist(PUMP_CELLS))
+    sim.run(sim.deck("PFD reset pulse", reset_deck(vctrl, nodes), PUMP_CELLS), folder, "reset")
+    data = sim.read_wrdata(folder / "reset.txt")
+    reset = reset_width(data, vdd, ALIGNED[1] - 0.1e-9)
     pump = pump_density(folder / "pump_noise.raw", reset * F_REF, f)
+
+    # freeze refbuf and the PFD at each edge of the reference and fb paths
+    crossing = edge_times(data, vdd)
+    switching = [node for chain in EDGE_CHAINS for node in chain[1:]]
+    levels = {node: {other: float(np.interp(crossing[node], data["time"], data[f"v({other})"]))
+                     for other in EDGE_NETS + tuple(nodes)} for node in switching}
+    say(f"{corner}: edge noise at {len(switching)} switching nodes of refbuf and the PFD")
+    log = sim.run(sim.deck("edge noise", edge_noise_deck(nodes, levels, switching, vctrl), PUMP_CELLS),
+                  folder, "edge_noise")
+    found = sim.measures(log)
+    edges_x = np.zeros(f.shape)
+    for chain in EDGE_CHAINS:
+        for before, node in zip(chain, chain[1:]):
+            number = switching.index(node)
+            current = found.get(f"edge_current_{number}")
+            if current is None:
+                raise NoiseError(f"the edge noise run printed no current for {node}")
+            frequency, parts = read_noise(folder / f"edge_{number}.raw")
+            flicker = sum(slow for slow, _ in parts.values())
+            white = sum(fast for _, fast in parts.values())
+            edges_x += edge_timing(f, np.interp(np.log(f), np.log(frequency), flicker),
+                                   white[-1], crossing[node] - crossing[before], current)
+    edges = 0.5 * (2 * np.pi * F_REF) ** 2 * edges_x
 
     # shape each source by the loop at this corner
     loop = corner_loop(kvco)
     resistor = np.full(f.shape, 4 * BOLTZMANN * kelvin * loop.r)
     reference = np.full(f.shape, 10 ** (REFERENCE_FLOOR_DBC / 10))
     shaped = shape(f, loop, pump=pump, resistor=resistor, reference=reference)
+    shaped["edges"] = shape(f, loop, reference=edges)["reference"]
     shaped["ring flicker"] = shape(f, loop, oscillator=ring_flicker)["ring"]
     shaped["ring thermal"] = shape(f, loop, oscillator=ring_thermal)["ring"]
     total = sum(shaped.values())
@@ -824,18 +928,20 @@ def budget(folder, code=None, vctrl=None, kvco=None):
         "jitter_ring_thermal_ps": jitters["ring thermal"],
         "jitter_resistor_ps": jitters["resistor"],
         "jitter_pump_ps": jitters["pump"],
+        "jitter_edges_ps": jitters["edges"],
         "jitter_reference_ps": jitters["reference"],
-        "ring_free_1mhz_dbc": float(dbc(ring_flicker[at] + ring_thermal[at])),
-        "ring_flicker_corner_khz": float(_corner(f, ring_flicker, ring_thermal) / 1e3),
-        "output_1mhz_dbc": float(dbc(total[at])),
-        "band_code": code,
-        "vctrl_v": vctrl,
-        "kvco_ghz_per_v": kvco / 1e9,
-        "bandwidth_mhz": response.bandwidth_hz / 1e6,
-        "reset_ps": reset * 1e12,
-        "kick_linearity_pct": change * 100,
-        "edge_fit_fs": rms * 1e15,
-        "flicker_slope": slope,
+        "noise_ring_free_1mhz_dbc": float(dbc(ring_flicker[at] + ring_thermal[at])),
+        "noise_ring_flicker_corner_khz": float(_corner(f, ring_flicker, ring_thermal) / 1e3),
+        "noise_output_1mhz_dbc": float(dbc(total[at])),
+        "noise_band_code": code,
+        "noise_vctrl_v": vctrl,
+        "noise_kvco_ghz_per_v": kvco / 1e9,
+        "noise_bandwidth_mhz": response.bandwidth_hz / 1e6,
+        "noise_reset_ps": reset * 1e12,
+        "noise_kick_linearity_pct": change * 100,
+        "noise_edge_fit_fs": rms * 1e15,
+        "noise_flicker_slope": slope,
+        "noise_cpu_min": cpu_minutes() - started,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -854,18 +960,20 @@ def _corner(f, flicker, thermal):
 
 ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, "
             "so this jitter comes from .noise at bias points of the cycle and kicked sensitivities")
-LEFT_OUT = ("left out: edge noise of refbuf and the PFD, the ring's output buffer, the duty corrector "
-            "and outbuf")
-SOURCES = ("ring flicker", "ring thermal", "resistor", "pump", "reference")
+LEFT_OUT = ("left out: the dividers' edge noise, the PFD's reset path (it ends up and dn together), "
+            "the ring's output buffer, the duty corrector and outbuf")
+SOURCES = ("ring flicker", "ring thermal", "resistor", "pump", "edges", "reference")
+LABELS = {"resistor": "filter resistor", "pump": "pump and bias", "edges": "refbuf and PFD edges",
+          "reference": "reference floor (assumed)"}
 
 
-def report(result, cpu):
+def report(result):
+    """Print the notes that go with the figures, then the figures as 'name = number'."""
     print(f"noise: {ESTIMATE}")
     print(f"noise: {LEFT_OUT}")
     print(f"noise: reference floor assumed at {REFERENCE_FLOOR_DBC:g} dBc/Hz at {F_REF / 1e6:g} MHz")
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_min = {cpu:.3f}")
 
 
 def plot(result, path):
@@ -874,12 +982,13 @@ def plot(result, path):
     import matplotlib.pyplot as plt
 
     f = result.frequency
+    total = sum(result.shaped.values())
+    free = result.free_running["ring flicker"] + result.free_running["ring thermal"]
     figure, axes = plt.subplots(figsize=(8, 5.5))
     for name in SOURCES:
-        axes.semilogx(f, dbc(result.shaped[name]), label=f"{name}, {result.jitter_ps[name]:.3f} ps")
-    axes.semilogx(f, dbc(sum(result.shaped.values())), "k", linewidth=2,
-                  label=f"total, {result.jitter_ps['total']:.3f} ps rms")
-    free = result.free_running["ring flicker"] + result.free_running["ring thermal"]
+        axes.semilogx(f, dbc(result.shaped[name]),
+                      label=f"{LABELS.get(name, name)}, {result.jitter_ps[name]:.3f} ps")
+    axes.semilogx(f, dbc(total), "k", linewidth=2, label=f"total, {result.jitter_ps['total']:.3f} ps rms")
     axes.semilogx(f, dbc(free), "k:", label="ring free-running")
     for limit in BAND:
         axes.axvline(limit, color="grey", linestyle="--")
@@ -887,7 +996,7 @@ def plot(result, path):
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.set_title(f"Estimated phase noise at {F_OUT / 1e9:.1f} GHz, {result.corner}, by source\n"
                    f"(schematic: .noise at bias points and kicked sensitivities, not a noise simulation)")
-    axes.set_ylim(max(dbc(sum(result.shaped.values())).min() - 40, -200), dbc(free).max() + 5)
+    axes.set_ylim(max(dbc(total).min() - 50, -200), dbc(free).max() + 5)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
@@ -899,17 +1008,25 @@ def plot(result, path):
     plt.close(figure)
 
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser(description="estimated phase noise and jitter at 6.0 GHz")
+    parser.add_argument("--folder", help="run folder (default build/noise/CORNER)")
+    parser.add_argument("--plot", help="PNG to draw (default doc/phase_noise_CORNER.png outside signoff)")
+    parser.add_argument("--no-plot", action="store_true")
+    options = parser.parse_args(arguments)
+
     corner = corner_name()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "noise" / corner)
+    inside = bool(os.environ.get("SIGNOFF_DIR"))
+    folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "noise" / corner)
     result = budget(folder)
-    report(result, cpu_minutes())
-    if not os.environ.get("SIGNOFF_DIR"):
-        path = ROOT / "doc" / f"phase_noise_{corner}.png"
+    report(result)
+    print(f"cpu_min = {cpu_minutes():.3f}")
+    path = options.plot or (None if inside else ROOT / "doc" / f"phase_noise_{corner}.png")
+    if path and not options.no_plot:
         plot(result, path)
-        say(f"drew {path.relative_to(ROOT)}")
+        say(f"drew {path}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

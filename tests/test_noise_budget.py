@@ -375,3 +375,54 @@ def test_pulse_width():
     assert budget.pulse_width(time, signal, 0.35, 4.9e-9) == pytest.approx(41e-12, abs=2e-12)
     with pytest.raises(measure.MeasurementError):
         budget.pulse_width(time, signal, 0.35, 6e-9)
+
+
+# edge noise of refbuf and the PFD
+def test_edge_timing():
+    # white: variance W tau/(2 I^2) an edge, spread as 2 sigma^2/f_ref; flicker: (tau/I)^2 K/f
+    f = np.array([1e4, 1e6])
+    white, flicker, window, current = 4e-24, 1e-16 / f, 8e-12, 50e-6
+    density = budget.edge_timing(f, flicker, white, window, current)
+    sigma2 = white * window / (2 * current ** 2)
+    expected = 2 * sigma2 / 250e6 + (window / current) ** 2 * flicker
+    assert density == pytest.approx(expected, rel=1e-12)
+    assert budget.edge_timing(f, flicker, white, window, -current) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(budget.NoiseError):
+        budget.edge_timing(f, flicker, white, window, 0.0)
+
+
+def test_internal_nodes():
+    text = """.subckt refbuf in out vdd vss
+Nin_p mid in vdd vdd pmos_lvt l=20n nfin=3
+Nin_n mid in vss vss nmos_lvt l=20n nfin=2
+Nout_p out mid vdd vdd pmos_lvt l=20n nfin=9
+Cwmid mid vss {cwire}
+.ends
+.subckt pfd ref fb up upb dn dnb vdd vss
+Na up ref stack vss nmos_lvt l=20n nfin=2
+Nb stack fb vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+    assert budget.internal_nodes(text) == ["xrefbuf.mid", "xpfd.stack"]
+    with pytest.raises(budget.NoiseError):
+        budget.internal_nodes(text.replace(".subckt pfd", ".subckt detector"))
+
+
+def test_edge_times():
+    # each node's first crossing after the one before it, either direction
+    time = np.linspace(4.5e-9, 5.5e-9, 100001)
+
+    def step(at, rising=True):
+        wave = 0.7 / (1 + np.exp(-(time - at) / 2e-12))
+        return wave if rising else 0.7 - wave
+
+    data = {"time": time, "v(a)": step(5.0e-9), "v(b)": step(5.008e-9, rising=False), "v(c)": step(5.015e-9)}
+    found = budget.edge_times(data, 0.7, chains=(("a", "b", "c"),), after=4.9e-9)
+    assert found["a"] == pytest.approx(5.0e-9, abs=1e-14)
+    assert found["b"] == pytest.approx(5.008e-9, abs=1e-14)
+    assert found["c"] == pytest.approx(5.015e-9, abs=1e-14)
+    with pytest.raises(budget.NoiseError):
+        budget.edge_times(data, 0.7, chains=(("a", "d"),), after=4.9e-9)
+    late = dict(data, **{"v(c)": step(4.95e-9)})
+    with pytest.raises(measure.MeasurementError):
+        budget.edge_times(late, 0.7, chains=(("a", "b", "c"),), after=4.9e-9)

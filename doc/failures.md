@@ -77,3 +77,16 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | Model: the test named on the command line did not run in Icarus | Icarus compares strings in a case statement wrongly | Tests and cases are chosen by if |
 | Model: the two-way ramp is too slow for CI in Icarus | Icarus spends about 90 us on each event's arithmetic | Moving the trajectory's origin instead of re-deriving it made Icarus 1.7 times faster; the model rows run in Verilator |
 | Logic bench: with the ring made 50% faster the fallback case locked again instead of searching | Below vlo the model continues each tuning curve with its end slope, so vctrl near 0 V reached the target after four drift steps | The case makes the ring 80% faster, beyond what drift can follow within eight windows |
+
+## Noise budget
+
+The random jitter estimate is made by `model/noise_budget.py`, run alone at each corner. Each row names the corner of the run where the failure was met.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first kicks (1 fC at six phases a sixth of a cycle apart) all read as small delays, 0.16 to 0.47 ps, at tt | The stages are a third of a cycle apart, so six evenly spaced phases hit every stage near the zero crossings of its sensitivity | The stage kicks step by a 24th of a cycle, so the three stages interleave, and each kick's phase is measured from the output edges |
+| The ring's period alternated by 0.37 ps from cycle to cycle, more than the shift of a 1 fC kick (tt) | The prescaler's load on the ring output changes from cycle to cycle | Kicks of 4 fC, which shift the edges by up to 2.5 ps, and a fit that carries a pattern over the cycle number modulo 4. The edge fit's rms is 5 to 7 fs |
+| The halved kick read 15% off its full twin at tt | The kicks' own shifts had moved the ring's phase by a fifth of a cycle, so the pair fell where the sensitivity is small and steep | Each halved kick sits between two full ones at the same phase, at two phases a quarter cycle apart, and only a pair whose shift is at least half the largest is judged. Within 1.3%, 3.0% and 0.6% at tt, ss and ff |
+| Each .noise analysis of the frozen ring took 3.8 s at tt | The loads' TSPC nodes sent every operating point through gmin and source stepping | The frozen deck holds the ring alone. With its stage nodes and tail held, the loads reach no held node. About 0.4 s an analysis |
+| Signing each device's charge by its own terminals failed at tt | The band bits' kit drivers reach all three stage nodes through the bank switches' gates | A device that does not sit between two held nodes injects with one sign into every node it reaches |
+| The pump's operating point with up and dn both on was undefined at tt | With both currents steered to vctrl, the replica node has no DC path and the servo holds nothing | The sink gate is held at the level that the servo holds while the pump is idle |
