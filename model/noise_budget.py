@@ -998,7 +998,7 @@ def plot(result, path):
                    f"(schematic: .noise at bias points and kicked sensitivities, not a noise simulation)")
     axes.set_ylim(max(dbc(total).min() - 50, -200), dbc(free).max() + 5)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8, loc="lower left")
+    axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
     figure.savefig(path, dpi=110, metadata={
         "Title": f"Estimated phase noise at 6.0 GHz, {result.corner}",
