@@ -15,6 +15,11 @@ F_OUT = 6.0e9
 TT_LOOP = budget.Loop(icp=120e-6, kvco=3.4e9, n=24, r=2.65e3, c1=37e-12, c2=1.36e-12)
 
 
+def near(value, rel=1e-6, abs=0.0):
+    """pytest.approx without its default absolute tolerance, which would swallow picoseconds."""
+    return pytest.approx(value, rel=rel, abs=abs)
+
+
 class FirstOrder:
     """A loop whose open-loop gain is fc/(j f), so 1/(1 + G) is a first-order high-pass at fc."""
 
@@ -30,7 +35,7 @@ def test_flat_spectrum():
     # -100 dBc/Hz from 10 kHz to 100 MHz: sqrt(2e-10 * 99.99e6) rad over 2 pi 6 GHz is 3.7511 ps
     f = budget.grid()
     result = budget.jitter(f, np.full(f.shape, 1e-10))
-    assert result == pytest.approx(3.7511e-12, rel=2e-4)
+    assert result == near(3.7511e-12, rel=2e-4)
 
 
 def test_falling_spectrum():
@@ -38,13 +43,13 @@ def test_falling_spectrum():
     f = budget.grid()
     level = 1e-2
     expected = np.sqrt(2 * level * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * F_OUT)
-    assert budget.jitter(f, level / f ** 2) == pytest.approx(expected, rel=1e-4)
+    assert budget.jitter(f, level / f ** 2) == near(expected, rel=1e-4)
 
 
 def test_only_the_band_counts():
     f = budget.grid((1e3, 1e9))
     inside = budget.jitter(budget.grid(), np.full(budget.grid().shape, 1e-10))
-    assert budget.jitter(f, np.full(f.shape, 1e-10)) == pytest.approx(inside, rel=1e-3)
+    assert budget.jitter(f, np.full(f.shape, 1e-10)) == near(inside, rel=1e-3)
 
 
 @pytest.mark.parametrize("bad", ["negative", "nan", "short", "narrow", "unequal"])
@@ -72,7 +77,7 @@ def test_ring_is_high_passed():
     level, fc = 1e2, 2e6
     shaped = budget.shape(f, FirstOrder(fc), oscillator=level / f ** 2)["ring"]
     area = level / fc * (np.arctan(1e8 / fc) - np.arctan(1e4 / fc))
-    assert budget.jitter(f, shaped) == pytest.approx(np.sqrt(2 * area) / (2 * np.pi * F_OUT), rel=1e-4)
+    assert budget.jitter(f, shaped) == near(np.sqrt(2 * area) / (2 * np.pi * F_OUT), rel=1e-4)
 
 
 def test_reference_is_low_passed_and_multiplied():
@@ -81,7 +86,7 @@ def test_reference_is_low_passed_and_multiplied():
     level, fc, n = 1e-15, 2e6, 24
     shaped = budget.shape(f, FirstOrder(fc, n), reference=np.full(f.shape, level))["reference"]
     area = n ** 2 * level * fc * (np.arctan(1e8 / fc) - np.arctan(1e4 / fc))
-    assert budget.jitter(f, shaped) == pytest.approx(np.sqrt(2 * area) / (2 * np.pi * F_OUT), rel=1e-4)
+    assert budget.jitter(f, shaped) == near(np.sqrt(2 * area) / (2 * np.pi * F_OUT), rel=1e-4)
 
 
 def test_pump_in_band():
@@ -90,7 +95,7 @@ def test_pump_in_band():
     density = 1e-24
     shaped = budget.shape(f, TT_LOOP, pump=np.full(f.shape, density))["pump"]
     expected = 0.5 * density * (2 * np.pi * TT_LOOP.n / TT_LOOP.icp) ** 2
-    assert shaped == pytest.approx(np.full(f.shape, expected), rel=1e-3)
+    assert shaped == near(np.full(f.shape, expected), rel=1e-3)
 
 
 def test_resistor_in_band():
@@ -100,21 +105,21 @@ def test_resistor_in_band():
     shaped = budget.shape(f, TT_LOOP, resistor=np.full(f.shape, density))["resistor"]
     branch = np.abs(TT_LOOP.r + 1 / (2j * np.pi * f * TT_LOOP.c1))
     expected = 0.5 * density * (2 * np.pi * TT_LOOP.n / (TT_LOOP.icp * branch)) ** 2
-    assert shaped == pytest.approx(expected, rel=1e-3)
+    assert shaped == near(expected, rel=1e-3)
 
 
 def test_ring_passes_far_out():
     f = np.array([1e9])
-    assert budget.shape(f, TT_LOOP, oscillator=np.array([1e-15]))["ring"][0] == pytest.approx(1e-15, rel=1e-3)
+    assert budget.shape(f, TT_LOOP, oscillator=np.array([1e-15]))["ring"][0] == near(1e-15, rel=1e-3)
 
 
 def test_corner_loop(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("RECOLO_CORNER", "ss")
     loop = budget.corner_loop(3e9)
-    assert loop.r == pytest.approx(1.2 * 2.65e3)
-    assert loop.c1 == pytest.approx(1.2 * 37e-12)
-    assert loop.icp == pytest.approx(120e-6 * 0.665 / 0.70 / 1.2)
+    assert loop.r == near(1.2 * 2.65e3)
+    assert loop.c1 == near(1.2 * 37e-12)
+    assert loop.icp == near(120e-6 * 0.665 / 0.70 / 1.2)
     assert loop.n == 24 and loop.kvco == 3e9
 
 
@@ -159,11 +164,11 @@ def test_known_phase_steps():
     kicks, _ = budget.kick_schedule(period)
     time, wave, phases, advances = kicked_sine(kicks, shape_isf)
     found, found_advances, fitted, rms = budget.sensitivities(edges_of(time, wave), kicks, period)
-    assert fitted == pytest.approx(period, rel=1e-6)
+    assert fitted == near(period, rel=1e-6)
     assert rms < 2e-15
     distance = np.abs(np.mod(found - phases + 0.5, 1.0) - 0.5)
     assert np.all(distance < 2e-3)
-    assert found_advances == pytest.approx(advances, rel=0.01, abs=0.3)
+    assert found_advances == near(advances, rel=0.01, abs=0.3)
 
 
 def test_a_delay_reads_negative():
@@ -172,7 +177,7 @@ def test_a_delay_reads_negative():
     time, wave, _, advances = kicked_sine(kicks, lambda phase: -400.0)
     _, found, _, _ = budget.sensitivities(edges_of(time, wave), kicks, period)
     assert np.all(found < 0)
-    assert found == pytest.approx(advances, rel=0.01)
+    assert found == near(advances, rel=0.01)
 
 
 def test_charge_scales_the_reading():
@@ -182,7 +187,7 @@ def test_charge_scales_the_reading():
     time, wave, _, advances = kicked_sine(kicks, shape_isf)
     doubled = [budget.Kick(kick.node, kick.time, 2 * kick.charge) for kick in kicks]
     _, found, _, _ = budget.sensitivities(edges_of(time, wave), doubled, period)
-    assert found == pytest.approx(advances / 2, rel=0.01, abs=0.3)
+    assert found == near(advances / 2, rel=0.01, abs=0.3)
 
 
 def test_kick_schedule():
@@ -193,7 +198,7 @@ def test_kick_schedule():
     assert {kick.node for kick in kicks} == set(budget.HELD)
     halved = [kick for kick in kicks if kick.charge < budget.KICK_CHARGE]
     assert len(halved) == len(budget.HALVED)
-    assert all(kick.charge == pytest.approx(budget.KICK_CHARGE / 2) for kick in halved)
+    assert all(kick.charge == near(budget.KICK_CHARGE / 2) for kick in halved)
 
 
 def test_flat_waveform_fails():
@@ -214,8 +219,8 @@ def test_crowded_kicks_fail():
 
 def test_linearity():
     kicks = [budget.Kick("n1", 1e-9, 4e-15), budget.Kick("n1", 2e-9, 2e-15), budget.Kick("n1", 3e-9, 4e-15)]
-    assert budget.linearity(kicks, np.array([1e5, 0.9e5, 1e5])) == pytest.approx(0.1)
-    assert budget.linearity(kicks, np.array([1e5, 1.2e5, 1e5])) == pytest.approx(0.2)
+    assert budget.linearity(kicks, np.array([1e5, 0.9e5, 1e5])) == near(0.1)
+    assert budget.linearity(kicks, np.array([1e5, 1.2e5, 1e5])) == near(0.2)
 
 
 def test_linearity_needs_a_sensitive_phase():
@@ -228,7 +233,7 @@ def test_linearity_needs_a_sensitive_phase():
 def test_periodic_interpolation():
     phases = np.array([0.9, 0.1, 0.5])
     values = np.array([1.0, 3.0, 5.0])
-    assert budget.periodic(phases, values, np.array([0.0, 0.3, 0.95])) == pytest.approx([2.0, 4.0, 1.5])
+    assert budget.periodic(phases, values, np.array([0.0, 0.3, 0.95])) == near([2.0, 4.0, 1.5])
 
 
 # ring phase noise from device densities
@@ -254,7 +259,7 @@ def test_white_noise_on_a_constant_sensitivity():
     points = (np.arange(64) + 0.5) / 64
     sensitivity = {node: (np.array([0.0, 0.5]), np.array([3e4, 3e4])) for node in budget.HELD}
     flicker, thermal, _, _ = budget.ring_phase_noise(spectra, signs, sensitivity, points, f)
-    assert thermal == pytest.approx(0.5 * (F_OUT / f) ** 2 * 1e-22 * 9e8, rel=1e-9)
+    assert thermal == near(0.5 * (F_OUT / f) ** 2 * 1e-22 * 9e8, rel=1e-9)
     assert np.all(flicker < 1e-6 * thermal)
 
 
@@ -271,7 +276,7 @@ def test_flicker_needs_a_mean_sensitivity():
         scale = 0.5 * (F_OUT / f) ** 2 * 1e-16 / f
         assert np.allclose(flicker / scale, mean ** 2, rtol=1e-3, atol=1e-3)
         if mean:
-            assert slope == pytest.approx(-1, abs=1e-6)
+            assert slope == near(-1, abs=1e-6)
 
 
 def test_a_device_between_equal_sensitivities_cancels():
@@ -286,7 +291,7 @@ def test_a_device_between_equal_sensitivities_cancels():
     assert np.all(thermal == 0) and np.all(flicker < 1e-30)
     apart = dict(equal, tail=(np.array([0.0, 0.5]), np.array([-3e4, -3e4])))
     flicker, thermal, _, _ = budget.ring_phase_noise(spectra, signs, apart, points, f)
-    assert thermal == pytest.approx(0.5 * (F_OUT / f) ** 2 * 1e-22 * 36e8, rel=1e-9)
+    assert thermal == near(0.5 * (F_OUT / f) ** 2 * 1e-22 * 36e8, rel=1e-9)
 
 
 def test_signs():
@@ -306,12 +311,12 @@ def test_a_direct_device_reaching_a_third_node_fails():
 # ngspice noise files
 def test_read_noise():
     frequency, parts = budget.read_noise(CASES / "noise_spectrum.txt")
-    assert frequency == pytest.approx([1e6, 1e7])
+    assert frequency == near([1e6, 1e7])
     flicker, white = parts["n.xring.nn1"]
-    assert flicker == pytest.approx([9e-24, 9e-25])
-    assert white == pytest.approx([16e-24, 16e-24])
-    assert parts["r.xbias.rset"][1] == pytest.approx([1e-24, 1e-24])
-    assert parts["r.xbias.rset"][0] == pytest.approx([0, 0])
+    assert flicker == near([9e-24, 9e-25])
+    assert white == near([16e-24, 16e-24])
+    assert parts["r.xbias.rset"][1] == near([1e-24, 1e-24])
+    assert parts["r.xbias.rset"][0] == near([0, 0])
 
 
 def test_pump_density_scales_with_the_pulse():
@@ -320,7 +325,7 @@ def test_pump_density_scales_with_the_pulse():
     f = np.array([1e6, 1e7])
     density = budget.pump_density(CASES / "noise_spectrum.txt", share, f)
     expected = share * np.array([17e-24, 17e-24]) + share ** 2 * np.array([9e-24, 9e-25])
-    assert density == pytest.approx(expected, rel=1e-9)
+    assert density == near(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["noise_spectrum_cut.txt", "noise_spectrum_unknown.txt", "noise_missing.txt",
@@ -372,7 +377,7 @@ def test_no_ring_fails():
 def test_pulse_width():
     time = np.linspace(0, 10e-9, 10001)
     signal = np.where((time > 5e-9) & (time < 5.041e-9), 0.7, 0.0)
-    assert budget.pulse_width(time, signal, 0.35, 4.9e-9) == pytest.approx(41e-12, abs=2e-12)
+    assert budget.pulse_width(time, signal, 0.35, 4.9e-9) == near(41e-12, abs=2e-12)
     with pytest.raises(measure.MeasurementError):
         budget.pulse_width(time, signal, 0.35, 6e-9)
 
@@ -385,8 +390,8 @@ def test_edge_timing():
     density = budget.edge_timing(f, flicker, white, window, current)
     sigma2 = white * window / (2 * current ** 2)
     expected = 2 * sigma2 / 250e6 + (window / current) ** 2 * flicker
-    assert density == pytest.approx(expected, rel=1e-12)
-    assert budget.edge_timing(f, flicker, white, window, -current) == pytest.approx(expected, rel=1e-12)
+    assert density == near(expected, rel=1e-12)
+    assert budget.edge_timing(f, flicker, white, window, -current) == near(expected, rel=1e-12)
     with pytest.raises(budget.NoiseError):
         budget.edge_timing(f, flicker, white, window, 0.0)
 
@@ -418,9 +423,9 @@ def test_edge_times():
 
     data = {"time": time, "v(a)": step(5.0e-9), "v(b)": step(5.008e-9, rising=False), "v(c)": step(5.015e-9)}
     found = budget.edge_times(data, 0.7, chains=(("a", "b", "c"),), after=4.9e-9)
-    assert found["a"] == pytest.approx(5.0e-9, abs=1e-14)
-    assert found["b"] == pytest.approx(5.008e-9, abs=1e-14)
-    assert found["c"] == pytest.approx(5.015e-9, abs=1e-14)
+    assert found["a"] == near(5.0e-9, abs=1e-14)
+    assert found["b"] == near(5.008e-9, abs=1e-14)
+    assert found["c"] == near(5.015e-9, abs=1e-14)
     with pytest.raises(budget.NoiseError):
         budget.edge_times(data, 0.7, chains=(("a", "d"),), after=4.9e-9)
     late = dict(data, **{"v(c)": step(4.95e-9)})
