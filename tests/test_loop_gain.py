@@ -77,7 +77,7 @@ def test_bad_values_raise(bad):
 
 # filter netlist
 def test_filter_values():
-    assert loop_gain.filter_values(CASES / "lpf_case.sp") == pytest.approx((2650.0, 37e-12, 1.36e-12))
+    assert loop_gain.filter_values(CASES / "lpf_case.sp") == pytest.approx((2650.0, 37e-12, 1.36e-12), rel=1e-9, abs=0)
 
 
 def test_filter_missing_part_raises():
@@ -88,7 +88,7 @@ def test_filter_missing_part_raises():
 @pytest.mark.parametrize("text", ["2.65k", "37p", "1meg", "4.7e-12"])
 def test_values(text):
     expected = {"2.65k": 2650.0, "37p": 37e-12, "1meg": 1e6, "4.7e-12": 4.7e-12}[text]
-    assert loop_gain.value(text) == pytest.approx(expected)
+    assert loop_gain.value(text) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_garbled_value_raises():

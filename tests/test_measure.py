@@ -63,7 +63,7 @@ def test_lock_spread_in_both_orders(order):
     errors[-20:] = np.linspace(0, 6e-12, 20)[::order]
     ref, fb, out = lock_case(errors)
     result = measure.lock(ref, fb, out, 1 / 6e9)
-    assert result["spread"] == pytest.approx(6e-12)
+    assert result["spread"] == pytest.approx(6e-12, rel=1e-6, abs=0)
     assert result["locked"] == 0
 
 

@@ -31,7 +31,7 @@ def test_cost_needs_statistics():
 
 
 def test_measures_reads_figures():
-    assert sim.measures("t1                  =  1.155946e-09\n")["t1"] == pytest.approx(1.155946e-9)
+    assert sim.measures("t1                  =  1.155946e-09\n")["t1"] == pytest.approx(1.155946e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("line", [
