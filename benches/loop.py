@@ -4,12 +4,14 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -43,6 +45,10 @@ SHORT_CYCLES = 10
 SHORT_LAG_PS = 20
 BUDGET_MIN = 30
 
+# standby: ring, pump and corrector stopped, preset and dcc_eq held, bias on
+STANDBY_NS = 24.0
+STANDBY_WINDOW_NS = 8.0
+
 # The whole transistor run was projected at 53 to 60 minutes at tt and 76 at ss (README,
 # simulation cost), over BUDGET_MIN, so CI uses the two-run form and the whole run is a
 # make target.
@@ -58,11 +64,15 @@ def say(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def cells_text(stand_ins, fitted=False):
-    """Transistor cells, with behavioural stand-ins in place of the named blocks."""
+def cells_text(stand_ins, fitted=False, seed=None):
+    """Transistor cells, with behavioural stand-ins in place of the named blocks, and the
+    seed's threshold offsets on the PFD and pump when they are on transistors."""
     replaced = set(stand_ins) | ({"ring", "prescaler", "counter"} if fitted else set())
     text = sim.netlist([block for block in BLOCKS if block not in replaced] + KIT)
     text = sim.without(text, replaced)
+    if seed is not None:
+        text = sim.mismatch(text, seed, sim.corner_value("vt_sigma"),
+                            [name for name in blocks.MISMATCH_CELLS if name not in replaced])
     for block in stand_ins:
         if block not in replaced - set(stand_ins):
             text += "\n" + (BEHAVIOURAL / f"{block}.sp").read_text()
@@ -122,7 +132,7 @@ def control_sources(levels, vdd):
 
 
 def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=None,
-              max_step="1p", save_all=False):
+              max_step="1p", save_all=False, extra=()):
     """The loop at N = 24.
 
     With no start state the supplies ramp from 0 and only the filter is preset, since the
@@ -134,7 +144,7 @@ def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=N
                     m5=0, m6=1, preset=0, bias_en=1)
     controls.update(levels)
     node = filter_node(cells)
-    probes = " ".join(f"v({probe})" for probe in PROBES)
+    probes = " ".join([f"v({probe})" for probe in PROBES] + list(extra))
     if start is None:
         supply = f"PWL(0 0 {RAMP_NS}n {{vdd}})"
         initial = ""
@@ -197,6 +207,68 @@ rusage all
 .endc
 """
     return "\n".join([f"* Recolo loop at N = {N}", sim.header(), cells, top, body, ".end\n"])
+
+
+def metered_top(text):
+    """The analog top with each block fed through a 0 V source of its own, and the sources' names."""
+    lines, meters = [], []
+    inside = False
+    for line in text.splitlines():
+        word = line.split()
+        if word and word[0].lower() == ".subckt":
+            inside = word[1].lower() == "recolo"
+        elif word and word[0].lower() == ".ends":
+            inside = False
+        if inside and word and word[0][0] in "xX" and "vdd" in (token.lower() for token in word):
+            if word[-3].lower() != "vdd":
+                raise sim.SimulationError(f"{word[0]} has vdd but not third from the end")
+            name = word[0][1:].lower()
+            word[-3] = f"vdd_{name}"
+            lines += [" ".join(word), f"Vmeter_{name} vdd vdd_{name} 0"]
+            meters.append(name)
+            continue
+        lines.append(line)
+    if not meters:
+        raise sim.SimulationError("no blocks in the analog top")
+    return "\n".join(lines) + "\n", meters
+
+
+def standby(folder, cells, code, vctrl, vectors, vdd):
+    """Supply power in standby, and each block's share, from the state after the supply ramp.
+
+    The ring, pump and corrector are stopped, the dividers held in reset, preset and dcc_eq held
+    and the bias on, with the reference running. vctrl starts at vmid, where the preset holds it.
+    """
+    top, meters = metered_top(top_text(fitted=False))
+    vmid = float(vectors["v(xdut.vmid)"][-1])
+    start = "\n".join(line for line in sim.state(vectors, skip=SOURCES).splitlines()
+                      if not re.search(r"v\(xdut\.(vctrl|xlpf\.)", line))
+    levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
+    currents = [f"i(v.xdut.vmeter_{name})" for name in meters]
+    say(f"standby run, {STANDBY_NS:.0f} ns")
+    sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS, (1.0, 4.0), levels, start,
+                      max_step="5p", extra=currents), folder, "standby")
+    data = sim.read_wrdata(folder / "standby.txt")
+    columns = list(data.values())
+    if len(columns) != len(PROBES) + len(currents) + 2:
+        raise sim.SimulationError(f"standby: {len(columns)} columns, {len(PROBES) + len(currents) + 2} expected")
+    time, supply = columns[0], columns[len(PROBES) + 1]
+    stop = STANDBY_NS * 1e-9
+    window = STANDBY_WINDOW_NS * 1e-9
+    total = measure.power(time, supply, vdd, stop - window, stop)
+    earlier = measure.power(time, supply, vdd, stop - 2 * window, stop - window)
+    if abs(earlier / total - 1) > 0.05:
+        raise measure.MeasurementError(f"standby power still moving: {earlier * 1e3:.4f} mW, "
+                                       f"then {total * 1e3:.4f} mW")
+    shares = {name: measure.power(time, -column, vdd, stop - window, stop)
+              for name, column in zip(meters, columns[len(PROBES) + 2:])}
+    if abs(sum(shares.values()) / total - 1) > 0.01:
+        raise measure.MeasurementError("the blocks' standby power does not add up to the supply's")
+    say("standby power by block: " + ", ".join(f"{name} {value * 1e6:.1f} uW"
+                                                for name, value in sorted(shares.items(), key=lambda item: -item[1])))
+    figures = {"standby_power_mw": total * 1e3}
+    figures.update({f"standby_{name}_uw": value * 1e6 for name, value in shares.items()})
+    return figures
 
 
 def waves(folder, name):
@@ -284,17 +356,35 @@ def main():
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = sim.corner_value("vdd")
-    cells = cells_text(stand_ins)
     top = top_text(fitted=False)
-    devices = sim.device_count(cells + top, "recolo")
     corner = os.environ.get("SIGNOFF_CORNER", os.environ.get("RECOLO_CORNER", "tt"))
-    say(f"corner {corner}, {args.form} form, stand-ins: {', '.join(stand_ins) or 'none'}, "
-        f"{devices} transistors in the loop")
+    say(f"corner {corner}, {args.form} form, stand-ins: {', '.join(stand_ins) or 'none'}")
 
     # find the band and the preset
     say("finding the band for 6.0 GHz")
     code, vctrl, gain = preset_point(stand_ins, folder)
     say(f"band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V")
+    figures = {"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9}
+
+    # find the PFD and pump seed with the worst zero-charge offset
+    seed = None
+    if not set(blocks.MISMATCH_CELLS) & set(stand_ins):
+        sigma = sim.corner_value("vt_sigma")
+        say(f"PFD and pump under seeds {', '.join(map(str, blocks.SEEDS))}, "
+            f"delvtrand sigma {sigma * 1e3:.0f} mV on every device")
+        results = blocks.pfd_pump(folder / "pump", vctrl, seeds=blocks.SEEDS, nominal=False)
+        worst = blocks.worst_seed(results)
+        seed = worst["seed"]
+        say(f"worst seed {seed}, zero-charge offset {worst['offset'] * 1e12:+.2f} ps")
+        for result in results:
+            figures[f"seed{result['seed']}_offset_ps"] = result["offset"] * 1e12
+        figures.update({"mismatch_sigma_mv": sigma * 1e3, "mismatch_seed": seed,
+                        "mismatch_offset_ps": worst["offset"] * 1e12,
+                        "mismatch_reset_ps": worst["reset"] * 1e12,
+                        "mismatch_gain_ua": worst["gain"] * 1e6})
+    cells = cells_text(stand_ins, seed=seed)
+    devices = sim.device_count(cells + top, "recolo")
+    say(f"{devices} transistors in the loop")
 
     # ramp the supplies with the ring stopped, the dividers in reset and the pump off
     say(f"supply ramp, {RAMP_RUN_NS:.0f} ns, ring stopped and pump off")
@@ -305,6 +395,9 @@ def main():
     up, down = (vectors[f"v(xdut.{name})"][-1] > vdd / 2 for name in ("up", "dn"))
     if up:
         raise measure.MeasurementError("the PFD raised up with no reference edge")
+
+    # standby supply power, block by block
+    figures.update(standby(folder, cells, code, vctrl, vectors, vdd))
 
     # clear the PFD if the divider's reset edge set dn, then settle with the pump on
     # Whether dn is set depends on how the counter and PFD power up, so the
@@ -341,9 +434,8 @@ def main():
     refbuf_delay = ref[0] - PROBE_REFERENCE_NS * 1e-9
     first_fb = fb[0]
 
-    figures = {"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9,
-               "devices": devices, "cost_us_per_eval": per_eval * 1e6,
-               "whole_projected_min": projected}
+    figures.update({"devices": devices, "cost_us_per_eval": per_eval * 1e6,
+                    "whole_projected_min": projected})
 
     if args.form == "whole":
         reference_ns = (first_fb - STEP_PS * 1e-12 - refbuf_delay) * 1e9
@@ -356,20 +448,26 @@ def main():
         figures.update(window_figures(run, lock["start"], lock["stop"], vdd))
     else:
         result, run, ref, errors = two_runs(folder, args, stand_ins, code, vctrl, gain, start,
-                                            first_fb, refbuf_delay, vdd)
+                                            first_fb, refbuf_delay, vdd, seed)
         figures.update(result)
 
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    figures["cpu_min"] = (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
         plot(args.plot, run["time"], run["xdut.vctrl"], ref, errors)
 
 
-def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf_delay, vdd):
-    """Settling run on the fitted oscillator and dividers, then ten transistor cycles."""
+def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf_delay, vdd, seed):
+    """Settling run on the fitted oscillator and dividers, then ten transistor cycles.
+
+    locked is 1 only when both runs lock: the settling run by its phase error and period, and
+    the transistor run by its count in every fb period, its fb period and its correction sign.
+    """
 
     # settle on the oscillator and dividers fitted at this corner
-    cells = cells_text(stand_ins, fitted=True)
+    cells = cells_text(stand_ins, fitted=True, seed=seed)
     cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + refbuf_delay)
     fitted_start = "\n".join(line for line in start.splitlines()
                              if not re.search(r"v\(xdut\.(xring|xprescaler|xcounter)\.|"
@@ -381,28 +479,41 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
                                              code, vctrl, fitted_start, FITTED_REFERENCE_NS, stop_ns,
                                              levels, "fb", 1 / F_REF, max_step="2p")
     locked_vctrl = float(np.mean(run["xdut.vctrl"][run["time"] >= lock["start"]]))
+    figures["settling_locked"] = figures.pop("locked")
 
     # ten transistor cycles from lock, with fb lagging a little more
     lag = lock["phase_error"] + SHORT_LAG_PS * 1e-12
     reference_ns = (first_fb - lag - refbuf_delay) * 1e9
     stop_ns = first_fb * 1e9 + SHORT_CYCLES * 4 + 1
     say(f"transistor run from lock, {stop_ns:.0f} ns, fb lagging by {lag * 1e12:.1f} ps")
-    sim.run(loop_deck("cycles", cells_text(stand_ins), top_text(fitted=False), code, locked_vctrl,
-                      stop_ns, (reference_ns, 4.0), running(), start), folder, "cycles")
+    sim.run(loop_deck("cycles", cells_text(stand_ins, seed=seed), top_text(fitted=False), code,
+                      locked_vctrl, stop_ns, (reference_ns, 4.0), running(), start), folder, "cycles")
     short = waves(folder, "cycles")
     ref_short = edges(short, "ref_buf", vdd, reference_ns * 1e-9)[:SHORT_CYCLES + 1]
     out = edges(short, "xdut.ring_out", vdd)
     if ref_short.size < SHORT_CYCLES + 1:
         raise measure.MeasurementError("the transistor run has too few reference cycles")
     count = int(np.sum((out > ref_short[0]) & (out <= ref_short[-1])))
-    errors_short = measure.phase_errors(ref_short, edges(short, "fb", vdd, DIVIDER_NS * 1e-9))
+    fb_short = edges(short, "fb", vdd, DIVIDER_NS * 1e-9)
+    errors_short = measure.phase_errors(ref_short, fb_short)
+
     # sample vctrl half a cycle ahead of each reference edge, between pulses
     halfway = ref_short - 0.5 / F_REF
     slope = measure.correction(errors_short, np.interp(halfway, short["time"], short["xdut.vctrl"]))
+
+    # judge the count in every fb period, fb's period and the correction's sign
+    half = 0.5 / F_REF
+    fb_window = fb_short[(fb_short > ref_short[0] - half) & (fb_short < ref_short[-1] + half)]
+    counted = measure.count_lock(ref_short, fb_window, out, slope, N)
     figures.update({
         "cycles_per_ten": count,
+        "fb_period_cycles_min": int(np.min(counted["counts"])),
+        "fb_period_cycles_max": int(np.max(counted["counts"])),
+        "fb_period_error_ppm": counted["period_error"] * 1e6,
         "correction_uv_per_ps": slope * 1e6 * 1e-12,
         "correction_sign": int(np.sign(slope)),
+        "cycles_locked": counted["locked"],
+        "locked": int(figures["settling_locked"] == 1 and counted["locked"] == 1),
     })
     figures.update(window_figures(short, ref_short[2], ref_short[-1], vdd))
     return figures, run, ref, errors

@@ -143,3 +143,50 @@ def correction(errors, levels):
     if np.sum(spread ** 2) == 0:
         raise MeasurementError("the phase error does not vary, so no slope can be fitted")
     return float(np.sum(spread * (change - np.mean(change))) / np.sum(spread ** 2))
+
+
+def ring_counts(fb_edges, ring_edges):
+    """Ring cycles in each fb period.
+
+    Each period is counted between points half a ring period away from the ring edges, at the
+    fb edges less their mean delay after a ring edge, so an fb edge that falls close to a ring
+    edge is counted the same way every time.
+    """
+    fb = _edges(fb_edges, "fb")
+    ring = _edges(ring_edges, "ring")
+    if fb.size < 2 or ring.size < 3:
+        raise MeasurementError("need two fb edges and three ring edges")
+    period = float(np.median(np.diff(ring)))
+    before = ring[np.searchsorted(ring, fb) - 1]
+    angle = 2 * np.pi * (fb - before) / period
+    delay = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * period
+    marks = fb - delay + period / 2
+    if not (ring[0] < marks[0] and marks[-1] < ring[-1]):
+        raise MeasurementError("the ring edges do not span the fb periods")
+    return np.diff(np.searchsorted(ring, marks, side="right"))
+
+
+def count_lock(ref_edges, fb_edges, ring_edges, slope, modulus, tolerance=1e-3):
+    """Lock of a short run on transistors.
+
+    Locked when every fb period holds exactly modulus ring cycles, every reference edge has an
+    fb edge within half a period, the mean fb period matches the mean reference period within
+    tolerance, and the correction slope is positive (a lagging fb raises the control voltage).
+    """
+    ref = _edges(ref_edges, "reference")
+    fb = _edges(fb_edges, "fb")
+    if ref.size < 3 or fb.size < 3:
+        raise MeasurementError("need three reference and three fb edges")
+    if not np.isfinite(slope):
+        raise MeasurementError("the correction slope is not finite")
+    counts = ring_counts(fb, ring_edges)
+    errors = phase_errors(ref, fb)
+    period_error = float(np.mean(np.diff(fb)) / np.mean(np.diff(ref)) - 1)
+    paired = not np.any(np.isnan(errors)) and fb.size == ref.size
+    locked = bool(np.all(counts == modulus) and paired and abs(period_error) <= tolerance and slope > 0)
+    return {
+        "locked": int(locked),
+        "counts": counts,
+        "period_error": period_error,
+        "paired": int(paired),
+    }

@@ -59,13 +59,17 @@ Npcq qc yc vdd vdd pmos_rvt l=20n nfin=2
 Nncq qc in oc vss nmos_rvt l=20n nfin=2
 Nncf oc yc vss vss nmos_rvt l=20n nfin=2
 
-* reset
-* Pulling y low sets every q high while in is held high by the prescaler's
-* own reset, so there is no fight. The state 101 is then four clocks from
-* the rising edge of a in every mode.
+* reset to a, b, c = 1, 0, 0
+* Pulling ya and yb low sets qa and qb high, and pulling yc high clears qc,
+* while in is held high by the prescaler's own reset, so there is no fight.
+* From 100 the next rising edge of a comes after 4, 5 or 6 clocks, so the
+* first fb edge follows release by exactly N ring cycles in every mode.
 Nra ya rst vss vss nmos_rvt l=20n nfin=2
 Nrb yb rst vss vss nmos_rvt l=20n nfin=2
-Nrc yc rst vss vss nmos_rvt l=20n nfin=2
+Nrstb_p rstb rst vdd vdd pmos_rvt l=20n nfin=1
+Nrstb_n rstb rst vss vss nmos_rvt l=20n nfin=1
+Nrc yc rstb vdd vdd pmos_rvt l=20n nfin=2
+Nrq qc rst vss vss nmos_rvt l=20n nfin=2
 
 * output buffer
 Npo1 qab qa vdd vdd pmos_rvt l=20n nfin=2
@@ -100,4 +104,5 @@ Cwec ec vss {cwire}
 Cwqc qc vss {cwire}
 Cwoc oc vss {cwire}
 Cwqab qab vss {cwire}
+Cwrstb rstb vss {cwire}
 .ends

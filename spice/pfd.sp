@@ -25,7 +25,7 @@ Nup_drive_n up_drive up_latch vss vss nmos_lvt l=20n nfin=4
 Nup_pass_n up_drive vdd up vss nmos_lvt l=20n nfin=2  ; matches the delay of the inverter below
 Nup_pass_p up_drive vss up vdd pmos_lvt l=20n nfin=2
 Nupb_p upb up_drive vdd vdd pmos_lvt l=20n nfin=4
-Nupb_n upb up_drive vss vss nmos_lvt l=20n nfin=3
+Nupb_n upb up_drive vss vss nmos_lvt l=20n nfin=2
 
 * arm the down flop while fb is low
 Ndn_arm_fb dn_charge fb vdd vdd pmos_lvt l=20n nfin=2
@@ -56,14 +56,10 @@ Ndnb_n dnb dn_drive vss vss nmos_lvt l=20n nfin=3
 * reset both flops once both are high
 Nboth_up both up_drive vdd vdd pmos_lvt l=20n nfin=1
 Nboth_dn both dn_drive vdd vdd pmos_lvt l=20n nfin=1
-Nboth_stack_up both up_drive both_stack vss nmos_lvt l=20n nfin=2
-Nboth_stack_dn both_stack dn_drive vss vss nmos_lvt l=20n nfin=2
-Ndelay1_p delay1 both vdd vdd pmos_lvt l=20n nfin=2
-Ndelay1_n delay1 both vss vss nmos_lvt l=20n nfin=2
-Ndelay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=2
-Ndelay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=2
-Nreset_p reset delay2 vdd vdd pmos_lvt l=20n nfin=3
-Nreset_n reset delay2 vss vss nmos_lvt l=20n nfin=3
+Nboth_stack_up both up_drive both_stack vss nmos_lvt l=20n nfin=3
+Nboth_stack_dn both_stack dn_drive vss vss nmos_lvt l=20n nfin=3
+Nreset_p reset both vdd vdd pmos_lvt l=20n nfin=5
+Nreset_n reset both vss vss nmos_lvt l=20n nfin=3
 
 * load local nets
 Cwup_charge up_charge vss {cwire}
@@ -80,7 +76,5 @@ Cwdn_stack dn_stack vss {cwire}
 Cwdn_drive dn_drive vss {cwire}
 Cwboth both vss {cwire}
 Cwboth_stack both_stack vss {cwire}
-Cwdelay1 delay1 vss {cwire}
-Cwdelay2 delay2 vss {cwire}
 Cwreset reset vss {cwire}
 .ends

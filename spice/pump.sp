@@ -36,14 +36,39 @@ Ndown_replica replica dnb down_common vss nmos_slvt l=20n nfin=8
 * The amplifier sets the sink gate to hold the replica node at vctrl while both currents pass
 * through it, which makes the sink equal the source at the control voltage whatever the mirror
 * mismatch. The loop is slow and the sink gate holds its value through the short pulses in lock.
-Nsink down_common sink vss vss nmos_slvt l=20n nfin=24
+Nsink down_common sink sink_source vss nmos_slvt l=20n nfin=24
+Nsink_on sink_source en vss vss nmos_slvt l=20n nfin=32
 Namp_replica mirror replica tail vdd pmos_slvt l=20n nfin=2
-Namp_vctrl sink vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl servo vctrl tail vdd pmos_slvt l=20n nfin=2
 Nmirror mirror mirror vss vss nmos_lvt l=20n nfin=1
-Nmirror_out sink mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out servo mirror vss vss nmos_lvt l=20n nfin=1
 Rtail vdd tail {50k*rscale}
 Csink sink vss {2p*cscale}  ; dominant pole of the replica loop
 Creplica replica vss {0.5p*cscale}
+
+* hold the servo while en is low
+* A servo left running with both currents stopped drives the sink gate to 0 V, and after wake
+* it takes 100 to 200 ns to slew back. So the sink is opened at its source, the sink gate is
+* cut from the amplifier and keeps its charge on Csink, and the replica node is parked at
+* vctrl, so the loop wakes where it stopped.
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1
+Nhold_n servo hold sink vss nmos_lvt l=20n nfin=1
+Nhold_p servo holdb sink vdd pmos_lvt l=20n nfin=1
+Npark_n replica enb vctrl vss nmos_lvt l=20n nfin=1
+Npark_p replica en vctrl vdd pmos_lvt l=20n nfin=1
+
+* reconnect the amplifier late
+* The source cells take several nanoseconds to return after wake while the sink is back at
+* once, and the replica node dips meanwhile. The amplifier is therefore cut off at once when
+* en falls but joined again only about 28 ns after en rises, when the replica has returned.
+Rwake en wake {800k*rscale}
+Cwake wake vss {50f*cscale}
+Nwake_clear wake enb vss vss nmos_lvt l=20n nfin=4
+Nholdb_p holdb wake vdd vdd pmos_lvt l=20n nfin=1
+Nholdb_n holdb wake vss vss nmos_lvt l=20n nfin=1
+Nhold_p2 hold holdb vdd vdd pmos_lvt l=20n nfin=1
+Nhold_n2 hold holdb vss vss nmos_lvt l=20n nfin=1
 
 * preset vctrl to vmid
 Npreset_n vctrl preset vmid vss nmos_slvt l=20n nfin=8
@@ -62,6 +87,12 @@ Cwup_common up_common vss {cwire}
 Cwdown_common down_common vss {cwire}
 Cwreplica replica vss {cwire}
 Cwsink sink vss {cwire}
+Cwsink_source sink_source vss {cwire}
+Cwservo servo vss {cwire}
+Cwenb enb vss {cwire}
+Cwwake wake vss {cwire}
+Cwhold hold vss {cwire}
+Cwholdb holdb vss {cwire}
 Cwmirror mirror vss {cwire}
 Cwtail tail vss {cwire}
 Cwpresetb presetb vss {cwire}

@@ -1,0 +1,657 @@
+"""Block characterisation for the loop and model benches"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+KIT = ["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+PUMP_CELLS = ["refbuf", "pfd", "pump", "lpf", "bias", "window"]
+MISMATCH_CELLS = ["pfd", "pump"]
+SEEDS = (1, 2, 3, 4)
+
+F_REF = 250e6
+PERIOD_NS = 1e9 / F_REF
+EDGE_NS = 0.02
+RAMP_NS = 0.1
+
+# supply ramp and pump settling, both clocks idle
+RAMP_RUN_NS = 2.0
+SKEW_NS = 1.5
+SKEW_HIGH_NS = 0.2
+SETTLE_NS = 120.0
+SEED_SETTLE_NS = 80.0
+SERVO_GUESS = 0.42
+SETTLED_V = 0.2e-3
+SETTLE_RUNS = 3
+
+# Runs without clock edges take 20 ps steps. At larger steps, and at 20 ps once en
+# switched, the kit inverters' internal nodes failed with "timestep too small"; a 1 Tohm
+# shunt on every node (rshunt) cures that and moves well under 1 aC in a cycle.
+QUIET_STEP = "20p"
+
+# charge sweep: phase offsets at the PFD inputs, one cycle each
+# Leakage moves well under 0.1 ps of charge in a 4 ns period even at ss 125 C, so a
+# 2 ns cycle serves and halves the run.
+SWEEP_PS = (0, -12, 12, -6, 6, -2, 2)
+CYCLE_NS = 2.0
+FIRST_EDGE_NS = 1.0
+
+
+class BlockError(measure.MeasurementError):
+    pass
+
+
+def say(text):
+    print(f"blocks: {text}", file=sys.stderr, flush=True)
+
+
+def clock(edges_ns, high_ns=PERIOD_NS / 2, invert=False, stop_ns=None):
+    """PWL text of a clock with a rising edge at each time, 20 ps edges, low before the first."""
+    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    points = [(0.0, low)]
+    for start in edges_ns:
+        points += [(start, low), (start + EDGE_NS, high),
+                   (start + high_ns, high), (start + high_ns + EDGE_NS, low)]
+    if stop_ns is not None and stop_ns > points[-1][0]:
+        points.append((stop_ns, low))
+    times = [time for time, _ in points]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BlockError("clock edges overlap")
+    return "PWL(" + " ".join(f"{time:.6f}n {value}" for time, value in points) + ")"
+
+
+def pump_cells(seed=None, sigma=None):
+    """PFD, pump and their neighbours, with a seeded threshold offset on the PFD and pump."""
+    text = sim.netlist(PUMP_CELLS + KIT)
+    if seed is not None:
+        text = sim.mismatch(text, seed, sigma or sim.corner_value("vt_sigma"), MISMATCH_CELLS)
+    return text
+
+
+def filter_node(cells):
+    body = sim.subcircuits(cells)["lpf"]
+    for line in body.splitlines():
+        word = line.split()
+        if word and word[0][0] in "rR" and "vctrl" in (word[1].lower(), word[2].lower()):
+            return word[2] if word[1].lower() == "vctrl" else word[1]
+    raise BlockError("the filter has no resistor on vctrl")
+
+
+def pump_body(cells, vctrl, stop_ns, ref_edges, fb_edges, enable, max_step, output, start=None,
+              n_mode=24, high_ns=PERIOD_NS / 2):
+    """PFD and pump with their loads: refbuf ahead of ref, a kit inverter driving fb as the
+    counter's buffer does, the filter, window and bias, and an ammeter on the pump output."""
+    m5, m6 = {16: (0, 0), 20: (1, 0), 24: (0, 1)}[n_mode]
+    supply = "DC {vdd}" if start else f"PWL(0 0 {RAMP_NS}n {{vdd}})"
+    initial = start or ""
+    node = filter_node(cells)
+    return f"""
+* supplies
+Vdd vdd 0 {supply}
+Vbench vdd_bench 0 {supply}
+
+* reference through a kit inverter and the reference buffer
+Vref ref_source 0 {clock(ref_edges, high_ns, invert=True, stop_ns=stop_ns)}
+Xref 0 vdd_bench ref_source ref INVx2_ASAP7_75t_R
+Xrefbuf ref ref_buf vdd 0 refbuf
+Xload_ref 0 vdd_bench ref_buf ref_buf_logic INVx1_ASAP7_75t_R
+
+* fb through a kit inverter, as from the counter's buffer
+Vfb fb_source 0 {clock(fb_edges, high_ns, invert=True, stop_ns=stop_ns)}
+Xfb 0 vdd_bench fb_source fb INVx2_ASAP7_75t_R
+Xload_fb 0 vdd_bench fb fb_logic INVx1_ASAP7_75t_R
+
+* controls through kit inverters
+Vm5 m5_n 0 DC {{vdd*{1 - m5}}}
+Xm5 0 vdd_bench m5_n m5 INVx2_ASAP7_75t_R
+Vm6 m6_n 0 DC {{vdd*{1 - m6}}}
+Xm6 0 vdd_bench m6_n m6 INVx2_ASAP7_75t_R
+Ven en_n 0 {enable}
+Xen 0 vdd_bench en_n en INVx2_ASAP7_75t_R
+Vpreset preset_n 0 DC {{vdd}}
+Xpreset 0 vdd_bench preset_n preset INVx2_ASAP7_75t_R
+Vbias bias_n 0 DC 0
+Xbias_en 0 vdd_bench bias_n bias_en INVx2_ASAP7_75t_R
+
+* blocks
+Xpfd ref_buf fb up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb m5 m6 en preset vmid ibn pump_out vdd 0 pump
+Vmeter pump_out vctrl 0
+Xlpf vctrl 0 lpf
+Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias
+Xwindow vctrl vlo vhi ref_buf bias_en hi lo vdd 0 window
+
+* loads: the corrector pump's diode on ibd, the logic on hi and lo
+Nibd ibd ibd vdd vdd pmos_rvt l=60n nfin=16
+Xload_hi 0 vdd_bench hi hi_logic INVx1_ASAP7_75t_R
+Xload_lo 0 vdd_bench lo lo_logic INVx1_ASAP7_75t_R
+Cw_ref ref 0 {{cwire}}
+Cw_ref_buf ref_buf 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_pump_out pump_out 0 {{cwire}}
+Cw_vmid vmid 0 {{cwire}}
+Cw_ibn ibn 0 {{cwire}}
+Cw_ibd ibd 0 {{cwire}}
+Cw_vlo vlo 0 {{cwire}}
+Cw_vhi vhi 0 {{cwire}}
+Cw_hi hi 0 {{cwire}}
+Cw_lo lo 0 {{cwire}}
+Cw_m5 m5 0 {{cwire}}
+Cw_m6 m6 0 {{cwire}}
+Cw_en en 0 {{cwire}}
+Cw_preset preset 0 {{cwire}}
+Cw_bias_en bias_en 0 {{cwire}}
+
+* start state
+{initial}
+.ic v(vctrl)={vctrl:.6f} v(pump_out)={vctrl:.6f} v(xlpf.{node})={vctrl:.6f}
+
+.options method=trap rshunt=1e12
+.tran 1p {stop_ns:.3f}n 0 {max_step} uic
+.control
+run
+{output}
+rusage all
+.endc
+"""
+
+
+
+
+PULSE_PROBES = ["ref_buf", "fb", "up", "dn", "vctrl", "i(vmeter)"]
+
+
+def _deck(title, cells, body, temp):
+    return "\n".join([f"* {title}", sim.header(temp), cells, body, ".end\n"])
+
+
+def _save(name):
+    return f"set filetype=ascii\nwrite {name}.raw"
+
+
+def _wrdata(name, probes):
+    names = " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes)
+    return f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {names}"
+
+
+def _waves(folder, name, probes):
+    data = sim.read_wrdata(Path(folder) / f"{name}.txt")
+    columns = list(data.values())
+    if len(columns) != len(probes) + 1:
+        raise BlockError(f"{name}: {len(columns)} columns, {len(probes) + 1} expected")
+    return dict(zip(["time"] + probes, columns))
+
+
+def _last(vectors, node):
+    key = f"v({node})"
+    if key not in vectors:
+        raise BlockError(f"no {node} in the saved state")
+    return float(vectors[key][-1])
+
+
+def pump_start(folder, vctrl, temp=None, n_mode=24):
+    """Ramp the supplies, give one edge pair to clear the PFD and to measure the input skew,
+    then let the nominal pump's servo settle. Returns the state and the skew (fb - ref) in s."""
+    cells = pump_cells()
+    vdd = sim.corner_value("vdd")
+    say(f"pfd and pump: supply ramp, {RAMP_RUN_NS:.0f} ns")
+    body = pump_body(cells, vctrl, RAMP_RUN_NS, [SKEW_NS], [SKEW_NS], "DC {vdd}", "1p",
+                     _save("pump_ramp") + "\n" + _wrdata("pump_ramp", ["ref_buf", "fb"]),
+                     n_mode=n_mode, high_ns=SKEW_HIGH_NS)
+    sim.run(_deck("Recolo pfd and pump ramp", cells, body, temp), folder, "pump_ramp")
+    waves = _waves(folder, "pump_ramp", ["ref_buf", "fb"])
+    ref = measure.crossings(waves["time"], waves["ref_buf"], vdd / 2)
+    fb = measure.crossings(waves["time"], waves["fb"], vdd / 2)
+    if ref.size != 1 or fb.size != 1:
+        raise BlockError(f"{ref.size} ref and {fb.size} fb edges in the ramp run, one each expected")
+    vectors = sim.read_raw(Path(folder) / "pump_ramp.raw")
+    if max(_last(vectors, "up"), _last(vectors, "dn")) > vdd / 2:
+        raise BlockError("the PFD is not idle after its clearing edges")
+
+    # start the sink gate near its level, which saves the servo's slow slew from 0 V
+    state = "\n".join(line for line in sim.state(vectors).splitlines()
+                      if not line.startswith(".ic v(xpump.sink)="))
+    state += f"\n.ic v(xpump.sink)={SERVO_GUESS * vdd:.4f}"
+    return settle_servo(folder, "pump_settle", cells, vctrl, SETTLE_NS, state, temp, n_mode), \
+        float(fb[0] - ref[0])
+
+
+def settle_servo(folder, name, cells, vctrl, stop_ns, start, temp=None, n_mode=24):
+    """Let the pump's servo settle with both clocks idle; the state at the end.
+
+    Each run goes on from the last until the sink gate moves less than SETTLED_V over its
+    last 20 ns, at most SETTLE_RUNS runs, or the bench fails.
+    """
+    probes = ["vctrl", "xpump.replica", "xpump.sink"]
+    for attempt in range(1, SETTLE_RUNS + 1):
+        say(f"pfd and pump: servo settling, {stop_ns:.0f} ns, run {attempt}")
+        run_name = f"{name}_{attempt}"
+        body = pump_body(cells, vctrl, stop_ns, [], [], "DC 0", QUIET_STEP,
+                         _save(run_name) + "\n" + _wrdata(run_name, probes), start, n_mode)
+        sim.run(_deck("Recolo pfd and pump settling", cells, body, temp), folder, run_name)
+        waves = _waves(folder, run_name, probes)
+        start = sim.state(sim.read_raw(Path(folder) / f"{run_name}.raw"))
+        late = waves["time"] >= waves["time"][-1] - 20e-9
+        drift = float(np.ptp(waves["xpump.sink"][late]))
+        if drift <= SETTLED_V:
+            return start
+    raise BlockError(f"{name}: the servo has not settled in {SETTLE_RUNS} runs "
+                     f"(sink gate moving {drift * 1e3:.2f} mV in the last 20 ns)")
+
+
+def sweep_edges(skew):
+    """Source edge times (ns) of ref and fb for each offset of the sweep."""
+    offsets = SWEEP_PS
+    ref = [FIRST_EDGE_NS + CYCLE_NS * index for index in range(len(offsets))]
+    fb = [time + offset * 1e-3 - skew * 1e9 for time, offset in zip(ref, offsets)]
+    return ref, fb
+
+
+def charge_sweep(folder, start, skew, vctrl, seed=None, temp=None, n_mode=24):
+    """Net charge of each cycle against its phase offset, for one seed (None is nominal)."""
+    cells = pump_cells(seed)
+    vdd = sim.corner_value("vdd")
+    label = "nominal" if seed is None else f"seed {seed}"
+    name = "pump_nominal" if seed is None else f"pump_seed{seed}"
+    if seed is not None:
+        start = settle_servo(folder, f"{name}_settle", cells, vctrl, SEED_SETTLE_NS, start, temp, n_mode)
+    ref, fb = sweep_edges(skew)
+    stop = ref[-1] + CYCLE_NS
+    say(f"pfd and pump, {label}: charge sweep, {len(ref)} cycles")
+    body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata(name, PULSE_PROBES), start,
+                     n_mode, high_ns=CYCLE_NS / 2)
+    log = sim.run(_deck("Recolo pfd and pump charge sweep", cells, body, temp), folder, name)
+    waves = _waves(folder, name, PULSE_PROBES)
+    result = charge_figures(waves, vdd, CYCLE_NS * 1e-9)
+    result["seed"] = seed
+    result["run_s"] = sim.cost(log)["analysis_s"]
+    say(f"pfd and pump, {label}: zero-charge offset {result['offset'] * 1e12:+.2f} ps, "
+        f"gain {result['gain'] * 1e6:.1f} uA, reset {result['reset'] * 1e12:.1f} ps")
+    return result
+
+
+def cycle_windows(ref_edges, period):
+    """One window per reference edge, from a quarter period before it to a quarter before the next."""
+    ref = np.asarray(ref_edges, dtype=float)
+    return [(edge - period / 4, edge + 3 * period / 4) for edge in ref]
+
+
+def charge_figures(waves, vdd, period):
+    """Offset (fb - ref at the PFD inputs), net charge and pulse widths of each cycle, and from
+    them the zero-charge offset, the gain (charge per second of offset) and the reset width."""
+    time = waves["time"]
+    ref = measure.crossings(time, waves["ref_buf"], vdd / 2)
+    fb = measure.crossings(time, waves["fb"], vdd / 2)
+    if ref.size < 3 or ref.size != fb.size:
+        raise BlockError(f"{ref.size} ref and {fb.size} fb edges; equal counts of at least 3 needed")
+    offsets, charges, widths = [], [], []
+    rises = {name: measure.crossings(time, waves[name], vdd / 2) for name in ("up", "dn")}
+    falls = {name: measure.crossings(time, waves[name], vdd / 2, rising=False) for name in ("up", "dn")}
+    for index, (first, last) in enumerate(cycle_windows(ref, period)):
+        if last > time[-1]:
+            raise BlockError("the run ended inside a cycle")
+        inside = (time >= first) & (time <= last)
+        grid = np.concatenate(([first], time[inside], [last]))
+        current = np.interp(grid, time, waves["i(vmeter)"])
+        charges.append(float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
+        offsets.append(float(fb[index] - ref[index]))
+        pulse = []
+        for name in ("up", "dn"):
+            rise = rises[name][(rises[name] > first) & (rises[name] < last)]
+            fall = falls[name][(falls[name] > first) & (falls[name] < last)]
+            if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+                raise BlockError(f"cycle {index}: {name} is not one pulse")
+            pulse.append(fall[0] - rise[0])
+        widths.append(min(pulse))
+    offsets, charges = np.array(offsets), np.array(charges)
+    return {
+        "offsets": offsets,
+        "charges": charges,
+        "offset": zero_charge(offsets, charges),
+        "gain": float(np.polyfit(offsets, charges, 1)[0]),
+        "reset": float(np.mean(widths)),
+    }
+
+
+def zero_charge(offsets, charges):
+    """The offset at which the net charge crosses zero, between the two points that bracket it.
+
+    The charge must rise with the offset, since a lagging fb pumps up, and zero must lie
+    inside the offsets swept.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise BlockError("need equal lists of at least two offsets and charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise BlockError("an offset or charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0) or np.any(np.diff(charges) <= 0):
+        raise BlockError("the net charge does not rise with the offset")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise BlockError(f"zero charge lies outside the offsets swept "
+                         f"({offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps)")
+    return float(np.interp(0.0, charges, offsets))
+
+
+def worst_seed(results):
+    """The result with the largest zero-charge offset in size."""
+    if not results:
+        raise BlockError("no seeds to choose from")
+    return max(results, key=lambda result: abs(result["offset"]))
+
+
+def pfd_pump(folder, vctrl=None, seeds=SEEDS, temp=None, n_mode=24, nominal=True):
+    """Zero-charge offset, gain and reset width, nominal (seed None) first and under each seed."""
+    vctrl = 0.45 * sim.corner_value("vdd") if vctrl is None else vctrl
+    start, skew = pump_start(folder, vctrl, temp, n_mode)
+    cases = ([None] if nominal else []) + list(seeds)
+    return [charge_sweep(folder, start, skew, vctrl, seed, temp, n_mode) for seed in cases]
+
+
+# divider wake: the ring at its fastest reachable point drives the dividers from reset
+DIVIDER_CELLS = ["ring", "prescaler", "counter", "dcc_input", "pfd"]
+MODES = {16: (0, 0), 20: (1, 0), 24: (0, 1)}
+TOP_CODE = 63
+VMID_SHARE = 0.45
+RING_ON_NS = 0.3
+PRE_RUN_NS = 2.5
+LATER_PERIODS = 2
+
+
+def divider_body(code, vctrl, n_mode, stop_ns, release_ns, output):
+    """Ring, prescaler and counter with their loads, the ring started at RING_ON_NS and the
+    dividers released at release_ns (None holds them in reset)."""
+    m5, m6 = MODES[n_mode]
+    bits = "\n".join(f"Vb{bit} b{bit}_n 0 DC {{vdd*{1 - ((code >> bit) & 1)}}}\n"
+                     f"Xb{bit} 0 vdd_bench b{bit}_n b{bit} INVx2_ASAP7_75t_R\n"
+                     f"Cw_b{bit} b{bit} 0 {{cwire}}" for bit in range(6))
+    if release_ns is None:
+        reset = "DC 0"
+    else:
+        reset = f"PWL(0 0 {release_ns - EDGE_NS:.6f}n 0 {release_ns:.6f}n {{vdd}})"
+    return f"""
+* supplies
+Vdd vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})
+Vbench vdd_bench 0 PWL(0 0 {RAMP_NS}n {{vdd}})
+
+* controls through kit inverters
+{bits}
+Ven en_n 0 PWL(0 {{vdd}} {RING_ON_NS}n {{vdd}} {RING_ON_NS + EDGE_NS}n 0)
+Xen 0 vdd_bench en_n ring_en INVx2_ASAP7_75t_R
+Vrst rst_n 0 {reset}
+Xrst 0 vdd_bench rst_n div_rst INVx2_ASAP7_75t_R
+Vm5 m5_n 0 DC {{vdd*{1 - m5}}}
+Xm5 0 vdd_bench m5_n m5 INVx2_ASAP7_75t_R
+Vm6 m6_n 0 DC {{vdd*{1 - m6}}}
+Xm6 0 vdd_bench m6_n m6 INVx2_ASAP7_75t_R
+
+* vctrl stands for the filter node
+Vctrl vctrl 0 DC {vctrl:.6f}
+
+* ring and dividers, loaded by the corrector's input, the PFD and the logic
+Xring vctrl b0 b1 b2 b3 b4 b5 ring_en ring_out vdd 0 ring
+Xprescaler ring_out div_rst prescaled vdd 0 prescaler
+Xcounter prescaled m5 m6 div_rst fb vdd 0 counter
+Vcon vcon 0 DC {{vdd/2}}
+Xdcc_input ring_out vcon vdd_bench pulse vdd 0 dcc_input
+Xpfd ref_low fb up upb dn dnb vdd 0 pfd
+Vref_low ref_low 0 DC 0
+Xload_fb 0 vdd_bench fb fb_logic INVx1_ASAP7_75t_R
+Cw_ring_en ring_en 0 {{cwire}}
+Cw_div_rst div_rst 0 {{cwire}}
+Cw_m5 m5 0 {{cwire}}
+Cw_m6 m6 0 {{cwire}}
+Cw_ring_out ring_out 0 {{cwire}}
+Cw_prescaled prescaled 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_pulse pulse 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+
+.options method=trap
+.tran 1p {stop_ns:.3f}n 0 1p uic
+.control
+run
+{output}
+rusage all
+.endc
+"""
+
+
+DIVIDER_PROBES = ["ring_out", "prescaled", "fb", "div_rst"]
+
+
+def divider_counts(release, ring, prescaled, fb):
+    """Ring cycles from release to the first fb edge and in each later fb period.
+
+    The ring edge that makes an fb edge is the last one before the last prescaler edge
+    ahead of it, which holds whatever the dividers' delay. Returns the counts, each fb
+    edge's delay after its ring edge, and the first edge's time after release in ring periods.
+    """
+    ring, prescaled, fb = (measure._edges(edges, name) for edges, name in
+                           ((ring, "ring"), (prescaled, "prescaler"), (fb, "fb")))
+    fb = fb[fb > release]
+    if fb.size < 2 or ring.size < 4:
+        raise BlockError(f"{fb.size} fb and {ring.size} ring edges after release, too few")
+    sources = []
+    for edge in fb:
+        clock = prescaled[(prescaled > release) & (prescaled < edge)]
+        if clock.size == 0:
+            raise BlockError("an fb edge with no prescaler edge after release ahead of it")
+        before = ring[ring < clock[-1]]
+        if before.size == 0 or before[-1] <= release:
+            raise BlockError("an fb edge with no ring edge after release ahead of it")
+        sources.append(before[-1])
+    sources = np.array(sources)
+    marks = np.concatenate(([release], sources))
+    counts = [int(np.sum((ring > start) & (ring <= stop))) for start, stop in zip(marks[:-1], marks[1:])]
+    period = float(np.median(np.diff(ring[ring > release])))
+    return {
+        "first": counts[0],
+        "later": counts[1:],
+        "delays": fb - sources,
+        "first_phase": float((fb[0] - release) / period),
+        "period": period,
+    }
+
+
+def _divider_run(folder, name, code, vctrl, n_mode, stop_ns, release_ns, temp):
+    cells = sim.netlist(DIVIDER_CELLS + KIT)
+    body = divider_body(code, vctrl, n_mode, stop_ns, release_ns, _wrdata(name, DIVIDER_PROBES))
+    log = sim.run(_deck(f"Recolo divider wake at N = {n_mode}", cells, body, temp), folder, name)
+    return _waves(folder, name, DIVIDER_PROBES), sim.cost(log)["analysis_s"]
+
+
+def divider_wake(folder, temp=None, modes=tuple(MODES), code=TOP_CODE, share=VMID_SHARE):
+    """Ring cycles from release to the first fb edge and in later fb periods, in each mode.
+
+    A short run with the dividers held in reset finds the ring's edges, and each mode's run,
+    the same up to its release, releases the dividers a quarter period after a rising edge,
+    clear of the prescaler's aperture just ahead of the next one.
+    """
+    vdd = sim.corner_value("vdd")
+    vctrl = share * vdd
+    say(f"divider wake: ring alone at code {code}, vctrl {vctrl:.4f} V, {PRE_RUN_NS} ns")
+    waves, _ = _divider_run(folder, "divider_ring", code, vctrl, modes[0], PRE_RUN_NS, None, temp)
+    ring = measure.crossings(waves["time"], waves["ring_out"], vdd / 2)
+    ring = ring[ring > RING_ON_NS * 1e-9 + 0.5e-9]
+    if ring.size < 6:
+        raise BlockError(f"the ring gave {ring.size} edges in its settled part")
+    period = float(np.median(np.diff(ring)))
+    release = float(ring[-2] + period / 4)
+    results = {}
+    for n_mode in modes:
+        stop = release * 1e9 + (LATER_PERIODS + 1.5) * n_mode * period * 1e9
+        say(f"divider wake at N = {n_mode}: release at {release * 1e9:.4f} ns, {stop:.1f} ns run")
+        waves, seconds = _divider_run(folder, f"divider_n{n_mode}", code, vctrl, n_mode, stop,
+                                      release * 1e9 + EDGE_NS / 2, temp)
+        time = waves["time"]
+        released = measure.crossings(time, waves["div_rst"], vdd / 2, rising=False)
+        if released.size != 1:
+            raise BlockError(f"N = {n_mode}: div_rst fell {released.size} times")
+        result = divider_counts(released[0], measure.crossings(time, waves["ring_out"], vdd / 2),
+                                measure.crossings(time, waves["prescaled"], vdd / 2),
+                                measure.crossings(time, waves["fb"], vdd / 2))
+        ahead = measure.crossings(time, waves["ring_out"], vdd / 2)
+        ahead = ahead[ahead > released[0]]
+        result["margin"] = float(ahead[0] - released[0]) if ahead.size else float("nan")
+        result["run_s"] = seconds
+        say(f"divider wake at N = {n_mode}: {result['first']} ring cycles to the first fb edge, "
+            f"{result['later']} after, first edge {result['first_phase']:.3f} periods after release")
+        results[n_mode] = result
+    return results
+
+
+# pump through en: currents of lone dn and up pulses after wake, against the same pulses
+# from a pump that stayed enabled
+WAKE_LEAD_PS = 100
+WAKE_CYCLES = 16
+STANDBY_NS = 200.0
+WAKE_EN_NS = 0.5
+WAKE_FIRST_NS = 2.5
+WAKE_PROBES = ["ref_buf", "fb", "en", "xpump.sink", "xpump.replica", "vctrl", "ibn", "i(vmeter)"]
+
+
+def lone_edges(first_ns, cycles):
+    """Source edges of ref and fb, fb leading in even cycles (a lone dn) and lagging in odd ones."""
+    ref = [first_ns + PERIOD_NS * index for index in range(cycles)]
+    lead = WAKE_LEAD_PS * 1e-3
+    fb = [time - lead if index % 2 == 0 else time + lead for index, time in enumerate(ref)]
+    return ref, fb
+
+
+def lone_currents(waves, vdd):
+    """Mean pump current in the middle of each lone pulse, as (sink, source) arrays, both positive."""
+    time = waves["time"]
+    ref = measure.crossings(time, waves["ref_buf"], vdd / 2)
+    fb = measure.crossings(time, waves["fb"], vdd / 2)
+    if ref.size != fb.size or ref.size < 2:
+        raise BlockError(f"{ref.size} ref and {fb.size} fb edges, equal counts of two or more needed")
+    sink, source = [], []
+    for index, (first, second) in enumerate(zip(ref, fb)):
+        start, stop = sorted((first, second))
+        if stop - start < 40e-12:
+            raise BlockError(f"cycle {index}: the lone pulse is {(stop - start) * 1e12:.0f} ps, too short")
+        inside = (time > start + 0.3 * (stop - start)) & (time < stop - 0.2 * (stop - start))
+        if np.sum(inside) < 4:
+            raise BlockError(f"cycle {index}: too few points in the lone pulse")
+        level = float(np.mean(waves["i(vmeter)"][inside]))
+        if second < first:
+            sink.append(-level)
+        else:
+            source.append(level)
+    return np.array(sink), np.array(source)
+
+
+def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
+    """Sink and source current of the first pulses after wake, against a pump that stayed
+    enabled, and the sink gate's drift through standby."""
+    vdd = sim.corner_value("vdd")
+    vctrl = 0.45 * vdd if vctrl is None else vctrl
+    start, _ = pump_start(folder, vctrl, temp, n_mode)
+    cells = pump_cells()
+    ref, fb = lone_edges(WAKE_FIRST_NS, WAKE_CYCLES)
+    stop = ref[-1] + 1.0
+
+    # pulses from a pump that stayed enabled
+    say(f"pump wake: {WAKE_CYCLES} pulses with the pump kept enabled")
+    body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata("wake_kept", WAKE_PROBES),
+                     start, n_mode)
+    sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "wake_kept")
+    sink_kept, source_kept = lone_currents(_waves(folder, "wake_kept", WAKE_PROBES), vdd)
+
+    # standby
+    say(f"pump wake: standby, {standby_ns:.0f} ns")
+    enable = f"PWL(0 0 {EDGE_NS}n {{vdd}})"
+    body = pump_body(cells, vctrl, standby_ns, [], [], enable, QUIET_STEP,
+                     _save("wake_standby") + "\n" + _wrdata("wake_standby", WAKE_PROBES), start, n_mode)
+    sim.run(_deck("Recolo pump in standby", cells, body, temp), folder, "wake_standby")
+    standby = _waves(folder, "wake_standby", WAKE_PROBES)
+    vectors = sim.read_raw(Path(folder) / "wake_standby.raw")
+
+    # wake and pulse again
+    enable = f"PWL(0 {{vdd}} {WAKE_EN_NS}n {{vdd}} {WAKE_EN_NS + EDGE_NS}n 0)"
+    say(f"pump wake: en high, {WAKE_CYCLES} pulses")
+    body = pump_body(cells, vctrl, stop, ref, fb, enable, "2p", _wrdata("wake_after", WAKE_PROBES),
+                     sim.state(vectors), n_mode)
+    sim.run(_deck("Recolo pump after wake", cells, body, temp), folder, "wake_after")
+    after = _waves(folder, "wake_after", WAKE_PROBES)
+    sink_after, source_after = lone_currents(after, vdd)
+
+    result = {
+        "sink": float(np.mean(sink_kept)),
+        "source": float(np.mean(source_kept)),
+        "sink_error": sink_after / sink_kept - 1,
+        "source_error": source_after / source_kept - 1,
+        "sink_times": np.array(ref[0::2]) * 1e-9 - WAKE_EN_NS * 1e-9,
+        "gate": float(standby["xpump.sink"][0]),
+        "gate_drift": float(standby["xpump.sink"][-1] - standby["xpump.sink"][0]),
+    }
+    say(f"pump wake: sink error at the first pulses {np.round(result['sink_error'] * 100, 2)} %, "
+        f"sink gate moved {result['gate_drift'] * 1e3:+.2f} mV in standby")
+    return result
+
+
+def main(arguments):
+    """Run one characterisation at the corner in use (RECOLO_CORNER, or signoff's header)."""
+    import argparse
+    import resource
+    parser = argparse.ArgumentParser(description="Recolo block characterisation")
+    parser.add_argument("run", choices=["pfd", "divider", "wake"])
+    parser.add_argument("--folder", default=str(sim.ROOT / "build" / "blocks"))
+    parser.add_argument("--temp", type=float, default=None, help="another temperature than the corner's")
+    args = parser.parse_args(arguments)
+    folder = Path(args.folder) / args.run
+    figures = {}
+    if args.run == "pfd":
+        sigma = sim.corner_value("vt_sigma")
+        print(f"blocks: seeds {', '.join(map(str, SEEDS))}, delvtrand sigma {sigma * 1e3:.0f} mV "
+              f"on every PFD and pump device", flush=True)
+        for result in pfd_pump(folder, temp=args.temp):
+            label = "nominal" if result["seed"] is None else f"seed{result['seed']}"
+            figures[f"{label}_offset_ps"] = result["offset"] * 1e12
+            figures[f"{label}_gain_ua"] = result["gain"] * 1e6
+            figures[f"{label}_reset_ps"] = result["reset"] * 1e12
+    elif args.run == "divider":
+        for n_mode, result in divider_wake(folder, args.temp).items():
+            figures[f"n{n_mode}_first_cycles"] = result["first"]
+            figures[f"n{n_mode}_later_cycles_min"] = min(result["later"])
+            figures[f"n{n_mode}_later_cycles_max"] = max(result["later"])
+            figures[f"n{n_mode}_first_phase_periods"] = result["first_phase"]
+            figures[f"n{n_mode}_first_delay_ps"] = result["delays"][0] * 1e12
+            figures[f"n{n_mode}_later_delay_ps"] = float(np.mean(result["delays"][1:])) * 1e12
+            figures[f"n{n_mode}_release_margin_ps"] = result["margin"] * 1e12
+        figures["ring_period_ps"] = result["period"] * 1e12
+    else:
+        result = pump_wake(folder, temp=args.temp)
+        figures["sink_ua"] = result["sink"] * 1e6
+        figures["source_ua"] = result["source"] * 1e6
+        for index, (error, time) in enumerate(zip(result["sink_error"], result["sink_times"])):
+            figures[f"sink_error_pct_{time * 1e9:.0f}ns"] = error * 100
+        figures["sink_error_worst_pct"] = float(np.max(np.abs(result["sink_error"]))) * 100
+        figures["source_error_first_pct"] = result["source_error"][0] * 100
+        figures["sink_gate_mv"] = result["gate"] * 1e3
+        figures["sink_gate_drift_mv"] = result["gate_drift"] * 1e3
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    figures["cpu_min"] = (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+import blocks
+from blocks import BlockError
+
+VDD = 0.7
+PERIOD = 2e-9
+STEP = 0.5e-12
+EDGE = 10e-12
+
+
+def trapezoid(time, starts, stops):
+    """0 to VDD pulses with linear edges, high from each start to its stop."""
+    wave = np.zeros_like(time)
+    for start, stop in zip(starts, stops):
+        wave += np.clip((time - start) / EDGE + 0.5, 0, 1) * np.clip((stop - time) / EDGE + 0.5, 0, 1)
+    return VDD * np.clip(wave, 0, 1)
+
+
+def pfd_pump(offsets, up_current, down_current, reset=40e-12, first=1e-9):
+    """Waveforms of an ideal PFD and pump: each pulse ends reset after the later input edge."""
+    ref = first + PERIOD * np.arange(len(offsets))
+    fb = ref + np.asarray(offsets)
+    end = np.maximum(ref, fb) + reset
+    time = np.arange(0, ref[-1] + PERIOD, STEP)
+    up = trapezoid(time, ref, end)
+    down = trapezoid(time, fb, end)
+    return {
+        "time": time,
+        "ref_buf": trapezoid(time, ref, ref + PERIOD / 2),
+        "fb": trapezoid(time, fb, fb + PERIOD / 2),
+        "up": up,
+        "dn": down,
+        "i(vmeter)": up_current * up / VDD - down_current * down / VDD,
+    }
+
+
+SWEEP = np.array(blocks.SWEEP_PS) * 1e-12
+
+
+@pytest.mark.parametrize("up_current, down_current, expected", [
+    (110e-6, 100e-6, -4e-12),
+    (100e-6, 110e-6, 4e-12),
+])
+def test_zero_charge_offset_of_unequal_currents(up_current, down_current, expected):
+    result = blocks.charge_figures(pfd_pump(SWEEP, up_current, down_current), VDD, PERIOD)
+    assert result["offset"] == pytest.approx(expected, abs=0.15e-12)
+    assert result["reset"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert 100e-6 < result["gain"] < 110e-6
+
+
+def test_zero_charge_follows_the_reset_width():
+    short = blocks.charge_figures(pfd_pump(SWEEP, 110e-6, 100e-6, reset=20e-12), VDD, PERIOD)
+    assert short["offset"] == pytest.approx(-2e-12, abs=0.15e-12)
+    assert short["reset"] == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_zero_charge_outside_the_sweep_raises():
+    with pytest.raises(BlockError):
+        blocks.charge_figures(pfd_pump(SWEEP, 100e-6, 200e-6), VDD, PERIOD)
+
+
+def test_charge_not_rising_raises():
+    with pytest.raises(BlockError):
+        blocks.zero_charge([-2e-12, 0, 2e-12], [-1e-16, 1e-16, 0.5e-16])
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0, 1e-12], [1e-16]),
+    ([0.0, np.nan, 2e-12], [-1e-16, 0, 1e-16]),
+    ([0.0], [0.0]),
+])
+def test_zero_charge_bad_input_raises(offsets, charges):
+    with pytest.raises(BlockError):
+        blocks.zero_charge(offsets, charges)
+
+
+def test_missing_pulse_raises():
+    waves = pfd_pump(SWEEP, 100e-6, 100e-6)
+    waves["dn"] = np.where(waves["time"] > 5e-9, 0.0, waves["dn"])
+    with pytest.raises(BlockError):
+        blocks.charge_figures(waves, VDD, PERIOD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_in_both_orders(order):
+    results = [{"seed": 1, "offset": 2e-12}, {"seed": 2, "offset": -4.5e-12}, {"seed": 3, "offset": 4e-12}]
+    assert blocks.worst_seed(results[::order])["seed"] == 2
+
+
+def test_worst_seed_of_none_raises():
+    with pytest.raises(BlockError):
+        blocks.worst_seed([])
+
+
+def divider(first, modulus, ring_period=125e-12, pre_delay=30e-12, fb_delay=60e-12, count=8):
+    """Edges of a ring and a divide-by-4 prescaler and counter released at t = 0.2 ns."""
+    release = 0.2e-9
+    ring = release + ring_period * (0.75 + np.arange(400))
+    prescaled = ring[3::4] + pre_delay
+    firsts = [first] + [modulus] * count
+    made = np.cumsum(firsts) - 1
+    fb = ring[made] + pre_delay + fb_delay
+    return release, ring, prescaled, fb
+
+
+@pytest.mark.parametrize("modulus", [16, 20, 24])
+def test_divider_counts_exact_modulus(modulus):
+    result = blocks.divider_counts(*divider(modulus, modulus))
+    assert result["first"] == modulus
+    assert result["later"] == [modulus] * 8
+    assert result["first_phase"] == pytest.approx(modulus - 0.25 + 90 / 125, abs=1e-6)
+
+
+def test_divider_counts_early_first_edge():
+    result = blocks.divider_counts(*divider(16, 24))
+    assert result["first"] == 16
+    assert result["later"] == [24] * 8
+
+
+def test_divider_counts_with_a_delay_over_one_period():
+    result = blocks.divider_counts(*divider(24, 24, fb_delay=160e-12))
+    assert result["first"] == 24
+    assert np.allclose(result["delays"], 190e-12)
+
+
+def test_divider_counts_garbled_raise():
+    release, ring, prescaled, fb = divider(24, 24)
+    with pytest.raises(Exception):
+        blocks.divider_counts(release, ring[::-1], prescaled, fb)
+    with pytest.raises(BlockError):
+        blocks.divider_counts(release, ring, prescaled[prescaled > fb[0]], fb)
+    with pytest.raises(BlockError):
+        blocks.divider_counts(release, ring, prescaled, fb[:1])
+
+
+def lone(sink_current, source_current, cycles=6):
+    ref = 1e-9 + 4e-9 * np.arange(cycles)
+    lead = 100e-12
+    fb = np.where(np.arange(cycles) % 2 == 0, ref - lead, ref + lead)
+    time = np.arange(0, ref[-1] + 2e-9, STEP)
+    current = np.zeros_like(time)
+    for first, second in zip(ref, fb):
+        start, stop = sorted((first, second))
+        level = -sink_current if second < first else source_current
+        current[(time > start) & (time < stop)] = level
+    return {"time": time, "ref_buf": trapezoid(time, ref, ref + 2e-9),
+            "fb": trapezoid(time, fb, fb + 2e-9), "i(vmeter)": current}
+
+
+def test_lone_currents_known_answer():
+    sink, source = blocks.lone_currents(lone(120e-6, 110e-6), VDD)
+    assert np.allclose(sink, 120e-6)
+    assert np.allclose(source, 110e-6)
+    assert sink.size == 3 and source.size == 3
+
+
+def test_lone_pulse_too_short_raises():
+    waves = lone(120e-6, 110e-6)
+    waves["fb"] = waves["ref_buf"]
+    with pytest.raises(BlockError):
+        blocks.lone_currents(waves, VDD)
+
+
+def test_clock_text_rises_at_each_edge():
+    text = blocks.clock([1.0, 3.0], high_ns=1.0)
+    assert text.startswith("PWL(0.000000n 0 1.000000n 0 1.020000n {vdd}")
+    with pytest.raises(BlockError):
+        blocks.clock([1.0, 1.5], high_ns=1.0)
