@@ -252,8 +252,10 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
     columns = list(data.values())
     if len(columns) != len(PROBES) + len(currents) + 2:
         raise sim.SimulationError(f"standby: {len(columns)} columns, {len(PROBES) + len(currents) + 2} expected")
-    time, supply = columns[0], columns[len(PROBES) + 1]
-    stop = STANDBY_NS * 1e-9
+    time, supply = columns[0], columns[-1]
+    stop = time[-1]
+    if stop < 0.999 * STANDBY_NS * 1e-9:
+        raise sim.SimulationError(f"standby: the run ended at {stop * 1e9:.3f} ns")
     window = STANDBY_WINDOW_NS * 1e-9
     total = measure.power(time, supply, vdd, stop - window, stop)
     earlier = measure.power(time, supply, vdd, stop - 2 * window, stop - window)
@@ -261,7 +263,7 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
         raise measure.MeasurementError(f"standby power still moving: {earlier * 1e3:.4f} mW, "
                                        f"then {total * 1e3:.4f} mW")
     shares = {name: measure.power(time, -column, vdd, stop - window, stop)
-              for name, column in zip(meters, columns[len(PROBES) + 2:])}
+              for name, column in zip(meters, columns[len(PROBES) + 1:-1])}
     if abs(sum(shares.values()) / total - 1) > 0.01:
         raise measure.MeasurementError("the blocks' standby power does not add up to the supply's")
     say("standby power by block: " + ", ".join(f"{name} {value * 1e6:.1f} uW"
