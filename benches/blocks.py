@@ -13,6 +13,7 @@ KIT = ["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 PUMP_CELLS = ["refbuf", "pfd", "pump", "lpf", "bias", "window"]
 MISMATCH_CELLS = ["pfd", "pump"]
 SEEDS = (1, 2, 3, 4)
+MODES = {16: (0, 0), 20: (1, 0), 24: (0, 1)}
 
 F_REF = 250e6
 PERIOD_NS = 1e9 / F_REF
@@ -86,7 +87,7 @@ def pump_body(cells, vctrl, stop_ns, ref_edges, fb_edges, enable, max_step, outp
               n_mode=24, high_ns=PERIOD_NS / 2):
     """PFD and pump with their loads: refbuf ahead of ref, a kit inverter driving fb as the
     counter's buffer does, the filter, window and bias, and an ammeter on the pump output."""
-    m5, m6 = {16: (0, 0), 20: (1, 0), 24: (0, 1)}[n_mode]
+    m5, m6 = MODES[n_mode]
     supply = "DC {vdd}" if start else f"PWL(0 0 {RAMP_NS}n {{vdd}})"
     initial = start or ""
     node = filter_node(cells)
@@ -362,7 +363,6 @@ def pfd_pump(folder, vctrl=None, seeds=SEEDS, temp=None, n_mode=24, nominal=True
 
 # divider wake: the ring at its fastest reachable point drives the dividers from reset
 DIVIDER_CELLS = ["ring", "prescaler", "counter", "dcc_input", "pfd"]
-MODES = {16: (0, 0), 20: (1, 0), 24: (0, 1)}
 TOP_CODE = 63
 VMID_SHARE = 0.45
 RING_ON_NS = 0.3
