@@ -45,6 +45,11 @@ SHORT_CYCLES = 10
 SHORT_LAG_PS = 20
 BUDGET_MIN = 30
 
+# The transistor ring at the settling run's locked vctrl ran 0.14% and 0.20% faster than the
+# fitted oscillator at tt and ss, which ten cycles cannot pull in, so the ten-cycle run holds
+# fb's mean period to 0.5%. A wrong count moves it by 4.2% or more.
+FB_PERIOD_TOLERANCE = 5e-3
+
 # standby: ring, pump and corrector stopped, preset and dcc_eq held, bias on
 STANDBY_NS = 24.0
 STANDBY_WINDOW_NS = 8.0
@@ -506,7 +511,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     # judge the count in every fb period, fb's period and the correction's sign
     half = 0.5 / F_REF
     fb_window = fb_short[(fb_short > ref_short[0] - half) & (fb_short < ref_short[-1] + half)]
-    counted = measure.count_lock(ref_short, fb_window, out, slope, N)
+    counted = measure.count_lock(ref_short, fb_window, out, slope, N, FB_PERIOD_TOLERANCE)
     figures.update({
         "cycles_per_ten": count,
         "fb_period_cycles_min": int(np.min(counted["counts"])),

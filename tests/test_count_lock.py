@@ -91,3 +91,9 @@ def test_slope_not_finite_raises():
     ref, fb, ring = run()
     with pytest.raises(MeasurementError):
         measure.count_lock(ref, fb, ring, float("nan"), 24)
+
+
+def test_fb_period_inside_a_wider_tolerance_is_locked():
+    ref, fb, ring = run()
+    ref = ref[0] + np.arange(ref.size) * REF * 1.003
+    assert measure.count_lock(ref, fb, ring, 5e7, 24, tolerance=5e-3)["locked"] == 1
