@@ -521,6 +521,7 @@ def divider_wake(folder, temp=None, modes=tuple(MODES), code=TOP_CODE, share=VMI
 WAKE_LEAD_PS = 100
 WAKE_CYCLES = 16
 STANDBY_NS = 200.0
+WAKE_FALL_NS = 2.0
 WAKE_EN_NS = 0.5
 WAKE_FIRST_NS = 2.5
 WAKE_PROBES = ["ref_buf", "fb", "en", "xpump.sink", "xpump.replica", "vctrl", "ibn", "i(vmeter)"]
@@ -574,11 +575,17 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
     sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "wake_kept")
     sink_kept, source_kept = lone_currents(_waves(folder, "wake_kept", WAKE_PROBES), vdd)
 
-    # standby
-    say(f"pump wake: standby, {standby_ns:.0f} ns")
+    # en falls in a short run at fine steps, since the kit inverters failed at 20 ps steps on
+    # that edge at ff, and standby goes on from there
+    say(f"pump wake: en low, then standby, {standby_ns:.0f} ns")
     enable = f"PWL(0 0 {EDGE_NS}n {{vdd}})"
-    body = pump_body(cells, vctrl, standby_ns, [], [], enable, QUIET_STEP,
-                     _save("wake_standby") + "\n" + _wrdata("wake_standby", WAKE_PROBES), start, n_mode)
+    body = pump_body(cells, vctrl, WAKE_FALL_NS, [], [], enable, "2p",
+                     _save("wake_fall") + "\n" + _wrdata("wake_fall", WAKE_PROBES), start, n_mode)
+    sim.run(_deck("Recolo pump entering standby", cells, body, temp), folder, "wake_fall")
+    fall = _waves(folder, "wake_fall", WAKE_PROBES)
+    body = pump_body(cells, vctrl, standby_ns - WAKE_FALL_NS, [], [], "DC {vdd}", QUIET_STEP,
+                     _save("wake_standby") + "\n" + _wrdata("wake_standby", WAKE_PROBES),
+                     sim.state(sim.read_raw(Path(folder) / "wake_fall.raw")), n_mode)
     sim.run(_deck("Recolo pump in standby", cells, body, temp), folder, "wake_standby")
     standby = _waves(folder, "wake_standby", WAKE_PROBES)
     vectors = sim.read_raw(Path(folder) / "wake_standby.raw")
@@ -598,8 +605,8 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
         "sink_error": sink_after / sink_kept - 1,
         "source_error": source_after / source_kept - 1,
         "sink_times": np.array(ref[0::2]) * 1e-9 - WAKE_EN_NS * 1e-9,
-        "gate": float(standby["xpump.sink"][0]),
-        "gate_drift": float(standby["xpump.sink"][-1] - standby["xpump.sink"][0]),
+        "gate": float(fall["xpump.sink"][0]),
+        "gate_drift": float(standby["xpump.sink"][-1] - fall["xpump.sink"][0]),
     }
     say(f"pump wake: sink error at the first pulses {np.round(result['sink_error'] * 100, 2)} %, "
         f"sink gate moved {result['gate_drift'] * 1e3:+.2f} mV in standby")
