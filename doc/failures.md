@@ -20,7 +20,7 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | The two-run form judged lock by the settling run alone | The settling run's oscillator and dividers are behavioural, and the ten-cycle transistor run's count and correction sign were printed but held to nothing | locked is 1 only when the settling run locks and the transistor run passes `measure.count_lock`: exactly 24 ring cycles in every fb period, an fb edge within half a period of every reference edge, a mean fb period within 0.1% of the reference's and a positive correction slope |
 | With that rule the ten-cycle run read not locked at tt and ss (loop bench, schematic) | fb's mean period was 0.14% and 0.20% short of the reference, because the transistor ring at the settling run's locked vctrl runs that much faster than the fitted oscillator, and ten cycles cannot pull it in | fb's mean period is held to 0.5% in the ten-cycle run. A wrong count moves it by 4.2% or more, and the count of every period is judged on its own |
 | Counter: the first fb edge came 16 ring cycles after div_rst fell in every mode, about 1.3 ns early at N = 24 | The reset state a, b, c = 1, 0, 1 lies four clocks before a rises in every mode | Reset to 1, 0, 0 (yc pulled high and qc cleared by an inverted reset), which lies 4, 5 or 6 clocks before a rises. `benches/blocks.py divider` (ring at code 63 and 0.45 vdd, schematic) counts 16, 20 and 24 ring cycles to the first fb edge and in every later period at tt, ss and ff |
-| Pump: the sink was weak for 100 to 200 ns after en rose | With en low the servo kept running with both currents stopped and drove the sink gate to 0 V. Its amplifier slews the 2 pF gate at about 1.7 mV/ns | With en low a series switch opens the sink, a transmission gate cuts the sink gate from the amplifier so that Csink keeps its charge, and the replica node is parked at vctrl. In `benches/blocks.py wake` (200 ns of standby, eight lone dn pulses from 2 to 58 ns after wake, schematic) the sink error went from -100% over the first 30 ns at tt to at most 0.62%, 0.24% and 3.0% at tt, ss and ff, and the sink gate moved 0.11, 0.08 and 0.30 mV in standby against 278 mV before |
+| Pump: the sink was weak for 100 to 200 ns after en rose | With en low the servo kept running with both currents stopped and drove the sink gate to 0 V. Its amplifier slews the 2 pF gate at about 1.7 mV/ns | With en low a series switch opens the sink, a transmission gate cuts the sink gate from the amplifier so that Csink keeps its charge, and the replica node is parked at vctrl. In `benches/blocks.py wake` (200 ns of standby, eight lone dn pulses from 2 to 58 ns after wake, schematic) the sink error went from -100% over the first 30 ns at tt to at most 0.73%, 0.20% and 3.0% at tt, ss and ff, and the sink gate moved 0.22, 0.17 and 0.30 mV in standby against 278 mV before |
 | Pump: with the hold alone the sink still erred by up to 20% in the first 20 ns after wake | The source cells take 5 to 10 ns to return, because ibn is pulled to vdd in standby and the bias's 20 uA brings it back. The replica node fell meanwhile, and the servo, joined again at once, pulled the sink down | The amplifier is cut off at once when en falls but joined again through an 800 kohm and 50 fF delay, about 28 ns after en rises at tt. The source's own return is still slow: the first lone up pulse, 4 ns after wake, is 12% weak at tt and 32% at ss (open) |
 | Zero-charge offset of the PFD and pump under the four seeds reached 4.65, 7.50 and 3.74 ps at tt, ss and ff against the plan's 5 ps (`benches/blocks.py pfd`, schematic) | A nominal offset of -2.1 to -2.5 ps at every corner, because the up switch (driven by upb) conducted longer than the dn switch in each reset pulse. The seeds added up to 5 ps at ss, over a 55 ps reset: at seed 2, 3.6 ps came from the pump (2.8 ps of it from the servo amplifier's offset acting on the cells' output conductance) and 1.4 ps from the PFD | Both: the upb inverter's NMOS cut from 3 to 2 fins, which brings the nominal offset to -0.6 to -1.0 ps, and the reset shortened by taking out the two-inverter delay and widening the reset driver and the NAND stack. Reset 31, 42 and 25 ps at tt, ss and ff, with no dead zone (the charge slope within 2 ps of zero matches the slope outside), and the worst seed's offset 3.07, 4.41 and 2.57 ps in the loop bench's own runs. A sink of twice the length moved seed 2 at ss by only 0.3 ps and was not kept |
 | Block runs: "timestep too small" on kit inverter nodes in runs without clock edges, at 50 ps steps in trap and gear, and at 20 ps once en switched | Stiff internal nodes of the extracted kit cells | Quiet runs take 20 ps steps, the pump decks carry a 1 Tohm shunt on every node (rshunt), and the pump's wake delay node is cleared by a 4-fin device, so the hold opens at once |
