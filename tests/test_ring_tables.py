@@ -58,3 +58,33 @@ def test_ring_swap(tmp_path):
     assert "Rx a b 1" in swapped and "Nx" not in swapped and ".subckt lpf" in swapped
     with pytest.raises(ring_tuning.TuningError):
         ring_tuning.with_ring("* no ring\n", other)
+
+
+def test_step_goes_in_the_header(tmp_path):
+    path = tmp_path / "table.txt"
+    ring_tables.write(path, "ss", 0.665, -40, "spice/ring.sp, blob abc", [0.2, 0.4], [5], [[1e9], [2e9]], 2e-12)
+    assert "largest step 2 ps" in path.read_text()
+    table = ring_tables.read(path)
+    assert table.temp == -40 and table.corner == "ss"
+
+
+def test_options_reach_the_simulator(monkeypatch, tmp_path):
+    seen = {}
+
+    class Probe:
+        def __init__(self, folder, temp=None, ring=None):
+            seen["temp"] = temp
+
+        def __call__(self, points, floors=None):
+            seen["step"] = ring_tuning.MAX_STEP
+            return [4e9 + 1e9 * vctrl for _, vctrl in points]
+
+    monkeypatch.setattr(ring_tuning, "Simulator", Probe)
+    monkeypatch.setattr(ring_tuning, "MAX_STEP", ring_tuning.MAX_STEP)
+    monkeypatch.setenv("RECOLO_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    output = tmp_path / "table.txt"
+    ring_tables.main([str(output), "--codes", "3", "--shares", "0.3,0.6", "--temp", "-40", "--step", "2e-12"])
+    assert seen == {"temp": -40.0, "step": 2e-12}
+    table = ring_tables.read(output)
+    assert table.temp == -40 and table.hz[0] == pytest.approx([4.21e9, 4.42e9])
