@@ -105,6 +105,55 @@ def extremes(icp, kvco, n, r, c1, c2, f_ref=F_REF, scales=RC_SCALES):
             for r_scale, c_scale in itertools.product(scales, scales)]
 
 
+def place(gain, crossover_hz, ratio, f_ref=F_REF):
+    """R, C1 and C2 that put the crossover of a loop of gain Icp*Kvco/N at crossover_hz.
+
+    ratio is (C1 + C2)/C2, and the zero and pole sit a factor sqrt(ratio) either side of the
+    crossover, where the phase of the filter peaks. The reference lag is left out of the placing.
+    """
+    if not (gain > 0 and crossover_hz > 0 and ratio > 1):
+        raise LoopError(f"cannot place a filter for gain {gain}, crossover {crossover_hz}, ratio {ratio}")
+    w = 2 * np.pi * crossover_hz
+    tau_zero = np.sqrt(ratio) / w
+    tau_pole = 1 / (np.sqrt(ratio) * w)
+    s = 1j * w
+    total = gain * abs((1 + s * tau_zero) / (s * (1 + s * tau_pole))) / w
+    c1 = total * (ratio - 1) / ratio
+    c2 = total / ratio
+    return tau_zero / c1, c1, c2
+
+
+def derive(gain_low, gain_high, icp, n, bandwidth=(5e6, 25e6), margin_deg=50.0, scales=(0.64, 1.44),
+           f_ref=F_REF):
+    """The filter that best holds the bandwidth and margin rows over a loop gain range.
+
+    gain_low and gain_high are Icp*Kvco/N at their extremes, Icp mismatch included. scales are the
+    R*C products at their extremes, taken as R alone (Icp follows 1/R) and as C alone. Returns the
+    filter at the geometric centre of the gain and its worst figures.
+    """
+    gain_low, gain_high = sorted((gain_low, gain_high))
+    centre = np.sqrt(gain_low * gain_high)
+    kvco = centre * n / icp
+    best = None
+    for crossover in np.geomspace(3e6, 15e6, 41):
+        for ratio in np.geomspace(8, 80, 31):
+            r, c1, c2 = place(centre, crossover, ratio, f_ref)
+            found = []
+            for gain in (gain_low, gain_high):
+                for r_scale in (1.0, *scales):
+                    for c_scale in ((1.0,) if r_scale != 1.0 else scales):
+                        found.append(response(icp / r_scale, kvco * gain / centre, n, r * r_scale,
+                                              c1 * c_scale, c2 * c_scale, f_ref))
+            low = min(item.bandwidth_hz for item in found)
+            high = max(item.bandwidth_hz for item in found)
+            worst = min(item.phase_margin_deg for item in found)
+            slack = min(np.log(low / bandwidth[0]), np.log(bandwidth[1] / high), np.radians(worst - margin_deg))
+            if best is None or slack > best[0]:
+                best = (slack, (r, c1, c2), low, high, worst)
+    slack, filter_, low, high, worst = best
+    return {"filter": filter_, "bw_min_hz": low, "bw_max_hz": high, "pm_min_deg": worst, "slack": slack}
+
+
 def value(text):
     """A SPICE number with its suffix, as in 2.65k or 37p."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
@@ -208,6 +257,7 @@ def main(arguments):
     parser.add_argument("--lpf", default=str(ring_tables.sim.ROOT / "spice/lpf.sp"))
     parser.add_argument("--icp", default="80,100,120", help="Icp in uA for N = 16, 20, 24")
     parser.add_argument("--window", help="vlo,vhi as shares of vdd, in place of 0.30,0.60")
+    parser.add_argument("--derive", action="store_true", help="also place a filter for the measured spread")
     options = parser.parse_args(arguments)
 
     currents = [float(item) * 1e-6 for item in options.icp.split(",")]
@@ -242,6 +292,17 @@ def main(arguments):
     for name in ("gain_spread", "gain_spread_mismatch", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
                  "peaking_max_db"):
         print(f"{name} = {figures[name]:.4g}")
+
+    # filter for the measured spread, Icp mismatch and R*C products at their extremes
+    if options.derive:
+        low = figures["gain_min"] * min(ICP_MISMATCH)
+        high = figures["gain_max"] * max(ICP_MISMATCH)
+        placed = derive(low, high, icp[20], 20)
+        r, c1, c2 = placed["filter"]
+        print(f"derived filter R1 {r:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F")
+        for name in ("bw_min_hz", "bw_max_hz"):
+            print(f"derived_{name[:-3]}_mhz = {placed[name] / 1e6:.4g}")
+        print(f"derived_pm_min_deg = {placed['pm_min_deg']:.4g}")
     print(f"cpu_min = {cpu_minutes():.3f}")
     return 0
 

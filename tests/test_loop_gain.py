@@ -162,3 +162,35 @@ def test_icp_follows_the_supply():
 def test_window_shares():
     inside = loop_gain.holds(linear(), 5.0e9, shares=(0.44, 0.46))
     assert [hold.code for hold in inside] == [0]
+
+
+# filter placing
+def test_place_puts_the_crossover_at_the_phase_peak():
+    r, c1, c2 = loop_gain.place(100e-6 * 3.4e9 / 20, 7e6, 27, f_ref=1e15)
+    result = loop_gain.response(100e-6, 3.4e9, 20, r, c1, c2, f_ref=1e15)
+    assert result.crossover_hz == pytest.approx(7e6, rel=1e-6)
+    assert (c1 + c2) / c2 == pytest.approx(27, rel=1e-9)
+    expected = np.degrees(np.arctan(np.sqrt(27)) - np.arctan(1 / np.sqrt(27)))
+    assert result.phase_margin_deg == pytest.approx(expected, abs=1e-4)
+
+
+def test_place_scales_with_gain():
+    low = loop_gain.place(1e4, 7e6, 27)
+    high = loop_gain.place(2e4, 7e6, 27)
+    assert high[1] == pytest.approx(2 * low[1], rel=1e-9)
+    assert high[0] == pytest.approx(low[0] / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [(0.0, 7e6, 27), (1e4, -1.0, 27), (1e4, 7e6, 1.0)])
+def test_place_bad_values_raise(bad):
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.place(*bad)
+
+
+def test_derive_holds_a_narrow_spread_and_not_a_wide_one():
+    narrow = loop_gain.derive(1.5e4, 1.5e4 * 2.0, 100e-6, 20)
+    wide = loop_gain.derive(1.5e4, 1.5e4 * 6.0, 100e-6, 20)
+    assert narrow["bw_min_hz"] > 5e6 and narrow["bw_max_hz"] < 25e6 and narrow["pm_min_deg"] > 50
+    assert narrow["slack"] > 0 > wide["slack"]
+    swapped = loop_gain.derive(1.5e4 * 2.0, 1.5e4, 100e-6, 20)
+    assert swapped["filter"] == narrow["filter"]
