@@ -123,13 +123,13 @@ def place(gain, crossover_hz, ratio, f_ref=F_REF):
     return tau_zero / c1, c1, c2
 
 
-def derive(gain_low, gain_high, icp, n, bandwidth=(5e6, 25e6), margin_deg=50.0, scales=(0.64, 1.44),
+def derive(gain_low, gain_high, icp, n, bandwidth=(5e6, 25e6), margin_deg=50.0, scales=RC_SCALES,
            f_ref=F_REF):
     """The filter that best holds the bandwidth and margin rows over a loop gain range.
 
-    gain_low and gain_high are Icp*Kvco/N at their extremes, Icp mismatch included. scales are the
-    R*C products at their extremes, taken as R alone (Icp follows 1/R) and as C alone. Returns the
-    filter at the geometric centre of the gain and its worst figures.
+    gain_low and gain_high are Icp*Kvco/N at their extremes, Icp mismatch included. R and C each
+    take every scale, as in extremes(), so the products run from 0.64 to 1.44. Returns the filter
+    at the geometric centre of the gain and its worst figures.
     """
     gain_low, gain_high = sorted((gain_low, gain_high))
     centre = np.sqrt(gain_low * gain_high)
@@ -138,12 +138,8 @@ def derive(gain_low, gain_high, icp, n, bandwidth=(5e6, 25e6), margin_deg=50.0, 
     for crossover in np.geomspace(3e6, 15e6, 41):
         for ratio in np.geomspace(8, 80, 31):
             r, c1, c2 = place(centre, crossover, ratio, f_ref)
-            found = []
-            for gain in (gain_low, gain_high):
-                for r_scale in (1.0, *scales):
-                    for c_scale in ((1.0,) if r_scale != 1.0 else scales):
-                        found.append(response(icp / r_scale, kvco * gain / centre, n, r * r_scale,
-                                              c1 * c_scale, c2 * c_scale, f_ref))
+            found = [item for gain in (gain_low, gain_high)
+                     for item in extremes(icp, kvco * gain / centre, n, r, c1, c2, f_ref, scales)]
             low = min(item.bandwidth_hz for item in found)
             high = max(item.bandwidth_hz for item in found)
             worst = min(item.phase_margin_deg for item in found)
