@@ -58,7 +58,7 @@ A resistor in the source of Nvc does not help, because a degenerated device gate
 
 ## Prototyped change: a linear tail current
 
-The change that works keeps the vctrl device away from the tail node. A degenerated vctrl branch and a resistor-set fixed branch feed one PMOS mirror, and an NMOS mirror copies their sum into a single tail device that stays in saturation. The tail current is then about (vctrl − Vgs)/Rvi + (vdd − Vgs)/Rfx, times the mirror ratio, so Kvco/f is about 1/(Rvi·Ifx + vctrl − Vgs). With Rvi·Ifx near 0.6 V that changes by about 1.3 to 1 across the window. Because both currents are set by resistors of the filter's kind and Icp is too, R·Icp and Rvi·Ifx hold over the resistor spread. Only the tail section of `spice/ring.sp` changes, and every port, the band code width and the logic stay as they are.
+The change prototyped here keeps the vctrl device away from the tail node. A degenerated vctrl branch and a resistor-set fixed branch feed one PMOS mirror, and an NMOS mirror copies their sum into a single tail device that stays in saturation. The tail current is then about (vctrl − Vgs)/Rvi + (vdd − Vgs)/Rfx, times the mirror ratio, so Kvco/f is about 1/(Rvi·Ifx + vctrl − Vgs). With Rvi·Ifx near 0.6 V that changes by about 1.3 to 1 across the window (hand estimate). Because both currents are set by resistors of the filter's kind and Icp is too, R·Icp and Rvi·Ifx hold over the resistor spread. The change is inside `spice/ring.sp`: the tail section below, and the six stage devices at l=90n in place of 115n (144 fins each, as now). Every port, the band code width and the logic stay as they are.
 
 ```
 * voltage to current
@@ -79,7 +79,7 @@ Nenb_n enb en vss vss nmos_lvt l=20n nfin=1
 Noff nd enb vss vss nmos_lvt l=20n nfin=2
 ```
 
-Nen and Ctail stay, and Nfix and Nvc go. The prototypes are `build/proto/vtoi12.sp`, `vtoi20.sp` and `vtoi28.sp`, which differ only in Ntail (96, 160 and 224 fins, a mirror ratio of 12, 20 and 28). The runs use a 2 ps largest step and nine vctrl points from 0.25 to 0.65 vdd.
+Nen and Ctail stay, and Nfix and Nvc go. The prototypes are `build/proto/vtoi12.sp`, `vtoi20.sp` and `vtoi28.sp`, which differ only in Ntail (96, 160 and 224 fins, a mirror ratio of 12, 20 and 28), `vtoi20w.sp` with 176-fin stages, and the candidate `vtoi20s.sp` with 90 nm stages. The runs use a 2 ps largest step and nine vctrl points from 0.25 to 0.65 vdd.
 
 | Prototype, corner, code | Frequency at vlo, vhi (GHz) | Kvco/f in the window (1/V) | Ratio |
 |---|---|---|---|
@@ -89,23 +89,32 @@ Nen and Ctail stay, and Nfix and Nvc go. The prototypes are `build/proto/vtoi12.
 | ratio 28, ff, 20 | 4.274, 4.806 | 0.358 to 0.634 | 1.77 |
 | ratio 20, ss, 63 | 5.518, 5.840 | 0.163 to 0.344 | 2.12 |
 | ratio 28, ss, 63 | 6.038, 6.247 | 0.097 to 0.230 | 2.38 |
+| ratio 20, stages 176 fins, ff, 20 | 3.621, 4.266 | 0.603 to 0.808 | 1.34 |
+| ratio 20, stages 176 fins, ss, 63 | 5.312, 5.702 | 0.214 to 0.426 | 1.99 |
+| ratio 20, stages l=90n, ff, 0 | 3.245, 3.867 | 0.644 to 0.865 | 1.34 |
+| ratio 20, stages l=90n, ff, 20 | 4.170, 4.943 | 0.618 to 0.840 | 1.36 |
+| ratio 20, stages l=90n, tt, 48 | 5.011, 5.707 | 0.451 to 0.685 | 1.52 |
+| ratio 20, stages l=90n, ss, 58 | 5.468, 5.933 | 0.245 to 0.476 | 1.95 |
+| ratio 20, stages l=90n, ss, 63 | 7.259, 7.805 | 0.225 to 0.434 | 1.94 |
 
-The linear tail holds Kvco/f within 1.3 to 1.4 to 1 across the window at a mid-bank code at ff for mirror ratios of 12 and 20, where the as-built ring spans 3.8 to 1. At 28 the tail current is large enough for the stages to limit again, and the ratio grows to 1.8. It does not hold the top band at ss. There the ring runs close to the speed of its own stages with the smallest bank load, so Kvco/f falls at the top of the window whatever the tail does. At a mirror ratio of 20 the top band at ss reaches only 5.840 GHz at vhi and fails range_high. At 28 it reaches 6.247 GHz, a margin of 4.1% against 8.4% as built, and the flattening returns. The change in the tail alone therefore cannot hold both the range margin at ss and the budget.
+The linear tail holds Kvco/f within 1.3 to 1.4 to 1 across the window at a mid-bank code at ff for mirror ratios of 12 and 20, where the as-built ring spans 3.8 to 1. At 28 the tail current is large enough for the stages to limit again, and the ratio grows to 1.8. The top band at ss is harder. There the ring runs close to the speed of its own stages with the smallest bank load, so Kvco/f falls at the top of the window whatever the tail does. With the as-built stages, a mirror ratio of 20 gives only 5.840 GHz at vhi for the top band at ss and fails range_high, and 28 gives 6.247 GHz, a margin of 4.1% against 8.4% as built, with the flattening back.
+
+The stages must therefore be faster as well. Widening them from 144 to 176 fins made the top band slower (5.702 GHz at ss), because each stage's own gate and drain load sets the top band. Shortening them from 115 nm to 90 nm at 144 fins, with a mirror ratio of 20, gives 7.805 GHz at vhi for code 63 at ss and 3.245 GHz at vlo for code 0 at ff, so both range margins widen (30% over 6.0 GHz and 19% under 4.0 GHz, against 8.4% and 11% as built). Kvco/f then holds within 1.34 to 1.36 to 1 at codes 0 and 20 at ff, and 1.94 to 1 at the top band at ss, which no longer holds 6.0 GHz at that corner. This is the candidate (`build/proto/vtoi20s.sp`). Over its five sampled codes the whole-window Kvco/f runs from 0.225 to 0.865 /V, against 0.206 to 1.160 /V for the as-built tables, and what remains is the flattening at the top of the window at ss (codes 58 and 63). Whether the spread at the hold points meets 3.5 to 1 with Icp mismatch cannot be told from single codes.
 
 ## What the change still needs
 
-The top bands at ss need more stage speed, so that they run starved at vhi like the lower bands. This can be done by widening the stage devices or by cutting the fixed load on each stage node (the bank switches' off capacitance and the wire loads), with the bank capacitors rescaled for the same band step. The spread over full tables of the changed ring has not been measured.
+The candidate has been run on single codes only. Full ring tables of it at tt, ss and ff, and at ss -40 °C and ff 125 °C, must show the spread at the hold points and over the window before the filter is re-derived. The shorter stages cost flicker noise, which the plan's twice-minimum length was chosen to limit, and the faster bank changes which codes hold each target, so the band overlap and the band search's end codes must be measured again.
 
 When it is, the filter and Icp follow from the new tables with `benches/loop_gain.py TABLES --derive`. Kvco/f of the prototypes at mid-bank (0.54 to 0.88 /V at ff) is close to the as-built ring's middle values, so Icp can stay at 80, 100 and 120 µA (four, five and six unit cells) until the new tables say otherwise, and `spice/pump.sp` need not change. For a spread of exactly 3.5 to 1 with mismatch, centred on the present design point (100 µA, 3.4 GHz/V, N = 20, so 17 µA·GHz/V), `loop_gain.derive` places R1 2.65 kΩ, C1 52.4 pF and C2 1.45 pF. Over R and C each at ×0.8 and ×1.2 that gives 5.41 to 22.85 MHz and a least phase margin of 55.2° (linear calculation on the budget, not on a table). C1 grows from 37 to 52.4 pF.
 
-If the stage resize cannot restore the ss range, the fallback is a two-bit Icp trim set by the band search from the hold position, which changes the pump's ports, the logic and the model.
+If the candidate's full tables miss the budget, the fallback is a calibrated Icp trim, which changes the pump's ports, the logic and the model.
 
 ## Other effects of the change
 
 | Item | Effect |
 |---|---|
-| Power | The reference and its mirror branch carry about 140 µA at tt by hand calculation from Rfx and Rvi (0.1 mW, about a tenth of the ring's share of the loop's 1.16 mW). Not measured. |
-| Jitter | The mirror devices add flicker noise to the tail current, and the higher Kvco/f makes the filter resistor's noise count more. Neither has been through `model/noise_budget.py`. |
+| Power | The reference and its mirror branch carry about 140 µA at tt by hand calculation from Rfx and Rvi, about 0.1 mW, or 13% of the 0.74 mW that the ring added in the bring-up run at tt (Closing the loop block by block, step 7). Not measured. |
+| Jitter | The mirror devices add flicker noise to the tail current, and the 90 nm stages add more of their own. Neither has been through `model/noise_budget.py`. |
 | Range at the temperature ends | Not measured. The ring bench must judge it at -40, 25 and 125 °C at every corner. |
-| Pump headroom at vhi | Unchanged by the ring, since vhi stays at 0.60 vdd. Fewer unit cells lower the pump's own drop. |
-| Band overlap | Each band covers less of the window's frequency range at the top of the bank: code 20 at ff spans 16.6% from vlo to vhi at a ratio of 20 against 19.1% as built, and code 63 at ss 5.8% at a ratio of 20 against 9.2% as built. The least overlap must be measured again by the ring bench. |
+| Pump headroom at vhi | Unchanged, since vhi stays at 0.60 vdd and Icp keeps its present cells. |
+| Band overlap | The candidate's code 20 at ff spans 18.5% from vlo to vhi against 19.1% as built, and code 63 at ss 7.5% against 9.2%, so each band covers a little less. The least overlap must be measured again by the ring bench. |
