@@ -99,7 +99,20 @@ Nen and Ctail stay, and Nfix and Nvc go. The prototypes are `build/proto/vtoi12.
 
 The linear tail holds Kvco/f within 1.3 to 1.4 to 1 across the window at a mid-bank code at ff for mirror ratios of 12 and 20, where the as-built ring spans 3.8 to 1. At 28 the tail current is large enough for the stages to limit again, and the ratio grows to 1.8. The top band at ss is harder. There the ring runs close to the speed of its own stages with the smallest bank load, so Kvco/f falls at the top of the window whatever the tail does. With the as-built stages, a mirror ratio of 20 gives only 5.840 GHz at vhi for the top band at ss and fails range_high, and 28 gives 6.247 GHz, a margin of 4.1% against 8.4% as built, with the flattening back.
 
-The stages must therefore be faster as well. Widening them from 144 to 176 fins made the top band slower (5.702 GHz at ss), because each stage's own gate and drain load sets the top band. Shortening them from 115 nm to 90 nm at 144 fins, with a mirror ratio of 20, gives 7.805 GHz at vhi for code 63 at ss and 3.245 GHz at vlo for code 0 at ff, so both range margins widen (30% over 6.0 GHz and 19% under 4.0 GHz, against 8.4% and 11% as built). Kvco/f then holds within 1.34 to 1.36 to 1 at codes 0 and 20 at ff, and 1.94 to 1 at the top band at ss, which no longer holds 6.0 GHz at that corner. This is the candidate (`build/proto/vtoi20s.sp`). Over its five sampled codes the whole-window Kvco/f runs from 0.225 to 0.865 /V, against 0.206 to 1.160 /V for the as-built tables, and what remains is the flattening at the top of the window at ss (codes 58 and 63). Whether the spread at the hold points meets 3.5 to 1 with Icp mismatch cannot be told from single codes.
+The stages must therefore be faster as well. Widening them from 144 to 176 fins made the top band slower (5.702 GHz at ss), because each stage's own gate and drain load sets the top band. Shortening them from 115 nm to 90 nm at 144 fins, with a mirror ratio of 20, gives 7.805 GHz at vhi for code 63 at ss and 3.245 GHz at vlo for code 0 at ff, so both range margins widen (30% over 6.0 GHz and 19% under 4.0 GHz, against 8.4% and 11% as built). Kvco/f then holds within 1.34 to 1.36 to 1 at codes 0 and 20 at ff, and 1.94 to 1 at the top band at ss, which no longer holds 6.0 GHz at that corner. This is the candidate (`build/proto/vtoi20s.sp`). Over its five sampled codes the whole-window Kvco/f runs from 0.225 to 0.865 /V, against 0.206 to 1.160 /V for the as-built tables, and what remains is the flattening at the top of the window at ss (codes 58 and 63). Whether the spread at the hold points meets 3.5 to 1 over all corners cannot be told from single codes.
+
+One table of the candidate was taken, `doc/ring_tables_candidate_tt.txt` (tt 25 °C, codes 0, 32 to 56 and 63, the same six vctrl points, 2 ps, 8.7 CPU minutes), and `benches/loop_gain.py doc/ring_tables_candidate_tt.txt` gives this against the as-built table at tt, with the present filter and Icp:
+
+| tt 25 °C | As built | Candidate |
+|---|---|---|
+| Loop gain spread at the hold points | 3.45 | 1.93 |
+| The same with Icp ×0.85 and ×1.15 | 4.66 | 2.60 |
+| Bandwidth (MHz) | 3.80 to 19.23 | 5.56 to 15.97 |
+| Least phase margin (°) | 45.97 | 52.68 |
+| Spread over the whole window, one band either side (`build/proto/envelope.py`) | 4.81 | 2.33 |
+| Code 0 at vlo, code 63 at vhi (GHz) | 2.115, 8.477 | 2.044, 9.803 |
+
+The same table at ss 125 °C failed. Its second run (vctrl at vlo, 0.1995 V) stopped at 17.1 ns with a time step too small at the dcc_input load's vcon source (`build/cand_ss/ring_tuning_2.log`). The cause was not found, so the candidate has no ss or ff table yet.
 
 ## What the change still needs
 
