@@ -6,25 +6,29 @@ Ndiode ibn ibn diode_source vdd pmos_lvt l=20n nfin=8  ; 2.5 uA per fin
 Nbase up_common ibn base_source vdd pmos_lvt l=20n nfin=32  ; four unit cells
 Nunit5 up_common gate5 unit5_source vdd pmos_lvt l=20n nfin=8
 Nunit6 up_common gate6 unit6_source vdd pmos_lvt l=20n nfin=16  ; two unit cells
-Rdiode vdd diode_source {4.4k*rscale}  ; 10% high, trims the cells up for their lower Vds
-Rbase vdd base_source {1k*rscale}  ; 80 mV, as every cell
-Runit5 vdd unit5_source {4k*rscale}
-Runit6 vdd unit6_source {2k*rscale}
+Rdiode diode_supply diode_source {4.4k*rscale}  ; 10% high, trims the cells up for their lower Vds
+Rbase base_supply base_source {1k*rscale}  ; 80 mV, as every cell
+Runit5 unit5_supply unit5_source {4k*rscale}
+Runit6 unit6_supply unit6_source {2k*rscale}
 Cibn ibn vdd {100f*cscale}
+
+* stop the source cells at their supply
+* The cells are opened above their resistors while ibn stays biased, because the bias runs
+* through the diode in standby. A cell's gate then stays where it was, and the source is
+* back within a nanosecond of wake. Each switch has one fin per 1.25 uA, as the diode's
+* always-on copy, so their drops match at about 10 mV, taken from the cells' headroom.
+Non_diode diode_supply vss vdd vdd pmos_lvt l=20n nfin=16
+Non_base base_supply enb vdd vdd pmos_lvt l=20n nfin=64
+Non_unit5 unit5_supply enb vdd vdd pmos_lvt l=20n nfin=16
+Non_unit6 unit6_supply enb vdd vdd pmos_lvt l=20n nfin=32
 
 * add cells for N = 20 and 24
 Npass5 ibn m5 gate5 vss nmos_lvt l=20n nfin=1
 Nhold5 gate5 m5 vdd vdd pmos_lvt l=20n nfin=1
-Nstop5 gate5 en vdd vdd pmos_lvt l=20n nfin=1
 Npass6 ibn m6 gate6 vss nmos_lvt l=20n nfin=1
 Nhold6 gate6 m6 vdd vdd pmos_lvt l=20n nfin=1
-Nstop6 gate6 en vdd vdd pmos_lvt l=20n nfin=1
 Cgate5 gate5 vdd {50f*cscale}
 Cgate6 gate6 vdd {50f*cscale}
-
-* stop the source cells
-* The pull-up carries the bias current while en is low, because the bias stays on in standby.
-Nstop ibn en vdd vdd pmos_lvt l=20n nfin=4
 
 * steer both currents
 Nup_out vctrl upb up_common vdd pmos_slvt l=20n nfin=16
@@ -51,17 +55,17 @@ Creplica replica vss {0.5p*cscale}
 * it takes 100 to 200 ns to slew back. So the sink is opened at its source, the sink gate is
 * cut from the amplifier and keeps its charge on Csink, and the replica node is parked at
 * vctrl, so the loop wakes where it stopped.
-Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1
-Nenb_n enb en vss vss nmos_lvt l=20n nfin=1
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=4  ; also drives the supply switches
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=4
 Nhold_n servo hold sink vss nmos_lvt l=20n nfin=1
 Nhold_p servo holdb sink vdd pmos_lvt l=20n nfin=1
 Npark_n replica enb vctrl vss nmos_lvt l=20n nfin=1
 Npark_p replica en vctrl vdd pmos_lvt l=20n nfin=1
 
 * reconnect the amplifier late
-* The source cells take several nanoseconds to return after wake while the sink is back at
-* once, and the replica node dips meanwhile. The amplifier is therefore cut off at once when
-* en falls but joined again only about 28 ns after en rises, when the replica has returned.
+* The amplifier is cut off at once when en falls but joined again only about 28 ns after en
+* rises, so that the replica node's wake transient, as the park opens and the cells' supply
+* nodes recharge, does not reach the sink gate.
 Rwake en wake {800k*rscale}
 Cwake wake vss {50f*cscale}
 Nwake_clear wake enb vss vss nmos_lvt l=20n nfin=4
@@ -81,6 +85,10 @@ Cwdiode_source diode_source vss {cwire}
 Cwbase_source base_source vss {cwire}
 Cwunit5_source unit5_source vss {cwire}
 Cwunit6_source unit6_source vss {cwire}
+Cwdiode_supply diode_supply vss {cwire}
+Cwbase_supply base_supply vss {cwire}
+Cwunit5_supply unit5_supply vss {cwire}
+Cwunit6_supply unit6_supply vss {cwire}
 Cwgate5 gate5 vss {cwire}
 Cwgate6 gate6 vss {cwire}
 Cwup_common up_common vss {cwire}
