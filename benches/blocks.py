@@ -1,5 +1,6 @@
 """Block characterisation for the loop and model benches"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,7 @@ SETTLE_NS = 120.0
 SEED_SETTLE_NS = 80.0
 SERVO_GUESS = 0.42
 SETTLED_V = 0.2e-3
+SETTLED_NS = 20.0
 SETTLE_RUNS = 3
 
 # Runs without clock edges take 20 ps steps. At larger steps, and at 20 ps once en
@@ -52,12 +54,18 @@ def say(text):
 
 
 def clock(edges_ns, high_ns=PERIOD_NS / 2, invert=False, stop_ns=None):
-    """PWL text of a clock with a rising edge at each time, 20 ps edges, low before the first."""
+    """PWL text of a clock with a rising edge at each time, 20 ps edges, low before the first.
+
+    high_ns is one high time for every edge, or a list with one for each.
+    """
     low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    highs = list(high_ns) if np.ndim(high_ns) else [high_ns] * len(edges_ns)
+    if len(highs) != len(edges_ns):
+        raise BlockError(f"{len(highs)} high times for {len(edges_ns)} edges")
     points = [(0.0, low)]
-    for start in edges_ns:
+    for start, length in zip(edges_ns, highs):
         points += [(start, low), (start + EDGE_NS, high),
-                   (start + high_ns, high), (start + high_ns + EDGE_NS, low)]
+                   (start + length, high), (start + length + EDGE_NS, low)]
     if stop_ns is not None and stop_ns > points[-1][0]:
         points.append((stop_ns, low))
     times = [time for time, _ in points]
@@ -84,7 +92,7 @@ def filter_node(cells):
 
 
 def pump_body(cells, vctrl, stop_ns, ref_edges, fb_edges, enable, max_step, output, start=None,
-              n_mode=24, high_ns=PERIOD_NS / 2):
+              n_mode=24, high_ns=PERIOD_NS / 2, fb_high_ns=None, keep_ns=None):
     """PFD and pump with their loads: refbuf ahead of ref, a kit inverter driving fb as the
     counter's buffer does, the filter, window and bias, and an ammeter on the pump output."""
     m5, m6 = MODES[n_mode]
@@ -103,7 +111,7 @@ Xrefbuf ref ref_buf vdd 0 refbuf
 Xload_ref 0 vdd_bench ref_buf ref_buf_logic INVx1_ASAP7_75t_R
 
 * fb through a kit inverter, as from the counter's buffer
-Vfb fb_source 0 {clock(fb_edges, high_ns, invert=True, stop_ns=stop_ns)}
+Vfb fb_source 0 {clock(fb_edges, high_ns if fb_high_ns is None else fb_high_ns, invert=True, stop_ns=stop_ns)}
 Xfb 0 vdd_bench fb_source fb INVx2_ASAP7_75t_R
 Xload_fb 0 vdd_bench fb fb_logic INVx1_ASAP7_75t_R
 
@@ -158,15 +166,13 @@ Cw_bias_en bias_en 0 {{cwire}}
 .ic v(vctrl)={vctrl:.6f} v(pump_out)={vctrl:.6f} v(xlpf.{node})={vctrl:.6f}
 
 .options method=trap rshunt=1e12
-.tran 1p {stop_ns:.3f}n 0 {max_step} uic
+.tran 1p {stop_ns:.3f}n {0 if keep_ns is None else max(stop_ns - keep_ns, 0):.3f}n {max_step} uic
 .control
 run
 {output}
 rusage all
 .endc
 """
-
-
 
 
 PULSE_PROBES = ["ref_buf", "fb", "up", "dn", "vctrl", "i(vmeter)"]
@@ -231,23 +237,33 @@ def settle_servo(folder, name, cells, vctrl, stop_ns, start, temp=None, n_mode=2
     """Let the pump's servo settle with both clocks idle; the state at the end.
 
     Each run goes on from the last until the sink gate moves less than SETTLED_V over its
-    last 20 ns, at most SETTLE_RUNS runs, or the bench fails.
+    last 20 ns, at most SETTLE_RUNS runs, or the bench fails. Only those last nanoseconds are
+    written out, which keeps the saved state small.
     """
     probes = ["vctrl", "xpump.replica", "xpump.sink"]
     for attempt in range(1, SETTLE_RUNS + 1):
         say(f"pfd and pump: servo settling, {stop_ns:.0f} ns, run {attempt}")
         run_name = f"{name}_{attempt}"
         body = pump_body(cells, vctrl, stop_ns, [], [], "DC 0", QUIET_STEP,
-                         _save(run_name) + "\n" + _wrdata(run_name, probes), start, n_mode)
+                         _save(run_name) + "\n" + _wrdata(run_name, probes), start, n_mode,
+                         keep_ns=SETTLED_NS + 1)
         sim.run(_deck("Recolo pfd and pump settling", cells, body, temp), folder, run_name)
         waves = _waves(folder, run_name, probes)
         start = sim.state(sim.read_raw(Path(folder) / f"{run_name}.raw"))
-        late = waves["time"] >= waves["time"][-1] - 20e-9
+        late = waves["time"] >= waves["time"][-1] - SETTLED_NS * 1e-9
         drift = float(np.ptp(waves["xpump.sink"][late]))
         if drift <= SETTLED_V:
             return start
     raise BlockError(f"{name}: the servo has not settled in {SETTLE_RUNS} runs "
                      f"(sink gate moving {drift * 1e3:.2f} mV in the last 20 ns)")
+
+
+def state_value(state, node):
+    """The voltage that a start state's .ic line gives one node."""
+    found = re.findall(rf"^\.ic v\({re.escape(node)}\)=(\S+)$", state, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BlockError(f"{len(found)} start values for {node}, one expected")
+    return float(found[0])
 
 
 def sweep_edges(skew):
@@ -275,6 +291,7 @@ def charge_sweep(folder, start, skew, vctrl, seed=None, temp=None, n_mode=24):
     waves = _waves(folder, name, PULSE_PROBES)
     result = charge_figures(waves, vdd, CYCLE_NS * 1e-9)
     result["seed"] = seed
+    result["sink_gate"] = state_value(start, "xpump.sink")
     result["run_s"] = sim.cost(log)["analysis_s"]
     say(f"pfd and pump, {label}: zero-charge offset {result['offset'] * 1e12:+.2f} ps, "
         f"gain {result['gain'] * 1e6:.1f} uA, reset {result['reset'] * 1e12:.1f} ps")
@@ -613,12 +630,120 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
     return result
 
 
+# PFD through wake: fb held high by the dividers' reset through standby, then released on a
+# reference edge, with en raised the sequencer's PUMP_DELAY reference cycles later
+PFD_WAKE_FB_NS = 0.5
+PFD_WAKE_REF_NS = 1.0
+PFD_WAKE_HELD = 3
+PFD_WAKE_LAG_PS = 100
+PFD_WAKE_AFTER = 3
+CLOCK_TO_EN_NS = 0.05
+PFD_WAKE_PROBES = ["ref_buf", "fb", "up", "dn", "en", "vctrl", "i(vmeter)"]
+SEQUENCER = sim.ROOT / "rtl" / "recolo_sequencer.sv"
+
+
+def pump_delay(path=SEQUENCER):
+    """The sequencer's PUMP_DELAY, in reference cycles from the dividers' release to pump_en."""
+    match = re.search(r"parameter\s+int\s+PUMP_DELAY\s*=\s*(\d+)", Path(path).read_text())
+    if not match:
+        raise BlockError(f"no PUMP_DELAY in {path}")
+    return int(match.group(1))
+
+
+def pfd_wake_edges(delay, held=PFD_WAKE_HELD, after=PFD_WAKE_AFTER, lag_ps=PFD_WAKE_LAG_PS):
+    """Source edges (ns) of ref and fb, fb's high times, the release and en's rise.
+
+    fb rises once before the first reference edge and stays high, as in the dividers' reset,
+    until half a period after the release on reference edge held. Its next rising edge comes
+    one period after the release, lagging by lag_ps, and then every period.
+    """
+    cycles = held + delay + after + 1
+    ref = [PFD_WAKE_REF_NS + PERIOD_NS * index for index in range(cycles)]
+    release = ref[held]
+    lag = lag_ps * 1e-3
+    fb = [PFD_WAKE_FB_NS] + [time + lag for time in ref[held + 1:]]
+    highs = [release + PERIOD_NS / 2 - PFD_WAKE_FB_NS] + [PERIOD_NS / 2] * (len(fb) - 1)
+    return ref, fb, highs, release, ref[held + delay] + CLOCK_TO_EN_NS
+
+
+def wake_pulses(time, up, dn, en, vdd):
+    """The up and dn pulses of a wake run and how much of each falls after en rises.
+
+    Returns the rise of en, the longest pulse before it (the state held through standby), and
+    the longest part of any pulse after it, all in seconds. en must rise exactly once and stay
+    high.
+    """
+    rises = measure.crossings(time, en, vdd / 2)
+    falls = measure.crossings(time, en, vdd / 2, rising=False)
+    if rises.size != 1 or np.any(falls > rises[0]):
+        raise BlockError(f"en rose {rises.size} times, once and for good expected")
+    enable = float(rises[0])
+    held, after = 0.0, 0.0
+    for name, wave in (("up", up), ("dn", dn)):
+        starts = measure.crossings(time, wave, vdd / 2)
+        stops = measure.crossings(time, wave, vdd / 2, rising=False)
+        if wave[0] > vdd / 2:
+            starts = np.concatenate(([time[0]], starts))
+        if wave[-1] > vdd / 2:
+            stops = np.concatenate((stops, [time[-1]]))
+        if starts.size != stops.size or np.any(stops <= starts):
+            raise BlockError(f"{name} pulses do not pair")
+        for start, stop in zip(starts, stops):
+            held = max(held, min(stop, enable) - start)
+            after = max(after, stop - max(start, enable))
+    return {"enable": enable, "held": held, "after": after}
+
+
+def pfd_wake(folder, vctrl=None, temp=None, n_mode=24, delay=None):
+    """PFD and pump through the dividers' release, en raised delay reference cycles later.
+
+    Returns the up pulse held through standby, the longest pulse part after en rose, the net
+    charge into vctrl in each cycle after en rose, and the same for a lone pulse of lag_ps.
+    """
+    vdd = sim.corner_value("vdd")
+    vctrl = 0.45 * vdd if vctrl is None else vctrl
+    delay = pump_delay() if delay is None else delay
+    start, skew = pump_start(folder, vctrl, temp, n_mode)
+    cells = pump_cells()
+    ref, fb, highs, release, enable_ns = pfd_wake_edges(delay)
+    fb = [fb[0]] + [time - skew * 1e9 for time in fb[1:]]
+    stop = ref[-1] + PERIOD_NS * 0.75
+    say(f"pfd wake: release at {release:.2f} ns, en at {enable_ns:.2f} ns ({delay} cycles), {stop:.0f} ns")
+    enable = f"PWL(0 {{vdd}} {enable_ns:.6f}n {{vdd}} {enable_ns + EDGE_NS:.6f}n 0)"
+    body = pump_body(cells, vctrl, stop, ref, fb, enable, "2p", _wrdata("pfd_wake", PFD_WAKE_PROBES),
+                     start, n_mode, fb_high_ns=highs)
+    sim.run(_deck("Recolo pfd and pump through wake", cells, body, temp), folder, "pfd_wake")
+    waves = _waves(folder, "pfd_wake", PFD_WAKE_PROBES)
+    time = waves["time"]
+    result = wake_pulses(time, waves["up"], waves["dn"], waves["en"], vdd)
+    edges = measure.crossings(time, waves["ref_buf"], vdd / 2)
+    edges = edges[edges > result["enable"] - PERIOD_NS * 1e-9 / 4]
+    charges = []
+    for first, last in cycle_windows(edges, PERIOD_NS * 1e-9):
+        if last > time[-1]:
+            break
+        inside = (time >= first) & (time <= last)
+        grid = np.concatenate(([first], time[inside], [last]))
+        current = np.interp(grid, time, waves["i(vmeter)"])
+        charges.append(float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
+    if not charges:
+        raise BlockError("no whole cycle after en rose")
+    result["charges"] = np.array(charges)
+    result["vctrl_step"] = float(np.interp(time[-1], time, waves["vctrl"])
+                                 - np.interp(result["enable"], time, waves["vctrl"]))
+    say(f"pfd wake: up held {result['held'] * 1e9:.2f} ns through standby, longest pulse after en "
+        f"{result['after'] * 1e12:.1f} ps, charges {np.round(result['charges'] * 1e15, 2)} fC")
+    return result
+
+
 def main(arguments):
     """Run one characterisation at the corner in use (RECOLO_CORNER, or signoff's header)."""
     import argparse
     import resource
     parser = argparse.ArgumentParser(description="Recolo block characterisation")
-    parser.add_argument("run", choices=["pfd", "divider", "wake"])
+    parser.add_argument("run", choices=["pfd", "divider", "wake", "pfdwake"])
+    parser.add_argument("--delay", type=int, default=None,
+                        help="pfdwake: reference cycles from release to en, the sequencer's by default")
     parser.add_argument("--folder", default=str(sim.ROOT / "build" / "blocks"))
     parser.add_argument("--temp", type=float, default=None, help="another temperature than the corner's")
     args = parser.parse_args(arguments)
@@ -643,6 +768,13 @@ def main(arguments):
             figures[f"n{n_mode}_later_delay_ps"] = float(np.mean(result["delays"][1:])) * 1e12
             figures[f"n{n_mode}_release_margin_ps"] = result["margin"] * 1e12
         figures["ring_period_ps"] = result["period"] * 1e12
+    elif args.run == "pfdwake":
+        result = pfd_wake(folder, temp=args.temp, delay=args.delay)
+        figures["standby_up_ns"] = result["held"] * 1e9
+        figures["wake_pulse_ps"] = result["after"] * 1e12
+        for index, charge in enumerate(result["charges"]):
+            figures[f"wake_charge_fc_{index}"] = charge * 1e15
+        figures["wake_vctrl_step_mv"] = result["vctrl_step"] * 1e3
     else:
         result = pump_wake(folder, temp=args.temp)
         figures["sink_ua"] = result["sink"] * 1e6
@@ -651,6 +783,7 @@ def main(arguments):
             figures[f"sink_error_pct_{time * 1e9:.0f}ns"] = error * 100
         figures["sink_error_worst_pct"] = float(np.max(np.abs(result["sink_error"]))) * 100
         figures["source_error_first_pct"] = result["source_error"][0] * 100
+        figures["source_error_worst_pct"] = float(np.max(np.abs(result["source_error"]))) * 100
         figures["sink_gate_mv"] = result["gate"] * 1e3
         figures["sink_gate_drift_mv"] = result["gate_drift"] * 1e3
     own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))

@@ -168,3 +168,65 @@ def test_clock_text_rises_at_each_edge():
     assert text.startswith("PWL(0.000000n 0 1.000000n 0 1.020000n {vdd}")
     with pytest.raises(BlockError):
         blocks.clock([1.0, 1.5], high_ns=1.0)
+
+
+def wake(up_pulses, dn_pulses, enable=10e-9, stop=20e-9):
+    time = np.arange(0, stop, STEP)
+    return (time, trapezoid(time, *zip(*up_pulses)), trapezoid(time, *zip(*dn_pulses)),
+            trapezoid(time, [enable], [stop + 1e-9]))
+
+
+def test_wake_pulses_known_answer():
+    # up held from 1 to 5.1 ns, then short pulses; en at 10 ns cuts a 300 ps up pulse at 9.9 ns
+    time, up, dn, en = wake([(1e-9, 5.1e-9), (9.9e-9, 10.2e-9), (14e-9, 14.05e-9)],
+                            [(5.05e-9, 5.1e-9), (10.15e-9, 10.2e-9), (13.9e-9, 14.05e-9)])
+    result = blocks.wake_pulses(time, up, dn, en, VDD)
+    assert result["enable"] == pytest.approx(10e-9, abs=2 * STEP)
+    assert result["held"] == pytest.approx(4.1e-9, rel=0.01)
+    assert result["after"] == pytest.approx(200e-12, rel=0.05)
+
+
+def test_wake_pulses_long_pulse_after_en():
+    # the standby up pulse running on past en is caught, whichever of up and dn carries it
+    time, up, dn, en = wake([(1e-9, 13e-9)], [(12.95e-9, 13e-9)])
+    assert blocks.wake_pulses(time, up, dn, en, VDD)["after"] == pytest.approx(3e-9, rel=0.01)
+    assert blocks.wake_pulses(time, dn, up, en, VDD)["after"] == pytest.approx(3e-9, rel=0.01)
+
+
+def test_wake_pulses_en_never_rises_raises():
+    time, up, dn, en = wake([(1e-9, 2e-9)], [(1.9e-9, 2e-9)])
+    with pytest.raises(BlockError):
+        blocks.wake_pulses(time, up, dn, np.zeros_like(time), VDD)
+
+
+def test_pfd_wake_edges_follow_the_delay():
+    ref, fb, highs, release, enable = blocks.pfd_wake_edges(2)
+    assert release == ref[blocks.PFD_WAKE_HELD]
+    assert enable == pytest.approx(ref[blocks.PFD_WAKE_HELD + 2] + blocks.CLOCK_TO_EN_NS)
+    assert fb[0] < ref[0] and fb[0] + highs[0] > release
+    assert fb[1] == pytest.approx(release + blocks.PERIOD_NS + blocks.PFD_WAKE_LAG_PS * 1e-3)
+    assert len(fb) == len(highs)
+
+
+def test_pump_delay_read_from_the_sequencer(tmp_path):
+    assert blocks.pump_delay() >= 1
+    path = tmp_path / "sequencer.sv"
+    path.write_text("module recolo_sequencer #(parameter int RING_CYCLES = 4);\nendmodule\n")
+    with pytest.raises(BlockError):
+        blocks.pump_delay(path)
+
+
+def test_state_value_reads_one_node():
+    state = ".ic v(xpump.sink)=0.298\n.ic v(xpump.sink_source)=0.01\n.ic v(vctrl)=0.315"
+    assert blocks.state_value(state, "xpump.sink") == pytest.approx(0.298)
+    with pytest.raises(BlockError):
+        blocks.state_value(state, "xpump.replica")
+    with pytest.raises(BlockError):
+        blocks.state_value(state + "\n.ic v(xpump.sink)=0.3", "xpump.sink")
+
+
+def test_wake_pulses_en_falling_after_rise_raises():
+    time, up, dn, en = wake([(1e-9, 2e-9)], [(1.9e-9, 2e-9)])
+    en = trapezoid(time, [10e-9], [15e-9])
+    with pytest.raises(BlockError):
+        blocks.wake_pulses(time, up, dn, en, VDD)
