@@ -2,6 +2,7 @@
 """Closed-loop bench at N = 24"""
 
 import argparse
+import contextlib
 import os
 import re
 import resource
@@ -30,15 +31,37 @@ RAMP_NS = 0.1
 RAMP_RUN_NS = 20.0
 PRE_REFERENCE_NS = 2.0
 PRE_PUMP_NS = 5.0
-PRE_NS = 150.0
 DRIFT_LIMIT = 5e-3
 RING_NS = 0.3
 EQUALISE_NS = 1.0
 DIVIDER_NS = 3.0
-PROBE_NS = 20.0
-PROBE_REFERENCE_NS = 18.0
 FITTED_REFERENCE_NS = 1.0
 SETTLE_NS = 450.0
+
+# The start-up run starts the pump's sink gate where the worst seed's servo settled in its
+# block run, so it only waits for the servo's amplifier to rejoin, 28 ns after pump_en at tt
+# and 40 ns at ss. From 0 V the gate took over 200 ns to slew there.
+PRE_NS = 70.0
+
+# The probe run needs only the first fb edge, N ring cycles after the dividers' release.
+PROBE_NS = DIVIDER_NS + N / F_OUT * 1e9 + 1.5
+
+# The settling run leaves out the corrector, idle with dcc_en low and the fitted oscillator's
+# output held low, and the kit drivers of controls whose loads are all out of the run. The
+# bias's ibd sink is then unloaded.
+SETTLING_IDLE = ("dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter", "dcc_ota")
+SETTLING_UNUSED = ("b0", "b1", "b2", "b3", "b4", "b5", "div_rst", "dcc_en", "dcc_eq")
+
+# The static phase error follows the pump's charge per pulse, which the step sets: 3.16, 2.79
+# and 2.60 ps at 2, 3 and 5 ps maximum steps at tt. The charge sweep that picks the worst seed
+# takes 2 ps steps and gave 3.07 ps, so the settling run keeps them. At 10 ps the stiff 50 ohm
+# reference node failed.
+SETTLING_STEP = "2p"
+
+# The ten-cycle run at a 2 ps maximum step gave the 1 ps run's count, power and duties within
+# 0.1% at tt in half the time. Its correction slope read 38 against 32 uV/ps, because the
+# ring's period moved by 0.02%, but only its sign is judged.
+CYCLES_STEP = "2p"
 
 LOCK_CYCLES = 20
 SHORT_CYCLES = 10
@@ -53,6 +76,11 @@ FB_PERIOD_TOLERANCE = 5e-3
 # standby: ring, pump and corrector stopped, preset and dcc_eq held, bias on
 STANDBY_NS = 24.0
 STANDBY_WINDOW_NS = 8.0
+STANDBY_REFERENCE_NS = 1.0
+
+# The supply ramp needs 1 ps steps while the supplies rise, since the corrector's input stage
+# was too stiff for 5 ps there, so its first RAMP_FINE_NS run at 1 ps and the rest at 5 ps.
+RAMP_FINE_NS = 2.0
 
 # The whole transistor run was projected at 53 to 60 minutes at tt and 76 at ss (README,
 # simulation cost), over BUDGET_MIN, so CI uses the two-run form and the whole run is a
@@ -67,6 +95,22 @@ SOURCES = {"vdd_ip", "vdd_bench", "ref_source"} | {f"{name}_n" for name in CONTR
 
 def say(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def cpu_minutes():
+    """CPU time of this process and its finished simulations, in minutes."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+@contextlib.contextmanager
+def timed(figures, name):
+    """Add the CPU minutes of the step inside as the figure {name}_run_min."""
+    before = cpu_minutes()
+    yield
+    spent = cpu_minutes() - before
+    figures[f"{name}_run_min"] = spent
+    say(f"{name}: {spent:.2f} CPU min")
 
 
 def cells_text(stand_ins, fitted=False, seed=None):
@@ -84,8 +128,9 @@ def cells_text(stand_ins, fitted=False, seed=None):
     return text
 
 
-def top_text(fitted):
-    """spice/recolo.sp, or with the ring and dividers replaced by the fitted stand-in."""
+def top_text(fitted, idle=()):
+    """spice/recolo.sp, or with the ring and dividers replaced by the fitted stand-in, less the
+    idle blocks named."""
     text = (sim.ROOT / "spice/recolo.sp").read_text()
     if not fitted:
         return text
@@ -93,8 +138,21 @@ def top_text(fitted):
              if not re.match(r"(X(ring|prescaler|counter)|Cw_prescaled)\s", line)]
     if len(lines) != len(text.splitlines()) - 4:
         raise sim.SimulationError("spice/recolo.sp has not exactly one ring, prescaler and counter")
+    for block in idle:
+        kept = [line for line in lines
+                if not (line[:1] in ("x", "X") and line.split()[-1].lower() == block)]
+        if len(kept) != len(lines) - 1:
+            raise sim.SimulationError(f"spice/recolo.sp has not exactly one {block}")
+        lines = kept
     lines.insert(lines.index(".ends"), "Xosc_div vctrl ring_en ring_out fb vdd vss osc_div")
     return "\n".join(lines) + "\n"
+
+
+def without_nodes(state, instances):
+    """A start state less the .ic lines of nodes inside the named instances."""
+    pattern = re.compile(r"^\.ic v\((" + "|".join(re.escape(name) for name in instances) + r")\.",
+                         re.IGNORECASE)
+    return "\n".join(line for line in state.splitlines() if not pattern.match(line))
 
 
 def fitted_oscillator(vctrl, gain, first_ref):
@@ -119,10 +177,14 @@ def filter_node(text):
     raise sim.SimulationError("the filter has no resistor on vctrl")
 
 
-def control_sources(levels, vdd):
-    """Each control from a source through a kit inverter, as the logic drives it."""
+def control_sources(levels, vdd, unused=()):
+    """Each control from a source through a kit inverter, as the logic drives it. An unused
+    control, one whose every load is out of the run, keeps only its wire load."""
     lines = []
     for name in CONTROLS:
+        if name in unused:
+            lines.append(f"Cw_{name} {name} 0 {{cwire}}")
+            continue
         level = levels[name]
         if isinstance(level, tuple):
             start, stop, at = level
@@ -137,7 +199,7 @@ def control_sources(levels, vdd):
 
 
 def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=None,
-              max_step="1p", save_all=False, extra=()):
+              max_step="1p", save_all=False, extra=(), unused=()):
     """The loop at N = 24.
 
     With no start state the supplies ramp from 0 and only the filter is preset, since the
@@ -178,7 +240,7 @@ Rref ref_source ref 50
 Cw_ref ref 0 {{cwire}}
 
 * controls
-{control_sources(controls, vdd)}
+{control_sources(controls, vdd, unused)}
 
 * device under test
 Xdut ref clk_p clk_n b0 b1 b2 b3 b4 b5 m5 m6 pump_en preset ring_en div_rst dcc_en dcc_eq
@@ -251,8 +313,8 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
     levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
     currents = [f"i(v.xdut.vmeter_{name})" for name in meters]
     say(f"standby run, {STANDBY_NS:.0f} ns")
-    sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS, (1.0, 4.0), levels, start,
-                      max_step="5p", extra=currents), folder, "standby")
+    sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS, (STANDBY_REFERENCE_NS, 4.0), levels,
+                      start, max_step="5p", extra=currents), folder, "standby")
     data = sim.read_wrdata(folder / "standby.txt")
     columns = list(data.values())
     if len(columns) != len(PROBES) + len(currents) + 2:
@@ -275,7 +337,22 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
                                                 for name, value in sorted(shares.items(), key=lambda item: -item[1])))
     figures = {"standby_power_mw": total * 1e3}
     figures.update({f"standby_{name}_uw": value * 1e6 for name, value in shares.items()})
+    figures["refbuf_delay_ps"] = buffer_delay(time, columns[1], vdd, STANDBY_REFERENCE_NS, 4.0) * 1e12
     return figures
+
+
+def buffer_delay(time, ref_buf, vdd, first_ns, period_ns):
+    """Delay of ref_buf's rising edges after the start of each source edge, taken over the
+    second half of the run, where the supply and bias have settled."""
+    found = measure.crossings(time, ref_buf, vdd / 2)
+    found = found[found > time[-1] / 2]
+    if found.size == 0:
+        raise measure.MeasurementError("no reference buffer edge in the second half of the run")
+    starts = first_ns * 1e-9 + period_ns * 1e-9 * np.floor((found - first_ns * 1e-9) / (period_ns * 1e-9))
+    delays = found - starts
+    if np.ptp(delays) > 1e-12 or not 0 < np.median(delays) < period_ns * 1e-9 / 2:
+        raise measure.MeasurementError(f"reference buffer delays {np.round(delays * 1e12, 2)} ps")
+    return float(np.median(delays))
 
 
 def waves(folder, name):
@@ -323,11 +400,11 @@ def window_figures(run, start, stop, vdd):
 
 
 def settle(folder, name, cells, top, code, vctrl, start, reference_ns, stop_ns, levels,
-           out_probe, out_period, max_step="1p"):
+           out_probe, out_period, max_step="1p", unused=()):
     """Run the loop from the phase step and judge lock over its last cycles."""
     vdd = sim.corner_value("vdd")
-    log = sim.run(loop_deck(name, cells, top, code, vctrl, stop_ns, (reference_ns, 4.0), levels,
-                            start, max_step), folder, name)
+    sim.run(loop_deck(name, cells, top, code, vctrl, stop_ns, (reference_ns, 4.0), levels, start, max_step,
+                      unused=unused), folder, name)
     run = waves(folder, name)
     first = reference_ns * 1e-9
     ref = edges(run, "ref_buf", vdd, first)
@@ -341,7 +418,6 @@ def settle(folder, name, cells, top, code, vctrl, start, reference_ns, stop_ns, 
         "spread_ps": result["spread"] * 1e12,
         "period_error_ppm": result["period_error"] * 1e6,
         "step_ps": errors[0] * 1e12,
-        f"{name}_run_min": sim.cost(log)["analysis_s"] / 60,
     }
     return figures, run, ref, errors, result
 
@@ -368,20 +444,25 @@ def main():
     say(f"corner {corner}, {args.form} form, stand-ins: {', '.join(stand_ins) or 'none'}")
 
     # find the band and the preset
+    figures = {}
     say("finding the band for 6.0 GHz")
-    code, vctrl, gain = preset_point(stand_ins, folder)
+    with timed(figures, "tuning"):
+        code, vctrl, gain = preset_point(stand_ins, folder)
     say(f"band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V")
-    figures = {"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9}
+    figures.update({"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9})
 
     # find the PFD and pump seed with the worst zero-charge offset
     seed = None
+    sink_gate = None
     if not set(blocks.MISMATCH_CELLS) & set(stand_ins):
         sigma = sim.corner_value("vt_sigma")
         say(f"PFD and pump under seeds {', '.join(map(str, blocks.SEEDS))}, "
             f"delvtrand sigma {sigma * 1e3:.0f} mV on every device")
-        results = blocks.pfd_pump(folder / "pump", vctrl, seeds=blocks.SEEDS, nominal=False)
+        with timed(figures, "seeds"):
+            results = blocks.pfd_pump(folder / "pump", vctrl, seeds=blocks.SEEDS, nominal=False)
         worst = blocks.worst_seed(results)
         seed = worst["seed"]
+        sink_gate = worst["sink_gate"]
         say(f"worst seed {seed}, zero-charge offset {worst['offset'] * 1e12:+.2f} ps")
         for result in results:
             figures[f"seed{result['seed']}_offset_ps"] = result["offset"] * 1e12
@@ -396,15 +477,21 @@ def main():
     # ramp the supplies with the ring stopped, the dividers in reset and the pump off
     say(f"supply ramp, {RAMP_RUN_NS:.0f} ns, ring stopped and pump off")
     levels = dict(ring_en=0, div_rst=1, dcc_en=1, dcc_eq=1, pump_en=0)
-    sim.run(loop_deck("ramp", cells, top, code, vctrl, RAMP_RUN_NS, None, levels, max_step="1p",
-                      save_all=True), folder, "ramp")
-    vectors = sim.read_raw(folder / "ramp.raw")
+    with timed(figures, "ramp"):
+        sim.run(loop_deck("ramp", cells, top, code, vctrl, RAMP_FINE_NS, None, levels, max_step="1p",
+                          save_all=True), folder, "ramp")
+        vectors = sim.read_raw(folder / "ramp.raw")
+        sim.run(loop_deck("ramp_rest", cells, top, code, vctrl, RAMP_RUN_NS - RAMP_FINE_NS, None, levels,
+                          sim.state(vectors, skip=SOURCES), max_step="5p", save_all=True), folder, "ramp_rest")
+        vectors = sim.read_raw(folder / "ramp_rest.raw")
     up, down = (vectors[f"v(xdut.{name})"][-1] > vdd / 2 for name in ("up", "dn"))
     if up:
         raise measure.MeasurementError("the PFD raised up with no reference edge")
 
-    # standby supply power, block by block
-    figures.update(standby(folder, cells, code, vctrl, vectors, vdd))
+    # standby supply power, block by block, and the reference buffer's delay
+    with timed(figures, "standby"):
+        figures.update(standby(folder, cells, code, vctrl, vectors, vdd))
+    refbuf_delay = figures["refbuf_delay_ps"] * 1e-12
 
     # clear the PFD if the divider's reset edge set dn, then settle with the pump on
     # Whether dn is set depends on how the counter and PFD power up, so the
@@ -412,10 +499,17 @@ def main():
     say(f"start-up run, {PRE_NS:.0f} ns, pump on{', one reference edge to clear dn' if down else ''}")
     levels["pump_en"] = (0, 1, PRE_PUMP_NS)
     reference = (PRE_REFERENCE_NS, 1000.0) if down else None
-    sim.run(loop_deck("start", cells, top, code, vctrl, PRE_NS, reference, levels,
-                      sim.state(vectors, skip=SOURCES), max_step="5p", save_all=True),
-            folder, "start")
-    vectors = sim.read_raw(folder / "start.raw")
+    initial = sim.state(vectors, skip=SOURCES)
+    if sink_gate is not None:
+        initial, count = re.subn(r"^\.ic v\(xdut\.xpump\.sink\)=.*$",
+                                 f".ic v(xdut.xpump.sink)={sink_gate:.6g}", initial, flags=re.MULTILINE)
+        if count != 1:
+            raise sim.SimulationError(f"{count} start values for the pump's sink gate, one expected")
+        say(f"pump sink gate starts at {sink_gate * 1e3:.1f} mV, where the seed's servo settled")
+    with timed(figures, "start"):
+        sim.run(loop_deck("start", cells, top, code, vctrl, PRE_NS, reference, levels, initial,
+                          max_step="5p", save_all=True), folder, "start")
+        vectors = sim.read_raw(folder / "start.raw")
     start = sim.state(vectors, skip=SOURCES)
     drift = vectors["v(xdut.vctrl)"][-1] - vctrl
     say(f"vctrl moved {drift * 1e3:.2f} mV in the start-up run")
@@ -424,9 +518,10 @@ def main():
                                        f"(vctrl moved {drift * 1e3:.1f} mV)")
 
     # find the first fb edge after reset and the buffer's delay, and measure the cost
-    say(f"probe run, {PROBE_NS:.0f} ns")
-    log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, (PROBE_REFERENCE_NS, 1000.0),
-                            running(), start), folder, "probe")
+    say(f"probe run, {PROBE_NS:.1f} ns")
+    with timed(figures, "probe"):
+        log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, None, running(), start),
+                      folder, "probe")
     cost = sim.cost(log)
     per_eval = cost["load_s"] / (cost["iterations"] * max(devices, 1))
     projected = cost["analysis_s"] * (DIVIDER_NS + 3 + args.settle_ns) / PROBE_NS / 60
@@ -435,10 +530,8 @@ def main():
         f"whole run projected at {projected:.1f} min")
     probe = waves(folder, "probe")
     fb = edges(probe, "fb", vdd, DIVIDER_NS * 1e-9)
-    ref = edges(probe, "ref_buf", vdd, PROBE_REFERENCE_NS * 1e-9)
-    if fb.size < 2 or ref.size == 0:
-        raise measure.MeasurementError("too few fb or reference edges in the probe run")
-    refbuf_delay = ref[0] - PROBE_REFERENCE_NS * 1e-9
+    if fb.size == 0:
+        raise measure.MeasurementError("no fb edge in the probe run")
     first_fb = fb[0]
 
     figures.update({"devices": devices, "cost_us_per_eval": per_eval * 1e6,
@@ -448,9 +541,10 @@ def main():
         reference_ns = (first_fb - STEP_PS * 1e-12 - refbuf_delay) * 1e9
         stop_ns = first_fb * 1e9 + args.settle_ns
         say(f"whole run, {stop_ns:.0f} ns")
-        result, run, ref, errors, lock = settle(folder, "whole", cells, top, code, vctrl, start,
-                                                reference_ns, stop_ns, running(),
-                                                "xdut.ring_out", 1 / F_OUT)
+        with timed(figures, "whole"):
+            result, run, ref, errors, lock = settle(folder, "whole", cells, top, code, vctrl, start,
+                                                    reference_ns, stop_ns, running(),
+                                                    "xdut.ring_out", 1 / F_OUT)
         figures.update(result)
         figures.update(window_figures(run, lock["start"], lock["stop"], vdd))
     else:
@@ -458,8 +552,7 @@ def main():
                                             first_fb, refbuf_delay, vdd, seed)
         figures.update(result)
 
-    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    figures["cpu_min"] = (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    figures["cpu_min"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
@@ -473,18 +566,26 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     the transistor run by its count in every fb period, its fb period and its correction sign.
     """
 
-    # settle on the oscillator and dividers fitted at this corner
+    # settle on the oscillator and dividers fitted at this corner, with the idle corrector
+    # and the controls of blocks out of the run left out
     cells = cells_text(stand_ins, fitted=True, seed=seed)
     cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + refbuf_delay)
     fitted_start = "\n".join(line for line in start.splitlines()
                              if not re.search(r"v\(xdut\.(xring|xprescaler|xcounter)\.|"
                                               r"v\(xdut\.(ring_out|prescaled)\)|v\(fb\)", line))
+    fitted_start = without_nodes(fitted_start, [f"xdut.x{block}" for block in SETTLING_IDLE]
+                                 + [f"x{name}" for name in SETTLING_UNUSED])
     stop_ns = FITTED_REFERENCE_NS + args.settle_ns
-    say(f"settling run on the fitted oscillator, {stop_ns:.0f} ns")
+    say(f"settling run on the fitted oscillator, {stop_ns:.0f} ns, without {', '.join(SETTLING_IDLE)}")
     levels = dict(ring_en=1, div_rst=0, dcc_en=0, dcc_eq=1, pump_en=1)
-    figures, run, ref, errors, lock = settle(folder, "settling", cells, top_text(fitted=True),
-                                             code, vctrl, fitted_start, FITTED_REFERENCE_NS, stop_ns,
-                                             levels, "fb", 1 / F_REF, max_step="2p")
+    spent = {}
+    with timed(spent, "settling"):
+        figures, run, ref, errors, lock = settle(folder, "settling", cells,
+                                                 top_text(fitted=True, idle=SETTLING_IDLE),
+                                                 code, vctrl, fitted_start, FITTED_REFERENCE_NS, stop_ns,
+                                                 levels, "fb", 1 / F_REF, max_step=SETTLING_STEP,
+                                                 unused=SETTLING_UNUSED)
+    figures.update(spent)
     locked_vctrl = float(np.mean(run["xdut.vctrl"][run["time"] >= lock["start"]]))
     figures["settling_locked"] = figures.pop("locked")
 
@@ -493,9 +594,11 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     reference_ns = (first_fb - lag - refbuf_delay) * 1e9
     stop_ns = first_fb * 1e9 + SHORT_CYCLES * 4 + 1
     say(f"transistor run from lock, {stop_ns:.0f} ns, fb lagging by {lag * 1e12:.1f} ps")
-    sim.run(loop_deck("cycles", cells_text(stand_ins, seed=seed), top_text(fitted=False), code,
-                      locked_vctrl, stop_ns, (reference_ns, 4.0), running(), start), folder, "cycles")
-    short = waves(folder, "cycles")
+    with timed(figures, "cycles"):
+        sim.run(loop_deck("cycles", cells_text(stand_ins, seed=seed), top_text(fitted=False), code,
+                          locked_vctrl, stop_ns, (reference_ns, 4.0), running(), start, max_step=CYCLES_STEP),
+                folder, "cycles")
+        short = waves(folder, "cycles")
     ref_short = edges(short, "ref_buf", vdd, reference_ns * 1e-9)[:SHORT_CYCLES + 1]
     out = edges(short, "xdut.ring_out", vdd)
     if ref_short.size < SHORT_CYCLES + 1:

@@ -33,3 +33,30 @@ def test_metered_top_of_the_analog_top():
     text, meters = loop.metered_top(loop.top_text(fitted=False))
     assert {"ring", "pump", "dcc_filter", "bias"} <= set(meters)
     assert "lpf" not in meters
+
+
+def test_fitted_top_leaves_out_the_idle_blocks():
+    text = loop.top_text(fitted=True, idle=loop.SETTLING_IDLE)
+    names = [line.split()[-1].lower() for line in text.splitlines() if line[:1] in ("x", "X")]
+    assert "osc_div" in names and "pump" in names and "bias" in names
+    assert not set(names) & (set(loop.SETTLING_IDLE) | {"ring", "prescaler", "counter"})
+
+
+def test_fitted_top_refuses_a_block_it_lacks():
+    with pytest.raises(sim.SimulationError):
+        loop.top_text(fitted=True, idle=["nokit"])
+
+
+def test_without_nodes_drops_only_the_named_instances():
+    state = "\n".join([".ic v(xdut.xdcc_pump.gsrc)=0.3", ".ic v(xdut.vcp)=0.35",
+                       ".ic v(xb0.n_a_1)=0.7", ".ic v(xb1.n_a_1)=0", ".ic v(xdut.xpump.sink)=0.3"])
+    kept = loop.without_nodes(state, ["xdut.xdcc_pump", "xb0"]).splitlines()
+    assert kept == [".ic v(xdut.vcp)=0.35", ".ic v(xb1.n_a_1)=0", ".ic v(xdut.xpump.sink)=0.3"]
+
+
+def test_unused_control_keeps_only_its_wire_load():
+    levels = {name: 0 for name in loop.CONTROLS}
+    text = loop.control_sources(levels, 0.7, unused=["b0"])
+    assert "Cw_b0 b0 0 {cwire}" in text
+    assert "Vb0 " not in text and "Xb0 " not in text
+    assert "Xb1 0 vdd_bench b1_n b1 INVx2_ASAP7_75t_R" in text
