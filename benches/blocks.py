@@ -26,6 +26,7 @@ RAMP_RUN_NS = 2.0
 SKEW_NS = 1.5
 SKEW_HIGH_NS = 0.2
 SETTLE_NS = 120.0
+EN_RUN_NS = 2.0
 SEED_SETTLE_NS = 80.0
 SERVO_GUESS = 0.42
 SETTLED_V = 0.2e-3
@@ -229,6 +230,13 @@ def pump_start(folder, vctrl, temp=None, n_mode=24):
     state = "\n".join(line for line in sim.state(vectors).splitlines()
                       if not line.startswith(".ic v(xpump.sink)="))
     state += f"\n.ic v(xpump.sink)={SERVO_GUESS * vdd:.4f}"
+
+    # raise en in a short run at fine steps, since the source cells' supply nodes recharge at
+    # once and at ff the kit inverters failed on that edge at 20 ps steps
+    say(f"pfd and pump: en high, {EN_RUN_NS:.0f} ns")
+    body = pump_body(cells, vctrl, EN_RUN_NS, [], [], "DC 0", "2p", _save("pump_en"), state, n_mode)
+    sim.run(_deck("Recolo pfd and pump enabled", cells, body, temp), folder, "pump_en")
+    state = sim.state(sim.read_raw(Path(folder) / "pump_en.raw"))
     return settle_servo(folder, "pump_settle", cells, vctrl, SETTLE_NS, state, temp, n_mode), \
         float(fb[0] - ref[0])
 
