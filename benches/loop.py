@@ -40,7 +40,7 @@ SETTLE_NS = 450.0
 
 # The start-up run starts the pump's sink gate where the worst seed's servo settled in its
 # block run, so it only waits for the servo's amplifier to rejoin, 28 ns after pump_en at tt
-# and 40 ns at ss. From 0 V the gate took over 200 ns to slew there.
+# and 40 ns at ss. Started from 0 V, the gate was still 130 mV short after 150 ns at tt.
 PRE_NS = 70.0
 
 # The probe run needs only the first fb edge, N ring cycles after the dividers' release.
