@@ -517,7 +517,7 @@ def main():
         raise measure.MeasurementError(f"the PFD is not idle after the start-up run "
                                        f"(vctrl moved {drift * 1e3:.1f} mV)")
 
-    # find the first fb edge after reset and the buffer's delay, and measure the cost
+    # find the first fb edge after reset, and measure the cost
     say(f"probe run, {PROBE_NS:.1f} ns")
     with timed(figures, "probe"):
         log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, None, running(), start),
