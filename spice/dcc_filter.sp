@@ -1,5 +1,5 @@
 * Duty corrector loop filter
-.subckt dcc_filter vcp vcn eq vdd vss
+.subckt dcc_filter vcp vcn eq en vdd vss
 
 * bypass each side
 * This is the differential second-order filter of "1~99% Input Duty 50% Output
@@ -11,20 +11,38 @@ C1n vcn vss {500f*cscale}
 Rzero vcp miller {2k*rscale}
 Cmiller miller vcn {1.5p*cscale}
 
-* equalise to mid-supply
+* hold both nodes at mid-supply
 * eq ties both nodes to a vdd/2 divider as well as to each other, because a
 * long standby can leave them both at a rail where the pump has no headroom.
-* The divider draws current only while eq is high, and its lower end doubles
-* as the inverted eq for the PMOS halves of the ties.
-Rtop vdd mid {1k*rscale}
-Rbottom mid divider {1k*rscale}
-Ndivider divider eq vss vss nmos_slvt l=20n nfin=8
+* Through standby (eq high, en low) only the 2 Mohm divider holds them, so the
+* corrector draws no current there. The 1k/1k divider and the PMOS halves of
+* the ties act only in the wake pulse, while eq and en are both high.
+Rhold_top vdd mid {1meg*rscale}
+Rhold_bottom mid vss {1meg*rscale}
 Ntie_p vcp eq mid vss nmos_slvt l=20n nfin=8
 Ntie_n vcn eq mid vss nmos_slvt l=20n nfin=8
-Nptie_p vcp divider mid vdd pmos_lvt l=20n nfin=8 ; lvt, for low leakage at 125 C
-Nptie_n vcn divider mid vdd pmos_lvt l=20n nfin=8
+Nptie_p vcp wakeb mid vdd pmos_lvt l=20n nfin=8 ; lvt, for low leakage at 125 C
+Nptie_n vcn wakeb mid vdd pmos_lvt l=20n nfin=8
+
+* decode the wake pulse
+Npnand_eq wakeb eq vdd vdd pmos_lvt l=20n nfin=1
+Npnand_en wakeb en vdd vdd pmos_lvt l=20n nfin=1
+Nnnand_eq wakeb eq stack vss nmos_lvt l=20n nfin=1
+Nnnand_en stack en vss vss nmos_lvt l=20n nfin=1
+Npwake wake wakeb vdd vdd pmos_lvt l=20n nfin=1
+Nnwake wake wakeb vss vss nmos_lvt l=20n nfin=1
+
+* pull hard to mid-supply in the wake pulse
+Ntop top wakeb vdd vdd pmos_lvt l=20n nfin=8
+Rtop top mid {1k*rscale}
+Rbottom mid bottom {1k*rscale}
+Nbottom bottom wake vss vss nmos_lvt l=20n nfin=8
 
 Cwmiller miller vss {cwire}
 Cwmid mid vss {cwire}
-Cwdivider divider vss {cwire}
+Cwwakeb wakeb vss {cwire}
+Cwstack stack vss {cwire}
+Cwwake wake vss {cwire}
+Cwtop top vss {cwire}
+Cwbottom bottom vss {cwire}
 .ends

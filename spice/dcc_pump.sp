@@ -2,12 +2,15 @@
 .subckt dcc_pump ckp ckn en ibd vcp vcn vdd vss
 
 * take the unit current
-Ndiode ibd ibd vdd vdd pmos_rvt l=60n nfin=16
+* The bias sink on ibd stays on in standby, so a switch in series with the
+* diode stops it while en is low.
+Ndiode diode diode vdd vdd pmos_rvt l=60n nfin=16
+Nstop diode en ibd vss nmos_lvt l=20n nfin=2 ; 10 mV drop at the unit current
 
 * gate every mirror from en
 * With en low gsrc goes to vdd, which stops the source and both cascode
 * biases, so no current reaches vcp or vcn.
-Npass gsrc en ibd vss nmos_lvt l=20n nfin=1
+Npass gsrc en diode vss nmos_lvt l=20n nfin=1
 Nhold gsrc en vdd vdd pmos_lvt l=20n nfin=1
 
 * mirror a reference for the cascode bias
@@ -47,6 +50,7 @@ Nsource_n vcn ckp source vdd pmos_slvt l=20n nfin=3
 Nsink_p vcp ckn sink vss nmos_slvt l=20n nfin=3
 Nsink_n vcn ckp sink vss nmos_slvt l=20n nfin=3
 
+Cwdiode diode vss {cwire}
 Cwgsrc gsrc vss {cwire}
 Cwnref nref vss {cwire}
 Cwpcasc pcasc vss {cwire}

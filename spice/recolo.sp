@@ -22,7 +22,7 @@ Xdcc_input ring_out vcon dcc_en pulse vdd vss dcc_input
 Xdcc_chain pulse chain_p chain_n vdd vss dcc_chain
 Xoutbuf chain_p chain_n clk_p clk_n vdd vss outbuf
 Xdcc_pump clk_p clk_n dcc_en ibd vcp vcn vdd vss dcc_pump
-Xdcc_filter vcp vcn dcc_eq vdd vss dcc_filter
+Xdcc_filter vcp vcn dcc_eq dcc_en vdd vss dcc_filter
 Xdcc_ota vcp vcn dcc_en vcon vdd vss dcc_ota
 
 * wire loads

@@ -1,0 +1,475 @@
+#!/usr/bin/env python3
+"""Duty corrector bench"""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+BLOCKS = ["dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter", "dcc_ota", "bias"]
+KIT = ["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+PORTS = ["ring_out", "clk_p", "clk_n", "dcc_en", "dcc_eq", "bias_en", "ibn", "vdd", "vss"]
+CONTROLS = ["dcc_en", "dcc_eq", "bias_en"]
+PROBES = ["clk_p", "clk_n", "xdut.vcp", "xdut.vcn", "xdut.vcon"]
+CURRENTS = ["i(vip)", "i(v.xdut.vmeter_bias)"]
+
+FIN = 6.0e9
+DIN = 0.5
+EDGE_PS = 20.0
+RAMP_NS = 0.1
+
+# run lengths and steps
+# A 2 ps step keeps the final duty within 0.01% of a 0.5 ps run (tt, 6 GHz, 35% input, seed 1);
+# 3 ps erred by 0.04% and 5 ps by 0.17%. The wake and coarse runs need only 0.2%.
+MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "2p")
+COARSE_STEP = "5p"
+QUIET_STEP = "20p"
+STANDBY_NS = 30.0
+STANDBY_WINDOW_NS = 5.0
+
+# presets and the agreement rule
+PRESET_V = 1.0e-3
+OTA_SPAN = 0.06
+COARSE_NS = 20.0
+RUN_NS = 8.0
+EXTENSIONS = 3
+AGREE_PCT = 0.2
+SETTLE_BAND_PCT = 0.5
+FINAL_NS = 2.0
+
+# wake from leaked nodes
+# The logic holds dcc_eq for EQ_CYCLES + 1 = 3 reference cycles after dcc_en rises.
+WAKE_AT_NS = 1.0
+WAKE_EQ_NS = 12.0
+WAKE_RUN_NS = 30.0
+WAKE_BAND_PCT = 2.0
+
+
+class CorrectorError(measure.MeasurementError):
+    pass
+
+
+def say(text):
+    print(f"corrector: {text}", file=sys.stderr, flush=True)
+
+
+# measurements
+
+
+def cycle_duties(time, signal, level):
+    """Start time and high share of every whole cycle, rising edge to rising edge."""
+    rises = measure.crossings(time, signal, level, rising=True)
+    falls = measure.crossings(time, signal, level, rising=False)
+    if rises.size < 2:
+        raise CorrectorError("fewer than two rising edges")
+    starts, shares = [], []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise CorrectorError(f"the cycle from {first * 1e9:.4f} ns has {inside.size} falling edges")
+        starts.append(first)
+        shares.append((inside[0] - first) / (second - first))
+    return np.array(starts), np.array(shares)
+
+
+def final_duty(starts, shares, window):
+    """Mean duty of the whole cycles that start in the last window of the run."""
+    starts, shares = np.asarray(starts, dtype=float), np.asarray(shares, dtype=float)
+    if starts.size == 0 or starts.shape != shares.shape:
+        raise CorrectorError("no cycles to average")
+    last = starts[-1]
+    inside = starts >= last - window
+    if np.count_nonzero(inside) < 2:
+        raise CorrectorError("fewer than two cycles in the final window")
+    return float(np.mean(shares[inside]))
+
+
+def settling_time(starts, shares, target, band, origin=0.0):
+    """Time from origin after which every cycle's duty stays within band of target.
+
+    NaN when the last cycle is still outside the band.
+    """
+    starts, shares = np.asarray(starts, dtype=float), np.asarray(shares, dtype=float)
+    if starts.size == 0 or starts.shape != shares.shape:
+        raise CorrectorError("no cycles to judge")
+    outside = np.nonzero(np.abs(shares - target) > band)[0]
+    if outside.size == 0:
+        return max(float(starts[0]) - origin, 0.0)
+    if outside[-1] == starts.size - 1:
+        return float("nan")
+    return float(starts[outside[-1] + 1]) - origin
+
+
+def agreement(first, second):
+    """Largest difference between the final duties of two presets, output by output."""
+    if set(first) != set(second) or not first:
+        raise CorrectorError("the presets do not measure the same outputs")
+    values = [abs(first[name] - second[name]) for name in first]
+    if not np.all(np.isfinite(values)):
+        raise CorrectorError("a final duty is not finite")
+    return float(max(values))
+
+
+def common_mode(time, vcp, vcn, start, stop):
+    """Mean of (vcp + vcn)/2 over [start, stop]."""
+    time, vcp, vcn = (np.asarray(value, dtype=float) for value in (time, vcp, vcn))
+    if time.shape != vcp.shape or time.shape != vcn.shape or not np.all(np.isfinite(vcp + vcn)):
+        raise CorrectorError("the filter nodes do not match the time axis")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise CorrectorError("no points in the common-mode window")
+    return float(np.mean(0.5 * (vcp + vcn)[inside]))
+
+
+# decks
+
+
+def top_text():
+    """The corrector and bias lines of the analog top as a subcircuit, the bias fed through a
+    meter of its own."""
+    text = (sim.ROOT / "spice/recolo.sp").read_text()
+    lines = [line for line in re.sub(r"\n\+", " ", text).splitlines()
+             if re.match(r"X(dcc_\w+|outbuf|bias)\s", line)]
+    if len(lines) != len(BLOCKS):
+        raise sim.SimulationError(f"spice/recolo.sp has {len(lines)} corrector and bias lines, "
+                                  f"{len(BLOCKS)} expected")
+    nets = {token for line in lines for token in line.split()[1:-1]}
+    outside = {"vdd", "vss", "clk_p", "clk_n"} | set(CONTROLS)
+    wires = [f"Cw_{net} {net} vss {{cwire}}" for net in sorted(nets - outside)]
+    for index, line in enumerate(lines):
+        word = line.split()
+        if word[-1] == "bias":
+            if word[-3] != "vdd":
+                raise sim.SimulationError("the bias line has vdd but not third from the end")
+            word[-3] = "vdd_bias"
+            lines[index] = " ".join(word)
+    return "\n".join([f".subckt corrector {' '.join(PORTS)}", *lines, "Vmeter_bias vdd vdd_bias 0",
+                      *wires, ".ends"]) + "\n"
+
+
+def cells_text(seed=None, sigma=None):
+    text = sim.netlist(BLOCKS + KIT)
+    if seed is not None:
+        text = sim.mismatch(text, seed, sigma, BLOCKS)
+    return text
+
+
+def control_sources(levels, vdd):
+    """Each control from a source through a kit inverter, as the logic drives it."""
+    lines = []
+    for name in CONTROLS:
+        level = levels[name]
+        if isinstance(level, tuple):
+            start, stop, at = level
+            source = (f"PWL(0 {vdd * (1 - start)} {at}n {vdd * (1 - start)} "
+                      f"{at + 0.02}n {vdd * (1 - stop)})")
+        else:
+            source = f"DC {vdd * (1 - level)}"
+        lines.append(f"V{name} {name}_n 0 {source}")
+        lines.append(f"X{name} 0 vdd_bench {name}_n {name} INVx2_ASAP7_75t_R")
+        lines.append(f"Cw_{name} {name} 0 {{cwire}}")
+    return "\n".join(lines)
+
+
+def clock_source(fin, din, delay_ns=0.0, stopped=False):
+    """Pulse of duty din at fin, 50% points, inverted for the two driver stages."""
+    if stopped:
+        return "DC 0"
+    period = 1e9 / fin
+    edge = EDGE_PS * 1e-3
+    width = din * period - edge
+    if width <= edge:
+        raise CorrectorError(f"duty {din} leaves no pulse at {fin / 1e9:.2f} GHz")
+    return f"PULSE(0 {{vdd}} {delay_ns:.6f}n {edge}n {edge}n {width:.6f}n {period:.6f}n)"
+
+
+def deck(name, cells, fin, din, stop_ns, levels, initial, max_step, ramp=False, clock_at_ns=0.0,
+         stopped=False, quiet=False):
+    """The corrector and bias under test, its input clock, controls and loads.
+
+    The run writes its probes and, interpolated at a quarter of the run, every node, so that a
+    later run can start from its last point.
+    """
+    vdd = sim.corner_value("vdd")
+    supply = f"PWL(0 0 {RAMP_NS}n {{vdd}})" if ramp else "DC {vdd}"
+    probes = " ".join([f"v({probe})" for probe in PROBES] + CURRENTS)
+    shunt = " rshunt=1e12" if quiet else ""
+    body = f"""
+* supplies
+Vip vdd_ip 0 {supply}
+Vbench vdd_bench 0 {supply}
+
+* input clock through two kit inverters
+Vclock clock_source 0 {clock_source(fin, din, clock_at_ns, stopped)}
+Xdrive_1 0 vdd_bench clock_source clock_mid INVx2_ASAP7_75t_R
+Xdrive_2 0 vdd_bench clock_mid ring_out INVx2_ASAP7_75t_R
+Cw_clock_mid clock_mid 0 {{cwire}}
+
+* controls
+{control_sources(levels, vdd)}
+
+* device under test
+Xdut ring_out clk_p clk_n dcc_en dcc_eq bias_en ibn vdd_ip 0 corrector
+
+* loads: pins, the logic's clock input, the main pump's diode on ibn
+Cload_p clk_p 0 20f
+Cload_n clk_n 0 20f
+Xload_clk 0 vdd_bench clk_p clk_logic INVx1_ASAP7_75t_R
+Nibn ibn ibn vdd_bench vdd_bench pmos_lvt l=20n nfin=8
+Cw_clk_p clk_p 0 {{cwire}}
+Cw_clk_n clk_n 0 {{cwire}}
+
+* start state
+{initial}
+
+.options method=trap{shunt}
+.tran {stop_ns / 4:.6f}n {stop_ns:.6f}n 0 {max_step} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {probes}
+linearize
+set filetype=ascii
+write {name}_state.raw
+rusage all
+.endc
+"""
+    return "\n".join([f"* Duty corrector at {fin / 1e9:.2f} GHz, {din * 100:.0f}% input",
+                      sim.header(), cells, top_text(), body, ".end\n"])
+
+
+SOURCES = {"vdd_ip", "vdd_bench", "clock_source"} | {f"{name}_n" for name in CONTROLS}
+
+
+def end_state(folder, name, stop_ns):
+    """.ic lines for every node at the end of a run, and the node values themselves."""
+    vectors = sim.read_raw(Path(folder) / f"{name}_state.raw")
+    time = vectors.get("time")
+    if time is None or abs(time[-1] * 1e9 - stop_ns) > 1e-6 * stop_ns:
+        raise sim.SimulationError(f"{name}: the saved state is not at {stop_ns} ns")
+    values = {key.lower(): float(value[-1]) for key, value in vectors.items()}
+    return sim.state(vectors, skip=SOURCES), values
+
+
+def override(state, nodes):
+    """A start state with the named nodes set to new values."""
+    lines = [line for line in state.splitlines()
+             if not any(line.lower().startswith(f".ic v({node})=") for node in nodes)]
+    lines += [f".ic v({node})={value:.6f}" for node, value in nodes.items()]
+    return "\n".join(lines)
+
+
+def waves(folder, name):
+    data = sim.read_wrdata(Path(folder) / f"{name}.txt")
+    columns = list(data.values())
+    if len(columns) != len(PROBES) + len(CURRENTS) + 1:
+        raise sim.SimulationError(f"{name}: {len(columns)} columns, "
+                                  f"{len(PROBES) + len(CURRENTS) + 1} expected")
+    return dict(zip(["time"] + PROBES + CURRENTS, columns))
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+def periods(fin, stop_ns):
+    """stop_ns rounded up to whole input periods, so that a later run starts in phase."""
+    period = 1e9 / fin
+    return period * np.ceil(stop_ns / period - 1e-6)
+
+
+def run(folder, name, text):
+    log = sim.run(text, folder, name)
+    figures = sim.cost(log)
+    say(f"{name}: {figures['points']:.0f} points, {figures['analysis_s']:.1f} s")
+    return log
+
+
+def standby(folder, cells, fin, din, vdd):
+    """Supply current of the corrector and bias in standby, and the state it leaves."""
+    levels = dict(dcc_en=0, dcc_eq=1, bias_en=1)
+    mid = 0.5 * vdd
+    initial = f".ic v(xdut.vcp)={mid:.6f} v(xdut.vcn)={mid:.6f} v(xdut.xdcc_filter.miller)={mid:.6f}"
+    run(folder, "standby", deck("standby", cells, fin, din, STANDBY_NS, levels, initial, QUIET_STEP,
+                                ramp=True, stopped=True, quiet=True))
+    data = waves(folder, "standby")
+    time, supply, bias = data["time"], data["i(vip)"], data["i(v.xdut.vmeter_bias)"]
+    stop = time[-1]
+    if stop < 0.999 * STANDBY_NS * 1e-9:
+        raise sim.SimulationError(f"standby: the run ended at {stop * 1e9:.3f} ns")
+    window = STANDBY_WINDOW_NS * 1e-9
+    total = measure.power(time, supply, 1.0, stop - window, stop)
+    earlier = measure.power(time, supply, 1.0, stop - 2 * window, stop - window)
+    if abs(earlier - total) > max(0.02 * abs(total), 0.05e-6):
+        raise CorrectorError(f"standby current still moving: {earlier * 1e6:.3f} uA, "
+                             f"then {total * 1e6:.3f} uA")
+    own = measure.power(time, -bias, 1.0, stop - window, stop)
+    state, _ = end_state(folder, "standby", STANDBY_NS)
+    return {"standby_ua": total * 1e6, "standby_bias_ua": own * 1e6}, state
+
+
+def wake(folder, cells, fin, din, vdd, state):
+    """From vcp at vdd and vcn at 0 with the corrector stopped, through the eq pulse."""
+    stop_ns = periods(fin, WAKE_AT_NS + WAKE_EQ_NS + WAKE_RUN_NS)
+    levels = dict(dcc_en=(0, 1, WAKE_AT_NS), dcc_eq=(1, 0, WAKE_AT_NS + WAKE_EQ_NS), bias_en=1)
+    initial = override(state, {"xdut.vcp": vdd, "xdut.vcn": 0.0, "xdut.xdcc_filter.miller": vdd})
+    run(folder, "wake", deck("wake", cells, fin, din, stop_ns, levels, initial, COARSE_STEP,
+                             clock_at_ns=WAKE_AT_NS))
+    data = waves(folder, "wake")
+    time = data["time"]
+    settle = []
+    for pin in ("clk_p", "clk_n"):
+        starts, shares = cycle_duties(time, data[pin], vdd / 2)
+        settle.append(settling_time(starts, shares, 0.5, WAKE_BAND_PCT / 100, WAKE_AT_NS * 1e-9))
+    figures = {"wake_settle_ns": max(settle) * 1e9}
+    end, values = end_state(folder, "wake", stop_ns)
+    return figures, end, values
+
+
+def ota_offset(folder, cells, vcn, vcon, vdd, name):
+    """vcp - vcn at which the amplifier gives vcon with both inputs near vcn.
+
+    A DC sweep of the amplifier alone with ideal inputs, used only to place the presets of
+    each seed near its balance.
+    """
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vvcn vcn 0 {vcn:.6f}
+Vvcp vcp 0 {vcn:.6f}
+Xota vcp vcn en vcon vdd 0 dcc_ota
+.dc Vvcp {vcn - OTA_SPAN:.6f} {vcn + OTA_SPAN:.6f} {OTA_SPAN / 400:.6g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(vcon)
+.endc
+"""
+    sim.run("\n".join([f"* Amplifier offset", sim.header(), cells, body, ".end\n"]), folder, name)
+    data = sim.read_wrdata(Path(folder) / f"{name}.txt")
+    sweep, out = list(data.values())
+    if not (out[0] < vcon < out[-1]) or np.any(np.diff(out) < 0):
+        raise CorrectorError(f"{name}: the amplifier does not reach {vcon:.3f} V within "
+                             f"{OTA_SPAN * 1e3:.0f} mV")
+    return float(np.interp(vcon, out, sweep)) - vcn
+
+
+def final_figures(data, vdd, window_ns):
+    time = data["time"]
+    stop = time[-1]
+    figures = {}
+    for pin in ("clk_p", "clk_n"):
+        starts, shares = cycle_duties(time, data[pin], vdd / 2)
+        final = final_duty(starts, shares, window_ns * 1e-9)
+        figures[pin] = final * 100
+        figures[f"{pin}_settle"] = settling_time(starts, shares, final, SETTLE_BAND_PCT / 100)
+    figures["common_mode"] = common_mode(time, data["xdut.vcp"], data["xdut.vcn"],
+                                         stop - window_ns * 1e-9, stop)
+    return figures
+
+
+def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
+    """Both presets of one seed, extended until their final duties agree.
+
+    A coarse run from the nominal balance, shifted by the seed's amplifier offset, finds the
+    seed's own balance. The presets start a little to each side of it.
+    """
+    cells = cells_text(seed, sigma)
+    offset = ota_offset(folder, cells, balance["vcn"], balance["vcon"], vdd, f"ota_{seed}")
+    difference = balance["vcp"] - balance["vcn"] + offset - balance["nominal_offset"]
+    levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
+    start = override(state, {"xdut.vcp": balance["common_mode"] + difference / 2,
+                             "xdut.vcn": balance["common_mode"] - difference / 2,
+                             "xdut.xdcc_filter.miller": balance["common_mode"] + difference / 2})
+    name = f"seed{seed}_coarse"
+    stop_ns = periods(fin, COARSE_NS)
+    run(folder, name, deck(name, cells, fin, din, stop_ns, levels, start, COARSE_STEP))
+    state, values = end_state(folder, name, stop_ns)
+    vcp, vcn = values["v(xdut.vcp)"], values["v(xdut.vcn)"]
+    starts = {}
+    for side, sign in (("low", -1), ("high", 1)):
+        shift = sign * PRESET_V / 2
+        starts[side] = override(state, {"xdut.vcp": vcp + shift, "xdut.vcn": vcn - shift,
+                                        "xdut.xdcc_filter.miller": vcp + shift})
+    stop_ns = periods(fin, RUN_NS)
+    results = {}
+    for extension in range(EXTENSIONS + 1):
+        for side in starts:
+            name = f"seed{seed}_{side}_{extension}"
+            run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], MAX_STEP))
+            results[side] = final_figures(waves(folder, name), vdd, FINAL_NS)
+            results[side]["elapsed"] = extension * stop_ns * 1e-9
+            starts[side], _ = end_state(folder, name, stop_ns)
+        differ = agreement({pin: results["low"][pin] for pin in ("clk_p", "clk_n")},
+                           {pin: results["high"][pin] for pin in ("clk_p", "clk_n")})
+        say(f"seed {seed}: " + ", ".join(f"{side} {result['clk_p']:.3f}/{result['clk_n']:.3f}%"
+                                         for side, result in results.items())
+            + f", apart by {differ:.3f}%")
+        if differ <= AGREE_PCT:
+            return results, differ, extension
+    raise CorrectorError(f"seed {seed}: the presets still differ by {differ:.3f}% after "
+                         f"{EXTENSIONS} extensions")
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, nargs="*", default=list(blocks.SEEDS))
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", sim.ROOT / "build/corrector"))
+    fin = float(os.environ.get("SIGNOFF_FIN", FIN))
+    din = float(os.environ.get("SIGNOFF_DIN", DIN))
+    vdd = sim.corner_value("vdd")
+    sigma = sim.corner_value("vt_sigma")
+    say(f"{fin / 1e9:.2f} GHz, {din * 100:.0f}% input, seeds {args.seeds} at {sigma * 1e3:.1f} mV")
+
+    # standby and wake, nominal devices
+    nominal = cells_text()
+    figures, state = standby(folder, nominal, fin, din, vdd)
+    found, state, values = wake(folder, nominal, fin, din, vdd, state)
+    figures.update(found)
+    balance = {"vcp": values["v(xdut.vcp)"], "vcn": values["v(xdut.vcn)"], "vcon": values["v(xdut.vcon)"]}
+    balance["common_mode"] = 0.5 * (balance["vcp"] + balance["vcn"])
+    balance["nominal_offset"] = ota_offset(folder, nominal, balance["vcn"], balance["vcon"], vdd, "ota_nominal")
+    say("nominal balance: " + ", ".join(f"{key} {value * 1e3:.2f} mV" for key, value in balance.items()))
+
+    # both presets of every seed
+    duties, modes, settles, apart = [], [], [], []
+    for seed in args.seeds:
+        results, differ, _ = seed_runs(folder, seed, sigma, fin, din, vdd, balance, state)
+        apart.append(differ)
+        for result in results.values():
+            duties += [result["clk_p"], result["clk_n"]]
+            modes.append(result["common_mode"])
+            settles.append(result["elapsed"] + max(result["clk_p_settle"], result["clk_n_settle"]))
+
+    figures.update({
+        "vt_sigma_mv": sigma * 1e3,
+        "seeds": len(args.seeds),
+        "duty_min_pct": min(duties),
+        "duty_max_pct": max(duties),
+        "preset_apart_pct": max(apart),
+        "common_mode_min_mv": min(modes) * 1e3,
+        "common_mode_max_mv": max(modes) * 1e3,
+        "settle_ns": max(settles) * 1e9,
+        "cpu_min": cpu_minutes(),
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasurementError) as error:
+        print(f"corrector: {error}", file=sys.stderr)
+        sys.exit(1)
