@@ -25,23 +25,30 @@ CURRENTS = ["i(vip)", "i(v.xdut.vmeter_bias)"]
 FIN = 6.0e9
 DIN = 0.5
 EDGE_PS = 20.0
-RAMP_NS = 0.1
+
+# The supplies rise over 1 ns, because the kit inverters stopped a 100 ps ramp at ff with
+# "timestep too small".
+RAMP_NS = 1.0
 
 # run lengths and steps
 # A 2 ps step keeps the final duty within 0.01% of a 0.5 ps run (tt, 6 GHz, 35% input, seed 1);
-# 3 ps erred by 0.04% and 5 ps by 0.17%. The wake and coarse runs need only 0.2%.
+# 3 ps erred by 0.04% and 5 ps by 0.17%, and 5 ps stopped a wake run at ff with "timestep too
+# small".
 MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "2p")
-COARSE_STEP = "5p"
 QUIET_STEP = "20p"
 STANDBY_NS = 30.0
 STANDBY_WINDOW_NS = 5.0
 
 # presets and the agreement rule
-PRESET_V = 1.0e-3
+# The presets lie 1 mV apart in vcp - vcn and 6 mV apart in common mode, about twice the
+# error of the estimated balance in each, so that both modes are seen to converge.
+PRESET_V = float(os.environ.get("CORRECTOR_PRESET_V", 1.0e-3))
+PRESET_CM_V = 3.0e-3
 OTA_SPAN = 0.06
-COARSE_NS = 20.0
-RUN_NS = 8.0
-EXTENSIONS = 3
+CM_LOW = 0.3
+CM_HIGH = 0.7
+RUN_NS = float(os.environ.get("CORRECTOR_RUN_NS", 8.0))
+EXTENSIONS = 4
 AGREE_PCT = 0.2
 SETTLE_BAND_PCT = 0.5
 FINAL_NS = 2.0
@@ -50,7 +57,8 @@ FINAL_NS = 2.0
 # The logic holds dcc_eq for EQ_CYCLES + 1 = 3 reference cycles after dcc_en rises.
 WAKE_AT_NS = 1.0
 WAKE_EQ_NS = 12.0
-WAKE_RUN_NS = 30.0
+WAKE_RUN_NS = 20.0
+WAKE_EXTENSIONS = 3
 WAKE_BAND_PCT = 2.0
 
 
@@ -65,8 +73,12 @@ def say(text):
 # measurements
 
 
-def cycle_duties(time, signal, level):
-    """Start time and high share of every whole cycle, rising edge to rising edge."""
+def cycle_duties(time, signal, level, regular=True):
+    """Start time and high share of every whole cycle, rising edge to rising edge.
+
+    A glitch splits a cycle in two, so with regular set a cycle far from the median period
+    fails. A wake run leaves it clear, since its first cycles may be anything.
+    """
     rises = measure.crossings(time, signal, level, rising=True)
     falls = measure.crossings(time, signal, level, rising=False)
     if rises.size < 2:
@@ -78,6 +90,9 @@ def cycle_duties(time, signal, level):
             raise CorrectorError(f"the cycle from {first * 1e9:.4f} ns has {inside.size} falling edges")
         starts.append(first)
         shares.append((inside[0] - first) / (second - first))
+    lengths = np.diff(rises)
+    if regular and np.any(np.abs(lengths / np.median(lengths) - 1) > 0.2):
+        raise CorrectorError("a cycle is more than 20% off the median period")
     return np.array(starts), np.array(shares)
 
 
@@ -193,16 +208,16 @@ def clock_source(fin, din, delay_ns=0.0, stopped=False):
 
 
 def deck(name, cells, fin, din, stop_ns, levels, initial, max_step, ramp=False, clock_at_ns=0.0,
-         stopped=False, quiet=False):
+         stopped=False):
     """The corrector and bias under test, its input clock, controls and loads.
 
-    The run writes its probes and, interpolated at a quarter of the run, every node, so that a
+    Every node carries a 1 Tohm shunt (rshunt), without which the kit inverters' internal
+    nodes stopped ff runs with "timestep too small". The run writes its probes and, interpolated at a quarter of the run, every node, so that a
     later run can start from its last point.
     """
     vdd = sim.corner_value("vdd")
     supply = f"PWL(0 0 {RAMP_NS}n {{vdd}})" if ramp else "DC {vdd}"
     probes = " ".join([f"v({probe})" for probe in PROBES] + CURRENTS)
-    shunt = " rshunt=1e12" if quiet else ""
     body = f"""
 * supplies
 Vip vdd_ip 0 {supply}
@@ -231,7 +246,7 @@ Cw_clk_n clk_n 0 {{cwire}}
 * start state
 {initial}
 
-.options method=trap{shunt}
+.options method=trap rshunt=1e12
 .tran {stop_ns / 4:.6f}n {stop_ns:.6f}n 0 {max_step} uic
 .control
 run
@@ -301,7 +316,7 @@ def standby(folder, cells, fin, din, vdd):
     mid = 0.5 * vdd
     initial = f".ic v(xdut.vcp)={mid:.6f} v(xdut.vcn)={mid:.6f} v(xdut.xdcc_filter.miller)={mid:.6f}"
     run(folder, "standby", deck("standby", cells, fin, din, STANDBY_NS, levels, initial, QUIET_STEP,
-                                ramp=True, stopped=True, quiet=True))
+                                ramp=True, stopped=True))
     data = waves(folder, "standby")
     time, supply, bias = data["time"], data["i(vip)"], data["i(v.xdut.vmeter_bias)"]
     stop = time[-1]
@@ -319,21 +334,45 @@ def standby(folder, cells, fin, din, vdd):
 
 
 def wake(folder, cells, fin, din, vdd, state):
-    """From vcp at vdd and vcn at 0 with the corrector stopped, through the eq pulse."""
-    stop_ns = periods(fin, WAKE_AT_NS + WAKE_EQ_NS + WAKE_RUN_NS)
-    levels = dict(dcc_en=(0, 1, WAKE_AT_NS), dcc_eq=(1, 0, WAKE_AT_NS + WAKE_EQ_NS), bias_en=1)
+    """From vcp at vdd and vcn at 0 with the corrector stopped, through the eq pulse.
+
+    The run is extended from its own end until both outputs hold 50 +-2% to the end.
+    """
+    wake_at = periods(fin, WAKE_AT_NS)
+    stop_ns = periods(fin, wake_at + WAKE_EQ_NS + WAKE_RUN_NS)
+    levels = dict(dcc_en=(0, 1, wake_at), dcc_eq=(1, 0, wake_at + WAKE_EQ_NS), bias_en=1)
     initial = override(state, {"xdut.vcp": vdd, "xdut.vcn": 0.0, "xdut.xdcc_filter.miller": vdd})
-    run(folder, "wake", deck("wake", cells, fin, din, stop_ns, levels, initial, COARSE_STEP,
-                             clock_at_ns=WAKE_AT_NS))
-    data = waves(folder, "wake")
-    time = data["time"]
+    parts = []
+    for extension in range(WAKE_EXTENSIONS + 1):
+        name = f"wake_{extension}"
+        if extension:
+            stop_ns = periods(fin, WAKE_RUN_NS)
+            levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
+        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, initial, MAX_STEP,
+                               clock_at_ns=0.0 if extension else wake_at))
+        parts.append(waves(folder, name))
+        initial, values = end_state(folder, name, stop_ns)
+        settle = wake_settling(parts, vdd, wake_at)
+        if np.isfinite(settle):
+            return {"wake_settle_ns": settle * 1e9, "wake_extensions": extension}, initial, values
+    raise CorrectorError(f"wake: the duty is still outside 50 +-{WAKE_BAND_PCT}% after "
+                         f"{WAKE_EXTENSIONS} extensions")
+
+
+def wake_settling(parts, vdd, wake_at):
+    """Time from dcc_en rising until both outputs hold 50 +-2% in every cycle.
+
+    Each part continues from the last point of the one before, with its own time from zero.
+    """
+    offsets = np.concatenate([[0.0], np.cumsum([part["time"][-1] for part in parts])])
+    time = np.concatenate([part["time"][1:] + offset if index else part["time"]
+                           for index, (part, offset) in enumerate(zip(parts, offsets))])
     settle = []
     for pin in ("clk_p", "clk_n"):
-        starts, shares = cycle_duties(time, data[pin], vdd / 2)
-        settle.append(settling_time(starts, shares, 0.5, WAKE_BAND_PCT / 100, WAKE_AT_NS * 1e-9))
-    figures = {"wake_settle_ns": max(settle) * 1e9}
-    end, values = end_state(folder, "wake", stop_ns)
-    return figures, end, values
+        wave = np.concatenate([part[pin][1:] if index else part[pin] for index, part in enumerate(parts)])
+        starts, shares = cycle_duties(time, wave, vdd / 2, regular=False)
+        settle.append(settling_time(starts, shares, 0.5, WAKE_BAND_PCT / 100, wake_at * 1e-9))
+    return max(settle)
 
 
 def ota_offset(folder, cells, vcn, vcon, vdd, name):
@@ -365,6 +404,68 @@ wrdata {name}.txt v(vcon)
     return float(np.interp(vcon, out, sweep)) - vcn
 
 
+def pump_balance(folder, cells, vdd, name):
+    """Common mode at which the pump's sink matches its source, from a DC sweep of the pump
+    and bias alone with vcp and vcn tied to an ideal source, used only to place the presets."""
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vckp ckp 0 {{vdd}}
+Vckn ckn 0 0
+Vcm vcp 0 {vdd / 2:.6f}
+Rtie vcp vcn 1
+Xbias en ibn ibd vlo vmid vhi vdd 0 bias
+Nibn ibn ibn vdd vdd pmos_lvt l=20n nfin=8
+Xpump ckp ckn en ibd vcp vcn vdd 0 dcc_pump
+.dc Vcm {CM_LOW * vdd:.6f} {CM_HIGH * vdd:.6f} {vdd / 1000:.6g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt i(vcm)
+.endc
+"""
+    sim.run("\n".join(["* Pump balance", sim.header(), cells, body, ".end\n"]), folder, name)
+    data = sim.read_wrdata(Path(folder) / f"{name}.txt")
+    sweep, current = list(data.values())
+    crossing = measure.crossings(sweep, current, 0.0, rising=True)
+    crossing = np.concatenate([crossing, measure.crossings(sweep, current, 0.0, rising=False)])
+    if crossing.size != 1:
+        raise CorrectorError(f"{name}: the pump's net current crosses zero {crossing.size} times")
+    return float(crossing[0])
+
+
+def summary(results):
+    """Worst figures over seeds, presets and both outputs.
+
+    results maps each seed to its presets' figures, the presets' agreement and the extensions.
+    """
+    if not results:
+        raise CorrectorError("no seeds to sum up")
+    duties, modes, settles, apart, ripples = [], [], [], [], []
+    for presets, differ, _ in results.values():
+        if set(presets) != {"low", "high"}:
+            raise CorrectorError("a seed lacks one of its presets")
+        apart.append(differ)
+        for result in presets.values():
+            duties += [result["clk_p"], result["clk_n"]]
+            ripples += [result["clk_p_ripple"], result["clk_n_ripple"]]
+            modes.append(result["common_mode"])
+            settles.append(result["elapsed"] + max(result["clk_p_settle"], result["clk_n_settle"]))
+    if not np.all(np.isfinite(duties + modes + settles + apart + ripples)):
+        raise CorrectorError("a figure is not finite")
+    return {
+        "duty_min_pct": min(duties),
+        "duty_max_pct": max(duties),
+        "preset_apart_pct": max(apart),
+        "cycle_spread_pct": max(ripples),
+        "common_mode_min_mv": min(modes) * 1e3,
+        "common_mode_max_mv": max(modes) * 1e3,
+        "settle_ns": max(settles) * 1e9,
+        "extensions": max(extension for _, _, extension in results.values()),
+    }
+
+
 def final_figures(data, vdd, window_ns):
     time = data["time"]
     stop = time[-1]
@@ -373,6 +474,8 @@ def final_figures(data, vdd, window_ns):
         starts, shares = cycle_duties(time, data[pin], vdd / 2)
         final = final_duty(starts, shares, window_ns * 1e-9)
         figures[pin] = final * 100
+        inside = starts >= starts[-1] - window_ns * 1e-9
+        figures[f"{pin}_ripple"] = float(np.ptp(shares[inside])) * 100
         figures[f"{pin}_settle"] = settling_time(starts, shares, final, SETTLE_BAND_PCT / 100)
     figures["common_mode"] = common_mode(time, data["xdut.vcp"], data["xdut.vcn"],
                                          stop - window_ns * 1e-9, stop)
@@ -382,26 +485,20 @@ def final_figures(data, vdd, window_ns):
 def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
     """Both presets of one seed, extended until their final duties agree.
 
-    A coarse run from the nominal balance, shifted by the seed's amplifier offset, finds the
-    seed's own balance. The presets start a little to each side of it.
+    The presets sit a little to each side of the seed's balance, estimated from the nominal
+    balance shifted by the seed's pump and amplifier offsets.
     """
     cells = cells_text(seed, sigma)
-    offset = ota_offset(folder, cells, balance["vcn"], balance["vcon"], vdd, f"ota_{seed}")
-    difference = balance["vcp"] - balance["vcn"] + offset - balance["nominal_offset"]
+    middle = balance["common_mode"] + pump_balance(folder, cells, vdd, f"pump_{seed}") - balance["pump"]
+    offset = ota_offset(folder, cells, middle, balance["vcon"], vdd, f"ota_{seed}")
+    difference = balance["vcp"] - balance["vcn"] + offset - balance["ota"]
+    say(f"seed {seed}: presets about {middle * 1e3:.2f} mV common, {difference * 1e3:.2f} mV apart")
     levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
-    start = override(state, {"xdut.vcp": balance["common_mode"] + difference / 2,
-                             "xdut.vcn": balance["common_mode"] - difference / 2,
-                             "xdut.xdcc_filter.miller": balance["common_mode"] + difference / 2})
-    name = f"seed{seed}_coarse"
-    stop_ns = periods(fin, COARSE_NS)
-    run(folder, name, deck(name, cells, fin, din, stop_ns, levels, start, COARSE_STEP))
-    state, values = end_state(folder, name, stop_ns)
-    vcp, vcn = values["v(xdut.vcp)"], values["v(xdut.vcn)"]
     starts = {}
     for side, sign in (("low", -1), ("high", 1)):
-        shift = sign * PRESET_V / 2
-        starts[side] = override(state, {"xdut.vcp": vcp + shift, "xdut.vcn": vcn - shift,
-                                        "xdut.xdcc_filter.miller": vcp + shift})
+        vcp = middle + sign * PRESET_CM_V + (difference + sign * PRESET_V) / 2
+        vcn = middle + sign * PRESET_CM_V - (difference + sign * PRESET_V) / 2
+        starts[side] = override(state, {"xdut.vcp": vcp, "xdut.vcn": vcn, "xdut.xdcc_filter.miller": vcp})
     stop_ns = periods(fin, RUN_NS)
     results = {}
     for extension in range(EXTENSIONS + 1):
@@ -417,9 +514,8 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
                                          for side, result in results.items())
             + f", apart by {differ:.3f}%")
         if differ <= AGREE_PCT:
-            return results, differ, extension
-    raise CorrectorError(f"seed {seed}: the presets still differ by {differ:.3f}% after "
-                         f"{EXTENSIONS} extensions")
+            break
+    return results, differ, extension
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -439,32 +535,24 @@ def main():
     figures.update(found)
     balance = {"vcp": values["v(xdut.vcp)"], "vcn": values["v(xdut.vcn)"], "vcon": values["v(xdut.vcon)"]}
     balance["common_mode"] = 0.5 * (balance["vcp"] + balance["vcn"])
-    balance["nominal_offset"] = ota_offset(folder, nominal, balance["vcn"], balance["vcon"], vdd, "ota_nominal")
+    balance["pump"] = pump_balance(folder, nominal, vdd, "pump_nominal")
+    balance["ota"] = ota_offset(folder, nominal, balance["common_mode"], balance["vcon"], vdd, "ota_nominal")
     say("nominal balance: " + ", ".join(f"{key} {value * 1e3:.2f} mV" for key, value in balance.items()))
 
     # both presets of every seed
-    duties, modes, settles, apart = [], [], [], []
+    results = {}
     for seed in args.seeds:
-        results, differ, _ = seed_runs(folder, seed, sigma, fin, din, vdd, balance, state)
-        apart.append(differ)
-        for result in results.values():
-            duties += [result["clk_p"], result["clk_n"]]
-            modes.append(result["common_mode"])
-            settles.append(result["elapsed"] + max(result["clk_p_settle"], result["clk_n_settle"]))
-
-    figures.update({
-        "vt_sigma_mv": sigma * 1e3,
-        "seeds": len(args.seeds),
-        "duty_min_pct": min(duties),
-        "duty_max_pct": max(duties),
-        "preset_apart_pct": max(apart),
-        "common_mode_min_mv": min(modes) * 1e3,
-        "common_mode_max_mv": max(modes) * 1e3,
-        "settle_ns": max(settles) * 1e9,
-        "cpu_min": cpu_minutes(),
-    })
+        results[seed] = seed_runs(folder, seed, sigma, fin, din, vdd, balance, state)
+    figures.update(summary(results))
+    figures.update({"vt_sigma_mv": sigma * 1e3, "seeds": len(args.seeds), "cpu_min": cpu_minutes()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # presets that never agreed fail the bench
+    apart = [seed for seed, (_, differ, _) in results.items() if differ > AGREE_PCT]
+    if apart:
+        raise CorrectorError(f"seeds {apart}: the presets still differ by more than {AGREE_PCT}% "
+                             f"after {EXTENSIONS} extensions")
 
 
 if __name__ == "__main__":

@@ -4,12 +4,12 @@
 * bypass each side
 * This is the differential second-order filter of "1~99% Input Duty 50% Output
 * Duty Cycle Corrector", Section II.B and Fig. 3(c).
-C1p vcp vss {500f*cscale}
-C1n vcn vss {500f*cscale}
+C1p vcp vss {250f*cscale} ; halved twice for settling, see the loop's ripple
+C1n vcn vss {250f*cscale}
 
 * add the Miller branch and its zero
-Rzero vcp miller {2k*rscale}
-Cmiller miller vcn {1.5p*cscale}
+Rzero vcp miller {4k*rscale} ; keeps the zero near 53 MHz
+Cmiller miller vcn {0.75p*cscale}
 
 * hold both nodes at mid-supply
 * eq ties both nodes to a vdd/2 divider as well as to each other, because a
@@ -23,6 +23,13 @@ Ntie_p vcp eq mid vss nmos_slvt l=20n nfin=8
 Ntie_n vcn eq mid vss nmos_slvt l=20n nfin=8
 Nptie_p vcp wakeb mid vdd pmos_lvt l=20n nfin=8 ; lvt, for low leakage at 125 C
 Nptie_n vcn wakeb mid vdd pmos_lvt l=20n nfin=8
+
+* short vcp to vcn in the wake pulse
+* Near mid-supply the ties have little overdrive, most of all at ss, and left
+* vcp and vcn 30 mV apart after the 12 ns pulse. A gate driven from the rails
+* closes the gap.
+Nshort_n vcp wake vcn vss nmos_slvt l=20n nfin=16
+Nshort_p vcp wakeb vcn vdd pmos_slvt l=20n nfin=16
 
 * decode the wake pulse
 Npnand_eq wakeb eq vdd vdd pmos_lvt l=20n nfin=1
