@@ -51,6 +51,7 @@ RUN_NS = float(os.environ.get("CORRECTOR_RUN_NS", 8.0))
 EXTENSIONS = 4
 AGREE_PCT = 0.2
 SETTLE_BAND_PCT = 0.5
+SETTLE_SKIP_NS = 1.0
 FINAL_NS = 2.0
 
 # wake from leaked nodes
@@ -73,11 +74,11 @@ def say(text):
 # measurements
 
 
-def cycle_duties(time, signal, level, regular=True):
+def cycle_duties(time, signal, level, regular_from=0.0):
     """Start time and high share of every whole cycle, rising edge to rising edge.
 
-    A glitch splits a cycle in two, so with regular set a cycle far from the median period
-    fails. A wake run leaves it clear, since its first cycles may be anything.
+    A glitch splits a cycle in two, so a cycle that starts at or after regular_from and lies far
+    from the median period fails. A run's first cycles follow its preset and may be anything.
     """
     rises = measure.crossings(time, signal, level, rising=True)
     falls = measure.crossings(time, signal, level, rising=False)
@@ -91,7 +92,8 @@ def cycle_duties(time, signal, level, regular=True):
         starts.append(first)
         shares.append((inside[0] - first) / (second - first))
     lengths = np.diff(rises)
-    if regular and np.any(np.abs(lengths / np.median(lengths) - 1) > 0.2):
+    judged = rises[:-1] >= regular_from
+    if np.any(np.abs(lengths / np.median(lengths) - 1)[judged] > 0.2):
         raise CorrectorError("a cycle is more than 20% off the median period")
     return np.array(starts), np.array(shares)
 
@@ -370,7 +372,7 @@ def wake_settling(parts, vdd, wake_at):
     settle = []
     for pin in ("clk_p", "clk_n"):
         wave = np.concatenate([part[pin][1:] if index else part[pin] for index, part in enumerate(parts)])
-        starts, shares = cycle_duties(time, wave, vdd / 2, regular=False)
+        starts, shares = cycle_duties(time, wave, vdd / 2, regular_from=np.inf)
         settle.append(settling_time(starts, shares, 0.5, WAKE_BAND_PCT / 100, wake_at * 1e-9))
     return max(settle)
 
@@ -471,7 +473,8 @@ def final_figures(data, vdd, window_ns):
     stop = time[-1]
     figures = {}
     for pin in ("clk_p", "clk_n"):
-        starts, shares = cycle_duties(time, data[pin], vdd / 2)
+        starts, shares = cycle_duties(time, data[pin], vdd / 2,
+                                      regular_from=time[0] + SETTLE_SKIP_NS * 1e-9)
         final = final_duty(starts, shares, window_ns * 1e-9)
         figures[pin] = final * 100
         inside = starts >= starts[-1] - window_ns * 1e-9

@@ -52,10 +52,10 @@ def test_cycle_duties_glitch_fails():
 
 
 def test_cycle_duties_glitch_allowed_when_irregular():
-    print("a wake run may hold a split cycle")
+    print("a split cycle before regular_from is kept")
     time, wave = clock(0.5)
     glitch = (time > 50e-12 + 3 * PERIOD + 30e-12) & (time < 50e-12 + 3 * PERIOD + 40e-12)
-    starts, shares = corrector.cycle_duties(time, np.where(glitch, 0.0, wave), VDD / 2, regular=False)
+    starts, shares = corrector.cycle_duties(time, np.where(glitch, 0.0, wave), VDD / 2, regular_from=1e-9)
     assert starts.size == 21
     assert np.count_nonzero(np.abs(shares - 0.5) > 0.01) == 2
 
