@@ -223,3 +223,52 @@ def test_wake_settling_unsettled_is_nan():
     time, wave = clock(0.45, cycles=10)
     parts = [{"time": time, "clk_p": wave, "clk_n": VDD - wave}]
     assert np.isnan(corrector.wake_settling(parts, VDD, 0.0))
+
+
+def fake_sweep(monkeypatch, columns):
+    """sim.run stands in by writing the sweep that a DC run would have written."""
+    def run(text, folder, name):
+        names = " ".join(columns)
+        rows = np.column_stack(list(columns.values()))
+        np.savetxt(Path(folder) / f"{name}.txt", rows, header=names, comments="")
+        return ""
+    monkeypatch.setattr(corrector.sim, "run", run)
+    monkeypatch.setattr(corrector.sim, "header", lambda temp=None: "* header\n")
+
+
+def test_ota_offset_of_a_known_transfer(tmp_path, monkeypatch):
+    print("amplifier offset from a linear transfer of gain 20 crossing 0.4 V at +5 mV")
+    sweep = np.linspace(0.34 - 0.06, 0.34 + 0.06, 401)
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": np.clip(0.4 + 20 * (sweep - 0.345), 0, 0.7)})
+    found = corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
+    assert found == pytest.approx(5e-3, rel=0, abs=1e-6)
+    found = corrector.ota_offset(tmp_path, "", 0.34, 0.5, 0.7, "ota")
+    assert found == pytest.approx(10e-3, rel=0, abs=1e-6)
+
+
+def test_ota_offset_out_of_reach_fails(tmp_path, monkeypatch):
+    print("an amplifier that never reaches the target fails")
+    sweep = np.linspace(0.28, 0.40, 401)
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": np.full(sweep.size, 0.7)})
+    with pytest.raises(CorrectorError):
+        corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
+
+
+def test_pump_balance_of_a_known_current(tmp_path, monkeypatch):
+    print("pump balance where a net current rising through zero crosses it at 0.33 V")
+    sweep = np.linspace(0.21, 0.49, 281)
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "i(vcm)": 1e-4 * (sweep - 0.33)})
+    assert corrector.pump_balance(tmp_path, "", 0.7, "pump") == pytest.approx(0.33, rel=0, abs=1e-9)
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "i(vcm)": -1e-4 * (sweep - 0.36)})
+    assert corrector.pump_balance(tmp_path, "", 0.7, "pump") == pytest.approx(0.36, rel=0, abs=1e-9)
+
+
+def test_pump_balance_without_one_crossing_fails(tmp_path, monkeypatch):
+    print("a net current with no crossing, or two, fails")
+    sweep = np.linspace(0.21, 0.49, 281)
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "i(vcm)": np.full(sweep.size, 1e-6)})
+    with pytest.raises(CorrectorError):
+        corrector.pump_balance(tmp_path, "", 0.7, "pump")
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "i(vcm)": (sweep - 0.3) * (sweep - 0.4)})
+    with pytest.raises(CorrectorError):
+        corrector.pump_balance(tmp_path, "", 0.7, "pump")

@@ -98,3 +98,17 @@ The random jitter estimate is made by `model/noise_budget.py`, run alone at each
 | Each .noise analysis of the frozen ring took 3.8 s at tt | The loads' TSPC nodes sent every operating point through gmin and source stepping | The frozen deck holds the ring alone. With its stage nodes and tail held, the loads reach no held node. About 0.4 s an analysis |
 | Signing each device's charge by its own terminals failed at tt | The band bits' kit drivers reach all three stage nodes through the bank switches' gates | A device that does not sit between two held nodes injects with one sign into every node it reaches |
 | The pump's operating point with up and dn both on was undefined at tt | With both currents steered to vctrl, the replica node has no DC path and the servo holds nothing | The sink gate is held at the level that the servo holds while the pump is idle |
+
+## Duty corrector bench and standby
+
+Each row names the corner of the run where the failure was met. The corrector bench is `benches/corrector.py` (schematic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Standby supply power 0.276 mW at tt against 0.15 mW, of which dcc_filter 176 uW and dcc_pump 14 uW (loop bench) | dcc_eq, held through standby, ran the 1k/1k equaliser, and the bias's ibd sink kept drawing its unit current through the pump's diode | A switch in series with the pump's diode opens while en is low. The filter gains an en port: a 2 Mohm divider holds vcp and vcn through standby, and the 1k/1k divider and the PMOS ties act only while eq and en are both high (the wake pulse). The corrector and bias draw 96.8 uA in standby at tt, 96.4 uA of it the bias (corrector bench, 6 GHz, 35% input), so the corrector's own share is about 0.5 uA |
+| Final duty 0.17% off a 0.5 ps run at a 5 ps maximum step, and 0.43% off at 10 ps (tt, 6 GHz, 35% input, seed 1) | The steering switches' charge is integrated coarsely at large steps, and the edges are interpolated between far points | 2 ps maximum step in every corrector run, within 0.01% of the 0.5 ps run; 3 ps was 0.04% off |
+| "Timestep too small" on a kit inverter's internal node at ff, in the 100 ps supply ramp and in a wake run at a 5 ps step | Stiff internal nodes of the extracted kit cells | The supplies ramp over 1 ns, every node carries a 1 Tohm shunt (rshunt), and every run takes 2 ps steps |
+| Both presets of a seed agreed within 0.03% while both still drifted by about 0.02% a nanosecond (ff, 4 GHz, 65% input) | The presets lay on both sides of balance in vcp - vcn only. They shared one common mode, whose slow loop moved both duties alike through the amplifier's common-mode gain | The presets also lie 3 mV to each side of the estimated common mode, so a common-mode drift shows up as a difference between them |
+| Two presets 1 mV apart took 16 to 24 ns to agree within 0.2% at tt | The duty loop settled with a time constant near 5 ns | The filter's capacitors halved again (C1 250 fF, Cmiller 0.75 pF with Rzero 4 kohm, which keeps the zero), giving about 3 ns. Bypass capacitors of 100 fF and 60 fF on vcon slowed the loop again (seed 2 at ff, 4 GHz, 65% input drifted 0.3% over 12 ns) and were not kept, since the halved filter showed no period-three pattern there without them (cycle-to-cycle spread under 0.1% in the final window) |
+| From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns is 36.8 ns at ss against 19 to 21 ns at tt (open, see the pending list) |
+| The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.0 to 51.3% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
