@@ -4,11 +4,11 @@
 * bypass each side
 * This is the differential second-order filter of "1~99% Input Duty 50% Output
 * Duty Cycle Corrector", Section II.B and Fig. 3(c).
-C1p vcp vss {250f*cscale} ; halved twice for settling, see the loop's ripple
+C1p vcp vss {250f*cscale} ; with Cmiller, sets a duty loop time constant near 3 ns
 C1n vcn vss {250f*cscale}
 
 * add the Miller branch and its zero
-Rzero vcp miller {4k*rscale} ; keeps the zero near 53 MHz
+Rzero vcp miller {4k*rscale} ; zero near 53 MHz
 Cmiller miller vcn {0.75p*cscale}
 
 * hold both nodes at mid-supply

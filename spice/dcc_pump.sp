@@ -5,7 +5,7 @@
 * The bias sink on ibd stays on in standby, so a switch in series with the
 * diode stops it while en is low.
 Ndiode diode diode vdd vdd pmos_rvt l=60n nfin=16
-Nstop diode en ibd vss nmos_lvt l=20n nfin=2 ; 10 mV drop at the unit current
+Nstop diode en ibd vss nmos_slvt l=20n nfin=8 ; about 20 mV drop, so the bias's sink keeps its headroom
 
 * gate every mirror from en
 * With en low gsrc goes to vdd, which stops the source and both cascode
