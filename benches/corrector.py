@@ -42,12 +42,12 @@ STANDBY_WINDOW_NS = 5.0
 # presets and the agreement rule
 # The presets lie 1 mV apart in vcp - vcn and 6 mV apart in common mode, about twice the
 # error of the estimated balance in each, so that both modes are seen to converge.
-PRESET_V = float(os.environ.get("CORRECTOR_PRESET_V", 1.0e-3))
+PRESET_V = 1.0e-3
 PRESET_CM_V = 3.0e-3
 OTA_SPAN = 0.12
 CM_LOW = 0.3
 CM_HIGH = 0.7
-RUN_NS = float(os.environ.get("CORRECTOR_RUN_NS", 8.0))
+RUN_NS = 8.0
 EXTENSIONS = 4
 AGREE_PCT = 0.2
 SETTLE_BAND_PCT = 0.5

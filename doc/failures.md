@@ -112,3 +112,4 @@ Each row names the corner of the run where the failure was met. The corrector be
 | Two presets 1 mV apart took 16 to 24 ns to agree within 0.2% at tt | The duty loop settled with a time constant near 5 ns | The filter's capacitors halved again (C1 250 fF, Cmiller 0.75 pF with Rzero 4 kohm, which keeps the zero), giving about 3 ns. Bypass capacitors of 100 fF and 60 fF on vcon slowed the loop again (seed 2 at ff, 4 GHz, 65% input drifted 0.3% over 12 ns) and were not kept, since the halved filter showed no period-three pattern there without them (cycle-to-cycle spread under 0.1% in the final window) |
 | From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns is 36.8 ns at ss against 19 to 21 ns at tt (open, see the pending list) |
 | The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.0 to 51.3% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
+| The unit current reaching the corrector pump fell by 4.0%, 7.7% and 2.4% at tt, ss and ff once ibd was switched (DC operating point of the bias and pump) | The 2-fin lvt switch in series with the diode dropped 86 mV at tt and 104 mV at ss, and the bias's degenerated sink ran short of headroom | An 8-fin slvt switch drops about 20 mV, and the current is within 0.8% of the unswitched diode's at every corner |
