@@ -47,20 +47,28 @@ SUPPLY_RAMP = 100e-12
 EN_RISE = 300e-12
 RING_START = 1.2e-9
 BIT_DELAY = 60e-12
-SETTLE_CYCLES = 0.5
-SETTLE_CYCLES_WIDE = 1.5
-WIDE_STEP_BITS = 3
+# cycles to settle after a step that changes up to 2, up to 4, or more bits
+SETTLE_CYCLES = (1.0, 1.5, 2.5)
 MEASURED_CYCLES = 3
 ALIGNMENT = 0.7
-MARGIN = 0.04
-SETTLED = 2.5e-3
-RING_STEPS = ("2.5p", "2p")
+MARGIN = 0.03
+# At 45 steps a cycle the interpolated crossings move a two-cycle group by up to 0.25% in
+# settled steps, so the groups must agree within 0.4%.
+SETTLED = 4e-3
+PILOT_STEPS = (2.5e-12, 2e-12)
+STEPS_PER_CYCLE = 45
+LONGEST_STEP = 3e-12
+FINER_STEP = 0.8
 
-# Larger steps than these stop ngspice with "timestep too small" at a kit inverter's node. A run
-# that stops so is repeated at the next, finer step.
+# Ring runs take STEPS_PER_CYCLE steps in the fastest cycle, up to LONGEST_STEP. Larger steps
+# stop ngspice with "timestep too small" at a kit inverter's node, and a run that stops so is
+# repeated at a FINER_STEP share of its step.
 
 # pilot codes, whose periods size every later step; the period is close to linear in the code
 PILOT_CODES = (0, 63)
+
+# the top band at the high trip point may run this much faster than at the low one
+FASTER_AT_HIGH = 0.15
 
 # Conservative first periods for the pilot alone: the slowest top band at any corner and
 # a band step no wider than 6%.
@@ -257,7 +265,8 @@ def levels(values, segments):
 def settle_cycles(codes):
     """Cycles left to settle after each step, longer where many bits change at once."""
     changed = [BITS] + [bin(earlier ^ later).count("1") for earlier, later in zip(codes, codes[1:])]
-    return [SETTLE_CYCLES_WIDE if bits >= WIDE_STEP_BITS else SETTLE_CYCLES for bits in changed]
+    return [SETTLE_CYCLES[0] if bits <= 2 else SETTLE_CYCLES[1] if bits <= 4 else SETTLE_CYCLES[2]
+            for bits in changed]
 
 
 def schedule(codes, periods, first=RING_START, wide=False):
@@ -265,7 +274,7 @@ def schedule(codes, periods, first=RING_START, wide=False):
     either polarity, then three cycles, every cycle estimated at its period and MARGIN."""
     segments = []
     time = first
-    cycles_each = [SETTLE_CYCLES_WIDE] * len(codes) if wide else settle_cycles(codes)
+    cycles_each = [SETTLE_CYCLES[-1]] * len(codes) if wide else settle_cycles(codes)
     for cycles, period in zip(cycles_each, periods):
         settle = BIT_DELAY + cycles * period * (1 + MARGIN)
         length = settle + (MEASURED_CYCLES + ALIGNMENT) * period * (1 + MARGIN)
@@ -274,9 +283,16 @@ def schedule(codes, periods, first=RING_START, wide=False):
     return segments
 
 
+def ring_steps(fastest_period):
+    """Maximum steps to try for a ring run whose fastest cycle is about fastest_period."""
+    step = min(LONGEST_STEP, fastest_period / STEPS_PER_CYCLE)
+    return (step, step * FINER_STEP)
+
+
 def run_steps(build, folder, name, steps):
     """Run the deck that build(max_step) gives at each step in turn, until one does not stop
     with "timestep too small"; returns its log."""
+    steps = [step if isinstance(step, str) else f"{step * 1e12:.2f}p" for step in steps]
     for index, step in enumerate(steps):
         try:
             return sim.run(build(step), folder, name)
@@ -286,7 +302,7 @@ def run_steps(build, folder, name, steps):
             say(f"{name}: timestep too small at a {step} maximum step, run again at {steps[index + 1]}")
 
 
-def ring_body(rings, codes, segments, supply=None, output="", max_step=RING_STEPS[-1]):
+def ring_body(rings, codes, segments, supply=None, output="", max_step="2p"):
     """Rings held at their vctrl, each with its own loads, sharing the code drivers.
 
     rings maps a name to its vctrl. supply, if given, holds a vdd offset for each segment.
@@ -302,15 +318,15 @@ def ring_body(rings, codes, segments, supply=None, output="", max_step=RING_STEP
         "* supply, with the kit cells' first operating point avoided by a ramp from zero",
         f"Vdd vdd 0 {vdd}",
         "",
-        "* en and the band bits through kit inverters, as from the logic",
+        "* en and the band bits through kit inverters, as from the logic, the two widest bits through INVx2",
         f"Ven en_n 0 PWL(0 {{vdd}} {EN_RISE:.4g} {{vdd}} {EN_RISE + EDGE:.4g} 0)",
-        "Xen 0 vdd en_n en INVx2_ASAP7_75t_R",
+        "Xen 0 vdd en_n en INVx1_ASAP7_75t_R",
         "Cw_en en 0 {cwire}",
     ]
     for bit in range(BITS):
         values = ["0" if (code >> bit) & 1 else "{vdd}" for code in codes]
         lines += [f"Vb{bit} b{bit}_n 0 {pwl(levels(values, [(0.0, segments[0][1])] + segments[1:]))}",
-                  f"Xb{bit} 0 vdd b{bit}_n b{bit} INVx2_ASAP7_75t_R",
+                  f"Xb{bit} 0 vdd b{bit}_n b{bit} {'INVx2' if bit >= BITS - 2 else 'INVx1'}_ASAP7_75t_R",
                   f"Cw_b{bit} b{bit} 0 {{cwire}}"]
     lines += ["", "* the corrector's control, from its amplifier",
               "Vcon vcon_source 0 DC {vdd/2}", "Rcon vcon_source vcon 10k", "Cw_vcon vcon 0 {cwire}"]
@@ -357,7 +373,7 @@ def waves(folder, name, probes):
     return dict(zip(["time"] + probes, (column[keep] for column in columns)))
 
 
-def run_codes(folder, name, rings, codes, periods, supply=None):
+def run_codes(folder, name, rings, codes, periods, steps, supply=None):
     """Frequency of every ring at every step, as {ring: array}."""
     segments = schedule(codes, periods, wide=supply is not None)
     probes = [f"v(out_{ring})" for ring in rings]
@@ -368,7 +384,7 @@ def run_codes(folder, name, rings, codes, periods, supply=None):
         return sim.deck(f"Recolo ring bench, {name}", body, RING_CELLS + KIT)
 
     say(f"{name}: {len(codes)} steps, {segments[-1][1] * 1e9:.1f} ns")
-    run_steps(build, folder, name, RING_STEPS)
+    run_steps(build, folder, name, steps)
     data = waves(folder, name, probes)
     time = data["time"]
     vdd = sim.corner_value("vdd")
@@ -524,12 +540,13 @@ def main():
 
     # pilot codes at the low trip point size the steps
     pilot_periods = [(1 + WIDEST_STEP * (CODES - 1 - code)) / SLOWEST_TOP_HZ for code in PILOT_CODES]
-    pilot = run_codes(folder, "pilot", {"low": low}, list(PILOT_CODES), pilot_periods)["low"]
+    pilot = run_codes(folder, "pilot", {"low": low}, list(PILOT_CODES), pilot_periods, PILOT_STEPS)["low"]
     periods = estimate_periods(PILOT_CODES, pilot)
 
     # every code at both trip points in one transient
     codes = np.arange(CODES)
-    curves = run_codes(folder, "codes", {"low": low, "high": high}, list(codes), periods)
+    steps = ring_steps(periods.min() / (1 + FASTER_AT_HIGH))
+    curves = run_codes(folder, "codes", {"low": low, "high": high}, list(codes), periods, steps)
     f_low, f_high = curves["low"], curves["high"]
     overlap, pair = least_overlap(codes, f_low, f_high)
     figures.update({"f_low_ghz": f_low.min() / 1e9, "f_high_ghz": f_high.max() / 1e9,
@@ -545,7 +562,7 @@ def main():
         code, vctrl = band_holding(codes, f_low, f_high, low, high)
         step_period = 1 / SUPPLY_HZ * 1.1
         supply = run_codes(folder, "supply", {"supply": vctrl}, [code] * 3, [step_period] * 3,
-                           supply=[0.0, SUPPLY_STEP, -SUPPLY_STEP])["supply"]
+                           ring_steps(1 / f_high.max()), supply=[0.0, SUPPLY_STEP, -SUPPLY_STEP])["supply"]
         figures.update({"supply_code": code, "supply_f_ghz": supply[0] / 1e9,
                         "supply_mhz_per_10mv": supply_sensitivity(supply[1], supply[2])})
     except RingError as error:
@@ -560,7 +577,7 @@ def main():
     if args.plot:
         png = folder / f"ring_tuning_{corner}_{temp:g}.png"
         subprocess.run([sys.executable, str(Path(__file__).resolve().parent / "plot_tuning.py"),
-                        str(table), str(png)], check=True)
+                        str(table), str(png), "--code"], check=True)
         shutil.copyfile(png, args.plot)
         say(f"drew {args.plot}")
 

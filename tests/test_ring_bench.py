@@ -165,7 +165,7 @@ def test_alternating_periods_cancel():
     assert ring.step_frequency(rising, falling, 0.9e-9, 3e-9, 0.0) == pytest.approx(5e9, rel=1e-9)
 
 
-@pytest.mark.parametrize("periods", [[200e-12, 200e-12, 201.2e-12], [201.2e-12, 200e-12, 200e-12]])
+@pytest.mark.parametrize("periods", [[200e-12, 200e-12, 201.8e-12], [201.8e-12, 200e-12, 200e-12]])
 def test_unsettled_step_fails(periods):
     rising = from_periods(1e-9, periods)
     with pytest.raises(ring.UnsettledError):
@@ -352,9 +352,9 @@ def test_pilot_without_values_fails():
 
 
 def test_wide_code_changes_settle_longer():
-    cycles = ring.settle_cycles([0, 1, 2, 3, 4, 31, 32])
-    wide, narrow = ring.SETTLE_CYCLES_WIDE, ring.SETTLE_CYCLES
-    assert cycles == [wide, narrow, narrow, narrow, wide, wide, wide]
+    cycles = ring.settle_cycles([0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32])
+    narrow, wide, widest = ring.SETTLE_CYCLES
+    assert cycles == [widest, narrow, narrow, narrow, wide, narrow, wide, wide, widest, wide, widest]
 
 
 def test_schedule_fits_every_step():
