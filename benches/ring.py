@@ -47,33 +47,38 @@ SUPPLY_RAMP = 100e-12
 EN_RISE = 300e-12
 RING_START = 1.2e-9
 BIT_DELAY = 60e-12
-# cycles to settle after a step that changes up to 2, up to 4, or more bits
-SETTLE_CYCLES = (1.0, 1.5, 2.5)
 MEASURED_CYCLES = 3
 ALIGNMENT = 0.7
 MARGIN = 0.03
+
+# cycles to settle after a step that changes up to 2, up to 4, or more bits
+SETTLE_CYCLES = (1.0, 1.5, 2.5)
+
 # At 45 steps a cycle the interpolated crossings move a two-cycle group by up to 0.25% in
 # settled steps, so the groups must agree within 0.4%.
 SETTLED = 4e-3
-PILOT_STEPS = (2.5e-12, 2e-12)
-STEPS_PER_CYCLE = 45
-LONGEST_STEP = 3e-12
-FINER_STEP = 0.8
 
 # Ring runs take STEPS_PER_CYCLE steps in the fastest cycle, up to LONGEST_STEP. Larger steps
 # stop ngspice with "timestep too small" at a kit inverter's node, and a run that stops so is
 # repeated at a FINER_STEP share of its step.
+STEPS_PER_CYCLE = 45
+LONGEST_STEP = 3e-12
+FINER_STEP = 0.8
+PILOT_STEPS = (2.5e-12, 2e-12)
 
-# pilot codes, whose periods size every later step; the period is close to linear in the code
-PILOT_CODES = (0, 63)
-
-# the top band at the high trip point may run this much faster than at the low one
-FASTER_AT_HIGH = 0.15
+# Pilot codes, whose periods size every later step. The period is close to linear in the code
+# on either side of the top bit. A step that still gets too few crossings is run again once, at
+# LONGER times its length.
+PILOT_CODES = (0, 31, 32, 63)
+LONGER = 1.5
 
 # Conservative first periods for the pilot alone: the slowest top band at any corner and
 # a band step no wider than 6%.
 SLOWEST_TOP_HZ = 4.5e9
 WIDEST_STEP = 0.06
+
+# the top band at the high trip point may run this much faster than at the low one
+FASTER_AT_HIGH = 0.15
 
 # vctrl is held through the loop filter's R and C2 values as its source impedance
 HOLD_R = "{3k*rscale}"
@@ -92,6 +97,10 @@ class RingError(measure.MeasurementError):
 
 
 class UnsettledError(RingError):
+    pass
+
+
+class ShortStepError(RingError):
     pass
 
 
@@ -162,7 +171,7 @@ def step_frequency(rising, falling, begin, end, settle, settled=SETTLED):
         if inside.size >= 4 and (best is None or inside[-1] > best[-1]):
             best = inside[-4:]
     if best is None:
-        raise RingError(f"fewer than four crossings of either polarity in the step from {begin:.4g} s")
+        raise ShortStepError(f"fewer than four crossings of either polarity in the step from {begin:.4g} s")
     earlier = best[2] - best[0]
     later = best[3] - best[1]
     if abs(later / earlier - 1) > settled:
@@ -374,40 +383,55 @@ def waves(folder, name, probes):
 
 
 def run_codes(folder, name, rings, codes, periods, steps, supply=None):
-    """Frequency of every ring at every step, as {ring: array}."""
-    segments = schedule(codes, periods, wide=supply is not None)
-    probes = [f"v(out_{ring})" for ring in rings]
-    bounds = [(begin, end) for begin, end, _ in segments]
+    """Frequency of every ring at every step, as {ring: array}.
 
-    def build(step):
-        body = ring_body(rings, codes, bounds, supply, wrdata(name, probes), step)
-        return sim.deck(f"Recolo ring bench, {name}", body, RING_CELLS + KIT)
+    Steps too short for their crossings are lengthened LONGER times and the run is made
+    once more.
+    """
+    periods = np.array(periods, dtype=float)
+    for attempt in range(2):
+        segments = schedule(codes, periods, wide=supply is not None)
+        probes = [f"v(out_{ring})" for ring in rings]
+        bounds = [(begin, end) for begin, end, _ in segments]
 
-    say(f"{name}: {len(codes)} steps, {segments[-1][1] * 1e9:.1f} ns")
-    run_steps(build, folder, name, steps)
-    data = waves(folder, name, probes)
-    time = data["time"]
-    vdd = sim.corner_value("vdd")
-    result = {}
-    for ring in rings:
-        rising = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2)
-        falling = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2, rising=False)
-        values = []
-        for begin, end, settle in segments:
-            values.append(step_frequency(rising, falling, begin, end, settle))
-        result[ring] = np.array(values)
-    return result
+        def build(step):
+            body = ring_body(rings, codes, bounds, supply, wrdata(name, probes), step)
+            return sim.deck(f"Recolo ring bench, {name}", body, RING_CELLS + KIT)
+
+        say(f"{name}: {len(codes)} steps, {segments[-1][1] * 1e9:.1f} ns")
+        run_steps(build, folder, name, steps)
+        data = waves(folder, name, probes)
+        time = data["time"]
+        vdd = sim.corner_value("vdd")
+        result, short = {}, set()
+        for ring in rings:
+            rising = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2)
+            falling = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2, rising=False)
+            values = []
+            for index, (begin, end, settle) in enumerate(segments):
+                try:
+                    values.append(step_frequency(rising, falling, begin, end, settle))
+                except ShortStepError:
+                    if attempt:
+                        raise
+                    short.add(index)
+            result[ring] = np.array(values)
+        if not short:
+            return result
+        say(f"{name}: codes {sorted(codes[index] for index in short)} had too few crossings, "
+            f"run again with those steps {LONGER} times as long")
+        periods[sorted(short)] *= LONGER
 
 
 def window_body(cells, seeds, ramp, stop, output, max_step=WINDOW_STEPS[-1]):
-    """The bias and one window a seed on vctrl, clocked at the reference rate through a kit inverter."""
+    """The bias and one window a seed on vctrl, clocked through a kit inverter."""
     lines = [
         "* supply and enable",
         f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.4g} {{vdd}})",
         f"Vbias bias_n 0 PWL(0 {{vdd}} {EN_RISE:.4g} {{vdd}} {EN_RISE + EDGE:.4g} 0)",
         "Xbias_en 0 vdd bias_n bias_en INVx2_ASAP7_75t_R",
         "",
-        "* reference clock; each comparator samples on its falling edge",
+        "* sampling clock, each comparator deciding after its falling edge",
         f"Vclock clock_n 0 PULSE(0 {{vdd}} {CLOCK_PERIOD / 2:.4g} {EDGE:.4g} {EDGE:.4g} "
         f"{CLOCK_PERIOD / 2 - EDGE:.4g} {CLOCK_PERIOD:.4g})",
         "Xclock 0 vdd clock_n clock INVx2_ASAP7_75t_R",
@@ -556,23 +580,21 @@ def main():
     write_table(table, corner, vdd, temp, (low, high), codes, (f_low, f_high))
     say(f"wrote {table}")
 
-    # supply sensitivity of the band holding 6.0 GHz
-    failed = None
+    # supply sensitivity of the band holding 6.0 GHz, an extra figure with no row
     try:
         code, vctrl = band_holding(codes, f_low, f_high, low, high)
+    except RingError as error:
+        print(f"ring: {error}, so there is no supply figure", flush=True)
+    else:
         step_period = 1 / SUPPLY_HZ * 1.1
         supply = run_codes(folder, "supply", {"supply": vctrl}, [code] * 3, [step_period] * 3,
                            ring_steps(1 / f_high.max()), supply=[0.0, SUPPLY_STEP, -SUPPLY_STEP])["supply"]
         figures.update({"supply_code": code, "supply_f_ghz": supply[0] / 1e9,
                         "supply_mhz_per_10mv": supply_sensitivity(supply[1], supply[2])})
-    except RingError as error:
-        failed = error
 
     figures["cpu_min"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if failed:
-        raise failed
 
     if args.plot:
         png = folder / f"ring_tuning_{corner}_{temp:g}.png"

@@ -183,7 +183,7 @@ def test_step_takes_the_polarity_that_ends_later(later):
 
 def test_step_with_too_few_or_garbled_edges_fails():
     few = steady_edges(1e-9, 200e-12, 3)
-    with pytest.raises(ring.RingError):
+    with pytest.raises(ring.ShortStepError):
         ring.step_frequency(few, few + 0.1e-9, 1e-9, 3e-9, 0.0)
     many = steady_edges(1e-9, 200e-12, 12)
     with pytest.raises(ring.RingError):
