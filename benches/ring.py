@@ -302,11 +302,13 @@ def run_steps(build, folder, name, steps):
     """Run the deck that build(max_step) gives at each step in turn, until one does not stop
     with "timestep too small"; returns its log."""
     steps = [step if isinstance(step, str) else f"{step * 1e12:.2f}p" for step in steps]
+    log = Path(folder) / f"{name}.log"
     for index, step in enumerate(steps):
         try:
             return sim.run(build(step), folder, name)
-        except sim.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+        except sim.SimulationError:
+            stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stopped or index == len(steps) - 1:
                 raise
             say(f"{name}: timestep too small at a {step} maximum step, run again at {steps[index + 1]}")
 

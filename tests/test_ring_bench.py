@@ -363,3 +363,39 @@ def test_schedule_fits_every_step():
     for (begin, end, settle), period in zip(segments, periods):
         assert end - begin - settle >= (ring.MEASURED_CYCLES + 0.5) * period
     assert segments[1][0] == segments[0][1]
+
+
+# finer step after "timestep too small"
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        outcome = outcomes[len(calls) - 1]
+        (tmp_path / f"{name}.log").write_text(outcome)
+        if outcome != "ok":
+            raise ring.sim.SimulationError(f"{name}: ngspice exit 1")
+        return outcome
+
+    monkeypatch.setattr(ring.sim, "run", run)
+    return calls
+
+
+def test_run_again_at_a_finer_step(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small", "ok"])
+    assert ring.run_steps(lambda step: step, tmp_path, "deck", (3e-12, 2.4e-12)) == "ok"
+    assert calls == ["3.00p", "2.40p"]
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["Error: unknown subckt", "ok"])
+    with pytest.raises(ring.sim.SimulationError):
+        ring.run_steps(lambda step: step, tmp_path, "deck", ("8p", "5p"))
+    assert calls == ["8p"]
+
+
+def test_failure_at_the_finest_step_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(ring.sim.SimulationError):
+        ring.run_steps(lambda step: step, tmp_path, "deck", ("8p", "5p"))
