@@ -39,7 +39,7 @@ RAMP_STEP = 3e-3
 JUMP_SETTLE = 8e-9
 READ_AHEAD = 0.1
 UNDECIDED = 6e-3
-WINDOW_STEPS = ("8p", "5p")
+WINDOW_STEPS = ("5p", "4p")
 
 # code steps
 EDGE = 20e-12
