@@ -51,8 +51,8 @@ MEASURED_CYCLES = 3
 ALIGNMENT = 0.7
 MARGIN = 0.03
 
-# cycles to settle after a step that changes up to 2, up to 4, or more bits
-SETTLE_CYCLES = (1.0, 1.5, 2.5)
+# cycles to settle after a step that changes 1, 2, 3 or 4, or more bits
+SETTLE_CYCLES = (0.5, 1.0, 1.5, 2.5)
 
 # At 45 steps a cycle the interpolated crossings move a two-cycle group by up to 0.25% in
 # settled steps, so the groups must agree within 0.4%.
@@ -78,14 +78,14 @@ SLOWEST_TOP_HZ = 4.5e9
 WIDEST_STEP = 0.06
 
 # the top band at the high trip point may run this much faster than at the low one
-FASTER_AT_HIGH = 0.15
+FASTER_AT_HIGH = 0.10
 
 # vctrl is held through the loop filter's R and C2 values as its source impedance
 HOLD_R = "{3k*rscale}"
 HOLD_C = "{1.2p*cscale}"
 
-# The logic's input gate on hi and lo, an INVx1_ASAP7_75t_R, is a capacitor here: it cannot
-# move a trip point, and the run is long.
+# The logic's input gate on hi and lo, an INVx1_ASAP7_75t_R (0.62 fF at its input in the kit's
+# typical Liberty), is a capacitor here: it cannot move a trip point, and the run is long.
 LOGIC_LOAD = "0.6f"
 
 # the counter's clock input, 1.0 fF from a tt run of the counter alone, stands in for it
@@ -274,8 +274,8 @@ def levels(values, segments):
 def settle_cycles(codes):
     """Cycles left to settle after each step, longer where many bits change at once."""
     changed = [BITS] + [bin(earlier ^ later).count("1") for earlier, later in zip(codes, codes[1:])]
-    return [SETTLE_CYCLES[0] if bits <= 2 else SETTLE_CYCLES[1] if bits <= 4 else SETTLE_CYCLES[2]
-            for bits in changed]
+    return [SETTLE_CYCLES[0] if bits == 1 else SETTLE_CYCLES[1] if bits == 2
+            else SETTLE_CYCLES[2] if bits <= 4 else SETTLE_CYCLES[3] for bits in changed]
 
 
 def schedule(codes, periods, first=RING_START, wide=False):

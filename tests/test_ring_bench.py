@@ -353,8 +353,8 @@ def test_pilot_without_values_fails():
 
 def test_wide_code_changes_settle_longer():
     cycles = ring.settle_cycles([0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32])
-    narrow, wide, widest = ring.SETTLE_CYCLES
-    assert cycles == [widest, narrow, narrow, narrow, wide, narrow, wide, wide, widest, wide, widest]
+    one, two, wide, widest = ring.SETTLE_CYCLES
+    assert cycles == [widest, one, two, one, wide, two, wide, wide, widest, wide, widest]
 
 
 def test_schedule_fits_every_step():
