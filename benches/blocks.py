@@ -1,5 +1,6 @@
 """Block characterisation for the loop and model benches"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -250,23 +251,22 @@ def settle_servo(folder, name, cells, vctrl, stop_ns, start, temp=None, n_mode=2
                      f"(sink gate moving {drift * 1e3:.2f} mV in the last 20 ns)")
 
 
-def sweep_edges(skew):
+def sweep_edges(skew, offsets=SWEEP_PS):
     """Source edge times (ns) of ref and fb for each offset of the sweep."""
-    offsets = SWEEP_PS
     ref = [FIRST_EDGE_NS + CYCLE_NS * index for index in range(len(offsets))]
     fb = [time + offset * 1e-3 - skew * 1e9 for time, offset in zip(ref, offsets)]
     return ref, fb
 
 
-def charge_sweep(folder, start, skew, vctrl, seed=None, temp=None, n_mode=24):
+def charge_sweep(folder, start, skew, vctrl, seed=None, temp=None, n_mode=24, offsets=SWEEP_PS, name=None):
     """Net charge of each cycle against its phase offset, for one seed (None is nominal)."""
     cells = pump_cells(seed)
     vdd = sim.corner_value("vdd")
     label = "nominal" if seed is None else f"seed {seed}"
-    name = "pump_nominal" if seed is None else f"pump_seed{seed}"
+    name = name or ("pump_nominal" if seed is None else f"pump_seed{seed}")
     if seed is not None:
         start = settle_servo(folder, f"{name}_settle", cells, vctrl, SEED_SETTLE_NS, start, temp, n_mode)
-    ref, fb = sweep_edges(skew)
+    ref, fb = sweep_edges(skew, offsets)
     stop = ref[-1] + CYCLE_NS
     say(f"pfd and pump, {label}: charge sweep, {len(ref)} cycles")
     body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata(name, PULSE_PROBES), start,
@@ -359,6 +359,29 @@ def pfd_pump(folder, vctrl=None, seeds=SEEDS, temp=None, n_mode=24, nominal=True
     start, skew = pump_start(folder, vctrl, temp, n_mode)
     cases = ([None] if nominal else []) + list(seeds)
     return [charge_sweep(folder, start, skew, vctrl, seed, temp, n_mode) for seed in cases]
+
+
+
+# short sweeps for the model: fewer offsets, and the other N settled from the N = 24 state
+SHORT_SWEEP_PS = (-9, -3, 3, 9)
+
+
+def pump_modes(folder, vctrl=None, seeds=SEEDS, temp=None, offsets=SHORT_SWEEP_PS, modes=(16, 20)):
+    """Nominal and seeded sweeps at N = 24, then a nominal sweep at each other N.
+
+    Returns the results at N = 24 (nominal first) and {N: nominal result} for every N.
+    """
+    vctrl = 0.45 * sim.corner_value("vdd") if vctrl is None else vctrl
+    start, skew = pump_start(folder, vctrl, temp, 24)
+    results = [charge_sweep(folder, start, skew, vctrl, seed, temp, 24, offsets) for seed in [None, *seeds]]
+    nominal = {24: results[0]}
+    cells = pump_cells()
+    for n_mode in modes:
+        settled = settle_servo(folder, f"pump_n{n_mode}_settle", cells, vctrl, SEED_SETTLE_NS, start, temp, n_mode)
+        nominal[n_mode] = charge_sweep(folder, settled, skew, vctrl, None, temp, n_mode, offsets,
+                                       name=f"pump_nominal_n{n_mode}")
+        say(f"pfd and pump at N = {n_mode}: gain {nominal[n_mode]['gain'] * 1e6:.1f} uA")
+    return results, nominal
 
 
 # divider wake: the ring at its fastest reachable point drives the dividers from reset
@@ -611,6 +634,401 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
     say(f"pump wake: sink error at the first pulses {np.round(result['sink_error'] * 100, 2)} %, "
         f"sink gate moved {result['gate_drift'] * 1e3:+.2f} mV in standby")
     return result
+
+
+
+# ring table: every code is stepped inside one transient at each vctrl point
+RING_CYCLES = 2
+RING_SETTLE = 0.4e-9
+RING_STEP = 2e-12
+RING_PROBE_CODES = (0, 31, 63)
+RING_FLOOR_SHARE = 0.75
+
+
+def ring_floors(probe_codes, probe_hz, codes, share=RING_FLOOR_SHARE):
+    """A frequency safely below each code's own, from a few probed codes.
+
+    log f is convex in the code, so the chord between probes lies above the curve; the
+    share covers that and the rise of later points.
+    """
+    probe_codes = np.asarray(probe_codes, dtype=float)
+    probe_hz = np.asarray(probe_hz, dtype=float)
+    if probe_codes.size < 2 or probe_codes.shape != probe_hz.shape or np.any(probe_hz <= 0):
+        raise BlockError("need two or more probed codes with positive frequencies")
+    if np.any(np.diff(probe_codes) <= 0) or np.any(np.diff(probe_hz) <= 0):
+        raise BlockError("the probed frequencies do not rise with the code")
+    return [float(share * np.exp(np.interp(code, probe_codes, np.log(probe_hz)))) for code in codes]
+
+
+def ring_runs(folder, codes, volts, temp=None, floors=None):
+    """Frequency of each code at each vctrl, one transient per vctrl, as {vctrl: [Hz per code]}.
+
+    Without floors a short run of RING_PROBE_CODES at the lowest vctrl sizes the segments.
+    The codes are stepped in rising order, because a long jump had not settled in 0.25 ns.
+    """
+    import ring_tuning
+    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP)
+    label = "corner temperature" if temp is None else f"{temp:g} C"
+    if floors is None:
+        say(f"ring at {label}: probe of codes {', '.join(map(str, RING_PROBE_CODES))} at {min(volts):.4f} V")
+        found = probe([(code, min(volts)) for code in RING_PROBE_CODES])
+        floors = ring_floors(RING_PROBE_CODES, found, codes)
+    order = np.argsort(codes, kind="stable")
+    result = {}
+    for value in volts:
+        say(f"ring at {label}: {len(codes)} codes at {value:.4f} V")
+        found = probe([(codes[index], value) for index in order], [floors[index] for index in order])
+        result[value] = [0.0] * len(codes)
+        for index, frequency in zip(order, found):
+            result[value][index] = frequency
+    return result, floors
+
+
+# window trip points: vctrl ramps slowly through each threshold, sampled by the reference
+TRIP_SPAN = 0.006
+TRIP_STEP = 1e-3
+TRIP_START_NS = 10.0
+
+
+def trip_schedule(vlo, vhi, span=TRIP_SPAN, step=TRIP_STEP, first_ns=TRIP_START_NS):
+    """PWL points of vctrl: up through vhi, then down through vlo, a step per reference cycle."""
+    count = int(round(2 * span / step))
+    rise_start = first_ns
+    rise_stop = rise_start + count * PERIOD_NS
+    fall_start = rise_stop + 2 * PERIOD_NS
+    fall_stop = fall_start + count * PERIOD_NS
+    points = [(0.0, vhi - span), (rise_start, vhi - span), (rise_stop, vhi + span),
+              (rise_stop + PERIOD_NS, vlo + span), (fall_start, vlo + span), (fall_stop, vlo - span)]
+    return points, fall_stop + PERIOD_NS
+
+
+def trip_point(samples, flags):
+    """vctrl midway between the last sample that left the flag clear and the first that set it.
+
+    samples are vctrl at each sampling edge in time order, flags the flag after each. The
+    flag must change exactly once, from clear to set.
+    """
+    samples = np.asarray(samples, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if samples.size != flags.size or samples.size < 2:
+        raise BlockError("need a flag for each of two or more samples")
+    changes = np.nonzero(flags[1:] != flags[:-1])[0]
+    if changes.size != 1 or flags[0] or not flags[-1]:
+        raise BlockError(f"the flag changed {changes.size} times, once from clear to set expected")
+    index = changes[0]
+    return float(0.5 * (samples[index] + samples[index + 1]))
+
+
+WINDOW_CELLS = ["refbuf", "bias", "window", "pump"]
+WINDOW_PROBES = ["ref_buf", "vctrl", "hi", "lo", "vlo", "vhi", "vmid"]
+
+
+def window_trips(folder, temp=None):
+    """Trip points of the window, as the vctrl that sets hi and lo at the falling reference edge,
+    and the ladder's vlo, vmid and vhi, in V."""
+    vdd = sim.corner_value("vdd")
+    cells = sim.netlist(WINDOW_CELLS + KIT)
+    ladder = ladder_point(folder, temp)
+    points, stop = trip_schedule(ladder["vlo"], ladder["vhi"])
+    ramp = "PWL(" + " ".join(f"{time:.4f}n {value:.6f}" for time, value in points) + ")"
+    edges = [PERIOD_NS * (index + 1) for index in range(int(stop / PERIOD_NS))]
+    say(f"window: trip points, {stop:.0f} ns")
+    body = f"""
+* supplies
+Vdd vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})
+Vbench vdd_bench 0 PWL(0 0 {RAMP_NS}n {{vdd}})
+
+* reference through a kit inverter and the reference buffer
+Vref ref_source 0 {clock(edges, invert=True, stop_ns=stop)}
+Xref 0 vdd_bench ref_source ref INVx2_ASAP7_75t_R
+Xrefbuf ref ref_buf vdd 0 refbuf
+Xload_ref 0 vdd_bench ref_buf ref_buf_logic INVx1_ASAP7_75t_R
+
+* bias on, pump off with its preset open, vctrl stands for the filter node
+Vbias bias_n 0 DC 0
+Xbias_en 0 vdd_bench bias_n bias_en INVx2_ASAP7_75t_R
+Ven en_n 0 DC {{vdd}}
+Xen 0 vdd_bench en_n en INVx2_ASAP7_75t_R
+Vpreset preset_n 0 DC {{vdd}}
+Xpreset 0 vdd_bench preset_n preset INVx2_ASAP7_75t_R
+Vctrl vctrl 0 {ramp}
+Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias
+Xwindow vctrl vlo vhi ref_buf bias_en hi lo vdd 0 window
+Xpump 0 vdd 0 vdd 0 0 en preset vmid ibn vctrl vdd 0 pump
+
+* loads
+Nibd ibd ibd vdd vdd pmos_rvt l=60n nfin=16
+Xload_hi 0 vdd_bench hi hi_logic INVx1_ASAP7_75t_R
+Xload_lo 0 vdd_bench lo lo_logic INVx1_ASAP7_75t_R
+Cw_ref ref 0 {{cwire}}
+Cw_ref_buf ref_buf 0 {{cwire}}
+Cw_hi hi 0 {{cwire}}
+Cw_lo lo 0 {{cwire}}
+Cw_vlo vlo 0 {{cwire}}
+Cw_vhi vhi 0 {{cwire}}
+Cw_vmid vmid 0 {{cwire}}
+Cw_ibn ibn 0 {{cwire}}
+Cw_ibd ibd 0 {{cwire}}
+Cw_bias_en bias_en 0 {{cwire}}
+Cw_en en 0 {{cwire}}
+Cw_preset preset 0 {{cwire}}
+
+.options method=trap rshunt=1e12
+.tran 1p {stop:.3f}n 0 5p uic
+.control
+run
+{_wrdata("window_trips", WINDOW_PROBES)}
+rusage all
+.endc
+"""
+    log = sim.run(_deck("Recolo window trip points", cells, body, temp), folder, "window_trips")
+    waves = _waves(folder, "window_trips", WINDOW_PROBES)
+    result = trip_figures(waves, vdd, points)
+    result.update(ladder)
+    result["run_s"] = sim.cost(log)["analysis_s"]
+    say(f"window: trips at {result['vlo_trip'] * 1e3:.2f} and {result['vhi_trip'] * 1e3:.2f} mV, "
+        f"ladder {ladder['vlo'] * 1e3:.2f}, {ladder['vmid'] * 1e3:.2f} and {ladder['vhi'] * 1e3:.2f} mV")
+    return result
+
+
+def trip_figures(waves, vdd, points):
+    """Trip points from a run of trip_schedule: vctrl at each falling reference edge of a ramp,
+    against hi or lo just before the next falling edge."""
+    time = waves["time"]
+    falls = measure.crossings(time, waves["ref_buf"], vdd / 2, rising=False)
+    result = {}
+    for name, flag, (start, stop) in (("vhi_trip", "hi", (points[1][0], points[2][0])),
+                                      ("vlo_trip", "lo", (points[4][0], points[5][0]))):
+        inside = falls[(falls > start * 1e-9 + 0.5 * PERIOD_NS * 1e-9) & (falls <= stop * 1e-9)]
+        if inside.size < 4:
+            raise BlockError(f"window: {inside.size} sampling edges on the {flag} ramp")
+        later = np.append(inside[1:], inside[-1] + PERIOD_NS * 1e-9) - 0.1 * PERIOD_NS * 1e-9
+        if later[-1] > time[-1]:
+            raise BlockError("window: the run ended inside the last sample")
+        samples = np.interp(inside, time, waves["vctrl"])
+        flags = np.interp(later, time, waves[flag]) > vdd / 2
+        result[name] = trip_point(samples, flags)
+    return result
+
+
+# ladder: the preset's Thevenin resistance from vctrl, by two test currents
+LADDER_CURRENT = 10e-6
+
+
+def ladder_point(folder, temp=None):
+    """vlo, vmid and vhi of the bias ladder, and the resistance that the preset puts between
+    vctrl and vmid (ladder and switch), from a DC sweep of a test current into vctrl."""
+    cells = sim.netlist(["bias", "pump"] + KIT)
+    body = f"""
+* supply, bias on, pump off with its preset closed
+Vdd vdd 0 DC {{vdd}}
+Vbias bias_n 0 DC 0
+Xbias_en 0 vdd bias_n bias_en INVx2_ASAP7_75t_R
+Ven en_n 0 DC {{vdd}}
+Xen 0 vdd en_n en INVx2_ASAP7_75t_R
+Vpreset preset_n 0 DC 0
+Xpreset 0 vdd preset_n preset INVx2_ASAP7_75t_R
+Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias
+Xpump 0 vdd 0 vdd 0 0 en preset vmid ibn vctrl vdd 0 pump
+Nibd ibd ibd vdd vdd pmos_rvt l=60n nfin=16
+
+* test current into vctrl
+Itest 0 vctrl DC 0
+
+.dc Itest {-LADDER_CURRENT:.6g} {LADDER_CURRENT:.6g} {LADDER_CURRENT:.6g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ladder.txt v(vctrl) v(vlo) v(vmid) v(vhi)
+.endc
+"""
+    say("ladder: preset resistance and levels")
+    sim.run(_deck("Recolo ladder and preset", cells, body, temp), folder, "ladder")
+    return ladder_figures(sim.read_wrdata(Path(folder) / "ladder.txt"))
+
+
+def ladder_figures(data):
+    """Levels at zero test current and the slope of vctrl against it, from the sweep's columns."""
+    names = ["i-sweep", "v(vctrl)", "v(vlo)", "v(vmid)", "v(vhi)"]
+    if list(data) != names:
+        raise BlockError(f"ladder: columns {list(data)}, not {names}")
+    current, vctrl = data["i-sweep"], data["v(vctrl)"]
+    if current.size != 3 or not np.allclose(current, [-LADDER_CURRENT, 0.0, LADDER_CURRENT],
+                                             rtol=1e-6, atol=1e-12):
+        raise BlockError(f"ladder: test currents {current}, not the sweep")
+    resistance = float((vctrl[2] - vctrl[0]) / (current[2] - current[0]))
+    if not resistance > 0:
+        raise BlockError(f"ladder: the preset's resistance came out at {resistance:.4g} ohm")
+    return {"r_ladder": resistance, "vctrl_preset": float(vctrl[1]), "vlo": float(data["v(vlo)"][1]),
+            "vmid": float(data["v(vmid)"][1]), "vhi": float(data["v(vhi)"][1])}
+
+
+# corrector wake: the ring at 6.0 GHz drives the corrector from vcp and vcn leaked to the rails
+WAKE_CELLS = ["ring", "prescaler", "counter", "dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter",
+              "dcc_ota", "bias"]
+DCC_RUN_NS = 30.0
+DCC_EQ_NS = 1.0
+DCC_PROBES = ["clk_p", "clk_n", "vcp", "vcn"]
+
+
+def corrector_body(code, vctrl, stop_ns, output):
+    """Ring, dividers and corrector with the pins' 20 fF and the logic's inverter on fb, the
+    corrector enabled from the start and dcc_eq held for DCC_EQ_NS after the ring starts."""
+    bits = "\n".join(f"Vb{bit} b{bit}_n 0 DC {{vdd*{1 - ((code >> bit) & 1)}}}\n"
+                     f"Xb{bit} 0 vdd_bench b{bit}_n b{bit} INVx2_ASAP7_75t_R\n"
+                     f"Cw_b{bit} b{bit} 0 {{cwire}}" for bit in range(6))
+    eq_off = RING_ON_NS + DCC_EQ_NS
+    return f"""
+* supplies
+Vdd vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})
+Vbench vdd_bench 0 PWL(0 0 {RAMP_NS}n {{vdd}})
+
+* controls through kit inverters
+{bits}
+Ven en_n 0 PWL(0 {{vdd}} {RING_ON_NS}n {{vdd}} {RING_ON_NS + EDGE_NS}n 0)
+Xen 0 vdd_bench en_n ring_en INVx2_ASAP7_75t_R
+Vdcc_en dcc_en_n 0 DC 0
+Xdcc_en 0 vdd_bench dcc_en_n dcc_en INVx2_ASAP7_75t_R
+Veq eq_n 0 PWL(0 0 {eq_off:.4f}n 0 {eq_off + EDGE_NS:.4f}n {{vdd}})
+Xeq 0 vdd_bench eq_n dcc_eq INVx2_ASAP7_75t_R
+Vbias bias_n 0 DC 0
+Xbias_en 0 vdd_bench bias_n bias_en INVx2_ASAP7_75t_R
+Vrst rst_n 0 DC {{vdd}}
+Xrst 0 vdd_bench rst_n div_rst INVx2_ASAP7_75t_R
+Vm5 m5_n 0 DC {{vdd}}
+Xm5 0 vdd_bench m5_n m5 INVx2_ASAP7_75t_R
+Vm6 m6_n 0 DC 0
+Xm6 0 vdd_bench m6_n m6 INVx2_ASAP7_75t_R
+
+* vctrl stands for the filter node
+Vctrl vctrl 0 DC {vctrl:.6f}
+
+* blocks, as in the analog top
+Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias
+Xring vctrl b0 b1 b2 b3 b4 b5 ring_en ring_out vdd 0 ring
+Xprescaler ring_out div_rst prescaled vdd 0 prescaler
+Xcounter prescaled m5 m6 div_rst fb vdd 0 counter
+Xdcc_input ring_out vcon dcc_en pulse vdd 0 dcc_input
+Xdcc_chain pulse chain_p chain_n vdd 0 dcc_chain
+Xoutbuf chain_p chain_n clk_p clk_n vdd 0 outbuf
+Xdcc_pump clk_p clk_n dcc_en ibd vcp vcn vdd 0 dcc_pump
+Xdcc_filter vcp vcn dcc_eq vdd 0 dcc_filter
+Xdcc_ota vcp vcn dcc_en vcon vdd 0 dcc_ota
+
+* loads: the pins, the logic on fb, the pump's sink on ibn
+Cload_p clk_p 0 20f
+Cload_n clk_n 0 20f
+Xload_fb 0 vdd_bench fb fb_logic INVx1_ASAP7_75t_R
+Nibn ibn ibn vdd vdd pmos_rvt l=60n nfin=16
+Cw_ring_out ring_out 0 {{cwire}}
+Cw_prescaled prescaled 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_pulse pulse 0 {{cwire}}
+Cw_chain_p chain_p 0 {{cwire}}
+Cw_chain_n chain_n 0 {{cwire}}
+Cw_clk_p clk_p 0 {{cwire}}
+Cw_clk_n clk_n 0 {{cwire}}
+Cw_vcp vcp 0 {{cwire}}
+Cw_vcn vcn 0 {{cwire}}
+Cw_vcon vcon 0 {{cwire}}
+Cw_ibd ibd 0 {{cwire}}
+Cw_ibn ibn 0 {{cwire}}
+Cw_ring_en ring_en 0 {{cwire}}
+Cw_dcc_en dcc_en 0 {{cwire}}
+Cw_dcc_eq dcc_eq 0 {{cwire}}
+Cw_bias_en bias_en 0 {{cwire}}
+Cw_div_rst div_rst 0 {{cwire}}
+Cw_m5 m5 0 {{cwire}}
+Cw_m6 m6 0 {{cwire}}
+
+* vcp and vcn leaked to the rails in standby
+.ic v(vcp)={{vdd}} v(vcn)=0
+
+.options method=trap
+.tran 1p {stop_ns:.3f}n 0 1p uic
+.control
+run
+{output}
+rusage all
+.endc
+"""
+
+
+def cycle_duties(time, signal, level):
+    """Middle time and duty of each whole cycle, rising edge to rising edge."""
+    rises = measure.crossings(time, signal, level, rising=True)
+    falls = measure.crossings(time, signal, level, rising=False)
+    if rises.size < 2:
+        raise BlockError("fewer than two rising edges")
+    times, duties = [], []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise BlockError("a cycle without exactly one falling edge")
+        times.append(0.5 * (first + second))
+        duties.append((inside[0] - first) / (second - first))
+    return np.array(times), np.array(duties)
+
+
+def first_order(time, values, start):
+    """Final value, starting value and time constant of a first-order fit from start, and the
+    rms misfit. The time constant must lie inside half the run, so that the final value is found."""
+    from scipy.optimize import curve_fit
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    after = time >= start
+    if np.sum(after) < 8 or time.shape != values.shape:
+        raise BlockError("too few samples after the start to fit")
+    time, values = time[after] - start, values[after]
+    span = time[-1]
+
+    def curve(t, final, first, tau):
+        return final + (first - final) * np.exp(-t / tau)
+
+    guess = (float(np.mean(values[-max(values.size // 8, 2):])), float(values[0]), span / 4)
+    try:
+        found, _ = curve_fit(curve, time, values, p0=guess, maxfev=4000)
+    except RuntimeError as error:
+        raise BlockError(f"the first-order fit failed: {error}") from None
+    final, first, tau = (float(value) for value in found)
+    if not 0 < tau < span / 2:
+        raise BlockError(f"a time constant of {tau * 1e9:.2f} ns does not fit a {span * 1e9:.1f} ns run")
+    misfit = float(np.sqrt(np.mean((curve(time, *found) - values) ** 2)))
+    return final, first, tau, misfit
+
+
+def corrector_wake(folder, code, vctrl, temp=None, stop_ns=DCC_RUN_NS):
+    """Duty at clk_p and clk_n and the common mode from the eq pulse on, fitted to first order."""
+    vdd = sim.corner_value("vdd")
+    cells = sim.netlist(WAKE_CELLS + KIT)
+    say(f"corrector wake: code {code}, vctrl {vctrl:.4f} V, {stop_ns:.0f} ns")
+    body = corrector_body(code, vctrl, stop_ns, _wrdata("dcc_wake", DCC_PROBES))
+    log = sim.run(_deck("Recolo corrector wake", cells, body, temp), folder, "dcc_wake")
+    waves = _waves(folder, "dcc_wake", DCC_PROBES)
+    start = (RING_ON_NS + DCC_EQ_NS + EDGE_NS) * 1e-9
+    result = {"start": start, "run_s": sim.cost(log)["analysis_s"]}
+    for pin in ("clk_p", "clk_n"):
+        times, duties = cycle_duties(waves["time"], waves[pin], vdd / 2)
+        final, first, tau, misfit = first_order(times, duties * 100, start)
+        result[pin] = {"final": final, "first": first, "tau": tau, "misfit": misfit}
+        say(f"corrector wake: {pin} from {first:.2f}% to {final:.2f}%, tau {tau * 1e9:.2f} ns, "
+            f"misfit {misfit:.3f}%")
+    time = waves["time"]
+    late = time >= time[-1] - 5e-9
+    result["common_mode"] = float(np.mean(0.5 * (waves["vcp"] + waves["vcn"])[late]))
+    return result
+
+
+def model_agreement(folder, code, vctrl, gain, seed, errors, step):
+    """agreement_pct of the loop bench, from the loop model started in the settling run's state."""
+    sys.path.insert(0, str(sim.ROOT / "model"))
+    import model_fit
+    say("model agreement: the model's step test from the settling run's state")
+    try:
+        return model_fit.loop_agreement(folder, code, vctrl, gain, seed, errors, step)
+    except model_fit.FitError as error:
+        raise BlockError(f"model agreement: {error}") from None
 
 
 def main(arguments):

@@ -488,6 +488,9 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     locked_vctrl = float(np.mean(run["xdut.vctrl"][run["time"] >= lock["start"]]))
     figures["settling_locked"] = figures.pop("locked")
 
+    # the model from the same state
+    figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, STEP_PS * 1e-12))
+
     # ten transistor cycles from lock, with fb lagging a little more
     lag = lock["phase_error"] + SHORT_LAG_PS * 1e-12
     reference_ns = (first_fb - lag - refbuf_delay) * 1e9

@@ -41,7 +41,7 @@ def slowest(code):
     return SLOWEST_TOP / (1 + WIDEST_STEP * (CODES - 1 - code))
 
 
-def schedule(points, floors=None):
+def schedule(points, floors=None, cycles=CYCLES, settle=SETTLE):
     """Start, measurement start and end of each point's segment.
 
     floors, if given, holds a frequency known to lie below each point's own, which
@@ -54,8 +54,8 @@ def schedule(points, floors=None):
     time = 0.0
     for index, ((code, _), floor) in enumerate(zip(points, floors)):
         begin = time
-        measure_from = begin + SETTLE + (START if index == 0 else 0.0)
-        end = measure_from + 1.2 * CYCLES / (floor or slowest(code))
+        measure_from = begin + settle + (START if index == 0 else 0.0)
+        end = measure_from + 1.2 * cycles / (floor or slowest(code))
         segments.append((begin, measure_from, end))
         time = end
     return segments
@@ -69,12 +69,12 @@ def pwl(levels, segments):
     return "pwl(" + " ".join(values) + ")"
 
 
-def build(points, floors=None):
+def build(points, floors=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP):
     """Deck body for one transient through every (code, vctrl) point."""
     for code, _ in points:
         if not 0 <= code < CODES:
             raise TuningError(f"no band code {code}")
-    segments = schedule(points, floors)
+    segments = schedule(points, floors, cycles, settle)
     stop = segments[-1][2]
     # The supply ramps up from zero with no operating point, because the
     # operating point of this deck fails to converge with the ff cards at -40 C.
@@ -108,20 +108,20 @@ def build(points, floors=None):
               ("out", "prescaled", "fb", "pulse", "en", "vctrl") + tuple(f"b{bit}" for bit in range(6))]
 
     # one rising crossing at each end and one in the middle of each window
-    lines += [f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic", ".control", "run"]
+    lines += [f".tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g} uic", ".control", "run"]
     for index, (_, measure_from, _) in enumerate(segments):
-        for name, rise in (("ta", 1), ("tc", CYCLES // 2 + 1), ("tb", CYCLES + 1)):
+        for name, rise in (("ta", 1), ("tc", cycles // 2 + 1), ("tb", cycles + 1)):
             lines.append(f"meas tran {name}{index} when v(out)={{vdd/2}} rise={rise} td={measure_from:.6g}")
-    lines.append(f"meas tran tend find time at={stop - 2 * MAX_STEP:.6g}")
+    lines.append(f"meas tran tend find time at={stop - 2 * max_step:.6g}")
     lines.append(".endc")
     return "\n".join(lines) + "\n", segments
 
 
-def parse(log, segments):
+def parse(log, segments, cycles=CYCLES, max_step=MAX_STEP):
     """Frequency of each point from the deck's measures; anything missing or out of place raises."""
     found = sim.measures(log)
     stop = segments[-1][2]
-    if "tend" not in found or abs(found["tend"] - stop) > 3 * MAX_STEP:
+    if "tend" not in found or abs(found["tend"] - stop) > 3 * max_step:
         raise sim.SimulationError("the run ended before its stop time")
     frequencies = []
     for index, (_, measure_from, end) in enumerate(segments):
@@ -133,12 +133,12 @@ def parse(log, segments):
         if not (np.isfinite([first, middle, last]).all() and measure_from <= first < middle < last):
             raise sim.SimulationError(f"point {index}: crossings out of order")
         if last > end:
-            raise sim.SimulationError(f"point {index}: {CYCLES} cycles did not fit its window")
-        early = (middle - first) / (CYCLES // 2)
-        late = (last - middle) / (CYCLES - CYCLES // 2)
+            raise sim.SimulationError(f"point {index}: {cycles} cycles did not fit its window")
+        early = (middle - first) / (cycles // 2)
+        late = (last - middle) / (cycles - cycles // 2)
         if abs(late / early - 1) > SETTLED:
             raise sim.SimulationError(f"point {index}: period still moving ({early:.4g} s, then {late:.4g} s)")
-        frequencies.append(CYCLES / (last - first))
+        frequencies.append(cycles / (last - first))
     return frequencies
 
 
@@ -158,21 +158,24 @@ class Simulator:
     folder's .spiceinit. A ring file, if given, stands in for spice/ring.sp.
     """
 
-    def __init__(self, folder, temp=None, ring=None):
+    def __init__(self, folder, temp=None, ring=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP):
         self.folder = Path(folder)
         self.temp = temp
         self.ring = ring
+        self.cycles = cycles
+        self.settle = settle
+        self.max_step = max_step
         self.runs = 0
 
     def __call__(self, points, floors=None):
-        body, segments = build(points, floors)
+        body, segments = build(points, floors, self.cycles, self.settle, self.max_step)
         text = sim.deck("ring tuning", body, CELLS, self.temp)
         if self.ring:
             text = with_ring(text, self.ring)
         self.runs += 1
         name = f"ring_tuning_{self.runs}"
         log = sim.run(text, self.folder, name)
-        frequencies = parse(log, segments)
+        frequencies = parse(log, segments, self.cycles, self.max_step)
         for (code, vctrl), value in zip(points, frequencies):
             print(f"{name}: code {code:2d} at {vctrl:.4f} V: {value / 1e9:.4f} GHz", file=sys.stderr, flush=True)
         return frequencies

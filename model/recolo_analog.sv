@@ -396,6 +396,13 @@ module recolo_analog #(
         bias_on = 1'b0;
         ring_on = 1'b0;
         pump_on = 1'b0;
+        // a run that starts in lock has the bias, ring and pump on from the start
+        if ($test$plusargs("start_running")) begin
+            preset_on = 1'b0;
+            bias_on = 1'b1;
+            ring_on = 1'b1;
+            pump_on = 1'b1;
+        end
         stale = 1'b1;
         dcc_running = 1'b0;
         t_dcc_start = 0.0;

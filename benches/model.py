@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Loop model bench: block fits at the corner, then the model rows"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import blocks  # noqa: E402
+import loop_gain  # noqa: E402
+import measure  # noqa: E402
+import model_fit  # noqa: E402
+import noise_budget  # noqa: E402
+import run as model_run  # noqa: E402
+import sim  # noqa: E402
+
+F_REF = 250e6
+F_OUT = 24 * F_REF
+END_TEMPS = (-40.0, 125.0)
+LOGIC_DELAY = 50e-12
+MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")
+NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "reference")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def measure_ring(folder, vdd, window):
+    """The fitted table over the three temperatures, and the fit's residuals."""
+    volts = [share * vdd for share in model_fit.VOLT_SHARES]
+    if not volts[0] < window["vlo_trip"] < window["vhi_trip"] < volts[-1]:
+        raise BenchError(f"the table's vctrl points {volts[0]:.4f} to {volts[-1]:.4f} V do not span the window "
+                         f"({window['vlo_trip']:.4f} to {window['vhi_trip']:.4f} V)")
+    codes = list(model_fit.FIT_CODES) + list(model_fit.CHECK_CODES)
+    middle, _ = blocks.ring_runs(folder / "ring_25", codes, volts, temp=25.0)
+    order = np.argsort(codes)
+    end_codes = list(model_fit.END_FIT_CODES) + list(model_fit.END_CHECK_CODES)
+    floors = blocks.ring_floors(np.array(codes)[order], np.array(middle[volts[0]])[order], end_codes)
+    ends = {}
+    for temp in END_TEMPS:
+        ends[temp], _ = blocks.ring_runs(folder / f"ring_{temp:g}", end_codes, (volts[0], volts[-1]), temp=temp,
+                                         floors=floors)
+    table, residuals = model_fit.ring_table(volts, middle, ends)
+    return volts, table, residuals
+
+
+def band_at(table, volts, temp, vdd, window, target=F_OUT):
+    """The band that holds the target nearest vmid at a table temperature, with its vctrl and gain."""
+    index = model_fit.TEMPS.index(temp)
+    shares = (window["vlo_trip"] / vdd, window["vhi_trip"] / vdd)
+    found = loop_gain.holds(model_fit.table_for(table, volts, index, vdd, "fit"), target, shares)
+    if not found:
+        raise BenchError(f"no band holds {target / 1e9:g} GHz at {temp:g} C")
+    return min(found, key=lambda hold: abs(hold.vctrl - window["vmid"]))
+
+
+def linear_loop(table, volts, vdd, window, icp_ends, icp_mean, ratios, filter_, rscale):
+    """Bandwidth and margin at every band that holds each N, at each table temperature, with R
+    and C at x0.8 and x1.2 of their own values and with the nominal and each seed's Icp."""
+    r, c1, c2 = filter_
+    shares = (window["vlo_trip"] / vdd, window["vhi_trip"] / vdd)
+    rows = []
+    for index, temp in enumerate(model_fit.TEMPS):
+        current = icp_ends.get(temp, icp_mean)
+        found_table = model_fit.table_for(table, volts, index, vdd, "fit")
+        for n in (16, 20, 24):
+            holds = loop_gain.holds(found_table, n * F_REF, shares)
+            if not holds:
+                raise BenchError(f"no band holds {n * F_REF / 1e9:g} GHz at {temp:g} C")
+            # Icp is measured at the corner's rscale; R*Icp holds, so scale it back to rscale = 1
+            responses = [item for hold in holds for ratio in [1.0, *ratios]
+                         for item in loop_gain.extremes(current[n] * rscale * ratio, hold.kvco, n, r, c1, c2)]
+            rows.append({"temp": temp, "n": n, "codes": [hold.code for hold in holds],
+                         "kvco": [hold.kvco for hold in holds],
+                         "bw": (min(item.bandwidth_hz for item in responses),
+                                max(item.bandwidth_hz for item in responses)),
+                         "pm": min(item.phase_margin_deg for item in responses)})
+    return rows
+
+
+def corrector_fit(wake):
+    """Model values of the corrector from its wake run: the slower output's time constant, the
+    start farther from 50%, and each output's final duty."""
+    tau = max(wake[pin]["tau"] for pin in ("clk_p", "clk_n"))
+    start = max((wake[pin]["first"] for pin in ("clk_p", "clk_n")), key=lambda value: abs(value - 50))
+    return {"dcc_tau": tau, "dcc_duty_start": start, "dcc_duty_p": wake["clk_p"]["final"],
+            "dcc_duty_n": wake["clk_n"]["final"], "dcc_cm": wake["common_mode"]}
+
+
+def noise_shares(figures):
+    """Each source's share of the jitter power, in percent."""
+    total = figures["jitter_ps"] ** 2
+    if not total > 0:
+        raise BenchError("the noise budget gave no jitter")
+    return {name: 100 * figures[f"jitter_{name}_ps"] ** 2 / total for name in NOISE_SOURCES}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator")
+    args = parser.parse_args(arguments)
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("RECOLO_CORNER", "tt")
+    folder = Path(args.folder or sim.ROOT / "build" / "model" / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = sim.corner_value("vdd")
+    temp = sim.corner_value("temp")
+    rscale, cscale = sim.corner_value("rscale"), sim.corner_value("cscale")
+    sigma = sim.corner_value("vt_sigma")
+    figures = {}
+    say(f"corner {corner}, vdd {vdd:g} V, {temp:g} C, rscale {rscale:g}, cscale {cscale:g}")
+
+    try:
+        # window and ladder
+        window = blocks.window_trips(folder / "window")
+
+        # ring at three temperatures
+        volts, table, residuals = measure_ring(folder, vdd, window)
+        for name, value in residuals.items():
+            figures[f"ring_fit_residual_{name.replace('-', 'm')}_pct"] = value * 100
+        print(f"model: ring table fitted from {len(model_fit.FIT_CODES)} codes at 25 C and "
+              f"{len(model_fit.END_FIT_CODES)} at each end, checked at codes the fit did not use")
+
+        # PFD and pump at both temperature ends
+        print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "
+              f"{sigma * 1e3:.0f} mV on every device")
+        pump = {end: blocks.pump_modes(folder / f"pump_{end:g}", temp=end) for end in END_TEMPS}
+        fitted_pump = model_fit.pump_fit(pump)
+
+        # dividers from release in every mode
+        divider = blocks.divider_wake(folder / "divider")
+        for n, result in divider.items():
+            if any(count != n for count in result["later"]):
+                raise BenchError(f"the divider counted {result['later']} ring cycles at N = {n}")
+
+        # corrector wake at the 6.0 GHz band
+        hold = band_at(table, volts, temp, vdd, window)
+        wake = blocks.corrector_wake(folder / "corrector", hold.code, hold.vctrl)
+        corrector = corrector_fit(wake)
+
+        # fitted parameter file
+        filter_ = model_fit.filter_from_netlist(sim.netlist(["lpf"]), folder)
+        values = {
+            "vdd": vdd, "f_ref": F_REF, "vlo": window["vlo_trip"], "vmid": window["vctrl_preset"],
+            "vhi": window["vhi_trip"], "r_filter": filter_[0] * rscale, "c1": filter_[1] * cscale,
+            "c2": filter_[2] * cscale, "r_ladder": window["r_ladder"],
+            "icp_n16": fitted_pump["icp"][16], "icp_n20": fitted_pump["icp"][20], "icp_n24": fitted_pump["icp"][24],
+            "pfd_offset": fitted_pump["pfd_offset"], "pfd_reset": fitted_pump["pfd_reset"],
+            "div_first_n16": divider[16]["first_phase"], "div_first_n20": divider[20]["first_phase"],
+            "div_first_n24": divider[24]["first_phase"], "logic_delay": LOGIC_DELAY, **corrector}
+        notes = {
+            "vdd": "corner supply", "f_ref": "reference",
+            "vlo": "window trip point, lo set below it", "vmid": "vctrl held by the preset",
+            "vhi": "window trip point, hi set above it",
+            "r_filter": "lpf R1 at the corner's rscale", "c1": "lpf C1 at the corner's cscale",
+            "c2": "lpf C2 at the corner's cscale", "r_ladder": "preset resistance from vctrl, ladder and switch",
+            "icp_n16": "nominal pump gain, mean of -40 and 125 C", "icp_n20": "the same at N = 20",
+            "icp_n24": "the same at N = 24",
+            "pfd_offset": f"worst seed ({fitted_pump['worst_seed']}, {fitted_pump['worst_temp']:g} C) zero-charge offset",
+            "pfd_reset": "the same run's reset pulse",
+            "div_first_n16": "ring periods from release to the first fb edge",
+            "div_first_n20": "the same at N = 20", "div_first_n24": "the same at N = 24",
+            "logic_delay": "assumed clock to output of the logic",
+            "dcc_tau": "slower output's time constant in the wake run",
+            "dcc_duty_start": "wake run's fitted start farther from 50%", "dcc_duty_p": "clk_p fitted final duty",
+            "dcc_duty_n": "clk_n fitted final duty", "dcc_cm": "corrector common mode at the end of the wake run"}
+        params = folder / f"model_{corner}.txt"
+        model_fit.write_params(params, values, volts, table, notes, [
+            f"Loop model parameters at {corner}, fitted by benches/model.py from schematic runs",
+            "ring rows: a fit over the code at 25 C, scaled by fitted ratios at -40 and 125 C"])
+        say(f"wrote {params}")
+        figures.update({
+            "vlo_mv": values["vlo"] * 1e3, "vmid_mv": values["vmid"] * 1e3, "vhi_mv": values["vhi"] * 1e3,
+            "r_ladder_kohm": values["r_ladder"] / 1e3, "r_filter_kohm": values["r_filter"] / 1e3,
+            "c1_pf": values["c1"] * 1e12, "c2_pf": values["c2"] * 1e12,
+            "icp_n16_ua": values["icp_n16"] * 1e6, "icp_n20_ua": values["icp_n20"] * 1e6,
+            "icp_n24_ua": values["icp_n24"] * 1e6, "pfd_offset_ps": values["pfd_offset"] * 1e12,
+            "pfd_reset_ps": values["pfd_reset"] * 1e12, "pfd_worst_seed": fitted_pump["worst_seed"],
+            "icp_seed_ratio_min": min(fitted_pump["seed_ratios"]), "icp_seed_ratio_max": max(fitted_pump["seed_ratios"]),
+            "div_first_n16": values["div_first_n16"], "div_first_n20": values["div_first_n20"],
+            "div_first_n24": values["div_first_n24"], "dcc_tau_ns": values["dcc_tau"] * 1e9,
+            "dcc_duty_start_pct": values["dcc_duty_start"], "dcc_duty_p_pct": values["dcc_duty_p"],
+            "dcc_duty_n_pct": values["dcc_duty_n"], "dcc_cm_mv": values["dcc_cm"] * 1e3,
+            "band_6ghz": hold.code, "vctrl_6ghz_v": hold.vctrl, "kvco_6ghz_ghz_per_v": hold.kvco / 1e9})
+        for end in END_TEMPS:
+            f_lo, f_hi = table[0, model_fit.TEMPS.index(end), 1], table[63, model_fit.TEMPS.index(end), 1]
+            figures[f"ring_code0_{end:g}c_ghz".replace("-", "m")] = f_lo / 1e9
+            figures[f"ring_code63_{end:g}c_ghz".replace("-", "m")] = f_hi / 1e9
+
+        # the model's tests, from one build
+        for test in MODEL_TESTS:
+            found, _ = model_run.run(params, test, args.simulator, folder / "build", timeout=1800)
+            figures.update({name: value for name, value in found.items()})
+
+        # linear loop over bands, temperatures, R and C, and Icp
+        icp_ends = {end: {n: result["gain"] for n, result in pump[end][1].items()} for end in END_TEMPS}
+        rows = linear_loop(table, volts, vdd, window, icp_ends, fitted_pump["icp"], fitted_pump["seed_ratios"],
+                           filter_, rscale)
+        for row in rows:
+            print(f"model: linear loop {row['temp']:g} C, N = {row['n']}: codes {min(row['codes'])} to "
+                  f"{max(row['codes'])}, Kvco {min(row['kvco']) / 1e9:.2f} to {max(row['kvco']) / 1e9:.2f} GHz/V, "
+                  f"bandwidth {row['bw'][0] / 1e6:.2f} to {row['bw'][1] / 1e6:.2f} MHz, margin {row['pm']:.1f} deg")
+        figures["bw_min_mhz"] = min(row["bw"][0] for row in rows) / 1e6
+        figures["bw_max_mhz"] = max(row["bw"][1] for row in rows) / 1e6
+        figures["pm_min_deg"] = min(row["pm"] for row in rows)
+
+        # noise budget at the 6.0 GHz band
+        budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
+        print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
+              f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")
+        print(f"noise: {noise_budget.LEFT_OUT}")
+        figures.update(budget.figures)
+        figures.update({f"jitter_{name}_share_pct": value for name, value in noise_shares(budget.figures).items()})
+    except (BenchError, blocks.BlockError, model_fit.FitError, model_run.ModelError, sim.SimulationError,
+            measure.MeasurementError, loop_gain.LoopError, noise_budget.NoiseError, ValueError) as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"cpu_min = {cpu_minutes():.3f}")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {cpu_minutes():.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

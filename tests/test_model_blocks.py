@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+import blocks
+from blocks import BlockError
+
+VDD = 0.7
+
+
+# ring floors
+
+def test_ring_floors_lie_below_a_convex_curve():
+    codes = np.arange(64)
+    truth = 2e9 * np.exp(0.0004 * codes ** 2 + 0.005 * codes)
+    probes = [0, 31, 63]
+    floors = blocks.ring_floors(probes, truth[probes], codes)
+    assert np.all(np.array(floors) < truth)
+    assert floors[0] == pytest.approx(0.75 * truth[0], rel=1e-12)
+    assert floors[63] == pytest.approx(0.75 * truth[63], rel=1e-12)
+
+
+@pytest.mark.parametrize("codes, hz", [([0], [2e9]), ([0, 31], [3e9, 2e9]), ([31, 0], [2e9, 3e9]),
+                                       ([0, 31], [2e9, -1.0])])
+def test_ring_floors_bad_probes_raise(codes, hz):
+    with pytest.raises(BlockError):
+        blocks.ring_floors(codes, hz, [5])
+
+
+# window trip points
+
+def test_trip_point_known_answer():
+    samples = 0.41 + 1e-3 * np.arange(12)
+    flags = samples > 0.4163
+    assert blocks.trip_point(samples, flags) == pytest.approx(0.4165, abs=1e-9)
+
+
+def test_trip_point_falling_ramp():
+    samples = 0.216 - 1e-3 * np.arange(12)
+    flags = samples < 0.2098
+    assert blocks.trip_point(samples, flags) == pytest.approx(0.2095, abs=1e-9)
+
+
+@pytest.mark.parametrize("flags", [[0, 0, 1, 0, 1], [1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [1, 1, 0, 0, 0]])
+def test_trip_point_without_one_clean_change_raises(flags):
+    with pytest.raises(BlockError):
+        blocks.trip_point(np.linspace(0.41, 0.43, 5), np.array(flags, dtype=bool))
+
+
+def test_trip_point_garbled_raises():
+    with pytest.raises(BlockError):
+        blocks.trip_point([0.1, 0.2, 0.3], [False, True])
+
+
+def window_run(trip_hi, trip_lo, points):
+    """Waveforms of an ideal window: hi and lo settle 0.3 ns after each falling reference edge."""
+    period = blocks.PERIOD_NS * 1e-9
+    time = np.arange(0, points[-1][0] * 1e-9 + period, 5e-12)
+    phase = np.mod(time, period)
+    ref = np.where(phase < period / 2, VDD, 0.0)
+    vctrl = np.interp(time, [t * 1e-9 for t, _ in points], [v for _, v in points])
+    hi = np.zeros_like(time)
+    lo = np.zeros_like(time)
+    for fall in np.arange(period / 2, time[-1], period):
+        sample = np.interp(fall, time, vctrl)
+        after = time >= fall + 0.3e-9
+        hi[after] = VDD * (sample > trip_hi)
+        lo[after] = VDD * (sample < trip_lo)
+    return {"time": time, "ref_buf": ref, "vctrl": vctrl, "hi": hi, "lo": lo}
+
+
+def test_trip_figures_known_answer():
+    points, _ = blocks.trip_schedule(0.21, 0.42)
+    found = blocks.trip_figures(window_run(0.4223, 0.2081, points), VDD, points)
+    assert abs(found["vhi_trip"] - 0.4223) <= 0.5e-3
+    assert abs(found["vlo_trip"] - 0.2081) <= 0.5e-3
+
+
+def test_trip_figures_swapped_flags_raise():
+    points, _ = blocks.trip_schedule(0.21, 0.42)
+    run = window_run(0.4223, 0.2081, points)
+    run["hi"], run["lo"] = run["lo"], run["hi"]
+    with pytest.raises(BlockError):
+        blocks.trip_figures(run, VDD, points)
+
+
+# ladder
+
+def ladder_data(resistance=3.1e3, vmid=0.315):
+    current = np.array([-1e-5, 0.0, 1e-5])
+    return {"i-sweep": current, "v(vctrl)": vmid + resistance * current, "v(vlo)": np.full(3, 0.21),
+            "v(vmid)": np.full(3, vmid), "v(vhi)": np.full(3, 0.42)}
+
+
+def test_ladder_known_answer():
+    found = blocks.ladder_figures(ladder_data(3.1e3))
+    assert found["r_ladder"] == pytest.approx(3.1e3, rel=1e-9)
+    assert found["vctrl_preset"] == pytest.approx(0.315, rel=1e-12)
+    assert (found["vlo"], found["vhi"]) == (0.21, 0.42)
+    assert blocks.ladder_figures(ladder_data(6.2e3))["r_ladder"] == pytest.approx(6.2e3, rel=1e-9)
+
+
+def test_ladder_bad_input_raises():
+    with pytest.raises(BlockError, match="came out"):
+        blocks.ladder_figures(ladder_data(-3.1e3))
+    data = ladder_data()
+    del data["v(vhi)"]
+    with pytest.raises(BlockError, match="columns"):
+        blocks.ladder_figures(data)
+    data = ladder_data()
+    data["i-sweep"] = np.array([-2e-5, 0.0, 2e-5])
+    with pytest.raises(BlockError, match="test currents"):
+        blocks.ladder_figures(data)
+
+
+# corrector wake
+
+def clock(duties, period=166.7e-12, step=0.5e-12):
+    """A clock whose cycle k is high for duties[k] of the period."""
+    lead = 20e-12
+    time = np.arange(0, lead + period * len(duties), step)
+    shifted = time - lead
+    cycle = np.clip((shifted // period).astype(int), 0, len(duties) - 1)
+    high = (shifted >= 0) & (np.mod(shifted, period) < np.asarray(duties)[cycle] * period)
+    return time, np.where(high, VDD, 0.0)
+
+
+def test_cycle_duties_known_answer():
+    time, wave = clock([0.45, 0.5, 0.55, 0.6, 0.5])
+    _, duties = blocks.cycle_duties(time, wave, VDD / 2)
+    assert np.allclose(duties, [0.45, 0.5, 0.55, 0.6], atol=0.005)
+
+
+def settling(tau, final=50.2, first=45.0, span=30e-9, start=1e-9):
+    time = np.linspace(0, span, 600)
+    values = np.where(time < start, first, final + (first - final) * np.exp(-(time - start) / tau))
+    return time, values
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_first_order_known_answer(tau):
+    final, first, found, misfit = blocks.first_order(*settling(tau), 1e-9)
+    assert found == pytest.approx(tau, rel=1e-3)
+    assert final == pytest.approx(50.2, rel=1e-6)
+    assert first == pytest.approx(45.0, rel=1e-6)
+    assert misfit < 1e-3
+
+
+def test_first_order_too_slow_raises():
+    with pytest.raises(BlockError, match="time constant"):
+        blocks.first_order(*settling(40e-9), 1e-9)
+
+
+def test_first_order_too_few_samples_raise():
+    time, values = settling(3e-9)
+    with pytest.raises(BlockError, match="too few"):
+        blocks.first_order(time[:20], values[:20], 29e-9)

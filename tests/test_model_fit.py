@@ -1,0 +1,216 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+VOLTS = [0.189, 0.315, 0.441]
+CODES = list(model_fit.FIT_CODES) + list(model_fit.CHECK_CODES)
+END_CODES = list(model_fit.END_FIT_CODES) + list(model_fit.END_CHECK_CODES)
+
+
+def ring(codes, volts, scale=1.0):
+    """A ring whose log f is exactly of the fit's form: quartic in the code, a step per low bit."""
+    weights = np.array([0.1, -0.2, 0.3, 1.2, np.log(2.1e9), 0.004, -0.002, 0.003, 0.001, -0.001])
+    base = np.exp(model_fit.basis(codes) @ weights)
+    return {value: list(scale * base * (1 + 0.5 * (value - 0.315))) for value in volts}
+
+
+def ends(ratio_cold=1.01, ratio_hot=0.98):
+    return {-40.0: ring(END_CODES, [VOLTS[0], VOLTS[-1]], ratio_cold),
+            125.0: ring(END_CODES, [VOLTS[0], VOLTS[-1]], ratio_hot)}
+
+
+# ring table
+
+def test_ring_table_known_answer():
+    table, residuals = model_fit.ring_table(VOLTS, ring(CODES, VOLTS), ends())
+    expected = ring(list(range(64)), VOLTS)
+    for point, value in enumerate(VOLTS):
+        assert np.allclose(table[:, 1, point], expected[value], rtol=1e-9)
+        assert np.allclose(table[:, 0, point], np.array(expected[value]) * 1.01, rtol=1e-9)
+        assert np.allclose(table[:, 2, point], np.array(expected[value]) * 0.98, rtol=1e-9)
+    assert max(residuals.values()) < 1e-9
+
+
+def test_ring_table_check_code_off_by_two_raises():
+    middle = ring(CODES, VOLTS)
+    middle[VOLTS[1]][-1] *= 2
+    with pytest.raises(FitError, match="misses a check code"):
+        model_fit.ring_table(VOLTS, middle, ends())
+
+
+def test_ring_table_end_check_code_off_raises():
+    cold = ends()
+    cold[-40.0][VOLTS[0]][-1] *= 1.02
+    with pytest.raises(FitError, match="misses a check code"):
+        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), cold)
+
+
+def test_ring_table_missing_run_raises():
+    middle = ring(CODES, VOLTS)
+    del middle[VOLTS[2]]
+    with pytest.raises(FitError, match="no 25 C run"):
+        model_fit.ring_table(VOLTS, middle, ends())
+    hot_missing = ends()
+    del hot_missing[125.0]
+    with pytest.raises(FitError, match="no run at 125"):
+        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), hot_missing)
+
+
+def test_ring_table_short_or_garbled_raises():
+    middle = ring(CODES, VOLTS)
+    middle[VOLTS[0]] = middle[VOLTS[0]][:-1]
+    with pytest.raises(FitError, match="expected"):
+        model_fit.ring_table(VOLTS, middle, ends())
+    middle = ring(CODES, VOLTS)
+    middle[VOLTS[0]][3] = float("nan")
+    with pytest.raises(FitError, match="missing or not positive"):
+        model_fit.ring_table(VOLTS, middle, ends())
+
+
+def test_fit_needs_spare_codes():
+    with pytest.raises(FitError, match="spare"):
+        model_fit.fit_codes(list(range(11)), np.linspace(2e9, 3e9, 11))
+
+
+# pump
+
+def sweep(seed, offset, gain=120e-6, reset=35e-12):
+    return {"seed": seed, "offset": offset, "gain": gain, "reset": reset}
+
+
+def pump_ends(cold_offsets, hot_offsets):
+    nominal = {16: sweep(None, 0, 80e-6), 20: sweep(None, 0, 100e-6), 24: sweep(None, 0, 120e-6)}
+    hot = {16: sweep(None, 0, 84e-6), 20: sweep(None, 0, 104e-6), 24: sweep(None, 0, 126e-6)}
+    cold = [sweep(None, 0.1e-12)] + [sweep(index + 1, value, 120e-6 * (1 + 0.01 * index))
+                                     for index, value in enumerate(cold_offsets)]
+    warm = [sweep(None, -0.1e-12, 126e-6)] + [sweep(index + 1, value, 126e-6) for index, value in enumerate(hot_offsets)]
+    return {-40.0: (cold, nominal), 125.0: (warm, hot)}
+
+
+def test_pump_fit_known_answer():
+    fitted = model_fit.pump_fit(pump_ends([1e-12, -2e-12, 0.5e-12, 0], [0, 3e-12, 0, -1e-12]))
+    assert fitted["icp"] == {16: pytest.approx(82e-6, rel=1e-12), 20: pytest.approx(102e-6, rel=1e-12),
+                             24: pytest.approx(123e-6, rel=1e-12)}
+    assert fitted["pfd_offset"] == 3e-12
+    assert fitted["worst_seed"] == 2 and fitted["worst_temp"] == 125.0
+    assert sorted(fitted["seed_ratios"])[-1] == pytest.approx(1.03, rel=1e-12)
+    assert len(fitted["seed_ratios"]) == 8
+
+
+@pytest.mark.parametrize("cold, hot, expected", [
+    ([4e-12, 0, 0, 0], [0, -3e-12, 0, 0], 4e-12),
+    ([0, -3e-12, 0, 0], [4e-12, 0, 0, 0], 4e-12),
+    ([-5e-12, 0, 0, 0], [0, 3e-12, 0, 0], -5e-12),
+])
+def test_pump_fit_worst_seed_in_both_orders(cold, hot, expected):
+    assert model_fit.pump_fit(pump_ends(cold, hot))["pfd_offset"] == expected
+
+
+def test_pump_fit_offset_beyond_reset_raises():
+    with pytest.raises(FitError, match="reset pulse"):
+        model_fit.pump_fit(pump_ends([40e-12, 0, 0, 0], [0, 0, 0, 0]))
+
+
+def test_pump_fit_missing_input_raises():
+    fitted = pump_ends([0, 0, 0, 0], [0, 0, 0, 0])
+    del fitted[125.0][1][20]
+    with pytest.raises(FitError, match="N = 20"):
+        model_fit.pump_fit(fitted)
+    fitted = pump_ends([0, 0, 0, 0], [0, 0, 0, 0])
+    fitted[-40.0][0].reverse()
+    with pytest.raises(FitError, match="nominal first"):
+        model_fit.pump_fit(fitted)
+    with pytest.raises(FitError, match="no pump"):
+        model_fit.pump_fit({})
+
+
+# parameter file
+
+def values():
+    return {key: 1.0 + index for index, key in enumerate(model_fit.SCALARS)}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    table = np.ones((64, 3, 3)) * np.array([1e9, 2e9, 3e9])
+    path = tmp_path / "params.txt"
+    model_fit.write_params(path, values(), VOLTS, table, {"vdd": "supply"}, ["title"])
+    assert model_fit.read_params(path) == values()
+    text = path.read_text()
+    assert "ring_temps -40 25 125" in text
+    assert text.count("\nring ") == 192
+
+
+def test_parameter_file_missing_or_garbled_raises(tmp_path):
+    table = np.ones((64, 3, 3))
+    short = values()
+    del short["dcc_cm"]
+    with pytest.raises(FitError, match="dcc_cm"):
+        model_fit.write_params(tmp_path / "p.txt", short, VOLTS, table, {}, [])
+    with pytest.raises(FitError, match="table"):
+        model_fit.write_params(tmp_path / "p.txt", values(), VOLTS, np.ones((63, 3, 3)), {}, [])
+    path = tmp_path / "garbled.txt"
+    model_fit.write_params(path, values(), VOLTS, table, {}, [])
+    path.write_text(path.read_text().replace("vdd            1", "vdd            1x"))
+    with pytest.raises(FitError, match="not a number"):
+        model_fit.read_params(path)
+
+
+# agreement
+
+def test_step_lines_known_answer():
+    errors = model_fit.step_errors("model: x\nstep 0 8.2 200.0\nstep 1 12.1 150.5\n")
+    assert np.allclose(errors, [200e-12, 150.5e-12], rtol=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "step 0 8.2 200\nstep 2 12 150\n", "step 0 8.2 2x0\n"])
+def test_step_lines_garbled_raise(text):
+    with pytest.raises(FitError):
+        model_fit.step_errors(text)
+
+
+def test_agreement_known_answer():
+    transistors = np.array([200e-12, 150e-12, 100e-12, 50e-12])
+    model = transistors + np.array([0, 10e-12, -30e-12, 5e-12])
+    assert model_fit.agreement(model, transistors, 200e-12) == pytest.approx(15.0, rel=1e-12)
+    assert model_fit.agreement(np.append(model, 1.0), transistors, 200e-12) == pytest.approx(15.0, rel=1e-12)
+
+
+def test_agreement_missing_cycles_raise():
+    transistors = np.array([200e-12, np.nan, 100e-12])
+    with pytest.raises(FitError, match="missing"):
+        model_fit.agreement(transistors, transistors, 200e-12)
+    with pytest.raises(FitError, match="pairs"):
+        model_fit.agreement(np.array([200e-12]), np.array([200e-12, 100e-12]), 200e-12)
+
+
+STEP_VALUES = {"vdd": 0.7, "f_ref": 250e6, "r_filter": 2650, "c1": 37e-12, "c2": 1.36e-12, "icp_n24": 120e-6,
+               "pfd_offset": 2e-12, "pfd_reset": 35e-12, "logic_delay": 50e-12}
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is needed for the model's step test")
+def test_step_test_starts_at_the_step_and_settles(tmp_path):
+    model_fit.step_params(tmp_path / "step.txt", 53, 0.33, 3.4e9, 25.0, STEP_VALUES, 200e-12)
+    errors = model_fit.step_response(tmp_path / "step.txt", 53, 0.33, 25.0, 112, tmp_path / "build")
+    assert errors.size == 112
+    assert abs(errors[0] - 200e-12) < 2e-12
+    assert errors[1] < errors[0]
+    assert abs(errors[-1]) < 5e-12
+
+    # twice the pump current moves the response by far more than the row allows
+    doubled = dict(STEP_VALUES, icp_n24=240e-6)
+    model_fit.step_params(tmp_path / "doubled.txt", 53, 0.33, 3.4e9, 25.0, doubled, 200e-12)
+    faster = model_fit.step_response(tmp_path / "doubled.txt", 53, 0.33, 25.0, 112, tmp_path / "build")
+    assert model_fit.agreement(errors, errors[:110], 200e-12) == 0
+    assert model_fit.agreement(faster, errors[:110], 200e-12) > 20
+
+
+def test_step_params_reject_a_falling_oscillator(tmp_path):
+    with pytest.raises(FitError, match="rise"):
+        model_fit.step_params(tmp_path / "step.txt", 53, 0.33, -3.4e9, 25.0, STEP_VALUES, 200e-12)
