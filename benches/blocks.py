@@ -684,6 +684,15 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
     return result, floors
 
 
+def ring_points(folder, points, temp=None, floors=None):
+    """Frequency of each (code, vctrl) point, all in one transient, in the order given."""
+    import ring_tuning
+    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP)
+    label = "corner temperature" if temp is None else f"{temp:g} C"
+    say(f"ring at {label}: {len(points)} points")
+    return probe(list(points), floors)
+
+
 # window trip points: vctrl ramps slowly through each threshold, sampled by the reference
 TRIP_SPAN = 0.006
 TRIP_STEP = 1e-3

@@ -22,6 +22,10 @@ import sim  # noqa: E402
 F_REF = 250e6
 F_OUT = 24 * F_REF
 END_TEMPS = (-40.0, 125.0)
+
+# The ring ran 13% faster at -40 C than at 25 C at tt, and slower at 125 C, so the ends'
+# segments are sized for a further 20%.
+END_FLOOR = 0.8
 LOGIC_DELAY = 50e-12
 MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")
 NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "reference")
@@ -52,11 +56,24 @@ def measure_ring(folder, vdd, window):
     order = np.argsort(codes)
     end_codes = list(model_fit.END_FIT_CODES) + list(model_fit.END_CHECK_CODES)
     floors = blocks.ring_floors(np.array(codes)[order], np.array(middle[volts[0]])[order], end_codes)
-    ends = {}
+    floors = dict(zip(end_codes, floors))
+
+    # At each end the lowest vctrl rises through the codes and the highest falls, with each
+    # middle point beside its code, so that no step jumps far.
+    ends, mids = {}, {}
+    middles = (model_fit.MID_BEND_CODE, model_fit.MID_CHECK_CODE)
+    points = [(code, volts[0]) for code in sorted(end_codes)]
+    for code in sorted(end_codes, reverse=True):
+        if code in middles:
+            points.append((code, volts[1]))
+        points.append((code, volts[-1]))
     for temp in END_TEMPS:
-        ends[temp], _ = blocks.ring_runs(folder / f"ring_{temp:g}", end_codes, (volts[0], volts[-1]), temp=temp,
-                                         floors=floors)
-    table, residuals = model_fit.ring_table(volts, middle, ends)
+        found = blocks.ring_points(folder / f"ring_{temp:g}", points, temp,
+                                   [END_FLOOR * floors[code] for code, _ in points])
+        by_point = dict(zip(points, found))
+        ends[temp] = {value: [by_point[(code, value)] for code in end_codes] for value in (volts[0], volts[-1])}
+        mids[temp] = {code: by_point[(code, volts[1])] for code in middles}
+    table, residuals = model_fit.ring_table(volts, middle, ends, mids)
     return volts, table, residuals
 
 

@@ -24,6 +24,8 @@ VOLT_SHARES = (0.27, 0.45, 0.63)
 # temperature ends: log(f / f at 25 C) is a parabola in the code at each end point of vctrl
 END_FIT_CODES = (0, 16, 32, 48, 63)
 END_CHECK_CODES = (40,)
+MID_BEND_CODE = 40
+MID_CHECK_CODE = 16
 RESIDUAL_LIMIT = 0.005
 
 SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "r_filter", "c1", "c2", "r_ladder", "icp_n16", "icp_n20",
@@ -80,14 +82,17 @@ def ratio_at(poly, codes):
     return np.exp(np.polyval(poly, np.asarray(codes, dtype=float) / (CODES - 1)))
 
 
-def ring_table(volts, middle, ends, codes=FIT_CODES, checks=CHECK_CODES, end_codes=END_FIT_CODES,
-               end_checks=END_CHECK_CODES, limit=RESIDUAL_LIMIT):
+def ring_table(volts, middle, ends, mids, codes=FIT_CODES, checks=CHECK_CODES, end_codes=END_FIT_CODES,
+               end_checks=END_CHECK_CODES, bend=MID_BEND_CODE, mid_check=MID_CHECK_CODE, limit=RESIDUAL_LIMIT):
     """Every code at every vctrl point and table temperature, and the fit's residuals.
 
     middle maps each vctrl point to the frequencies at 25 C of codes + checks, in that order;
     ends maps -40 and 125 to {vctrl: frequencies of end_codes + end_checks} at the first and
-    last vctrl points. The frequency at an end temperature is the 25 C fit times the end's
-    ratio, interpolated in vctrl between the two end points. A residual over the limit raises.
+    last vctrl points, and mids maps them to {code: frequency} at the middle point for the
+    bend and mid_check codes. The frequency at an end temperature is the 25 C fit times the
+    end's ratio, interpolated in vctrl between the two end points in log and bent, by a
+    parabola that vanishes at both, through the bend code's ratio at the middle point.
+    A residual over the limit raises.
     """
     volts = [float(value) for value in volts]
     if len(volts) < 3 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
@@ -107,11 +112,12 @@ def ring_table(volts, middle, ends, codes=FIT_CODES, checks=CHECK_CODES, end_cod
         residuals[f"25C_{point}"] = residual(fitted, checks, hz[len(codes):])
         table[:, 1, point] = predict(fitted, all_codes)
 
+    centre = len(volts) // 2
+    edges = (volts[0], volts[-1])
     for index, temp in ((0, TEMPS[0]), (2, TEMPS[2])):
         if temp not in ends:
             raise FitError(f"no run at {temp:g} C")
         runs = ends[temp]
-        edges = (volts[0], volts[-1])
         polys = []
         for point, value in zip((0, len(volts) - 1), edges):
             if value not in runs:
@@ -124,10 +130,26 @@ def ring_table(volts, middle, ends, codes=FIT_CODES, checks=CHECK_CODES, end_cod
             polys.append(poly)
             check = ratio_at(poly, end_checks) * base[len(end_codes):]
             residuals[f"{temp:g}C_{point}"] = float(np.max(np.abs(check / hz[len(end_codes):] - 1)))
+
+        if temp not in mids or bend not in mids[temp] or mid_check not in mids[temp]:
+            raise FitError(f"no middle points at {temp:g} C")
+        if not all(np.isfinite(value) and value > 0 for value in mids[temp].values()):
+            raise FitError(f"a middle point at {temp:g} C is missing or not positive")
+        share = (volts[centre] - edges[0]) / (edges[1] - edges[0])
+
+        def straight(code_list):
+            return ((1 - share) * np.log(ratio_at(polys[0], code_list))
+                    + share * np.log(ratio_at(polys[1], code_list)))
+
+        measured = np.log(mids[temp][bend] / table[bend, 1, centre])
+        lift = float(measured - straight([bend])[0]) / (4 * share * (1 - share))
         for point, value in enumerate(volts):
-            share = (value - edges[0]) / (edges[1] - edges[0])
-            log_ratio = (1 - share) * np.log(ratio_at(polys[0], all_codes)) + share * np.log(ratio_at(polys[1], all_codes))
+            share_here = (value - edges[0]) / (edges[1] - edges[0])
+            log_ratio = ((1 - share_here) * np.log(ratio_at(polys[0], all_codes))
+                         + share_here * np.log(ratio_at(polys[1], all_codes))
+                         + lift * 4 * share_here * (1 - share_here))
             table[:, index, point] = table[:, 1, point] * np.exp(log_ratio)
+        residuals[f"{temp:g}C_{centre}"] = abs(float(table[mid_check, index, centre] / mids[temp][mid_check] - 1))
 
     worst = max(residuals, key=residuals.get)
     if residuals[worst] > limit:

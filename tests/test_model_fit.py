@@ -26,10 +26,17 @@ def ends(ratio_cold=1.01, ratio_hot=0.98):
             125.0: ring(END_CODES, [VOLTS[0], VOLTS[-1]], ratio_hot)}
 
 
+def mids(ratio_cold=1.01, ratio_hot=0.98):
+    codes = [model_fit.MID_BEND_CODE, model_fit.MID_CHECK_CODE]
+    values = ring(codes, [VOLTS[1]])[VOLTS[1]]
+    return {-40.0: dict(zip(codes, np.array(values) * ratio_cold)),
+            125.0: dict(zip(codes, np.array(values) * ratio_hot))}
+
+
 # ring table
 
 def test_ring_table_known_answer():
-    table, residuals = model_fit.ring_table(VOLTS, ring(CODES, VOLTS), ends())
+    table, residuals = model_fit.ring_table(VOLTS, ring(CODES, VOLTS), ends(), mids())
     expected = ring(list(range(64)), VOLTS)
     for point, value in enumerate(VOLTS):
         assert np.allclose(table[:, 1, point], expected[value], rtol=1e-9)
@@ -42,36 +49,56 @@ def test_ring_table_check_code_off_by_two_raises():
     middle = ring(CODES, VOLTS)
     middle[VOLTS[1]][-1] *= 2
     with pytest.raises(FitError, match="misses a check code"):
-        model_fit.ring_table(VOLTS, middle, ends())
+        model_fit.ring_table(VOLTS, middle, ends(), mids())
 
 
 def test_ring_table_end_check_code_off_raises():
     cold = ends()
     cold[-40.0][VOLTS[0]][-1] *= 1.02
     with pytest.raises(FitError, match="misses a check code"):
-        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), cold)
+        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), cold, mids())
+
+
+def test_ring_table_middle_points():
+    middle = ring(CODES, VOLTS)
+    _, residuals = model_fit.ring_table(VOLTS, middle, ends(), mids())
+    assert residuals["125C_1"] < 1e-9
+    bent = mids()
+    bent[125.0][model_fit.MID_BEND_CODE] *= 1.01
+    bent[125.0][model_fit.MID_CHECK_CODE] *= 1.01
+    table, residuals = model_fit.ring_table(VOLTS, middle, ends(), bent)
+    assert residuals["125C_1"] < 1e-9
+    expected = np.array(ring([7], VOLTS)[VOLTS[1]]) * 0.98 * 1.01
+    assert table[7, 2, 1] == pytest.approx(expected[0], rel=1e-9)
+    assert table[7, 2, 0] == pytest.approx(ring([7], VOLTS)[VOLTS[0]][0] * 0.98, rel=1e-9)
+    bent[125.0][model_fit.MID_CHECK_CODE] *= 1.01
+    with pytest.raises(FitError, match="125C_1"):
+        model_fit.ring_table(VOLTS, middle, ends(), bent)
+    del bent[-40.0]
+    with pytest.raises(FitError, match="middle points"):
+        model_fit.ring_table(VOLTS, middle, ends(), bent)
 
 
 def test_ring_table_missing_run_raises():
     middle = ring(CODES, VOLTS)
     del middle[VOLTS[2]]
     with pytest.raises(FitError, match="no 25 C run"):
-        model_fit.ring_table(VOLTS, middle, ends())
+        model_fit.ring_table(VOLTS, middle, ends(), mids())
     hot_missing = ends()
     del hot_missing[125.0]
     with pytest.raises(FitError, match="no run at 125"):
-        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), hot_missing)
+        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), hot_missing, mids())
 
 
 def test_ring_table_short_or_garbled_raises():
     middle = ring(CODES, VOLTS)
     middle[VOLTS[0]] = middle[VOLTS[0]][:-1]
     with pytest.raises(FitError, match="expected"):
-        model_fit.ring_table(VOLTS, middle, ends())
+        model_fit.ring_table(VOLTS, middle, ends(), mids())
     middle = ring(CODES, VOLTS)
     middle[VOLTS[0]][3] = float("nan")
     with pytest.raises(FitError, match="missing or not positive"):
-        model_fit.ring_table(VOLTS, middle, ends())
+        model_fit.ring_table(VOLTS, middle, ends(), mids())
 
 
 def test_fit_needs_spare_codes():
