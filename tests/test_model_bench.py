@@ -1,0 +1,96 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import loop_gain
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 0.7
+VOLTS = [0.189, 0.315, 0.441]
+WINDOW = {"vlo_trip": 0.21, "vhi_trip": 0.42, "vmid": 0.315}
+FILTER = (2.65e3, 37e-12, 1.36e-12)
+
+
+def linear_table(gain=3.0e9, step=0.03):
+    """Every code a straight line of the same gain, each code step% faster at vmid."""
+    codes = np.arange(64)
+    centre = 2.5e9 * (1 + step) ** codes
+    rows = centre[:, None] + gain * (np.array(VOLTS)[None, :] - 0.315)
+    return np.stack([rows * 1.05, rows, rows * 0.95], axis=1)
+
+
+def wake(tau_p, tau_n, first_p, first_n):
+    return {"clk_p": {"tau": tau_p, "first": first_p, "final": 49.9},
+            "clk_n": {"tau": tau_n, "first": first_n, "final": 50.1}, "common_mode": 0.34}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corrector_fit_takes_the_slower_output_and_the_farther_start(order):
+    taus, starts = [5e-9, 9e-9], [46.0, 56.5]
+    if order:
+        taus.reverse()
+        starts.reverse()
+    fitted = bench.corrector_fit(wake(taus[0], taus[1], starts[0], starts[1]))
+    assert fitted["dcc_tau"] == 9e-9
+    assert fitted["dcc_duty_start"] == 56.5
+    assert (fitted["dcc_duty_p"], fitted["dcc_duty_n"], fitted["dcc_cm"]) == (49.9, 50.1, 0.34)
+
+
+def test_noise_shares_known_answer():
+    figures = {"jitter_ps": 1.0, "jitter_ring_ps": 0.8, "jitter_resistor_ps": 0.6, "jitter_pump_ps": 0.0,
+               "jitter_edges_ps": 0.0, "jitter_reference_ps": 0.0}
+    shares = bench.noise_shares(figures)
+    assert shares["ring"] == pytest.approx(64.0, rel=1e-12)
+    assert shares["resistor"] == pytest.approx(36.0, rel=1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.noise_shares(dict(figures, jitter_ps=0.0))
+
+
+def test_band_at_picks_the_band_nearest_vmid():
+    table = linear_table()
+    hold = bench.band_at(table, VOLTS, 25.0, VDD, WINDOW)
+    assert hold.kvco == pytest.approx(3.0e9, rel=1e-6)
+    assert abs(hold.vctrl - 0.315) < 0.05
+    assert 2.5e9 * 1.03 ** hold.code + 3e9 * (hold.vctrl - 0.315) == pytest.approx(6e9, rel=1e-6)
+
+
+def test_band_at_without_a_band_raises():
+    with pytest.raises(bench.BenchError):
+        bench.band_at(linear_table() * 0.1, VOLTS, 25.0, VDD, WINDOW)
+
+
+def test_linear_loop_matches_the_loop_gain_extremes():
+    table = linear_table()
+    icp = {16: 80e-6, 20: 100e-6, 24: 120e-6}
+    rows = bench.linear_loop(table, VOLTS, VDD, WINDOW, {-40.0: icp, 125.0: icp}, icp, [0.9, 1.1], FILTER, 1.0)
+    assert len(rows) == 9
+    row = next(row for row in rows if row["temp"] == 25.0 and row["n"] == 24)
+    expected = [item for ratio in (1.0, 0.9, 1.1)
+                for item in loop_gain.extremes(120e-6 * ratio, 3.0e9, 24, *FILTER)]
+    assert row["pm"] == pytest.approx(min(item.phase_margin_deg for item in expected), rel=1e-6)
+    assert row["bw"][1] == pytest.approx(max(item.bandwidth_hz for item in expected), rel=1e-6)
+
+    # Icp measured at rscale 1.2 is scaled back before R and C are spread
+    scaled = bench.linear_loop(table, VOLTS, VDD, WINDOW, {-40.0: icp, 125.0: icp},
+                               {n: value / 1.2 for n, value in icp.items()}, [0.9, 1.1], FILTER, 1.2)
+    other = next(row for row in scaled if row["temp"] == 25.0 and row["n"] == 24)
+    assert other["pm"] == pytest.approx(row["pm"], rel=1e-9)
+
+
+def test_linear_loop_seed_ratios_in_both_orders():
+    table = linear_table()
+    icp = {16: 80e-6, 20: 100e-6, 24: 120e-6}
+    first = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [0.8, 1.25], FILTER, 1.0)
+    second = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [1.25, 0.8], FILTER, 1.0)
+    assert [row["bw"] for row in first] == [row["bw"] for row in second]
+    assert [row["pm"] for row in first] == [row["pm"] for row in second]
+    nominal = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [], FILTER, 1.0)
+    assert max(row["bw"][1] for row in first) > max(row["bw"][1] for row in nominal)
