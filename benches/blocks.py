@@ -980,14 +980,17 @@ def cycle_duties(time, signal, level):
     return np.array(times), np.array(duties)
 
 
-def first_order(time, values, start):
+def first_order(time, values, start, longest=0.5):
     """Final value, starting value and time constant of a first-order fit from start, and the
-    rms misfit. The time constant must lie inside half the run, so that the final value is found."""
+    rms misfit. The time constant must lie inside longest of the fitted span, so that the
+    final value is found rather than guessed."""
     from scipy.optimize import curve_fit
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise BlockError("need a value for each time")
     after = time >= start
-    if np.sum(after) < 8 or time.shape != values.shape:
+    if np.sum(after) < 8:
         raise BlockError("too few samples after the start to fit")
     time, values = time[after] - start, values[after]
     span = time[-1]
@@ -1001,28 +1004,65 @@ def first_order(time, values, start):
     except RuntimeError as error:
         raise BlockError(f"the first-order fit failed: {error}") from None
     final, first, tau = (float(value) for value in found)
-    if not 0 < tau < span / 2:
-        raise BlockError(f"a time constant of {tau * 1e9:.2f} ns does not fit a {span * 1e9:.1f} ns run")
+    if not 0 < tau < longest * span:
+        raise BlockError(f"a time constant of {tau * 1e9:.2f} ns does not fit a {span * 1e9:.1f} ns span")
     misfit = float(np.sqrt(np.mean((curve(time, *found) - values) ** 2)))
     return final, first, tau, misfit
 
 
+# The outputs take some nanoseconds after the eq pulse to toggle at all, so the first-order
+# fit starts where both duties are inside TOGGLING and gives the time to 50 +-2%.
+TOGGLING = (30.0, 70.0)
+DUTY_BAND = 2.0
+
+
+def wake_figures(times, duties, released):
+    """Settling of one output's duty (percent) after the eq pulse: the first cycle's duty, the
+    fitted final duty and time constant, and the time from release to 50 +-2% by the fit,
+    which is infinite when the final duty lies outside the band."""
+    times = np.asarray(times, dtype=float)
+    duties = np.asarray(duties, dtype=float)
+    after = times > released
+    if np.sum(after) < 8:
+        raise BlockError("too few cycles after the eq pulse")
+    times, duties = times[after], duties[after]
+    inside = (duties > TOGGLING[0]) & (duties < TOGGLING[1])
+    outside = np.nonzero(~inside)[0]
+    first_inside = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first_inside >= times.size - 8:
+        raise BlockError(f"the duty stays outside {TOGGLING[0]:g} to {TOGGLING[1]:g}% until the end")
+    begin = times[first_inside]
+    final, start, tau, misfit = first_order(times, duties, begin, longest=1.0)
+    gap = DUTY_BAND - abs(final - 50)
+    distance = abs(start - final)
+    if gap <= 0:
+        within = float("inf")
+    elif distance <= gap:
+        within = float(begin - released)
+    else:
+        within = float(begin - released + tau * np.log(distance / gap))
+    return {"first": float(np.clip(duties[0], 0, 100)), "final": final, "tau": tau, "misfit": misfit,
+            "within": within, "toggling": float(begin - released)}
+
+
 def corrector_wake(folder, code, vctrl, temp=None, stop_ns=DCC_RUN_NS):
-    """Duty at clk_p and clk_n and the common mode from the eq pulse on, fitted to first order."""
+    """Duty at clk_p and clk_n and the common mode after the eq pulse, from vcp and vcn leaked
+    to the rails."""
     vdd = sim.corner_value("vdd")
     cells = sim.netlist(WAKE_CELLS + KIT)
     say(f"corrector wake: code {code}, vctrl {vctrl:.4f} V, {stop_ns:.0f} ns")
     body = corrector_body(code, vctrl, stop_ns, _wrdata("dcc_wake", DCC_PROBES))
     log = sim.run(_deck("Recolo corrector wake", cells, body, temp), folder, "dcc_wake")
     waves = _waves(folder, "dcc_wake", DCC_PROBES)
-    start = (RING_ON_NS + DCC_EQ_NS + EDGE_NS) * 1e-9
-    result = {"start": start, "run_s": sim.cost(log)["analysis_s"]}
+    released = (RING_ON_NS + DCC_EQ_NS + EDGE_NS) * 1e-9
+    result = {"released": released, "run_s": sim.cost(log)["analysis_s"]}
     for pin in ("clk_p", "clk_n"):
         times, duties = cycle_duties(waves["time"], waves[pin], vdd / 2)
-        final, first, tau, misfit = first_order(times, duties * 100, start)
-        result[pin] = {"final": final, "first": first, "tau": tau, "misfit": misfit}
-        say(f"corrector wake: {pin} from {first:.2f}% to {final:.2f}%, tau {tau * 1e9:.2f} ns, "
-            f"misfit {misfit:.3f}%")
+        result[pin] = wake_figures(times, duties * 100, released)
+        found = result[pin]
+        say(f"corrector wake: {pin} toggles {found['toggling'] * 1e9:.1f} ns after eq, then settles to "
+            f"{found['final']:.2f}% with tau {found['tau'] * 1e9:.2f} ns (misfit {found['misfit']:.3f}%), "
+            f"within 50 +-2% {found['within'] * 1e9:.1f} ns after eq")
     time = waves["time"]
     late = time >= time[-1] - 5e-9
     result["common_mode"] = float(np.mean(0.5 * (waves["vcp"] + waves["vcn"])[late]))

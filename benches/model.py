@@ -112,11 +112,22 @@ def linear_loop(table, volts, vdd, window, icp_ends, icp_mean, ratios, filter_, 
 
 
 def corrector_fit(wake):
-    """Model values of the corrector from its wake run: the slower output's time constant, the
-    start farther from 50%, and each output's final duty."""
-    tau = max(wake[pin]["tau"] for pin in ("clk_p", "clk_n"))
-    start = max((wake[pin]["first"] for pin in ("clk_p", "clk_n")), key=lambda value: abs(value - 50))
-    return {"dcc_tau": tau, "dcc_duty_start": start, "dcc_duty_p": wake["clk_p"]["final"],
+    """Model values of the corrector from its wake run.
+
+    The model's duties settle from one start with one time constant from the eq pulse on. The
+    slower output's first duty is the start, and the time constant is chosen so that the
+    model enters 50 +-2% when the slower output does. An output that settles outside the band
+    keeps its fitted time constant, and the model then never relocks.
+    """
+    slower = max(("clk_p", "clk_n"), key=lambda pin: wake[pin]["within"])
+    found = wake[slower]
+    gap = 2.0 - abs(found["final"] - 50)
+    distance = abs(found["first"] - found["final"])
+    if np.isfinite(found["within"]) and distance > gap > 0 and found["within"] > 0:
+        tau = found["within"] / np.log(distance / gap)
+    else:
+        tau = found["tau"]
+    return {"dcc_tau": float(tau), "dcc_duty_start": found["first"], "dcc_duty_p": wake["clk_p"]["final"],
             "dcc_duty_n": wake["clk_n"]["final"], "dcc_cm": wake["common_mode"]}
 
 
@@ -194,8 +205,8 @@ def main(arguments):
             "div_first_n16": "ring periods from release to the first fb edge",
             "div_first_n20": "the same at N = 20", "div_first_n24": "the same at N = 24",
             "logic_delay": "assumed clock to output of the logic",
-            "dcc_tau": "slower output's time constant in the wake run",
-            "dcc_duty_start": "wake run's fitted start farther from 50%", "dcc_duty_p": "clk_p fitted final duty",
+            "dcc_tau": "enters 50 +-2% when the slower output of the wake run does",
+            "dcc_duty_start": "the slower output's first duty after the eq pulse", "dcc_duty_p": "clk_p fitted final duty",
             "dcc_duty_n": "clk_n fitted final duty", "dcc_cm": "corrector common mode at the end of the wake run"}
         params = folder / f"model_{corner}.txt"
         model_fit.write_params(params, values, volts, table, notes, [
@@ -214,6 +225,7 @@ def main(arguments):
             "div_first_n24": values["div_first_n24"], "dcc_tau_ns": values["dcc_tau"] * 1e9,
             "dcc_duty_start_pct": values["dcc_duty_start"], "dcc_duty_p_pct": values["dcc_duty_p"],
             "dcc_duty_n_pct": values["dcc_duty_n"], "dcc_cm_mv": values["dcc_cm"] * 1e3,
+            "dcc_within_ns": max(wake["clk_p"]["within"], wake["clk_n"]["within"]) * 1e9,
             "band_6ghz": hold.code, "vctrl_6ghz_v": hold.vctrl, "kvco_6ghz_ghz_per_v": hold.kvco / 1e9})
         for end in END_TEMPS:
             f_lo, f_hi = table[0, model_fit.TEMPS.index(end), 1], table[63, model_fit.TEMPS.index(end), 1]

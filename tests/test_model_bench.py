@@ -27,21 +27,30 @@ def linear_table(gain=3.0e9, step=0.03):
     return np.stack([rows * 1.05, rows, rows * 0.95], axis=1)
 
 
-def wake(tau_p, tau_n, first_p, first_n):
-    return {"clk_p": {"tau": tau_p, "first": first_p, "final": 49.9},
-            "clk_n": {"tau": tau_n, "first": first_n, "final": 50.1}, "common_mode": 0.34}
+def wake(within_p, within_n, first_p=0.5, first_n=99.5, final_p=49.0, final_n=50.5):
+    return {"clk_p": {"within": within_p, "first": first_p, "final": final_p, "tau": 5e-9},
+            "clk_n": {"within": within_n, "first": first_n, "final": final_n, "tau": 6e-9}, "common_mode": 0.34}
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_corrector_fit_takes_the_slower_output_and_the_farther_start(order):
-    taus, starts = [5e-9, 9e-9], [46.0, 56.5]
+def test_corrector_fit_follows_the_slower_output(order):
+    times = [20e-9, 27e-9]
     if order:
-        taus.reverse()
-        starts.reverse()
-    fitted = bench.corrector_fit(wake(taus[0], taus[1], starts[0], starts[1]))
-    assert fitted["dcc_tau"] == 9e-9
-    assert fitted["dcc_duty_start"] == 56.5
-    assert (fitted["dcc_duty_p"], fitted["dcc_duty_n"], fitted["dcc_cm"]) == (49.9, 50.1, 0.34)
+        times.reverse()
+    fitted = bench.corrector_fit(wake(*times))
+    slower = "clk_p" if times[0] > times[1] else "clk_n"
+    first, final = (0.5, 49.0) if slower == "clk_p" else (99.5, 50.5)
+    assert fitted["dcc_duty_start"] == first
+    # the model's duty enters 50 +-2% 27 ns after the eq pulse, as the slower output did
+    model = final + (first - final) * np.exp(-27e-9 / fitted["dcc_tau"])
+    assert abs(model - 50) == pytest.approx(2.0, rel=1e-9)
+    assert (fitted["dcc_duty_p"], fitted["dcc_duty_n"], fitted["dcc_cm"]) == (49.0, 50.5, 0.34)
+
+
+def test_corrector_fit_outside_the_band_keeps_the_fitted_time_constant():
+    fitted = bench.corrector_fit(wake(float("inf"), 20e-9, final_p=52.5))
+    assert fitted["dcc_tau"] == 5e-9
+    assert fitted["dcc_duty_p"] == 52.5
 
 
 def test_noise_shares_known_answer():

@@ -154,3 +154,39 @@ def test_first_order_too_few_samples_raise():
     time, values = settling(3e-9)
     with pytest.raises(BlockError, match="too few"):
         blocks.first_order(time[:20], values[:20], 29e-9)
+
+
+def wake_duties(final, tau=5e-9, dead=10e-9, released=1e-9, first=0.5, span=30e-9):
+    """Duty of each cycle after the eq pulse: stuck near first until dead, then first order."""
+    times = np.arange(released + 0.1e-9, released + span, 1 / 6e9)
+    start = 30.0 if first < 50 else 70.0
+    duties = np.where(times < released + dead, first,
+                      final + (start - final) * np.exp(-(times - released - dead) / tau))
+    return times, duties
+
+
+def test_wake_figures_known_answer():
+    times, duties = wake_duties(49.0)
+    found = blocks.wake_figures(times, duties, 1e-9)
+    assert found["final"] == pytest.approx(49.0, abs=1e-3)
+    assert found["tau"] == pytest.approx(5e-9, rel=1e-3)
+    assert found["first"] == 0.5
+    # from 30% at 10 ns to within 1% of the band edge at 49%: 10 ns + tau ln(19 / 1)
+    assert found["within"] == pytest.approx(10e-9 + 5e-9 * np.log(19.0), rel=2e-3)
+
+
+def test_wake_figures_slower_time_constant_is_later():
+    fast = blocks.wake_figures(*wake_duties(50.5, tau=4e-9), 1e-9)
+    slow = blocks.wake_figures(*wake_duties(50.5, tau=8e-9), 1e-9)
+    assert slow["within"] > fast["within"] + 5e-9
+
+
+def test_wake_figures_outside_the_band_never_enters():
+    found = blocks.wake_figures(*wake_duties(53.0, first=99.5), 1e-9)
+    assert found["within"] == float("inf")
+
+
+def test_wake_figures_never_toggling_raises():
+    times = np.linspace(2e-9, 30e-9, 100)
+    with pytest.raises(BlockError, match="outside"):
+        blocks.wake_figures(times, np.full(100, 0.5), 1e-9)
