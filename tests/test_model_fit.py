@@ -241,3 +241,36 @@ def test_step_test_starts_at_the_step_and_settles(tmp_path):
 def test_step_params_reject_a_falling_oscillator(tmp_path):
     with pytest.raises(FitError, match="rise"):
         model_fit.step_params(tmp_path / "step.txt", 53, 0.33, -3.4e9, 25.0, STEP_VALUES, 200e-12)
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is needed for the model's step test")
+def test_loop_agreement_from_a_charge_sweep(tmp_path, monkeypatch):
+    import blocks
+    from test_blocks import SWEEP, pfd_pump
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("RECOLO_CORNER", "tt")
+
+    # the loop bench's charge sweep of seed 3, from an ideal PFD and a pump 10% strong on up
+    waves = pfd_pump(SWEEP, 132e-6, 120e-6, reset=35e-12)
+    (tmp_path / "pump").mkdir()
+    names = ["time"] + blocks.PULSE_PROBES
+    columns = [waves["time"], waves["ref_buf"], waves["fb"], waves["up"], waves["dn"],
+               np.zeros_like(waves["time"]), waves["i(vmeter)"]]
+    np.savetxt(tmp_path / "pump/pump_seed3.txt", np.column_stack(columns), header=" ".join(names), comments="")
+    pump = blocks.charge_figures(waves, 0.7, blocks.CYCLE_NS * 1e-9)
+
+    # a transistor response equal to the model's own, then one 20 ps off in one cycle
+    values = dict(STEP_VALUES, icp_n24=pump["gain"], pfd_offset=pump["offset"], pfd_reset=pump["reset"])
+    model_fit.step_params(tmp_path / "own.txt", 53, 0.33, 3.4e9, 25.0, values, 200e-12)
+    own = model_fit.step_response(tmp_path / "own.txt", 53, 0.33, 25.0, 60, tmp_path / "own")
+    found = model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, 3, own[:50], 200e-12)
+    assert found["agreement_pct"] < 0.01
+    shifted = own[:50].copy()
+    shifted[10] += 20e-12
+    assert model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, 3, shifted, 200e-12)["agreement_pct"] == \
+        pytest.approx(10.0, abs=0.01)
+    with pytest.raises(FitError, match="no seeded"):
+        model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, None, own[:50], 200e-12)
+    with pytest.raises(Exception):
+        model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, 4, own[:50], 200e-12)
