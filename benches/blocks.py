@@ -363,11 +363,12 @@ def pfd_pump(folder, vctrl=None, seeds=SEEDS, temp=None, n_mode=24, nominal=True
 
 
 # short sweeps for the model: fewer offsets, and the other N settled from the N = 24 state
-SHORT_SWEEP_PS = (-9, -3, 3, 9)
+SHORT_SWEEP_PS = (-8, 0, 8)
 
 
 def pump_modes(folder, vctrl=None, seeds=SEEDS, temp=None, offsets=SHORT_SWEEP_PS, modes=(16, 20)):
-    """Nominal and seeded sweeps at N = 24, then a nominal sweep at each other N.
+    """Nominal and seeded sweeps at N = 24, then a nominal sweep at each other N, from the
+    highest down, each servo settling from the last.
 
     Returns the results at N = 24 (nominal first) and {N: nominal result} for every N.
     """
@@ -376,8 +377,9 @@ def pump_modes(folder, vctrl=None, seeds=SEEDS, temp=None, offsets=SHORT_SWEEP_P
     results = [charge_sweep(folder, start, skew, vctrl, seed, temp, 24, offsets) for seed in [None, *seeds]]
     nominal = {24: results[0]}
     cells = pump_cells()
-    for n_mode in modes:
-        settled = settle_servo(folder, f"pump_n{n_mode}_settle", cells, vctrl, SEED_SETTLE_NS, start, temp, n_mode)
+    settled = start
+    for n_mode in sorted(modes, reverse=True):
+        settled = settle_servo(folder, f"pump_n{n_mode}_settle", cells, vctrl, SEED_SETTLE_NS, settled, temp, n_mode)
         nominal[n_mode] = charge_sweep(folder, settled, skew, vctrl, None, temp, n_mode, offsets,
                                        name=f"pump_nominal_n{n_mode}")
         say(f"pfd and pump at N = {n_mode}: gain {nominal[n_mode]['gain'] * 1e6:.1f} uA")
@@ -499,7 +501,7 @@ def _divider_run(folder, name, code, vctrl, n_mode, stop_ns, release_ns, temp):
     return _waves(folder, name, DIVIDER_PROBES), sim.cost(log)["analysis_s"]
 
 
-def divider_wake(folder, temp=None, modes=tuple(MODES), code=TOP_CODE, share=VMID_SHARE):
+def divider_wake(folder, temp=None, modes=tuple(MODES), code=TOP_CODE, share=VMID_SHARE, later=LATER_PERIODS):
     """Ring cycles from release to the first fb edge and in later fb periods, in each mode.
 
     A short run with the dividers held in reset finds the ring's edges, and each mode's run,
@@ -518,7 +520,7 @@ def divider_wake(folder, temp=None, modes=tuple(MODES), code=TOP_CODE, share=VMI
     release = float(ring[-2] + period / 4)
     results = {}
     for n_mode in modes:
-        stop = release * 1e9 + (LATER_PERIODS + 1.5) * n_mode * period * 1e9
+        stop = release * 1e9 + (later + 1.5) * n_mode * period * 1e9
         say(f"divider wake at N = {n_mode}: release at {release * 1e9:.4f} ns, {stop:.1f} ns run")
         waves, seconds = _divider_run(folder, f"divider_n{n_mode}", code, vctrl, n_mode, stop,
                                       release * 1e9 + EDGE_NS / 2, temp)
@@ -878,10 +880,11 @@ WAKE_CELLS = ["ring", "prescaler", "counter", "dcc_input", "dcc_chain", "outbuf"
               "dcc_ota", "bias"]
 DCC_RUN_NS = 30.0
 DCC_EQ_NS = 1.0
+DCC_STEP = "1p"
 DCC_PROBES = ["clk_p", "clk_n", "vcp", "vcn"]
 
 
-def corrector_body(code, vctrl, stop_ns, output):
+def corrector_body(code, vctrl, stop_ns, output, max_step=DCC_STEP):
     """Ring, dividers and corrector with the pins' 20 fF and the logic's inverter on fb, the
     corrector enabled from the start and dcc_eq held for DCC_EQ_NS after the ring starts."""
     bits = "\n".join(f"Vb{bit} b{bit}_n 0 DC {{vdd*{1 - ((code >> bit) & 1)}}}\n"
@@ -955,7 +958,7 @@ Cw_m6 m6 0 {{cwire}}
 .ic v(vcp)={{vdd}} v(vcn)=0
 
 .options method=trap
-.tran 1p {stop_ns:.3f}n 0 1p uic
+.tran 1p {stop_ns:.3f}n 0 {max_step} uic
 .control
 run
 {output}
@@ -1045,13 +1048,13 @@ def wake_figures(times, duties, released):
             "within": within, "toggling": float(begin - released)}
 
 
-def corrector_wake(folder, code, vctrl, temp=None, stop_ns=DCC_RUN_NS):
+def corrector_wake(folder, code, vctrl, temp=None, stop_ns=DCC_RUN_NS, max_step=DCC_STEP):
     """Duty at clk_p and clk_n and the common mode after the eq pulse, from vcp and vcn leaked
     to the rails."""
     vdd = sim.corner_value("vdd")
     cells = sim.netlist(WAKE_CELLS + KIT)
     say(f"corrector wake: code {code}, vctrl {vctrl:.4f} V, {stop_ns:.0f} ns")
-    body = corrector_body(code, vctrl, stop_ns, _wrdata("dcc_wake", DCC_PROBES))
+    body = corrector_body(code, vctrl, stop_ns, _wrdata("dcc_wake", DCC_PROBES), max_step)
     log = sim.run(_deck("Recolo corrector wake", cells, body, temp), folder, "dcc_wake")
     waves = _waves(folder, "dcc_wake", DCC_PROBES)
     released = (RING_ON_NS + DCC_EQ_NS + EDGE_NS) * 1e-9

@@ -172,7 +172,7 @@ def main(arguments):
         fitted_pump = model_fit.pump_fit(pump)
 
         # dividers from release in every mode
-        divider = blocks.divider_wake(folder / "divider")
+        divider = blocks.divider_wake(folder / "divider", later=1)
         for n, result in divider.items():
             if any(count != n for count in result["later"]):
                 raise BenchError(f"the divider counted {result['later']} ring cycles at N = {n}")

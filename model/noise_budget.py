@@ -693,14 +693,19 @@ def edge_times(data, vdd, chains=EDGE_CHAINS, after=ALIGNED[1] - 0.1e-9):
     return found
 
 
-def edge_noise_deck(nodes, levels, switching, vctrl):
+def edge_noise_deck(nodes, levels, switching, vctrl, sink=None):
     """refbuf, PFD and pump frozen at the moment each switching node crosses vdd/2.
 
     Every node of refbuf and the PFD is held at its level at that moment, so the noise
-    current into the switching node comes only from the devices on it.
+    current into the switching node comes only from the devices on it. The pump's sink gate,
+    if given, is held where the idle servo leaves it.
     """
     held = list(EDGE_NETS) + list(nodes)
     lines = ["Vdd vdd 0 dc {vdd} ac 1", f"Vctrl vctrl 0 {vctrl:.6f}"]
+    if sink is not None:
+        # With dn held half on, the servo's own loop had no operating point at tt (the op
+        # failed with every stepping method), so the sink gate is held as in the pump deck.
+        lines.append(f"Vsink xpump.sink 0 {sink:.6f}")
     lines += pump_controls(PUMP_AT_N24)
     lines += ["Xrefbuf ref ref_buf vdd 0 refbuf", "Xpfd ref_buf fb up upb dn dnb vdd 0 pfd"]
     lines += pump_block()
@@ -877,7 +882,8 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     found = sim.measures(log)
     if "sink_gate" not in found:
         raise NoiseError("the idle pump run printed no sink gate level")
-    sim.run(sim.deck("pump noise", pump_noise_deck(vctrl, found["sink_gate"]), PUMP_CELLS), folder, "pump_noise")
+    sink = found["sink_gate"]
+    sim.run(sim.deck("pump noise", pump_noise_deck(vctrl, sink), PUMP_CELLS), folder, "pump_noise")
     nodes = internal_nodes(sim.netlist(PUMP_CELLS))
     sim.run(sim.deck("PFD reset pulse", reset_deck(vctrl, nodes), PUMP_CELLS), folder, "reset")
     data = sim.read_wrdata(folder / "reset.txt")
@@ -890,7 +896,7 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     levels = {node: {other: float(np.interp(crossing[node], data["time"], data[f"v({other})"]))
                      for other in EDGE_NETS + tuple(nodes)} for node in switching}
     say(f"{corner}: edge noise at {len(switching)} switching nodes of refbuf and the PFD")
-    log = sim.run(sim.deck("edge noise", edge_noise_deck(nodes, levels, switching, vctrl), PUMP_CELLS),
+    log = sim.run(sim.deck("edge noise", edge_noise_deck(nodes, levels, switching, vctrl, sink), PUMP_CELLS),
                   folder, "edge_noise")
     found = sim.measures(log)
     edges_x = np.zeros(f.shape)

@@ -51,6 +51,10 @@ Both filter nodes start at 0 V, or at the voltage given by `+vc1_start=V`. `temp
 
 The trace has one line for each PFD pair whose phase error has moved 0.1 ps, or vctrl 1 mV, since the last line, or where the code, lock or lol has changed. Each line gives the time in ns, the phase error in ps, vctrl in mV, the code, lock, lol and both duties. A four-million-cycle ramp gives about 2000 lines.
 
+## Phase step
+
+`step_tb` drives `recolo_analog` alone with its controls held as in the loop bench's settling run (N = 24, pump on, preset open, corrector held). It starts from `+vc1_start`, with `+start_running` setting the bias, ring and pump on from time 0, at the band `+code` and temperature `+temp`. The dividers are released at the first reference edge, which the PFD does not see, so the first PFD pair is the step set by `div_first_n24`. It prints one line `step INDEX TIME_NS ERROR_PS` for each of `+cycles` pairs. The loop bench writes its parameter file with `model_fit.step_params`, from the settling run's fitted oscillator (code, vctrl and gain), the worst seed's pump as its own charge sweep gives it, and the corner's filter, and compares the two responses cycle by cycle (`agreement_pct`).
+
 ## Speed
 
 Measured with `python3 model/run.py tests/cases/model_tt.txt ramp`, one core each. Both simulators gave the same figures and the same 24,770,124 events (6.0 a reference cycle).
@@ -61,6 +65,23 @@ Measured with `python3 model/run.py tests/cases/model_tt.txt ramp`, one core eac
 | Icarus 13.0 | 1 s | 2345 s (39.1 min) | 568 us |
 
 The model rows need the ramp, so the model bench should run the model in Verilator. Icarus serves the logic bench, whose cases are short and whose reset test needs four-state logic.
+
+## Model bench
+
+`benches/model.py` (bench `model`) measures the blocks at the corner through signoff's header and netlist, writes `model_CORNER.txt` into its run folder, runs the model's tests in Verilator from one build, and prints the model rows. The measurements come from `benches/blocks.py`, which the loop bench also calls.
+
+| Parameter | Measurement |
+|---|---|
+| `vlo`, `vhi` | Window and bias with a reference through `refbuf`, vctrl stepped by 1 mV a reference cycle through each threshold. The trip point lies midway between the last sample that left the flag clear and the first that set it |
+| `vmid`, `r_ladder` | DC sweep of a ±10 uA test current into vctrl with the pump's preset closed: vctrl at zero current and the slope, which holds the ladder's Thevenin resistance and the preset switch |
+| Ring table | At 25 C, 12 codes at 0.27, 0.45 and 0.63 of vdd, one transient a point. log f is fitted over the code by a quartic and a step for each of the five low bits. At −40 and 125 C, 5 codes at the two outer points and two at the middle, all in one transient. The ratio to 25 C is a parabola over the code at each outer point, interpolated in log over vctrl and bent through the middle point of code 40. Codes 11 and 52 at 25 C, code 40 at the outer points and code 16 at the middle check the fit. The bench fails when any of them misses by more than 0.5% |
+| `icp_nN`, `pfd_offset`, `pfd_reset` | Charge against phase offset at −9, −3, 3 and 9 ps, at −40 and 125 C: nominal at every N and the four seeds at N = 24. Icp is the mean of the two ends' nominal gains. The offset and reset width are the seed run with the largest offset at either end |
+| `div_first_nN` | `blocks.divider_wake` at the top band and vmid: ring periods from release to the first fb edge. Every later fb period must count N |
+| `dcc_*` | Ring at the 6.0 GHz band with the corrector, vcp and vcn leaked to the rails, a 1 ns eq pulse, 30 ns at 1 ps steps. Each output's duty is fitted to first order from where both toggle between 30 and 70%. The model's start is the slower output's first duty, and `dcc_tau` puts the model inside 50 ±2% when that output is |
+| `r_filter`, `c1`, `c2` | `lpf` in the netlist at the corner's rscale and cscale |
+| `logic_delay` | Assumed, 50 ps |
+
+Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at every band that holds each N inside the measured trip points, at each table temperature. Icp there is each end's nominal value (their mean at 25 C), scaled back to rscale = 1 because R·Icp holds, and R and C are spread to ×0.8 and ×1.2 of their own values. Each seed's Icp ratio to the nominal at N = 24 is applied as well. The jitter comes from `model/noise_budget.py` at the 6.0 GHz band nearest vmid and is an estimate.
 
 ## Parameters of the logic bench
 
