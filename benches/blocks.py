@@ -880,7 +880,9 @@ WAKE_CELLS = ["ring", "prescaler", "counter", "dcc_input", "dcc_chain", "outbuf"
               "dcc_ota", "bias"]
 DCC_RUN_NS = 30.0
 DCC_EQ_NS = 1.0
-DCC_STEP = "1p"
+# At tt 2 ps steps gave the same final duties within 0.03% and the same time to 50 +-2%
+# within 0.05 ns as 1 ps steps, in half the time.
+DCC_STEP = "2p"
 DCC_PROBES = ["clk_p", "clk_n", "vcp", "vcn"]
 
 
