@@ -23,8 +23,8 @@ F_REF = 250e6
 F_OUT = 24 * F_REF
 END_TEMPS = (-40.0, 125.0)
 
-# The ring ran 13% faster at -40 C than at 25 C at tt, and slower at 125 C, so the ends'
-# segments are sized for a further 20%.
+# The ring ran 12 to 14% faster at -40 C than at 25 C at tt and 11 to 13% slower at 125 C,
+# so the ends' segments are sized for a further 20%.
 END_FLOOR = 0.8
 LOGIC_DELAY = 50e-12
 MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")

@@ -83,6 +83,22 @@ The model rows need the ramp, so the model bench should run the model in Verilat
 
 Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at every band that holds each N inside the measured trip points, at each table temperature. Icp there is each end's nominal value (their mean at 25 C), scaled back to rscale = 1 because R·Icp holds, and R and C are spread to ×0.8 and ×1.2 of their own values. Each seed's Icp ratio to the nominal at N = 24 is applied as well. The jitter comes from `model/noise_budget.py` at the 6.0 GHz band nearest vmid and is an estimate.
 
+### Results
+
+Made by `signoff sim signoff/recolo.toml model --corner tt` at commit 5492523, on the schematic blocks, with the model in Verilator. The rows are model figures fitted to schematic runs, and the jitter is an estimate.
+
+| Row | tt | Limit |
+|---|---|---|
+| `lock_n16`, `lock_n20`, `lock_n24` | 1, 1, 1 (lock flag 14.7 us after reset) | 1 |
+| `bw_min_mhz` | 4.27 (125 C, N = 16, Kvco 1.20 GHz/V) | 5 or more |
+| `bw_max_mhz` | 21.35 (−40 C, N = 24) | 25 or less |
+| `pm_min_deg` | 48.2 (125 C, N = 16) | 50 or more |
+| `jitter_ps` | 0.787 (ring 75%, filter resistor 15%, pump 5%) | 4 or less |
+| `relock_ns` | 2604 (high end of the window, 25 C warmer) | 1500 or less |
+| `ramp_lol_count`, `ramp_settle_ns` | 0, 364 (14 band steps) | 0, 1000 or less |
+
+The fitted ring moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns. The fitted values at tt were: window trips 210.5 and 419.5 mV, vmid 315.0 mV, r_ladder 3.14 kohm, Icp 86.6, 107.7 and 128.8 uA, pfd_offset −3.19 ps (seed 2, 125 C) with a 34.5 ps reset, div_first 16.11, 20.11 and 24.10, and the corrector inside 50 ±2% 27.1 ns after the eq pulse (final duties 48.96% and 50.84%, common mode 343 mV). The bench took 16.7 CPU minutes.
+
 ## Parameters of the logic bench
 
 `tests/cases/model_tt.txt` is written by `python3 model/bench_parameters.py` from the ring tuning table `doc/ring_tuning_tt.txt` (schematic, tt, 25 C, `benches/ring_tuning.py curves`). The model bench will write fitted files at every corner. The values below that are not measured are assumed.
