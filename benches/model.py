@@ -27,6 +27,10 @@ END_TEMPS = (-40.0, 125.0)
 # so the ends' segments are sized for a further 20%.
 END_FLOOR = 0.8
 LOGIC_DELAY = 50e-12
+
+# The pump's other N are swept at the hot end only, where its headroom is least, and the cold
+# end takes their ratio to N = 24 from there, which saves a minute a corner.
+MODES_TEMP = 125.0
 MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")
 NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "reference")
 
@@ -168,7 +172,9 @@ def main(arguments):
         # PFD and pump at both temperature ends
         print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "
               f"{sigma * 1e3:.0f} mV on every device")
-        pump = {end: blocks.pump_modes(folder / f"pump_{end:g}", temp=end) for end in END_TEMPS}
+        pump = {end: blocks.pump_modes(folder / f"pump_{end:g}", temp=end,
+                                       modes=(16, 20) if end == MODES_TEMP else ()) for end in END_TEMPS}
+        model_fit.scale_modes(pump, MODES_TEMP)
         fitted_pump = model_fit.pump_fit(pump)
 
         # dividers from release in every mode
@@ -198,7 +204,8 @@ def main(arguments):
             "vhi": "window trip point, hi set above it",
             "r_filter": "lpf R1 at the corner's rscale", "c1": "lpf C1 at the corner's cscale",
             "c2": "lpf C2 at the corner's cscale", "r_ladder": "preset resistance from vctrl, ladder and switch",
-            "icp_n16": "nominal pump gain, mean of -40 and 125 C", "icp_n20": "the same at N = 20",
+            "icp_n16": "nominal pump gain, mean of -40 and 125 C (-40 C from the 125 C ratio to N = 24)",
+            "icp_n20": "the same at N = 20",
             "icp_n24": "the same at N = 24",
             "pfd_offset": f"worst seed ({fitted_pump['worst_seed']}, {fitted_pump['worst_temp']:g} C) zero-charge offset",
             "pfd_reset": "the same run's reset pulse",

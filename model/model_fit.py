@@ -201,6 +201,24 @@ def pump_fit(ends):
             "worst_temp": temp, "seed_ratios": ratios}
 
 
+def scale_modes(ends, source):
+    """Fill in the nominal sweeps that an end lacks, from its own N = 24 and the source end's
+    ratio of each N to N = 24. The filled entries carry derived = True."""
+    if source not in ends:
+        raise FitError(f"no pump sweeps at {source:g} C to take the ratios from")
+    reference = ends[source][1]
+    if 24 not in reference:
+        raise FitError(f"no sweep at N = 24 at {source:g} C")
+    for temp, (_, nominal) in ends.items():
+        if 24 not in nominal:
+            raise FitError(f"no sweep at N = 24 at {temp:g} C")
+        for n, result in reference.items():
+            if n not in nominal:
+                nominal[n] = dict(result, gain=nominal[24]["gain"] * result["gain"] / reference[24]["gain"],
+                                  derived=True)
+    return ends
+
+
 # parameter file
 
 def filter_from_netlist(text, folder):

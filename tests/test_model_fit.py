@@ -140,6 +140,26 @@ def test_pump_fit_worst_seed_in_both_orders(cold, hot, expected):
     assert model_fit.pump_fit(pump_ends(cold, hot))["pfd_offset"] == expected
 
 
+def test_scale_modes_known_answer():
+    fitted = pump_ends([0, 0, 0, 0], [0, 0, 0, 0])
+    del fitted[-40.0][1][16]
+    del fitted[-40.0][1][20]
+    fitted[-40.0][1][24] = sweep(None, 0, 110e-6)
+    model_fit.scale_modes(fitted, 125.0)
+    assert fitted[-40.0][1][16]["gain"] == pytest.approx(110e-6 * 84 / 126, rel=1e-12)
+    assert fitted[-40.0][1][20]["gain"] == pytest.approx(110e-6 * 104 / 126, rel=1e-12)
+    assert fitted[-40.0][1][16]["derived"] and "derived" not in fitted[125.0][1][16]
+
+
+def test_scale_modes_missing_input_raises():
+    fitted = pump_ends([0, 0, 0, 0], [0, 0, 0, 0])
+    with pytest.raises(FitError, match="ratios"):
+        model_fit.scale_modes(fitted, 25.0)
+    del fitted[-40.0][1][24]
+    with pytest.raises(FitError, match="N = 24 at -40"):
+        model_fit.scale_modes(fitted, 125.0)
+
+
 def test_pump_fit_offset_beyond_reset_raises():
     with pytest.raises(FitError, match="reset pulse"):
         model_fit.pump_fit(pump_ends([40e-12, 0, 0, 0], [0, 0, 0, 0]))
