@@ -104,7 +104,7 @@ def linear_loop(table, volts, vdd, window, icp_ends, icp_mean, ratios, filter_, 
             holds = loop_gain.holds(found_table, n * F_REF, shares)
             if not holds:
                 raise BenchError(f"no band holds {n * F_REF / 1e9:g} GHz at {temp:g} C")
-            # Icp is measured at the corner's rscale; R*Icp holds, so scale it back to rscale = 1
+            # Icp is measured at the corner's rscale, and R*Icp holds, so it is scaled back to rscale = 1.
             responses = [item for hold in holds for ratio in [1.0, *ratios]
                          for item in loop_gain.extremes(current[n] * rscale * ratio, hold.kvco, n, r, c1, c2)]
             rows.append({"temp": temp, "n": n, "codes": [hold.code for hold in holds],
@@ -159,17 +159,17 @@ def main(arguments):
     say(f"corner {corner}, vdd {vdd:g} V, {temp:g} C, rscale {rscale:g}, cscale {cscale:g}")
 
     try:
-        # window and ladder
+        # measure the window and ladder
         window = blocks.window_trips(folder / "window")
 
-        # ring at three temperatures
+        # fit the ring at three temperatures
         volts, table, residuals = measure_ring(folder, vdd, window)
         for name, value in residuals.items():
             figures[f"ring_fit_residual_{name.replace('-', 'm')}_pct"] = value * 100
         print(f"model: ring table fitted from {len(model_fit.FIT_CODES)} codes at 25 C and "
               f"{len(model_fit.END_FIT_CODES)} at each end, checked at codes the fit did not use")
 
-        # PFD and pump at both temperature ends
+        # sweep the PFD and pump at both temperature ends
         print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "
               f"{sigma * 1e3:.0f} mV on every device")
         pump = {end: blocks.pump_modes(folder / f"pump_{end:g}", temp=end,
@@ -177,18 +177,18 @@ def main(arguments):
         model_fit.scale_modes(pump, MODES_TEMP)
         fitted_pump = model_fit.pump_fit(pump)
 
-        # dividers from release in every mode
+        # release the dividers in every mode
         divider = blocks.divider_wake(folder / "divider", later=1)
         for n, result in divider.items():
             if any(count != n for count in result["later"]):
                 raise BenchError(f"the divider counted {result['later']} ring cycles at N = {n}")
 
-        # corrector wake at the 6.0 GHz band
+        # wake the corrector at the 6.0 GHz band
         hold = band_at(table, volts, temp, vdd, window)
         wake = blocks.corrector_wake(folder / "corrector", hold.code, hold.vctrl)
         corrector = corrector_fit(wake)
 
-        # fitted parameter file
+        # write the fitted parameter file
         filter_ = model_fit.filter_from_netlist(sim.netlist(["lpf"]), folder)
         values = {
             "vdd": vdd, "f_ref": F_REF, "vlo": window["vlo_trip"], "vmid": window["vctrl_preset"],
@@ -239,12 +239,12 @@ def main(arguments):
             figures[f"ring_code0_{end:g}c_ghz".replace("-", "m")] = f_lo / 1e9
             figures[f"ring_code63_{end:g}c_ghz".replace("-", "m")] = f_hi / 1e9
 
-        # the model's tests, from one build
+        # run the model's tests from one build
         for test in MODEL_TESTS:
             found, _ = model_run.run(params, test, args.simulator, folder / "build", timeout=1800)
             figures.update({name: value for name, value in found.items()})
 
-        # linear loop over bands, temperatures, R and C, and Icp
+        # spread the linear loop over bands, temperatures, R and C, and Icp
         icp_ends = {end: {n: result["gain"] for n, result in pump[end][1].items()} for end in END_TEMPS}
         rows = linear_loop(table, volts, vdd, window, icp_ends, fitted_pump["icp"], fitted_pump["seed_ratios"],
                            filter_, rscale)
@@ -256,7 +256,7 @@ def main(arguments):
         figures["bw_max_mhz"] = max(row["bw"][1] for row in rows) / 1e6
         figures["pm_min_deg"] = min(row["pm"] for row in rows)
 
-        # noise budget at the 6.0 GHz band
+        # estimate the noise at the 6.0 GHz band
         budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
         print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
               f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")
