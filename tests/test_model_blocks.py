@@ -190,3 +190,44 @@ def test_wake_figures_never_toggling_raises():
     times = np.linspace(2e-9, 30e-9, 100)
     with pytest.raises(BlockError, match="outside"):
         blocks.wake_figures(times, np.full(100, 0.5), 1e-9)
+
+
+# ring runs
+
+class FakeRing:
+    """Stands in for ring_tuning.Simulator: a frequency from the code and vctrl, and a record
+    of the order in which each run stepped its points."""
+    runs = []
+
+    def __init__(self, folder, temp=None, **options):
+        self.temp = temp
+
+    def __call__(self, points, floors=None):
+        FakeRing.runs.append((list(points), list(floors or [])))
+        return [2e9 * 1.02 ** code * (1 + value) for code, value in points]
+
+
+def test_ring_runs_step_codes_in_rising_order(monkeypatch):
+    import ring_tuning
+    monkeypatch.setattr(ring_tuning, "Simulator", FakeRing)
+    FakeRing.runs = []
+    codes = [0, 63, 11, 32]
+    result, floors = blocks.ring_runs("unused", codes, [0.2, 0.4], temp=25.0)
+    assert FakeRing.runs[0][0] == [(code, 0.2) for code in blocks.RING_PROBE_CODES]
+    assert [code for code, _ in FakeRing.runs[1][0]] == [0, 11, 32, 63]
+    assert [floor for floor in FakeRing.runs[1][1]] == [floors[0], floors[2], floors[3], floors[1]]
+    for value in (0.2, 0.4):
+        assert result[value] == pytest.approx([2e9 * 1.02 ** code * (1 + value) for code in codes], rel=1e-12)
+
+
+def test_edge_noise_deck_holds_the_sink_gate_when_given():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import noise_budget
+    nodes = ["xpfd.up_latch"]
+    switching = ["xpfd.up_latch"]
+    levels = {"xpfd.up_latch": {name: 0.35 for name in noise_budget.EDGE_NETS + tuple(nodes)}}
+    held = noise_budget.edge_noise_deck(nodes, levels, switching, 0.3, sink=0.291)
+    assert "Vsink xpump.sink 0 0.291000" in held
+    assert "Vsink" not in noise_budget.edge_noise_deck(nodes, levels, switching, 0.3)
