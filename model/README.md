@@ -99,6 +99,8 @@ Made by `signoff sim signoff/recolo.toml model --corner tt` at commit 5492523, o
 
 The fitted ring moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns. The fitted values at tt were: window trips 210.5 and 419.5 mV, vmid 315.0 mV, r_ladder 3.14 kohm, Icp 86.6, 107.7 and 128.8 uA, pfd_offset −3.19 ps (seed 2, 125 C) with a 34.5 ps reset, div_first 16.11, 20.11 and 24.10, and the corrector inside 50 ±2% 27.1 ns after the eq pulse (final duties 48.96% and 50.84%, common mode 343 mV). The bench took 16.7 CPU minutes.
 
+The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at twice its value. On a patched copy of commit 5492523 the same command gave `bw_max_mhz` 39.10 at tt (−40 C, N = 24), so the bandwidth_high row fails, against 21.35 without the patch. The phase margin fell to 29.4 degrees and the relock to 3068 ns with it, while the lock rows still passed.
+
 ## Parameters of the logic bench
 
 `tests/cases/model_tt.txt` is written by `python3 model/bench_parameters.py` from the ring tuning table `doc/ring_tuning_tt.txt` (schematic, tt, 25 C, `benches/ring_tuning.py curves`). The model bench will write fitted files at every corner. The values below that are not measured are assumed.
