@@ -641,7 +641,8 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
 
 # ring table: every code is stepped inside one transient at each vctrl point
 RING_CYCLES = 2
-RING_SETTLE = 0.4e-9
+RING_SETTLE = 0.25e-9
+RING_SETTLE_CYCLES = 1.0
 RING_STEP = 2e-12
 RING_PROBE_CODES = (0, 31, 63)
 RING_FLOOR_SHARE = 0.75
@@ -666,10 +667,13 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
     """Frequency of each code at each vctrl, one transient per vctrl, as {vctrl: [Hz per code]}.
 
     Without floors a short run of RING_PROBE_CODES at the lowest vctrl sizes the segments.
-    The codes are stepped in rising order, because a long jump had not settled in 0.25 ns.
+    The codes are stepped in rising order, because a long jump had not settled in 0.25 ns, and
+    each settles for a cycle more, because at ss 125 C a step of 16 codes near 2 GHz had not
+    settled in 0.4 ns.
     """
     import ring_tuning
-    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP)
+    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP,
+                                  settle_cycles=RING_SETTLE_CYCLES)
     label = "corner temperature" if temp is None else f"{temp:g} C"
     if floors is None:
         say(f"ring at {label}: probe of codes {', '.join(map(str, RING_PROBE_CODES))} at {min(volts):.4f} V")
@@ -689,7 +693,8 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
 def ring_points(folder, points, temp=None, floors=None):
     """Frequency of each (code, vctrl) point, all in one transient, in the order given."""
     import ring_tuning
-    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP)
+    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP,
+                                  settle_cycles=RING_SETTLE_CYCLES)
     label = "corner temperature" if temp is None else f"{temp:g} C"
     say(f"ring at {label}: {len(points)} points")
     return probe(list(points), floors)

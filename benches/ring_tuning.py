@@ -41,11 +41,12 @@ def slowest(code):
     return SLOWEST_TOP / (1 + WIDEST_STEP * (CODES - 1 - code))
 
 
-def schedule(points, floors=None, cycles=CYCLES, settle=SETTLE):
+def schedule(points, floors=None, cycles=CYCLES, settle=SETTLE, settle_cycles=0.0):
     """Start, measurement start and end of each point's segment.
 
     floors, if given, holds a frequency known to lie below each point's own, which
-    shortens the segments that slowest() would size for the slowest corner.
+    shortens the segments that slowest() would size for the slowest corner. settle_cycles
+    adds that many cycles of the floor to each point's settling.
     """
     floors = floors or [None] * len(points)
     if len(floors) != len(points):
@@ -54,7 +55,7 @@ def schedule(points, floors=None, cycles=CYCLES, settle=SETTLE):
     time = 0.0
     for index, ((code, _), floor) in enumerate(zip(points, floors)):
         begin = time
-        measure_from = begin + settle + (START if index == 0 else 0.0)
+        measure_from = begin + settle + settle_cycles / (floor or slowest(code)) + (START if index == 0 else 0.0)
         end = measure_from + 1.2 * cycles / (floor or slowest(code))
         segments.append((begin, measure_from, end))
         time = end
@@ -69,12 +70,12 @@ def pwl(levels, segments):
     return "pwl(" + " ".join(values) + ")"
 
 
-def build(points, floors=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP):
+def build(points, floors=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP, settle_cycles=0.0):
     """Deck body for one transient through every (code, vctrl) point."""
     for code, _ in points:
         if not 0 <= code < CODES:
             raise TuningError(f"no band code {code}")
-    segments = schedule(points, floors, cycles, settle)
+    segments = schedule(points, floors, cycles, settle, settle_cycles)
     stop = segments[-1][2]
     # The supply ramps up from zero with no operating point, because the
     # operating point of this deck fails to converge with the ff cards at -40 C.
@@ -158,17 +159,18 @@ class Simulator:
     folder's .spiceinit. A ring file, if given, stands in for spice/ring.sp.
     """
 
-    def __init__(self, folder, temp=None, ring=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP):
+    def __init__(self, folder, temp=None, ring=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP, settle_cycles=0.0):
         self.folder = Path(folder)
         self.temp = temp
         self.ring = ring
         self.cycles = cycles
         self.settle = settle
         self.max_step = max_step
+        self.settle_cycles = settle_cycles
         self.runs = 0
 
     def __call__(self, points, floors=None):
-        body, segments = build(points, floors, self.cycles, self.settle, self.max_step)
+        body, segments = build(points, floors, self.cycles, self.settle, self.max_step, self.settle_cycles)
         text = sim.deck("ring tuning", body, CELLS, self.temp)
         if self.ring:
             text = with_ring(text, self.ring)
