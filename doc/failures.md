@@ -85,6 +85,10 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | Model: the test named on the command line did not run in Icarus | Icarus compares strings in a case statement wrongly | Tests and cases are chosen by if |
 | Model: the two-way ramp is too slow for CI in Icarus | Icarus spends about 90 us on each event's arithmetic | Moving the trajectory's origin instead of re-deriving it made Icarus 1.7 times faster; the model rows run in Verilator |
 | Logic bench: with the ring made 50% faster the fallback case locked again instead of searching | Below vlo the model continues each tuning curve with its end slope, so vctrl near 0 V reached the target after four drift steps | The case makes the ring 80% faster, beyond what drift can follow within eight windows |
+| Model bench: a ring table run stopped with the period still moving by 2% (tt) | The check codes were stepped after code 63, and a jump of 52 codes had not settled 0.25 ns later | Codes are stepped in rising order, with 0.4 ns to settle |
+| Model bench: the 125 C ring run at ss stopped with the period still moving by 1% after a step from code 16 to 32 near 2.1 GHz | 0.4 ns is less than a cycle there | Each point settles for 0.25 ns and one cycle of its floor frequency |
+| Model bench: the 125 C ring run ran out of its segment at code 63 (tt) | Segments were sized from 75% of the 25 C frequency, but the ring runs 11 to 13% slower at 125 C than at 25 C, and 12 to 14% faster at −40 C | The end runs size their segments for 60% of the 25 C frequency |
+| Model bench: the first-order fit of the corrector's wake gave starting duties of −66% and 168% (tt) | Both outputs stop toggling for about 12.6 ns after the eq pulse from leaked vcp and vcn, so the settling is not first order from the pulse | The fit starts where both duties lie between 30 and 70%, and the model's time constant puts it inside 50 ±2% when the slower output is, 27.0 ns after the pulse at tt |
 
 ## Noise budget
 
@@ -127,3 +131,4 @@ Each row names the corner of the run where the failure was met. The corrector be
 | From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns is 36.8 ns at ss against 19 to 21 ns at tt (open, see the pending list) |
 | The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.0 to 51.3% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
 | The unit current reaching the corrector pump fell by 4.0%, 7.7% and 2.4% at tt, ss and ff once ibd was switched (DC operating point of the bias and pump) | The 2-fin lvt switch in series with the diode dropped 86 mV at tt and 104 mV at ss, and the bias's degenerated sink ran short of headroom | An 8-fin slvt switch drops about 20 mV, and the current is within 0.8% of the unswitched diode's at every corner |
+| The edge noise deck's operating point failed at tt with the PFD frozen where dn crosses vdd/2, with every stepping method | With dn half on, the servo's own loop through the replica has no operating point | The sink gate is held at its idle level there too. The other seven edges gave the same currents as before |
