@@ -105,11 +105,11 @@ Each row names the corner of the run where the failure was met. The corrector be
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Standby supply power 0.276 mW at tt against 0.15 mW, of which dcc_filter 176 uW and dcc_pump 14 uW (loop bench) | dcc_eq, held through standby, ran the 1k/1k equaliser, and the bias's ibd sink kept drawing its unit current through the pump's diode | A switch in series with the pump's diode opens while en is low. The filter gains an en port: a 2 Mohm divider holds vcp and vcn through standby, and the 1k/1k divider and the PMOS ties act only while eq and en are both high (the wake pulse). The corrector and bias draw 96.8 uA in standby at tt, 96.4 uA of it the bias (corrector bench, 6 GHz, 35% input), so the corrector's own share is about 0.5 uA |
+| Standby supply power 0.276 mW at tt against 0.15 mW, of which dcc_filter 176 uW and dcc_pump 14 uW (loop bench) | dcc_eq, held through standby, ran the 1k/1k equaliser, and the bias's ibd sink kept drawing its unit current through the pump's diode | A switch in series with the pump's diode opens while en is low. The filter gains an en port: a 2 Mohm divider holds vcp and vcn through standby, and the 1k/1k divider and the PMOS ties act only while eq and en are both high (the wake pulse). The corrector and bias draw 96.85 uA in standby at tt, 96.35 uA of it the bias, so the corrector's own share is 0.50 uA (0.35 uW); at ss 125 C it is 2.5 uA of leakage (corrector bench) |
 | Final duty 0.17% off a 0.5 ps run at a 5 ps maximum step, and 0.43% off at 10 ps (tt, 6 GHz, 35% input, seed 1) | The steering switches' charge is integrated coarsely at large steps, and the edges are interpolated between far points | 2 ps maximum step in every corrector run, within 0.01% of the 0.5 ps run; 3 ps was 0.04% off |
 | "Timestep too small" on a kit inverter's internal node at ff, in the 100 ps supply ramp and in a wake run at a 5 ps step | Stiff internal nodes of the extracted kit cells | The supplies ramp over 1 ns, every node carries a 1 Tohm shunt (rshunt), and every run takes 2 ps steps |
 | Both presets of a seed agreed within 0.03% while both still drifted by about 0.02% a nanosecond (ff, 4 GHz, 65% input) | The presets lay on both sides of balance in vcp - vcn only. They shared one common mode, whose slow loop moved both duties alike through the amplifier's common-mode gain | The presets also lie 3 mV to each side of the estimated common mode, so a common-mode drift shows up as a difference between them |
 | Two presets 1 mV apart took 16 to 24 ns to agree within 0.2% at tt | The duty loop settled with a time constant near 5 ns | The filter's capacitors halved again (C1 250 fF, Cmiller 0.75 pF with Rzero 4 kohm, which keeps the zero), giving about 3 ns. Bypass capacitors of 100 fF and 60 fF on vcon slowed the loop again (seed 2 at ff, 4 GHz, 65% input drifted 0.3% over 12 ns) and were not kept, since the halved filter showed no period-three pattern there without them (cycle-to-cycle spread under 0.1% in the final window) |
-| From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns is 36.8 ns at ss against 19 to 21 ns at tt (open, see the pending list) |
-| The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.0 to 51.3% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
+| From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns reaches 38.2 ns at ss against 19 to 23 ns at tt (open, see the pending list) |
+| The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.14 to 51.21% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
 | The unit current reaching the corrector pump fell by 4.0%, 7.7% and 2.4% at tt, ss and ff once ibd was switched (DC operating point of the bias and pump) | The 2-fin lvt switch in series with the diode dropped 86 mV at tt and 104 mV at ss, and the bias's degenerated sink ran short of headroom | An 8-fin slvt switch drops about 20 mV, and the current is within 0.8% of the unswitched diode's at every corner |
