@@ -51,7 +51,7 @@ RUN_NS = 8.0
 EXTENSIONS = 6
 AGREE_PCT = 0.2
 SETTLE_BAND_PCT = 0.5
-SETTLE_SKIP_NS = 1.0
+SETTLE_SKIP_NS = 3.0
 FINAL_NS = 2.0
 
 # wake from leaked nodes
@@ -381,25 +381,35 @@ def ota_offset(folder, cells, vcn, vcon, vdd, name):
     """vcp - vcn at which the amplifier gives vcon with both inputs near vcn.
 
     A DC sweep of the amplifier alone with ideal inputs, used only to place the presets of
-    each seed near its balance.
+    each seed near its balance. The sweep runs outward from vcp = vcn in two halves, because
+    one started at the low end converged to a meaningless point for seed 1 at ss.
     """
+    step = OTA_SPAN / 400
     body = f"""
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vvcn vcn 0 {vcn:.6f}
 Vvcp vcp 0 {vcn:.6f}
 Xota vcp vcn en vcon vdd 0 dcc_ota
-.dc Vvcp {vcn - OTA_SPAN:.6f} {vcn + OTA_SPAN:.6f} {OTA_SPAN / 400:.6g}
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(vcon)
+dc Vvcp {vcn:.6f} {vcn - OTA_SPAN:.6f} {-step:.6g}
+wrdata {name}_down.txt v(vcon)
+dc Vvcp {vcn:.6f} {vcn + OTA_SPAN:.6f} {step:.6g}
+wrdata {name}_up.txt v(vcon)
 .endc
 """
-    sim.run("\n".join([f"* Amplifier offset", sim.header(), cells, body, ".end\n"]), folder, name)
-    data = sim.read_wrdata(Path(folder) / f"{name}.txt")
-    sweep, out = list(data.values())
+    sim.run("\n".join(["* Amplifier offset", sim.header(), cells, body, ".end\n"]), folder, name)
+    halves = []
+    for half in ("down", "up"):
+        data = sim.read_wrdata(Path(folder) / f"{name}_{half}.txt")
+        halves.append(list(data.values()))
+    sweep = np.concatenate([halves[0][0][::-1], halves[1][0][1:]])
+    out = np.concatenate([halves[0][1][::-1], halves[1][1][1:]])
+    if np.any(np.diff(sweep) <= 0) or np.any(out < -0.1 * vdd) or np.any(out > 1.1 * vdd):
+        raise CorrectorError(f"{name}: the amplifier's sweep is not a rising input with outputs "
+                             f"between the rails")
     if not (out[0] < vcon < out[-1]) or np.any(np.diff(out) < 0):
         raise CorrectorError(f"{name}: the amplifier does not reach {vcon:.3f} V within "
                              f"{OTA_SPAN * 1e3:.0f} mV")

@@ -226,11 +226,18 @@ def test_wake_settling_unsettled_is_nan():
 
 
 def fake_sweep(monkeypatch, columns):
-    """sim.run stands in by writing the sweep that a DC run would have written."""
+    """sim.run stands in by writing the sweep that a DC run would have written, whole for the
+    pump and in two halves from the middle for the amplifier."""
+    def write(path, names, rows):
+        np.savetxt(path, rows, header=" ".join(names), comments="")
+
     def run(text, folder, name):
-        names = " ".join(columns)
+        names = list(columns)
         rows = np.column_stack(list(columns.values()))
-        np.savetxt(Path(folder) / f"{name}.txt", rows, header=names, comments="")
+        write(Path(folder) / f"{name}.txt", names, rows)
+        middle = rows.shape[0] // 2
+        write(Path(folder) / f"{name}_down.txt", names, rows[middle::-1])
+        write(Path(folder) / f"{name}_up.txt", names, rows[middle:])
         return ""
     monkeypatch.setattr(corrector.sim, "run", run)
     monkeypatch.setattr(corrector.sim, "header", lambda temp=None: "* header\n")
@@ -247,9 +254,12 @@ def test_ota_offset_of_a_known_transfer(tmp_path, monkeypatch):
 
 
 def test_ota_offset_out_of_reach_fails(tmp_path, monkeypatch):
-    print("an amplifier that never reaches the target fails")
+    print("an amplifier that never reaches the target, or a meaningless sweep, fails")
     sweep = np.linspace(0.28, 0.40, 401)
     fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": np.full(sweep.size, 0.7)})
+    with pytest.raises(CorrectorError):
+        corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": -1e17 + sweep})
     with pytest.raises(CorrectorError):
         corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
 
