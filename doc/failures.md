@@ -113,3 +113,5 @@ Each row names the corner of the run where the failure was met. The corrector be
 | From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns reaches 38.2 ns at ss against 19 to 23 ns at tt (open, see the pending list) |
 | The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.14 to 51.21% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
 | The unit current reaching the corrector pump fell by 4.0%, 7.7% and 2.4% at tt, ss and ff once ibd was switched (DC operating point of the bias and pump) | The 2-fin lvt switch in series with the diode dropped 86 mV at tt and 104 mV at ss, and the bias's degenerated sink ran short of headroom | An 8-fin slvt switch drops about 20 mV, and the current is within 0.8% of the unswitched diode's at every corner |
+| The bench stopped at ss, 4 GHz, 75% input: the amplifier's DC sweep for seed 1 gave vcon near -1e17 V at every point | The sweep started 120 mV below the balanced input, where the operating point converged to a meaningless solution, and each later point continued from it | The sweep runs outward from vcp = vcn in two halves, and a sweep with outputs outside the rails fails |
+| The bench stopped at ff, 4 GHz, 75% input, on a cycle 500 ps long 1.2 ns into a seed's run | The preset moves vcp and vcn away from the state the rest of the circuit started in, and the input stage swallowed a narrow pulse while vcon moved | Cycles in the first 3 ns of a run are exempt from the regularity check; later cycles are held to 20% of the median period |
