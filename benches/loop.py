@@ -36,7 +36,9 @@ RING_NS = 0.3
 EQUALISE_NS = 1.0
 DIVIDER_NS = 3.0
 FITTED_REFERENCE_NS = 1.0
-SETTLE_NS = 450.0
+# At ss the phase error still fell by 0.6 ps in the last 40 ns of a 450 ns run, with a time
+# constant near 100 ns, which biased the static error by 1.2 ps.
+SETTLE_NS = 600.0
 
 # The start-up run starts the pump's sink gate where the worst seed's servo settled in its
 # block run, so it only waits for the servo's amplifier to rejoin, 28 ns after pump_en at tt
