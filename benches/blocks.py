@@ -706,7 +706,7 @@ def pfd_wake(folder, vctrl=None, temp=None, n_mode=24, delay=None):
     """PFD and pump through the dividers' release, en raised delay reference cycles later.
 
     Returns the up pulse held through standby, the longest pulse part after en rose, the net
-    charge into vctrl in each cycle after en rose, and the same for a lone pulse of lag_ps.
+    charge into vctrl in each cycle after en rose and vctrl's change from en's rise to the end.
     """
     vdd = sim.corner_value("vdd")
     vctrl = 0.45 * vdd if vctrl is None else vctrl
