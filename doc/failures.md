@@ -113,3 +113,4 @@ Figures here are from `signoff sim signoff/recolo.toml loop --corner tt` and `be
 | Pump: the first up pulse after wake was 12% weak at tt and 32% at ss | In standby a pull-up held ibn at vdd, and the bias's 20 uA then took 5 to 10 ns to bring ibn and the cells' gates back | Switches above the cells' degeneration resistors open the source cells in standby, and ibn stays biased because the bias current runs through the diode instead of the pull-up. An always-on copy in the diode's path keeps the mirror matched, each switch at 1.25 uA a fin. `benches/blocks.py wake` (schematic): first up pulse -0.03%, -0.02% and -0.04% at tt, ss and ff, worst up pulse 0.03%, 0.02% and 0.06%. The switches take about 10 mV of the cells' headroom: source current 121.3 against 122.1 uA at tt and 90.5 against 91.4 uA at ss |
 | Block runs at ff: "timestep too small" on the reference driver's kit inverter 14 ps into the first servo settling run, once the source switched at its supply | en rose at the start of a 20 ps run, and the source cells' supply nodes recharge at once | en rises in a 2 ns run at 2 ps steps, and the servo settles from its end |
 | PFD at wake: with fb held high by the dividers' reset through standby, the first reference edge sets up and up stays set until the first fb edge after release, which would pump vctrl for several nanoseconds if the pump were enabled | The TSPC flops see no fb edge while the dividers are in reset | None needed in the circuit: the sequencer raises pump_en PUMP_DELAY = 2 reference cycles after div_rst falls, after the first fb edge has cleared up. `benches/blocks.py pfdwake` (PFD and pump with their loads, fb from a kit inverter as from the counter, released on a reference edge with its first rising edge one period later and 100 ps late, en raised 50 ps after the second reference edge, schematic): up held 12.1 ns with en low at tt, ss and ff, then no pulse longer than 132, 142 and 125 ps after en rose, and 12.1, 9.6 and 16.0 fC a cycle, the charge of a 100 ps lag |
+| Settling run at ss with the pump's servo started settled: static phase error 5.56 ps with a spread of 1.41 ps over the last 20 cycles of 450 ns | The step's tail decays with a time constant near 100 ns at ss, and it still fell by 0.6 ps in the last 40 ns. The old start, with a slewing servo, had hidden this behind a different transient | The settling run is 600 ns: 4.10 ps with a spread of 0.34 ps at ss |
