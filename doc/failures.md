@@ -105,12 +105,12 @@ Figures here are from `signoff sim signoff/recolo.toml loop --corner tt` and `be
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The loop bench took 51.5, 47.6 and 52.9 CPU minutes at tt, ss and ff against its 60-minute limit, and 39.0 at tt when rerun (settling run 17.9, ten-cycle run 8.1, start-up 3.3, probe 3.0, supply ramp 1.9, ring tuning 2.3, seeds 2.6) | Fixed 1 ps steps through the supply ramp and the ten-cycle run, a 150 ns start-up, a 20 ns probe run for one fb edge, and the idle corrector and unused control drivers carried through the 451 ns settling run | Each step prints its CPU minutes (`*_run_min`). The ramp runs 2 ns at 1 ps and 18 ns at 5 ps, the start-up 70 ns, the probe stops after the first fb edge and the buffer delay comes from the standby run, the settling run leaves out the corrector and the drivers of the ring's band bits, div_rst, dcc_en and dcc_eq, and the ten-cycle run takes 2 ps steps. 21.7 CPU minutes at tt (settling 8.1, ten-cycle 4.8, start-up 2.1, probe 1.1, ramp 0.7, tuning 2.0, seeds 2.2) |
+| The loop bench took 51.5, 47.6 and 52.9 CPU minutes at tt, ss and ff against its 60-minute limit, and 39.0 at tt when rerun (settling run 17.9, ten-cycle run 8.1, start-up 3.3, probe 3.0, supply ramp 1.9, ring tuning 2.3, seeds 2.6) | Fixed 1 ps steps through the supply ramp and the ten-cycle run, a 150 ns start-up, a 20 ns probe run for one fb edge, and the idle corrector and unused control drivers carried through the 451 ns settling run | Each step prints its CPU minutes (`*_run_min`). The ramp runs 2 ns at 1 ps and 18 ns at 5 ps, the start-up 70 ns, the probe stops after the first fb edge and the buffer delay comes from the standby run, the settling run leaves out the corrector and the drivers of the ring's band bits, div_rst, dcc_en and dcc_eq, and the ten-cycle run takes 2 ps steps. 20.6 CPU minutes at tt with the 600 ns settling run of the entry below (settling 10.0, ten-cycle 3.2, start-up 1.3, probe 1.2, ramp 0.7, standby 0.6, tuning 1.5, seeds 2.0) and 20.7 at ss |
 | The ten-cycle transistor run started with the pump's servo far from its operating point: sink gate at 165 mV against 295 mV at tt, replica node at 0.68 V | The start-up run began from the supply ramp, where the held sink gate sat at 0 V. The servo's amplifier rejoins 28 ns after pump_en and slews at 1.7 mV/ns, so 150 ns was not enough, and the source cells ran with almost no drain voltage | The start-up run starts the sink gate where the worst seed's servo settled in its own block run. The gate then moves less than 0.01 mV in the start-up run. In the ten-cycle run at tt the supply power rose from 1.131 to 1.192 mW, because the pump now draws its idle current, and the correction slope from 32 to 49 uV/ps |
 | Settling run at a 10 ps maximum step: "timestep too small" at node ref in the first 14 ps (trap and gear alike) | The 50 ohm reference node is very stiff | None; the settling run keeps 2 ps |
 | Settling run at 3 and 5 ps maximum steps: static phase error 2.79 and 2.60 ps, against 3.16 ps at 2 ps, from the same start state at tt | The pump's charge per pulse moves with the step. The charge sweep that picks the worst seed runs at 2 ps and gave 3.07 ps | The settling run keeps 2 ps steps |
 | Ten-cycle run at a 2 ps maximum step against 1 ps, from the same start state at tt | The ring's period moved by 0.02%, so fb's drift over ten cycles changed | Kept at 2 ps: count 240, power 1.131 mW and duties 49.56% and 50.21% agree within 0.1%, and only the correction's sign is judged (its slope read 38 against 32 uV/ps) |
 | Pump: the first up pulse after wake was 12% weak at tt and 32% at ss | In standby a pull-up held ibn at vdd, and the bias's 20 uA then took 5 to 10 ns to bring ibn and the cells' gates back | Switches above the cells' degeneration resistors open the source cells in standby, and ibn stays biased because the bias current runs through the diode instead of the pull-up. An always-on copy in the diode's path keeps the mirror matched, each switch at 1.25 uA a fin. `benches/blocks.py wake` (schematic): first up pulse -0.03%, -0.02% and -0.04% at tt, ss and ff, worst up pulse 0.03%, 0.02% and 0.06%. The switches take about 10 mV of the cells' headroom: source current 121.3 against 122.1 uA at tt and 90.5 against 91.4 uA at ss |
 | Block runs at ff: "timestep too small" on the reference driver's kit inverter 14 ps into the first servo settling run, once the source switched at its supply | en rose at the start of a 20 ps run, and the source cells' supply nodes recharge at once | en rises in a 2 ns run at 2 ps steps, and the servo settles from its end |
-| PFD at wake: with fb held high by the dividers' reset through standby, the first reference edge sets up and up stays set until the first fb edge after release, which would pump vctrl for several nanoseconds if the pump were enabled | The TSPC flops see no fb edge while the dividers are in reset | None needed in the circuit: the sequencer raises pump_en PUMP_DELAY = 2 reference cycles after div_rst falls, after the first fb edge has cleared up. `benches/blocks.py pfdwake` (PFD and pump with their loads, fb from a kit inverter as from the counter, released on a reference edge with its first rising edge one period later and 100 ps late, en raised 50 ps after the second reference edge, schematic): up held 12.1 ns with en low at tt, ss and ff, then no pulse longer than 132, 142 and 125 ps after en rose, and 12.1, 9.6 and 16.0 fC a cycle, the charge of a 100 ps lag |
+| PFD at wake: with fb held high by the dividers' reset through standby, the first reference edge sets up and up stays set until the first fb edge after release, which would pump vctrl for several nanoseconds if the pump were enabled | The TSPC flops see no fb edge while the dividers are in reset | None needed in the circuit: the sequencer raises pump_en PUMP_DELAY = 2 reference cycles after div_rst falls, after the first fb edge has cleared up. `benches/blocks.py pfdwake` (PFD and pump with their loads, fb from a kit inverter as from the counter, released on a reference edge with its first rising edge one period later and 100 ps late, en raised 50 ps after the second reference edge, schematic): up held 12.1 ns with en low at tt, ss and ff, then no pulse longer than 132, 142 and 125 ps after en rose, and 12.1, 9.6 and 16.0 fC a cycle, the charge of a 100 ps lag. With en raised at the release instead (`--delay 0`, tt), the held pulse ran 4.1 ns past en and vctrl moved 25 mV in three cycles, against 6.7 mV |
 | Settling run at ss with the pump's servo started settled: static phase error 5.56 ps with a spread of 1.41 ps over the last 20 cycles of 450 ns | The step's tail decays with a time constant near 100 ns at ss, and it still fell by 0.6 ps in the last 40 ns. The old start, with a slewing servo, had hidden this behind a different transient | The settling run is 600 ns: 4.10 ps with a spread of 0.34 ps at ss |
