@@ -105,7 +105,7 @@ Figures here are from `signoff sim signoff/recolo.toml loop --corner tt` and `be
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The loop bench took 51.5, 47.6 and 52.9 CPU minutes at tt, ss and ff against its 60-minute limit, and 39.0 at tt when rerun (settling run 17.9, ten-cycle run 8.1, start-up 3.3, probe 3.0, supply ramp 1.9, ring tuning 2.3, seeds 2.6) | Fixed 1 ps steps through the supply ramp and the ten-cycle run, a 150 ns start-up, a 20 ns probe run for one fb edge, and the idle corrector and unused control drivers carried through the 451 ns settling run | Each step prints its CPU minutes (`*_run_min`). The ramp runs 2 ns at 1 ps and 18 ns at 5 ps, the start-up 70 ns, the probe stops after the first fb edge and the buffer delay comes from the standby run, the settling run leaves out the corrector and the drivers of the ring's band bits, div_rst, dcc_en and dcc_eq, and the ten-cycle run takes 2 ps steps. 20.6 CPU minutes at tt with the 600 ns settling run of the entry below (settling 10.0, ten-cycle 3.2, start-up 1.3, probe 1.2, ramp 0.7, standby 0.6, tuning 1.5, seeds 2.0) and 20.7 at ss |
+| The loop bench took 51.5, 47.6 and 52.9 CPU minutes at tt, ss and ff against its 60-minute limit, and 39.0 at tt when rerun (settling run 17.9, ten-cycle run 8.1, start-up 3.3, probe 3.0, supply ramp 1.9, ring tuning 2.3, seeds 2.6) | Fixed 1 ps steps through the supply ramp and the ten-cycle run, a 150 ns start-up, a 20 ns probe run for one fb edge, and the idle corrector and unused control drivers carried through the 451 ns settling run | Each step prints its CPU minutes (`*_run_min`). The ramp runs 2 ns at 1 ps and 18 ns at 5 ps, the start-up 70 ns, the probe stops after the first fb edge and the buffer delay comes from the standby run, the settling run leaves out the corrector and the drivers of the ring's band bits, div_rst, dcc_en and dcc_eq, and the ten-cycle run takes 2 ps steps. 20.6 CPU minutes at tt with the 600 ns settling run of the entry below (settling 10.0, ten-cycle 3.2, start-up 1.3, probe 1.2, ramp 0.7, standby 0.6, tuning 1.5, seeds 2.0) 20.7 at ss and 25.8 at ff |
 | The ten-cycle transistor run started with the pump's servo far from its operating point: sink gate at 165 mV against 295 mV at tt, replica node at 0.68 V | The start-up run began from the supply ramp, where the held sink gate sat at 0 V. The servo's amplifier rejoins 28 ns after pump_en and slews at 1.7 mV/ns, so 150 ns was not enough, and the source cells ran with almost no drain voltage | The start-up run starts the sink gate where the worst seed's servo settled in its own block run. The gate then moves less than 0.01 mV in the start-up run. In the ten-cycle run at tt the supply power rose from 1.131 to 1.192 mW, because the pump now draws its idle current, and the correction slope from 32 to 49 uV/ps |
 | Settling run at a 10 ps maximum step: "timestep too small" at node ref in the first 14 ps (trap and gear alike) | The 50 ohm reference node is very stiff | None; the settling run keeps 2 ps |
 | Settling run at 3 and 5 ps maximum steps: static phase error 2.79 and 2.60 ps, against 3.16 ps at 2 ps, from the same start state at tt | The pump's charge per pulse moves with the step. The charge sweep that picks the worst seed runs at 2 ps and gave 3.07 ps | The settling run keeps 2 ps steps |
