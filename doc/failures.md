@@ -101,7 +101,7 @@ The random jitter estimate is made by `model/noise_budget.py`, run alone at each
 
 ## Loop bench cost and wake
 
-Figures here are from `signoff sim signoff/recolo.toml loop --corner tt` and `benches/blocks.py` runs on the schematic netlists, on a machine shared with other simulations, so CPU minutes run about 1.4 times those of an idle machine.
+Figures here are from `signoff sim signoff/recolo.toml loop --corner X` and `benches/blocks.py` runs on the schematic netlists, on a machine shared with other simulations. CPU minutes there ran about 1.4 times those of an idle machine (39.0 against about 28 at tt before these changes), so the idle figures are estimates.
 
 | Failure | Cause | Fix |
 |---|---|---|
