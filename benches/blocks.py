@@ -671,33 +671,41 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
     each settles for a cycle more, because at ss 125 C a step of 16 codes near 2 GHz had not
     settled in 0.4 ns.
     """
-    import ring_tuning
-    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP,
-                                  settle_cycles=RING_SETTLE_CYCLES)
-    label = "corner temperature" if temp is None else f"{temp:g} C"
+    folder = Path(folder)
     if floors is None:
-        say(f"ring at {label}: probe of codes {', '.join(map(str, RING_PROBE_CODES))} at {min(volts):.4f} V")
-        found = probe([(code, min(volts)) for code in RING_PROBE_CODES])
+        found = ring_points(folder / "probe", [(code, min(volts)) for code in RING_PROBE_CODES], temp)
         floors = ring_floors(RING_PROBE_CODES, found, codes)
     order = np.argsort(codes, kind="stable")
     result = {}
-    for value in volts:
-        say(f"ring at {label}: {len(codes)} codes at {value:.4f} V")
-        found = probe([(codes[index], value) for index in order], [floors[index] for index in order])
+    for index, value in enumerate(volts):
+        found = ring_points(folder / f"point_{index}", [(codes[position], value) for position in order],
+                            temp, [floors[position] for position in order])
         result[value] = [0.0] * len(codes)
-        for index, frequency in zip(order, found):
-            result[value][index] = frequency
+        for position, frequency in zip(order, found):
+            result[value][position] = frequency
     return result, floors
 
 
 def ring_points(folder, points, temp=None, floors=None):
-    """Frequency of each (code, vctrl) point, all in one transient, in the order given."""
+    """Frequency of each (code, vctrl) point, all in one transient, in the order given.
+
+    At ss -40 C a run at 2 ps steps stopped with "timestep too small" on the vctrl source
+    after a band step, so a run that stops is taken again once at 1 ps steps.
+    """
     import ring_tuning
-    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP,
-                                  settle_cycles=RING_SETTLE_CYCLES)
     label = "corner temperature" if temp is None else f"{temp:g} C"
     say(f"ring at {label}: {len(points)} points")
-    return probe(list(points), floors)
+    for step in (RING_STEP, RING_STEP / 2):
+        probe = ring_tuning.Simulator(Path(folder) / f"step_{step * 1e12:g}ps", temp, cycles=RING_CYCLES,
+                                      settle=RING_SETTLE, max_step=step, settle_cycles=RING_SETTLE_CYCLES)
+        try:
+            return probe(list(points), floors)
+        except sim.SimulationError as error:
+            if step < RING_STEP or "abort" not in str(error) and "exit" not in str(error):
+                raise
+            say(f"ring at {label}: the run at {step * 1e12:g} ps steps stopped ({error}), taken again at "
+                f"{step * 0.5e12:g} ps")
+    raise BlockError("unreachable")
 
 
 # window trip points: vctrl ramps slowly through each threshold, sampled by the reference

@@ -241,3 +241,34 @@ def test_schedule_settles_for_cycles_of_the_floor():
     second = longer[1]
     assert second[1] - second[0] == pytest.approx(0.25e-9 + 0.25e-9, rel=1e-9)
     assert second[2] - second[1] == pytest.approx(1.2 * 2 / 4e9, rel=1e-9)
+
+
+class StoppingRing(FakeRing):
+    """Stops with an abort at the first step size, as ngspice did at ss -40 C."""
+
+    def __init__(self, folder, temp=None, **options):
+        super().__init__(folder, temp)
+        self.step = options["max_step"]
+
+    def __call__(self, points, floors=None):
+        if self.step >= blocks.RING_STEP:
+            raise blocks.sim.SimulationError("ring_tuning_1: 'aborted' in log")
+        return super().__call__(points, floors)
+
+
+def test_ring_points_retake_a_stopped_run_at_finer_steps(monkeypatch):
+    import ring_tuning
+    monkeypatch.setattr(ring_tuning, "Simulator", StoppingRing)
+    found = blocks.ring_points("unused", [(10, 0.3)], 25.0, [1e9])
+    assert found == pytest.approx([2e9 * 1.02 ** 10 * 1.3], rel=1e-12)
+
+
+def test_ring_points_other_failures_raise(monkeypatch):
+    import ring_tuning
+
+    class Moving(FakeRing):
+        def __call__(self, points, floors=None):
+            raise blocks.sim.SimulationError("point 2: period still moving")
+    monkeypatch.setattr(ring_tuning, "Simulator", Moving)
+    with pytest.raises(blocks.sim.SimulationError, match="still moving"):
+        blocks.ring_points("unused", [(10, 0.3)], 25.0, [1e9])
