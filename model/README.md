@@ -85,19 +85,30 @@ Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at
 
 ### Results
 
-Made by `signoff sim signoff/recolo.toml model --corner tt` at commit 5492523, on the schematic blocks, with the model in Verilator. The rows are model figures fitted to schematic runs, and the jitter is an estimate.
+Made by `signoff sim signoff/recolo.toml model --corner CORNER` on the schematic blocks, with the model in Verilator: tt at commit 5492523, ss at commit b69e75c (the same fits, with the pump's other N swept at 125 C only and the ring's runs settling a cycle longer). The rows are model figures fitted to schematic runs, and the jitter is an estimate.
 
-| Row | tt | Limit |
+| Row | tt | ss | Limit |
+|---|---|---|---|
+| `lock_n16`, `lock_n20`, `lock_n24` | 1, 1, 1 | 1, 1, 1 | 1 |
+| `bw_min_mhz` | 4.27 (125 C, N = 16, Kvco 1.20 GHz/V) | 5.43 (125 C, N = 16) | 5 or more |
+| `bw_max_mhz` | 21.35 (−40 C, N = 24) | 16.46 (−40 C, N = 24) | 25 or less |
+| `pm_min_deg` | 48.2 (125 C, N = 16) | 52.3 (125 C, N = 16) | 50 or more |
+| `jitter_ps` (estimate) | 0.787 (ring 75%, filter resistor 15%, pump 5%) | 1.055 (ring 84%, filter resistor 10%) | 4 or less |
+| `relock_ns` | 2604 (high end, 25 C warmer) | 740 (low end, 25 C warmer) | 1500 or less |
+| `ramp_lol_count`, `ramp_settle_ns` | 0, 364 (14 band steps) | 0, 692 (9 band steps) | 0, 1000 or less |
+| `cpu_min` | 16.7 | 19.6 | |
+
+The fitted ring at tt moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so at tt the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns.
+
+| Fitted value | tt | ss |
 |---|---|---|
-| `lock_n16`, `lock_n20`, `lock_n24` | 1, 1, 1 (lock flag 14.7 us after reset) | 1 |
-| `bw_min_mhz` | 4.27 (125 C, N = 16, Kvco 1.20 GHz/V) | 5 or more |
-| `bw_max_mhz` | 21.35 (−40 C, N = 24) | 25 or less |
-| `pm_min_deg` | 48.2 (125 C, N = 16) | 50 or more |
-| `jitter_ps` | 0.787 (ring 75%, filter resistor 15%, pump 5%) | 4 or less |
-| `relock_ns` | 2604 (high end of the window, 25 C warmer) | 1500 or less |
-| `ramp_lol_count`, `ramp_settle_ns` | 0, 364 (14 band steps) | 0, 1000 or less |
-
-The fitted ring moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns. The fitted values at tt were: window trips 210.5 and 419.5 mV, vmid 315.0 mV, r_ladder 3.14 kohm, Icp 86.6, 107.7 and 128.8 uA, pfd_offset −3.19 ps (seed 2, 125 C) with a 34.5 ps reset, div_first 16.11, 20.11 and 24.10, and the corrector inside 50 ±2% 27.1 ns after the eq pulse (final duties 48.96% and 50.84%, common mode 343 mV). The bench took 16.7 CPU minutes.
+| Window trips, vmid | 210.5, 419.5, 315.0 mV | 199.7, 399.3, 300.7 mV |
+| r_ladder | 3.14 kohm | 3.88 kohm |
+| Icp at N = 16, 20, 24 | 86.6, 107.7, 128.8 uA | 68.5, 84.5, 100.3 uA |
+| pfd_offset, pfd_reset | −3.19 ps (seed 2, 125 C), 34.5 ps | −4.36 ps (seed 2), 42.2 ps |
+| div_first at N = 16, 20, 24 | 16.11, 20.11, 24.10 | 16.13, 20.12, 24.12 |
+| Corrector: inside 50 ±2% after eq, final duties, common mode | 27.1 ns, 48.96 and 50.84%, 343 mV | 50.0 ns, 48.65 and 51.17%, 322 mV |
+| Ring fit, worst check code | 0.29% (125 C, middle point) | 0.45% (125 C, middle point) |
 
 The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at twice its value. On a patched copy of commit 5492523 the same command gave `bw_max_mhz` 39.10 at tt (−40 C, N = 24), so the bandwidth_high row fails, against 21.35 without the patch. The phase margin fell to 29.4 degrees and the relock to 3068 ns with it, while the lock rows still passed.
 
