@@ -839,13 +839,34 @@ def trip_figures(waves, vdd, points):
 LADDER_CURRENT = 10e-6
 
 
+# The ladder's nodes settle with about 5.6 ns at tt, so the start-up takes ten time
+# constants and each step five.
+LADDER_START_NS = 60.0
+LADDER_PLATEAU_NS = 30.0
+
+
 def ladder_point(folder, temp=None):
     """vlo, vmid and vhi of the bias ladder, and the resistance that the preset puts between
-    vctrl and vmid (ladder and switch), from a DC sweep of a test current into vctrl."""
+    vctrl and vmid (ladder and switch), from a test current into vctrl stepped through -10,
+    0 and +10 uA.
+
+    The steps are a transient from a supply ramp, because the DC operating point of the kit
+    inverters failed with the ff cards at -40 C.
+    """
     cells = sim.netlist(["bias", "pump"] + KIT)
+    levels = (0.0, -LADDER_CURRENT, LADDER_CURRENT)
+    ends = {level: LADDER_START_NS + index * LADDER_PLATEAU_NS for index, level in enumerate(levels)}
+    points = []
+    for index, level in enumerate(levels):
+        if index:
+            points.append((ends[levels[index - 1]] + 0.1, level))
+        points.append((ends[level], level))
+    current = "PWL(0 0 " + " ".join(f"{time:.3f}n {level:.6g}" for time, level in points) + ")"
+    stop = ends[levels[-1]] + 0.5
+    probes = ["vctrl", "vlo", "vmid", "vhi"]
     body = f"""
 * supply, bias on, pump off with its preset closed
-Vdd vdd 0 DC {{vdd}}
+Vdd vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})
 Vbias bias_n 0 DC 0
 Xbias_en 0 vdd bias_n bias_en INVx2_ASAP7_75t_R
 Ven en_n 0 DC {{vdd}}
@@ -855,21 +876,38 @@ Xpreset 0 vdd preset_n preset INVx2_ASAP7_75t_R
 Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias
 Xpump 0 vdd 0 vdd 0 0 en preset vmid ibn vctrl vdd 0 pump
 Nibd ibd ibd vdd vdd pmos_rvt l=60n nfin=16
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_vmid vmid 0 {{cwire}}
 
 * test current into vctrl
-Itest 0 vctrl DC 0
+Itest 0 vctrl {current}
 
-.dc Itest {-LADDER_CURRENT:.6g} {LADDER_CURRENT:.6g} {LADDER_CURRENT:.6g}
+.options method=trap rshunt=1e12
+.tran 1p {stop:.3f}n 0 {QUIET_STEP} uic
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata ladder.txt v(vctrl) v(vlo) v(vmid) v(vhi)
+{_wrdata("ladder", probes)}
 .endc
 """
     say("ladder: preset resistance and levels")
     sim.run(_deck("Recolo ladder and preset", cells, body, temp), folder, "ladder")
-    return ladder_figures(sim.read_wrdata(Path(folder) / "ladder.txt"))
+    waves = _waves(folder, "ladder", probes)
+    data = {"i-sweep": np.array(sorted(levels))}
+    for probe in probes:
+        data[f"v({probe})"] = np.array([plateau_level(waves["time"], waves[probe], ends[level] * 1e-9)
+                                        for level in sorted(levels)])
+    return ladder_figures(data)
+
+
+def plateau_level(time, values, end, span=1e-9):
+    """Mean of a waveform over the last span before end; a run that stops short raises."""
+    time = np.asarray(time, dtype=float)
+    if time[-1] < end * (1 - 1e-6):
+        raise BlockError(f"the run ended at {time[-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+    inside = (time >= end - span) & (time <= end)
+    if np.sum(inside) < 2:
+        raise BlockError("too few samples on a plateau")
+    return float(np.mean(np.asarray(values, dtype=float)[inside]))
 
 
 def ladder_figures(data):

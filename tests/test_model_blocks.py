@@ -272,3 +272,12 @@ def test_ring_points_other_failures_raise(monkeypatch):
     monkeypatch.setattr(ring_tuning, "Simulator", Moving)
     with pytest.raises(blocks.sim.SimulationError, match="still moving"):
         blocks.ring_points("unused", [(10, 0.3)], 25.0, [1e9])
+
+
+def test_plateau_level_known_answer_and_short_run():
+    time = np.linspace(0, 40e-9, 4001)
+    values = np.where(time < 20e-9, 0.3, 0.25)
+    assert blocks.plateau_level(time, values, 19.9e-9) == pytest.approx(0.3, rel=1e-12)
+    assert blocks.plateau_level(time, values, 40e-9) == pytest.approx(0.25, rel=1e-12)
+    with pytest.raises(BlockError, match="ended"):
+        blocks.plateau_level(time, values, 45e-9)
