@@ -88,6 +88,7 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | Model bench: a ring table run stopped with the period still moving by 2% (tt) | The check codes were stepped after code 63, and a jump of 52 codes had not settled 0.25 ns later | Codes are stepped in rising order, with 0.4 ns to settle |
 | Model bench: the 125 C ring run at ss stopped with the period still moving by 1% after a step from code 16 to 32 near 2.1 GHz | 0.4 ns is less than a cycle there | Each point settles for 0.25 ns and one cycle of its floor frequency |
 | Model bench: the −40 C ring run at ss stopped with "timestep too small" on the vctrl source at 2 ps steps, a nanosecond after a band step | Not found | A run that stops is taken again once at 1 ps steps |
+| Model bench: the DC sweep for the preset's resistance found no operating point at ff (−40 C) | The kit inverters' operating point with the ff cards at −40 C, as in the ring tuning decks | The test current is stepped in a transient from a supply ramp, with 60 ns to start and 30 ns a step; at tt it gave 3.131 kohm against 3.142 from the DC sweep |
 | Model bench: the 125 C ring run ran out of its segment at code 63 (tt) | Segments were sized from 75% of the 25 C frequency, but the ring runs 11 to 13% slower at 125 C than at 25 C, and 12 to 14% faster at −40 C | The end runs size their segments for 60% of the 25 C frequency |
 | Model bench: the first-order fit of the corrector's wake gave starting duties of −66% and 168% (tt) | Both outputs stop toggling for about 12.6 ns after the eq pulse from leaked vcp and vcn, so the settling is not first order from the pulse | The fit starts where both duties lie between 30 and 70%, and the model's time constant puts it inside 50 ±2% when the slower output is, 27.0 ns after the pulse at tt |
 
