@@ -85,30 +85,30 @@ Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at
 
 ### Results
 
-Made by `signoff sim signoff/recolo.toml model --corner CORNER` on the schematic blocks, with the model in Verilator: tt at commit 5492523, ss at commit b69e75c (the same fits, with the pump's other N swept at 125 C only and the ring's runs settling a cycle longer). The rows are model figures fitted to schematic runs, and the jitter is an estimate.
+Made by `signoff sim signoff/recolo.toml model --corner CORNER` on the schematic blocks, with the model in Verilator: tt at commit 5492523, ss at commit b69e75c (the same fits, with the pump's other N swept at 125 C only and the ring's runs settling a cycle longer) and ff at commit 24e997f (the ladder measured in a transient). The rows are model figures fitted to schematic runs, and the jitter is an estimate.
 
-| Row | tt | ss | Limit |
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `lock_n16`, `lock_n20`, `lock_n24` | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
+| `bw_min_mhz` | 4.27 (125 C, N = 16, Kvco 1.20 GHz/V) | 5.43 (125 C, N = 16) | 4.26 (125 C, N = 16, Kvco 1.14 GHz/V) | 5 or more |
+| `bw_max_mhz` | 21.35 (−40 C, N = 24) | 16.46 (−40 C, N = 24) | 27.49 (−40 C, N = 24, Kvco 5.68 GHz/V) | 25 or less |
+| `pm_min_deg` | 48.2 (125 C, N = 16) | 52.3 (125 C, N = 16) | 48.1 (125 C, N = 16) | 50 or more |
+| `jitter_ps` (estimate) | 0.787 (ring 75%, filter resistor 15%, pump 5%) | 1.055 (ring 84%, filter resistor 10%) | 0.524 (ring 60%, filter resistor 23%) | 4 or less |
+| `relock_ns` | 2604 (high end, 25 C warmer) | 740 (low end, 25 C warmer) | 4644 (high end, 25 C warmer) | 1500 or less |
+| `ramp_lol_count`, `ramp_settle_ns` | 0, 364 (14 band steps) | 0, 692 (9 band steps) | 0, 192 (25 band steps) | 0, 1000 or less |
+| `cpu_min` | 16.7 | 19.6 | 16.6 | |
+
+The fitted ring at tt moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so at tt the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns. At ff the same two take 4644 and 4548 ns.
+
+| Fitted value | tt | ss | ff |
 |---|---|---|---|
-| `lock_n16`, `lock_n20`, `lock_n24` | 1, 1, 1 | 1, 1, 1 | 1 |
-| `bw_min_mhz` | 4.27 (125 C, N = 16, Kvco 1.20 GHz/V) | 5.43 (125 C, N = 16) | 5 or more |
-| `bw_max_mhz` | 21.35 (−40 C, N = 24) | 16.46 (−40 C, N = 24) | 25 or less |
-| `pm_min_deg` | 48.2 (125 C, N = 16) | 52.3 (125 C, N = 16) | 50 or more |
-| `jitter_ps` (estimate) | 0.787 (ring 75%, filter resistor 15%, pump 5%) | 1.055 (ring 84%, filter resistor 10%) | 4 or less |
-| `relock_ns` | 2604 (high end, 25 C warmer) | 740 (low end, 25 C warmer) | 1500 or less |
-| `ramp_lol_count`, `ramp_settle_ns` | 0, 364 (14 band steps) | 0, 692 (9 band steps) | 0, 1000 or less |
-| `cpu_min` | 16.7 | 19.6 | |
-
-The fitted ring at tt moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so at tt the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns.
-
-| Fitted value | tt | ss |
-|---|---|---|
-| Window trips, vmid | 210.5, 419.5, 315.0 mV | 199.7, 399.3, 300.7 mV |
-| r_ladder | 3.14 kohm | 3.88 kohm |
-| Icp at N = 16, 20, 24 | 86.6, 107.7, 128.8 uA | 68.5, 84.5, 100.3 uA |
-| pfd_offset, pfd_reset | −3.19 ps (seed 2, 125 C), 34.5 ps | −4.36 ps (seed 2), 42.2 ps |
-| div_first at N = 16, 20, 24 | 16.11, 20.11, 24.10 | 16.13, 20.12, 24.12 |
-| Corrector: inside 50 ±2% after eq, final duties, common mode | 27.1 ns, 48.96 and 50.84%, 343 mV | 50.0 ns, 48.65 and 51.17%, 322 mV |
-| Ring fit, worst check code | 0.29% (125 C, middle point) | 0.45% (125 C, middle point) |
+| Window trips, vmid | 210.5, 419.5, 315.0 mV | 199.7, 399.3, 300.7 mV | 221.0, 440.5, 330.8 mV |
+| r_ladder | 3.14 kohm | 3.88 kohm | 2.44 kohm |
+| Icp at N = 16, 20, 24 | 86.6, 107.7, 128.8 uA | 68.5, 84.5, 100.3 uA | 114.7, 142.7, 170.1 uA |
+| pfd_offset, pfd_reset | −3.19 ps (seed 2, 125 C), 34.5 ps | −4.36 ps (seed 2), 42.2 ps | −2.69 ps (seed 2), 29.2 ps |
+| div_first at N = 16, 20, 24 | 16.11, 20.11, 24.10 | 16.13, 20.12, 24.12 | 16.09, 20.09, 24.08 |
+| Corrector: inside 50 ±2% after eq, final duties, common mode | 27.1 ns, 48.96 and 50.84%, 343 mV | 50.0 ns, 48.65 and 51.17%, 322 mV | 16.9 ns, 49.68 and 50.09%, 356 mV |
+| Ring fit, worst check code | 0.29% (125 C, middle point) | 0.45% (125 C, middle point) | 0.056% (125 C, middle point) |
 
 The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at twice its value. On a patched copy of commit 5492523 the same command gave `bw_max_mhz` 39.10 at tt (−40 C, N = 24), so the bandwidth_high row fails, against 21.35 without the patch. The phase margin fell to 29.4 degrees and the relock to 3068 ns with it, while the lock rows still passed.
 
