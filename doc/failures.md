@@ -104,4 +104,35 @@ The random jitter estimate is made by `model/noise_budget.py`, run alone at each
 | Each .noise analysis of the frozen ring took 3.8 s at tt | The loads' TSPC nodes sent every operating point through gmin and source stepping | The frozen deck holds the ring alone. With its stage nodes and tail held, the loads reach no held node. About 0.4 s an analysis |
 | Signing each device's charge by its own terminals failed at tt | The band bits' kit drivers reach all three stage nodes through the bank switches' gates | A device that does not sit between two held nodes injects with one sign into every node it reaches |
 | The pump's operating point with up and dn both on was undefined at tt | With both currents steered to vctrl, the replica node has no DC path and the servo holds nothing | The sink gate is held at the level that the servo holds while the pump is idle |
+
+## Loop bench cost and wake
+
+Figures here are from `signoff sim signoff/recolo.toml loop --corner tt` and `benches/blocks.py` runs on the schematic netlists, on a machine shared with other simulations, so CPU minutes run about 1.4 times those of an idle machine.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The loop bench took 51.5, 47.6 and 52.9 CPU minutes at tt, ss and ff against its 60-minute limit, and 39.0 at tt when rerun (settling run 17.9, ten-cycle run 8.1, start-up 3.3, probe 3.0, supply ramp 1.9, ring tuning 2.3, seeds 2.6) | Fixed 1 ps steps through the supply ramp and the ten-cycle run, a 150 ns start-up, a 20 ns probe run for one fb edge, and the idle corrector and unused control drivers carried through the 451 ns settling run | Each step prints its CPU minutes (`*_run_min`). The ramp runs 2 ns at 1 ps and 18 ns at 5 ps, the start-up 70 ns, the probe stops after the first fb edge and the buffer delay comes from the standby run, the settling run leaves out the corrector and the drivers of the ring's band bits, div_rst, dcc_en and dcc_eq, and the ten-cycle run takes 2 ps steps. 21.7 CPU minutes at tt (settling 8.1, ten-cycle 4.8, start-up 2.1, probe 1.1, ramp 0.7, tuning 2.0, seeds 2.2) |
+| The ten-cycle transistor run started with the pump's servo far from its operating point: sink gate at 165 mV against 295 mV at tt, replica node at 0.68 V | The start-up run began from the supply ramp, where the held sink gate sat at 0 V. The servo's amplifier rejoins 28 ns after pump_en and slews at 1.7 mV/ns, so 150 ns was not enough, and the source cells ran with almost no drain voltage | The start-up run starts the sink gate where the worst seed's servo settled in its own block run. The gate then moves less than 0.01 mV in the start-up run. In the ten-cycle run at tt the supply power rose from 1.131 to 1.192 mW, because the pump now draws its idle current, and the correction slope from 32 to 49 uV/ps |
+| Settling run at a 10 ps maximum step: "timestep too small" at node ref in the first 14 ps (trap and gear alike) | The 50 ohm reference node is very stiff | None; the settling run keeps 2 ps |
+| Settling run at 3 and 5 ps maximum steps: static phase error 2.79 and 2.60 ps, against 3.16 ps at 2 ps, from the same start state at tt | The pump's charge per pulse moves with the step. The charge sweep that picks the worst seed runs at 2 ps and gave 3.07 ps | The settling run keeps 2 ps steps |
+| Ten-cycle run at a 2 ps maximum step against 1 ps, from the same start state at tt | The ring's period moved by 0.02%, so fb's drift over ten cycles changed | Kept at 2 ps: count 240, power 1.131 mW and duties 49.56% and 50.21% agree within 0.1%, and only the correction's sign is judged (its slope read 38 against 32 uV/ps) |
+| Pump: the first up pulse after wake was 12% weak at tt and 32% at ss | In standby a pull-up held ibn at vdd, and the bias's 20 uA then took 5 to 10 ns to bring ibn and the cells' gates back | Switches above the cells' degeneration resistors open the source cells in standby, and ibn stays biased because the bias current runs through the diode instead of the pull-up. An always-on copy in the diode's path keeps the mirror matched, each switch at 1.25 uA a fin. `benches/blocks.py wake` (schematic): first up pulse -0.03%, -0.02% and -0.04% at tt, ss and ff, worst up pulse 0.03%, 0.02% and 0.06%. The switches take about 10 mV of the cells' headroom: source current 121.3 against 122.1 uA at tt and 90.5 against 91.4 uA at ss |
+| Block runs at ff: "timestep too small" on the reference driver's kit inverter 14 ps into the first servo settling run, once the source switched at its supply | en rose at the start of a 20 ps run, and the source cells' supply nodes recharge at once | en rises in a 2 ns run at 2 ps steps, and the servo settles from its end |
+| PFD at wake: with fb held high by the dividers' reset through standby, the first reference edge sets up and up stays set until the first fb edge after release, which would pump vctrl for several nanoseconds if the pump were enabled | The TSPC flops see no fb edge while the dividers are in reset | None needed in the circuit: the sequencer raises pump_en PUMP_DELAY = 2 reference cycles after div_rst falls, after the first fb edge has cleared up. `benches/blocks.py pfdwake` (PFD and pump with their loads, fb from a kit inverter as from the counter, released on a reference edge with its first rising edge one period later and 100 ps late, en raised 50 ps after the second reference edge, schematic): up held 12.1 ns with en low at tt, ss and ff, then no pulse longer than 132, 142 and 125 ps after en rose, and 12.1, 9.6 and 16.0 fC a cycle, the charge of a 100 ps lag |
+## Duty corrector bench and standby
+
+Each row names the corner of the run where the failure was met. The corrector bench is `benches/corrector.py` (schematic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Standby supply power 0.276 mW at tt against 0.15 mW, of which dcc_filter 176 uW and dcc_pump 14 uW (loop bench) | dcc_eq, held through standby, ran the 1k/1k equaliser, and the bias's ibd sink kept drawing its unit current through the pump's diode | A switch in series with the pump's diode opens while en is low. The filter gains an en port: a 2 Mohm divider holds vcp and vcn through standby, and the 1k/1k divider and the PMOS ties act only while eq and en are both high (the wake pulse). The corrector and bias draw 96.85 uA in standby at tt, 96.35 uA of it the bias, so the corrector's own share is 0.50 uA (0.35 uW); at ss 125 C it is 2.5 uA of leakage (corrector bench) |
+| Final duty 0.17% off a 0.5 ps run at a 5 ps maximum step, and 0.43% off at 10 ps (tt, 6 GHz, 35% input, seed 1) | The steering switches' charge is integrated coarsely at large steps, and the edges are interpolated between far points | 2 ps maximum step in every corrector run, within 0.01% of the 0.5 ps run; 3 ps was 0.04% off |
+| "Timestep too small" on a kit inverter's internal node at ff, in the 100 ps supply ramp and in a wake run at a 5 ps step | Stiff internal nodes of the extracted kit cells | The supplies ramp over 1 ns, every node carries a 1 Tohm shunt (rshunt), and every run takes 2 ps steps |
+| Both presets of a seed agreed within 0.03% while both still drifted by about 0.02% a nanosecond (ff, 4 GHz, 65% input) | The presets lay on both sides of balance in vcp - vcn only. They shared one common mode, whose slow loop moved both duties alike through the amplifier's common-mode gain | The presets also lie 3 mV to each side of the estimated common mode, so a common-mode drift shows up as a difference between them |
+| Two presets 1 mV apart took 16 to 24 ns to agree within 0.2% at tt | The duty loop settled with a time constant near 5 ns | The filter's capacitors halved again (C1 250 fF, Cmiller 0.75 pF with Rzero 4 kohm, which keeps the zero), giving about 3 ns. Bypass capacitors of 100 fF and 60 fF on vcon slowed the loop again (seed 2 at ff, 4 GHz, 65% input drifted 0.3% over 12 ns) and were not kept, since the halved filter showed no period-three pattern there without them (cycle-to-cycle spread under 0.1% in the final window) |
+| From vcp at vdd and vcn at 0, the 12 ns wake pulse left them 30 mV apart at ss (6 GHz, 65% input), and the duty took more than 33 ns to reach 50 +-2% | Near mid-supply the ties to the divider have little overdrive at 0.665 V | A wide transmission gate shorts vcp to vcn during the wake pulse; 10 mV remain at ss. The duty then moves at the loop's own slew rate, and wake_settle_ns reaches 38.2 ns at ss against 19 to 23 ns at tt (open, see the pending list) |
+| The loop bench's ten-cycle run at ss gave 51.95% and 47.86% after 40 ns | Not settled. That run releases dcc_eq 1 ns after the corrector starts from its start-up state, and at ss the corrector slews slowly; the corrector bench's seeded runs at ss from presets near balance end at 49.14 to 51.21% at 6 GHz and 65% input | None in the circuit for the offset; the settling time is the wake row above |
+| The unit current reaching the corrector pump fell by 4.0%, 7.7% and 2.4% at tt, ss and ff once ibd was switched (DC operating point of the bias and pump) | The 2-fin lvt switch in series with the diode dropped 86 mV at tt and 104 mV at ss, and the bias's degenerated sink ran short of headroom | An 8-fin slvt switch drops about 20 mV, and the current is within 0.8% of the unswitched diode's at every corner |
 | The edge noise deck's operating point failed at tt with the PFD frozen where dn crosses vdd/2, with every stepping method | With dn half on, the servo's own loop through the replica has no operating point | The sink gate is held at its idle level there too. The other seven edges gave the same currents as before |
+| The bench stopped at ss, 4 GHz, 75% input: the amplifier's DC sweep for seed 1 gave vcon near -1e17 V at every point | The sweep started 120 mV below the balanced input, where the operating point converged to a meaningless solution, and each later point continued from it | The sweep runs outward from vcp = vcn in two halves, and a sweep with outputs outside the rails fails |
+| The bench stopped at ff, 4 GHz, 75% input, on a cycle 500 ps long 1.2 ns into a seed's run | The preset moves vcp and vcn away from the state the rest of the circuit started in, and the input stage swallowed a narrow pulse while vcon moved | Cycles in the first 3 ns of a run are exempt from the regularity check; later cycles are held to 20% of the median period |
