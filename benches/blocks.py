@@ -801,33 +801,41 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
     each settles for a cycle more, because at ss 125 C a step of 16 codes near 2 GHz had not
     settled in 0.4 ns.
     """
-    import ring_tuning
-    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP,
-                                  settle_cycles=RING_SETTLE_CYCLES)
-    label = "corner temperature" if temp is None else f"{temp:g} C"
+    folder = Path(folder)
     if floors is None:
-        say(f"ring at {label}: probe of codes {', '.join(map(str, RING_PROBE_CODES))} at {min(volts):.4f} V")
-        found = probe([(code, min(volts)) for code in RING_PROBE_CODES])
+        found = ring_points(folder / "probe", [(code, min(volts)) for code in RING_PROBE_CODES], temp)
         floors = ring_floors(RING_PROBE_CODES, found, codes)
     order = np.argsort(codes, kind="stable")
     result = {}
-    for value in volts:
-        say(f"ring at {label}: {len(codes)} codes at {value:.4f} V")
-        found = probe([(codes[index], value) for index in order], [floors[index] for index in order])
+    for index, value in enumerate(volts):
+        found = ring_points(folder / f"point_{index}", [(codes[position], value) for position in order],
+                            temp, [floors[position] for position in order])
         result[value] = [0.0] * len(codes)
-        for index, frequency in zip(order, found):
-            result[value][index] = frequency
+        for position, frequency in zip(order, found):
+            result[value][position] = frequency
     return result, floors
 
 
 def ring_points(folder, points, temp=None, floors=None):
-    """Frequency of each (code, vctrl) point, all in one transient, in the order given."""
+    """Frequency of each (code, vctrl) point, all in one transient, in the order given.
+
+    At ss -40 C a run at 2 ps steps stopped with "timestep too small" on the vctrl source
+    after a band step, so a run that stops is taken again once at 1 ps steps.
+    """
     import ring_tuning
-    probe = ring_tuning.Simulator(folder, temp, cycles=RING_CYCLES, settle=RING_SETTLE, max_step=RING_STEP,
-                                  settle_cycles=RING_SETTLE_CYCLES)
     label = "corner temperature" if temp is None else f"{temp:g} C"
     say(f"ring at {label}: {len(points)} points")
-    return probe(list(points), floors)
+    for step in (RING_STEP, RING_STEP / 2):
+        probe = ring_tuning.Simulator(Path(folder) / f"step_{step * 1e12:g}ps", temp, cycles=RING_CYCLES,
+                                      settle=RING_SETTLE, max_step=step, settle_cycles=RING_SETTLE_CYCLES)
+        try:
+            return probe(list(points), floors)
+        except sim.SimulationError as error:
+            if step < RING_STEP or "abort" not in str(error) and "exit" not in str(error):
+                raise
+            say(f"ring at {label}: the run at {step * 1e12:g} ps steps stopped ({error}), taken again at "
+                f"{step * 0.5e12:g} ps")
+    raise BlockError("unreachable")
 
 
 # window trip points: vctrl ramps slowly through each threshold, sampled by the reference
@@ -961,13 +969,34 @@ def trip_figures(waves, vdd, points):
 LADDER_CURRENT = 10e-6
 
 
+# The ladder's nodes settle with about 5.6 ns at tt, so the start-up takes ten time
+# constants and each step five.
+LADDER_START_NS = 60.0
+LADDER_PLATEAU_NS = 30.0
+
+
 def ladder_point(folder, temp=None):
     """vlo, vmid and vhi of the bias ladder, and the resistance that the preset puts between
-    vctrl and vmid (ladder and switch), from a DC sweep of a test current into vctrl."""
+    vctrl and vmid (ladder and switch), from a test current into vctrl stepped through -10,
+    0 and +10 uA.
+
+    The steps are a transient from a supply ramp, because the DC operating point of the kit
+    inverters failed with the ff cards at -40 C.
+    """
     cells = sim.netlist(["bias", "pump"] + KIT)
+    levels = (0.0, -LADDER_CURRENT, LADDER_CURRENT)
+    ends = {level: LADDER_START_NS + index * LADDER_PLATEAU_NS for index, level in enumerate(levels)}
+    points = []
+    for index, level in enumerate(levels):
+        if index:
+            points.append((ends[levels[index - 1]] + 0.1, level))
+        points.append((ends[level], level))
+    current = "PWL(0 0 " + " ".join(f"{time:.3f}n {level:.6g}" for time, level in points) + ")"
+    stop = ends[levels[-1]] + 0.5
+    probes = ["vctrl", "vlo", "vmid", "vhi"]
     body = f"""
 * supply, bias on, pump off with its preset closed
-Vdd vdd 0 DC {{vdd}}
+Vdd vdd 0 PWL(0 0 {RAMP_NS}n {{vdd}})
 Vbias bias_n 0 DC 0
 Xbias_en 0 vdd bias_n bias_en INVx2_ASAP7_75t_R
 Ven en_n 0 DC {{vdd}}
@@ -977,21 +1006,38 @@ Xpreset 0 vdd preset_n preset INVx2_ASAP7_75t_R
 Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias
 Xpump 0 vdd 0 vdd 0 0 en preset vmid ibn vctrl vdd 0 pump
 Nibd ibd ibd vdd vdd pmos_rvt l=60n nfin=16
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_vmid vmid 0 {{cwire}}
 
 * test current into vctrl
-Itest 0 vctrl DC 0
+Itest 0 vctrl {current}
 
-.dc Itest {-LADDER_CURRENT:.6g} {LADDER_CURRENT:.6g} {LADDER_CURRENT:.6g}
+.options method=trap rshunt=1e12
+.tran 1p {stop:.3f}n 0 {QUIET_STEP} uic
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata ladder.txt v(vctrl) v(vlo) v(vmid) v(vhi)
+{_wrdata("ladder", probes)}
 .endc
 """
     say("ladder: preset resistance and levels")
     sim.run(_deck("Recolo ladder and preset", cells, body, temp), folder, "ladder")
-    return ladder_figures(sim.read_wrdata(Path(folder) / "ladder.txt"))
+    waves = _waves(folder, "ladder", probes)
+    data = {"i-sweep": np.array(sorted(levels))}
+    for probe in probes:
+        data[f"v({probe})"] = np.array([plateau_level(waves["time"], waves[probe], ends[level] * 1e-9)
+                                        for level in sorted(levels)])
+    return ladder_figures(data)
+
+
+def plateau_level(time, values, end, span=1e-9):
+    """Mean of a waveform over the last span before end; a run that stops short raises."""
+    time = np.asarray(time, dtype=float)
+    if time[-1] < end * (1 - 1e-6):
+        raise BlockError(f"the run ended at {time[-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+    inside = (time >= end - span) & (time <= end)
+    if np.sum(inside) < 2:
+        raise BlockError("too few samples on a plateau")
+    return float(np.mean(np.asarray(values, dtype=float)[inside]))
 
 
 def ladder_figures(data):
