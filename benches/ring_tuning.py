@@ -20,6 +20,7 @@ SETTLE = 0.5e-9
 EDGE = 20e-12
 SETTLED = 0.01
 MAX_STEP = 1e-12
+SOURCE_OHMS = 20  # vctrl settles in about 30 ps, well inside SETTLE
 
 # window length, from the slowest top band and widest top step at any corner
 SLOWEST_TOP = 4.5e9
@@ -89,18 +90,23 @@ def build(points, floors=None):
         lines.append(f"Xb{bit} 0 vdd b{bit}_in b{bit} INVx2_ASAP7_75t_R")
 
     # vctrl stands for the filter node
+    # Drive vctrl and vcon through a resistance onto a capacitor. A source straight
+    # on a gate aborted the ss run at 125 C with "timestep too small" at a band step.
     volts = [f"{value:.6g}" for _, value in points]
     if len(set(volts)) == 1:
-        lines.append(f"Vctrl vctrl 0 {volts[0]}")
+        lines.append(f"Vctrl vctrl_in 0 {volts[0]}")
     else:
-        lines.append(f"Vctrl vctrl 0 {pwl(volts, segments)}")
+        lines.append(f"Vctrl vctrl_in 0 {pwl(volts, segments)}")
+    lines += [f"Rctrl vctrl_in vctrl {SOURCE_OHMS:g}", "Cctrl vctrl 0 {1.36p*cscale}"]
 
     # ring and its two loads
     lines += [
         "Xring vctrl b0 b1 b2 b3 b4 b5 en out vdd 0 ring",
         "Xprescaler out 0 prescaled vdd 0 prescaler",
         "Xcounter prescaled 0 0 0 fb vdd 0 counter",
-        "Vcon vcon 0 {vdd/2}",
+        "Vcon vcon_in 0 {vdd/2}",
+        "Rcon vcon_in vcon 1k",
+        "Ccon vcon 0 {100f*cscale}",
         "Xdcc_input out vcon vdd pulse vdd 0 dcc_input",
     ]
     lines += ["Cfb fb 0 {1f*cscale}", "Cpulse pulse 0 {1f*cscale}"]
