@@ -136,7 +136,8 @@ def parse(log, segments):
         if missing:
             raise sim.SimulationError(f"no crossing for {', '.join(missing)}")
         first, middle, last = (found[name] for name in names)
-        if not (np.isfinite([first, middle, last]).all() and measure_from <= first < middle < last):
+        # ngspice interpolates a crossing from the step before td, so allow one step early
+        if not (np.isfinite([first, middle, last]).all() and measure_from - MAX_STEP <= first < middle < last):
             raise sim.SimulationError(f"point {index}: crossings out of order")
         if last > end:
             raise sim.SimulationError(f"point {index}: {CYCLES} cycles did not fit its window")

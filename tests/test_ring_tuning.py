@@ -112,10 +112,10 @@ def test_deck_drives_the_code():
     assert len(segments) == 2 and segments[0][2] == segments[1][0]
 
 
-def fake_log(segments, periods, drop=None, garble=None):
+def fake_log(segments, periods, drop=None, garble=None, lead=7e-12):
     lines = []
     for index, ((_, start, _), period) in enumerate(zip(segments, periods)):
-        first = start + 7e-12
+        first = start + lead
         half = ring_tuning.CYCLES // 2
         values = {"ta": first, "tc": first + half * period, "tb": first + ring_tuning.CYCLES * period}
         for name, value in values.items():
@@ -163,6 +163,22 @@ def test_parse_unsettled_raises():
         f"{segments[0][1] + 7e-12 + 2 * 125e-12:.9e}", f"{segments[0][1] + 7e-12 + 2 * 110e-12:.9e}")
     with pytest.raises(sim.SimulationError):
         ring_tuning.parse(log, segments)
+
+
+def test_parse_takes_a_crossing_interpolated_just_before_td():
+    _, segments = ring_tuning.build([(63, 0.3)])
+    early = fake_log(segments, [125e-12], lead=-0.45e-12)
+    assert ring_tuning.parse(early, segments) == pytest.approx([8.0e9], rel=1e-6)
+    with pytest.raises(sim.SimulationError):
+        ring_tuning.parse(fake_log(segments, [125e-12], lead=-3 * ring_tuning.MAX_STEP), segments)
+
+
+def test_deck_drives_vctrl_through_a_resistance():
+    body, _ = ring_tuning.build([(5, 0.3), (5, 0.4)])
+    lines = body.splitlines()
+    assert any(line.startswith("Vctrl vctrl_in 0 pwl(") for line in lines)
+    assert any(line.split()[:3] == ["Rctrl", "vctrl_in", "vctrl"] for line in lines)
+    assert not any(line.split()[:2] in (["Vctrl", "vctrl"], ["Vcon", "vcon"]) for line in lines)
 
 
 def test_parse_ended_early_raises():
