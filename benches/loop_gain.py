@@ -22,6 +22,8 @@ ICP = {16: 80e-6, 20: 100e-6, 24: 120e-6}
 ICP_MISMATCH = (0.85, 1.15)
 RC_SCALES = (0.8, 1.2)
 HALF_POWER = 1 / np.sqrt(2)
+SETTLE_BAND = 10e-12
+SETTLE_LIMIT = 1e-6
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -42,6 +44,7 @@ class Hold:
     code: int
     vctrl: float
     kvco: float
+    step: float = float("nan")
 
 
 def open_loop(f, icp, kvco, n, r, c1, c2, f_ref=F_REF):
@@ -95,6 +98,55 @@ def response(icp, kvco, n, r, c1, c2, f_ref=F_REF):
     return Response(crossover, float(margin), bandwidth, float(20 * np.log10(peak)))
 
 
+def settle_time(icp, kvco, n, r, c1, c2, step, f_ref=F_REF, band=SETTLE_BAND):
+    """Time after a relative frequency step of the ring until the phase error stays within band.
+
+    The error at the PFD in seconds is step/(s^2 (1 + L(s))), since the ring's output runs at
+    N times the reference. The reference lag enters as a first-order Pade term.
+    """
+    values = (icp, kvco, n, r, c1, c2, f_ref, band)
+    if not all(np.isfinite(value) and value > 0 for value in values) or not np.isfinite(step):
+        raise LoopError(f"loop values must be positive and finite: {values}, step {step}")
+    gain = icp * kvco / n
+    total = c1 + c2
+    tau_zero = r * c1
+    tau_pole = r * c1 * c2 / total
+    lag = 1 / (4 * f_ref)
+    numerator = abs(step) * total * np.polymul([tau_pole, 1], [lag, 1])
+    denominator = np.polyadd(total * np.polymul([1, 0, 0], np.polymul([tau_pole, 1], [lag, 1])),
+                             gain * np.polymul([tau_zero, 1], [-lag, 1]))
+    poles = np.roots(denominator)
+    residues = np.polyval(numerator, poles) / np.polyval(np.polyder(denominator), poles)
+    if (poles.real >= 0).any():
+        raise LoopError("the closed loop is unstable")
+
+    # the envelope bounds the error and falls monotonically, so it ends the search
+    def envelope(time):
+        return float(np.sum(np.abs(residues) * np.exp(poles.real * time))) - band
+
+    def error(time):
+        return abs(float(np.real(np.sum(residues * np.exp(poles * time))))) - band
+
+    if envelope(0.0) <= 0:
+        return 0.0
+    end = 1 / np.min(np.abs(poles.real))
+    while envelope(end) > 0:
+        end *= 2
+    end = brentq(envelope, 0.0, end, xtol=1e-12)
+    grid = np.linspace(0.0, end, 4001)
+    # clip the decayed terms
+    decay = np.exp(np.maximum(np.outer(grid, poles.real), -60.0))
+    turn = np.outer(grid, poles.imag)
+    values = np.abs((decay * (np.cos(turn) * residues.real - np.sin(turn) * residues.imag)).sum(axis=1)) - band
+    outside = np.nonzero(values >= 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == grid.size - 1:
+        return float(end)
+    return float(brentq(error, grid[last], grid[last + 1], xtol=1e-13))
+
+
 def extremes(icp, kvco, n, r, c1, c2, f_ref=F_REF, scales=RC_SCALES):
     """Responses with R and C each at every scale.
 
@@ -124,12 +176,13 @@ def place(gain, crossover_hz, ratio, f_ref=F_REF):
 
 
 def derive(gain_low, gain_high, icp, n, bandwidth=(5e6, 25e6), margin_deg=50.0, scales=RC_SCALES,
-           f_ref=F_REF):
+           f_ref=F_REF, step=None, settle_limit=SETTLE_LIMIT):
     """The filter that best holds the bandwidth and margin rows over a loop gain range.
 
     gain_low and gain_high are Icp*Kvco/N at their extremes, Icp mismatch included. R and C each
-    take every scale, as in extremes(), so the products run from 0.64 to 1.44. Returns the filter
-    at the geometric centre of the gain and its worst figures.
+    take every scale, as in extremes(), so the products run from 0.64 to 1.44. A band step, if
+    given, also holds the settling after that relative frequency step under settle_limit at the
+    low gain. Returns the filter at the geometric centre of the gain and its worst figures.
     """
     gain_low, gain_high = sorted((gain_low, gain_high))
     centre = np.sqrt(gain_low * gain_high)
@@ -144,10 +197,17 @@ def derive(gain_low, gain_high, icp, n, bandwidth=(5e6, 25e6), margin_deg=50.0, 
             high = max(item.bandwidth_hz for item in found)
             worst = min(item.phase_margin_deg for item in found)
             slack = min(np.log(low / bandwidth[0]), np.log(bandwidth[1] / high), np.radians(worst - margin_deg))
+            settle = float("nan")
+            if step is not None:
+                settle = max(settle_time(icp / r_scale, kvco * gain_low / centre, n, r * r_scale, c1 * c_scale,
+                                         c2 * c_scale, step, f_ref)
+                             for r_scale, c_scale in itertools.product(scales, scales))
+                slack = min(slack, np.log(settle_limit / settle))
             if best is None or slack > best[0]:
-                best = (slack, (r, c1, c2), low, high, worst)
-    slack, filter_, low, high, worst = best
-    return {"filter": filter_, "bw_min_hz": low, "bw_max_hz": high, "pm_min_deg": worst, "slack": slack}
+                best = (slack, (r, c1, c2), low, high, worst, settle)
+    slack, filter_, low, high, worst, settle = best
+    return {"filter": filter_, "bw_min_hz": low, "bw_max_hz": high, "pm_min_deg": worst, "slack": slack,
+            "settle_s": settle}
 
 
 def value(text):
@@ -190,8 +250,16 @@ def holds(table, target, shares=None):
         if not curve(vlo) <= target <= curve(vhi):
             continue
         vctrl = brentq(lambda v: curve(v) - target, vlo, vhi, xtol=1e-7)
-        found.append(Hold(int(code), float(vctrl), float(curve(vctrl, 1))))
+        found.append(Hold(int(code), float(vctrl), float(curve(vctrl, 1)), band_step(table, code, vctrl)))
     return found
+
+
+def band_step(table, code, vctrl):
+    """The larger relative frequency step to a neighbouring code at vctrl, or nan with neither in the table."""
+    centre = float(CubicSpline(table.volts, table.hz[list(table.codes).index(code)])(vctrl))
+    steps = [abs(float(CubicSpline(table.volts, row)(vctrl)) / centre - 1)
+             for other, row in zip(table.codes, table.hz) if abs(int(other) - int(code)) == 1]
+    return max(steps) if steps else float("nan")
 
 
 def spread(tables, icp=ICP, filter_=None, mismatch=ICP_MISMATCH, scales=RC_SCALES, f_ref=F_REF,
@@ -211,6 +279,10 @@ def spread(tables, icp=ICP, filter_=None, mismatch=ICP_MISMATCH, scales=RC_SCALE
                 raise LoopError(f"{table.corner}: no band holds {n * f_ref / 1e9:g} GHz")
             responses = [item for hold in found for share in mismatch
                          for item in extremes(current * share, hold.kvco, n, r, c1, c2, f_ref, scales)]
+            settles = [settle_time(current * share / r_scale, hold.kvco, n, r * r_scale, c1 * c_scale,
+                                   c2 * c_scale, hold.step, f_ref)
+                       for hold in found if np.isfinite(hold.step) for share in mismatch
+                       for r_scale, c_scale in itertools.product(scales, scales)]
             gains = [current * hold.kvco / n for hold in found]
             rows.append({
                 "corner": table.corner, "n": n, "codes": [hold.code for hold in found],
@@ -223,6 +295,8 @@ def spread(tables, icp=ICP, filter_=None, mismatch=ICP_MISMATCH, scales=RC_SCALE
                               max(item.bandwidth_hz for item in responses)),
                 "margin": min(item.phase_margin_deg for item in responses),
                 "peaking": max(item.peaking_db for item in responses),
+                "step": max((hold.step for hold in found if np.isfinite(hold.step)), default=float("nan")),
+                "settle": max(settles, default=float("nan")),
             })
     return rows
 
@@ -238,6 +312,9 @@ def summary(rows, mismatch=ICP_MISMATCH):
         "bw_max_mhz": max(row["bandwidth"][1] for row in rows) / 1e6,
         "pm_min_deg": min(row["margin"] for row in rows),
         "peaking_max_db": max(row["peaking"] for row in rows),
+        "step_max_pct": 100 * max((row["step"] for row in rows if np.isfinite(row["step"])), default=float("nan")),
+        "settle_max_ns": 1e9 * max((row["settle"] for row in rows if np.isfinite(row["settle"])),
+                                   default=float("nan")),
     }
 
 
@@ -274,7 +351,7 @@ def main(arguments):
         raise LoopError(f"--window needs two rising shares of vdd: {options.window}")
     rows = spread(tables, icp, filter_, shares=shares)
     print(f"{'corner':6} {'N':>3} {'codes':>9} {'vctrl mV':>11} {'Kvco GHz/V':>11} {'Kvco/f 1/V':>11} "
-          f"{'gain uA.GHz/V':>14} {'bw MHz':>12} {'pm deg':>7} {'peak dB':>8}")
+          f"{'gain uA.GHz/V':>14} {'bw MHz':>12} {'pm deg':>7} {'peak dB':>8} {'step %':>7} {'settle ns':>9}")
     for row in rows:
         print(f"{row['corner']:6} {row['n']:3d} {min(row['codes']):4d}-{max(row['codes']):<4d} "
               f"{row['vctrl'][0] * 1e3:5.0f}-{row['vctrl'][1] * 1e3:<5.0f} "
@@ -282,23 +359,25 @@ def main(arguments):
               f"{row['relative'][0]:5.3f}-{row['relative'][1]:<5.3f} "
               f"{row['gain'][0] * 1e-3:6.2f}-{row['gain'][1] * 1e-3:<7.2f} "
               f"{row['bandwidth'][0] / 1e6:5.2f}-{row['bandwidth'][1] / 1e6:<6.2f} "
-              f"{row['margin']:7.2f} {row['peaking']:8.2f}")
+              f"{row['margin']:7.2f} {row['peaking']:8.2f} {100 * row['step']:7.2f} {1e9 * row['settle']:9.0f}")
 
     figures = summary(rows)
     for name in ("gain_spread", "gain_spread_mismatch", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
-                 "peaking_max_db"):
+                 "peaking_max_db", "step_max_pct", "settle_max_ns"):
         print(f"{name} = {figures[name]:.4g}")
 
     # filter for the measured spread, Icp mismatch and R*C products at their extremes
     if options.derive:
         low = figures["gain_min"] * min(ICP_MISMATCH)
         high = figures["gain_max"] * max(ICP_MISMATCH)
-        placed = derive(low, high, icp[20], 20)
+        step = figures["step_max_pct"] / 100
+        placed = derive(low, high, icp[20], 20, step=step if np.isfinite(step) else None)
         r, c1, c2 = placed["filter"]
         print(f"derived filter R1 {r:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F")
         for name in ("bw_min_hz", "bw_max_hz"):
             print(f"derived_{name[:-3]}_mhz = {placed[name] / 1e6:.4g}")
         print(f"derived_pm_min_deg = {placed['pm_min_deg']:.4g}")
+        print(f"derived_settle_ns = {placed['settle_s'] * 1e9:.4g}")
     print(f"cpu_min = {cpu_minutes():.3f}")
     return 0
 

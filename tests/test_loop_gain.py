@@ -194,3 +194,47 @@ def test_derive_holds_a_narrow_spread_and_not_a_wide_one():
     assert narrow["slack"] > 0 > wide["slack"]
     swapped = loop_gain.derive(1.5e4 * 2.0, 1.5e4, 100e-6, 20)
     assert swapped["filter"] == narrow["filter"]
+
+
+# settling after a band step
+def test_settle_second_order():
+    # With C2 and the lag negligible the error is step/wd exp(-zeta wn t) sin(wd t).
+    r, c1, n, icp, kvco, step = 2e3, 40e-12, 20, 100e-6, 3e9, 0.05
+    gain = icp * kvco / n
+    natural = np.sqrt(gain / c1)
+    damping = gain * r / (2 * natural)
+    damped = natural * np.sqrt(1 - damping ** 2)
+    time = np.linspace(0, 5e-6, 2000001)
+    error = step / damped * np.exp(-damping * natural * time) * np.sin(damped * time)
+    expected = time[np.nonzero(np.abs(error) >= 10e-12)[0][-1]]
+    found = loop_gain.settle_time(icp, kvco, n, r, c1, 1e-20, step, f_ref=1e15)
+    assert found == pytest.approx(expected, rel=1e-4)
+    assert 300e-9 < found < 500e-9
+
+
+def test_settle_grows_with_the_step_and_falls_with_the_gain():
+    base = loop_gain.settle_time(**DESIGN, step=0.05)
+    assert loop_gain.settle_time(**DESIGN, step=0.10) > base
+    assert loop_gain.settle_time(**dict(DESIGN, kvco=2 * DESIGN["kvco"]), step=0.05) < base
+    assert loop_gain.settle_time(**DESIGN, step=1e-9) == 0.0
+
+
+@pytest.mark.parametrize("bad", [dict(step=float("nan")), dict(icp=-1e-6), dict(c1=0.0)])
+def test_settle_bad_values_raise(bad):
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.settle_time(**{**DESIGN, "step": 0.05, **bad})
+
+
+def test_band_step_to_the_nearer_codes():
+    found = {hold.code: hold.step for hold in loop_gain.holds(linear(), 5.0e9)}
+    assert found[0] == pytest.approx(0.04, rel=1e-6)
+    assert found[1] == pytest.approx(0.04 / 1.04, rel=1e-6)
+    lone = dataclasses.replace(linear(), codes=linear().codes[:1], hz=linear().hz[:1])
+    assert np.isnan(loop_gain.band_step(lone, 0, 0.315))
+
+
+def test_derive_holds_the_settle_limit():
+    free = loop_gain.derive(1.5e4, 1.5e4 * 2.0, 100e-6, 20)
+    held = loop_gain.derive(1.5e4, 1.5e4 * 2.0, 100e-6, 20, step=0.05, settle_limit=0.5e-6)
+    assert held["settle_s"] < 0.5e-6
+    assert np.isnan(free["settle_s"])
