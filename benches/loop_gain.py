@@ -18,7 +18,7 @@ import ring_tables  # noqa: E402
 
 F_REF = 250e6
 VDD = 0.70
-ICP = {16: 80e-6, 20: 100e-6, 24: 120e-6}
+ICP = {16: 100e-6, 20: 100e-6, 24: 100e-6}
 ICP_MISMATCH = (0.85, 1.15)
 RC_SCALES = (0.8, 1.2)
 HALF_POWER = 1 / np.sqrt(2)
@@ -328,7 +328,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="loop gain spread over ring tables")
     parser.add_argument("tables", nargs="+")
     parser.add_argument("--lpf", default=str(ring_tables.sim.ROOT / "spice/lpf.sp"))
-    parser.add_argument("--icp", default="80,100,120", help="Icp in uA for N = 16, 20, 24")
+    parser.add_argument("--icp", default="100,100,100", help="Icp in uA for N = 16, 20, 24")
     parser.add_argument("--window", help="vlo,vhi as shares of vdd, in place of 0.30,0.60")
     parser.add_argument("--derive", action="store_true", help="also place a filter for the measured spread")
     options = parser.parse_args(arguments)

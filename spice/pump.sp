@@ -2,25 +2,13 @@
 .subckt pump up upb dn dnb m5 m6 en preset vmid ibn vctrl vdd vss
 
 * mirror the unit current
+* m5 and m6 add no cells. Icp is the same at every N, because the ring's Kvco/f hardly
+* changes with the band, so Icp*Kvco/N then keeps out the 1.5 to 1 ratio of the targets.
 Ndiode ibn ibn diode_source vdd pmos_lvt l=20n nfin=8  ; 2.5 uA per fin
-Nbase up_common ibn base_source vdd pmos_lvt l=20n nfin=32  ; four unit cells
-Nunit5 up_common gate5 unit5_source vdd pmos_lvt l=20n nfin=8
-Nunit6 up_common gate6 unit6_source vdd pmos_lvt l=20n nfin=16  ; two unit cells
+Nbase up_common ibn base_source vdd pmos_lvt l=20n nfin=40  ; five unit cells at every N
 Rdiode vdd diode_source {4.4k*rscale}  ; 10% high, trims the cells up for their lower Vds
-Rbase vdd base_source {1k*rscale}  ; 80 mV, as every cell
-Runit5 vdd unit5_source {4k*rscale}
-Runit6 vdd unit6_source {2k*rscale}
+Rbase vdd base_source {0.8k*rscale}  ; 80 mV, as every cell
 Cibn ibn vdd {100f*cscale}
-
-* add cells for N = 20 and 24
-Npass5 ibn m5 gate5 vss nmos_lvt l=20n nfin=1
-Nhold5 gate5 m5 vdd vdd pmos_lvt l=20n nfin=1
-Nstop5 gate5 en vdd vdd pmos_lvt l=20n nfin=1
-Npass6 ibn m6 gate6 vss nmos_lvt l=20n nfin=1
-Nhold6 gate6 m6 vdd vdd pmos_lvt l=20n nfin=1
-Nstop6 gate6 en vdd vdd pmos_lvt l=20n nfin=1
-Cgate5 gate5 vdd {50f*cscale}
-Cgate6 gate6 vdd {50f*cscale}
 
 * stop the source cells
 * The pull-up carries the bias current while en is low, because the bias stays on in standby.
@@ -79,10 +67,6 @@ Npresetb_n presetb preset vss vss nmos_lvt l=20n nfin=1
 * load local nets
 Cwdiode_source diode_source vss {cwire}
 Cwbase_source base_source vss {cwire}
-Cwunit5_source unit5_source vss {cwire}
-Cwunit6_source unit6_source vss {cwire}
-Cwgate5 gate5 vss {cwire}
-Cwgate6 gate6 vss {cwire}
 Cwup_common up_common vss {cwire}
 Cwdown_common down_common vss {cwire}
 Cwreplica replica vss {cwire}

@@ -2,16 +2,16 @@
 .subckt ring vctrl b0 b1 b2 b3 b4 b5 en out vdd vss
 
 * stage 1
-Np1 n1 n3 vdd vdd pmos_slvt l=115n nfin=144 ; long channel, so its own gate load sets the top band
-Nn1 n1 n3 tail vss nmos_slvt l=115n nfin=144
+Np1 n1 n3 vdd vdd pmos_slvt l=90n nfin=144 ; at 115 nm the top band missed 6.0 GHz at ss with this tail
+Nn1 n1 n3 tail vss nmos_slvt l=90n nfin=144
 
 * stage 2
-Np2 n2 n1 vdd vdd pmos_slvt l=115n nfin=144
-Nn2 n2 n1 tail vss nmos_slvt l=115n nfin=144
+Np2 n2 n1 vdd vdd pmos_slvt l=90n nfin=144
+Nn2 n2 n1 tail vss nmos_slvt l=90n nfin=144
 
 * stage 3
-Np3 n3 n2 vdd vdd pmos_slvt l=115n nfin=144
-Nn3 n3 n2 tail vss nmos_slvt l=115n nfin=144
+Np3 n3 n2 vdd vdd pmos_slvt l=90n nfin=144
+Nn3 n3 n2 tail vss nmos_slvt l=90n nfin=144
 
 * bank, stage 1
 * A set bit opens the PMOS and turns on the NMOS, which ties the lower plate
@@ -77,13 +77,28 @@ Cb33 n3 s33 {24.8f*cscale}
 Cb34 n3 s34 {49.6f*cscale}
 Cb35 n3 s35 {99.2f*cscale}
 
-* shared tail
-* The tail capacitor holds the tail level steady over the cycle, so the
-* relative gain is about the same in every band.
-Nfix tail en vss vss nmos_lvt l=20n nfin=37 ; over half the tail current at vmid
-Nvc tail vctrl vcs vss nmos_slvt l=60n nfin=144 ; with Nfix, sets the gain
+* tail current, linear in vctrl
+* The degenerated vctrl branch and the fixed branch add in one PMOS diode, and
+* the sum is mirrored into a single tail device that stays saturated, so the
+* tail current follows vctrl across the whole window. With the vctrl device
+* itself as the tail, the curves flattened at the top of the window.
+Nvi pd vctrl vdeg vss nmos_slvt l=60n nfin=64 ; wide, so that Rvi sets the slope
+Rvi vdeg vcs {10k*rscale} ; tail slope, 20/Rvi
+Nfx pd en vfx vss nmos_lvt l=20n nfin=4 ; switched by en, its Vgs and Rfx set the fixed share
+Rfx vfx vcs {10k*rscale} ; at 7.5k the bands near 6.0 GHz overlapped under 3% at ss
 Nen vcs en vss vss nmos_lvt l=20n nfin=288 ; series switch, wide to drop little
-Ctail tail vss {1.5p*cscale}
+
+* mirror into the tail
+Npd pd pd vdd vdd pmos_slvt l=60n nfin=32 ; low Vsg keeps Nvi and Nfx saturated at vhi at ss
+Npo nd pd vdd vdd pmos_slvt l=60n nfin=32
+Nnd nd nd vss vss nmos_lvt l=60n nfin=12 ; wide, for a low Vdsat in Ntail
+Ntail tail nd vss vss nmos_lvt l=60n nfin=240 ; ratio 20, at 28 the stages limit the current again
+Ctail tail vss {1.5p*cscale} ; holds the tail steady over the cycle
+
+* hold the tail off with en low
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1
+Noff nd enb vss vss nmos_lvt l=20n nfin=2
 
 * park n3 high while disabled
 Npark n3 en vdd vdd pmos_lvt l=20n nfin=2
@@ -100,6 +115,11 @@ Cwn2 n2 vss {cwire}
 Cwn3 n3 vss {cwire}
 Cwtail tail vss {cwire}
 Cwvcs vcs vss {cwire}
+Cwpd pd vss {cwire}
+Cwnd nd vss {cwire}
+Cwdeg vdeg vss {cwire}
+Cwfx vfx vss {cwire}
+Cwenb enb vss {cwire}
 Cwbuf buf vss {cwire}
 Cws10 s10 vss {cwire}
 Cws11 s11 vss {cwire}

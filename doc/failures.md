@@ -98,3 +98,16 @@ The random jitter estimate is made by `model/noise_budget.py`, run alone at each
 | Each .noise analysis of the frozen ring took 3.8 s at tt | The loads' TSPC nodes sent every operating point through gmin and source stepping | The frozen deck holds the ring alone. With its stage nodes and tail held, the loads reach no held node. About 0.4 s an analysis |
 | Signing each device's charge by its own terminals failed at tt | The band bits' kit drivers reach all three stage nodes through the bank switches' gates | A device that does not sit between two held nodes injects with one sign into every node it reaches |
 | The pump's operating point with up and dn both on was undefined at tt | With both currents steered to vctrl, the replica node has no DC path and the servo holds nothing | The sink gate is held at the level that the servo holds while the pump is idle |
+
+## Loop gain and the ring's tail
+
+The ring tables behind these entries are listed in the loop gain page, each with its command.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The loop gain Icp·Kvco/N at the hold points spanned 4.71 to 1 over tt, ss and ff, 6.37 with Icp mismatch, against the 3.5 budget. The present filter gave 3.80 to 28.07 MHz and 45.97°, and no filter held 5 to 25 MHz and 50° | The fixed tail device and the vctrl device shared the tail node and ran into triode, so Kvco/f rose, peaked near 0.40 vdd and fell across the window. Icp scaled with N added the 1.5 to 1 ratio of the targets | A linear tail current (a degenerated vctrl branch and a resistor-set branch, mirrored at 20 into one tail device), 90 nm stages, and Icp at 100 µA at every N |
+| Ring tables of the candidate at ss 125 °C: the run at vlo aborted at 17.1 ns with "timestep too small" at vcon#branch | A numerical fault of the deck, not of the circuit. The node voltages were smooth up to the abort, which fell on a band-code breakpoint, and with a resistance on vcon the abort moved to vctrl#branch. Both were ideal sources straight on gates | The tuning deck drives vctrl through 20 Ω onto 1.36 pF and vcon through 1 kΩ onto 100 fF. The aborted run then passed at 2 ps, as it also did at 1 ps with the ideal sources, and the whole ss table followed |
+| A ring table at ff failed its parse with "crossings out of order" | ngspice interpolated the first crossing from the step before td, 0.45 ps ahead of the measurement window | The parse accepts a first crossing up to one largest step ahead of the window |
+| The candidate still flattened at the top of the window: at ss code 50 Kvco/f fell from 0.516 to 0.263 /V across it | Nvi had 60 mV across it at vhi, because the lvt PMOS diode took 0.38 V, and Nfx was in triode as well | slvt PMOS mirror of 32 fins (Nvi then has 0.17 V at vhi) and Nnd and Ntail at 12 and 240 fins |
+| With that fix the bands that hold 6.0 GHz at ss overlapped by 2.57% at the nominal window, under the 3% row (candidate 2.95%, ring before the change 4.07%) | A large fixed share (Rfx 7.5 kΩ) left each band a small tuning range at ss, about 8%, against a 5% band step | Rfx 10 kΩ: least overlap 5.41% at ss with the same stages and bank |
+| Code 63 at ff -40 °C gave crossings out of order and a period that moved by 4% within its segment | The ring runs near 11 GHz there. The tuning deck cannot measure it, and the prescaler was not designed for it | The ff tables stop at code 44. The range_high row is set at ss, where code 63 gives 8.19 GHz at vhi. Open: the band search never selects code 63 at ff for a target of 6.0 GHz or less, but nothing has checked the prescaler there |
