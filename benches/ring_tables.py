@@ -96,6 +96,7 @@ def main(arguments):
     parser.add_argument("--folder", help="run folder (default build/ring_tables/CORNER)")
     parser.add_argument("--step", type=float, help="largest time step in s (default 1 ps)")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
+    parser.add_argument("--settle", type=float, help="settling time after each code step in s (default 0.5 ns)")
     options = parser.parse_args(arguments)
 
     corner = corner_name()
@@ -103,6 +104,8 @@ def main(arguments):
     temp = sim.corner_value("temp") if options.temp is None else options.temp
     if options.step:
         ring_tuning.MAX_STEP = options.step
+    if options.settle:
+        ring_tuning.SETTLE = options.settle
     codes = [int(code) for code in options.codes.split(",")] if options.codes else list(range(ring_tuning.CODES))
     shares = sorted(float(share) for share in options.shares.split(",")) if options.shares else SHARES
     volts = [share * vdd for share in shares]
