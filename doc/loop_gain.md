@@ -1,133 +1,154 @@
 # Loop gain over the measured tuning curves
 
-The loop gain Icp·Kvco/N is budgeted at 3.5 to 1 over corners, bands, N, window position and Icp mismatch (×0.85 and ×1.15), taken at the vctrl where each band holds its target. That spread, with R and C each at ×0.8 and ×1.2 (R·C products from ×0.64 to ×1.44), must keep the closed-loop bandwidth within 5 to 25 MHz and the phase margin at 50° or more. Because Icp scales with N (5 µA per unit of N), the loop gain follows Kvco alone, so its spread is the spread of Kvco at the hold points. Since Icp·Kvco/N = 5 µA·Kvco, a band that holds 6.0 GHz with a relative gain Kvco/f of 0.5 /V has a loop gain of 15 µA·GHz/V.
+The loop gain Icp·Kvco/N, taken at the vctrl where each band holds its target, is budgeted at 3.5 to 1 over corners, bands, N, window position and Icp mismatch (×0.85 and ×1.15). With R and C each at ×0.8 and ×1.2 (R·C products from ×0.64 to ×1.44), that spread must keep the closed-loop bandwidth within 5 to 25 MHz and the phase margin at 50° or more, and the phase error must return under 10 ps within 1 µs of a band step.
 
-This page gives the measured spread of the ring as built, the ring change that was prototyped against it, and what is still open. The change is not yet in `spice/`.
+Two changes hold the budget. The ring's tail current is linear in vctrl, so Kvco/f changes little with the band or with the position in the window. And Icp is 100 µA at every N, so the loop gain is Icp·f_ref·(Kvco/f) and no longer carries the 1.5 to 1 ratio between the 4.0 and 6.0 GHz targets. A band that holds its target with Kvco/f of 0.6 /V then has a loop gain of 100 µA × 250 MHz × 0.6 /V, or 15 µA·GHz/V.
+
+## Ring tail
+
+The degenerated vctrl branch (Nvi and Rvi) and the fixed branch (Nfx and Rfx) add their currents in one PMOS diode. The sum is mirrored once more into Ntail, a single device that stays saturated, at a ratio of 20. The tail current is therefore about 20·[(vctrl − Vgs)/Rvi + (vdd − Vgs)/Rfx], and Kvco/f is about 1/(Rvi·Ifx + vctrl − Vgs), reduced where the stages' own speed limits the ring. Because Rvi, Rfx, the filter and the bias that sets Icp are resistors of one kind, R·Icp and Rvi·Ifx hold over the resistor spread.
+
+| Device | Size | Reason |
+|---|---|---|
+| Np1 to Np3, Nn1 to Nn3 | slvt, l = 90 nm, 144 fins | At 115 nm the top band missed 6.0 GHz at ss with this tail (5.84 GHz at vhi) |
+| Nvi | slvt, l = 60 nm, 64 fins | Wide, so that Rvi sets the slope |
+| Rvi | 10 kΩ | Tail slope, 20/Rvi |
+| Nfx | lvt, l = 20 nm, 4 fins | Switched by en. Its Vgs and Rfx set the fixed share |
+| Rfx | 10 kΩ | At 7.5 kΩ the bands that hold 6.0 GHz at ss overlapped by less than 3% |
+| Npd, Npo | slvt, l = 60 nm, 32 fins | A low Vsg keeps Nvi and Nfx saturated at vhi at ss |
+| Nnd, Ntail | lvt, l = 60 nm, 12 and 240 fins | Ratio 20, wide for a low Vdsat. At 28 the stages limit the current again |
+| Noff, Nenb_p, Nenb_n | lvt, 2, 1 and 1 fins | Hold the tail off while en is low |
+
+Nen (the series switch at the foot of both branches), Ctail, the bank, the park device and the output buffer are as before. The ring's ports and the band code are unchanged.
+
+## Charge pump and filter
+
+The pump's base cells give 100 µA (five unit cells) at every N. The m5 and m6 inputs no longer add cells to the pump, and they still set the counter's modulus.
+
+The filter stays at R1 2.65 kΩ, C1 37 pF and C2 1.36 pF. `benches/loop_gain.py TABLES --derive` places R1 2.60 kΩ, C1 51.3 pF and C2 1.42 pF for the measured spread. It gives 56.5° against 54.8° of least margin, but settles 43% slower after a band step (864 ns against 604 ns) and needs 37% more capacitance. Both hold every row, and the present filter was kept for its settling and area.
 
 ## Ring tables
 
-The tables were taken with `benches/ring_tables.py` on the as-built `spice/ring.sp` (git blob 41f1ce7fe3), schematic netlist, with the ring loaded by the prescaler, counter and dcc_input as in the loop. Each band code is stepped inside one transient at each vctrl point, and the vctrl points run from 0.25 to 0.65 vdd, a little beyond the window (0.30 to 0.60 vdd) on both sides so that the spline has a knot outside each threshold. To fit the CPU share, the codes were limited to those within reach of 4.0, 5.0 and 6.0 GHz at that corner, plus codes 0 and 63 for the range.
+Every figure on this page comes from ring tables taken on the schematic netlists in ngspice 45, with the ring loaded by the prescaler, counter and dcc_input as in the loop. `benches/ring_tables.py` steps every listed band code inside one transient at each vctrl point, and writes the table with its corner, temperature, ring netlist and step in the header. The points run from 0.25 to 0.65 vdd, past both window thresholds (0.30 and 0.60 vdd), so that the spline through each code has a knot outside each threshold. The codes are those within reach of 4.0, 5.0 and 6.0 GHz at each corner, with their neighbours, plus code 0 and, at tt and ss, code 63.
 
-| File | Corner | Codes | vctrl points (share of vdd) | Largest step | CPU minutes |
+| File | Ring | Corner | Codes | Largest step | CPU minutes |
 |---|---|---|---|---|---|
-| `doc/ring_tables_tt.txt` | tt, 0.70 V, 25 °C | 0, 33 to 57, 63 | 0.25, 0.30, 0.40, 0.50, 0.60, 0.65 | 2 ps | about 9 |
-| `doc/ring_tables_ss.txt` | ss, 0.665 V, 125 °C | 0, 44 to 63 | same | 2 ps | 9.3 |
-| `doc/ring_tables_ff.txt` | ff, 0.735 V, -40 °C | 0 to 44, 63 | same | 1 ps | 34.6 |
+| `doc/ring_tables_tt.txt` | as built | tt, 0.70 V, 25 °C | 0, 31 to 54, 63 | 2 ps | 13.1 |
+| `doc/ring_tables_ss.txt` | as built | ss, 0.665 V, 125 °C | 0, 44 to 63 | 2 ps | 7.3 |
+| `doc/ring_tables_ff.txt` | as built | ff, 0.735 V, -40 °C | 0 to 44 | 2 ps | 16.5 |
+| `doc/ring_tables_ss_cold_ends.txt` | as built | ss, -40 °C, vlo and vhi only | 0, 63 | 2 ps | 0.4 |
+| `doc/ring_tables_ff_hot_ends.txt` | as built | ff, 125 °C, vlo and vhi only | 0, 44 | 2 ps | 0.4 |
+| `doc/ring_tables_fixed_tail_*.txt` | before the change | tt, ss, ff | see headers | 2 ps (ff 1 ps) | 9, 9.3, 34.6 |
+| `doc/ring_tables_candidate_*.txt` | candidate | tt, ss, and a 1 ps check at ff | see headers | 2 ps, 1 ps | 8.7, 7.3, 2.8 |
+| `doc/ring_tables_headroom_*.txt` | headroom step | tt, ss, ff | see headers | 2 ps | about 9, 10.5, 19.0 |
 
-Each table was made by a command of this form (the code list as in the table):
-
-```
-RECOLO_CORNER=ss python3 benches/ring_tables.py doc/ring_tables_ss.txt \
-    --codes 0,44,45,...,63 --shares 0.25,0.30,0.40,0.50,0.60,0.65 --step 2e-12
-```
-
-A largest step of 2 ps gives at least 50 steps a cycle up to 10 GHz. It was checked against 1 ps on code 20 at ff over nine vctrl points (`build/proto/explore.py`): the relative gain agreed within 0.5% at every point. Tables at ss -40 °C and ff 125 °C were not taken, because they did not fit the CPU share.
-
-The range ends in these tables are those of the as-built ring. Code 0 at vlo gives 2.115 GHz at tt, 1.267 GHz at ss and 3.565 GHz at ff, and code 63 at vhi gives 8.477, 6.502 and 10.671 GHz.
-
-## Spread of the ring as built
-
-`python3 benches/loop_gain.py doc/ring_tables_tt.txt doc/ring_tables_ss.txt doc/ring_tables_ff.txt --derive` gives these rows with the present filter (R1 2.65 kΩ, C1 37 pF, C2 1.36 pF) and Icp of 80, 100 and 120 µA. Bandwidth and margin are taken over every band that holds the target, Icp ×0.85 and ×1.15, and R and C each at ×0.8 and ×1.2.
-
-| Corner | N | Codes that hold | Hold vctrl (mV) | Kvco (GHz/V) | Kvco/f (1/V) | Bandwidth (MHz) | Phase margin (°) |
-|---|---|---|---|---|---|---|---|
-| tt | 16 | 34 to 40 | 227 to 396 | 1.39 to 3.56 | 0.347 to 0.891 | 3.80 to 13.74 | 45.97 |
-| tt | 20 | 45 to 49 | 241 to 385 | 1.84 to 4.27 | 0.369 to 0.853 | 4.89 to 16.88 | 50.61 |
-| tt | 24 | 52 to 56 | 214 to 400 | 1.76 to 4.78 | 0.294 to 0.796 | 4.69 to 19.23 | 49.89 |
-| ss | 16 | 52 to 54 | 213 to 329 | 1.83 to 2.65 | 0.458 to 0.661 | 4.64 to 9.66 | 49.71 |
-| ss | 20 | 58, 59 | 236 to 307 | 2.55 to 3.22 | 0.509 to 0.644 | 6.37 to 11.68 | 54.63 |
-| ss | 24 | 62, 63 | 214 to 302 | 2.91 to 3.28 | 0.485 to 0.546 | 7.31 to 11.90 | 56.33 |
-| ff | 16 | 0 to 10 | 234 to 330 | 3.36 to 4.60 | 0.841 to 1.151 | 9.57 to 19.50 | 57.56 |
-| ff | 20 | 15 to 28 | 235 to 441 | 1.33 to 5.45 | 0.266 to 1.091 | 3.82 to 23.85 | 46.07 |
-| ff | 24 | 30 to 40 | 236 to 429 | 1.68 to 6.22 | 0.280 to 1.036 | 4.70 to 28.07 | 49.91 |
-
-Over all three corners the loop gain at the hold points spans 4.71 to 1, and 6.37 to 1 with Icp mismatch, against the budget of 3.5 to 1. The bandwidth runs from 3.80 to 28.07 MHz and the least phase margin is 45.97°, so the rows bandwidth_low, bandwidth_high and phase_margin all fail with the present filter. The spread is wider than the 3.9 to 1 that the earlier tuning runs gave, because those had three to five vctrl points and fewer codes. The filter that `loop_gain.derive` places for this spread (R1 2.89 kΩ, C1 35.5 pF, C2 2.19 pF) still gives 4.17 to 29.41 MHz and 40.25°, so no filter holds the rows with this ring.
-
-The hold points do not cover the whole window at a given temperature, but drift tracking lets vctrl move anywhere between vlo and vhi before it steps the code. Taken over the whole window, at every code within one band step of each target, Kvco/f runs from 0.206 to 1.160 /V and the loop gain spans 7.5 to 1 before Icp mismatch (`build/proto/envelope.py` on the same three tables).
-
-## Why the curves flatten
-
-The as-built tail is a fixed device (Nfix, gate at en) beside the vctrl device (Nvc), with the tail node held low by Nfix. The runs below fit both tail devices working in triode, so that the vctrl device's current rises with vctrl only while the tail node has headroom. The tail node's voltage was not probed. The relative gain rises, peaks near 0.40 vdd and falls, as code 20 at ff shows (`build/proto/explore.py`, nine vctrl points, 1 ps step):
-
-| vctrl (share of vdd) | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 |
-|---|---|---|---|---|---|---|---|---|---|
-| Frequency (GHz) | 4.391 | 4.455 | 4.591 | 4.783 | 4.982 | 5.137 | 5.239 | 5.306 | 5.352 |
-| Kvco/f (1/V) | 0.397 | 0.606 | 0.965 | 1.114 | 0.971 | 0.684 | 0.442 | 0.292 | 0.236 |
-
-A resistor in the source of Nvc does not help, because a degenerated device gated at vctrl still needs its drain above vctrl less its threshold to stay in saturation. With 0.5, 1 and 2 kΩ, the ratio of largest to least Kvco/f inside the window at this code was 3.5, 4.3 and 5.7, against 3.8 as built. A smaller Nfix (12 fins) gave 5.1. A PMOS head mirrored from a degenerated tail gave 2.9. These are prototype runs on code 20 at ff only (`build/proto/deg*.sp`, `fix12.sp`, `headA.sp`).
-
-## Prototyped change: a linear tail current
-
-The change prototyped here keeps the vctrl device away from the tail node. A degenerated vctrl branch and a resistor-set fixed branch feed one PMOS mirror, and an NMOS mirror copies their sum into a single tail device that stays in saturation. The tail current is then about (vctrl − Vgs)/Rvi + (vdd − Vgs)/Rfx, times the mirror ratio, so Kvco/f is about 1/(Rvi·Ifx + vctrl − Vgs). With Rvi·Ifx near 0.6 V that changes by about 1.3 to 1 across the window (hand estimate). Because both currents are set by resistors of the filter's kind and Icp is too, R·Icp and Rvi·Ifx hold over the resistor spread. The change is inside `spice/ring.sp`: the tail section below, and the six stage devices at l=90n in place of 115n (144 fins each, as now). Every port, the band code width and the logic stay as they are.
+Each table was made by a command of this form:
 
 ```
-* voltage to current
-Nvi pd vctrl vdeg vss nmos_slvt l=60n nfin=64
-Rvi vdeg vcs {10k*rscale}
-Nfx pd en vfx vss nmos_lvt l=20n nfin=4
-Rfx vfx vcs {7.5k*rscale}
-
-* mirror into a saturated tail
-Npd pd pd vdd vdd pmos_lvt l=60n nfin=16
-Npo nd pd vdd vdd pmos_lvt l=60n nfin=16
-Nnd nd nd vss vss nmos_lvt l=60n nfin=8
-Ntail tail nd vss vss nmos_lvt l=60n nfin=160
-
-* hold the tail off with en low
-Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1
-Nenb_n enb en vss vss nmos_lvt l=20n nfin=1
-Noff nd enb vss vss nmos_lvt l=20n nfin=2
+RECOLO_CORNER=ss python3 benches/ring_tables.py doc/ring_tables_ss.txt --ring RING \
+    --codes 0,44,45,...,63 --shares 0.25,0.30,0.40,0.50,0.60,0.65 --step 2e-12 --temp 125
 ```
 
-Nen and Ctail stay, and Nfix and Nvc go. The prototypes are `build/proto/vtoi12.sp`, `vtoi20.sp` and `vtoi28.sp`, which differ only in Ntail (96, 160 and 224 fins, a mirror ratio of 12, 20 and 28), `vtoi20w.sp` with 176-fin stages, and the candidate `vtoi20s.sp` with 90 nm stages. The runs use a 2 ps largest step and nine vctrl points from 0.25 to 0.65 vdd.
+The ss and ff tables of the ring as built name `build/cand/v3.sp` (blob 314e83cc95) in their headers. That file holds exactly the devices and values of `spice/ring.sp` as committed, and differs only in its comments (checked by comparing the two netlists with comments taken out). The tt table names `spice/ring.sp` itself, and was taken with 1 ns of settling after each step (`--settle 1e-9`), because at 0.5 ns one of its runs failed with the period still moving after a band step. The earlier rings differ from `spice/ring.sp` in these devices alone:
 
-| Prototype, corner, code | Frequency at vlo, vhi (GHz) | Kvco/f in the window (1/V) | Ratio |
+| Ring | Stages | Npd, Npo | Nnd, Ntail | Rfx |
+|---|---|---|---|---|
+| Before the change | l = 115 nm | none (Nfix, 37 fins, and Nvc, 144 fins, share the tail node) | none | none |
+| Candidate | l = 90 nm | lvt, 16 fins | 8 and 160 fins | 7.5 kΩ |
+| Headroom step | l = 90 nm | slvt, 32 fins | 12 and 240 fins | 7.5 kΩ |
+| As built | l = 90 nm | slvt, 32 fins | 12 and 240 fins | 10 kΩ |
+
+A largest step of 2 ps gives at least 50 steps a cycle up to 10 GHz. Against 1 ps on the candidate at ff -40 °C (codes 0, 20 and 40, `doc/ring_tables_candidate_ff_1ps.txt`), the 2 ps frequencies agree within 0.1%, and the secant gain from 0.30 to 0.40 vdd within 0.2% at codes 0 and 20 and 2% at code 40.
+
+Code 63 is left out at ff, where the ring runs near 11 GHz: there the tuning deck read its crossings out of order and its period moved by 4% within the segment. The range_high row is judged at ss.
+
+## Spread, bandwidth and margin
+
+`python3 benches/loop_gain.py doc/ring_tables_tt.txt doc/ring_tables_ss.txt doc/ring_tables_ff.txt --derive` gives these rows for the design as built, with Icp at 100 µA at every N (scaled with vdd at each corner) and the present filter. Bandwidth, margin and settling are taken over every band that holds the target, Icp ×0.85 and ×1.15, and R and C each at ×0.8 and ×1.2. The settling time runs from a step of the ring's frequency by the larger band step at the hold point until the phase error stays under 10 ps (linear calculation).
+
+| Corner | N | Codes that hold | Hold vctrl (mV) | Kvco (GHz/V) | Kvco/f (1/V) | Loop gain (µA·GHz/V) | Bandwidth (MHz) | Phase margin (°) | Band step (%) | Settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 32 to 39 | 224 to 407 | 2.69 to 3.67 | 0.674 to 0.918 | 16.84 to 22.96 | 9.07 to 18.33 | 58.42 | 2.62 | 507 |
+| tt | 20 | 42 to 47 | 241 to 409 | 3.19 to 4.43 | 0.638 to 0.887 | 15.96 to 22.17 | 8.55 to 17.62 | 57.92 | 3.33 | 538 |
+| tt | 24 | 49 to 53 | 233 to 397 | 3.82 to 5.14 | 0.636 to 0.857 | 15.91 to 21.42 | 8.51 to 16.96 | 57.89 | 3.52 | 546 |
+| ss | 16 | 48 to 50 | 206 to 329 | 2.09 to 2.79 | 0.523 to 0.698 | 12.42 to 16.59 | 6.54 to 12.69 | 54.99 | 3.96 | 563 |
+| ss | 20 | 54 to 55 | 237 to 310 | 2.65 to 3.21 | 0.530 to 0.641 | 12.59 to 15.23 | 6.63 to 11.63 | 55.16 | 4.88 | 585 |
+| ss | 24 | 58 to 59 | 216 to 302 | 3.10 to 3.79 | 0.516 to 0.632 | 12.26 to 15.01 | 6.46 to 11.46 | 54.81 | 5.73 | 604 |
+| ff | 16 | 2 to 18 | 224 to 434 | 3.21 to 4.14 | 0.802 to 1.035 | 21.05 to 27.17 | 11.61 to 22.43 | 55.41 | 1.53 | 429 |
+| ff | 20 | 20 to 32 | 232 to 433 | 3.89 to 4.98 | 0.778 to 0.997 | 20.42 to 26.16 | 11.23 to 21.45 | 56.13 | 1.89 | 458 |
+| ff | 24 | 32 to 42 | 228 to 434 | 4.50 to 5.80 | 0.750 to 0.967 | 19.69 to 25.39 | 10.79 to 20.69 | 56.69 | 2.13 | 476 |
+
+Over the three corners the loop gain at the hold points spans 2.22 to 1, and 3.00 to 1 with Icp mismatch, against the budget of 3.5 to 1. With the present filter the bandwidth runs from 6.46 to 22.43 MHz, the least phase margin is 54.81°, and the phase error settles within 604 ns of the largest band step (5.73%). The derived filter gives 6.12 to 21.87 MHz, 56.53° and 864 ns. The full report, with the derived filter's values, is `doc/loop_gain_spread.txt`, written by the command above.
+
+## Range and band overlap
+
+These come from the same tables at the nominal window (0.30 and 0.60 vdd), before comparator offset. The ring bench judges the rows at the window's measured trip points with four seeds.
+
+| Figure | Before the change | As built | Row |
 |---|---|---|---|
-| as built, ff, 20 | 4.455, 5.306 | 0.292 to 1.114 | 3.82 |
-| ratio 12, ff, 20 | 2.661, 3.194 | 0.695 to 0.883 | 1.27 |
-| ratio 20, ff, 20 | 3.593, 4.190 | 0.544 to 0.768 | 1.41 |
-| ratio 28, ff, 20 | 4.274, 4.806 | 0.358 to 0.634 | 1.77 |
-| ratio 20, ss, 63 | 5.518, 5.840 | 0.163 to 0.344 | 2.12 |
-| ratio 28, ss, 63 | 6.038, 6.247 | 0.097 to 0.230 | 2.38 |
-| ratio 20, stages 176 fins, ff, 20 | 3.621, 4.266 | 0.603 to 0.808 | 1.34 |
-| ratio 20, stages 176 fins, ss, 63 | 5.312, 5.702 | 0.214 to 0.426 | 1.99 |
-| ratio 20, stages l=90n, ff, 0 | 3.245, 3.867 | 0.644 to 0.865 | 1.34 |
-| ratio 20, stages l=90n, ff, 20 | 4.170, 4.943 | 0.618 to 0.840 | 1.36 |
-| ratio 20, stages l=90n, tt, 48 | 5.011, 5.707 | 0.451 to 0.685 | 1.52 |
-| ratio 20, stages l=90n, ss, 58 | 5.468, 5.933 | 0.245 to 0.476 | 1.95 |
-| ratio 20, stages l=90n, ss, 63 | 7.259, 7.805 | 0.225 to 0.434 | 1.94 |
+| Code 0 at vlo, ff -40 °C | 3.565 GHz | 3.187 GHz | under 4.0 GHz |
+| Code 0 at vlo, ff 125 °C | not taken | 3.204 GHz | under 4.0 GHz |
+| Code 63 at vhi, ss 125 °C | 6.502 GHz | 8.189 GHz | over 6.0 GHz |
+| Code 63 at vhi, ss -40 °C | not taken | 9.482 GHz | over 6.0 GHz |
+| Least overlap of bands that touch 4.0 to 6.0 GHz, ss 125 °C | 4.07% | 5.41% (codes 58 and 59) | 3% |
+| The same at tt 25 °C | 9.33% | 13.39% (codes 51 and 52) | 3% |
+| The same at ff -40 °C | 15.45% | 18.69% | 3% |
+| Kvco/f over the whole window, every code in the tables | 0.184 to 1.160 /V | 0.295 to 1.059 /V | |
 
-The linear tail holds Kvco/f within 1.3 to 1.4 to 1 across the window at a mid-bank code at ff for mirror ratios of 12 and 20, where the as-built ring spans 3.8 to 1. At 28 the tail current is large enough for the stages to limit again, and the ratio grows to 1.8. The top band at ss is harder. There the ring runs close to the speed of its own stages with the smallest bank load, so Kvco/f falls at the top of the window whatever the tail does. With the as-built stages, a mirror ratio of 20 gives only 5.840 GHz at vhi for the top band at ss and fails range_high, and 28 gives 6.247 GHz, a margin of 4.1% against 8.4% as built, with the flattening back.
+## Loop runs
 
-The stages must therefore be faster as well. Widening them from 144 to 176 fins made the top band slower (5.702 GHz at ss), because each stage's own gate and drain load sets the top band. Shortening them from 115 nm to 90 nm at 144 fins, with a mirror ratio of 20, gives 7.805 GHz at vhi for code 63 at ss and 3.245 GHz at vlo for code 0 at ff, so both range margins widen (30% over 6.0 GHz and 19% under 4.0 GHz, against 8.4% and 11% as built). Kvco/f then holds within 1.34 to 1.36 to 1 at codes 0 and 20 at ff, and 1.94 to 1 at the top band at ss, which no longer holds 6.0 GHz at that corner. This is the candidate (`build/proto/vtoi20s.sp`). Over its five sampled codes the whole-window Kvco/f runs from 0.225 to 0.865 /V, against 0.206 to 1.160 /V for the as-built tables, and what remains is the flattening at the top of the window at ss (codes 58 and 63). Whether the spread at the hold points meets 3.5 to 1 over all corners cannot be told from single codes.
+The loop bench was run at ss and ff with the design as built (`signoff sim signoff/recolo.toml loop --corner ss --out build/loops/ss`, and the same at ff, schematic). The tt run did not fit the time box.
 
-One table of the candidate was taken, `doc/ring_tables_candidate_tt.txt` (tt 25 °C, codes 0, 32 to 56 and 63, the same six vctrl points, 2 ps, 8.7 CPU minutes), and `benches/loop_gain.py doc/ring_tables_candidate_tt.txt` gives this against the as-built table at tt, with the present filter and Icp:
-
-| tt 25 °C | As built | Candidate |
+| Figure | ss, 125 °C | ff, -40 °C |
 |---|---|---|
-| Loop gain spread at the hold points | 3.45 | 1.93 |
-| The same with Icp ×0.85 and ×1.15 | 4.66 | 2.60 |
-| Bandwidth (MHz) | 3.80 to 19.23 | 5.56 to 15.97 |
-| Least phase margin (°) | 45.97 | 52.68 |
-| Spread over the whole window, one band either side (`build/proto/envelope.py`) | 4.81 | 2.33 |
-| Code 0 at vlo, code 63 at vhi (GHz) | 2.115, 8.477 | 2.044, 9.803 |
+| locked | 0 | 1 |
+| Settling run locked | 1 | 1 |
+| Ring cycles in each fb period of the ten-cycle run | 24 | 24 |
+| fb's mean period against the reference's (ppm) | -5321 | -578 |
+| phase_error_ps | 3.07 | 2.82 |
+| power_mw | 0.786 | 1.481 |
+| kvco_ghz_per_v (probe, at the preset vctrl) | 4.82 | 5.40 |
+| band_code | 58 | 37 |
+| cpu_min | 35.5 | 38.7 |
 
-The same table at ss 125 °C failed. Its second run (vctrl at vlo, 0.1995 V) stopped at 17.1 ns with a time step too small at the dcc_input load's vcon source (`build/cand_ss/ring_tuning_2.log`). The cause was not found, so the candidate has no ss or ff table yet.
+At ss the loop holds every ring count and the right correction sign, but fb's mean period in the ten-cycle transistor run is 0.53% short, just over the bench's 0.5% tolerance, so `locked` reads 0. The transistor ring at the fitted vctrl therefore runs 0.53% faster than the fitted oscillator, against 0.14 to 0.20% before the change. The new tail settles more slowly after a step, and at ss code 58 the tuning deck gives 6.0177 GHz at 0.3085 V after the probe's 0.5 ns of settling and 6.0235 GHz after 2 ns (one `ring_tuning.Simulator` run at each settling time, 1 ps step). That explains about 0.1% of the 0.53%, and the rest is not explained yet. A tt ring table failed for the same reason (its period still moving by 1.2% after a band step) and was taken again with 1 ns of settling. Until the probe settles longer and the rest is found, the lock_corners row is open at ss.
 
-## What the change still needs
+## How the design got here
 
-The candidate has been run on single codes only. Full ring tables of it at tt, ss and ff, and at ss -40 °C and ff 125 °C, must show the spread at the hold points and over the window before the filter is re-derived. The shorter stages cost flicker noise, which the plan's twice-minimum length was chosen to limit, and the faster bank changes which codes hold each target, so the band overlap and the band search's end codes must be measured again.
+The ring before the change had a fixed tail device (Nfix, gate at en) beside the vctrl device (Nvc) on one tail node. Both ran in triode, so Kvco/f rose, peaked near 0.40 vdd and fell across the window (0.292 to 1.114 /V at code 20 at ff), and with Icp scaled with N the loop gain spanned 4.71 to 1 over tt, ss and ff, 6.37 with Icp mismatch. The present filter then gave 3.80 to 28.07 MHz and 45.97°, and the filter placed for that spread still gave 4.17 to 29.41 MHz and 40.25°.
 
-When it is, the filter and Icp follow from the new tables with `benches/loop_gain.py TABLES --derive`. Kvco/f of the prototypes at mid-bank (0.54 to 0.88 /V at ff) is close to the as-built ring's middle values, so Icp can stay at 80, 100 and 120 µA (four, five and six unit cells) until the new tables say otherwise, and `spice/pump.sp` need not change. For a spread of exactly 3.5 to 1 with mismatch, centred on the present design point (100 µA, 3.4 GHz/V, N = 20, so 17 µA·GHz/V), `loop_gain.derive` places R1 2.65 kΩ, C1 52.4 pF and C2 1.45 pF. Over R and C each at ×0.8 and ×1.2 that gives 5.41 to 22.85 MHz and a least phase margin of 55.2° (linear calculation on the budget, not on a table). C1 grows from 37 to 52.4 pF.
+| Step | Change | Spread (with Icp mismatch) | Least overlap at ss | Tables |
+|---|---|---|---|---|
+| Before the change | | 4.71 (6.37), Icp 80, 100, 120 µA | 4.07% | fixed_tail, three corners |
+| Candidate | Linear tail at a mirror ratio of 20, 90 nm stages | 3.00 (4.06) with Icp 80, 100, 120 µA, 2.16 (2.92) with 100 µA, tt and ss only | 2.95% | candidate tt and ss |
+| Headroom step | slvt PMOS mirror of 32 fins, Nnd and Ntail at 12 and 240 fins | 2.75 (3.72), 100 µA, three corners | 2.57% | headroom, three corners |
+| As built | Rfx 7.5 kΩ to 10 kΩ | 2.22 (3.00) | 5.41% | tt, ss, ff |
 
-If the candidate's full tables miss the budget, the fallback is a calibrated Icp trim, which changes the pump's ports, the logic and the model.
+A resistor in the source of Nvc alone did not help, because a degenerated device gated at vctrl still needs its drain well above the tail node. Widening the stages from 144 to 176 fins made the top band slower. With the candidate's mirror and the stages at 115 nm, the top band at ss reached only 5.840 GHz at vhi (ratio 20) or 6.247 GHz with the flattening back (ratio 28). These were single-code prototype runs.
 
-## Other effects of the change
+The candidate's ss table first failed at vlo with a time step too small at the dcc_input load's vcon source. That was a fault of the tuning deck, not of the ring: both vctrl and vcon were ideal sources straight on gates, the node voltages were smooth up to the abort at a band-code breakpoint, and the run passed at 1 ps or with a resistance on both sources. The deck now drives vctrl through 20 Ω onto 1.36 pF and vcon through 1 kΩ onto 100 fF. The candidate's ff table was stopped by a parse fault (a crossing interpolated 0.45 ps ahead of its window, since accepted) and was not taken again, because the headroom step followed.
 
-| Item | Effect |
+Operating points taken in the tuning deck at ss 125 °C, code 50, showed why the candidate still flattened. Nvi had 60 mV across it at vhi, because the lvt PMOS diode took 0.38 V, and Nfx was in triode too. The slvt mirror lifts pd from 0.28 to 0.40 V at vhi, and Nvi then has 0.17 V. That alone narrowed the bands at ss, because the fixed share grew with Nfx's headroom, so the least overlap near 6.0 GHz fell under the 3% row. A smaller fixed share (Rfx 10 kΩ) gives each band a wider tuning range and raises Kvco/f most where it was lowest, at ss.
+
+## Review of the changed plan
+
+The plan was read by a reviewer who had no part in it, before any of the changes after the candidate. Each finding and its outcome:
+
+| Finding | Outcome |
 |---|---|
-| Power | The reference and its mirror branch carry about 140 µA at tt by hand calculation from Rfx and Rvi, about 0.1 mW, or 13% of the 0.74 mW that the ring added in the bring-up run at tt (Closing the loop block by block, step 7). Not measured. |
-| Jitter | The mirror devices add flicker noise to the tail current, and the 90 nm stages add more of their own. Neither has been through `model/noise_budget.py`. |
-| Range at the temperature ends | Not measured. The ring bench must judge it at -40, 25 and 125 °C at every corner. |
-| Pump headroom at vhi | Unchanged, since vhi stays at 0.60 vdd and Icp keeps its present cells. |
-| Band overlap | The candidate's code 20 at ff spans 18.5% from vlo to vhi against 19.1% as built, and code 63 at ss 7.5% against 9.2%, so each band covers a little less. The least overlap must be measured again by the ring bench. |
+| 1. With Icp scaled with N, the candidate's spread at ss and ff may be no better than before, and "Icp can stay" had no basis | Fixed. Icp is 100 µA at every N. The candidate's tt and ss spread fell from 3.00 to 2.16 with it, and the design as built spans 2.22 (3.00) over three corners |
+| 2. The linear tail is not linear at the top of the window | Confirmed by operating points (Nvi at 60 mV at vhi at ss) and fixed with the slvt mirror and a wider Ntail. Kvco/f at ss code 50 now falls from 0.509 to 0.291 /V across the window, against 0.516 to 0.263, and the rest of the fall comes from the stages |
+| 3. Band overlap at ss falls under the row once comparator offset is counted | Fixed. The least overlap near 6.0 GHz at ss 125 °C is 5.41% at the nominal window, against 2.95% for the candidate and 4.07% before the change. The ring bench must confirm it with the four seeds |
+| 4. A larger C1 pushes band-step settling toward the 1 µs limit | The filter derivation now holds the settling under 1 µs, and the present filter is kept: 604 ns at worst over the three tables, against 864 ns for the derived filter |
+| 5. The ss failure came at a band change, so it might be a circuit fault | It was a deck fault (ideal sources on gates). The aborted run passed at 1 ps with the ideal sources, and the full ss tables of three rings have since run through every band change at 2 ps |
+| 6. Untraceable figures | The tables are committed in `doc/`, each with its command and the ring it names, and the rings' differences are listed above. The supply current of the tail's reference is still a hand figure |
+| 7. Noise of the shorter stages and the mirror | Open. `model/noise_budget.py` was not rerun on the new ring |
+
+## Open items
+
+| Item | State |
+|---|---|
+| Noise | The 90 nm stages may raise flicker noise by about (115/90)², and the mirror multiplies Nnd's noise by 20. Not estimated |
+| Power | Not measured for the tail alone. At ss code 50 the headroom step's reference branch carried 36 to 48 µA across the window, and its mirror branch as much again. The loop runs give the supply power |
+| Tuning curves at tt | `doc/ring_tuning_tt.txt`, its plot and the logic bench's model parameters still describe the ring before the change |
+| Prescaler at the top band at ff | Code 63 runs near 11 GHz at ff. The band search never selects it for 6.0 GHz or less, but nothing has checked the prescaler there |
