@@ -138,3 +138,16 @@ Each row names the corner of the run where the failure was met. The corrector be
 | The bench stopped at ff, 4 GHz, 75% input, on a cycle 500 ps long 1.2 ns into a seed's run | The preset moves vcp and vcn away from the state the rest of the circuit started in, and the input stage swallowed a narrow pulse while vcon moved | Cycles in the first 3 ns of a run are exempt from the regularity check; later cycles are held to 20% of the median period |
 | PFD at wake: with fb held high by the dividers' reset through standby, the first reference edge sets up and up stays set until the first fb edge after release, which would pump vctrl for several nanoseconds if the pump were enabled | The TSPC flops see no fb edge while the dividers are in reset | None needed in the circuit: the sequencer raises pump_en PUMP_DELAY = 2 reference cycles after div_rst falls, after the first fb edge has cleared up. `benches/blocks.py pfdwake` (PFD and pump with their loads, fb from a kit inverter as from the counter, released on a reference edge with its first rising edge one period later and 100 ps late, en raised 50 ps after the second reference edge, schematic): up held 12.1 ns with en low at tt, ss and ff, then no pulse longer than 132, 142 and 125 ps after en rose, and 12.1, 9.6 and 16.0 fC a cycle, the charge of a 100 ps lag. With en raised at the release instead (`--delay 0`, tt), the held pulse ran 4.1 ns past en and vctrl moved 25 mV in three cycles, against 6.7 mV |
 | Settling run at ss with the pump's servo started settled: static phase error 5.56 ps with a spread of 1.41 ps over the last 20 cycles of 450 ns | The step's tail decays with a time constant near 100 ns at ss, and it still fell by 0.6 ps in the last 40 ns. The old start, with a slewing servo, had hidden this behind a different transient | The settling run is 600 ns: 4.10 ps with a spread of 0.34 ps at ss |
+## Loop gain and the ring's tail
+
+The ring tables behind these entries are listed in the loop gain page, each with its command.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The loop gain Icp·Kvco/N at the hold points spanned 4.71 to 1 over tt, ss and ff, 6.37 with Icp mismatch, against the 3.5 budget. The present filter gave 3.80 to 28.07 MHz and 45.97°, and no filter held 5 to 25 MHz and 50° | The fixed tail device and the vctrl device shared the tail node and ran into triode, so Kvco/f rose, peaked near 0.40 vdd and fell across the window. Icp scaled with N added the 1.5 to 1 ratio of the targets | A linear tail current (a degenerated vctrl branch and a resistor-set branch, mirrored at 20 into one tail device), 90 nm stages, and Icp at 100 µA at every N |
+| Ring tables of the candidate at ss 125 °C: the run at vlo aborted at 17.1 ns with "timestep too small" at vcon#branch | A numerical fault of the deck, not of the circuit. The node voltages were smooth up to the abort, which fell on a band-code breakpoint, and with a resistance on vcon the abort moved to vctrl#branch. Both were ideal sources straight on gates | The tuning deck drives vctrl through 20 Ω onto 1.36 pF and vcon through 1 kΩ onto 100 fF. The aborted run then passed at 2 ps, as it also did at 1 ps with the ideal sources, and the whole ss table followed |
+| A ring table at ff failed its parse with "crossings out of order" | ngspice interpolated the first crossing from the step before td, 0.45 ps ahead of the measurement window | The parse accepts a first crossing up to one largest step ahead of the window |
+| The candidate still flattened at the top of the window: at ss code 50 Kvco/f fell from 0.516 to 0.263 /V across it | Nvi had 60 mV across it at vhi, because the lvt PMOS diode took 0.38 V, and Nfx was in triode as well | slvt PMOS mirror of 32 fins (Nvi then has 0.17 V at vhi) and Nnd and Ntail at 12 and 240 fins |
+| With that fix the bands that hold 6.0 GHz at ss overlapped by 2.57% at the nominal window, under the 3% row (candidate 2.95%, ring before the change 4.07%) | A large fixed share (Rfx 7.5 kΩ) left each band a small tuning range at ss, about 8%, against a 5% band step | Rfx 10 kΩ: least overlap 5.41% at ss with the same stages and bank |
+| Code 63 at ff -40 °C gave crossings out of order and a period that moved by 4% within its segment | The ring runs near 11 GHz there. The tuning deck cannot measure it, and the prescaler was not designed for it | The ff tables stop at code 44. The range_high row is set at ss, where code 63 gives 8.19 GHz at vhi. Open: the band search never selects code 63 at ff for a target of 6.0 GHz or less, but nothing has checked the prescaler there |
+| Loop bench at ss with the new ring: locked = 0, although the settling run locked, every fb period of the ten-cycle transistor run held 24 ring cycles and the correction was positive (static error 3.07 ps) | fb's mean period in the ten-cycle run was 0.53% short against the 0.5% tolerance, so the transistor ring at the fitted vctrl ran faster than the fitted oscillator (0.14 to 0.20% before the change). Likely cause, not yet shown: the new tail settles more slowly after a step. At ss code 58 the tuning deck gives 6.0177 GHz at 0.3085 V after 0.5 ns of settling and 6.0235 GHz after 2 ns (1 ps step), so the probe's settling explains about 0.1% of the 0.53%, and the rest is not explained. A tt ring table failed the same way, its period still moving by 1.2% after a band step | Open. The tt table was retaken with 1 ns of settling. The loop's probe needs a longer settling time, and the remaining 0.4% must be found before the loop bench runs again |
