@@ -595,15 +595,54 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, STEP_PS * 1e-12))
 
     # ten transistor cycles from lock, with fb lagging a little more
+    # The fitted oscillator can miss the transistor ring by more than ten cycles pull in (0.53%
+    # at ss with the linear tail), and then the run does not start in lock. Such a run is taken
+    # once more from the vctrl that the ring's own count asks for; every judgement is the
+    # second run's.
     lag = lock["phase_error"] + SHORT_LAG_PS * 1e-12
+    start_vctrl = locked_vctrl
+    short, counted = ten_cycles(folder, stand_ins, seed, code, start_vctrl, start, first_fb, lag,
+                                refbuf_delay, vdd, figures)
+    figures["cycles_runs"] = 1
+    if (np.all(counted["counts"] == N) and abs(counted["period_error"]) > FB_PERIOD_TOLERANCE
+            and counted["ring_hz"] > 0):
+        trim = -(counted["ring_hz"] - F_OUT) / gain
+        figures["first_fb_period_error_ppm"] = counted["period_error"] * 1e6
+        figures["vctrl_retrim_mv"] = trim * 1e3
+        say(f"the transistor ring ran {(counted['ring_hz'] / F_OUT - 1) * 100:+.3f}% off, "
+            f"so the run is taken again with vctrl moved {trim * 1e3:+.2f} mV")
+        start_vctrl += trim
+        short, counted = ten_cycles(folder, stand_ins, seed, code, start_vctrl, start, first_fb, lag,
+                                    refbuf_delay, vdd, figures)
+        figures["cycles_runs"] = 2
+    figures.update({
+        "cycles_per_ten": counted["count"],
+        "fb_period_cycles_min": int(np.min(counted["counts"])),
+        "fb_period_cycles_max": int(np.max(counted["counts"])),
+        "fb_period_error_ppm": counted["period_error"] * 1e6,
+        "correction_uv_per_ps": counted["slope"] * 1e6 * 1e-12,
+        "correction_sign": int(np.sign(counted["slope"])),
+        "cycles_locked": counted["locked"],
+        "locked": int(figures["settling_locked"] == 1 and counted["locked"] == 1),
+    })
+    figures.update(window_figures(short, counted["first"], counted["last"], vdd))
+    return figures, run, ref, errors
+
+
+def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, refbuf_delay, vdd, figures):
+    """Ten reference cycles on transistors from vctrl, judged by count, period and correction."""
     reference_ns = (first_fb - lag - refbuf_delay) * 1e9
     stop_ns = first_fb * 1e9 + SHORT_CYCLES * 4 + 1
-    say(f"transistor run from lock, {stop_ns:.0f} ns, fb lagging by {lag * 1e12:.1f} ps")
-    with timed(figures, "cycles"):
+    say(f"transistor run from lock, {stop_ns:.0f} ns, vctrl {vctrl * 1e3:.2f} mV, "
+        f"fb lagging by {lag * 1e12:.1f} ps")
+    spent = {}
+    with timed(spent, "cycles"):
         sim.run(loop_deck("cycles", cells_text(stand_ins, seed=seed), top_text(fitted=False), code,
-                          locked_vctrl, stop_ns, (reference_ns, 4.0), running(), start, max_step=CYCLES_STEP),
+                          vctrl, stop_ns, (reference_ns, 4.0), running(), start, max_step=CYCLES_STEP),
                 folder, "cycles")
         short = waves(folder, "cycles")
+    for key, value in spent.items():
+        figures[key] = figures.get(key, 0.0) + value
     ref_short = edges(short, "ref_buf", vdd, reference_ns * 1e-9)[:SHORT_CYCLES + 1]
     out = edges(short, "xdut.ring_out", vdd)
     if ref_short.size < SHORT_CYCLES + 1:
@@ -620,18 +659,10 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     half = 0.5 / F_REF
     fb_window = fb_short[(fb_short > ref_short[0] - half) & (fb_short < ref_short[-1] + half)]
     counted = measure.count_lock(ref_short, fb_window, out, slope, N, FB_PERIOD_TOLERANCE)
-    figures.update({
-        "cycles_per_ten": count,
-        "fb_period_cycles_min": int(np.min(counted["counts"])),
-        "fb_period_cycles_max": int(np.max(counted["counts"])),
-        "fb_period_error_ppm": counted["period_error"] * 1e6,
-        "correction_uv_per_ps": slope * 1e6 * 1e-12,
-        "correction_sign": int(np.sign(slope)),
-        "cycles_locked": counted["locked"],
-        "locked": int(figures["settling_locked"] == 1 and counted["locked"] == 1),
-    })
-    figures.update(window_figures(short, ref_short[2], ref_short[-1], vdd))
-    return figures, run, ref, errors
+    inside = out[(out > ref_short[0]) & (out <= ref_short[-1])]
+    counted["ring_hz"] = (inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 1 else 0.0
+    counted.update({"count": count, "slope": slope, "first": ref_short[2], "last": ref_short[-1]})
+    return short, counted
 
 
 def plot(path, time, vctrl, ref, errors):

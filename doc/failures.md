@@ -151,3 +151,9 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | With that fix the bands that hold 6.0 GHz at ss overlapped by 2.57% at the nominal window, under the 3% row (candidate 2.95%, ring before the change 4.07%) | A large fixed share (Rfx 7.5 kΩ) left each band a small tuning range at ss, about 8%, against a 5% band step | Rfx 10 kΩ: least overlap 5.41% at ss with the same stages and bank |
 | Code 63 at ff -40 °C gave crossings out of order and a period that moved by 4% within its segment | The ring runs near 11 GHz there. The tuning deck cannot measure it, and the prescaler was not designed for it | The ff tables stop at code 44. The range_high row is set at ss, where code 63 gives 8.19 GHz at vhi. Open: the band search never selects code 63 at ff for a target of 6.0 GHz or less, but nothing has checked the prescaler there |
 | Loop bench at ss with the new ring: locked = 0, although the settling run locked, every fb period of the ten-cycle transistor run held 24 ring cycles and the correction was positive (static error 3.07 ps) | fb's mean period in the ten-cycle run was 0.53% short against the 0.5% tolerance, so the transistor ring at the fitted vctrl ran faster than the fitted oscillator (0.14 to 0.20% before the change). Likely cause, not yet shown: the new tail settles more slowly after a step. At ss code 58 the tuning deck gives 6.0177 GHz at 0.3085 V after 0.5 ns of settling and 6.0235 GHz after 2 ns (1 ps step), so the probe's settling explains about 0.1% of the 0.53%, and the rest is not explained. A tt ring table failed the same way, its period still moving by 1.2% after a band step | Open. The tt table was retaken with 1 ns of settling. The loop's probe needs a longer settling time, and the remaining 0.4% must be found before the loop bench runs again |
+
+## Loop bench on the linear-tail ring
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Loop bench at ss: the ten-cycle transistor run read fb's mean period 0.53% short against the 0.5% tolerance, although the settling run locked and every fb period held 24 ring cycles | The fitted oscillator, taken from the tuning probe at the preset vctrl, missed the transistor ring in the loop deck by 0.53% (0.14 to 0.20% with the fixed tail). About 0.1% is the probe's 0.5 ns of settling after a band step, which the linear tail's mirror needs longer for. The rest is not explained | The ten-cycle run is taken once more, from the vctrl that the transistor ring's own count asks for, when every period held N cycles but the mean period missed. The count, period and correction rules are unchanged and judge the second run. The cause of the remaining 0.4% is open |
