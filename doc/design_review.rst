@@ -189,3 +189,145 @@ Second review
        load. With preset held, C1 came within 12 mV of vmid by 1.1 us (a time
        constant near 320 ns). A development run at tt took 748 ns from 0 V to
        within 5 mV. Logic and model (*pending*)
+
+Review of the first loop as built
+---------------------------------
+
+The first loop as built was read against the plan, and five more faults were
+found. The plan was fixed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The tuning curves are strongly concave and flatten at the top of the
+       window at ff. With Icp scaled with N the loop gain Icp·Kvco/N at the
+       hold points spanned 4.71 to 1 over tt, ss and ff (6.37 with Icp at
+       ×0.85 and ×1.15), which gave 3.80 to 28.07 MHz and 45.97° with the
+       filter, against 5 to 25 MHz and 50°.
+     - Blocks bandwidth_low, bandwidth_high, phase_margin
+     - The ring's tail current is made linear in vctrl: a degenerated vctrl
+       branch and a resistor-set branch are mirrored at 20 into one tail
+       device that stays saturated, and the stages are 90 nm long. Icp is
+       100 µA at every N. The changed plan had its own review (entries 22 to
+       28).
+     - Ring tables at tt 25 °C, ss 125 °C and ff -40 °C and
+       ``benches/loop_gain.py``: spread 2.22 (3.00 with Icp mismatch), 6.46 to
+       22.43 MHz, 54.81° (``doc/loop_gain.md``). Model rows bandwidth_low,
+       bandwidth_high and phase_margin at every band, N, temperature end, R·C
+       extreme and seed's Icp (model bench)
+   * - 18
+     - In the two-run form ``loop.locked`` came from the settling run alone,
+       whose oscillator and dividers are behavioural.
+     - False pass of lock_typical and lock_corners
+     - locked is 1 only when the settling run locks and every fb period of
+       the ten-cycle transistor run holds exactly 24 ring cycles, fb's mean
+       period matches the reference within 0.5% and the correction is
+       positive.
+     - ``measure.count_lock`` with its tests (23 and 25 cycles in one period,
+       a negative slope); loop bench at every corner
+   * - 19
+     - The counter's reset gave the first fb edge 16 ring cycles after
+       release in every mode, and the pump's servo drove its sink gate to 0 V
+       in standby, so the sink was weak for 100 to 200 ns after wake.
+     - Risks relock
+     - The counter resets to a state whose first fb edge comes exactly N ring
+       cycles after release. The servo's state is held while en is low, and
+       the source cells are opened at their supply with ibn kept biased, so
+       the first up pulse after wake is within 0.06% at every corner.
+     - ``benches/blocks.py`` divider run in every mode and pump run through en
+       at each corner (block runs of the loop and model benches); model row
+       relock from both window ends
+   * - 20
+     - The least band overlap at ss 125 °C was 4.1% at the nominal window,
+       and comparator offset narrows the window by about 20 mV at one sigma.
+     - Risks band_overlap
+     - The ring bench measures the window's trip points under the four fixed
+       seeds and uses the narrowest window. The linear-tail ring gives 5.41%
+       at ss at the nominal window.
+     - Ring bench rows range_low, range_high and band_overlap at every corner
+       and at -40, 25 and 125 °C
+   * - 21
+     - dcc_eq held through standby ran the corrector's 2 kΩ divider, about
+       0.3 mA, and the bias's ibd sink added 20 µA.
+     - False standby
+     - A 2 MΩ divider holds vcp and vcn through standby, the strong divider
+       acts only in the wake pulse with en high, and ibd is switched off in
+       the corrector pump's diode.
+     - Corrector bench ``standby_ua`` (0.35 µA for the corrector's own share
+       at tt); loop bench ``standby_power_mw``
+
+Review of the changed ring
+--------------------------
+
+The changed plan for entry 17 (``doc/loop_gain.md`` with the candidate ring)
+was read, before it was built on, by a reviewer who had no part in it and who
+worked cases through it with small calculations and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - ss 125 °C, N = 16: with Icp scaled with N, a band holding 4.0 GHz near
+       0.59 vdd has Kvco/f near 0.27 /V, which gives 2.76 MHz and 48.4° with
+       the filter proposed for the candidate. Against ff at 6.0 GHz the
+       spread was 5.1 to 1.
+     - Blocks bandwidth_low, phase_margin
+     - Icp is 100 µA at every N, because the linear tail's Kvco/f hardly
+       depends on the code.
+     - Ring tables at three corners with ``benches/loop_gain.py``; model rows
+   * - 23
+     - Kvco/f of the candidate still fell from its peak near 0.35 vdd to vhi
+       at every sampled code, far from the stages' speed limit, so the tail
+       was leaving saturation.
+     - Drives entry 22
+     - Operating points showed 60 mV across the vctrl device at vhi at ss.
+       The PMOS mirror is slvt with 32 fins and the tail devices are wider.
+     - Operating points in the tuning deck at ss; ring tables
+   * - 24
+     - The candidate's least overlap at ss 125 °C was 3.15% at the nominal
+       window, about 2.5% once the narrowest seed's window is taken.
+     - Blocks band_overlap
+     - The fixed branch's resistor is 10 kΩ, which gives each band a wider
+       tuning range: 5.41% at ss at the nominal window.
+     - Ring bench band_overlap with four seeds
+   * - 25
+     - A larger C1 stretched the settling after a top-band step to 898 ns
+       with R and C at ×1.2, against the ramp row's 1 µs.
+     - Risks ramp_settle
+     - The filter derivation holds the settling under 1 µs, and the present
+       filter is kept (604 ns at worst over the tables).
+     - ``benches/loop_gain.py`` settling figure; model row ramp_settle
+   * - 26
+     - The candidate's ss table stopped exactly at a band-code change, where
+       the band search also switches codes in the live ring.
+     - Risks range_high, band_overlap and lock at ss
+     - Found to be the tuning deck's ideal sources on gates, not the ring.
+       vctrl and vcon are now driven through a resistance onto a capacitor.
+     - Full ss tables of three rings through every band change; ring bench
+   * - 27
+     - The candidate, its runs and several figures lay in an ignored build
+       folder, and the tail's power was a hand figure.
+     - Process
+     - The tables are committed with their commands, and the loop bench
+       gives the supply power.
+     - ``doc/loop_gain.md``; loop bench ``power_mw``
+   * - 28
+     - The 90 nm stages may raise flicker by about 1.6 times, and the tail
+       mirror multiplies its diode's noise by 20.
+     - Risks jitter
+     - None yet.
+     - Model row jitter from ``model/noise_budget.py`` (*pending*, not rerun
+       on the new ring)
