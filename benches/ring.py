@@ -58,6 +58,10 @@ SETTLE_CYCLES = (0.5, 1.0, 1.5, 2.5)
 # settled steps, so the groups must agree within 0.4%.
 SETTLED = 4e-3
 
+# The linear tail's mirror takes nanoseconds to settle after some code steps at 125 C, so a
+# step that has not settled is given this much more and the run is made once more.
+TAIL_SETTLE = 2e-9
+
 # Ring runs take STEPS_PER_CYCLE steps in the fastest cycle, up to LONGEST_STEP. Larger steps
 # stop ngspice with "timestep too small" at a kit inverter's node, and a run that stops so is
 # repeated at a FINER_STEP share of its step.
@@ -278,14 +282,15 @@ def settle_cycles(codes):
             else SETTLE_CYCLES[2] if bits <= 4 else SETTLE_CYCLES[3] for bits in changed]
 
 
-def schedule(codes, periods, first=RING_START, wide=False):
+def schedule(codes, periods, first=RING_START, wide=False, extra=None):
     """Begin, end and settling time of each code step: settle, wait for the first crossing of
     either polarity, then three cycles, every cycle estimated at its period and MARGIN."""
     segments = []
     time = first
     cycles_each = [SETTLE_CYCLES[-1]] * len(codes) if wide else settle_cycles(codes)
-    for cycles, period in zip(cycles_each, periods):
-        settle = BIT_DELAY + cycles * period * (1 + MARGIN)
+    extra = np.zeros(len(codes)) if extra is None else extra
+    for cycles, period, added in zip(cycles_each, periods, extra):
+        settle = BIT_DELAY + cycles * period * (1 + MARGIN) + added
         length = settle + (MEASURED_CYCLES + ALIGNMENT) * period * (1 + MARGIN)
         segments.append((time, time + length, settle))
         time += length
@@ -387,12 +392,13 @@ def waves(folder, name, probes):
 def run_codes(folder, name, rings, codes, periods, steps, supply=None):
     """Frequency of every ring at every step, as {ring: array}.
 
-    Steps too short for their crossings are lengthened LONGER times and the run is made
-    once more.
+    Steps too short for their crossings are lengthened LONGER times, steps that had not
+    settled get TAIL_SETTLE more, and the run is made once more.
     """
     periods = np.array(periods, dtype=float)
+    extra = np.zeros(len(codes))
     for attempt in range(2):
-        segments = schedule(codes, periods, wide=supply is not None)
+        segments = schedule(codes, periods, wide=supply is not None, extra=extra)
         probes = [f"v(out_{ring})" for ring in rings]
         bounds = [(begin, end) for begin, end, _ in segments]
 
@@ -405,7 +411,7 @@ def run_codes(folder, name, rings, codes, periods, steps, supply=None):
         data = waves(folder, name, probes)
         time = data["time"]
         vdd = sim.corner_value("vdd")
-        result, short = {}, set()
+        result, short, unsettled = {}, set(), set()
         for ring in rings:
             rising = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2)
             falling = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2, rising=False)
@@ -417,12 +423,24 @@ def run_codes(folder, name, rings, codes, periods, steps, supply=None):
                     if attempt:
                         raise
                     short.add(index)
+                    values.append(np.nan)
+                except UnsettledError as error:
+                    if attempt:
+                        raise
+                    say(f"{name}: {error}")
+                    unsettled.add(index)
+                    values.append(np.nan)
             result[ring] = np.array(values)
-        if not short:
+        if not short and not unsettled:
             return result
-        say(f"{name}: codes {sorted(codes[index] for index in short)} had too few crossings, "
-            f"run again with those steps {LONGER} times as long")
-        periods[sorted(short)] *= LONGER
+        if short:
+            say(f"{name}: codes {sorted(codes[index] for index in short)} had too few crossings, "
+                f"run again with those steps {LONGER} times as long")
+            periods[sorted(short)] *= LONGER
+        if unsettled:
+            say(f"{name}: codes {sorted(codes[index] for index in unsettled)} had not settled, "
+                f"run again with {TAIL_SETTLE * 1e9:.0f} ns more settling on those steps")
+            extra[sorted(unsettled)] += TAIL_SETTLE
 
 
 def window_body(cells, seeds, ramp, stop, output, max_step=WINDOW_STEPS[-1]):
