@@ -12,7 +12,9 @@ ref ──► refbuf ──► pfd ──► pump ──► vctrl ──► ring
                                                           dcc_ota ◄── dcc_filter ◄── dcc_pump ◄─────┘
 ```
 
-The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 20 uA unit cells (80, 100 or 120 uA for N = 16, 20, 24), and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. The oscillator is a three-stage inverter ring of 115 nm devices, starved by a vctrl device beside a fixed one, with a 64-band binary switched-capacitor bank on each stage. The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA.
+The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 100 uA at every N, and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. In standby the pump's cells are opened at their supply and its servo's state is held, so the loop wakes where it stopped. The oscillator is a three-stage inverter ring of 90 nm devices with a 64-band binary switched-capacitor bank on each stage. Its tail current is linear in vctrl: a degenerated vctrl branch and a resistor-set branch are mirrored at 20 into one tail device that stays saturated, so the loop gain Icp·Kvco/N holds within 2.22 to 1 over bands, N and corners (`doc/loop_gain.md`). The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA. In standby a 2 MΩ divider holds the filter's nodes, and the strong equaliser acts only in the wake pulse.
+
+The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequencer, band search, lock and loss-of-lock detector, standby controller and drift tracking), and `model/` holds the real-number model of the analog top around the same logic, with its noise budget.
 
 ## Results
 
@@ -40,7 +42,7 @@ The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window
 
 ![Phase error and vctrl against time, settling run at tt](doc/lock_tt.png)
 
-The tuning curves below are every band code at vlo, vmid and vhi of the window at tt, from `python3 benches/ring_tuning.py curves doc/ring_tuning_tt.txt` (the ring with its loads, schematic) and drawn by `benches/plot_tuning.py`.
+The tuning curves below are every band code at the window's narrowest trip points under the four seeds at tt 25 °C, from the ring bench (`RECOLO_TUNING_PLOT=doc/ring_tuning_tt.png signoff sim signoff/recolo.toml ring --corner tt --at temp=25`, the ring with its loads, schematic).
 
 ![Ring tuning curves at tt](doc/ring_tuning_tt.png)
 
@@ -54,7 +56,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, and `s
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges, and draws `doc/lock_tt.png`. Until the loop model and the spur measurement exist, `signoff sim` reports model_agreement and reference_spur as not measured and the command ends with a non-zero status, after lock_typical, phase_error and power have been printed |
+| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges, and draws `doc/lock_tt.png`. Until the spur measurement exists, `signoff sim` reports the stretch row reference_spur as not measured and the command ends with a non-zero status, after lock_typical, lock_corners, phase_error, power and model_agreement have been printed |
 | `make test` | Installs the Python packages and runs the tests of the measurement code |
 | `make whole` | The whole transistor loop at tt (about an hour) |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
@@ -66,14 +68,23 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signof
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit per block, and the analog top `recolo.sp` |
-| `benches/loop.py` | Closed-loop bench (`signoff` bench `loop`) |
-| `benches/ring_tuning.py` | Band search and tuning measurement of the ring with its loads |
-| `benches/plot_tuning.py` | Draws the tuning curves from the table that `ring_tuning.py curves` writes |
-| `doc/bring_up.md` | The loop closed on stand-ins, then one block at a time on transistors |
+| `benches/loop.py` | Closed-loop bench (`signoff` bench `loop`): settling run and ten-cycle transistor run, standby power, agreement with the model |
+| `benches/ring.py` | Ring bench: window trip points under four seeds, every band code at both trip points, range, overlap, supply sensitivity |
+| `benches/corrector.py` | Corrector bench: four seeds from presets on both sides of balance, duty, common mode, settling, standby current, wake from leaked nodes |
+| `benches/model.py` | Model bench: block measurements at the corner, the fitted parameter file, the model rows and the jitter estimate |
+| `benches/logic.py` | Logic bench: the self-checking testbench `tb/logic_tb.sv` around the model, and the reset test in Icarus |
+| `benches/blocks.py` | Block characterisation that the loop and model benches both call: PFD and pump charge sweeps with seeds, divider and pump wake, ring tables, window trips |
+| `benches/loop_gain.py` | Linear loop over ring tables: loop gain spread, bandwidth, phase margin, band-step settling, filter derivation |
+| `benches/ring_tuning.py`, `benches/ring_tables.py` | Band search, tuning measurement and tables of the ring with its loads |
+| `benches/plot_tuning.py` | Draws the tuning curves |
 | `benches/measure.py` | Edge, phase-error, lock, duty, power and correction measurements |
-| `benches/sim.py` | Deck assembly and ngspice runs |
+| `benches/sim.py` | Deck assembly, seeded mismatch and ngspice runs |
 | `benches/behavioural/` | Behavioural stand-ins, used to close the loop first and as the fitted oscillator of the settling run |
+| `rtl/` | The logic |
+| `model/` | The real-number model, its parameter reader and fit, and `noise_budget.py` |
+| `doc/bring_up.md` | The loop closed on stand-ins, then one block at a time on transistors |
+| `doc/loop_gain.md` | The loop gain over the measured tuning curves, and the ring change that holds it |
 | `signoff/` | The locked limits, the configuration and the pending list |
 | `doc/design_review.rst` | Faults found in the plan, their fixes and the tests that cover them |
 | `doc/failures.md` | Design failures met, with cause and fix |
-| `tests/` | Tests of the measurement code; `tests/cases/` holds the inputs written for them |
+| `tests/` | Tests of the measurement code, the model and the logic; `tests/cases/` holds the inputs written for them, and `tests/faults/` the planted faults |
