@@ -771,11 +771,11 @@ def pfd_wake(folder, vctrl=None, temp=None, n_mode=24, delay=None):
 
 # ring table: every code is stepped inside one transient at each vctrl point
 RING_CYCLES = 2
-RING_SETTLE = 0.25e-9
+RING_SETTLE = 1.0e-9
 RING_SETTLE_CYCLES = 1.0
 RING_STEP = 2e-12
 RING_PROBE_CODES = (0, 31, 63)
-RING_FLOOR_SHARE = 0.75
+RING_FLOOR_SHARE = 0.6
 
 
 def ring_floors(probe_codes, probe_hz, codes, share=RING_FLOOR_SHARE):
@@ -799,7 +799,8 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
     Without floors a short run of RING_PROBE_CODES at the lowest vctrl sizes the segments.
     The codes are stepped in rising order, because a long jump had not settled in 0.25 ns, and
     each settles for a cycle more, because at ss 125 C a step of 16 codes near 2 GHz had not
-    settled in 0.4 ns.
+    settled in 0.4 ns. The linear tail's mirror needs 1 ns after a step, and the floors sit
+    lower, because its curves are less convex in the code.
     """
     folder = Path(folder)
     if floors is None:

@@ -383,6 +383,8 @@ def ota_offset(folder, cells, vcn, vcon, vdd, name):
     A DC sweep of the amplifier alone with ideal inputs, used only to place the presets of
     each seed near its balance. The sweep runs outward from vcp = vcn in two halves, because
     one started at the low end converged to a meaningless point for seed 1 at ss.
+    vcon starts from a nodeset at mid-supply, because without it the first point of seed 1
+    at tt, 4 GHz and 35% input converged to vcon at 1.7e16 V.
     """
     step = OTA_SPAN / 400
     body = f"""
@@ -391,6 +393,7 @@ Ven en 0 {{vdd}}
 Vvcn vcn 0 {vcn:.6f}
 Vvcp vcp 0 {vcn:.6f}
 Xota vcp vcn en vcon vdd 0 dcc_ota
+.nodeset v(vcon)={vdd / 2:.4f}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,8 +15,8 @@ def test_ring_floors_lie_below_a_convex_curve():
     probes = [0, 31, 63]
     floors = blocks.ring_floors(probes, truth[probes], codes)
     assert np.all(np.array(floors) < truth)
-    assert floors[0] == pytest.approx(0.75 * truth[0], rel=1e-12)
-    assert floors[63] == pytest.approx(0.75 * truth[63], rel=1e-12)
+    assert floors[0] == pytest.approx(0.6 * truth[0], rel=1e-12)
+    assert floors[63] == pytest.approx(0.6 * truth[63], rel=1e-12)
 
 
 @pytest.mark.parametrize("codes, hz", [([0], [2e9]), ([0, 31], [3e9, 2e9]), ([31, 0], [2e9, 3e9]),
