@@ -1109,7 +1109,7 @@ Xdcc_input ring_out vcon dcc_en pulse vdd 0 dcc_input
 Xdcc_chain pulse chain_p chain_n vdd 0 dcc_chain
 Xoutbuf chain_p chain_n clk_p clk_n vdd 0 outbuf
 Xdcc_pump clk_p clk_n dcc_en ibd vcp vcn vdd 0 dcc_pump
-Xdcc_filter vcp vcn dcc_eq vdd 0 dcc_filter
+Xdcc_filter vcp vcn dcc_eq dcc_en vdd 0 dcc_filter
 Xdcc_ota vcp vcn dcc_en vcon vdd 0 dcc_ota
 
 * loads: the pins, the logic on fb, the pump's sink on ibn

@@ -18,27 +18,42 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-All figures are from the schematic netlists in ngspice 45 (no layout exists), made on 2026-12-20. The tt column is the `make lock` run (`signoff sim signoff/recolo.toml loop --corner tt`, logs in `build/signoff/recolo.sim.loop/spec/loop/tt/`); ss is `signoff sim signoff/recolo.toml loop --corner ss` on the same design; ff is the same command at ff on the design before the PFD's holders were added (commit 9b2e6bb). Each row names its run. Rows not listed here are open, and `signoff/pending` gives the reason for each.
+Every figure below is from the schematic netlists in ngspice 45 (no layout exists) and from one run: the CI run of commit 6763661 on a fresh clone on 2026-12-21 (`.ci/run`, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Model figures are marked as such. Rows that the run did not meet, or could not measure, are in `signoff/pending` with their reasons. Its verdict was SIGNOFF FAIL: the corrector bench stopped at one point (tt, 4.0 GHz, 35% input), the model bench stopped at every corner on the linear-tail ring, so no model row has a value, and the filter fault lpf_r1_doubled could therefore catch nothing. The three bench faults were mended afterwards (commits eaf088d and the one after it, `doc/failures.md`), and the whole CI run has not been repeated since.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Lock at N = 24 (loop.locked) | 1 | 1 | 1 | 1 | settling run, fitted oscillator and dividers |
-| Static phase error | 2.67 ps | 3.61 ps | 2.52 ps | 30 ps | settling run |
-| Phase step at the start | 200.3 ps | 200.6 ps | 198.9 ps | 200 ps | settling run |
-| Ring cycles in ten reference cycles | 240 | 240 | 240 | 240 | ten-cycle transistor run |
-| Correction of a lagging fb, on vctrl | +48.3 uV/ps | +38.1 uV/ps | +33.8 uV/ps | positive | ten-cycle transistor run |
-| Supply power at 6.0 GHz, corrector included | 1.16 mW | 0.78 mW | 1.81 mW | 24 mW at tt | ten-cycle transistor run |
-| Output duty, clk_p and clk_n | 49.57%, 50.23% | 51.95%, 47.86% | 49.74%, 50.06% | 50 ±2% (extra figure here; judged by the corrector bench, not built) | ten-cycle transistor run, 40 ns |
-| Corrector common mode | 343 mV | 325 mV | 356 mV | near vdd/2 (extra figure) | ten-cycle transistor run |
-| Band code holding 6.0 GHz nearest vmid | 53 | 62 | 34 |  | ring tuning measurement |
-| vctrl preset | 337.4 mV | 300.7 mV | 329.9 mV |  | ring tuning measurement |
-| Oscillator gain at 6.0 GHz | 3.39 GHz/V | 2.85 GHz/V | 5.70 GHz/V |  | ring tuning measurement |
-| Slowest band at vlo, fastest band at vhi | 2.115, 8.484 GHz | | | at most 4.0, at least 6.0 GHz (rows range_low and range_high, judged by the ring bench, not built) | ring tuning curves, `doc/ring_tuning_tt.txt` |
-| Band step and vctrl range at code 53 | 2.9%, 13.4% | | |  | ring tuning curves |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop: settling run and ten-cycle transistor run |
+| phase_error (static, worst seed on the PFD and pump) | 2.88 ps | 3.12 ps | 2.84 ps | 30 ps | loop, settling run |
+| power at 6.0 GHz, corrector included | 1.07 mW | 0.83 mW | 1.48 mW | 24 mW at tt | loop, ten-cycle transistor run |
+| model_agreement | 3.31% | 2.91% | 2.18% | 20% | loop, settling run against the model (model) |
+| range_low (slowest band at the low trip point), -40 / 25 / 125 °C | 2.05 / 2.08 / 2.12 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.22 / 3.23 GHz | at most 4.0 GHz | ring |
+| range_high (fastest band at the high trip point), -40 / 25 / 125 °C | 10.69 / 10.05 / 9.23 GHz | 9.35 / 8.80 / 8.15 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
+| band_overlap (least, narrowest window of four seeds), -40 / 25 / 125 °C | 15.43 / 11.10 / 6.16% | 13.70 / 9.43 / 3.44% | 16.65 / 12.71 / 7.51% | at least 3% | ring |
+| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% input, four seeds, both presets, both outputs) | 49.24 to 50.85% | 49.14 to 51.21% | 49.21 to 50.75% | 48 to 52% | corrector |
+| duty_wide_low, duty_wide_high (25 and 75% input, stretch) | 49.12 to 50.86% | 49.01 to 51.44% | 49.52 to 50.80% at 25%; 75% not measured | 48 to 52% | corrector |
+| logic_failures, logic_cases, logic_unknowns | 0, 17, 0 | | | 0, at least 8, 0 | logic (model at tt parameters) |
 
-The whole transistor loop, every block on transistors for all 456 ns, was run once at tt with `make whole` (commit 9b2e6bb, before the PFD's holders): it locked with a static phase error of 2.35 ps, a step of 199.9 ps, 1.19 mW, duties of 49.87% and 49.92% and a common mode of 342 mV, and took 59.3 minutes.
+The tt duty figures leave out 4.0 GHz at 35% input, where the CI run's bench stopped on a false DC point of its amplifier sweep. The bench was mended (commit eaf088d) and `signoff sim signoff/recolo.toml corrector --corner tt --at fin=4.0e9 --at din=0.35` then gave 49.69 to 50.64% there.
 
-The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl.
+Extra figures of the same run:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Standby supply power (budget 0.15 mW at tt) | 0.086 mW | 0.070 mW | 0.116 mW |
+| Band code holding 6.0 GHz, and its preset vctrl | 51, 313.3 mV | 58, 308.5 mV | 37, 329.7 mV |
+| Oscillator gain at 6.0 GHz | 5.09 GHz/V | 4.82 GHz/V | 5.40 GHz/V |
+| Worst seed's zero-charge offset and reset pulse | -2.93 ps, 31.4 ps | -3.50 ps, 42.1 ps | -2.49 ps, 25.0 ps |
+| Output duty at clk_p and clk_n after 40 ns (ten-cycle run) | 49.81%, 49.86% | 50.14%, 49.61% | 49.73%, 49.88% |
+| Corrector common mode (ten-cycle run) | 342 mV | 318 mV | 356 mV |
+| Corrector settling from presets, and from leaked nodes at wake | 9 to 16 ns, 19 to 23 ns | 16 to 32 ns, 30 to 38 ns | 9 to 10 ns, 13 to 15 ns |
+| Ring supply sensitivity near 6.0 GHz, 25 °C | 83 MHz per 10 mV (plot run) | | |
+| Loop bench CPU minutes (8 cores shared) | 25.4 | 25.5 | 26.9 |
+
+The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff -40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1, which gives 6.46 to 22.43 MHz and 54.81° by linear calculation (`doc/loop_gain.md`, schematic tables). The model rows (bandwidth, phase margin, lock at N = 16, 20 and 24, jitter, relock and ramp) were not measured on this ring by the CI run, because the model bench's ring table stopped at every corner; `signoff/pending` gives each row's state.
+
+The whole transistor loop, every block on transistors for all 456 ns, was run once at tt with `make whole` (commit 9b2e6bb, before the PFD's holders and on the ring before the change of `doc/loop_gain.md`): it locked with a static phase error of 2.35 ps, a step of 199.9 ps, 1.19 mW, duties of 49.87% and 49.92% and a common mode of 342 mV, and took 59.3 minutes.
+
+The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl (drawn by an earlier `make lock` run, on the ring before the change).
 
 ![Phase error and vctrl against time, settling run at tt](doc/lock_tt.png)
 
@@ -49,6 +64,8 @@ The tuning curves below are every band code at the window's narrowest trip point
 ## Simulation cost and the two-run form
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
+
+In the CI run named under Results, the loop bench took 25.4, 25.5 and 26.9 CPU minutes at tt, ss and ff (settling run of 600 ns about 11.9 minutes, ten-cycle run about 5), the ring bench 3.4 to 6.6 minutes a point, the corrector bench 2.4 to 6.7 minutes a point, and the logic bench 0.8 minutes, with all eight cores busy. The CI run took 51.7 minutes of wall time and 296 CPU minutes on 8 cores: 34.5 minutes for the benches at every corner and 15.7 for the three faults, each of which reruns its row at every corner.
 
 ## Using the project
 

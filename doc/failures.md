@@ -159,3 +159,5 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Loop bench at ss: the ten-cycle transistor run read fb's mean period 0.53% short against the 0.5% tolerance, although the settling run locked and every fb period held 24 ring cycles | The fitted oscillator, taken from the tuning probe at the preset vctrl, missed the transistor ring in the loop deck by 0.53% (0.14 to 0.20% with the fixed tail). About 0.1% is the probe's 0.5 ns of settling after a band step, which the linear tail's mirror needs longer for. The rest is not explained | The ten-cycle run is taken once more, from the vctrl that the transistor ring's own count asks for, when every period held N cycles but the mean period missed. The count, period and correction rules are unchanged and judge the second run. The cause of the remaining 0.4% is open |
 | Ring bench at tt 125 C and ff 125 C on the linear-tail ring (CI run of commit 8d80391): a code step's period moved -0.57% and -0.42% between its last two groups of two cycles, so the bench stopped | The linear tail's mirror takes nanoseconds to settle after some code steps at 125 C, longer than the half to 2.5 cycles that the fixed-tail ring needed | A step that has not settled is given 2 ns more and the codes run is made once more; a step still unsettled then stops the bench |
 | Corrector bench at tt, 4 GHz, 35% input (CI run of commit 6763661): seed 1's amplifier sweep read vcon at 1.7e16 V at every point, and the bench stopped | The DC operating point of the amplifier alone converged to a false solution at the sweep's first point | vcon starts from a nodeset at mid-supply; the same deck then gives 0.609 V at balance and a rising curve |
+| Model bench on the linear-tail ring at tt, ss and ff (CI run of commit 6763661): the ring table stopped with "period still moving" (up to 1.9% between two cycles) and, at ss, a point whose two cycles did not fit their window | The ring table settled 0.25 ns and a cycle after each code step, too short for the linear tail's mirror, and the floors taken at 0.75 of the probed chord lay above some codes of the less convex curves | 1 ns of settling after each step and floors at 0.6 of the chord |
+| Model bench at tt after the ring table was mended: the corrector wake deck stopped with too few parameters for dcc_filter | The deck in `benches/blocks.py` still wired the filter without the en port that the standby repair added | The filter's en is tied to dcc_en, as in the analog top |
