@@ -161,3 +161,4 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Corrector bench at tt, 4 GHz, 35% input (CI run of commit 6763661): seed 1's amplifier sweep read vcon at 1.7e16 V at every point, and the bench stopped | The DC operating point of the amplifier alone converged to a false solution at the sweep's first point | vcon starts from a nodeset at mid-supply; the same deck then gives 0.609 V at balance and a rising curve |
 | Model bench on the linear-tail ring at tt, ss and ff (CI run of commit 6763661): the ring table stopped with "period still moving" (up to 1.9% between two cycles) and, at ss, a point whose two cycles did not fit their window | The ring table settled 0.25 ns and a cycle after each code step, too short for the linear tail's mirror, and the floors taken at 0.75 of the probed chord lay above some codes of the less convex curves | 1 ns of settling after each step and floors at 0.6 of the chord |
 | Model bench at tt after the ring table was mended: the corrector wake deck stopped with too few parameters for dcc_filter | The deck in `benches/blocks.py` still wired the filter without the en port that the standby repair added | The filter's en is tied to dcc_en, as in the analog top |
+| Model bench at tt on commit 7b85745 (signoff sim): the noise budget stopped because halving a ring kick changed its shift per coulomb by 19.4% | The kick charge sized for the 115 nm stages is not small-signal on the 90 nm stages of the linear-tail ring | Open: the kicks must be sized for the new ring. The bench's linear loop had already printed 6.30 to 25.13 MHz and at least 53.5 deg over -40, 25 and 125 C at tt |
