@@ -184,16 +184,7 @@ def control_sources(levels, vdd):
     """Each control from a source through a kit inverter, as the logic drives it."""
     lines = []
     for name in CONTROLS:
-        level = levels[name]
-        if isinstance(level, tuple):
-            start, stop, at = level
-            source = (f"PWL(0 {vdd * (1 - start)} {at}n {vdd * (1 - start)} "
-                      f"{at + 0.02}n {vdd * (1 - stop)})")
-        else:
-            source = f"DC {vdd * (1 - level)}"
-        lines.append(f"V{name} {name}_n 0 {source}")
-        lines.append(f"X{name} 0 vdd_bench {name}_n {name} INVx2_ASAP7_75t_R")
-        lines.append(f"Cw_{name} {name} 0 {{cwire}}")
+        lines += sim.control_driver(name, levels[name], vdd)
     return "\n".join(lines)
 
 

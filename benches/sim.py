@@ -275,3 +275,19 @@ def mismatch(text, seed, sigma, cells):
     if missing:
         raise SimulationError(f"no subcircuit {', '.join(sorted(missing))} to put mismatch on")
     return "\n".join(lines) + "\n"
+
+
+def control_driver(name, level, vdd):
+    """One control from a source through a kit inverter, as the logic drives it.
+
+    level is 0 or 1, or (start, stop, at_ns) for one step at at_ns.
+    """
+    if isinstance(level, tuple):
+        start, stop, at = level
+        source = (f"PWL(0 {vdd * (1 - start)} {at}n {vdd * (1 - start)} "
+                  f"{at + 0.02}n {vdd * (1 - stop)})")
+    else:
+        source = f"DC {vdd * (1 - level)}"
+    return [f"V{name} {name}_n 0 {source}",
+            f"X{name} 0 vdd_bench {name}_n {name} INVx2_ASAP7_75t_R",
+            f"Cw_{name} {name} 0 {{cwire}}"]
