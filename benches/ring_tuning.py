@@ -138,7 +138,7 @@ def parse(log, segments, cycles=CYCLES, max_step=MAX_STEP):
             raise sim.SimulationError(f"no crossing for {', '.join(missing)}")
         first, middle, last = (found[name] for name in names)
         # ngspice interpolates a crossing from the step before td, so allow one step early
-        if not (np.isfinite([first, middle, last]).all() and measure_from - MAX_STEP <= first < middle < last):
+        if not (np.isfinite([first, middle, last]).all() and measure_from - max_step <= first < middle < last):
             raise sim.SimulationError(f"point {index}: crossings out of order")
         if last > end:
             raise sim.SimulationError(f"point {index}: {cycles} cycles did not fit its window")

@@ -35,13 +35,12 @@ RING_CELLS = ["ring", "prescaler", "counter", "dcc_input", "INVx2_ASAP7_75t_R"]
 PUMP_CELLS = ["refbuf", "pfd", "pump", "bias", "INVx2_ASAP7_75t_R"]
 
 # kick run, times in ring cycles unless named otherwise
-KICK_CHARGE = 4e-15
+KICK_CHARGE = 1e-15  # 2 fC on the 90 nm stages moved a halved kick's shift per coulomb by 10%
 KICKS_PER_STAGE = 8
 TAIL_PHASES = (0.25, 0.75)
 HALVED = (("n1", 0.0), ("n1", 0.25))
 WINDOW = 5
 SETTLE = 3
-PATTERN = 4
 KICK_RISE = 0.5e-12
 KICK_FLAT = 1.0e-12
 RAMP = 100e-12
@@ -204,14 +203,8 @@ def kick_source(name, node, kicks):
     return f"I{name} 0 {node} pwl({' '.join(points)})"
 
 
-def settled_offsets(edges, kicks, period, start=FIT_FROM, settle=SETTLE, pattern=PATTERN):
-    """Crossing offset of each stretch between kicks, from one least-squares fit of every edge.
-
-    edges maps 'rise' and 'fall' to crossing times. Edge m of either kind is
-    a[stretch] + m T, plus an offset for falling edges and a pattern over m mod pattern
-    for each kind, which takes out the divider's load. Edges inside a kick's settling
-    time are left out. Returns the rising offsets, T and the fit's rms.
-    """
+def stretch_bounds(kicks, period, start=FIT_FROM, settle=SETTLE):
+    """Begin and end times of the settled stretch before each kick and after the last."""
     times = np.array([kick.time for kick in kicks])
     if times.size == 0 or np.any(np.diff(times) <= 0):
         raise measure.MeasurementError("kicks must be given in time order")
@@ -219,62 +212,69 @@ def settled_offsets(edges, kicks, period, start=FIT_FROM, settle=SETTLE, pattern
     ends = np.concatenate((times - KICK_FLAT, [np.inf]))
     if np.any(begins >= ends):
         raise measure.MeasurementError("a kick comes before the last one has settled")
-
-    # number the cycles by counting edges from the first rising edge
-    rises = np.asarray(edges["rise"], dtype=float)
-    rises = rises[rises >= start]
-    if rises.size < 2:
-        raise measure.MeasurementError("fewer than two rising edges after the fit starts")
-    falls = np.asarray(edges["fall"], dtype=float)
-    falls = falls[falls > rises[0]]
-    for name, found in (("rising", rises), ("falling", falls)):
-        steps = np.diff(found)
-        if steps.size and np.any(np.abs(steps / period - 1) > 0.2):
-            raise measure.MeasurementError(f"{name} edges do not follow one a cycle")
-
-    stretches = len(begins)
-    rows = []
-    for fall, found in ((0, rises), (1, falls)):
-        for cycle, time in enumerate(found):
-            stretch = np.nonzero((time >= begins) & (time < ends))[0]
-            if stretch.size:
-                rows.append((fall, int(stretch[0]), cycle, time))
-    counts = np.bincount([row[1] for row in rows], minlength=stretches)
-    if np.any(counts < 2):
-        lacking = int(np.nonzero(counts < 2)[0][0])
-        where = "before the first kick" if lacking == 0 else f"after kick {lacking - 1}"
-        raise measure.MeasurementError(f"fewer than two settled edges {where}")
-
-    # offsets, period, falling offset, then each kind's pattern less its first term
-    matrix = np.zeros((len(rows), stretches + 2 + 2 * (pattern - 1)))
-    for row, (fall, stretch, cycle, _) in enumerate(rows):
-        matrix[row, stretch] = 1
-        matrix[row, stretches] = cycle
-        matrix[row, stretches + 1] = fall
-        if cycle % pattern:
-            matrix[row, stretches + 1 + fall * (pattern - 1) + cycle % pattern] = 1
-    values = np.array([row[3] for row in rows])
-    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    residual = values - matrix @ solution
-    pattern_mean = np.sum(solution[stretches + 2:stretches + 1 + pattern]) / pattern
-    offsets = solution[:stretches] + pattern_mean
-    return offsets, float(solution[stretches]), float(np.sqrt(np.mean(residual ** 2)))
+    return begins, ends
 
 
-def sensitivities(edges, kicks, period, start=FIT_FROM):
+def sensitivities(edges, reference, kicks, period, start=FIT_FROM):
     """Phase of each kick in the cycle and the edge advance it gave per coulomb.
 
-    Phase 0 is a rising crossing of the output; a positive advance means the edges
-    came earlier after the kick. Returns (phases, advances, period, fit rms).
+    edges and reference map 'rise' and 'fall' to crossing times of the kicked run and
+    of the same deck with every kick at zero charge. Edge m of the kicked run less edge
+    m of the reference is the phase that the kicks so far have moved, so the ring's own
+    start-up drift and the divider's load pattern cancel; each stretch between kicks
+    gives that difference's mean over its settled edges. Phase 0 is a rising crossing
+    of the kicked output; a positive advance means the edges came earlier after the
+    kick. Returns (phases, advances, the reference's mean period, rms of the
+    differences about their stretch means).
     """
-    offsets, fitted, rms = settled_offsets(edges, kicks, period, start)
+    begins, ends = stretch_bounds(kicks, period, start)
     times = np.array([kick.time for kick in kicks])
     charges = np.array([kick.charge for kick in kicks])
     if np.any(charges == 0):
         raise measure.MeasurementError("a kick has no charge")
-    phases = np.mod((times - offsets[:-1]) / fitted, 1.0)
+    moved, at = [], []
+    for kind in ("rise", "fall"):
+        kicked = np.asarray(edges[kind], dtype=float)
+        still = np.asarray(reference[kind], dtype=float)
+        kicked, still = kicked[kicked >= start - period / 2], still[still >= start - period / 2]
+        if still.size < 2 or kicked.size < 2:
+            raise measure.MeasurementError(f"fewer than two {kind} edges after the fit starts")
+        for name, found in (("kicked", kicked), ("reference", still)):
+            if np.any(np.abs(np.diff(found) / period - 1) > 0.2):
+                raise measure.MeasurementError(f"the {name} run's {kind} edges do not follow one a cycle")
+        count = min(kicked.size, still.size)
+        if abs(kicked.size - still.size) > 1:
+            raise measure.MeasurementError(f"the kicked run has {kicked.size} {kind} edges, the reference {still.size}")
+        difference = kicked[:count] - still[:count]
+        if np.any(np.abs(difference) > period / 4):
+            raise measure.MeasurementError(f"the kicked run's {kind} edges moved more than a quarter cycle, "
+                                           "so its edges can't be paired with the reference's")
+        moved.append(difference)
+        at.append(still[:count])
+    moved, at = np.concatenate(moved), np.concatenate(at)
+    offsets, residuals = [], []
+    for index, (begin, end) in enumerate(zip(begins, ends)):
+        mine = moved[(at >= begin) & (at < end)]
+        if mine.size < 2:
+            where = "before the first kick" if index == 0 else f"after kick {index - 1}"
+            raise measure.MeasurementError(f"fewer than two settled edges {where}")
+        offsets.append(mine.mean())
+        residuals.append(mine - mine.mean())
+    offsets = np.array(offsets)
+    rms = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
+
+    rises = np.asarray(edges["rise"], dtype=float)
+    before = np.searchsorted(rises, times) - 1
+    if np.any(before < 0):
+        raise measure.MeasurementError("a kick comes before the first rising edge")
+    still = np.asarray(reference["rise"], dtype=float)
+    cycle = np.clip(np.searchsorted(still, times) - 1, 0, still.size - 2)
+    local = still[cycle + 1] - still[cycle]
+    phases = np.mod((times - rises[before]) / local, 1.0)
+    still = still[still >= start]
+    mean_period = float((still[-1] - still[0]) / (still.size - 1))
     advances = -(offsets[1:] - offsets[:-1]) / charges
-    return phases, advances, fitted, rms
+    return phases, advances, mean_period, rms
 
 
 # build the ring decks
@@ -333,8 +333,8 @@ def controls(code, enable_ramp):
     return lines
 
 
-def kick_deck(code, vctrl, kicks, stop, ports):
-    """The ring with its loads, running at (code, vctrl), kicked by small charges."""
+def kick_deck(code, vctrl, kicks, stop, ports, output="kicks.txt"):
+    """The ring with its loads, running at (code, vctrl), kicked by small charges; edges go to output."""
     lines = [f"Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})"]
     lines += controls(code, enable_ramp=True)
     lines += [f"Vctrl vctrl 0 {vctrl:.6f}", ring_instance(ports)]
@@ -358,7 +358,7 @@ def kick_deck(code, vctrl, kicks, stop, ports):
     lines += [f".save {probes}",
               f".tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata kicks.txt {probes}", "rusage all", ".endc"]
+              f"wrdata {output} {probes}", "rusage all", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -856,11 +856,17 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     say(f"{corner}: {len(kicks)} kicks of {KICK_CHARGE * 1e15:g} fC in one {stop * 1e9:.1f} ns run")
     sim.run(sim.deck("ring kicks", kick_deck(code, vctrl, kicks, stop, ports), RING_CELLS), folder, "kicks")
     edges, waves, time = read_kicks(folder / "kicks.txt", vdd)
-    phases, advances, fitted, rms = sensitivities(edges, kicks, period)
+    # the same deck with every kick at zero charge, whose edges the kicked run is read against
+    still = [Kick(kick.node, kick.time, 0.0) for kick in kicks]
+    deck = kick_deck(code, vctrl, still, stop, ports, "unkicked.txt")
+    sim.run(sim.deck("ring unkicked", deck, RING_CELLS), folder, "unkicked")
+    reference, _, _ = read_kicks(folder / "unkicked.txt", vdd)
+    phases, advances, fitted, rms = sensitivities(edges, reference, kicks, period)
     if abs(fitted * F_OUT - 1) > 0.01:
         raise NoiseError(f"the kicked ring ran at {1 / fitted / 1e9:.4f} GHz, not {F_OUT / 1e9:.1f}")
     change = linearity(kicks, advances)
-    say(f"{corner}: edge fit rms {rms * 1e15:.1f} fs, halved kicks within {change * 100:.1f}%")
+    say(f"{corner}: edge shifts within {rms * 1e15:.1f} fs rms of their stretch means, "
+        f"halved kicks within {change * 100:.1f}%")
     if change > LINEARITY:
         raise NoiseError(f"halving a kick changed its shift per coulomb by {change * 100:.1f}%, "
                          "so the kicks are not small-signal")

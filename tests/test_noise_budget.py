@@ -124,17 +124,22 @@ def test_corner_loop(monkeypatch):
 
 
 # kicked sensitivity
-def kicked_sine(kicks, sensitivity, pattern=80e-15, step=0.5e-12, stop=None):
+def kicked_sine(kicks, sensitivity, pattern=80e-15, step=0.5e-12, stop=None, drift=0.0):
     """A 6 GHz sine whose phase jumps at each kick by 2 pi f times sensitivity(phase) times charge.
 
-    Returns the waveform, and each kick's true phase and advance per coulomb.
+    drift adds a start-up chirp, a frequency that settles from drift below F_OUT with a
+    2 ns time constant, as the ring's own start does. Returns the waveform, and each
+    kick's true phase and advance per coulomb.
     """
     stop = stop or kicks[-1].time + 2e-9
     time = np.arange(0, stop, step)
+    tau = 2e-9
+    chirp = -2 * np.pi * drift * F_OUT * tau * (1 - np.exp(-time / tau))
     jumps, phases, advances = [], [], []
     total = 0.0
     for kick in kicks:
-        phase = np.mod(F_OUT * kick.time + total / (2 * np.pi), 1.0)
+        lag = -2 * np.pi * drift * F_OUT * tau * (1 - np.exp(-kick.time / tau))
+        phase = np.mod(F_OUT * kick.time + (total + lag) / (2 * np.pi), 1.0)
         advance = sensitivity(phase)
         jump = 2 * np.pi * F_OUT * advance * kick.charge
         phases.append(phase)
@@ -145,9 +150,16 @@ def kicked_sine(kicks, sensitivity, pattern=80e-15, step=0.5e-12, stop=None):
     for kick, jump in zip(kicks, jumps):
         excess[time >= kick.time] += jump
     # alternate the rising edges by a small pattern that follows the cycles, as the divider's load does
-    phase = 2 * np.pi * F_OUT * time + excess
+    phase = 2 * np.pi * F_OUT * time + chirp + excess
     wave = 0.35 + 0.35 * np.sin(phase + 2 * np.pi * F_OUT * pattern * np.cos(phase / 2))
     return time, wave, np.array(phases), np.array(advances)
+
+
+def unkicked(kicks, **options):
+    """The same sine with every kick at zero charge, the reference run."""
+    still = [budget.Kick(kick.node, kick.time, 0.0) for kick in kicks]
+    time, wave, _, _ = kicked_sine(still, lambda phase: 0.0, stop=kicks[-1].time + 2e-9, **options)
+    return edges_of(time, wave)
 
 
 def edges_of(time, wave):
@@ -159,23 +171,26 @@ def shape_isf(phase):
     return 600 * np.sin(2 * np.pi * phase) + 50 * np.cos(4 * np.pi * phase) - 20
 
 
-def test_known_phase_steps():
+@pytest.mark.parametrize("drift", [0.0, 0.01])
+def test_known_phase_steps(drift):
+    # a 1% start-up chirp, like the ring's own start, which one period fitted to every edge misreads
     period = 1 / F_OUT
     kicks, _ = budget.kick_schedule(period)
-    time, wave, phases, advances = kicked_sine(kicks, shape_isf)
-    found, found_advances, fitted, rms = budget.sensitivities(edges_of(time, wave), kicks, period)
-    assert fitted == near(period, rel=1e-6)
+    time, wave, phases, advances = kicked_sine(kicks, shape_isf, drift=drift)
+    found, found_advances, fitted, rms = budget.sensitivities(edges_of(time, wave), unkicked(kicks, drift=drift),
+                                                              kicks, period)
+    assert fitted == near(period, rel=1e-3)
     assert rms < 2e-15
     distance = np.abs(np.mod(found - phases + 0.5, 1.0) - 0.5)
     assert np.all(distance < 2e-3)
-    assert found_advances == near(advances, rel=0.01, abs=0.3)
+    assert found_advances == near(advances, rel=0.01, abs=0.3 * 4e-15 / budget.KICK_CHARGE)
 
 
 def test_a_delay_reads_negative():
     period = 1 / F_OUT
     kicks, _ = budget.kick_schedule(period)
     time, wave, _, advances = kicked_sine(kicks, lambda phase: -400.0)
-    _, found, _, _ = budget.sensitivities(edges_of(time, wave), kicks, period)
+    _, found, _, _ = budget.sensitivities(edges_of(time, wave), unkicked(kicks), kicks, period)
     assert np.all(found < 0)
     assert found == near(advances, rel=0.01)
 
@@ -186,8 +201,36 @@ def test_charge_scales_the_reading():
     kicks, _ = budget.kick_schedule(period)
     time, wave, _, advances = kicked_sine(kicks, shape_isf)
     doubled = [budget.Kick(kick.node, kick.time, 2 * kick.charge) for kick in kicks]
-    _, found, _, _ = budget.sensitivities(edges_of(time, wave), doubled, period)
-    assert found == near(advances / 2, rel=0.01, abs=0.3)
+    _, found, _, _ = budget.sensitivities(edges_of(time, wave), unkicked(kicks), doubled, period)
+    assert found == near(advances / 2, rel=0.01, abs=0.3 * 4e-15 / budget.KICK_CHARGE)
+
+
+def test_a_swapped_reference_reads_the_other_sign():
+    period = 1 / F_OUT
+    kicks, _ = budget.kick_schedule(period)
+    time, wave, _, advances = kicked_sine(kicks, lambda phase: -400.0)
+    _, found, _, _ = budget.sensitivities(unkicked(kicks), edges_of(time, wave), kicks, period)
+    assert np.all(found > 0)
+
+
+def test_a_reference_a_cycle_out_fails():
+    period = 1 / F_OUT
+    kicks, _ = budget.kick_schedule(period)
+    time, wave, _, _ = kicked_sine(kicks, shape_isf)
+    reference = unkicked(kicks)
+    # one crossing missing from the reference, as a garbled record would give
+    late = {kind: np.delete(found, np.searchsorted(found, 2e-9)) for kind, found in reference.items()}
+    with pytest.raises(measure.MeasurementError):
+        budget.sensitivities(edges_of(time, wave), late, kicks, period)
+
+
+def test_a_short_reference_fails():
+    period = 1 / F_OUT
+    kicks, _ = budget.kick_schedule(period)
+    time, wave, _, _ = kicked_sine(kicks, shape_isf)
+    reference = {kind: found[:len(found) // 2] for kind, found in unkicked(kicks).items()}
+    with pytest.raises(measure.MeasurementError):
+        budget.sensitivities(edges_of(time, wave), reference, kicks, period)
 
 
 def test_kick_schedule():
@@ -205,8 +248,9 @@ def test_flat_waveform_fails():
     period = 1 / F_OUT
     kicks, stop = budget.kick_schedule(period)
     time = np.arange(0, stop, 1e-12)
+    flat = edges_of(time, np.full(time.shape, 0.2))
     with pytest.raises(measure.MeasurementError):
-        budget.sensitivities(edges_of(time, np.full(time.shape, 0.2)), kicks, period)
+        budget.sensitivities(flat, unkicked(kicks), kicks, period)
 
 
 def test_crowded_kicks_fail():
@@ -214,7 +258,7 @@ def test_crowded_kicks_fail():
     kicks = [budget.Kick("n1", 2.5e-9, 4e-15), budget.Kick("n2", 2.5e-9 + period, 4e-15)]
     time, wave, _, _ = kicked_sine(kicks, shape_isf)
     with pytest.raises(measure.MeasurementError):
-        budget.sensitivities(edges_of(time, wave), kicks, period)
+        budget.sensitivities(edges_of(time, wave), unkicked(kicks), kicks, period)
 
 
 def test_linearity():

@@ -161,4 +161,5 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Corrector bench at tt, 4 GHz, 35% input (CI run of commit 6763661): seed 1's amplifier sweep read vcon at 1.7e16 V at every point, and the bench stopped | The DC operating point of the amplifier alone converged to a false solution at the sweep's first point | vcon starts from a nodeset at mid-supply; the same deck then gives 0.609 V at balance and a rising curve |
 | Model bench on the linear-tail ring at tt, ss and ff (CI run of commit 6763661): the ring table stopped with "period still moving" (up to 1.9% between two cycles) and, at ss, a point whose two cycles did not fit their window | The ring table settled 0.25 ns and a cycle after each code step, too short for the linear tail's mirror, and the floors taken at 0.75 of the probed chord lay above some codes of the less convex curves | 1 ns of settling after each step and floors at 0.6 of the chord |
 | Model bench at tt after the ring table was mended: the corrector wake deck stopped with too few parameters for dcc_filter | The deck in `benches/blocks.py` still wired the filter without the en port that the standby repair added | The filter's en is tied to dcc_en, as in the analog top |
-| Model bench at tt on commit 7b85745 (signoff sim): the noise budget stopped because halving a ring kick changed its shift per coulomb by 19.4% | The kick charge sized for the 115 nm stages is not small-signal on the 90 nm stages of the linear-tail ring | Open: the kicks must be sized for the new ring. The bench's linear loop had already printed 6.30 to 25.13 MHz and at least 53.5 deg over -40, 25 and 125 C at tt |
+| Model bench at tt on commit 7b85745 (signoff sim): the noise budget stopped because halving a ring kick changed its shift per coulomb by 19.4% | Not the kick's size: the same deck with every kick at zero charge read an advance of 0.41 ps in each five-cycle window. The ring was still settling from its start (periods 193 ps falling to 167 ps over the first 2 ns, as the linear tail's mirror charges), and the fit of one period to the settled edges of every window took that drift for a shift of each kick. 2 fC kicks then read 31.5% and 1 fC ones gave no sensitive halved kick | The kicked run is read edge by edge against the same deck with every kick at zero charge, so the start-up drift and the divider's load pattern cancel; kicks of 1 fC (2 fC still read 10.4% at one phase). At tt the halved kicks then agree within 2.0% and the edge shifts sit within 13.7 fs rms of their stretch means (`RECOLO_CORNER=tt python3 model/noise_budget.py`, schematic) |
+| Model bench at ss and ff on the linear-tail ring (signoff sim): the ring table stopped with "crossings out of order" | The runs at 2 ps steps interpolated a first crossing 1.4 ps (ss) and 1.1 ps (ff) before td, and the parse allowed one step of 1 ps, the module's default, whatever the run's own step | The parse allows the run's own largest step |
