@@ -772,6 +772,7 @@ def pfd_wake(folder, vctrl=None, temp=None, n_mode=24, delay=None):
 # ring table: every code is stepped inside one transient at each vctrl point
 RING_CYCLES = 2
 RING_SETTLE = 1.0e-9
+RING_RETRY_SETTLE = 2.0e-9
 RING_SETTLE_CYCLES = 1.0
 RING_STEP = 2e-12
 RING_PROBE_CODES = (0, 31, 63)
@@ -821,22 +822,30 @@ def ring_points(folder, points, temp=None, floors=None):
     """Frequency of each (code, vctrl) point, all in one transient, in the order given.
 
     At ss -40 C a run at 2 ps steps stopped with "timestep too small" on the vctrl source
-    after a band step, so a run that stops is taken again once at 1 ps steps.
+    after a band step, so a run that stops is taken again once at 1 ps steps. At ss 125 C
+    the linear tail's mirror had not settled 1 ns after the probe's step from code 31 to
+    63 (its period still moved by 1.3%), so a point still moving is taken again once
+    with RING_RETRY_SETTLE more after every step.
     """
     import ring_tuning
     label = "corner temperature" if temp is None else f"{temp:g} C"
     say(f"ring at {label}: {len(points)} points")
-    for step in (RING_STEP, RING_STEP / 2):
-        probe = ring_tuning.Simulator(Path(folder) / f"step_{step * 1e12:g}ps", temp, cycles=RING_CYCLES,
-                                      settle=RING_SETTLE, max_step=step, settle_cycles=RING_SETTLE_CYCLES)
+    step, settle = RING_STEP, RING_SETTLE
+    while True:
+        probe = ring_tuning.Simulator(Path(folder) / f"step_{step * 1e12:g}ps_settle_{settle * 1e9:g}ns", temp,
+                                      cycles=RING_CYCLES, settle=settle, max_step=step,
+                                      settle_cycles=RING_SETTLE_CYCLES)
         try:
             return probe(list(points), floors)
         except sim.SimulationError as error:
-            if step < RING_STEP or "abort" not in str(error) and "exit" not in str(error):
+            if step == RING_STEP and ("abort" in str(error) or "exit" in str(error)):
+                step = RING_STEP / 2
+                say(f"ring at {label}: the run stopped ({error}), taken again at {step * 1e12:g} ps steps")
+            elif settle == RING_SETTLE and "still moving" in str(error):
+                settle = RING_SETTLE + RING_RETRY_SETTLE
+                say(f"ring at {label}: {error}, taken again with {settle * 1e9:g} ns after each step")
+            else:
                 raise
-            say(f"ring at {label}: the run at {step * 1e12:g} ps steps stopped ({error}), taken again at "
-                f"{step * 0.5e12:g} ps")
-    raise BlockError("unreachable")
 
 
 # window trip points: vctrl ramps slowly through each threshold, sampled by the reference

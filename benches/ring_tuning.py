@@ -137,8 +137,9 @@ def parse(log, segments, cycles=CYCLES, max_step=MAX_STEP):
         if missing:
             raise sim.SimulationError(f"no crossing for {', '.join(missing)}")
         first, middle, last = (found[name] for name in names)
-        # ngspice interpolates a crossing from the step before td, so allow one step early
-        if not (np.isfinite([first, middle, last]).all() and measure_from - max_step <= first < middle < last):
+        # ngspice interpolates a crossing from the step before td, which at ff with 2 ps steps
+        # put it 2.1 ps early, so allow two steps
+        if not (np.isfinite([first, middle, last]).all() and measure_from - 2 * max_step <= first < middle < last):
             raise sim.SimulationError(f"point {index}: crossings out of order")
         if last > end:
             raise sim.SimulationError(f"point {index}: {cycles} cycles did not fit its window")

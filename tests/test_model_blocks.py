@@ -269,9 +269,34 @@ def test_ring_points_other_failures_raise(monkeypatch):
     class Moving(FakeRing):
         def __call__(self, points, floors=None):
             raise blocks.sim.SimulationError("point 2: period still moving")
+    # still moving after the retake too
     monkeypatch.setattr(ring_tuning, "Simulator", Moving)
     with pytest.raises(blocks.sim.SimulationError, match="still moving"):
         blocks.ring_points("unused", [(10, 0.3)], 25.0, [1e9])
+
+
+class SlowTail(FakeRing):
+    """Still moving after a step unless given more than the first settling time."""
+    settles = []
+
+    def __init__(self, folder, temp=None, **options):
+        super().__init__(folder, temp)
+        self.settle = options["settle"]
+        SlowTail.settles.append(self.settle)
+
+    def __call__(self, points, floors=None):
+        if self.settle <= blocks.RING_SETTLE:
+            raise blocks.sim.SimulationError("point 2: period still moving (1.343e-10 s, then 1.325e-10 s)")
+        return super().__call__(points, floors)
+
+
+def test_ring_points_retake_a_moving_run_with_longer_settling(monkeypatch):
+    import ring_tuning
+    monkeypatch.setattr(ring_tuning, "Simulator", SlowTail)
+    SlowTail.settles = []
+    found = blocks.ring_points("unused", [(10, 0.3)], 25.0, [1e9])
+    assert found == pytest.approx([2e9 * 1.02 ** 10 * 1.3], rel=1e-12)
+    assert SlowTail.settles == pytest.approx([blocks.RING_SETTLE, blocks.RING_SETTLE + blocks.RING_RETRY_SETTLE])
 
 
 def test_plateau_level_known_answer_and_short_run():

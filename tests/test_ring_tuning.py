@@ -174,14 +174,14 @@ def test_parse_takes_a_crossing_interpolated_just_before_td():
 
 
 def test_parse_allows_the_runs_own_step_before_td():
-    # a run at 2 ps steps interpolated its first crossing 1.4 ps before td at ss
+    # runs at 2 ps steps interpolated a first crossing 1.4 ps (ss) and 2.1 ps (ff) before td
     _, segments = ring_tuning.build([(63, 0.3)], max_step=2e-12)
-    early = fake_log(segments, [125e-12], lead=-1.4e-12)
+    early = fake_log(segments, [125e-12], lead=-2.1e-12)
     assert ring_tuning.parse(early, segments, max_step=2e-12) == pytest.approx([8.0e9], rel=1e-6)
     with pytest.raises(sim.SimulationError):
         ring_tuning.parse(early, segments, max_step=1e-12)
     with pytest.raises(sim.SimulationError):
-        ring_tuning.parse(fake_log(segments, [125e-12], lead=-5e-12), segments, max_step=2e-12)
+        ring_tuning.parse(fake_log(segments, [125e-12], lead=-4.5e-12), segments, max_step=2e-12)
 
 
 def test_deck_drives_vctrl_through_a_resistance():
