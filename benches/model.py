@@ -62,22 +62,18 @@ def measure_ring(folder, vdd, window):
     floors = blocks.ring_floors(np.array(codes)[order], np.array(middle[volts[0]])[order], end_codes)
     floors = dict(zip(end_codes, floors))
 
-    # At each end the lowest vctrl rises through the codes and the highest falls, with each
-    # middle point beside its code, so that no step jumps far.
-    ends, mids = {}, {}
-    middles = (model_fit.MID_BEND_CODE, model_fit.MID_CHECK_CODE)
+    # At each end the lowest vctrl rises through the codes, and the middle and highest
+    # fall back through them side by side, so that no step jumps far.
+    ends = {}
     points = [(code, volts[0]) for code in sorted(end_codes)]
     for code in sorted(end_codes, reverse=True):
-        if code in middles:
-            points.append((code, volts[1]))
-        points.append((code, volts[-1]))
+        points += [(code, value) for value in volts[1:]]
     for temp in END_TEMPS:
         found = blocks.ring_points(folder / f"ring_{temp:g}", points, temp,
                                    [END_FLOOR * floors[code] for code, _ in points])
         by_point = dict(zip(points, found))
-        ends[temp] = {value: [by_point[(code, value)] for code in end_codes] for value in (volts[0], volts[-1])}
-        mids[temp] = {code: by_point[(code, volts[1])] for code in middles}
-    table, residuals = model_fit.ring_table(volts, middle, ends, mids)
+        ends[temp] = {value: [by_point[(code, value)] for code in end_codes] for value in volts}
+    table, residuals = model_fit.ring_table(volts, middle, ends)
     return volts, table, residuals
 
 

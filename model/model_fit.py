@@ -21,11 +21,12 @@ DEGREE = 4
 PATTERN_BITS = 5
 VOLT_SHARES = (0.27, 0.45, 0.63)
 
-# temperature ends: log(f / f at 25 C) is a parabola in the code at each end point of vctrl
+# temperature ends: log(f / f at 25 C) is a parabola in the code at each vctrl point. With
+# the linear tail the ratio moves with vctrl differently at each code (at ss 125 C, +4.0%
+# at vlo and -3.9% at vhi for code 16, -2.0% and -8.9% for code 63), so a ratio taken at
+# the window's ends and bent through one middle code missed code 16 by 1.01% at vmid.
 END_FIT_CODES = (0, 16, 32, 48, 63)
 END_CHECK_CODES = (40,)
-MID_BEND_CODE = 40
-MID_CHECK_CODE = 16
 RESIDUAL_LIMIT = 0.005
 
 SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "r_filter", "c1", "c2", "r_ladder", "icp_n16", "icp_n20",
@@ -82,17 +83,14 @@ def ratio_at(poly, codes):
     return np.exp(np.polyval(poly, np.asarray(codes, dtype=float) / (CODES - 1)))
 
 
-def ring_table(volts, middle, ends, mids, codes=FIT_CODES, checks=CHECK_CODES, end_codes=END_FIT_CODES,
-               end_checks=END_CHECK_CODES, bend=MID_BEND_CODE, mid_check=MID_CHECK_CODE, limit=RESIDUAL_LIMIT):
+def ring_table(volts, middle, ends, codes=FIT_CODES, checks=CHECK_CODES, end_codes=END_FIT_CODES,
+               end_checks=END_CHECK_CODES, limit=RESIDUAL_LIMIT):
     """Every code at every vctrl point and table temperature, and the fit's residuals.
 
     middle maps each vctrl point to the frequencies at 25 C of codes + checks, in that order;
-    ends maps -40 and 125 to {vctrl: frequencies of end_codes + end_checks} at the first and
-    last vctrl points, and mids maps them to {code: frequency} at the middle point for the
-    bend and mid_check codes. The frequency at an end temperature is the 25 C fit times the
-    end's ratio, interpolated in vctrl between the two end points in log and bent, by a
-    parabola that vanishes at both, through the bend code's ratio at the middle point.
-    A residual over the limit raises.
+    ends maps -40 and 125 to {vctrl: frequencies of end_codes + end_checks} at every vctrl
+    point. The frequency at an end temperature is the 25 C fit times the end's ratio, a
+    parabola in the code in log fitted at that vctrl point. A residual over the limit raises.
     """
     volts = [float(value) for value in volts]
     if len(volts) < 3 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
@@ -112,14 +110,11 @@ def ring_table(volts, middle, ends, mids, codes=FIT_CODES, checks=CHECK_CODES, e
         residuals[f"25C_{point}"] = residual(fitted, checks, hz[len(codes):])
         table[:, 1, point] = predict(fitted, all_codes)
 
-    centre = len(volts) // 2
-    edges = (volts[0], volts[-1])
     for index, temp in ((0, TEMPS[0]), (2, TEMPS[2])):
         if temp not in ends:
             raise FitError(f"no run at {temp:g} C")
         runs = ends[temp]
-        polys = []
-        for point, value in zip((0, len(volts) - 1), edges):
+        for point, value in enumerate(volts):
             if value not in runs:
                 raise FitError(f"no {temp:g} C run at {value:.4f} V")
             hz = np.asarray(runs[value], dtype=float)
@@ -127,29 +122,9 @@ def ring_table(volts, middle, ends, mids, codes=FIT_CODES, checks=CHECK_CODES, e
                 raise FitError(f"{hz.size} frequencies at {temp:g} C, {len(end_codes) + len(end_checks)} expected")
             base = predict(weights[point], list(end_codes) + list(end_checks))
             poly = ratio_fit(end_codes, hz[:len(end_codes)] / base[:len(end_codes)])
-            polys.append(poly)
             check = ratio_at(poly, end_checks) * base[len(end_codes):]
             residuals[f"{temp:g}C_{point}"] = float(np.max(np.abs(check / hz[len(end_codes):] - 1)))
-
-        if temp not in mids or bend not in mids[temp] or mid_check not in mids[temp]:
-            raise FitError(f"no middle points at {temp:g} C")
-        if not all(np.isfinite(value) and value > 0 for value in mids[temp].values()):
-            raise FitError(f"a middle point at {temp:g} C is missing or not positive")
-        share = (volts[centre] - edges[0]) / (edges[1] - edges[0])
-
-        def straight(code_list):
-            return ((1 - share) * np.log(ratio_at(polys[0], code_list))
-                    + share * np.log(ratio_at(polys[1], code_list)))
-
-        measured = np.log(mids[temp][bend] / table[bend, 1, centre])
-        lift = float(measured - straight([bend])[0]) / (4 * share * (1 - share))
-        for point, value in enumerate(volts):
-            share_here = (value - edges[0]) / (edges[1] - edges[0])
-            log_ratio = ((1 - share_here) * np.log(ratio_at(polys[0], all_codes))
-                         + share_here * np.log(ratio_at(polys[1], all_codes))
-                         + lift * 4 * share_here * (1 - share_here))
-            table[:, index, point] = table[:, 1, point] * np.exp(log_ratio)
-        residuals[f"{temp:g}C_{centre}"] = abs(float(table[mid_check, index, centre] / mids[temp][mid_check] - 1))
+            table[:, index, point] = table[:, 1, point] * ratio_at(poly, all_codes)
 
     worst = max(residuals, key=residuals.get)
     if residuals[worst] > limit:

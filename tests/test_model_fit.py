@@ -22,21 +22,13 @@ def ring(codes, volts, scale=1.0):
 
 
 def ends(ratio_cold=1.01, ratio_hot=0.98):
-    return {-40.0: ring(END_CODES, [VOLTS[0], VOLTS[-1]], ratio_cold),
-            125.0: ring(END_CODES, [VOLTS[0], VOLTS[-1]], ratio_hot)}
-
-
-def mids(ratio_cold=1.01, ratio_hot=0.98):
-    codes = [model_fit.MID_BEND_CODE, model_fit.MID_CHECK_CODE]
-    values = ring(codes, [VOLTS[1]])[VOLTS[1]]
-    return {-40.0: dict(zip(codes, np.array(values) * ratio_cold)),
-            125.0: dict(zip(codes, np.array(values) * ratio_hot))}
+    return {-40.0: ring(END_CODES, VOLTS, ratio_cold), 125.0: ring(END_CODES, VOLTS, ratio_hot)}
 
 
 # ring table
 
 def test_ring_table_known_answer():
-    table, residuals = model_fit.ring_table(VOLTS, ring(CODES, VOLTS), ends(), mids())
+    table, residuals = model_fit.ring_table(VOLTS, ring(CODES, VOLTS), ends())
     expected = ring(list(range(64)), VOLTS)
     for point, value in enumerate(VOLTS):
         assert np.allclose(table[:, 1, point], expected[value], rtol=1e-9)
@@ -49,56 +41,59 @@ def test_ring_table_check_code_off_by_two_raises():
     middle = ring(CODES, VOLTS)
     middle[VOLTS[1]][-1] *= 2
     with pytest.raises(FitError, match="misses a check code"):
-        model_fit.ring_table(VOLTS, middle, ends(), mids())
+        model_fit.ring_table(VOLTS, middle, ends())
 
 
 def test_ring_table_end_check_code_off_raises():
     cold = ends()
     cold[-40.0][VOLTS[0]][-1] *= 1.02
     with pytest.raises(FitError, match="misses a check code"):
-        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), cold, mids())
+        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), cold)
 
 
-def test_ring_table_middle_points():
+def test_ring_table_ratio_follows_vctrl():
+    # at ss 125 C the ratio to 25 C fell from +4% at vlo to -4% at vhi, differently at each code
     middle = ring(CODES, VOLTS)
-    _, residuals = model_fit.ring_table(VOLTS, middle, ends(), mids())
-    assert residuals["125C_1"] < 1e-9
-    bent = mids()
-    bent[125.0][model_fit.MID_BEND_CODE] *= 1.01
-    bent[125.0][model_fit.MID_CHECK_CODE] *= 1.01
-    table, residuals = model_fit.ring_table(VOLTS, middle, ends(), bent)
-    assert residuals["125C_1"] < 1e-9
-    expected = np.array(ring([7], VOLTS)[VOLTS[1]]) * 0.98 * 1.01
-    assert table[7, 2, 1] == pytest.approx(expected[0], rel=1e-9)
-    assert table[7, 2, 0] == pytest.approx(ring([7], VOLTS)[VOLTS[0]][0] * 0.98, rel=1e-9)
-    bent[125.0][model_fit.MID_CHECK_CODE] *= 1.01
+    hot = {}
+    slope = {VOLTS[0]: 1.04, VOLTS[1]: 1.0, VOLTS[2]: 0.96}
+    for value in VOLTS:
+        base = np.array(ring(END_CODES, [value])[value])
+        hot[value] = list(base * slope[value] * np.exp(-0.05 * (np.array(END_CODES) / 63) ** 2))
+    table, residuals = model_fit.ring_table(VOLTS, middle, {-40.0: ends()[-40.0], 125.0: hot})
+    assert max(residuals.values()) < 1e-9
+    for point, value in enumerate(VOLTS):
+        expected = ring([7, 63], [value])[value]
+        assert table[7, 2, point] == pytest.approx(expected[0] * slope[value] * np.exp(-0.05 * (7 / 63) ** 2), rel=1e-9)
+        assert table[63, 2, point] == pytest.approx(expected[1] * slope[value] * np.exp(-0.05), rel=1e-9)
+    hot[VOLTS[1]][-1] *= 1.01
     with pytest.raises(FitError, match="125C_1"):
-        model_fit.ring_table(VOLTS, middle, ends(), bent)
-    del bent[-40.0]
-    with pytest.raises(FitError, match="middle points"):
-        model_fit.ring_table(VOLTS, middle, ends(), bent)
+        model_fit.ring_table(VOLTS, middle, {-40.0: ends()[-40.0], 125.0: hot})
+    hot = ends()
+    del hot[125.0][VOLTS[1]]
+    with pytest.raises(FitError, match="no 125 C run"):
+        model_fit.ring_table(VOLTS, middle, hot)
 
 
 def test_ring_table_missing_run_raises():
     middle = ring(CODES, VOLTS)
     del middle[VOLTS[2]]
     with pytest.raises(FitError, match="no 25 C run"):
-        model_fit.ring_table(VOLTS, middle, ends(), mids())
+        model_fit.ring_table(VOLTS, middle, ends())
     hot_missing = ends()
     del hot_missing[125.0]
     with pytest.raises(FitError, match="no run at 125"):
-        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), hot_missing, mids())
+        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), hot_missing)
 
 
 def test_ring_table_short_or_garbled_raises():
     middle = ring(CODES, VOLTS)
     middle[VOLTS[0]] = middle[VOLTS[0]][:-1]
     with pytest.raises(FitError, match="expected"):
-        model_fit.ring_table(VOLTS, middle, ends(), mids())
+        model_fit.ring_table(VOLTS, middle, ends())
     middle = ring(CODES, VOLTS)
     middle[VOLTS[0]][3] = float("nan")
     with pytest.raises(FitError, match="missing or not positive"):
-        model_fit.ring_table(VOLTS, middle, ends(), mids())
+        model_fit.ring_table(VOLTS, middle, ends())
 
 
 def test_fit_needs_spare_codes():
