@@ -610,9 +610,12 @@ def pump_noise_deck(vctrl, sink):
     """The pump with up and dn both on, as in the PFD's reset pulse, into a held vctrl.
 
     The sink gate is held where the servo left it while idle, because with both currents
-    steered out the replica node has no DC path and the servo has nothing to hold.
+    steered out the replica node has no DC path and the servo has nothing to hold. At ff
+    -40 C the operating point then failed in every stepping, so each node gets 1 TOhm to
+    ground (rshunt), whose 0.7 pA is far below the pump's currents.
     """
     lines = ["Vdd vdd 0 {vdd}",
+             ".option rshunt=1e12",
              f"Vhold hold 0 dc {vctrl:.6f} ac 1",
              "Vsense hold vctrl 0",
              "Hsense sense 0 Vsense 1",
