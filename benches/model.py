@@ -50,30 +50,21 @@ def cpu_minutes():
 
 
 def measure_ring(folder, vdd, window):
-    """The fitted table over the three temperatures, and the fit's residuals."""
+    """The fitted table over the three temperatures, and the fit's residuals.
+
+    25 C is taken first; its frequencies, lowered by END_FLOOR, size the segments at -40
+    and 125 C, where every code moves by less than 10%.
+    """
     volts = [share * vdd for share in model_fit.VOLT_SHARES]
     if not volts[0] < window["vlo_trip"] < window["vhi_trip"] < volts[-1]:
         raise BenchError(f"the table's vctrl points {volts[0]:.4f} to {volts[-1]:.4f} V do not span the window "
                          f"({window['vlo_trip']:.4f} to {window['vhi_trip']:.4f} V)")
     codes = list(model_fit.FIT_CODES) + list(model_fit.CHECK_CODES)
-    middle, _ = blocks.ring_runs(folder / "ring_25", codes, volts, temp=25.0)
-    order = np.argsort(codes)
-    end_codes = list(model_fit.END_FIT_CODES) + list(model_fit.END_CHECK_CODES)
-    floors = blocks.ring_floors(np.array(codes)[order], np.array(middle[volts[0]])[order], end_codes)
-    floors = dict(zip(end_codes, floors))
-
-    # At each end the lowest vctrl rises through the codes, and the middle and highest
-    # fall back through them side by side, so that no step jumps far.
-    ends = {}
-    points = [(code, volts[0]) for code in sorted(end_codes)]
-    for code in sorted(end_codes, reverse=True):
-        points += [(code, value) for value in volts[1:]]
+    runs = {25.0: blocks.ring_runs(folder / "ring_25", codes, volts, temp=25.0)[0]}
+    floors = [END_FLOOR * frequency for frequency in runs[25.0][volts[0]]]
     for temp in END_TEMPS:
-        found = blocks.ring_points(folder / f"ring_{temp:g}", points, temp,
-                                   [END_FLOOR * floors[code] for code, _ in points])
-        by_point = dict(zip(points, found))
-        ends[temp] = {value: [by_point[(code, value)] for code in end_codes] for value in volts}
-    table, residuals = model_fit.ring_table(volts, middle, ends)
+        runs[temp] = blocks.ring_runs(folder / f"ring_{temp:g}", codes, volts, temp=temp, floors=floors)[0]
+    table, residuals = model_fit.ring_table(volts, runs)
     return volts, table, residuals
 
 
@@ -162,8 +153,8 @@ def main(arguments):
         volts, table, residuals = measure_ring(folder, vdd, window)
         for name, value in residuals.items():
             figures[f"ring_fit_residual_{name.replace('-', 'm')}_pct"] = value * 100
-        print(f"model: ring table fitted from {len(model_fit.FIT_CODES)} codes at 25 C and "
-              f"{len(model_fit.END_FIT_CODES)} at each end, checked at codes the fit did not use")
+        print(f"model: ring table fitted from {len(model_fit.FIT_CODES)} codes at -40, 25 and 125 C, "
+              f"checked at codes the fit did not use")
 
         # sweep the PFD and pump at both temperature ends
         print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "

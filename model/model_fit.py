@@ -21,12 +21,9 @@ DEGREE = 4
 PATTERN_BITS = 5
 VOLT_SHARES = (0.27, 0.45, 0.63)
 
-# temperature ends: log(f / f at 25 C) is a parabola in the code at each vctrl point. With
-# the linear tail the ratio moves with vctrl differently at each code (at ss 125 C, +4.0%
-# at vlo and -3.9% at vhi for code 16, -2.0% and -8.9% for code 63), so a ratio taken at
-# the window's ends and bent through one middle code missed code 16 by 1.01% at vmid.
-END_FIT_CODES = (0, 16, 32, 48, 63)
-END_CHECK_CODES = (40,)
+# Every table temperature is fitted the same way. A ratio to 25 C fitted as a parabola in the
+# code at each vctrl point missed code 40 by 0.55% at ss 125 C, because the ratio carries the
+# bank's bit pattern too (code 40 sat beside 32, not halfway to 48).
 RESIDUAL_LIMIT = 0.005
 
 SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "r_filter", "c1", "c2", "r_ladder", "icp_n16", "icp_n20",
@@ -68,29 +65,12 @@ def residual(weights, codes, hz):
     return float(np.max(np.abs(predict(weights, codes) / np.asarray(hz, dtype=float) - 1)))
 
 
-def ratio_fit(codes, ratios):
-    """Parabola in the code through log ratios; fewer than four codes raises."""
-    codes = np.asarray(codes, dtype=float)
-    ratios = np.asarray(ratios, dtype=float)
-    if codes.shape != ratios.shape or np.unique(codes).size < 4:
-        raise FitError("need a ratio for each of four or more codes")
-    if not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
-        raise FitError("a temperature ratio is missing or not positive")
-    return np.polyfit(codes / (CODES - 1), np.log(ratios), 2)
-
-
-def ratio_at(poly, codes):
-    return np.exp(np.polyval(poly, np.asarray(codes, dtype=float) / (CODES - 1)))
-
-
-def ring_table(volts, middle, ends, codes=FIT_CODES, checks=CHECK_CODES, end_codes=END_FIT_CODES,
-               end_checks=END_CHECK_CODES, limit=RESIDUAL_LIMIT):
+def ring_table(volts, runs, codes=FIT_CODES, checks=CHECK_CODES, limit=RESIDUAL_LIMIT):
     """Every code at every vctrl point and table temperature, and the fit's residuals.
 
-    middle maps each vctrl point to the frequencies at 25 C of codes + checks, in that order;
-    ends maps -40 and 125 to {vctrl: frequencies of end_codes + end_checks} at every vctrl
-    point. The frequency at an end temperature is the 25 C fit times the end's ratio, a
-    parabola in the code in log fitted at that vctrl point. A residual over the limit raises.
+    runs maps each of TEMPS to {vctrl: frequencies of codes + checks, in that order} at
+    every vctrl point; each column is fitted over the code on its own and checked at the
+    check codes. A residual over the limit raises.
     """
     volts = [float(value) for value in volts]
     if len(volts) < 3 or any(later <= earlier for earlier, later in zip(volts, volts[1:])):
@@ -98,33 +78,19 @@ def ring_table(volts, middle, ends, codes=FIT_CODES, checks=CHECK_CODES, end_cod
     all_codes = np.arange(CODES)
     table = np.zeros((CODES, len(TEMPS), len(volts)))
     residuals = {}
-    weights = []
-    for point, value in enumerate(volts):
-        if value not in middle:
-            raise FitError(f"no 25 C run at {value:.4f} V")
-        hz = np.asarray(middle[value], dtype=float)
-        if hz.size != len(codes) + len(checks):
-            raise FitError(f"{hz.size} frequencies at {value:.4f} V, {len(codes) + len(checks)} expected")
-        fitted = fit_codes(codes, hz[:len(codes)])
-        weights.append(fitted)
-        residuals[f"25C_{point}"] = residual(fitted, checks, hz[len(codes):])
-        table[:, 1, point] = predict(fitted, all_codes)
-
-    for index, temp in ((0, TEMPS[0]), (2, TEMPS[2])):
-        if temp not in ends:
+    for index, temp in enumerate(TEMPS):
+        if temp not in runs:
             raise FitError(f"no run at {temp:g} C")
-        runs = ends[temp]
         for point, value in enumerate(volts):
-            if value not in runs:
+            if value not in runs[temp]:
                 raise FitError(f"no {temp:g} C run at {value:.4f} V")
-            hz = np.asarray(runs[value], dtype=float)
-            if hz.size != len(end_codes) + len(end_checks):
-                raise FitError(f"{hz.size} frequencies at {temp:g} C, {len(end_codes) + len(end_checks)} expected")
-            base = predict(weights[point], list(end_codes) + list(end_checks))
-            poly = ratio_fit(end_codes, hz[:len(end_codes)] / base[:len(end_codes)])
-            check = ratio_at(poly, end_checks) * base[len(end_codes):]
-            residuals[f"{temp:g}C_{point}"] = float(np.max(np.abs(check / hz[len(end_codes):] - 1)))
-            table[:, index, point] = table[:, 1, point] * ratio_at(poly, all_codes)
+            hz = np.asarray(runs[temp][value], dtype=float)
+            if hz.size != len(codes) + len(checks):
+                raise FitError(f"{hz.size} frequencies at {temp:g} C and {value:.4f} V, "
+                               f"{len(codes) + len(checks)} expected")
+            fitted = fit_codes(codes, hz[:len(codes)])
+            residuals[f"{temp:g}C_{point}"] = residual(fitted, checks, hz[len(codes):])
+            table[:, index, point] = predict(fitted, all_codes)
 
     worst = max(residuals, key=residuals.get)
     if residuals[worst] > limit:

@@ -11,7 +11,6 @@ from model_fit import FitError  # noqa: E402
 
 VOLTS = [0.189, 0.315, 0.441]
 CODES = list(model_fit.FIT_CODES) + list(model_fit.CHECK_CODES)
-END_CODES = list(model_fit.END_FIT_CODES) + list(model_fit.END_CHECK_CODES)
 
 
 def ring(codes, volts, scale=1.0):
@@ -21,14 +20,14 @@ def ring(codes, volts, scale=1.0):
     return {value: list(scale * base * (1 + 0.5 * (value - 0.315))) for value in volts}
 
 
-def ends(ratio_cold=1.01, ratio_hot=0.98):
-    return {-40.0: ring(END_CODES, VOLTS, ratio_cold), 125.0: ring(END_CODES, VOLTS, ratio_hot)}
+def runs(ratio_cold=1.01, ratio_hot=0.98):
+    return {-40.0: ring(CODES, VOLTS, ratio_cold), 25.0: ring(CODES, VOLTS), 125.0: ring(CODES, VOLTS, ratio_hot)}
 
 
 # ring table
 
 def test_ring_table_known_answer():
-    table, residuals = model_fit.ring_table(VOLTS, ring(CODES, VOLTS), ends())
+    table, residuals = model_fit.ring_table(VOLTS, runs())
     expected = ring(list(range(64)), VOLTS)
     for point, value in enumerate(VOLTS):
         assert np.allclose(table[:, 1, point], expected[value], rtol=1e-9)
@@ -38,62 +37,53 @@ def test_ring_table_known_answer():
 
 
 def test_ring_table_check_code_off_by_two_raises():
-    middle = ring(CODES, VOLTS)
-    middle[VOLTS[1]][-1] *= 2
+    found = runs()
+    found[25.0][VOLTS[1]][-1] *= 2
     with pytest.raises(FitError, match="misses a check code"):
-        model_fit.ring_table(VOLTS, middle, ends())
+        model_fit.ring_table(VOLTS, found)
 
 
 def test_ring_table_end_check_code_off_raises():
-    cold = ends()
-    cold[-40.0][VOLTS[0]][-1] *= 1.02
-    with pytest.raises(FitError, match="misses a check code"):
-        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), cold)
+    found = runs()
+    found[-40.0][VOLTS[0]][-1] *= 1.02
+    with pytest.raises(FitError, match="-40C_0"):
+        model_fit.ring_table(VOLTS, found)
 
 
-def test_ring_table_ratio_follows_vctrl():
-    # at ss 125 C the ratio to 25 C fell from +4% at vlo to -4% at vhi, differently at each code
-    middle = ring(CODES, VOLTS)
-    hot = {}
-    slope = {VOLTS[0]: 1.04, VOLTS[1]: 1.0, VOLTS[2]: 0.96}
+def test_ring_table_bit_pattern_at_an_end():
+    # at ss 125 C code 40 sat beside code 32 in its ratio to 25 C, a step of the bank's bits
+    found = runs()
+    weights = np.array([0.12, -0.25, 0.33, 1.1, np.log(2.2e9), 0.006, -0.004, 0.005, 0.012, -0.008])
     for value in VOLTS:
-        base = np.array(ring(END_CODES, [value])[value])
-        hot[value] = list(base * slope[value] * np.exp(-0.05 * (np.array(END_CODES) / 63) ** 2))
-    table, residuals = model_fit.ring_table(VOLTS, middle, {-40.0: ends()[-40.0], 125.0: hot})
+        found[125.0][value] = list(np.exp(model_fit.basis(CODES) @ weights) * (1 + 0.3 * (value - 0.315)))
+    table, residuals = model_fit.ring_table(VOLTS, found)
     assert max(residuals.values()) < 1e-9
-    for point, value in enumerate(VOLTS):
-        expected = ring([7, 63], [value])[value]
-        assert table[7, 2, point] == pytest.approx(expected[0] * slope[value] * np.exp(-0.05 * (7 / 63) ** 2), rel=1e-9)
-        assert table[63, 2, point] == pytest.approx(expected[1] * slope[value] * np.exp(-0.05), rel=1e-9)
-    hot[VOLTS[1]][-1] *= 1.01
+    assert table[40, 2, 1] == pytest.approx(np.exp(model_fit.basis([40]) @ weights)[0], rel=1e-9)
+    found[125.0][VOLTS[1]][-1] *= 1.01
     with pytest.raises(FitError, match="125C_1"):
-        model_fit.ring_table(VOLTS, middle, {-40.0: ends()[-40.0], 125.0: hot})
-    hot = ends()
-    del hot[125.0][VOLTS[1]]
-    with pytest.raises(FitError, match="no 125 C run"):
-        model_fit.ring_table(VOLTS, middle, hot)
+        model_fit.ring_table(VOLTS, found)
 
 
 def test_ring_table_missing_run_raises():
-    middle = ring(CODES, VOLTS)
-    del middle[VOLTS[2]]
+    found = runs()
+    del found[25.0][VOLTS[2]]
     with pytest.raises(FitError, match="no 25 C run"):
-        model_fit.ring_table(VOLTS, middle, ends())
-    hot_missing = ends()
-    del hot_missing[125.0]
+        model_fit.ring_table(VOLTS, found)
+    found = runs()
+    del found[125.0]
     with pytest.raises(FitError, match="no run at 125"):
-        model_fit.ring_table(VOLTS, ring(CODES, VOLTS), hot_missing)
+        model_fit.ring_table(VOLTS, found)
 
 
 def test_ring_table_short_or_garbled_raises():
-    middle = ring(CODES, VOLTS)
-    middle[VOLTS[0]] = middle[VOLTS[0]][:-1]
+    found = runs()
+    found[25.0][VOLTS[0]] = found[25.0][VOLTS[0]][:-1]
     with pytest.raises(FitError, match="expected"):
-        model_fit.ring_table(VOLTS, middle, ends())
-    middle = ring(CODES, VOLTS)
-    middle[VOLTS[0]][3] = float("nan")
+        model_fit.ring_table(VOLTS, found)
+    found = runs()
+    found[125.0][VOLTS[0]][3] = float("nan")
     with pytest.raises(FitError, match="missing or not positive"):
-        model_fit.ring_table(VOLTS, middle, ends())
+        model_fit.ring_table(VOLTS, found)
 
 
 def test_fit_needs_spare_codes():
