@@ -52,16 +52,17 @@ def cpu_minutes():
 def measure_ring(folder, vdd, window):
     """The fitted table over the three temperatures, and the fit's residuals.
 
-    25 C is taken first; its frequencies, lowered by END_FLOOR, size the segments at -40
-    and 125 C, where every code moves by less than 10%.
+    25 C is taken first; its floors, lowered by END_FLOOR, size the segments at -40 and
+    125 C, where every code moves by less than 10%.
     """
     volts = [share * vdd for share in model_fit.VOLT_SHARES]
     if not volts[0] < window["vlo_trip"] < window["vhi_trip"] < volts[-1]:
         raise BenchError(f"the table's vctrl points {volts[0]:.4f} to {volts[-1]:.4f} V do not span the window "
                          f"({window['vlo_trip']:.4f} to {window['vhi_trip']:.4f} V)")
     codes = list(model_fit.FIT_CODES) + list(model_fit.CHECK_CODES)
-    runs = {25.0: blocks.ring_runs(folder / "ring_25", codes, volts, temp=25.0)[0]}
-    floors = [END_FLOOR * frequency for frequency in runs[25.0][volts[0]]]
+    runs = {}
+    runs[25.0], floors = blocks.ring_runs(folder / "ring_25", codes, volts, temp=25.0)
+    floors = [END_FLOOR * floor for floor in floors]
     for temp in END_TEMPS:
         runs[temp] = blocks.ring_runs(folder / f"ring_{temp:g}", codes, volts, temp=temp, floors=floors)[0]
     table, residuals = model_fit.ring_table(volts, runs)
