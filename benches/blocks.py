@@ -419,13 +419,18 @@ PRE_RUN_NS = 2.5
 LATER_PERIODS = 2
 
 
+def band_bits(code):
+    """The band code's six bits, each driven through a kit inverter and loaded by its wire."""
+    return "\n".join(f"Vb{bit} b{bit}_n 0 DC {{vdd*{1 - ((code >> bit) & 1)}}}\n"
+                     f"Xb{bit} 0 vdd_bench b{bit}_n b{bit} INVx2_ASAP7_75t_R\n"
+                     f"Cw_b{bit} b{bit} 0 {{cwire}}" for bit in range(6))
+
+
 def divider_body(code, vctrl, n_mode, stop_ns, release_ns, output):
     """Ring, prescaler and counter with their loads, the ring started at RING_ON_NS and the
     dividers released at release_ns (None holds them in reset)."""
     m5, m6 = MODES[n_mode]
-    bits = "\n".join(f"Vb{bit} b{bit}_n 0 DC {{vdd*{1 - ((code >> bit) & 1)}}}\n"
-                     f"Xb{bit} 0 vdd_bench b{bit}_n b{bit} INVx2_ASAP7_75t_R\n"
-                     f"Cw_b{bit} b{bit} 0 {{cwire}}" for bit in range(6))
+    bits = band_bits(code)
     if release_ns is None:
         reset = "DC 0"
     else:
@@ -1080,9 +1085,7 @@ DCC_PROBES = ["clk_p", "clk_n", "vcp", "vcn"]
 def corrector_body(code, vctrl, stop_ns, output, max_step=DCC_STEP):
     """Ring, dividers and corrector with the pins' 20 fF and the logic's inverter on fb, the
     corrector enabled from the start and dcc_eq held for DCC_EQ_NS after the ring starts."""
-    bits = "\n".join(f"Vb{bit} b{bit}_n 0 DC {{vdd*{1 - ((code >> bit) & 1)}}}\n"
-                     f"Xb{bit} 0 vdd_bench b{bit}_n b{bit} INVx2_ASAP7_75t_R\n"
-                     f"Cw_b{bit} b{bit} 0 {{cwire}}" for bit in range(6))
+    bits = band_bits(code)
     eq_off = RING_ON_NS + DCC_EQ_NS
     return f"""
 * supplies
