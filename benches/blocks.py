@@ -83,15 +83,6 @@ def pump_cells(seed=None, sigma=None):
     return text
 
 
-def filter_node(cells):
-    body = sim.subcircuits(cells)["lpf"]
-    for line in body.splitlines():
-        word = line.split()
-        if word and word[0][0] in "rR" and "vctrl" in (word[1].lower(), word[2].lower()):
-            return word[2] if word[1].lower() == "vctrl" else word[1]
-    raise BlockError("the filter has no resistor on vctrl")
-
-
 def pump_body(cells, vctrl, stop_ns, ref_edges, fb_edges, enable, max_step, output, start=None,
               n_mode=24, high_ns=PERIOD_NS / 2, fb_high_ns=None, keep_ns=None):
     """PFD and pump with their loads: refbuf ahead of ref, a kit inverter driving fb as the
@@ -99,7 +90,7 @@ def pump_body(cells, vctrl, stop_ns, ref_edges, fb_edges, enable, max_step, outp
     m5, m6 = MODES[n_mode]
     supply = "DC {vdd}" if start else f"PWL(0 0 {RAMP_NS}n {{vdd}})"
     initial = start or ""
-    node = filter_node(cells)
+    node = sim.filter_node(cells)
     return f"""
 * supplies
 Vdd vdd 0 {supply}

@@ -169,16 +169,6 @@ def fitted_oscillator(vctrl, gain, first_ref):
     return text
 
 
-def filter_node(text):
-    """The node between the filter's resistor and C1, for the preset."""
-    body = sim.subcircuits(text)["lpf"]
-    for line in body.splitlines():
-        word = line.split()
-        if word and word[0][0] in "rR" and "vctrl" in (word[1].lower(), word[2].lower()):
-            return word[2] if word[1].lower() == "vctrl" else word[1]
-    raise sim.SimulationError("the filter has no resistor on vctrl")
-
-
 def control_sources(levels, vdd, unused=()):
     """Each control from a source through a kit inverter, as the logic drives it. An unused
     control, one whose every load is out of the run, keeps only its wire load."""
@@ -203,7 +193,7 @@ def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=N
     controls = dict({f"b{index}": (code >> index) & 1 for index in range(6)},
                     m5=0, m6=1, preset=0, bias_en=1)
     controls.update(levels)
-    node = filter_node(cells)
+    node = sim.filter_node(cells)
     probes = " ".join([f"v({probe})" for probe in PROBES] + list(extra))
     if start is None:
         supply = f"PWL(0 0 {RAMP_NS}n {{vdd}})"

@@ -291,3 +291,15 @@ def control_driver(name, level, vdd):
     return [f"V{name} {name}_n 0 {source}",
             f"X{name} 0 vdd_bench {name}_n {name} INVx2_ASAP7_75t_R",
             f"Cw_{name} {name} 0 {{cwire}}"]
+
+
+def filter_node(text):
+    """The node between the filter's resistor and C1, for the preset."""
+    body = subcircuits(text).get("lpf")
+    if body is None:
+        raise SimulationError("no lpf subcircuit")
+    for line in body.splitlines():
+        word = line.split()
+        if word and word[0][0] in "rR" and "vctrl" in (word[1].lower(), word[2].lower()):
+            return word[2] if word[1].lower() == "vctrl" else word[1]
+    raise SimulationError("the filter has no resistor on vctrl")

@@ -104,3 +104,16 @@ def test_mismatch_refuses_bad_input():
         sim.mismatch(_cell(3), 1, 0.0, ["block"])
     with pytest.raises(sim.SimulationError):
         sim.mismatch(sim.mismatch(_cell(3), 1, 0.01, ["block"]), 2, 0.01, ["block"])
+
+
+def test_filter_node_either_order():
+    lpf = ".subckt lpf vctrl vss\nR1 vctrl mid 2k\nC1 mid vss 37p\n.ends\n"
+    assert sim.filter_node(lpf) == "mid"
+    assert sim.filter_node(lpf.replace("R1 vctrl mid", "R1 inner VCTRL")) == "inner"
+
+
+def test_filter_node_without_a_resistor_fails():
+    with pytest.raises(sim.SimulationError):
+        sim.filter_node(".subckt lpf vctrl vss\nC1 vctrl vss 37p\n.ends\n")
+    with pytest.raises(sim.SimulationError, match="no lpf"):
+        sim.filter_node(".subckt pump a b\n.ends\n")
