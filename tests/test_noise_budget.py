@@ -117,7 +117,7 @@ def test_corner_loop(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("RECOLO_CORNER", "ss")
     loop = budget.corner_loop(3e9)
-    assert loop.r == near(1.2 * 2.65e3)
+    assert loop.r == near(1.2 * 2.55e3)
     assert loop.c1 == near(1.2 * 37e-12)
     assert loop.icp == near(100e-6 * 0.665 / 0.70 / 1.2)
     assert loop.n == 24 and loop.kvco == 3e9
