@@ -163,3 +163,7 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Model bench at tt after the ring table was mended: the corrector wake deck stopped with too few parameters for dcc_filter | The deck in `benches/blocks.py` still wired the filter without the en port that the standby repair added | The filter's en is tied to dcc_en, as in the analog top |
 | Model bench at tt on commit 7b85745 (signoff sim): the noise budget stopped because halving a ring kick changed its shift per coulomb by 19.4% | Not the kick's size: the same deck with every kick at zero charge read an advance of 0.41 ps in each five-cycle window. The ring was still settling from its start (periods 193 ps falling to 167 ps over the first 2 ns, as the linear tail's mirror charges), and the fit of one period to the settled edges of every window took that drift for a shift of each kick. 2 fC kicks then read 31.5% and 1 fC ones gave no sensitive halved kick | The kicked run is read edge by edge against the same deck with every kick at zero charge, so the start-up drift and the divider's load pattern cancel; kicks of 1 fC (2 fC still read 10.4% at one phase). At tt the halved kicks then agree within 2.0% and the edge shifts sit within 13.7 fs rms of their stretch means (`RECOLO_CORNER=tt python3 model/noise_budget.py`, schematic) |
 | Model bench at ss and ff on the linear-tail ring (signoff sim): the ring table stopped with "crossings out of order" | The runs at 2 ps steps interpolated a first crossing 1.4 ps (ss) and 1.1 ps (ff) before td, and the parse allowed one step of 1 ps, the module's default, whatever the run's own step | The parse allows the run's own largest step |
+| Model bench at ss (signoff sim, commits 23baa7e and 7648a1e): the ring table missed its check code 16 by 1.01% at 125 C and vmid, and once measured there, code 40 by 0.55% at vlo | The ratio to 25 C was a parabola over the code at the window's two outer points, interpolated over vctrl and bent through code 40 at vmid. On the linear tail the ratio moves with vctrl differently at each code (at ss 125 C code 16 gave +4.0% at vlo and -3.9% at vhi, code 63 -2.0% and -8.9%), and it carries the bank's bit pattern (code 40 sat beside 32, not halfway to 48) | Each end temperature is measured over the same 12 codes and 2 checks as 25 C at every vctrl point and fitted the same way; the sizing of its segments keeps the 25 C run's floors |
+| Model bench at ss and ff: the ring table stopped with "period still moving" (1.3% at ss 125 C after the probe's step from code 31 to 63) | The linear tail's mirror needs more than 1 ns after a step of 32 codes at ss 125 C | A point still moving is taken once more with 2 ns more after every step; a second miss stops the bench |
+| Model bench at ff (signoff sim, commit 23baa7e): the noise budget's pump deck stopped with no operating point at -40 C, through gmin and source stepping | With up and dn both on, the pump's replica node has no DC path | Every node of that deck has 1 TOhm to ground (rshunt), 0.7 pA against the pump's microamperes; the ff budget then gave 2.39 ps (`RECOLO_CORNER=ff python3 model/noise_budget.py`, an estimate) |
+| Model bench at tt on the linear-tail ring (signoff sim, commit 5e34592): bw_max_mhz 25.10 against 25, at -40 C and N = 16 with the seed of the highest Icp (x1.18) and R at x1.2; the least was 6.13 MHz at ss (125 C, N = 20) | The loop's gain spread, 4.1 to 1 over bands, temperature, Icp mismatch and R, sat 0.4% off centre in the 5 to 25 MHz window | R1 2.55 kOhm from 2.65 kOhm, which moves every bandwidth down by about 4% |

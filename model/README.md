@@ -74,7 +74,7 @@ The model rows need the ramp, so the model bench should run the model in Verilat
 |---|---|
 | `vlo`, `vhi` | Window and bias with a reference through `refbuf`, vctrl stepped by 1 mV a reference cycle through each threshold. The trip point lies midway between the last sample that left the flag clear and the first that set it |
 | `vmid`, `r_ladder` | A test current into vctrl, stepped through 0, −10 and +10 uA in a transient from a supply ramp with the pump's preset closed: vctrl at zero current and the slope, which holds the ladder's Thevenin resistance and the preset switch |
-| Ring table | At 25 C, 12 codes at 0.27, 0.45 and 0.63 of vdd, one transient a point. log f is fitted over the code by a quartic and a step for each of the five low bits. At −40 and 125 C, 5 codes at the two outer points and two at the middle, all in one transient. The ratio to 25 C is a parabola over the code at each outer point, interpolated in log over vctrl and bent through the middle point of code 40. Codes 11 and 52 at 25 C, code 40 at the outer points and code 16 at the middle check the fit. The bench fails when any of them misses by more than 0.5% |
+| Ring table | At −40, 25 and 125 C, 12 codes at 0.27, 0.45 and 0.63 of vdd, all 14 codes in one transient for each point and temperature. log f is fitted over the code by a quartic and a step for each of the five low bits, at every temperature and point. Codes 11 and 52 check each fit, and the bench fails when either misses by more than 0.5%. A ratio to 25 C fitted as a parabola over the code, interpolated over vctrl, missed by 1.01% and then 0.55% at ss 125 C, because the linear tail moves the ratio with vctrl differently at each code and the ratio carries the bank's bit pattern |
 | `icp_nN`, `pfd_offset`, `pfd_reset` | Charge against phase offset at −9, −3, 3 and 9 ps, at −40 and 125 C: nominal at every N and the four seeds at N = 24. Icp is the mean of the two ends' nominal gains. The offset and reset width are the seed run with the largest offset at either end |
 | `div_first_nN` | `blocks.divider_wake` at the top band and vmid: ring periods from release to the first fb edge. Every later fb period must count N |
 | `dcc_*` | Ring at the 6.0 GHz band with the corrector, vcp and vcn leaked to the rails, a 1 ns eq pulse, 30 ns at 1 ps steps. Each output's duty is fitted to first order from where both toggle between 30 and 70%. The model's start is the slower output's first duty, and `dcc_tau` puts the model inside 50 ±2% when that output is |
