@@ -1065,8 +1065,13 @@ def ladder_figures(data):
 # corrector wake: the ring at 6.0 GHz drives the corrector from vcp and vcn leaked to the rails
 WAKE_CELLS = ["ring", "prescaler", "counter", "dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter",
               "dcc_ota", "bias"]
+# The eq pulse is three reference cycles, as the logic holds dcc_eq at wake; with a 1 ns pulse
+# the ss run came out of it at 72% and had not settled 29 ns later (fitted 41 and 59%).
+DCC_EQ_NS = 12.0
 DCC_RUN_NS = 30.0
-DCC_EQ_NS = 1.0
+# A run whose duty has not settled to a first-order fit is taken once more this much longer.
+DCC_LONGER_NS = 30.0
+DCC_MISFIT_PCT = 2.0
 # At tt 2 ps steps gave the same final duties within 0.03% and the same time to 50 +-2%
 # within 0.05 ns as 1 ps steps, in half the time.
 DCC_STEP = "2p"
@@ -1235,24 +1240,30 @@ def wake_figures(times, duties, released):
             "within": within, "toggling": float(begin - released)}
 
 
-def corrector_wake(folder, code, vctrl, temp=None, stop_ns=DCC_RUN_NS, max_step=DCC_STEP):
+def corrector_wake(folder, code, vctrl, temp=None, run_ns=DCC_RUN_NS, max_step=DCC_STEP):
     """Duty at clk_p and clk_n and the common mode after the eq pulse, from vcp and vcn leaked
-    to the rails."""
+    to the rails, run_ns after the pulse; a run that has not settled is taken once more,
+    DCC_LONGER_NS longer."""
     vdd = sim.corner_value("vdd")
     cells = sim.netlist(WAKE_CELLS + KIT)
-    say(f"corrector wake: code {code}, vctrl {vctrl:.4f} V, {stop_ns:.0f} ns")
-    body = corrector_body(code, vctrl, stop_ns, _wrdata("dcc_wake", DCC_PROBES), max_step)
-    log = sim.run(_deck("Recolo corrector wake", cells, body, temp), folder, "dcc_wake")
-    waves = _waves(folder, "dcc_wake", DCC_PROBES)
     released = (RING_ON_NS + DCC_EQ_NS + EDGE_NS) * 1e-9
-    result = {"released": released, "run_s": sim.cost(log)["analysis_s"]}
-    for pin in ("clk_p", "clk_n"):
-        times, duties = cycle_duties(waves["time"], waves[pin], vdd / 2)
-        result[pin] = wake_figures(times, duties * 100, released)
-        found = result[pin]
-        say(f"corrector wake: {pin} toggles {found['toggling'] * 1e9:.1f} ns after eq, then settles to "
-            f"{found['final']:.2f}% with tau {found['tau'] * 1e9:.2f} ns (misfit {found['misfit']:.3f}%), "
-            f"within 50 +-2% {found['within'] * 1e9:.1f} ns after eq")
+    for longer in (0.0, DCC_LONGER_NS):
+        stop_ns = RING_ON_NS + DCC_EQ_NS + run_ns + longer
+        say(f"corrector wake: code {code}, vctrl {vctrl:.4f} V, {DCC_EQ_NS:g} ns eq pulse, {stop_ns:.1f} ns")
+        body = corrector_body(code, vctrl, stop_ns, _wrdata("dcc_wake", DCC_PROBES), max_step)
+        log = sim.run(_deck("Recolo corrector wake", cells, body, temp), folder, "dcc_wake")
+        waves = _waves(folder, "dcc_wake", DCC_PROBES)
+        result = {"released": released, "run_s": sim.cost(log)["analysis_s"]}
+        for pin in ("clk_p", "clk_n"):
+            times, duties = cycle_duties(waves["time"], waves[pin], vdd / 2)
+            result[pin] = wake_figures(times, duties * 100, released)
+            found = result[pin]
+            say(f"corrector wake: {pin} toggles {found['toggling'] * 1e9:.1f} ns after eq, then settles to "
+                f"{found['final']:.2f}% with tau {found['tau'] * 1e9:.2f} ns (misfit {found['misfit']:.3f}%), "
+                f"within 50 +-2% {found['within'] * 1e9:.1f} ns after eq")
+        if all(np.isfinite(result[pin]["within"]) and result[pin]["misfit"] <= DCC_MISFIT_PCT
+               for pin in ("clk_p", "clk_n")):
+            break
     time = waves["time"]
     late = time >= time[-1] - 5e-9
     result["common_mode"] = float(np.mean(0.5 * (waves["vcp"] + waves["vcn"])[late]))

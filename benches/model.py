@@ -244,13 +244,20 @@ def main(arguments):
         figures["bw_max_mhz"] = max(row["bw"][1] for row in rows) / 1e6
         figures["pm_min_deg"] = min(row["pm"] for row in rows)
 
-        # estimate the noise at the 6.0 GHz band
-        budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
-        print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
-              f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")
-        print(f"noise: {noise_budget.LEFT_OUT}")
-        figures.update(budget.figures)
-        figures.update({f"jitter_{name}_share_pct": value for name, value in noise_shares(budget.figures).items()})
+        # Estimate the noise at the 6.0 GHz band. A budget whose own checks fail prints no
+        # jitter, so the jitter row is not measured, and the other rows stand.
+        try:
+            budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
+        except noise_budget.NoiseError as error:
+            print(f"model: jitter_ps not measured: NoiseError: {error}", file=sys.stderr)
+            print(f"model: jitter_ps not measured: {error}")
+        else:
+            print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
+                  f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")
+            print(f"noise: {noise_budget.LEFT_OUT}")
+            figures.update(budget.figures)
+            figures.update({f"jitter_{name}_share_pct": value
+                            for name, value in noise_shares(budget.figures).items()})
     except (BenchError, blocks.BlockError, model_fit.FitError, model_run.ModelError, sim.SimulationError,
             measure.MeasurementError, loop_gain.LoopError, noise_budget.NoiseError, ValueError) as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)

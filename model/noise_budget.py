@@ -976,7 +976,9 @@ def _corner(f, flicker, thermal):
 ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, "
             "so this jitter comes from .noise at bias points of the cycle and kicked sensitivities")
 LEFT_OUT = ("left out: the dividers' edge noise, the PFD's reset path (it ends up and dn together), "
-            "the ring's output buffer, the duty corrector and outbuf")
+            "the ring's output buffer, the duty corrector and outbuf, and the part of each kick's "
+            "shift that comes after its five-cycle window: a kick leaves charge on the tail node, "
+            "whose slow return moves the frequency by about 0.05% for longer than the window")
 SOURCES = ("ring flicker", "ring thermal", "resistor", "pump", "edges", "reference")
 LABELS = {"resistor": "filter resistor", "pump": "pump and bias", "edges": "refbuf and PFD edges",
           "reference": "reference floor (assumed)"}
