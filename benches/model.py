@@ -206,7 +206,7 @@ def main(arguments):
         params = folder / f"model_{corner}.txt"
         model_fit.write_params(params, values, volts, table, notes, [
             f"Loop model parameters at {corner}, fitted by benches/model.py from schematic runs",
-            "ring rows: a fit over the code at 25 C, scaled by fitted ratios at -40 and 125 C"])
+            "ring rows: a fit over the code at each table temperature and vctrl point"])
         say(f"wrote {params}")
         figures.update({
             "vlo_mv": values["vlo"] * 1e3, "vmid_mv": values["vmid"] * 1e3, "vhi_mv": values["vhi"] * 1e3,

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
@@ -266,7 +267,11 @@ def test_loop_agreement_from_a_charge_sweep(tmp_path, monkeypatch):
     pump = blocks.charge_figures(waves, 0.7, blocks.CYCLE_NS * 1e-9)
 
     # a transistor response equal to the model's own, then one 20 ps off in one cycle
-    values = dict(STEP_VALUES, icp_n24=pump["gain"], pfd_offset=pump["offset"], pfd_reset=pump["reset"])
+    # loop_agreement takes the filter from spice/lpf.sp, so the model's own response does too
+    import loop_gain
+    r, c1, c2 = loop_gain.filter_values(ROOT / "spice/lpf.sp")
+    values = dict(STEP_VALUES, r_filter=r, c1=c1, c2=c2, icp_n24=pump["gain"], pfd_offset=pump["offset"],
+                  pfd_reset=pump["reset"])
     model_fit.step_params(tmp_path / "own.txt", 53, 0.33, 3.4e9, 25.0, values, 200e-12)
     own = model_fit.step_response(tmp_path / "own.txt", 53, 0.33, 25.0, 60, tmp_path / "own")
     found = model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, 3, own[:50], 200e-12)

@@ -148,5 +148,5 @@ The plan was read by a reviewer who had no part in it, before any of the changes
 |---|---|
 | Noise | The 90 nm stages may raise flicker noise by about (115/90)², and the mirror multiplies Nnd's noise by 20. Not estimated |
 | Power | Not measured for the tail alone. At ss code 50 the headroom step's reference branch carried 36 to 48 µA across the window, and its mirror branch as much again. The loop runs give the supply power |
-| Tuning curves at tt | `doc/ring_tuning_tt.png` is drawn by the ring bench on the ring as built. `doc/ring_tuning_tt.txt` and the logic bench's model parameters still describe the ring before the change |
+| Tuning curves at tt | `doc/ring_tuning_tt.png` is drawn by the ring bench on the ring as built. `doc/ring_tuning_tt.txt` still describes the ring before the change; the logic bench's model parameters are now the model bench's tt fit of the ring as built |
 | Prescaler at the top band at ff | Code 63 runs near 11 GHz at ff. The band search never selects it for 6.0 GHz or less, but nothing has checked the prescaler there |

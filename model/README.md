@@ -114,20 +114,4 @@ The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at 
 
 ## Parameters of the logic bench
 
-`tests/cases/model_tt.txt` is written by `python3 model/bench_parameters.py` from the ring tuning table `doc/ring_tuning_tt.txt` (schematic, tt, 25 C, `benches/ring_tuning.py curves`). The model bench will write fitted files at every corner. The values below that are not measured are assumed.
-
-| Parameter | Value | Source |
-|---|---|---|
-| Ring at 25 C | 64 codes at 0.21, 0.315, 0.42 V | Ring tuning table at tt |
-| Ring at −40 and 125 C | 25 C values × (1 − 0.0182%/C × (T − 25)) | Assumed: 3% slower from −40 to 125 C at every code, as the kit inverter's delay moves |
-| vlo, vmid, vhi | 0.21, 0.315, 0.42 V | Ladder ratios 0.30, 0.45, 0.60 of 0.7 V |
-| R, C1, C2 | 2.65 kΩ, 37 pF, 1.36 pF | `spice/lpf.sp` at scale 1 |
-| r_ladder | 3 kΩ | Assumed, near the 3 kΩ found at ss |
-| Icp | 80, 100, 120 µA | Pump unit cells |
-| pfd_offset, pfd_reset | 3.6 ps (fb late, sign assumed), 41 ps | Worst zero-charge offset of the four seeds at tt, and the reset pulse at tt |
-| div_first | N | Assumed nominal |
-| logic_delay | 50 ps | Assumed |
-| dcc_tau, dcc_duty_start | 12 ns, 45% | Assumed from the corrector's development wake run (within 0.2% by 39 ns) |
-| dcc_duty_p, dcc_duty_n, dcc_cm | 49.57%, 50.23%, 343 mV | Ten-cycle transistor run at tt |
-
-With these parameters (model, Verilator) the cold starts lock at codes 36, 47 and 54 for N = 16, 20 and 24, with the lock flag 14.7 us after reset and a static phase error of 3.60 ps. The worst relock takes 504 ns (low end of the window, 25 C cooler), and the two-way ramp raises no lol, holds the phase error under 10 ps throughout and needs no band step, because the assumed slope moves the ring by less than vctrl covers. These runs check the model and the logic only. The model rows are made by the model bench from fitted parameters at every corner.
+`tests/cases/model_tt.txt` is the parameter file that the model bench wrote at tt (`signoff sim signoff/recolo.toml model --corner tt`, commit efbcda0, fits to schematic runs of the linear-tail ring), copied with a header that names that run. Its ring rows are the fitted tables at −40, 25 and 125 C; logic_delay is assumed at 50 ps, as in every model run. The logic bench gave 0 failures in 17 cases and no unknown output with it (`signoff sim signoff/recolo.toml logic`), and the drift_wrong_way fault then gave 47 failures on a patched copy.
