@@ -611,11 +611,12 @@ def pump_noise_deck(vctrl, sink):
 
     The sink gate is held where the servo left it while idle, because with both currents
     steered out the replica node has no DC path and the servo has nothing to hold. At ff
-    -40 C the operating point then failed in every stepping, so each node gets 1 TOhm to
-    ground (rshunt), whose 0.7 pA is far below the pump's currents.
+    -40 C the operating point then failed in every stepping. 1 TOhm to ground on each node
+    (rshunt) mended it once and failed again with vctrl 9 uV away, so each node gets 10 GOhm,
+    whose 70 pA is far below the pump's currents; at tt it moved the output noise by 1e-5.
     """
     lines = ["Vdd vdd 0 {vdd}",
-             ".option rshunt=1e12",
+             ".option rshunt=1e10",
              f"Vhold hold 0 dc {vctrl:.6f} ac 1",
              "Vsense hold vctrl 0",
              "Hsense sense 0 Vsense 1",

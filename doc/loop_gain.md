@@ -25,7 +25,7 @@ Nen (the series switch at the foot of both branches), Ctail, the bank, the park 
 
 The pump's base cells give 100 µA (five unit cells) at every N. The m5 and m6 inputs no longer add cells to the pump, and they still set the counter's modulus.
 
-The filter stays at R1 2.65 kΩ, C1 37 pF and C2 1.36 pF. `benches/loop_gain.py TABLES --derive` places R1 2.60 kΩ, C1 51.3 pF and C2 1.42 pF for the measured spread. It gives 56.5° against 54.8° of least margin, but settles 43% slower after a band step (864 ns against 604 ns) and needs 37% more capacitance. Both hold every row, and the present filter was kept for its settling and area.
+The filter was kept at R1 2.65 kΩ, C1 37 pF and C2 1.36 pF for the tables below, and R1 was later lowered to 2.55 kΩ for the model bench's spread over temperature (next section but two). `benches/loop_gain.py TABLES --derive` places R1 2.60 kΩ, C1 51.3 pF and C2 1.42 pF for the measured spread. It gives 56.5° against 54.8° of least margin, but settles 43% slower after a band step (864 ns against 604 ns) and needs 37% more capacitance. Both hold every row, and the present filter was kept for its settling and area.
 
 ## Ring tables
 
@@ -79,6 +79,10 @@ Code 63 is left out at ff, where the ring runs near 11 GHz: there the tuning dec
 | ff | 24 | 32 to 42 | 228 to 434 | 4.50 to 5.80 | 0.750 to 0.967 | 19.69 to 25.39 | 10.79 to 20.69 | 56.69 | 2.13 | 476 |
 
 Over the three corners the loop gain at the hold points spans 2.22 to 1, and 3.00 to 1 with Icp mismatch, against the budget of 3.5 to 1. With the present filter the bandwidth runs from 6.46 to 22.43 MHz, the least phase margin is 54.81°, and the phase error settles within 604 ns of the largest band step (5.73%). The derived filter gives 6.12 to 21.87 MHz, 56.53° and 864 ns. The full report, with the derived filter's values, is `doc/loop_gain_spread.txt`, written by the command above.
+
+## The model bench over temperature
+
+The tables above hold each corner at one temperature. The model bench fits the ring at −40, 25 and 125 °C at every corner and takes the linear loop at every band that holds each N at each temperature, with the nominal Icp and each seed's, and R and C at ×0.8 and ×1.2 (`signoff sim signoff/recolo.toml model --corner CORNER`, fits to schematic runs, model figures). With R1 at 2.65 kΩ (commit 5e34592) it gave 6.74 to 25.10 MHz at tt, 6.13 to 24.66 MHz at ss and 6.76 to 24.56 MHz at ff, with at least 53.5°: the greatest, at tt −40 °C and N = 16 (codes 30 to 39, Kvco up to 4.46 GHz/V) with the seed of the highest Icp (×1.18), was 0.4% over the 25 MHz row. The spread of 4.1 to 1 sat off centre in the 5 to 25 MHz window, so R1 went to 2.55 kΩ, which moves every bandwidth down by about 4%: 6.49 to 23.94 MHz and 54.2° at tt, 5.91 to 23.55 MHz and 52.9° at ss (commit efbcda0). The CI run named in the README gives the figures at all three corners.
 
 ## Range and band overlap
 
@@ -140,13 +144,13 @@ The plan was read by a reviewer who had no part in it, before any of the changes
 | 4. A larger C1 pushes band-step settling toward the 1 µs limit | The filter derivation now holds the settling under 1 µs, and the present filter is kept: 604 ns at worst over the three tables, against 864 ns for the derived filter |
 | 5. The ss failure came at a band change, so it might be a circuit fault | It was a deck fault (ideal sources on gates). The aborted run passed at 1 ps with the ideal sources, and the full ss tables of three rings have since run through every band change at 2 ps |
 | 6. Untraceable figures | The tables are committed in `doc/`, each with its command and the ring it names, and the rings' differences are listed above. The supply current of the tail's reference is still a hand figure |
-| 7. Noise of the shorter stages and the mirror | Open. `model/noise_budget.py` was not rerun on the new ring |
+| 7. Noise of the shorter stages and the mirror | Rerun on the new ring: 2.58 ps at tt and 2.39 ps at ff (estimates, ring thermal noise nearly all of it); not measured at ss, where the kicked sensitivity fails its linearity check (see Open items) |
 
 ## Open items
 
 | Item | State |
 |---|---|
-| Noise | The 90 nm stages may raise flicker noise by about (115/90)², and the mirror multiplies Nnd's noise by 20. Not estimated |
+| Noise | Estimated on the ring as built: 2.58 ps at tt (ring 97% of the power, nearly all thermal) and 2.39 ps at ff (signoff sim and `model/noise_budget.py`, estimates). At ss the budget's own linearity check fails (11.9%), because each kick leaves charge on the tail node whose slow return lasts longer than the five-cycle window; that slow part is left out at every corner |
 | Power | Not measured for the tail alone. At ss code 50 the headroom step's reference branch carried 36 to 48 µA across the window, and its mirror branch as much again. The loop runs give the supply power |
 | Tuning curves at tt | `doc/ring_tuning_tt.png` is drawn by the ring bench on the ring as built. `doc/ring_tuning_tt.txt` still describes the ring before the change; the logic bench's model parameters are now the model bench's tt fit of the ring as built |
 | Prescaler at the top band at ff | Code 63 runs near 11 GHz at ff. The band search never selects it for 6.0 GHz or less, but nothing has checked the prescaler there |
