@@ -18,22 +18,32 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no layout exists) and from one run: the CI run of commit 6763661 on a fresh clone on 2026-12-21 (`.ci/run`, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Model figures are marked as such. Rows that the run did not meet, or could not measure, are in `signoff/pending` with their reasons. Its verdict was SIGNOFF FAIL: the corrector bench stopped at one point (tt, 4.0 GHz, 35% input), the model bench stopped at every corner on the linear-tail ring, so no model row has a value, and the filter fault lpf_r1_doubled could therefore catch nothing. The three bench faults were mended afterwards (commits eaf088d and the one after it, `doc/failures.md`), and the whole CI run has not been repeated since.
+Every figure below is from the schematic netlists in ngspice 45 (no layout exists) and, unless named otherwise, from one run: the CI run of commit bcc3740 on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It took 113 minutes of wall time on 8 cores, and its verdict was SIGNOFF OPEN (exit 0: every check that failed was on that commit's pending list). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise. Rows not met, or not measured, are in `signoff/pending` with their reasons.
+
+In that run the model bench stopped at ff in its noise budget (the pump noise deck found no operating point), after printing every other model figure. The deck was mended after the run (commit 22f3aac), and `signoff sim signoff/recolo.toml model --corner ff` on that commit then met every model row at ff (CPU 26.0 minutes); the ff model column gives that run's figures. CI has not been rerun since that commit.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop: settling run and ten-cycle transistor run |
-| phase_error (static, worst seed on the PFD and pump) | 2.88 ps | 3.12 ps | 2.84 ps | 30 ps | loop, settling run |
+| phase_error (static, worst seed on the PFD and pump) | 2.87 ps | 3.07 ps | 2.84 ps | 30 ps | loop, settling run |
 | power at 6.0 GHz, corrector included | 1.07 mW | 0.83 mW | 1.48 mW | 24 mW at tt | loop, ten-cycle transistor run |
-| model_agreement | 3.31% | 2.91% | 2.18% | 20% | loop, settling run against the model (model) |
-| range_low (slowest band at the low trip point), -40 / 25 / 125 °C | 2.05 / 2.08 / 2.12 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.22 / 3.23 GHz | at most 4.0 GHz | ring |
-| range_high (fastest band at the high trip point), -40 / 25 / 125 °C | 10.69 / 10.05 / 9.23 GHz | 9.35 / 8.80 / 8.15 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
-| band_overlap (least, narrowest window of four seeds), -40 / 25 / 125 °C | 15.43 / 11.10 / 6.16% | 13.70 / 9.43 / 3.44% | 16.65 / 12.71 / 7.51% | at least 3% | ring |
+| model_agreement | 3.28% | 2.87% | 2.11% | 20% | loop, settling run against the model (model) |
+| lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search |
+| bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp seeds, R and C ×0.8 and ×1.2) | 6.49, 23.94 MHz | 5.91, 23.55 MHz | 6.51, 23.46 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
+| phase_margin (least) | 54.2° | 52.9° | 54.2° | at least 50° | model, linear loop |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (estimate) | 2.58 ps | not measured | 2.54 ps | at most 4 ps | model noise budget (estimate) |
+| relock after a 25 °C change in standby | 488 ns | 736 ns | 356 ns | at most 1500 ns | model |
+| ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 312 ns | 0, 604 ns | 0, 176 ns | 0, at most 1000 ns | model |
+| range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.08 / 2.12 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.22 / 3.23 GHz | at most 4.0 GHz | ring |
+| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.69 / 10.05 / 9.23 GHz | 9.35 / 8.80 / 8.15 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
+| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.43 / 11.10 / 6.16% | 13.70 / 9.43 / 3.44% | 16.65 / 12.71 / 7.51% | at least 3% | ring |
 | duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% input, four seeds, both presets, both outputs) | 49.24 to 50.85% | 49.14 to 51.21% | 49.21 to 50.75% | 48 to 52% | corrector |
-| duty_wide_low, duty_wide_high (25 and 75% input, stretch) | 49.12 to 50.86% | 49.01 to 51.44% | 49.52 to 50.80% at 25%; 75% not measured | 48 to 52% | corrector |
-| logic_failures, logic_cases, logic_unknowns | 0, 17, 0 | | | 0, at least 8, 0 | logic (model at tt parameters) |
+| duty_wide_low, duty_wide_high (25 and 75% input, stretch) | 49.12 to 50.86% | 49.01 to 51.44% | 49.10 to 50.80%; 4.0 GHz at 75% not measured | 48 to 52% | corrector |
+| logic_failures, logic_cases, logic_unknowns | 0, 17, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
 
-The tt duty figures leave out 4.0 GHz at 35% input, where the CI run's bench stopped on a false DC point of its amplifier sweep. The bench was mended (commit eaf088d) and `signoff sim signoff/recolo.toml corrector --corner tt --at fin=4.0e9 --at din=0.35` then gave 49.69 to 50.64% there.
+The jitter at ss has no figure: the noise budget's own check failed there (a halved ring kick read 11.9% more shift per coulomb than the full kicks around it), because each kick leaves charge on the ring's tail node, whose slow return lasts longer than the five-cycle window of each kick. That slow part is left out of the estimate at tt and ff as well (`doc/failures.md`).
+
+Faults in the same run: drift_wrong_way (logic bench, 47 failures with the patch) and ring_bank_bit4_value (band_overlap) were caught. lpf_r1_doubled made bandwidth_high fail at tt and ss (42.40 and 42.00 MHz with the patch), but signoff could not count it, because without the patch bandwidth_high had no value at ff in that run; it stays on the pending list until a CI run after commit 22f3aac.
 
 Extra figures of the same run:
 
@@ -42,14 +52,14 @@ Extra figures of the same run:
 | Standby supply power (budget 0.15 mW at tt) | 0.086 mW | 0.070 mW | 0.116 mW |
 | Band code holding 6.0 GHz, and its preset vctrl | 51, 313.3 mV | 58, 308.5 mV | 37, 329.7 mV |
 | Oscillator gain at 6.0 GHz | 5.09 GHz/V | 4.82 GHz/V | 5.40 GHz/V |
-| Worst seed's zero-charge offset and reset pulse | -2.93 ps, 31.4 ps | -3.50 ps, 42.1 ps | -2.49 ps, 25.0 ps |
+| Worst seed's zero-charge offset and reset pulse | −2.93 ps, 31.4 ps | −3.50 ps, 42.1 ps | −2.49 ps, 25.0 ps |
 | Output duty at clk_p and clk_n after 40 ns (ten-cycle run) | 49.81%, 49.86% | 50.14%, 49.61% | 49.73%, 49.88% |
 | Corrector common mode (ten-cycle run) | 342 mV | 318 mV | 356 mV |
-| Corrector settling from presets, and from leaked nodes at wake | 9 to 16 ns, 19 to 23 ns | 16 to 32 ns, 30 to 38 ns | 9 to 10 ns, 13 to 15 ns |
-| Ring supply sensitivity near 6.0 GHz, 25 °C | 83 MHz per 10 mV (plot run) | | |
-| Loop bench CPU minutes (8 cores shared) | 25.4 | 25.5 | 26.9 |
+| Corrector settling from presets, and from leaked nodes at wake | 9.3 to 16.2 ns, 18.8 to 22.7 ns | 16.3 to 32.2 ns, 30.0 to 38.2 ns | 8.7 to 10.6 ns, 13.2 to 15.2 ns |
+| Ring supply sensitivity near 6.0 GHz, 25 °C | 83 MHz per 10 mV | 101 MHz per 10 mV | 70 MHz per 10 mV |
+| Bench CPU minutes: loop, model (8 cores shared) | 26.6, 24.7 | 26.0, 29.0 | 27.1, 23.5 (stopped in its noise budget) |
 
-The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff -40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1, which gives 6.46 to 22.43 MHz and 54.81° by linear calculation (`doc/loop_gain.md`, schematic tables). The model rows (bandwidth, phase margin, lock at N = 16, 20 and 24, jitter, relock and ramp) were not measured on this ring by the CI run, because the model bench's ring table stopped at every corner; `signoff/pending` gives each row's state.
+The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 
 The whole transistor loop, every block on transistors for all 456 ns, was run once at tt with `make whole` (commit 9b2e6bb, before the PFD's holders and on the ring before the change of `doc/loop_gain.md`): it locked with a static phase error of 2.35 ps, a step of 199.9 ps, 1.19 mW, duties of 49.87% and 49.92% and a common mode of 342 mV, and took 59.3 minutes.
 
@@ -65,7 +75,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
-In the CI run named under Results, the loop bench took 25.4, 25.5 and 26.9 CPU minutes at tt, ss and ff (settling run of 600 ns about 11.9 minutes, ten-cycle run about 5), the ring bench 3.4 to 6.6 minutes a point, the corrector bench 2.4 to 6.7 minutes a point, and the logic bench 0.8 minutes, with all eight cores busy. The CI run took 51.7 minutes of wall time and 296 CPU minutes on 8 cores: 34.5 minutes for the benches at every corner and 15.7 for the three faults, each of which reruns its row at every corner.
+In the CI run named under Results, the loop bench took 26.6, 26.0 and 27.1 CPU minutes at tt, ss and ff, the model bench 24.7, 29.0 and 23.5 (ff stopped in its noise budget), the ring bench 3.6 to 7.3 minutes a point, the corrector bench 2.5 to 6.7 minutes a point, and the logic bench 0.6 minutes, with all eight cores busy. The CI run took 113 minutes of wall time on 8 cores, over the 60-minute aim and near the 120-minute limit: 59.2 minutes for the benches at every corner and 52.5 for the three faults, each of which reruns its row at every corner. The model bench, now the longest, starts last because the benches start in the configuration's order, and the filter fault reruns it at every corner; both are on the pending list (ci_time, model_bench_cost).
 
 ## Using the project
 

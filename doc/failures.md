@@ -169,3 +169,4 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Model bench at tt on the linear-tail ring (signoff sim, commit 5e34592): bw_max_mhz 25.10 against 25, at -40 C and N = 16 with the seed of the highest Icp (x1.18) and R at x1.2; the least was 6.13 MHz at ss (125 C, N = 20) | The loop's gain spread, 4.1 to 1 over bands, temperature, Icp mismatch and R, sat 0.4% off centre in the 5 to 25 MHz window | R1 2.55 kOhm from 2.65 kOhm, which moves every bandwidth down by about 4% |
 | Model bench at ss (signoff sim, commit 5e34592): relock_ns 8000, the test's limit, in all four relocks, while lock and ramp passed | The model's corrector was fitted to a wake run whose eq pulse was 1 ns, where the logic holds dcc_eq for three reference cycles. At ss the duty came out of that pulse at 72% and had not settled 29 ns later, so the first-order fit gave final duties of 41.07 and 58.79% (misfit 5.5%), outside 50 +-2%, and the model never relocked | The wake run holds eq for 12 ns, as the logic does, and runs 30 ns after it, once more 30 ns longer when a fit misfits by over 2% or leaves the band. At ss the duties then settle to 51.14 and 48.63% within 29.1 ns of eq, and relock_ns is 736 (signoff sim, commit efbcda0) |
 | Model bench at ss (signoff sim, commits 5e34592 and efbcda0): the noise budget stopped because a halved 0.5 fC kick read 11.9% more shift per coulomb than the 1 fC kicks around it | Edge by edge against the unkicked run, the kicked ring's lag keeps growing by 50 to 100 fs a cycle between kicks: every kick leaves charge on the tail node, whose slow return moves the frequency by about 0.05% for longer than the five-cycle window, and a window then also carries the slow part of the kick before it | Open. The bench now leaves jitter_ps unmeasured when the budget's own checks fail and keeps its other rows; the budget names the slow part as left out. A measurement of the tail's slow response (its time constant and the phase that it adds), or windows long enough for it, is still to be built |
+| CI run of commit bcc3740: the model bench stopped at ff in the noise budget's pump deck, no operating point, so every model row at ff had no value in that run | 1 TOhm on each node had mended the deck once, and failed again with vctrl 9 uV away (0.330301 V against 0.330310 V): the floating replica node leaves the operating point marginal | 10 GOhm on each node (rshunt), which converged at ff, tt and ss and moved the tt output noise by 1e-5; `signoff sim signoff/recolo.toml model --corner ff` on commit 22f3aac then met every model row at ff, jitter 2.54 ps (estimate) |

@@ -82,7 +82,7 @@ Over the three corners the loop gain at the hold points spans 2.22 to 1, and 3.0
 
 ## The model bench over temperature
 
-The tables above hold each corner at one temperature. The model bench fits the ring at −40, 25 and 125 °C at every corner and takes the linear loop at every band that holds each N at each temperature, with the nominal Icp and each seed's, and R and C at ×0.8 and ×1.2 (`signoff sim signoff/recolo.toml model --corner CORNER`, fits to schematic runs, model figures). With R1 at 2.65 kΩ (commit 5e34592) it gave 6.74 to 25.10 MHz at tt, 6.13 to 24.66 MHz at ss and 6.76 to 24.56 MHz at ff, with at least 53.5°: the greatest, at tt −40 °C and N = 16 (codes 30 to 39, Kvco up to 4.46 GHz/V) with the seed of the highest Icp (×1.18), was 0.4% over the 25 MHz row. The spread of 4.1 to 1 sat off centre in the 5 to 25 MHz window, so R1 went to 2.55 kΩ, which moves every bandwidth down by about 4%: 6.49 to 23.94 MHz and 54.2° at tt, 5.91 to 23.55 MHz and 52.9° at ss (commit efbcda0). The CI run named in the README gives the figures at all three corners.
+The tables above hold each corner at one temperature. The model bench fits the ring at −40, 25 and 125 °C at every corner and takes the linear loop at every band that holds each N at each temperature, with the nominal Icp and each seed's, and R and C at ×0.8 and ×1.2 (`signoff sim signoff/recolo.toml model --corner CORNER`, fits to schematic runs, model figures). With R1 at 2.65 kΩ (commit 5e34592) it gave 6.74 to 25.10 MHz at tt, 6.13 to 24.66 MHz at ss and 6.76 to 24.56 MHz at ff, with at least 53.5°: the greatest, at tt −40 °C and N = 16 (codes 30 to 39, Kvco up to 4.46 GHz/V) with the seed of the highest Icp (×1.18), was 0.4% over the 25 MHz row. The spread of 4.1 to 1 sat off centre in the 5 to 25 MHz window, so R1 went to 2.55 kΩ, which moves every bandwidth down by about 4%: 6.49 to 23.94 MHz and 54.2° at tt, 5.91 to 23.55 MHz and 52.9° at ss (commit efbcda0). The CI run of commit bcc3740 gave 6.51 to 23.46 MHz and 54.2° at ff in its printed figures, though that bench then stopped in its noise budget; `signoff sim` on commit 22f3aac, after the noise deck was mended, gave the same at ff.
 
 ## Range and band overlap
 
@@ -144,13 +144,13 @@ The plan was read by a reviewer who had no part in it, before any of the changes
 | 4. A larger C1 pushes band-step settling toward the 1 µs limit | The filter derivation now holds the settling under 1 µs, and the present filter is kept: 604 ns at worst over the three tables, against 864 ns for the derived filter |
 | 5. The ss failure came at a band change, so it might be a circuit fault | It was a deck fault (ideal sources on gates). The aborted run passed at 1 ps with the ideal sources, and the full ss tables of three rings have since run through every band change at 2 ps |
 | 6. Untraceable figures | The tables are committed in `doc/`, each with its command and the ring it names, and the rings' differences are listed above. The supply current of the tail's reference is still a hand figure |
-| 7. Noise of the shorter stages and the mirror | Rerun on the new ring: 2.58 ps at tt and 2.39 ps at ff (estimates, ring thermal noise nearly all of it); not measured at ss, where the kicked sensitivity fails its linearity check (see Open items) |
+| 7. Noise of the shorter stages and the mirror | Rerun on the new ring: 2.58 ps at tt and 2.54 ps at ff (estimates, ring thermal noise nearly all of it); not measured at ss, where the kicked sensitivity fails its linearity check (see Open items) |
 
 ## Open items
 
 | Item | State |
 |---|---|
-| Noise | Estimated on the ring as built: 2.58 ps at tt (ring 97% of the power, nearly all thermal) and 2.39 ps at ff (signoff sim and `model/noise_budget.py`, estimates). At ss the budget's own linearity check fails (11.9%), because each kick leaves charge on the tail node whose slow return lasts longer than the five-cycle window; that slow part is left out at every corner |
+| Noise | Estimated on the ring as built: 2.58 ps at tt (ring 97% of the power, nearly all thermal; CI run of bcc3740) and 2.54 ps at ff (signoff sim of the model bench on commit 22f3aac), estimates. At ss the budget's own linearity check fails (11.9%), because each kick leaves charge on the tail node whose slow return lasts longer than the five-cycle window; that slow part is left out at every corner |
 | Power | Not measured for the tail alone. At ss code 50 the headroom step's reference branch carried 36 to 48 µA across the window, and its mirror branch as much again. The loop runs give the supply power |
 | Tuning curves at tt | `doc/ring_tuning_tt.png` is drawn by the ring bench on the ring as built. `doc/ring_tuning_tt.txt` still describes the ring before the change; the logic bench's model parameters are now the model bench's tt fit of the ring as built |
 | Prescaler at the top band at ff | Code 63 runs near 11 GHz at ff. The band search never selects it for 6.0 GHz or less, but nothing has checked the prescaler there |

@@ -85,32 +85,32 @@ Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at
 
 ### Results
 
-Made by `signoff sim signoff/recolo.toml model --corner CORNER` on the schematic blocks, with the model in Verilator: tt at commit 5492523, ss at commit b69e75c (the same fits, with the pump's other N swept at 125 C only and the ring's runs settling a cycle longer) and ff at commit 24e997f (the ladder measured in a transient). The rows are model figures fitted to schematic runs, and the jitter is an estimate.
+Made by the CI run of commit bcc3740 (`signoff run signoff/recolo.toml`, fresh clone) for tt and ss, and by `signoff sim signoff/recolo.toml model --corner ff` on commit 22f3aac for ff, where the CI run's bench stopped in the noise budget's pump deck after printing the other figures (the same values as below). Schematic blocks, linear-tail ring, R1 2.55 kOhm, the model in Verilator. The rows are model figures fitted to schematic runs, and the jitter is an estimate.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | `lock_n16`, `lock_n20`, `lock_n24` | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
-| `bw_min_mhz` | 4.27 (125 C, N = 16, Kvco 1.20 GHz/V) | 5.43 (125 C, N = 16) | 4.26 (125 C, N = 16, Kvco 1.14 GHz/V) | 5 or more |
-| `bw_max_mhz` | 21.35 (−40 C, N = 24) | 16.46 (−40 C, N = 24) | 27.49 (−40 C, N = 24, Kvco 5.68 GHz/V) | 25 or less |
-| `pm_min_deg` | 48.2 (125 C, N = 16) | 52.3 (125 C, N = 16) | 48.1 (125 C, N = 16) | 50 or more |
-| `jitter_ps` (estimate) | 0.787 (ring 75%, filter resistor 15%, pump 5%) | 1.055 (ring 84%, filter resistor 10%) | 0.524 (ring 60%, filter resistor 23%) | 4 or less |
-| `relock_ns` | 2604 (high end, 25 C warmer) | 740 (low end, 25 C warmer) | 4644 (high end, 25 C warmer) | 1500 or less |
-| `ramp_lol_count`, `ramp_settle_ns` | 0, 364 (14 band steps) | 0, 692 (9 band steps) | 0, 192 (25 band steps) | 0, 1000 or less |
-| `cpu_min` | 16.7 | 19.6 | 16.6 | |
+| `bw_min_mhz` | 6.49 (125 C, N = 24) | 5.91 (125 C, N = 20, Kvco 1.93 GHz/V) | 6.51 | 5 or more |
+| `bw_max_mhz` | 23.94 (−40 C, N = 16) | 23.55 (−40 C, N = 16) | 23.46 | 25 or less |
+| `pm_min_deg` | 54.2 | 52.9 (125 C, N = 20) | 54.2 | 50 or more |
+| `jitter_ps` (estimate) | 2.58 (ring 97%, nearly all thermal) | not measured: the budget's linearity check read 11.9% | 2.54 | 4 or less |
+| `relock_ns` | 488 | 736 | 356 | 1500 or less |
+| `ramp_lol_count`, `ramp_settle_ns` | 0, 312 | 0, 604 | 0, 176 | 0, 1000 or less |
+| `cpu_min` | 24.7 | 29.0 | 26.0 | |
 
-The fitted ring at tt moves 12 to 14% faster from 25 to −40 C and 11 to 13% slower from 25 to 125 C at vmid, far more than the 3% that the logic bench's parameters assume. A 25 C change from an end of the window therefore needs two band steps at the top of the bank, where a step is about 3%, and the drift tracker takes about 1.2 us a step, so at tt the relocks from the high end warmer and the low end cooler take 2604 and 2580 ns while the other two take 312 and 516 ns. At ff the same two take 4644 and 4548 ns.
+The rows of earlier runs, on the ring before the change, are in the history of this file; there the relock from the high end took 2604 ns at tt and 4644 ns at ff, because the fitted ring moved 11 to 14% between 25 C and either end and a 25 C change needed two band steps. On the linear-tail ring every relock needs at most one step.
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
-| Window trips, vmid | 210.5, 419.5, 315.0 mV | 199.7, 399.3, 300.7 mV | 221.0, 440.5, 330.8 mV |
-| r_ladder | 3.14 kohm | 3.88 kohm | 2.44 kohm |
-| Icp at N = 16, 20, 24 | 86.6, 107.7, 128.8 uA | 68.5, 84.5, 100.3 uA | 114.7, 142.7, 170.1 uA |
-| pfd_offset, pfd_reset | −3.19 ps (seed 2, 125 C), 34.5 ps | −4.36 ps (seed 2), 42.2 ps | −2.69 ps (seed 2), 29.2 ps |
-| div_first at N = 16, 20, 24 | 16.11, 20.11, 24.10 | 16.13, 20.12, 24.12 | 16.09, 20.09, 24.08 |
-| Corrector: inside 50 ±2% after eq, final duties, common mode | 27.1 ns, 48.96 and 50.84%, 343 mV | 50.0 ns, 48.65 and 51.17%, 322 mV | 16.9 ns, 49.68 and 50.09%, 356 mV |
-| Ring fit, worst check code | 0.29% (125 C, middle point) | 0.45% (125 C, middle point) | 0.056% (125 C, middle point) |
+| Window trips, vmid | 210.5, 419.5, 315.0 mV | 200.4, 398.9, 300.0 mV | 221.0, 440.5, 330.7 mV |
+| r_ladder | 3.13 kohm | 3.85 kohm | 2.44 kohm |
+| Icp at every N | 106.9 uA | 83.7 uA | 141.4 uA |
+| pfd_offset, pfd_reset | −2.76 ps (seed 1), 29.0 ps | −3.46 ps (seed 2), 42.2 ps | −2.37 ps (seed 1), 24.9 ps |
+| div_first at N = 16, 20, 24 | 16.17, 20.16, 24.16 | 16.23, 20.22, 24.22 | 16.12, 20.12, 24.11 |
+| Corrector: inside 50 ±2% after the 12 ns eq pulse, final duties, common mode | 7.6 ns, 50.07 and 49.60%, 342 mV | 29.1 ns, 51.14 and 48.63%, 318 mV | 4.1 ns, 49.84 and 49.76%, 356 mV |
+| Ring fit, worst check code | 0.088% (125 C, vhi) | 0.18% (−40 C, vlo) | 0.14% (125 C, vmid) |
 
-The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at twice its value. On a patched copy of commit 5492523 the same command gave `bw_max_mhz` 39.10 at tt (−40 C, N = 24), so the bandwidth_high row fails, against 21.35 without the patch. The phase margin fell to 29.4 degrees and the relock to 3068 ns with it, while the lock rows still passed.
+The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at twice its value. In the CI run of commit bcc3740 the patched copy gave `bw_max_mhz` 42.40 at tt and 42.00 at ss, so the bandwidth_high row fails with it, against 23.94 and 23.55 without it. Earlier, on the ring before the change (commit 5492523), it gave 39.10 against 21.35 at tt, with the phase margin down to 29.4 degrees and the relock up to 3068 ns.
 
 ## Parameters of the logic bench
 
