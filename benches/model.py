@@ -249,8 +249,7 @@ def main(arguments):
         try:
             budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
         except noise_budget.NoiseError as error:
-            print(f"model: jitter_ps not measured: NoiseError: {error}", file=sys.stderr)
-            print(f"model: jitter_ps not measured: {error}")
+            print(f"model: jitter_ps not measured: NoiseError: {error}")
         else:
             print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
                   f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")
