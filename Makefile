@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/recolo.toml
 
-.PHONY: all setup lock whole test signoff clean
+.PHONY: all setup lock whole wires crossings test signoff clean
 
 all: lock
 
@@ -16,6 +16,10 @@ lock: setup
 # whole transistor loop at tt, about an hour, outside the sign-off's time limit
 whole: setup
 	RECOLO_CORNER=tt $(PYTHON) benches/loop.py --form whole --folder build/whole/tt
+
+# every transistor row at 0.15 and 0.30 fF of wire load, outside CI (about 80 minutes on 8 cores)
+wires: setup
+	$(PYTHON) benches/wire_loads.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -774,6 +775,9 @@ RING_STEP = 2e-12
 RING_PROBE_CODES = (0, 31, 63)
 RING_FLOOR_SHARE = 0.6
 
+# ngspice runs at once in one table, each single-threaded
+RING_WORKERS = 3
+
 
 def ring_floors(probe_codes, probe_hz, codes, share=RING_FLOOR_SHARE):
     """A frequency safely below each code's own, from a few probed codes.
@@ -805,12 +809,16 @@ def ring_runs(folder, codes, volts, temp=None, floors=None):
         floors = ring_floors(RING_PROBE_CODES, found, codes)
     order = np.argsort(codes, kind="stable")
     result = {}
-    for index, value in enumerate(volts):
-        found = ring_points(folder / f"point_{index}", [(codes[position], value) for position in order],
+
+    # run the vctrl points side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=RING_WORKERS) as pool:
+        runs = [pool.submit(ring_points, folder / f"point_{index}", [(codes[position], value) for position in order],
                             temp, [floors[position] for position in order])
-        result[value] = [0.0] * len(codes)
-        for position, frequency in zip(order, found):
-            result[value][position] = frequency
+                for index, value in enumerate(volts)]
+        for value, run in zip(volts, runs):
+            result[value] = [0.0] * len(codes)
+            for position, frequency in zip(order, run.result()):
+                result[value][position] = frequency
     return result, floors
 
 

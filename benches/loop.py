@@ -607,6 +607,16 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
         "locked": int(figures["settling_locked"] == 1 and counted["locked"] == 1),
     })
     figures.update(window_figures(short, counted["first"], counted["last"], vdd))
+
+    # Take the reference spur from vctrl's ripple through the oscillator's measured gain,
+    # because a sideband near -50 dBc moves the ring's edges by well under a femtosecond,
+    # below what the transient resolves. The run starts with fb lagging more than in lock,
+    # so its pump pulses, and the ripple, are larger than in lock.
+    spur, ripple = measure.sideband(short["time"], short["xdut.vctrl"], F_REF, gain, counted["first"],
+                                    counted["last"])
+    say(f"reference spur {spur:.1f} dBc from a {ripple * 1e6:.1f} uV vctrl ripple at 250 MHz through "
+        f"{gain / 1e9:.2f} GHz/V, over the transistor run's last {SHORT_CYCLES - 2} cycles")
+    figures.update({"spur_dbc": spur, "vctrl_ripple_uv": ripple * 1e6})
     return figures, run, ref, errors
 
 

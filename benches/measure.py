@@ -190,3 +190,35 @@ def count_lock(ref_edges, fb_edges, ring_edges, slope, modulus, tolerance=1e-3):
         "period_error": period_error,
         "paired": int(paired),
     }
+
+
+def sideband(time, signal, frequency, gain, start, stop):
+    """First FM sideband, in dBc, that a ripple on a control voltage puts on an oscillator.
+
+    The ripple's amplitude at frequency is fitted by least squares over start to stop, with a
+    straight line beside it so that a slow drift of the control is not taken for ripple. gain
+    is the oscillator's Hz per volt. Returns the sideband in dBc and the ripple amplitude in V.
+    """
+    from scipy.special import jv
+
+    time, signal = _check(time, signal)
+    if not (frequency > 0 and np.isfinite(gain) and gain != 0):
+        raise MeasurementError("the ripple's frequency and the oscillator's gain must be finite and nonzero")
+    if not (time[0] <= start < stop <= time[-1]) or (stop - start) * frequency < 2:
+        raise MeasurementError("the window must lie inside the waveform and span two ripple periods")
+
+    # fit on a uniform grid fine enough for the pump's pulses, which last a few percent of a period
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    count = int(max(1000 * (stop - start) * frequency, 2 * inside))
+    grid = np.linspace(start, stop, count)
+    values = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    amplitude = float(np.hypot(coefficients[2], coefficients[3]))
+
+    # narrow-band FM: deviation over modulating frequency, sideband J1 against the carrier's J0
+    beta = abs(gain) * amplitude / frequency
+    if amplitude == 0:
+        raise MeasurementError("the control shows no ripple at all, which a real loop cannot give")
+    return float(20 * np.log10(jv(1, beta) / jv(0, beta))), amplitude

@@ -147,3 +147,58 @@ def test_correction_ignores_common_drift():
 def test_correction_bad_input_raises(errors, levels):
     with pytest.raises(MeasurementError):
         measure.correction(errors, levels)
+
+
+def ripple(amplitude, drift=0.0, frequency=250e6, stop=40e-9, step=2e-12):
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    return time, 0.3 + drift * time + amplitude * np.sin(2 * np.pi * frequency * time + 0.4)
+
+
+def test_sideband_known_answer():
+    # 1 mV at 250 MHz on 3 GHz/V is beta 0.012, a sideband of 20 log10(0.006)
+    time, signal = ripple(1e-3)
+    spur, amplitude = measure.sideband(time, signal, 250e6, 3e9, 8e-9, 40e-9)
+    assert amplitude == pytest.approx(1e-3, rel=1e-3)
+    assert spur == pytest.approx(-44.44, abs=0.02)
+
+
+def test_sideband_doubles_by_six_db():
+    low = measure.sideband(*ripple(0.5e-3), 250e6, 3e9, 8e-9, 40e-9)[0]
+    high = measure.sideband(*ripple(1e-3), 250e6, 3e9, 8e-9, 40e-9)[0]
+    assert high - low == pytest.approx(6.02, abs=0.02)
+
+
+def test_sideband_ignores_drift_and_other_tones():
+    time, signal = ripple(1e-3, drift=2e5)
+    signal = signal + 2e-3 * np.sin(2 * np.pi * 500e6 * time)
+    assert measure.sideband(time, signal, 250e6, 3e9, 8e-9, 40e-9)[1] == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_sideband_gain_sign_does_not_matter():
+    time, signal = ripple(1e-3)
+    assert measure.sideband(time, signal, 250e6, -3e9, 8e-9, 40e-9)[0] == pytest.approx(
+        measure.sideband(time, signal, 250e6, 3e9, 8e-9, 40e-9)[0])
+
+
+@pytest.mark.parametrize("start, stop", [(8e-9, 12e-9), (-1e-9, 20e-9), (8e-9, 50e-9), (20e-9, 10e-9)])
+def test_sideband_bad_window_raises(start, stop):
+    with pytest.raises(MeasurementError):
+        measure.sideband(*ripple(1e-3), 250e6, 3e9, start, stop)
+
+
+def test_sideband_garbled_input_raises():
+    time, signal = ripple(1e-3)
+    signal[100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.sideband(time, signal, 250e6, 3e9, 8e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        measure.sideband(time[:0], signal[:0], 250e6, 3e9, 8e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        measure.sideband(time, signal, 250e6, 0.0, 8e-9, 40e-9)
+
+
+def test_sideband_narrow_pulses():
+    # a 30 ps, 1 mV pulse every 4 ns has a fundamental of 2 * 1 mV * 30 / 4000
+    time = np.linspace(0, 40e-9, 400001)
+    signal = np.where(time % 4e-9 < 30e-12, 1e-3, 0.0)
+    assert measure.sideband(time, signal, 250e6, 3e9, 8e-9, 40e-9)[1] == pytest.approx(15e-6, rel=2e-3)
