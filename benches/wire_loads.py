@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/recolo.toml"
 LIMITS = ROOT / "signoff/recolo.limits.toml"
-BENCHES = ("ring", "corrector", "model", "loop")
+# the longest benches first, since signoff starts them in this order
+BENCHES = ("model", "loop", "corrector", "ring")
 CORNERS = ("tt", "ss", "ff")
 NOMINAL = 0.15e-15
 DOUBLED = 0.30e-15
