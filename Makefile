@@ -21,6 +21,10 @@ whole: setup
 wires: setup
 	$(PYTHON) benches/wire_loads.py
 
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings.py
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 

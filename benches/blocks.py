@@ -1294,7 +1294,7 @@ def main(arguments):
     import argparse
     import resource
     parser = argparse.ArgumentParser(description="Recolo block characterisation")
-    parser.add_argument("run", choices=["pfd", "divider", "wake", "pfdwake"])
+    parser.add_argument("run", choices=["pfd", "divider", "wake", "pfdwake", "window"])
     parser.add_argument("--delay", type=int, default=None,
                         help="pfdwake: reference cycles from release to en, the sequencer's by default")
     parser.add_argument("--folder", default=str(sim.ROOT / "build" / "blocks"))
@@ -1321,6 +1321,11 @@ def main(arguments):
             figures[f"n{n_mode}_later_delay_ps"] = float(np.mean(result["delays"][1:])) * 1e12
             figures[f"n{n_mode}_release_margin_ps"] = result["margin"] * 1e12
         figures["ring_period_ps"] = result["period"] * 1e12
+    elif args.run == "window":
+        result = window_trips(folder, args.temp)
+        for name in ("vlo_trip", "vhi_trip", "vlo", "vmid", "vhi"):
+            figures[f"{name}_mv"] = result[name] * 1e3
+        figures["r_ladder_kohm"] = result["r_ladder"] / 1e3
     elif args.run == "pfdwake":
         result = pfd_wake(folder, temp=args.temp, delay=args.delay)
         figures["standby_up_ns"] = result["held"] * 1e9

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Crossings: each block's shortest bench where the specification's ranges cross"""
+
+import argparse
+import datetime
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+import wire_loads  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/recolo.toml"
+
+# name, corner, settings, words
+CROSSINGS = [
+    ("slow_cold", "ss", {"temp": -40}, "slow process at -40 C"),
+    ("fast_hot_low", "ff", {"temp": 125, "vdd": 0.665}, "fast process at 125 C and 0.665 V"),
+    ("slow_rc_low", "ss", {"temp": 125, "rscale": 0.8, "cscale": 0.8}, "slow transistors with R and C at x0.8"),
+    ("fast_rc_high", "ff", {"temp": -40, "rscale": 1.2, "cscale": 1.2}, "fast transistors with R and C at x1.2"),
+]
+
+# the corrector at both ends of the duty rows' input range, at the fast output
+CORRECTOR_AT = {"din": "0.35,0.65", "fin": "6e9"}
+
+# block characterisations of benches/blocks.py, with the blocks each one exercises
+CHARACTERISATIONS = {
+    "pfd": "refbuf, pfd, pump, lpf, bias",
+    "divider": "ring, prescaler, counter, dcc_input",
+    "window": "window, bias ladder",
+}
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"crossings: {text}", file=sys.stderr, flush=True)
+
+
+def header(corner, settings):
+    """signoff's header for the corner, with the crossing's settings in place."""
+    text = sim.corner_header(corner)
+    for key, value in settings.items():
+        if key == "temp":
+            text, count = re.subn(r"^\.temp .*$", f".temp {value}", text, flags=re.MULTILINE)
+        else:
+            text, count = re.subn(rf"^\.param {key}=.*$", f".param {key}={value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise CrossingError(f"the {corner} header has no single {key} to set")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a command's output."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise CrossingError(f"'{name} = {value}' is not a number") from None
+    return found
+
+
+def verdict(run, found):
+    """Whether a characterisation did its work, from its own figures."""
+    if run == "divider":
+        for n in (16, 20, 24):
+            counts = [found.get(f"n{n}_{key}") for key in ("first_cycles", "later_cycles_min", "later_cycles_max")]
+            if counts != [n, n, n]:
+                return f"fails: N = {n} counted {counts}"
+        return "works"
+    if run == "window":
+        keys = ("vlo_trip_mv", "vmid_mv", "vhi_trip_mv")
+        if any(key not in found for key in keys):
+            raise CrossingError("the window run printed no trip points")
+        low, middle, high = (found[key] for key in keys)
+        return "works" if low < middle < high else f"fails: trips {low:.1f} and {high:.1f} mV around {middle:.1f}"
+    if run == "pfd":
+        if not any(key.endswith("_gain_ua") for key in found):
+            raise CrossingError("the pfd run printed no gain")
+        gains = [value for key, value in found.items() if key.endswith("_gain_ua")]
+        return "works" if min(gains) > 0 else "fails: a seed gave no pump gain"
+    raise CrossingError(f"no verdict for {run}")
+
+
+def characterise(folder, name, corner, settings, run):
+    """One blocks.py run at a crossing, under its own header; (figures, verdict, command)."""
+    folder = Path(folder) / name / run
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.sp"
+    path.write_text(header(corner, settings))
+    command = [sys.executable, "benches/blocks.py", run, "--folder", str(folder)]
+    environment = {**os.environ, "SIGNOFF_HEADER": str(path)}
+    environment.pop("SIGNOFF_NETLIST", None)
+    say(f"{name}: blocks.py {run}")
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (folder / "output.log").write_text(result.stdout + result.stderr)
+    shown = f"SIGNOFF_HEADER=<{corner} with {settings_text(settings)}> python3 benches/blocks.py {run}"
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or ["no output"])[-1]
+        return {}, f"stops: {last}", shown
+    found = figures(result.stdout)
+    return found, verdict(run, found), shown
+
+
+def settings_text(settings):
+    return " ".join(f"{key}={value}" for key, value in settings.items())
+
+
+def bench_run(folder, name, corner, settings, jobs):
+    """The ring and corrector benches at a crossing through signoff sim; (rows, command)."""
+    out = Path(folder) / name / "signoff"
+    command = ["signoff", "sim", CONFIG, "corrector", "ring", "--corner", corner]
+    for key, value in settings.items():
+        command += ["--at", f"{key}={value}"]
+    for key, value in CORRECTOR_AT.items():
+        command += ["--at", f"{key}={value}"]
+    say(f"{name}: {' '.join(command)}")
+    result = subprocess.run(command + ["--out", str(out), "-j", str(jobs)], cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / name / "signoff.log").write_text(result.stdout + result.stderr)
+    values = out / "spec/values.csv"
+    if not values.exists():
+        raise CrossingError(f"{name}: signoff sim wrote no {values} (exit {result.returncode})")
+    return read_rows(values), " ".join(command)
+
+
+def read_rows(path):
+    """[(row, where, value or None)] from signoff's values.csv."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise CrossingError(f"{path} does not start with signoff's header")
+    found = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise CrossingError(f"unparsed line '{line}' in {path}")
+        try:
+            found.append((fields[0], fields[1], float(fields[2]) if fields[2].strip() else None))
+        except ValueError:
+            raise CrossingError(f"unparsed value in '{line}'") from None
+    return found
+
+
+def row_lines(specs, rows, words, command):
+    """Table lines for the rows of a bench run, and the misses."""
+    by_name = {spec["name"]: spec for spec in specs}
+    lines, misses = [], []
+    for row, where, value in rows:
+        spec = by_name.get(row)
+        if spec is None:
+            raise CrossingError(f"values.csv names a row {row} that the limits lack")
+        margin = wire_loads.margin(spec, value)
+        result = "no value" if margin is None else ("met" if margin >= 0 else "fails")
+        if spec.get("stretch"):
+            result += " (stretch)"
+        if not result.startswith("met"):
+            misses.append(f"{row} at {words} ({where}): {result}")
+        block = spec["figure"].split(".")[0]
+        lines.append(f"| {block} bench | {words} | {row} ({where}) | {wire_loads.number(value)} "
+                     f"{spec.get('unit', '')} | {wire_loads.limit_text(spec)} | {result} | `{command}` |")
+    return lines, misses
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build/crossings"))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--doc", default=str(ROOT / "doc/crossings.md"))
+    args = parser.parse_args(arguments)
+    started = datetime.datetime.now()
+    specs = wire_loads.rows(wire_loads.LIMITS.read_text(), ("ring", "corrector"))
+
+    # characterisations side by side, then the benches one crossing at a time
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        blocks = {(name, run): pool.submit(characterise, args.out, name, corner, settings, run)
+                  for name, corner, settings, _ in CROSSINGS for run in CHARACTERISATIONS}
+        benches = [bench_run(args.out, name, corner, settings, args.jobs) for name, corner, settings, _ in CROSSINGS]
+        blocks = {key: future.result() for key, future in blocks.items()}
+
+    lines = ["| Block | Crossing | Figure | Value | Limit | Verdict | Command |", "|---|---|---|---|---|---|---|"]
+    misses = []
+    for (name, corner, settings, words), (rows, command) in zip(CROSSINGS, benches):
+        found, missed = row_lines(specs, rows, f"{words} ({corner})", command)
+        lines += found
+        misses += missed
+    for name, corner, settings, words in CROSSINGS:
+        for run, cells in CHARACTERISATIONS.items():
+            found, result, command = blocks[(name, run)]
+            shown = ", ".join(f"{key} {value:.4g}" for key, value in found.items() if key != "cpu_min")
+            lines.append(f"| {cells} | {words} ({corner}) | blocks.py {run} | {shown or 'none'} | the run's own "
+                         f"checks | {result} | `{command}` |")
+            if result != "works":
+                misses.append(f"{cells} ({run}) at {words}: {result}")
+    minutes = (datetime.datetime.now() - started).total_seconds() / 60
+
+    text = ["# Crossings", "",
+            "Generated by benches/crossings.py (`make crossings`); do not edit by hand.", "",
+            "Each block's shortest bench was run once at the crossings that the specification's ranges "
+            "allow, from schematic runs. The ring and corrector benches give their own rows. The blocks "
+            "without a bench of their own are run through the model bench's short characterisations "
+            "in benches/blocks.py, which stop when a block does not work (a divider that miscounts, a "
+            "pump servo that does not settle, window trips out of order).", "",
+            f"Run on commit {wire_loads.commit()}, {datetime.date.today().isoformat()}, {minutes:.0f} minutes "
+            "of wall time.", "", *lines, ""]
+    text += (["## Misses", "", *[f"- {miss}" for miss in misses], ""] if misses else
+             ["Every block works at every crossing, and every row is met.", ""])
+    Path(args.doc).write_text("\n".join(text))
+    say(f"wrote {args.doc}: {len(misses)} misses, {minutes:.1f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (CrossingError, wire_loads.WireError, sim.SimulationError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        sys.exit(1)

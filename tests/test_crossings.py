@@ -1,0 +1,72 @@
+import pytest
+
+import crossings
+from crossings import CrossingError
+
+
+def test_header_takes_the_crossing():
+    text = crossings.header("ff", {"temp": 125, "vdd": 0.665, "rscale": 1.2})
+    assert ".temp 125\n" in text and ".param vdd=0.665\n" in text and ".param rscale=1.2\n" in text
+    assert "7nm_FF" in text and ".param vdd=0.735" not in text
+
+
+def test_header_without_the_setting_raises():
+    with pytest.raises(CrossingError):
+        crossings.header("tt", {"nosuch": 1})
+
+
+def test_figures_parse_and_garbled_fail():
+    assert crossings.figures("a = 1.5\nlog line\nb_c = -2e-3\n") == {"a": 1.5, "b_c": -2e-3}
+    with pytest.raises(CrossingError):
+        crossings.figures("a = many\n")
+
+
+def divider(counts):
+    found = {}
+    for n, (first, low, high) in counts.items():
+        found.update({f"n{n}_first_cycles": first, f"n{n}_later_cycles_min": low, f"n{n}_later_cycles_max": high})
+    return found
+
+
+def test_divider_verdict():
+    assert crossings.verdict("divider", divider({16: (16, 16, 16), 20: (20, 20, 20), 24: (24, 24, 24)})) == "works"
+    assert crossings.verdict("divider", divider({16: (16, 16, 16), 20: (20, 20, 20), 24: (23, 24, 24)})).startswith("fails")
+    assert crossings.verdict("divider", divider({16: (16, 16, 16), 20: (20, 20, 21), 24: (24, 24, 24)})).startswith("fails")
+    assert crossings.verdict("divider", divider({16: (16, 16, 16)})).startswith("fails")
+
+
+def test_window_verdict_in_both_orders():
+    assert crossings.verdict("window", {"vlo_trip_mv": 210, "vmid_mv": 315, "vhi_trip_mv": 420}) == "works"
+    assert crossings.verdict("window", {"vlo_trip_mv": 420, "vmid_mv": 315, "vhi_trip_mv": 210}).startswith("fails")
+    with pytest.raises(CrossingError):
+        crossings.verdict("window", {"vlo_trip_mv": 210})
+
+
+def test_pfd_verdict():
+    assert crossings.verdict("pfd", {"nominal_gain_ua": 107, "seed1_gain_ua": 110}) == "works"
+    assert crossings.verdict("pfd", {"nominal_gain_ua": 107, "seed1_gain_ua": 0}).startswith("fails")
+    with pytest.raises(CrossingError):
+        crossings.verdict("pfd", {"cpu_min": 1})
+
+
+def test_rows_garbled_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nduty_low,ss din=0.35,49.1,%,configured\nrange_low,ss,,GHz,x\n")
+    assert crossings.read_rows(path) == [("duty_low", "ss din=0.35", 49.1), ("range_low", "ss", None)]
+    path.write_text("row,where,value\nduty_low,ss,lots\n")
+    with pytest.raises(CrossingError):
+        crossings.read_rows(path)
+    path.write_text("")
+    with pytest.raises(CrossingError):
+        crossings.read_rows(path)
+
+
+def test_row_lines_judge_both_sides():
+    specs = [{"name": "duty_low", "figure": "corrector.duty_min_pct", "min": 48},
+             {"name": "duty_high", "figure": "corrector.duty_max_pct", "max": 52}]
+    rows = [("duty_low", "ss", 47.5), ("duty_high", "ss", 51.0), ("duty_low", "ff", None)]
+    lines, misses = crossings.row_lines(specs, rows, "slow cold", "cmd")
+    assert "| fails |" in lines[0] and "| met |" in lines[1] and "| no value |" in lines[2]
+    assert len(misses) == 2
+    with pytest.raises(CrossingError):
+        crossings.row_lines(specs, [("nosuch", "ss", 1.0)], "slow cold", "cmd")
