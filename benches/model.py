@@ -244,12 +244,13 @@ def main(arguments):
         figures["bw_max_mhz"] = max(row["bw"][1] for row in rows) / 1e6
         figures["pm_min_deg"] = min(row["pm"] for row in rows)
 
-        # Estimate the noise at the 6.0 GHz band. A budget whose own checks fail prints no
-        # jitter, so the jitter row is not measured, and the other rows stand.
+        # Estimate the noise at the 6.0 GHz band. A budget that fails its own checks, or one
+        # of whose runs stops, prints no jitter, so the jitter row is not measured, and the
+        # other rows stand.
         try:
             budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
-        except noise_budget.NoiseError as error:
-            print(f"model: jitter_ps not measured: NoiseError: {error}")
+        except (noise_budget.NoiseError, sim.SimulationError, measure.MeasurementError) as error:
+            print(f"model: jitter_ps not measured: {type(error).__name__}: {error}")
         else:
             print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
                   f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")

@@ -610,13 +610,14 @@ def pump_noise_deck(vctrl, sink):
     """The pump with up and dn both on, as in the PFD's reset pulse, into a held vctrl.
 
     The sink gate is held where the servo left it while idle, because with both currents
-    steered out the replica node has no DC path and the servo has nothing to hold. At ff
-    -40 C the operating point then failed in every stepping. 1 TOhm to ground on each node
-    (rshunt) mended it once and failed again with vctrl 9 uV away, so each node gets 10 GOhm,
-    whose 70 pA is far below the pump's currents; at tt it moved the output noise by 1e-5.
+    steered out the replica node has no DC path and the servo has nothing to hold. The
+    floating replica node then failed the operating point at ff -40 C, so it is held at
+    vctrl, where the park switches leave it. It drives only the amplifier, whose output is
+    held, and the output noise at tt moved by less than 1e-5 against a 10 GOhm shunt on
+    every node.
     """
     lines = ["Vdd vdd 0 {vdd}",
-             ".option rshunt=1e10",
+             f"Vreplica xpump.replica 0 {vctrl:.6f}",
              f"Vhold hold 0 dc {vctrl:.6f} ac 1",
              "Vsense hold vctrl 0",
              "Hsense sense 0 Vsense 1",
