@@ -448,7 +448,7 @@ def summary(results):
     """
     if not results:
         raise CorrectorError("no seeds to sum up")
-    duties, modes, settles, apart, ripples = [], [], [], [], []
+    duties, modes, settles, apart, ripples, edges = [], [], [], [], [], []
     for presets, differ, _ in results.values():
         if set(presets) != {"low", "high"}:
             raise CorrectorError("a seed lacks one of its presets")
@@ -458,7 +458,8 @@ def summary(results):
             ripples += [result["clk_p_ripple"], result["clk_n_ripple"]]
             modes.append(result["common_mode"])
             settles.append(result["elapsed"] + max(result["clk_p_settle"], result["clk_n_settle"]))
-    if not np.all(np.isfinite(duties + modes + settles + apart + ripples)):
+            edges += [result[f"{pin}_{kind}"] for pin in ("clk_p", "clk_n") for kind in ("rise", "fall")]
+    if not np.all(np.isfinite(duties + modes + settles + apart + ripples + edges)):
         raise CorrectorError("a figure is not finite")
     return {
         "duty_min_pct": min(duties),
@@ -468,6 +469,8 @@ def summary(results):
         "common_mode_min_mv": min(modes) * 1e3,
         "common_mode_max_mv": max(modes) * 1e3,
         "settle_ns": max(settles) * 1e9,
+        "edge_min_ps": min(edges) * 1e12,
+        "edge_max_ps": max(edges) * 1e12,
         "extensions": max(extension for _, _, extension in results.values()),
     }
 
@@ -484,6 +487,8 @@ def final_figures(data, vdd, window_ns):
         inside = starts >= starts[-1] - window_ns * 1e-9
         figures[f"{pin}_ripple"] = float(np.ptp(shares[inside])) * 100
         figures[f"{pin}_settle"] = settling_time(starts, shares, final, SETTLE_BAND_PCT / 100)
+        figures[f"{pin}_rise"], figures[f"{pin}_fall"] = measure.transitions(
+            time, data[pin], 0.2 * vdd, 0.8 * vdd, stop - window_ns * 1e-9, stop)
     figures["common_mode"] = common_mode(time, data["xdut.vcp"], data["xdut.vcn"],
                                          stop - window_ns * 1e-9, stop)
     return figures

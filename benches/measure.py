@@ -222,3 +222,25 @@ def sideband(time, signal, frequency, gain, start, stop):
     if amplitude == 0:
         raise MeasurementError("the control shows no ripple at all, which a real loop cannot give")
     return float(20 * np.log10(jv(1, beta) / jv(0, beta))), amplitude
+
+
+def transitions(time, signal, low, high, start, stop):
+    """Mean rise time from low to high, and fall time from high to low, of the edges inside
+    start to stop."""
+    time, signal = _check(time, signal)
+    if not low < high:
+        raise MeasurementError("the low level must lie below the high level")
+    found = {}
+    for name, rising, first, second in (("rise", True, low, high), ("fall", False, high, low)):
+        begins = crossings(time, signal, first, rising)
+        ends = crossings(time, signal, second, rising)
+        begins = begins[(begins >= start) & (begins < stop)]
+        spans = []
+        for begin in begins:
+            later = ends[ends > begin]
+            if later.size and later[0] <= stop:
+                spans.append(later[0] - begin)
+        if not spans:
+            raise MeasurementError(f"no whole {name} between {start:.4g} and {stop:.4g} s")
+        found[name] = float(np.mean(spans))
+    return found["rise"], found["fall"]

@@ -39,8 +39,12 @@ KICK_CHARGE = 1e-15  # 2 fC on the 90 nm stages moved a halved kick's shift per 
 KICKS_PER_STAGE = 8
 TAIL_PHASES = (0.25, 0.75)
 HALVED = (("n1", 0.0), ("n1", 0.25))
-WINDOW = 5
-SETTLE = 3
+
+# A kick leaves charge on the tail node, whose return went on adding lag for about ten
+# cycles at ss, each cycle's about 0.7 of the last, and a five-cycle window gave the halved
+# kick the previous kick's remainder. Each kick now gets twelve cycles, read over the last three.
+WINDOW = 12
+SETTLE = 9
 KICK_RISE = 0.5e-12
 KICK_FLAT = 1.0e-12
 RAMP = 100e-12
@@ -979,8 +983,7 @@ ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices ar
             "so this jitter comes from .noise at bias points of the cycle and kicked sensitivities")
 LEFT_OUT = ("left out: the dividers' edge noise, the PFD's reset path (it ends up and dn together), "
             "the ring's output buffer, the duty corrector and outbuf, and the part of each kick's "
-            "shift that comes after its five-cycle window: a kick leaves charge on the tail node, "
-            "whose slow return moves the frequency by about 0.05% for longer than the window")
+            "shift that comes more than nine cycles after it, from the tail node's slow return")
 SOURCES = ("ring flicker", "ring thermal", "resistor", "pump", "edges", "reference")
 LABELS = {"resistor": "filter resistor", "pump": "pump and bias", "edges": "refbuf and PFD edges",
           "reference": "reference floor (assumed)"}

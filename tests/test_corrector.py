@@ -144,15 +144,17 @@ def test_common_mode_bad_input_fails():
         corrector.common_mode(time, np.zeros(11), np.zeros(11), 2e-9, 3e-9)
 
 
-def preset(clk_p, clk_n, mode=0.34, settle=2e-9, elapsed=0.0, ripple=0.02):
+def preset(clk_p, clk_n, mode=0.34, settle=2e-9, elapsed=0.0, ripple=0.02, edge=10e-12):
     return {"clk_p": clk_p, "clk_n": clk_n, "common_mode": mode, "clk_p_settle": settle,
-            "clk_n_settle": 0.5 * settle, "elapsed": elapsed, "clk_p_ripple": 0.01, "clk_n_ripple": ripple}
+            "clk_n_settle": 0.5 * settle, "elapsed": elapsed, "clk_p_ripple": 0.01, "clk_n_ripple": ripple,
+            "clk_p_rise": edge, "clk_p_fall": 11e-12, "clk_n_rise": 12e-12, "clk_n_fall": 13e-12}
 
 
 def test_summary_takes_the_worst_in_both_orders():
     print("summary picks the worst seed, preset and output in either order")
     first = ({"low": preset(49.1, 50.2, 0.31), "high": preset(49.2, 50.1, 0.32, settle=5e-9, ripple=0.3)}, 0.1, 0)
-    second = ({"low": preset(50.9, 48.8, 0.36, elapsed=8e-9), "high": preset(50.8, 48.9, 0.35)}, 0.15, 1)
+    second = ({"low": preset(50.9, 48.8, 0.36, elapsed=8e-9, edge=8e-12),
+               "high": preset(50.8, 48.9, 0.35, edge=15e-12)}, 0.15, 1)
     for order in ((first, second), (second, first)):
         found = corrector.summary(dict(enumerate(order)))
         assert found["duty_min_pct"] == 48.8
@@ -163,6 +165,8 @@ def test_summary_takes_the_worst_in_both_orders():
         assert found["preset_apart_pct"] == 0.15
         assert found["extensions"] == 1
         assert found["cycle_spread_pct"] == 0.3
+        assert found["edge_min_ps"] == pytest.approx(8)
+        assert found["edge_max_ps"] == pytest.approx(15)
 
 
 def test_summary_missing_preset_fails():

@@ -202,3 +202,22 @@ def test_sideband_narrow_pulses():
     time = np.linspace(0, 40e-9, 400001)
     signal = np.where(time % 4e-9 < 30e-12, 1e-3, 0.0)
     assert measure.sideband(time, signal, 250e6, 3e9, 8e-9, 40e-9)[1] == pytest.approx(15e-6, rel=2e-3)
+
+
+def test_transitions_known_answer():
+    # 0 to 100% in 20 ps rising and 30 ps falling gives 12 and 18 ps from 20 to 80%
+    time = np.linspace(0, 2e-9, 20001)
+    phase = np.mod(time, 200e-12)
+    wave = 0.7 * np.where(phase < 100e-12, np.clip(phase / 20e-12, 0, 1),
+                          np.clip(1 - (phase - 100e-12) / 30e-12, 0, 1))
+    rise, fall = measure.transitions(time, wave, 0.14, 0.56, 0.2e-9, 1.8e-9)
+    assert rise == pytest.approx(12e-12, rel=0.01)
+    assert fall == pytest.approx(18e-12, rel=0.01)
+
+
+def test_transitions_need_edges_and_levels():
+    time, wave = square(period=200e-12, high=100e-12, delay=10e-12, stop=2e-9)
+    with pytest.raises(MeasurementError):
+        measure.transitions(time, wave, 0.56, 0.14, 0.2e-9, 1.8e-9)
+    with pytest.raises(MeasurementError):
+        measure.transitions(time, np.full_like(wave, 0.3), 0.14, 0.56, 0.2e-9, 1.8e-9)
