@@ -45,6 +45,8 @@ HALVED = (("n1", 0.0), ("n1", 0.25))
 # kick the previous kick's remainder. Each kick now gets twelve cycles, read over the last three.
 WINDOW = 12
 SETTLE = 9
+PROBE_SPAN = 4e-9
+PROBE_EDGES = 10
 KICK_RISE = 0.5e-12
 KICK_FLAT = 1.0e-12
 RAMP = 100e-12
@@ -192,6 +194,16 @@ def kick_schedule(period, first=FIRST_KICK, charge=KICK_CHARGE, per_stage=KICKS_
              for index, (node, phase, amount) in enumerate(plan)]
     stop = first + len(plan) * WINDOW * period
     return kicks, stop
+
+
+def probe_period(rises, start):
+    """Mean period of the rising edges after start."""
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[rises >= start]
+    if rises.size < PROBE_EDGES or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise measure.MeasurementError(f"{rises.size} rising edges after {start * 1e9:.2f} ns, "
+                                       f"{PROBE_EDGES} or more in time order needed")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
 def kick_source(name, node, kicks):
@@ -856,11 +868,20 @@ def budget(folder, code=None, vctrl=None, kvco=None):
         vctrl, kvco = ring_tuning.vctrl_for(F_OUT, code, folder / "tuning")
     say(f"{corner}: band {code}, vctrl {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V")
 
-    # kick the ring
-    period = 1 / F_OUT
+    # Time the kicks by the ring's own period, so that the three kicks of a halved triplet
+    # fall at one phase. At ss the ring ran 0.39% fast, so twelve-cycle windows at the nominal
+    # period slipped 0.05 cycle apiece, where the shift per coulomb moved from 414 to 991 fs.
     netlist = sim.netlist(RING_CELLS)
     ports = ring_ports(netlist)
     devices = ring_devices(netlist)
+    sim.run(sim.deck("ring probe", kick_deck(code, vctrl, [], FIRST_KICK + PROBE_SPAN, ports, "probe.txt"),
+                     RING_CELLS), folder, "probe")
+    period = probe_period(read_kicks(folder / "probe.txt", vdd)[0]["rise"], FIRST_KICK)
+    if abs(period * F_OUT - 1) > 0.01:
+        raise NoiseError(f"the ring ran at {1 / period / 1e9:.4f} GHz, not {F_OUT / 1e9:.1f}")
+    say(f"{corner}: the ring's own period {period * 1e12:.3f} ps")
+
+    # kick the ring
     kicks, stop = kick_schedule(period)
     say(f"{corner}: {len(kicks)} kicks of {KICK_CHARGE * 1e15:g} fC in one {stop * 1e9:.1f} ns run")
     sim.run(sim.deck("ring kicks", kick_deck(code, vctrl, kicks, stop, ports), RING_CELLS), folder, "kicks")

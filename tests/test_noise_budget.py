@@ -475,3 +475,14 @@ def test_edge_times():
     late = dict(data, **{"v(c)": step(4.95e-9)})
     with pytest.raises(measure.MeasurementError):
         budget.edge_times(late, 0.7, chains=(("a", "b", "c"),), after=4.9e-9)
+
+
+def test_probe_period():
+    rises = 1e-9 + np.arange(40) * 166e-12
+    assert budget.probe_period(rises, 2e-9) == pytest.approx(166e-12, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        budget.probe_period(rises[:8], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        budget.probe_period(rises, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        budget.probe_period(rises[::-1], 0.0)
