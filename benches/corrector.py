@@ -39,6 +39,10 @@ QUIET_STEP = "20p"
 STANDBY_NS = 30.0
 STANDBY_WINDOW_NS = 5.0
 
+# At ss -40 C the standby current still moved by 4% between the last two windows of the
+# first run, so an unsettled run goes on from its end state, at most twice more.
+STANDBY_RUNS = 3
+
 # presets and the agreement rule
 # The presets lie 1 mV apart in vcp - vcn and 6 mV apart in common mode, about twice the
 # error of the estimated balance in each, so that both modes are seen to converge.
@@ -307,23 +311,28 @@ def standby(folder, cells, fin, din, vdd):
     """Supply current of the corrector and bias in standby, and the state it leaves."""
     levels = dict(dcc_en=0, dcc_eq=1, bias_en=1)
     mid = 0.5 * vdd
-    initial = f".ic v(xdut.vcp)={mid:.6f} v(xdut.vcn)={mid:.6f} v(xdut.xdcc_filter.miller)={mid:.6f}"
-    run(folder, "standby", deck("standby", cells, fin, din, STANDBY_NS, levels, initial, QUIET_STEP,
-                                ramp=True, stopped=True))
-    data = waves(folder, "standby")
-    time, supply, bias = data["time"], data["i(vip)"], data["i(v.xdut.vmeter_bias)"]
-    stop = time[-1]
-    if stop < 0.999 * STANDBY_NS * 1e-9:
-        raise sim.SimulationError(f"standby: the run ended at {stop * 1e9:.3f} ns")
+    state = f".ic v(xdut.vcp)={mid:.6f} v(xdut.vcn)={mid:.6f} v(xdut.xdcc_filter.miller)={mid:.6f}"
     window = STANDBY_WINDOW_NS * 1e-9
-    total = measure.power(time, supply, 1.0, stop - window, stop)
-    earlier = measure.power(time, supply, 1.0, stop - 2 * window, stop - window)
-    if abs(earlier - total) > max(0.02 * abs(total), 0.05e-6):
-        raise CorrectorError(f"standby current still moving: {earlier * 1e6:.3f} uA, "
-                             f"then {total * 1e6:.3f} uA")
+    for attempt in range(STANDBY_RUNS):
+        name = "standby" if attempt == 0 else f"standby_{attempt + 1}"
+        run(folder, name, deck(name, cells, fin, din, STANDBY_NS, levels, state, QUIET_STEP,
+                               ramp=attempt == 0, stopped=True))
+        data = waves(folder, name)
+        time, supply, bias = data["time"], data["i(vip)"], data["i(v.xdut.vmeter_bias)"]
+        stop = time[-1]
+        if stop < 0.999 * STANDBY_NS * 1e-9:
+            raise sim.SimulationError(f"{name}: the run ended at {stop * 1e9:.3f} ns")
+        total = measure.power(time, supply, 1.0, stop - window, stop)
+        earlier = measure.power(time, supply, 1.0, stop - 2 * window, stop - window)
+        state, _ = end_state(folder, name, STANDBY_NS)
+        if abs(earlier - total) <= max(0.02 * abs(total), 0.05e-6):
+            break
+        say(f"{name}: standby current still moving ({earlier * 1e6:.3f} uA, then {total * 1e6:.3f} uA)")
+    else:
+        raise CorrectorError(f"standby current still moving after {STANDBY_RUNS} runs: "
+                             f"{earlier * 1e6:.3f} uA, then {total * 1e6:.3f} uA")
     own = measure.power(time, -bias, 1.0, stop - window, stop)
-    state, _ = end_state(folder, "standby", STANDBY_NS)
-    return {"standby_ua": total * 1e6, "standby_bias_ua": own * 1e6}, state
+    return {"standby_ua": total * 1e6, "standby_bias_ua": own * 1e6, "standby_runs": attempt + 1}, state
 
 
 def wake(folder, cells, fin, din, vdd, state):
@@ -404,10 +413,16 @@ wrdata {name}_up.txt v(vcon)
     if np.any(np.diff(sweep) <= 0) or np.any(out < -0.1 * vdd) or np.any(out > 1.1 * vdd):
         raise CorrectorError(f"{name}: the amplifier's sweep is not a rising input with outputs "
                              f"between the rails")
-    if not (out[0] < vcon < out[-1]) or np.any(np.diff(out) < 0):
-        raise CorrectorError(f"{name}: the amplifier does not reach {vcon:.3f} V within "
-                             f"{OTA_SPAN * 1e3:.0f} mV")
-    return float(np.interp(vcon, out, sweep)) - vcn
+    # At ss -40 C seed 2's output wiggled near the low rail, far from vcon, so only a single
+    # crossing of vcon is asked for, and it is interpolated between its two points.
+    above = out > vcon
+    crossing = np.nonzero(above[1:] != above[:-1])[0]
+    if crossing.size != 1 or above[0] or not above[-1]:
+        raise CorrectorError(f"{name}: the amplifier does not cross {vcon:.3f} V exactly once, rising, "
+                             f"within {OTA_SPAN * 1e3:.0f} mV")
+    index = int(crossing[0])
+    share = (vcon - out[index]) / (out[index + 1] - out[index])
+    return float(sweep[index] + share * (sweep[index + 1] - sweep[index])) - vcn
 
 
 def pump_balance(folder, cells, vdd, name):

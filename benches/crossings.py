@@ -116,17 +116,15 @@ def settings_text(settings):
     return " ".join(f"{key}={value}" for key, value in settings.items())
 
 
-def bench_run(folder, name, corner, settings, jobs):
-    """The ring and corrector benches at a crossing through signoff sim; (rows, command)."""
-    out = Path(folder) / name / "signoff"
-    command = ["signoff", "sim", CONFIG, "corrector", "ring", "--corner", corner]
-    for key, value in settings.items():
-        command += ["--at", f"{key}={value}"]
-    for key, value in CORRECTOR_AT.items():
+def bench_run(folder, name, corner, settings, bench, jobs):
+    """One of the ring and corrector benches at a crossing through signoff sim; (rows, command)."""
+    out = Path(folder) / name / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    for key, value in {**settings, **(CORRECTOR_AT if bench == "corrector" else {})}.items():
         command += ["--at", f"{key}={value}"]
     say(f"{name}: {' '.join(command)}")
     result = subprocess.run(command + ["--out", str(out), "-j", str(jobs)], cwd=ROOT, capture_output=True, text=True)
-    (Path(folder) / name / "signoff.log").write_text(result.stdout + result.stderr)
+    (Path(folder) / name / f"{bench}.log").write_text(result.stdout + result.stderr)
     values = out / "spec/values.csv"
     if not values.exists():
         raise CrossingError(f"{name}: signoff sim wrote no {values} (exit {result.returncode})")
@@ -183,12 +181,13 @@ def main(arguments):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         blocks = {(name, run): pool.submit(characterise, args.out, name, corner, settings, run)
                   for name, corner, settings, _ in CROSSINGS for run in CHARACTERISATIONS}
-        benches = [bench_run(args.out, name, corner, settings, args.jobs) for name, corner, settings, _ in CROSSINGS]
+        benches = [(words, corner, bench_run(args.out, name, corner, settings, bench, args.jobs))
+                   for name, corner, settings, words in CROSSINGS for bench in ("ring", "corrector")]
         blocks = {key: future.result() for key, future in blocks.items()}
 
     lines = ["| Block | Crossing | Figure | Value | Limit | Verdict | Command |", "|---|---|---|---|---|---|---|"]
     misses = []
-    for (name, corner, settings, words), (rows, command) in zip(CROSSINGS, benches):
+    for words, corner, (rows, command) in benches:
         found, missed = row_lines(specs, rows, f"{words} ({corner})", command)
         lines += found
         misses += missed

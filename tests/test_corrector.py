@@ -286,3 +286,23 @@ def test_pump_balance_without_one_crossing_fails(tmp_path, monkeypatch):
     fake_sweep(monkeypatch, {"v-sweep": sweep, "i(vcm)": (sweep - 0.3) * (sweep - 0.4)})
     with pytest.raises(CorrectorError):
         corrector.pump_balance(tmp_path, "", 0.7, "pump")
+
+
+def test_ota_offset_ignores_a_wiggle_far_from_the_target(tmp_path, monkeypatch):
+    print("a wiggle near the low rail leaves the single crossing of vcon as it was")
+    sweep = np.linspace(0.34 - 0.06, 0.34 + 0.06, 401)
+    transfer = np.clip(0.4 + 20 * (sweep - 0.345), 0, 0.7)
+    transfer[:40] = 0.05 + 0.02 * np.sin(np.arange(40))
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": transfer})
+    assert corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota") == pytest.approx(5e-3, rel=0, abs=1e-6)
+
+
+def test_ota_offset_two_crossings_fail(tmp_path, monkeypatch):
+    print("an output that crosses vcon more than once, or falling, fails")
+    sweep = np.linspace(0.34 - 0.06, 0.34 + 0.06, 401)
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": 0.4 + 0.1 * np.sin(200 * (sweep - 0.34))})
+    with pytest.raises(CorrectorError):
+        corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
+    fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": np.clip(0.4 - 20 * (sweep - 0.345), 0, 0.7)})
+    with pytest.raises(CorrectorError):
+        corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
