@@ -1,0 +1,246 @@
+# Recolo datasheet
+
+Recolo is a clock PLL for the PHY of a wide stacked-memory interface. It multiplies a 250 MHz reference by N = 16, 20 or 24 to 4.0, 5.0 or 6.0 GHz and gives you a complementary clock pair (clk_p, clk_n) held at 50% duty by a pulse-width control loop, so that your PHY can clock data on both edges. It is an integer-N charge-pump PLL with a three-stage inverter ring of 64 switched-capacitor bands, designed on the ASAP7 predictive FinFET kit at 0.7 V.
+
+Recolo comes as two parts that you connect to each other. The analog top (`spice/recolo.sp`) holds every analog block as hand-written SPICE. The logic (`recolo_logic` in `rtl/`) is synthesisable SystemVerilog that calibrates and supervises the loop, and is clocked by the buffered reference that the analog top gives back. Nothing analog is drawn on this kit. Every analog figure in this datasheet therefore comes from schematic netlists with an estimated wire load of 0.15 fF on every local net, or from the loop model fitted to them at each corner, and the logic's figures come from the routed logic.
+
+## Block diagram
+
+```
+              +-------------------- analog top (spice/recolo.sp) --------------------+
+ ref -------->| refbuf -> pfd -> pump -> lpf -> ring -+-> /4 -> /4,5,6 -> fb to pfd  |
+ 250 MHz      |                          |            |                              |
+              |                          +-> window   +-> duty corrector -> outbuf   |--> clk_p, clk_n
+              |                                                                      |    20 fF each
+              +----------------------------------------------------------------------+
+                 | ref_buf, fb, hi, lo          ^ band, m5, m6, enables,
+                 v                              | preset, div_rst, dcc_eq
+              +-------------------- logic (rtl/recolo_logic.sv) ---------------------+
+ rst_n ------>| start-up sequencer, band search, lock and loss-of-lock detector,     |--> lock, lol, stby
+ addr, wdata, | standby, drift tracking, registers                                   |--> rdata
+ we --------->|                                                                      |
+              +----------------------------------------------------------------------+
+```
+
+The PFD is tri-state, of two TSPC flops, with a reset through a NAND and a delay, so it has no dead zone. The pump steers 100 uA at every N, and a servo holds its sink equal to its source at vctrl. The filter is passive and of second order. The window comparator samples vctrl on the falling reference edge against 0.30·vdd and 0.60·vdd. A TSPC divide-by-4 feeds a TSPC divide-by-4, 5 or 6 counter. The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected buffer chains, a combined charge pump that senses clk_p and clk_n at the pins, a differential Miller filter and a simplified complementary OTA.
+
+## Pins
+
+These are the pins that you drive or read.
+
+| Pin | Part | Direction | Function |
+|---|---|---|---|
+| `ref` | analog top | in | Reference clock, 250 MHz. The benches drive it through 50 Ω with 20 ps edges |
+| `clk_p`, `clk_n` | analog top | out | Complementary output clock at N × 250 MHz, 50% duty, each specified into 20 fF |
+| `vdd`, `vss` | analog top | supply | 0.7 V supply and ground |
+| `rst_n` | logic | in | Asynchronous reset, active low, released through a two-flop synchroniser |
+| `addr[1:0]`, `wdata[7:0]`, `we` | logic | in | Register write port, sampled on the rising edge of `ref_buf` |
+| `rdata[7:0]` | logic | out | Register read data, one `ref_buf` cycle after `addr` |
+| `lock`, `lol`, `stby` | logic | out | Status pins, equal to the STATUS bits of the same names |
+
+The register port is synchronous to `ref_buf`, the buffered reference that the analog top drives, so you must time `addr`, `wdata` and `we` to that clock. The two parts are joined pin to pin as listed below. Every logic output leaves a flop.
+
+| Logic pin | Analog top port | Function |
+|---|---|---|
+| `ref_buf` (in) | `ref_buf` | Logic clock, the buffered reference |
+| `fb` (in) | `fb` | Feedback clock from the counter, up to 670 MHz during the band search |
+| `hi`, `lo` (in) | `hi`, `lo` | Window comparator outputs (vctrl above 0.60·vdd, below 0.30·vdd) |
+| `band[5:0]` (out) | `b5` to `b0` | Band code, `band[0]` to `b0`, code 63 fastest |
+| `m5`, `m6` (out) | `m5`, `m6` | Counter modulus: N = 16 with both low, 20 with `m5`, 24 with `m6` |
+| `pump_en`, `preset` (out) | `pump_en`, `preset` | Pump enable, and vctrl tied to vmid |
+| `ring_en`, `div_rst` (out) | `ring_en`, `div_rst` | Ring enable, and divider reset |
+| `dcc_en`, `dcc_eq` (out) | `dcc_en`, `dcc_eq` | Corrector enable, and its filter equaliser |
+| `bias_en` (out) | `bias_en` | Bias, ladder and window enable |
+
+## Registers
+
+| Address | Name | Bits | Function |
+|---|---|---|---|
+| 0 | CTRL | `[1:0]` n_sel, `[2]` restart | n_sel = 0, 1, 2 selects N = 16, 20, 24. Calibration restarts when you write restart = 1 or change n_sel, and on no other write. A write with n_sel = 3 is refused whole and sets refused. restart reads 0 |
+| 1 | STBY | `[0]` standby | 1 enters standby, 0 wakes |
+| 2 | BAND | `[7]` override, `[5:0]` code | Reads the live band code. With override set, the written code drives the ring and drift tracking stops |
+| 3 | STATUS | `[0]` lock, `[1]` lol, `[2]` stby, `[3]` cal_done, `[4]` cal_fail, `[5]` at_limit, `[6]` refused | lol and refused are sticky, and you clear each by writing 1 to its bit |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 0.665 | 0.70 | 0.735 | V |
+| Temperature | -40 | 25 | 125 | °C |
+| Reference frequency | | 250 | | MHz |
+| Output frequency (N = 16, 20, 24) | 4.0 | 5.0 | 6.0 | GHz |
+| Load on each of clk_p and clk_n | | 20 | | fF |
+
+The figures below are taken at three corners of process, supply, temperature and passives. Resistors and capacitors are ideal and scaled with the corner, and mismatch is a threshold offset of 10 mV sigma on every device, drawn with four fixed seeds where a bench has them.
+
+| Corner | Process | vdd (V) | Temperature (°C) | R and C scale |
+|---|---|---|---|---|
+| tt | typical | 0.70 | 25 | ×1.0 |
+| ss | slow | 0.665 | 125 | ×1.2 |
+| ff | fast | 0.735 | -40 | ×0.8 |
+
+At every corner the ring bench also runs at -40, 25 and 125 °C, and the model bench fits the ring at those three temperatures and the pump at both ends, so that the model sees a real temperature slope.
+
+## Operation
+
+### Start-up and calibration
+
+After you release `rst_n` the logic enables the bias and presets vctrl to vmid (0.45·vdd). The preset is held for at least 512 reference cycles (2.05 us), because C1 charges through the filter resistor and the ladder. Write CTRL with your n_sel during that time, because a later change of n_sel restarts calibration. The ring and the corrector then start with the dividers held for four cycles, and the dividers are released on a reference edge.
+
+The band search is a binary search over the six code bits, from the top bit down. Each step settles for 16 cycles and then counts fb edges over 256 reference cycles, and the trial bit is kept unless the count exceeds 256. After the last step the other code of the final pair is counted too, and the code whose count is nearer 256 is kept. cal_done is then set, together with cal_fail when the kept code is too far off (see Special cases).
+
+After a good search the dividers are reset for one cycle and released on a reference edge, and two cycles later the pump is enabled and the preset opens. The lock detector counts fb edges over back-to-back 256-cycle windows. lock is raised after four windows within one count of 256, and lol is set by any window off by two or more while locked. The start-up time to lock is given under Integration figures.
+
+### Drift tracking
+
+Drift tracking holds vctrl inside the window while the temperature or supply moves. It runs from the moment the preset opens, without waiting for lock. After 16 consecutive samples of hi the band code steps up by one, and after 16 of lo it steps down by one. The comparators are then ignored for 512 cycles so that the loop can settle on the new band. A -40 to 125 °C ramp at 20 °C/ms raises no lol (row ramp_flags). If you set override in BAND, the code that you wrote holds and drift tracking stops until you clear it.
+
+### Standby and wake
+
+Writing 1 to STBY stops the ring, the pump and the corrector, holds the dividers in reset and keeps the band code. lock falls on the same edge, and lol cannot be set while fb is stopped, because the lock detector, its fb counter and drift tracking are held in reset. The bias stays on, and preset and dcc_eq are held, so that C1 and the corrector's filter stay at their rest points. The standby supply power is given under Integration figures.
+
+Writing 0 wakes the loop from the kept code without a search when the last calibration succeeded. The ring and the corrector start with the dividers held for four cycles, the dividers are released on a reference edge, and two cycles later the pump is enabled and the preset opens, with drift tracking armed at once. A 25 °C change during standby is covered by the relock row. lock is raised again after four clean counting windows, each of 256 cycles and a 16-cycle read, so more than 4.3 us after the wake. A standby entered during a search, or after a failed calibration, ends in a whole search.
+
+### Special cases
+
+- If the kept code counts more than 12 above 256 or more than 8 below it, cal_fail is set. The loop then stays preset with the pump off and lock is never raised, until you restart calibration or wake the loop from standby.
+- If eight windows pass without lock, the sequencer returns to a band search with the preset held.
+- At code 63 or 0 drift tracking sets at_limit instead of stepping, and the code stays.
+- If the reference stops, lol is set and stays set after relock until you write 1 to its bit.
+- A CTRL write with n_sel = 3 changes nothing and sets refused. Rewriting the n_sel in use restarts nothing.
+
+## Electrical characteristics
+
+Each row of the specification is listed with the least, typical and greatest of its values over the corners and the row's points. Where a bench runs mismatch seeds, its figure is already the worst over those seeds. The worst margin is the distance inside the limit in the row's unit, negative where the row is missed, and names the corner and point where it falls. The source tells you what the figure comes from. Schematic rows are ngspice runs of the schematic netlists. Model rows are figures of the loop model, fitted to the block benches at each corner. Routed logic rows come from the logic's stock OpenROAD flow. Logic rows are a logic simulation of the RTL around the model. Stretch rows are printed and gate nothing.
+
+The loop rows (lock, static phase error, power and model agreement) come from two runs at each corner, because the whole transistor loop takes over 30 minutes a corner. The settling run has the ring, prescaler and counter replaced by a behavioural oscillator and dividers fitted at that corner. Ten reference cycles on every block as transistors, started in lock, show the count and the correction. The jitter is an estimate from simulated sensitivities and device noise, not a noise simulation, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The tables between the marker comments of this page are written by `python3 benches/datasheet.py --run DIR --name NAME`, from the output folder of a `signoff` run.
+
+<!-- electrical: generated by benches/datasheet.py, do not edit -->
+Run: the model bench run at tt alone on commit 1db6b91 (signoff sim signoff/recolo.toml model --corner tt), a placeholder until the CI run.
+
+| Row | Conditions | Min | Typ (tt) | Max | Unit | Limit | Worst margin | Source |
+|---|---|---|---|---|---|---|---|---|
+| range_low | Lowest frequency reached, slowest band at the low window threshold (at -40, 25 and 125 C) | no value | no value | no value | GHz | at most 4 GHz |  | schematic |
+| range_high | Highest frequency reached, fastest band at the high window threshold (at -40, 25 and 125 C) | no value | no value | no value | GHz | at least 6 GHz |  | schematic |
+| band_overlap | Least overlap of adjacent bands that touch 4.0 to 6.0 GHz, inside the window (at -40, 25 and 125 C) | no value | no value | no value | % | at least 3% |  | schematic |
+| lock_typical | Transistor loop reaches and holds lock at N = 24, typical corner (tt only) | no value | no value | no value |  | at least 1 |  | schematic |
+| lock_corners | Transistor loop reaches and holds lock at N = 24, every corner | no value | no value | no value |  | at least 1 |  | schematic |
+| phase_error | Static phase error in lock at N = 24, no trim | no value | no value | no value | ps | at most 30 ps |  | schematic |
+| power | Supply power at 6.0 GHz, corrector included (tt only) | no value | no value | no value | mW | at most 24 mW |  | schematic |
+| model_agreement | Model against transistors on the phase-step response | no value | no value | no value | % | at most 20% |  | schematic |
+| reference_spur (stretch) | Reference spur at the output | no value | no value | no value | dBc | at most -35 dBc | pending | schematic |
+| duty_low | Least output duty, 35 to 65% input at 4.0 and 6.0 GHz, under mismatch (at 4.0 and 6.0 GHz, at 35, 50 and 65% input) | no value | no value | no value | % | at least 48% |  | schematic |
+| duty_high | Greatest output duty, 35 to 65% input at 4.0 and 6.0 GHz, under mismatch (at 4.0 and 6.0 GHz, at 35, 50 and 65% input) | no value | no value | no value | % | at most 52% |  | schematic |
+| duty_wide_low (stretch) | Least output duty, 25 and 75% input (at 4.0 and 6.0 GHz, at 25 and 75% input) | no value | no value | no value | % | at least 48% | pending | schematic |
+| duty_wide_high (stretch) | Greatest output duty, 25 and 75% input (at 4.0 and 6.0 GHz, at 25 and 75% input) | no value | no value | no value | % | at most 52% | pending | schematic |
+| lock_n16 | Cold start, band search and lock at N = 16 (tt alone in this run) | 1 | 1 | 1 |  | at least 1 | +0 at tt | model fitted at each corner |
+| lock_n20 | Cold start, band search and lock at N = 20 (tt alone in this run) | 1 | 1 | 1 |  | at least 1 | +0 at tt | model fitted at each corner |
+| lock_n24 | Cold start, band search and lock at N = 24 (tt alone in this run) | 1 | 1 | 1 |  | at least 1 | +0 at tt | model fitted at each corner |
+| bandwidth_low | Least closed-loop bandwidth over N and bands (tt alone in this run) | 6.488 | 6.488 | 6.488 | MHz | at least 5 MHz | +1.488 at tt | model fitted at each corner |
+| bandwidth_high | Greatest closed-loop bandwidth over N and bands (tt alone in this run) | 23.94 | 23.94 | 23.94 | MHz | at most 25 MHz | +1.058 at tt | model fitted at each corner |
+| phase_margin | Least phase margin over N and bands (tt alone in this run) | 54.19 | 54.19 | 54.19 | deg | at least 50 deg | +4.192 at tt | model fitted at each corner |
+| jitter | Integrated random jitter, 10 kHz to 100 MHz at 6.0 GHz, estimated (tt alone in this run) | 2.583 | 2.583 | 2.583 | ps | at most 4 ps | +1.417 at tt | model fitted at each corner |
+| relock | Relock from standby after a 25 C change, to 10 ps and 50 +-2% duty (tt alone in this run) | 488 | 488 | 488 | ns | at most 1500 ns | +1012 at tt | model fitted at each corner |
+| ramp_flags | Loss-of-lock flags during a -40 to 125 C ramp at 20 C/ms, both ways (tt alone in this run) | 0 | 0 | 0 |  | at most 0 | +0 at tt | model fitted at each corner |
+| ramp_settle | Longest return under 10 ps after a band step during the ramp (tt alone in this run) | 312 | 312 | 312 | ns | at most 1000 ns | +688 at tt | model fitted at each corner |
+| logic_failures | Failed checks of the self-checking logic bench around the model (tt only) | no value | no value | no value |  | at most 0 |  | logic simulation around the model |
+| logic_cases | Cases run by the logic bench, calibration failure among them (tt only) | no value | no value | no value |  | at least 8 |  | logic simulation around the model |
+| logic_unknowns | Outputs unknown after reset in Icarus (tt only) | no value | no value | no value |  | at most 0 |  | logic simulation around the model |
+| flow_violations | Routing violations of the logic in the stock flow (tt only) | no value | no value | no value |  | at most 0 | pending | routed logic |
+| flow_setup | Worst setup slack at the slow and fast corners with a 5% derate (tt only) | no value | no value | no value | ns | at least 0 ns | pending | routed logic |
+| flow_hold | Worst hold slack at the slow and fast corners with a 5% derate (tt only) | no value | no value | no value | ns | at least 0 ns | pending | routed logic |
+<!-- end electrical -->
+
+## Integration figures
+
+These figures are not rows of the specification. They are read from the bench logs of the same run, and a figure that the run did not print reads "not in this run".
+
+<!-- integration: generated by benches/datasheet.py, do not edit -->
+Run: the model bench run at tt alone on commit 1db6b91 (signoff sim signoff/recolo.toml model --corner tt), a placeholder until the CI run.
+
+| Figure | Conditions | Min | Typ (tt) | Max | Unit | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| Standby supply power | STBY = 1, reference running, ring, pump and corrector stopped, bias on | not in this run | not in this run | not in this run | mW | loop, `standby_power_mw` | schematic |
+| Standby supply current | standby supply power divided by the corner's vdd | not in this run | not in this run | not in this run | uA | loop, `standby_power_mw` | schematic |
+| Start-up to lock, N = 16 | reset at power-up to the lock flag, C1 starting at 0 V, band search included (tt alone in this run) | 14.69 | 14.69 | 14.69 | us | model, `lock_n16_us` | model fitted at each corner |
+| Start-up to lock, N = 20 | reset at power-up to the lock flag, C1 starting at 0 V, band search included (tt alone in this run) | 14.69 | 14.69 | 14.69 | us | model, `lock_n20_us` | model fitted at each corner |
+| Start-up to lock, N = 24 | reset at power-up to the lock flag, C1 starting at 0 V, band search included (tt alone in this run) | 14.69 | 14.69 | 14.69 | us | model, `lock_n24_us` | model fitted at each corner |
+| Wake to relock | STBY = 0 write to phase error under 10 ps and both duties within 50 +-2%, worst of four wakes after a 25 C change in standby, N = 24 (tt alone in this run) | 488 | 488 | 488 | ns | model, `relock_ns` | model fitted at each corner |
+| Output rise and fall time | 20 to 80%, clk_p and clk_n into 20 fF each, at every input duty and frequency of the duty rows | not in this run | not in this run | not in this run | ps | corrector, `edge_min_ps` and `edge_max_ps` | schematic |
+<!-- end integration -->
+
+## Plots
+
+<!-- duty: generated by benches/datasheet.py, do not edit -->
+Run: the model bench run at tt alone on commit 1db6b91 (signoff sim signoff/recolo.toml model --corner tt), a placeholder until the CI run.
+
+This run holds no duty row, so the plot is empty. It is drawn from the duty rows of the corrector bench (schematic) when a run holds them.
+
+![Output duty against input duty](duty_transfer.png)
+<!-- end duty -->
+
+The tuning curves of every band code at the window's narrowest trip points under the four seeds, at tt and 25 °C, come from the ring bench on the schematic (`RECOLO_TUNING_PLOT=doc/ring_tuning_tt.png signoff sim signoff/recolo.toml ring --corner tt --at temp=25`, committed in 1f1e622).
+
+![Ring tuning curves at tt](ring_tuning_tt.png)
+
+The lock transient shows the settling run's phase error and vctrl at tt. It was drawn by a `make lock` run committed in 1aab2b2, on the ring before its linear tail (commit 07a3529), so it shows the shape of the transient and not the present figures. The settling run is on schematic blocks with the fitted behavioural oscillator.
+
+![Phase error and vctrl against time, settling run at tt](lock_tt.png)
+
+The phase noise by source at 6.0 GHz and tt was drawn by `model/noise_budget.py` in commit 563439f, on the ring before its linear tail and with the noise budget of that time. It is an estimate from .noise at bias points of the cycle and kicked sensitivities on the schematic, not a noise simulation. The present jitter estimate is the jitter row above.
+
+![Estimated phase noise by source at tt](phase_noise_tt.png)
+
+The layout of the routed logic from the stock OpenROAD flow is drawn from the flow's GDS by `flow/draw_layout.py`.
+
+![Routed logic](logic_layout.png)
+
+## Wire loads and crossings
+
+Two more pages hold runs outside CI. [Doubled wire loads](wire_loads.md) gives every transistor row at 0.15 fF and at 0.30 fF of wire load on each local net, with how each margin moves. [Crossings](crossings.md) gives each block's shortest bench where the specification's ranges cross (slow and cold, fast and hot at low supply, and passives against transistors). Their run lines and summaries are copied here by the generator.
+
+<!-- pages: generated by benches/datasheet.py, do not edit -->
+- [Doubled wire loads](wire_loads.md) has not been generated in this tree yet.
+
+- [Crossings](crossings.md) has not been generated in this tree yet.
+<!-- end pages -->
+
+## Pending
+
+The items below stand in the project's pending list, each with its reason, and no release is cut while one does. A row that analysis and three recorded attempts show out of reach stays printed as unmet with its best figure.
+
+<!-- pending: generated by benches/datasheet.py, do not edit -->
+| Item | Reason |
+|---|---|
+| `recolo:spec:jitter` | not measured at ss: the noise budget's own check failed (a halved 0.5 fC ring kick read 11.9% more shift per coulomb than the 1 fC kicks around it), because each kick leaves charge on the tail node, whose slow return (50 to 100 fs more lag a cycle) lasts longer than the five-cycle window; best figures 2.58 ps at tt (CI run of bcc3740) and 2.54 ps (signoff sim on 22f3aac) at ff, estimates from simulated sensitivities and device noise that leave that slow part out. Attempts: 4 fC kicks with one period fitted to every edge (tt: 19.4%, a start-up drift read as shift), 2 fC (tt: 31.5%, then 10.4% against an unkicked run), 1 fC against an unkicked run (tt 2.0 to 6.6%, ff 0.6 to 4.4%, ss 11.9%). Next: measure the tail's slow response (its time constant and the phase it adds) and add it as its own source |
+| `duty_wide_low` | ff 4 GHz 75% input is not measured: for seed 3 the high preset leaves clk_n with cycles of 150 to 490 ps for 4 ns (a 3 ns start is exempt), so the bench stops; every other point run meets 48 to 52% (ss 6 GHz 75%: 49.01%, worst); tried: exempting the first 1 ns, then 3 ns, of each run |
+| `duty_wide_high` | as duty_wide_low: ff 4 GHz 75% input not measured; the other points give at most 51.44% (ss 6 GHz 25%) |
+| `reference_spur` | the loop bench prints no reference spur figure yet (a stretch row, printed, gating nothing) |
+| `recolo:spec:flow_violations` | logic flow script not built |
+| `recolo:spec:flow_setup` | logic flow script not built |
+| `recolo:spec:flow_hold` | logic flow script not built |
+| `flow` | the logic through the stock OpenROAD flow by one script, slow and fast corners with a 5% derate |
+| `fault_layout` | a layout fault, where a layout exists (nothing analog is drawn on this kit) |
+| `doubled_wire_loads` | make target that reruns the corners with cwire doubled and reports how each margin moves |
+| `crossings` | each block's shortest bench at slow cold, fast hot at low supply, and passives against transistors, outside CI |
+| `datasheet` | doc/datasheet.md holds the model bench run at tt alone on commit 1db6b91 as a placeholder; its tables and doc/duty_transfer.png are to be made again from a whole CI run with benches/datasheet.py |
+| `whole_loop_corners` | the whole transistor loop run at ss and ff (make whole), recorded |
+| `ring_noise` | the estimate on the 90 nm stages and the x20 tail mirror is 2.58 ps at tt and 2.54 ps (signoff sim on 22f3aac) at ff, ring thermal noise nearly all of it (free-running -76.6 dBc/Hz at 1 MHz at tt); the mirror multiplies the noise of Rvi, Rfx and Nnd by 20 in current, and nothing filters it ahead of Ntail yet |
+| `ring_top_ff` | code 63 at ff runs near 11 GHz at vhi, which the ring tables could not measure and nothing has run the prescaler at; the band search can reach it |
+| `ring_gain_flatness` | Kvco/f at the hold points spans 0.516 to 1.035 /V over tt, ss and ff with the linear tail (ring tables, schematic), against 0.294 to 1.151 before the change; the top of the window still flattens at ss (0.52 to 0.70 /V at the hold points) |
+| `ring_supply_point` | the ring bench's supply sensitivity is taken at 6.09 to 6.18 GHz, not at 6.0, because vctrl is interpolated between the trip points |
+| `ring_bench_cost` | the ring bench took 3.6 to 7.3 CPU min a point in the CI run of bcc3740 (all cores busy), against 4; a step that had not settled at 125 C adds a second codes run there; its runs are held to 2.5 to 3 ps steps by 'timestep too small' at kit inverter nodes |
+| `model_bench_cost` | the model bench took 24.7, 29.0 and 23.5 CPU minutes at tt, ss and ff in the CI run of bcc3740 (all cores busy; ff stopped in its noise budget), against 15: the ring table is now 9 runs of 14 codes (every temperature at every vctrl point) and the noise budget runs its kicked ring twice; the lpf fault reruns it at each corner |
+| `pfd_reset_window` | the PFD reset pulse is 31, 42 and 25 ps at tt, ss and ff (loop bench); 25 ps at ff is under the planned 30 to 50 ps, taken to hold the static error under 5 ps with the worst seed, and the charge slope near zero shows no dead zone there |
+| `pump_headroom_ss` | R*Icp fell 12 to 15% at vhi at ss with 120 uA, against the gain budget's 8%, because the up cells run short of headroom; not yet measured at the 100 uA of every N |
+| `pump_icp_mismatch` | Icp has a 12% sigma under mismatch at tt, which the loop gain budget takes as x0.85 and x1.15 |
+| `loop_duty_ss` | the loop bench releases dcc_eq 1 ns after the corrector starts, where the logic holds it three reference cycles, and its ten-cycle run cannot show a settled duty; the corrector bench judges the duty rows |
+| `jitter_scope` | the jitter estimate leaves out the dividers' edge noise, the ring's output buffer, the duty corrector and outbuf (planned at 1.0 ps) |
+| `corrector_cost` | the corrector bench took 2.5 to 6.7 CPU min a point in the CI run of bcc3740 (all cores busy), against 4; at ss the presets need up to four 8 ns extensions to agree within 0.2%; tried: C1 of 100 fF, a 5 ps step (0.17% duty error) |
+| `corrector_wake_ss` | at ss the 12 ns eq pulse leaves vcp and vcn 10 mV apart from leaked rails, and the duty loop then slews for about 20 ns, so wake_settle_ns is 30.0 to 38.2 ns against 18.8 to 22.7 at tt; tried: a transmission gate shorting vcp to vcn in the pulse (30 mV apart before) |
+| `loop_transfer_ss` | with the linear tail the fitted oscillator missed the transistor ring by 0.53% at ss in one development run, so its ten-cycle run did not start in lock; the loop bench now takes that run once more from the vctrl that the ring's own count asks for; in the CI run of 6763661 no corner needed it (fb's mean period -853, -2588 and -568 ppm at tt, ss and ff); the cause of the difference is not found |
+| `ci_time` | the CI run of bcc3740 took 113 minutes of wall time on 8 cores (benches 59.2, faults 52.5), over the 60-minute aim and near the 120-minute limit; the model bench (24 to 29 CPU minutes a corner) starts last in configuration order, and the filter fault reruns it at every corner |
+| `noise_deck_depth` | the pump noise deck reaches its operating point through a 10 GOhm shunt on every node, a numerical mend; the cause, the replica node left floating with up and dn both on, is not held in the deck; and the model bench keeps its other rows only when the budget raises NoiseError, so a deck that stops (SimulationError, as at ff in the CI run of bcc3740) still stops every model row |
+<!-- end pending -->
