@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/recolo.toml
 
-.PHONY: all setup lock whole wires crossings test signoff clean
+.PHONY: all setup lock whole wires crossings datasheet test signoff clean
 
 all: lock
 
@@ -24,6 +24,10 @@ wires: setup
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: setup
 	$(PYTHON) benches/crossings.py
+
+# datasheet tables and duty plot from a signoff output folder: make datasheet RUN=DIR NAME="CI run of commit abc1234"
+datasheet: setup
+	$(PYTHON) benches/datasheet.py --run "$(RUN)" --name "$(NAME)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -86,6 +86,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, and `s
 | `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges, and draws `doc/lock_tt.png`. Until the spur measurement exists, `signoff sim` reports the stretch row reference_spur as not measured and the command ends with a non-zero status, after lock_typical, lock_corners, phase_error, power and model_agreement have been printed |
 | `make test` | Installs the Python packages and runs the tests of the measurement code |
 | `make whole` | The whole transistor loop at tt (about an hour) |
+| `make datasheet RUN=DIR NAME="..."` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signoff/recolo.toml` whole and fails on its exit status, and prints `signoff/pending`.
@@ -104,11 +105,13 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signof
 | `benches/loop_gain.py` | Linear loop over ring tables: loop gain spread, bandwidth, phase margin, band-step settling, filter derivation |
 | `benches/ring_tuning.py`, `benches/ring_tables.py` | Band search, tuning measurement and tables of the ring with its loads |
 | `benches/plot_tuning.py` | Draws the tuning curves |
+| `benches/datasheet.py` | Fills the generated tables of `doc/datasheet.md` and draws `doc/duty_transfer.png` from a `signoff` output folder |
 | `benches/measure.py` | Edge, phase-error, lock, duty, power and correction measurements |
 | `benches/sim.py` | Deck assembly, seeded mismatch and ngspice runs |
 | `benches/behavioural/` | Behavioural stand-ins, used to close the loop first and as the fitted oscillator of the settling run |
 | `rtl/` | The logic |
 | `model/` | The real-number model, its parameter reader and fit, and `noise_budget.py` |
+| `doc/datasheet.md` | The datasheet for the PHY integrator: pins, registers, operation, electrical characteristics and what is pending |
 | `doc/bring_up.md` | The loop closed on stand-ins, then one block at a time on transistors |
 | `doc/loop_gain.md` | The loop gain over the measured tuning curves, and the ring change that holds it |
 | `signoff/` | The locked limits, the configuration and the pending list |
