@@ -81,6 +81,17 @@ def test_duty_rows_take_both_ends_and_a_tt_span(table):
     assert high[7] == "+0.79 at ss, 35% in, 4.0 GHz"
 
 
+@pytest.mark.parametrize("spec, worst", [({"name": "a", "max": 4.0}, 3.5), ({"name": "a", "min": 6.0}, 6.2)])
+def test_worst_is_found_in_either_order(spec, worst):
+    corners, _ = limits()
+    points = [datasheet.Point("tt", {}, None, 3.5 if "max" in spec else 6.2),
+              datasheet.Point("ss", {}, None, 2.0 if "max" in spec else 9.0)]
+    for order in (points, points[::-1]):
+        summary = datasheet.summarise(spec, order, corners)
+        assert summary["worst"].value == worst and summary["worst"].corner == "tt"
+        assert summary["margin"] == pytest.approx(0.5 if "max" in spec else 0.2)
+
+
 def test_missing_rows_print_no_value(table):
     cells = row(table, "phase_error")
     assert cells[2:5] == ["no value"] * 3 and cells[7] == ""
