@@ -38,7 +38,7 @@ PUMP_CELLS = ["refbuf", "pfd", "pump", "bias", "INVx2_ASAP7_75t_R"]
 KICK_CHARGE = 1e-15  # 2 fC on the 90 nm stages moved a halved kick's shift per coulomb by 10%
 KICKS_PER_STAGE = 8
 TAIL_PHASES = (0.25, 0.75)
-HALVED = (("n1", 0.0), ("n1", 0.25))
+HALVED = (("n1", 0.0), ("n1", 0.25), ("n1", 0.5), ("n1", 0.75))
 
 # A kick leaves charge on the tail node, whose return went on adding lag for about ten
 # cycles at ss, each cycle's about 0.7 of the last, and a five-cycle window gave the halved
@@ -180,7 +180,7 @@ def kick_schedule(period, first=FIRST_KICK, charge=KICK_CHARGE, per_stage=KICKS_
     The stage kicks step their phase by a third of a slot each time, so the three
     stages interleave. The tail follows, then a halved kick between two full ones at
     the same phase for each entry of HALVED, which tests that the shift is linear in the
-    charge. Two entries a quarter cycle apart put one near a peak of the sensitivity
+    charge. Four entries a quarter cycle apart put one near a peak of the sensitivity
     wherever the ring's phase lies.
     """
     plan = []
