@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no layout exists) and, unless named otherwise, from one run: the CI run of commit bcc3740 on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It took 113 minutes of wall time on 8 cores, and its verdict was SIGNOFF OPEN (exit 0: every check that failed was on that commit's pending list). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise. Rows not met, or not measured, are in `signoff/pending` with their reasons.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out) and, unless named otherwise, from one run: the CI run of commit bcc3740 on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It took 113 minutes of wall time on 8 cores, and its verdict was SIGNOFF OPEN (exit 0: every check that failed was on that commit's pending list). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise. Rows not met, or not measured, are in `signoff/pending` with their reasons.
 
 In that run the model bench stopped at ff in its noise budget (the pump noise deck found no operating point), after printing every other model figure. The deck was mended after the run (commit 22f3aac), and `signoff sim signoff/recolo.toml model --corner ff` on that commit then met every model row at ff (CPU 26.0 minutes); the ff model column gives that run's figures. CI has not been rerun since that commit.
 
@@ -77,9 +77,11 @@ A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.p
 
 In the CI run named under Results, the loop bench took 26.6, 26.0 and 27.1 CPU minutes at tt, ss and ff, the model bench 24.7, 29.0 and 23.5 (ff stopped in its noise budget), the ring bench 3.6 to 7.3 minutes a point, the corrector bench 2.5 to 6.7 minutes a point, and the logic bench 0.6 minutes, with all eight cores busy. The CI run took 113 minutes of wall time on 8 cores, over the 60-minute aim and near the 120-minute limit: 59.2 minutes for the benches at every corner and 52.5 for the three faults, each of which reruns its row at every corner. The model bench, now the longest, starts last because the benches start in the configuration's order, and the filter fault reruns it at every corner; both are on the pending list (ci_time, model_bench_cost).
 
+The logic's flow rows come from the routed logic, in `signoff sim signoff/recolo.toml flow` on commit 9309524 rather than the CI run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
+
 ## Using the project
 
-You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command installed on the design machine. `signoff` runs the project's benches at every corner and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys, OpenROAD and KLayout for the logic flow, and `signoff`, the sign-off command installed on the design machine. `signoff` runs the project's benches at every corner and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -100,6 +102,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signof
 | `benches/corrector.py` | Corrector bench: four seeds from presets on both sides of balance, duty, common mode, settling, standby current, wake from leaked nodes |
 | `benches/model.py` | Model bench: block measurements at the corner, the fitted parameter file, the model rows and the jitter estimate |
 | `benches/logic.py` | Logic bench: the self-checking testbench `tb/logic_tb.sv` around the model, and the reset test in Icarus |
+| `benches/flow.py` | Flow bench: the logic through the stock OpenROAD flow, route violations and the worst setup and hold slack of the slow and fast corners |
 | `benches/blocks.py` | Block characterisation that the loop and model benches both call: PFD and pump charge sweeps with seeds, divider and pump wake, ring tables, window trips |
 | `benches/loop_gain.py` | Linear loop over ring tables: loop gain spread, bandwidth, phase margin, band-step settling, filter derivation |
 | `benches/ring_tuning.py`, `benches/ring_tables.py` | Band search, tuning measurement and tables of the ring with its loads |
@@ -108,6 +111,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signof
 | `benches/sim.py` | Deck assembly, seeded mismatch and ngspice runs |
 | `benches/behavioural/` | Behavioural stand-ins, used to close the loop first and as the fitted oscillator of the settling run |
 | `rtl/` | The logic |
+| `flow/` | The logic's flow settings, constraints and run script, and the script that draws `doc/logic_layout.png` |
 | `model/` | The real-number model, its parameter reader and fit, and `noise_budget.py` |
 | `doc/bring_up.md` | The loop closed on stand-ins, then one block at a time on transistors |
 | `doc/loop_gain.md` | The loop gain over the measured tuning curves, and the ring change that holds it |
