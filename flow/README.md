@@ -61,7 +61,7 @@ The figures come from the routed logic, in `signoff sim signoff/recolo.toml flow
 | Hold slack | 0.0411 ns | 0.0139 ns | flow_hold, worst 0.0139 ns (at least 0) |
 | Route violations | 0 | | flow_violations (at most 0) |
 
-The worst setup path is in the fb counter at the slow corner. The design holds 187 flip-flops in 184 um² of cells, at 51% of a core on a 23.06 um square die. The bench took 4.7 minutes of wall time and 6.6 CPU minutes. Detailed routing took 2.5 minutes of that wall time and 4.1 of the CPU minutes.
+The worst setup path is in the fb counter at the slow corner. The design holds 187 flip-flops in 184 um² of cells, at 51% of a core on a 23.06 um square die. The bench took 4.7 minutes of wall time and 6.6 CPU minutes. Detailed routing took 2.5 minutes of that wall time and 4.1 of the CPU minutes. The same command on commit 11b25a4 gave the same figures in 7.5 minutes of wall time and 8.6 CPU minutes, on a machine that other jobs kept busy (load average 14 on 8 cores).
 
 ![Routed logic, M1 to M7](../doc/logic_layout.png)
 
