@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -884,13 +885,18 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     # kick the ring
     kicks, stop = kick_schedule(period)
     say(f"{corner}: {len(kicks)} kicks of {KICK_CHARGE * 1e15:g} fC in one {stop * 1e9:.1f} ns run")
-    sim.run(sim.deck("ring kicks", kick_deck(code, vctrl, kicks, stop, ports), RING_CELLS), folder, "kicks")
-    edges, waves, time = read_kicks(folder / "kicks.txt", vdd)
-    # the same deck with every kick at zero charge, whose edges the kicked run is read against
+    # run beside it the same deck with every kick at zero charge, in its own folder, whose
+    # edges the kicked run is read against
     still = [Kick(kick.node, kick.time, 0.0) for kick in kicks]
-    deck = kick_deck(code, vctrl, still, stop, ports, "unkicked.txt")
-    sim.run(sim.deck("ring unkicked", deck, RING_CELLS), folder, "unkicked")
-    reference, _, _ = read_kicks(folder / "unkicked.txt", vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(sim.run, sim.deck("ring kicks", kick_deck(code, vctrl, kicks, stop, ports), RING_CELLS),
+                            folder, "kicks"),
+                pool.submit(sim.run, sim.deck("ring unkicked", kick_deck(code, vctrl, still, stop, ports, "unkicked.txt"),
+                                              RING_CELLS), folder / "unkicked", "unkicked")]
+        for run in runs:
+            run.result()
+    edges, waves, time = read_kicks(folder / "kicks.txt", vdd)
+    reference, _, _ = read_kicks(folder / "unkicked" / "unkicked.txt", vdd)
     phases, advances, fitted, rms = sensitivities(edges, reference, kicks, period)
     if abs(fitted * F_OUT - 1) > 0.01:
         raise NoiseError(f"the kicked ring ran at {1 / fitted / 1e9:.4f} GHz, not {F_OUT / 1e9:.1f}")
