@@ -170,3 +170,17 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Model bench at ss (signoff sim, commit 5e34592): relock_ns 8000, the test's limit, in all four relocks, while lock and ramp passed | The model's corrector was fitted to a wake run whose eq pulse was 1 ns, where the logic holds dcc_eq for three reference cycles. At ss the duty came out of that pulse at 72% and had not settled 29 ns later, so the first-order fit gave final duties of 41.07 and 58.79% (misfit 5.5%), outside 50 +-2%, and the model never relocked | The wake run holds eq for 12 ns, as the logic does, and runs 30 ns after it, once more 30 ns longer when a fit misfits by over 2% or leaves the band. At ss the duties then settle to 51.14 and 48.63% within 29.1 ns of eq, and relock_ns is 736 (signoff sim, commit efbcda0) |
 | Model bench at ss (signoff sim, commits 5e34592 and efbcda0): the noise budget stopped because a halved 0.5 fC kick read 11.9% more shift per coulomb than the 1 fC kicks around it | Edge by edge against the unkicked run, the kicked ring's lag keeps growing by 50 to 100 fs a cycle between kicks: every kick leaves charge on the tail node, whose slow return moves the frequency by about 0.05% for longer than the five-cycle window, and a window then also carries the slow part of the kick before it | Open. The bench now leaves jitter_ps unmeasured when the budget's own checks fail and keeps its other rows; the budget names the slow part as left out. A measurement of the tail's slow response (its time constant and the phase that it adds), or windows long enough for it, is still to be built |
 | CI run of commit bcc3740: the model bench stopped at ff in the noise budget's pump deck, no operating point, so every model row at ff had no value in that run | 1 TOhm on each node had mended the deck once, and failed again with vctrl 9 uV away (0.330301 V against 0.330310 V): the floating replica node leaves the operating point marginal | 10 GOhm on each node (rshunt), which converged at ff, tt and ss and moved the tt output noise by 1e-5; `signoff sim signoff/recolo.toml model --corner ff` on commit 22f3aac then met every model row at ff, jitter 2.54 ps (estimate) |
+| Noise budget at ss, alone (`RECOLO_CORNER=ss python3 model/noise_budget.py`, commit 1db6b91 with twelve-cycle windows): a halved kick read 28.1% off the full kicks around it | The kicks were timed at the nominal 166.67 ps, and the ring ran at 166.01 ps, so each twelve-cycle window slipped 0.05 cycle; the triplet's kicks fell at phases 0.41, 0.46 and 0.51, where n1's shift per fC rose from 414 to 991 fs | A 4 ns probe run of the same deck gives the ring's own period, and the kicks are timed by it; the halved kicks then read within 1.8% at ss |
+| Noise budget at ff, alone, after that fix: no halved kick fell where the ring is sensitive, so linearity was untested | Both triplets (a quarter cycle apart) landed where n1's shift was about 300 fs, under half the largest stage shift | Four triplets a quarter cycle apart; ff then read within 1.1%, tt 1.3%, ss 1.8%, with jitter estimates of 2.49 ps (tt), 2.10 ps (ss) and 2.46 ps (ff) from those standalone runs on commit f0c4027 (estimates from simulated sensitivities and device noise) |
+| Noise budget's pump deck: the 10 GOhm shunt was a numerical mend | Without any shunt the deck fails its operating point at ff -40 C at vctrl 0.40, 0.45 and 0.50 vdd, and with the replica node held at vctrl it converges at all three and at tt and ss | The deck holds the replica node at vctrl and has no shunt; at tt the pump's output noise moved by under 1e-5 against the shunted deck |
+
+## Crossings
+
+The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. The first run was on commit 4ee047c, before the mends below.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Corrector bench at ss -40 C (slow cold crossing): the bench stopped because the standby current moved from 70.9 to 74.0 uA between its last two 5 ns windows | At slow cold the standby nodes settle more slowly than the 30 ns run | An unsettled standby run goes on from its end state, at most twice more; at slow cold the second run settled |
+| The same crossing after that mend: seed 2's amplifier sweep failed, "does not reach 0.345 V within 120 mV" | The sweep's output wiggled near the low rail (40 falling steps between 0.03 and 0.17 V), far from vcon, and the bench asked for a rising output over the whole sweep | Only a single rising crossing of vcon is asked for, interpolated between its two points; `signoff sim signoff/recolo.toml corrector --corner ss --at temp=-40 --at din=0.35 --at fin=6e9` on commit 73cd78c then met both duty rows (49.07 to 51.28%) |
+| Window trip points at ff 125 C and 0.665 V (fast hot low crossing): lo set at 200.88 mV, cleared at 199.88 mV and set again at 198.88 mV on three successive samples of the falling ramp, so the trip measurement stopped | The comparator decides inconsistently within about 1 mV of vlo there: vctrl 0.39 mV above vlo gave lo, and 0.61 mV below it did not. vlo itself does not move at the sampling edges, so it is not kickback on the ladder; a state-dependent load of the latch by the output holder is the likely cause, not yet shown | Open, in signoff/pending. The logic steps the band only after 16 successive samples, so a 2 mV band of chatter at a trip point moves the drift threshold by about 1% of the window |
+
