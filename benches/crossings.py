@@ -148,10 +148,15 @@ def read_rows(path):
     return found
 
 
-def row_lines(specs, rows, words, command):
-    """Table lines for the rows of a bench run, and the misses."""
+def row_lines(specs, rows, words, command, bench=None):
+    """Table lines for the rows of a bench run, and the misses; a row of the bench that the
+    run left without any value gets a line of its own."""
     by_name = {spec["name"]: spec for spec in specs}
     lines, misses = [], []
+    named = {row for row, _, _ in rows}
+    for spec in specs:
+        if bench and spec["figure"].split(".")[0] == bench and spec["name"] not in named:
+            rows = [*rows, (spec["name"], "every point", None)]
     for row, where, value in rows:
         spec = by_name.get(row)
         if spec is None:
@@ -188,7 +193,7 @@ def main(arguments):
     lines = ["| Block | Crossing | Figure | Value | Limit | Verdict | Command |", "|---|---|---|---|---|---|---|"]
     misses = []
     for words, corner, (rows, command) in benches:
-        found, missed = row_lines(specs, rows, f"{words} ({corner})", command)
+        found, missed = row_lines(specs, rows, f"{words} ({corner})", command, command.split()[3])
         lines += found
         misses += missed
     for name, corner, settings, words in CROSSINGS:

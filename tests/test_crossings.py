@@ -70,3 +70,11 @@ def test_row_lines_judge_both_sides():
     assert len(misses) == 2
     with pytest.raises(CrossingError):
         crossings.row_lines(specs, [("nosuch", "ss", 1.0)], "slow cold", "cmd")
+
+
+def test_rows_left_without_value_are_misses():
+    specs = [{"name": "duty_low", "figure": "corrector.duty_min_pct", "min": 48},
+             {"name": "range_low", "figure": "ring.f_low_ghz", "max": 4.0}]
+    lines, misses = crossings.row_lines(specs, [], "slow cold", "signoff sim x corrector", "corrector")
+    assert len(lines) == 1 and "duty_low" in lines[0] and "no value" in lines[0]
+    assert misses == ["duty_low at slow cold (every point): no value"]
