@@ -85,9 +85,11 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, OpenRO
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges, and draws `doc/lock_tt.png`. Until the spur measurement exists, `signoff sim` reports the stretch row reference_spur as not measured and the command ends with a non-zero status, after lock_typical, lock_corners, phase_error, power and model_agreement have been printed |
+| `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges (lock_typical, lock_corners, phase_error, power, model_agreement and the stretch row reference_spur), and draws `doc/lock_tt.png` |
 | `make test` | Installs the Python packages and runs the tests of the measurement code |
 | `make whole` | The whole transistor loop at tt (about an hour) |
+| `make wires` | Every transistor row at tt, ss and ff with every local net's wire load at 0.15 and at 0.30 fF, written to `doc/wire_loads.md` (outside CI, about two hours on 8 cores) |
+| `make crossings` | Each block's shortest bench at slow process and -40 °C, fast process at 125 °C and 0.665 V, and slow and fast transistors with R and C at ×0.8 and ×1.2, written to `doc/crossings.md` (outside CI) |
 | `make datasheet RUN=DIR NAME="..."` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
 
