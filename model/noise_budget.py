@@ -32,6 +32,11 @@ REFERENCE_FLOOR_DBC = -150.0
 STAGES = ("n1", "n2", "n3")
 TAIL = "tail"
 HELD = STAGES + (TAIL,)
+
+# The output buffer's nodes are frozen too, with no sense. Left free, at a bias point
+# where n3 sat at the first inverter's threshold, buf and out had no DC load and the
+# second inverter's noise reached n3 at 1e12 times a stage device's (ss, model bench).
+FROZEN = {"buf": "xring.buf", "out": "out"}
 RING_CELLS = ["ring", "prescaler", "counter", "dcc_input", "INVx2_ASAP7_75t_R"]
 PUMP_CELLS = ["refbuf", "pfd", "pump", "bias", "INVx2_ASAP7_75t_R"]
 
@@ -371,7 +376,7 @@ def kick_deck(code, vctrl, kicks, stop, ports, output="kicks.txt"):
         if mine:
             lines.append(kick_source(f"kick_{node}", f"xring.{node}", mine))
 
-    probes = "v(out) " + " ".join(f"v(xring.{node})" for node in HELD)
+    probes = "v(out) v(xring.buf) " + " ".join(f"v(xring.{node})" for node in HELD)
     lines += [f".save {probes}",
               f".tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -382,14 +387,16 @@ def kick_deck(code, vctrl, kicks, stop, ports, output="kicks.txt"):
 def read_kicks(path, vdd):
     """Output edges and the held nodes' waveforms of the kick run."""
     data = sim.read_wrdata(path)
-    wanted = ["time", "v(out)"] + [f"v(xring.{node})" for node in HELD]
+    wanted = ["time"] + [f"v({net})" for net in FROZEN.values()] + [f"v(xring.{node})" for node in HELD]
     missing = [name for name in wanted if name not in data]
     if missing:
         raise NoiseError(f"{path}: no {', '.join(missing)}")
     time = data["time"]
     edges = {"rise": measure.crossings(time, data["v(out)"], vdd / 2, rising=True),
              "fall": measure.crossings(time, data["v(out)"], vdd / 2, rising=False)}
-    return edges, {node: data[f"v(xring.{node})"] for node in HELD}, time
+    waves = {node: data[f"v(xring.{node})"] for node in HELD}
+    waves.update({name: data[f"v({net})"] for name, net in FROZEN.items()})
+    return edges, waves, time
 
 
 def bias_points(time, waves, rise, period, before, count=BIAS_POINTS):
@@ -417,9 +424,11 @@ def ring_noise_deck(code, vctrl, levels, ports):
         lines += [f"Vhold_{node} hold_{node} 0 {levels[node][0]:.6f}",
                   f"Vsense_{node} hold_{node} xring.{node} 0",
                   f"Hsense_{node} sense_{node} 0 Vsense_{node} 1"]
+    lines += [f"Vfreeze_{name} {net} 0 {levels[name][0]:.6f}" for name, net in FROZEN.items()]
     lines += [".control", "set filetype=ascii"]
     for point in range(len(levels[HELD[0]])):
         lines += [f"alter Vhold_{node} dc = {levels[node][point]:.6f}" for node in HELD]
+        lines += [f"alter Vfreeze_{name} dc = {levels[name][point]:.6f}" for name in FROZEN]
         for node in HELD:
             lines += [f"noise v(sense_{node}) Vctrl dec 1 {SWEEP_START:.6g} {F_OUT:.6g} 1",
                       "setplot noise1", f"write noise_{point}_{node}.raw", "destroy all"]
