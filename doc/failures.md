@@ -172,6 +172,7 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | CI run of commit bcc3740: the model bench stopped at ff in the noise budget's pump deck, no operating point, so every model row at ff had no value in that run | 1 TOhm on each node had mended the deck once, and failed again with vctrl 9 uV away (0.330301 V against 0.330310 V): the floating replica node leaves the operating point marginal | 10 GOhm on each node (rshunt), which converged at ff, tt and ss and moved the tt output noise by 1e-5; `signoff sim signoff/recolo.toml model --corner ff` on commit 22f3aac then met every model row at ff, jitter 2.54 ps (estimate) |
 | Noise budget at ss, alone (`RECOLO_CORNER=ss python3 model/noise_budget.py`, commit 1db6b91 with twelve-cycle windows): a halved kick read 28.1% off the full kicks around it | The kicks were timed at the nominal 166.67 ps, and the ring ran at 166.01 ps, so each twelve-cycle window slipped 0.05 cycle; the triplet's kicks fell at phases 0.41, 0.46 and 0.51, where n1's shift per fC rose from 414 to 991 fs | A 4 ns probe run of the same deck gives the ring's own period, and the kicks are timed by it; the halved kicks then read within 1.8% at ss |
 | Noise budget at ff, alone, after that fix: no halved kick fell where the ring is sensitive, so linearity was untested | Both triplets (a quarter cycle apart) landed where n1's shift was about 300 fs, under half the largest stage shift | Four triplets a quarter cycle apart; ff then read within 1.1%, tt 1.3%, ss 1.8%, with jitter estimates of 2.49 ps (tt), 2.10 ps (ss) and 2.46 ps (ff) from those standalone runs on commit f0c4027 (estimates from simulated sensitivities and device noise) |
+| Model bench at ss (signoff sim on commit ad3559a, where the kicks read within 0.6%): jitter_ps = 203348, all of it ring thermal noise, free-running +18.5 dBc/Hz at 1 MHz | At one of the twelve bias points n3 sat at the output buffer's first threshold; buf and out had no DC load in the frozen deck, and the second inverter's (nb2n) noise reached n3 at 1.2e-10 against about 1e-22 for a stage device | buf and out are frozen at their levels like the held nodes, with no sense, so the buffer, which the budget leaves out, stays out; the same bias point then gave 2.54 ps (`noise_budget.budget` at code 58, 0.2988 V) |
 | Noise budget's pump deck: the 10 GOhm shunt was a numerical mend | Without any shunt the deck fails its operating point at ff -40 C at vctrl 0.40, 0.45 and 0.50 vdd, and with the replica node held at vctrl it converges at all three and at tt and ss | The deck holds the replica node at vctrl and has no shunt; at tt the pump's output noise moved by under 1e-5 against the shunted deck |
 
 ## Crossings
