@@ -189,7 +189,7 @@ The lock transient shows the settling run's phase error and vctrl at tt. It was 
 
 ![Phase error and vctrl against time, settling run at tt](lock_tt.png)
 
-The phase noise by source at 6.0 GHz and tt was drawn by `model/noise_budget.py` in commit 563439f, on the ring before its linear tail and with the noise budget of that time. It is an estimate from .noise at bias points of the cycle and kicked sensitivities on the schematic, not a noise simulation. The present jitter estimate is the jitter row above.
+The phase noise by source at 6.0 GHz and tt was drawn by `RECOLO_CORNER=tt python3 model/noise_budget.py` on commit 371c8c9, on the ring as built, where the budget found its own band and vctrl (code 51, 0.3133 V) and gave 2.49 ps. It is an estimate from .noise at bias points of the cycle and kicked sensitivities on the schematic, not a noise simulation. The jitter row above comes from the model bench, at the band and vctrl of its fitted ring table.
 
 ![Estimated phase noise by source at tt](phase_noise_tt.png)
 
