@@ -185,7 +185,7 @@ The tuning curves of every band code at the window's narrowest trip points under
 
 ![Ring tuning curves at tt](ring_tuning_tt.png)
 
-The lock transient shows the settling run's phase error and vctrl at tt. It was drawn by a `make lock` run committed in 1aab2b2, on the ring before its linear tail (commit 07a3529), so it shows the shape of the transient and not the present figures. The settling run is on schematic blocks with the fitted behavioural oscillator.
+The lock transient shows the settling run's phase error and vctrl at tt, from a 200 ps phase step. It was drawn by `make lock` (`signoff sim signoff/recolo.toml loop --corner tt` with RECOLO_PLOT set) on commit 371c8c9, on the ring as built, which gave a static phase error of 2.87 ps, 1.07 mW and a reference spur of -55.6 dBc. The settling run is on schematic blocks with the fitted behavioural oscillator.
 
 ![Phase error and vctrl against time, settling run at tt](lock_tt.png)
 
