@@ -63,7 +63,7 @@ The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff �
 
 The whole transistor loop, every block on transistors for all 456 ns, was run once at tt with `make whole` (commit 9b2e6bb, before the PFD's holders and on the ring before the change of `doc/loop_gain.md`): it locked with a static phase error of 2.35 ps, a step of 199.9 ps, 1.19 mW, duties of 49.87% and 49.92% and a common mode of 342 mV, and took 59.3 minutes.
 
-The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl (drawn by an earlier `make lock` run, on the ring before the change).
+The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl (drawn by `make lock` on commit 371c8c9, on the ring as built).
 
 ![Phase error and vctrl against time, settling run at tt](doc/lock_tt.png)
 
