@@ -891,9 +891,24 @@ WINDOW_CELLS = ["refbuf", "bias", "window", "pump"]
 WINDOW_PROBES = ["ref_buf", "vctrl", "hi", "lo", "vlo", "vhi", "vmid"]
 
 
+# At ff -40 C with the wire loads doubled the run stopped with "timestep too small" in the
+# reference's kit inverter at 5 ps steps, so a run that stops is taken again once at 2 ps.
+WINDOW_STEPS = ("5p", "2p")
+
+
 def window_trips(folder, temp=None):
     """Trip points of the window, as the vctrl that sets hi and lo at the falling reference edge,
     and the ladder's vlo, vmid and vhi, in V."""
+    for step in WINDOW_STEPS:
+        try:
+            return _window_trips(folder, temp, step)
+        except sim.SimulationError as error:
+            if step == WINDOW_STEPS[-1]:
+                raise
+            say(f"window: the run stopped ({error}), taken again at {WINDOW_STEPS[-1]} steps")
+
+
+def _window_trips(folder, temp, step):
     vdd = sim.corner_value("vdd")
     cells = sim.netlist(WINDOW_CELLS + KIT)
     ladder = ladder_point(folder, temp)
@@ -942,7 +957,7 @@ Cw_en en 0 {{cwire}}
 Cw_preset preset 0 {{cwire}}
 
 .options method=trap rshunt=1e12
-.tran 1p {stop:.3f}n 0 5p uic
+.tran 1p {stop:.3f}n 0 {step} uic
 .control
 run
 {_wrdata("window_trips", WINDOW_PROBES)}
