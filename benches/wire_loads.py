@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import re
 import subprocess
 import sys
 import time
@@ -27,51 +28,76 @@ def say(text):
     print(f"wires: {text}", file=sys.stderr, flush=True)
 
 
-def parse_where(where):
-    """(corner, cwire, the other settings as text) from a values.csv 'where' field."""
-    tokens = where.split()
-    if not tokens or "=" in tokens[0]:
-        raise WireError(f"no corner in '{where}'")
-    settings, cwire = [], None
-    for token in tokens[1:]:
-        key, equals, value = token.partition("=")
-        if not equals or not key or not value:
-            raise WireError(f"unparsed setting '{token}' in '{where}'")
-        if key == "cwire":
-            try:
-                cwire = float(value)
-            except ValueError:
-                raise WireError(f"cwire '{value}' is not a number in '{where}'") from None
-        else:
-            settings.append(token)
-    if cwire is None:
-        raise WireError(f"no cwire in '{where}'")
-    return tokens[0], cwire, " ".join(settings)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def read_values(path):
-    """{(row, corner, settings): {cwire: value or None}} from signoff's values.csv."""
-    path = Path(path)
-    if not path.exists():
-        raise WireError(f"no {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
-        raise WireError(f"{path} does not start with signoff's header")
-    found = {}
-    for line in lines[1:]:
-        fields = line.split(",")
-        if len(fields) < 3:
-            raise WireError(f"unparsed line '{line}' in {path}")
-        row, where, value = fields[:3]
-        corner, cwire, settings = parse_where(where)
+def parse_folder(name):
+    """(corner, cwire, {setting: value}) from a run folder's name, as signoff names it
+    (tt_cwire_1.5e-16_temp_-40)."""
+    tokens = name.split("_")
+    if len(tokens) < 3 or len(tokens) % 2 == 0:
+        raise WireError(f"unparsed run folder '{name}'")
+    settings = {}
+    for key, value in zip(tokens[1::2], tokens[2::2]):
         try:
-            number = float(value) if value.strip() else None
+            settings[key] = float(value)
         except ValueError:
-            raise WireError(f"value '{value}' is not a number in '{line}'") from None
-        found.setdefault((row, corner, settings), {})[cwire] = number
-    if not found:
-        raise WireError(f"{path} holds no values")
+            raise WireError(f"setting {key} = '{value}' is not a number in '{name}'") from None
+    if "cwire" not in settings:
+        raise WireError(f"no cwire in '{name}'")
+    return tokens[0], settings.pop("cwire"), settings
+
+
+def read_runs(folders, benches=BENCHES):
+    """{bench: [(corner, cwire, settings, {figure: value})]} from the run folders of signoff sim
+    outputs; a bench in a later output replaces the same bench of an earlier one."""
+    found = {}
+    for folder in folders:
+        spec = Path(folder) / "spec"
+        if not spec.is_dir():
+            raise WireError(f"no {spec}")
+        for bench in benches:
+            if not (spec / bench).is_dir():
+                continue
+            runs = []
+            for run in sorted((spec / bench).iterdir()):
+                log = run / "command.log"
+                if not log.exists():
+                    raise WireError(f"no {log}")
+                figures = {}
+                for key, value in FIGURE.findall(log.read_text(errors="replace")):
+                    try:
+                        figures[key] = float(value)
+                    except ValueError:
+                        continue
+                runs.append((*parse_folder(run.name), figures))
+            found[bench] = runs
+    missing = [bench for bench in benches if bench not in found]
+    if missing:
+        raise WireError(f"no runs of {', '.join(missing)}")
     return found
+
+
+def settings_text(settings):
+    return " ".join(f"{key}={value:g}" for key, value in sorted(settings.items()))
+
+
+def values_for(specs, runs, corners=CORNERS):
+    """{(row, corner, settings): {cwire: value or None}} for each row at its own points."""
+    values = {}
+    for spec in specs:
+        bench, figure = spec["figure"].split(".", 1)
+        for corner, cwire, settings, figures in runs.get(bench, []):
+            if corner not in spec.get("corners", corners):
+                continue
+            at = spec.get("at", {})
+            if any(key not in settings or not any(abs(settings[key] - float(choice)) <= 1e-9 * max(1.0, abs(choice))
+                                                  for choice in (at[key] if isinstance(at[key], list) else [at[key]]))
+                   for key in at):
+                continue
+            key = (spec["name"], corner, settings_text(settings))
+            values.setdefault(key, {})[cwire] = figures.get(figure)
+    return values
 
 
 def rows(limits_text, benches=BENCHES):
@@ -150,7 +176,7 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def write(path, command, revision, minutes, lines, misses):
+def write(path, command, minutes, lines, misses):
     text = [
         "# Doubled wire loads",
         "",
@@ -162,8 +188,7 @@ def write(path, command, revision, minutes, lines, misses):
         "figures, fitted at each load). The margin is the distance inside the limit in the row's "
         "unit, negative when the row fails, and the move is the doubled margin less the nominal one.",
         "",
-        f"Run: `{command}` on commit {revision}, {datetime.date.today().isoformat()}, "
-        f"{minutes:.0f} minutes of wall time.",
+        f"Run: {command}, {datetime.date.today().isoformat()}, {minutes:.0f} minutes of wall time for the first.",
         "",
         *lines,
         ""]
@@ -182,22 +207,33 @@ def main(arguments):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--doc", default=str(ROOT / "doc/wire_loads.md"))
     parser.add_argument("--read", action="store_true", help="only read an earlier run in --out")
+    parser.add_argument("--rerun", nargs=2, action="append", default=[], metavar=("FOLDER", "COMMAND"),
+                        help="a later signoff sim output whose benches replace the main run's, and its command")
     args = parser.parse_args(arguments)
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS),
                "--at", f"cwire={NOMINAL:g},{DOUBLED:g}", "--out", args.out, "-j", str(args.jobs)]
     spent = Path(args.out) / "wall_minutes.txt"
+    revision = Path(args.out) / "commit.txt"
     if not args.read:
         say(" ".join(command))
+        revision.parent.mkdir(parents=True, exist_ok=True)
+        revision.write_text(commit() + "\n")
         started = time.monotonic()
         result = subprocess.run(command, cwd=ROOT)
         say(f"signoff sim exited with {result.returncode}")
         spent.write_text(f"{(time.monotonic() - started) / 60:.2f}\n")
-    if not spent.exists():
-        raise WireError(f"no {spent}: the run did not finish")
+    for path in (spent, revision):
+        if not path.exists():
+            raise WireError(f"no {path}: the run did not finish")
     minutes = float(spent.read_text())
-    values = read_values(Path(args.out) / "spec/values.csv")
-    lines, misses = table(rows(LIMITS.read_text()), values)
-    write(args.doc, " ".join(command[:-4]), commit(), minutes, lines, misses)
+    runs = read_runs([args.out] + [folder for folder, _ in args.rerun])
+    specs = rows(LIMITS.read_text())
+    lines, misses = table(specs, values_for(specs, runs))
+    shown = f"`{' '.join(command[:-4])}` on commit {revision.read_text().strip()}"
+    for folder, rerun in args.rerun:
+        benches = [bench for bench in BENCHES if (Path(folder) / "spec" / bench).is_dir()]
+        shown += f", and for the {', '.join(benches)} rows {rerun}"
+    write(args.doc, shown, minutes, lines, misses)
     say(f"wrote {args.doc}: {len(misses)} rows fail or have no value, {minutes:.1f} minutes")
     return 0
 

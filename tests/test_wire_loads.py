@@ -11,17 +11,25 @@ name = "range_low"
 figure = "ring.f_low_ghz"
 max = 4.0
 unit = "GHz"
+at = {temp = [-40, 25, 125]}
 
 [[spec]]
 name = "range_high"
 figure = "ring.f_high_ghz"
 min = 6.0
 unit = "GHz"
+at = {temp = [-40, 25, 125]}
 
 [[spec]]
 name = "duty_low"
 figure = "corrector.duty_min_pct"
 min = 48
+at = {fin = [4.0e9, 6.0e9], din = [0.35, 0.50, 0.65]}
+
+[[spec]]
+name = "jitter"
+figure = "model.jitter_ps"
+max = 4
 
 [[spec]]
 name = "logic_failures"
@@ -30,16 +38,19 @@ max = 0
 """
 
 CASES = Path(__file__).parent / "cases"
+BENCHES = ("ring", "corrector", "model")
 
 
-def test_where_is_split():
-    assert wire_loads.parse_where("ff cwire=3e-16 din=0.35 fin=4e9") == ("ff", 3e-16, "din=0.35 fin=4e9")
+def test_folder_names_are_split():
+    assert wire_loads.parse_folder("ff_cwire_3e-16_din_0.35_fin_4000000000.0") == (
+        "ff", 3e-16, {"din": 0.35, "fin": 4e9})
+    assert wire_loads.parse_folder("tt_cwire_1.5e-16") == ("tt", 1.5e-16, {})
 
 
-@pytest.mark.parametrize("where", ["", "cwire=3e-16", "tt temp=-40", "tt cwire=3e-16 temp", "tt cwire=big"])
-def test_garbled_where_raises(where):
+@pytest.mark.parametrize("name", ["tt", "tt_cwire", "tt_temp_-40", "tt_cwire_big", "tt_cwire_3e-16_temp"])
+def test_garbled_folder_names_raise(name):
     with pytest.raises(WireError):
-        wire_loads.parse_where(where)
+        wire_loads.parse_folder(name)
 
 
 def test_margins_on_both_sides():
@@ -53,32 +64,38 @@ def test_margins_on_both_sides():
 
 
 def test_table_from_case():
-    values = wire_loads.read_values(CASES / "wires_values.csv")
-    specs = wire_loads.rows(LIMITS)
-    assert [spec["name"] for spec in specs] == ["range_low", "range_high", "duty_low"]
-    lines, misses = wire_loads.table(specs, values)
+    specs = wire_loads.rows(LIMITS, BENCHES)
+    assert [spec["name"] for spec in specs] == ["range_low", "range_high", "duty_low", "jitter"]
+    runs = wire_loads.read_runs([CASES / "wires_run"], BENCHES)
+    lines, misses = wire_loads.table(specs, wire_loads.values_for(specs, runs))
     text = "\n".join(lines)
 
     # range_low at tt moves from 0.4 to 0.3 inside 4 GHz, and fails doubled at ss
-    assert "| range_low | tt | temp=-40.0 |" in text and "| -0.1 | met at both |" in text
-    assert ("range_low", "ss temp=125.0", "fails doubled") in misses
+    assert "| range_low | tt | temp=-40 |" in text and "| -0.1 | met at both |" in text
+    assert ("range_low", "ss temp=125", "fails doubled") in misses
 
-    # range_high loses 0.2 of its 0.5 margin, and a doubled run with no value is a miss
+    # range_high loses 0.2 of its 0.5 margin
     assert "| 0.5 | 0.3 | -0.2 | met at both |" in text
-    assert ("duty_low", "ff din=0.35 fin=4000000000.0", "no value") in misses
+
+    # a doubled run that printed no figure has no value, and din 0.25 is not a point of the row
+    assert ("duty_low", "ff din=0.35 fin=4e+09", "no value") in misses
+    assert "din=0.25" not in text
+    assert "| jitter | tt |  | at most 4  | 2.5 | 2.6 |" in text
     assert len(misses) == 2
 
 
-def test_missing_or_garbled_values_raise(tmp_path):
+def test_a_rerun_replaces_its_bench():
+    specs = wire_loads.rows(LIMITS, BENCHES)
+    runs = wire_loads.read_runs([CASES / "wires_run", CASES / "wires_rerun"], BENCHES)
+    lines, misses = wire_loads.table(specs, wire_loads.values_for(specs, runs))
+    assert "| jitter | tt |  | at most 4  | 2.4 | 3.9 |" in "\n".join(lines)
+
+
+def test_missing_runs_raise(tmp_path):
     with pytest.raises(WireError):
-        wire_loads.read_values(tmp_path / "none.csv")
-    bad = tmp_path / "values.csv"
-    bad.write_text("row,where,value\nrange_low,tt cwire=3e-16,many\n")
+        wire_loads.read_runs([tmp_path], BENCHES)
+    (tmp_path / "spec/ring/tt_cwire_3e-16").mkdir(parents=True)
     with pytest.raises(WireError):
-        wire_loads.read_values(bad)
-    bad.write_text("name,value\n")
+        wire_loads.read_runs([tmp_path], ("ring",))
     with pytest.raises(WireError):
-        wire_loads.read_values(bad)
-    bad.write_text("row,where,value\n")
-    with pytest.raises(WireError):
-        wire_loads.read_values(bad)
+        wire_loads.read_runs([CASES / "wires_run"], ("ring", "loop"))
