@@ -5,6 +5,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,8 +64,11 @@ def measure_ring(folder, vdd, window):
     runs = {}
     runs[25.0], floors = blocks.ring_runs(folder / "ring_25", codes, volts, temp=25.0)
     floors = [END_FLOOR * floor for floor in floors]
-    for temp in END_TEMPS:
-        runs[temp] = blocks.ring_runs(folder / f"ring_{temp:g}", codes, volts, temp=temp, floors=floors)[0]
+    with ThreadPoolExecutor(max_workers=len(END_TEMPS)) as pool:
+        ends = {temp: pool.submit(blocks.ring_runs, folder / f"ring_{temp:g}", codes, volts, temp=temp, floors=floors)
+                for temp in END_TEMPS}
+        for temp, run in ends.items():
+            runs[temp] = run.result()[0]
     table, residuals = model_fit.ring_table(volts, runs)
     return volts, table, residuals
 
@@ -157,23 +161,26 @@ def main(arguments):
         print(f"model: ring table fitted from {len(model_fit.FIT_CODES)} codes at -40, 25 and 125 C, "
               f"checked at codes the fit did not use")
 
-        # sweep the PFD and pump at both temperature ends
+        # Sweep the PFD and pump at both temperature ends, release the dividers in every
+        # mode, wake the corrector and estimate the noise at the 6.0 GHz band, side by side,
+        # each in its own folder, since the bench is the last to start in a sign-off run.
         print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "
               f"{sigma * 1e3:.0f} mV on every device")
-        pump = {end: blocks.pump_modes(folder / f"pump_{end:g}", temp=end,
-                                       modes=(16, 20) if end == MODES_TEMP else ()) for end in END_TEMPS}
+        hold = band_at(table, volts, temp, vdd, window)
+        with ThreadPoolExecutor(max_workers=len(END_TEMPS) + 3) as pool:
+            pumps = {end: pool.submit(blocks.pump_modes, folder / f"pump_{end:g}", temp=end,
+                                      modes=(16, 20) if end == MODES_TEMP else ()) for end in END_TEMPS}
+            dividing = pool.submit(blocks.divider_wake, folder / "divider", later=1)
+            waking = pool.submit(blocks.corrector_wake, folder / "corrector", hold.code, hold.vctrl)
+            noise = pool.submit(noise_budget.budget, folder / "noise", hold.code, hold.vctrl, hold.kvco)
+            pump = {end: run.result() for end, run in pumps.items()}
+            divider = dividing.result()
+            wake = waking.result()
         model_fit.scale_modes(pump, MODES_TEMP)
         fitted_pump = model_fit.pump_fit(pump)
-
-        # release the dividers in every mode
-        divider = blocks.divider_wake(folder / "divider", later=1)
         for n, result in divider.items():
             if any(count != n for count in result["later"]):
                 raise BenchError(f"the divider counted {result['later']} ring cycles at N = {n}")
-
-        # wake the corrector at the 6.0 GHz band
-        hold = band_at(table, volts, temp, vdd, window)
-        wake = blocks.corrector_wake(folder / "corrector", hold.code, hold.vctrl)
         corrector = corrector_fit(wake)
 
         # write the fitted parameter file
@@ -248,14 +255,15 @@ def main(arguments):
         # of whose runs stops, prints no jitter, so the jitter row is not measured, and the
         # other rows stand.
         try:
-            budget = noise_budget.budget(folder / "noise", hold.code, hold.vctrl, hold.kvco)
+            budget = noise.result()
         except (noise_budget.NoiseError, sim.SimulationError, measure.MeasurementError) as error:
             print(f"model: jitter_ps not measured: {type(error).__name__}: {error}")
         else:
             print(f"model: jitter_ps is an estimate from simulated sensitivities and device noise, not a noise "
                   f"simulation; reference floor assumed at {noise_budget.REFERENCE_FLOOR_DBC:g} dBc/Hz")
             print(f"noise: {noise_budget.LEFT_OUT}")
-            figures.update(budget.figures)
+            # the budget's own CPU minutes would count the runs beside it too
+            figures.update({name: value for name, value in budget.figures.items() if name != "noise_cpu_min"})
             figures.update({f"jitter_{name}_share_pct": value
                             for name, value in noise_shares(budget.figures).items()})
     except (BenchError, blocks.BlockError, model_fit.FitError, model_run.ModelError, sim.SimulationError,
