@@ -18,32 +18,30 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out) and, unless named otherwise, from one run: the CI run of commit bcc3740 on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It took 113 minutes of wall time on 8 cores, and its verdict was SIGNOFF OPEN (exit 0: every check that failed was on that commit's pending list). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise. Rows not met, or not measured, are in `signoff/pending` with their reasons.
-
-In that run the model bench stopped at ff in its noise budget (the pump noise deck found no operating point), after printing every other model figure. The deck was mended after the run (commit 22f3aac), and `signoff sim signoff/recolo.toml model --corner ff` on that commit then met every model row at ff (CPU 26.0 minutes); the ff model column gives that run's figures. CI has not been rerun since that commit.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: RUNNAME on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. RUNTIME Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop: settling run and ten-cycle transistor run |
 | phase_error (static, worst seed on the PFD and pump) | 2.87 ps | 3.07 ps | 2.84 ps | 30 ps | loop, settling run |
-| power at 6.0 GHz, corrector included | 1.07 mW | 0.83 mW | 1.48 mW | 24 mW at tt | loop, ten-cycle transistor run |
+| power at 6.0 GHz, corrector included | 1.07 mW | | | 24 mW at tt | loop, ten-cycle transistor run |
 | model_agreement | 3.28% | 2.87% | 2.11% | 20% | loop, settling run against the model (model) |
+| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −55.6 dBc | −41.1 dBc | −63.3 dBc | −35 dBc | loop, ten-cycle transistor run |
 | lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search |
 | bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp seeds, R and C ×0.8 and ×1.2) | 6.49, 23.94 MHz | 5.91, 23.55 MHz | 6.51, 23.46 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
 | phase_margin (least) | 54.2° | 52.9° | 54.2° | at least 50° | model, linear loop |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (estimate) | 2.58 ps | not measured | 2.54 ps | at most 4 ps | model noise budget (estimate) |
+| jitter, 10 kHz to 100 MHz at 6.0 GHz (estimate) | 2.62 ps | 2.54 ps | 2.50 ps | at most 4 ps | model noise budget (estimate) |
 | relock after a 25 °C change in standby | 488 ns | 736 ns | 356 ns | at most 1500 ns | model |
 | ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 312 ns | 0, 604 ns | 0, 176 ns | 0, at most 1000 ns | model |
 | range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.08 / 2.12 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.22 / 3.23 GHz | at most 4.0 GHz | ring |
 | range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.69 / 10.05 / 9.23 GHz | 9.35 / 8.80 / 8.15 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
-| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.43 / 11.10 / 6.16% | 13.70 / 9.43 / 3.44% | 16.65 / 12.71 / 7.51% | at least 3% | ring |
+| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.43 / 11.10 / 6.16% | 13.70 / 9.43 / 3.44% | 16.64 / 12.71 / 7.51% | at least 3% | ring |
 | duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% input, four seeds, both presets, both outputs) | 49.24 to 50.85% | 49.14 to 51.21% | 49.21 to 50.75% | 48 to 52% | corrector |
 | duty_wide_low, duty_wide_high (25 and 75% input, stretch) | 49.12 to 50.86% | 49.01 to 51.44% | 49.10 to 50.80%; 4.0 GHz at 75% not measured | 48 to 52% | corrector |
 | logic_failures, logic_cases, logic_unknowns | 0, 17, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
+| flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.781 ns, 0.014 ns | | | 0, at least 0, at least 0 | flow, routed logic |
 
-The jitter at ss has no figure: the noise budget's own check failed there (a halved ring kick read 11.9% more shift per coulomb than the full kicks around it), because each kick leaves charge on the ring's tail node, whose slow return lasts longer than the five-cycle window of each kick. That slow part is left out of the estimate at tt and ff as well (`doc/failures.md`).
-
-Faults in the same run: drift_wrong_way (logic bench, 47 failures with the patch) and ring_bank_bit4_value (band_overlap) were caught. lpf_r1_doubled made bandwidth_high fail at tt and ss (42.40 and 42.00 MHz with the patch), but signoff could not count it, because without the patch bandwidth_high had no value at ff in that run; it stays on the pending list until a CI run after commit 22f3aac.
+The duty_wide rows are stretch rows, and signoff reports them as not measured because the corrector bench stops at ff, 4.0 GHz and 75% input (signoff/pending); the figures above are read from the other points' logs. FAULTS
 
 Extra figures of the same run:
 
@@ -52,12 +50,15 @@ Extra figures of the same run:
 | Standby supply power (budget 0.15 mW at tt) | 0.086 mW | 0.070 mW | 0.116 mW |
 | Band code holding 6.0 GHz, and its preset vctrl | 51, 313.3 mV | 58, 308.5 mV | 37, 329.7 mV |
 | Oscillator gain at 6.0 GHz | 5.09 GHz/V | 4.82 GHz/V | 5.40 GHz/V |
-| Worst seed's zero-charge offset and reset pulse | −2.93 ps, 31.4 ps | −3.50 ps, 42.1 ps | −2.49 ps, 25.0 ps |
+| vctrl ripple at 250 MHz in the ten-cycle run | 164 µV | 915 µV | 64 µV |
 | Output duty at clk_p and clk_n after 40 ns (ten-cycle run) | 49.81%, 49.86% | 50.14%, 49.61% | 49.73%, 49.88% |
 | Corrector common mode (ten-cycle run) | 342 mV | 318 mV | 356 mV |
-| Corrector settling from presets, and from leaked nodes at wake | 9.3 to 16.2 ns, 18.8 to 22.7 ns | 16.3 to 32.2 ns, 30.0 to 38.2 ns | 8.7 to 10.6 ns, 13.2 to 15.2 ns |
+| Output rise and fall, 20 to 80% into 20 fF (corrector bench, every point) | 6.6 to 13.7 ps over the corners | | |
 | Ring supply sensitivity near 6.0 GHz, 25 °C | 83 MHz per 10 mV | 101 MHz per 10 mV | 70 MHz per 10 mV |
-| Bench CPU minutes: loop, model (8 cores shared) | 26.6, 24.7 | 26.0, 29.0 | 27.1, 23.5 (stopped in its noise budget) |
+| Ring thermal and flicker share of the jitter power (estimate) | 97.1% | 96.6% | 97.6% |
+| Bench CPU minutes: loop, model (8 cores shared) | 17.3, 25.7 | 17.7, 28.5 | 18.8, 24.7 |
+
+Every transistor row was also run with every local wire load doubled (`make wires`, `doc/wire_loads.md`): every binding row holds at 0.30 fF, duty_high at ss, 6.0 GHz and 65% input by 0.0008% (51.999%), and the stretch row duty_wide_high fails at ss, 6.0 GHz and 75% (52.03%). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings`, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 

@@ -185,3 +185,10 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | The same crossing after that mend: seed 2's amplifier sweep failed, "does not reach 0.345 V within 120 mV" | The sweep's output wiggled near the low rail (40 falling steps between 0.03 and 0.17 V), far from vcon, and the bench asked for a rising output over the whole sweep | Only a single rising crossing of vcon is asked for, interpolated between its two points; `signoff sim signoff/recolo.toml corrector --corner ss --at temp=-40 --at din=0.35 --at fin=6e9` on commit 73cd78c then met both duty rows (49.07 to 51.28%) |
 | Window trip points at ff 125 C and 0.665 V (fast hot low crossing): lo set at 200.88 mV, cleared at 199.88 mV and set again at 198.88 mV on three successive samples of the falling ramp, so the trip measurement stopped | The comparator decides inconsistently within about 1 mV of vlo there: vctrl 0.39 mV above vlo gave lo, and 0.61 mV below it did not. vlo itself does not move at the sampling edges, so it is not kickback on the ladder; a state-dependent load of the latch by the output holder is the likely cause, not yet shown | Open, in signoff/pending. The logic steps the band only after 16 successive samples, so a 2 mV band of chatter at a trip point moves the drift threshold by about 1% of the window |
 
+
+## Doubled wire loads
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `make wires` on commit 32dafb8: the model bench at ff with 0.30 fF stopped in its window trip run with "timestep too small" at 8.0 ns in the reference's kit inverter, and signoff sim then left every model row out of values.csv, at every corner | A numerical stop of the 5 ps run; the same deck at 2 ps steps runs through and gives trips of 220.99 and 440.51 mV | A window trip run that stops is taken again once at 2 ps (commit fb363f5); the wire table reads each run's own log, and the model rows were rerun on fb363f5 at both loads (all met) |
+| With the wire loads doubled, duty_wide_high (stretch) read 52.03% at ss, 6.0 GHz and 75% input, and duty_high 51.999% at 65% | Seed 1's clk_p and clk_n split to 48.2 and 52.0% there, against 49.0 and 51.2% at 0.15 fF | Open (signoff/pending, wire_duty_ss) |
