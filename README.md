@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: RUNNAME on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. RUNTIME Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 4c67bd6 on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It took 63.5 minutes of wall time on 8 cores (tests 478 passed in 1 minute, the spec check 37.1 minutes, the faults check 25.6 minutes), and its verdict was SIGNOFF PASS (exit 0). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below is from the schematic netlists in ngspice 45 (no analog block
 | logic_failures, logic_cases, logic_unknowns | 0, 17, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
 | flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.781 ns, 0.014 ns | | | 0, at least 0, at least 0 | flow, routed logic |
 
-The duty_wide rows are stretch rows, and signoff reports them as not measured because the corrector bench stops at ff, 4.0 GHz and 75% input (signoff/pending); the figures above are read from the other points' logs. FAULTS
+The duty_wide rows are stretch rows, and signoff reports them as not measured because the corrector bench stops at ff, 4.0 GHz and 75% input (signoff/pending); the figures above are read from the other points' logs. Faults in the same run, each planted in a copy, each failing its row: drift_wrong_way (logic_failures 47), ring_bank_bit4_value (band_overlap 0% at all nine points), lpf_r1_doubled (bandwidth_high 41.89 to 42.40 MHz) and fb_period_in_ns (flow_setup −0.671 ns).
 
 Extra figures of the same run:
 
@@ -76,9 +76,9 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
-In the CI run named under Results, the loop bench took 26.6, 26.0 and 27.1 CPU minutes at tt, ss and ff, the model bench 24.7, 29.0 and 23.5 (ff stopped in its noise budget), the ring bench 3.6 to 7.3 minutes a point, the corrector bench 2.5 to 6.7 minutes a point, and the logic bench 0.6 minutes, with all eight cores busy. The CI run took 113 minutes of wall time on 8 cores, over the 60-minute aim and near the 120-minute limit: 59.2 minutes for the benches at every corner and 52.5 for the three faults, each of which reruns its row at every corner. The model bench, now the longest, starts last because the benches start in the configuration's order, and the filter fault reruns it at every corner; both are on the pending list (ci_time, model_bench_cost).
+In the CI run named under Results, the loop bench took 19.0, 18.8 and 19.5 CPU minutes at tt, ss and ff, the model bench 29.6, 35.0 and 30.2, the ring bench 2.4 to 5.2 minutes a point, the corrector bench 1.9 to 4.7 minutes a point, the logic bench 0.5 minutes and the flow bench 7.7 minutes, with all eight cores busy. The run took 63.5 minutes of wall time on 8 cores, near the 60-minute aim and well inside the 120-minute limit: 37.1 minutes for the benches at every corner and 25.6 for the four faults, which run side by side, each rerunning its row at every corner. The model bench starts last, so its ring table, block characterisations and noise budget run side by side inside it; its CPU minutes stay on the pending list (model_bench_cost).
 
-The logic's flow rows come from the routed logic, in `signoff sim signoff/recolo.toml flow` on commit 9309524 rather than the CI run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
+The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
 ## Using the project
 

@@ -144,13 +144,13 @@ The plan was read by a reviewer who had no part in it, before any of the changes
 | 4. A larger C1 pushes band-step settling toward the 1 µs limit | The filter derivation now holds the settling under 1 µs, and the present filter is kept: 604 ns at worst over the three tables, against 864 ns for the derived filter |
 | 5. The ss failure came at a band change, so it might be a circuit fault | It was a deck fault (ideal sources on gates). The aborted run passed at 1 ps with the ideal sources, and the full ss tables of three rings have since run through every band change at 2 ps |
 | 6. Untraceable figures | The tables are committed in `doc/`, each with its command and the ring it names, and the rings' differences are listed above. The supply current of the tail's reference is still a hand figure |
-| 7. Noise of the shorter stages and the mirror | Rerun on the new ring: 2.62, 2.54 and 2.50 ps at tt, ss and ff (estimates, RUNNAME, ring thermal noise nearly all of it), after the kicks were given twelve-cycle windows timed by the ring's own period |
+| 7. Noise of the shorter stages and the mirror | Rerun on the new ring: 2.62, 2.54 and 2.50 ps at tt, ss and ff (estimates, the CI run of commit 4c67bd6, ring thermal noise nearly all of it), after the kicks were given twelve-cycle windows timed by the ring's own period |
 
 ## Open items
 
 | Item | State |
 |---|---|
-| Noise | Estimated on the ring as built: 2.62 ps at tt, 2.54 ps at ss and 2.50 ps at ff (ring 97 to 98% of the power, nearly all thermal; RUNNAME), estimates. Each kick's window is twelve cycles, read over the last three, since a kick leaves charge on the tail node whose return adds lag for about ten cycles; the part after nine cycles is left out |
+| Noise | Estimated on the ring as built: 2.62 ps at tt, 2.54 ps at ss and 2.50 ps at ff (ring 97 to 98% of the power, nearly all thermal; the CI run of commit 4c67bd6), estimates. Each kick's window is twelve cycles, read over the last three, since a kick leaves charge on the tail node whose return adds lag for about ten cycles; the part after nine cycles is left out |
 | Power | Not measured for the tail alone. At ss code 50 the headroom step's reference branch carried 36 to 48 µA across the window, and its mirror branch as much again. The loop runs give the supply power |
 | Tuning curves at tt | `doc/ring_tuning_tt.png` is drawn by the ring bench on the ring as built. `doc/ring_tuning_tt.txt` still describes the ring before the change; the logic bench's model parameters are now the model bench's tt fit of the ring as built |
 | Prescaler at the top band at ff | Code 63 runs near 11 GHz at ff. The band search never selects it for 6.0 GHz or less, but nothing has checked the prescaler there |

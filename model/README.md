@@ -85,7 +85,7 @@ Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at
 
 ### Results
 
-Made by RUNNAME (`signoff run signoff/recolo.toml`, fresh clone). Schematic blocks, linear-tail ring, R1 2.55 kOhm, the model in Verilator. The rows are model figures fitted to schematic runs, and the jitter is an estimate from simulated sensitivities and device noise.
+Made by the CI run of commit 4c67bd6 (`signoff run signoff/recolo.toml`, fresh clone). Schematic blocks, linear-tail ring, R1 2.55 kOhm, the model in Verilator. The rows are model figures fitted to schematic runs, and the jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
