@@ -227,14 +227,14 @@ The items below stand in the project's pending list, each with its reason, and n
 | `ring_top_ff` | code 63 at ff runs near 11 GHz at vhi, which the ring tables could not measure and nothing has run the prescaler at; the band search can reach it |
 | `ring_gain_flatness` | Kvco/f at the hold points spans 0.516 to 1.035 /V over tt, ss and ff with the linear tail (ring tables, schematic), against 0.294 to 1.151 before the change; the top of the window still flattens at ss (0.52 to 0.70 /V at the hold points) |
 | `ring_supply_point` | the ring bench's supply sensitivity is taken at 6.09 to 6.18 GHz, not at 6.0, because vctrl is interpolated between the trip points |
-| `ring_bench_cost` | the ring bench took 3.6 to 7.3 CPU min a point in the CI run of bcc3740 (all cores busy), against 4; a step that had not settled at 125 C adds a second codes run there; its runs are held to 2.5 to 3 ps steps by 'timestep too small' at kit inverter nodes |
+| `ring_bench_cost` | the ring bench took 2.4 to 5.2 CPU min a point in the CI run of 4c67bd6 (all cores busy), against 4; a step that had not settled at 125 C adds a second codes run there; its runs are held to 2.5 to 3 ps steps by 'timestep too small' at kit inverter nodes |
 | `model_bench_cost` | the model bench took 29.6, 35.0 and 30.2 CPU minutes at tt, ss and ff in the CI run of 4c67bd6 (all cores busy, its runs side by side), against 15, and 25.7, 28.5 and 24.7 run one after another in the CI run of fb363f5: the ring table is 9 runs of 14 codes and the noise budget runs 38 kicks twelve cycles apart, twice; the lpf fault reruns it at each corner |
 | `pfd_reset_window` | the PFD reset pulse is 31, 42 and 25 ps at tt, ss and ff (loop bench); 25 ps at ff is under the planned 30 to 50 ps, taken to hold the static error under 5 ps with the worst seed, and the charge slope near zero shows no dead zone there |
 | `pump_headroom_ss` | R*Icp fell 12 to 15% at vhi at ss with 120 uA, against the gain budget's 8%, because the up cells run short of headroom; not yet measured at the 100 uA of every N |
 | `pump_icp_mismatch` | Icp has a 12% sigma under mismatch at tt, which the loop gain budget takes as x0.85 and x1.15 |
 | `loop_duty_ss` | the loop bench releases dcc_eq 1 ns after the corrector starts, where the logic holds it three reference cycles, and its ten-cycle run cannot show a settled duty; the corrector bench judges the duty rows |
 | `jitter_scope` | the jitter estimate leaves out the dividers' edge noise, the ring's output buffer, the duty corrector and outbuf (planned at 1.0 ps) |
-| `corrector_cost` | the corrector bench took 2.5 to 6.7 CPU min a point in the CI run of bcc3740 (all cores busy), against 4; at ss the presets need up to four 8 ns extensions to agree within 0.2%; tried: C1 of 100 fF, a 5 ps step (0.17% duty error) |
+| `corrector_cost` | the corrector bench took 1.9 to 4.7 CPU min a point in the CI run of 4c67bd6 (all cores busy), against 4; at ss the presets need up to four 8 ns extensions to agree within 0.2%; tried: C1 of 100 fF, a 5 ps step (0.17% duty error) |
 | `corrector_wake_ss` | at ss the 12 ns eq pulse leaves vcp and vcn 10 mV apart from leaked rails, and the duty loop then slews for about 20 ns, so wake_settle_ns is 30.0 to 38.2 ns against 18.8 to 22.7 at tt; tried: a transmission gate shorting vcp to vcn in the pulse (30 mV apart before) |
 | `loop_transfer_ss` | with the linear tail the fitted oscillator missed the transistor ring by 0.53% at ss in one development run, so its ten-cycle run did not start in lock; the loop bench now takes that run once more from the vctrl that the ring's own count asks for; in the CI run of 6763661 no corner needed it (fb's mean period -853, -2588 and -568 ppm at tt, ss and ff); the cause of the difference is not found |
 | `ci_time` | the CI run of 4c67bd6 took 63.5 minutes of wall time on 8 cores (tests 1.0, spec 37.1, faults 25.6), just over the 60-minute aim (113 minutes in the CI run of bcc3740, before the model bench ran its parts side by side); the model bench still starts last, once the corrector's thirty points have drained |
