@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from wire_loads import WireError, margin
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/recolo.limits.toml"
 PENDING = ROOT / "signoff/pending"
@@ -201,16 +203,6 @@ def read_pending(text):
     return found
 
 
-def margin(spec, value):
-    """Distance inside the limit in the row's unit, negative when the row is missed."""
-    sides = []
-    if "min" in spec:
-        sides.append(value - spec["min"])
-    if "max" in spec:
-        sides.append(spec["max"] - value)
-    if not sides:
-        raise DatasheetError(f"row {spec['name']} has no limit")
-    return min(sides)
 
 
 def typical(points, corners):
@@ -545,6 +537,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
+    except (DatasheetError, WireError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)
