@@ -240,4 +240,5 @@ The items below stand in the project's pending list, each with its reason, and n
 | `ci_time` | the CI run of 4c67bd6 took 63.5 minutes of wall time on 8 cores (tests 1.0, spec 37.1, faults 25.6), just over the 60-minute aim (113 minutes in the CI run of bcc3740, before the model bench ran its parts side by side); the model bench still starts last, once the corrector's thirty points have drained |
 | `crossing_window_ff_hot` | at ff 125 C and 0.665 V the window's lo comparator decided inconsistently within about 1 mV of vlo (set at 0.39 mV above vlo, clear at 0.61 mV below, set at 1.61 mV below, on successive samples of a 1 mV-a-cycle ramp), so blocks.py window stopped there (doc/crossings.md); vlo does not move at the sampling edges, so it is not kickback on the ladder; the likely cause, the output holder's state-dependent load on the latch, is not shown; the logic steps only after 16 successive samples, so the drift threshold moves by about 1% of the window, but the trip measurement itself stops |
 | `wire_duty_ss` | with every local wire load doubled (make wires, schematic, commit 32dafb8; doc/wire_loads.md) duty_high at ss 6.0 GHz 65% input reads 51.999% against 52 (51.21% at 0.15 fF) and the stretch row duty_wide_high at ss 6.0 GHz 75% reads 52.03%, so it fails there; both come from seed 1, whose clk_p and clk_n split to 48.2 and 52.0% (49.0 and 51.2% at 0.15 fF); the cause of the split is not found and no mend has been tried |
+| `release_check` | signoff run signoff/recolo.toml --release has not been run; the stretch rows duty_wide_low and duty_wide_high (ff 4.0 GHz 75% not measured, and duty_wide_high at ss 6.0 GHz 75% with doubled wire loads at 52.03%) would stand open there, without three recorded attempts |
 <!-- end pending -->
