@@ -6,26 +6,54 @@
 * Duty Cycle Corrector", Section II.C and Fig. 6(c). Each half is a pair
 * without a tail source, so the input range is rail to rail and vcon is the
 * only high-impedance node.
-Nin_np pdiode vcp foot vss nmos_lvt l=20n nfin=1
-Nin_nn vcon vcn foot vss nmos_lvt l=20n nfin=1
-Nload_pd pdiode pdiode vdd vdd pmos_lvt l=20n nfin=1
-Nload_pm vcon pdiode vdd vdd pmos_lvt l=20n nfin=1
+* The pump's steered nodes carry C(vcp - vcn) across at every edge, so the
+* filter leaks differentially and the vcp - vcn that the amplifier needs
+* shows up as duty error. Every device is four 60 nm instances: the length
+* doubles the gain and the four offsets average to half of one.
+Nin_np pdiode vcp foot vss nmos_lvt l=60n nfin=1
+Nin_np2 pdiode vcp foot vss nmos_lvt l=60n nfin=1
+Nin_np3 pdiode vcp foot vss nmos_lvt l=60n nfin=1
+Nin_np4 pdiode vcp foot vss nmos_lvt l=60n nfin=1
+Nin_nn vcon vcn foot vss nmos_lvt l=60n nfin=1
+Nin_nn2 vcon vcn foot vss nmos_lvt l=60n nfin=1
+Nin_nn3 vcon vcn foot vss nmos_lvt l=60n nfin=1
+Nin_nn4 vcon vcn foot vss nmos_lvt l=60n nfin=1
+Nload_pd pdiode pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pd2 pdiode pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pd3 pdiode pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pd4 pdiode pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pm vcon pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pm2 vcon pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pm3 vcon pdiode vdd vdd pmos_lvt l=60n nfin=1
+Nload_pm4 vcon pdiode vdd vdd pmos_lvt l=60n nfin=1
 
 * compare with the PMOS half
-Nin_pp ndiode vcp vdd vdd pmos_lvt l=20n nfin=1
-Nin_pn vcon vcn vdd vdd pmos_lvt l=20n nfin=1
-Nload_nd ndiode ndiode foot vss nmos_lvt l=20n nfin=1
-Nload_nm vcon ndiode foot vss nmos_lvt l=20n nfin=1
+Nin_pp ndiode vcp vdd vdd pmos_lvt l=60n nfin=1
+Nin_pp2 ndiode vcp vdd vdd pmos_lvt l=60n nfin=1
+Nin_pp3 ndiode vcp vdd vdd pmos_lvt l=60n nfin=1
+Nin_pp4 ndiode vcp vdd vdd pmos_lvt l=60n nfin=1
+Nin_pn vcon vcn vdd vdd pmos_lvt l=60n nfin=1
+Nin_pn2 vcon vcn vdd vdd pmos_lvt l=60n nfin=1
+Nin_pn3 vcon vcn vdd vdd pmos_lvt l=60n nfin=1
+Nin_pn4 vcon vcn vdd vdd pmos_lvt l=60n nfin=1
+Nload_nd ndiode ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nd2 ndiode ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nd3 ndiode ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nd4 ndiode ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nm vcon ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nm2 vcon ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nm3 vcon ndiode foot vss nmos_lvt l=60n nfin=1
+Nload_nm4 vcon ndiode foot vss nmos_lvt l=60n nfin=1
 
 * set the single pole
 * Cout also absorbs the kick from the pull-up gate of the input stage, which
 * puts about 100 mV of clock ripple on vcon without it.
-Cout vcon vss {30f*cscale}
+Cout vcon vss {60f*cscale} ; twice the 20 nm pair's gm, so twice its 30 fF
 
 * park vcon at vdd while disabled
 * The footer stops every current and vcon rises to vdd, which also turns off
 * the pull-up of the input stage.
-Nfoot foot en vss vss nmos_lvt l=20n nfin=4
+Nfoot foot en vss vss nmos_lvt l=20n nfin=16
 Npark vcon en vdd vdd pmos_lvt l=20n nfin=1
 
 Cwpdiode pdiode vss {cwire}
