@@ -216,11 +216,14 @@ def main(arguments):
     revision = Path(args.out) / "commit.txt"
     if not args.read:
         say(" ".join(command))
-        revision.parent.mkdir(parents=True, exist_ok=True)
-        revision.write_text(commit() + "\n")
+        built = commit()
         started = time.monotonic()
         result = subprocess.run(command, cwd=ROOT)
         say(f"signoff sim exited with {result.returncode}")
+
+        # signoff empties its --out folder and refuses one with files of others, so the
+        # commit and the time go in only after it has run
+        revision.write_text(built + "\n")
         spent.write_text(f"{(time.monotonic() - started) / 60:.2f}\n")
     for path in (spent, revision):
         if not path.exists():
