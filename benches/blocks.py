@@ -1249,7 +1249,13 @@ def wake_figures(times, duties, released):
     first_inside = 0 if outside.size == 0 else int(outside[-1]) + 1
     if first_inside >= times.size - 8:
         raise BlockError(f"the duty stays outside {TOGGLING[0]:g} to {TOGGLING[1]:g}% until the end")
-    begin = times[first_inside]
+
+    # Start the fit where the duty lies farthest from where it ends. At ss the common mode
+    # moved off the eq level after the pulse and carried the duty 1.4% further away before it
+    # turned, which a first-order fit from the first toggling cycle cannot follow.
+    end = float(np.mean(duties[-max((times.size - first_inside) // 8, 2):]))
+    turning = first_inside + int(np.argmax(np.abs(duties[first_inside:-8] - end)))
+    begin = times[turning]
     final, start, tau, misfit = first_order(times, duties, begin, longest=1.0)
     gap = DUTY_BAND - abs(final - 50)
     distance = abs(start - final)
@@ -1260,7 +1266,7 @@ def wake_figures(times, duties, released):
     else:
         within = float(begin - released + tau * np.log(distance / gap))
     return {"first": float(np.clip(duties[0], 0, 100)), "final": final, "tau": tau, "misfit": misfit,
-            "within": within, "toggling": float(begin - released)}
+            "within": within, "toggling": float(times[first_inside] - released), "turning": float(begin - released)}
 
 
 def corrector_wake(folder, code, vctrl, temp=None, run_ns=DCC_RUN_NS, max_step=DCC_STEP):
@@ -1282,7 +1288,7 @@ def corrector_wake(folder, code, vctrl, temp=None, run_ns=DCC_RUN_NS, max_step=D
             result[pin] = wake_figures(times, duties * 100, released)
             found = result[pin]
             say(f"corrector wake: {pin} toggles {found['toggling'] * 1e9:.1f} ns after eq, then settles to "
-                f"{found['final']:.2f}% with tau {found['tau'] * 1e9:.2f} ns (misfit {found['misfit']:.3f}%), "
+                f"{found['final']:.2f}% with tau {found['tau'] * 1e9:.2f} ns from {found['turning'] * 1e9:.1f} ns (misfit {found['misfit']:.3f}%), "
                 f"within 50 +-2% {found['within'] * 1e9:.1f} ns after eq")
         if all(np.isfinite(result[pin]["within"]) and result[pin]["misfit"] <= DCC_MISFIT_PCT
                for pin in ("clk_p", "clk_n")):

@@ -186,6 +186,20 @@ def test_wake_figures_outside_the_band_never_enters():
     assert found["within"] == float("inf")
 
 
+def test_wake_figures_fit_starts_where_the_duty_turns():
+    # from 48% the duty first falls to 46% over 4 ns, then rises to 50.1% with a 5 ns tau
+    times = np.arange(1.1e-9, 31e-9, 1 / 6e9)
+    turn = 5e-9
+    duties = np.where(times < turn, 48.0 - 2.0 * (times - 1.1e-9) / (turn - 1.1e-9),
+                      50.1 + (46.0 - 50.1) * np.exp(-(times - turn) / 5e-9))
+    found = blocks.wake_figures(times, duties, 1e-9)
+    assert found["tau"] == pytest.approx(5e-9, rel=2e-2)
+    assert found["final"] == pytest.approx(50.1, abs=0.01)
+    assert found["toggling"] == pytest.approx(0.1e-9, abs=0.01e-9)
+    # within 1.9% of the final 50.1%, the nearer band edge, tau ln(4.1 / 1.9) after the turn
+    assert found["within"] == pytest.approx(turn - 1e-9 + 5e-9 * np.log(4.1 / 1.9), rel=2e-2)
+
+
 def test_wake_figures_never_toggling_raises():
     times = np.linspace(2e-9, 30e-9, 100)
     with pytest.raises(BlockError, match="outside"):
