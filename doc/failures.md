@@ -191,4 +191,5 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | Failure | Cause | Fix |
 |---|---|---|
 | `make wires` on commit 32dafb8: the model bench at ff with 0.30 fF stopped in its window trip run with "timestep too small" at 8.0 ns in the reference's kit inverter, and signoff sim then left every model row out of values.csv, at every corner | A numerical stop of the 5 ps run; the same deck at 2 ps steps runs through and gives trips of 220.99 and 440.51 mV | A window trip run that stops is taken again once at 2 ps (commit fb363f5); the wire table reads each run's own log, and the model rows were rerun on fb363f5 at both loads (all met) |
-| With the wire loads doubled, duty_wide_high (stretch) read 52.03% at ss, 6.0 GHz and 75% input, and duty_high 51.999% at 65% | Seed 1's clk_p and clk_n split to 48.2 and 52.0% there, against 49.0 and 51.2% at 0.15 fF | Open (signoff/pending, wire_duty_ss) |
+| With the wire loads doubled, duty_wide_high (stretch) read 52.03% at ss, 6.0 GHz and 75% input, and duty_high 51.999% at 65% (`make wires` on commit 32dafb8) | Seed 1's clk_p and clk_n split to 48.2 and 52.0%. Its amplifier needed vcp − vcn of −60 mV to give the vcon of balance (gain 5.5 at ss), and the filter leaks differentially: the pump's steered source and sink nodes carry C(vcp − vcn) from one side to the other at every edge, like a resistor of 1/(C·f) between vcp and vcn, so the loop settles where the duty error feeds that leak. The doubled wire load adds to C on those nodes. Seeds with −2 to −25 mV split by 0.2 to 0.9% | Every device of dcc_ota is four 60 nm instances, and Cout is 60 fF for the doubled gm (commit d77bd00): the gain at ss rises from 9 to 16, the four offsets average, and seed 1 needs −20 mV. `make wires` on 8cfb41f gives 49.03 to 50.98% over every point at both loads except ff 4.0 GHz 75% (no value, see the pending list), ss 6.0 GHz 75% 49.03 to 51.00% at 0.30 fF |
+| `make wires` on commit 8cfb41f: the model bench at ss stopped at both loads with "a time constant of 74.67 ns does not fit a 29.7 ns span", so every model row at ss had no value | With the four-instance amplifier the corrector's duty moved from 48.0 to 46.6% in the 4 ns after the eq pulse before it turned and settled at 50.1% (the common mode leaving the eq level moves vcon), and the first-order fit from the first toggling cycle cannot follow a turn | The fit starts where the duty lies farthest from its end (commit adcb4ff), and the time to 50 ±2% counts from the release as before; the model rows at ss were rerun at both loads |
