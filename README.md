@@ -58,7 +58,7 @@ Extra figures of the same run:
 | Ring thermal and flicker share of the jitter power (estimate) | 97.1% | 96.6% | 97.6% |
 | Bench CPU minutes: loop, model (8 cores shared) | 17.3, 25.7 | 17.7, 28.5 | 18.8, 24.7 |
 
-Every transistor row was also run with every local wire load doubled (`make wires`, `doc/wire_loads.md`): every binding row holds at 0.30 fF, duty_high at ss, 6.0 GHz and 65% input by 0.0008% (51.999%), and the stretch row duty_wide_high fails at ss, 6.0 GHz and 75% (52.03%). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings`, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
+Every transistor row was also run with every local wire load doubled (`make wires` on commit 8cfb41f, with the ss model rows rerun on adcb4ff, `doc/wire_loads.md`): every row holds at 0.30 fF, the duty at 49.03 to 51.01% over every point, except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at either load (signoff/pending, duty_wide_low). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings`, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 
