@@ -224,13 +224,13 @@ def test_edge_noise_deck_holds_the_sink_gate_when_given():
     import sys
     from pathlib import Path
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-    import noise_budget
+    import noise_decks
     nodes = ["xpfd.up_latch"]
     switching = ["xpfd.up_latch"]
-    levels = {"xpfd.up_latch": {name: 0.35 for name in noise_budget.EDGE_NETS + tuple(nodes)}}
-    held = noise_budget.edge_noise_deck(nodes, levels, switching, 0.3, sink=0.291)
+    levels = {"xpfd.up_latch": {name: 0.35 for name in noise_decks.EDGE_NETS + tuple(nodes)}}
+    held = noise_decks.edge_noise_deck(nodes, levels, switching, 0.3, sink=0.291)
     assert "Vsink xpump.sink 0 0.291000" in held
-    assert "Vsink" not in noise_budget.edge_noise_deck(nodes, levels, switching, 0.3)
+    assert "Vsink" not in noise_decks.edge_noise_deck(nodes, levels, switching, 0.3)
 
 
 def test_schedule_settles_for_cycles_of_the_floor():

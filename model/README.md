@@ -81,7 +81,7 @@ The model rows need the ramp, so the model bench should run the model in Verilat
 | `r_filter`, `c1`, `c2` | `lpf` in the netlist at the corner's rscale and cscale |
 | `logic_delay` | Assumed, 50 ps |
 
-Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at every band that holds each N inside the measured trip points, at each table temperature. Icp there is each end's nominal value (their mean at 25 C), scaled back to rscale = 1 because R·Icp holds, and R and C are spread to ×0.8 and ×1.2 of their own values. Each seed's Icp ratio to the nominal at N = 24 is applied as well. The jitter comes from `model/noise_budget.py` at the 6.0 GHz band nearest vmid and is an estimate. A short run of the ring with its loads gives the ring's own period, and 38 kicks of 1 fC are then timed by it, twelve cycles apart, on the three stage nodes and the tail, each read edge by edge against the same deck with every kick at zero charge over the last three cycles of its window, because a kick leaves charge on the tail node that goes on adding lag for about ten cycles. Four halved kicks, each between two full ones at the same phase and a quarter cycle apart from the next, must read within 10% of their neighbours per coulomb. Device noise comes from .noise at twelve bias points of the cycle with the stage nodes and the tail held and the output buffer's nodes frozen, and the pump, PFD, filter resistor and an assumed reference floor are added.
+Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at every band that holds each N inside the measured trip points, at each table temperature. Icp there is each end's nominal value (their mean at 25 C), scaled back to rscale = 1 because R·Icp holds, and R and C are spread to ×0.8 and ×1.2 of their own values. Each seed's Icp ratio to the nominal at N = 24 is applied as well. The jitter comes from `model/noise_budget.py` at the 6.0 GHz band nearest vmid and is an estimate. A short run of the ring with its loads gives the ring's own period, and 38 kicks of 1 fC are then timed by it, twelve cycles apart, on the three stage nodes and the tail, each read edge by edge against the same deck with every kick at zero charge over the last three cycles of its window, because a kick leaves charge on the tail node that goes on adding lag for about ten cycles. Four halved kicks, each between two full ones at the same phase and a quarter cycle apart from the next, must read within 10% of their neighbours per coulomb. Device noise comes from .noise at twelve bias points of the cycle with the stage nodes and the tail held and the output buffer's nodes frozen, swept at three points a decade through the band and at 6, 12, 18, 24, 30 and 36 GHz. Each device's noise amplitude at each bias point times the sensitivity there gives its effective sensitivity, and each harmonic of that takes the device's own density near the harmonic: the mean term the density at the offset, read in the band, where flicker enters too, and harmonic k the white density at k times 6.0 GHz. The sum stops at the sixth harmonic, the highest that twelve bias points resolve. A device behind a pole, such as the tail's mirror behind the tail device's gate, therefore enters the mean term, which converts noise near DC, with its larger in-band density. The pump, PFD, filter resistor and an assumed reference floor are added, and the budget prints each ring device's share of the ring's jitter, the tail mirror apart from the stages.
 
 ### Results
 
