@@ -331,3 +331,47 @@ worked cases through it with small calculations and no simulation.
      - None yet.
      - Model row jitter from ``model/noise_budget.py`` (*pending*, not rerun
        on the new ring)
+
+Review of the signed-off design
+-------------------------------
+
+The design as signed off at every corner was read by a reviewer who worked cases
+through its netlists, benches, logic, model and noise budget by reading, with the
+committed tables. Its entries are listed here as each is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The noise budget took each device's white density at 6.0 GHz, the
+       carrier, for every term of the ring's impulse sensitivity. The ×20 tail
+       mirror (Npd, Npo, Nnd, Rvi and Rfx) reaches the tail node through
+       Ntail's gate, a pole in the low GHz, and acts on the ring mainly
+       through the sensitivity's mean term, which converts noise near DC. At
+       the held tail node these devices have 2.74 to 2.97 times more white
+       power at 1 MHz than at 6.0 GHz at every bias point (tt), so the budget
+       read the mirror low.
+     - Risks a false pass of jitter
+     - Each harmonic of the sensitivity takes each device's density near that
+       harmonic: the mean term the density in the band, where flicker also
+       enters, and harmonic k the white density at k × 6.0 GHz, up to the
+       sixth, the highest that the twelve bias points resolve. The ring's
+       .noise sweep holds three points a decade from 10 kHz to 100 MHz and
+       the six harmonics. The budget prints the tail mirror's and the stages'
+       shares of the ring's jitter. The estimate at tt then leaves about 2%
+       of the 4 ps row, and the mirror's noise has not been lowered.
+     - Tests of ``model/noise_budget.py``: a source behind a 1 GHz pole
+       against the weighted sum worked by hand, and a white source against
+       the carrier formula. Model row jitter at every corner (model bench).
+       ``RECOLO_CORNER=tt python3 model/noise_budget.py --no-plot`` on commit
+       5825ce6 (schematic, an estimate) gives 3.91 ps against 2.49 ps on
+       commit 8cfb41f, with the free-running ring at −73.2 dBc/Hz at 1 MHz
+       against −76.5, and the tail mirror 97.5% of the ring's jitter power.
+       At ss and ff it gives 3.39 and 3.58 ps against 2.10 and 2.46 ps, the
+       mirror 91.8% and 98.5%

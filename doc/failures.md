@@ -104,6 +104,7 @@ The random jitter estimate is made by `model/noise_budget.py`, run alone at each
 | Each .noise analysis of the frozen ring took 3.8 s at tt | The loads' TSPC nodes sent every operating point through gmin and source stepping | The frozen deck holds the ring alone. With its stage nodes and tail held, the loads reach no held node. About 0.4 s an analysis |
 | Signing each device's charge by its own terminals failed at tt | The band bits' kit drivers reach all three stage nodes through the bank switches' gates | A device that does not sit between two held nodes injects with one sign into every node it reaches |
 | The pump's operating point with up and dn both on was undefined at tt | With both currents steered to vctrl, the replica node has no DC path and the servo holds nothing | The sink gate is held at the level that the servo holds while the pump is idle |
+| The ring's jitter read the tail mirror low at tt: 2.49 ps in all, the free-running ring at −76.5 dBc/Hz at 1 MHz (`RECOLO_CORNER=tt python3 model/noise_budget.py --no-plot`, commit 8cfb41f, schematic, an estimate) | Every term of the impulse sensitivity took each device's white density at 6.0 GHz. The mirror reaches the tail through Ntail's gate, a pole in the low GHz, and has 2.74 to 2.97 times more white power in the band, where the sensitivity's mean term converts it | Each harmonic takes each device's density near it: the mean term the in-band density, harmonic k the white density at k × 6.0 GHz, up to the sixth. The same command at each corner on commit 5825ce6 gives 3.91, 3.39 and 3.58 ps at tt, ss and ff (2.49, 2.10 and 2.46 ps with the budget of commit 8cfb41f), the free-running ring at −73.2, −75.1 and −73.3 dBc/Hz at 1 MHz, and the tail mirror 97.5, 91.8 and 98.5% of the ring's jitter power (schematic, estimates). The ring's noise deck takes 20 s at tt instead of 10 s |
 
 ## Loop bench cost and wake
 
