@@ -493,7 +493,9 @@ def settle(folder, code, vctrl, vdd):
         body = settle_body(code, vctrl, vdd, stop, state, first, SETTLE_STEP, probes, name)
         sim.run("\n".join([f"* Corrector settling {index}", sim.header(), cells, body, ".end\n"]), folder, name)
         data = sim.read_wrdata(Path(folder) / f"{name}.txt")
-        duties = final_duties(data, vdd, (blocks.RING_ON_NS + 2.0) * 1e-9 if first else 0.0)
+        # The outputs of the first run start late and may glitch on the way; at ff clk_p first
+        # toggled 2.7 ns in, so only its last cycles are judged.
+        duties = final_duties(data, vdd, (stop - 2 * FINAL_NS) * 1e-9 if first else 0.0)
         state = end_state(folder, name, stop)
         say(f"{name}: clk_p {duties['clk_p']:.3f}%, clk_n {duties['clk_n']:.3f}%, "
             f"vcon {data['v(vcon)'][-1] * 1e3:.1f} mV")
