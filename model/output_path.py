@@ -517,7 +517,9 @@ def frozen_deck(title, circuit, held, points, levels, prefix):
     and as nudged_LABEL with the node held NUDGE_NODE_V higher; each analysis is written
     to PREFIX_LABEL.raw.
     """
-    lines = [f"* {title}", *circuit]
+    # At ff -40 C the operating point of the output path's deck failed at one point, which
+    # converged alone and with a 1 Tohm shunt on every node; the shunt moved no density.
+    lines = [f"* {title}", *circuit, ".options rshunt=1e12"]
     for index, node in enumerate(held):
         lines += [f"Vhold{index} hold{index} 0 {levels[node][0]:.6f}",
                   f"Vsense{index} hold{index} {node} 0",
@@ -645,7 +647,7 @@ def amplifier_deck(vcp, vcn, vcon_level, vdd):
         f"Rdc_p vcp hold_p {HOLD_OHMS:g}", f"Vhold_p hold_p 0 {vcp:.6f}",
         f"Rdc_n vcn hold_n {HOLD_OHMS:g}", f"Vhold_n hold_n 0 {vcn:.6f}",
         "Iinject_p 0 vcp dc 0 ac 1", "Iinject_n vcn 0 dc 0 ac 1",
-        f".nodeset v(vcon)={vcon_level:.6f}",
+        f".nodeset v(vcon)={vcon_level:.6f}", ".options rshunt=1e12",
         ".control", "op", "let vcon_level = v(vcon)", "print vcon_level",
         f"ac dec {PER_DECADE} {SWEEP_START:.6g} {F_OUT:.6g}",
         "let transfer_real = real(v(vcon))", "let transfer_imag = imag(v(vcon))",
@@ -663,7 +665,7 @@ def pump_deck(vcp, vcn, vdd):
              *drivers(dict(dcc_en=1, bias_en=1, ckp=1, ckn=0), vdd),
              "Xbias bias_en ibn ibd vlo vmid vhi vdd 0 bias",
              "Nibn ibn ibn vdd vdd pmos_rvt l=60n nfin=16",
-             "Xdcc_pump ckp ckn dcc_en ibd vcp vcn vdd 0 dcc_pump",
+             "Xdcc_pump ckp ckn dcc_en ibd vcp vcn vdd 0 dcc_pump", ".options rshunt=1e12",
              *[f"Cw_{net} {net} 0 {{cwire}}" for net in ("ibd", "ibn", "vlo", "vmid", "vhi")]]
     for name, level in (("p", vcp), ("n", vcn)):
         lines += [f"Vhold_{name} hold_{name} 0 {level:.6f}", f"Vsense_{name} hold_{name} vc{name} 0",
