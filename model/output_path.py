@@ -76,6 +76,7 @@ START_SHARE = 0.1
 POINTS_PER_EDGE = 4
 FINE = 64
 NUDGE_NODE_V = 1e-3
+FROZEN_SHUNT = 1e9
 
 # noise sweeps, four points a decade up to F_OUT exactly
 SWEEP_START = F_OUT / 1e7
@@ -517,9 +518,11 @@ def frozen_deck(title, circuit, held, points, levels, prefix):
     and as nudged_LABEL with the node held NUDGE_NODE_V higher; each analysis is written
     to PREFIX_LABEL.raw.
     """
-    # At ff -40 C the operating point of the output path's deck failed at one point, which
-    # converged alone and with a 1 Tohm shunt on every node; the shunt moved no density.
-    lines = [f"* {title}", *circuit, ".options rshunt=1e12"]
+    # Every node carries a shunt to ground. With their neighbours held, the dividers' stack
+    # nodes between two off devices float, and at ff -40 C the operating point failed at most
+    # of the dividers' points with 1 Tohm and at none of those tried with 1 Gohm. The shunt
+    # adds no noise source, and 1 nS is far below any device that conducts.
+    lines = [f"* {title}", *circuit, f".options rshunt={FROZEN_SHUNT:g}"]
     for index, node in enumerate(held):
         lines += [f"Vhold{index} hold{index} 0 {levels[node][0]:.6f}",
                   f"Vsense{index} hold{index} {node} 0",
