@@ -115,3 +115,53 @@ The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at 
 ## Parameters of the logic bench
 
 `tests/cases/model_tt.txt` is the parameter file that the model bench wrote at tt (`signoff sim signoff/recolo.toml model --corner tt`, commit efbcda0, fits to schematic runs of the linear-tail ring), copied with a header that names that run. Its ring rows are the fitted tables at −40, 25 and 125 C; logic_delay is assumed at 50 ps, as in every model run. The logic bench gave 0 failures in 17 cases and no unknown output with it (`signoff sim signoff/recolo.toml logic`), and the drift_wrong_way fault then gave 47 failures on a patched copy.
+
+## Output path and divider noise
+
+`model/output_path.py` estimates the edge jitter that the output path adds at clk_p and clk_n, which no loop filters, and the edge noise that the dividers add to fb, which the loop shapes like the reference. The noise budget leaves both out.
+
+The ring runs at the corner's 6.0 GHz band and vctrl, found by `ring_tuning.band_for` and `vctrl_for` as in the noise budget, with the prescaler, counter, PFD, bias and the whole corrector closed and loaded as in the analog top, and each pin loaded with 20 fF. The corrector starts from vcp = vcn at the duty pump's balance and the run is continued in 6 ns steps until neither duty moves by more than 0.1%. A 4.6 ns capture at 0.5 ps steps follows, long enough to hold one whole fb edge.
+
+Each crossing, rising and falling, of every node on the path is then frozen at four points, from where the node has left its plateau by 10% of its swing to where it crosses vdd/2. Every gate node of the path is held at its level there, and `.noise` gives the noise current into the crossing node. An operating point with the node 1 mV higher gives its own conductance, which restores part of the charge before the crossing. The remaining charge noise over the node's charging current is the crossing's timing noise. White noise is independent from edge to edge, and each device's flicker moves the whole window.
+
+| Part | Nodes |
+|---|---|
+| ring buffer | `xring.buf`, `ring_out` |
+| dcc_input | `pulse` |
+| dcc_chain | `xdcc_chain.square`, then `chain_p` for clk_p and `chain_n` for clk_n |
+| outbuf | `xoutbuf.pre_p` and `clk_p`, `xoutbuf.pre_n` and `clk_n` |
+| prescaler (fb) | `xprescaler.y1`, `xprescaler.q1`, `xprescaler.y2`, `prescaled` |
+| counter (fb) | `xcounter.ya`, `xcounter.qa`, `xcounter.qab`, `fb` |
+
+Both crossings of every node on a pin's path count. They sample the pin's phase twice a cycle, so the white part spreads up to 6.0 GHz and the 10 kHz to 100 MHz band holds about a sixtieth of it. The feedback path is the one crossing of each stage that makes the rising fb edge the PFD acts on, from the rising edge of `ring_out`, so it is sampled once a reference period. The ring buffer's two crossings in that chain are given as a part of their own, because the buffer clocks the prescaler as well as the corrector.
+
+The corrector loop reaches the pins through vcon. Two runs of the settled circuit with the input stage's vcon forced 3 mV to either side give each pin's edge shifts per volt, and a pin's phase moves by the mean of its rising and falling shifts. vcon's noise in the closed duty loop comes from the amplifier and filter with vcp and vcn held through 1 GΩ, which give vcon's open-loop noise and its transfer from a differential current, and from the duty pump's differential white noise in each steering state. The steered current's flicker is chopped at the clock and leaves the band. The duty loop crosses over at 60 MHz at tt, so the amplifier's noise near crossover and the pump's white noise reach the band, and they give most of the output path's jitter at tt and ff.
+
+| Function | Returns |
+|---|---|
+| `estimate(folder, code, vctrl, kvco)` | Runs everything above at the corner in use and returns an `Estimate` with its figures. code, vctrl and kvco are found when not given |
+| `pin_noise(result, f, kind)` | L(f) at the 6.0 GHz output for each pin and part, the corrector loop included, linear, per Hz and single sideband like the budget's arrays |
+| `divider_noise(result.chain, f, kind)` | L(f) of fb's edge at 250 MHz for each feedback part, for `noise_budget.shape(f, loop, reference=...)` |
+
+f defaults to `noise_budget.grid()`, and kind `"white"` or `"flicker"` gives that part alone. `RECOLO_CORNER=tt python3 model/output_path.py --folder DIR` prints every part's jitter over 10 kHz to 100 MHz as `name = number`, with its white and flicker parts, the feedback parts after the corner's loop at N = 24 (`noise_budget.corner_loop` at the gain that `vctrl_for` gives), vcon's edge shifts and the CPU minutes. `--code`, `--vctrl` and `--kvco` skip the band search.
+
+### Results
+
+Made by `RECOLO_CORNER=CORNER python3 model/output_path.py --folder /tmp/output-path/CORNER` on commit 49f1a8b, one corner at a time on a shared machine. Every figure is an estimate from `.noise` on the schematic netlists and simulated slopes, integrated over 10 kHz to 100 MHz at 6.0 GHz.
+
+| Jitter (ps rms, estimate) | tt | ss | ff |
+|---|---|---|---|
+| ring buffer, each pin | 0.0091 | 0.0129 | 0.0076 |
+| dcc_input, each pin | 0.0072 | 0.0111 | 0.0061 |
+| dcc_chain, clk_p and clk_n | 0.0217, 0.0236 | 0.0301, 0.0331 | 0.0203, 0.0212 |
+| outbuf, clk_p and clk_n | 0.0037, 0.0048 | 0.0060, 0.0079 | 0.0025, 0.0032 |
+| corrector loop (vcon), clk_p and clk_n | 0.0771, 0.0803 | 0.0162, 0.0185 | 0.0920, 0.0945 |
+| output path at clk_p and clk_n | 0.0810, 0.0846 | 0.0386, 0.0423 | 0.0947, 0.0974 |
+| flicker part of that, clk_p and clk_n | 0.0040, 0.0042 | 0.0031, 0.0032 | 0.0038, 0.0039 |
+| one edge's white jitter at every offset, clk_p and clk_n | 0.192, 0.206 | 0.271, 0.294 | 0.175, 0.182 |
+| fb after the loop: ring buffer, prescaler, counter | 0.0249, 0.0258, 0.0352 | 0.0342, 0.0371, 0.0545 | 0.0203, 0.0190, 0.0242 |
+| fb after the loop, all parts | 0.0502 | 0.0743 | 0.0369 |
+| Duty loop crossover | 60.0 MHz | 29.9 MHz | 178.8 MHz |
+| CPU minutes | 5.8 | 7.0 | 6.2 |
+
+The slowest edge on either path is the rising edge of `xdcc_chain.square`, which shares its node with `chain_n` through the pass gate (12.5 µA at its crossing at tt, about 0.21 ps of white jitter). Added in power to the noise budget's 2.62, 2.54 and 2.50 ps from the CI run of commit 4c67bd6, the output path and fb figures above move the total by less than 0.01 ps at every corner.
