@@ -151,7 +151,7 @@ def edge_noise(node, rising, times, spectra, current, rates=None):
     rates, if given, is the node's own conductance over its capacitance at each point:
     charge put on the node at t is left with exp(-integral of the rate from t to the
     crossing). Without it, a pass gate between two held nodes has its channel noise summed
-    over the whole window, though it restores their difference within a few ps; chain_n's
+    over the whole window, though it restores their difference within a few ps. chain_n's
     rising edge read 432 fs so at tt, and 115 fs with the decay.
     """
     times = np.asarray(times, dtype=float)
@@ -520,8 +520,8 @@ def frozen_deck(title, circuit, held, points, levels, prefix):
     """
     # Every node carries a shunt to ground. With their neighbours held, the dividers' stack
     # nodes between two off devices float, and at ff -40 C the operating point failed at most
-    # of the dividers' points with 1 Tohm and at none of those tried with 1 Gohm. The shunt
-    # adds no noise source, and 1 nS is far below any device that conducts.
+    # of the dividers' points with 1 Tohm and at none with 1 Gohm. The shunt adds no noise
+    # source, and 1 nS is far below any device that conducts.
     lines = [f"* {title}", *circuit, f".options rshunt={FROZEN_SHUNT:g}"]
     for index, node in enumerate(held):
         lines += [f"Vhold{index} hold{index} 0 {levels[node][0]:.6f}",
@@ -953,8 +953,8 @@ def figures(result, f=None):
 
 ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, "
             "so this jitter comes from .noise at frozen points of each edge over its charging current")
-SCOPE = ("the pins' jitter is added after the loop; the fb parts are shaped by the loop at N = 24 like the "
-         "reference; edge_rms is the white part of one edge at every offset")
+SCOPE = ("the pins' jitter adds after the loop, and the fb parts are shaped by the loop at N = 24 like the "
+         "reference. edge_rms is the white part of one edge at every offset")
 
 
 def report(result):
