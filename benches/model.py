@@ -33,7 +33,7 @@ LOGIC_DELAY = 50e-12
 # end takes their ratio to N = 24 from there, which saves a minute a corner.
 MODES_TEMP = 125.0
 MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")
-NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "reference")
+NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "dividers", "output_path", "reference")
 
 
 class BenchError(RuntimeError):

@@ -5,6 +5,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -307,21 +308,27 @@ def budget(folder, code=None, vctrl=None, kvco=None):
         vctrl, kvco = ring_tuning.vctrl_for(F_OUT, code, folder / "tuning")
     say(f"{corner}: band {code}, vctrl {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V")
 
-    # kick the ring, then freeze it at bias points of its cycle and take each device's noise
-    netlist = sim.netlist(RING_CELLS)
-    ports = ring_ports(netlist)
-    kicked = kick_ring(folder, code, vctrl, vdd, ports, corner)
-    say(f"{corner}: ring noise at {len(kicked.points)} bias points, {len(HELD)} held nodes each")
-    spectra = ring_noise(folder, code, vctrl, kicked.levels, ports)
-    f = grid()
-    ring = ring_phase_noise(spectra, device_signs(spectra, ring_devices(netlist)), kicked.sensitivity,
-                            kicked.points, f)
-    terms = 100 * ring.terms / ring.terms.sum()
-    say(f"{corner}: the ring's white power by term: mean {terms[0]:.1f}%, "
-        f"harmonics 1 to 3 {terms[1:4].sum():.1f}%, 4 to {terms.size - 1} {terms[4:].sum():.1f}%")
+    # start the output path and the dividers beside the ring, in a folder of their own
+    import output_path
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        path_job = pool.submit(output_path.estimate, folder / "output", code, vctrl, kvco)
 
-    # take the pump and bias noise in the reset pulse, and the refbuf and PFD edges
-    runs = pump_and_edges(folder, vctrl, vdd, corner)
+        # kick the ring, then freeze it at bias points of its cycle and take each device's noise
+        netlist = sim.netlist(RING_CELLS)
+        ports = ring_ports(netlist)
+        kicked = kick_ring(folder, code, vctrl, vdd, ports, corner)
+        say(f"{corner}: ring noise at {len(kicked.points)} bias points, {len(HELD)} held nodes each")
+        spectra = ring_noise(folder, code, vctrl, kicked.levels, ports)
+        f = grid()
+        ring = ring_phase_noise(spectra, device_signs(spectra, ring_devices(netlist)), kicked.sensitivity,
+                                kicked.points, f)
+        terms = 100 * ring.terms / ring.terms.sum()
+        say(f"{corner}: the ring's white power by term: mean {terms[0]:.1f}%, "
+            f"harmonics 1 to 3 {terms[1:4].sum():.1f}%, 4 to {terms.size - 1} {terms[4:].sum():.1f}%")
+
+        # take the pump and bias noise in the reset pulse, and the refbuf and PFD edges
+        runs = pump_and_edges(folder, vctrl, vdd, corner)
+        path = path_job.result()
     pump = pump_density(runs.noise, runs.reset * F_REF, f)
     edges = sum(edge_timing(f, np.interp(np.log(f), np.log(frequency), flicker), white[-1], window, current)
                 for frequency, flicker, white, window, current in runs.edges)
@@ -335,9 +342,18 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     shaped["edges"] = shape(f, loop, reference=edges)["reference"]
     shaped["ring flicker"] = shape(f, loop, oscillator=ring.flicker)["ring"]
     shaped["ring thermal"] = shape(f, loop, oscillator=ring.thermal)["ring"]
+
+    # The dividers' edges reach the PFD like the reference. The output path's edges come
+    # after the loop and add at the pin as they are. The ring buffer's edges count on both
+    # paths as though apart, which overstates them slightly: the loop takes out the part
+    # that the two share.
+    shaped["dividers"] = shape(f, loop, reference=sum(output_path.divider_noise(path.chain, f).values()))["reference"]
+    pins = {pin: sum(parts.values()) for pin, parts in output_path.pin_noise(path, f).items()}
+    shaped["output path"] = pins["clk_p"]
     total = sum(shaped.values())
     jitters = {name: jitter(f, value) * 1e12 for name, value in shaped.items()}
     jitters["total"] = jitter(f, total) * 1e12
+    jitters["total at clk_n"] = jitter(f, total - pins["clk_p"] + pins["clk_n"]) * 1e12
 
     # share the ring's jitter among its devices
     shares, grouped = ring_shares(ring.devices, ring_groups(netlist), f, loop)
@@ -357,6 +373,9 @@ def budget(folder, code=None, vctrl=None, kvco=None):
         "jitter_pump_ps": jitters["pump"],
         "jitter_edges_ps": jitters["edges"],
         "jitter_reference_ps": jitters["reference"],
+        "jitter_dividers_ps": jitters["dividers"],
+        "jitter_output_path_ps": jitters["output path"],
+        "jitter_clk_n_ps": jitters["total at clk_n"],
         "noise_ring_free_1mhz_dbc": float(dbc(ring.flicker[at] + ring.thermal[at])),
         "noise_ring_flicker_corner_khz": float(_corner(f, ring.flicker, ring.thermal) / 1e3),
         "noise_ring_tail_share_pct": grouped["tail mirror"],
@@ -373,6 +392,9 @@ def budget(folder, code=None, vctrl=None, kvco=None):
         "noise_flicker_slope": ring.slope,
         "noise_cpu_min": cpu_minutes() - started,
     }
+    figures.update({f"output_{name}": value for name, value in path.figures.items()
+                    if name.startswith(("jitter_", "corrector_loop_share", "duty_loop"))
+                    and not name.endswith(("_white_ps", "_flicker_ps"))})
     for name, value in figures.items():
         if not np.isfinite(value):
             raise NoiseError(f"{name} is not finite")
@@ -390,11 +412,11 @@ def _corner(f, flicker, thermal):
 
 ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, "
             "so this jitter comes from .noise at bias points of the cycle and kicked sensitivities")
-LEFT_OUT = ("left out: the dividers' edge noise, the PFD's reset path (it ends up and dn together), "
-            "the ring's output buffer, the duty corrector and outbuf, and the part of each kick's "
+LEFT_OUT = ("left out: the PFD's reset path (it ends up and dn together), and the part of each kick's "
             "shift that comes more than nine cycles after it, from the tail node's slow return")
-SOURCES = ("ring flicker", "ring thermal", "resistor", "pump", "edges", "reference")
+SOURCES = ("ring flicker", "ring thermal", "resistor", "pump", "edges", "dividers", "output path", "reference")
 LABELS = {"resistor": "filter resistor", "pump": "pump and bias", "edges": "refbuf and PFD edges",
+          "dividers": "prescaler and counter edges", "output path": "ring buffer, corrector and outbuf",
           "reference": "reference floor (assumed)"}
 
 

@@ -54,11 +54,15 @@ def test_corrector_fit_outside_the_band_keeps_the_fitted_time_constant():
 
 
 def test_noise_shares_known_answer():
-    figures = {"jitter_ps": 1.0, "jitter_ring_ps": 0.8, "jitter_resistor_ps": 0.6, "jitter_pump_ps": 0.0,
-               "jitter_edges_ps": 0.0, "jitter_reference_ps": 0.0}
+    figures = {"jitter_ps": 1.0, "jitter_ring_ps": 0.8, "jitter_resistor_ps": 0.5, "jitter_pump_ps": 0.0,
+               "jitter_edges_ps": 0.0, "jitter_dividers_ps": 0.0, "jitter_output_path_ps": 0.3,
+               "jitter_reference_ps": 0.0}
     shares = bench.noise_shares(figures)
     assert shares["ring"] == pytest.approx(64.0, rel=1e-12)
-    assert shares["resistor"] == pytest.approx(36.0, rel=1e-12)
+    assert shares["resistor"] == pytest.approx(25.0, rel=1e-12)
+    assert shares["output_path"] == pytest.approx(9.0, rel=1e-12)
+    with pytest.raises(KeyError):
+        bench.noise_shares({key: value for key, value in figures.items() if key != "jitter_dividers_ps"})
     with pytest.raises(bench.BenchError):
         bench.noise_shares(dict(figures, jitter_ps=0.0))
 

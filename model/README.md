@@ -118,7 +118,7 @@ The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at 
 
 ## Output path and divider noise
 
-`model/output_path.py` estimates the edge jitter that the output path adds at clk_p and clk_n, which no loop filters, and the edge noise that the dividers add to fb, which the loop shapes like the reference. The noise budget leaves both out.
+`model/output_path.py` estimates the edge jitter that the output path adds at clk_p and clk_n, which no loop filters, and the edge noise that the dividers add to fb, which the loop shapes like the reference. The noise budget runs it beside the ring's kicks, in the folder `output` of its own run, adds the dividers' L(f) through the loop like the reference and the output path's L(f) at clk_p after the loop, and prints `jitter_dividers_ps`, `jitter_output_path_ps`, `jitter_clk_n_ps` (the total at clk_n) and each part as `output_jitter_*`.
 
 The ring runs at the corner's 6.0 GHz band and vctrl, found by `ring_tuning.band_for` and `vctrl_for` as in the noise budget, with the prescaler, counter, PFD, bias and the whole corrector closed and loaded as in the analog top, and each pin loaded with 20 fF. The corrector starts from vcp = vcn at the duty pump's balance and the run is continued in 6 ns steps until neither duty moves by more than 0.1%. A 4.6 ns capture at 0.5 ps steps follows, long enough to hold one whole fb edge.
 
@@ -164,4 +164,4 @@ Made by `RECOLO_CORNER=CORNER python3 model/output_path.py --folder /tmp/output-
 | Duty loop crossover | 60.0 MHz | 29.9 MHz | 178.8 MHz |
 | CPU minutes | 5.8 | 7.0 | 6.2 |
 
-The slowest edge on either path is the rising edge of `xdcc_chain.square`, which shares its node with `chain_n` through the pass gate (12.5 µA at its crossing at tt, about 0.21 ps of white jitter). Added in power to the noise budget's 2.62, 2.54 and 2.50 ps from the CI run of commit 4c67bd6, the output path and fb figures above move the total by less than 0.01 ps at every corner.
+The slowest edge on either path is the rising edge of `xdcc_chain.square`, which shares its node with `chain_n` through the pass gate (12.5 µA at its crossing at tt, about 0.21 ps of white jitter). Added in power to the noise budget's 2.62, 2.54 and 2.50 ps from the CI run of commit 4c67bd6, the output path and fb figures above move the total by less than 0.01 ps at every corner. The ring buffer's edges are counted on both paths as though apart, which overstates them slightly, since the loop takes out the part that the two paths share.
