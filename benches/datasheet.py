@@ -63,6 +63,10 @@ EXTRAS = (
 )
 
 
+# the PLL figure of merit takes the model bench's jitter and the loop bench's power at each corner
+MERIT = {"model": "jitter_ps", "loop": "power_mw"}
+
+
 class DatasheetError(RuntimeError):
     pass
 
@@ -176,7 +180,7 @@ def read_log(path, bench, corner, wanted):
 
 def read_logs(run, corners, extras=EXTRAS):
     """Every bench log under spec/BENCH/POINT/command.log, with the figures that the extras use."""
-    wanted = {name for extra in extras for name in extra.figures}
+    wanted = {name for extra in extras for name in extra.figures} | set(MERIT.values())
     paths = sorted(Path(run).glob("spec/*/*/command.log"))
     if not paths:
         raise DatasheetError(f"no spec/*/*/command.log in {run}")
@@ -370,6 +374,34 @@ def integration(logs, corners, name, extras=EXTRAS):
     return lines
 
 
+def figure_of_merit(jitter_ps, power_mw):
+    """10 log10((sigma / 1 s)^2 (P / 1 mW)) in dB."""
+    if not (jitter_ps > 0 and power_mw > 0) or not math.isfinite(jitter_ps * power_mw):
+        raise DatasheetError(f"a figure of merit needs a positive jitter and power, not {jitter_ps} ps "
+                             f"and {power_mw} mW")
+    return 10 * math.log10((jitter_ps * 1e-12) ** 2 * power_mw)
+
+
+def merit_lines(logs, corners, name):
+    """Markdown lines of the figure of merit at each corner, from the logs of one run."""
+    lines = [f"Run: {name}.", "",
+             "| Corner | Jitter (ps, model bench, estimate) | Power (mW, loop bench) | Figure of merit (dB) |",
+             "|---|---|---|---|"]
+    for corner in corners:
+        found = {bench: [value for log in logs if log.bench == bench and log.corner == corner
+                         for value in log.figures.get(figure, [])] for bench, figure in MERIT.items()}
+        if any(len(values) > 1 for values in found.values()):
+            raise DatasheetError(f"more than one {listing(MERIT.values())} at {corner} in the run")
+        if not all(found.values()):
+            lines.append(f"| {corner} | {value_text(found['model'][0]) if found['model'] else 'not in this run'} | "
+                         f"{value_text(found['loop'][0]) if found['loop'] else 'not in this run'} | not in this run |")
+            continue
+        jitter, power = found["model"][0], found["loop"][0]
+        lines.append(f"| {corner} | {value_text(jitter)} | {value_text(power)} | "
+                     f"{figure_of_merit(jitter, power):.1f} |")
+    return lines
+
+
 def duty_series(specs, values):
     """{(fin, corner): {din: [values]}} of the duty rows, lows and highs together."""
     series = {}
@@ -522,6 +554,7 @@ def main(arguments):
     text = doc.read_text()
     text = fill(text, "electrical", electrical(specs, values, corners, pending, args.name))
     text = fill(text, "integration", integration(logs, corners, args.name))
+    text = fill(text, "merit", merit_lines(logs, corners, args.name))
     text = fill(text, "duty", duty_lines(series, args.name, plot.name))
     text = fill(text, "pages", page_lines(doc.parent))
     text = fill(text, "pending", pending_lines(pending))

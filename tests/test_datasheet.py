@@ -10,7 +10,7 @@ from datasheet import DatasheetError
 
 CASES = Path(__file__).parent / "cases"
 RUN = CASES / "datasheet_run"
-BLOCKS = ("electrical", "integration", "duty", "pages", "pending")
+BLOCKS = ("electrical", "integration", "merit", "duty", "pages", "pending")
 NAME = "test run of the datasheet case"
 
 
@@ -120,6 +120,26 @@ def test_integration_figures_from_logs():
     edges = row(lines, "Output rise and fall time")
     assert edges[2:5] == ["10.8", "10.8 to 15.3", "19.7"]
     assert "tt and ss alone in this run" in edges[1]
+
+
+@pytest.mark.parametrize("jitter, power, expected", [(1.0, 1.0, -240.0), (2.0, 1.0, -233.979), (1.0, 2.0, -236.990)])
+def test_figure_of_merit_known_answer(jitter, power, expected):
+    assert datasheet.figure_of_merit(jitter, power) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("jitter, power", [(0.0, 1.0), (2.0, -1.0), (float("nan"), 1.0)])
+def test_figure_of_merit_without_jitter_or_power_fails(jitter, power):
+    with pytest.raises(DatasheetError):
+        datasheet.figure_of_merit(jitter, power)
+
+
+def test_merit_pairs_each_corner_with_its_own_run():
+    corners, _ = limits()
+    lines = datasheet.merit_lines(datasheet.read_logs(RUN, corners), corners, NAME)
+    # tt has both: 20 log10(2.621e-12) + 10 log10(1.073); ss has power alone, ff neither
+    assert row(lines, "tt") == ["tt", "2.621", "1.073", "-231.3"]
+    assert row(lines, "ss") == ["ss", "not in this run", "0.93", "not in this run"]
+    assert row(lines, "ff") == ["ff", "not in this run", "not in this run", "not in this run"]
 
 
 def test_absent_figure_is_not_in_this_run(tmp_path):
