@@ -17,7 +17,8 @@ module recolo_logic #(
     parameter int PRESET_CYCLES = 512,
     parameter int RING_CYCLES = 4,
     parameter int PUMP_DELAY = 2,
-    parameter int EQ_CYCLES = 2
+    parameter int EQ_CYCLES = 2,
+    parameter int WATCHDOG_CYCLES = 9
 ) (
     input  logic                 ref_buf,
     input  logic                 rst_n,
@@ -62,6 +63,7 @@ module recolo_logic #(
     logic searching;
     logic search_run;
     logic tracking;
+    logic tracking_next;
     logic search_start;
     logic search_done;
     logic search_fail;
@@ -79,6 +81,15 @@ module recolo_logic #(
     logic step_down;
     logic limit_hit;
     logic [BAND_BITS-1:0] code;
+    logic [1:0] heartbeat;
+    logic watch_clear;
+    // ref_lost holds the status pins asynchronously and is also synchronised back
+    /* verilator lint_off SYNCASYNCNET */
+    logic ref_lost;
+    /* verilator lint_on SYNCASYNCNET */
+    logic ref_lost_seen;
+    logic lock_next;
+    logic status_hold_n;
 
     recolo_reset_sync reset_sync (
         .clk(ref_buf),
@@ -94,7 +105,8 @@ module recolo_logic #(
         .we(we),
         .rdata(rdata),
         .lock(lock),
-        .lol_set(lol_event),
+        .lol_set(lol_event || ref_lost_seen),
+        .lol_hold_n(status_hold_n),
         .stby(stby),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
@@ -122,9 +134,11 @@ module recolo_logic #(
         .search_done(search_done),
         .search_fail(search_fail),
         .no_lock(no_lock),
+        .ref_lost(ref_lost_seen),
         .searching(searching),
         .search_run(search_run),
         .tracking(tracking),
+        .tracking_next(tracking_next),
         .bias_en(bias_en),
         .preset(preset),
         .ring_en(ring_en),
@@ -215,9 +229,6 @@ module recolo_logic #(
         .limit_hit(limit_hit)
     );
 
-    // lock falls on the same edge that leaves the loop, standby included
-    assign lock = lock_flag && tracking;
-
     // live band code: the search's while it runs, then stepped by drift tracking
     always_ff @(posedge ref_buf or negedge rst_sync_n) begin
         if (!rst_sync_n)
@@ -246,5 +257,59 @@ module recolo_logic #(
         else if (limit_hit)
             at_limit <= 1'b1;
     end
+
+    // Lock follows the lock detector while the sequencer stays in the loop, so it falls on the
+    // same edge as the loop is left, standby included.
+    assign lock_next = lock_flag && tracking_next && !ref_lost_seen;
+
+    // hold lock low and lol high, without a reference edge, in reset or with the reference lost
+    assign status_hold_n = rst_sync_n && !ref_lost;
+
+    always_ff @(posedge ref_buf or negedge status_hold_n) begin
+        if (!status_hold_n)
+            lock <= 1'b0;
+        else
+            lock <= lock_next;
+    end
+
+    // Flip the heartbeat on every second reference edge. In lock the fb edges fall on the
+    // reference edges, so a heartbeat that moved on every edge would be sampled at each of
+    // its transitions and could read unchanged for many fb cycles.
+    always_ff @(posedge ref_buf or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            heartbeat <= '0;
+        else
+            heartbeat <= heartbeat + 1'b1;
+    end
+
+    // arm the watchdog only while lock is asserted
+    always_ff @(posedge ref_buf or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            watch_clear <= 1'b1;
+        else
+            watch_clear <= !lock_next;
+    end
+
+    // WATCHDOG_CYCLES is sized at the slowest fb after a stop in lock. The PFD then holds dn
+    // and vctrl falls to 0 V, where the ring at the kept code runs at 0.613 of its locked
+    // frequency at worst in the model's tables (code 30 at N = 16 and -40 C, locked near vhi),
+    // so fb falls to 153 MHz and 16 reference periods hold 9.8 fb cycles. The synchroniser
+    // and the edge detector add up to three cycles, so lol rises at most 78 ns after the last
+    // reference edge. A running reference moves the heartbeat every 8 ns, two fb cycles in lock
+    // and 5.4 at the 670 MHz of the search, well inside nine.
+    recolo_ref_watchdog #(.QUIET_CYCLES(WATCHDOG_CYCLES)) ref_watchdog (
+        .fb(fb),
+        .clear(watch_clear),
+        .heartbeat(heartbeat[1]),
+        .lost(ref_lost)
+    );
+
+    // bring the flag back when the reference returns, which starts a search
+    recolo_sync lost_sync (
+        .clk(ref_buf),
+        .clear(!rst_sync_n),
+        .d(ref_lost),
+        .q(ref_lost_seen)
+    );
 
 endmodule

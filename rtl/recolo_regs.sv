@@ -13,6 +13,7 @@ module recolo_regs #(
     // status in
     input  logic                 lock,
     input  logic                 lol_set,
+    input  logic                 lol_hold_n,
     input  logic                 stby,
     input  logic                 cal_done,
     input  logic                 cal_fail,
@@ -43,6 +44,8 @@ module recolo_regs #(
     logic refused;
     logic ctrl_write;
     logic bad_n_sel;
+    logic lol_bit;
+    logic lol_next;
 
     assign ctrl_write = we && addr == CTRL;
     assign bad_n_sel = wdata[1:0] == 2'd3;
@@ -56,7 +59,6 @@ module recolo_regs #(
             standby <= 1'b0;
             override <= 1'b0;
             override_code <= '0;
-            lol <= 1'b0;
             refused <= 1'b0;
         end else begin
             restart <= 1'b0;
@@ -81,16 +83,32 @@ module recolo_regs #(
                 override_code <= wdata[BAND_BITS-1:0];
             end
 
-            // sticky flags clear on writing 1, and a new event wins over the clear
-            if (we && addr == STATUS && wdata[1])
-                lol <= 1'b0;
-            if (lol_set)
-                lol <= 1'b1;
+            // refused clears on writing 1, and a new refusal wins over the clear
             if (we && addr == STATUS && wdata[6])
                 refused <= 1'b0;
             if (ctrl_write && bad_n_sel)
                 refused <= 1'b1;
         end
+    end
+
+    // lol clears on writing 1, and a new event wins over the clear
+    assign lol_next = lol_set || (lol_bit && !(we && addr == STATUS && wdata[1]));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lol_bit <= 1'b0;
+        else
+            lol_bit <= lol_next;
+    end
+
+    // The lol pin copies the STATUS bit, but lol_hold_n sets it without a clock edge. One
+    // asynchronous input serves both reset and the lost reference, because the synthesis
+    // front end takes no flop with both set and reset, so the pin is also high in reset.
+    always_ff @(posedge clk or negedge lol_hold_n) begin
+        if (!lol_hold_n)
+            lol <= 1'b1;
+        else
+            lol <= lol_next;
     end
 
     // read back
@@ -102,7 +120,7 @@ module recolo_regs #(
                 CTRL: rdata <= {6'd0, n_sel};
                 STBY: rdata <= {7'd0, standby};
                 BAND: rdata <= {override, 7'(band)};
-                default: rdata <= {1'b0, refused, at_limit, cal_fail, cal_done, stby, lol, lock};
+                default: rdata <= {1'b0, refused, at_limit, cal_fail, cal_done, stby, lol_bit, lock};
             endcase
         end
     end

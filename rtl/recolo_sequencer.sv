@@ -15,11 +15,13 @@ module recolo_sequencer #(
     input  logic search_done,
     input  logic search_fail,
     input  logic no_lock,
+    input  logic ref_lost,
 
     // sub-block runs
     output logic searching,
     output logic search_run,
     output logic tracking,
+    output logic tracking_next,
 
     // analog controls
     output logic bias_en,
@@ -54,6 +56,7 @@ module recolo_sequencer #(
     assign preset_ready = preset_age == PRESET_BITS'(PRESET_CYCLES);
     assign calibrate = !cal_done || cal_fail;
     assign corrector_on = next != POWER && next != STANDBY;
+    assign tracking_next = next == TRACK;
 
     // next state
     always_comb begin
@@ -82,6 +85,8 @@ module recolo_sequencer #(
             default: next = POWER;
         endcase
         if (restart && state != POWER && state != RING && state != STANDBY)
+            next = SEARCH;
+        if (ref_lost && state == TRACK)
             next = SEARCH;
         if (standby)
             next = STANDBY;
