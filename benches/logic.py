@@ -18,7 +18,7 @@ SOURCES = [MODEL / "recolo_model_pkg.sv", MODEL / "recolo_analog.sv", MODEL / "r
 
 CASES = ["reset", "lock_n16", "lock_n20", "lock_n24", "between_bands", "cal_fail", "standby_wake",
          "drift_up", "drift_down", "at_limit_top", "at_limit_bottom", "restart_search", "standby_search",
-         "reference_stop", "registers", "override", "fallback"]
+         "reference_stop", "reference_outage", "registers", "override", "fallback"]
 
 # each case simulates at most about 120 us, a few seconds in Icarus
 CASE_TIMEOUT = 600

@@ -96,6 +96,11 @@ module logic_tb;
     int lock_rises = 0;
     logic last_lock = 1'b0;
     int since_override = 0;
+    int running_edges = 0;
+
+    // reference edges since the reference last returned
+    always @(negedge ref_run)
+        running_edges = 0;
 
     always @(posedge ref_buf) begin
         cycle++;
@@ -111,6 +116,8 @@ module logic_tb;
                     check(0, "standby outputs");
             if (stby && lol && !last_lol)
                 check(0, "lol raised in standby");
+            if (running_edges > 8 && model.logic_top.ref_lost)
+                check(0, "watchdog tripped with the reference running");
 
             // hi and lo as the logic samples them
             hi_run = model.logic_top.hi ? hi_run + 1 : 0;
@@ -130,6 +137,7 @@ module logic_tb;
                 last_step = cycle;
             end
         end
+        running_edges++;
         if (lock && !last_lock)
             lock_rises++;
         last_lock = lock;
@@ -157,6 +165,40 @@ module logic_tb;
             if (distance(c, n) < distance(best, n))
                 best = c;
         return best;
+    endfunction
+
+    // ring frequency of a code at a table temperature and any vctrl, read as the model reads it
+    function automatic real table_f(input int code, input int temp, input real v);
+        real x;
+        int i;
+        x = v < model.analog.ring_vctrl[0] ? model.analog.ring_vctrl[0] : v;
+        x = x > model.analog.ring_vctrl[model.analog.points-1] ? model.analog.ring_vctrl[model.analog.points-1] : x;
+        i = 0;
+        while (i < model.analog.points - 3 && x > model.analog.ring_vctrl[i+1])
+            i++;
+        return recolo_model_pkg::parabola(model.analog.ring_vctrl[i], model.analog.ring_f[code][temp][i],
+                                          model.analog.ring_vctrl[i+1], model.analog.ring_f[code][temp][i+1],
+                                          model.analog.ring_vctrl[i+2], model.analog.ring_f[code][temp][i+2], x)
+             + recolo_model_pkg::parabola_slope(model.analog.ring_vctrl[i], model.analog.ring_f[code][temp][i],
+                                                model.analog.ring_vctrl[i+1], model.analog.ring_f[code][temp][i+1],
+                                                model.analog.ring_vctrl[i+2], model.analog.ring_f[code][temp][i+2], x)
+               * (v - x);
+    endfunction
+
+    // Slowest fb after a stop in lock: every code that holds N x 250 MHz inside the window at a
+    // table temperature, run at vctrl = 0 V.
+    function automatic real slowest_fb();
+        real lowest, target;
+        lowest = 1.0;
+        for (int temp = 0; temp < 3; temp++)
+            for (int n = 16; n <= 24; n += 4)
+                for (int c = 0; c <= TOP_CODE; c++) begin
+                    target = n * 250e6;
+                    if (table_f(c, temp, model.analog.vlo) <= target && table_f(c, temp, model.analog.vhi) >= target)
+                        if (table_f(c, temp, 0.0) / target < lowest)
+                            lowest = table_f(c, temp, 0.0) / target;
+                end
+        return lowest * 250e6;
     endfunction
 
     task automatic read_status(output logic [7:0] value);
@@ -376,13 +418,20 @@ module logic_tb;
     task automatic reference_case();
         logic locked;
         logic [7:0] status;
-        logic dropped;
+        logic dropped, searched;
         cold_lock(1, locked);
         write_register(STATUS, 8'h42);
         cycles(100);
         ref_run = 1'b0;
         #2000.0;
+        check(lol && !lock, "lol and lock while the reference is stopped");
         ref_run = 1'b1;
+        searched = 1'b0;
+        for (int i = 0; i < 10 && !searched; i++) begin
+            @(posedge ref_buf);
+            searched = model.logic_top.searching;
+        end
+        check(searched, "no search after the reference returned");
         dropped = 1'b0;
         for (int i = 0; i < 3000 && !lol; i++) begin
             @(posedge ref_buf);
@@ -394,12 +443,77 @@ module logic_tb;
             dropped = dropped || !lock;
         end
         check(dropped && lock, "lock dropped and came back");
+        check(distance(band, 20) <= distance(nearest(20), 20) + 1.0, $sformatf("lock at code %0d after the return", band));
         read_status(status);
         check(status[LOL_BIT] && lol, "lol is sticky");
         write_register(STATUS, 8'h02);
         cycles(2);
         read_status(status);
         check(!status[LOL_BIT] && !lol, "lol cleared by writing 1");
+    endtask
+
+    // The reference stops in lock at N = 16 and -40 C, and the ring is rescaled at every tick so
+    // that fb runs at the slowest fb of the model's tables for the whole outage.
+    task automatic outage_case();
+        logic locked;
+        real f_slow, t_last, t_lol, t_unlock, t_first_fb, t_last_fb;
+        int fb_edges;
+        logic fb_seen;
+        f_slow = slowest_fb();
+        $display("logic: outage: slowest fb in lock %.1f MHz", f_slow * 1e-6);
+        temperature = -40.0;
+        cold_lock(0, locked);
+        write_register(STATUS, 8'h42);
+        cycles(100);
+        check(lock && !lol, "lock and no lol before the outage");
+
+        // slow the ring from the last edge on, then stop the reference after that edge
+        @(posedge ref_buf);
+        #3.5;
+        ring_scale = 16.0 * f_slow * model.analog.curve_scale / model.analog.f0;
+        @(posedge ref_buf);
+        t_last = $realtime;
+        ref_run = 1'b0;
+
+        // hold fb at the slowest fb, and time lol and lock
+        t_lol = 0.0;
+        t_unlock = 0.0;
+        fb_edges = 0;
+        t_first_fb = 0.0;
+        t_last_fb = 0.0;
+        fb_seen = model.fb;
+        while ($realtime - t_last < 2000.0) begin
+            #0.1;
+            if (model.analog.f0 > 0.0)
+                ring_scale = 16.0 * f_slow * model.analog.curve_scale / model.analog.f0;
+            if (model.fb && !fb_seen && t_lol == 0.0) begin
+                if (fb_edges == 0)
+                    t_first_fb = $realtime;
+                t_last_fb = $realtime;
+                fb_edges++;
+            end
+            fb_seen = model.fb;
+            if (t_lol == 0.0 && lol)
+                t_lol = $realtime;
+            if (t_unlock == 0.0 && !lock)
+                t_unlock = $realtime;
+            if (t_lol > 0.0 && (!lol || lock)) begin
+                check(0, "lock or lol moved back during the outage");
+                break;
+            end
+            if (unknown_bits({outputs(), rdata}) != 0) begin
+                check(0, "an output is unknown during the outage");
+                break;
+            end
+        end
+        $display("logic: outage: lol %.1f ns and lock clear %.1f ns after the last reference edge, fb %.1f MHz",
+                 t_lol - t_last, t_unlock - t_last, (fb_edges - 1) / (t_last_fb - t_first_fb) * 1e3);
+        check(t_lol > t_last && t_lol - t_last <= 100.0, $sformatf("lol set %.1f ns after the last edge", t_lol - t_last));
+        check(t_unlock > t_last && t_unlock - t_last <= 100.0,
+              $sformatf("lock cleared %.1f ns after the last edge", t_unlock - t_last));
+        check(fb_edges > 2 && (fb_edges - 1) / (t_last_fb - t_first_fb) * 1e9 <= 1.01 * f_slow,
+              "fb ran faster than the slowest fb before lol");
+        check(lol && !lock, "lol and lock at the end of the outage");
     endtask
 
     // n_sel = 3 is refused whole, a write that changes nothing restarts nothing, a new n_sel does
@@ -480,7 +594,8 @@ module logic_tb;
         #1.0;
         unknown += unknown_bits({outputs(), rdata});
         check(!model.logic_top.bias_en && model.logic_top.preset && model.logic_top.div_rst &&
-              !model.logic_top.ring_en && !model.logic_top.pump_en && model.logic_top.dcc_eq, "reset values");
+              !model.logic_top.ring_en && !model.logic_top.pump_en && model.logic_top.dcc_eq && !lock && lol,
+              "reset values");
         rst_n = 1'b1;
         cycles(3);
         #1.0;
@@ -525,6 +640,7 @@ module logic_tb;
         else if (case_name == "restart_search") restart_case();
         else if (case_name == "standby_search") standby_search_case();
         else if (case_name == "reference_stop") reference_case();
+        else if (case_name == "reference_outage") outage_case();
         else if (case_name == "registers") register_case();
         else if (case_name == "override") override_case();
         else if (case_name == "fallback") fallback_case();
