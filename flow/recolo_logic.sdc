@@ -41,3 +41,13 @@ set_false_path -from [get_ports rst_n]
 set_false_path -from [get_cells fb_meter.fb_enable*] -to [get_cells fb_counter.enable_sync.meta*]
 set_false_path -from [get_cells fb_meter.fb_clear*] -to [get_cells {fb_counter.count* fb_counter.enable_sync.*}]
 set_false_path -from [get_cells fb_counter.count*] -to [get_cells fb_meter.count*]
+
+# Crossings of the reference watchdog. The heartbeat enters the fb domain through two flops,
+# the watchdog's clear is released while every flop behind it already holds its cleared value
+# except the synchroniser and the count's lowest bit, and the lost flag returns through two
+# flops. The flag also holds lock and lol directly. It is asserted at any time, and it is
+# released only after the reference side has seen it, when both flops already load the value
+# held, so their recovery and removal against ref_buf are false too.
+set_false_path -from [get_cells heartbeat*] -to [get_cells ref_watchdog.beat_sync.meta*]
+set_false_path -from [get_cells watch_clear*] -to [get_cells ref_watchdog.*]
+set_false_path -from [get_cells ref_watchdog.lost*] -to [get_cells {lost_sync.meta* lock$* regs.lol$*}]
