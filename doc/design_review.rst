@@ -348,6 +348,32 @@ committed tables. Its entries are listed here as each is fixed.
      - Severity
      - Fix
      - Covered by
+   * - 30
+     - Every flop of the logic but the fb counter was clocked by ref_buf.
+       When the reference stopped in lock, lock stayed 1 and lol could not
+       be set until the reference returned, while the PFD held dn on and
+       vctrl fell to 0 V in about 120 ns, where the ring runs more than 10%
+       slow (code 51 at 25 °C gives 5.34 GHz at 0.175 V in
+       ``tests/cases/model_tt.txt``). The logic bench checked lol only after
+       the reference was back, and case ``reference_stop`` on commit a487420
+       then relocked at the old code without a search.
+     - False status
+     - A watchdog clocked by fb, armed while lock is asserted, counts fb
+       cycles since a heartbeat of the reference side last moved. After
+       nine quiet cycles its flag clears lock and sets the lol pin through
+       their asynchronous inputs. 16 reference periods hold 9.8 cycles at the
+       slowest fb after a stop in lock (153 MHz, the ring at 0.613 of its
+       locked frequency with vctrl at 0 V in the tt parameters). The flag is
+       synchronised back when the reference returns, sets the lol bit and
+       starts a whole band search.
+     - Logic bench case ``reference_outage``: fb held at or below the
+       slowest fb, lol set and lock clear within 100 ns of the last
+       reference edge, checked during the outage (80.7 ns in
+       ``signoff sim signoff/recolo.toml logic`` on commit bff550f, model at
+       the tt parameters). Case ``reference_stop`` checks the search after
+       the return, and every case checks that the watchdog stays quiet with
+       the reference running. Flow rows flow_setup and flow_hold with the
+       watchdog's crossings constrained
    * - 31
      - The noise budget took each device's white density at 6.0 GHz, the
        carrier, for every term of the ring's impulse sensitivity. The ×20 tail

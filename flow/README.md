@@ -41,27 +41,30 @@ The SDC is in ps and fF.
 | `rst_n` | False path; it is released through its own two-flop synchroniser |
 | Every input, every output | Driven by `BUFx2_ASAP7_75t_R`, loaded with 2 fF |
 
-The crossings between `ref_buf` and `fb` are three false paths, each from named flops to named flops, as the RTL builds them:
+The crossings between `ref_buf` and `fb` are six false paths, each from named flops to named flops, as the RTL builds them. The first three belong to the fb counter and the last three to the reference watchdog.
 
 | From | To | Why it is false |
 |---|---|---|
 | `fb_meter.fb_enable` | `fb_counter.enable_sync.meta` | First stage of the two-flop synchroniser |
 | `fb_meter.fb_clear` | `fb_counter.count`, `fb_counter.enable_sync` | Asynchronous clear, released while the enable is low |
 | `fb_counter.count` | `fb_meter.count` | Read 16 reference cycles after the counter stopped |
+| `heartbeat` | `ref_watchdog.beat_sync.meta` | First stage of the two-flop synchroniser |
+| `watch_clear` | every flop of `ref_watchdog` | Asynchronous clear, released while every flop behind it but the synchroniser and the lowest count bit loads its cleared value |
+| `ref_watchdog.lost` | `lost_sync.meta`, `lock`, `regs.lol` | First stage of the two-flop synchroniser, and the asynchronous inputs of the two status flops, which are released only after the reference side has seen the flag, when both flops load the value that they hold |
 
-No other path crosses. On the routed design of the run below, `report_checks` between the two clocks, constrained or not, found no path.
+The watchdog's own flops are timed on the `fb` clock like the counter's. No other path crosses. On the routed design of the run below, `report_checks` between the two clocks in either direction, constrained or not, found no path (OpenSTA on `6_final.odb` and `6_final.sdc` with the slow libraries).
 
 ## Results
 
-The figures come from the routed logic, in `signoff sim signoff/recolo.toml flow` on commit 9309524, with two cores.
+The figures come from the routed logic, in `signoff sim signoff/recolo.toml flow` on commit bff550f, with two cores.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Setup slack | 0.7814 ns | 1.1530 ns | flow_setup, worst 0.7814 ns (at least 0) |
-| Hold slack | 0.0411 ns | 0.0139 ns | flow_hold, worst 0.0139 ns (at least 0) |
+| Setup slack | 0.7889 ns | 1.1535 ns | flow_setup, worst 0.7889 ns (at least 0) |
+| Hold slack | 0.0471 ns | 0.0173 ns | flow_hold, worst 0.0173 ns (at least 0) |
 | Route violations | 0 | | flow_violations (at most 0) |
 
-The worst setup path is in the fb counter at the slow corner. The design holds 187 flip-flops in 184 um² of cells, at 51% of a core on a 23.06 um square die. The bench took 4.7 minutes of wall time and 6.6 CPU minutes. Detailed routing took 2.5 minutes of that wall time and 4.1 of the CPU minutes. The same command on commit 11b25a4 gave the same figures in 7.5 minutes of wall time and 8.6 CPU minutes, on a machine that other jobs kept busy (load average 14 on 8 cores).
+The worst setup path is in the fb counter at the slow corner. The watchdog's worst setup path, into its quiet count, has 1.110 ns of slack there, and the release of the status flops' asynchronous inputs by the reset synchroniser is timed as a recovery check on `ref_buf`, with 3.595 ns of slack at the lol pin's flop (OpenSTA on `6_final.odb` with its SPEF and the slow libraries, which gives the flow's 0.7889 ns again for the fb counter). The design holds 202 flip-flops in 198 um² of cells, at 51% of a core on a 23.83 um square die. The flow took 3.6 minutes of wall time and the bench 5.5 CPU minutes, of which detailed routing took 1.8 minutes of wall time and 3.3 CPU minutes. Before the watchdog (commit 9309524) the same command gave 0.7814 and 1.1530 ns of setup slack, 0.0411 and 0.0139 ns of hold slack and no violation, with 187 flip-flops in 184 um² on a 23.06 um die.
 
 ![Routed logic, M1 to M7](../doc/logic_layout.png)
 
@@ -71,7 +74,7 @@ The worst setup path is in the fb counter at the slow corner. The design holds 1
 
 `python3 benches/flow.py` (bench `flow`) runs the whole flow in a clean work folder and prints `route_violations`, `setup_slack_ns`, `hold_slack_ns` and `cpu_min`. The violations are the detailed router's last count in `5_2_route.log`, checked against its DRC report `5_route_drc.rpt`. The slacks are the worst over both corners of the corner lines in `6_report.log`, and the worst setup slack must agree with `6_finish.rpt`. A missing report, an unparsed corner line or a failed flow stops the bench with a non-zero exit. `--reports-only` reads the reports of an earlier run.
 
-The fault `tests/faults/fb_period_in_ns.patch` enters the fb period in ns (1.4925), so the counter is timed at 670 GHz. With the patch on a copy of commit 9309524, `signoff sim signoff/recolo.toml flow` gave a setup slack of -0.6709 ns, and flow_setup failed. The other two rows still met (0 violations, hold slack 0.0088 ns).
+The fault `tests/faults/fb_period_in_ns.patch` enters the fb period in ns (1.4925), so the counter and the watchdog are timed at 670 GHz. With the patch on a copy of commit bff550f, `signoff sim signoff/recolo.toml flow` gave a setup slack of -0.6749 ns at the slow corner and -0.3235 ns at the fast one, and flow_setup failed. The other two rows still met (0 violations, hold slack 0.0043 ns).
 
 ## Left out
 
