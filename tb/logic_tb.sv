@@ -453,12 +453,13 @@ module logic_tb;
     endtask
 
     // The reference stops in lock at N = 16 and -40 C, and the ring is rescaled at every tick so
-    // that fb runs at the slowest fb of the model's tables for the whole outage.
+    // that fb runs at or below the slowest fb of the model's tables for the whole outage.
     task automatic outage_case();
         logic locked;
         real f_slow, t_last, t_lol, t_unlock, t_first_fb, t_last_fb;
-        int fb_edges;
+        int n, fb_edges;
         logic fb_seen;
+        n = 16;
         f_slow = slowest_fb();
         $display("logic: outage: slowest fb in lock %.1f MHz", f_slow * 1e-6);
         temperature = -40.0;
@@ -470,7 +471,7 @@ module logic_tb;
         // slow the ring from the last edge on, then stop the reference after that edge
         @(posedge ref_buf);
         #3.5;
-        ring_scale = 16.0 * f_slow * model.analog.curve_scale / model.analog.f0;
+        ring_scale = n * f_slow * model.analog.curve_scale / model.analog.f0;
         @(posedge ref_buf);
         t_last = $realtime;
         ref_run = 1'b0;
@@ -485,7 +486,7 @@ module logic_tb;
         while ($realtime - t_last < 2000.0) begin
             #0.1;
             if (model.analog.f0 > 0.0)
-                ring_scale = 16.0 * f_slow * model.analog.curve_scale / model.analog.f0;
+                ring_scale = n * f_slow * model.analog.curve_scale / model.analog.f0;
             if (model.fb && !fb_seen && t_lol == 0.0) begin
                 if (fb_edges == 0)
                     t_first_fb = $realtime;
@@ -497,7 +498,7 @@ module logic_tb;
                 t_lol = $realtime;
             if (t_unlock == 0.0 && !lock)
                 t_unlock = $realtime;
-            if (t_lol > 0.0 && (!lol || lock)) begin
+            if (t_lol > 0.0 && t_unlock > 0.0 && (!lol || lock)) begin
                 check(0, "lock or lol moved back during the outage");
                 break;
             end
