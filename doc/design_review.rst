@@ -369,7 +369,7 @@ committed tables. Its entries are listed here as each is fixed.
      - Logic bench case ``reference_outage``: fb held at or below the
        slowest fb, lol set and lock clear within 100 ns of the last
        reference edge, checked during the outage (80.7 ns in
-       ``signoff sim signoff/recolo.toml logic`` on commit bff550f, model at
+       ``signoff sim signoff/recolo.toml logic`` on commit 2a29511, model at
        the tt parameters). Case ``reference_stop`` checks the search after
        the return, and every case checks that the watchdog stays quiet with
        the reference running. Flow rows flow_setup and flow_hold with the

@@ -106,7 +106,7 @@ Writing 0 wakes the loop from the kept code without a search when the last calib
 - If the kept code counts more than 12 above 256 or more than 8 below it, cal_fail is set. The loop then stays preset with the pump off and lock is never raised, until you restart calibration or wake the loop from standby.
 - If eight windows pass without lock, the sequencer returns to a band search with the preset held.
 - At code 63 or 0 drift tracking sets at_limit instead of stepping, and the code stays.
-- If the reference stops in lock, lock falls and the lol pin rises within 100 ns of the last reference edge, although the logic's own clock has stopped, because a watchdog clocked by fb sees the reference go. In the logic bench, with fb held at or below the slowest fb after a stop in lock (148 MHz against 153 MHz), both moved 80.7 ns after the last edge (case reference_outage, model at the tt parameters, `signoff sim signoff/recolo.toml logic` on commit bff550f). When the reference returns, the lol bit is set, a whole band search runs with the preset held, and lol stays set until you write 1 to its bit.
+- If the reference stops in lock, lock falls and the lol pin rises within 100 ns of the last reference edge, although the logic's own clock has stopped, because a watchdog clocked by fb sees the reference go. In the logic bench, with fb held at or below the slowest fb after a stop in lock (148 MHz against 153 MHz), both moved 80.7 ns after the last edge (case reference_outage, model at the tt parameters, `signoff sim signoff/recolo.toml logic` on commit 2a29511). When the reference returns, the lol bit is set, a whole band search runs with the preset held, and lol stays set until you write 1 to its bit.
 - A CTRL write with n_sel = 3 changes nothing and sets refused. Rewriting the n_sel in use restarts nothing.
 
 ## Electrical characteristics

@@ -109,3 +109,5 @@ The logic bench (`python3 benches/logic.py`, bench `logic`) runs the logic insid
 | `fallback` | A ring step that drift cannot follow sends the sequencer back to a search after eight windows |
 
 The tests in `tests/test_rtl.py` lint the logic with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`). Synthesis gives 202 flip-flops and no latch. `tests/faults/drift_wrong_way.patch` crosses the comparator inputs of drift tracking, and the bench must fail it.
+
+On commit 2a29511, `signoff sim signoff/recolo.toml logic` gave 0 failures in 18 cases and no unknown output in 0.44 CPU minutes (logic simulation around the model at the tt parameters). With the drift fault on a copy of commit bff550f, `python3 benches/logic.py` gave 47 failures.
