@@ -60,7 +60,10 @@ def corner_value(key):
     """vdd, rscale, cscale, cwire, vt_sigma or temp of the corner in use."""
     text = header()
     if key == "temp":
-        return float(re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE).group(1))
+        match = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
+        if not match:
+            raise SimulationError("the header sets no .temp")
+        return float(match.group(1))
     match = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
         raise SimulationError(f"the header sets no {key}")
