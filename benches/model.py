@@ -33,6 +33,7 @@ LOGIC_DELAY = 50e-12
 # end takes their ratio to N = 24 from there, which saves a minute a corner.
 MODES_TEMP = 125.0
 MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")
+RELOCK_STEP = 25.0
 NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "dividers", "output_path", "reference")
 
 
@@ -48,6 +49,46 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def corner_temp():
+    """The corner's temperature from the header, which must agree with SIGNOFF_TEMP when signoff sets it."""
+    temp = sim.corner_value("temp")
+    given = os.environ.get("SIGNOFF_TEMP")
+    if given is not None and float(given) != temp:
+        raise BenchError(f"SIGNOFF_TEMP is {given} but the header's .temp is {temp:g}")
+    return temp
+
+
+def relock_plan(corner, temp):
+    """The warmer and the cooler relock case at a corner, each as (from, to) in C.
+
+    Both move 25 C inward from the end of the temperature range where the corner sits, or
+    either way from a corner inside it.
+    """
+    try:
+        expected = float(sim.corner(corner)["temp"])
+    except sim.SimulationError as error:
+        raise BenchError(f"no relock plan: {error}") from None
+    if temp != expected:
+        raise BenchError(f"corner {corner} runs at {expected:g} C, not {temp:g} C")
+    low, high = END_TEMPS
+    if temp == high:
+        return (high - RELOCK_STEP, high), (high, high - RELOCK_STEP)
+    if temp == low:
+        return (low, low + RELOCK_STEP), (low + RELOCK_STEP, low)
+    if low + RELOCK_STEP <= temp <= high - RELOCK_STEP:
+        return (temp, temp + RELOCK_STEP), (temp, temp - RELOCK_STEP)
+    raise BenchError(f"no relock plan at {temp:g} C, {RELOCK_STEP:g} C from an end of {low:g} to {high:g} C")
+
+
+def check_covered(temps):
+    """Refuse a model temperature outside the ring table, where the model stops."""
+    low, high = min(model_fit.TEMPS), max(model_fit.TEMPS)
+    outside = sorted({temp for temp in temps if not low <= temp <= high})
+    if outside:
+        raise BenchError(f"the ring table covers {low:g} to {high:g} C, not "
+                         f"{', '.join(f'{temp:g}' for temp in outside)} C")
 
 
 def measure_ring(folder, vdd, window):
@@ -144,13 +185,19 @@ def main(arguments):
     folder = Path(args.folder or sim.ROOT / "build" / "model" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = sim.corner_value("vdd")
-    temp = sim.corner_value("temp")
     rscale, cscale = sim.corner_value("rscale"), sim.corner_value("cscale")
     sigma = sim.corner_value("vt_sigma")
     figures = {}
-    say(f"corner {corner}, vdd {vdd:g} V, {temp:g} C, rscale {rscale:g}, cscale {cscale:g}")
 
     try:
+        # place the model's runs at the corner's temperature
+        temp = corner_temp()
+        say(f"corner {corner}, vdd {vdd:g} V, {temp:g} C, rscale {rscale:g}, cscale {cscale:g}")
+        warmer, cooler = relock_plan(corner, temp)
+        check_covered([temp, *warmer, *cooler])
+        print(f"model: lock_n16, lock_n20 and lock_n24 start at {temp:g} C, relock warms from {warmer[0]:g} to "
+              f"{warmer[1]:g} C and cools from {cooler[0]:g} to {cooler[1]:g} C")
+
         # measure the window and ladder
         window = blocks.window_trips(folder / "window")
 
@@ -236,7 +283,12 @@ def main(arguments):
 
         # run the model's tests from one build
         for test in MODEL_TESTS:
-            found, _ = model_run.run(params, test, args.simulator, folder / "build", timeout=1800)
+            found, output = model_run.run(params, test, args.simulator, folder / "build", timeout=1800,
+                                          temp=temp if test.startswith("lock_") else None,
+                                          relock=(warmer, cooler) if test == "relock" else None)
+            for line in output.splitlines():
+                if line.startswith("model: ") and not line.startswith(("model: test ", "model: running")):
+                    print(line)
             figures.update({name: value for name, value in found.items()})
 
         # spread the linear loop over bands, temperatures, R and C, and Icp

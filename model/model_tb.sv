@@ -7,6 +7,8 @@ module model_tb;
     localparam int BAND_BITS = 6;
     localparam real PERIOD_NS = 4.0;
     localparam real SETTLED_PS = 10.0;
+    localparam real RAMP_COLD = -40.0;
+    localparam real RAMP_HOT = 125.0;
 
     logic rst_n;
     logic [1:0] addr;
@@ -45,12 +47,23 @@ module model_tb;
 
     `include "model_tasks.svh"
 
+    // Read a temperature that the run must be given. None is assumed, since each corner's rows
+    // run at the corner's own temperature.
+    function automatic real plus_temp(input string key);
+        real value;
+        if (!$value$plusargs({key, "=%f"}, value))
+            $fatal(1, "model: no +%s=T, and no temperature is assumed", key);
+        return value;
+    endfunction
+
     // cold start, band search and lock at one N
     task automatic lock_test(input int n_sel, input string name);
         int n;
         real band_ps, mean_f, lock_us;
         logic locked;
         n = 16 + 4 * n_sel;
+        temperature = plus_temp("temp");
+        $display("model: %s: cold start at %.1f C", name, temperature);
         power_up(n_sel);
         wait_lock(40000, locked);
         lock_us = $realtime * 1e-3;
@@ -93,37 +106,52 @@ module model_tb;
         watch_arm = 1'b0;
     endtask
 
-    // wake after a 25 C change in standby, from each end of the window, in both directions
+    // Wake after a 25 C change in standby, from each end of the window, once warming and once
+    // cooling. Each case first holds lock at its own starting temperature for 4000 cycles.
     task automatic relock_test();
         int n_sel;
         logic locked;
-        real relock_ns, worst, base_temp;
+        real relock_ns, worst, from_temp, to_temp;
+        real from_temps [0:1];
+        real to_temps [0:1];
         string name;
         if (!$value$plusargs("n_sel=%d", n_sel))
             n_sel = 2;
-        base_temp = temperature;
+        from_temps[0] = plus_temp("warmer_from");
+        to_temps[0] = plus_temp("warmer_to");
+        from_temps[1] = plus_temp("cooler_from");
+        to_temps[1] = plus_temp("cooler_to");
+        if (!(to_temps[0] > from_temps[0] && to_temps[1] < from_temps[1]))
+            $fatal(1, "model: relock: warmer must rise and cooler must fall, not %.1f to %.1f and %.1f to %.1f C",
+                   from_temps[0], to_temps[0], from_temps[1], to_temps[1]);
+
+        temperature = from_temps[0];
         power_up(n_sel);
         wait_lock(40000, locked);
         if (!locked)
-            $fatal(1, "model: relock: no lock before standby");
+            $fatal(1, "model: relock: no lock at %.1f C before the first standby", temperature);
         worst = 0.0;
         for (int end_index = 0; end_index < 2; end_index++) begin
             for (int direction = 0; direction < 2; direction++) begin
-                temperature = base_temp;
+                from_temp = from_temps[direction];
+                to_temp = to_temps[direction];
+                name = {end_index == 0 ? "hi" : "lo", direction == 0 ? "_warmer" : "_cooler"};
+                temperature = from_temp;
                 ring_scale = 1.0;
                 write_register(STATUS, 8'h42);
                 cycles(4000);
+                if (!lock)
+                    $fatal(1, "model: relock %s: no lock at %.1f C before standby", name, temperature);
                 move_to_edge(end_index == 0, 5e-3);
-                name = {end_index == 0 ? "hi" : "lo", direction == 0 ? "_warmer" : "_cooler"};
-                $display("model: relock %s: before standby, code %0d, vctrl %.1f mV, lock %b",
-                         name, band, vctrl * 1e3, lock);
+                $display("model: relock %s, %.1f to %.1f C: before standby, code %0d, vctrl %.1f mV, lock %b",
+                         name, from_temp, to_temp, band, vctrl * 1e3, lock);
 
                 write_register(STBY, 8'd1);
-                temperature = base_temp + (direction == 0 ? 25.0 : -25.0);
+                temperature = to_temp;
                 cycles(2500);
                 watch_wake(8000.0, relock_ns);
-                $display("model: relock %s: %.1f ns, code %0d, vctrl %.1f mV, phase error %.2f ps, lock %b, lol %b",
-                         name, relock_ns, band, vctrl * 1e3, phase_error * 1e12, lock, lol);
+                $display("model: relock %s, %.1f to %.1f C: %.1f ns, code %0d, vctrl %.1f mV, phase error %.2f ps, lock %b, lol %b",
+                         name, from_temp, to_temp, relock_ns, band, vctrl * 1e3, phase_error * 1e12, lock, lol);
                 $display("relock_%s_ns = %.1f", name, relock_ns);
                 if (relock_ns > worst)
                     worst = relock_ns;
@@ -140,11 +168,12 @@ module model_tb;
         real step;
         if (!$value$plusargs("n_sel=%d", n_sel))
             n_sel = 2;
-        temperature = -40.0;
+        temperature = RAMP_COLD;
+        $display("model: ramp: cold start at %.1f C, then to %.1f C and back", RAMP_COLD, RAMP_HOT);
         power_up(n_sel);
         wait_lock(40000, locked);
         if (!locked)
-            $fatal(1, "model: ramp: no lock at -40 C");
+            $fatal(1, "model: ramp: no lock at %.1f C", RAMP_COLD);
         write_register(STATUS, 8'h42);
         cycles(4);
 
@@ -154,9 +183,13 @@ module model_tb;
         watch_duty = 1'b0;
         watch_arm = 1'b1;
         for (int leg = 0; leg < 2; leg++) begin
-            while (leg == 0 ? temperature < 125.0 : temperature > -40.0) begin
+            while (leg == 0 ? temperature < RAMP_HOT : temperature > RAMP_COLD) begin
                 @(posedge ref_buf);
-                temperature = temperature + (leg == 0 ? step : -step);
+                // stop exactly at each end, which the ring table must cover
+                if (leg == 0)
+                    temperature = (temperature + step > RAMP_HOT) ? RAMP_HOT : temperature + step;
+                else
+                    temperature = (temperature - step < RAMP_COLD) ? RAMP_COLD : temperature - step;
                 if (band != last_band)
                     steps++;
                 last_band = band;
@@ -172,7 +205,6 @@ module model_tb;
 
     initial begin
         string test;
-        real start_temp;
         rst_n = 1'b0;
         watch_arm = 1'b0;
         watch_duty = 1'b0;
@@ -181,12 +213,9 @@ module model_tb;
         we = 1'b0;
         ref_run = 1'b1;
         ring_scale = 1.0;
-        if (!$value$plusargs("temp=%f", start_temp))
-            start_temp = 25.0;
-        temperature = start_temp;
         if (!$value$plusargs("test=%s", test))
             $fatal(1, "model: no +test=NAME");
-        $display("model: test %s at %.1f C", test, temperature);
+        $display("model: test %s", test);
 
         // Icarus compares strings in a case statement wrongly, so the tests are picked by if
         if (test == "lock_n16")

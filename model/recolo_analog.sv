@@ -125,6 +125,11 @@ module recolo_analog #(
         int low;
         int code;
         code = int'(band);
+
+        // Stop outside the table's temperatures, where the interpolation would extrapolate.
+        if (temperature < ring_temp[0] || temperature > ring_temp[TEMPS-1])
+            $fatal(1, "model: %g C lies outside the ring table's %g to %g C", temperature, ring_temp[0],
+                   ring_temp[TEMPS-1]);
         low = (temperature > ring_temp[1]) ? 1 : 0;
         for (int p = 0; p < points; p++)
             curve[p] = ring_scale * lerp(ring_temp[low], ring_f[code][low][p],

@@ -115,20 +115,43 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def temperatures(test, temp=None, relock=None):
+    """The plusargs that set a test's temperatures.
+
+    A cold start needs temp, relock needs relock as ((from, to) warmer, (from, to) cooler), and
+    the ramp needs neither, since it runs between its own ends. Nothing defaults to 25 C.
+    """
+    if test.startswith("lock_"):
+        if temp is None or relock is not None:
+            raise ModelError(f"{test} needs a starting temperature and no relock plan")
+        return [f"+temp={float(temp)}"]
+    if test == "relock":
+        if relock is None or temp is not None:
+            raise ModelError("relock needs its warmer and cooler temperatures and no starting temperature")
+        (warm_from, warm_to), (cool_from, cool_to) = relock
+        if not (warm_to > warm_from and cool_to < cool_from):
+            raise ModelError(f"relock warms from {warm_from:g} to {warm_to:g} C and cools from {cool_from:g} "
+                             f"to {cool_to:g} C")
+        return [f"+warmer_from={float(warm_from)}", f"+warmer_to={float(warm_to)}",
+                f"+cooler_from={float(cool_from)}", f"+cooler_to={float(cool_to)}"]
+    if temp is not None or relock is not None:
+        raise ModelError(f"{test} runs between its own temperatures and takes none")
+    return []
+
+
 def run(params, test, simulator="verilator", folder=ROOT / "build/model", trace=None, temp=None, n_sel=None,
-        timeout=3600):
+        timeout=3600, relock=None):
     """Run one test; return its figures and its output, or raise if the run failed."""
     if test not in TESTS:
         raise ModelError(f"no test {test}; tests are {', '.join(TESTS)}")
     params = Path(params).resolve()
     if not params.is_file():
         raise ModelError(f"no parameter file {params}")
+    settings = temperatures(test, temp, relock)
     command = build(simulator, folder)
-    command += [f"+params={params}", f"+test={test}"]
+    command += [f"+params={params}", f"+test={test}", *settings]
     if trace:
         command.append(f"+trace={Path(trace).resolve()}")
-    if temp is not None:
-        command.append(f"+temp={temp}")
     if n_sel is not None:
         command.append(f"+n_sel={n_sel}")
     say(f"running {test} in {simulator}")
@@ -153,13 +176,18 @@ def main(arguments):
     parser.add_argument("--simulator", choices=["verilator", "icarus"], default="verilator")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/model")))
     parser.add_argument("--trace", help="write the compact phase-error trace here")
-    parser.add_argument("--temp", type=float, help="starting temperature in C (default 25)")
+    parser.add_argument("--temp", type=float, help="starting temperature in C of lock_n16, lock_n20 and lock_n24")
+    parser.add_argument("--warmer", type=float, nargs=2, metavar=("FROM", "TO"), help="relock's warmer case in C")
+    parser.add_argument("--cooler", type=float, nargs=2, metavar=("FROM", "TO"), help="relock's cooler case in C")
     parser.add_argument("--n-sel", type=int, choices=[0, 1, 2], help="N select for relock and ramp (default 2)")
     parser.add_argument("--timeout", type=float, default=3600, help="seconds before the run is stopped and failed")
     args = parser.parse_args(arguments)
+    relock = (args.warmer, args.cooler) if args.warmer or args.cooler else None
     try:
+        if relock and not all(relock):
+            raise ModelError("relock needs both --warmer and --cooler")
         _, text = run(args.params, args.test, args.simulator, args.folder, args.trace, args.temp, args.n_sel,
-                      args.timeout)
+                      args.timeout, relock)
     except (ModelError, subprocess.TimeoutExpired) as error:
         print(error, file=sys.stderr)
         return 1

@@ -82,14 +82,59 @@ def lock_line(text):
 def test_lock_n24_known_answer(folder):
     # code 51 holds 6.0 GHz nearest vmid in the tt table (the model bench's band_6ghz), and the
     # loop rests at the pump's offset of -2.76 ps
-    found, text = model_run.run(TT, "lock_n24", "icarus", folder)
+    found, text = model_run.run(TT, "lock_n24", "icarus", folder, temp=25.0)
     assert found["lock_n24"] == 1
     assert lock_line(text) == (51, -2.76)
 
 
+def test_lock_n24_runs_at_its_temperature(folder):
+    # the tt table moves from code 51 at 25 C to 52 at 125 C, since the ring slows when hot
+    found, text = model_run.run(TT, "lock_n24", "icarus", folder, temp=125.0)
+    assert found["lock_n24"] == 1
+    assert "lock_n24: cold start at 125.0 C" in text
+    assert lock_line(text)[0] == 52
+
+
+def test_missing_temperature_fails(folder):
+    command = model_run.build("icarus", folder) + [f"+params={TT}", "+test=lock_n24"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert model_run.FAILED.search(output), output
+    assert "no +temp=T" in output
+    assert "lock flag" not in output
+    with pytest.raises(model_run.ModelError, match="starting temperature"):
+        model_run.run(TT, "lock_n24", "icarus", folder)
+
+
+def test_temperature_outside_the_table_fails(folder):
+    with pytest.raises(model_run.ModelError, match="outside the ring table"):
+        model_run.run(TT, "lock_n24", "icarus", folder, temp=130.0)
+
+
+@pytest.mark.parametrize("test, temp, relock", [
+    ("relock", None, None),
+    ("relock", 25.0, ((25.0, 50.0), (25.0, 0.0))),
+    ("relock", None, ((50.0, 25.0), (25.0, 0.0))),
+    ("relock", None, ((25.0, 50.0), (0.0, 25.0))),
+    ("lock_n16", None, None),
+    ("lock_n16", 25.0, ((25.0, 50.0), (25.0, 0.0))),
+    ("ramp", 25.0, None),
+])
+def test_temperatures_refused(test, temp, relock):
+    with pytest.raises(model_run.ModelError):
+        model_run.temperatures(test, temp, relock)
+
+
+def test_temperatures_plusargs():
+    assert model_run.temperatures("lock_n20", -40) == ["+temp=-40.0"]
+    assert model_run.temperatures("relock", relock=((100, 125), (125, 100))) == [
+        "+warmer_from=100.0", "+warmer_to=125.0", "+cooler_from=125.0", "+cooler_to=100.0"]
+    assert model_run.temperatures("ramp") == []
+
+
 def test_pump_offset_sign(folder, tmp_path):
     params = variant(tmp_path, lambda text: re.sub(r"^pfd_offset\s.*$", "pfd_offset -5e-12", text, flags=re.M))
-    found, text = model_run.run(params, "lock_n24", "icarus", folder)
+    found, text = model_run.run(params, "lock_n24", "icarus", folder, temp=25.0)
     assert found["lock_n24"] == 1
     assert lock_line(text)[1] == pytest.approx(-5.0, abs=0.01)
 
@@ -105,7 +150,7 @@ def test_zero_temperature_slope_fails(folder, tmp_path):
                       lambda match: f"ring {match.group(1)} {match.group(2)} " + " ".join(rows[match.group(2)]),
                       text, flags=re.M)
     with pytest.raises(model_run.ModelError, match="df/dT of zero"):
-        model_run.run(variant(tmp_path, flat), "lock_n24", "icarus", folder)
+        model_run.run(variant(tmp_path, flat), "lock_n24", "icarus", folder, temp=25.0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -119,9 +164,9 @@ def test_garbled_parameters_fail(folder, tmp_path, change, message):
     params = variant(tmp_path, change)
     assert params.read_text() != TT.read_text()
     with pytest.raises(model_run.ModelError, match=message):
-        model_run.run(params, "lock_n24", "icarus", folder)
+        model_run.run(params, "lock_n24", "icarus", folder, temp=25.0)
 
 
 def test_missing_parameter_file_fails(folder):
     with pytest.raises(model_run.ModelError):
-        model_run.run(CASES / "no_such_parameters.txt", "lock_n24", "icarus", folder)
+        model_run.run(CASES / "no_such_parameters.txt", "lock_n24", "icarus", folder, temp=25.0)

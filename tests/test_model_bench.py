@@ -13,6 +13,7 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/mod
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
+CASES = ROOT / "tests/cases"
 VDD = 0.7
 VOLTS = [0.189, 0.315, 0.441]
 WINDOW = {"vlo_trip": 0.21, "vhi_trip": 0.42, "vmid": 0.315}
@@ -107,3 +108,55 @@ def test_linear_loop_seed_ratios_in_both_orders():
     assert [row["pm"] for row in first] == [row["pm"] for row in second]
     nominal = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [], FILTER, 1.0)
     assert max(row["bw"][1] for row in first) > max(row["bw"][1] for row in nominal)
+
+
+@pytest.mark.parametrize("corner, temp, warmer, cooler", [
+    ("tt", 25.0, (25.0, 50.0), (25.0, 0.0)),
+    ("ss", 125.0, (100.0, 125.0), (125.0, 100.0)),
+    ("ff", -40.0, (-40.0, -15.0), (-15.0, -40.0)),
+])
+def test_relock_plan_moves_inward_from_the_corner(corner, temp, warmer, cooler):
+    assert bench.relock_plan(corner, temp) == (warmer, cooler)
+
+
+@pytest.mark.parametrize("corner, temp", [("fs", 25.0), ("TT", 25.0), ("ss", 25.0), ("ff", 125.0), ("tt", -40.0)])
+def test_relock_plan_refuses_a_corner_it_does_not_know(corner, temp):
+    with pytest.raises(bench.BenchError):
+        bench.relock_plan(corner, temp)
+
+
+@pytest.fixture
+def header(monkeypatch):
+    def use(name, signoff_temp=None):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / name))
+        if signoff_temp is None:
+            monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+        else:
+            monkeypatch.setenv("SIGNOFF_TEMP", signoff_temp)
+    return use
+
+
+def test_corner_temp_from_the_header(header):
+    header("header_ss.spice")
+    assert bench.corner_temp() == 125.0
+    header("header_ss.spice", "125")
+    assert bench.corner_temp() == 125.0
+
+
+def test_corner_temp_disagreeing_with_signoff_fails(header):
+    header("header_ss.spice", "25")
+    with pytest.raises(bench.BenchError):
+        bench.corner_temp()
+
+
+def test_corner_temp_missing_fails(header):
+    header("header_ss_no_temp.spice", "125")
+    with pytest.raises(bench.sim.SimulationError, match="no .temp"):
+        bench.corner_temp()
+
+
+def test_check_covered():
+    bench.check_covered([-40.0, -15.0, 100.0, 125.0])
+    for temps in ([125.5], [-40.0, -41.0], [150.0, 25.0]):
+        with pytest.raises(bench.BenchError):
+            bench.check_covered(temps)
