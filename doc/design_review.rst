@@ -348,6 +348,38 @@ committed tables. Its entries are listed here as each is fixed.
      - Severity
      - Fix
      - Covered by
+   * - 29
+     - The model bench started every model run without a temperature, and
+       the testbench then took 25 °C at every corner. At ss (125 °C) relock
+       therefore moved from 25 to 50 °C and from 25 to 0 °C, and neither the
+       cold starts nor relock met the bands that hold 6.0 GHz at 125 °C,
+       codes 58 and 59, which have the largest band step (5.73%) and the
+       least Kvco/f (0.516 /V) in the ss ring tables of "Loop gain over the
+       measured tuning curves" (Spread, bandwidth and margin, schematic). The
+       same held at ff (−40 °C).
+     - False pass of lock_n16, lock_n20, lock_n24 and relock at ss and ff
+     - Every model run starts at the corner's temperature, the header's
+       ``.temp``, checked against ``SIGNOFF_TEMP`` and the limits, and
+       neither ``model_tb`` nor ``model/run.py`` assumes one. Relock moves
+       25 °C inward from the corner's end of −40 to 125 °C: tt 25 to 50 °C
+       and 25 to 0 °C, ss 100 to 125 °C and 125 to 100 °C, ff −40 to −15 °C
+       and −15 to −40 °C, each from both ends of the window. The ramp keeps
+       its own ends, and the model stops at a temperature outside its ring
+       table.
+     - Model rows lock_n16 to lock_n24 and relock, whose logs name the
+       temperature of each cold start and both temperatures of each relock
+       case. Tests of the relock plan at each corner, of a corner that the
+       limits do not hold, and of a missing, disagreeing or uncovered
+       temperature. ``signoff sim signoff/recolo.toml model --corner ss``
+       and the same with ``--corner ff``, on commit 271cc1b (model fitted to
+       schematic runs): at ss the cold starts lock on codes 48, 54 and 58 at
+       125 °C, and relock takes 696, 484, 720 and 704 ns (high end warming
+       and cooling, low end warming and cooling), 720 ns at worst against
+       736 ns at 25 °C in the CI run of commit 4c67bd6, stepping from code
+       58 to 59 at the high end when warming. At ff the cold starts lock on
+       codes 10, 26 and 37 at −40 °C, and relock takes 304, 220, 296 and
+       344 ns, against 356 ns. The ramp rows are as before: no flag, and
+       604 ns at ss and 176 ns at ff
    * - 31
      - The noise budget took each device's white density at 6.0 GHz, the
        carrier, for every term of the ring's impulse sensitivity. The ×20 tail

@@ -43,6 +43,8 @@ Every figure below is from the schematic netlists in ngspice 45 (no analog block
 
 The duty_wide rows are stretch rows, and signoff reports them as not measured because the corrector bench stops at ff, 4.0 GHz and 75% input (signoff/pending); the figures above are read from the other points' logs. Faults in the same run, each planted in a copy, each failing its row: drift_wrong_way (logic_failures 47), ring_bank_bit4_value (band_overlap 0% at all nine points), lpf_r1_doubled (bandwidth_high 41.89 to 42.40 MHz) and fb_period_in_ns (flow_setup −0.671 ns).
 
+In that run the model's cold starts and relock ran at 25 °C at every corner. Started at the corner's own temperature instead (`signoff sim signoff/recolo.toml model --corner ss`, and the same with `--corner ff`, on commit 271cc1b, model), lock_n16 to lock_n24 are 1 at ss (125 °C) and ff (−40 °C), relock 25 °C inward from that end takes 720 and 344 ns, and the ramp rows are unchanged. The same runs estimated the jitter at 4.17 ps at ss, over the 4 ps row, and 3.64 ps at ff, with the noise budget that weights each harmonic by the density near it (estimates, `doc/failures.md`).
+
 Extra figures of the same run:
 
 | Figure | tt | ss | ff |

@@ -105,6 +105,7 @@ The random jitter estimate is made by `model/noise_budget.py`, run alone at each
 | Signing each device's charge by its own terminals failed at tt | The band bits' kit drivers reach all three stage nodes through the bank switches' gates | A device that does not sit between two held nodes injects with one sign into every node it reaches |
 | The pump's operating point with up and dn both on was undefined at tt | With both currents steered to vctrl, the replica node has no DC path and the servo holds nothing | The sink gate is held at the level that the servo holds while the pump is idle |
 | The ring's jitter read the tail mirror low at tt: 2.49 ps in all, the free-running ring at −76.5 dBc/Hz at 1 MHz (`RECOLO_CORNER=tt python3 model/noise_budget.py --no-plot`, commit 8cfb41f, schematic, an estimate) | Every term of the impulse sensitivity took each device's white density at 6.0 GHz. The mirror reaches the tail through Ntail's gate, a pole in the low GHz, and has 2.74 to 2.97 times more white power in the band, where the sensitivity's mean term converts it | Each harmonic takes each device's density near it: the mean term the in-band density, harmonic k the white density at k × 6.0 GHz, up to the sixth. The same command at each corner on commit 5825ce6 gives 3.91, 3.39 and 3.58 ps at tt, ss and ff (2.49, 2.10 and 2.46 ps with the budget of commit 8cfb41f), the free-running ring at −73.2, −75.1 and −73.3 dBc/Hz at 1 MHz, and the tail mirror 97.5, 91.8 and 98.5% of the ring's jitter power (schematic, estimates). The ring's noise deck takes 20 s at tt instead of 10 s |
+| The model bench's jitter estimate at ss was 4.17 ps, over the 4 ps row: the ring 4.14 ps, 4.06 ps of it thermal, and the tail mirror 92.4% of the ring's jitter power, at code 58 and 298.8 mV with Kvco 3.04 GHz/V (`signoff sim signoff/recolo.toml model --corner ss`, commit 271cc1b, schematic, an estimate). The same command at ff gave 3.64 ps | Not found. Run alone, the budget finds its band with `ring_tuning.band_for` at 0.45 vdd, and it gave 3.39 ps at ss on commit 5825ce6. The bench runs it at the band of its fitted table that holds 6.0 GHz nearest vmid. Moving the model's runs to the corner's temperature left the budget and its band unchanged | None yet |
 
 ## Loop bench cost and wake
 

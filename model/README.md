@@ -8,7 +8,7 @@ The loop model is the logic of `rtl/` wrapped in a real-number model of the anal
 
 The filter is R in series with C1 from vctrl to ground, with C2 across. With a pump current I and no preset, the charge Q = C2·v2 + C1·v1 grows as I·t, and the difference d = v2 − v1 relaxes with τ = R·C1·C2/(C1 + C2) towards I·R·C1/(C1 + C2). During the preset vctrl is also tied to vmid through the ladder's Thevenin resistance (`r_ladder`), and the two-node network is solved by its two real eigenvalues. Between events vctrl is therefore v(t) = a + b·t + c1·exp(−k1·t) + c2·exp(−k2·t). vctrl and C1 are held inside 0 to vdd.
 
-The ring's frequency f(code, vctrl, T) comes from the table. At a temperature between two table temperatures the frequencies are interpolated linearly, and across vctrl a parabola through the three nearest points is used, continued beyond the table with its end slope. The result is scaled by `ring_scale`, a testbench input described below. Over each interval f is linearised about the starting vctrl, f ≈ f0 + K·(v − v0), and the phase in ring cycles is φ(t) = φ0 + f0·t + K·∫(v − v0) dt, which has a closed form for the v(t) above.
+The ring's frequency f(code, vctrl, T) comes from the table. At a temperature between two table temperatures the frequencies are interpolated linearly, and a temperature outside the table stops the run. Across vctrl a parabola through the three nearest points is used, continued beyond the table with its end slope. The result is scaled by `ring_scale`, a testbench input described below. Over each interval f is linearised about the starting vctrl, f ≈ f0 + K·(v − v0), and the phase in ring cycles is φ(t) = φ0 + f0·t + K·∫(v − v0) dt, which has a closed form for the v(t) above.
 
 The PFD is tri-state. A reference edge sets up and an fb edge sets dn, and both clear `pfd_reset` after the later one. The phase error of each pair is the fb edge time minus the reference edge time. The pump sources Icp·(1 + δ/2) on up and sinks Icp·(1 − δ/2) on dn, with δ = −e0/(tr + |e0|/2), so that the net charge of a pair is zero at a phase error of e0 (`pfd_offset`) for a reset width tr. Icp is `icp_n16`, `icp_n20` or `icp_n24` as m5 and m6 select.
 
@@ -39,12 +39,12 @@ A missing or unknown key, a value that is not a number, a short row or a missing
 
 ## Tests and figures
 
-`python3 model/run.py PARAMS TEST` builds the model with its testbench `model_tb` and runs one test. `--simulator icarus` or `verilator` (the default) picks the simulator, `--trace FILE` writes the phase-error trace, `--temp` sets the starting temperature (25 C by default) and `--n-sel` the N of relock and ramp (2, so N = 24, by default). The command exits non-zero when the build or the run fails or a figure is missing, and prints the test's figures as `name = number`.
+`python3 model/run.py PARAMS TEST` builds the model with its testbench `model_tb` and runs one test. `--simulator icarus` or `verilator` (the default) picks the simulator, `--trace FILE` writes the phase-error trace and `--n-sel` sets the N of relock and ramp (2, so N = 24, by default). No test assumes a temperature. A cold start needs `--temp T`, relock needs `--warmer FROM TO` and `--cooler FROM TO`, and the ramp takes none, since it runs between its own ends (for example `python3 model/run.py tests/cases/model_tt.txt relock --warmer 25 50 --cooler 25 0`). The command exits non-zero when the build or the run fails or a figure is missing, and prints the test's figures as `name = number`.
 
 | Test | What it does | Figures |
 |---|---|---|
-| `lock_n16`, `lock_n20`, `lock_n24` | Cold start from C1 at 0 V with the real band search, then 400 cycles in lock. The figure is 1 when the lock flag is raised, lol is clear, the phase error stays within a 5 ps band over the next 20 pairs and the mean ring frequency is within 0.1% of N·f_ref | `lock_nN`, `lock_nN_us` |
-| `relock` | Lock, then move the loop to 5 mV inside each end of the window by scaling the ring slowly, enter standby, change the temperature by +25 C or −25 C, and wake after 10 us. The relock time runs from the wake write to the start of the run of cycles, lasting 8 us, that each give a PFD pair under 10 ps with both duties within 50 ±2% | `relock_ns` (the worst of four), `relock_hi_warmer_ns` and the other three |
+| `lock_n16`, `lock_n20`, `lock_n24` | Cold start at the given temperature from C1 at 0 V with the real band search, then 400 cycles in lock. The figure is 1 when the lock flag is raised, lol is clear, the phase error stays within a 5 ps band over the next 20 pairs and the mean ring frequency is within 0.1% of N·f_ref | `lock_nN`, `lock_nN_us` |
+| `relock` | Four cases: the warmer and the cooler change, each from both ends of the window. Each case holds lock for 4000 cycles at its starting temperature, moves the loop to 5 mV inside one end of the window by scaling the ring slowly, enters standby, changes to its final temperature and wakes after 10 us. The relock time runs from the wake write to the start of the run of cycles, lasting 8 us, that each give a PFD pair under 10 ps with both duties within 50 ±2% | `relock_ns` (the worst of four), `relock_hi_warmer_ns` and the other three |
 | `ramp` | Cold start at −40 C, then −40 to 125 C and back at 20 C/ms (4.1 million reference cycles). The settle figure is the longest run of cycles, after the first lock, whose phase error is 10 ps or more or which give no PFD pair | `ramp_lol_count`, `ramp_settle_ns`, `ramp_band_steps` |
 
 Both filter nodes start at 0 V, or at the voltage given by `+vc1_start=V`. `temperature`, `ring_scale` and `ref_run` are inputs of `recolo_model` that a testbench can change at any time. The model reads the temperature and the scale at every reference edge. `ring_scale` stands for any slow change in the ring's speed and is used to place the loop at an end of the window, and `ref_run` stops the reference.
@@ -69,6 +69,14 @@ The model rows need the ramp, so the model bench should run the model in Verilat
 ## Model bench
 
 `benches/model.py` (bench `model`) measures the blocks at the corner through signoff's header and netlist, writes `model_CORNER.txt` into its run folder, runs the model's tests in Verilator from one build, and prints the model rows. The measurements come from `benches/blocks.py`, which the loop bench also calls.
+
+Every model run starts at the corner's temperature, the header's `.temp`, which must agree with `SIGNOFF_TEMP` and with the corner in the limits. Relock moves 25 C inward from the end of −40 to 125 C where the corner sits, or both ways from 25 C at tt, and each case runs from both ends of the window. The ramp keeps its own ends. The bench fails when a temperature lies outside the ring table, and its log names the temperature of each cold start and both temperatures of each relock case.
+
+| Corner | `lock_n16`, `lock_n20`, `lock_n24` | `relock`, warmer | `relock`, cooler | `ramp` |
+|---|---|---|---|---|
+| tt | 25 C | 25 to 50 C | 25 to 0 C | −40 to 125 C and back |
+| ss | 125 C | 100 to 125 C | 125 to 100 C | −40 to 125 C and back |
+| ff | −40 C | −40 to −15 C | −15 to −40 C | −40 to 125 C and back |
 
 | Parameter | Measurement |
 |---|---|
@@ -99,6 +107,20 @@ Made by the CI run of commit 4c67bd6 (`signoff run signoff/recolo.toml`, fresh c
 | `cpu_min` | 25.7 | 28.5 | 24.7 | |
 
 The rows of earlier runs, on the ring before the change, are in the history of this file; there the relock from the high end took 2604 ns at tt and 4644 ns at ff, because the fitted ring moved 11 to 14% between 25 C and either end and a 25 C change needed two band steps. On the linear-tail ring every relock needs at most one step.
+
+In the run above the cold starts and relock ran at 25 C at every corner. Started at the corner's own temperature (`signoff sim signoff/recolo.toml model --corner ss`, and the same with `--corner ff`, on commit 271cc1b, model figures):
+
+| Row | ss | ff |
+|---|---|---|
+| `lock_n16`, `lock_n20`, `lock_n24`, codes | 1, 1, 1 at 125 C, codes 48, 54, 58 | 1, 1, 1 at −40 C, codes 10, 26, 37 |
+| `relock_hi_warmer_ns`, `relock_hi_cooler_ns` | 696 (100 to 125 C, code 58 to 59), 484 (125 to 100 C) | 304 (−40 to −15 C, code 37 to 38), 220 (−15 to −40 C) |
+| `relock_lo_warmer_ns`, `relock_lo_cooler_ns` | 720 (100 to 125 C), 704 (125 to 100 C, code 58 to 57) | 296 (−40 to −15 C), 344 (−15 to −40 C, code 38 to 37) |
+| `relock_ns` | 720 | 344 |
+| `ramp_lol_count`, `ramp_settle_ns` | 0, 604 | 0, 176 |
+| `jitter_ps` (estimate) | 4.17 | 3.64 |
+| `cpu_min` | 26.4 | 23.3 |
+
+At tt the plan is the one the model ran before, and `python3 model/run.py tests/cases/model_tt.txt relock --warmer 25 50 --cooler 25 0` on commit 271cc1b gives the same four figures as the testbench of commit a487420 did with that file (452, 372, 488 and 488 ns). The jitter comes from the noise budget that weights each harmonic by the density near it, and at ss it is over the 4 ps row (`doc/failures.md`).
 
 | Fitted value | tt | ss | ff |
 |---|---|---|---|
