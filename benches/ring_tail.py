@@ -218,6 +218,16 @@ def supply_power(time, current, vdd, begin, end):
     return float(-vdd * trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def read_settling(path):
+    """The settling run's columns, named in lower case; time, v(out) and i(vring) must be there."""
+    # ngspice writes a vector's name as the deck asked for it, here i(Vring)
+    data = {name.lower(): values for name, values in sim.read_wrdata(path).items()}
+    for name in ("time", "v(out)", "i(vring)"):
+        if name not in data:
+            raise TailError(f"{path} holds no {name}")
+    return data
+
+
 def run_settling(folder, code, vctrl, ring=None):
     vdd = sim.corner_value("vdd")
     away = code - CODE_STEP if code >= CODE_STEP else code + CODE_STEP
@@ -228,10 +238,7 @@ def run_settling(folder, code, vctrl, ring=None):
         text = ring_tuning.with_ring(text, ring)
     say(f"codes {codes[0]}, {codes[1]}, {codes[2]} at {vctrl:.4f} V, {stop * 1e9:.0f} ns")
     sim.run(text, folder, "settling")
-    data = sim.read_wrdata(Path(folder) / "settling.txt")
-    for name in ("time", "v(out)", "i(vring)"):
-        if name not in data:
-            raise TailError(f"the settling run saved no {name}")
+    data = read_settling(Path(folder) / "settling.txt")
     rises = measure.crossings(data["time"], data["v(out)"], vdd / 2, rising=True)
     events = [EN_RISE + EDGE / 2] + starts[1:]
     ends = starts[1:] + [stop]

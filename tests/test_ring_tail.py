@@ -195,3 +195,15 @@ def test_settling_deck_steps_the_bits():
 def test_a_bad_settling_deck_fails(codes, spans):
     with pytest.raises(ring_tail.TailError):
         ring_tail.settling_deck(codes, 0.3, spans=spans)
+
+
+# settling file
+def test_read_settling():
+    data = ring_tail.read_settling(CASES / "tail_settling.txt")
+    assert data["i(vring)"] == near([0, -1e-3, -1.2e-3], abs=1e-12)
+    assert data["v(out)"][1] == near(0.35)
+
+
+def test_a_settling_file_without_the_supply_fails():
+    with pytest.raises(ring_tail.TailError):
+        ring_tail.read_settling(CASES / "wrdata_good.txt")
