@@ -259,9 +259,10 @@ def run_settling(folder, code, vctrl, ring=None):
 
 # tuning at the bands that hold 6.0 GHz
 
-def run_tuning(folder, ring=None):
+def run_tuning(folder, ring=None, settle=ring_tuning.SETTLE):
     vdd = sim.corner_value("vdd")
-    probe = ring_tuning.Simulator(folder, ring=ring)
+    probe = ring_tuning.Simulator(folder, ring=ring, settle=settle)
+    say(f"tuning decks with {settle * 1e9:g} ns of settling before each point")
     code = ring_tuning.band_for(F_OUT, 0.45 * vdd, folder, probe=probe)
     vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder, probe=probe)
     print(f"tail: band {code} at vmid holds {F_OUT / 1e9:.1f} GHz at {vctrl:.4f} V, gain {gain / 1e9:.3f} GHz/V")
@@ -287,13 +288,15 @@ def main(arguments):
     parser.add_argument("--ring", help="ring netlist to use in place of spice/ring.sp")
     parser.add_argument("--code", type=int, help="band code of the settling run (default: band_for at vmid)")
     parser.add_argument("--vctrl", type=float, help="vctrl of the settling run (default: vctrl_for at the code)")
+    parser.add_argument("--settle", type=float, default=ring_tuning.SETTLE,
+                        help="settling before each tuning point in seconds (default: the tuning deck's own)")
     options = parser.parse_args(arguments)
 
     folder = Path(options.folder)
     if options.task == "noise":
         report_noise(folder)
     elif options.task == "tuning":
-        run_tuning(folder, options.ring)
+        run_tuning(folder, options.ring, options.settle)
     else:
         code, vctrl = options.code, options.vctrl
         if code is None or vctrl is None:
