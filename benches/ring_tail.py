@@ -281,9 +281,23 @@ def run_tuning(folder, ring=None, settle=ring_tuning.SETTLE):
     return code, vctrl
 
 
+# the noise budget at a settled tuning point
+
+def run_budget(folder, settle):
+    """The noise budget at the band, vctrl and gain that settled tuning decks give."""
+    import noise_budget
+    vdd = sim.corner_value("vdd")
+    probe = ring_tuning.Simulator(Path(folder) / "tuning", settle=settle)
+    say(f"tuning decks with {settle * 1e9:g} ns of settling before each point")
+    code = ring_tuning.band_for(F_OUT, 0.45 * vdd, folder, probe=probe)
+    vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder, probe=probe)
+    result = noise_budget.budget(folder, code=code, vctrl=vctrl, kvco=gain)
+    noise_budget.report(result)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="the ring tail's noise, settling and tuning")
-    parser.add_argument("task", choices=("noise", "settling", "tuning"))
+    parser.add_argument("task", choices=("noise", "settling", "tuning", "budget"))
     parser.add_argument("--folder", required=True, help="run folder, or for noise a noise budget's run folder")
     parser.add_argument("--ring", help="ring netlist to use in place of spice/ring.sp")
     parser.add_argument("--code", type=int, help="band code of the settling run (default: band_for at vmid)")
@@ -297,6 +311,10 @@ def main(arguments):
         report_noise(folder)
     elif options.task == "tuning":
         run_tuning(folder, options.ring, options.settle)
+    elif options.task == "budget":
+        if options.ring:
+            parser.error("the noise budget takes the ring of the netlist, so --ring can't be used with it")
+        run_budget(folder, options.settle)
     else:
         code, vctrl = options.code, options.vctrl
         if code is None or vctrl is None:
