@@ -54,9 +54,10 @@ def cpu_minutes():
 
 # tail noise from a noise budget's folder
 
-def tail_noise(folder):
+def tail_noise(folder, part="band"):
     """The held tail node's noise current at every bias point of a noise budget run.
 
+    part is 'band' for the sweep through the band or 'harmonics' for the carrier's harmonics.
     Returns (frequency, total, groups): total holds the density in A^2/Hz at each point
     and frequency, and groups the same for the ring's tail mirror, its stages and the
     drivers outside the ring ('controls'), split as the budget splits its shares, plus
@@ -67,7 +68,7 @@ def tail_noise(folder):
     if not deck.exists():
         raise TailError(f"no ring noise deck in {folder}")
     groups = noise_decks.ring_groups(deck.read_text())
-    count = len(list(folder.glob("noise_*_tail_band.raw")))
+    count = len(list(folder.glob(f"noise_*_tail_{part}.raw")))
     if count < 2:
         raise TailError(f"{folder} holds {count} tail noise files, at least two bias points needed")
 
@@ -75,11 +76,11 @@ def tail_noise(folder):
     split = {"tail mirror": [], "stages": [], "controls": []}
     devices = {}
     for point in range(count):
-        found, parts = noise_decks.read_noise(folder / f"noise_{point}_tail_band.raw")
+        found, parts = noise_decks.read_noise(folder / f"noise_{point}_tail_{part}.raw")
         if frequency is None:
             frequency = found
         elif found.shape != frequency.shape or not np.allclose(found, frequency):
-            raise TailError(f"noise_{point}_tail_band.raw has other frequencies")
+            raise TailError(f"noise_{point}_tail_{part}.raw has other frequencies")
         sums = {name: np.zeros(found.size) for name in split}
         for name, (flicker, white) in parts.items():
             path = name.split(".")
@@ -109,6 +110,33 @@ def at_offset(frequency, density, offset):
     return density[..., index]
 
 
+def mirror_pole(folder):
+    """The reference's noise at the tail, top of the band against the carrier, and the pole it implies.
+
+    The reference is every tail mirror element but the devices whose drain is the tail
+    node itself. Returns (density at the band's top, density at the carrier, the first-order
+    pole in Hz that gives that fall, or None when the density does not fall).
+    """
+    text = (Path(folder) / "ring_noise.sp").read_text() if (Path(folder) / "ring_noise.sp").exists() else ""
+    if not text:
+        raise TailError(f"no ring noise deck in {folder}")
+    groups = noise_decks.ring_groups(text)
+    devices = noise_decks.ring_devices(text)
+    reference = {f"{name[0]}.xring.{name}" for name, group in groups.items()
+                 if group == "tail mirror" and devices.get(name, ("",))[0] != noise_decks.TAIL}
+    band_frequency, _, band = tail_noise(folder, "band")
+    carrier_frequency, _, carrier = tail_noise(folder, "harmonics")
+    index = int(np.argmin(np.abs(carrier_frequency - F_OUT)))
+    if abs(carrier_frequency[index] / F_OUT - 1) > 0.01:
+        raise TailError(f"the harmonics' sweep has no point at {F_OUT / 1e9:g} GHz")
+    low = sum(value[-1] for name, value in band["devices"].items() if name in reference)
+    high = sum(value[index] for name, value in carrier["devices"].items() if name in reference)
+    if not (low > 0 and high > 0):
+        raise TailError("the tail's reference shows no noise")
+    pole = F_OUT / np.sqrt(low / high - 1) if low > high else None
+    return float(low), float(high), pole
+
+
 def report_noise(folder):
     frequency, total, groups = tail_noise(folder)
     say(f"{folder}: {total.shape[0]} bias points, {frequency.size} frequencies")
@@ -121,6 +149,11 @@ def report_noise(folder):
         print(f"tail: {offset / 1e6:g} MHz: {np.sqrt(mean) * 1e12:.3f} pA/rtHz, tail mirror {100 * mirror / mean:.1f}%; "
               + ", ".join(f"{name} {100 * value[index] / mean:.1f}%" for name, value in largest))
         print(f"tail_noise_{offset / 1e6:g}mhz_pa = {np.sqrt(mean) * 1e12:.6g}")
+    low, high, pole = mirror_pole(folder)
+    print(f"tail: the reference's noise at the tail, {frequency[-1] / 1e6:g} MHz against {F_OUT / 1e9:g} GHz: "
+          f"{low / high:.3f} in power, " + (f"a first-order pole at {pole / 1e9:.2f} GHz" if pole else "no fall"))
+    if pole:
+        print(f"tail_pole_ghz = {pole / 1e9:.6g}")
 
 
 # settling after the enable and after band steps

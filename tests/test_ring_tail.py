@@ -207,3 +207,20 @@ def test_read_settling():
 def test_a_settling_file_without_the_supply_fails():
     with pytest.raises(ring_tail.TailError):
         ring_tail.read_settling(CASES / "wrdata_good.txt")
+
+
+# the pole at Ntail's gate
+def test_mirror_pole(tmp_path):
+    folder = budget_folder(tmp_path, ["noise_tail_mirror.txt"] * 2)
+    for point in range(2):
+        shutil.copy(CASES / "noise_tail_mirror_harmonics.txt", folder / f"noise_{point}_tail_harmonics.raw")
+    low, high, pole = ring_tail.mirror_pole(folder)
+    # npo reaches the tail through the mirror; nn1, a stage device, is left out
+    assert low == near(16.9e-24)
+    assert high == near(4e-24)
+    assert pole == near(6e9 / np.sqrt(16.9 / 4 - 1))
+
+
+def test_mirror_pole_without_harmonics_fails(tmp_path):
+    with pytest.raises(ring_tail.TailError):
+        ring_tail.mirror_pole(budget_folder(tmp_path, ["noise_tail_mirror.txt"] * 2))
