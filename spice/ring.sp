@@ -82,20 +82,17 @@ Cb35 n3 s35 {99.2f*cscale}
 * the sum is mirrored into a single tail device that stays saturated, so the
 * tail current follows vctrl across the whole window. With the vctrl device
 * itself as the tail, the curves flattened at the top of the window.
-* The reference devices are four times the fins of the ratio-20 mirror, and Rvi
-* and Rfx a quarter of its values, so the tail current and its slope are kept
-* while the reference's noise reaches the tail at 5 instead of 20.
 Nvi pd vctrl vdeg vss nmos_slvt l=60n nfin=256 ; wide, so that Rvi sets the slope
 Rvi vdeg vcs {2.5k*rscale} ; tail slope, 5/Rvi
 Nfx pd en vfx vss nmos_lvt l=20n nfin=16 ; switched by en, its Vgs and Rfx set the fixed share
-Rfx vfx vcs {2.5k*rscale} ; at 1.875k the bands near 6.0 GHz overlapped under 3% at ss
+Rfx vfx vcs {2.5k*rscale} ; a smaller fixed share widens each band, for over 3% overlap at ss
 Nen vcs en vss vss nmos_lvt l=20n nfin=1152 ; series switch, wide to drop little
 
 * mirror into the tail
 Npd pd pd vdd vdd pmos_slvt l=60n nfin=128 ; low Vsg keeps Nvi and Nfx saturated at vhi at ss
 Npo nd pd vdd vdd pmos_slvt l=60n nfin=128
-Nnd nd nd vss vss nmos_lvt l=60n nfin=48 ; wide, for a low Vdsat in Ntail
-Ntail tail nd vss vss nmos_lvt l=60n nfin=240 ; ratio 5, whose reference noise is a quarter of ratio 20's
+Nnd nd nd vss vss nmos_lvt l=60n nfin=48 ; ratio 5, so the reference's noise reaches the tail at 5, not 20
+Ntail tail nd vss vss nmos_lvt l=60n nfin=240 ; wide, for a low Vdsat
 Ctail tail vss {1.5p*cscale} ; holds the tail steady over the cycle
 
 * hold the tail off with en low
