@@ -316,14 +316,17 @@ def run_tuning(folder, ring=None, settle=ring_tuning.SETTLE):
 
 # the noise budget at a settled tuning point
 
-def run_budget(folder, settle):
-    """The noise budget at the band, vctrl and gain that settled tuning decks give."""
+def run_budget(folder, settle, code=None, vctrl=None, gain=None):
+    """The noise budget at the band, vctrl and gain that settled tuning decks give, or at those given."""
     import noise_budget
-    vdd = sim.corner_value("vdd")
-    probe = ring_tuning.Simulator(Path(folder) / "tuning", settle=settle)
-    say(f"tuning decks with {settle * 1e9:g} ns of settling before each point")
-    code = ring_tuning.band_for(F_OUT, 0.45 * vdd, folder, probe=probe)
-    vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder, probe=probe)
+    if None in (code, vctrl, gain):
+        vdd = sim.corner_value("vdd")
+        probe = ring_tuning.Simulator(Path(folder) / "tuning", settle=settle)
+        say(f"tuning decks with {settle * 1e9:g} ns of settling before each point")
+        code = ring_tuning.band_for(F_OUT, 0.45 * vdd, folder, probe=probe)
+        vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder, probe=probe)
+    else:
+        say(f"band {code}, vctrl {vctrl:.4f} V and gain {gain / 1e9:.3f} GHz/V as given")
     result = noise_budget.budget(folder, code=code, vctrl=vctrl, kvco=gain)
     noise_budget.report(result)
 
@@ -333,8 +336,9 @@ def main(arguments):
     parser.add_argument("task", choices=("noise", "settling", "tuning", "budget"))
     parser.add_argument("--folder", required=True, help="run folder, or for noise a noise budget's run folder")
     parser.add_argument("--ring", help="ring netlist to use in place of spice/ring.sp")
-    parser.add_argument("--code", type=int, help="band code of the settling run (default: band_for at vmid)")
-    parser.add_argument("--vctrl", type=float, help="vctrl of the settling run (default: vctrl_for at the code)")
+    parser.add_argument("--code", type=int, help="band code of the settling run or the budget (default: band_for at vmid)")
+    parser.add_argument("--vctrl", type=float, help="vctrl of the settling run or the budget (default: vctrl_for at the code)")
+    parser.add_argument("--gain", type=float, help="gain in Hz/V for the budget, with --code and --vctrl")
     parser.add_argument("--settle", type=float, default=ring_tuning.SETTLE,
                         help="settling before each tuning point in seconds (default: the tuning deck's own)")
     options = parser.parse_args(arguments)
@@ -347,7 +351,7 @@ def main(arguments):
     elif options.task == "budget":
         if options.ring:
             parser.error("the noise budget takes the ring of the netlist, so --ring can't be used with it")
-        run_budget(folder, options.settle)
+        run_budget(folder, options.settle, options.code, options.vctrl, options.gain)
     else:
         code, vctrl = options.code, options.vctrl
         if code is None or vctrl is None:
