@@ -176,6 +176,16 @@ The ring tables behind these entries are listed in the loop gain page, each with
 | Model bench at ss (signoff sim on commit ad3559a, where the kicks read within 0.6%): jitter_ps = 203348, all of it ring thermal noise, free-running +18.5 dBc/Hz at 1 MHz | At one of the twelve bias points n3 sat at the output buffer's first threshold; buf and out had no DC load in the frozen deck, and the second inverter's (nb2n) noise reached n3 at 1.2e-10 against about 1e-22 for a stage device | buf and out are frozen at their levels like the held nodes, with no sense, so the buffer, which the budget leaves out, stays out; the same bias point then gave 2.54 ps (`noise_budget.budget` at code 58, 0.2988 V) |
 | Noise budget's pump deck: the 10 GOhm shunt was a numerical mend | Without any shunt the deck fails its operating point at ff -40 C at vctrl 0.40, 0.45 and 0.50 vdd, and with the replica node held at vctrl it converges at all three and at tt and ss | The deck holds the replica node at vctrl and has no shunt; at tt the pump's output noise moved by under 1e-5 against the shunted deck |
 
+## Ring tail at a ratio of 5
+
+Each run is named in the loop gain page's Ring tail section (schematic; jitter figures are estimates).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The noise budget's tuning read the gain at 6.0 GHz as 5.32 and 6.43 GHz/V at tt and ss on the ratio-5 tail, and 5.09 and 4.82 GHz/V on the ratio-20 tail, where decks given 8 ns to settle read 4.68 and 3.10 GHz/V on both | vctrl_for fits a parabola through three points 10 mV apart, and the first is read 1.4 ns after the ring's enable, while the tail is still settling (0.93 and 1.70% low at tt and ss on the ratio-5 tail, 0.67 and 0.93% on the ratio-20 one). That point reads low, and the slope high. At ff the tail settles sooner and the readings agree. With the high gain the budget's loop is wider, so its jitter reads low: 3.91 and 3.39 ps at tt and ss on the ratio-20 tail against 4.05 and 4.11 ps at the settled gains | Open. `benches/ring_tail.py budget --settle=8e-9` runs the budget at the settled band, vctrl and gain. The budget and the loop bench's fitted oscillator still take the tuning deck's reading, which must be taken at least 4 ns after the enable |
+| The budget at ss on the ratio-5 tail, at the settled vctrl of 300.75 mV, stopped in its kick run with "timestep too small" at vcon#branch at 12.5 ns (1 ps steps) | The numerical fault met earlier in the tuning deck: the kick deck holds vcon and vctrl with ideal sources straight on gates | Open in the kick deck. The same point at 300.8 mV ran through and gives 2.39 ps. The kick deck should drive vctrl and vcon as the tuning deck does, through 20 Ω onto 1.36 pF and 1 kΩ onto 100 fF |
+| The tail's settling run stopped with "the settling run saved no i(vring)" | ngspice writes a vector's name as the deck asked for it, i(Vring) | The reader folds the names to lower case |
+
 ## Crossings
 
 The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. The first run was on commit 4ee047c, before the mends below.

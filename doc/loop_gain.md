@@ -6,20 +6,114 @@ Two changes hold the budget. The ring's tail current is linear in vctrl, so Kvco
 
 ## Ring tail
 
-The degenerated vctrl branch (Nvi and Rvi) and the fixed branch (Nfx and Rfx) add their currents in one PMOS diode. The sum is mirrored once more into Ntail, a single device that stays saturated, at a ratio of 20. The tail current is therefore about 20·[(vctrl − Vgs)/Rvi + (vdd − Vgs)/Rfx], and Kvco/f is about 1/(Rvi·Ifx + vctrl − Vgs), reduced where the stages' own speed limits the ring. Because Rvi, Rfx, the filter and the bias that sets Icp are resistors of one kind, R·Icp and Rvi·Ifx hold over the resistor spread.
+The degenerated vctrl branch (Nvi and Rvi) and the fixed branch (Nfx and Rfx) add their currents in the PMOS diode Npd. Npo mirrors the sum 1:1 into the NMOS diode Nnd, and Nnd mirrors it into Ntail, a single device that stays saturated, at a ratio of 5. The tail current is therefore about 5·[(vctrl − Vgs)/Rvi + (vdd − Vgs)/Rfx], and Kvco/f is about 1/(Rvi·Ifx + vctrl − Vgs), reduced where the stages' own speed limits the ring. Because Rvi, Rfx, the filter and the bias that sets Icp are resistors of one kind, R·Icp and Rvi·Ifx hold over the resistor spread.
 
 | Device | Size | Reason |
 |---|---|---|
 | Np1 to Np3, Nn1 to Nn3 | slvt, l = 90 nm, 144 fins | At 115 nm the top band missed 6.0 GHz at ss with this tail (5.84 GHz at vhi) |
-| Nvi | slvt, l = 60 nm, 64 fins | Wide, so that Rvi sets the slope |
-| Rvi | 10 kΩ | Tail slope, 20/Rvi |
-| Nfx | lvt, l = 20 nm, 4 fins | Switched by en. Its Vgs and Rfx set the fixed share |
-| Rfx | 10 kΩ | At 7.5 kΩ the bands that hold 6.0 GHz at ss overlapped by less than 3% |
-| Npd, Npo | slvt, l = 60 nm, 32 fins | A low Vsg keeps Nvi and Nfx saturated at vhi at ss |
-| Nnd, Ntail | lvt, l = 60 nm, 12 and 240 fins | Ratio 20, wide for a low Vdsat. At 28 the stages limit the current again |
+| Nvi | slvt, l = 60 nm, 256 fins | Wide, so that Rvi sets the slope |
+| Rvi | 2.5 kΩ | Tail slope, 5/Rvi |
+| Nfx | lvt, l = 20 nm, 16 fins | Switched by en. Its Vgs and Rfx set the fixed share |
+| Rfx | 2.5 kΩ | A small fixed share widens each band. At the ratio-20 tail's equivalent of 1.875 kΩ (7.5 kΩ there) the bands that hold 6.0 GHz at ss overlapped by less than 3% |
+| Nen | lvt, l = 20 nm, 1152 fins | Series switch at the foot of both branches, wide so that it drops little |
+| Npd, Npo | slvt, l = 60 nm, 128 fins | A low Vsg keeps Nvi and Nfx saturated at vhi at ss |
+| Nnd | lvt, l = 60 nm, 48 fins | Sets the ratio of 5 into Ntail, which sets the reference's noise at the tail (next section) |
+| Ntail | lvt, l = 60 nm, 240 fins | Wide for a low Vdsat |
+| Ctail | 1.5 pF | Holds the tail steady over the cycle |
 | Noff, Nenb_p, Nenb_n | lvt, 2, 1 and 1 fins | Hold the tail off while en is low |
 
-Nen (the series switch at the foot of both branches), Ctail, the bank, the park device and the output buffer are as before. The ring's ports and the band code are unchanged.
+The bank, the park device and the output buffer are as before. The ring's ports and the band code are unchanged.
+
+### Tail noise
+
+The jitter row allows 4 ps rms from 10 kHz to 100 MHz at 6.0 GHz. The tail is sized so that the complete estimate (ring, output path, dividers, pump, filter and reference) keeps a quarter of margin, 3.0 ps or less at tt, ss and ff, which leaves the ring and the loop about 2.5 ps beside the output path and the dividers. The same change must keep every ring row met at −40, 25 and 125 °C at every corner, with the least overlap at ss 125 °C no lower than the 3.44% of the ring bench with a ratio of 20. The supply power at tt must stay at or under 2 mW, and no pole may enter the tuning path below 250 MHz, ten times the greatest loop bandwidth, or the phase margin falls.
+
+With a mirror ratio of 20 the noise of Rvi, Rfx, Npd, Npo, Nnd and Nvi reached the tail current multiplied by 20, behind a pole at Ntail's gate in the low GHz. It acts on the ring through the mean term of the impulse sensitivity, which converts noise near DC, and it was 97.5, 91.8 and 98.5% of the ring's noise at tt, ss and ff. A filter at Ntail's gate with its pole above 250 MHz would do nothing in the band, so the ratio was lowered instead. Every device of the reference is four times its ratio-20 size, in fins, or a quarter, in ohms (Nvi, Rvi, Nfx, Rfx, Nen, Npd, Npo and Nnd), and Ntail and Ctail are kept. Each reference device then carries four times the current at the same current density, so its node voltages, the tail current and the slope against vctrl stay as they were. Each device's noise current grows four times in power while the mirror's gain to the tail falls from 20 to 5, sixteen times in power, so the reference's noise at the tail falls by a factor of four in power. Nnd's larger transconductance also moves the pole at Ntail's gate up by about three times, and nothing is added in the tuning path.
+
+The tail's noise current below is read at the held tail node of the noise budget's ring deck: the ring frozen at the budget's twelve bias points of the cycle, at the band and vctrl the budget found, with .noise into the source that holds the tail (power mean over the points, schematic). The reference's fall is its density at 100 MHz against that at 6.0 GHz, and the pole is the first-order pole that gives the same fall. Each figure was printed by `python3 benches/ring_tail.py noise --folder FOLDER` on the folders of the budget runs named in the next table.
+
+| Corner | Ratio | Tail noise current at 10 kHz, 1 MHz and 10 MHz (pA/√Hz) | Tail mirror's share at 1 MHz | Reference's fall, and pole |
+|---|---|---|---|---|
+| tt | 20 | 352, 90.3, 84.3 | 96.6% | 2.82, 4.45 GHz |
+| tt | 5 | 192, 48.7, 45.4 | 88.4% | 1.19, 13.7 GHz |
+| ss | 20 | 282, 73.2, 68.5 | 95.6% | 3.75, 3.62 GHz |
+| ss | 5 | 155, 40.5, 37.9 | 85.4% | 1.30, 11.0 GHz |
+| ff | 20 | 410, 106.0, 99.0 | 97.1% | 2.29, 5.29 GHz |
+| ff | 5 | 223, 56.5, 52.7 | 90.0% | 1.13, 16.6 GHz |
+
+In the band the tail's noise power falls by 3.3 to 3.5 times, a little under four because Ntail's own noise and the stages' are kept. The estimates of jitter at 6.0 GHz below come from the noise budget on this branch, whose sensitivity harmonics each take the density near them (`RECOLO_CORNER=CORNER python3 model/noise_budget.py --folder FOLDER --no-plot`). The ratio-20 runs are of commit ca28719 and the ratio-5 runs of commit 8d470d5, whose ring has the devices of the present `spice/ring.sp`. They are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient, and they leave out the output path and the dividers' edges.
+
+| Corner | Ratio | Jitter (ring alone) | Tail mirror's share of the ring | Band, vctrl, gain the budget found | Bandwidth |
+|---|---|---|---|---|---|
+| tt | 20 | 3.91 ps (3.88 ps) | 97.5% | 51, 313.3 mV, 5.09 GHz/V | 13.5 MHz |
+| tt | 5 | 2.10 ps (2.04 ps) | 91.2% | 51, 313.3 mV, 5.32 GHz/V | 14.2 MHz |
+| ss | 20 | 3.39 ps (3.34 ps) | 91.8% | 58, 308.5 mV, 4.82 GHz/V | 12.0 MHz |
+| ss | 5 | 1.85 ps (1.72 ps) | 75.9% | 58, 310.5 mV, 6.43 GHz/V | 16.9 MHz |
+| ff | 20 | 3.58 ps (3.56 ps) | 98.5% | 37, 329.7 mV, 5.40 GHz/V | 15.4 MHz |
+| ff | 5 | 1.89 ps (1.85 ps) | 94.3% | 37, 329.8 mV, 5.40 GHz/V | 15.3 MHz |
+
+The gains that the budget found at tt and ss are not the ring's. The budget takes them from `benches/ring_tuning.py` (vctrl_for), whose first point is read 1.4 ns after the ring's enable, while the tail is still settling (next section but one), so that point reads low and the parabola's slope high. The error is larger on the ratio-5 ring, and a higher gain in the budget's loop widens its bandwidth and lowers the ring's share after the loop. The budget was therefore run again at the band, vctrl and gain of tuning decks given 8 ns to settle before each point (`RECOLO_CORNER=CORNER python3 benches/ring_tail.py budget --settle=8e-9 --folder FOLDER`, commit bb10b85, whose ring is the ratio-5 one, and the same commit with `spice/ring.sp` of commit ca28719 for ratio 20; estimates as above). At ss on the ratio-5 ring that run stopped in the budget's kick deck with "timestep too small" at vcon#branch, at 300.75 mV. The ss figure is therefore from the same deck at 300.8 mV, the ratio-20 ring's settled vctrl (`RECOLO_CORNER=ss python3 benches/ring_tail.py budget --code=58 --vctrl=0.3008 --gain=3.10026e9 --folder FOLDER`, commit d57001b).
+
+| Corner | Ratio | Jitter (ring alone) | Tail mirror's share of the ring | Band, vctrl, gain | Bandwidth |
+|---|---|---|---|---|---|
+| tt | 20 | 4.05 ps (4.03 ps) | 97.4% | 51, 312.1 mV, 4.68 GHz/V | 12.3 MHz |
+| tt | 5 | 2.19 ps (2.14 ps) | 91.2% | 51, 312.1 mV, 4.68 GHz/V | 12.3 MHz |
+| ss | 20 | 4.11 ps (4.08 ps) | 92.4% | 58, 300.8 mV, 3.10 GHz/V | 7.4 MHz |
+| ss | 5 | 2.39 ps (2.35 ps) | 76.9% | 58, 300.8 mV, 3.10 GHz/V | 7.4 MHz |
+| ff | 20 | 3.56 ps (3.53 ps) | 98.5% | 37, 329.6 mV, 5.41 GHz/V | 15.4 MHz |
+| ff | 5 | 1.90 ps (1.86 ps) | 94.5% | 37, 329.6 mV, 5.40 GHz/V | 15.4 MHz |
+
+At the settled gains the ratio-20 tail was over the 4 ps limit at tt and ss. The ratio-5 tail gives 2.19, 2.39 and 1.90 ps, with the ring's own part at 2.35 ps or less at every corner, which leaves at least 1.8 ps (at ss) for the output path and the dividers inside 3.0 ps. Ntail and the stages now carry 11 to 30% of the ring's noise, so a further cut of the ratio would gain less than this one did.
+
+### Tuning at 6.0 GHz
+
+The band code, the vctrl that holds 6.0 GHz and the gain there come from band_for and vctrl_for of `benches/ring_tuning.py`, as the noise budget calls them, in decks given 8 ns to settle before each point (`RECOLO_CORNER=CORNER python3 benches/ring_tail.py tuning --settle=8e-9 --folder FOLDER`, commit 5537848, with `--ring` naming the ring of commit ca28719 for ratio 20, schematic). The budget's band is listed first and the other bands within three codes that hold 6.0 GHz inside the window after it.
+
+| Corner | Band | vctrl at ratio 20 and 5 (mV) | Gain at ratio 20 and 5 (GHz/V) |
+|---|---|---|---|
+| tt | 51 | 312.08, 312.10 | 4.681, 4.683 |
+| tt | 49, 50, 52, 53 | 396.6, 351.9, 270.0, 232.2 at both | 3.835 to 5.148 at ratio 20, 3.837 to 5.149 at ratio 5 |
+| ss | 58 | 300.78, 300.75 | 3.104, 3.100 |
+| ss | 59 | 215.1 at both | 3.798, 3.799 |
+| ff | 37 | 329.60, 329.62 | 5.409, 5.404 |
+| ff | 34, 35, 36, 38, 39, 40 | 390.4 to 267.7 at both, within 0.1 mV | 4.893 to 5.758 at ratio 20, 4.894 to 5.759 at ratio 5 |
+
+Every vctrl agrees within 0.1 mV and every gain within 0.15%, so the loop gain stays where the tables below put it. The settled gains are the tables' own (ss 3.10 to 3.79 GHz/V at codes 58 and 59).
+
+### Settling
+
+`RECOLO_CORNER=CORNER python3 benches/ring_tail.py settling --code=CODE --folder FOLDER` (commit 5537848, with `--ring` for ratio 20, schematic) holds vctrl at the budget's value through the tuning deck's 20 Ω and 1.36 pF, raises en at 0.3 ns, steps the band by 32 codes at 24 ns and back at 40 ns, and reads the frequency over groups of six cycles against its mean over the last 4 ns of each span. The ring has a supply of its own in this deck, and its power is read over the same 4 ns at the 6.0 GHz band.
+
+| Corner | Ratio | Error 1.4 ns after en | Within 0.1% and 0.03% after en | After the step down by 32 codes | After the step back | Ring supply power |
+|---|---|---|---|---|---|---|
+| tt | 20 | −0.67% | 2.02, 2.36 ns | 2.25, 2.59 ns | 1.34, 1.68 ns | 0.658 mW |
+| tt | 5 | −0.93% | 2.05, 2.55 ns | 2.31, 2.65 ns | 1.21, 1.54 ns | 0.845 mW |
+| ss | 20 | −0.93% | 2.32, 2.82 ns | 3.05, 3.50 ns | 1.17, 1.17 ns | 0.490 mW |
+| ss | 5 | −1.70% | 2.68, 3.18 ns | 3.06, 3.51 ns | 1.16, 1.16 ns | 0.641 mW |
+| ff | 20 | −0.11% | 1.57, 1.74 ns | 1.64, 1.64 ns | 1.03, 1.19 ns | 0.933 mW |
+| ff | 5 | −0.13% | 1.60, 1.76 ns | 1.41, 1.67 ns | 0.88, 1.05 ns | 1.192 mW |
+
+The ratio-5 tail settles within 0.03% by 3.2 ns after the enable and 3.5 ns after a band step at every corner, and within 0.01% by 4 ns, so every ring measurement must be read at least 4 ns after the enable and after each band step. At the slow end of the step a group of six cycles lasts 2.7 ns at ss, so the times after the step down are read at the middle of groups that long. The ring takes 0.15 to 0.26 mW more, and with the loop bench's 1.07 mW at tt the supply power comes to about 1.26 mW at tt, against 2 mW (the loop bench was not run on this ring).
+
+### Ring rows
+
+The ring bench ran at every corner and temperature on commit b249f93 (`signoff sim signoff/recolo.toml ring --corner tt,ss,ff --at temp=-40,25,125 --out FOLDER -j 2`, schematic, four seeds at the window's measured trip points). The ratio-20 figures are from the CI run of commit 4c67bd6, on the same bench and the ring of commit ca28719. Each cell gives −40, 25 and 125 °C.
+
+| Row | Corner | Ratio 20 | Ratio 5 | Limit |
+|---|---|---|---|---|
+| range_low (GHz) | tt | 2.05, 2.08, 2.12 | 2.05, 2.07, 2.11 | at most 4.0 |
+| range_low (GHz) | ss | 1.31, 1.34, 1.39 | 1.31, 1.34, 1.39 | at most 4.0 |
+| range_low (GHz) | ff | 3.22, 3.22, 3.23 | 3.22, 3.21, 3.23 | at most 4.0 |
+| range_high (GHz) | tt | 10.69, 10.05, 9.23 | 10.68, 10.04, 9.24 | at least 6.0 |
+| range_high (GHz) | ss | 9.35, 8.80, 8.15 | 9.35, 8.79, 8.15 | at least 6.0 |
+| range_high (GHz) | ff | 11.88, 11.11, 10.16 | 11.89, 11.11, 10.15 | at least 6.0 |
+| band_overlap (%) | tt | 15.43, 11.10, 6.16 | 15.42, 11.08, 6.16 | at least 3 |
+| band_overlap (%) | ss | 13.70, 9.43, 3.44 | 13.69, 9.34, 3.54 | at least 3 |
+| band_overlap (%) | ff | 16.64, 12.71, 7.51 | 16.64, 12.74, 7.56 | at least 3 |
+
+Every row is met, and the least overlap at ss 125 °C is 3.54%, against 3.44%. The supply sensitivity near 6.0 GHz at 25 °C reads 81, 97 and 69 MHz per 10 mV at tt, ss and ff (83, 101 and 70 before). The bench took 2.0 to 4.8 CPU minutes a point.
+
+The ring tables, the spread and the loop runs in the sections below were taken on the ratio-20 tail, which differs from the present ring only in the reference devices listed above. They have not been taken again on the ratio-5 tail.
 
 ## Charge pump and filter
 
@@ -150,7 +244,8 @@ The plan was read by a reviewer who had no part in it, before any of the changes
 
 | Item | State |
 |---|---|
-| Noise | Estimated on the ring as built: 2.62 ps at tt, 2.54 ps at ss and 2.50 ps at ff (ring 97 to 98% of the power, nearly all thermal; the CI run of commit 4c67bd6), estimates. Each kick's window is twelve cycles, read over the last three, since a kick leaves charge on the tail node whose return adds lag for about ten cycles; the part after nine cycles is left out |
-| Power | Not measured for the tail alone. At ss code 50 the headroom step's reference branch carried 36 to 48 µA across the window, and its mirror branch as much again. The loop runs give the supply power |
+| Noise | With each harmonic of the sensitivity weighted by the density near it, the ratio-20 tail gave 3.91, 3.39 and 3.58 ps at tt, ss and ff, and the ratio-5 tail gives the figures of Tail noise (estimates). The output path and the dividers' edges are still left out. The noise budget reads its gain 1.4 ns after the ring's enable, before the tail has settled |
+| Power | The ring alone draws 0.845, 0.641 and 1.192 mW at the 6.0 GHz band at tt, ss and ff on the ratio-5 tail, against 0.658, 0.490 and 0.933 mW on the ratio-20 tail (Settling). The loop bench has not run on the ratio-5 tail |
+| Tables on the ratio-5 tail | The ring tables, the spread over them and the loop runs are still those of the ratio-20 tail. They must be taken again, every point read at least 4 ns after the enable and after each band step |
 | Tuning curves at tt | `doc/ring_tuning_tt.png` is drawn by the ring bench on the ring as built. `doc/ring_tuning_tt.txt` still describes the ring before the change; the logic bench's model parameters are now the model bench's tt fit of the ring as built |
 | Prescaler at the top band at ff | Code 63 runs near 11 GHz at ff. The band search never selects it for 6.0 GHz or less, but nothing has checked the prescaler there |
