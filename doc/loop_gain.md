@@ -97,7 +97,7 @@ The ratio-5 tail settles within 0.03% by 3.2 ns after the enable and 3.5 ns afte
 
 ### Ring rows
 
-The ring bench ran at every corner and temperature on commit b249f93 (`signoff sim signoff/recolo.toml ring --corner tt,ss,ff --at temp=-40,25,125 --out FOLDER -j 2`, schematic, four seeds at the window's measured trip points). The ratio-20 figures are from the CI run of commit 4c67bd6, on the same bench and the ring of commit ca28719. Each cell gives −40, 25 and 125 °C.
+The ring bench ran at every corner and temperature on commit d57001b (`signoff sim signoff/recolo.toml ring --corner tt,ss,ff --at temp=-40,25,125 --out FOLDER -j 2`, schematic, four seeds at the window's measured trip points). The ratio-20 figures are from the CI run of commit 4c67bd6, on the same bench and the ring of commit ca28719. Each cell gives −40, 25 and 125 °C.
 
 | Row | Corner | Ratio 20 | Ratio 5 | Limit |
 |---|---|---|---|---|
