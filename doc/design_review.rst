@@ -433,3 +433,62 @@ committed tables. Its entries are listed here as each is fixed.
        against −76.5, and the tail mirror 97.5% of the ring's jitter power.
        At ss and ff it gives 3.39 and 3.58 ps against 2.10 and 2.46 ps, the
        mirror 91.8% and 98.5%
+
+Review of the quieter ring tail
+-------------------------------
+
+The ring tail at a mirror ratio of 5 (``doc/loop_gain.md``, Ring tail) was read
+against the requirements and the plan by a reviewer who had no part in it, with
+no simulation. The mirror itself held up: every reference device runs at its old
+current density, so the tail current, its slope against vctrl and the settled
+tuning points are kept, the ring rows are met, about 1.26 mW is drawn at tt and
+no pole enters the tuning path. The three faults found lie in the benches that
+measure the ring and in one claim of the page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - ss, band 58: ``ring_tuning.py`` reads the first point of each
+       transient 1.4 ns after en, before the ratio-5 tail has settled, and
+       that point reads 1.70% low (0.93% at ratio 20). ``vctrl_for`` then
+       gives 6.43 GHz/V where the settled ring has 3.10 GHz/V. The loop
+       bench fits its oscillator, its model and its retrim with that gain,
+       so its linear loop runs at 16.9 MHz against 7.4 MHz, and the two
+       responses to the 200 ps step differ by 39% of the step. The bench
+       passes only because both sides share the wrong gain, while the model
+       bench fits about 3.0 GHz/V from its own table.
+     - Blocks model_agreement's meaning
+     - Every measurement that reads the ring after its enable or a band step
+       reads it after the tail has settled, with a check that fails an
+       unsettled read.
+     - Loop bench kvco_ghz_per_v within 5% of 3.10 GHz/V at ss and of the
+       model bench's gain; fb's period in the ten-cycle run within 0.1% at
+       every corner; the whole transistor loop at ss against the model
+       (*pending*, whole_loop_corners)
+   * - 36
+     - ss, band 58, 300.75 mV: the noise budget's kick run stopped with
+       "timestep too small" at vcon's source, because vctrl and vcon come
+       from ideal sources straight onto gates. The model bench runs the same
+       deck at its own ss hold point, 2 mV away, where a stop leaves the
+       jitter row without a figure.
+     - Major
+     - vctrl and vcon reach the kicked ring through a resistor and capacitor,
+       as in the tuning deck.
+     - The budget at 298.8, 300.0, 300.75 and 302.0 mV at ss runs to its
+       end; model row jitter at ss
+   * - 37
+     - The budget's tail-mirror group holds Ntail, whose noise the change
+       keeps, so the page's statement of what the stages carry (11 to 30%)
+       matches no table; the remainders are 8.8, 23.1 and 5.5% and are the
+       stages and controls alone.
+     - Minor
+     - The page gives the reference (the mirror less Ntail) apart from Ntail
+       at each corner, from the budget's device shares.
+     - ``benches/ring_tail.py budget`` prints the four groups, summing to 100%
