@@ -416,6 +416,10 @@ module recolo_analog #(
         t_controls = NEVER;
         t_fall = NEVER;
         t_fb_fall = NEVER;
+        // The bench sets the temperature in its own initial block at time 0, which may run
+        // after this one: at ss a step test read 0 C here and stopped outside its table of
+        // 75 to 175 C. Wait for the other time-0 statements before reading it.
+        #0;
         load_curve();
 
         forever begin

@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -227,7 +226,6 @@ STEP_VALUES = {"vdd": 0.7, "f_ref": 250e6, "r_filter": 2650, "c1": 37e-12, "c2":
                "pfd_offset": 2e-12, "pfd_reset": 35e-12, "logic_delay": 50e-12}
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is needed for the model's step test")
 def test_step_test_starts_at_the_step_and_settles(tmp_path):
     model_fit.step_params(tmp_path / "step.txt", 53, 0.33, 3.4e9, 25.0, STEP_VALUES, 200e-12)
     errors = model_fit.step_response(tmp_path / "step.txt", 53, 0.33, 25.0, 112, tmp_path / "build")
@@ -244,12 +242,20 @@ def test_step_test_starts_at_the_step_and_settles(tmp_path):
     assert model_fit.agreement(faster, errors[:110], 200e-12) > 20
 
 
+def test_step_test_at_the_slow_corners_temperature(tmp_path):
+    # the table spans 75 to 175 C, which 0 C, the temperature before the bench sets it, is not in
+    model_fit.step_params(tmp_path / "hot.txt", 53, 0.33, 3.4e9, 125.0, STEP_VALUES, 200e-12)
+    hot = model_fit.step_response(tmp_path / "hot.txt", 53, 0.33, 125.0, 40, tmp_path / "hot")
+    model_fit.step_params(tmp_path / "room.txt", 53, 0.33, 3.4e9, 25.0, STEP_VALUES, 200e-12)
+    room = model_fit.step_response(tmp_path / "room.txt", 53, 0.33, 25.0, 40, tmp_path / "room")
+    assert model_fit.agreement(hot, room, 200e-12) < 0.01
+
+
 def test_step_params_reject_a_falling_oscillator(tmp_path):
     with pytest.raises(FitError, match="rise"):
         model_fit.step_params(tmp_path / "step.txt", 53, 0.33, -3.4e9, 25.0, STEP_VALUES, 200e-12)
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is needed for the model's step test")
 def test_loop_agreement_from_a_charge_sweep(tmp_path, monkeypatch):
     import blocks
     from test_blocks import SWEEP, pfd_pump
