@@ -96,7 +96,7 @@ def main(arguments):
     parser.add_argument("--folder", help="run folder (default build/ring_tables/CORNER)")
     parser.add_argument("--step", type=float, help="largest time step in s (default 1 ps)")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
-    parser.add_argument("--settle", type=float, help="settling time after each code step in s (default 0.5 ns)")
+    parser.add_argument("--settle", type=float, help="settling time after each code step in s (default 4 ns, ring_tuning.SETTLE)")
     options = parser.parse_args(arguments)
 
     corner = corner_name()

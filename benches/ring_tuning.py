@@ -15,10 +15,16 @@ WINDOW = (0.30, 0.45, 0.60)
 CYCLES = 4
 RAMP = 100e-12
 EN_RISE = 300e-12
-START = 1.2e-9
-SETTLE = 0.5e-9
 EDGE = 20e-12
-SETTLED = 0.01
+# The ring's tail node and its capacitor settle within 0.01% about 4 ns after the enable or a
+# step of vctrl or code (doc/loop_gain.md, Ring tail). Read 1.4 ns after the enable, a deck at
+# ss, code 58, read 0.26% low against the same deck read at 12 and 24 ns, so every point is
+# read 4 ns or more after the enable and after its own step.
+TAIL_SETTLE = 4e-9
+START = EN_RISE + EDGE + TAIL_SETTLE
+SETTLE = TAIL_SETTLE
+# the two halves of a point's cycles agree within this, or the point is still settling
+SETTLED = 1e-3
 MAX_STEP = 1e-12
 SOURCE_OHMS = 20  # vctrl settles in about 30 ps, well inside SETTLE
 
@@ -56,7 +62,9 @@ def schedule(points, floors=None, cycles=CYCLES, settle=SETTLE, settle_cycles=0.
     time = 0.0
     for index, ((code, _), floor) in enumerate(zip(points, floors)):
         begin = time
-        measure_from = begin + settle + settle_cycles / (floor or slowest(code)) + (START if index == 0 else 0.0)
+        measure_from = begin + settle + settle_cycles / (floor or slowest(code))
+        if index == 0:
+            measure_from = max(measure_from, begin + START)
         end = measure_from + 1.2 * cycles / (floor or slowest(code))
         segments.append((begin, measure_from, end))
         time = end
@@ -167,13 +175,13 @@ class Simulator:
     folder's .spiceinit. A ring file, if given, stands in for spice/ring.sp.
     """
 
-    def __init__(self, folder, temp=None, ring=None, cycles=CYCLES, settle=SETTLE, max_step=MAX_STEP, settle_cycles=0.0):
+    def __init__(self, folder, temp=None, ring=None, cycles=CYCLES, settle=None, max_step=None, settle_cycles=0.0):
         self.folder = Path(folder)
         self.temp = temp
         self.ring = ring
         self.cycles = cycles
-        self.settle = settle
-        self.max_step = max_step
+        self.settle = SETTLE if settle is None else settle
+        self.max_step = MAX_STEP if max_step is None else max_step
         self.settle_cycles = settle_cycles
         self.runs = 0
 
