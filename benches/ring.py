@@ -58,9 +58,12 @@ SETTLE_CYCLES = (0.5, 1.0, 1.5, 2.5)
 # settled steps, so the groups must agree within 0.4%.
 SETTLED = 4e-3
 
-# The linear tail's mirror takes nanoseconds to settle after some code steps at 125 C, so a
-# step that has not settled is given this much more and the run is made once more.
-TAIL_SETTLE = 2e-9
+# The linear tail's node takes about 4 ns to settle within 0.01% after a code step
+# (doc/loop_gain.md, Ring tail), so a step that has not settled is given this much more and
+# the run is made again, up to ATTEMPTS runs in all. With 2 ns and two runs, a step at tt and
+# 125 C still moved 0.56% in its second run.
+TAIL_SETTLE = 4e-9
+ATTEMPTS = 3
 
 # Ring runs take STEPS_PER_CYCLE steps in the fastest cycle, up to LONGEST_STEP. Larger steps
 # stop ngspice with "timestep too small" at a kit inverter's node, and a run that stops so is
@@ -393,11 +396,12 @@ def run_codes(folder, name, rings, codes, periods, steps, supply=None):
     """Frequency of every ring at every step, as {ring: array}.
 
     Steps too short for their crossings are lengthened LONGER times, steps that had not
-    settled get TAIL_SETTLE more, and the run is made once more.
+    settled get TAIL_SETTLE more, and the run is made again, up to ATTEMPTS runs in all.
     """
     periods = np.array(periods, dtype=float)
     extra = np.zeros(len(codes))
-    for attempt in range(2):
+    for attempt in range(ATTEMPTS):
+        last = attempt == ATTEMPTS - 1
         segments = schedule(codes, periods, wide=supply is not None, extra=extra)
         probes = [f"v(out_{ring})" for ring in rings]
         bounds = [(begin, end) for begin, end, _ in segments]
@@ -420,12 +424,12 @@ def run_codes(folder, name, rings, codes, periods, steps, supply=None):
                 try:
                     values.append(step_frequency(rising, falling, begin, end, settle))
                 except ShortStepError:
-                    if attempt:
+                    if last:
                         raise
                     short.add(index)
                     values.append(np.nan)
                 except UnsettledError as error:
-                    if attempt:
+                    if last:
                         raise
                     say(f"{name}: {error}")
                     unsettled.add(index)
