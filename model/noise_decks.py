@@ -324,12 +324,16 @@ def kick_deck(code, vctrl, kicks, stop, ports, output="kicks.txt"):
     """The ring with its loads, running at (code, vctrl), kicked by small charges; edges go to output."""
     lines = [f"Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})"]
     lines += controls(code, enable_ramp=True)
-    lines += [f"Vctrl vctrl 0 {vctrl:.6f}", ring_instance(ports)]
+    # vctrl and vcon reach their gates through a resistance onto a capacitor, as in the tuning
+    # deck: at ss, band 58, 300.75 mV, a source straight on the gates stopped the run with
+    # "timestep too small" at vcon. 20 ohms onto the filter's C2 is a pole near 6 GHz.
+    lines += [f"Vctrl vctrl_in 0 {vctrl:.6f}", "Rctrl vctrl_in vctrl 20", "Cctrl vctrl 0 {1.36p*cscale}",
+              ring_instance(ports)]
 
     # loads as in the loop
     lines += ["Xprescaler out 0 prescaled vdd 0 prescaler",
               "Xcounter prescaled 0 0 0 fb vdd 0 counter",
-              "Vcon vcon 0 {vdd/2}",
+              "Vcon vcon_in 0 {vdd/2}", "Rcon vcon_in vcon 1k", "Ccon vcon 0 {100f*cscale}",
               "Xdcc_input out vcon vdd pulse vdd 0 dcc_input",
               "Cfb fb 0 {1f*cscale}", "Cpulse pulse 0 {1f*cscale}"]
     lines += [f"Cw{net} {net} 0 {{cwire}}" for net in
