@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop_gain  # noqa: E402
 import ring_tuning  # noqa: E402
 import sim  # noqa: E402
-from noise_decks import (BAND, F_OUT, F_REF, HELD, N, RING_CELLS, NoiseError, device_signs,  # noqa: E402,F401
+from noise_decks import (BAND, F_OUT, F_REF, HELD, N, RING_CELLS, TAIL, NoiseError, device_signs,  # noqa: E402,F401
                          kick_ring, pump_and_edges, read_noise, ring_devices, ring_groups, ring_noise,
                          ring_ports, say)
 
@@ -215,10 +215,13 @@ def ring_phase_noise(spectra, signs, sensitivity, phases, f, f_out=F_OUT):
     return RingNoise(flicker, thermal, {name: sum(parts) for name, parts in devices.items()}, float(slope), terms)
 
 
-def ring_shares(devices, groups, f, loop):
+def ring_shares(devices, groups, f, loop, tail_devices=()):
     """Each device's share of the ring's jitter power after the loop, and each group's, in percent.
 
-    A device outside the ring (a driver of en or a band bit) counts as 'controls'.
+    A device outside the ring (a driver of en or a band bit) counts as 'controls'. The tail
+    mirror's share is also split into the devices named in tail_devices (those whose drain
+    is the tail node, Ntail) as 'tail device' and the rest, the mirror's reference, as
+    'tail reference'; these two, the stages and the controls sum to 100.
     """
     power = {name: jitter(f, shape(f, loop, oscillator=ssb)["ring"]) ** 2 for name, ssb in devices.items()}
     total = sum(power.values())
@@ -234,6 +237,12 @@ def ring_shares(devices, groups, f, loop):
             grouped[groups[path[-1]]] += share
         else:
             grouped["controls"] += share
+    unknown = set(tail_devices) - {name for name, group in groups.items() if group == "tail mirror"}
+    if unknown:
+        raise NoiseError(f"{', '.join(sorted(unknown))} is not in the ring's tail mirror")
+    grouped["tail device"] = sum(share for name, share in shares.items()
+                                 if name.split(".")[-2:-1] == ["xring"] and name.split(".")[-1] in tail_devices)
+    grouped["tail reference"] = grouped["tail mirror"] - grouped["tail device"]
     return shares, grouped
 
 
@@ -356,9 +365,13 @@ def budget(folder, code=None, vctrl=None, kvco=None):
     jitters["total at clk_n"] = jitter(f, total - pins["clk_p"] + pins["clk_n"]) * 1e12
 
     # share the ring's jitter among its devices
-    shares, grouped = ring_shares(ring.devices, ring_groups(netlist), f, loop)
+    groups = ring_groups(netlist)
+    tail_devices = {name for name, nodes in ring_devices(netlist).items()
+                    if nodes[0] == TAIL and groups.get(name) == "tail mirror"}
+    shares, grouped = ring_shares(ring.devices, groups, f, loop, tail_devices)
     largest = sorted(shares.items(), key=lambda item: -item[1])[:6]
-    say(f"{corner}: the ring's jitter power: tail mirror {grouped['tail mirror']:.1f}%, "
+    say(f"{corner}: the ring's jitter power: tail mirror {grouped['tail mirror']:.1f}% "
+        f"(reference {grouped['tail reference']:.1f}%, {', '.join(sorted(tail_devices))} {grouped['tail device']:.1f}%), "
         f"stages {grouped['stages']:.1f}%, en and band-bit drivers {grouped['controls']:.1f}%; largest "
         + ", ".join(f"{name} {share:.1f}%" for name, share in largest))
 
@@ -379,6 +392,8 @@ def budget(folder, code=None, vctrl=None, kvco=None):
         "noise_ring_free_1mhz_dbc": float(dbc(ring.flicker[at] + ring.thermal[at])),
         "noise_ring_flicker_corner_khz": float(_corner(f, ring.flicker, ring.thermal) / 1e3),
         "noise_ring_tail_share_pct": grouped["tail mirror"],
+        "noise_ring_tail_reference_share_pct": grouped["tail reference"],
+        "noise_ring_tail_device_share_pct": grouped["tail device"],
         "noise_ring_stages_share_pct": grouped["stages"],
         "noise_ring_controls_share_pct": grouped["controls"],
         "noise_output_1mhz_dbc": float(dbc(total[at])),

@@ -462,8 +462,8 @@ def test_shares_by_group():
     groups = {"ntail": "tail mirror", "nn1": "stages"}
     shares, grouped = budget.ring_shares(devices, groups, f, FirstOrder(2e6))
     assert shares["n.xring.ntail"] == near(60.0, rel=1e-9)
-    assert grouped == {"tail mirror": near(60.0, rel=1e-9), "stages": near(20.0, rel=1e-9),
-                       "controls": near(20.0, rel=1e-9)}
+    assert {name: grouped[name] for name in ("tail mirror", "stages", "controls")} == {
+        "tail mirror": near(60.0, rel=1e-9), "stages": near(20.0, rel=1e-9), "controls": near(20.0, rel=1e-9)}
     swapped = {"n.xring.ntail": level, "n.xring.nn1": 3 * level, "n.xen.mm0": level}
     _, grouped = budget.ring_shares(swapped, groups, f, FirstOrder(2e6))
     assert grouped["stages"] == near(60.0, rel=1e-9) and grouped["tail mirror"] == near(20.0, rel=1e-9)
@@ -471,6 +471,27 @@ def test_shares_by_group():
         budget.ring_shares(dict(devices, **{"n.xring.nnew": level}), groups, f, FirstOrder(2e6))
     with pytest.raises(budget.NoiseError):
         budget.ring_shares({name: 0 * level for name in devices}, groups, f, FirstOrder(2e6))
+
+
+def test_tail_device_apart_from_the_reference():
+    # Ntail 3, the reference's Npd 1, a stage 1 and a control 1: the four groups give 50, 16.7, 16.7, 16.7
+    f = budget.grid()
+    level = 1e2 / f ** 2
+    groups = {"ntail": "tail mirror", "npd": "tail mirror", "nn1": "stages"}
+    devices = {"n.xring.ntail": 3 * level, "n.xring.npd": level, "n.xring.nn1": level, "n.xen.mm0": level}
+    _, grouped = budget.ring_shares(devices, groups, f, FirstOrder(2e6), {"ntail"})
+    assert grouped["tail device"] == near(50.0, rel=1e-9)
+    assert grouped["tail reference"] == near(100 / 6, rel=1e-9)
+    assert grouped["tail mirror"] == near(200 / 3, rel=1e-9)
+    four = ("tail device", "tail reference", "stages", "controls")
+    assert sum(grouped[name] for name in four) == near(100.0, rel=1e-9)
+    # the other way round, the reference larger
+    swapped = dict(devices, **{"n.xring.ntail": level, "n.xring.npd": 3 * level})
+    _, grouped = budget.ring_shares(swapped, groups, f, FirstOrder(2e6), {"ntail"})
+    assert grouped["tail reference"] == near(50.0, rel=1e-9) and grouped["tail device"] == near(100 / 6, rel=1e-9)
+    # a stage named as the tail device fails
+    with pytest.raises(budget.NoiseError):
+        budget.ring_shares(devices, groups, f, FirstOrder(2e6), {"nn1"})
 
 
 # ngspice noise files

@@ -165,6 +165,21 @@ def test_parse_unsettled_raises():
         ring_tuning.parse(log, segments)
 
 
+@pytest.mark.parametrize("late, fails", [(125.8e-12, True), (124.2e-12, True), (125.5e-12, False), (124.5e-12, False)])
+def test_parse_settled_threshold_in_both_directions(late, fails):
+    # the second half's period 0.64% off in either direction fails; 0.4% passes
+    _, segments = ring_tuning.build([(63, 0.3)])
+    first = segments[0][1] + 7e-12
+    half = ring_tuning.CYCLES // 2
+    log = fake_log(segments, [125e-12]).replace(
+        f"{first + ring_tuning.CYCLES * 125e-12:.9e}", f"{first + half * 125e-12 + half * late:.9e}")
+    if fails:
+        with pytest.raises(sim.SimulationError, match="still moving"):
+            ring_tuning.parse(log, segments)
+    else:
+        assert ring_tuning.parse(log, segments)[0] == pytest.approx(4 / (half * 125e-12 + half * late), rel=1e-6)
+
+
 def test_parse_takes_a_crossing_interpolated_just_before_td():
     _, segments = ring_tuning.build([(63, 0.3)])
     early = fake_log(segments, [125e-12], lead=-0.45e-12)
