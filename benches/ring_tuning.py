@@ -23,11 +23,12 @@ EDGE = 20e-12
 TAIL_SETTLE = 4e-9
 START = EN_RISE + EDGE + TAIL_SETTLE
 SETTLE = TAIL_SETTLE
-# The two halves of a point's cycles agree within this, or the point is still settling. At
-# 2 ps steps the interpolated crossings move a two-cycle half by up to about 0.4 ps, which at
-# ss 125 C, code 61, 6.5 GHz was 0.39% between settled halves, so the check sits at 0.5%.
-# The settling itself comes from TAIL_SETTLE; the check catches a read far from settled.
-SETTLED = 5e-3
+# The two halves of a point's cycles agree within this, or the point is still settling. Read
+# 4 ns after their steps, settled halves still differed by 0.39% (ss 125 C, code 61, 6.5 GHz,
+# 2 ps steps) and 0.52% (ff -40 C, code 26, 4.3 GHz), from the interpolated crossings and
+# the counter's load, which changes from one prescaled cycle to the next. The settling
+# itself comes from TAIL_SETTLE; this check catches a read far from settled.
+SETTLED = 0.01
 MAX_STEP = 1e-12
 SOURCE_OHMS = 20  # vctrl settles in about 30 ps, well inside SETTLE
 

@@ -165,9 +165,9 @@ def test_parse_unsettled_raises():
         ring_tuning.parse(log, segments)
 
 
-@pytest.mark.parametrize("late, fails", [(125.8e-12, True), (124.2e-12, True), (125.5e-12, False), (124.5e-12, False)])
+@pytest.mark.parametrize("late, fails", [(126.6e-12, True), (123.4e-12, True), (126.0e-12, False), (124.0e-12, False)])
 def test_parse_settled_threshold_in_both_directions(late, fails):
-    # the second half's period 0.64% off in either direction fails; 0.4% passes
+    # the second half's period 1.28% off in either direction fails; 0.8% passes
     _, segments = ring_tuning.build([(63, 0.3)])
     first = segments[0][1] + 7e-12
     half = ring_tuning.CYCLES // 2
