@@ -530,6 +530,8 @@ def main():
                                                     "xdut.ring_out", 1 / F_OUT)
         figures.update(result)
         figures.update(window_figures(run, lock["start"], lock["stop"], vdd))
+        # the model from the same state, against the whole transistor loop
+        figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, STEP_PS * 1e-12))
     else:
         result, run, ref, errors = two_runs(folder, args, stand_ins, code, vctrl, gain, start,
                                             first_fb, refbuf_delay, vdd, seed)
