@@ -157,11 +157,11 @@ def without_nodes(state, instances):
     return "\n".join(line for line in state.splitlines() if not pattern.match(line))
 
 
-def fitted_oscillator(vctrl, gain, first_ref):
+def fitted_oscillator(vctrl, gain, first_ref, step=STEP_PS * 1e-12):
     """The oscillator and dividers fitted at the corner, fb lagging the first reference edge."""
     line = (f".param osc_nominal={F_OUT} osc_f0={F_OUT:.6e} osc_gain={gain:.6e} "
             f"osc_v0={vctrl:.6f} osc_n={N} "
-            f"osc_offset={-(first_ref + STEP_PS * 1e-12) * F_REF:.6f} osc_out=0")
+            f"osc_offset={-(first_ref + step) * F_REF:.6f} osc_out=0")
     text, count = re.subn(r"^\.param osc_.*$", line, (BEHAVIOURAL / "osc_div.sp").read_text(),
                           flags=re.MULTILINE)
     if count != 1:
@@ -413,6 +413,8 @@ def main():
     parser.add_argument("--plot", default=os.environ.get("RECOLO_PLOT"),
                         help="draw phase error and vctrl against time into this PNG")
     parser.add_argument("--settle-ns", type=float, default=SETTLE_NS)
+    parser.add_argument("--step-ps", type=float, default=STEP_PS,
+                        help="phase step in ps, fb lagging when positive and leading when negative")
     args = parser.parse_args()
 
     stand_ins = BLOCKS if args.stand_in == "all" else [name for name in args.stand_in.split(",") if name]
@@ -521,7 +523,7 @@ def main():
                     "whole_projected_min": projected})
 
     if args.form == "whole":
-        reference_ns = (first_fb - STEP_PS * 1e-12 - refbuf_delay) * 1e9
+        reference_ns = (first_fb - args.step_ps * 1e-12 - refbuf_delay) * 1e9
         stop_ns = first_fb * 1e9 + args.settle_ns
         say(f"whole run, {stop_ns:.0f} ns")
         with timed(figures, "whole"):
@@ -531,7 +533,7 @@ def main():
         figures.update(result)
         figures.update(window_figures(run, lock["start"], lock["stop"], vdd))
         # the model from the same state, against the whole transistor loop
-        figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, STEP_PS * 1e-12))
+        figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, args.step_ps * 1e-12))
     else:
         result, run, ref, errors = two_runs(folder, args, stand_ins, code, vctrl, gain, start,
                                             first_fb, refbuf_delay, vdd, seed)
@@ -554,7 +556,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     # settle on the oscillator and dividers fitted at this corner, with the idle corrector
     # and the controls of blocks out of the run left out
     cells = cells_text(stand_ins, fitted=True, seed=seed)
-    cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + refbuf_delay)
+    cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + refbuf_delay, args.step_ps * 1e-12)
     fitted_start = "\n".join(line for line in start.splitlines()
                              if not re.search(r"v\(xdut\.(xring|xprescaler|xcounter)\.|"
                                               r"v\(xdut\.(ring_out|prescaled)\)|v\(fb\)", line))
@@ -575,7 +577,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     figures["settling_locked"] = figures.pop("locked")
 
     # the model from the same state
-    figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, STEP_PS * 1e-12))
+    figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, args.step_ps * 1e-12))
 
     # ten transistor cycles from lock, with fb lagging a little more
     # The fitted oscillator can miss the transistor ring by more than ten cycles pull in (0.53%

@@ -241,18 +241,19 @@ def step_errors(text):
 def agreement(model, transistors, step):
     """Largest difference of two phase-error responses, cycle by cycle, as a percentage of the step.
 
-    Both start at the step's first pair. A cycle missing from the transistor run (NaN) raises,
-    as does a model response shorter than the transistor run's.
+    Both start at the step's first pair. The step may have either sign (fb lagging or leading).
+    A cycle missing from the transistor run (NaN) raises, as does a model response shorter than
+    the transistor run's.
     """
     model = np.asarray(model, dtype=float)
     transistors = np.asarray(transistors, dtype=float)
-    if step <= 0:
-        raise FitError("the step must be positive")
+    if not np.isfinite(step) or step == 0:
+        raise FitError(f"the step must be a nonzero time, not {step}")
     if transistors.size < 2 or not np.all(np.isfinite(transistors)):
         raise FitError("the transistor response has a missing cycle")
     if model.size < transistors.size or not np.all(np.isfinite(model[:transistors.size])):
         raise FitError(f"the model gave {model.size} pairs for {transistors.size} transistor cycles")
-    return float(100 * np.max(np.abs(model[:transistors.size] - transistors)) / step)
+    return float(100 * np.max(np.abs(model[:transistors.size] - transistors)) / abs(step))
 
 
 def step_params(path, code, vctrl, gain, temp, values, step, f_out=24 * 250e6):

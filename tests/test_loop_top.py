@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import loop
@@ -60,3 +62,14 @@ def test_unused_control_keeps_only_its_wire_load():
     assert "Cw_b0 b0 0 {cwire}" in text
     assert "Vb0 " not in text and "Xb0 " not in text
     assert "Xb1 0 vdd_bench b1_n b1 INVx2_ASAP7_75t_R" in text
+
+
+def test_fitted_oscillator_places_fb_by_the_steps_sign():
+    # fb lags the first reference edge by a positive step and leads it by a negative one
+    def offset(step):
+        text = loop.fitted_oscillator(0.3, 3e9, 40e-9, step)
+        return float(re.search(r"osc_offset=(\S+)", text).group(1))
+    lagging, leading = offset(200e-12), offset(-150e-12)
+    assert lagging == pytest.approx(-(40e-9 + 200e-12) * loop.F_REF, abs=1e-6)
+    assert leading == pytest.approx(-(40e-9 - 150e-12) * loop.F_REF, abs=1e-6)
+    assert leading - lagging == pytest.approx(350e-12 * loop.F_REF, abs=1e-6)

@@ -214,6 +214,16 @@ def test_agreement_known_answer():
     assert model_fit.agreement(np.append(model, 1.0), transistors, 200e-12) == pytest.approx(15.0, rel=1e-12)
 
 
+def test_agreement_of_a_negative_step():
+    transistors = -np.array([200e-12, 150e-12, 100e-12, 50e-12])
+    model = transistors + np.array([0, 10e-12, -30e-12, 5e-12])
+    assert model_fit.agreement(model, transistors, -200e-12) == pytest.approx(15.0, rel=1e-12)
+    with pytest.raises(FitError, match="nonzero"):
+        model_fit.agreement(model, transistors, 0.0)
+    with pytest.raises(FitError, match="nonzero"):
+        model_fit.agreement(model, transistors, float("nan"))
+
+
 def test_agreement_missing_cycles_raise():
     transistors = np.array([200e-12, np.nan, 100e-12])
     with pytest.raises(FitError, match="missing"):
@@ -240,6 +250,18 @@ def test_step_test_starts_at_the_step_and_settles(tmp_path):
     faster = model_fit.step_response(tmp_path / "doubled.txt", 53, 0.33, 25.0, 112, tmp_path / "build")
     assert model_fit.agreement(errors, errors[:110], 200e-12) == 0
     assert model_fit.agreement(faster, errors[:110], 200e-12) > 20
+
+
+def test_step_test_with_fb_leading(tmp_path):
+    # the reference 150 ps late: the first pair is the step, and the response mirrors the lagging one
+    model_fit.step_params(tmp_path / "late.txt", 53, 0.33, 3.4e9, 25.0, STEP_VALUES, -150e-12)
+    leading = model_fit.step_response(tmp_path / "late.txt", 53, 0.33, 25.0, 112, tmp_path / "late")
+    assert abs(leading[0] + 150e-12) < 2e-12
+    assert leading[1] > leading[0]
+    assert abs(leading[-1]) < 5e-12
+    model_fit.step_params(tmp_path / "early.txt", 53, 0.33, 3.4e9, 25.0, STEP_VALUES, 150e-12)
+    lagging = model_fit.step_response(tmp_path / "early.txt", 53, 0.33, 25.0, 112, tmp_path / "early")
+    assert model_fit.agreement(leading, -lagging[:110], -150e-12) < 10
 
 
 def test_step_test_at_the_slow_corners_temperature(tmp_path):
