@@ -532,6 +532,8 @@ def main():
                                                     "xdut.ring_out", 1 / F_OUT)
         figures.update(result)
         figures.update(window_figures(run, lock["start"], lock["stop"], vdd))
+        figures.update(spur_figures(run, lock, gain, "whole run"))
+
         # the model from the same state, against the whole transistor loop
         figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, args.step_ps * 1e-12))
     else:
@@ -612,16 +614,23 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     })
     figures.update(window_figures(short, counted["first"], counted["last"], vdd))
 
-    # Take the reference spur from vctrl's ripple through the oscillator's measured gain,
-    # because a sideband near -50 dBc moves the ring's edges by well under a femtosecond,
-    # below what the transient resolves. The run starts with fb lagging more than in lock,
-    # so its pump pulses, and the ripple, are larger than in lock.
-    spur, ripple = measure.sideband(short["time"], short["xdut.vctrl"], F_REF, gain, counted["first"],
-                                    counted["last"])
-    say(f"reference spur {spur:.1f} dBc from a {ripple * 1e6:.1f} uV vctrl ripple at 250 MHz through "
-        f"{gain / 1e9:.2f} GHz/V, over the transistor run's last {SHORT_CYCLES - 2} cycles")
-    figures.update({"spur_dbc": spur, "vctrl_ripple_uv": ripple * 1e6})
+    figures.update(spur_figures(run, lock, gain, "settling run"))
     return figures, run, ref, errors
+
+
+def spur_figures(run, lock, gain, name):
+    """The reference spur from vctrl's ripple over a run's lock window.
+
+    The ripple goes through the oscillator's measured gain, because a sideband near -50 dBc
+    moves the ring's edges by well under a femtosecond, below what the transient resolves.
+    The window is the run's last cycles in lock, where the PFD, pump and filter are
+    transistors; the ten-cycle run is not used, because it starts off lock and corrects.
+    """
+    spur, ripple = measure.sideband(run["time"], run["xdut.vctrl"], F_REF, gain, lock["start"], lock["stop"])
+    cycles = (lock["stop"] - lock["start"]) * F_REF
+    say(f"reference spur {spur:.1f} dBc from a {ripple * 1e6:.1f} uV vctrl ripple at 250 MHz through "
+        f"{gain / 1e9:.2f} GHz/V, over the {name}'s last {cycles:.0f} reference cycles, in lock")
+    return {"spur_dbc": spur, "vctrl_ripple_uv": ripple * 1e6}
 
 
 def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, refbuf_delay, vdd, figures):

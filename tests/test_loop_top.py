@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 import loop
@@ -73,3 +74,19 @@ def test_fitted_oscillator_places_fb_by_the_steps_sign():
     assert lagging == pytest.approx(-(40e-9 + 200e-12) * loop.F_REF, abs=1e-6)
     assert leading == pytest.approx(-(40e-9 - 150e-12) * loop.F_REF, abs=1e-6)
     assert leading - lagging == pytest.approx(350e-12 * loop.F_REF, abs=1e-6)
+
+
+def test_spur_is_read_over_the_lock_window_alone():
+    # 100 uV of ripple in lock, 1 mV before it: only the window's ripple counts
+    time = np.arange(0, 400e-9, 1e-12)
+    lock = {"start": 200e-9, "stop": 380e-9}
+    amplitude = np.where(time >= lock["start"], 100e-6, 1e-3)
+    run = {"time": time, "xdut.vctrl": 0.3 + amplitude * np.sin(2 * np.pi * loop.F_REF * time)}
+    figures = loop.spur_figures(run, lock, 3e9, "test run")
+    assert figures["vctrl_ripple_uv"] == pytest.approx(100, rel=0.01)
+    beta = 3e9 * 100e-6 / loop.F_REF
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(beta / 2), abs=0.05)
+    doubled = dict(run, **{"xdut.vctrl": 0.3 + 2 * amplitude * np.sin(2 * np.pi * loop.F_REF * time)})
+    assert loop.spur_figures(doubled, lock, 3e9, "test run")["spur_dbc"] - figures["spur_dbc"] == pytest.approx(6.02, abs=0.05)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.spur_figures(run, {"start": 390e-9, "stop": 500e-9}, 3e9, "test run")
