@@ -1320,6 +1320,8 @@ def main(arguments):
                         help="pfdwake: reference cycles from release to en, the sequencer's by default")
     parser.add_argument("--folder", default=str(sim.ROOT / "build" / "blocks"))
     parser.add_argument("--temp", type=float, default=None, help="another temperature than the corner's")
+    parser.add_argument("--share", type=float, default=VMID_SHARE,
+                        help="divider: vctrl as a share of vdd (vmid by default)")
     args = parser.parse_args(arguments)
     folder = Path(args.folder) / args.run
     figures = {}
@@ -1333,7 +1335,7 @@ def main(arguments):
             figures[f"{label}_gain_ua"] = result["gain"] * 1e6
             figures[f"{label}_reset_ps"] = result["reset"] * 1e12
     elif args.run == "divider":
-        for n_mode, result in divider_wake(folder, args.temp).items():
+        for n_mode, result in divider_wake(folder, args.temp, share=args.share).items():
             figures[f"n{n_mode}_first_cycles"] = result["first"]
             figures[f"n{n_mode}_later_cycles_min"] = min(result["later"])
             figures[f"n{n_mode}_later_cycles_max"] = max(result["later"])
