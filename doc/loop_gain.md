@@ -154,7 +154,7 @@ The ss and ff tables of the ring as built name `build/cand/v3.sp` (blob 314e83cc
 
 A largest step of 2 ps gives at least 50 steps a cycle up to 10 GHz. Against 1 ps on the candidate at ff -40 °C (codes 0, 20 and 40, `doc/ring_tables_candidate_ff_1ps.txt`), the 2 ps frequencies agree within 0.1%, and the secant gain from 0.30 to 0.40 vdd within 0.2% at codes 0 and 20 and 2% at code 40.
 
-Code 63 is left out at ff, where the ring runs near 11 GHz: there the tuning deck read its crossings out of order and its period moved by 4% within the segment. The range_high row is judged at ss.
+Code 63 is left out at ff, where the ring runs near 11 GHz: there the tuning deck read its crossings out of order and its period moved by 4% within the segment. The range_high row is judged at ss. The prescaler and counter still count exactly at that band. `RECOLO_CORNER=ff python3 benches/blocks.py divider --share S` at ff and −40 °C, code 63, on commit e8e4cc2 (schematic) gave 16, 20 and 24 ring cycles to the first fb edge and in both later periods, at vmid (S = 0.45, ring period 90.15 ps, 11.09 GHz) and at vhi (S = 0.60, 83.73 ps, 11.94 GHz), in 1.6 CPU minutes each.
 
 ## Spread, bandwidth and margin
 
