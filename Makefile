@@ -13,9 +13,10 @@ setup:
 lock: setup
 	RECOLO_PLOT=$(CURDIR)/doc/lock_tt.png signoff sim $(CONFIG) loop --corner tt
 
-# whole transistor loop at tt, about an hour, outside the sign-off's time limit
+# whole transistor loop at one corner (CORNER=tt, ss or ff), about an hour, outside the sign-off's time limit
+CORNER ?= tt
 whole: setup
-	RECOLO_CORNER=tt $(PYTHON) benches/loop.py --form whole --folder build/whole/tt
+	RECOLO_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form whole --folder build/whole/$(CORNER)
 
 # every transistor row at 0.15 and 0.30 fF of wire load, outside CI (about 80 minutes on 8 cores)
 wires: setup
