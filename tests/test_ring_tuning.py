@@ -212,3 +212,17 @@ def test_parse_ended_early_raises():
     log = fake_log(segments, [125e-12]).replace("tend", "tend_old") + f"tend = {segments[0][2] / 2:.6e}\n"
     with pytest.raises(sim.SimulationError):
         ring_tuning.parse(log, segments)
+
+
+@pytest.mark.parametrize("settle_cycles", [0.0, 1.0])
+def test_schedule_reads_after_the_tail_has_settled(settle_cycles):
+    # the first point 4 ns after en has risen, every later one 4 ns after its own step
+    segments = ring_tuning.schedule([(63, 0.3), (10, 0.3), (40, 0.35)], settle_cycles=settle_cycles)
+    en_high = ring_tuning.EN_RISE + ring_tuning.EDGE
+    assert segments[0][1] >= en_high + 4e-9 - 1e-15
+    for (begin, measure_from, _), (_, _, end_before) in zip(segments[1:], segments[:-1]):
+        assert begin == end_before
+        assert measure_from - begin >= 4e-9 - 1e-15
+    # a settle shorter than the tail's still waits for the tail after the enable
+    short = ring_tuning.schedule([(63, 0.3)], settle=0.5e-9)
+    assert short[0][1] >= en_high + 4e-9 - 1e-15
