@@ -19,7 +19,7 @@ BLOCKS = ["dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter", "dcc_ota
 KIT = ["INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 PORTS = ["ring_out", "clk_p", "clk_n", "dcc_en", "dcc_eq", "bias_en", "ibn", "vdd", "vss"]
 CONTROLS = ["dcc_en", "dcc_eq", "bias_en"]
-PROBES = ["clk_p", "clk_n", "xdut.vcp", "xdut.vcn", "xdut.vcon"]
+PROBES = ["clk_p", "clk_n", "ring_out", "xdut.vcp", "xdut.vcn", "xdut.vcon"]
 CURRENTS = ["i(vip)", "i(v.xdut.vmeter_bias)"]
 
 FIN = 6.0e9
@@ -57,6 +57,14 @@ AGREE_PCT = 0.2
 SETTLE_BAND_PCT = 0.5
 SETTLE_SKIP_NS = 3.0
 FINAL_NS = 2.0
+
+# input duty at the pin
+# The two driver inverters move the duty by about 0.4% at 6 GHz (35.4% at the pin for a 35%
+# source), so a short run first sets the source until the pin sees the asked duty.
+TRIM_BAND = 0.002
+TRIM_RUNS = 3
+TRIM_NS = 3.0
+TRIM_WINDOW_NS = 1.0
 
 # wake from leaked nodes
 # The logic holds dcc_eq for EQ_CYCLES + 1 = 3 reference cycles after dcc_en rises.
@@ -335,6 +343,44 @@ def standby(folder, cells, fin, din, vdd):
     return {"standby_ua": total * 1e6, "standby_bias_ua": own * 1e6, "standby_runs": attempt + 1}, state
 
 
+def trim_source(din, measure_pin, runs=TRIM_RUNS, band=TRIM_BAND):
+    """The source duty that gives din at the input pin, and the pin's duty with it.
+
+    measure_pin(source) runs the driver and returns the pin's duty. Each run moves the source
+    by the pin's error, and a pin still outside din +-band after the last run fails.
+    """
+    source = din
+    for _ in range(runs):
+        pin = measure_pin(source)
+        if not np.isfinite(pin):
+            raise CorrectorError(f"the input pin's duty is {pin} with a {source * 100:.2f}% source")
+        if abs(pin - din) <= band:
+            return source, pin
+        source += din - pin
+    raise CorrectorError(f"the input pin sees {pin * 100:.3f}% after {runs} runs, "
+                         f"outside {din * 100:.1f} +-{band * 100:.1f}%")
+
+
+def input_duty(folder, cells, fin, din, vdd):
+    """Source duty for din at ring_out, from short runs of the driver into the enabled corrector."""
+    levels = dict(dcc_en=1, dcc_eq=1, bias_en=1)
+    stop_ns = periods(fin, TRIM_NS)
+    count = [0]
+
+    def measure_pin(source):
+        name = f"input_{count[0]}"
+        count[0] += 1
+        run(folder, name, deck(name, cells, fin, source, stop_ns, levels, "", MAX_STEP, ramp=True))
+        data = waves(folder, name)
+        stop = data["time"][-1]
+        pin = measure.duty(data["time"], data["ring_out"], vdd / 2, stop - TRIM_WINDOW_NS * 1e-9, stop)
+        say(f"{name}: {source * 100:.3f}% source gives {pin * 100:.3f}% at the input pin")
+        return pin
+
+    source, pin = trim_source(din, measure_pin)
+    return source, {"input_duty_pct": pin * 100, "source_duty_pct": source * 100, "input_runs": count[0]}
+
+
 def wake(folder, cells, fin, din, vdd, state):
     """From vcp at vdd and vcn at 0 with the corrector stopped, through the eq pulse.
 
@@ -463,18 +509,19 @@ def summary(results):
     """
     if not results:
         raise CorrectorError("no seeds to sum up")
-    duties, modes, settles, apart, ripples, edges = [], [], [], [], [], []
+    duties, modes, settles, apart, ripples, edges, inputs = [], [], [], [], [], [], []
     for presets, differ, _ in results.values():
         if set(presets) != {"low", "high"}:
             raise CorrectorError("a seed lacks one of its presets")
         apart.append(differ)
         for result in presets.values():
             duties += [result["clk_p"], result["clk_n"]]
+            inputs.append(result["input"])
             ripples += [result["clk_p_ripple"], result["clk_n_ripple"]]
             modes.append(result["common_mode"])
             settles.append(result["elapsed"] + max(result["clk_p_settle"], result["clk_n_settle"]))
             edges += [result[f"{pin}_{kind}"] for pin in ("clk_p", "clk_n") for kind in ("rise", "fall")]
-    if not np.all(np.isfinite(duties + modes + settles + apart + ripples + edges)):
+    if not np.all(np.isfinite(duties + modes + settles + apart + ripples + edges + inputs)):
         raise CorrectorError("a figure is not finite")
     return {
         "duty_min_pct": min(duties),
@@ -487,6 +534,8 @@ def summary(results):
         "edge_min_ps": min(edges) * 1e12,
         "edge_max_ps": max(edges) * 1e12,
         "extensions": max(extension for _, _, extension in results.values()),
+        "input_duty_min_pct": min(inputs),
+        "input_duty_max_pct": max(inputs),
     }
 
 
@@ -494,6 +543,7 @@ def final_figures(data, vdd, window_ns):
     time = data["time"]
     stop = time[-1]
     figures = {}
+    figures["input"] = 100 * measure.duty(time, data["ring_out"], vdd / 2, stop - window_ns * 1e-9, stop)
     for pin in ("clk_p", "clk_n"):
         starts, shares = cycle_duties(time, data[pin], vdd / 2,
                                       regular_from=time[0] + SETTLE_SKIP_NS * 1e-9)
@@ -555,10 +605,12 @@ def main():
     sigma = sim.corner_value("vt_sigma")
     say(f"{fin / 1e9:.2f} GHz, {din * 100:.0f}% input, seeds {args.seeds} at {sigma * 1e3:.1f} mV")
 
-    # standby and wake, nominal devices
+    # set the source for din at the input pin, then standby and wake, nominal devices
     nominal = cells_text()
-    figures, state = standby(folder, nominal, fin, din, vdd)
-    found, state, values = wake(folder, nominal, fin, din, vdd, state)
+    source, trimmed = input_duty(folder, nominal, fin, din, vdd)
+    figures, state = standby(folder, nominal, fin, source, vdd)
+    figures.update(trimmed)
+    found, state, values = wake(folder, nominal, fin, source, vdd, state)
     figures.update(found)
     balance = {"vcp": values["v(xdut.vcp)"], "vcn": values["v(xdut.vcn)"], "vcon": values["v(xdut.vcon)"]}
     balance["common_mode"] = 0.5 * (balance["vcp"] + balance["vcn"])
@@ -569,7 +621,7 @@ def main():
     # both presets of every seed
     results = {}
     for seed in args.seeds:
-        results[seed] = seed_runs(folder, seed, sigma, fin, din, vdd, balance, state)
+        results[seed] = seed_runs(folder, seed, sigma, fin, source, vdd, balance, state)
     figures.update(summary(results))
     figures.update({"vt_sigma_mv": sigma * 1e3, "seeds": len(args.seeds), "cpu_min": cpu_minutes()})
     for name, value in figures.items():

@@ -144,8 +144,8 @@ def test_common_mode_bad_input_fails():
         corrector.common_mode(time, np.zeros(11), np.zeros(11), 2e-9, 3e-9)
 
 
-def preset(clk_p, clk_n, mode=0.34, settle=2e-9, elapsed=0.0, ripple=0.02, edge=10e-12):
-    return {"clk_p": clk_p, "clk_n": clk_n, "common_mode": mode, "clk_p_settle": settle,
+def preset(clk_p, clk_n, mode=0.34, settle=2e-9, elapsed=0.0, ripple=0.02, edge=10e-12, pin=35.0):
+    return {"clk_p": clk_p, "clk_n": clk_n, "input": pin, "common_mode": mode, "clk_p_settle": settle,
             "clk_n_settle": 0.5 * settle, "elapsed": elapsed, "clk_p_ripple": 0.01, "clk_n_ripple": ripple,
             "clk_p_rise": edge, "clk_p_fall": 11e-12, "clk_n_rise": 12e-12, "clk_n_fall": 13e-12}
 
@@ -153,8 +153,8 @@ def preset(clk_p, clk_n, mode=0.34, settle=2e-9, elapsed=0.0, ripple=0.02, edge=
 def test_summary_takes_the_worst_in_both_orders():
     print("summary picks the worst seed, preset and output in either order")
     first = ({"low": preset(49.1, 50.2, 0.31), "high": preset(49.2, 50.1, 0.32, settle=5e-9, ripple=0.3)}, 0.1, 0)
-    second = ({"low": preset(50.9, 48.8, 0.36, elapsed=8e-9, edge=8e-12),
-               "high": preset(50.8, 48.9, 0.35, edge=15e-12)}, 0.15, 1)
+    second = ({"low": preset(50.9, 48.8, 0.36, elapsed=8e-9, edge=8e-12, pin=34.9),
+               "high": preset(50.8, 48.9, 0.35, edge=15e-12, pin=35.15)}, 0.15, 1)
     for order in ((first, second), (second, first)):
         found = corrector.summary(dict(enumerate(order)))
         assert found["duty_min_pct"] == 48.8
@@ -167,6 +167,8 @@ def test_summary_takes_the_worst_in_both_orders():
         assert found["cycle_spread_pct"] == 0.3
         assert found["edge_min_ps"] == pytest.approx(8)
         assert found["edge_max_ps"] == pytest.approx(15)
+        assert found["input_duty_min_pct"] == 34.9
+        assert found["input_duty_max_pct"] == 35.15
 
 
 def test_summary_missing_preset_fails():
@@ -306,3 +308,30 @@ def test_ota_offset_two_crossings_fail(tmp_path, monkeypatch):
     fake_sweep(monkeypatch, {"v-sweep": sweep, "v(vcon)": np.clip(0.4 - 20 * (sweep - 0.345), 0, 0.7)})
     with pytest.raises(CorrectorError):
         corrector.ota_offset(tmp_path, "", 0.34, 0.4, 0.7, "ota")
+
+
+def test_trim_source_sets_the_pin_in_both_directions():
+    print("a driver that widens or narrows the pulse by 0.4% is trimmed in one more run")
+    for shift in (0.004, -0.004):
+        asked = []
+
+        def driver(source):
+            asked.append(source)
+            return source + shift
+        source, pin = corrector.trim_source(0.35, driver)
+        assert source == pytest.approx(0.35 - shift, abs=1e-12)
+        assert pin == pytest.approx(0.35, abs=1e-12)
+        assert len(asked) == 2
+
+
+def test_trim_source_within_the_band_takes_one_run():
+    source, pin = corrector.trim_source(0.65, lambda source: source + 0.0015)
+    assert source == 0.65 and pin == pytest.approx(0.6515)
+
+
+def test_trim_source_that_cannot_reach_fails():
+    print("a pin stuck at one duty, or a NaN, fails")
+    with pytest.raises(CorrectorError, match="outside"):
+        corrector.trim_source(0.35, lambda source: 0.40)
+    with pytest.raises(CorrectorError):
+        corrector.trim_source(0.35, lambda source: float("nan"))
