@@ -488,7 +488,10 @@ measure the ring and in one claim of the page.
      - Model row jitter at ss. ``signoff sim signoff/recolo.toml model
        --corner ss`` on commit e052537 ran the budget at band 58 and
        298.9 mV to its end (2.42 ps, an estimate from simulated
-       sensitivities and device noise)
+       sensitivities and device noise). The failing case itself,
+       ``RECOLO_CORNER=ss python3 benches/ring_tail.py budget --code=58
+       --vctrl=0.30075 --gain=3.10127e9`` on commit 9d1d6a1, ran to its end
+       and gave 2.39 ps (an estimate)
    * - 37
      - The budget's tail-mirror group holds Ntail, whose noise the change
        keeps, so the page's statement of what the stages carry (11 to 30%)
