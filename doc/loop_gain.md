@@ -113,13 +113,13 @@ The ring bench ran at every corner and temperature on commit d57001b (`signoff s
 
 Every row is met, and the least overlap at ss 125 °C is 3.54%, against 3.44%. The supply sensitivity near 6.0 GHz at 25 °C reads 81, 97 and 69 MHz per 10 mV at tt, ss and ff (83, 101 and 70 before). The bench took 2.0 to 4.8 CPU minutes a point.
 
-The ring tables, the spread and the loop runs in the sections below were taken on the ratio-20 tail, which differs from the present ring only in the reference devices listed above. They have not been taken again on the ratio-5 tail.
+The ring tables and the spread in the sections below were taken again on the ratio-5 tail, with every point read 4 ns or more after the enable and after its own step. The loop runs were taken in the CI run named in the README.
 
 ## Charge pump and filter
 
 The pump's base cells give 100 µA (five unit cells) at every N. The m5 and m6 inputs no longer add cells to the pump, and they still set the counter's modulus.
 
-The filter was kept at R1 2.65 kΩ, C1 37 pF and C2 1.36 pF for the tables below, and R1 was later lowered to 2.55 kΩ for the model bench's spread over temperature (next section but two). `benches/loop_gain.py TABLES --derive` places R1 2.60 kΩ, C1 51.3 pF and C2 1.42 pF for the measured spread. It gives 56.5° against 54.8° of least margin, but settles 43% slower after a band step (864 ns against 604 ns) and needs 37% more capacitance. Both hold every row, and the present filter was kept for its settling and area.
+The spread below takes the present filter, R1 2.55 kΩ, C1 37 pF and C2 1.36 pF. For the measured spread `benches/loop_gain.py TABLES --derive` places R1 2.61 kΩ, C1 51.1 pF and C2 1.41 pF. It gives 56.5° against 53.6° of least margin, but settles 49% slower after a band step (867 ns against 580 ns) and needs 37% more capacitance. Both hold every row, and the present filter was kept for its settling and area.
 
 ## Ring tables
 
@@ -127,14 +127,16 @@ Every figure on this page comes from ring tables taken on the schematic netlists
 
 | File | Ring | Corner | Codes | Largest step | CPU minutes |
 |---|---|---|---|---|---|
-| `doc/ring_tables_tt.txt` | as built | tt, 0.70 V, 25 °C | 0, 31 to 54, 63 | 2 ps | 13.1 |
-| `doc/ring_tables_ss.txt` | as built | ss, 0.665 V, 125 °C | 0, 44 to 63 | 2 ps | 7.3 |
-| `doc/ring_tables_ff.txt` | as built | ff, 0.735 V, -40 °C | 0 to 44 | 2 ps | 16.5 |
-| `doc/ring_tables_ss_cold_ends.txt` | as built | ss, -40 °C, vlo and vhi only | 0, 63 | 2 ps | 0.4 |
-| `doc/ring_tables_ff_hot_ends.txt` | as built | ff, 125 °C, vlo and vhi only | 0, 44 | 2 ps | 0.4 |
+| `doc/ring_tables_tt.txt` | as built | tt, 0.70 V, 25 °C | 0, 31 to 54, 63 | 2 ps | 16.8 |
+| `doc/ring_tables_ss.txt` | as built | ss, 0.665 V, 125 °C | 0, 44 to 63 | 2 ps | 12.9 |
+| `doc/ring_tables_ff.txt` | as built | ff, 0.735 V, -40 °C | 0 to 44 | 2 ps | 30.1 |
+| `doc/ring_tables_ss_cold_ends.txt` | as built | ss, -40 °C, vlo and vhi only | 0, 63 | 2 ps | about 0.5 |
+| `doc/ring_tables_ff_hot_ends.txt` | as built | ff, 125 °C, vlo and vhi only | 0, 44 | 2 ps | 0.5 |
 | `doc/ring_tables_fixed_tail_*.txt` | before the change | tt, ss, ff | see headers | 2 ps (ff 1 ps) | 9, 9.3, 34.6 |
 | `doc/ring_tables_candidate_*.txt` | candidate | tt, ss, and a 1 ps check at ff | see headers | 2 ps, 1 ps | 8.7, 7.3, 2.8 |
 | `doc/ring_tables_headroom_*.txt` | headroom step | tt, ss, ff | see headers | 2 ps | about 9, 10.5, 19.0 |
+
+The tables as built were taken on the ring of `spice/ring.sp` (blob fc7339ebce, mirror ratio 5) with `benches/ring_tables.py` of commits 867d998 to a3df236, which read every point 4 ns or more after its step and differ only in how closely the two halves of a point's cycles must agree. Against the earlier ratio-20 tables, read 0.5 ns after each step (1 ns at tt), the odd codes agree within 0.01%, and codes reached by a step of several bits read up to 0.63% higher (ss code 48, five bits from code 47), because those earlier reads had not settled.
 
 Each table was made by a command of this form:
 
@@ -143,7 +145,7 @@ RECOLO_CORNER=ss python3 benches/ring_tables.py doc/ring_tables_ss.txt --ring RI
     --codes 0,44,45,...,63 --shares 0.25,0.30,0.40,0.50,0.60,0.65 --step 2e-12 --temp 125
 ```
 
-The ss and ff tables of the ring as built name `build/cand/v3.sp` (blob 314e83cc95) in their headers. That file holds exactly the devices and values of `spice/ring.sp` as committed, and differs only in its comments (checked by comparing the two netlists with comments taken out). The tt table names `spice/ring.sp` itself, and was taken with 1 ns of settling after each step (`--settle 1e-9`), because at 0.5 ns one of its runs failed with the period still moving after a band step. The earlier rings differ from `spice/ring.sp` in these devices alone:
+The earlier rings differ from `spice/ring.sp` in these devices alone (the as-built row before the ratio-5 change, whose reference devices are listed under Ring tail):
 
 | Ring | Stages | Npd, Npo | Nnd, Ntail | Rfx |
 |---|---|---|---|---|
@@ -162,17 +164,17 @@ Code 63 is left out at ff, where the ring runs near 11 GHz: there the tuning dec
 
 | Corner | N | Codes that hold | Hold vctrl (mV) | Kvco (GHz/V) | Kvco/f (1/V) | Loop gain (µA·GHz/V) | Bandwidth (MHz) | Phase margin (°) | Band step (%) | Settling (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 32 to 39 | 224 to 407 | 2.69 to 3.67 | 0.674 to 0.918 | 16.84 to 22.96 | 9.07 to 18.33 | 58.42 | 2.62 | 507 |
-| tt | 20 | 42 to 47 | 241 to 409 | 3.19 to 4.43 | 0.638 to 0.887 | 15.96 to 22.17 | 8.55 to 17.62 | 57.92 | 3.33 | 538 |
-| tt | 24 | 49 to 53 | 233 to 397 | 3.82 to 5.14 | 0.636 to 0.857 | 15.91 to 21.42 | 8.51 to 16.96 | 57.89 | 3.52 | 546 |
-| ss | 16 | 48 to 50 | 206 to 329 | 2.09 to 2.79 | 0.523 to 0.698 | 12.42 to 16.59 | 6.54 to 12.69 | 54.99 | 3.96 | 563 |
-| ss | 20 | 54 to 55 | 237 to 310 | 2.65 to 3.21 | 0.530 to 0.641 | 12.59 to 15.23 | 6.63 to 11.63 | 55.16 | 4.88 | 585 |
-| ss | 24 | 58 to 59 | 216 to 302 | 3.10 to 3.79 | 0.516 to 0.632 | 12.26 to 15.01 | 6.46 to 11.46 | 54.81 | 5.73 | 604 |
-| ff | 16 | 2 to 18 | 224 to 434 | 3.21 to 4.14 | 0.802 to 1.035 | 21.05 to 27.17 | 11.61 to 22.43 | 55.41 | 1.53 | 429 |
-| ff | 20 | 20 to 32 | 232 to 433 | 3.89 to 4.98 | 0.778 to 0.997 | 20.42 to 26.16 | 11.23 to 21.45 | 56.13 | 1.89 | 458 |
-| ff | 24 | 32 to 42 | 228 to 434 | 4.50 to 5.80 | 0.750 to 0.967 | 19.69 to 25.39 | 10.79 to 20.69 | 56.69 | 2.13 | 476 |
+| tt | 16 | 32 to 39 | 224 to 406 | 2.66 to 3.67 | 0.665 to 0.919 | 16.62 to 22.96 | 8.56 to 17.58 | 57.39 | 2.67 | 490 |
+| tt | 20 | 42 to 47 | 241 to 409 | 3.19 to 4.42 | 0.638 to 0.885 | 15.95 to 22.12 | 8.19 to 16.85 | 56.95 | 3.39 | 518 |
+| tt | 24 | 49 to 53 | 233 to 397 | 3.83 to 5.14 | 0.638 to 0.857 | 15.96 to 21.42 | 8.19 to 16.25 | 56.95 | 3.56 | 525 |
+| ss | 16 | 48 to 50 | 206 to 320 | 2.11 to 2.79 | 0.527 to 0.698 | 12.53 to 16.57 | 6.36 to 12.24 | 53.92 | 3.77 | 531 |
+| ss | 20 | 54 to 55 | 237 to 309 | 2.63 to 3.20 | 0.526 to 0.641 | 12.49 to 15.22 | 6.34 to 11.24 | 53.88 | 5.12 | 565 |
+| ss | 24 | 58 to 59 | 216 to 301 | 3.08 to 3.77 | 0.514 to 0.629 | 12.21 to 14.93 | 6.20 to 11.03 | 53.56 | 5.86 | 580 |
+| ff | 16 | 2 to 18 | 224 to 434 | 3.20 to 4.13 | 0.800 to 1.033 | 20.99 to 27.11 | 11.11 to 21.38 | 56.58 | 1.57 | 418 |
+| ff | 20 | 20 to 32 | 230 to 433 | 3.89 to 4.97 | 0.778 to 0.994 | 20.41 to 26.11 | 10.78 to 20.42 | 57.25 | 2.05 | 452 |
+| ff | 24 | 32 to 42 | 227 to 433 | 4.54 to 5.81 | 0.757 to 0.968 | 19.88 to 25.40 | 10.48 to 19.76 | 57.73 | 2.18 | 462 |
 
-Over the three corners the loop gain at the hold points spans 2.22 to 1, and 3.00 to 1 with Icp mismatch, against the budget of 3.5 to 1. With the present filter the bandwidth runs from 6.46 to 22.43 MHz, the least phase margin is 54.81°, and the phase error settles within 604 ns of the largest band step (5.73%). The derived filter gives 6.12 to 21.87 MHz, 56.53° and 864 ns. The full report, with the derived filter's values, is `doc/loop_gain_spread.txt`, written by the command above.
+Over the three corners the loop gain at the hold points spans 2.22 to 1, and 3.01 to 1 with Icp mismatch, against the budget of 3.5 to 1. With the present filter the bandwidth runs from 6.20 to 21.38 MHz, the least phase margin is 53.56°, and the phase error settles within 580 ns of the largest band step (5.86%, ss codes 58 and 59). The derived filter gives 6.11 to 21.90 MHz, 56.51° and 867 ns. The full report, with the derived filter's values, is `doc/loop_gain_spread.txt`, written by the command above with `--output doc/loop_gain_spread.txt` on these tables. The model bench takes the same spread over −40 to 125 °C from its own tables (next section).
 
 ## The model bench over temperature
 
@@ -180,18 +182,17 @@ The tables above hold each corner at one temperature. The model bench fits the r
 
 ## Range and band overlap
 
-These come from the same tables at the nominal window (0.30 and 0.60 vdd), before comparator offset. The ring bench judges the rows at the window's measured trip points with four seeds.
+These come from the same tables at the nominal window (0.30 and 0.60 vdd), before comparator offset, read from the table files. The overlap of two adjacent bands is the lower band's frequency at vhi over the upper band's at vlo, less one. The ring bench judges the rows at the window's measured trip points with four seeds.
 
-| Figure | Before the change | As built | Row |
+| Figure | Ratio 20, read 0.5 ns after each step | Ratio 5, read 4 ns after each step | Row |
 |---|---|---|---|
-| Code 0 at vlo, ff -40 °C | 3.565 GHz | 3.187 GHz | under 4.0 GHz |
-| Code 0 at vlo, ff 125 °C | not taken | 3.204 GHz | under 4.0 GHz |
-| Code 63 at vhi, ss 125 °C | 6.502 GHz | 8.189 GHz | over 6.0 GHz |
-| Code 63 at vhi, ss -40 °C | not taken | 9.482 GHz | over 6.0 GHz |
-| Least overlap of bands that touch 4.0 to 6.0 GHz, ss 125 °C | 4.07% | 5.41% (codes 58 and 59) | 3% |
-| The same at tt 25 °C | 9.33% | 13.39% (codes 51 and 52) | 3% |
-| The same at ff -40 °C | 15.45% | 18.69% | 3% |
-| Kvco/f over the whole window, every code in the tables | 0.184 to 1.160 /V | 0.295 to 1.059 /V | |
+| Code 0 at vlo, ff -40 °C | 3.187 GHz | 3.187 GHz | under 4.0 GHz |
+| Code 0 at vlo, ff 125 °C | 3.204 GHz | 3.204 GHz | under 4.0 GHz |
+| Code 63 at vhi, ss 125 °C | 8.189 GHz | 8.192 GHz | over 6.0 GHz |
+| Code 63 at vhi, ss -40 °C | 9.482 GHz | 9.421 GHz | over 6.0 GHz |
+| Overlap of codes 58 and 59, which hold 6.0 GHz at ss 125 °C | 5.41% | 5.43% | 3% |
+| Overlap of codes 51 and 52, tt 25 °C | 13.39% | 13.37% | 3% |
+| Overlap of codes 37 and 38, ff -40 °C | 19.27% | 19.21% | 3% |
 
 ## Loop runs
 
