@@ -184,7 +184,7 @@ The tables above hold each corner at one temperature. The model bench fits the r
 
 These come from the same tables at the nominal window (0.30 and 0.60 vdd), before comparator offset, read from the table files. The overlap of two adjacent bands is the lower band's frequency at vhi over the upper band's at vlo, less one. The ring bench judges the rows at the window's measured trip points with four seeds.
 
-| Figure | Ratio 20, read 0.5 ns after each step | Ratio 5, read 4 ns after each step | Row |
+| Figure | Ratio 20, read 0.5 ns (tt 1 ns) after each step | Ratio 5, read 4 ns after each step | Row |
 |---|---|---|---|
 | Code 0 at vlo, ff -40 °C | 3.187 GHz | 3.187 GHz | under 4.0 GHz |
 | Code 0 at vlo, ff 125 °C | 3.204 GHz | 3.204 GHz | under 4.0 GHz |
