@@ -17,6 +17,7 @@ import loop_gain  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
+import ring  # noqa: E402
 import run as model_run  # noqa: E402
 import sim  # noqa: E402
 
@@ -35,6 +36,11 @@ MODES_TEMP = 125.0
 MODEL_TESTS = ("lock_n16", "lock_n20", "lock_n24", "relock", "ramp")
 RELOCK_STEP = 25.0
 NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "dividers", "output_path", "reference")
+
+# The pump is swept at the widest seeded window's ends as well as at 0.45 vdd, because its up
+# cells lose headroom near vhi and a hold point can sit a comparator offset beyond the nominal trip.
+PUMP_POINTS = ("vlo", "mid", "vhi")
+MID_SHARE = 0.45
 
 
 class BenchError(RuntimeError):
@@ -114,6 +120,27 @@ def measure_ring(folder, vdd, window):
     return volts, table, residuals
 
 
+def widest(lows, highs):
+    """The widest window over seeds: the lowest low trip point and the highest high one."""
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if lows.ndim != 1 or lows.size == 0 or lows.shape != highs.shape:
+        raise BenchError("need a low and a high trip point for every seed")
+    if not np.all(np.isfinite(lows) & np.isfinite(highs)):
+        raise BenchError("a seeded trip point is not finite")
+    if np.any(highs <= lows):
+        raise BenchError("a seeded window is closed")
+    return float(lows.min()), float(highs.max())
+
+
+def pump_volts(vdd, spread):
+    """vctrl of each pump point: the spread's ends and 0.45 vdd, which must lie between them."""
+    volts = {"vlo": spread["vlo_trip"], "mid": MID_SHARE * vdd, "vhi": spread["vhi_trip"]}
+    if not volts["vlo"] < volts["mid"] < volts["vhi"]:
+        raise BenchError(f"0.45 vdd ({volts['mid']:.4f} V) lies outside the window "
+                         f"({volts['vlo']:.4f} to {volts['vhi']:.4f} V)")
+    return volts
+
+
 def band_at(table, volts, temp, vdd, window, target=F_OUT):
     """The band that holds the target nearest vmid at a table temperature, with its vctrl and gain."""
     index = model_fit.TEMPS.index(temp)
@@ -124,28 +151,36 @@ def band_at(table, volts, temp, vdd, window, target=F_OUT):
     return min(found, key=lambda hold: abs(hold.vctrl - window["vmid"]))
 
 
-def linear_loop(table, volts, vdd, window, icp_ends, icp_mean, ratios, filter_, rscale):
-    """Bandwidth and margin at every band that holds each N, at each table temperature, with R
-    and C at x0.8 and x1.2 of their own values and with the nominal and each seed's Icp."""
+def linear_loop(table, volts, vdd, window, curves, filter_, rscale):
+    """Bandwidth and margin at every band that holds each N inside the window, at each table
+    temperature, with R and C at x0.8 and x1.2 of their own values, and with the nominal and
+    each seed's Icp at the hold point's own vctrl."""
     r, c1, c2 = filter_
     shares = (window["vlo_trip"] / vdd, window["vhi_trip"] / vdd)
     rows = []
     for index, temp in enumerate(model_fit.TEMPS):
-        current = icp_ends.get(temp, icp_mean)
         found_table = model_fit.table_for(table, volts, index, vdd, "fit")
         for n in (16, 20, 24):
             holds = loop_gain.holds(found_table, n * F_REF, shares)
             if not holds:
                 raise BenchError(f"no band holds {n * F_REF / 1e9:g} GHz at {temp:g} C")
+            currents = [model_fit.icp_at(curves, hold.vctrl, temp)[n] for hold in holds]
+
             # Icp is measured at the corner's rscale, and R*Icp holds, so it is scaled back to rscale = 1.
-            responses = [item for hold in holds for ratio in [1.0, *ratios]
-                         for item in loop_gain.extremes(current[n] * rscale * ratio, hold.kvco, n, r, c1, c2)]
+            responses = [item for hold, current in zip(holds, currents)
+                         for ratio in [1.0, *model_fit.ratios_at(curves, hold.vctrl)]
+                         for item in loop_gain.extremes(current * rscale * ratio, hold.kvco, n, r, c1, c2)]
             rows.append({"temp": temp, "n": n, "codes": [hold.code for hold in holds],
-                         "kvco": [hold.kvco for hold in holds],
+                         "kvco": [hold.kvco for hold in holds], "vctrl": [hold.vctrl for hold in holds],
+                         "icp": currents,
                          "bw": (min(item.bandwidth_hz for item in responses),
                                 max(item.bandwidth_hz for item in responses)),
                          "pm": min(item.phase_margin_deg for item in responses)})
     return rows
+
+
+def point_label(temp):
+    return f"{temp:g}c".replace("-", "m")
 
 
 def corrector_fit(wake):
@@ -198,8 +233,18 @@ def main(arguments):
         print(f"model: lock_n16, lock_n20 and lock_n24 start at {temp:g} C, relock warms from {warmer[0]:g} to "
               f"{warmer[1]:g} C and cools from {cooler[0]:g} to {cooler[1]:g} C")
 
-        # measure the window and ladder
-        window = blocks.window_trips(folder / "window")
+        # measure the window and ladder, and the window under each seed beside it
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            nominal_run = pool.submit(blocks.window_trips, folder / "window")
+            seeded_run = pool.submit(ring.trip_points, folder / "window_seeds", sigma)
+            window = nominal_run.result()
+            lows, highs, _ = seeded_run.result()
+        low, high = widest(lows, highs)
+        spread_window = {"vlo_trip": low, "vhi_trip": high}
+        pump_at = pump_volts(vdd, spread_window)
+        print(f"model: widest of {len(lows)} seeded windows {low * 1e3:.2f} to {high * 1e3:.2f} mV "
+              f"(seed trips {', '.join(f'{value * 1e3:.2f}' for value in lows)} and "
+              f"{', '.join(f'{value * 1e3:.2f}' for value in highs)} mV)")
 
         # fit the ring at three temperatures
         volts, table, residuals = measure_ring(folder, vdd, window)
@@ -214,17 +259,23 @@ def main(arguments):
         print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "
               f"{sigma * 1e3:.0f} mV on every device")
         hold = band_at(table, volts, temp, vdd, window)
-        with ThreadPoolExecutor(max_workers=len(END_TEMPS) + 3) as pool:
-            pumps = {end: pool.submit(blocks.pump_modes, folder / f"pump_{end:g}", temp=end,
-                                      modes=(16, 20) if end == MODES_TEMP else ()) for end in END_TEMPS}
+        with ThreadPoolExecutor(max_workers=len(END_TEMPS) * len(PUMP_POINTS) + 3) as pool:
+            pumps = {(point, end): pool.submit(blocks.pump_modes,
+                                               folder / (f"pump_{end:g}" if point == "mid" else f"pump_{point}_{end:g}"),
+                                               vctrl=pump_at[point], temp=end,
+                                               modes=(16, 20) if end == MODES_TEMP else ())
+                     for point in PUMP_POINTS for end in END_TEMPS}
             dividing = pool.submit(blocks.divider_wake, folder / "divider", later=1)
             waking = pool.submit(blocks.corrector_wake, folder / "corrector", hold.code, hold.vctrl)
             noise = pool.submit(noise_budget.budget, folder / "noise", hold.code, hold.vctrl, hold.kvco)
-            pump = {end: run.result() for end, run in pumps.items()}
+            swept = {point: {end: pumps[point, end].result() for end in END_TEMPS} for point in PUMP_POINTS}
             divider = dividing.result()
             wake = waking.result()
-        model_fit.scale_modes(pump, MODES_TEMP)
+        for point in PUMP_POINTS:
+            model_fit.scale_modes(swept[point], MODES_TEMP)
+        pump = swept["mid"]
         fitted_pump = model_fit.pump_fit(pump)
+        curves = model_fit.pump_points({pump_at[point]: swept[point] for point in PUMP_POINTS})
         for n, result in divider.items():
             if any(count != n for count in result["later"]):
                 raise BenchError(f"the divider counted {result['later']} ring cycles at N = {n}")
@@ -246,7 +297,7 @@ def main(arguments):
             "vhi": "window trip point, hi set above it",
             "r_filter": "lpf R1 at the corner's rscale", "c1": "lpf C1 at the corner's cscale",
             "c2": "lpf C2 at the corner's cscale", "r_ladder": "preset resistance from vctrl, ladder and switch",
-            "icp_n16": "nominal pump gain, mean of -40 and 125 C (-40 C from the 125 C ratio to N = 24)",
+            "icp_n16": "nominal pump gain at 0.45 vdd, mean of -40 and 125 C (-40 C from the 125 C ratio to N = 24)",
             "icp_n20": "the same at N = 20",
             "icp_n24": "the same at N = 24",
             "pfd_offset": f"worst seed ({fitted_pump['worst_seed']}, {fitted_pump['worst_temp']:g} C) zero-charge offset",
@@ -291,17 +342,36 @@ def main(arguments):
                     print(line)
             figures.update({name: value for name, value in found.items()})
 
-        # spread the linear loop over bands, temperatures, R and C, and Icp
-        icp_ends = {end: {n: result["gain"] for n, result in pump[end][1].items()} for end in END_TEMPS}
-        rows = linear_loop(table, volts, vdd, window, icp_ends, fitted_pump["icp"], fitted_pump["seed_ratios"],
-                           filter_, rscale)
+        # print Icp at each pump point and its fall at the top of the window
+        for point in PUMP_POINTS:
+            for end in END_TEMPS:
+                found = model_fit.icp_at(curves, pump_at[point], end)
+                for n in (16, 20, 24):
+                    figures[f"icp_{point}_{point_label(end)}_n{n}_ua"] = found[n] * 1e6
+                derived = [n for n, result in swept[point][end][1].items() if result.get("derived")]
+                print(f"model: pump at {point} ({pump_at[point] * 1e3:.2f} mV), {end:g} C: Icp "
+                      f"{', '.join(f'{found[n] * 1e6:.2f}' for n in (16, 20, 24))} uA at N = 16, 20, 24"
+                      + (f" (N = {', '.join(map(str, derived))} from the {MODES_TEMP:g} C ratio)" if derived else ""))
+        falls = model_fit.icp_fall(curves, pump_at["vhi"], pump_at["mid"])
+        for end in END_TEMPS:
+            figures[f"icp_fall_vhi_{point_label(end)}_pct"] = 100 * max(falls[end].values())
+        figures["icp_fall_vhi_pct"] = 100 * max(max(by_n.values()) for by_n in falls.values())
+        print(f"model: R*Icp at {pump_at['vhi'] * 1e3:.2f} mV against {pump_at['mid'] * 1e3:.2f} mV falls "
+              + "; ".join(f"{', '.join(f'{100 * falls[end][n]:.1f}' for n in (16, 20, 24))}% at {end:g} C"
+                          for end in END_TEMPS) + " (N = 16, 20, 24)")
+
+        # spread the linear loop over bands, temperatures, R and C, and Icp at each hold point
+        rows = linear_loop(table, volts, vdd, spread_window, curves, filter_, rscale)
         for row in rows:
             print(f"model: linear loop {row['temp']:g} C, N = {row['n']}: codes {min(row['codes'])} to "
-                  f"{max(row['codes'])}, Kvco {min(row['kvco']) / 1e9:.2f} to {max(row['kvco']) / 1e9:.2f} GHz/V, "
+                  f"{max(row['codes'])}, vctrl {min(row['vctrl']) * 1e3:.1f} to {max(row['vctrl']) * 1e3:.1f} mV, "
+                  f"Icp {min(row['icp']) * 1e6:.2f} to {max(row['icp']) * 1e6:.2f} uA, "
+                  f"Kvco {min(row['kvco']) / 1e9:.2f} to {max(row['kvco']) / 1e9:.2f} GHz/V, "
                   f"bandwidth {row['bw'][0] / 1e6:.2f} to {row['bw'][1] / 1e6:.2f} MHz, margin {row['pm']:.1f} deg")
         figures["bw_min_mhz"] = min(row["bw"][0] for row in rows) / 1e6
         figures["bw_max_mhz"] = max(row["bw"][1] for row in rows) / 1e6
         figures["pm_min_deg"] = min(row["pm"] for row in rows)
+        figures["spread_vlo_mv"], figures["spread_vhi_mv"] = low * 1e3, high * 1e3
 
         # Estimate the noise at the 6.0 GHz band. A budget that fails its own checks, or one
         # of whose runs stops, prints no jitter, so the jitter row is not measured, and the

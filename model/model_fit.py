@@ -160,6 +160,86 @@ def scale_modes(ends, source):
     return ends
 
 
+# pump over the window
+
+# a hold point found by brentq may sit a few microvolts past the window's end
+VCTRL_TOLERANCE = 1e-6
+
+
+def pump_points(points):
+    """Icp of every N and each seed's ratio to the nominal, at every measured vctrl.
+
+    points maps each vctrl to the sweeps there, as pump_fit takes them, with every end's N
+    filled in by scale_modes. Every point must carry the same ends and seeds. Returns the
+    rising vctrl points, {temp: {N: Icp at each point}} and {temp: seeds x points of ratios}.
+    """
+    if len(points) < 2:
+        raise FitError(f"{len(points)} pump points, two or more needed")
+    volts = sorted(float(value) for value in points)
+    if not np.all(np.isfinite(volts)) or np.any(np.diff(volts) <= 0):
+        raise FitError("the pump's vctrl points are not finite and distinct")
+    ordered = [points[key] for key in sorted(points, key=float)]
+    temps = sorted(ordered[0])
+    icp = {temp: {n: [] for n in (16, 20, 24)} for temp in temps}
+    ratios = {temp: [] for temp in temps}
+    seeds = None
+    for value, ends in zip(volts, ordered):
+        if sorted(ends) != temps:
+            raise FitError(f"the pump at {value:.4f} V has ends {sorted(ends)}, not {temps}")
+        for temp in temps:
+            results, nominal = ends[temp]
+            if len(results) < 2 or results[0]["seed"] is not None:
+                raise FitError(f"the sweeps at {value:.4f} V and {temp:g} C need the nominal first and then the seeds")
+            found = [result["seed"] for result in results[1:]]
+            if seeds is None:
+                seeds = found
+            elif found != seeds:
+                raise FitError(f"seeds {found} at {value:.4f} V and {temp:g} C, {seeds} elsewhere")
+            for n in (16, 20, 24):
+                if n not in nominal:
+                    raise FitError(f"no nominal sweep at N = {n} at {value:.4f} V and {temp:g} C")
+                icp[temp][n].append(nominal[n]["gain"])
+            ratios[temp].append([result["gain"] / results[0]["gain"] for result in results[1:]])
+    curves = {"volts": np.array(volts),
+              "icp": {temp: {n: np.array(gains, dtype=float) for n, gains in by_n.items()} for temp, by_n in icp.items()},
+              "ratios": {temp: np.array(rows, dtype=float).T for temp, rows in ratios.items()}}
+    for temp in temps:
+        gains = np.concatenate(list(curves["icp"][temp].values()) + [curves["ratios"][temp].ravel()])
+        if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+            raise FitError(f"an Icp or seed ratio at {temp:g} C is not positive and finite")
+    return curves
+
+
+def _inside(curves, vctrl):
+    volts = curves["volts"]
+    if not np.isfinite(vctrl) or not volts[0] - VCTRL_TOLERANCE <= vctrl <= volts[-1] + VCTRL_TOLERANCE:
+        raise FitError(f"vctrl {vctrl:.4f} V lies outside the pump's points ({volts[0]:.4f} to {volts[-1]:.4f} V)")
+    return float(np.clip(vctrl, volts[0], volts[-1]))
+
+
+def icp_at(curves, vctrl, temp):
+    """Icp of each N at vctrl, linear between the measured points, at an end or, at any other
+    temperature, the mean of the ends."""
+    vctrl = _inside(curves, vctrl)
+    ends = [temp] if temp in curves["icp"] else list(curves["icp"])
+    return {n: float(np.mean([np.interp(vctrl, curves["volts"], curves["icp"][end][n]) for end in ends]))
+            for n in (16, 20, 24)}
+
+
+def ratios_at(curves, vctrl):
+    """Every seed's Icp against the nominal at vctrl, at every end, linear between the points."""
+    vctrl = _inside(curves, vctrl)
+    return [float(np.interp(vctrl, curves["volts"], row)) for temp in sorted(curves["ratios"])
+            for row in curves["ratios"][temp]]
+
+
+def icp_fall(curves, vctrl, reference):
+    """How far Icp (and R*Icp, since R is the same) falls at vctrl against reference, a share,
+    for each end and N."""
+    return {temp: {n: 1 - icp_at(curves, vctrl, temp)[n] / icp_at(curves, reference, temp)[n] for n in (16, 20, 24)}
+            for temp in curves["icp"]}
+
+
 # parameter file
 
 def filter_from_netlist(text, folder):

@@ -81,10 +81,21 @@ def test_band_at_without_a_band_raises():
         bench.band_at(linear_table() * 0.1, VOLTS, 25.0, VDD, WINDOW)
 
 
+def flat_curves(icp, ratios=(0.9, 1.1), volts=(0.21, 0.315, 0.42), shape=(1.0, 1.0, 1.0)):
+    """Pump points at both ends with the same Icp of each N, scaled by shape at each point."""
+    points = {}
+    for value, scale in zip(volts, shape):
+        nominal = {n: {"seed": None, "gain": current * scale} for n, current in icp.items()}
+        results = [nominal[24]] + [{"seed": index + 1, "gain": nominal[24]["gain"] * ratio}
+                                   for index, ratio in enumerate(ratios)]
+        points[value] = {-40.0: (results, nominal), 125.0: (results, nominal)}
+    return bench.model_fit.pump_points(points)
+
+
 def test_linear_loop_matches_the_loop_gain_extremes():
     table = linear_table()
     icp = {16: 80e-6, 20: 100e-6, 24: 120e-6}
-    rows = bench.linear_loop(table, VOLTS, VDD, WINDOW, {-40.0: icp, 125.0: icp}, icp, [0.9, 1.1], FILTER, 1.0)
+    rows = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves(icp), FILTER, 1.0)
     assert len(rows) == 9
     row = next(row for row in rows if row["temp"] == 25.0 and row["n"] == 24)
     expected = [item for ratio in (1.0, 0.9, 1.1)
@@ -93,8 +104,8 @@ def test_linear_loop_matches_the_loop_gain_extremes():
     assert row["bw"][1] == pytest.approx(max(item.bandwidth_hz for item in expected), rel=1e-6)
 
     # Icp measured at rscale 1.2 is scaled back before R and C are spread
-    scaled = bench.linear_loop(table, VOLTS, VDD, WINDOW, {-40.0: icp, 125.0: icp},
-                               {n: value / 1.2 for n, value in icp.items()}, [0.9, 1.1], FILTER, 1.2)
+    scaled = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves({n: value / 1.2 for n, value in icp.items()}),
+                               FILTER, 1.2)
     other = next(row for row in scaled if row["temp"] == 25.0 and row["n"] == 24)
     assert other["pm"] == pytest.approx(row["pm"], rel=1e-9)
 
@@ -102,12 +113,60 @@ def test_linear_loop_matches_the_loop_gain_extremes():
 def test_linear_loop_seed_ratios_in_both_orders():
     table = linear_table()
     icp = {16: 80e-6, 20: 100e-6, 24: 120e-6}
-    first = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [0.8, 1.25], FILTER, 1.0)
-    second = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [1.25, 0.8], FILTER, 1.0)
+    first = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves(icp, (0.8, 1.25)), FILTER, 1.0)
+    second = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves(icp, (1.25, 0.8)), FILTER, 1.0)
     assert [row["bw"] for row in first] == [row["bw"] for row in second]
     assert [row["pm"] for row in first] == [row["pm"] for row in second]
-    nominal = bench.linear_loop(table, VOLTS, VDD, WINDOW, {}, icp, [], FILTER, 1.0)
+    nominal = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves(icp, (1.0, 1.0)), FILTER, 1.0)
     assert max(row["bw"][1] for row in first) > max(row["bw"][1] for row in nominal)
+
+
+def test_linear_loop_takes_icp_at_each_hold_point():
+    table = linear_table()
+    icp = {16: 80e-6, 20: 100e-6, 24: 120e-6}
+    shape = (1.0, 1.0, 0.5)
+    falling = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves(icp, shape=shape), FILTER, 1.0)
+    flat = bench.linear_loop(table, VOLTS, VDD, WINDOW, flat_curves(icp), FILTER, 1.0)
+    for row in falling:
+        expected = [icp[row["n"]] * np.interp(vctrl, (0.21, 0.315, 0.42), shape) for vctrl in row["vctrl"]]
+        assert row["icp"] == pytest.approx(expected, rel=1e-9)
+    above = [vctrl for row in falling for vctrl in row["vctrl"] if vctrl > 0.33]
+    assert above, "no hold point above mid-window to test"
+
+    # the least bandwidth falls with Icp near vhi, the greatest does not rise
+    assert min(row["bw"][0] for row in falling) < 0.9 * min(row["bw"][0] for row in flat)
+    assert max(row["bw"][1] for row in falling) <= max(row["bw"][1] for row in flat) * (1 + 1e-9)
+
+
+def test_linear_loop_hold_outside_the_pump_points_raises():
+    icp = {16: 80e-6, 20: 100e-6, 24: 120e-6}
+    with pytest.raises(bench.model_fit.FitError, match="outside"):
+        bench.linear_loop(linear_table(), VOLTS, VDD, WINDOW, flat_curves(icp, volts=(0.30, 0.315, 0.33)), FILTER, 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_window_in_both_orders(order):
+    lows, highs = [0.212, 0.205, 0.219, 0.208], [0.417, 0.421, 0.409, 0.426]
+    low, high = bench.widest(lows[::order], highs[::order])
+    assert (low, high) == (0.205, 0.426)
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([], []),
+    ([0.21, 0.20], [0.42]),
+    ([0.21, float("nan")], [0.42, 0.41]),
+    ([0.21, 0.43], [0.42, 0.41]),
+])
+def test_widest_window_missing_or_garbled_raises(lows, highs):
+    with pytest.raises(bench.BenchError):
+        bench.widest(lows, highs)
+
+
+def test_pump_volts_between_the_trips():
+    volts = bench.pump_volts(VDD, {"vlo_trip": 0.205, "vhi_trip": 0.426})
+    assert volts == {"vlo": 0.205, "mid": pytest.approx(0.315, rel=1e-12), "vhi": 0.426}
+    with pytest.raises(bench.BenchError):
+        bench.pump_volts(VDD, {"vlo_trip": 0.32, "vhi_trip": 0.426})
 
 
 @pytest.mark.parametrize("corner, temp, warmer, cooler", [

@@ -163,6 +163,87 @@ def test_pump_fit_missing_input_raises():
         model_fit.pump_fit({})
 
 
+# pump over the window
+
+PUMP_VOLTS = (0.2, 0.315, 0.42)
+
+
+def point_ends(icp, seeds=(0.9, 1.1), hot_scale=1.05):
+    """Sweeps at one vctrl: icp maps N to the cold end's nominal Icp, the hot end runs hot_scale
+    higher, and each seed's Icp at N = 24 is its ratio to the nominal."""
+    ends = {}
+    for temp, scale in ((-40.0, 1.0), (125.0, hot_scale)):
+        nominal = {n: sweep(None, 0, value * scale) for n, value in icp.items()}
+        results = [nominal[24]] + [sweep(index + 1, 0, nominal[24]["gain"] * ratio)
+                                   for index, ratio in enumerate(seeds)]
+        ends[temp] = (results, nominal)
+    return ends
+
+
+def pump_curves(order=1):
+    mids = {16: 100e-6, 20: 100e-6, 24: 120e-6}
+    points = {0.2: point_ends({n: value * 1.02 for n, value in mids.items()}, (0.92, 1.08)),
+              0.315: point_ends(mids, (0.9, 1.1)),
+              0.42: point_ends({n: value * 0.8 for n, value in mids.items()}, (0.8, 1.2))}
+    return model_fit.pump_points(dict(sorted(points.items(), reverse=order < 0)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pump_points_known_answer(order):
+    curves = pump_curves(order)
+    assert list(curves["volts"]) == list(PUMP_VOLTS)
+
+    # halfway from mid to vhi, Icp is 0.9 of mid at each end, and 25 C takes the ends' mean
+    vctrl = (0.315 + 0.42) / 2
+    assert model_fit.icp_at(curves, vctrl, -40.0)[24] == pytest.approx(108e-6, rel=1e-12)
+    assert model_fit.icp_at(curves, vctrl, 125.0)[16] == pytest.approx(94.5e-6, rel=1e-12)
+    assert model_fit.icp_at(curves, vctrl, 25.0)[20] == pytest.approx(92.25e-6, rel=1e-12)
+    assert model_fit.icp_at(curves, 0.2, -40.0)[24] == pytest.approx(122.4e-6, rel=1e-12)
+    assert sorted(model_fit.ratios_at(curves, vctrl)) == pytest.approx([0.85, 0.85, 1.15, 1.15], rel=1e-12)
+
+
+def test_pump_icp_fall_known_answer():
+    falls = model_fit.icp_fall(pump_curves(), 0.42, 0.315)
+    for temp in (-40.0, 125.0):
+        assert falls[temp] == {n: pytest.approx(0.2, rel=1e-12) for n in (16, 20, 24)}
+    rising = model_fit.icp_fall(pump_curves(), 0.2, 0.315)
+    assert rising[125.0][24] == pytest.approx(-0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("vctrl", [0.19, 0.43, float("nan")])
+def test_pump_points_outside_raise(vctrl):
+    curves = pump_curves()
+    with pytest.raises(FitError, match="outside"):
+        model_fit.icp_at(curves, vctrl, 125.0)
+    with pytest.raises(FitError, match="outside"):
+        model_fit.ratios_at(curves, vctrl)
+
+
+def test_pump_points_missing_or_garbled_raise():
+    mids = {16: 100e-6, 20: 100e-6, 24: 120e-6}
+    with pytest.raises(FitError, match="two or more"):
+        model_fit.pump_points({0.3: point_ends(mids)})
+    short = point_ends(mids)
+    del short[125.0][1][20]
+    with pytest.raises(FitError, match="N = 20"):
+        model_fit.pump_points({0.2: point_ends(mids), 0.3: short})
+    one_end = point_ends(mids)
+    del one_end[-40.0]
+    with pytest.raises(FitError, match="ends"):
+        model_fit.pump_points({0.2: point_ends(mids), 0.3: one_end})
+    with pytest.raises(FitError, match="seeds"):
+        model_fit.pump_points({0.2: point_ends(mids), 0.3: point_ends(mids, (0.9,))})
+    flipped = point_ends(mids)
+    flipped[-40.0][0].reverse()
+    with pytest.raises(FitError, match="nominal first"):
+        model_fit.pump_points({0.2: point_ends(mids), 0.3: flipped})
+    for bad in (float("nan"), -1e-6):
+        with pytest.raises(FitError, match="not positive"):
+            model_fit.pump_points({0.2: point_ends(mids), 0.3: point_ends({**mids, 16: bad})})
+    with pytest.raises(FitError, match="finite"):
+        model_fit.pump_points({0.2: point_ends(mids), float("nan"): point_ends(mids)})
+
+
 # parameter file
 
 def values():
