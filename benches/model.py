@@ -98,7 +98,8 @@ def check_covered(temps):
 
 
 def measure_ring(folder, vdd, window):
-    """The fitted table over the three temperatures, and the fit's residuals.
+    """The fitted table over the three temperatures, and the fit's residuals. The table must
+    span the window, the widest seeded one in the bench.
 
     25 C is taken first; its floors, lowered by END_FLOOR, size the segments at -40 and
     125 C, where every code moves by less than 10%.
@@ -247,7 +248,7 @@ def main(arguments):
               f"{', '.join(f'{value * 1e3:.2f}' for value in highs)} mV)")
 
         # fit the ring at three temperatures
-        volts, table, residuals = measure_ring(folder, vdd, window)
+        volts, table, residuals = measure_ring(folder, vdd, spread_window)
         for name, value in residuals.items():
             figures[f"ring_fit_residual_{name.replace('-', 'm')}_pct"] = value * 100
         print(f"model: ring table fitted from {len(model_fit.FIT_CODES)} codes at -40, 25 and 125 C, "

@@ -19,7 +19,9 @@ FIT_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 47, 48, 56, 63)
 CHECK_CODES = (11, 52)
 DEGREE = 4
 PATTERN_BITS = 5
-VOLT_SHARES = (0.27, 0.45, 0.63)
+# The lowest point sits at 0.24 vdd, not 0.27, because seed 2's low trip point lay at 0.26 vdd
+# at ss and the linear loop spreads over the widest seeded window.
+VOLT_SHARES = (0.24, 0.45, 0.63)
 
 # Every table temperature is fitted the same way. A ratio to 25 C fitted as a parabola in the
 # code at each vctrl point missed code 40 by 0.55% at ss 125 C, because the ratio carries the
