@@ -32,7 +32,9 @@ SEED_SETTLE_NS = 80.0
 SERVO_GUESS = 0.42
 SETTLED_V = 0.2e-3
 SETTLED_NS = 20.0
-SETTLE_RUNS = 3
+# At ss 125 C the seeded servo at the bottom of the widest window settles with a time constant
+# near 70 ns (0.41 mV in the last 20 ns of a third 80 ns run), so it gets five runs.
+SETTLE_RUNS = 5
 
 # Runs without clock edges take 20 ps steps. At larger steps, and at 20 ps once en
 # switched, the kit inverters' internal nodes failed with "timestep too small"; a 1 Tohm

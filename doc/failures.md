@@ -25,6 +25,7 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | Zero-charge offset of the PFD and pump under the four seeds reached 4.65, 7.50 and 3.74 ps at tt, ss and ff against the plan's 5 ps (`benches/blocks.py pfd`, schematic) | A nominal offset of -2.1 to -2.5 ps at every corner, because the up switch (driven by upb) conducted longer than the dn switch in each reset pulse. The seeds added up to 5 ps at ss, over a 55 ps reset: at seed 2, 3.6 ps came from the pump (2.8 ps of it from the servo amplifier's offset acting on the cells' output conductance) and 1.4 ps from the PFD | Both: the upb inverter's NMOS cut from 3 to 2 fins, which brings the nominal offset to -0.6 to -1.0 ps, and the reset shortened by taking out the two-inverter delay and widening the reset driver and the NAND stack. Reset 31, 42 and 25 ps at tt, ss and ff, with no dead zone (the charge slope within 2 ps of zero matches the slope outside), and the worst seed's offset 3.07, 4.41 and 2.57 ps in the loop bench's own runs. A sink of twice the length moved seed 2 at ss by only 0.3 ps and was not kept |
 | Block runs: "timestep too small" on kit inverter nodes in runs without clock edges, at 50 ps steps in trap and gear, and at 20 ps once en switched | Stiff internal nodes of the extracted kit cells | Quiet runs take 20 ps steps, the pump decks carry a 1 Tohm shunt on every node (rshunt), and the pump's wake delay node is cleared by a 4-fin device, so the hold opens at once |
 | Block runs: a servo started from 0 V was still settling after 250 ns at ss | The servo slews at about 1.7 mV/ns and then settles with a time constant near 27 ns | The sink gate starts at 0.42 vdd, and the settling run is repeated from its own end until the gate moves less than 0.2 mV in the last 20 ns, at most three runs |
+| Model bench at ss on commit a23ba76 (pump swept at the widest seeded window's ends): seed 4's servo at 172.93 mV and 125 C had not settled after three 80 ns runs (the sink gate still moved 0.41 mV in the last 20 ns) and the bench stopped | Near the bottom of the window the servo settles with a time constant near 70 ns, against 27 ns at 0.45 vdd. At -40 C the same point settles, but the replica node sits 26 mV under vctrl, so the servo runs out of range there | The settling run is repeated up to five times, with the same 0.2 mV test |
 
 ## Ring, prescaler and counter
 
