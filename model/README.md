@@ -82,14 +82,15 @@ Every model run starts at the corner's temperature, the header's `.temp`, which 
 |---|---|
 | `vlo`, `vhi` | Window and bias with a reference through `refbuf`, vctrl stepped by 1 mV a reference cycle through each threshold. The trip point lies midway between the last sample that left the flag clear and the first that set it |
 | `vmid`, `r_ladder` | A test current into vctrl, stepped through 0, −10 and +10 uA in a transient from a supply ramp with the pump's preset closed: vctrl at zero current and the slope, which holds the ladder's Thevenin resistance and the preset switch |
-| Ring table | At −40, 25 and 125 C, 12 codes at 0.27, 0.45 and 0.63 of vdd, all 14 codes in one transient for each point and temperature. log f is fitted over the code by a quartic and a step for each of the five low bits, at every temperature and point. Codes 11 and 52 check each fit, and the bench fails when either misses by more than 0.5%. A ratio to 25 C fitted as a parabola over the code, interpolated over vctrl, missed by 1.01% and then 0.55% at ss 125 C, because the linear tail moves the ratio with vctrl differently at each code and the ratio carries the bank's bit pattern |
+| Ring table | At −40, 25 and 125 C, 12 codes at 0.24, 0.45 and 0.63 of vdd, all 14 codes in one transient for each point and temperature. log f is fitted over the code by a quartic and a step for each of the five low bits, at every temperature and point. Codes 11 and 52 check each fit, and the bench fails when either misses by more than 0.5%. A ratio to 25 C fitted as a parabola over the code, interpolated over vctrl, missed by 1.01% and then 0.55% at ss 125 C, because the linear tail moves the ratio with vctrl differently at each code and the ratio carries the bank's bit pattern |
 | `icp_nN`, `pfd_offset`, `pfd_reset` | Charge against phase offset at −9, −3, 3 and 9 ps, at −40 and 125 C: nominal at every N and the four seeds at N = 24. Icp is the mean of the two ends' nominal gains. The offset and reset width are the seed run with the largest offset at either end |
+| Pump over the window | The same sweeps at the ends of the widest window under the four seeds of the ring bench's trip-point run (the lowest low trip and the highest high trip) and at 0.45 vdd, side by side. The points are the linear loop's only; the parameter file keeps Icp at 0.45 vdd |
 | `div_first_nN` | `blocks.divider_wake` at the top band and vmid: ring periods from release to the first fb edge. Every later fb period must count N |
 | `dcc_*` | Ring at the 6.0 GHz band with the corrector, vcp and vcn leaked to the rails, a 1 ns eq pulse, 30 ns at 1 ps steps. Each output's duty is fitted to first order from where both toggle between 30 and 70%. The model's start is the slower output's first duty, and `dcc_tau` puts the model inside 50 ±2% when that output is |
 | `r_filter`, `c1`, `c2` | `lpf` in the netlist at the corner's rscale and cscale |
 | `logic_delay` | Assumed, 50 ps |
 
-Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at every band that holds each N inside the measured trip points, at each table temperature. Icp there is each end's nominal value (their mean at 25 C), scaled back to rscale = 1 because R·Icp holds, and R and C are spread to ×0.8 and ×1.2 of their own values. Each seed's Icp ratio to the nominal at N = 24 is applied as well. The jitter comes from `model/noise_budget.py` at the 6.0 GHz band nearest vmid and is an estimate. A short run of the ring with its loads gives the ring's own period, and 38 kicks of 1 fC are then timed by it, twelve cycles apart, on the three stage nodes and the tail, each read edge by edge against the same deck with every kick at zero charge over the last three cycles of its window, because a kick leaves charge on the tail node that goes on adding lag for about ten cycles. Four halved kicks, each between two full ones at the same phase and a quarter cycle apart from the next, must read within 10% of their neighbours per coulomb. Device noise comes from .noise at twelve bias points of the cycle with the stage nodes and the tail held and the output buffer's nodes frozen, swept at three points a decade through the band and at 6, 12, 18, 24, 30 and 36 GHz. Each device's noise amplitude at each bias point times the sensitivity there gives its effective sensitivity, and each harmonic of that takes the device's own density near the harmonic: the mean term the density at the offset, read in the band, where flicker enters too, and harmonic k the white density at k times 6.0 GHz. The sum stops at the sixth harmonic, the highest that twelve bias points resolve. A device behind a pole, such as the tail's mirror behind the tail device's gate, therefore enters the mean term, which converts noise near DC, with its larger in-band density. The pump, PFD, filter resistor and an assumed reference floor are added, and the budget prints each ring device's share of the ring's jitter, the tail mirror apart from the stages.
+Bandwidth and phase margin come from the linear loop (`benches/loop_gain.py`) at every band that holds each N inside the widest seeded window, at each table temperature, so that a hold point that one comparator's offset moves past the nominal trip is covered. Icp at each hold point is the end's nominal value at that point's own vctrl, linear between the three pump points (the mean of both ends at 25 C), scaled back to rscale = 1 because R·Icp holds, and R and C are spread to ×0.8 and ×1.2 of their own values. Each seed's Icp ratio to the nominal at N = 24, taken at the same vctrl at both ends, is applied as well. Icp falls faster near vhi than a straight line from 0.45 vdd, so the interpolation takes less Icp between those points than the pump gives, which errs towards the low bandwidth and margin. The bench prints Icp at every point, end and N, and R·Icp's fall at the window's top against 0.45 vdd (`icp_fall_vhi_pct`). The jitter comes from `model/noise_budget.py` at the 6.0 GHz band nearest vmid and is an estimate. A short run of the ring with its loads gives the ring's own period, and 38 kicks of 1 fC are then timed by it, twelve cycles apart, on the three stage nodes and the tail, each read edge by edge against the same deck with every kick at zero charge over the last three cycles of its window, because a kick leaves charge on the tail node that goes on adding lag for about ten cycles. Four halved kicks, each between two full ones at the same phase and a quarter cycle apart from the next, must read within 10% of their neighbours per coulomb. Device noise comes from .noise at twelve bias points of the cycle with the stage nodes and the tail held and the output buffer's nodes frozen, swept at three points a decade through the band and at 6, 12, 18, 24, 30 and 36 GHz. Each device's noise amplitude at each bias point times the sensitivity there gives its effective sensitivity, and each harmonic of that takes the device's own density near the harmonic: the mean term the density at the offset, read in the band, where flicker enters too, and harmonic k the white density at k times 6.0 GHz. The sum stops at the sixth harmonic, the highest that twelve bias points resolve. A device behind a pole, such as the tail's mirror behind the tail device's gate, therefore enters the mean term, which converts noise near DC, with its larger in-band density. The pump, PFD, filter resistor and an assumed reference floor are added, and the budget prints each ring device's share of the ring's jitter, the tail mirror apart from the stages.
 
 ### Results
 
@@ -131,6 +132,20 @@ At tt the plan is the one the model ran before, and `python3 model/run.py tests/
 | div_first at N = 16, 20, 24 | 16.17, 20.16, 24.16 | 16.23, 20.22, 24.22 | 16.12, 20.12, 24.11 |
 | Corrector: inside 50 ±2% after the 12 ns eq pulse, final duties, common mode | 7.6 ns, 50.07 and 49.60%, 342 mV | 29.1 ns, 51.14 and 48.63%, 318 mV | 4.1 ns, 49.84 and 49.76%, 356 mV |
 | Ring fit, worst check code | 0.088% (125 C, vhi) | 0.18% (−40 C, vlo) | 0.14% (125 C, vmid) |
+
+The linear loop's rows with the pump taken at each hold point, from `signoff sim signoff/recolo.toml model --corner X -j 1` at each corner on commit 7359a2a (fits to schematic runs, model linear loop):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Widest seeded window | 185.67 to 436.16 mV | 172.93 to 413.18 mV | 195.99 to 455.06 mV |
+| Icp at the window's bottom, 0.45 vdd and top, 125 C | 111.80, 109.98, 99.20 uA | 86.54, 85.35, 76.32 uA | 147.00, 144.76, 131.88 uA |
+| Icp at the same points, −40 C | 105.21, 103.91, 99.85 uA | 82.11, 82.06, 78.82 uA | 137.74, 137.98, 128.91 uA |
+| R·Icp's fall at the top against 0.45 vdd, −40 and 125 C | 3.9, 9.8% | 4.0, 10.6% | 6.6, 8.9% |
+| `bw_min_mhz`, `bw_max_mhz` | 5.75, 24.63 | 5.44, 23.19 | 5.87, 24.08 |
+| `pm_min_deg` | 52.45 | 51.57 | 52.77 |
+| `cpu_min` | 35.9 | 37.8 | 31.1 |
+
+Icp is the same at every N to within 0.03%. The least bandwidth and margin at ss come from 125 C at N = 20 (codes 53 to 55, Kvco down to 1.95 GHz/V, hold points up to 397.6 mV with Icp down to 77.56 uA). The greatest bandwidth at tt, 24.63 MHz, comes from −40 C at N = 16, 0.37 MHz inside the limit. Every other model row met at all three corners in the same runs.
 
 The circuit fault `tests/faults/lpf_r1_doubled.patch` enters the filter's R1 at twice its value. In the CI run of commit bcc3740 the patched copy gave `bw_max_mhz` 42.40 at tt and 42.00 at ss, so the bandwidth_high row fails with it, against 23.94 and 23.55 without it. Earlier, on the ring before the change (commit 5492523), it gave 39.10 against 21.35 at tt, with the phase margin down to 29.4 degrees and the relock up to 3068 ns.
 
