@@ -433,6 +433,30 @@ committed tables. Its entries are listed here as each is fixed.
        against −76.5, and the tail mirror 97.5% of the ring's jitter power.
        At ss and ff it gives 3.39 and 3.58 ps against 2.10 and 2.46 ps, the
        mirror 91.8% and 98.5%
+   * - 32
+     - The least bandwidth (5.91 MHz) and margin (52.9°) came from ss
+       125 °C, N = 20, Kvco 1.93 GHz/V, a hold point just under vhi, but the
+       model bench swept the pump at 0.45 vdd alone, and R·Icp falls 12 to
+       15% at vhi at ss. With 13% less Icp the linear loop gives 5.20 MHz and
+       50.8°, and with the hold point 14 mV higher under one comparator's
+       offset, 4.87 MHz and 49.8°.
+     - Risks a false pass of bandwidth_low and phase_margin at ss
+     - The model bench sweeps the pump, nominal and under each seed, at both
+       ends of the widest of the four seeded windows and at 0.45 vdd, at
+       both temperature ends. Each hold point takes Icp and the seed ratios
+       interpolated at its own vctrl, and the spread runs over the widest
+       window, so the ring table's lowest point moved from 0.27 to 0.24 vdd
+       to span it. No row failed, so the pump was not changed.
+     - Model rows bandwidth_low, bandwidth_high and phase_margin at every
+       corner, and the printed ``icp_fall_vhi_pct``. Tests of the
+       interpolation and of the widest window in both orders, with missing
+       and out-of-range inputs failing. ``signoff sim signoff/recolo.toml
+       model --corner X`` on commit 7359a2a (model fitted to schematic runs):
+       R·Icp falls 9.8, 10.6 and 8.9% at the top of the widest window
+       against 0.45 vdd at 125 °C at tt, ss and ff (3.9, 4.0 and 6.6% at
+       −40 °C), and the rows give 5.75 to 24.63 MHz and 52.45° at tt, 5.44
+       to 23.19 MHz and 51.57° at ss (125 °C, N = 20, Icp down to
+       77.6 µA) and 5.87 to 24.08 MHz and 52.77° at ff
 
 Review of the quieter ring tail
 -------------------------------
