@@ -64,7 +64,21 @@ Every transistor row was also run with every local wire load doubled (`make wire
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 
-The whole transistor loop, every block on transistors for all 456 ns, was run once at tt with `make whole` (commit 9b2e6bb, before the PFD's holders and on the ring before the change of `doc/loop_gain.md`): it locked with a static phase error of 2.35 ps, a step of 199.9 ps, 1.19 mW, duties of 49.87% and 49.92% and a common mode of 342 mV, and took 59.3 minutes.
+The whole transistor loop, every block on transistors from the 200 ps phase step for 607 ns, was run at each corner with `make whole CORNER=X` on commit 482e6c5 (schematic, three corners side by side on a machine shared with other simulations). It locked at every corner, and the model, started from the same state, followed it within the agreement row.
+
+| Figure | tt, 25 °C | ss, 125 °C | ff, −40 °C |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| Static phase error | 2.62 ps | 3.97 ps | 1.95 ps |
+| Output period against 1/6.0 GHz over the lock window | +2.8 ppm | +7.0 ppm | +2.3 ppm |
+| Supply power | 1.27 mW | 0.98 mW | 1.75 mW |
+| Duty at clk_p and clk_n | 49.83%, 49.87% | 49.86%, 49.91% | 49.80%, 49.84% |
+| Reference spur, from vctrl's ripple over the last 19 cycles in lock | −69.8 dBc | −73.3 dBc | −66.5 dBc |
+| Model agreement (largest difference, share of the step) | 3.03% | 2.56% | 1.97% |
+| Band, preset vctrl from the tuning fit, and vctrl held in lock | 51, 312.10, 312.09 mV | 58, 300.75, 300.73 mV | 37, 329.64, 329.63 mV |
+| Wall time of the whole run, and of the bench | 61.3, 68.0 minutes | 59.2, 65.6 minutes | 61.7, 68.8 minutes |
+
+The vctrl that each whole loop holds lies within 0.02 mV of the tuning fit's, so the fitted oscillator and the transistor ring in the loop agree within 0.001% in frequency at every corner. Before the tuning deck read each point 4 ns after its step, the ss whole loop held 300.7 mV against a fit of 308.5 mV, about 0.6% apart (`doc/failures.md`).
 
 The settling run is the closed loop with refbuf, pfd, pump, lpf, bias and window on transistors, and the ring, prescaler and counter replaced by a behavioural oscillator whose frequency and gain are fitted at the corner by the ring tuning measurement (`benches/behavioural/osc_div.sp`). The ten-cycle transistor run holds all fifteen blocks on transistors and starts in lock with fb lagging 20 ps more than the settling run's static error. `make lock` runs both, and `doc/lock_tt.png` shows the settling run's phase error and vctrl (drawn by `make lock` on commit 371c8c9, on the ring as built).
 
@@ -90,7 +104,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, OpenRO
 |---|---|
 | `make lock` | The main job: installs the Python packages, runs the loop bench at tt through `signoff sim`, prints each row it judges (lock_typical, lock_corners, phase_error, power, model_agreement and the stretch row reference_spur), and draws `doc/lock_tt.png` |
 | `make test` | Installs the Python packages and runs the tests of the measurement code |
-| `make whole` | The whole transistor loop at tt (about an hour) |
+| `make whole CORNER=X` | The whole transistor loop at corner X, tt by default (about an hour) |
 | `make wires` | Every transistor row at tt, ss and ff with every local net's wire load at 0.15 and at 0.30 fF, written to `doc/wire_loads.md` (outside CI, about two hours on 8 cores) |
 | `make crossings` | Each block's shortest bench at slow process and -40 °C, fast process at 125 °C and 0.665 V, and slow and fast transistors with R and C at ×0.8 and ×1.2, written to `doc/crossings.md` (outside CI) |
 | `make datasheet RUN=DIR NAME="..."` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME |
