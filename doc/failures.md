@@ -186,6 +186,7 @@ Each run is named in the loop gain page's Ring tail section (schematic; jitter f
 |---|---|---|
 | The noise budget's tuning read the gain at 6.0 GHz as 5.32 and 6.43 GHz/V at tt and ss on the ratio-5 tail, and 5.09 and 4.82 GHz/V on the ratio-20 tail, where decks given 8 ns to settle read 4.68 and 3.10 GHz/V on both | vctrl_for fits a parabola through three points 10 mV apart, and the first is read 1.4 ns after the ring's enable, while the tail is still settling (0.93 and 1.70% low at tt and ss on the ratio-5 tail, 0.67 and 0.93% on the ratio-20 one). That point reads low, and the slope high. At ff the tail settles sooner and the readings agree. With the high gain the budget's loop is wider, so its jitter reads low: 3.91 and 3.39 ps at tt and ss on the ratio-20 tail against 4.05 and 4.11 ps at the settled gains | `benches/ring_tuning.py` reads every point 4 ns or more after the enable and after its own step (commit 867d998); in a check run on commit a3df236 the model bench's table read codes 56 to 60 at ss 125 C and 0.30 V within 0.03% of the same run given 4 ns after each step, so its 1 ns and a cycle after each one-code step was kept |
 | The budget at ss on the ratio-5 tail, at the settled vctrl of 300.75 mV, stopped in its kick run with "timestep too small" at vcon#branch at 12.5 ns (1 ps steps) | The numerical fault met earlier in the tuning deck: the kick deck holds vcon and vctrl with ideal sources straight on gates | The kick deck drives vctrl and vcon as the tuning deck does, through 20 Ω onto 1.36 pF and 1 kΩ onto 100 fF (commit 225f648). The same point at 300.8 mV had run through and given 2.39 ps |
+| `make whole` at ss on the ratio-5 ring, before the mend above: the whole transistor loop locked with vctrl at 300.7 mV, against the fitted oscillator's 308.5 mV, and its phase error undershot to -118 ps against -26 ps in the settling run (the pending row loop_transfer_ss) | The fit came from tuning decks read 1.4 ns after the ring's enable, so it put 6.0 GHz about 0.6% high in vctrl | Tuning reads 4 ns after each step (commit 867d998). `make whole CORNER=X` on commit 482e6c5 held 312.09, 300.73 and 329.63 mV at tt, ss and ff against fits of 312.10, 300.75 and 329.64 mV (README) |
 | The CI run of commit 5c17b5c: the loop bench at ss stopped in its model agreement with "0 C lies outside the ring table's 75 to 175 C" | The model's analog kernel loaded its ring table in an initial block at time 0, and Icarus ran it before the step test's own initial block set the temperature; the tt and ff tables happen to span 0 C | The kernel waits for the other time-0 statements (#0) before it reads the temperature (commit c98b908), with a step test at 125 C against one at 25 C |
 | The same CI run: the planted fault ring_bank_bit4_value was not caught, because the ring bench at tt 125 C stopped with "period moved -0.559% between its last two groups of two cycles" in its second run instead of missing band_overlap | A step that had not settled got 2 ns more and one more run, and the ratio-5 tail needs about 4 ns | An unsettled step gets 4 ns more, up to three runs in all (commit 041bd32); with the fault applied to a copy, the ring bench at tt 125 C on that commit read band_overlap 0% (a miss), and 6.16% without it |
 | Ring tables at ss 125 C and ff -40 C (commits 867d998 and e052537) stopped with "period still moving" at 0.39% and 0.52% between the halves of a point read 4 ns after its step | The check had been tightened to 0.1%, then 0.5%, below the spread of settled halves: interpolated crossings at 2 ps steps and the counter's load, which changes from one prescaled cycle to the next | The check is back at 1% (commit a3df236); the 4 ns of settling is what settles a point |
