@@ -659,6 +659,155 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
     return result
 
 
+# pump wake from a leaked sink gate: standby starts with the gate at a rail, where a long
+# standby at 125 C leaves a gate held only by Csink, and the pulses after wake are compared
+# with those of a pump kept enabled
+LEAK_CYCLES = 50
+LEAK_STANDBY_NS = 400.0
+LEAK_LEVELS = {"0v": "0", "vdd": "vdd"}
+GATE_BAND_V = 1e-3
+LEAK_PROBES = ["ref_buf", "fb", "en", "xpump.sink", "i(vmeter)"]
+
+
+def gate_settling(time, gate, settled, enable, band=GATE_BAND_V):
+    """Time from en's rise until the sink gate stays within band of its settled level.
+
+    The gate must be inside the band at the end of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if time.ndim != 1 or time.shape != gate.shape or time.size < 2:
+        raise BlockError("need equal lists of at least two times and gate voltages")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(gate))) or np.any(np.diff(time) <= 0):
+        raise BlockError("the gate wave is not finite or its times do not rise")
+    if not (np.isfinite(settled) and band > 0 and time[0] <= enable < time[-1]):
+        raise BlockError("no settled level, band or en rise inside the run")
+    distance = np.abs(gate - settled)
+    if distance[-1] > band:
+        raise BlockError(f"the sink gate ends {(gate[-1] - settled) * 1e3:+.2f} mV from its settled level")
+    outside = np.nonzero((distance > band) & (time >= enable))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    share = (distance[last] - band) / (distance[last] - distance[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - enable)
+
+
+def cycle_charges(time, current, edges, period):
+    """Net charge into vctrl in each reference cycle (see cycle_windows)."""
+    charges = []
+    for first, last in cycle_windows(edges, period):
+        if last > time[-1]:
+            raise BlockError("the run ended inside a cycle")
+        inside = (time >= first) & (time <= last)
+        grid = np.concatenate(([first], time[inside], [last]))
+        values = np.interp(grid, time, current)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    return np.array(charges)
+
+
+def leak_figures(kept, after, vdd, settled, enable):
+    """Figures of one wake from a leaked gate, against the same pulses from a pump kept enabled.
+
+    The phase error is the summed charge difference over the run divided by the kept sink
+    current, which is how far the wake alone moves the loop's phase in the lone-pulse pattern.
+    """
+    sink_kept, _ = lone_currents(kept, vdd)
+    sink_after, _ = lone_currents(after, vdd)
+    if sink_kept.size != sink_after.size or np.any(sink_kept <= 0):
+        raise BlockError("the kept and woken runs do not have the same lone dn pulses")
+    edges = measure.crossings(kept["time"], kept["ref_buf"], vdd / 2)
+    if edges.size != measure.crossings(after["time"], after["ref_buf"], vdd / 2).size:
+        raise BlockError("the kept and woken runs have different reference edges")
+    difference = (cycle_charges(after["time"], after["i(vmeter)"], edges, PERIOD_NS * 1e-9)
+                  - cycle_charges(kept["time"], kept["i(vmeter)"], edges, PERIOD_NS * 1e-9))
+    errors = sink_after / sink_kept - 1
+    return {
+        "settle": gate_settling(after["time"], after["xpump.sink"], settled, enable),
+        "gate_at_wake": float(np.interp(enable, after["time"], after["xpump.sink"])),
+        "sink_error": errors,
+        "first_error": float(errors[0]),
+        "worst_error": float(errors[np.argmax(np.abs(errors))]),
+        "charge": float(np.sum(difference)),
+        "phase": float(np.sum(difference) / np.mean(sink_kept)),
+    }
+
+
+def worst_wake(results):
+    """The longest settling and the largest sink error in size, over the leaked levels."""
+    if not results:
+        raise BlockError("no leaked wakes to choose from")
+    for level, result in results.items():
+        if not all(np.isfinite(result[key]) for key in ("settle", "worst_error", "phase")):
+            raise BlockError(f"the wake from {level} has a figure that is not finite")
+    return {
+        "settle": max(result["settle"] for result in results.values()),
+        "error": max((result["worst_error"] for result in results.values()), key=abs),
+        "phase": max((result["phase"] for result in results.values()), key=abs),
+    }
+
+
+def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=LEAK_STANDBY_NS,
+                cycles=LEAK_CYCLES, n_mode=24):
+    """Wake the pump after a standby that starts with the sink gate at each leaked level.
+
+    Returns {level: figures} and the settled gate.
+    """
+    vdd = sim.corner_value("vdd")
+    vctrl = 0.45 * vdd if vctrl is None else vctrl
+    folder = Path(folder)
+    start, _ = pump_start(folder, vctrl, temp, n_mode)
+    settled = state_value(start, "xpump.sink")
+    cells = pump_cells()
+    ref, fb = lone_edges(WAKE_FIRST_NS, cycles)
+    stop = ref[-1] + PERIOD_NS
+
+    # pulses from a pump kept enabled
+    say(f"leaked wake: {cycles} pulses with the pump kept enabled, sink gate {settled * 1e3:.2f} mV")
+    body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata("leak_kept", LEAK_PROBES), start, n_mode)
+    sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "leak_kept")
+    kept = _waves(folder, "leak_kept", LEAK_PROBES)
+
+    # drop en at fine steps, as in pump_wake
+    enable = f"PWL(0 0 {EDGE_NS}n {{vdd}})"
+    body = pump_body(cells, vctrl, WAKE_FALL_NS, [], [], enable, "2p", _save("leak_fall"), start, n_mode)
+    sim.run(_deck("Recolo pump entering standby", cells, body, temp), folder, "leak_fall")
+    fallen = sim.state(sim.read_raw(folder / "leak_fall.raw"))
+
+    results = {}
+    for level, value in levels.items():
+        # start standby from the leaked gate
+        say(f"leaked wake from {level}: standby {standby_ns:.0f} ns")
+        state = "\n".join(line for line in fallen.splitlines()
+                          if not line.lower().startswith(".ic v(xpump.sink)="))
+        state += f"\n.ic v(xpump.sink)={vdd if value == 'vdd' else float(value):.6f}"
+        name = f"leak_standby_{level}"
+        body = pump_body(cells, vctrl, standby_ns - WAKE_FALL_NS, [], [], "DC {vdd}", QUIET_STEP,
+                         _save(name), state, n_mode)
+        sim.run(_deck("Recolo pump in standby from a leaked gate", cells, body, temp), folder, name)
+        vectors = sim.read_raw(folder / f"{name}.raw")
+
+        # wake and pulse as the kept pump did
+        say(f"leaked wake from {level}: en high, {cycles} pulses")
+        name = f"leak_after_{level}"
+        enable = f"PWL(0 {{vdd}} {WAKE_EN_NS}n {{vdd}} {WAKE_EN_NS + EDGE_NS}n 0)"
+        body = pump_body(cells, vctrl, stop, ref, fb, enable, "2p", _wrdata(name, LEAK_PROBES),
+                         sim.state(vectors), n_mode)
+        sim.run(_deck("Recolo pump after wake from a leaked gate", cells, body, temp), folder, name)
+        after = _waves(folder, name, LEAK_PROBES)
+        rises = measure.crossings(after["time"], after["en"], vdd / 2)
+        if rises.size != 1:
+            raise BlockError(f"{name}: en rose {rises.size} times, once expected")
+        result = leak_figures(kept, after, vdd, settled, float(rises[0]))
+        result["gate_in_standby"] = _last(vectors, "xpump.sink")
+        results[level] = result
+        say(f"leaked wake from {level}: gate {result['gate_in_standby'] * 1e3:.2f} mV at the end of standby, "
+            f"settled within {GATE_BAND_V * 1e3:g} mV {result['settle'] * 1e9:.1f} ns after en, sink error "
+            f"first {result['first_error'] * 100:+.2f} %, worst {result['worst_error'] * 100:+.2f} %, "
+            f"phase {result['phase'] * 1e12:+.2f} ps")
+    return results, settled
+
+
 # PFD through wake: fb held high by the dividers' reset through standby, then released on a
 # reference edge, with en raised the sequencer's PUMP_DELAY reference cycles later
 PFD_WAKE_FB_NS = 0.5
@@ -1315,7 +1464,7 @@ def main(arguments):
     import argparse
     import resource
     parser = argparse.ArgumentParser(description="Recolo block characterisation")
-    parser.add_argument("run", choices=["pfd", "divider", "wake", "pfdwake", "window"])
+    parser.add_argument("run", choices=["pfd", "divider", "wake", "leakwake", "pfdwake", "window"])
     parser.add_argument("--delay", type=int, default=None,
                         help="pfdwake: reference cycles from release to en, the sequencer's by default")
     parser.add_argument("--folder", default=str(sim.ROOT / "build" / "blocks"))
@@ -1354,6 +1503,20 @@ def main(arguments):
         for index, charge in enumerate(result["charges"]):
             figures[f"wake_charge_fc_{index}"] = charge * 1e15
         figures["wake_vctrl_step_mv"] = result["vctrl_step"] * 1e3
+    elif args.run == "leakwake":
+        results, settled = leaked_wake(folder, temp=125.0 if args.temp is None else args.temp)
+        figures["sink_gate_settled_mv"] = settled * 1e3
+        for level, result in results.items():
+            figures[f"{level}_gate_in_standby_mv"] = result["gate_in_standby"] * 1e3
+            figures[f"{level}_settle_ns"] = result["settle"] * 1e9
+            figures[f"{level}_sink_error_first_pct"] = result["first_error"] * 100
+            figures[f"{level}_sink_error_worst_pct"] = result["worst_error"] * 100
+            figures[f"{level}_charge_fc"] = result["charge"] * 1e15
+            figures[f"{level}_phase_ps"] = result["phase"] * 1e12
+        worst = worst_wake(results)
+        figures["leak_settle_ns"] = worst["settle"] * 1e9
+        figures["leak_sink_error_pct"] = worst["error"] * 100
+        figures["leak_phase_ps"] = worst["phase"] * 1e12
     else:
         result = pump_wake(folder, temp=args.temp)
         figures["sink_ua"] = result["sink"] * 1e6

@@ -41,14 +41,28 @@ Creplica replica vss {0.5p*cscale}
 * hold the servo while en is low
 * A servo left running with both currents stopped drives the sink gate to 0 V, and after wake
 * it takes 100 to 200 ns to slew back. So the sink is opened at its source, the sink gate is
-* cut from the amplifier and keeps its charge on Csink, and the replica node is parked at
-* vctrl, so the loop wakes where it stopped.
+* cut from the amplifier and driven by the standby copy below, and the replica node is parked
+* at vctrl, so the loop wakes near where it stopped.
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=4  ; also drives the supply switches
 Nenb_n enb en vss vss nmos_lvt l=20n nfin=4
 Nhold_n servo hold sink vss nmos_lvt l=20n nfin=1
 Nhold_p servo holdb sink vdd pmos_lvt l=20n nfin=1
 Npark_n replica enb vctrl vss nmos_lvt l=20n nfin=1
 Npark_p replica en vctrl vdd pmos_lvt l=20n nfin=1
+
+* drive the sink gate in standby
+* Csink alone cannot hold the gate through a standby of seconds, since at 125 C about 2 pA
+* moves it 1 mV in 1.25 ms. So while en is low a copy of the source and sink at 1/8 of the
+* source's fins, with the same degeneration and switches, runs as a diode on the sink gate and
+* holds it where the sink passes the source current. The servo trims only the copy's error
+* after wake. The copy draws 12.5 uA in standby and nothing while en is high.
+Ncopy_on copy_supply en vdd vdd pmos_lvt l=20n nfin=10
+Rcopy copy_supply copy_source {6.4k*rscale}
+Ncopy_source copy ibn copy_source vdd pmos_lvt l=20n nfin=5
+Ncopy_sink copy copy copy_sink_source vss nmos_slvt l=20n nfin=3
+Ncopy_sink_on copy_sink_source enb vss vss nmos_slvt l=20n nfin=4
+Ntie_n sink enb copy vss nmos_lvt l=20n nfin=1
+Ntie_p sink en copy vdd pmos_lvt l=20n nfin=1
 
 * reconnect the amplifier late
 * The amplifier is cut off at once when en falls but joined again only about 28 ns after en
@@ -86,4 +100,8 @@ Cwholdb holdb vss {cwire}
 Cwmirror mirror vss {cwire}
 Cwtail tail vss {cwire}
 Cwpresetb presetb vss {cwire}
+Cwcopy copy vss {cwire}
+Cwcopy_supply copy_supply vss {cwire}
+Cwcopy_source copy_source vss {cwire}
+Cwcopy_sink_source copy_sink_source vss {cwire}
 .ends

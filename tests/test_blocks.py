@@ -135,11 +135,11 @@ def test_divider_counts_garbled_raise():
         blocks.divider_counts(release, ring, prescaled, fb[:1])
 
 
-def lone(sink_current, source_current, cycles=6):
+def lone(sink_current, source_current, cycles=6, tail=2e-9):
     ref = 1e-9 + 4e-9 * np.arange(cycles)
     lead = 100e-12
     fb = np.where(np.arange(cycles) % 2 == 0, ref - lead, ref + lead)
-    time = np.arange(0, ref[-1] + 2e-9, STEP)
+    time = np.arange(0, ref[-1] + tail, STEP)
     current = np.zeros_like(time)
     for first, second in zip(ref, fb):
         start, stop = sorted((first, second))
@@ -230,3 +230,91 @@ def test_wake_pulses_en_falling_after_rise_raises():
     en = trapezoid(time, [10e-9], [15e-9])
     with pytest.raises(BlockError):
         blocks.wake_pulses(time, up, dn, en, VDD)
+
+
+# leaked wake: the sink gate's settling and the sink error against a pump kept enabled
+def gate_wave(start, settled=0.27, tau=20e-9, enable=10e-9):
+    time = np.arange(0, 400e-9, 0.1e-9)
+    gate = np.where(time < enable, start, settled + (start - settled) * np.exp(-(time - enable) / tau))
+    return time, gate
+
+
+@pytest.mark.parametrize("start", [0.22, 0.32])
+def test_gate_settling_known_answer(start):
+    time, gate = gate_wave(start)
+    settle = blocks.gate_settling(time, gate, 0.27, 10e-9)
+    assert settle == pytest.approx(20e-9 * np.log(50), rel=0.01)
+
+
+def test_gate_settling_inside_the_band_from_the_start():
+    time, gate = gate_wave(0.2705)
+    assert blocks.gate_settling(time, gate, 0.27, 10e-9) == 0.0
+
+
+def test_gate_settling_unsettled_or_garbled_raises():
+    time, gate = gate_wave(0.0, tau=200e-9)
+    with pytest.raises(BlockError, match="ends"):
+        blocks.gate_settling(time, gate, 0.27, 10e-9)
+    time, gate = gate_wave(0.22)
+    with pytest.raises(BlockError):
+        blocks.gate_settling(time, gate[:-1], 0.27, 10e-9)
+    with pytest.raises(BlockError):
+        blocks.gate_settling(time, np.where(time > 50e-9, np.nan, gate), 0.27, 10e-9)
+    with pytest.raises(BlockError):
+        blocks.gate_settling(time, gate, 0.27, 500e-9)
+    with pytest.raises(BlockError):
+        blocks.gate_settling(time[::-1], gate, 0.27, 10e-9)
+
+
+def woken(sink_current, cycles=6):
+    waves = lone(sink_current, 110e-6, cycles, tail=4e-9)
+    time = waves["time"]
+    waves["en"] = np.full_like(time, VDD)
+    waves["xpump.sink"] = np.where(time < 0.5e-9, 0.25, 0.27)
+    return waves
+
+
+def test_leak_figures_known_answer():
+    kept = lone(120e-6, 110e-6, tail=4e-9)
+    after = woken(132e-6)
+    result = blocks.leak_figures(kept, after, VDD, 0.27, 0.5e-9)
+    assert np.allclose(result["sink_error"], 0.10)
+    assert result["first_error"] == pytest.approx(0.10)
+    assert result["worst_error"] == pytest.approx(0.10)
+    # three dn pulses of 100 ps, each 12 uA stronger
+    assert result["charge"] == pytest.approx(-3 * 12e-6 * 100e-12, rel=0.02)
+    assert result["phase"] == pytest.approx(-30e-12, rel=0.02)
+    assert result["gate_at_wake"] == pytest.approx(0.27)
+    assert result["settle"] == 0.0
+
+
+def test_leak_figures_weaker_sink_pumps_up():
+    result = blocks.leak_figures(lone(120e-6, 110e-6, tail=4e-9), woken(96e-6), VDD, 0.27, 0.5e-9)
+    assert result["worst_error"] == pytest.approx(-0.20)
+    assert result["phase"] == pytest.approx(60e-12, rel=0.02)
+
+
+def test_leak_figures_different_pulses_raise():
+    with pytest.raises(BlockError):
+        blocks.leak_figures(lone(120e-6, 110e-6, tail=4e-9), woken(132e-6, cycles=8), VDD, 0.27, 0.5e-9)
+    with pytest.raises(KeyError):
+        after = woken(132e-6)
+        del after["xpump.sink"]
+        blocks.leak_figures(lone(120e-6, 110e-6, tail=4e-9), after, VDD, 0.27, 0.5e-9)
+
+
+WAKES = {"0v": {"settle": 80e-9, "worst_error": -0.05, "phase": -2e-12},
+         "vdd": {"settle": 60e-9, "worst_error": 0.08, "phase": 1e-12}}
+
+
+@pytest.mark.parametrize("order", [["0v", "vdd"], ["vdd", "0v"]])
+def test_worst_wake_in_both_orders(order):
+    worst = blocks.worst_wake({level: WAKES[level] for level in order})
+    assert worst == {"settle": 80e-9, "error": 0.08, "phase": -2e-12}
+
+
+def test_worst_wake_empty_or_garbled_raises():
+    with pytest.raises(BlockError):
+        blocks.worst_wake({})
+    with pytest.raises(BlockError):
+        blocks.worst_wake({"0v": dict(WAKES["0v"], settle=float("nan"))})
