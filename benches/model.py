@@ -209,26 +209,30 @@ def main(arguments):
               f"checked at codes the fit did not use")
 
         # Sweep the PFD and pump at both temperature ends, release the dividers in every
-        # mode, wake the corrector and estimate the noise at the 6.0 GHz band, side by side,
-        # each in its own folder, since the bench is the last to start in a sign-off run.
+        # mode, wake the corrector, wake the pump from a leaked sink gate at the hot end and
+        # estimate the noise at the 6.0 GHz band, side by side, each in its own folder, since
+        # the bench is the last to start in a sign-off run.
         print(f"model: PFD and pump seeds {', '.join(map(str, blocks.SEEDS))}, delvtrand sigma "
               f"{sigma * 1e3:.0f} mV on every device")
         hold = band_at(table, volts, temp, vdd, window)
-        with ThreadPoolExecutor(max_workers=len(END_TEMPS) + 3) as pool:
+        with ThreadPoolExecutor(max_workers=len(END_TEMPS) + 4) as pool:
             pumps = {end: pool.submit(blocks.pump_modes, folder / f"pump_{end:g}", temp=end,
                                       modes=(16, 20) if end == MODES_TEMP else ()) for end in END_TEMPS}
             dividing = pool.submit(blocks.divider_wake, folder / "divider", later=1)
             waking = pool.submit(blocks.corrector_wake, folder / "corrector", hold.code, hold.vctrl)
+            leaking = pool.submit(blocks.leaked_wake, folder / "pump_leaked", temp=MODES_TEMP)
             noise = pool.submit(noise_budget.budget, folder / "noise", hold.code, hold.vctrl, hold.kvco)
             pump = {end: run.result() for end, run in pumps.items()}
             divider = dividing.result()
             wake = waking.result()
+            leaked, leaked_gate = leaking.result()
         model_fit.scale_modes(pump, MODES_TEMP)
         fitted_pump = model_fit.pump_fit(pump)
         for n, result in divider.items():
             if any(count != n for count in result["later"]):
                 raise BenchError(f"the divider counted {result['later']} ring cycles at N = {n}")
         corrector = corrector_fit(wake)
+        pump_wake = blocks.worst_wake(leaked)
 
         # write the fitted parameter file
         filter_ = model_fit.filter_from_netlist(sim.netlist(["lpf"]), folder)
@@ -239,7 +243,8 @@ def main(arguments):
             "icp_n16": fitted_pump["icp"][16], "icp_n20": fitted_pump["icp"][20], "icp_n24": fitted_pump["icp"][24],
             "pfd_offset": fitted_pump["pfd_offset"], "pfd_reset": fitted_pump["pfd_reset"],
             "div_first_n16": divider[16]["first_phase"], "div_first_n20": divider[20]["first_phase"],
-            "div_first_n24": divider[24]["first_phase"], "logic_delay": LOGIC_DELAY, **corrector}
+            "div_first_n24": divider[24]["first_phase"], "logic_delay": LOGIC_DELAY, **corrector,
+            "servo_error": pump_wake["error"], "servo_settle": pump_wake["settle"]}
         notes = {
             "vdd": "corner supply", "f_ref": "reference",
             "vlo": "window trip point, lo set below it", "vmid": "vctrl held by the preset",
@@ -256,7 +261,10 @@ def main(arguments):
             "logic_delay": "assumed clock to output of the logic",
             "dcc_tau": "enters 50 +-2% when the slower output of the wake run does",
             "dcc_duty_start": "the slower output's first duty after the eq pulse", "dcc_duty_p": "clk_p fitted final duty",
-            "dcc_duty_n": "clk_n fitted final duty", "dcc_cm": "corrector common mode at the end of the wake run"}
+            "dcc_duty_n": "clk_n fitted final duty", "dcc_cm": "corrector common mode at the end of the wake run",
+            "servo_error": f"worst sink error after wake from a sink gate leaked to 0 V or vdd, {MODES_TEMP:g} C",
+            "servo_settle": f"the same runs' longest wait for the sink gate within "
+                            f"{blocks.GATE_BAND_V * 1e3:g} mV of its settled level"}
         params = folder / f"model_{corner}.txt"
         model_fit.write_params(params, values, volts, table, notes, [
             f"Loop model parameters at {corner}, fitted by benches/model.py from schematic runs",
@@ -275,6 +283,10 @@ def main(arguments):
             "dcc_duty_start_pct": values["dcc_duty_start"], "dcc_duty_p_pct": values["dcc_duty_p"],
             "dcc_duty_n_pct": values["dcc_duty_n"], "dcc_cm_mv": values["dcc_cm"] * 1e3,
             "dcc_within_ns": max(wake["clk_p"]["within"], wake["clk_n"]["within"]) * 1e9,
+            "pump_wake_ns": values["servo_settle"] * 1e9, "pump_wake_error_pct": values["servo_error"] * 100,
+            "pump_wake_phase_ps": pump_wake["phase"] * 1e12, "sink_gate_settled_mv": leaked_gate * 1e3,
+            **{f"pump_wake_{level}_ns": result["settle"] * 1e9 for level, result in leaked.items()},
+            **{f"pump_wake_{level}_error_pct": result["worst_error"] * 100 for level, result in leaked.items()},
             "band_6ghz": hold.code, "vctrl_6ghz_v": hold.vctrl, "kvco_6ghz_ghz_per_v": hold.kvco / 1e9})
         for end in END_TEMPS:
             f_lo, f_hi = table[0, model_fit.TEMPS.index(end), 1], table[63, model_fit.TEMPS.index(end), 1]

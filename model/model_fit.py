@@ -28,7 +28,8 @@ RESIDUAL_LIMIT = 0.005
 
 SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "r_filter", "c1", "c2", "r_ladder", "icp_n16", "icp_n20",
            "icp_n24", "pfd_offset", "pfd_reset", "div_first_n16", "div_first_n20", "div_first_n24",
-           "logic_delay", "dcc_tau", "dcc_duty_start", "dcc_duty_p", "dcc_duty_n", "dcc_cm")
+           "logic_delay", "dcc_tau", "dcc_duty_start", "dcc_duty_p", "dcc_duty_n", "dcc_cm",
+           "servo_error", "servo_settle")
 
 
 class FitError(ValueError):
@@ -281,7 +282,8 @@ def step_params(path, code, vctrl, gain, temp, values, step, f_out=24 * 250e6):
         "icp_n16": values["icp_n24"], "icp_n20": values["icp_n24"],
         "div_first_n16": 16.0, "div_first_n20": 20.0,
         "div_first_n24": (period - values["logic_delay"] + step) * f_out,
-        "dcc_tau": 10e-9, "dcc_duty_start": 50.0, "dcc_duty_p": 50.0, "dcc_duty_n": 50.0, "dcc_cm": vdd / 2})
+        "dcc_tau": 10e-9, "dcc_duty_start": 50.0, "dcc_duty_p": 50.0, "dcc_duty_n": 50.0, "dcc_cm": vdd / 2,
+        "servo_error": 0.0, "servo_settle": 0.0})
     notes = {key: "not used by the step test" for key in SCALARS if key not in values}
     notes["div_first_n24"] = "places the first fb edge the step after the second reference edge"
     write_params(path, full, points, table, notes, [

@@ -53,6 +53,7 @@ module recolo_analog #(
     real div_first [0:2];
     real pfd_offset, pfd_reset, logic_delay;
     real dcc_tau, dcc_duty_start, dcc_duty_p, dcc_duty_n, dcc_cm;
+    real servo_error, servo_settle;
     real vc1_start;
     int points;
     real ring_vctrl [0:MAX_POINTS-1];
@@ -73,6 +74,7 @@ module recolo_analog #(
     longint ref_index;
     real t_tick, t_controls, t_fall, t_fb_fall;
     real t_dcc_start;
+    real t_pump_on;
     logic dcc_running;
 
     // controls as the analog blocks see them, from logic_delay after the reference edge
@@ -272,13 +274,18 @@ module recolo_analog #(
         t_now = t;
     endtask
 
+    // The sink keeps the wake run's worst error until the servo has settled, since the
+    // sink gate starts each enable from the standby copy's level, not the servo's.
     task automatic update_pump();
-        real imbalance, current, next;
+        real imbalance, current, sink, next;
         current = icp[n_index];
         imbalance = pump_imbalance(pfd_offset, pfd_reset);
+        sink = current * (1.0 - 0.5 * imbalance);
+        if (t_now - t_pump_on < servo_settle)
+            sink = sink * (1.0 + servo_error);
         if (pump_on && bias_on)
             next = (up ? current * (1.0 + 0.5 * imbalance) : 0.0)
-                 - (dn ? current * (1.0 - 0.5 * imbalance) : 0.0);
+                 - (dn ? sink : 0.0);
         else
             next = 0.0;
         if (next != i_pump)
@@ -308,6 +315,8 @@ module recolo_analog #(
             stale = 1'b1;
         preset_on = preset;
         bias_on = bias_en;
+        if (pump_en && !pump_on)
+            t_pump_on = t_now;
         pump_on = pump_en;
         if (ring_en != ring_on) begin
             ring_on = ring_en;
@@ -401,6 +410,7 @@ module recolo_analog #(
         bias_on = 1'b0;
         ring_on = 1'b0;
         pump_on = 1'b0;
+        t_pump_on = -NEVER;
         // a run that starts in lock has the bias, ring and pump on from the start
         if ($test$plusargs("start_running")) begin
             preset_on = 1'b0;

@@ -1,6 +1,6 @@
 // Parameter file reader
 
-localparam int SCALARS = 23;
+localparam int SCALARS = 25;
 
 function automatic string scalar_name(input int index);
     case (index)
@@ -27,6 +27,8 @@ function automatic string scalar_name(input int index);
         20: return "dcc_duty_p";
         21: return "dcc_duty_n";
         22: return "dcc_cm";
+        23: return "servo_error";
+        24: return "servo_settle";
         default: return "";
     endcase
 endfunction
@@ -64,6 +66,8 @@ task automatic set_scalar(input int index, input real value);
         20: dcc_duty_p = value;
         21: dcc_duty_n = value;
         22: dcc_cm = value;
+        23: servo_error = value;
+        24: servo_settle = value;
         default: ;
     endcase
 endtask
@@ -218,6 +222,8 @@ task automatic check_parameters();
     for (int n = 0; n < 3; n++)
         assert (div_first[n] > 0.0) else $fatal(1, "model: div_first must be positive");
     assert (dcc_tau > 0.0) else $fatal(1, "model: dcc_tau must be positive");
+    assert (servo_error > -1.0 && servo_error < 1.0 && servo_settle >= 0.0)
+        else $fatal(1, "model: servo_error must lie inside +-1 and servo_settle must not be negative");
     assert (ring_temp[0] < ring_temp[1] && ring_temp[1] < ring_temp[2])
         else $fatal(1, "model: ring_temps must rise");
     for (int p = 1; p < points; p++)

@@ -139,6 +139,29 @@ def test_pump_offset_sign(folder, tmp_path):
     assert lock_line(text)[1] == pytest.approx(-5.0, abs=0.01)
 
 
+
+def wake_variant(tmp_path, error, time):
+    def change(text):
+        text = re.sub(r"^servo_error\s.*$", f"servo_error {error}", text, flags=re.M)
+        return re.sub(r"^servo_settle\s.*$", f"servo_settle {time}", text, flags=re.M)
+    return variant(tmp_path, change)
+
+
+@pytest.mark.parametrize("error, expected", [(0.2, 2.79), (-0.2, -10.71)])
+def test_servo_error_held_moves_the_phase(folder, tmp_path, error, expected):
+    # a sink error that never settles moves the rest point to where the pulses balance:
+    # (1 + a)(phase + reset) = (1 - a)(1 + error) reset, with a from the -2.76 ps offset
+    found, text = model_run.run(wake_variant(tmp_path, error, 1.0), "lock_n24", "icarus", folder, temp=25.0)
+    assert found["lock_n24"] == 1
+    assert lock_line(text)[1] == pytest.approx(expected, abs=0.05)
+
+
+def test_servo_error_gone_after_its_time(folder, tmp_path):
+    found, text = model_run.run(wake_variant(tmp_path, 0.2, 100e-9), "lock_n24", "icarus", folder, temp=25.0)
+    assert found["lock_n24"] == 1
+    assert lock_line(text)[1] == pytest.approx(-2.76, abs=0.01)
+
+
 def test_zero_temperature_slope_fails(folder, tmp_path):
     def flat(text):
         rows = {}
@@ -159,6 +182,8 @@ def test_zero_temperature_slope_fails(folder, tmp_path):
     (lambda text: re.sub(r"^(ring 125 63 \S+ \S+) \S+$", r"\1", text, flags=re.M), "needs a temperature"),
     (lambda text: re.sub(r"^ring 125 63 .*\n", "", text, flags=re.M), "ring rows"),
     (lambda text: text + "icp_n32 1e-4\n", "unknown key"),
+    (lambda text: re.sub(r"^servo_settle\s.*\n", "", text, flags=re.M), "sets no servo_settle"),
+    (lambda text: re.sub(r"^servo_error\s.*$", "servo_error 1.5", text, flags=re.M), "servo_error must"),
 ])
 def test_garbled_parameters_fail(folder, tmp_path, change, message):
     params = variant(tmp_path, change)
