@@ -748,8 +748,9 @@ def worst_wake(results):
 
 
 def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=LEAK_STANDBY_NS,
-                cycles=LEAK_CYCLES, n_mode=24):
-    """Wake the pump after a standby that starts with the sink gate at each leaked level.
+                cycles=LEAK_CYCLES, n_mode=24, seed=None):
+    """Wake the pump after a standby that starts with the sink gate at each leaked level,
+    nominal or under one seed's threshold offsets.
 
     Returns {level: figures} and the settled gate.
     """
@@ -757,8 +758,10 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
     vctrl = 0.45 * vdd if vctrl is None else vctrl
     folder = Path(folder)
     start, _ = pump_start(folder, vctrl, temp, n_mode)
+    cells = pump_cells(seed)
+    if seed is not None:
+        start = settle_servo(folder, "leak_seed_settle", cells, vctrl, SEED_SETTLE_NS, start, temp, n_mode)
     settled = state_value(start, "xpump.sink")
-    cells = pump_cells()
     ref, fb = lone_edges(WAKE_FIRST_NS, cycles)
     stop = ref[-1] + PERIOD_NS
 
@@ -1467,6 +1470,7 @@ def main(arguments):
     parser.add_argument("run", choices=["pfd", "divider", "wake", "leakwake", "pfdwake", "window"])
     parser.add_argument("--delay", type=int, default=None,
                         help="pfdwake: reference cycles from release to en, the sequencer's by default")
+    parser.add_argument("--seed", type=int, default=None, help="leakwake: threshold offsets of this seed")
     parser.add_argument("--folder", default=str(sim.ROOT / "build" / "blocks"))
     parser.add_argument("--temp", type=float, default=None, help="another temperature than the corner's")
     args = parser.parse_args(arguments)
@@ -1504,7 +1508,7 @@ def main(arguments):
             figures[f"wake_charge_fc_{index}"] = charge * 1e15
         figures["wake_vctrl_step_mv"] = result["vctrl_step"] * 1e3
     elif args.run == "leakwake":
-        results, settled = leaked_wake(folder, temp=125.0 if args.temp is None else args.temp)
+        results, settled = leaked_wake(folder, temp=125.0 if args.temp is None else args.temp, seed=args.seed)
         figures["sink_gate_settled_mv"] = settled * 1e3
         for level, result in results.items():
             figures[f"{level}_gate_in_standby_mv"] = result["gate_in_standby"] * 1e3
