@@ -672,19 +672,22 @@ LEAK_PROBES = ["ref_buf", "fb", "en", "xpump.sink", "i(vmeter)"]
 def gate_settling(time, gate, settled, enable, band=GATE_BAND_V):
     """Time from en's rise until the sink gate stays within band of its settled level.
 
-    The gate must be inside the band at the end of the run.
+    settled is one level or a wave on the same times, such as the gate of a pump kept
+    enabled under the same pulses. The gate must be inside the band at the end of the run.
     """
     time = np.asarray(time, dtype=float)
     gate = np.asarray(gate, dtype=float)
-    if time.ndim != 1 or time.shape != gate.shape or time.size < 2:
-        raise BlockError("need equal lists of at least two times and gate voltages")
+    settled = np.broadcast_to(np.asarray(settled, dtype=float), gate.shape) if np.ndim(settled) == 0 \
+        else np.asarray(settled, dtype=float)
+    if time.ndim != 1 or time.shape != gate.shape or settled.shape != gate.shape or time.size < 2:
+        raise BlockError("need equal lists of at least two times, gate voltages and settled levels")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(gate))) or np.any(np.diff(time) <= 0):
         raise BlockError("the gate wave is not finite or its times do not rise")
-    if not (np.isfinite(settled) and band > 0 and time[0] <= enable < time[-1]):
+    if not (np.all(np.isfinite(settled)) and band > 0 and time[0] <= enable < time[-1]):
         raise BlockError("no settled level, band or en rise inside the run")
     distance = np.abs(gate - settled)
     if distance[-1] > band:
-        raise BlockError(f"the sink gate ends {(gate[-1] - settled) * 1e3:+.2f} mV from its settled level")
+        raise BlockError(f"the sink gate ends {(gate[-1] - settled[-1]) * 1e3:+.2f} mV from its settled level")
     outside = np.nonzero((distance > band) & (time >= enable))[0]
     if outside.size == 0:
         return 0.0
@@ -706,10 +709,11 @@ def cycle_charges(time, current, edges, period):
     return np.array(charges)
 
 
-def leak_figures(kept, after, vdd, settled, enable):
+def leak_figures(kept, after, vdd, enable):
     """Figures of one wake from a leaked gate, against the same pulses from a pump kept enabled.
 
-    The phase error is the summed charge difference over the run divided by the kept sink
+    The settled level is the kept pump's gate at the same time, because at ff the pulses
+    alone move the gate by more than 1 mV about its idle level. The phase error is the summed charge difference over the run divided by the kept sink
     current, which is how far the wake alone moves the loop's phase in the lone-pulse pattern.
     """
     sink_kept, _ = lone_currents(kept, vdd)
@@ -723,7 +727,8 @@ def leak_figures(kept, after, vdd, settled, enable):
                   - cycle_charges(kept["time"], kept["i(vmeter)"], edges, PERIOD_NS * 1e-9))
     errors = sink_after / sink_kept - 1
     return {
-        "settle": gate_settling(after["time"], after["xpump.sink"], settled, enable),
+        "settle": gate_settling(after["time"], after["xpump.sink"],
+                                np.interp(after["time"], kept["time"], kept["xpump.sink"]), enable),
         "gate_at_wake": float(np.interp(enable, after["time"], after["xpump.sink"])),
         "sink_error": errors,
         "first_error": float(errors[0]),
@@ -801,11 +806,11 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
         rises = measure.crossings(after["time"], after["en"], vdd / 2)
         if rises.size != 1:
             raise BlockError(f"{name}: en rose {rises.size} times, once expected")
-        result = leak_figures(kept, after, vdd, settled, float(rises[0]))
+        result = leak_figures(kept, after, vdd, float(rises[0]))
         result["gate_in_standby"] = _last(vectors, "xpump.sink")
         results[level] = result
         say(f"leaked wake from {level}: gate {result['gate_in_standby'] * 1e3:.2f} mV at the end of standby, "
-            f"settled within {GATE_BAND_V * 1e3:g} mV {result['settle'] * 1e9:.1f} ns after en, sink error "
+            f"within {GATE_BAND_V * 1e3:g} mV of the kept pump's {result['settle'] * 1e9:.1f} ns after en, sink error "
             f"first {result['first_error'] * 100:+.2f} %, worst {result['worst_error'] * 100:+.2f} %, "
             f"phase {result['phase'] * 1e12:+.2f} ps")
     return results, settled

@@ -264,7 +264,7 @@ def main(arguments):
             "dcc_duty_n": "clk_n fitted final duty", "dcc_cm": "corrector common mode at the end of the wake run",
             "servo_error": f"worst sink error after wake from a sink gate leaked to 0 V or vdd, {MODES_TEMP:g} C",
             "servo_settle": f"the same runs' longest wait for the sink gate within "
-                            f"{blocks.GATE_BAND_V * 1e3:g} mV of its settled level"}
+                            f"{blocks.GATE_BAND_V * 1e3:g} mV of the kept pump's"}
         params = folder / f"model_{corner}.txt"
         model_fit.write_params(params, values, volts, table, notes, [
             f"Loop model parameters at {corner}, fitted by benches/model.py from schematic runs",

@@ -246,6 +246,16 @@ def test_gate_settling_known_answer(start):
     assert settle == pytest.approx(20e-9 * np.log(50), rel=0.01)
 
 
+def test_gate_settling_against_a_kept_wave():
+    # a 3 mV ripple that the kept pump shares is not an error
+    time, gate = gate_wave(0.22)
+    ripple = 3e-3 * np.sin(2 * np.pi * time / 40e-9)
+    settle = blocks.gate_settling(time, gate + ripple, 0.27 + ripple, 10e-9)
+    assert settle == pytest.approx(20e-9 * np.log(50), rel=0.01)
+    with pytest.raises(BlockError):
+        blocks.gate_settling(time, gate, 0.27 + ripple[:-1], 10e-9)
+
+
 def test_gate_settling_inside_the_band_from_the_start():
     time, gate = gate_wave(0.2705)
     assert blocks.gate_settling(time, gate, 0.27, 10e-9) == 0.0
@@ -270,37 +280,44 @@ def woken(sink_current, cycles=6):
     waves = lone(sink_current, 110e-6, cycles, tail=4e-9)
     time = waves["time"]
     waves["en"] = np.full_like(time, VDD)
-    waves["xpump.sink"] = np.where(time < 0.5e-9, 0.25, 0.27)
+    waves["xpump.sink"] = np.where(time < 0.5e-9, 0.25, 0.27 - 0.02 * np.exp(-(time - 0.5e-9) / 2e-9))
+    return waves
+
+
+def kept_wave():
+    waves = lone(120e-6, 110e-6, tail=4e-9)
+    waves["xpump.sink"] = np.full_like(waves["time"], 0.27)
     return waves
 
 
 def test_leak_figures_known_answer():
-    kept = lone(120e-6, 110e-6, tail=4e-9)
+    kept = kept_wave()
     after = woken(132e-6)
-    result = blocks.leak_figures(kept, after, VDD, 0.27, 0.5e-9)
+    result = blocks.leak_figures(kept, after, VDD, 0.5e-9)
     assert np.allclose(result["sink_error"], 0.10)
     assert result["first_error"] == pytest.approx(0.10)
     assert result["worst_error"] == pytest.approx(0.10)
     # three dn pulses of 100 ps, each 12 uA stronger
     assert result["charge"] == pytest.approx(-3 * 12e-6 * 100e-12, rel=0.02)
     assert result["phase"] == pytest.approx(-30e-12, rel=0.02)
-    assert result["gate_at_wake"] == pytest.approx(0.27)
-    assert result["settle"] == 0.0
+    assert result["gate_at_wake"] == pytest.approx(0.25)
+    # 20 mV short at en, closing with 2 ns
+    assert result["settle"] == pytest.approx(2e-9 * np.log(20), rel=0.01)
 
 
 def test_leak_figures_weaker_sink_pumps_up():
-    result = blocks.leak_figures(lone(120e-6, 110e-6, tail=4e-9), woken(96e-6), VDD, 0.27, 0.5e-9)
+    result = blocks.leak_figures(kept_wave(), woken(96e-6), VDD, 0.5e-9)
     assert result["worst_error"] == pytest.approx(-0.20)
     assert result["phase"] == pytest.approx(60e-12, rel=0.02)
 
 
 def test_leak_figures_different_pulses_raise():
     with pytest.raises(BlockError):
-        blocks.leak_figures(lone(120e-6, 110e-6, tail=4e-9), woken(132e-6, cycles=8), VDD, 0.27, 0.5e-9)
+        blocks.leak_figures(kept_wave(), woken(132e-6, cycles=8), VDD, 0.5e-9)
     with pytest.raises(KeyError):
         after = woken(132e-6)
         del after["xpump.sink"]
-        blocks.leak_figures(lone(120e-6, 110e-6, tail=4e-9), after, VDD, 0.27, 0.5e-9)
+        blocks.leak_figures(kept_wave(), after, VDD, 0.5e-9)
 
 
 WAKES = {"0v": {"settle": 80e-9, "worst_error": -0.05, "phase": -2e-12},

@@ -86,7 +86,7 @@ Every model run starts at the corner's temperature, the header's `.temp`, which 
 | `icp_nN`, `pfd_offset`, `pfd_reset` | Charge against phase offset at −9, −3, 3 and 9 ps, at −40 and 125 C: nominal at every N and the four seeds at N = 24. Icp is the mean of the two ends' nominal gains. The offset and reset width are the seed run with the largest offset at either end |
 | `div_first_nN` | `blocks.divider_wake` at the top band and vmid: ring periods from release to the first fb edge. Every later fb period must count N |
 | `dcc_*` | Ring at the 6.0 GHz band with the corrector, vcp and vcn leaked to the rails, a 1 ns eq pulse, 30 ns at 1 ps steps. Each output's duty is fitted to first order from where both toggle between 30 and 70%. The model's start is the slower output's first duty, and `dcc_tau` puts the model inside 50 ±2% when that output is |
-| `servo_error`, `servo_settle` | `blocks.leaked_wake` at 125 C and 0.45 vdd: the pump settles, enters standby with its sink gate set to 0 V and then to vdd, stays 400 ns in standby and wakes into 50 lone pulses, dn and up in turn, 100 ps each, against the same pulses from a pump kept enabled. `servo_settle` is the longer time from en's rise until the sink gate stays within 1 mV of its settled level, and `servo_error` the sink error of largest size over both runs. The model's sink carries that error from every rise of pump_en until `servo_settle` has passed |
+| `servo_error`, `servo_settle` | `blocks.leaked_wake` at 125 C and 0.45 vdd: the pump settles, enters standby with its sink gate set to 0 V and then to vdd, stays 400 ns in standby and wakes into 50 lone pulses, dn and up in turn, 100 ps each, against the same pulses from a pump kept enabled. `servo_settle` is the longer time from en's rise until the sink gate stays within 1 mV of the kept pump's gate at the same time, and `servo_error` the sink error of largest size over both runs. The model's sink carries that error from every rise of pump_en until `servo_settle` has passed |
 | `r_filter`, `c1`, `c2` | `lpf` in the netlist at the corner's rscale and cscale |
 | `logic_delay` | Assumed, 50 ps |
 
