@@ -251,7 +251,8 @@ def test_schedule_settles_for_cycles_of_the_floor():
     import ring_tuning
     plain = ring_tuning.schedule([(0, 0.3), (5, 0.3)], [2e9, 4e9], cycles=2, settle=0.25e-9)
     longer = ring_tuning.schedule([(0, 0.3), (5, 0.3)], [2e9, 4e9], cycles=2, settle=0.25e-9, settle_cycles=1.0)
-    assert longer[0][1] - plain[0][1] == pytest.approx(0.5e-9, rel=1e-9)
+    # the first point is read no earlier than START after the enable, which covers both
+    assert plain[0][1] == longer[0][1] == pytest.approx(ring_tuning.START, rel=1e-9)
     second = longer[1]
     assert second[1] - second[0] == pytest.approx(0.25e-9 + 0.25e-9, rel=1e-9)
     assert second[2] - second[1] == pytest.approx(1.2 * 2 / 4e9, rel=1e-9)
