@@ -119,7 +119,8 @@ Figures here are from `signoff sim signoff/recolo.toml loop --corner X` and `ben
 | Settling run at 3 and 5 ps maximum steps: static phase error 2.79 and 2.60 ps, against 3.16 ps at 2 ps, from the same start state at tt | The pump's charge per pulse moves with the step. The charge sweep that picks the worst seed runs at 2 ps and gave 3.07 ps | The settling run keeps 2 ps steps |
 | Ten-cycle run at a 2 ps maximum step against 1 ps, from the same start state at tt | The ring's period moved by 0.02%, so fb's drift over ten cycles changed | Kept at 2 ps: count 240, power 1.131 mW and duties 49.56% and 50.21% agree within 0.1%, and only the correction's sign is judged (its slope read 38 against 32 uV/ps) |
 | Pump: the first up pulse after wake was 12% weak at tt and 32% at ss | In standby a pull-up held ibn at vdd, and the bias's 20 uA then took 5 to 10 ns to bring ibn and the cells' gates back | Switches above the cells' degeneration resistors open the source cells in standby, and ibn stays biased because the bias current runs through the diode instead of the pull-up. An always-on copy in the diode's path keeps the mirror matched, each switch at 1.25 uA a fin. `benches/blocks.py wake` (schematic): first up pulse -0.03%, -0.02% and -0.04% at tt, ss and ff, worst up pulse 0.03%, 0.02% and 0.06%. The switches take about 10 mV of the cells' headroom: source current 121.3 against 122.1 uA at tt and 90.5 against 91.4 uA at ss |
-| Pump: after a standby that leaves the sink gate at 0 V, the gate was still 79 mV short of its settled 270.9 mV 200 ns after wake at ss 125 C, and 0.4 mV above 0 V 20 ns after wake (`benches/blocks.py leakwake` on the hold alone, schematic, nominal) | In standby the sink gate sat on Csink alone behind off switches. At 125 C about 2 pA moves it 1 mV in 1.25 ms, so a standby of seconds can leave it at either rail, and the amplifier, rejoined 28 ns after en, slews it at about 1.2 mV/ns | While en is low a copy of the source and sink at 1/8 of the source's fins, with the same degeneration and switches, runs as a diode on the sink gate, and it is cut when en rises (commit 52ebc82). It draws 10.7 uA at ss 125 C. `benches/blocks.py leakwake` at ss 125 C, standby of 400 ns started from the gate at 0 V and at vdd: the gate ends standby at 272.0 and 272.1 mV, is within 1 mV of its level 40.5 and 41.1 ns after en, and the first dn pulse's sink is +1.06% and +1.16% strong. At tt 125 C: 268.8 mV against 266.6, 31.7 ns, +2.18% at worst |
+| Pump: after a standby that leaves the sink gate at 0 V, the gate was still 79 mV short of its settled 270.9 mV 200 ns after wake at ss 125 C, and 0.4 mV above 0 V 20 ns after wake (`benches/blocks.py leakwake` on the hold alone, schematic, nominal) | In standby the sink gate sat on Csink alone behind off switches. At 125 C about 2 pA moves it 1 mV in 1.25 ms, so a standby of seconds can leave it at either rail, and the amplifier, rejoined 28 ns after en, slews it at about 1.2 mV/ns | While en is low a copy of the source and sink at 1/8 of the source's fins, with the same degeneration and switches, runs as a diode on the sink gate, and it is cut when en rises (commit 52ebc82). It draws 10.7 uA at ss 125 C. `benches/blocks.py leakwake` at ss 125 C, standby of 400 ns started from the gate at 0 V and at vdd: the gate ends standby at 272.0 and 272.1 mV, is within 1 mV of the kept pump's gate 3.1 and 34.5 ns after en, and the first dn pulse's sink is +1.06% and +1.16% strong (the model bench at ss on commit fd81d3a). At tt 125 C: 268.8 mV against 266.6, 30.7 ns, +2.18% at worst. At ff 125 C: 272.8 mV, 21.6 ns, +2.91% (the model bench at ff on 90c4997, read again with the measurement of fd81d3a) |
+| `benches/blocks.py leakwake` in the model bench at ff on commit 90c4997 gave a settling time of 198.7 ns, nearly the whole run | The woken gate was judged against the servo's idle level, and at ff the lone pulses alone move the gate 269.2 to 271.6 mV about its idle 270.1 mV, so the 1 mV band was left by the ripple of a settled pump | The gate is judged against the kept pump's gate at the same time (commit fd81d3a): 21.6 ns from the same waves |
 | Block runs at ff: "timestep too small" on the reference driver's kit inverter 14 ps into the first servo settling run, once the source switched at its supply | en rose at the start of a 20 ps run, and the source cells' supply nodes recharge at once | en rises in a 2 ns run at 2 ps steps, and the servo settles from its end |
 | PFD at wake: with fb held high by the dividers' reset through standby, the first reference edge sets up and up stays set until the first fb edge after release, which would pump vctrl for several nanoseconds if the pump were enabled | The TSPC flops see no fb edge while the dividers are in reset | None needed in the circuit: the sequencer raises pump_en PUMP_DELAY = 2 reference cycles after div_rst falls, after the first fb edge has cleared up. `benches/blocks.py pfdwake` (PFD and pump with their loads, fb from a kit inverter as from the counter, released on a reference edge with its first rising edge one period later and 100 ps late, en raised 50 ps after the second reference edge, schematic): up held 12.1 ns with en low at tt, ss and ff, then no pulse longer than 132, 142 and 125 ps after en rose, and 12.1, 9.6 and 16.0 fC a cycle, the charge of a 100 ps lag |
 ## Duty corrector bench and standby

@@ -107,6 +107,8 @@ Made by the CI run of commit 4c67bd6 (`signoff run signoff/recolo.toml`, fresh c
 | `ramp_lol_count`, `ramp_settle_ns` | 0, 312 | 0, 604 | 0, 176 | 0, 1000 or less |
 | `cpu_min` | 25.7 | 28.5 | 24.7 | |
 
+With the pump's standby copy and the wake parameters `servo_error` and `servo_settle`, `signoff sim signoff/recolo.toml model --corner ss -j 1` on commit fd81d3a (model fitted to schematic runs) gave `relock_ns` 716 (692, 488, 716 and 712 ns for the high end warming and cooling and the low end warming and cooling), with a sink error of +1.16% for 34.5 ns after the pump is enabled, and took 37.0 CPU minutes. The same command at ff on commit 90c4997, whose settling measurement read the pulses' own ripple as unsettled, gave 340 ns with +2.91% held for 198.7 ns. At tt the bench was not run, and `model/run.py` with `tests/cases/model_tt.txt` gives 488 ns.
+
 The rows of earlier runs, on the ring before the change, are in the history of this file; there the relock from the high end took 2604 ns at tt and 4644 ns at ff, because the fitted ring moved 11 to 14% between 25 C and either end and a 25 C change needed two band steps. On the linear-tail ring every relock needs at most one step.
 
 In the run above the cold starts and relock ran at 25 C at every corner. Started at the corner's own temperature (`signoff sim signoff/recolo.toml model --corner ss`, and the same with `--corner ff`, on commit 271cc1b, model figures):
