@@ -87,6 +87,7 @@ Every model run starts at the corner's temperature, the header's `.temp`, which 
 | Pump over the window | The same sweeps at the ends of the widest window under the four seeds of the ring bench's trip-point run (the lowest low trip and the highest high trip) and at 0.45 vdd, side by side. The points are the linear loop's only; the parameter file keeps Icp at 0.45 vdd |
 | `div_first_nN` | `blocks.divider_wake` at the top band and vmid: ring periods from release to the first fb edge. Every later fb period must count N |
 | `dcc_*` | Ring at the 6.0 GHz band with the corrector, vcp and vcn leaked to the rails, a 1 ns eq pulse, 30 ns at 1 ps steps. Each output's duty is fitted to first order from where both toggle between 30 and 70%. The model's start is the slower output's first duty, and `dcc_tau` puts the model inside 50 ±2% when that output is |
+| `servo_error`, `servo_settle` | `blocks.leaked_wake` at 125 C and 0.45 vdd: the pump settles, enters standby with its sink gate set to 0 V and then to vdd, stays 400 ns in standby and wakes into 50 lone pulses, dn and up in turn, 100 ps each, against the same pulses from a pump kept enabled. `servo_settle` is the longer time from en's rise until the sink gate stays within 1 mV of the kept pump's gate at the same time, and `servo_error` the sink error of largest size over both runs. The model's sink carries that error from every rise of pump_en until `servo_settle` has passed |
 | `r_filter`, `c1`, `c2` | `lpf` in the netlist at the corner's rscale and cscale |
 | `logic_delay` | Assumed, 50 ps |
 
@@ -106,6 +107,8 @@ Made by the CI run of commit 4c67bd6 (`signoff run signoff/recolo.toml`, fresh c
 | `relock_ns` | 488 | 736 | 356 | 1500 or less |
 | `ramp_lol_count`, `ramp_settle_ns` | 0, 312 | 0, 604 | 0, 176 | 0, 1000 or less |
 | `cpu_min` | 25.7 | 28.5 | 24.7 | |
+
+With the pump's standby copy and the wake parameters `servo_error` and `servo_settle`, `signoff sim signoff/recolo.toml model --corner ss -j 1` on commit fd81d3a (model fitted to schematic runs) gave `relock_ns` 716 (692, 488, 716 and 712 ns for the high end warming and cooling and the low end warming and cooling), with a sink error of +1.16% for 34.5 ns after the pump is enabled, and took 37.0 CPU minutes. The same command at ff on commit 90c4997, whose settling measurement read the pulses' own ripple as unsettled, gave 340 ns with +2.91% held for 198.7 ns. At tt the bench was not run, and `model/run.py` with `tests/cases/model_tt.txt` gives 488 ns.
 
 The rows of earlier runs, on the ring before the change, are in the history of this file; there the relock from the high end took 2604 ns at tt and 4644 ns at ff, because the fitted ring moved 11 to 14% between 25 C and either end and a 25 C change needed two band steps. On the linear-tail ring every relock needs at most one step.
 
