@@ -457,6 +457,30 @@ committed tables. Its entries are listed here as each is fixed.
        −40 °C), and the rows give 5.75 to 24.63 MHz and 52.45° at tt, 5.44
        to 23.19 MHz and 51.57° at ss (125 °C, N = 20, Icp down to
        77.6 µA) and 5.87 to 24.08 MHz and 52.77° at ff
+   * - 33
+     - In standby the pump's sink gate floated on Csink behind off switches.
+       A 25 °C change at 20 °C/ms takes 1.25 ms, and a PHY may stay in
+       standby far longer. At 125 °C about 2 pA moves the gate 1 mV in
+       1.25 ms, each mV is 1.5 to 2% of the sink, and the model spent 10 µs
+       in standby with no servo state. ``blocks.py leakwake`` at ss 125 °C
+       on commit 52ebc82's parent pump, started with the gate at 0 V, left
+       the gate 79 mV short of its 270.9 mV level 200 ns after wake.
+     - Risks relock and its static error
+     - While en is low a copy of the source and sink at 1/8 of the source's
+       fins runs as a diode on the sink gate, and it is cut when en rises
+       (10.7 µA at ss 125 °C). The model's sink carries the measured wake
+       error (``servo_error``) until ``servo_settle`` after each pump enable.
+       A sequencer that waits for the servo was not taken, because fb stays
+       high while the dividers are held in reset, so the PFD holds up set and
+       the pump cannot settle before the release.
+     - The model bench's ``leaked_wake`` run at 125 °C at every corner, from
+       the gate at 0 V and at vdd, and model row relock.
+       ``signoff sim signoff/recolo.toml model --corner ss`` on commit
+       fd81d3a (model fitted to schematic runs): the worst wake leaves the
+       sink 1.16% off for 34.5 ns, and relock takes 716 ns. The wake run is
+       nominal; under seed 1 at ss the copy holds the gate 14.5 mV low, the
+       sink 13.3% weak for 78.9 ns, and the ss model with those values still
+       relocks in 716 ns (signoff/pending, servo_wake_mismatch)
 
 Review of the quieter ring tail
 -------------------------------

@@ -12,7 +12,7 @@ ref ──► refbuf ──► pfd ──► pump ──► vctrl ──► ring
                                                           dcc_ota ◄── dcc_filter ◄── dcc_pump ◄─────┘
 ```
 
-The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 100 uA at every N, and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. In standby the pump's cells are opened at their supply and its servo's state is held, so the loop wakes where it stopped. The oscillator is a three-stage inverter ring of 90 nm devices with a 64-band binary switched-capacitor bank on each stage. Its tail current is linear in vctrl: a degenerated vctrl branch and a resistor-set branch are mirrored at 5 into one tail device that stays saturated, so the loop gain Icp·Kvco/N holds within 2.22 to 1 over bands, N and corners (`doc/loop_gain.md`). The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA. In standby a 2 MΩ divider holds the filter's nodes, and the strong equaliser acts only in the wake pulse.
+The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 100 uA at every N, and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. In standby the pump's cells are opened at their supply, its servo's amplifier is cut off, and a copy of the source and sink at 1/8 of the source's fins holds the sink gate at its level, so the wake does not depend on how long standby lasted. The oscillator is a three-stage inverter ring of 90 nm devices with a 64-band binary switched-capacitor bank on each stage. Its tail current is linear in vctrl: a degenerated vctrl branch and a resistor-set branch are mirrored at 5 into one tail device that stays saturated, so the loop gain Icp·Kvco/N holds within 2.22 to 1 over bands, N and corners (`doc/loop_gain.md`). The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA. In standby a 2 MΩ divider holds the filter's nodes, and the strong equaliser acts only in the wake pulse.
 
 The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequencer, band search, lock and loss-of-lock detector, standby controller and drift tracking), and `model/` holds the real-number model of the analog top around the same logic, with its noise budget.
 
