@@ -462,9 +462,10 @@ committed tables. Its entries are listed here as each is fixed.
        A 25 °C change at 20 °C/ms takes 1.25 ms, and a PHY may stay in
        standby far longer. At 125 °C about 2 pA moves the gate 1 mV in
        1.25 ms, each mV is 1.5 to 2% of the sink, and the model spent 10 µs
-       in standby with no servo state. ``blocks.py leakwake`` at ss 125 °C
-       on commit 52ebc82's parent pump, started with the gate at 0 V, left
-       the gate 79 mV short of its 270.9 mV level 200 ns after wake.
+       in standby with no servo state. ``blocks.py leakwake`` (commit
+       52ebc82) run on the pump before the change at ss 125 °C, started with
+       the gate at 0 V, left the gate 79 mV short of its 270.9 mV level
+       200 ns after wake.
      - Risks relock and its static error
      - While en is low a copy of the source and sink at 1/8 of the source's
        fins runs as a diode on the sink gate, and it is cut when en rises
