@@ -422,8 +422,9 @@ committed tables. Its entries are listed here as each is fixed.
        sixth, the highest that the twelve bias points resolve. The ring's
        .noise sweep holds three points a decade from 10 kHz to 100 MHz and
        the six harmonics. The budget prints the tail mirror's and the stages'
-       shares of the ring's jitter. The estimate at tt then leaves about 2%
-       of the 4 ps row, and the mirror's noise has not been lowered.
+       shares of the ring's jitter. The estimate at tt then left about 2%
+       of the 4 ps row, so the mirror's ratio was later lowered from 20 to 5
+       (next section).
      - Tests of ``model/noise_budget.py``: a source behind a 1 GHz pole
        against the weighted sum worked by hand, and a white source against
        the carrier formula. Model row jitter at every corner (model bench).
