@@ -283,6 +283,22 @@ def metered_top(text):
     return "\n".join(lines) + "\n", meters
 
 
+# At ff -40 C the standby run at 5 ps steps stopped with "timestep too small" at the reference's
+# node, so a run that stops is taken again at finer steps.
+STANDBY_STEPS = ("5p", "2p", "1p")
+
+
+def retried(run, steps, name):
+    """run(step) at each step in turn until one runs through; the last one's error stands."""
+    for index, step in enumerate(steps):
+        try:
+            return run(step)
+        except sim.SimulationError as error:
+            if index == len(steps) - 1:
+                raise
+            say(f"{name}: the run stopped at {step} steps ({error}), taken again at {steps[index + 1]}")
+
+
 def standby(folder, cells, code, vctrl, vectors, vdd):
     """Supply power in standby, and each block's share, from the state after the supply ramp.
 
@@ -296,8 +312,10 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
     levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
     currents = [f"i(v.xdut.vmeter_{name})" for name in meters]
     say(f"standby run, {STANDBY_NS:.0f} ns")
-    sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS, (STANDBY_REFERENCE_NS, 4.0), levels,
-                      start, max_step="5p", extra=currents), folder, "standby")
+    retried(lambda step: sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS,
+                                           (STANDBY_REFERENCE_NS, 4.0), levels, start, max_step=step,
+                                           extra=currents), folder, "standby"),
+            STANDBY_STEPS, "standby")
     data = sim.read_wrdata(folder / "standby.txt")
     columns = list(data.values())
     if len(columns) != len(PROBES) + len(currents) + 2:

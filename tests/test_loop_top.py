@@ -90,3 +90,21 @@ def test_spur_is_read_over_the_lock_window_alone():
     assert loop.spur_figures(doubled, lock, 3e9, "test run")["spur_dbc"] - figures["spur_dbc"] == pytest.approx(6.02, abs=0.05)
     with pytest.raises(loop.measure.MeasurementError):
         loop.spur_figures(run, {"start": 390e-9, "stop": 500e-9}, 3e9, "test run")
+
+
+def test_a_stopped_run_is_taken_again_at_finer_steps():
+    asked = []
+
+    def stops_twice(step):
+        asked.append(step)
+        if len(asked) < 3:
+            raise sim.SimulationError("timestep too small")
+        return "log"
+    assert loop.retried(stops_twice, ("5p", "2p", "1p"), "test") == "log"
+    assert asked == ["5p", "2p", "1p"]
+
+    def always_stops(step):
+        raise sim.SimulationError(f"stopped at {step}")
+    with pytest.raises(sim.SimulationError, match="stopped at 1p"):
+        loop.retried(always_stops, ("5p", "2p", "1p"), "test")
+    assert loop.retried(lambda step: step, ("5p", "2p"), "test") == "5p"
