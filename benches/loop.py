@@ -182,7 +182,7 @@ def control_sources(levels, vdd, unused=()):
 
 
 def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=None,
-              max_step="1p", save_all=False, extra=(), unused=()):
+              max_step="1p", save_all=False, extra=(), unused=(), method="trap"):
     """The loop at N = 24.
 
     With no start state the supplies ramp from 0 and only the filter is preset, since the
@@ -247,7 +247,7 @@ Cw_lo lo 0 {{cwire}}
 {initial}
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.{node})={vctrl:.6f}
 
-.options method=trap
+.options method={method}
 {saves}
 .tran 1p {stop_ns:.3f}n {stop_ns - 1 if save_all else 0:.3f}n {max_step} uic
 .control
@@ -283,20 +283,22 @@ def metered_top(text):
     return "\n".join(lines) + "\n", meters
 
 
-# At ff -40 C the standby run at 5 ps steps stopped with "timestep too small" at the reference's
-# node, so a run that stops is taken again at finer steps.
-STANDBY_STEPS = ("5p", "2p", "1p")
+# At ff -40 C the standby run stopped with "timestep too small" under trapezoidal integration
+# at 5, 2 and 1 ps steps (at 23.0 ns on the reference's node at 5 ps), and ran through with
+# gear at 5 ps. Standby holds every block still, so gear's damping costs nothing there, and a
+# trap run that stops is taken again with gear.
+STANDBY_SETTINGS = (("5p", "trap"), ("5p", "gear"))
 
 
-def retried(run, steps, name):
-    """run(step) at each step in turn until one runs through; the last one's error stands."""
-    for index, step in enumerate(steps):
+def retried(run, settings, name):
+    """run(*setting) for each setting in turn until one runs through; the last one's error stands."""
+    for index, setting in enumerate(settings):
         try:
-            return run(step)
+            return run(*setting)
         except sim.SimulationError as error:
-            if index == len(steps) - 1:
+            if index == len(settings) - 1:
                 raise
-            say(f"{name}: the run stopped at {step} steps ({error}), taken again at {steps[index + 1]}")
+            say(f"{name}: the run stopped with {setting} ({error}), taken again with {settings[index + 1]}")
 
 
 def standby(folder, cells, code, vctrl, vectors, vdd):
@@ -312,10 +314,10 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
     levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
     currents = [f"i(v.xdut.vmeter_{name})" for name in meters]
     say(f"standby run, {STANDBY_NS:.0f} ns")
-    retried(lambda step: sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS,
-                                           (STANDBY_REFERENCE_NS, 4.0), levels, start, max_step=step,
-                                           extra=currents), folder, "standby"),
-            STANDBY_STEPS, "standby")
+    retried(lambda step, method: sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS,
+                                                   (STANDBY_REFERENCE_NS, 4.0), levels, start, max_step=step,
+                                                   extra=currents, method=method), folder, "standby"),
+            STANDBY_SETTINGS, "standby")
     data = sim.read_wrdata(folder / "standby.txt")
     columns = list(data.values())
     if len(columns) != len(PROBES) + len(currents) + 2:

@@ -92,19 +92,27 @@ def test_spur_is_read_over_the_lock_window_alone():
         loop.spur_figures(run, {"start": 390e-9, "stop": 500e-9}, 3e9, "test run")
 
 
-def test_a_stopped_run_is_taken_again_at_finer_steps():
+def test_a_stopped_run_is_taken_again_with_the_next_setting():
     asked = []
 
-    def stops_twice(step):
-        asked.append(step)
+    def stops_twice(step, method):
+        asked.append((step, method))
         if len(asked) < 3:
             raise sim.SimulationError("timestep too small")
         return "log"
-    assert loop.retried(stops_twice, ("5p", "2p", "1p"), "test") == "log"
-    assert asked == ["5p", "2p", "1p"]
+    settings = (("5p", "trap"), ("2p", "trap"), ("5p", "gear"))
+    assert loop.retried(stops_twice, settings, "test") == "log"
+    assert asked == list(settings)
 
-    def always_stops(step):
-        raise sim.SimulationError(f"stopped at {step}")
-    with pytest.raises(sim.SimulationError, match="stopped at 1p"):
-        loop.retried(always_stops, ("5p", "2p", "1p"), "test")
-    assert loop.retried(lambda step: step, ("5p", "2p"), "test") == "5p"
+    def always_stops(step, method):
+        raise sim.SimulationError(f"stopped with {method}")
+    with pytest.raises(sim.SimulationError, match="stopped with gear"):
+        loop.retried(always_stops, settings, "test")
+    assert loop.retried(lambda step, method: method, settings, "test") == "trap"
+
+
+def test_deck_takes_the_integration_method():
+    levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
+    text = loop.loop_deck("standby", loop.cells_text([]), loop.top_text(fitted=False), 51, 0.3, 24, None, levels, "", "5p",
+                          method="gear")
+    assert ".options method=gear" in text and "method=trap" not in text
