@@ -192,6 +192,7 @@ Each run is named in the loop gain page's Ring tail section (schematic; jitter f
 | The CI run of commit 5c17b5c: the loop bench at ss stopped in its model agreement with "0 C lies outside the ring table's 75 to 175 C" | The model's analog kernel loaded its ring table in an initial block at time 0, and Icarus ran it before the step test's own initial block set the temperature; the tt and ff tables happen to span 0 C | The kernel waits for the other time-0 statements (#0) before it reads the temperature (commit c98b908), with a step test at 125 C against one at 25 C |
 | The same CI run: the planted fault ring_bank_bit4_value was not caught, because the ring bench at tt 125 C stopped with "period moved -0.559% between its last two groups of two cycles" in its second run instead of missing band_overlap | A step that had not settled got 2 ns more and one more run, and the ratio-5 tail needs about 4 ns | An unsettled step gets 4 ns more, up to three runs in all (commit 041bd32); with the fault applied to a copy, the ring bench at tt 125 C on that commit read band_overlap 0% (a miss), and 6.16% without it |
 | Ring tables at ss 125 C and ff -40 C (commits 867d998 and e052537) stopped with "period still moving" at 0.39% and 0.52% between the halves of a point read 4 ns after its step | The check had been tightened to 0.1%, then 0.5%, below the spread of settled halves: interpolated crossings at 2 ps steps and the counter's load, which changes from one prescaled cycle to the next | The check is back at 1% (commit a3df236); the 4 ns of settling is what settles a point |
+| The CI runs of commits d0ae9be and 0358add: the loop bench at ff stopped in its standby run with "timestep too small" (at 23.0 ns on the reference's node at 5 ps steps, at 13.0 ns on the counter's supply meter at 1 ps), so lock_corners, phase_error and model_agreement had no value at ff | The deck with the pump's standby copy, at ff -40 C under trapezoidal integration; the same deck ran through with gear at 5 ps. The cause inside the deck is not isolated | A standby run that stops is taken again with gear at 5 ps (commit ab215ef); standby holds every block still, so gear's damping does not move its figures |
 | The CI run of commit d0ae9be: band_overlap at ss 125 C read 3.42% (codes 59 and 60), against 3.44% on the ratio-20 tail and 3.54% on the ratio-5 tail with the earlier ring bench; the row's 3% is met | The earlier bench read a code reached by a step of several bits before the tail had settled (code 60 from 59 flips three bits), and that code read low, which widened the overlap. The ring tables show the same pair at 4.37% at the nominal window with settled reads | Not mended: the overlap at ss 125 C is the bank's, and the bank has not been changed (signoff/pending, band_overlap_ss_hot) |
 | The tail's settling run stopped with "the settling run saved no i(vring)" | ngspice writes a vector's name as the deck asked for it, i(Vring) | The reader folds the names to lower case |
 
