@@ -63,7 +63,7 @@ The gains that the budget found at tt and ss are not the ring's. The budget take
 | ff | 20 | 3.56 ps (3.53 ps) | 98.5% | 37, 329.6 mV, 5.41 GHz/V | 15.4 MHz |
 | ff | 5 | 1.90 ps (1.86 ps) | 94.5% | 37, 329.6 mV, 5.40 GHz/V | 15.4 MHz |
 
-At the settled gains the ratio-20 tail was over the 4 ps limit at tt and ss. The ratio-5 tail gives 2.19, 2.39 and 1.90 ps, with the ring's own part at 2.35 ps or less at every corner, which leaves at least 1.8 ps (at ss) for the output path and the dividers inside 3.0 ps. Ntail and the stages now carry 11 to 30% of the ring's noise, so a further cut of the ratio would gain less than this one did.
+At the settled gains the ratio-20 tail was over the 4 ps limit at tt and ss. The ratio-5 tail gives 2.19, 2.39 and 1.90 ps, with the ring's own part at 2.35 ps or less at every corner, which leaves at least 1.8 ps (at ss) for the output path and the dividers inside 3.0 ps. In the CI run of commit 0358add the model bench's budget (estimates) gives the ring's jitter power as the tail's reference (the mirror less Ntail) 84.5, 68.7 and 88.5%, Ntail 6.9, 8.3 and 6.0%, the stages 7.7, 22.0 and 4.9% and the en and band-bit drivers the rest, at tt, ss and ff. The reference still carries most of it, and a further cut of the ratio would lower it roughly in proportion, for more reference current.
 
 ### Tuning at 6.0 GHz
 
