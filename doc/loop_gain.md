@@ -196,19 +196,19 @@ These come from the same tables at the nominal window (0.30 and 0.60 vdd), befor
 
 ## Loop runs
 
-The loop bench ran at every corner in the CI run of commit 6763661 (`signoff run signoff/recolo.toml` on a fresh clone, schematic), with the design as built.
+The loop bench ran at tt and ss in the CI run of commit 0358add (`signoff run signoff/recolo.toml` on a fresh clone, schematic). At ff that run's standby deck stopped, and the ff column is from `signoff sim signoff/recolo.toml loop --corner ff` on commit ab215ef, run alone.
 
 | Figure | tt, 25 °C | ss, 125 °C | ff, -40 °C |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | Ring cycles in each fb period of the ten-cycle run | 24 | 24 | 24 |
-| fb's mean period against the reference's (ppm) | -853 | -2588 | -568 |
-| phase_error_ps | 2.88 | 3.12 | 2.84 |
-| power_mw | 1.073 | 0.829 | 1.481 |
-| kvco_ghz_per_v (probe, at the preset vctrl) | 5.09 | 4.82 | 5.40 |
+| fb's mean period against the reference's in the ten-cycle run (ppm) | -513 | -364 | -560 |
+| phase_error_ps | 2.86 | 3.11 | 2.84 |
+| power_mw | 1.271 | 0.984 | 1.756 |
+| kvco_ghz_per_v (tuning decks read 4 ns after each step) | 4.69 | 3.10 | 5.41 |
 | band_code | 51 | 58 | 37 |
 
-An earlier development run at ss, before the pump's servo started from its settled state, read fb's mean period 0.53% short in the ten-cycle run, just over the bench's 0.5% tolerance, so `locked` read 0 although every period held 24 cycles. The transistor ring at the fitted vctrl ran faster than the fitted oscillator, against 0.14 to 0.20% before the change. About 0.1% of it is the tuning probe's 0.5 ns of settling after a band step (at ss code 58 the tuning deck gives 6.0177 GHz at 0.3085 V after 0.5 ns and 6.0235 GHz after 2 ns), and the rest is not explained. The bench now takes the ten-cycle run once more, from the vctrl that the transistor ring's own count asks for, when every period held N cycles but the mean period missed. No corner needed that in the CI run.
+No corner needed the ten-cycle run's second try. That run starts with fb lagging 17 to 20 ps more than in lock and corrects, so fb's mean period over it is a little short. In lock, the whole transistor loop at each corner holds vctrl within 0.02 mV of the tuning fit (README), so the fitted oscillator and the transistor ring agree within 0.001% in frequency. Before the tuning decks waited 4 ns after each step, a development run at ss read fb's period 0.53% short, and the whole loop at ss held 300.7 mV against a fit of 308.5 mV.
 
 ## How the design got here
 
