@@ -18,47 +18,45 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 4c67bd6 on a fresh clone on 2026-12-21 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It took 63.5 minutes of wall time on 8 cores (tests 478 passed in 1 minute, the spec check 37.1 minutes, the faults check 25.6 minutes), and its verdict was SIGNOFF PASS (exit 0). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 0358add on a fresh clone on 2026-12-22 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check took 49.6 minutes of wall time on 8 cores and passed 23 of 26 items. The loop bench at ff stopped in its standby run with "timestep too small", so lock_corners, phase_error and model_agreement had no value at ff. The ff column of the loop rows is therefore from `signoff sim signoff/recolo.toml loop --corner ff` on commit ab215ef, which takes such a run again with gear integration, run alone after that CI run (`doc/failures.md`). The run's verdict is SIGNOFF FAIL for those three items; its faults check was still running when this table was written, so its fault figures are not given here. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop: settling run and ten-cycle transistor run |
-| phase_error (static, worst seed on the PFD and pump) | 2.87 ps | 3.07 ps | 2.84 ps | 30 ps | loop, settling run |
-| power at 6.0 GHz, corrector included | 1.07 mW | | | 24 mW at tt | loop, ten-cycle transistor run |
-| model_agreement | 3.28% | 2.87% | 2.11% | 20% | loop, settling run against the model (model) |
-| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −55.6 dBc | −41.1 dBc | −63.3 dBc | −35 dBc | loop, ten-cycle transistor run |
-| lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search |
-| bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp seeds, R and C ×0.8 and ×1.2) | 6.49, 23.94 MHz | 5.91, 23.55 MHz | 6.51, 23.46 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
-| phase_margin (least) | 54.2° | 52.9° | 54.2° | at least 50° | model, linear loop |
-| jitter, 10 kHz to 100 MHz at 6.0 GHz (estimate) | 2.62 ps | 2.54 ps | 2.50 ps | at most 4 ps | model noise budget (estimate) |
-| relock after a 25 °C change in standby | 488 ns | 736 ns | 356 ns | at most 1500 ns | model |
-| ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 312 ns | 0, 604 ns | 0, 176 ns | 0, at most 1000 ns | model |
-| range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.08 / 2.12 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.22 / 3.23 GHz | at most 4.0 GHz | ring |
-| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.69 / 10.05 / 9.23 GHz | 9.35 / 8.80 / 8.15 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
-| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.43 / 11.10 / 6.16% | 13.70 / 9.43 / 3.44% | 16.64 / 12.71 / 7.51% | at least 3% | ring |
-| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% input, four seeds, both presets, both outputs) | 49.24 to 50.85% | 49.14 to 51.21% | 49.21 to 50.75% | 48 to 52% | corrector |
-| duty_wide_low, duty_wide_high (25 and 75% input, stretch) | 49.12 to 50.86% | 49.01 to 51.44% | 49.10 to 50.80%; 4.0 GHz at 75% not measured | 48 to 52% | corrector |
-| logic_failures, logic_cases, logic_unknowns | 0, 17, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
-| flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.781 ns, 0.014 ns | | | 0, at least 0, at least 0 | flow, routed logic |
+| phase_error (static, worst seed on the PFD and pump) | 2.86 ps | 3.11 ps | 2.84 ps | 30 ps | loop, settling run |
+| power at 6.0 GHz, corrector included | 1.27 mW | | | 24 mW at tt | loop, ten-cycle transistor run |
+| model_agreement | 3.25% | 2.63% | 2.02% | 20% | loop, settling run against the model (model) |
+| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.8 dBc | −73.3 dBc | −66.5 dBc | −35 dBc | loop, settling run's last 19 cycles in lock |
+| lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search, at the corner's temperature |
+| bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp at each hold point and seed, R and C ×0.8 and ×1.2) | 5.75, 24.63 MHz | 5.44, 23.19 MHz | 5.87, 24.08 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
+| phase_margin (least) | 52.45° | 51.58° | 52.77° | at least 50° | model, linear loop |
+| jitter at clk_p, 10 kHz to 100 MHz at 6.0 GHz (estimate) | 2.26 ps | 2.43 ps | 1.94 ps | at most 4 ps | model noise budget (estimate) |
+| relock after a 25 °C change in standby, with the pump's measured wake | 484 ns | 716 ns | 344 ns | at most 1500 ns | model |
+| ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 308 ns | 0, 604 ns | 0, 176 ns | 0, at most 1000 ns | model |
+| range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.07 / 2.11 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.21 / 3.23 GHz | at most 4.0 GHz | ring |
+| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.68 / 10.04 / 9.24 GHz | 9.35 / 8.79 / 8.14 GHz | 11.89 / 11.11 / 10.15 GHz | at least 6.0 GHz | ring |
+| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.42 / 11.08 / 6.16% | 13.69 / 9.34 / 3.42% | 16.64 / 12.74 / 7.54% | at least 3% | ring |
+| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.43 to 50.71% | 49.41 to 50.94% | 49.61 to 50.47% | 48 to 52% | corrector |
+| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.39 to 50.60% | 49.22 to 50.94% | 49.50 to 50.50% | 48 to 52% | corrector |
+| logic_failures, logic_cases, logic_unknowns | 0, 18, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
+| flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.789 ns, 0.017 ns | | | 0, at least 0, at least 0 | flow, routed logic |
 
-The duty_wide rows are stretch rows, and signoff reports them as not measured because the corrector bench stops at ff, 4.0 GHz and 75% input (signoff/pending); the figures above are read from the other points' logs. Faults in the same run, each planted in a copy, each failing its row: drift_wrong_way (logic_failures 47), ring_bank_bit4_value (band_overlap 0% at all nine points), lpf_r1_doubled (bandwidth_high 41.89 to 42.40 MHz) and fb_period_in_ns (flow_setup −0.671 ns).
-
-In that run the model's cold starts and relock ran at 25 °C at every corner. Started at the corner's own temperature instead (`signoff sim signoff/recolo.toml model --corner ss`, and the same with `--corner ff`, on commit 271cc1b, model), lock_n16 to lock_n24 are 1 at ss (125 °C) and ff (−40 °C), relock 25 °C inward from that end takes 720 and 344 ns, and the ramp rows are unchanged. The same runs estimated the jitter at 4.17 ps at ss, over the 4 ps row, and 3.64 ps at ff, with the noise budget that weights each harmonic by the density near it (estimates, `doc/failures.md`).
+The corrector bench now sets its source in a short first run so that the input pin sees the asked duty within 0.2% (34.97 to 75.02% at the pin over every point and seed run), and every point, ff 4.0 GHz at 75% included, was measured.
 
 Extra figures of the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Standby supply power (budget 0.15 mW at tt) | 0.086 mW | 0.070 mW | 0.116 mW |
-| Band code holding 6.0 GHz, and its preset vctrl | 51, 313.3 mV | 58, 308.5 mV | 37, 329.7 mV |
-| Oscillator gain at 6.0 GHz | 5.09 GHz/V | 4.82 GHz/V | 5.40 GHz/V |
-| vctrl ripple at 250 MHz in the ten-cycle run | 164 µV | 915 µV | 64 µV |
-| Output duty at clk_p and clk_n after 40 ns (ten-cycle run) | 49.81%, 49.86% | 50.14%, 49.61% | 49.73%, 49.88% |
-| Corrector common mode (ten-cycle run) | 342 mV | 318 mV | 356 mV |
+| Standby supply power (budget 0.15 mW at tt), with the pump's standby copy | 0.095 mW | 0.081 mW | 0.128 mW |
+| Band code holding 6.0 GHz, and its preset vctrl | 51, 312.1 mV | 58, 300.7 mV | 37, 329.6 mV |
+| Oscillator gain at 6.0 GHz, from tuning decks read 4 ns after each step | 4.69 GHz/V | 3.10 GHz/V | 5.41 GHz/V |
+| fb's mean period against the reference's in the ten-cycle run, which starts with fb lagging | −513 ppm | −364 ppm | −560 ppm |
+| vctrl ripple at 250 MHz in the settling run's lock window | 34 µV | 35 µV | 44 µV |
 | Output rise and fall, 20 to 80% into 20 fF (corrector bench, every point) | 6.6 to 13.7 ps over the corners | | |
-| Ring supply sensitivity near 6.0 GHz, 25 °C | 83 MHz per 10 mV | 101 MHz per 10 mV | 70 MHz per 10 mV |
-| Ring thermal and flicker share of the jitter power (estimate) | 97.1% | 96.6% | 97.6% |
-| Bench CPU minutes: loop, model (8 cores shared) | 17.3, 25.7 | 17.7, 28.5 | 18.8, 24.7 |
+| Ring supply sensitivity near 6.0 GHz, 25 °C | 81 MHz per 10 mV | 99 MHz per 10 mV | 69 MHz per 10 mV |
+| Ring's share of the jitter power (estimate), and within the ring the tail's reference, Ntail and the stages | 96.0%: 84.5, 6.9, 7.7% | 96.2%: 68.7, 8.3, 22.0% | 95.8%: 88.5, 6.0, 4.9% |
+| R·Icp at the top of the widest seeded window against 0.45 vdd, 125 °C (model bench) | −9.8% | −10.6% | −8.9% |
+| Bench CPU minutes: loop, model (8 cores shared) | 21.3, 51.9 | 20.8, 53.5 | 19.1 (run alone), 45.0 |
 
 Every transistor row was also run with every local wire load doubled (`make wires` on commit 8cfb41f, with the ss model rows rerun on adcb4ff, `doc/wire_loads.md`): every row holds at 0.30 fF, the duty at 49.03 to 51.01% over every point, except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at either load (signoff/pending, duty_wide_low). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings`, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
 
@@ -92,7 +90,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
-In the CI run named under Results, the loop bench took 19.0, 18.8 and 19.5 CPU minutes at tt, ss and ff, the model bench 29.6, 35.0 and 30.2, the ring bench 2.4 to 5.2 minutes a point, the corrector bench 1.9 to 4.7 minutes a point, the logic bench 0.5 minutes and the flow bench 7.7 minutes, with all eight cores busy. The run took 63.5 minutes of wall time on 8 cores, near the 60-minute aim and well inside the 120-minute limit: 37.1 minutes for the benches at every corner and 25.6 for the four faults, which run side by side, each rerunning its row at every corner. The model bench starts last, so its ring table, block characterisations and noise budget run side by side inside it; its CPU minutes stay on the pending list (model_bench_cost).
+In the CI run named under Results, the loop bench took 21.3 and 20.8 CPU minutes at tt and ss, the model bench 51.9, 53.5 and 45.0 at tt, ss and ff, the ring bench 2.1 to 5.0 minutes a point, the corrector bench 2.1 to 5.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.0 minutes, with all eight cores busy. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. The spec check alone took 49.6 minutes, and the faults check reruns the rows that each fault moves at every corner, the lpf fault the model bench at all three. The whole run therefore takes well over the 30-minute aim (about 59 minutes in the CI run of 5c17b5c, and more than 78 minutes in that of 0358add, whose faults check was still running then), inside the 120-minute limit so far. Most of the wall time goes to the model bench, which starts only after the loop, corrector and ring points have been started, whatever their order in the configuration (the benches were listed longest first for this run, and the run order did not change), and whose ring table, pump points, block runs and noise budget run side by side inside it. Its CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
 
 The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
@@ -110,7 +108,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, OpenRO
 | `make datasheet RUN=DIR NAME="..."` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
 
-The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. The release bars judge the specification's rows; the project's own open items stay on signoff/pending.
+The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. The release bars judge the specification's rows; the project's own open items stay on signoff/pending. It has not been run again on the present design, whose pump, ring tail and benches have changed since.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signoff/recolo.toml` whole and fails on its exit status, and prints `signoff/pending`.
 
