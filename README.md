@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 0358add on a fresh clone on 2026-12-22 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check took 49.6 minutes of wall time on 8 cores and passed 23 of 26 items. The loop bench at ff stopped in its standby run with "timestep too small", so lock_corners, phase_error and model_agreement had no value at ff. The ff column of the loop rows is therefore from `signoff sim signoff/recolo.toml loop --corner ff` on commit ab215ef, which takes such a run again with gear integration, run alone after that CI run (`doc/failures.md`). The run's verdict is SIGNOFF FAIL for those three items; its faults check was still running when this table was written, so its fault figures are not given here. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 0358add on a fresh clone on 2026-12-22 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check took 49.6 minutes of wall time on 8 cores and passed 23 of 26 items. The loop bench at ff stopped in its standby run with "timestep too small", so lock_corners, phase_error and model_agreement had no value at ff. The ff column of the loop rows is therefore from `signoff sim signoff/recolo.toml loop --corner ff` on commit ab215ef, which takes such a run again with gear integration, run alone after that CI run (`doc/failures.md`). The run's verdict is SIGNOFF FAIL for those three items alone. Its faults check passed all four planted faults (drift_wrong_way, ring_bank_bit4_value, lpf_r1_doubled and fb_period_in_ns, each failing its row in a copy) in 34.3 minutes, and the whole run took 85.0 minutes (exit 1). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
-In the CI run named under Results, the loop bench took 21.3 and 20.8 CPU minutes at tt and ss, the model bench 51.9, 53.5 and 45.0 at tt, ss and ff, the ring bench 2.1 to 5.0 minutes a point, the corrector bench 2.1 to 5.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.0 minutes, with all eight cores busy. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. The spec check alone took 49.6 minutes, and the faults check reruns the rows that each fault moves at every corner, the lpf fault the model bench at all three. The whole run therefore takes well over the 30-minute aim (about 59 minutes in the CI run of 5c17b5c, and more than 78 minutes in that of 0358add, whose faults check was still running then), inside the 120-minute limit so far. Most of the wall time goes to the model bench, which starts only after the loop, corrector and ring points have been started, whatever their order in the configuration (the benches were listed longest first for this run, and the run order did not change), and whose ring table, pump points, block runs and noise budget run side by side inside it. Its CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
+In the CI run named under Results, the loop bench took 21.3 and 20.8 CPU minutes at tt and ss, the model bench 51.9, 53.5 and 45.0 at tt, ss and ff, the ring bench 2.1 to 5.0 minutes a point, the corrector bench 2.1 to 5.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.0 minutes, with all eight cores busy. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. The spec check alone took 49.6 minutes, and the faults check reruns the rows that each fault moves at every corner, the lpf fault the model bench at all three. The whole run therefore takes well over the 30-minute aim (about 59 minutes in the CI run of 5c17b5c, and 85.0 minutes in that of 0358add), inside the 120-minute limit. Most of the wall time goes to the model bench, which starts only after the loop, corrector and ring points have been started, whatever their order in the configuration (the benches were listed longest first for this run, and the run order did not change), and whose ring table, pump points, block runs and noise budget run side by side inside it. Its CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
 
 The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
