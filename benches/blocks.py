@@ -715,8 +715,9 @@ def leak_figures(kept, after, vdd, enable):
     """Figures of one wake from a leaked gate, against the same pulses from a pump kept enabled.
 
     The settled level is the kept pump's gate at the same time, because at ff the pulses
-    alone move the gate by more than 1 mV about its idle level. The phase error is the summed charge difference over the run divided by the kept sink
-    current, which is how far the wake alone moves the loop's phase in the lone-pulse pattern.
+    alone move the gate by more than 1 mV about its idle level. The phase error is the summed
+    charge difference over the run divided by the kept sink current, which is how far the wake
+    alone moves the loop's phase in the lone-pulse pattern.
     """
     sink_kept, _ = lone_currents(kept, vdd)
     sink_after, _ = lone_currents(after, vdd)
