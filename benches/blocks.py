@@ -773,20 +773,16 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
     ref, fb = lone_edges(WAKE_FIRST_NS, cycles)
     stop = ref[-1] + PERIOD_NS
 
-    # pulses from a pump kept enabled
-    say(f"leaked wake: {cycles} pulses with the pump kept enabled, sink gate {settled * 1e3:.2f} mV")
-    body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata("leak_kept", LEAK_PROBES), start, n_mode)
-    sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "leak_kept")
-    kept = _waves(folder, "leak_kept", LEAK_PROBES)
+    # The pump kept enabled and each leaked level are independent runs from the same start;
+    # they run side by side, since one after another they were the model bench's longest chain.
+    def run_kept():
+        say(f"leaked wake: {cycles} pulses with the pump kept enabled, sink gate {settled * 1e3:.2f} mV")
+        body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata("leak_kept", LEAK_PROBES), start,
+                         n_mode)
+        sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "leak_kept")
+        return _waves(folder, "leak_kept", LEAK_PROBES)
 
-    # drop en at fine steps, as in pump_wake
-    enable = f"PWL(0 0 {EDGE_NS}n {{vdd}})"
-    body = pump_body(cells, vctrl, WAKE_FALL_NS, [], [], enable, "2p", _save("leak_fall"), start, n_mode)
-    sim.run(_deck("Recolo pump entering standby", cells, body, temp), folder, "leak_fall")
-    fallen = sim.state(sim.read_raw(folder / "leak_fall.raw"))
-
-    results = {}
-    for level, value in levels.items():
+    def run_level(level, value, fallen):
         # start standby from the leaked gate
         say(f"leaked wake from {level}: standby {standby_ns:.0f} ns")
         state = "\n".join(line for line in fallen.splitlines()
@@ -805,17 +801,33 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
         body = pump_body(cells, vctrl, stop, ref, fb, enable, "2p", _wrdata(name, LEAK_PROBES),
                          sim.state(vectors), n_mode)
         sim.run(_deck("Recolo pump after wake from a leaked gate", cells, body, temp), folder, name)
-        after = _waves(folder, name, LEAK_PROBES)
-        rises = measure.crossings(after["time"], after["en"], vdd / 2)
-        if rises.size != 1:
-            raise BlockError(f"{name}: en rose {rises.size} times, once expected")
-        result = leak_figures(kept, after, vdd, float(rises[0]))
-        result["gate_in_standby"] = _last(vectors, "xpump.sink")
-        results[level] = result
-        say(f"leaked wake from {level}: gate {result['gate_in_standby'] * 1e3:.2f} mV at the end of standby, "
-            f"within {GATE_BAND_V * 1e3:g} mV of the kept pump's {result['settle'] * 1e9:.1f} ns after en, sink error "
-            f"first {result['first_error'] * 100:+.2f} %, worst {result['worst_error'] * 100:+.2f} %, "
-            f"phase {result['phase'] * 1e12:+.2f} ps")
+        return _waves(folder, name, LEAK_PROBES), _last(vectors, "xpump.sink")
+
+    with ThreadPoolExecutor(max_workers=1 + len(levels)) as pool:
+        kept_job = pool.submit(run_kept)
+
+        # drop en at fine steps, as in pump_wake
+        enable = f"PWL(0 0 {EDGE_NS}n {{vdd}})"
+        body = pump_body(cells, vctrl, WAKE_FALL_NS, [], [], enable, "2p", _save("leak_fall"), start, n_mode)
+        sim.run(_deck("Recolo pump entering standby", cells, body, temp), folder, "leak_fall")
+        fallen = sim.state(sim.read_raw(folder / "leak_fall.raw"))
+
+        level_jobs = {level: pool.submit(run_level, level, value, fallen) for level, value in levels.items()}
+        kept = kept_job.result()
+        results = {}
+        for level, job in level_jobs.items():
+            after, gate = job.result()
+            name = f"leak_after_{level}"
+            rises = measure.crossings(after["time"], after["en"], vdd / 2)
+            if rises.size != 1:
+                raise BlockError(f"{name}: en rose {rises.size} times, once expected")
+            result = leak_figures(kept, after, vdd, float(rises[0]))
+            result["gate_in_standby"] = gate
+            results[level] = result
+            say(f"leaked wake from {level}: gate {result['gate_in_standby'] * 1e3:.2f} mV at the end of standby, "
+                f"within {GATE_BAND_V * 1e3:g} mV of the kept pump's {result['settle'] * 1e9:.1f} ns after en, "
+                f"sink error first {result['first_error'] * 100:+.2f} %, worst {result['worst_error'] * 100:+.2f} %, "
+                f"phase {result['phase'] * 1e12:+.2f} ps")
     return results, settled
 
 

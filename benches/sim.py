@@ -109,9 +109,14 @@ def run(text, folder, name):
     """Run one deck in batch mode and return its log; any abort or error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        f"osdi {OSDI}\n")
+    # Runs side by side may share a folder: the init file is replaced whole, never rewritten in
+    # place, so that no ngspice reads it half written.
+    init = folder / ".spiceinit"
+    text_init = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
+    if not init.exists() or init.read_text() != text_init:
+        spare = folder / f".spiceinit.{name}"
+        spare.write_text(text_init)
+        os.replace(spare, init)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
