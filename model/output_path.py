@@ -77,6 +77,9 @@ POINTS_PER_EDGE = 4
 FINE = 64
 NUDGE_NODE_V = 1e-3
 FROZEN_SHUNT = 1e9
+# The output path's 80 points take about ten times the dividers' 32 in one deck (150 against
+# 15 s at tt in the CI run of bfc164e), so they are split into decks that run side by side.
+PATH_DECKS = 4
 
 # noise sweeps, four points a decade up to F_OUT exactly
 SWEEP_START = F_OUT / 1e7
@@ -584,12 +587,22 @@ def read_edges(folder, prefix, log, crossings):
     return found
 
 
-def run_frozen(folder, name, title, circuit, cells, held, crossings, time, waves):
+def run_frozen(folder, name, title, circuit, cells, held, crossings, time, waves, decks=1):
+    """Every point of every crossing frozen, in `decks` decks run side by side in one folder;
+    each point writes its own noise file, and the decks' logs are read as one."""
     points = frozen_points(crossings)
     levels = {node: np.interp([at for _, _, at in points], time, waves[node]) for node in held}
-    text = frozen_deck(title, circuit, held, [(label, node) for label, node, _ in points], levels, name)
-    log = sim.run(sim.deck(title, text, cells), folder, name)
-    return read_edges(folder, name, log, crossings)
+    parts = [part for part in np.array_split(np.arange(len(points)), decks) if part.size]
+
+    def run_part(number, part):
+        text = frozen_deck(f"{title}, part {number + 1} of {len(parts)}", circuit, held,
+                           [points[index][:2] for index in part],
+                           {node: levels[node][part] for node in held}, name)
+        return sim.run(sim.deck(title, text, cells), folder, f"{name}_{number}")
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        logs = list(pool.map(run_part, range(len(parts)), parts))
+    return read_edges(folder, name, "\n".join(logs), crossings)
 
 
 # vcon: its sensitivity and the corrector loop's noise
@@ -870,7 +883,8 @@ def estimate(folder, code=None, vctrl=None, kvco=None):
         f"{(len(chain) - 2) * POINTS_PER_EDGE} divider points")
     with ThreadPoolExecutor(max_workers=2) as pool:
         path_job = pool.submit(run_frozen, folder / "path", "path", "output path frozen",
-                               path_circuit(code, vctrl, vdd), PATH_CELLS + KIT, path_held, crossings, time, waves)
+                               path_circuit(code, vctrl, vdd), PATH_CELLS + KIT, path_held, crossings, time, waves,
+                               PATH_DECKS)
         divider_job = pool.submit(run_frozen, folder / "divider", "divider", "dividers frozen",
                                   divider_circuit(vdd), DIVIDER_CELLS + KIT, divider_held, chain[2:], time, waves)
         edges, divided = path_job.result(), divider_job.result()
