@@ -285,9 +285,12 @@ def metered_top(text):
 
 # At ff -40 C the standby run stopped with "timestep too small" under trapezoidal integration
 # at 5, 2 and 1 ps steps (at 23.0 ns on the reference's node at 5 ps), and ran through with
-# gear at 5 ps. Standby holds every block still, so gear's damping costs nothing there, and a
-# trap run that stops is taken again with gear.
-STANDBY_SETTINGS = (("5p", "trap"), ("5p", "gear"))
+# gear at 5 ps. With the wire loads doubled (make wires) gear at 5 ps stopped too, at the end of
+# a reference edge, and gear at 2 ps ran through. The stiff node is the reference input: the
+# bench's 50 ohm source into about 0.5 fF is a time constant of some 25 fs, and with 3 fF on
+# it, or a 1 kohm source, trap ran through at 5 ps. Standby holds every block still, so gear's
+# damping costs nothing there, and a run that stops is taken again with the next setting.
+STANDBY_SETTINGS = (("5p", "trap"), ("5p", "gear"), ("2p", "gear"))
 
 
 def retried(run, settings, name):

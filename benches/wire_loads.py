@@ -50,7 +50,8 @@ def parse_folder(name):
 
 def read_runs(folders, benches=BENCHES):
     """{bench: [(corner, cwire, settings, {figure: value})]} from the run folders of signoff sim
-    outputs; a bench in a later output replaces the same bench of an earlier one."""
+    outputs; a bench's runs in a later output replace that bench's runs of an earlier one at the
+    corners that the later one ran, and leave its other corners."""
     found = {}
     for folder in folders:
         spec = Path(folder) / "spec"
@@ -71,7 +72,8 @@ def read_runs(folders, benches=BENCHES):
                     except ValueError:
                         continue
                 runs.append((*parse_folder(run.name), figures))
-            found[bench] = runs
+            corners = {corner for corner, *_ in runs}
+            found[bench] = [run for run in found.get(bench, []) if run[0] not in corners] + runs
     missing = [bench for bench in benches if bench not in found]
     if missing:
         raise WireError(f"no runs of {', '.join(missing)}")

@@ -91,6 +91,22 @@ def test_a_rerun_replaces_its_bench():
     assert "| jitter | tt |  | at most 4  | 2.4 | 3.9 |" in "\n".join(lines)
 
 
+def test_a_rerun_at_one_corner_keeps_the_others(tmp_path):
+    # the ring rerun at ss alone, doubled load now 3.9 GHz inside the limit
+    for cwire, low in (("1.5e-16", 3.95), ("3e-16", 3.9)):
+        run = tmp_path / "spec/ring" / f"ss_cwire_{cwire}_temp_125"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"f_low_ghz = {low}\nf_high_ghz = 7.9\n")
+    specs = wire_loads.rows(LIMITS, BENCHES)
+    runs = wire_loads.read_runs([CASES / "wires_run", tmp_path], BENCHES)
+    assert sorted(corner for corner, *_ in runs["ring"]) == ["ss", "ss", "tt", "tt"]
+    lines, misses = wire_loads.table(specs, wire_loads.values_for(specs, runs))
+    text = "\n".join(lines)
+    assert "| range_low | tt | temp=-40 |" in text
+    assert ("range_low", "ss temp=125", "fails doubled") not in misses
+    assert "| range_low | ss | temp=125 | at most 4 GHz | 3.95 | 3.9 |" in text
+
+
 def test_missing_runs_raise(tmp_path):
     with pytest.raises(WireError):
         wire_loads.read_runs([tmp_path], BENCHES)
