@@ -430,7 +430,10 @@ def ota_offset(folder, cells, vcn, vcon, vdd, name):
     each seed near its balance. The sweep runs outward from vcp = vcn in two halves, because
     one started at the low end converged to a meaningless point for seed 1 at ss.
     vcon starts from a nodeset at mid-supply, because without it the first point of seed 1
-    at tt, 4 GHz and 35% input converged to vcon at 1.7e16 V.
+    at tt, 4 GHz and 35% input converged to vcon at 1.7e16 V. Every node carries 1 Tohm to
+    ground, because with the nodeset alone seed 1 at ff, 6.0 GHz and 75% input with the wire
+    loads doubled converged to vcon at -3.8 kV over the whole upper half; 1 pS moves the
+    nominal sweep there by at most 27 uV.
     """
     step = OTA_SPAN / 400
     body = f"""
@@ -440,6 +443,7 @@ Vvcn vcn 0 {vcn:.6f}
 Vvcp vcp 0 {vcn:.6f}
 Xota vcp vcn en vcon vdd 0 dcc_ota
 .nodeset v(vcon)={vdd / 2:.4f}
+.options rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
