@@ -50,8 +50,8 @@ def parse_folder(name):
 
 def read_runs(folders, benches=BENCHES):
     """{bench: [(corner, cwire, settings, {figure: value})]} from the run folders of signoff sim
-    outputs; a bench's runs in a later output replace that bench's runs of an earlier one at the
-    corners that the later one ran, and leave its other corners."""
+    outputs; a run in a later output replaces the earlier run of the same bench, corner, load and
+    settings, and leaves the bench's other runs."""
     found = {}
     for folder in folders:
         spec = Path(folder) / "spec"
@@ -72,8 +72,9 @@ def read_runs(folders, benches=BENCHES):
                     except ValueError:
                         continue
                 runs.append((*parse_folder(run.name), figures))
-            corners = {corner for corner, *_ in runs}
-            found[bench] = [run for run in found.get(bench, []) if run[0] not in corners] + runs
+            again = {(corner, cwire, tuple(sorted(settings.items()))) for corner, cwire, settings, _ in runs}
+            found[bench] = [run for run in found.get(bench, [])
+                            if (run[0], run[1], tuple(sorted(run[2].items()))) not in again] + runs
     missing = [bench for bench in benches if bench not in found]
     if missing:
         raise WireError(f"no runs of {', '.join(missing)}")

@@ -91,9 +91,9 @@ def test_a_rerun_replaces_its_bench():
     assert "| jitter | tt |  | at most 4  | 2.4 | 3.9 |" in "\n".join(lines)
 
 
-def test_a_rerun_at_one_corner_keeps_the_others(tmp_path):
+def test_a_rerun_of_some_runs_keeps_the_others(tmp_path):
     # the ring rerun at ss alone, doubled load now 3.9 GHz inside the limit
-    for cwire, low in (("1.5e-16", 3.95), ("3e-16", 3.9)):
+    for cwire, low in (("1.5e-16", 3.97), ("3e-16", 3.9)):
         run = tmp_path / "spec/ring" / f"ss_cwire_{cwire}_temp_125"
         run.mkdir(parents=True)
         (run / "command.log").write_text(f"f_low_ghz = {low}\nf_high_ghz = 7.9\n")
@@ -104,7 +104,15 @@ def test_a_rerun_at_one_corner_keeps_the_others(tmp_path):
     text = "\n".join(lines)
     assert "| range_low | tt | temp=-40 |" in text
     assert ("range_low", "ss temp=125", "fails doubled") not in misses
-    assert "| range_low | ss | temp=125 | at most 4 GHz | 3.95 | 3.9 |" in text
+    assert "| range_low | ss | temp=125 | at most 4 GHz | 3.97 | 3.9 |" in text
+
+    # a rerun of the doubled load alone keeps the first output's nominal run
+    (tmp_path / "spec/ring/ss_cwire_1.5e-16_temp_125/command.log").unlink()
+    (tmp_path / "spec/ring/ss_cwire_1.5e-16_temp_125").rmdir()
+    runs = wire_loads.read_runs([CASES / "wires_run", tmp_path], BENCHES)
+    lines, misses = wire_loads.table(specs, wire_loads.values_for(specs, runs))
+    assert "| range_low | ss | temp=125 | at most 4 GHz | 3.95 | 3.9 |" in "\n".join(lines)
+    assert len(runs["ring"]) == 4
 
 
 def test_missing_runs_raise(tmp_path):
