@@ -214,3 +214,7 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | `make wires` on commit 32dafb8: the model bench at ff with 0.30 fF stopped in its window trip run with "timestep too small" at 8.0 ns in the reference's kit inverter, and signoff sim then left every model row out of values.csv, at every corner | A numerical stop of the 5 ps run; the same deck at 2 ps steps runs through and gives trips of 220.99 and 440.51 mV | A window trip run that stops is taken again once at 2 ps (commit fb363f5); the wire table reads each run's own log, and the model rows were rerun on fb363f5 at both loads (all met) |
 | With the wire loads doubled, duty_wide_high (stretch) read 52.03% at ss, 6.0 GHz and 75% input, and duty_high 51.999% at 65% (`make wires` on commit 32dafb8) | Seed 1's clk_p and clk_n split to 48.2 and 52.0%. Its amplifier needed vcp − vcn of −60 mV to give the vcon of balance (gain 5.5 at ss), and the filter leaks differentially: the pump's steered source and sink nodes carry C(vcp − vcn) from one side to the other at every edge, like a resistor of 1/(C·f) between vcp and vcn, so the loop settles where the duty error feeds that leak. The doubled wire load adds to C on those nodes. Seeds with −2 to −25 mV split by 0.2 to 0.9% | Every device of dcc_ota is four 60 nm instances, and Cout is 60 fF for the doubled gm (commit d77bd00): the gain at ss rises from 9 to 16, the four offsets average, and seed 1 needs −20 mV. `make wires` on 8cfb41f gives 49.03 to 50.98% over every point at both loads except ff 4.0 GHz 75% (no value, see the pending list), ss 6.0 GHz 75% 49.03 to 51.00% at 0.30 fF |
 | `make wires` on commit 8cfb41f: the model bench at ss stopped at both loads with "a time constant of 74.67 ns does not fit a 29.7 ns span", so every model row at ss had no value | With the four-instance amplifier the corrector's duty moved from 48.0 to 46.6% in the 4 ns after the eq pulse before it turned and settled at 50.1% (the common mode leaving the eq level moves vcon), and the first-order fit from the first toggling cycle cannot follow a turn | The fit starts where the duty lies farthest from its end (commit adcb4ff), and the time to 50 ±2% counts from the release as before; the model rows at ss were rerun at both loads |
+| `make wires` on commit b4a54be: the loop bench at ff with 0.30 fF stopped in its standby run under gear at 5 ps too, with "timestep too small" on the reference's node at 5.02 ns, the end of a reference edge, so lock_corners, phase_error and model_agreement had no value there | The reference input is the stiff node: the bench's 50 ohm source into about 0.5 fF (wire and refbuf gates), a time constant of some 25 fs. In copies of the deck, trap ran through at 5 ps with 3 fF on the node or a 1 kohm source (45 s each), rshunt of 1 Tohm did not help, gear at 1 ps stopped at 9.0 ns, the next edge, and gear at 2 ps ran through (98 s) | A standby run that stops under gear at 5 ps is taken again with gear at 2 ps (commit 2e7da0d), and the loop bench at ff was run again at both loads on that commit for the wire table; driving the reference through a kit buffer, as a PHY would, is the mend at the cause and is not built (pending row standby_ff_trap) |
+| `make wires` on commit b4a54be: the corrector bench at ff, 6.0 GHz and 75% input with 0.30 fF stopped with "the amplifier's sweep is not a rising input with outputs between the rails", so duty_wide_low and duty_wide_high (stretch) had no value there | The amplifier's DC sweep for seed 1 converged to vcon at -3.8 kV over its whole upper half, a false solution of the amplifier alone, as met before at ss and at tt 4 GHz; the nominal balance that places the sweep moves a little with the load | Every node of the sweep deck carries 1 Tohm (commit b3500b6), which moves the nominal sweep there by at most 27 uV; the point at both loads on that commit gives 49.52 to 50.35% at 0.15 fF and 49.49 to 50.41% at 0.30 fF |
+| `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset: clk_n gave cycles of 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p and ring_out ran regular. The same point at 0.15 fF gives 49.50 to 50.29% | Not mended: the pending row wire_duty_wide_ff |
+| `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows are taken again without another run beside them (below, or the pending row wire_model_rows) |
