@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 0358add on a fresh clone on 2026-12-22 (`.ci/run` with an empty HOME, which runs `signoff run signoff/recolo.toml`), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check took 49.6 minutes of wall time on 8 cores and passed 23 of 26 items. The loop bench at ff stopped in its standby run with "timestep too small", so lock_corners, phase_error and model_agreement had no value at ff. The ff column of the loop rows is therefore from `signoff sim signoff/recolo.toml loop --corner ff` on commit ab215ef, which takes such a run again with gear integration, run alone after that CI run (`doc/failures.md`). The run's verdict is SIGNOFF FAIL for those three items alone. Its faults check passed all four planted faults (drift_wrong_way, ring_bank_bit4_value, lpf_r1_doubled and fb_period_in_ns, each failing its row in a copy) in 34.3 minutes, and the whole run took 85.0 minutes (exit 1). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the spec check of the release check of commit c15659e on a fresh clone on 2026-12-23 (`signoff run signoff/recolo.toml --release` with an empty HOME), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed all 26 items in 65.8 minutes of wall time on 8 cores, the first 30 of them beside `make wires`. Its faults check then stopped when the disk filled, so that run's verdict is SIGNOFF FAIL (`doc/failures.md`); the planted faults are judged in the CI run named below. The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap), so every loop row has a value at every corner. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ Extra figures of the same run:
 | Ring supply sensitivity near 6.0 GHz, 25 °C | 81 MHz per 10 mV | 99 MHz per 10 mV | 69 MHz per 10 mV |
 | Ring's share of the jitter power (estimate), and within the ring the tail's reference, Ntail and the stages | 96.0%: 84.5, 6.9, 7.7% | 96.2%: 68.7, 8.3, 22.0% | 95.8%: 88.5, 6.0, 4.9% |
 | R·Icp at the top of the widest seeded window against 0.45 vdd, 125 °C (model bench) | −9.8% | −10.6% | −8.9% |
-| Bench CPU minutes: loop, model (8 cores shared) | 21.3, 51.9 | 20.8, 53.5 | 19.1 (run alone), 45.0 |
+| Bench CPU minutes: loop, model (8 cores shared, beside make wires for the first 30 minutes) | 22.5, 57.7 | 22.3, 60.8 | 23.9, 54.9 |
 
-Every transistor row was also run with every local wire load doubled (`make wires` on commit 8cfb41f, with the ss model rows rerun on adcb4ff, `doc/wire_loads.md`): every row holds at 0.30 fF, the duty at 49.03 to 51.01% over every point, except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at either load (signoff/pending, duty_wide_low). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings`, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
+Every transistor row was also run with every local wire load doubled (`make wires` on commit b4a54be, with the ff loop rows again on 2e7da0d and the point ff 6.0 GHz 75% again on b3500b6 after the mends in `doc/failures.md`; `doc/wire_loads.md`): every ring, loop and corrector row holds at 0.30 fF (band_overlap at ss 125 °C 3.47% against 3.42% at 0.15 fF, static phase error up to 3.94 ps, duty 49.04 to 51.02% over every point measured), except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at 0.30 fF (signoff/pending, wire_duty_wide_ff). The model rows have no value in that run: every model bench was stopped by its 40-minute limit, six of them running beside a release check on the same 8 cores (signoff/pending, wire_model_rows). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings` on b4a54be, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 
@@ -108,7 +108,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, OpenRO
 | `make datasheet RUN=DIR NAME="..."` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
 
-The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. The release bars judge the specification's rows; the project's own open items stay on signoff/pending. It has not been run again on the present design, whose pump, ring tail and benches have changed since.
+The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. It was run again on a fresh clone of commit c15659e: its spec check passed all 26 items, and its faults check stopped with "signoff itself failed" when the disk filled, so its verdict was SIGNOFF FAIL after 80.4 minutes; it has not been run again since. The release bars judge the specification's rows; the project's own open items stay on signoff/pending.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signoff/recolo.toml` whole and fails on its exit status, and prints `signoff/pending`.
 

@@ -26,6 +26,7 @@ Each entry gives what failed, its cause and the fix. All runs are ngspice 45 on 
 | Block runs: "timestep too small" on kit inverter nodes in runs without clock edges, at 50 ps steps in trap and gear, and at 20 ps once en switched | Stiff internal nodes of the extracted kit cells | Quiet runs take 20 ps steps, the pump decks carry a 1 Tohm shunt on every node (rshunt), and the pump's wake delay node is cleared by a 4-fin device, so the hold opens at once |
 | Block runs: a servo started from 0 V was still settling after 250 ns at ss | The servo slews at about 1.7 mV/ns and then settles with a time constant near 27 ns | The sink gate starts at 0.42 vdd, and the settling run is repeated from its own end until the gate moves less than 0.2 mV in the last 20 ns, at most three runs |
 | Model bench at ss on commit a23ba76 (pump swept at the widest seeded window's ends): seed 4's servo at 172.93 mV and 125 C had not settled after three 80 ns runs (the sink gate still moved 0.41 mV in the last 20 ns) and the bench stopped | Near the bottom of the window the servo settles with a time constant near 70 ns, against 27 ns at 0.45 vdd. At -40 C the same point settles, but the replica node sits 26 mV under vctrl, so the servo runs out of range there | The settling run is repeated up to five times, with the same 0.2 mV test |
+| The release check of commit c15659e (`signoff run signoff/recolo.toml --release` on a fresh clone): its spec check passed 26 of 26 items, and its faults check then stopped with "signoff itself failed": the ring bench in the ring_bank_bit4_value copy read a half-written codes.txt, and no report was left to judge | The disk was full: two earlier CI clones and the make wires, crossings and release outputs under /tmp and /work held some 75 GB, most of it waveform files | Old run folders and their waveform files deleted (75 GB free); the release check was not run again in that session, for want of time |
 
 ## Ring, prescaler and counter
 
