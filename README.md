@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the spec check of the release check of commit c15659e on a fresh clone on 2026-12-23 (`signoff run signoff/recolo.toml --release` with an empty HOME), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed all 26 items in 65.8 minutes of wall time on 8 cores, the first 30 of them beside `make wires`. Its faults check then stopped when the disk filled, so that run's verdict is SIGNOFF FAIL (`doc/failures.md`); the planted faults are judged in the CI run named below. The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap), so every loop row has a value at every corner. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the spec check of the release check of commit c15659e on a fresh clone on 2026-12-23 (`signoff run signoff/recolo.toml --release` with an empty HOME), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed all 26 items in 65.8 minutes of wall time on 8 cores, the first 30 of them beside `make wires`. Its faults check then stopped when the disk filled, so that run's verdict is SIGNOFF FAIL (`doc/failures.md`); the CI run of commit 7da4044 (under Simulation cost) caught all four planted faults (drift_wrong_way, ring_bank_bit4_value, lpf_r1_doubled and fb_period_in_ns, each failing its row in a copy) and ended SIGNOFF PASS. The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap), so every loop row has a value at every corner. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
-In the CI run named under Results, the loop bench took 21.3 and 20.8 CPU minutes at tt and ss, the model bench 51.9, 53.5 and 45.0 at tt, ss and ff, the ring bench 2.1 to 5.0 minutes a point, the corrector bench 2.1 to 5.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.0 minutes, with all eight cores busy. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. The spec check alone took 49.6 minutes, and the faults check reruns the rows that each fault moves at every corner, the lpf fault the model bench at all three. The whole run therefore takes well over the 30-minute aim (about 59 minutes in the CI run of 5c17b5c, and 85.0 minutes in that of 0358add), inside the 120-minute limit. Most of the wall time goes to the model bench, which starts only after the loop, corrector and ring points have been started, whatever their order in the configuration (the benches were listed longest first for this run, and the run order did not change), and whose ring table, pump points, block runs and noise budget run side by side inside it. Its CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
+The last CI run, on a fresh clone of commit 7da4044 with an empty HOME, passed: 634 tests, spec 26 of 26 items in 47.3 minutes, faults 4 of 4 in 52.9 minutes, SIGNOFF PASS, 101.3 minutes in all on 8 cores (exit 0). From its 69th minute the model rows of `make wires` ran beside it (three model benches, paused for 2 minutes near the end), so its faults check is slower than it would be alone; the CI run of bfc164e, alone, had taken 43.8 minutes for its spec check and 34.3 for the faults check before it. In the run of 7da4044 the loop bench took 20.2, 19.4 and 21.6 CPU minutes at tt, ss and ff, the model bench 56.4, 60.8 and 51.7 (22 to 23 minutes of wall time each), the ring bench 2.4 to 6.6 minutes a point, the corrector bench 1.9 to 4.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.3 minutes. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. Where the time goes, from the logs of the run of bfc164e: the spec check is bound by CPU (309 CPU minutes of benches on 8 cores in 44 minutes); the model benches start last, after the ring, loop and corrector points, and at every corner the leaked wake's runs (the pump kept enabled, then each leaked level's standby and wake, one after another) ended 6 to 7 minutes after all the bench's other runs, with five cores idle; the faults check runs each fault's commands two at a time, so the lpf fault's three model benches take two model-bench times in a row. The leaked wake's runs and the output path's frozen decks now run side by side inside the model bench (commits 50f85a2 and 031a0a1), so that its runs end together; in the run of 7da4044 the bench's CPU minutes rose by 5 to 10 at each corner and its wall time in the spec check did not fall, so the spec check did not shorten. The model bench's CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
 
 The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
