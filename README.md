@@ -58,7 +58,7 @@ Extra figures of the same run:
 | R·Icp at the top of the widest seeded window against 0.45 vdd, 125 °C (model bench) | −9.8% | −10.6% | −8.9% |
 | Bench CPU minutes: loop, model (8 cores shared, beside make wires for the first 30 minutes) | 22.5, 57.7 | 22.3, 60.8 | 23.9, 54.9 |
 
-Every transistor row was also run with every local wire load doubled (`make wires` on commit b4a54be, with the ff loop rows again on 2e7da0d and the point ff 6.0 GHz 75% again on b3500b6 after the mends in `doc/failures.md`; `doc/wire_loads.md`): every ring, loop and corrector row holds at 0.30 fF (band_overlap at ss 125 °C 3.47% against 3.42% at 0.15 fF, static phase error up to 3.94 ps, duty 49.04 to 51.02% over every point measured), except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at 0.30 fF (signoff/pending, wire_duty_wide_ff). The model rows have no value in that run: every model bench was stopped by its 40-minute limit, six of them running beside a release check on the same 8 cores (signoff/pending, wire_model_rows). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings` on b4a54be, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
+Every transistor row was also run with every local wire load doubled (`make wires` on commit b4a54be, with the ff loop rows again on 2e7da0d and the point ff 6.0 GHz 75% again on b3500b6 after the mends in `doc/failures.md`; `doc/wire_loads.md`): every ring, loop and corrector row holds at 0.30 fF (band_overlap at ss 125 °C 3.47% against 3.42% at 0.15 fF, static phase error up to 3.94 ps, duty 49.04 to 51.02% over every point measured), except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at 0.30 fF (signoff/pending, wire_duty_wide_ff). The model rows were stopped there by the model bench's 40-minute limit, six of them running beside a release check on the same 8 cores, and were taken again on commit 8490995: at tt and ff they hold at 0.30 fF (least bandwidth 5.47 MHz, least phase margin 51.68°, jitter 2.25 and 1.94 ps, estimates), and at ss with 0.30 fF the bench stops with the PFD and pump's zero charge outside its swept ±8 ps (signoff/pending, wire_model_ss). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings` on b4a54be, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 

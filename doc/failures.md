@@ -218,4 +218,5 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | `make wires` on commit b4a54be: the loop bench at ff with 0.30 fF stopped in its standby run under gear at 5 ps too, with "timestep too small" on the reference's node at 5.02 ns, the end of a reference edge, so lock_corners, phase_error and model_agreement had no value there | The reference input is the stiff node: the bench's 50 ohm source into about 0.5 fF (wire and refbuf gates), a time constant of some 25 fs. In copies of the deck, trap ran through at 5 ps with 3 fF on the node or a 1 kohm source (45 s each), rshunt of 1 Tohm did not help, gear at 1 ps stopped at 9.0 ns, the next edge, and gear at 2 ps ran through (98 s) | A standby run that stops under gear at 5 ps is taken again with gear at 2 ps (commit 2e7da0d), and the loop bench at ff was run again at both loads on that commit for the wire table; driving the reference through a kit buffer, as a PHY would, is the mend at the cause and is not built (pending row standby_ff_trap) |
 | `make wires` on commit b4a54be: the corrector bench at ff, 6.0 GHz and 75% input with 0.30 fF stopped with "the amplifier's sweep is not a rising input with outputs between the rails", so duty_wide_low and duty_wide_high (stretch) had no value there | The amplifier's DC sweep for seed 1 converged to vcon at -3.8 kV over its whole upper half, a false solution of the amplifier alone, as met before at ss and at tt 4 GHz; the nominal balance that places the sweep moves a little with the load | Every node of the sweep deck carries 1 Tohm (commit b3500b6), which moves the nominal sweep there by at most 27 uV; the point at both loads on that commit gives 49.52 to 50.35% at 0.15 fF and 49.49 to 50.41% at 0.30 fF |
 | `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset: clk_n gave cycles of 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p and ring_out ran regular. The same point at 0.15 fF gives 49.50 to 50.29% | Not mended: the pending row wire_duty_wide_ff |
-| `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows are taken again without another run beside them (below, or the pending row wire_model_rows) |
+| `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows were taken again on commit 8490995, three benches at a time (the first three beside a CI run): met at both loads at tt and ff; at ss see the next row |
+| The model rows at ss with 0.30 fF (rerun on 8490995) have no value: the bench stopped with "zero charge lies outside the offsets swept (-8.1 to 8.0 ps)" in one of its pump characterisations; the same rows at 0.15 fF, and at tt and ff at both loads, are met | The PFD and pump's zero-charge offset of one case of the sweep moves past the bench's ±8 ps span with the wire loads doubled at ss; which seed and point was not read for want of time | Not mended: the pending row wire_model_ss |
