@@ -48,6 +48,12 @@ def parse_folder(name):
     return tokens[0], settings.pop("cwire"), settings
 
 
+def run_key(run):
+    """A run's bench point: corner, load and its other settings."""
+    corner, cwire, settings, _ = run
+    return corner, cwire, tuple(sorted(settings.items()))
+
+
 def read_runs(folders, benches=BENCHES):
     """{bench: [(corner, cwire, settings, {figure: value})]} from the run folders of signoff sim
     outputs; a run in a later output replaces the earlier run of the same bench, corner, load and
@@ -72,9 +78,8 @@ def read_runs(folders, benches=BENCHES):
                     except ValueError:
                         continue
                 runs.append((*parse_folder(run.name), figures))
-            again = {(corner, cwire, tuple(sorted(settings.items()))) for corner, cwire, settings, _ in runs}
-            found[bench] = [run for run in found.get(bench, [])
-                            if (run[0], run[1], tuple(sorted(run[2].items()))) not in again] + runs
+            again = {run_key(run) for run in runs}
+            found[bench] = [run for run in found.get(bench, []) if run_key(run) not in again] + runs
     missing = [bench for bench in benches if bench not in found]
     if missing:
         raise WireError(f"no runs of {', '.join(missing)}")
