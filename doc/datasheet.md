@@ -261,5 +261,5 @@ The items below stand in the project's pending list, each with its reason, and n
 | `band_overlap_ss_hot` | band_overlap at ss 125 C is 3.42% (codes 59 and 60, narrowest of four seeded windows) in the CI run of d0ae9be with every step read after the tail has settled, against the 3% row (met) and below the 3.44% that the ratio-20 tail gave with the earlier, unsettled reads; the bank has not been changed for it |
 | `standby_ff_trap` | the loop bench's standby deck at ff -40 C stops with 'timestep too small' under trap at 5, 2 and 1 ps, and with the wire loads doubled under gear at 5 ps too, at the end of a reference edge; the stiff node is the reference input (the bench's 50 ohm source into about 0.5 fF), on which trap runs through with 3 fF or a 1 kohm source; the bench falls back to gear at 5 ps, then 2 ps (commits ab215ef and 2e7da0d); the mend at the cause, a kit buffer driving the reference in every loop deck, is not built |
 | `wire_duty_wide_ff` | with every local wire load doubled (make wires on b4a54be, schematic) the stretch point ff 4.0 GHz 75% input is not measured: seed 3's clk_n gives cycles of 136 to 372 ps for 3.4 ns after its low preset, past the 3 ns the bench exempts; at 0.15 fF the point gives 49.50 to 50.29%; not mended |
-| `wire_model_rows` | the model rows of doc/wire_loads.md have no value on the present design: in make wires on b4a54be every model bench run was stopped after 40 minutes, with six of them beside a release check on 8 cores; they are taken again at both loads without another run beside them |
+| `wire_model_ss` | with every local wire load doubled the model bench at ss stops in a pump characterisation with 'zero charge lies outside the offsets swept (-8.1 to 8.0 ps)' (model rows rerun on 8490995, doc/wire_loads.md), so the ss model rows have no value at 0.30 fF; at 0.15 fF and at tt and ff at both loads they are met; not mended |
 <!-- end pending -->
