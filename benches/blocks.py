@@ -47,6 +47,10 @@ QUIET_STEP = "20p"
 SWEEP_PS = (0, -12, 12, -6, 6, -2, 2)
 CYCLE_NS = 2.0
 FIRST_EDGE_NS = 1.0
+# A seed whose zero charge lies beyond the sweep (seed 2 at ss, 125 C, vlo with the wire
+# loads doubled: about -9.6 ps against an 8 ps short sweep) is swept again with one more
+# offset a largest step further out, at most twice.
+WIDEN_RUNS = 2
 
 
 class BlockError(measure.MeasurementError):
@@ -283,15 +287,25 @@ def charge_sweep(folder, start, skew, vctrl, seed=None, temp=None, n_mode=24, of
     name = name or ("pump_nominal" if seed is None else f"pump_seed{seed}")
     if seed is not None:
         start = settle_servo(folder, f"{name}_settle", cells, vctrl, SEED_SETTLE_NS, start, temp, n_mode)
-    ref, fb = sweep_edges(skew, offsets)
-    stop = ref[-1] + CYCLE_NS
-    say(f"pfd and pump, {label}: charge sweep, {len(ref)} cycles")
-    body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata(name, PULSE_PROBES), start,
-                     n_mode, high_ns=CYCLE_NS / 2)
-    log = sim.run(_deck("Recolo pfd and pump charge sweep", cells, body, temp), folder, name)
-    waves = _waves(folder, name, PULSE_PROBES)
+    run = name
+    for widening in range(WIDEN_RUNS + 1):
+        ref, fb = sweep_edges(skew, offsets)
+        stop = ref[-1] + CYCLE_NS
+        say(f"pfd and pump, {label}: charge sweep, {len(ref)} cycles")
+        body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata(run, PULSE_PROBES), start,
+                         n_mode, high_ns=CYCLE_NS / 2)
+        log = sim.run(_deck("Recolo pfd and pump charge sweep", cells, body, temp), folder, run)
+        waves = _waves(folder, run, PULSE_PROBES)
+        cycles = cycle_charges_of(waves, vdd, CYCLE_NS * 1e-9)
+        wider = widened_offsets(*cycles[:2], offsets)
+        if wider is None or widening == WIDEN_RUNS:
+            break
+        say(f"pfd and pump, {label}: zero charge beyond the offsets swept, swept again to "
+            f"{min(wider):+g} .. {max(wider):+g} ps")
+        offsets, run = wider, f"{name}_wide{widening + 1}"
     result = charge_figures(waves, vdd, CYCLE_NS * 1e-9)
     result["seed"] = seed
+    result["run"] = run
     result["sink_gate"] = state_value(start, "xpump.sink")
     result["run_s"] = sim.cost(log)["analysis_s"]
     say(f"pfd and pump, {label}: zero-charge offset {result['offset'] * 1e12:+.2f} ps, "
@@ -305,9 +319,47 @@ def cycle_windows(ref_edges, period):
     return [(edge - period / 4, edge + 3 * period / 4) for edge in ref]
 
 
+def last_sweep(folder, name):
+    """The name of the last charge sweep run under name: its widest, when it was widened."""
+    for widening in range(WIDEN_RUNS, 0, -1):
+        if (Path(folder) / f"{name}_wide{widening}.txt").exists():
+            return f"{name}_wide{widening}"
+    return name
+
+
+def widened_offsets(measured, charges, offsets):
+    """The offsets (ps) of a sweep once more, with one more offset a largest step beyond the
+    end past which the charge crosses zero; None when zero lies inside the sweep.
+
+    measured and charges are each cycle's offset (s) and net charge, in the order swept."""
+    measured, charges = np.asarray(measured, dtype=float), np.asarray(charges, dtype=float)
+    if measured.ndim != 1 or measured.shape != charges.shape or measured.size != len(offsets) or measured.size < 2:
+        raise BlockError("need one measured offset and charge for every offset swept")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(charges))):
+        raise BlockError("an offset or charge is not finite")
+    step = float(np.max(np.diff(sorted(offsets))))
+    if np.all(charges > 0):
+        return tuple(offsets) + (min(offsets) - step,)
+    if np.all(charges < 0):
+        return tuple(offsets) + (max(offsets) + step,)
+    return None
+
+
 def charge_figures(waves, vdd, period):
     """Offset (fb - ref at the PFD inputs), net charge and pulse widths of each cycle, and from
     them the zero-charge offset, the gain (charge per second of offset) and the reset width."""
+    offsets, charges, widths = cycle_charges_of(waves, vdd, period)
+    return {
+        "offsets": offsets,
+        "charges": charges,
+        "offset": zero_charge(offsets, charges),
+        "gain": float(np.polyfit(offsets, charges, 1)[0]),
+        "reset": float(np.mean(widths)),
+    }
+
+
+def cycle_charges_of(waves, vdd, period):
+    """Offset (fb - ref at the PFD inputs), net charge and narrower pulse width of each cycle."""
     time = waves["time"]
     ref = measure.crossings(time, waves["ref_buf"], vdd / 2)
     fb = measure.crossings(time, waves["fb"], vdd / 2)
@@ -332,14 +384,7 @@ def charge_figures(waves, vdd, period):
                 raise BlockError(f"cycle {index}: {name} is not one pulse")
             pulse.append(fall[0] - rise[0])
         widths.append(min(pulse))
-    offsets, charges = np.array(offsets), np.array(charges)
-    return {
-        "offsets": offsets,
-        "charges": charges,
-        "offset": zero_charge(offsets, charges),
-        "gain": float(np.polyfit(offsets, charges, 1)[0]),
-        "reset": float(np.mean(widths)),
-    }
+    return np.array(offsets), np.array(charges), np.array(widths)
 
 
 def zero_charge(offsets, charges):

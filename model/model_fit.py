@@ -398,7 +398,8 @@ def loop_agreement(folder, code, vctrl, gain, seed, errors, step, logic_delay=50
     if seed is None:
         raise FitError("the settling run carries no seeded PFD and pump, so there is no fitted pump to compare")
     vdd = sim.corner_value("vdd")
-    waves = blocks._waves(folder / "pump", f"pump_seed{seed}", blocks.PULSE_PROBES)
+    waves = blocks._waves(folder / "pump", blocks.last_sweep(folder / "pump", f"pump_seed{seed}"),
+                          blocks.PULSE_PROBES)
     pump = blocks.charge_figures(waves, vdd, blocks.CYCLE_NS * 1e-9)
     r, c1, c2 = filter_from_netlist(sim.netlist(["lpf"]), folder)
     values = {"vdd": vdd, "f_ref": 250e6, "r_filter": r * sim.corner_value("rscale"),

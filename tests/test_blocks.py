@@ -335,3 +335,47 @@ def test_worst_wake_empty_or_garbled_raises():
         blocks.worst_wake({})
     with pytest.raises(BlockError):
         blocks.worst_wake({"0v": dict(WAKES["0v"], settle=float("nan"))})
+
+
+def widening(up_current, down_current, offsets):
+    waves = pfd_pump(np.array(offsets) * 1e-12, up_current, down_current)
+    measured, charges, _ = blocks.cycle_charges_of(waves, VDD, PERIOD)
+    return blocks.widened_offsets(measured, charges, offsets)
+
+
+def test_zero_inside_the_sweep_needs_no_widening():
+    assert widening(110e-6, 100e-6, (-8, 0, 8)) is None
+
+
+def test_up_strong_widens_below():
+    # 130 against 100 uA with a 40 ps reset: zero charge at -12 ps, beyond -8
+    assert widening(130e-6, 100e-6, (-8, 0, 8)) == (-8, 0, 8, -16)
+
+
+def test_down_strong_widens_above():
+    assert widening(100e-6, 130e-6, (-8, 0, 8)) == (-8, 0, 8, 16)
+
+
+def test_widened_sweep_brackets_the_offset():
+    offsets = (-8, 0, 8, -16)
+    # up 130 uA for the 40 ps reset against down 100 uA for 40 ps plus the lead
+    result = blocks.charge_figures(pfd_pump(np.array(offsets) * 1e-12, 130e-6, 100e-6), VDD, PERIOD)
+    assert result["offset"] == pytest.approx(-12e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("measured, charges, offsets", [
+    ([0.0, 1e-12], [1e-16, 2e-16], (-8, 0, 8)),
+    ([0.0, np.nan, 2e-12], [1e-16, 2e-16, 3e-16], (-8, 0, 8)),
+    ([0.0], [1e-16], (0,)),
+])
+def test_widening_bad_input_raises(measured, charges, offsets):
+    with pytest.raises(BlockError):
+        blocks.widened_offsets(measured, charges, offsets)
+
+
+def test_last_sweep_is_the_widest(tmp_path):
+    assert blocks.last_sweep(tmp_path, "pump_seed2") == "pump_seed2"
+    (tmp_path / "pump_seed2_wide1.txt").write_text("")
+    assert blocks.last_sweep(tmp_path, "pump_seed2") == "pump_seed2_wide1"
+    (tmp_path / "pump_seed2_wide2.txt").write_text("")
+    assert blocks.last_sweep(tmp_path, "pump_seed2") == "pump_seed2_wide2"
