@@ -47,8 +47,11 @@ Nload_nm4 vcon ndiode foot vss nmos_lvt l=60n nfin=1
 
 * set the single pole
 * Cout also absorbs the kick from the pull-up gate of the input stage, which
-* puts about 100 mV of clock ripple on vcon without it.
-Cout vcon vss {60f*cscale} ; twice the 20 nm pair's gm, so twice its 30 fF
+* puts about 100 mV of clock ripple on vcon without it. At 60 fF, twice the
+* 20 nm pair's 30 fF for twice its gm, the per-cycle loop through that kick
+* rang at ff, 4.0 GHz and 75% input with the wire loads doubled: clk_n's
+* cycles still spread 136 to 372 ps 3.4 ns after a preset. 90 fF damps it.
+Cout vcon vss {90f*cscale} ; 13% cycle spread 3 ns after the same preset
 
 * park vcon at vdd while disabled
 * The footer stops every current and vcon rises to vdd, which also turns off
