@@ -219,4 +219,4 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | `make wires` on commit b4a54be: the corrector bench at ff, 6.0 GHz and 75% input with 0.30 fF stopped with "the amplifier's sweep is not a rising input with outputs between the rails", so duty_wide_low and duty_wide_high (stretch) had no value there | The amplifier's DC sweep for seed 1 converged to vcon at -3.8 kV over its whole upper half, a false solution of the amplifier alone, as met before at ss and at tt 4 GHz; the nominal balance that places the sweep moves a little with the load | Every node of the sweep deck carries 1 Tohm (commit b3500b6), which moves the nominal sweep there by at most 27 uV; the point at both loads on that commit gives 49.52 to 50.35% at 0.15 fF and 49.49 to 50.41% at 0.30 fF |
 | `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset: clk_n gave cycles of 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p and ring_out ran regular. The same point at 0.15 fF gives 49.50 to 50.29% | Not mended: the pending row wire_duty_wide_ff |
 | `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows were taken again on commit 8490995, three benches at a time (the first three beside a CI run): met at both loads at tt and ff; at ss see the next row |
-| The model rows at ss with 0.30 fF (rerun on 8490995) have no value: the bench stopped with "zero charge lies outside the offsets swept (-8.1 to 8.0 ps)" in one of its pump characterisations; the same rows at 0.15 fF, and at tt and ff at both loads, are met | The PFD and pump's zero-charge offset of one case of the sweep moves past the bench's ±8 ps span with the wire loads doubled at ss; which seed and point was not read for want of time | Not mended: the pending row wire_model_ss |
+| The model rows at ss with 0.30 fF (rerun on 8490995) have no value: the bench stopped with "zero charge lies outside the offsets swept (-8.1 to 8.0 ps)" in one of its pump characterisations; the same rows at 0.15 fF, and at tt and ff at both loads, are met | Seed 2 at the low end of the window (vlo) at 125 C: its net charge was positive at all three offsets of the model's short sweep (-8, 0 and +8 ps), the zero-charge offset being about -9.6 ps (-7.8 ps at 0.15 fF; read from the run's own waveforms). The bench does not extrapolate. The offsets of every seed grow with the wire load (seed 2 at mid-window, 125 C: -3.5 ps at 0.15 fF, -4.3 ps at 0.30 fF), well inside the 30 ps phase_error row | A charge sweep whose charges all lie on one side of zero is taken again with one more offset a largest step further out, at most twice (commit 74e481c), with tests on an ideal PFD and pump. The model rows at ss with 0.30 fF (`signoff sim signoff/recolo.toml model --corner tt,ss,ff --at cwire=1.5e-16,3e-16 -j 3` on commit a68ffed) then ran through: seed 2 swept again to -16 ps gave -9.97 ps, and every model row is met at both loads and every corner (relock 728 ns at ss with 0.30 fF) |
