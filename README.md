@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the spec check of the release check of commit c15659e on a fresh clone on 2026-12-23 (`signoff run signoff/recolo.toml --release` with an empty HOME), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed all 26 items in 65.8 minutes of wall time on 8 cores, the first 30 of them beside `make wires`. Its faults check then stopped when the disk filled, so that run's verdict is SIGNOFF FAIL (`doc/failures.md`); the CI run of commit 7da4044 (under Simulation cost) caught all four planted faults (drift_wrong_way, ring_bank_bit4_value, lpf_r1_doubled and fb_period_in_ns, each failing its row in a copy) and ended SIGNOFF PASS. The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap), so every loop row has a value at every corner. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the spec check of the release check of commit 146d1d2 on a fresh clone on 2026-12-23 (`signoff run signoff/recolo.toml --release` with an empty HOME), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It passed: spec 26 of 26 items in 56.6 minutes of wall time on 8 cores, faults 4 of 4 in 30.1 minutes (drift_wrong_way, ring_bank_bit4_value, lpf_r1_doubled and fb_period_in_ns, each failing its row in a copy), SIGNOFF PASS, exit 0; corrector and loop runs of `make wires` ran beside it for its first 70 minutes (paused while its model benches ran). The commits after 146d1d2 change only docs and signoff/pending. The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap), so every loop row has a value at every corner. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ Every figure below is from the schematic netlists in ngspice 45 (no analog block
 | range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.07 / 2.11 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.21 / 3.23 GHz | at most 4.0 GHz | ring |
 | range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.68 / 10.04 / 9.24 GHz | 9.35 / 8.79 / 8.14 GHz | 11.89 / 11.11 / 10.15 GHz | at least 6.0 GHz | ring |
 | band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.42 / 11.08 / 6.16% | 13.69 / 9.34 / 3.42% | 16.64 / 12.74 / 7.54% | at least 3% | ring |
-| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.43 to 50.71% | 49.41 to 50.94% | 49.61 to 50.47% | 48 to 52% | corrector |
-| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.39 to 50.60% | 49.22 to 50.94% | 49.50 to 50.50% | 48 to 52% | corrector |
+| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.35 to 50.77% | 49.24 to 51.19% | 49.58 to 50.51% | 48 to 52% | corrector |
+| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.39 to 50.69% | 49.28 to 50.93% | 49.52 to 50.49% | 48 to 52% | corrector |
 | logic_failures, logic_cases, logic_unknowns | 0, 18, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
 | flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.789 ns, 0.017 ns | | | 0, at least 0, at least 0 | flow, routed logic |
 
@@ -56,9 +56,9 @@ Extra figures of the same run:
 | Ring supply sensitivity near 6.0 GHz, 25 °C | 81 MHz per 10 mV | 99 MHz per 10 mV | 69 MHz per 10 mV |
 | Ring's share of the jitter power (estimate), and within the ring the tail's reference, Ntail and the stages | 96.0%: 84.5, 6.9, 7.7% | 96.2%: 68.7, 8.3, 22.0% | 95.8%: 88.5, 6.0, 4.9% |
 | R·Icp at the top of the widest seeded window against 0.45 vdd, 125 °C (model bench) | −9.8% | −10.6% | −8.9% |
-| Bench CPU minutes: loop, model (8 cores shared, beside make wires for the first 30 minutes) | 22.5, 57.7 | 22.3, 60.8 | 23.9, 54.9 |
+| Bench CPU minutes: loop, model (8 cores shared, beside make wires runs) | 16.7, 48.5 | 16.9, 51.6 | 17.8, 48.2 |
 
-Every transistor row was also run with every local wire load doubled (`make wires` on commit b4a54be, with the ff loop rows again on 2e7da0d and the point ff 6.0 GHz 75% again on b3500b6 after the mends in `doc/failures.md`; `doc/wire_loads.md`): every ring, loop and corrector row holds at 0.30 fF (band_overlap at ss 125 °C 3.47% against 3.42% at 0.15 fF, static phase error up to 3.94 ps, duty 49.04 to 51.02% over every point measured), except the stretch point at ff, 4.0 GHz and 75% input, which is not measured at 0.30 fF (signoff/pending, wire_duty_wide_ff). The model rows were stopped there by the model bench's 40-minute limit, six of them running beside a release check on the same 8 cores, and were taken again on commit 8490995: at tt and ff they hold at 0.30 fF (least bandwidth 5.47 MHz, least phase margin 51.68°, jitter 2.25 and 1.94 ps, estimates), and at ss with 0.30 fF the bench stops with the PFD and pump's zero charge outside its swept ±8 ps (signoff/pending, wire_model_ss). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings` on b4a54be, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
+Every transistor row was also run with every local wire load doubled (`make wires` on commit b4a54be for the ring rows, and the model, loop and corrector rows again on a68ffed after the mends in `doc/failures.md`; `doc/wire_loads.md`): every row holds at 0.30 fF (band_overlap at ss 125 °C 3.47% against 3.42% at 0.15 fF, static phase error up to 3.94 ps, duty 49.04 to 51.35% over every point, least bandwidth 5.47 MHz, least phase margin 51.68°, jitter at most 2.37 ps (estimate), relock at most 728 ns). Two mends came from it: the duty amplifier's Cout is 90 fF, from 60, which damps a per-cycle ring of the duty loop seen at ff, 4.0 GHz and 75% input; and a pump charge sweep whose zero charge lies beyond its offsets is swept again further out (seed 2 at ss, 125 °C, vlo: -9.97 ps). Each block's shortest bench was run at the four crossings of the specification's ranges (`make crossings` on a68ffed, `doc/crossings.md`): every block works and every row is met, except that the window's trip measurement stops at ff, 125 °C and 0.665 V, where its lo comparator chatters within 1 mV of vlo (signoff/pending).
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 
@@ -90,7 +90,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
 
-The last CI run, on a fresh clone of commit 7da4044 with an empty HOME, passed: 634 tests, spec 26 of 26 items in 47.3 minutes, faults 4 of 4 in 52.9 minutes, SIGNOFF PASS, 101.3 minutes in all on 8 cores (exit 0). From its 69th minute the model rows of `make wires` ran beside it (three model benches, paused for 2 minutes near the end), so its faults check is slower than it would be alone; the CI run of bfc164e, alone, had taken 43.8 minutes for its spec check and 34.3 for the faults check before it. In the run of 7da4044 the loop bench took 20.2, 19.4 and 21.6 CPU minutes at tt, ss and ff, the model bench 56.4, 60.8 and 51.7 (22 to 23 minutes of wall time each), the ring bench 2.4 to 6.6 minutes a point, the corrector bench 1.9 to 4.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.3 minutes. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. Where the time goes, from the logs of the run of bfc164e: the spec check is bound by CPU (309 CPU minutes of benches on 8 cores in 44 minutes); the model benches start last, after the ring, loop and corrector points, and at every corner the leaked wake's runs (the pump kept enabled, then each leaked level's standby and wake, one after another) ended 6 to 7 minutes after all the bench's other runs, with five cores idle; the faults check runs each fault's commands two at a time, so the lpf fault's three model benches take two model-bench times in a row. The leaked wake's runs and the output path's frozen decks now run side by side inside the model bench (commits 50f85a2 and 031a0a1), so that its runs end together; in the run of 7da4044 the bench's CPU minutes rose by 5 to 10 at each corner and its wall time in the spec check did not fall, so the spec check did not shorten. The model bench's CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
+The last whole CI run, on a fresh clone of commit 7da4044 with an empty HOME, passed: 634 tests, spec 26 of 26 items in 47.3 minutes, faults 4 of 4 in 52.9 minutes, SIGNOFF PASS, 101.3 minutes in all on 8 cores (exit 0). From its 69th minute the model rows of `make wires` ran beside it, so its faults check is slower than it would be alone; the CI run of bfc164e, alone, had taken 43.8 minutes for its spec check and 34.3 for the faults check before it. The release check of 146d1d2 (above) took 56.6 and 30.1 minutes with other runs beside it. In it the loop bench took 16.7, 16.9 and 17.8 CPU minutes at tt, ss and ff, and the model bench 48.5, 51.6 and 48.2; in the CI run of 7da4044 the ring bench took 2.4 to 6.6 minutes a point, the corrector bench 1.9 to 4.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.3 minutes. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. Where the time goes, from the logs of the run of bfc164e: the spec check is bound by CPU (309 CPU minutes of benches on 8 cores in 44 minutes); the model benches start last, after the ring, loop and corrector points, and at every corner the leaked wake's runs (the pump kept enabled, then each leaked level's standby and wake, one after another) ended 6 to 7 minutes after all the bench's other runs, with five cores idle; the faults check runs each fault's commands two at a time, so the lpf fault's three model benches take two model-bench times in a row. The leaked wake's runs and the output path's frozen decks now run side by side inside the model bench (commits 50f85a2 and 031a0a1), so that its runs end together; in the run of 7da4044 the bench's CPU minutes rose by 5 to 10 at each corner and its wall time in the spec check did not fall, so the spec check did not shorten. The model bench's CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
 
 The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
@@ -108,7 +108,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, OpenRO
 | `make datasheet RUN=DIR NAME="..."` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
 
-The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. It was run again on a fresh clone of commit c15659e: its spec check passed all 26 items, and its faults check stopped with "signoff itself failed" when the disk filled, so its verdict was SIGNOFF FAIL after 80.4 minutes; it has not been run again since. The release bars judge the specification's rows; the project's own open items stay on signoff/pending.
+The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. It was run again on a fresh clone of commit c15659e: its spec check passed all 26 items, and its faults check stopped with "signoff itself failed" when the disk filled, so its verdict was SIGNOFF FAIL after 80.4 minutes. It was run again on a fresh clone of commit 146d1d2, the design as it stands: spec 26 of 26 items in 56.6 minutes, faults 4 of 4 in 30.1 minutes, SIGNOFF PASS, exit 0. The release bars judge the specification's rows; the project's own open items stay on signoff/pending.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signoff/recolo.toml` whole and fails on its exit status, and prints `signoff/pending`.
 

@@ -217,6 +217,6 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | `make wires` on commit 8cfb41f: the model bench at ss stopped at both loads with "a time constant of 74.67 ns does not fit a 29.7 ns span", so every model row at ss had no value | With the four-instance amplifier the corrector's duty moved from 48.0 to 46.6% in the 4 ns after the eq pulse before it turned and settled at 50.1% (the common mode leaving the eq level moves vcon), and the first-order fit from the first toggling cycle cannot follow a turn | The fit starts where the duty lies farthest from its end (commit adcb4ff), and the time to 50 ±2% counts from the release as before; the model rows at ss were rerun at both loads |
 | `make wires` on commit b4a54be: the loop bench at ff with 0.30 fF stopped in its standby run under gear at 5 ps too, with "timestep too small" on the reference's node at 5.02 ns, the end of a reference edge, so lock_corners, phase_error and model_agreement had no value there | The reference input is the stiff node: the bench's 50 ohm source into about 0.5 fF (wire and refbuf gates), a time constant of some 25 fs. In copies of the deck, trap ran through at 5 ps with 3 fF on the node or a 1 kohm source (45 s each), rshunt of 1 Tohm did not help, gear at 1 ps stopped at 9.0 ns, the next edge, and gear at 2 ps ran through (98 s) | A standby run that stops under gear at 5 ps is taken again with gear at 2 ps (commit 2e7da0d), and the loop bench at ff was run again at both loads on that commit for the wire table; driving the reference through a kit buffer, as a PHY would, is the mend at the cause and is not built (pending row standby_ff_trap) |
 | `make wires` on commit b4a54be: the corrector bench at ff, 6.0 GHz and 75% input with 0.30 fF stopped with "the amplifier's sweep is not a rising input with outputs between the rails", so duty_wide_low and duty_wide_high (stretch) had no value there | The amplifier's DC sweep for seed 1 converged to vcon at -3.8 kV over its whole upper half, a false solution of the amplifier alone, as met before at ss and at tt 4 GHz; the nominal balance that places the sweep moves a little with the load | Every node of the sweep deck carries 1 Tohm (commit b3500b6), which moves the nominal sweep there by at most 27 uV; the point at both loads on that commit gives 49.52 to 50.35% at 0.15 fF and 49.49 to 50.41% at 0.30 fF |
-| `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset: clk_n gave cycles of 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p and ring_out ran regular. The same point at 0.15 fF gives 49.50 to 50.29% | Not mended: the pending row wire_duty_wide_ff |
+| `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset (read from the run's waveforms): no glitch, but clk_p's falling edge, and with it clk_n's rising edge, moved by up to 100 ps from cycle to cycle in a pattern of four to five cycles that decayed over about 5 ns, while vcp, vcn and vcon rang near 1 GHz (vcon 231 to 249 mV). clk_n's cycles spread 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p's period and ring_out ran regular. A per-cycle loop: the input stage's pull-up kick on vcon sets the next pulse width, little damped by the amplifier's Cout with the loads doubled. The same point at 0.15 fF gave 49.50 to 50.29% | Tried on a copy: 125 fF between vcp and vcn, worse (cycles 41% off 3 ns after the preset). Kept: the amplifier's Cout at 90 fF, from 60 (commit a68ffed): 13% at 3 ns, and the point gives 49.51 to 50.27% at 0.30 fF and 49.53 to 50.26% at 0.15 fF. `make wires` taken again for the model, loop and corrector rows on a68ffed (doc/wire_loads.md): every row holds at both loads, duty 49.04 to 51.35% over every point at 0.30 fF (ss 6.0 GHz 65% the widest, 51.02% before); the wake at ss is slower, 36.4 ns against 31.1 at 6.0 GHz 75% with 0.30 fF |
 | `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows were taken again on commit 8490995, three benches at a time (the first three beside a CI run): met at both loads at tt and ff; at ss see the next row |
 | The model rows at ss with 0.30 fF (rerun on 8490995) have no value: the bench stopped with "zero charge lies outside the offsets swept (-8.1 to 8.0 ps)" in one of its pump characterisations; the same rows at 0.15 fF, and at tt and ff at both loads, are met | Seed 2 at the low end of the window (vlo) at 125 C: its net charge was positive at all three offsets of the model's short sweep (-8, 0 and +8 ps), the zero-charge offset being about -9.6 ps (-7.8 ps at 0.15 fF; read from the run's own waveforms). The bench does not extrapolate. The offsets of every seed grow with the wire load (seed 2 at mid-window, 125 C: -3.5 ps at 0.15 fF, -4.3 ps at 0.30 fF), well inside the 30 ps phase_error row | A charge sweep whose charges all lie on one side of zero is taken again with one more offset a largest step further out, at most twice (commit 74e481c), with tests on an ideal PFD and pump. The model rows at ss with 0.30 fF (`signoff sim signoff/recolo.toml model --corner tt,ss,ff --at cwire=1.5e-16,3e-16 -j 3` on commit a68ffed) then ran through: seed 2 swept again to -16 ps gave -9.97 ps, and every model row is met at both loads and every corner (relock 728 ns at ss with 0.30 fF) |
