@@ -297,13 +297,13 @@ def charge_sweep(folder, start, skew, vctrl, seed=None, temp=None, n_mode=24, of
         log = sim.run(_deck("Recolo pfd and pump charge sweep", cells, body, temp), folder, run)
         waves = _waves(folder, run, PULSE_PROBES)
         cycles = cycle_charges_of(waves, vdd, CYCLE_NS * 1e-9)
-        wider = widened_offsets(*cycles[:2], offsets)
+        wider = widened_offsets(cycles[0], cycles[1], offsets)
         if wider is None or widening == WIDEN_RUNS:
             break
         say(f"pfd and pump, {label}: zero charge beyond the offsets swept, swept again to "
             f"{min(wider):+g} .. {max(wider):+g} ps")
         offsets, run = wider, f"{name}_wide{widening + 1}"
-    result = charge_figures(waves, vdd, CYCLE_NS * 1e-9)
+    result = figures_of(*cycles)
     result["seed"] = seed
     result["run"] = run
     result["sink_gate"] = state_value(start, "xpump.sink")
@@ -348,7 +348,11 @@ def widened_offsets(measured, charges, offsets):
 def charge_figures(waves, vdd, period):
     """Offset (fb - ref at the PFD inputs), net charge and pulse widths of each cycle, and from
     them the zero-charge offset, the gain (charge per second of offset) and the reset width."""
-    offsets, charges, widths = cycle_charges_of(waves, vdd, period)
+    return figures_of(*cycle_charges_of(waves, vdd, period))
+
+
+def figures_of(offsets, charges, widths):
+    """Zero-charge offset, gain and reset width from each cycle's offset, charge and width."""
     return {
         "offsets": offsets,
         "charges": charges,

@@ -358,7 +358,7 @@ def test_down_strong_widens_above():
 
 def test_widened_sweep_brackets_the_offset():
     offsets = (-8, 0, 8, -16)
-    # up 130 uA for the 40 ps reset against down 100 uA for 40 ps plus the lead
+    # up 130 uA for the 40 ps reset against down 100 uA for 40 ps plus fb's 12 ps head start
     result = blocks.charge_figures(pfd_pump(np.array(offsets) * 1e-12, 130e-6, 100e-6), VDD, PERIOD)
     assert result["offset"] == pytest.approx(-12e-12, abs=0.3e-12)
 
