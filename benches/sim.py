@@ -1,8 +1,12 @@
 """ngspice runs for the Recolo benches"""
 
+import contextlib
+import fcntl
 import os
+import random
 import re
 import subprocess
+import time
 import tomllib
 import zlib
 from pathlib import Path
@@ -23,6 +27,49 @@ FATAL = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def slot_count():
+    """ngspice runs allowed at once on the machine: RECOLO_NGSPICE_SLOTS, else its cores."""
+    text = os.environ.get("RECOLO_NGSPICE_SLOTS", "")
+    if not text:
+        return len(os.sched_getaffinity(0))
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"RECOLO_NGSPICE_SLOTS is '{text}', not a positive count")
+    return int(text)
+
+
+def slot_folder():
+    """Lock files shared by every bench on the machine, fault copies too."""
+    return Path(os.environ.get("RECOLO_SLOT_DIR", "/tmp/recolo-ngspice-slots"))
+
+
+@contextlib.contextmanager
+def slot():
+    """One of the machine's ngspice slots, held while the run lasts.
+
+    Each slot is a file under an exclusive flock, which the kernel frees when the holder
+    ends, killed or not; so benches, their thread pools and signoff's corners side by side
+    never run more ngspice at once than there are slots.
+    """
+    count = slot_count()
+    folder = slot_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        start = random.randrange(count)
+        for step in range(count):
+            handle = open(folder / f"slot{(start + step) % count}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield (start + step) % count
+            finally:
+                handle.close()
+            return
+        time.sleep(0.05)
 
 
 def corner(name):
@@ -119,8 +166,9 @@ def run(text, folder, name):
         os.replace(spare, init)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    with slot(), log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")

@@ -1,4 +1,9 @@
+import os
 import re
+import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -117,3 +122,68 @@ def test_filter_node_without_a_resistor_fails():
         sim.filter_node(".subckt lpf vctrl vss\nC1 vctrl vss 37p\n.ends\n")
     with pytest.raises(sim.SimulationError, match="no lpf"):
         sim.filter_node(".subckt pump a b\n.ends\n")
+
+
+def _peak_holders(workers, hold_s):
+    """Most slots held at once by workers that each take one slot for hold_s."""
+    lock, state = threading.Lock(), {"now": 0, "peak": 0}
+
+    def work():
+        with sim.slot():
+            with lock:
+                state["now"] += 1
+                state["peak"] = max(state["peak"], state["now"])
+            time.sleep(hold_s)
+            with lock:
+                state["now"] -= 1
+
+    threads = [threading.Thread(target=work) for _ in range(workers)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return state["peak"]
+
+
+def test_slots_cap_runs_at_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECOLO_SLOT_DIR", str(tmp_path))
+    monkeypatch.setenv("RECOLO_NGSPICE_SLOTS", "3")
+    assert _peak_holders(9, 0.3) == 3
+    monkeypatch.setenv("RECOLO_NGSPICE_SLOTS", "1")
+    assert _peak_holders(4, 0.1) == 1
+
+
+def test_slots_span_processes_and_free_on_kill(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECOLO_SLOT_DIR", str(tmp_path))
+    monkeypatch.setenv("RECOLO_NGSPICE_SLOTS", "1")
+    holder = subprocess.Popen(
+        [sys.executable, "-c", "import sim, time\nwith sim.slot():\n    print('held', flush=True)\n    time.sleep(60)"],
+        cwd=Path(sim.__file__).parent, stdout=subprocess.PIPE, text=True,
+        env={**os.environ, "PYTHONPATH": str(Path(sim.__file__).parent)})
+    assert holder.stdout.readline().strip() == "held"
+    start = time.monotonic()
+    got = threading.Event()
+
+    def take():
+        with sim.slot():
+            got.set()
+
+    thread = threading.Thread(target=take, daemon=True)
+    thread.start()
+    assert not got.wait(0.5)            # the other process holds the only slot
+    holder.kill()
+    holder.wait()
+    assert got.wait(5)                  # the kernel freed it with the holder
+    assert time.monotonic() - start < 6
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "eight", "2.5"])
+def test_slot_count_refuses_garbled_setting(monkeypatch, text):
+    monkeypatch.setenv("RECOLO_NGSPICE_SLOTS", text)
+    with pytest.raises(sim.SimulationError):
+        sim.slot_count()
+
+
+def test_slot_count_defaults_to_cores(monkeypatch):
+    monkeypatch.delenv("RECOLO_NGSPICE_SLOTS", raising=False)
+    assert sim.slot_count() == len(os.sched_getaffinity(0))
