@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+import sim
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow/run_flow.sh"
 DESIGN = "asap7/recolo_logic/base"
@@ -18,6 +20,7 @@ CORNERS = ("slow", "fast")
 
 # the whole flow took 4.7 to 7.5 minutes on two cores
 FLOW_TIMEOUT = 45 * 60
+FLOW_CORES = 2  # NUM_CORES in flow/run_flow.sh
 
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", re.MULTILINE)
 DRC_MARKER = re.compile(r"^\s*violation type:", re.MULTILINE)
@@ -117,8 +120,11 @@ def run_flow(work):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     say(f"running the flow in {work}")
+    # hold a slot for each of the flow's cores, so that the ngspice runs beside it leave them free
     start = time.monotonic()
-    with open(work / "flow.log", "w") as log:
+    with sim.slot(FLOW_CORES), open(work / "flow.log", "w") as log:
+        say(f"took {FLOW_CORES} slots after {(time.monotonic() - start) / 60:.1f} min")
+        start = time.monotonic()
         try:
             result = subprocess.run(["bash", str(SCRIPT), "finish"], stdout=log, stderr=subprocess.STDOUT,
                                     env={**os.environ, "RECOLO_FLOW_WORK": str(work)}, timeout=FLOW_TIMEOUT)

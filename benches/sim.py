@@ -44,32 +44,41 @@ def slot_folder():
     return Path(os.environ.get("RECOLO_SLOT_DIR", "/tmp/recolo-ngspice-slots"))
 
 
-@contextlib.contextmanager
-def slot():
-    """One of the machine's ngspice slots, held while the run lasts.
-
-    Each slot is a file under an exclusive flock, which the kernel frees when the holder
-    ends, killed or not; so benches, their thread pools and signoff's corners side by side
-    never run more ngspice at once than there are slots.
-    """
-    count = slot_count()
-    folder = slot_folder()
-    folder.mkdir(parents=True, exist_ok=True)
+def _take_slot(folder, total, held):
+    """Wait for a free slot, lock it and leave its file in held; return its number."""
     while True:
-        start = random.randrange(count)
-        for step in range(count):
-            handle = open(folder / f"slot{(start + step) % count}", "a")
+        start = random.randrange(total)
+        for step in range(total):
+            index = (start + step) % total
+            handle = open(folder / f"slot{index}", "a")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
                 handle.close()
                 continue
-            try:
-                yield (start + step) % count
-            finally:
-                handle.close()
-            return
+            held.enter_context(handle)
+            return index
         time.sleep(0.05)
+
+
+@contextlib.contextmanager
+def slot(count=1):
+    """Slots of the machine's ngspice pool, held while a run lasts; one a core.
+
+    Each slot is a file under an exclusive flock, which the kernel frees when the holder
+    ends, killed or not; so benches, their thread pools and signoff's corners side by side
+    never run more ngspice at once than there are slots. A tool of several threads takes
+    as many slots as it has threads.
+    """
+    total = slot_count()
+    folder = slot_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    with contextlib.ExitStack() as held:
+        # Let one wide holder gather slots at a time, so that two never wait on each other.
+        if count > 1:
+            wide = held.enter_context(open(folder / "wide", "a"))
+            fcntl.flock(wide, fcntl.LOCK_EX)
+        yield [_take_slot(folder, total, held) for _ in range(min(count, total))]
 
 
 def corner(name):

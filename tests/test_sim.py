@@ -187,3 +187,28 @@ def test_slot_count_refuses_garbled_setting(monkeypatch, text):
 def test_slot_count_defaults_to_cores(monkeypatch):
     monkeypatch.delenv("RECOLO_NGSPICE_SLOTS", raising=False)
     assert sim.slot_count() == len(os.sched_getaffinity(0))
+
+
+def test_wide_holder_counts_its_slots(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECOLO_SLOT_DIR", str(tmp_path))
+    monkeypatch.setenv("RECOLO_NGSPICE_SLOTS", "3")
+    lock, state = threading.Lock(), {"now": 0, "peak": 0, "sizes": []}
+
+    def work(count):
+        with sim.slot(count) as taken:
+            with lock:
+                state["sizes"].append(len(set(taken)))
+                state["now"] += count
+                state["peak"] = max(state["peak"], state["now"])
+            time.sleep(0.2)
+            with lock:
+                state["now"] -= count
+
+    threads = [threading.Thread(target=work, args=(count,)) for count in (2, 1, 2, 1, 1, 2, 1)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(10)
+    assert not any(thread.is_alive() for thread in threads)   # two wide holders never deadlock
+    assert state["peak"] == 3
+    assert sorted(state["sizes"]) == [1, 1, 1, 1, 2, 2, 2]
