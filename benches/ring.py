@@ -60,8 +60,9 @@ SETTLED = 4e-3
 
 # The linear tail's node takes about 4 ns to settle within 0.01% after a code step
 # (doc/loop_gain.md, Ring tail), so a step that has not settled is given this much more and
-# the run is made again, up to ATTEMPTS runs in all. With 2 ns and two runs, a step at tt and
-# 125 C still moved 0.56% in its second run.
+# is run again after the step before it, up to ATTEMPTS runs in all. With 2 ns and two runs,
+# a step at tt and 125 C still moved 0.56% in its second run. The codes run gives it at once
+# to the step that changes every bit (31 to 32), which had not settled at ss 125 C.
 TAIL_SETTLE = 4e-9
 ATTEMPTS = 3
 
@@ -392,59 +393,89 @@ def waves(folder, name, probes):
     return dict(zip(["time"] + probes, (column[keep] for column in columns)))
 
 
-def run_codes(folder, name, rings, codes, periods, steps, supply=None):
+def rerun_order(indices):
+    """Steps to run again, as a list of (index, measured). Each group of neighbours is led in
+    by the step before it, so that its first step makes the same code change as before."""
+    order = []
+    for index in sorted(set(indices)):
+        if index > 0 and (not order or order[-1][0] != index - 1):
+            order.append((index - 1, False))
+        if order and order[-1][0] == index:
+            order[-1] = (index, True)
+        else:
+            order.append((index, True))
+    return order
+
+
+def every_bit(codes):
+    """Settling added up front to each step: TAIL_SETTLE where a step changes every bit."""
+    return np.array([0.0] + [TAIL_SETTLE if earlier ^ later == CODES - 1 else 0.0
+                             for earlier, later in zip(codes, codes[1:])])
+
+
+def run_codes(folder, name, rings, codes, periods, steps, supply=None, extra=None):
     """Frequency of every ring at every step, as {ring: array}.
 
-    Steps too short for their crossings are lengthened LONGER times, steps that had not
-    settled get TAIL_SETTLE more, and the run is made again, up to ATTEMPTS runs in all.
+    extra holds settling added to each step from the first run. Steps too short for their
+    crossings are lengthened LONGER times, steps that had not settled get TAIL_SETTLE more,
+    and those steps alone are run again, each after the step before it, up to ATTEMPTS runs
+    in all.
     """
     periods = np.array(periods, dtype=float)
-    extra = np.zeros(len(codes))
+    extra = np.zeros(len(codes)) if extra is None else np.array(extra, dtype=float)
+    result = {ring: np.full(len(codes), np.nan) for ring in rings}
+    order = [(index, True) for index in range(len(codes))]
+    probes = [f"v(out_{ring})" for ring in rings]
+    vdd = sim.corner_value("vdd")
     for attempt in range(ATTEMPTS):
         last = attempt == ATTEMPTS - 1
-        segments = schedule(codes, periods, wide=supply is not None, extra=extra)
-        probes = [f"v(out_{ring})" for ring in rings]
+        deck = name if attempt == 0 else f"{name}_rerun{attempt}"
+        indices = [index for index, _ in order]
+        # settle each lead-in for the tail too, so that the step after it starts settled
+        added = [extra[index] + (0.0 if measured else TAIL_SETTLE) for index, measured in order]
+        segments = schedule([codes[index] for index in indices], periods[indices],
+                            wide=supply is not None, extra=added)
         bounds = [(begin, end) for begin, end, _ in segments]
+        offsets = None if supply is None else [supply[index] for index in indices]
 
         def build(step):
-            body = ring_body(rings, codes, bounds, supply, wrdata(name, probes), step)
-            return sim.deck(f"Recolo ring bench, {name}", body, RING_CELLS + KIT)
+            body = ring_body(rings, [codes[index] for index in indices], bounds, offsets,
+                             wrdata(deck, probes), step)
+            return sim.deck(f"Recolo ring bench, {deck}", body, RING_CELLS + KIT)
 
-        say(f"{name}: {len(codes)} steps, {segments[-1][1] * 1e9:.1f} ns")
-        run_steps(build, folder, name, steps)
-        data = waves(folder, name, probes)
+        say(f"{deck}: {len(indices)} steps, {segments[-1][1] * 1e9:.1f} ns")
+        run_steps(build, folder, deck, steps)
+        data = waves(folder, deck, probes)
         time = data["time"]
-        vdd = sim.corner_value("vdd")
-        result, short, unsettled = {}, set(), set()
+        short, unsettled = set(), set()
         for ring in rings:
             rising = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2)
             falling = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2, rising=False)
-            values = []
-            for index, (begin, end, settle) in enumerate(segments):
+            for (index, measured), (begin, end, settle) in zip(order, segments):
+                if not measured:
+                    continue
                 try:
-                    values.append(step_frequency(rising, falling, begin, end, settle))
+                    result[ring][index] = step_frequency(rising, falling, begin, end, settle)
                 except ShortStepError:
                     if last:
                         raise
                     short.add(index)
-                    values.append(np.nan)
                 except UnsettledError as error:
                     if last:
                         raise
-                    say(f"{name}: {error}")
+                    say(f"{deck}: {error}")
                     unsettled.add(index)
-                    values.append(np.nan)
-            result[ring] = np.array(values)
         if not short and not unsettled:
             return result
         if short:
-            say(f"{name}: codes {sorted(codes[index] for index in short)} had too few crossings, "
+            say(f"{deck}: codes {sorted(int(codes[index]) for index in short)} had too few crossings, "
                 f"run again with those steps {LONGER} times as long")
             periods[sorted(short)] *= LONGER
         if unsettled:
-            say(f"{name}: codes {sorted(codes[index] for index in unsettled)} had not settled, "
+            say(f"{deck}: codes {sorted(int(codes[index]) for index in unsettled)} had not settled, "
                 f"run again with {TAIL_SETTLE * 1e9:.0f} ns more settling on those steps")
             extra[sorted(unsettled)] += TAIL_SETTLE
+        order = rerun_order(short | unsettled)
 
 
 def window_body(cells, seeds, ramp, stop, output, max_step=WINDOW_STEPS[-1]):
@@ -594,7 +625,8 @@ def main():
     # every code at both trip points in one transient
     codes = np.arange(CODES)
     steps = ring_steps(periods.min() / (1 + FASTER_AT_HIGH))
-    curves = run_codes(folder, "codes", {"low": low, "high": high}, list(codes), periods, steps)
+    curves = run_codes(folder, "codes", {"low": low, "high": high}, list(codes), periods, steps,
+                       extra=every_bit(list(codes)))
     f_low, f_high = curves["low"], curves["high"]
     overlap, pair = least_overlap(codes, f_low, f_high)
     figures.update({"f_low_ghz": f_low.min() / 1e9, "f_high_ghz": f_high.max() / 1e9,

@@ -365,6 +365,71 @@ def test_schedule_fits_every_step():
     assert segments[1][0] == segments[0][1]
 
 
+# steps run again
+
+def test_rerun_leads_each_group_in_with_the_step_before():
+    assert ring.rerun_order([32]) == [(31, False), (32, True)]
+    assert ring.rerun_order([33, 2, 32]) == [(1, False), (2, True), (31, False), (32, True), (33, True)]
+
+
+def test_rerun_of_the_first_or_neighbouring_steps_needs_no_lead_in():
+    assert ring.rerun_order([0]) == [(0, True)]
+    assert ring.rerun_order([1, 0, 3]) == [(0, True), (1, True), (2, False), (3, True)]
+    assert ring.rerun_order([]) == []
+
+
+def code_hz(code):
+    return 4e9 * (1 + 0.02 * code)
+
+
+def fake_code_runs(monkeypatch, drifting):
+    """run_codes on a made-up ring: every step a steady sine at its code's frequency, but the
+    drifting code in the first run, whose frequency rises 2% over its step."""
+    runs, decks = [], []
+    real = ring.schedule
+
+    def schedule(codes, *args, **kwargs):
+        runs.append((list(codes), real(codes, *args, **kwargs)))
+        return runs[-1][1]
+
+    def waves(folder, name, probes):
+        codes, segments = runs[-1]
+        time = np.arange(0.0, segments[-1][1], 0.5e-12)
+        frequency = np.full(time.size, code_hz(codes[0]))
+        for code, (begin, end, _) in zip(codes, segments):
+            inside = (time >= begin) & (time < end)
+            frequency[inside] = code_hz(code)
+            if code == drifting and len(runs) == 1:
+                frequency[inside] *= 1 + 0.02 * (time[inside] - begin) / (end - begin)
+        phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+        return {"time": time, probes[0]: VDD / 2 * (1 + np.sin(phase))}
+
+    monkeypatch.setattr(ring, "schedule", schedule)
+    monkeypatch.setattr(ring, "run_steps", lambda build, folder, name, steps: decks.append(name))
+    monkeypatch.setattr(ring, "waves", waves)
+    monkeypatch.setattr(ring.sim, "corner_value", lambda key: VDD)
+    return runs, decks
+
+
+def test_only_the_unsettled_step_is_run_again(monkeypatch, tmp_path):
+    runs, decks = fake_code_runs(monkeypatch, drifting=3)
+    codes = list(range(6))
+    found = ring.run_codes(tmp_path, "codes", {"low": 0.2}, codes, [1 / code_hz(code) for code in codes], ("2p",))
+    assert decks == ["codes", "codes_rerun1"]
+    assert runs[1][0] == [2, 3]
+    settles = [settle for _, _, settle in runs[1][1]]
+    assert settles[0] > ring.TAIL_SETTLE and settles[1] > ring.TAIL_SETTLE
+    assert found["low"] == pytest.approx([code_hz(code) for code in codes], rel=1e-4)
+
+
+def test_a_step_that_never_settles_stops_the_run(monkeypatch, tmp_path):
+    runs, decks = fake_code_runs(monkeypatch, drifting=3)
+    monkeypatch.setattr(ring, "ATTEMPTS", 1)
+    codes = list(range(6))
+    with pytest.raises(ring.UnsettledError):
+        ring.run_codes(tmp_path, "codes", {"low": 0.2}, codes, [1 / code_hz(code) for code in codes], ("2p",))
+
+
 # finer step after "timestep too small"
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
