@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +74,12 @@ STEPS_PER_CYCLE = 45
 LONGEST_STEP = 3e-12
 FINER_STEP = 0.8
 PILOT_STEPS = (2.5e-12, 2e-12)
+
+# The slower codes run on their own at LONGEST_STEP where that saves SPLIT_SAVING of the
+# codes run's time points. The faster codes' run starts from the supply ramp and a lead-in
+# step, and a split moves each code's read by up to 0.1%, as the code steps meet the ring at
+# other phases, so a split that saves less is not made.
+SPLIT_SAVING = 0.10
 
 # Pilot codes, whose periods size every later step. The period is close to linear in the code
 # on either side of the top bit. A step that still gets too few crossings is run again once, at
@@ -307,6 +314,22 @@ def ring_steps(fastest_period):
     return (step, step * FINER_STEP)
 
 
+def split_point(codes, periods, extra):
+    """The first code of the faster run, or None to run every code at once."""
+    codes, periods, extra = list(codes), np.asarray(periods, dtype=float), np.asarray(extra, dtype=float)
+    fastest = periods / (1 + FASTER_AT_HIGH)
+    allowed = fastest / STEPS_PER_CYCLE >= LONGEST_STEP
+    if allowed.all() or not allowed[0]:
+        return None
+    split = int(np.argmin(allowed))
+    fine = ring_steps(fastest.min())[0]
+    whole = schedule(codes, periods, extra=extra)[-1][1] / fine
+    slow = schedule(codes[:split], periods[:split], extra=extra[:split])[-1][1] / LONGEST_STEP
+    lead = np.concatenate(([extra[split - 1] + TAIL_SETTLE], extra[split:]))
+    fast = schedule(codes[split - 1:], periods[split - 1:], extra=lead)[-1][1] / fine
+    return split if slow + fast <= (1 - SPLIT_SAVING) * whole else None
+
+
 def run_steps(build, folder, name, steps):
     """Run the deck that build(max_step) gives at each step in turn, until one does not stop
     with "timestep too small"; returns its log."""
@@ -413,10 +436,11 @@ def every_bit(codes):
                              for earlier, later in zip(codes, codes[1:])])
 
 
-def run_codes(folder, name, rings, codes, periods, steps, supply=None, extra=None):
+def run_codes(folder, name, rings, codes, periods, steps, supply=None, extra=None, lead_in=False):
     """Frequency of every ring at every step, as {ring: array}.
 
-    extra holds settling added to each step from the first run. Steps too short for their
+    extra holds settling added to each step from the first run. With lead_in, the first step
+    only leads into the second and is left out of the result. Steps too short for their
     crossings are lengthened LONGER times, steps that had not settled get TAIL_SETTLE more,
     and those steps alone are run again, each after the step before it, up to ATTEMPTS runs
     in all.
@@ -424,7 +448,7 @@ def run_codes(folder, name, rings, codes, periods, steps, supply=None, extra=Non
     periods = np.array(periods, dtype=float)
     extra = np.zeros(len(codes)) if extra is None else np.array(extra, dtype=float)
     result = {ring: np.full(len(codes), np.nan) for ring in rings}
-    order = [(index, True) for index in range(len(codes))]
+    order = [(index, index > 0 or not lead_in) for index in range(len(codes))]
     probes = [f"v(out_{ring})" for ring in rings]
     vdd = sim.corner_value("vdd")
     for attempt in range(ATTEMPTS):
@@ -466,7 +490,7 @@ def run_codes(folder, name, rings, codes, periods, steps, supply=None, extra=Non
                     say(f"{deck}: {error}")
                     unsettled.add(index)
         if not short and not unsettled:
-            return result
+            return {ring: values[1:] if lead_in else values for ring, values in result.items()}
         if short:
             say(f"{deck}: codes {sorted(int(codes[index]) for index in short)} had too few crossings, "
                 f"run again with those steps {LONGER} times as long")
@@ -622,15 +646,28 @@ def main():
     pilot = run_codes(folder, "pilot", {"low": low}, list(PILOT_CODES), pilot_periods, PILOT_STEPS)["low"]
     periods = estimate_periods(PILOT_CODES, pilot)
 
-    # every code at both trip points in one transient
+    # every code at both trip points, the slower codes on their own where that pays
     codes = np.arange(CODES)
-    steps = ring_steps(periods.min() / (1 + FASTER_AT_HIGH))
-    curves = run_codes(folder, "codes", {"low": low, "high": high}, list(codes), periods, steps,
-                       extra=every_bit(list(codes)))
+    rings = {"low": low, "high": high}
+    extra = every_bit(list(codes))
+    fine = ring_steps(periods.min() / (1 + FASTER_AT_HIGH))
+    split = split_point(codes, periods, extra)
+    if split is None:
+        curves = run_codes(folder, "codes", rings, list(codes), periods, fine, extra=extra)
+    else:
+        say(f"codes 0 to {split - 1} at {LONGEST_STEP * 1e12:.1f} ps, {split} to {CODES - 1} "
+            f"at {fine[0] * 1e12:.2f} ps after a lead-in at code {split - 1}")
+        with ThreadPoolExecutor(2) as pool:
+            slow = pool.submit(run_codes, folder, "codes_slow", rings, list(codes[:split]), periods[:split],
+                               (LONGEST_STEP, LONGEST_STEP * FINER_STEP), extra=extra[:split])
+            fast = pool.submit(run_codes, folder, "codes_fast", rings, list(codes[split - 1:]),
+                               periods[split - 1:], fine, extra=extra[split - 1:], lead_in=True)
+            parts = slow.result(), fast.result()
+        curves = {ring: np.concatenate([part[ring] for part in parts]) for ring in rings}
     f_low, f_high = curves["low"], curves["high"]
     overlap, pair = least_overlap(codes, f_low, f_high)
     figures.update({"f_low_ghz": f_low.min() / 1e9, "f_high_ghz": f_high.max() / 1e9,
-                    "overlap_pct": overlap, "overlap_code": pair})
+                    "overlap_pct": overlap, "overlap_code": pair, "split_code": CODES if split is None else split})
 
     table = folder / f"ring_tuning_{corner}_{temp:g}.txt"
     write_table(table, corner, vdd, temp, (low, high), codes, (f_low, f_high))

@@ -430,6 +430,39 @@ def test_a_step_that_never_settles_stops_the_run(monkeypatch, tmp_path):
         ring.run_codes(tmp_path, "codes", {"low": 0.2}, codes, [1 / code_hz(code) for code in codes], ("2p",))
 
 
+def test_lead_in_is_settled_and_left_out(monkeypatch, tmp_path):
+    runs, decks = fake_code_runs(monkeypatch, drifting=None)
+    codes = [40, 41, 42]
+    found = ring.run_codes(tmp_path, "codes_fast", {"high": 0.4}, codes, [1 / code_hz(code) for code in codes],
+                           ("2p",), lead_in=True)
+    assert decks == ["codes_fast"]
+    assert runs[0][1][0][2] > ring.TAIL_SETTLE > runs[0][1][1][2]
+    assert found["high"] == pytest.approx([code_hz(41), code_hz(42)], rel=1e-4)
+
+
+def test_every_bit_step_settles_from_the_first_run():
+    extra = ring.every_bit(list(range(64)))
+    assert extra[32] == ring.TAIL_SETTLE
+    assert np.count_nonzero(extra) == 1
+    assert not ring.every_bit([0, 31, 63]).any()
+
+
+# split of the codes run
+
+def test_slower_codes_split_off_where_the_longest_step_holds():
+    periods = 500e-12 - 400e-12 * np.arange(64) / 63
+    split = ring.split_point(range(64), periods, np.zeros(64))
+    assert split == 56
+    assert periods[split - 1] / (1 + ring.FASTER_AT_HIGH) / ring.STEPS_PER_CYCLE >= ring.LONGEST_STEP
+    assert periods[split] / (1 + ring.FASTER_AT_HIGH) / ring.STEPS_PER_CYCLE < ring.LONGEST_STEP
+
+
+@pytest.mark.parametrize("fastest", [150e-12, 140e-12, 135e-12])
+def test_no_split_where_it_saves_little(fastest):
+    periods = np.linspace(300e-12, fastest, 64)
+    assert ring.split_point(range(64), periods, np.zeros(64)) is None
+
+
 # finer step after "timestep too small"
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
