@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -339,10 +340,12 @@ def run_steps(build, folder, name, steps):
         try:
             return sim.run(build(step), folder, name)
         except sim.SimulationError:
-            stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            text = log.read_text(errors="replace") if log.exists() else ""
+            stopped = re.search(r"timestep too small(?:; time = ([-+0-9.eE]+))?", text, re.IGNORECASE)
             if not stopped or index == len(steps) - 1:
                 raise
-            say(f"{name}: timestep too small at a {step} maximum step, run again at {steps[index + 1]}")
+            at = f" at {float(stopped.group(1)) * 1e9:.2f} ns" if stopped.group(1) else ""
+            say(f"{name}: timestep too small{at} at a {step} maximum step, run again at {steps[index + 1]}")
 
 
 def ring_body(rings, codes, segments, supply=None, output="", max_step="2p"):

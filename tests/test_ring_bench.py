@@ -486,6 +486,12 @@ def test_run_again_at_a_finer_step(monkeypatch, tmp_path):
     assert calls == ["3.00p", "2.40p"]
 
 
+def test_the_stop_time_is_reported(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1.782e-09, timestep = 5e-24", "ok"])
+    assert ring.run_steps(lambda step: step, tmp_path, "deck", (3e-12, 2.4e-12)) == "ok"
+    assert "timestep too small at 1.78 ns at a 3.00p maximum step" in capsys.readouterr().err
+
+
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, tmp_path, ["Error: unknown subckt", "ok"])
     with pytest.raises(ring.sim.SimulationError):
