@@ -3,10 +3,12 @@
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -60,8 +62,9 @@ SETTLED = 4e-3
 
 # The linear tail's node takes about 4 ns to settle within 0.01% after a code step
 # (doc/loop_gain.md, Ring tail), so a step that has not settled is given this much more and
-# the run is made again, up to ATTEMPTS runs in all. With 2 ns and two runs, a step at tt and
-# 125 C still moved 0.56% in its second run.
+# is run again after the step before it, up to ATTEMPTS runs in all. With 2 ns and two runs,
+# a step at tt and 125 C still moved 0.56% in its second run. The codes run gives it at once
+# to the step that changes every bit (31 to 32), which had not settled at ss 125 C.
 TAIL_SETTLE = 4e-9
 ATTEMPTS = 3
 
@@ -72,6 +75,12 @@ STEPS_PER_CYCLE = 45
 LONGEST_STEP = 3e-12
 FINER_STEP = 0.8
 PILOT_STEPS = (2.5e-12, 2e-12)
+
+# The slower codes run on their own at LONGEST_STEP where that saves SPLIT_SAVING of the
+# codes run's time points. The faster codes' run starts from the supply ramp and a lead-in
+# step, and a split moves each code's read by up to 0.1%, as the code steps meet the ring at
+# other phases, so a split that saves less is not made.
+SPLIT_SAVING = 0.10
 
 # Pilot codes, whose periods size every later step. The period is close to linear in the code
 # on either side of the top bit. A step that still gets too few crossings is run again once, at
@@ -306,6 +315,22 @@ def ring_steps(fastest_period):
     return (step, step * FINER_STEP)
 
 
+def split_point(codes, periods, extra):
+    """The first code of the faster run, or None to run every code at once."""
+    codes, periods, extra = list(codes), np.asarray(periods, dtype=float), np.asarray(extra, dtype=float)
+    fastest = periods / (1 + FASTER_AT_HIGH)
+    allowed = fastest / STEPS_PER_CYCLE >= LONGEST_STEP
+    if allowed.all() or not allowed[0]:
+        return None
+    split = int(np.argmin(allowed))
+    fine = ring_steps(fastest.min())[0]
+    whole = schedule(codes, periods, extra=extra)[-1][1] / fine
+    slow = schedule(codes[:split], periods[:split], extra=extra[:split])[-1][1] / LONGEST_STEP
+    lead = np.concatenate(([extra[split - 1] + TAIL_SETTLE], extra[split:]))
+    fast = schedule(codes[split - 1:], periods[split - 1:], extra=lead)[-1][1] / fine
+    return split if slow + fast <= (1 - SPLIT_SAVING) * whole else None
+
+
 def run_steps(build, folder, name, steps):
     """Run the deck that build(max_step) gives at each step in turn, until one does not stop
     with "timestep too small"; returns its log."""
@@ -315,10 +340,12 @@ def run_steps(build, folder, name, steps):
         try:
             return sim.run(build(step), folder, name)
         except sim.SimulationError:
-            stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            text = log.read_text(errors="replace") if log.exists() else ""
+            stopped = re.search(r"timestep too small(?:; time = ([-+0-9.eE]+))?", text, re.IGNORECASE)
             if not stopped or index == len(steps) - 1:
                 raise
-            say(f"{name}: timestep too small at a {step} maximum step, run again at {steps[index + 1]}")
+            at = f" at {float(stopped.group(1)) * 1e9:.2f} ns" if stopped.group(1) else ""
+            say(f"{name}: timestep too small{at} at a {step} maximum step, run again at {steps[index + 1]}")
 
 
 def ring_body(rings, codes, segments, supply=None, output="", max_step="2p"):
@@ -392,59 +419,90 @@ def waves(folder, name, probes):
     return dict(zip(["time"] + probes, (column[keep] for column in columns)))
 
 
-def run_codes(folder, name, rings, codes, periods, steps, supply=None):
+def rerun_order(indices):
+    """Steps to run again, as a list of (index, measured). Each group of neighbours is led in
+    by the step before it, so that its first step makes the same code change as before."""
+    order = []
+    for index in sorted(set(indices)):
+        if index > 0 and (not order or order[-1][0] != index - 1):
+            order.append((index - 1, False))
+        if order and order[-1][0] == index:
+            order[-1] = (index, True)
+        else:
+            order.append((index, True))
+    return order
+
+
+def every_bit(codes):
+    """Settling added up front to each step: TAIL_SETTLE where a step changes every bit."""
+    return np.array([0.0] + [TAIL_SETTLE if earlier ^ later == CODES - 1 else 0.0
+                             for earlier, later in zip(codes, codes[1:])])
+
+
+def run_codes(folder, name, rings, codes, periods, steps, supply=None, extra=None, lead_in=False):
     """Frequency of every ring at every step, as {ring: array}.
 
-    Steps too short for their crossings are lengthened LONGER times, steps that had not
-    settled get TAIL_SETTLE more, and the run is made again, up to ATTEMPTS runs in all.
+    extra holds settling added to each step from the first run. With lead_in, the first step
+    only leads into the second and is left out of the result. Steps too short for their
+    crossings are lengthened LONGER times, steps that had not settled get TAIL_SETTLE more,
+    and those steps alone are run again, each after the step before it, up to ATTEMPTS runs
+    in all.
     """
     periods = np.array(periods, dtype=float)
-    extra = np.zeros(len(codes))
+    extra = np.zeros(len(codes)) if extra is None else np.array(extra, dtype=float)
+    result = {ring: np.full(len(codes), np.nan) for ring in rings}
+    order = [(index, index > 0 or not lead_in) for index in range(len(codes))]
+    probes = [f"v(out_{ring})" for ring in rings]
+    vdd = sim.corner_value("vdd")
     for attempt in range(ATTEMPTS):
         last = attempt == ATTEMPTS - 1
-        segments = schedule(codes, periods, wide=supply is not None, extra=extra)
-        probes = [f"v(out_{ring})" for ring in rings]
+        deck = name if attempt == 0 else f"{name}_rerun{attempt}"
+        indices = [index for index, _ in order]
+        # settle each lead-in for the tail too, so that the step after it starts settled
+        added = [extra[index] + (0.0 if measured else TAIL_SETTLE) for index, measured in order]
+        segments = schedule([codes[index] for index in indices], periods[indices],
+                            wide=supply is not None, extra=added)
         bounds = [(begin, end) for begin, end, _ in segments]
+        offsets = None if supply is None else [supply[index] for index in indices]
 
         def build(step):
-            body = ring_body(rings, codes, bounds, supply, wrdata(name, probes), step)
-            return sim.deck(f"Recolo ring bench, {name}", body, RING_CELLS + KIT)
+            body = ring_body(rings, [codes[index] for index in indices], bounds, offsets,
+                             wrdata(deck, probes), step)
+            return sim.deck(f"Recolo ring bench, {deck}", body, RING_CELLS + KIT)
 
-        say(f"{name}: {len(codes)} steps, {segments[-1][1] * 1e9:.1f} ns")
-        run_steps(build, folder, name, steps)
-        data = waves(folder, name, probes)
+        say(f"{deck}: {len(indices)} steps, {segments[-1][1] * 1e9:.1f} ns")
+        run_steps(build, folder, deck, steps)
+        data = waves(folder, deck, probes)
         time = data["time"]
-        vdd = sim.corner_value("vdd")
-        result, short, unsettled = {}, set(), set()
+        short, unsettled = set(), set()
         for ring in rings:
             rising = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2)
             falling = measure.crossings(time, data[f"v(out_{ring})"], vdd / 2, rising=False)
-            values = []
-            for index, (begin, end, settle) in enumerate(segments):
+            for (index, measured), (begin, end, settle) in zip(order, segments):
+                if not measured:
+                    continue
                 try:
-                    values.append(step_frequency(rising, falling, begin, end, settle))
+                    result[ring][index] = step_frequency(rising, falling, begin, end, settle)
                 except ShortStepError:
                     if last:
                         raise
                     short.add(index)
-                    values.append(np.nan)
                 except UnsettledError as error:
                     if last:
                         raise
-                    say(f"{name}: {error}")
+                    say(f"{deck}: {error}")
                     unsettled.add(index)
-                    values.append(np.nan)
-            result[ring] = np.array(values)
         if not short and not unsettled:
-            return result
+            return {ring: values[1:] if lead_in else values for ring, values in result.items()}
         if short:
-            say(f"{name}: codes {sorted(codes[index] for index in short)} had too few crossings, "
+            say(f"{deck}: codes {sorted(int(codes[index]) for index in short)} had too few crossings, "
                 f"run again with those steps {LONGER} times as long")
             periods[sorted(short)] *= LONGER
         if unsettled:
-            say(f"{name}: codes {sorted(codes[index] for index in unsettled)} had not settled, "
+            say(f"{deck}: codes {sorted(int(codes[index]) for index in unsettled)} had not settled, "
                 f"run again with {TAIL_SETTLE * 1e9:.0f} ns more settling on those steps")
             extra[sorted(unsettled)] += TAIL_SETTLE
+        order = rerun_order(short | unsettled)
 
 
 def window_body(cells, seeds, ramp, stop, output, max_step=WINDOW_STEPS[-1]):
@@ -591,14 +649,28 @@ def main():
     pilot = run_codes(folder, "pilot", {"low": low}, list(PILOT_CODES), pilot_periods, PILOT_STEPS)["low"]
     periods = estimate_periods(PILOT_CODES, pilot)
 
-    # every code at both trip points in one transient
+    # every code at both trip points, the slower codes on their own where that pays
     codes = np.arange(CODES)
-    steps = ring_steps(periods.min() / (1 + FASTER_AT_HIGH))
-    curves = run_codes(folder, "codes", {"low": low, "high": high}, list(codes), periods, steps)
+    rings = {"low": low, "high": high}
+    extra = every_bit(list(codes))
+    fine = ring_steps(periods.min() / (1 + FASTER_AT_HIGH))
+    split = split_point(codes, periods, extra)
+    if split is None:
+        curves = run_codes(folder, "codes", rings, list(codes), periods, fine, extra=extra)
+    else:
+        say(f"codes 0 to {split - 1} at {LONGEST_STEP * 1e12:.1f} ps, {split} to {CODES - 1} "
+            f"at {fine[0] * 1e12:.2f} ps after a lead-in at code {split - 1}")
+        with ThreadPoolExecutor(2) as pool:
+            slow = pool.submit(run_codes, folder, "codes_slow", rings, list(codes[:split]), periods[:split],
+                               (LONGEST_STEP, LONGEST_STEP * FINER_STEP), extra=extra[:split])
+            fast = pool.submit(run_codes, folder, "codes_fast", rings, list(codes[split - 1:]),
+                               periods[split - 1:], fine, extra=extra[split - 1:], lead_in=True)
+            parts = slow.result(), fast.result()
+        curves = {ring: np.concatenate([part[ring] for part in parts]) for ring in rings}
     f_low, f_high = curves["low"], curves["high"]
     overlap, pair = least_overlap(codes, f_low, f_high)
     figures.update({"f_low_ghz": f_low.min() / 1e9, "f_high_ghz": f_high.max() / 1e9,
-                    "overlap_pct": overlap, "overlap_code": pair})
+                    "overlap_pct": overlap, "overlap_code": pair, "split_code": CODES if split is None else split})
 
     table = folder / f"ring_tuning_{corner}_{temp:g}.txt"
     write_table(table, corner, vdd, temp, (low, high), codes, (f_low, f_high))

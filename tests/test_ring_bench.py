@@ -365,6 +365,104 @@ def test_schedule_fits_every_step():
     assert segments[1][0] == segments[0][1]
 
 
+# steps run again
+
+def test_rerun_leads_each_group_in_with_the_step_before():
+    assert ring.rerun_order([32]) == [(31, False), (32, True)]
+    assert ring.rerun_order([33, 2, 32]) == [(1, False), (2, True), (31, False), (32, True), (33, True)]
+
+
+def test_rerun_of_the_first_or_neighbouring_steps_needs_no_lead_in():
+    assert ring.rerun_order([0]) == [(0, True)]
+    assert ring.rerun_order([1, 0, 3]) == [(0, True), (1, True), (2, False), (3, True)]
+    assert ring.rerun_order([]) == []
+
+
+def code_hz(code):
+    return 4e9 * (1 + 0.02 * code)
+
+
+def fake_code_runs(monkeypatch, drifting):
+    """run_codes on a made-up ring: every step a steady sine at its code's frequency, but the
+    drifting code in the first run, whose frequency rises 2% over its step."""
+    runs, decks = [], []
+    real = ring.schedule
+
+    def schedule(codes, *args, **kwargs):
+        runs.append((list(codes), real(codes, *args, **kwargs)))
+        return runs[-1][1]
+
+    def waves(folder, name, probes):
+        codes, segments = runs[-1]
+        time = np.arange(0.0, segments[-1][1], 0.5e-12)
+        frequency = np.full(time.size, code_hz(codes[0]))
+        for code, (begin, end, _) in zip(codes, segments):
+            inside = (time >= begin) & (time < end)
+            frequency[inside] = code_hz(code)
+            if code == drifting and len(runs) == 1:
+                frequency[inside] *= 1 + 0.02 * (time[inside] - begin) / (end - begin)
+        phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+        return {"time": time, probes[0]: VDD / 2 * (1 + np.sin(phase))}
+
+    monkeypatch.setattr(ring, "schedule", schedule)
+    monkeypatch.setattr(ring, "run_steps", lambda build, folder, name, steps: decks.append(name))
+    monkeypatch.setattr(ring, "waves", waves)
+    monkeypatch.setattr(ring.sim, "corner_value", lambda key: VDD)
+    return runs, decks
+
+
+def test_only_the_unsettled_step_is_run_again(monkeypatch, tmp_path):
+    runs, decks = fake_code_runs(monkeypatch, drifting=3)
+    codes = list(range(6))
+    found = ring.run_codes(tmp_path, "codes", {"low": 0.2}, codes, [1 / code_hz(code) for code in codes], ("2p",))
+    assert decks == ["codes", "codes_rerun1"]
+    assert runs[1][0] == [2, 3]
+    settles = [settle for _, _, settle in runs[1][1]]
+    assert settles[0] > ring.TAIL_SETTLE and settles[1] > ring.TAIL_SETTLE
+    assert found["low"] == pytest.approx([code_hz(code) for code in codes], rel=1e-4)
+
+
+def test_a_step_that_never_settles_stops_the_run(monkeypatch, tmp_path):
+    runs, decks = fake_code_runs(monkeypatch, drifting=3)
+    monkeypatch.setattr(ring, "ATTEMPTS", 1)
+    codes = list(range(6))
+    with pytest.raises(ring.UnsettledError):
+        ring.run_codes(tmp_path, "codes", {"low": 0.2}, codes, [1 / code_hz(code) for code in codes], ("2p",))
+
+
+def test_lead_in_is_settled_and_left_out(monkeypatch, tmp_path):
+    runs, decks = fake_code_runs(monkeypatch, drifting=None)
+    codes = [40, 41, 42]
+    found = ring.run_codes(tmp_path, "codes_fast", {"high": 0.4}, codes, [1 / code_hz(code) for code in codes],
+                           ("2p",), lead_in=True)
+    assert decks == ["codes_fast"]
+    assert runs[0][1][0][2] > ring.TAIL_SETTLE > runs[0][1][1][2]
+    assert found["high"] == pytest.approx([code_hz(41), code_hz(42)], rel=1e-4)
+
+
+def test_every_bit_step_settles_from_the_first_run():
+    extra = ring.every_bit(list(range(64)))
+    assert extra[32] == ring.TAIL_SETTLE
+    assert np.count_nonzero(extra) == 1
+    assert not ring.every_bit([0, 31, 63]).any()
+
+
+# split of the codes run
+
+def test_slower_codes_split_off_where_the_longest_step_holds():
+    periods = 500e-12 - 400e-12 * np.arange(64) / 63
+    split = ring.split_point(range(64), periods, np.zeros(64))
+    assert split == 56
+    assert periods[split - 1] / (1 + ring.FASTER_AT_HIGH) / ring.STEPS_PER_CYCLE >= ring.LONGEST_STEP
+    assert periods[split] / (1 + ring.FASTER_AT_HIGH) / ring.STEPS_PER_CYCLE < ring.LONGEST_STEP
+
+
+@pytest.mark.parametrize("fastest", [150e-12, 140e-12, 135e-12])
+def test_no_split_where_it_saves_little(fastest):
+    periods = np.linspace(300e-12, fastest, 64)
+    assert ring.split_point(range(64), periods, np.zeros(64)) is None
+
+
 # finer step after "timestep too small"
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
@@ -386,6 +484,12 @@ def test_run_again_at_a_finer_step(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small", "ok"])
     assert ring.run_steps(lambda step: step, tmp_path, "deck", (3e-12, 2.4e-12)) == "ok"
     assert calls == ["3.00p", "2.40p"]
+
+
+def test_the_stop_time_is_reported(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1.782e-09, timestep = 5e-24", "ok"])
+    assert ring.run_steps(lambda step: step, tmp_path, "deck", (3e-12, 2.4e-12)) == "ok"
+    assert "timestep too small at 1.78 ns at a 3.00p maximum step" in capsys.readouterr().err
 
 
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
