@@ -31,10 +31,13 @@ EDGE_PS = 20.0
 RAMP_NS = 1.0
 
 # run lengths and steps
-# A 2 ps step keeps the final duty within 0.01% of a 0.5 ps run (tt, 6 GHz, 35% input, seed 1);
-# 3 ps erred by 0.04% and 5 ps by 0.17%, and 5 ps stopped a wake run at ff with "timestep too
-# small".
-MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "2p")
+# A 2 ps step kept the final duty within 0.01% of a 0.5 ps run (tt, 6 GHz, 35% input, seed 1),
+# and 3 ps within 0.04%. A run continued from one state at ss, 6 GHz, 50% input stayed within
+# 0.03% of a 1 ps run over 8 ns at 3 ps, but erred by 0.08% at 2.5 ps, 0.3% at 4 ps and 0.5% at
+# 8 ps, because the error depends on where the steps fall on the edges; 5 ps also stopped a wake
+# run at ff with "timestep too small". The trim runs keep 2 ps, as their pin duty sets the source.
+MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "3p")
+TRIM_STEP = "2p"
 QUIET_STEP = "20p"
 STANDBY_NS = 30.0
 STANDBY_WINDOW_NS = 5.0
@@ -370,7 +373,7 @@ def input_duty(folder, cells, fin, din, vdd):
     def measure_pin(source):
         name = f"input_{count[0]}"
         count[0] += 1
-        run(folder, name, deck(name, cells, fin, source, stop_ns, levels, "", MAX_STEP, ramp=True))
+        run(folder, name, deck(name, cells, fin, source, stop_ns, levels, "", TRIM_STEP, ramp=True))
         data = waves(folder, name)
         stop = data["time"][-1]
         pin = measure.duty(data["time"], data["ring_out"], vdd / 2, stop - TRIM_WINDOW_NS * 1e-9, stop)
