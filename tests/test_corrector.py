@@ -335,3 +335,13 @@ def test_trim_source_that_cannot_reach_fails():
         corrector.trim_source(0.35, lambda source: 0.40)
     with pytest.raises(CorrectorError):
         corrector.trim_source(0.35, lambda source: float("nan"))
+
+
+def test_deck_steps():
+    print("the preset and wake runs step at MAX_STEP, the trim runs at TRIM_STEP")
+    levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
+    held = corrector.deck("held", "", 6e9, 0.5, 8.0, levels, ".ic v(xdut.vcp)=0.3", corrector.MAX_STEP)
+    ramped = corrector.deck("ramped", "", 6e9, 0.5, 3.0, levels, "", corrector.TRIM_STEP, ramp=True)
+    assert ".tran 2.000000n 8.000000n 0 3p uic\n" in held
+    assert ".tran 0.750000n 3.000000n 0 2p uic\n" in ramped
+    assert "PWL(0 0" in ramped and "PWL(0 0" not in held
