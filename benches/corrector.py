@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -584,21 +585,26 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
         vcn = middle + sign * PRESET_CM_V - (difference + sign * PRESET_V) / 2
         starts[side] = override(state, {"xdut.vcp": vcp, "xdut.vcn": vcn, "xdut.xdcc_filter.miller": vcp})
     stop_ns = periods(fin, RUN_NS)
-    results = {}
-    for extension in range(EXTENSIONS + 1):
-        for side in starts:
-            name = f"seed{seed}_{side}_{extension}"
-            run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], MAX_STEP))
-            results[side] = final_figures(waves(folder, name), vdd, FINAL_NS)
-            results[side]["elapsed"] = extension * stop_ns * 1e-9
-            starts[side], _ = end_state(folder, name, stop_ns)
-        differ = agreement({pin: results["low"][pin] for pin in ("clk_p", "clk_n")},
-                           {pin: results["high"][pin] for pin in ("clk_p", "clk_n")})
-        say(f"seed {seed}: " + ", ".join(f"{side} {result['clk_p']:.3f}/{result['clk_n']:.3f}%"
-                                         for side, result in results.items())
-            + f", apart by {differ:.3f}%")
-        if differ <= AGREE_PCT:
-            break
+    results = dict.fromkeys(starts)
+
+    def advance(side, extension):
+        name = f"seed{seed}_{side}_{extension}"
+        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], MAX_STEP))
+        results[side] = final_figures(waves(folder, name), vdd, FINAL_NS)
+        results[side]["elapsed"] = extension * stop_ns * 1e-9
+        starts[side], _ = end_state(folder, name, stop_ns)
+
+    # run both presets side by side, each in its own ngspice slot
+    with ThreadPoolExecutor(len(starts)) as pool:
+        for extension in range(EXTENSIONS + 1):
+            list(pool.map(advance, starts, [extension] * len(starts)))
+            differ = agreement({pin: results["low"][pin] for pin in ("clk_p", "clk_n")},
+                               {pin: results["high"][pin] for pin in ("clk_p", "clk_n")})
+            say(f"seed {seed}: " + ", ".join(f"{side} {result['clk_p']:.3f}/{result['clk_n']:.3f}%"
+                                             for side, result in results.items())
+                + f", apart by {differ:.3f}%")
+            if differ <= AGREE_PCT:
+                break
     return results, differ, extension
 
 def main():
