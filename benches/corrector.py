@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,10 +32,13 @@ EDGE_PS = 20.0
 RAMP_NS = 1.0
 
 # run lengths and steps
-# A 2 ps step keeps the final duty within 0.01% of a 0.5 ps run (tt, 6 GHz, 35% input, seed 1);
-# 3 ps erred by 0.04% and 5 ps by 0.17%, and 5 ps stopped a wake run at ff with "timestep too
-# small".
-MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "2p")
+# A 2 ps step kept the final duty within 0.01% of a 0.5 ps run (tt, 6 GHz, 35% input, seed 1),
+# and 3 ps within 0.04%. A run continued from one state at ss, 6 GHz, 50% input stayed within
+# 0.03% of a 1 ps run over 8 ns at 3 ps, but erred by 0.08% at 2.5 ps, 0.3% at 4 ps and 0.5% at
+# 8 ps, because the error depends on where the steps fall on the edges; 5 ps also stopped a wake
+# run at ff with "timestep too small". The trim runs keep 2 ps, as their pin duty sets the source.
+MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "3p")
+TRIM_STEP = "2p"
 QUIET_STEP = "20p"
 STANDBY_NS = 30.0
 STANDBY_WINDOW_NS = 5.0
@@ -370,7 +374,7 @@ def input_duty(folder, cells, fin, din, vdd):
     def measure_pin(source):
         name = f"input_{count[0]}"
         count[0] += 1
-        run(folder, name, deck(name, cells, fin, source, stop_ns, levels, "", MAX_STEP, ramp=True))
+        run(folder, name, deck(name, cells, fin, source, stop_ns, levels, "", TRIM_STEP, ramp=True))
         data = waves(folder, name)
         stop = data["time"][-1]
         pin = measure.duty(data["time"], data["ring_out"], vdd / 2, stop - TRIM_WINDOW_NS * 1e-9, stop)
@@ -581,21 +585,26 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
         vcn = middle + sign * PRESET_CM_V - (difference + sign * PRESET_V) / 2
         starts[side] = override(state, {"xdut.vcp": vcp, "xdut.vcn": vcn, "xdut.xdcc_filter.miller": vcp})
     stop_ns = periods(fin, RUN_NS)
-    results = {}
-    for extension in range(EXTENSIONS + 1):
-        for side in starts:
-            name = f"seed{seed}_{side}_{extension}"
-            run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], MAX_STEP))
-            results[side] = final_figures(waves(folder, name), vdd, FINAL_NS)
-            results[side]["elapsed"] = extension * stop_ns * 1e-9
-            starts[side], _ = end_state(folder, name, stop_ns)
-        differ = agreement({pin: results["low"][pin] for pin in ("clk_p", "clk_n")},
-                           {pin: results["high"][pin] for pin in ("clk_p", "clk_n")})
-        say(f"seed {seed}: " + ", ".join(f"{side} {result['clk_p']:.3f}/{result['clk_n']:.3f}%"
-                                         for side, result in results.items())
-            + f", apart by {differ:.3f}%")
-        if differ <= AGREE_PCT:
-            break
+    results = dict.fromkeys(starts)
+
+    def advance(side, extension):
+        name = f"seed{seed}_{side}_{extension}"
+        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], MAX_STEP))
+        results[side] = final_figures(waves(folder, name), vdd, FINAL_NS)
+        results[side]["elapsed"] = extension * stop_ns * 1e-9
+        starts[side], _ = end_state(folder, name, stop_ns)
+
+    # run both presets side by side, each in its own ngspice slot
+    with ThreadPoolExecutor(len(starts)) as pool:
+        for extension in range(EXTENSIONS + 1):
+            list(pool.map(advance, starts, [extension] * len(starts)))
+            differ = agreement({pin: results["low"][pin] for pin in ("clk_p", "clk_n")},
+                               {pin: results["high"][pin] for pin in ("clk_p", "clk_n")})
+            say(f"seed {seed}: " + ", ".join(f"{side} {result['clk_p']:.3f}/{result['clk_n']:.3f}%"
+                                             for side, result in results.items())
+                + f", apart by {differ:.3f}%")
+            if differ <= AGREE_PCT:
+                break
     return results, differ, extension
 
 def main():
