@@ -41,6 +41,11 @@ SETTLE_RUNS = 5
 # shunt on every node (rshunt) cures that and moves well under 1 aC in a cycle.
 QUIET_STEP = "20p"
 
+# With rshunt, servo settles and standby runs, where en stays put, also hold at 100 ps steps:
+# a seeded settle at tt 125 C ended on the same sink gate within 1 uV in a fifth of the time.
+# A run that stops at 100 ps is taken again at QUIET_STEP.
+IDLE_STEP = "100p"
+
 # charge sweep: phase offsets at the PFD inputs, one cycle each
 # Leakage moves well under 0.1 ps of charge in a 4 ns period even at ss 125 C, so a
 # 2 ns cycle serves and halves the run.
@@ -250,18 +255,33 @@ def settle_servo(folder, name, cells, vctrl, stop_ns, start, temp=None, n_mode=2
     for attempt in range(1, SETTLE_RUNS + 1):
         say(f"pfd and pump: servo settling, {stop_ns:.0f} ns, run {attempt}")
         run_name = f"{name}_{attempt}"
-        body = pump_body(cells, vctrl, stop_ns, [], [], "DC 0", QUIET_STEP,
-                         _save(run_name) + "\n" + _wrdata(run_name, probes), start, n_mode,
-                         keep_ns=SETTLED_NS + 1)
-        sim.run(_deck("Recolo pfd and pump settling", cells, body, temp), folder, run_name)
+        idle_run(folder, run_name, "Recolo pfd and pump settling", cells, temp,
+                 lambda step: pump_body(cells, vctrl, stop_ns, [], [], "DC 0", step,
+                                        _save(run_name) + "\n" + _wrdata(run_name, probes), start, n_mode,
+                                        keep_ns=SETTLED_NS + 1))
         waves = _waves(folder, run_name, probes)
         start = sim.state(sim.read_raw(Path(folder) / f"{run_name}.raw"))
         late = waves["time"] >= waves["time"][-1] - SETTLED_NS * 1e-9
         drift = float(np.ptp(waves["xpump.sink"][late]))
+        say(f"pfd and pump: {run_name} ends with the sink gate moving {drift * 1e3:.3f} mV in its last "
+            f"{SETTLED_NS:g} ns")
         if drift <= SETTLED_V:
             return start
     raise BlockError(f"{name}: the servo has not settled in {SETTLE_RUNS} runs "
                      f"(sink gate moving {drift * 1e3:.2f} mV in the last 20 ns)")
+
+
+def idle_run(folder, name, title, cells, temp, body):
+    """Run a deck without clock edges at IDLE_STEP, or at QUIET_STEP if that run stops.
+
+    body gives the deck body for a maximum step."""
+    for step in (IDLE_STEP, QUIET_STEP):
+        try:
+            return sim.run(_deck(title, cells, body(step), temp), folder, name)
+        except sim.SimulationError as error:
+            if step == QUIET_STEP or not any(word in str(error) for word in ("abort", "exit", "timestep")):
+                raise
+            say(f"{name}: the run stopped ({error}), taken again at {QUIET_STEP} steps")
 
 
 def state_value(state, node):
@@ -460,6 +480,9 @@ VMID_SHARE = 0.45
 RING_ON_NS = 0.3
 PRE_RUN_NS = 2.5
 LATER_PERIODS = 2
+# No jitter is read from these runs, so they take 2 ps steps, about 50 a cycle at code 63 and
+# vmid; against 1 ps at tt the counts held and the first phase moved by under 0.03 period.
+DIVIDER_STEP = "2p"
 
 
 def band_bits(code):
@@ -520,7 +543,7 @@ Cw_dn dn 0 {{cwire}}
 Cw_dnb dnb 0 {{cwire}}
 
 .options method=trap
-.tran 1p {stop_ns:.3f}n 0 1p uic
+.tran 1p {stop_ns:.3f}n 0 {DIVIDER_STEP} uic
 .control
 run
 {output}
@@ -680,10 +703,11 @@ def pump_wake(folder, vctrl=None, temp=None, standby_ns=STANDBY_NS, n_mode=24):
                      _save("wake_fall") + "\n" + _wrdata("wake_fall", WAKE_PROBES), start, n_mode)
     sim.run(_deck("Recolo pump entering standby", cells, body, temp), folder, "wake_fall")
     fall = _waves(folder, "wake_fall", WAKE_PROBES)
-    body = pump_body(cells, vctrl, standby_ns - WAKE_FALL_NS, [], [], "DC {vdd}", QUIET_STEP,
-                     _save("wake_standby") + "\n" + _wrdata("wake_standby", WAKE_PROBES),
-                     sim.state(sim.read_raw(Path(folder) / "wake_fall.raw")), n_mode)
-    sim.run(_deck("Recolo pump in standby", cells, body, temp), folder, "wake_standby")
+    fallen = sim.state(sim.read_raw(Path(folder) / "wake_fall.raw"))
+    idle_run(folder, "wake_standby", "Recolo pump in standby", cells, temp,
+             lambda step: pump_body(cells, vctrl, standby_ns - WAKE_FALL_NS, [], [], "DC {vdd}", step,
+                                    _save("wake_standby") + "\n" + _wrdata("wake_standby", WAKE_PROBES),
+                                    fallen, n_mode))
     standby = _waves(folder, "wake_standby", WAKE_PROBES)
     vectors = sim.read_raw(Path(folder) / "wake_standby.raw")
 
@@ -717,6 +741,10 @@ LEAK_CYCLES = 50
 LEAK_STANDBY_NS = 400.0
 LEAK_LEVELS = {"0v": "0", "vdd": "vdd"}
 GATE_BAND_V = 1e-3
+# The pulses of the kept and woken runs take 5 ps steps. Against 2 ps at tt 125 C the gate
+# settled at the same time, the worst sink error moved from 2.18 to 2.17% and the phase
+# from -12.5 to -12.8 ps, in less than half the time.
+LEAK_STEP = "5p"
 LEAK_PROBES = ["ref_buf", "fb", "en", "xpump.sink", "i(vmeter)"]
 
 
@@ -826,7 +854,7 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
     # they run side by side, since one after another they were the model bench's longest chain.
     def run_kept():
         say(f"leaked wake: {cycles} pulses with the pump kept enabled, sink gate {settled * 1e3:.2f} mV")
-        body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", "2p", _wrdata("leak_kept", LEAK_PROBES), start,
+        body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", LEAK_STEP, _wrdata("leak_kept", LEAK_PROBES), start,
                          n_mode)
         sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "leak_kept")
         return _waves(folder, "leak_kept", LEAK_PROBES)
@@ -838,16 +866,16 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
                           if not line.lower().startswith(".ic v(xpump.sink)="))
         state += f"\n.ic v(xpump.sink)={vdd if value == 'vdd' else float(value):.6f}"
         name = f"leak_standby_{level}"
-        body = pump_body(cells, vctrl, standby_ns - WAKE_FALL_NS, [], [], "DC {vdd}", QUIET_STEP,
-                         _save(name), state, n_mode)
-        sim.run(_deck("Recolo pump in standby from a leaked gate", cells, body, temp), folder, name)
+        idle_run(folder, name, "Recolo pump in standby from a leaked gate", cells, temp,
+                 lambda step: pump_body(cells, vctrl, standby_ns - WAKE_FALL_NS, [], [], "DC {vdd}", step,
+                                        _save(name), state, n_mode))
         vectors = sim.read_raw(folder / f"{name}.raw")
 
         # wake and pulse as the kept pump did
         say(f"leaked wake from {level}: en high, {cycles} pulses")
         name = f"leak_after_{level}"
         enable = f"PWL(0 {{vdd}} {WAKE_EN_NS}n {{vdd}} {WAKE_EN_NS + EDGE_NS}n 0)"
-        body = pump_body(cells, vctrl, stop, ref, fb, enable, "2p", _wrdata(name, LEAK_PROBES),
+        body = pump_body(cells, vctrl, stop, ref, fb, enable, LEAK_STEP, _wrdata(name, LEAK_PROBES),
                          sim.state(vectors), n_mode)
         sim.run(_deck("Recolo pump after wake from a leaked gate", cells, body, temp), folder, name)
         return _waves(folder, name, LEAK_PROBES), _last(vectors, "xpump.sink")
@@ -1317,8 +1345,9 @@ DCC_RUN_NS = 30.0
 DCC_LONGER_NS = 30.0
 DCC_MISFIT_PCT = 2.0
 # At tt 2 ps steps gave the same final duties within 0.03% and the same time to 50 +-2%
-# within 0.05 ns as 1 ps steps, in half the time.
-DCC_STEP = "2p"
+# within 0.05 ns as 1 ps steps, in half the time, and 3 ps the same final duties within 0.05%
+# and the same time within 0.1 ns as 2 ps, in two thirds of the time.
+DCC_STEP = "3p"
 DCC_PROBES = ["clk_p", "clk_n", "vcp", "vcn"]
 
 

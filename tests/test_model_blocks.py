@@ -323,3 +323,50 @@ def test_plateau_level_known_answer_and_short_run():
     assert blocks.plateau_level(time, values, 40e-9) == pytest.approx(0.25, rel=1e-12)
     with pytest.raises(BlockError, match="ended"):
         blocks.plateau_level(time, values, 45e-9)
+
+
+# runs without clock edges
+
+def fake_runs(monkeypatch, failures):
+    """sim.run that records each deck's maximum step and fails at the steps given."""
+    steps = []
+
+    def run(text, folder, name):
+        step = text.split("\n.tran ")[1].split()[3]
+        steps.append(step)
+        if step in failures:
+            raise blocks.sim.SimulationError(failures[step])
+        return "log"
+    monkeypatch.setattr(blocks.sim, "run", run)
+    monkeypatch.setattr(blocks.sim, "header", lambda temp=None: "* header")
+    return steps
+
+
+def idle_body(step):
+    return f"\n.tran 1p 80n 0 {step} uic\n"
+
+
+def test_idle_run_takes_the_coarse_step_first(monkeypatch):
+    steps = fake_runs(monkeypatch, {})
+    assert blocks.idle_run("unused", "settle", "title", "", None, idle_body) == "log"
+    assert steps == [blocks.IDLE_STEP]
+
+
+def test_idle_run_retakes_a_stopped_run_at_the_quiet_step(monkeypatch):
+    steps = fake_runs(monkeypatch, {blocks.IDLE_STEP: "settle: 'timestep too small' in settle.log"})
+    assert blocks.idle_run("unused", "settle", "title", "", None, idle_body) == "log"
+    assert steps == [blocks.IDLE_STEP, blocks.QUIET_STEP]
+
+
+def test_idle_run_stopped_at_both_steps_raises(monkeypatch):
+    fake_runs(monkeypatch, {blocks.IDLE_STEP: "settle: ngspice exit 1, see settle.log",
+                            blocks.QUIET_STEP: "settle: 'aborted' in settle.log"})
+    with pytest.raises(blocks.sim.SimulationError, match="aborted"):
+        blocks.idle_run("unused", "settle", "title", "", None, idle_body)
+
+
+def test_idle_run_other_failures_raise_at_once(monkeypatch):
+    steps = fake_runs(monkeypatch, {blocks.IDLE_STEP: "settle: 'no such vector' in settle.log"})
+    with pytest.raises(blocks.sim.SimulationError, match="no such vector"):
+        blocks.idle_run("unused", "settle", "title", "", None, idle_body)
+    assert steps == [blocks.IDLE_STEP]
