@@ -54,7 +54,10 @@ DIVIDER_NS = 1.0
 FIRST_NS = 10.0
 MORE_NS = 6.0
 SETTLE_RUNS = 10
-SETTLE_STEP = "2p"
+# The settling runs only bring the corrector to its held duty, which the capture then reads
+# at fine steps, so they take 3 ps steps, and a run that stops is taken again at 2 ps.
+SETTLE_STEP = "3p"
+SETTLE_RETRY_STEP = "2p"
 FINAL_NS = 2.0
 SETTLED_PCT = 0.1
 DUTY_BAND_PCT = 2.0
@@ -479,6 +482,19 @@ def final_duties(data, vdd, skip):
     return found
 
 
+def settle_run(folder, name, deck):
+    """Run one settling deck at SETTLE_STEP, or at SETTLE_RETRY_STEP if that run stops.
+
+    deck gives the deck's text for a maximum step."""
+    for step in (SETTLE_STEP, SETTLE_RETRY_STEP):
+        try:
+            return sim.run(deck(step), folder, name)
+        except sim.SimulationError as error:
+            if step == SETTLE_RETRY_STEP or not any(word in str(error) for word in ("abort", "exit", "timestep")):
+                raise
+            say(f"{name}: the run stopped ({error}), taken again at {SETTLE_RETRY_STEP} steps")
+
+
 def settle(folder, code, vctrl, vdd):
     """The corrector closed from vcp = vcn at the pump's balance until both duties hold.
 
@@ -494,8 +510,9 @@ def settle(folder, code, vctrl, vdd):
         first = index == 0
         stop = FIRST_NS if first else MORE_NS
         name = f"settle_{index}"
-        body = settle_body(code, vctrl, vdd, stop, state, first, SETTLE_STEP, probes, name)
-        sim.run("\n".join([f"* Corrector settling {index}", sim.header(), cells, body, ".end\n"]), folder, name)
+        settle_run(folder, name, lambda step: "\n".join([
+            f"* Corrector settling {index}", sim.header(), cells,
+            settle_body(code, vctrl, vdd, stop, state, first, step, probes, name), ".end\n"]))
         data = sim.read_wrdata(Path(folder) / f"{name}.txt")
         # The outputs of the first run start late and may glitch on the way; at ff clk_p first
         # toggled 2.7 ns in, so only its last cycles are judged.

@@ -377,3 +377,41 @@ def test_top_lines():
     assert " vss " not in f" {lines[1]} " and lines[1].split()[-2] == "0"
     with pytest.raises(budget.NoiseError):
         path.top_lines(("xring", "xmissing"))
+
+
+# settling runs
+
+def settling_runs(monkeypatch, failures):
+    """sim.run that records each deck's step and fails at the steps given."""
+    steps = []
+
+    def run(text, folder, name):
+        steps.append(text)
+        if text in failures:
+            raise path.sim.SimulationError(failures[text])
+        return "log"
+    monkeypatch.setattr(path.sim, "run", run)
+    return steps
+
+
+def test_settle_run_takes_the_coarse_step_first(monkeypatch):
+    steps = settling_runs(monkeypatch, {})
+    assert path.settle_run("unused", "settle_0", lambda step: step) == "log"
+    assert steps == [path.SETTLE_STEP]
+
+
+def test_settle_run_retakes_a_stopped_run_at_the_finer_step(monkeypatch):
+    steps = settling_runs(monkeypatch, {path.SETTLE_STEP: "settle_0: 'timestep too small' in settle_0.log"})
+    assert path.settle_run("unused", "settle_0", lambda step: step) == "log"
+    assert steps == [path.SETTLE_STEP, path.SETTLE_RETRY_STEP]
+
+
+def test_settle_run_stopped_twice_or_other_failures_raise(monkeypatch):
+    settling_runs(monkeypatch, {path.SETTLE_STEP: "settle_0: ngspice exit 1, see settle_0.log",
+                                path.SETTLE_RETRY_STEP: "settle_0: 'aborted' in settle_0.log"})
+    with pytest.raises(path.sim.SimulationError, match="aborted"):
+        path.settle_run("unused", "settle_0", lambda step: step)
+    steps = settling_runs(monkeypatch, {path.SETTLE_STEP: "settle_0: no waveform file settle_0.txt"})
+    with pytest.raises(path.sim.SimulationError, match="no waveform"):
+        path.settle_run("unused", "settle_0", lambda step: step)
+    assert steps == [path.SETTLE_STEP]
