@@ -1345,9 +1345,9 @@ DCC_RUN_NS = 30.0
 DCC_LONGER_NS = 30.0
 DCC_MISFIT_PCT = 2.0
 # At tt 2 ps steps gave the same final duties within 0.03% and the same time to 50 +-2%
-# within 0.05 ns as 1 ps steps, in half the time, and 3 ps the same final duties within 0.05%
-# and the same time within 0.1 ns as 2 ps, in two thirds of the time.
-DCC_STEP = "3p"
+# within 0.05 ns as 1 ps steps, in half the time. At 3 ps the first duty moved by 0.2%,
+# which halved the fitted dcc_tau, so the step stays at 2 ps.
+DCC_STEP = "2p"
 DCC_PROBES = ["clk_p", "clk_n", "vcp", "vcn"]
 
 
