@@ -54,16 +54,31 @@ PROBE_NS = DIVIDER_NS + N / F_OUT * 1e9 + 1.5
 SETTLING_IDLE = ("dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter", "dcc_ota")
 SETTLING_UNUSED = ("b0", "b1", "b2", "b3", "b4", "b5", "div_rst", "dcc_en", "dcc_eq")
 
-# The static phase error follows the pump's charge per pulse, which the step sets: 3.16, 2.79
-# and 2.60 ps at 2, 3 and 5 ps maximum steps at tt. The charge sweep that picks the worst seed
-# takes 2 ps steps and gave 3.07 ps, so the settling run keeps them. At 10 ps the stiff 50 ohm
-# reference node failed.
-SETTLING_STEP = "2p"
+# The static phase error follows the pump's charge per pulse, and a fixed step was 0.06, 0.40
+# and 0.74 ps off the 1 ps run's at 2, 3 and 5 ps (tt). Between the reference edges nothing in
+# the settling run moves but the filter, so the run takes steps of up to 10 ps and tight charge
+# and truncation tolerances, which hold the step under 1 ps through every edge and pulse. Each
+# cycle's phase error was within 0.08 ps of the 1 ps run's (0.02 ps at trtol=1), in 0.3 of the
+# 2 ps run's time points. With looser tolerances, or steps of 15 ps and more, ngspice stopped
+# with "timestep too small" at an fb edge, so a run that stops is taken again at trtol=1, then
+# at fixed 2 ps steps.
+SETTLING_SETTINGS = (("10p", "trap", "chgtol=1e-17 trtol=3"), ("10p", "trap", "chgtol=1e-17 trtol=1"),
+                     ("2p", "trap", ""))
 
-# The ten-cycle run at a 2 ps maximum step gave the 1 ps run's count, power and duties within
-# 0.1% at tt in half the time. Its correction slope read 38 against 32 uV/ps, because the
-# ring's period moved by 0.02%, but only its sign is judged.
-CYCLES_STEP = "2p"
+# The ten-cycle run takes 3 ps steps, 55 a ring cycle. Against 2 ps at tt it kept the count,
+# power within 0.1% and duties within 0.03%, and fb's mean period moved by 80 ppm against the
+# 5000 ppm tolerance. The probe takes the same step, so that both runs give the same first fb
+# edge (a 1 ps probe put it 2 ps early) and the reference lags by the asked amount.
+CYCLES_STEP = "3p"
+
+# The tuning decks read the ring's frequency at 3 ps steps, as the ten-cycle run runs it, so
+# that the fitted preset holds the transistor ring the loop runs.
+TUNING_STEP = 3e-12
+
+# Runs with no clock edge and the ring stopped take steps of up to 20 ps with tight charge and
+# truncation tolerances. At default tolerances ngspice stopped there with "timestep too small"
+# as pump_en rose, at 10 and 20 ps. A run that stops is taken again at fixed 5 ps steps.
+QUIET_SETTINGS = (("20p", "trap", "chgtol=1e-17 trtol=1"), ("5p", "trap", ""))
 
 LOCK_CYCLES = 20
 SHORT_CYCLES = 10
@@ -81,7 +96,7 @@ STANDBY_WINDOW_NS = 8.0
 STANDBY_REFERENCE_NS = 1.0
 
 # The supply ramp needs 1 ps steps while the supplies rise, since the corrector's input stage
-# was too stiff for 5 ps there, so its first RAMP_FINE_NS run at 1 ps and the rest at 5 ps.
+# was too stiff for 5 ps there, so its first RAMP_FINE_NS run at 1 ps and the rest as a quiet run.
 RAMP_FINE_NS = 2.0
 
 # The whole transistor run was projected at 53 to 60 minutes at tt and 76 at ss (README,
@@ -182,7 +197,7 @@ def control_sources(levels, vdd, unused=()):
 
 
 def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=None,
-              max_step="1p", save_all=False, extra=(), unused=(), method="trap"):
+              max_step="1p", save_all=False, extra=(), unused=(), method="trap", tolerances=""):
     """The loop at N = 24.
 
     With no start state the supplies ramp from 0 and only the filter is preset, since the
@@ -247,7 +262,7 @@ Cw_lo lo 0 {{cwire}}
 {initial}
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.{node})={vctrl:.6f}
 
-.options method={method}
+.options method={method} {tolerances}
 {saves}
 .tran 1p {stop_ns:.3f}n {stop_ns - 1 if save_all else 0:.3f}n {max_step} uic
 .control
@@ -289,8 +304,10 @@ def metered_top(text):
 # a reference edge, and gear at 2 ps ran through. The stiff node is the reference input: the
 # bench's 50 ohm source into about 0.5 fF is a time constant of some 25 fs, and with 3 fF on
 # it, or a 1 kohm source, trap ran through at 5 ps. Standby holds every block still, so gear's
-# damping costs nothing there, and a run that stops is taken again with the next setting.
-STANDBY_SETTINGS = (("5p", "trap"), ("5p", "gear"), ("2p", "gear"))
+# damping costs nothing there, and a run that stops is taken again with the next setting. It
+# first tries the quiet runs' setting, which gave the 5 ps run's power and buffer delay within
+# 0.01 mW and 0.01 ps at tt.
+STANDBY_SETTINGS = QUIET_SETTINGS[:1] + (("5p", "trap", ""), ("5p", "gear", ""), ("2p", "gear", ""))
 
 
 def retried(run, settings, name):
@@ -317,9 +334,10 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
     levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
     currents = [f"i(v.xdut.vmeter_{name})" for name in meters]
     say(f"standby run, {STANDBY_NS:.0f} ns")
-    retried(lambda step, method: sim.run(loop_deck("standby", cells, top, code, vmid, STANDBY_NS,
-                                                   (STANDBY_REFERENCE_NS, 4.0), levels, start, max_step=step,
-                                                   extra=currents, method=method), folder, "standby"),
+    retried(lambda step, method, tolerances: sim.run(
+                loop_deck("standby", cells, top, code, vmid, STANDBY_NS, (STANDBY_REFERENCE_NS, 4.0), levels,
+                          start, max_step=step, extra=currents, method=method, tolerances=tolerances),
+                folder, "standby"),
             STANDBY_SETTINGS, "standby")
     data = sim.read_wrdata(folder / "standby.txt")
     columns = list(data.values())
@@ -382,8 +400,9 @@ def preset_point(stand_ins, folder):
         code = int(np.clip(np.round(np.log((F_OUT - gain * (vmid - v0)) / f0) / step), 0, 63))
         return code, v0 + (F_OUT - f0 * np.exp(step * code)) / gain, gain
     import ring_tuning
-    code = ring_tuning.band_for(F_OUT, vmid, folder)
-    vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder)
+    probe = ring_tuning.Simulator(folder, max_step=TUNING_STEP)
+    code = ring_tuning.band_for(F_OUT, vmid, folder, probe=probe)
+    vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder, probe=probe)
     return code, vctrl, gain
 
 
@@ -406,11 +425,16 @@ def window_figures(run, start, stop, vdd):
 
 
 def settle(folder, name, cells, top, code, vctrl, start, reference_ns, stop_ns, levels,
-           out_probe, out_period, max_step="1p", unused=()):
-    """Run the loop from the phase step and judge lock over its last cycles."""
+           out_probe, out_period, settings=(("1p", "trap", ""),), unused=()):
+    """Run the loop from the phase step and judge lock over its last cycles.
+
+    settings holds (maximum step, method, tolerances) to try in turn until a run goes through.
+    """
     vdd = sim.corner_value("vdd")
-    sim.run(loop_deck(name, cells, top, code, vctrl, stop_ns, (reference_ns, 4.0), levels, start, max_step,
-                      unused=unused), folder, name)
+    retried(lambda step, method, tolerances: sim.run(
+                loop_deck(name, cells, top, code, vctrl, stop_ns, (reference_ns, 4.0), levels, start, step,
+                          unused=unused, method=method, tolerances=tolerances), folder, name),
+            settings, name)
     run = waves(folder, name)
     first = reference_ns * 1e-9
     ref = edges(run, "ref_buf", vdd, first)
@@ -489,8 +513,12 @@ def main():
         sim.run(loop_deck("ramp", cells, top, code, vctrl, RAMP_FINE_NS, None, levels, max_step="1p",
                           save_all=True), folder, "ramp")
         vectors = sim.read_raw(folder / "ramp.raw")
-        sim.run(loop_deck("ramp_rest", cells, top, code, vctrl, RAMP_RUN_NS - RAMP_FINE_NS, None, levels,
-                          sim.state(vectors, skip=SOURCES), max_step="5p", save_all=True), folder, "ramp_rest")
+        initial = sim.state(vectors, skip=SOURCES)
+        retried(lambda step, method, tolerances: sim.run(
+                    loop_deck("ramp_rest", cells, top, code, vctrl, RAMP_RUN_NS - RAMP_FINE_NS, None, levels,
+                              initial, max_step=step, save_all=True, method=method, tolerances=tolerances),
+                    folder, "ramp_rest"),
+                QUIET_SETTINGS, "ramp_rest")
         vectors = sim.read_raw(folder / "ramp_rest.raw")
     up, down = (vectors[f"v(xdut.{name})"][-1] > vdd / 2 for name in ("up", "dn"))
     if up:
@@ -515,8 +543,11 @@ def main():
             raise sim.SimulationError(f"{count} start values for the pump's sink gate, one expected")
         say(f"pump sink gate starts at {sink_gate * 1e3:.1f} mV, where the seed's servo settled")
     with timed(figures, "start"):
-        sim.run(loop_deck("start", cells, top, code, vctrl, PRE_NS, reference, levels, initial,
-                          max_step="5p", save_all=True), folder, "start")
+        retried(lambda step, method, tolerances: sim.run(
+                    loop_deck("start", cells, top, code, vctrl, PRE_NS, reference, levels, initial,
+                              max_step=step, save_all=True, method=method, tolerances=tolerances),
+                    folder, "start"),
+                QUIET_SETTINGS, "start")
         vectors = sim.read_raw(folder / "start.raw")
     start = sim.state(vectors, skip=SOURCES)
     drift = vectors["v(xdut.vctrl)"][-1] - vctrl
@@ -528,11 +559,12 @@ def main():
     # find the first fb edge after reset, and measure the cost
     say(f"probe run, {PROBE_NS:.1f} ns")
     with timed(figures, "probe"):
-        log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, None, running(), start),
-                      folder, "probe")
+        log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, None, running(), start,
+                                max_step=CYCLES_STEP), folder, "probe")
     cost = sim.cost(log)
     per_eval = cost["load_s"] / (cost["iterations"] * max(devices, 1))
-    projected = cost["analysis_s"] * (DIVIDER_NS + 3 + args.settle_ns) / PROBE_NS / 60
+    # project the whole run at its 1 ps steps from the probe's time per point
+    projected = cost["analysis_s"] / cost["points"] * (DIVIDER_NS + 3 + args.settle_ns) * 1e3 / 60
     say(f"cost {per_eval * 1e6:.2f} us per device evaluation, "
         f"{cost['iterations'] / cost['points']:.2f} iterations a point, "
         f"whole run projected at {projected:.1f} min")
@@ -595,7 +627,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
         figures, run, ref, errors, lock = settle(folder, "settling", cells,
                                                  top_text(fitted=True, idle=SETTLING_IDLE),
                                                  code, vctrl, fitted_start, FITTED_REFERENCE_NS, stop_ns,
-                                                 levels, "fb", 1 / F_REF, max_step=SETTLING_STEP,
+                                                 levels, "fb", 1 / F_REF, settings=SETTLING_SETTINGS,
                                                  unused=SETTLING_UNUSED)
     figures.update(spent)
     locked_vctrl = float(np.mean(run["xdut.vctrl"][run["time"] >= lock["start"]]))

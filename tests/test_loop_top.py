@@ -116,3 +116,18 @@ def test_deck_takes_the_integration_method():
     text = loop.loop_deck("standby", loop.cells_text([]), loop.top_text(fitted=False), 51, 0.3, 24, None, levels, "", "5p",
                           method="gear")
     assert ".options method=gear" in text and "method=trap" not in text
+
+
+def test_deck_takes_the_tolerances():
+    levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
+    text = loop.loop_deck("start", loop.cells_text([]), loop.top_text(fitted=False), 51, 0.3, 70, None, levels, "",
+                          "20p", tolerances="chgtol=1e-17 trtol=1")
+    assert ".options method=trap chgtol=1e-17 trtol=1" in text
+    assert re.search(r"^\.tran 1p 70\.000n 0\.000n 20p uic$", text, re.MULTILINE)
+
+
+def test_runs_at_loose_steps_fall_back_to_fixed_steps():
+    # a run that stops at the long steps is taken again at fixed steps and default tolerances
+    for settings in (loop.SETTLING_SETTINGS, loop.QUIET_SETTINGS, loop.STANDBY_SETTINGS):
+        assert settings[0][2] and not settings[-1][2]
+        assert float(settings[-1][0].rstrip("p")) < float(settings[0][0].rstrip("p"))
