@@ -67,12 +67,13 @@ SETTLING_SETTINGS = (("10p", "trap", "chgtol=1e-17 trtol=3"), ("10p", "trap", "c
 
 # The ten-cycle run takes 3 ps steps, 55 a ring cycle. Against 2 ps at tt it kept the count,
 # power within 0.1% and duties within 0.03%, and fb's mean period moved by 80 ppm against the
-# 5000 ppm tolerance. The probe takes the same step, so that both runs give the same first fb
-# edge (a 1 ps probe put it 2 ps early) and the reference lags by the asked amount.
+# 5000 ppm tolerance. The probe takes the step of the run it places, so that both give the same
+# first fb edge (a 1 ps probe put it 2 ps early) and the reference lags by the asked amount.
 CYCLES_STEP = "3p"
 
-# The tuning decks read the ring's frequency at 3 ps steps, as the ten-cycle run runs it, so
-# that the fitted preset holds the transistor ring the loop runs.
+# In the two-run form the tuning decks read the ring's frequency at 3 ps steps, as the ten-cycle
+# run runs it, so that the fitted preset holds the transistor ring the loop runs. At tt the ring
+# read 0.07% slower than at 1 ps, which moved the preset by 0.9 mV. The whole run keeps 1 ps.
 TUNING_STEP = 3e-12
 
 # Runs with no clock edge and the ring stopped take steps of up to 20 ps with tight charge and
@@ -392,15 +393,16 @@ def edges(run, probe, vdd, after=0.0):
     return found[found > after]
 
 
-def preset_point(stand_ins, folder):
-    """Band code nearest 6.0 GHz at vmid, and the vctrl and gain for 6.0 GHz there."""
+def preset_point(stand_ins, folder, max_step=None):
+    """Band code nearest 6.0 GHz at vmid, and the vctrl and gain for 6.0 GHz there, read at
+    max_step (ring_tuning's own by default)."""
     vmid = 0.45 * sim.corner_value("vdd")
     if "ring" in stand_ins:
         f0, step, gain, v0 = 4.0e9, 0.0065, 3.0e9, 0.315
         code = int(np.clip(np.round(np.log((F_OUT - gain * (vmid - v0)) / f0) / step), 0, 63))
         return code, v0 + (F_OUT - f0 * np.exp(step * code)) / gain, gain
     import ring_tuning
-    probe = ring_tuning.Simulator(folder, max_step=TUNING_STEP)
+    probe = ring_tuning.Simulator(folder, max_step=max_step)
     code = ring_tuning.band_for(F_OUT, vmid, folder, probe=probe)
     vctrl, gain = ring_tuning.vctrl_for(F_OUT, code, folder, probe=probe)
     return code, vctrl, gain
@@ -479,7 +481,7 @@ def main():
     figures = {}
     say("finding the band for 6.0 GHz")
     with timed(figures, "tuning"):
-        code, vctrl, gain = preset_point(stand_ins, folder)
+        code, vctrl, gain = preset_point(stand_ins, folder, TUNING_STEP if args.form == "two-run" else None)
     say(f"band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V")
     figures.update({"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9})
 
@@ -560,7 +562,7 @@ def main():
     say(f"probe run, {PROBE_NS:.1f} ns")
     with timed(figures, "probe"):
         log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, None, running(), start,
-                                max_step=CYCLES_STEP), folder, "probe")
+                                max_step=CYCLES_STEP if args.form == "two-run" else "1p"), folder, "probe")
     cost = sim.cost(log)
     per_eval = cost["load_s"] / (cost["iterations"] * max(devices, 1))
     # project the whole run at its 1 ps steps from the probe's time per point
