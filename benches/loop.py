@@ -69,12 +69,11 @@ SETTLING_SETTINGS = (("10p", "trap", "chgtol=1e-17 trtol=3"), ("10p", "trap", "c
 # power within 0.1% and duties within 0.03%, and fb's mean period moved by 80 ppm against the
 # 5000 ppm tolerance. The probe takes the step of the run it places, so that both give the same
 # first fb edge (a 1 ps probe put it 2 ps early) and the reference lags by the asked amount.
-CYCLES_STEP = "3p"
-
-# In the two-run form the tuning decks read the ring's frequency at 3 ps steps, as the ten-cycle
-# run runs it, so that the fitted preset holds the transistor ring the loop runs. At tt the ring
-# read 0.07% slower than at 1 ps, which moved the preset by 0.9 mV. The whole run keeps 1 ps.
-TUNING_STEP = 3e-12
+# In the two-run form the tuning decks read the ring's frequency at the same step, so that the
+# fitted preset holds the transistor ring the loop runs. At tt the ring read 0.07% slower than
+# at 1 ps, which moved the preset by 0.9 mV. At ff the tuning deck stopped at 3 ps with
+# "timestep too small" in the ring's en node, so all three take 2 ps where 3 ps stops.
+RING_STEPS = (3e-12, 2e-12)
 
 # Runs with no clock edge and the ring stopped take steps of up to 20 ps with tight charge and
 # truncation tolerances. At default tolerances ngspice stopped there with "timestep too small"
@@ -408,6 +407,14 @@ def preset_point(stand_ins, folder, max_step=None):
     return code, vctrl, gain
 
 
+def tuned_preset(stand_ins, folder):
+    """preset_point at the first of RING_STEPS whose tuning decks run through, and that step."""
+    found = []
+    retried(lambda step: found.append((*preset_point(stand_ins, folder, step), f"{step * 1e12:g}p")),
+            [(step,) for step in RING_STEPS], "tuning")
+    return found[-1]
+
+
 def running():
     """Controls of a run from the start state: ring started, dividers and corrector released."""
     return dict(ring_en=(0, 1, RING_NS), div_rst=(1, 0, DIVIDER_NS), dcc_en=1,
@@ -481,7 +488,11 @@ def main():
     figures = {}
     say("finding the band for 6.0 GHz")
     with timed(figures, "tuning"):
-        code, vctrl, gain = preset_point(stand_ins, folder, TUNING_STEP if args.form == "two-run" else None)
+        if args.form == "two-run":
+            code, vctrl, gain, ring_step = tuned_preset(stand_ins, folder)
+        else:
+            (code, vctrl, gain), ring_step = preset_point(stand_ins, folder), "1p"
+        args.ring_step = ring_step
     say(f"band {code}, vctrl {vctrl:.4f} V, gain {gain / 1e9:.2f} GHz/V")
     figures.update({"band_code": code, "vctrl_preset_v": vctrl, "kvco_ghz_per_v": gain / 1e9})
 
@@ -562,7 +573,7 @@ def main():
     say(f"probe run, {PROBE_NS:.1f} ns")
     with timed(figures, "probe"):
         log = sim.run(loop_deck("probe", cells, top, code, vctrl, PROBE_NS, None, running(), start,
-                                max_step=CYCLES_STEP if args.form == "two-run" else "1p"), folder, "probe")
+                                max_step=ring_step), folder, "probe")
     cost = sim.cost(log)
     per_eval = cost["load_s"] / (cost["iterations"] * max(devices, 1))
     # project the whole run at its 1 ps steps from the probe's time per point
@@ -646,7 +657,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     lag = lock["phase_error"] + SHORT_LAG_PS * 1e-12
     start_vctrl = locked_vctrl
     short, counted = ten_cycles(folder, stand_ins, seed, code, start_vctrl, start, first_fb, lag,
-                                refbuf_delay, vdd, figures)
+                                refbuf_delay, vdd, figures, args.ring_step)
     figures["cycles_runs"] = 1
     if (np.all(counted["counts"] == N) and abs(counted["period_error"]) > FB_PERIOD_TOLERANCE
             and counted["ring_hz"] > 0):
@@ -657,7 +668,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
             f"so the run is taken again with vctrl moved {trim * 1e3:+.2f} mV")
         start_vctrl += trim
         short, counted = ten_cycles(folder, stand_ins, seed, code, start_vctrl, start, first_fb, lag,
-                                    refbuf_delay, vdd, figures)
+                                    refbuf_delay, vdd, figures, args.ring_step)
         figures["cycles_runs"] = 2
     figures.update({
         "cycles_per_ten": counted["count"],
@@ -690,7 +701,8 @@ def spur_figures(run, lock, gain, name):
     return {"spur_dbc": spur, "vctrl_ripple_uv": ripple * 1e6}
 
 
-def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, refbuf_delay, vdd, figures):
+def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, refbuf_delay, vdd, figures,
+               ring_step):
     """Ten reference cycles on transistors from vctrl, judged by count, period and correction."""
     reference_ns = (first_fb - lag - refbuf_delay) * 1e9
     stop_ns = first_fb * 1e9 + SHORT_CYCLES * 4 + 1
@@ -699,7 +711,7 @@ def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, refbu
     spent = {}
     with timed(spent, "cycles"):
         sim.run(loop_deck("cycles", cells_text(stand_ins, seed=seed), top_text(fitted=False), code,
-                          vctrl, stop_ns, (reference_ns, 4.0), running(), start, max_step=CYCLES_STEP),
+                          vctrl, stop_ns, (reference_ns, 4.0), running(), start, max_step=ring_step),
                 folder, "cycles")
         short = waves(folder, "cycles")
     for key, value in spent.items():

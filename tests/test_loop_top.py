@@ -131,3 +131,31 @@ def test_runs_at_loose_steps_fall_back_to_fixed_steps():
     for settings in (loop.SETTLING_SETTINGS, loop.QUIET_SETTINGS, loop.STANDBY_SETTINGS):
         assert settings[0][2] and not settings[-1][2]
         assert float(settings[-1][0].rstrip("p")) < float(settings[0][0].rstrip("p"))
+
+
+def test_tuning_falls_back_to_the_finer_ring_step(monkeypatch):
+    asked = []
+
+    def preset(stand_ins, folder, step):
+        asked.append(step)
+        if step > 2.5e-12:
+            raise sim.SimulationError("ring_tuning_1: ngspice exit 1")
+        return 37, 0.3296, 5.4e9
+
+    monkeypatch.setattr(loop, "preset_point", preset)
+    assert loop.tuned_preset((), "unused") == (37, 0.3296, 5.4e9, "2p")
+    assert asked == [3e-12, 2e-12]
+
+
+def test_tuning_keeps_the_first_ring_step_that_runs(monkeypatch):
+    monkeypatch.setattr(loop, "preset_point", lambda stand_ins, folder, step: (51, 0.3121, 4.7e9))
+    assert loop.tuned_preset((), "unused")[3] == "3p"
+
+
+def test_tuning_that_stops_at_every_step_fails(monkeypatch):
+    def preset(stand_ins, folder, step):
+        raise sim.SimulationError(f"stopped at {step}")
+
+    monkeypatch.setattr(loop, "preset_point", preset)
+    with pytest.raises(sim.SimulationError, match="2e-12"):
+        loop.tuned_preset((), "unused")
