@@ -220,3 +220,17 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset (read from the run's waveforms): no glitch, but clk_p's falling edge, and with it clk_n's rising edge, moved by up to 100 ps from cycle to cycle in a pattern of four to five cycles that decayed over about 5 ns, while vcp, vcn and vcon rang near 1 GHz (vcon 231 to 249 mV). clk_n's cycles spread 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p's period and ring_out ran regular. A per-cycle loop: the input stage's pull-up kick on vcon sets the next pulse width, little damped by the amplifier's Cout with the loads doubled. The same point at 0.15 fF gave 49.50 to 50.29% | Tried on a copy: 125 fF between vcp and vcn, worse (cycles 41% off 3 ns after the preset). Kept: the amplifier's Cout at 90 fF, from 60 (commit a68ffed): 13% at 3 ns, and the point gives 49.51 to 50.27% at 0.30 fF and 49.53 to 50.26% at 0.15 fF. `make wires` taken again for the model, loop and corrector rows on a68ffed (doc/wire_loads.md): every row holds at both loads, duty 49.04 to 51.35% over every point at 0.30 fF (ss 6.0 GHz 65% the widest, 51.02% before); the wake at ss is slower, 36.4 ns against 31.1 at 6.0 GHz 75% with 0.30 fF |
 | `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows were taken again on commit 8490995, three benches at a time (the first three beside a CI run): met at both loads at tt and ff; at ss see the next row |
 | The model rows at ss with 0.30 fF (rerun on 8490995) have no value: the bench stopped with "zero charge lies outside the offsets swept (-8.1 to 8.0 ps)" in one of its pump characterisations; the same rows at 0.15 fF, and at tt and ff at both loads, are met | Seed 2 at the low end of the window (vlo) at 125 C: its net charge was positive at all three offsets of the model's short sweep (-8, 0 and +8 ps), the zero-charge offset being about -9.6 ps (-7.8 ps at 0.15 fF; read from the run's own waveforms). The bench does not extrapolate. The offsets of every seed grow with the wire load (seed 2 at mid-window, 125 C: -3.5 ps at 0.15 fF, -4.3 ps at 0.30 fF), well inside the 30 ps phase_error row | A charge sweep whose charges all lie on one side of zero is taken again with one more offset a largest step further out, at most twice (commit 74e481c), with tests on an ideal PFD and pump. The model rows at ss with 0.30 fF (`signoff sim signoff/recolo.toml model --corner tt,ss,ff --at cwire=1.5e-16,3e-16 -j 3` on commit a68ffed) then ran through: seed 2 swept again to -16 ps gave -9.97 ps, and every model row is met at both loads and every corner (relock 728 ns at ss with 0.30 fF) |
+
+## Sign-off cost
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `.ci/run` on a fresh clone of commit 7f1bdae with an empty HOME failed after 158 minutes: the model bench at every corner, one corrector point at ss and the flow bench were stopped at their time-outs, and the faults check then caught 1 of 4 faults | About 30 ngspice runs shared the 8 cores. signoff gives each bench command one core, but the model bench ran up to ten simulations side by side, nested with its ring table's three workers and the output path's and noise budget's pools, beside the three corners' model benches and the corrector points, so each run went at about a third of a core (14.6 us per device evaluation against 6.7 idle) | Every ngspice run takes one of eight machine-wide slots (flock'd files under /tmp, one a core, commit cc753d4), and the flow takes two for its two cores (96f8fa7). Fault copies and runs outside signoff share the same slots |
+| Ring bench: maximum steps of 4 to 10 ps stopped with "timestep too small" at `xen.n_m0_d` | The ring's en node is stiff against the step, under gear, itl4=100, xmu=0.4, trtol=1, gmin=1e-10, with INVx2 driving en, and with en driven through 1 kohm (then at en itself) | The ring decks stay at 3 ps at most. Only codes whose fastest cycle allows 3 ps run at it, in their own deck, where that saves a tenth of the time points; a run that stops at 3 ps (ff -40 and 25 C) is taken again at 2.4 ps |
+| Ring bench at ss 125 C: with the unsettled step run again alone and without its first 4 ns, band_overlap read 3.48% against 3.42% | Frequencies after code 32 differed by up to 0.16% between two whole runs, so the rerun's lead-in state moved the narrowest overlap | The 31 to 32 step, which changes every bit, keeps the tail's 4 ns in the first run, and only a step still unsettled is run again alone after the step before it (572a24e). Low and high rings in separate decks moved frequencies by up to 0.3% (they share the bit and en drivers) and were not kept |
+| Corrector bench: steps over 3 ps erred in duty | Continuing 8 ns from one state at ss 6.0 GHz 50%, the duty erred by 0.08% at 2.5 ps, 0.3% at 4 ps, 0.5% at 8 ps and 1.3% at 10 ps, not monotonically, since it depends on where the steps fall on the edges; a coarse start continued at 2 ps kept a 0.3% state error | Preset and wake runs at 3 ps, trims at 2 ps (97028cf); the wake deck at ff stopped at 5 to 8 ps at `xdrive_1.n_m0_d` |
+| Corrector bench at ss: each preset still needs about 32 ns, about 3 to 4 CPU minutes a point | The duty loop at ss has a slow, underdamped mode near 56 ns. With the 1 mV spacing of the presets in vcp - vcn alone, they differ by 1.27, 1.06, 0.36, 0.09 and 0.07% at 8, 16, 24, 28 and 32 ns; with the 6 mV common-mode spacing alone, never by more than 0.05%. The seed's estimated balance is 4 mV off its settled value, because the estimate leaves out the delay chain's mismatch | Open (corrector_cost). A balance fitted from a short run ranged from 217 to 406 mV of vcon with the window and was dropped, and tolerances (reltol 3e-3, vntol 1e-5, abstol 1e-10) cut Newton iterations by at most 12% with no gain in time |
+| Corrector bench: every extension and preset start kicks vcp and vcn by about 1 mV within 30 ps | ngspice ignores .ic on the devices' internal drain nodes (126 `name#di` nodes, "IC on non-existent node"), which start at 0 V under uic | Open (corrector_restart_kick). Without uic a continued run matches an unbroken one within 1 uV, but the row figures move by 0.05 to 0.11% (ss 6.0 GHz 65% duty_max 51.29% against 51.19%), past a tenth of the margin, so uic stays until the rows are taken again |
+| Model bench: ring table at 3 and 2.5 ps, pump sweeps at 4 ps, corrector wake at 3 ps | The codes ran 0.02 to 0.11% slower and bandwidth moved by up to 0.035 MHz (a tenth of the tt margin is 0.037); the pump gain moved by 0.5% and the offset by 0.25 ps; dcc_tau, fitted from the log of a small ratio, fell from 46.2 to 22.0 ns | All kept at 2 ps. Servo settles and standby runs take 100 ps steps (retaken at 20 ps if they stop), the leaked-wake pulse runs 5 ps, the divider 2 ps and the output path's settles 3 ps (8f62a8e, 8e6c63d), with every row at tt and ss unchanged to its printed digits |
+| Loop bench: fixed 3 and 5 ps steps in the settling run put the static phase error 0.40 and 0.74 ps off a 1 ps run; 10 ps and longer at default tolerances stopped with "timestep too small" on fb's edges | The stops name node ref but fall about 200 ps after a reference edge; 3 fF on ref, rshunt, itl4, vntol and reltol did not cure them, and the cause is not found | The settling run steps at up to 10 ps with chgtol=1e-17 and trtol=3, within 0.08 ps of the 1 ps run over every cycle of the phase step, and is taken again at trtol=1, then at 2 ps, if it stops (e75b5b1) |
+| Loop bench at ff: the tuning deck at 3 ps stopped with "timestep too small" at `xen.n_m0_d` | The ring's en node, as in the ring bench | The two-run form's tuning, probe and ten-cycle runs take the first of 3 and 2 ps at which the tuning decks run through |
