@@ -743,8 +743,10 @@ LEAK_LEVELS = {"0v": "0", "vdd": "vdd"}
 GATE_BAND_V = 1e-3
 # The pulses of the kept and woken runs take 5 ps steps. Against 2 ps at tt 125 C the gate
 # settled at the same time, the worst sink error moved from 2.18 to 2.17% and the phase
-# from -12.5 to -12.8 ps, in less than half the time.
-LEAK_STEP = "5p"
+# from -12.5 to -12.8 ps, in less than half the time. At ff 125 C the kept run stopped at 5 ps
+# with "timestep too small" in the reference's kit inverter, so a stop takes every run again
+# at 2 ps, keeping the kept and woken pumps at one step.
+LEAK_STEPS = ("5p", "2p")
 LEAK_PROBES = ["ref_buf", "fb", "en", "xpump.sink", "i(vmeter)"]
 
 
@@ -835,10 +837,22 @@ def worst_wake(results):
 def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=LEAK_STANDBY_NS,
                 cycles=LEAK_CYCLES, n_mode=24, seed=None):
     """Wake the pump after a standby that starts with the sink gate at each leaked level,
-    nominal or under one seed's threshold offsets.
+    nominal or under one seed's threshold offsets, with the pulses at the first of LEAK_STEPS
+    at which every run goes through.
 
     Returns {level: figures} and the settled gate.
     """
+    for step in LEAK_STEPS:
+        try:
+            return leaked_wake_at(folder, step, vctrl, temp, levels, standby_ns, cycles, n_mode, seed)
+        except sim.SimulationError as error:
+            if step == LEAK_STEPS[-1]:
+                raise
+            say(f"leaked wake: a run stopped at {step} steps ({error}), every run taken again at the next")
+
+
+def leaked_wake_at(folder, step, vctrl, temp, levels, standby_ns, cycles, n_mode, seed):
+    """leaked_wake with the kept and woken pulses at one maximum step."""
     vdd = sim.corner_value("vdd")
     vctrl = 0.45 * vdd if vctrl is None else vctrl
     folder = Path(folder)
@@ -854,7 +868,7 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
     # they run side by side, since one after another they were the model bench's longest chain.
     def run_kept():
         say(f"leaked wake: {cycles} pulses with the pump kept enabled, sink gate {settled * 1e3:.2f} mV")
-        body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", LEAK_STEP, _wrdata("leak_kept", LEAK_PROBES), start,
+        body = pump_body(cells, vctrl, stop, ref, fb, "DC 0", step, _wrdata("leak_kept", LEAK_PROBES), start,
                          n_mode)
         sim.run(_deck("Recolo pump kept enabled", cells, body, temp), folder, "leak_kept")
         return _waves(folder, "leak_kept", LEAK_PROBES)
@@ -875,7 +889,7 @@ def leaked_wake(folder, vctrl=None, temp=125.0, levels=LEAK_LEVELS, standby_ns=L
         say(f"leaked wake from {level}: en high, {cycles} pulses")
         name = f"leak_after_{level}"
         enable = f"PWL(0 {{vdd}} {WAKE_EN_NS}n {{vdd}} {WAKE_EN_NS + EDGE_NS}n 0)"
-        body = pump_body(cells, vctrl, stop, ref, fb, enable, LEAK_STEP, _wrdata(name, LEAK_PROBES),
+        body = pump_body(cells, vctrl, stop, ref, fb, enable, step, _wrdata(name, LEAK_PROBES),
                          sim.state(vectors), n_mode)
         sim.run(_deck("Recolo pump after wake from a leaked gate", cells, body, temp), folder, name)
         return _waves(folder, name, LEAK_PROBES), _last(vectors, "xpump.sink")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import blocks
+import sim
 from blocks import BlockError
 
 VDD = 0.7
@@ -370,3 +371,26 @@ def test_idle_run_other_failures_raise_at_once(monkeypatch):
     with pytest.raises(blocks.sim.SimulationError, match="no such vector"):
         blocks.idle_run("unused", "settle", "title", "", None, idle_body)
     assert steps == [blocks.IDLE_STEP]
+
+
+def test_leaked_wake_takes_every_run_again_at_the_finer_step(monkeypatch):
+    asked = []
+
+    def attempt(folder, step, *rest):
+        asked.append(step)
+        if step == "5p":
+            raise sim.SimulationError("leak_kept: ngspice exit 1")
+        return {"0v": {"settle": 30e-9}}, 0.3
+
+    monkeypatch.setattr(blocks, "leaked_wake_at", attempt)
+    assert blocks.leaked_wake("unused") == ({"0v": {"settle": 30e-9}}, 0.3)
+    assert asked == ["5p", "2p"]
+
+
+def test_leaked_wake_that_stops_at_every_step_fails(monkeypatch):
+    def attempt(folder, step, *rest):
+        raise sim.SimulationError(f"stopped at {step}")
+
+    monkeypatch.setattr(blocks, "leaked_wake_at", attempt)
+    with pytest.raises(sim.SimulationError, match="2p"):
+        blocks.leaked_wake("unused")
