@@ -18,15 +18,15 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the spec check of the release check of commit 146d1d2 on a fresh clone on 2026-12-23 (`signoff run signoff/recolo.toml --release` with an empty HOME), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. It passed: spec 26 of 26 items in 56.6 minutes of wall time on 8 cores, faults 4 of 4 in 30.1 minutes (drift_wrong_way, ring_bank_bit4_value, lpf_r1_doubled and fb_period_in_ns, each failing its row in a copy), SIGNOFF PASS, exit 0; corrector and loop runs of `make wires` ran beside it for its first 70 minutes (paused while its model benches ran). The commits after 146d1d2 change only docs and signoff/pending. The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap), so every loop row has a value at every corner. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 6a0f418 on a fresh clone on 2026-12-23 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 33.8 minutes of wall time; its faults check passed 4 of 4 in 22.1 minutes and its verdict was SIGNOFF PASS. The row-by-row figures of the release check of commit 146d1d2, the run before the benches were shortened, are within a tenth of each row's margin of these at every corner and point, except the stretch row duty_wide_low at ff, 6.0 GHz and 75% input (49.34% against 49.52%, see signoff/pending). The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop: settling run and ten-cycle transistor run |
-| phase_error (static, worst seed on the PFD and pump) | 2.86 ps | 3.11 ps | 2.84 ps | 30 ps | loop, settling run |
+| phase_error (static, worst seed on the PFD and pump) | 2.91 ps | 3.07 ps | 2.97 ps | 30 ps | loop, settling run |
 | power at 6.0 GHz, corrector included | 1.27 mW | | | 24 mW at tt | loop, ten-cycle transistor run |
-| model_agreement | 3.25% | 2.63% | 2.02% | 20% | loop, settling run against the model (model) |
-| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.8 dBc | −73.3 dBc | −66.5 dBc | −35 dBc | loop, settling run's last 19 cycles in lock |
+| model_agreement | 3.27% | 2.61% | 2.12% | 20% | loop, settling run against the model (model) |
+| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.9 dBc | −73.5 dBc | −66.5 dBc | −35 dBc | loop, settling run's last 19 cycles in lock |
 | lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search, at the corner's temperature |
 | bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp at each hold point and seed, R and C ×0.8 and ×1.2) | 5.75, 24.63 MHz | 5.44, 23.19 MHz | 5.87, 24.08 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
 | phase_margin (least) | 52.45° | 51.58° | 52.77° | at least 50° | model, linear loop |
@@ -34,16 +34,16 @@ Every figure below is from the schematic netlists in ngspice 45 (no analog block
 | relock after a 25 °C change in standby, with the pump's measured wake | 484 ns | 716 ns | 344 ns | at most 1500 ns | model |
 | ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 308 ns | 0, 604 ns | 0, 176 ns | 0, at most 1000 ns | model |
 | range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.07 / 2.11 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.21 / 3.23 GHz | at most 4.0 GHz | ring |
-| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.68 / 10.04 / 9.24 GHz | 9.35 / 8.79 / 8.14 GHz | 11.89 / 11.11 / 10.15 GHz | at least 6.0 GHz | ring |
-| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.42 / 11.08 / 6.16% | 13.69 / 9.34 / 3.42% | 16.64 / 12.74 / 7.54% | at least 3% | ring |
-| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.35 to 50.77% | 49.24 to 51.19% | 49.58 to 50.51% | 48 to 52% | corrector |
-| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.39 to 50.69% | 49.28 to 50.93% | 49.52 to 50.49% | 48 to 52% | corrector |
+| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.69 / 10.05 / 9.24 GHz | 9.35 / 8.79 / 8.14 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
+| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.38 / 11.03 / 6.17% | 13.71 / 9.41 / 3.42% | 16.64 / 12.68 / 7.52% | at least 3% | ring |
+| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.36 to 50.73% | 49.25 to 51.17% | 49.58 to 50.52% | 48 to 52% | corrector |
+| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.37 to 50.67% | 49.26 to 50.92% | 49.34 to 50.47% | 48 to 52% | corrector |
 | logic_failures, logic_cases, logic_unknowns | 0, 18, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
 | flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.789 ns, 0.017 ns | | | 0, at least 0, at least 0 | flow, routed logic |
 
-The corrector bench now sets its source in a short first run so that the input pin sees the asked duty within 0.2% (34.97 to 75.02% at the pin over every point and seed run), and every point, ff 4.0 GHz at 75% included, was measured.
+The corrector bench sets its source in a short first run so that the input pin sees the asked duty within 0.2%, and every point was measured.
 
-Extra figures of the same run:
+Extra figures of the release check of commit 146d1d2 (the loop bench's preset now reads the ring at 3 ps steps: band 51 and 313.0 mV at tt, 58 and 302.2 mV at ss in `signoff sim` runs of the shortened bench on 2026-12-23):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -88,11 +88,22 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 ## Simulation cost and the two-run form
 
-A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss.
+A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss before it was shortened.
 
-The last whole CI run, on a fresh clone of commit 7da4044 with an empty HOME, passed: 634 tests, spec 26 of 26 items in 47.3 minutes, faults 4 of 4 in 52.9 minutes, SIGNOFF PASS, 101.3 minutes in all on 8 cores (exit 0). From its 69th minute the model rows of `make wires` ran beside it, so its faults check is slower than it would be alone; the CI run of bfc164e, alone, had taken 43.8 minutes for its spec check and 34.3 for the faults check before it. The release check of 146d1d2 (above) took 56.6 and 30.1 minutes with other runs beside it. In it the loop bench took 16.7, 16.9 and 17.8 CPU minutes at tt, ss and ff, and the model bench 48.5, 51.6 and 48.2; in the CI run of 7da4044 the ring bench took 2.4 to 6.6 minutes a point, the corrector bench 1.9 to 4.7 minutes a point, the logic bench 0.6 minutes and the flow bench 7.3 minutes. The specification aims CI at 30 minutes of wall time on 8 cores, with 120 as the limit. Where the time goes, from the logs of the run of bfc164e: the spec check is bound by CPU (309 CPU minutes of benches on 8 cores in 44 minutes); the model benches start last, after the ring, loop and corrector points, and at every corner the leaked wake's runs (the pump kept enabled, then each leaked level's standby and wake, one after another) ended 6 to 7 minutes after all the bench's other runs, with five cores idle; the faults check runs each fault's commands two at a time, so the lpf fault's three model benches take two model-bench times in a row. The leaked wake's runs and the output path's frozen decks now run side by side inside the model bench (commits 50f85a2 and 031a0a1), so that its runs end together; in the run of 7da4044 the bench's CPU minutes rose by 5 to 10 at each corner and its wall time in the spec check did not fall, so the spec check did not shorten. The model bench's CPU minutes stay on the pending list (model_bench_cost), and so does the wall time (ci_time).
+Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit 6a0f418 with an empty HOME and alone on 8 cores, took 57.0 minutes: tests 1.0, spec 26 of 26 items in 33.8, faults 4 of 4 in 22.1 (the lpf fault's model benches 13.0, 12.3 and 9.8 minutes of wall time, 32.7 to 43.4 CPU minutes), SIGNOFF PASS, exit 0. A sampler of `pgrep -c -x ngspice` once a second saw at most 8 ngspice runs at once. Its benches' CPU minutes (from each bench's own cpu_min line, and wall time from its command log):
 
-The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.7814 ns at the slow corner (flow_setup, at least 0) and a worst hold slack of 0.0139 ns at the fast corner (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
+| Bench | tt | ss | ff | Wall time, most of any point | Time-out |
+|---|---|---|---|---|---|
+| model | 35.5 | 37.5 | 40.1 | 18.0 minutes (ff) | 40 |
+| loop | 8.6 | 8.3 | 11.8 | 12.4 minutes (ff) | 60 |
+| ring, each of three temperatures | 2.67 to 2.93 | 3.39 to 3.61 | 2.47 to 2.78 | 5.1 minutes | 30 |
+| corrector, each of ten points | 2.0 to 3.6 | 2.5 to 4.07 | 1.3 to 3.0 | 4.6 minutes | 15 |
+| flow | 6.2 | | | 4.4 minutes | 20 |
+| logic | 0.5 | | | 0.5 minutes | 30 |
+
+The spec check's benches took 249 CPU minutes in all, so the spec check is bound by CPU, and the faults check reruns the model bench at every corner for the lpf fault, two at a time. The benches were shortened where their figures allowed: servo settles and standby runs of the model bench at 100 ps steps, its leaked wake's pulses at 5 ps (2 ps where 5 ps stops), its divider at 2 ps and the output path's settles at 3 ps; the loop bench's settling run at up to 10 ps with tight charge and truncation tolerances (175 s of analysis at tt in a `signoff sim` run, from 438 s) and its tuning, probe and ten-cycle runs at 3 ps (2 ps where 3 ps stops); the corrector's preset and wake runs at 3 ps, with the two presets of a seed side by side; the ring's slower codes at 3 ps in a deck of their own and an unsettled step run again alone. What was tried and not kept is in `doc/failures.md`. The model, corrector and CI time figures stay on the pending list (model_bench_cost, corrector_cost, ci_time).
+
+The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.789 ns (flow_setup, at least 0) and a worst hold slack of 0.017 ns (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
 ## Using the project
 
@@ -129,7 +140,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run signof
 | `benches/plot_tuning.py` | Draws the tuning curves |
 | `benches/datasheet.py` | Fills the generated tables of `doc/datasheet.md` and draws `doc/duty_transfer.png` from a `signoff` output folder |
 | `benches/measure.py` | Edge, phase-error, lock, duty, power and correction measurements |
-| `benches/sim.py` | Deck assembly, seeded mismatch and ngspice runs |
+| `benches/sim.py` | Deck assembly, seeded mismatch, and ngspice runs, each in one of the machine's slots |
 | `benches/behavioural/` | Behavioural stand-ins, used to close the loop first and as the fitted oscillator of the settling run |
 | `rtl/` | The logic |
 | `flow/` | The logic's flow settings, constraints and run script, and the script that draws `doc/logic_layout.png` |

@@ -234,3 +234,4 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | Model bench: ring table at 3 and 2.5 ps, pump sweeps at 4 ps, corrector wake at 3 ps | The codes ran 0.02 to 0.11% slower and bandwidth moved by up to 0.035 MHz (a tenth of the tt margin is 0.037); the pump gain moved by 0.5% and the offset by 0.25 ps; dcc_tau, fitted from the log of a small ratio, fell from 46.2 to 22.0 ns | All kept at 2 ps. Servo settles and standby runs take 100 ps steps (retaken at 20 ps if they stop), the leaked-wake pulse runs 5 ps, the divider 2 ps and the output path's settles 3 ps (8f62a8e, 8e6c63d), with every row at tt and ss unchanged to its printed digits |
 | Loop bench: fixed 3 and 5 ps steps in the settling run put the static phase error 0.40 and 0.74 ps off a 1 ps run; 10 ps and longer at default tolerances stopped with "timestep too small" on fb's edges | The stops name node ref but fall about 200 ps after a reference edge; 3 fF on ref, rshunt, itl4, vntol and reltol did not cure them, and the cause is not found | The settling run steps at up to 10 ps with chgtol=1e-17 and trtol=3, within 0.08 ps of the 1 ps run over every cycle of the phase step, and is taken again at trtol=1, then at 2 ps, if it stops (e75b5b1) |
 | Loop bench at ff: the tuning deck at 3 ps stopped with "timestep too small" at `xen.n_m0_d` | The ring's en node, as in the ring bench | The two-run form's tuning, probe and ten-cycle runs take the first of 3 and 2 ps at which the tuning decks run through |
+| `.ci/run` on a fresh clone of commit 397071e: the model bench at ff stopped in its leaked wake ("timestep too small" at `xref.n_m0_d`, 2.53 ns into the kept pump's 5 ps run, 125 C), so every model row at ff had no value and the spec check passed 16 of 26 items; the run was stopped in its faults check | The leaked wake's pulses had gone from 2 to 5 ps steps on the strength of a tt run alone | A pulse run that stops at 5 ps takes every kept and woken run again at 2 ps, so both pumps keep one step (commit 6a0f418); the model bench at ff then gave every row as in the release check of 146d1d2, and the CI run of 6a0f418 passed |
