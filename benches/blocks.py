@@ -275,13 +275,8 @@ def idle_run(folder, name, title, cells, temp, body):
     """Run a deck without clock edges at IDLE_STEP, or at QUIET_STEP if that run stops.
 
     body gives the deck body for a maximum step."""
-    for step in (IDLE_STEP, QUIET_STEP):
-        try:
-            return sim.run(_deck(title, cells, body(step), temp), folder, name)
-        except sim.SimulationError as error:
-            if step == QUIET_STEP or not any(word in str(error) for word in ("abort", "exit", "timestep")):
-                raise
-            say(f"{name}: the run stopped ({error}), taken again at {QUIET_STEP} steps")
+    return sim.run_steps(lambda step: _deck(title, cells, body(step), temp), folder, name,
+                         (IDLE_STEP, QUIET_STEP), say)
 
 
 def state_value(state, node):

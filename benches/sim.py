@@ -187,6 +187,24 @@ def run(text, folder, name):
     return output
 
 
+# words of a SimulationError from a run that stopped, which a finer step may carry through
+STOPPED = ("abort", "exit", "timestep")
+
+
+def run_steps(deck, folder, name, steps, say=print):
+    """Run deck(step) at each maximum step in turn until one goes through; return its log.
+
+    Only a run that stopped is taken again; any other error, or a stop at the last step, raises.
+    """
+    for index, step in enumerate(steps):
+        try:
+            return run(deck(step), folder, name)
+        except SimulationError as error:
+            if index == len(steps) - 1 or not any(word in str(error) for word in STOPPED):
+                raise
+            say(f"{name}: the run stopped ({error}), taken again at {steps[index + 1]} steps")
+
+
 def measures(log):
     """Figures printed by meas and print as 'name = value'."""
     found = {}

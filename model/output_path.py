@@ -486,13 +486,7 @@ def settle_run(folder, name, deck):
     """Run one settling deck at SETTLE_STEP, or at SETTLE_RETRY_STEP if that run stops.
 
     deck gives the deck's text for a maximum step."""
-    for step in (SETTLE_STEP, SETTLE_RETRY_STEP):
-        try:
-            return sim.run(deck(step), folder, name)
-        except sim.SimulationError as error:
-            if step == SETTLE_RETRY_STEP or not any(word in str(error) for word in ("abort", "exit", "timestep")):
-                raise
-            say(f"{name}: the run stopped ({error}), taken again at {SETTLE_RETRY_STEP} steps")
+    return sim.run_steps(deck, folder, name, (SETTLE_STEP, SETTLE_RETRY_STEP), say)
 
 
 def settle(folder, code, vctrl, vdd):
