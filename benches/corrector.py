@@ -36,10 +36,19 @@ RAMP_NS = 1.0
 # and 3 ps within 0.04%. A run continued from one state at ss, 6 GHz, 50% input stayed within
 # 0.03% of a 1 ps run over 8 ns at 3 ps, but erred by 0.08% at 2.5 ps, 0.3% at 4 ps and 0.5% at
 # 8 ps, because the error depends on where the steps fall on the edges; 5 ps also stopped a wake
-# run at ff with "timestep too small". The trim runs keep 2 ps, as their pin duty sets the source.
-MAX_STEP = os.environ.get("CORRECTOR_MAX_STEP", "3p")
+# run at ff with "timestep too small". At ff the output edges are about 7 ps, and 3 ps moved
+# duty_min at 6.0 GHz and 75% input from 49.52 to 49.34% and duty_max at 35% from 50.37 to
+# 50.51%, so ff keeps 2 ps. The trim runs keep 2 ps, as their pin duty sets the source.
+STEPS = {"ff": "2p"}
+DEFAULT_STEP = "3p"
 TRIM_STEP = "2p"
 QUIET_STEP = "20p"
+
+
+def max_step():
+    """The preset and wake runs' step at the corner in use, or CORRECTOR_MAX_STEP."""
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("RECOLO_CORNER", "tt")
+    return os.environ.get("CORRECTOR_MAX_STEP") or STEPS.get(corner, DEFAULT_STEP)
 STANDBY_NS = 30.0
 STANDBY_WINDOW_NS = 5.0
 
@@ -400,7 +409,7 @@ def wake(folder, cells, fin, din, vdd, state):
         if extension:
             stop_ns = periods(fin, WAKE_RUN_NS)
             levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
-        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, initial, MAX_STEP,
+        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, initial, max_step(),
                                clock_at_ns=0.0 if extension else wake_at))
         parts.append(waves(folder, name))
         initial, values = end_state(folder, name, stop_ns)
@@ -510,27 +519,30 @@ wrdata {name}.txt i(vcm)
     return float(crossing[0])
 
 
-def summary(results):
+def summary(results, din):
     """Worst figures over seeds, presets and both outputs.
 
     results maps each seed to its presets' figures, the presets' agreement and the extensions.
+    The worst input is the seeded run whose input pin is farthest from din, with its seed.
     """
     if not results:
         raise CorrectorError("no seeds to sum up")
-    duties, modes, settles, apart, ripples, edges, inputs = [], [], [], [], [], [], []
-    for presets, differ, _ in results.values():
+    duties, modes, settles, apart, ripples, edges, inputs, seeds = [], [], [], [], [], [], [], []
+    for seed, (presets, differ, _) in results.items():
         if set(presets) != {"low", "high"}:
             raise CorrectorError("a seed lacks one of its presets")
         apart.append(differ)
         for result in presets.values():
             duties += [result["clk_p"], result["clk_n"]]
             inputs.append(result["input"])
+            seeds.append(seed)
             ripples += [result["clk_p_ripple"], result["clk_n_ripple"]]
             modes.append(result["common_mode"])
             settles.append(result["elapsed"] + max(result["clk_p_settle"], result["clk_n_settle"]))
             edges += [result[f"{pin}_{kind}"] for pin in ("clk_p", "clk_n") for kind in ("rise", "fall")]
-    if not np.all(np.isfinite(duties + modes + settles + apart + ripples + edges + inputs)):
+    if not np.all(np.isfinite(duties + modes + settles + apart + ripples + edges + inputs + [din])):
         raise CorrectorError("a figure is not finite")
+    worst = max(range(len(inputs)), key=lambda index: abs(inputs[index] - 100 * din))
     return {
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
@@ -544,6 +556,8 @@ def summary(results):
         "extensions": max(extension for _, _, extension in results.values()),
         "input_duty_min_pct": min(inputs),
         "input_duty_max_pct": max(inputs),
+        "input_duty_worst_pct": inputs[worst],
+        "input_duty_worst_seed": seeds[worst],
     }
 
 
@@ -589,7 +603,7 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
 
     def advance(side, extension):
         name = f"seed{seed}_{side}_{extension}"
-        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], MAX_STEP))
+        run(folder, name, deck(name, cells, fin, din, stop_ns, levels, starts[side], max_step()))
         results[side] = final_figures(waves(folder, name), vdd, FINAL_NS)
         results[side]["elapsed"] = extension * stop_ns * 1e-9
         starts[side], _ = end_state(folder, name, stop_ns)
@@ -635,9 +649,18 @@ def main():
     results = {}
     for seed in args.seeds:
         results[seed] = seed_runs(folder, seed, sigma, fin, source, vdd, balance, state)
-    figures.update(summary(results))
+    figures.update(summary(results, din))
+    say(f"input pin: {figures['input_duty_pct']:.3f}% on nominal devices, {figures['input_duty_worst_pct']:.3f}% "
+        f"under seed {figures['input_duty_worst_seed']:g}, the farthest from {din * 100:.1f}%")
     figures.update({"vt_sigma_mv": sigma * 1e3, "seeds": len(args.seeds), "cpu_min": cpu_minutes()})
-    for name, value in figures.items():
+
+    # print the worst seed's input pin beside the nominal one
+    names = list(figures)
+    for name in ("input_duty_worst_seed", "input_duty_worst_pct"):
+        names.remove(name)
+        names.insert(names.index("input_duty_pct") + 1, name)
+    for name in names:
+        value = figures[name]
         print(f"{name} = {value:.6g}")
 
     # presets that never agreed fail the bench

@@ -32,6 +32,15 @@ SOURCES = {
     "logic": "logic simulation around the model",
 }
 
+# figures whose run is not the bench's usual kind
+FIGURE_SOURCES = {
+    "loop.spur_dbc": "settling run: transistor pump, PFD and filter, fitted oscillator",
+}
+
+
+def source_of(figure):
+    return FIGURE_SOURCES.get(figure) or SOURCES[figure.split(".")[0]]
+
 
 @dataclass(frozen=True)
 class Extra:
@@ -319,7 +328,7 @@ def electrical(specs, values, corners, pending, name):
     for spec in specs:
         summary = summarise(spec, values.get(spec["name"], []), corners)
         title = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
-        source = SOURCES[spec["figure"].split(".")[0]]
+        source = source_of(spec["figure"])
         unit = spec.get("unit", "")
         if summary is None:
             waiting = spec["name"] in listed or f"recolo:spec:{spec['name']}" in listed

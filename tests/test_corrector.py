@@ -156,7 +156,7 @@ def test_summary_takes_the_worst_in_both_orders():
     second = ({"low": preset(50.9, 48.8, 0.36, elapsed=8e-9, edge=8e-12, pin=34.9),
                "high": preset(50.8, 48.9, 0.35, edge=15e-12, pin=35.15)}, 0.15, 1)
     for order in ((first, second), (second, first)):
-        found = corrector.summary(dict(enumerate(order)))
+        found = corrector.summary(dict(enumerate(order)), 0.35)
         assert found["duty_min_pct"] == 48.8
         assert found["duty_max_pct"] == 50.9
         assert found["common_mode_min_mv"] == pytest.approx(310, rel=1e-9, abs=0)
@@ -169,16 +169,32 @@ def test_summary_takes_the_worst_in_both_orders():
         assert found["edge_max_ps"] == pytest.approx(15)
         assert found["input_duty_min_pct"] == 34.9
         assert found["input_duty_max_pct"] == 35.15
+        assert found["input_duty_worst_pct"] == 35.15
+        assert found["input_duty_worst_seed"] == order.index(second)
+
+
+def test_summary_worst_input_is_farthest_from_the_row():
+    print("the worst input pin is the one farthest from the row's duty, on either side")
+    low = ({"low": preset(50, 50, pin=64.7), "high": preset(50, 50, pin=64.9)}, 0.0, 0)
+    high = ({"low": preset(50, 50, pin=65.2), "high": preset(50, 50, pin=65.1)}, 0.0, 0)
+    for order in ((low, high), (high, low)):
+        found = corrector.summary({7 + index: item for index, item in enumerate(order)}, 0.65)
+        assert found["input_duty_worst_pct"] == 64.7
+        assert found["input_duty_worst_seed"] == 7 + order.index(low)
+    found = corrector.summary({1: low, 2: high}, 0.35)
+    assert found["input_duty_worst_pct"] == 65.2
+    with pytest.raises(CorrectorError):
+        corrector.summary({1: low}, float("nan"))
 
 
 def test_summary_missing_preset_fails():
     print("a seed without both presets fails")
     with pytest.raises(CorrectorError):
-        corrector.summary({1: ({"low": preset(50, 50)}, 0.0, 0)})
+        corrector.summary({1: ({"low": preset(50, 50)}, 0.0, 0)}, 0.5)
     with pytest.raises(CorrectorError):
-        corrector.summary({})
+        corrector.summary({}, 0.5)
     with pytest.raises(CorrectorError):
-        corrector.summary({1: ({"low": preset(50, float("nan")), "high": preset(50, 50)}, 0.0, 0)})
+        corrector.summary({1: ({"low": preset(50, float("nan")), "high": preset(50, 50)}, 0.0, 0)}, 0.5)
 
 
 def test_waves_with_missing_columns_fail(tmp_path):
@@ -337,10 +353,16 @@ def test_trim_source_that_cannot_reach_fails():
         corrector.trim_source(0.35, lambda source: float("nan"))
 
 
-def test_deck_steps():
-    print("the preset and wake runs step at MAX_STEP, the trim runs at TRIM_STEP")
+def test_deck_steps(monkeypatch):
+    print("the preset and wake runs step at 3 ps, 2 ps at ff, the trim runs at TRIM_STEP")
+    monkeypatch.delenv("CORRECTOR_MAX_STEP", raising=False)
+    monkeypatch.delenv("RECOLO_CORNER", raising=False)
+    for corner, step in (("ff", "2p"), ("ss", "3p"), ("tt", "3p")):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        assert corrector.max_step() == step
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
-    held = corrector.deck("held", "", 6e9, 0.5, 8.0, levels, ".ic v(xdut.vcp)=0.3", corrector.MAX_STEP)
+    held = corrector.deck("held", "", 6e9, 0.5, 8.0, levels, ".ic v(xdut.vcp)=0.3", corrector.max_step())
     ramped = corrector.deck("ramped", "", 6e9, 0.5, 3.0, levels, "", corrector.TRIM_STEP, ramp=True)
     assert ".tran 2.000000n 8.000000n 0 3p uic\n" in held
     assert ".tran 0.750000n 3.000000n 0 2p uic\n" in ramped

@@ -101,6 +101,8 @@ def test_missing_rows_print_no_value(table):
 
 def test_rows_name_their_source_and_corners(table):
     assert row(table, "range_low")[8] == "schematic"
+    assert row(table, "phase_error")[8] == "schematic"
+    assert row(table, "reference_spur (stretch)")[8] == "settling run: transistor pump, PFD and filter, fitted oscillator"
     assert row(table, "jitter")[8] == "model fitted at each corner"
     assert "tt alone in this run" in row(table, "jitter")[1]
     assert row(table, "flow_setup")[8] == "routed logic"
