@@ -39,7 +39,7 @@ NOISE_SOURCES = ("ring", "resistor", "pump", "edges", "dividers", "output_path",
 
 # The pump is swept at the widest seeded window's ends as well as at 0.45 vdd, because its up
 # cells lose headroom near vhi and a hold point can sit a comparator offset beyond the nominal trip.
-PUMP_POINTS = ("vlo", "mid", "vhi")
+PUMP_POINTS = model_fit.PUMP_POINTS
 MID_SHARE = 0.45
 
 
@@ -277,8 +277,9 @@ def main(arguments):
             leaked, leaked_gate = leaking.result()
         for point in PUMP_POINTS:
             model_fit.scale_modes(swept[point], MODES_TEMP)
-        pump = swept["mid"]
-        fitted_pump = model_fit.pump_fit(pump)
+        fitted_pump = model_fit.pump_fit(swept, pump_at)
+        offsets = fitted_pump["points"]
+        worst_point = model_fit.worst_point(offsets)
         curves = model_fit.pump_points({pump_at[point]: swept[point] for point in PUMP_POINTS})
         for n, result in divider.items():
             if any(count != n for count in result["later"]):
@@ -293,7 +294,7 @@ def main(arguments):
             "vhi": window["vhi_trip"], "r_filter": filter_[0] * rscale, "c1": filter_[1] * cscale,
             "c2": filter_[2] * cscale, "r_ladder": window["r_ladder"],
             "icp_n16": fitted_pump["icp"][16], "icp_n20": fitted_pump["icp"][20], "icp_n24": fitted_pump["icp"][24],
-            "pfd_offset": fitted_pump["pfd_offset"], "pfd_reset": fitted_pump["pfd_reset"],
+            **model_fit.pump_scalars(offsets),
             "div_first_n16": divider[16]["first_phase"], "div_first_n20": divider[20]["first_phase"],
             "div_first_n24": divider[24]["first_phase"], "logic_delay": LOGIC_DELAY, **corrector,
             "servo_error": pump_wake["error"], "servo_settle": pump_wake["settle"]}
@@ -306,8 +307,11 @@ def main(arguments):
             "icp_n16": "nominal pump gain at 0.45 vdd, mean of -40 and 125 C (-40 C from the 125 C ratio to N = 24)",
             "icp_n20": "the same at N = 20",
             "icp_n24": "the same at N = 24",
-            "pfd_offset": f"worst seed ({fitted_pump['worst_seed']}, {fitted_pump['worst_temp']:g} C) zero-charge offset",
-            "pfd_reset": "the same run's reset pulse",
+            "pfd_vctrl_vlo": "lowest low trip of the seeded windows", "pfd_vctrl_mid": "0.45 vdd",
+            "pfd_vctrl_vhi": "highest high trip of the seeded windows",
+            **{f"pfd_offset_{point}": f"worst seed ({offsets[point]['seed']}, {offsets[point]['temp']:g} C) "
+                                      f"zero-charge offset at pfd_vctrl_{point}" for point in PUMP_POINTS},
+            **{f"pfd_reset_{point}": "the same run's reset pulse" for point in PUMP_POINTS},
             "div_first_n16": "ring periods from release to the first fb edge",
             "div_first_n20": "the same at N = 20", "div_first_n24": "the same at N = 24",
             "logic_delay": "assumed clock to output of the logic",
@@ -317,6 +321,10 @@ def main(arguments):
             "servo_error": f"worst sink error after wake from a sink gate leaked to 0 V or vdd, {MODES_TEMP:g} C",
             "servo_settle": f"the same runs' longest wait for the sink gate within "
                             f"{blocks.GATE_BAND_V * 1e3:g} mV of the kept pump's"}
+        for point in PUMP_POINTS:
+            found = offsets[point]
+            print(f"model: PFD and pump at {point} ({found['vctrl'] * 1e3:.2f} mV): worst seed {found['seed']} at "
+                  f"{found['temp']:g} C, offset {found['offset'] * 1e12:.2f} ps, reset {found['reset'] * 1e12:.2f} ps")
         params = folder / f"model_{corner}.txt"
         model_fit.write_params(params, values, volts, table, notes, [
             f"Loop model parameters at {corner}, fitted by benches/model.py from schematic runs",
@@ -327,8 +335,11 @@ def main(arguments):
             "r_ladder_kohm": values["r_ladder"] / 1e3, "r_filter_kohm": values["r_filter"] / 1e3,
             "c1_pf": values["c1"] * 1e12, "c2_pf": values["c2"] * 1e12,
             "icp_n16_ua": values["icp_n16"] * 1e6, "icp_n20_ua": values["icp_n20"] * 1e6,
-            "icp_n24_ua": values["icp_n24"] * 1e6, "pfd_offset_ps": values["pfd_offset"] * 1e12,
-            "pfd_reset_ps": values["pfd_reset"] * 1e12, "pfd_worst_seed": fitted_pump["worst_seed"],
+            "icp_n24_ua": values["icp_n24"] * 1e6,
+            **{f"pfd_offset_{point}_ps": offsets[point]["offset"] * 1e12 for point in PUMP_POINTS},
+            **{f"pfd_reset_{point}_ps": offsets[point]["reset"] * 1e12 for point in PUMP_POINTS},
+            "pfd_offset_ps": offsets[worst_point]["offset"] * 1e12, "pfd_reset_ps": offsets[worst_point]["reset"] * 1e12,
+            "pfd_worst_seed": offsets[worst_point]["seed"],
             "icp_seed_ratio_min": min(fitted_pump["seed_ratios"]), "icp_seed_ratio_max": max(fitted_pump["seed_ratios"]),
             "div_first_n16": values["div_first_n16"], "div_first_n20": values["div_first_n20"],
             "div_first_n24": values["div_first_n24"], "dcc_tau_ns": values["dcc_tau"] * 1e9,

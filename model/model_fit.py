@@ -28,8 +28,14 @@ VOLT_SHARES = (0.24, 0.45, 0.63)
 # bank's bit pattern too (code 40 sat beside 32, not halfway to 48).
 RESIDUAL_LIMIT = 0.005
 
+# The pump is swept at the widest seeded window's ends and at 0.45 vdd, and the model takes
+# the offset and reset pulse at each, since a seed's offset near vlo can be three times its
+# offset mid-window.
+PUMP_POINTS = ("vlo", "mid", "vhi")
+PUMP_KEYS = tuple(f"pfd_{name}_{point}" for name in ("vctrl", "offset", "reset") for point in PUMP_POINTS)
+
 SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "r_filter", "c1", "c2", "r_ladder", "icp_n16", "icp_n20",
-           "icp_n24", "pfd_offset", "pfd_reset", "div_first_n16", "div_first_n20", "div_first_n24",
+           "icp_n24", *PUMP_KEYS, "div_first_n16", "div_first_n20", "div_first_n24",
            "logic_delay", "dcc_tau", "dcc_duty_start", "dcc_duty_p", "dcc_duty_n", "dcc_cm",
            "servo_error", "servo_settle")
 
@@ -113,36 +119,64 @@ def table_for(table, volts, temp_index, vdd, corner, ring="fitted ring"):
 
 # pump and PFD
 
-def pump_fit(ends):
-    """Model values from the pump sweeps at each temperature end.
+def pump_fit(swept, volts):
+    """Model values from the pump sweeps at each point and temperature end.
 
-    ends maps each temperature to (results at N = 24, nominal first then each seed; {N: nominal
-    result}). Icp at each N is the mean of the ends' nominal gains. The offset is the worst
-    seed's over both ends, and the reset width is that same run's, since the model's pump
-    imbalance is set by the two together. Also returns each seed's Icp against the nominal.
+    swept maps each of PUMP_POINTS to its ends, and each end's temperature to (results at
+    N = 24, nominal first then each seed; {N: nominal result}); volts maps each point to its
+    vctrl. Icp at each N is the mean of the ends' nominal gains at mid. At each point the
+    offset is the worst seed's over both ends, and the reset width is that same run's, since
+    the model's pump imbalance is set by the two together. Also returns each seed's Icp
+    against the nominal at mid.
     """
-    if not ends:
-        raise FitError("no pump sweeps")
-    icp, ratios, seeded = {}, [], []
+    missing = [point for point in PUMP_POINTS if point not in swept or point not in volts]
+    if missing:
+        raise FitError(f"no pump sweeps at {', '.join(missing)}")
+    rising = [float(volts[point]) for point in PUMP_POINTS]
+    if not np.all(np.isfinite(rising)) or np.any(np.diff(rising) <= 0):
+        raise FitError("the pump points' vctrl must be finite and rise from vlo to vhi")
+
+    icp, ratios = {}, []
     for n in (16, 20, 24):
         gains = []
-        for temp, (_, nominal) in ends.items():
+        for temp, (_, nominal) in swept["mid"].items():
             if n not in nominal:
                 raise FitError(f"no nominal sweep at N = {n} at {temp:g} C")
             gains.append(nominal[n]["gain"])
         icp[n] = float(np.mean(gains))
-    for temp, (results, _) in ends.items():
-        if len(results) < 2 or results[0]["seed"] is not None:
-            raise FitError(f"the sweeps at {temp:g} C need the nominal first and then the seeds")
-        for result in results[1:]:
-            ratios.append(result["gain"] / results[0]["gain"])
-            seeded.append((temp, result))
-    temp, worst = max(seeded, key=lambda item: abs(item[1]["offset"]))
-    if not abs(worst["offset"]) < worst["reset"]:
-        raise FitError(f"the worst seed's offset {worst['offset'] * 1e12:.2f} ps is not inside its "
-                       f"reset pulse of {worst['reset'] * 1e12:.2f} ps")
-    return {"icp": icp, "pfd_offset": worst["offset"], "pfd_reset": worst["reset"], "worst_seed": worst["seed"],
-            "worst_temp": temp, "seed_ratios": ratios}
+
+    points = {}
+    for point in PUMP_POINTS:
+        seeded = []
+        for temp, (results, _) in swept[point].items():
+            if len(results) < 2 or results[0]["seed"] is not None:
+                raise FitError(f"the sweeps at {point} and {temp:g} C need the nominal first and then the seeds")
+            if point == "mid":
+                ratios.extend(result["gain"] / results[0]["gain"] for result in results[1:])
+            seeded.extend((temp, result) for result in results[1:])
+        if not seeded:
+            raise FitError(f"no pump sweeps at {point}")
+        temp, worst = max(seeded, key=lambda item: abs(item[1]["offset"]))
+        if not abs(worst["offset"]) < worst["reset"]:
+            raise FitError(f"the worst seed's offset at {point}, {worst['offset'] * 1e12:.2f} ps, is not inside "
+                           f"its reset pulse of {worst['reset'] * 1e12:.2f} ps")
+        points[point] = {"vctrl": float(volts[point]), "offset": worst["offset"], "reset": worst["reset"],
+                         "seed": worst["seed"], "temp": temp}
+    return {"icp": icp, "points": points, "seed_ratios": ratios}
+
+
+def pump_scalars(points):
+    """The parameter file's pump keys from each point's vctrl, offset and reset."""
+    missing = [point for point in PUMP_POINTS if point not in points]
+    if missing:
+        raise FitError(f"no pump values at {', '.join(missing)}")
+    return {f"pfd_{name}_{point}": float(points[point][name])
+            for name in ("vctrl", "offset", "reset") for point in PUMP_POINTS}
+
+
+def worst_point(points):
+    """The pump point whose offset is largest in size."""
+    return max(PUMP_POINTS, key=lambda point: abs(points[point]["offset"]))
 
 
 def scale_modes(ends, source):
@@ -344,9 +378,9 @@ def step_params(path, code, vctrl, gain, temp, values, step, f_out=24 * 250e6):
     temperature, the worst seed's pump, the corner's filter, and the first fb edge placed the
     step after the second reference edge.
 
-    values holds vdd, f_ref, r_filter, c1, c2, icp_n24, pfd_offset, pfd_reset and logic_delay.
-    The other rows and scalars only satisfy the reader's checks, since the step test holds
-    its code, N and temperature and never presets.
+    values holds vdd, f_ref, r_filter, c1, c2, icp_n24, logic_delay and the pump's keys
+    (pump_scalars). The other rows and scalars only satisfy the reader's checks, since the
+    step test holds its code, N and temperature and never presets.
     """
     points = [vctrl - 0.1, vctrl, vctrl + 0.1]
     line = np.array([f_out + gain * (point - vctrl) for point in points])
@@ -404,8 +438,11 @@ def loop_agreement(folder, code, vctrl, gain, seed, errors, step, logic_delay=50
     r, c1, c2 = filter_from_netlist(sim.netlist(["lpf"]), folder)
     values = {"vdd": vdd, "f_ref": 250e6, "r_filter": r * sim.corner_value("rscale"),
               "c1": c1 * sim.corner_value("cscale"), "c2": c2 * sim.corner_value("cscale"),
-              "icp_n24": pump["gain"], "pfd_offset": pump["offset"], "pfd_reset": pump["reset"],
-              "logic_delay": logic_delay}
+              "icp_n24": pump["gain"], "logic_delay": logic_delay}
+
+    # The charge sweep is taken at one vctrl, so its offset and reset are held at every point.
+    values.update(pump_scalars({point: {"vctrl": vctrl + shift, "offset": pump["offset"], "reset": pump["reset"]}
+                                for point, shift in zip(PUMP_POINTS, (-0.1, 0.0, 0.1))}))
     temp = sim.corner_value("temp")
     params = folder / "model_step.txt"
     step_params(params, code, vctrl, gain, temp, values, step)

@@ -51,7 +51,10 @@ module recolo_analog #(
     real r_filter, c1, c2, r_ladder;
     real icp [0:2];
     real div_first [0:2];
-    real pfd_offset, pfd_reset, logic_delay;
+    real pfd_vctrl [0:2];
+    real pfd_offset [0:2];
+    real pfd_reset [0:2];
+    real logic_delay;
     real dcc_tau, dcc_duty_start, dcc_duty_p, dcc_duty_n, dcc_cm;
     real servo_error, servo_settle;
     real vc1_start;
@@ -274,12 +277,21 @@ module recolo_analog #(
         t_now = t;
     endtask
 
+    // pump offset and reset pulse at vctrl, linear between the pump points
+    function automatic real offset_at(input real v);
+        return three_point(pfd_vctrl[0], pfd_offset[0], pfd_vctrl[1], pfd_offset[1], pfd_vctrl[2], pfd_offset[2], v);
+    endfunction
+
+    function automatic real reset_at(input real v);
+        return three_point(pfd_vctrl[0], pfd_reset[0], pfd_vctrl[1], pfd_reset[1], pfd_vctrl[2], pfd_reset[2], v);
+    endfunction
+
     // The sink keeps the wake run's worst error until the servo has settled, since the
     // sink gate starts each enable from the standby copy's level, not the servo's.
     task automatic update_pump();
         real imbalance, current, sink, next;
         current = icp[n_index];
-        imbalance = pump_imbalance(pfd_offset, pfd_reset);
+        imbalance = pump_imbalance(offset_at(v2), reset_at(v2));
         sink = current * (1.0 - 0.5 * imbalance);
         if (t_now - t_pump_on < servo_settle)
             sink = sink * (1.0 + servo_error);
@@ -306,7 +318,7 @@ module recolo_analog #(
             t_dn = t_now;
         end
         if (up && dn)
-            t_reset = t_now + pfd_reset;
+            t_reset = t_now + reset_at(v2);
     endtask
 
     // controls from the logic, which change only after a reference edge

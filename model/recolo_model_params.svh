@@ -1,6 +1,6 @@
 // Parameter file reader
 
-localparam int SCALARS = 25;
+localparam int SCALARS = 32;
 
 function automatic string scalar_name(input int index);
     case (index)
@@ -16,19 +16,26 @@ function automatic string scalar_name(input int index);
         9: return "icp_n16";
         10: return "icp_n20";
         11: return "icp_n24";
-        12: return "pfd_offset";
-        13: return "pfd_reset";
-        14: return "div_first_n16";
-        15: return "div_first_n20";
-        16: return "div_first_n24";
-        17: return "logic_delay";
-        18: return "dcc_tau";
-        19: return "dcc_duty_start";
-        20: return "dcc_duty_p";
-        21: return "dcc_duty_n";
-        22: return "dcc_cm";
-        23: return "servo_error";
-        24: return "servo_settle";
+        12: return "pfd_vctrl_vlo";
+        13: return "pfd_vctrl_mid";
+        14: return "pfd_vctrl_vhi";
+        15: return "pfd_offset_vlo";
+        16: return "pfd_offset_mid";
+        17: return "pfd_offset_vhi";
+        18: return "pfd_reset_vlo";
+        19: return "pfd_reset_mid";
+        20: return "pfd_reset_vhi";
+        21: return "div_first_n16";
+        22: return "div_first_n20";
+        23: return "div_first_n24";
+        24: return "logic_delay";
+        25: return "dcc_tau";
+        26: return "dcc_duty_start";
+        27: return "dcc_duty_p";
+        28: return "dcc_duty_n";
+        29: return "dcc_cm";
+        30: return "servo_error";
+        31: return "servo_settle";
         default: return "";
     endcase
 endfunction
@@ -55,19 +62,26 @@ task automatic set_scalar(input int index, input real value);
         9: icp[0] = value;
         10: icp[1] = value;
         11: icp[2] = value;
-        12: pfd_offset = value;
-        13: pfd_reset = value;
-        14: div_first[0] = value;
-        15: div_first[1] = value;
-        16: div_first[2] = value;
-        17: logic_delay = value;
-        18: dcc_tau = value;
-        19: dcc_duty_start = value;
-        20: dcc_duty_p = value;
-        21: dcc_duty_n = value;
-        22: dcc_cm = value;
-        23: servo_error = value;
-        24: servo_settle = value;
+        12: pfd_vctrl[0] = value;
+        13: pfd_vctrl[1] = value;
+        14: pfd_vctrl[2] = value;
+        15: pfd_offset[0] = value;
+        16: pfd_offset[1] = value;
+        17: pfd_offset[2] = value;
+        18: pfd_reset[0] = value;
+        19: pfd_reset[1] = value;
+        20: pfd_reset[2] = value;
+        21: div_first[0] = value;
+        22: div_first[1] = value;
+        23: div_first[2] = value;
+        24: logic_delay = value;
+        25: dcc_tau = value;
+        26: dcc_duty_start = value;
+        27: dcc_duty_p = value;
+        28: dcc_duty_n = value;
+        29: dcc_cm = value;
+        30: servo_error = value;
+        31: servo_settle = value;
         default: ;
     endcase
 endtask
@@ -215,10 +229,15 @@ task automatic check_parameters();
     assert (r_filter > 0.0 && c1 > 0.0 && c2 > 0.0 && r_ladder > 0.0)
         else $fatal(1, "model: filter and ladder values must be positive");
     assert (icp[0] > 0.0 && icp[1] > 0.0 && icp[2] > 0.0) else $fatal(1, "model: Icp must be positive");
-    assert (pfd_reset > 0.0 && logic_delay >= 0.0 && logic_delay < 0.5 / f_ref)
-        else $fatal(1, "model: reset width must be positive and the logic delay under half a period");
-    assert (pfd_offset < pfd_reset && pfd_offset > -pfd_reset)
-        else $fatal(1, "model: zero-charge offset must be smaller than the reset width");
+    assert (logic_delay >= 0.0 && logic_delay < 0.5 / f_ref)
+        else $fatal(1, "model: the logic delay must lie from 0 to half a period");
+    assert (pfd_vctrl[0] < pfd_vctrl[1] && pfd_vctrl[1] < pfd_vctrl[2])
+        else $fatal(1, "model: pfd_vctrl must rise from vlo to vhi");
+    for (int p = 0; p < 3; p++) begin
+        assert (pfd_reset[p] > 0.0) else $fatal(1, "model: reset width must be positive");
+        assert (pfd_offset[p] < pfd_reset[p] && pfd_offset[p] > -pfd_reset[p])
+            else $fatal(1, "model: zero-charge offset must be smaller than the reset width");
+    end
     for (int n = 0; n < 3; n++)
         assert (div_first[n] > 0.0) else $fatal(1, "model: div_first must be positive");
     assert (dcc_tau > 0.0) else $fatal(1, "model: dcc_tau must be positive");

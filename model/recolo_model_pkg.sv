@@ -15,6 +15,18 @@ package recolo_model_pkg;
         return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
     endfunction
 
+    // linear between three rising points, held at the end values outside them
+    function automatic real three_point(input real x0, input real y0, input real x1, input real y1,
+                                        input real x2, input real y2, input real x);
+        if (x <= x0)
+            return y0;
+        if (x >= x2)
+            return y2;
+        if (x <= x1)
+            return lerp(x0, y0, x1, y1, x);
+        return lerp(x1, y1, x2, y2, x);
+    endfunction
+
     // Lagrange parabola through three points, its value and its slope at x
     function automatic real parabola(input real x0, input real y0, input real x1, input real y1,
                                      input real x2, input real y2, input real x);

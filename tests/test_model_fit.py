@@ -313,8 +313,13 @@ def test_agreement_missing_cycles_raise():
         model_fit.agreement(np.array([200e-12]), np.array([200e-12, 100e-12]), 200e-12)
 
 
+def pump_keys(offsets, resets=(35e-12, 35e-12, 35e-12), volts=(0.23, 0.33, 0.43)):
+    return model_fit.pump_scalars({point: {"vctrl": vctrl, "offset": offset, "reset": reset}
+                                   for point, vctrl, offset, reset in zip(model_fit.PUMP_POINTS, volts, offsets, resets)})
+
+
 STEP_VALUES = {"vdd": 0.7, "f_ref": 250e6, "r_filter": 2650, "c1": 37e-12, "c2": 1.36e-12, "icp_n24": 120e-6,
-               "pfd_offset": 2e-12, "pfd_reset": 35e-12, "logic_delay": 50e-12}
+               "logic_delay": 50e-12, **pump_keys((2e-12, 2e-12, 2e-12))}
 
 
 def test_step_test_starts_at_the_step_and_settles(tmp_path):
@@ -379,8 +384,8 @@ def test_loop_agreement_from_a_charge_sweep(tmp_path, monkeypatch):
     # loop_agreement takes the filter from spice/lpf.sp, so the model's own response does too
     import loop_gain
     r, c1, c2 = loop_gain.filter_values(ROOT / "spice/lpf.sp")
-    values = dict(STEP_VALUES, r_filter=r, c1=c1, c2=c2, icp_n24=pump["gain"], pfd_offset=pump["offset"],
-                  pfd_reset=pump["reset"])
+    values = dict(STEP_VALUES, r_filter=r, c1=c1, c2=c2, icp_n24=pump["gain"],
+                  **pump_keys((pump["offset"],) * 3, (pump["reset"],) * 3, (0.23, 0.33, 0.43)))
     model_fit.step_params(tmp_path / "own.txt", 53, 0.33, 3.4e9, 25.0, values, 200e-12)
     own = model_fit.step_response(tmp_path / "own.txt", 53, 0.33, 25.0, 60, tmp_path / "own")
     found = model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, 3, own[:50], 200e-12)
