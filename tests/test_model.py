@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,12 +133,63 @@ def test_temperatures_plusargs():
     assert model_run.temperatures("ramp") == []
 
 
+def pump_variant(tmp_path, volts, offsets, resets=(29.0472e-12,) * 3):
+    def change(text):
+        for name, values in (("vctrl", volts), ("offset", offsets), ("reset", resets)):
+            for point, value in zip(model_fit.PUMP_POINTS, values):
+                text = re.sub(rf"^pfd_{name}_{point}\s.*$", f"pfd_{name}_{point} {value}", text, flags=re.M)
+        return text
+    return variant(tmp_path, change)
+
+
 def test_pump_offset_sign(folder, tmp_path):
-    params = variant(tmp_path, lambda text: re.sub(r"^pfd_offset\s.*$", "pfd_offset -5e-12", text, flags=re.M))
+    params = variant(tmp_path, lambda text: re.sub(r"^(pfd_offset_\w+)\s.*$", r"\1 -5e-12", text, flags=re.M))
     found, text = model_run.run(params, "lock_n24", "icarus", folder, temp=25.0)
     assert found["lock_n24"] == 1
     assert lock_line(text)[1] == pytest.approx(-5.0, abs=0.01)
 
+
+def test_three_point_known_answers(tmp_path):
+    target = tmp_path / "three_point.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "model/recolo_model_pkg.sv"),
+                    str(ROOT / "tests/sv/three_point_tb.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(target)], check=True, capture_output=True, text=True).stdout
+    found = model_run.figures(output)
+    assert found == {"below_vlo": -9.0, "at_vlo": -9.0, "quarter_vlo_mid": -7.625, "at_mid": -3.5,
+                     "half_mid_vhi": -2.25, "at_vhi": -1.0, "above_vhi": -1.0}
+
+
+def test_lock_rests_at_the_offset_of_its_vctrl(folder, tmp_path):
+    # the tt lock holds 311.5 mV, a quarter of the way from the vlo point to mid
+    params = pump_variant(tmp_path, (0.2915, 0.3715, 0.45), (-9e-12, -3.5e-12, -1e-12))
+    found, text = model_run.run(params, "lock_n24", "icarus", folder, temp=25.0)
+    assert found["lock_n24"] == 1
+    vctrl = float(re.search(r"lock_n24: lock flag .* vctrl (\S+) mV", text).group(1))
+    assert vctrl == pytest.approx(311.5, abs=0.5)
+    expected = np.interp(vctrl, (291.5, 371.5, 450.0), (-9.0, -3.5, -1.0))
+    assert lock_line(text)[1] == pytest.approx(expected, abs=0.05)
+
+
+def balance_phase(offset, reset, error):
+    """Phase error in ps where the up and dn charge balance, with the model's imbalance and a sink error."""
+    imbalance = -offset / (reset + 0.5 * abs(offset))
+    up, down = 1 + 0.5 * imbalance, (1 - 0.5 * imbalance) * (1 + error)
+    return 1e12 * (reset * (down / up - 1) if down >= up else -reset * (up / down - 1))
+
+
+@pytest.mark.parametrize("volts, reset", [((0.32, 0.4, 0.45), 45e-12), ((0.2115, 0.4115, 0.45), 35e-12),
+                                          ((0.2, 0.25, 0.3), 25e-12)])
+def test_lock_takes_the_reset_of_its_vctrl(folder, tmp_path, volts, reset):
+    # a sink error held for the whole run moves the rest point by the reset width, 45 ps at the
+    # vlo point and 25 ps at the others; the lock holds 311.5 mV
+    def change(text):
+        text = re.sub(r"^servo_error\s.*$", "servo_error 0.2", text, flags=re.M)
+        return re.sub(r"^servo_settle\s.*$", "servo_settle 1", text, flags=re.M)
+    params = pump_variant(tmp_path, volts, (-3e-12,) * 3, (45e-12, 25e-12, 25e-12))
+    params.write_text(change(params.read_text()))
+    found, text = model_run.run(params, "lock_n24", "icarus", folder, temp=25.0)
+    assert found["lock_n24"] == 1
+    assert lock_line(text)[1] == pytest.approx(balance_phase(-3e-12, reset, 0.2), abs=0.05)
 
 
 def wake_variant(tmp_path, error, time):
@@ -184,6 +236,12 @@ def test_zero_temperature_slope_fails(folder, tmp_path):
     (lambda text: text + "icp_n32 1e-4\n", "unknown key"),
     (lambda text: re.sub(r"^servo_settle\s.*\n", "", text, flags=re.M), "sets no servo_settle"),
     (lambda text: re.sub(r"^servo_error\s.*$", "servo_error 1.5", text, flags=re.M), "servo_error must"),
+    (lambda text: re.sub(r"^pfd_offset_vlo\s.*\n", "", text, flags=re.M), "sets no pfd_offset_vlo"),
+    (lambda text: re.sub(r"^pfd_reset_vhi\s.*\n", "", text, flags=re.M), "sets no pfd_reset_vhi"),
+    (lambda text: re.sub(r"^pfd_vctrl_mid\s.*$", "pfd_vctrl_mid 0.2", text, flags=re.M), "pfd_vctrl must rise"),
+    (lambda text: re.sub(r"^pfd_offset_vhi\s.*$", "pfd_offset_vhi -3e-11", text, flags=re.M), "smaller than the reset"),
+    (lambda text: re.sub(r"^pfd_reset_vlo\s.*$", "pfd_reset_vlo 0", text, flags=re.M), "reset width must be positive"),
+    (lambda text: text + "pfd_offset -2e-12\n", "unknown key"),
 ])
 def test_garbled_parameters_fail(folder, tmp_path, change, message):
     params = variant(tmp_path, change)

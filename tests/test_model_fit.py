@@ -106,23 +106,57 @@ def pump_ends(cold_offsets, hot_offsets):
     return {-40.0: (cold, nominal), 125.0: (warm, hot)}
 
 
+POINT_VOLTS = {"vlo": 0.2, "mid": 0.315, "vhi": 0.42}
+
+
+def swept(vlo=([0] * 4, [0] * 4), mid=([0] * 4, [0] * 4), vhi=([0] * 4, [0] * 4)):
+    """Sweeps at the three pump points, each as the seeds' offsets at -40 C and at 125 C."""
+    return {"vlo": pump_ends(*vlo), "mid": pump_ends(*mid), "vhi": pump_ends(*vhi)}
+
+
 def test_pump_fit_known_answer():
-    fitted = model_fit.pump_fit(pump_ends([1e-12, -2e-12, 0.5e-12, 0], [0, 3e-12, 0, -1e-12]))
+    fitted = model_fit.pump_fit(swept(mid=([1e-12, -2e-12, 0.5e-12, 0], [0, 3e-12, 0, -1e-12])), POINT_VOLTS)
     assert fitted["icp"] == {16: pytest.approx(82e-6, rel=1e-12), 20: pytest.approx(102e-6, rel=1e-12),
                              24: pytest.approx(123e-6, rel=1e-12)}
-    assert fitted["pfd_offset"] == 3e-12
-    assert fitted["worst_seed"] == 2 and fitted["worst_temp"] == 125.0
+    assert fitted["points"]["mid"] == {"vctrl": 0.315, "offset": 3e-12, "reset": 35e-12, "seed": 2, "temp": 125.0}
     assert sorted(fitted["seed_ratios"])[-1] == pytest.approx(1.03, rel=1e-12)
     assert len(fitted["seed_ratios"]) == 8
 
 
-@pytest.mark.parametrize("cold, hot, expected", [
-    ([4e-12, 0, 0, 0], [0, -3e-12, 0, 0], 4e-12),
-    ([0, -3e-12, 0, 0], [4e-12, 0, 0, 0], 4e-12),
-    ([-5e-12, 0, 0, 0], [0, 3e-12, 0, 0], -5e-12),
+def test_pump_fit_each_point_its_own_worst():
+    # entry 38's case: seed 2 at 125 C is -9 ps near vlo and -3.5 ps mid-window, with its own reset at each
+    sweeps = swept(vlo=([0, -4e-12, 0, 0], [0, -9e-12, 0, 0]), mid=([0, 0, 0, 0], [0, -3.5e-12, 0, 0]),
+                   vhi=([0, 0, 2e-12, 0], [0, 0, 0, 0]))
+    sweeps["vlo"][125.0][0][2]["reset"] = 42e-12
+    sweeps["mid"][125.0][0][2]["reset"] = 38e-12
+    points = model_fit.pump_fit(sweeps, POINT_VOLTS)["points"]
+    assert [(points[point]["offset"], points[point]["reset"]) for point in ("vlo", "mid", "vhi")] == [
+        (-9e-12, 42e-12), (-3.5e-12, 38e-12), (2e-12, 35e-12)]
+    assert [(points[point]["seed"], points[point]["temp"]) for point in ("vlo", "mid", "vhi")] == [
+        (2, 125.0), (2, 125.0), (3, -40.0)]
+    assert model_fit.worst_point(points) == "vlo"
+    assert model_fit.pump_scalars(points) == {
+        "pfd_vctrl_vlo": 0.2, "pfd_vctrl_mid": 0.315, "pfd_vctrl_vhi": 0.42,
+        "pfd_offset_vlo": -9e-12, "pfd_offset_mid": -3.5e-12, "pfd_offset_vhi": 2e-12,
+        "pfd_reset_vlo": 42e-12, "pfd_reset_mid": 38e-12, "pfd_reset_vhi": 35e-12}
+
+
+@pytest.mark.parametrize("point", ["vlo", "mid", "vhi"])
+@pytest.mark.parametrize("cold, hot, expected, reset", [
+    ([4e-12, 0, 0, 0], [0, -3e-12, 0, 0], 4e-12, 31e-12),
+    ([0, -3e-12, 0, 0], [4e-12, 0, 0, 0], 4e-12, 36e-12),
+    ([-5e-12, 0, 0, 0], [0, 3e-12, 0, 0], -5e-12, 31e-12),
+    ([0, 3e-12, 0, 0], [-5e-12, 0, 0, 0], -5e-12, 36e-12),
 ])
-def test_pump_fit_worst_seed_in_both_orders(cold, hot, expected):
-    assert model_fit.pump_fit(pump_ends(cold, hot))["pfd_offset"] == expected
+def test_pump_fit_worst_seed_in_both_orders(point, cold, hot, expected, reset):
+    # every cold run's reset is 31 ps and every hot run's 36 ps, so the reset names the run
+    sweeps = swept(**{point: (cold, hot)})
+    for temp, width in ((-40.0, 31e-12), (125.0, 36e-12)):
+        for result in sweeps[point][temp][0]:
+            result["reset"] = width
+    found = model_fit.pump_fit(sweeps, POINT_VOLTS)["points"]
+    assert (found[point]["offset"], found[point]["reset"]) == (expected, reset)
+    assert model_fit.worst_point(found) == point
 
 
 def test_scale_modes_known_answer():
@@ -145,22 +179,46 @@ def test_scale_modes_missing_input_raises():
         model_fit.scale_modes(fitted, 125.0)
 
 
-def test_pump_fit_offset_beyond_reset_raises():
-    with pytest.raises(FitError, match="reset pulse"):
-        model_fit.pump_fit(pump_ends([40e-12, 0, 0, 0], [0, 0, 0, 0]))
+@pytest.mark.parametrize("point", ["vlo", "mid", "vhi"])
+def test_pump_fit_offset_beyond_reset_raises(point):
+    with pytest.raises(FitError, match=f"offset at {point}.*reset pulse"):
+        model_fit.pump_fit(swept(**{point: ([40e-12, 0, 0, 0], [0, 0, 0, 0])}), POINT_VOLTS)
+
+
+@pytest.mark.parametrize("point", ["vlo", "mid", "vhi"])
+def test_pump_fit_missing_point_raises(point):
+    sweeps = swept()
+    del sweeps[point]
+    with pytest.raises(FitError, match=f"no pump sweeps at {point}"):
+        model_fit.pump_fit(sweeps, POINT_VOLTS)
+    volts = dict(POINT_VOLTS)
+    del volts[point]
+    with pytest.raises(FitError, match=f"no pump sweeps at {point}"):
+        model_fit.pump_fit(swept(), volts)
+    points = model_fit.pump_fit(swept(), POINT_VOLTS)["points"]
+    del points[point]
+    with pytest.raises(FitError, match=f"no pump values at {point}"):
+        model_fit.pump_scalars(points)
+
+
+@pytest.mark.parametrize("volts", [{"vlo": 0.315, "mid": 0.2, "vhi": 0.42}, {"vlo": 0.2, "mid": 0.315, "vhi": 0.315},
+                                   {"vlo": float("nan"), "mid": 0.315, "vhi": 0.42}])
+def test_pump_fit_points_out_of_order_raise(volts):
+    with pytest.raises(FitError, match="rise"):
+        model_fit.pump_fit(swept(), volts)
 
 
 def test_pump_fit_missing_input_raises():
-    fitted = pump_ends([0, 0, 0, 0], [0, 0, 0, 0])
-    del fitted[125.0][1][20]
+    fitted = swept()
+    del fitted["mid"][125.0][1][20]
     with pytest.raises(FitError, match="N = 20"):
-        model_fit.pump_fit(fitted)
-    fitted = pump_ends([0, 0, 0, 0], [0, 0, 0, 0])
-    fitted[-40.0][0].reverse()
-    with pytest.raises(FitError, match="nominal first"):
-        model_fit.pump_fit(fitted)
+        model_fit.pump_fit(fitted, POINT_VOLTS)
+    fitted = swept()
+    fitted["vhi"][-40.0][0].reverse()
+    with pytest.raises(FitError, match="at vhi and -40 C need the nominal first"):
+        model_fit.pump_fit(fitted, POINT_VOLTS)
     with pytest.raises(FitError, match="no pump"):
-        model_fit.pump_fit({})
+        model_fit.pump_fit({}, POINT_VOLTS)
 
 
 # pump over the window
@@ -398,3 +456,34 @@ def test_loop_agreement_from_a_charge_sweep(tmp_path, monkeypatch):
         model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, None, own[:50], 200e-12)
     with pytest.raises(Exception):
         model_fit.loop_agreement(tmp_path, 53, 0.33, 3.4e9, 4, own[:50], 200e-12)
+
+
+# pump offset and reset over vctrl in the model
+
+def rest_phase(tmp_path, name, offsets, vctrl, cycles=400):
+    """The phase error that the step test settles to at vctrl, with the pump points at 0.23, 0.33 and 0.43 V."""
+    path = tmp_path / f"{name}.txt"
+    model_fit.step_params(path, 53, vctrl, 3.4e9, 25.0, dict(STEP_VALUES, **pump_keys(offsets)), 20e-12)
+    errors = model_fit.step_response(path, 53, vctrl, 25.0, cycles, tmp_path / name)
+    assert np.ptp(errors[-20:]) < 0.02e-12
+    return errors[-1] * 1e12
+
+
+@pytest.mark.parametrize("offsets, vctrl, expected", [
+    ((-9e-12, -3.5e-12, -3.5e-12), 0.23, -9.0),
+    ((-9e-12, -3.5e-12, -3.5e-12), 0.235, -8.725),
+    ((-9e-12, -3.5e-12, -3.5e-12), 0.21, -9.0),
+    ((-9e-12, -3.5e-12, -3.5e-12), 0.33, -3.5),
+    ((-9e-12, -3.5e-12, -1e-12), 0.28, -6.25),
+    ((-9e-12, -3.5e-12, -1e-12), 0.455, -1.0),
+])
+def test_model_rest_follows_the_offset_at_vctrl(tmp_path, offsets, vctrl, expected):
+    # The loop holds near vlo after a wake from the low end, so the offset of -9 ps measured
+    # there, not the -3.5 ps of mid-window, sets its static error.
+    assert rest_phase(tmp_path, "rest", offsets, vctrl) == pytest.approx(expected, abs=0.1)
+
+
+def test_model_rest_near_vlo_swapped_or_flipped(tmp_path):
+    assert rest_phase(tmp_path, "swapped", (-3.5e-12, -9e-12, -3.5e-12), 0.23) == pytest.approx(-3.5, abs=0.1)
+    assert rest_phase(tmp_path, "flipped", (9e-12, -3.5e-12, -3.5e-12), 0.23) == pytest.approx(9.0, abs=0.1)
+

@@ -10,7 +10,7 @@ The filter is R in series with C1 from vctrl to ground, with C2 across. With a p
 
 The ring's frequency f(code, vctrl, T) comes from the table. At a temperature between two table temperatures the frequencies are interpolated linearly, and a temperature outside the table stops the run. Across vctrl a parabola through the three nearest points is used, continued beyond the table with its end slope. The result is scaled by `ring_scale`, a testbench input described below. Over each interval f is linearised about the starting vctrl, f ≈ f0 + K·(v − v0), and the phase in ring cycles is φ(t) = φ0 + f0·t + K·∫(v − v0) dt, which has a closed form for the v(t) above.
 
-The PFD is tri-state. A reference edge sets up and an fb edge sets dn, and both clear `pfd_reset` after the later one. The phase error of each pair is the fb edge time minus the reference edge time. The pump sources Icp·(1 + δ/2) on up and sinks Icp·(1 − δ/2) on dn, with δ = −e0/(tr + |e0|/2), so that the net charge of a pair is zero at a phase error of e0 (`pfd_offset`) for a reset width tr. Icp is `icp_n16`, `icp_n20` or `icp_n24` as m5 and m6 select.
+The PFD is tri-state. A reference edge sets up and an fb edge sets dn, and both clear a reset width tr after the later one. The phase error of each pair is the fb edge time minus the reference edge time. The pump sources Icp·(1 + δ/2) on up and sinks Icp·(1 − δ/2) on dn, with δ = −e0/(tr + |e0|/2), so that the net charge of a pair is zero at a phase error of e0 for a reset width tr. Both e0 and tr are given at three vctrl points (`pfd_vctrl_vlo`, `pfd_vctrl_mid`, `pfd_vctrl_vhi`) and are interpolated linearly at vctrl when a pulse starts or ends, held at the end values outside the points, so the static phase error follows vctrl as the loop moves across the window. Icp is `icp_n16`, `icp_n20` or `icp_n24` as m5 and m6 select.
 
 The dividers give their first fb edge `div_first_nN` ring cycles after div_rst falls, and then one every N ring cycles. A new N takes effect at the next fb edge. The window sets hi when vctrl is above `vhi` and lo when it is below `vlo`, at the falling reference edge, and gives neither while the bias is off.
 
@@ -27,7 +27,9 @@ The model reads its parameters at run time from the file given by `+params=FILE`
 | `r_filter`, `c1`, `c2` | Loop filter |
 | `r_ladder` | Thevenin resistance that the preset adds in series with vmid |
 | `icp_n16`, `icp_n20`, `icp_n24` | Pump current at each N |
-| `pfd_offset`, `pfd_reset` | Phase error of zero net charge (fb minus reference), and the reset pulse width |
+| `pfd_vctrl_vlo`, `pfd_vctrl_mid`, `pfd_vctrl_vhi` | vctrl of the three pump points, rising |
+| `pfd_offset_vlo`, `pfd_offset_mid`, `pfd_offset_vhi` | Phase error of zero net charge (fb minus reference) at each point |
+| `pfd_reset_vlo`, `pfd_reset_mid`, `pfd_reset_vhi` | Reset pulse width at each point |
 | `div_first_n16`, `div_first_n20`, `div_first_n24` | Ring cycles from the divider release to the first fb edge |
 | `logic_delay` | Time from a reference edge to the logic's outputs at the analog blocks |
 | `dcc_tau`, `dcc_duty_start`, `dcc_duty_p`, `dcc_duty_n`, `dcc_cm` | Corrector settling, starting and final duties, final common mode |
@@ -35,7 +37,7 @@ The model reads its parameters at run time from the file given by `+params=FILE`
 | `ring_temps T1 T2 T3` | The three table temperatures in C, rising |
 | `ring T CODE F1 F2 ...` | One row for every temperature and code, with the frequency at each vctrl point |
 
-A missing or unknown key, a value that is not a number, a short row or a missing row stops the run. The assertions then check that the window is ordered inside the supply, that every value that must be positive is, that the offset is smaller than the reset width, and that every code rises with vctrl. An assertion also fails when any code's frequency does not move between the coldest and hottest table temperatures, because a table taken at one temperature has df/dT = 0 and then no ramp or wake ever needs a band step.
+A missing or unknown key, a value that is not a number, a short row or a missing row stops the run. The assertions then check that the window is ordered inside the supply, that every value that must be positive is, that the pump points rise, that the offset is smaller than the reset width at each point, and that every code rises with vctrl. An assertion also fails when any code's frequency does not move between the coldest and hottest table temperatures, because a table taken at one temperature has df/dT = 0 and then no ramp or wake ever needs a band step.
 
 ## Tests and figures
 
@@ -53,7 +55,7 @@ The trace has one line for each PFD pair whose phase error has moved 0.1 ps, or 
 
 ## Phase step
 
-`step_tb` drives `recolo_analog` alone with its controls held as in the loop bench's settling run (N = 24, pump on, preset open, corrector held). It starts from `+vc1_start`, with `+start_running` setting the bias, ring and pump on from time 0, at the band `+code` and temperature `+temp`. The dividers are released at the first reference edge, which the PFD does not see, so the first PFD pair is the step set by `div_first_n24`. It prints one line `step INDEX TIME_NS ERROR_PS` for each of `+cycles` pairs. The loop bench writes its parameter file with `model_fit.step_params`, from the settling run's fitted oscillator (code, vctrl and gain), the worst seed's pump as its own charge sweep gives it, and the corner's filter, and compares the two responses cycle by cycle (`agreement_pct`).
+`step_tb` drives `recolo_analog` alone with its controls held as in the loop bench's settling run (N = 24, pump on, preset open, corrector held). It starts from `+vc1_start`, with `+start_running` setting the bias, ring and pump on from time 0, at the band `+code` and temperature `+temp`. The dividers are released at the first reference edge, which the PFD does not see, so the first PFD pair is the step set by `div_first_n24`. It prints one line `step INDEX TIME_NS ERROR_PS` for each of `+cycles` pairs. The loop bench writes its parameter file with `model_fit.step_params`, from the settling run's fitted oscillator (code, vctrl and gain), the worst seed's pump as its own charge sweep gives it (one offset and reset, held at every pump point), and the corner's filter, and compares the two responses cycle by cycle (`agreement_pct`).
 
 ## Speed
 
@@ -83,8 +85,8 @@ Every model run starts at the corner's temperature, the header's `.temp`, which 
 | `vlo`, `vhi` | Window and bias with a reference through `refbuf`, vctrl stepped by 1 mV a reference cycle through each threshold. The trip point lies midway between the last sample that left the flag clear and the first that set it |
 | `vmid`, `r_ladder` | A test current into vctrl, stepped through 0, −10 and +10 uA in a transient from a supply ramp with the pump's preset closed: vctrl at zero current and the slope, which holds the ladder's Thevenin resistance and the preset switch |
 | Ring table | At −40, 25 and 125 C, 12 codes at 0.24, 0.45 and 0.63 of vdd, all 14 codes in one transient for each point and temperature. log f is fitted over the code by a quartic and a step for each of the five low bits, at every temperature and point. Codes 11 and 52 check each fit, and the bench fails when either misses by more than 0.5%. A ratio to 25 C fitted as a parabola over the code, interpolated over vctrl, missed by 1.01% and then 0.55% at ss 125 C, because the linear tail moves the ratio with vctrl differently at each code and the ratio carries the bank's bit pattern |
-| `icp_nN`, `pfd_offset`, `pfd_reset` | Charge against phase offset at −9, −3, 3 and 9 ps, at −40 and 125 C: nominal at every N and the four seeds at N = 24. Icp is the mean of the two ends' nominal gains. The offset and reset width are the seed run with the largest offset at either end |
-| Pump over the window | The same sweeps at the ends of the widest window under the four seeds of the ring bench's trip-point run (the lowest low trip and the highest high trip) and at 0.45 vdd, side by side. The points are the linear loop's only; the parameter file keeps Icp at 0.45 vdd |
+| `icp_nN`, `pfd_offset_*`, `pfd_reset_*` | Charge against phase offset at −9, −3, 3 and 9 ps, at −40 and 125 C: nominal at every N and the four seeds at N = 24, at 0.45 vdd and at the ends of the widest seeded window (`pfd_vctrl_*`). Icp is the mean of the two ends' nominal gains at 0.45 vdd. At each point the offset and reset width are those of the seed run with the largest offset at either end. The bench prints each (`pfd_offset_vlo_ps` and so on) with its seed and temperature, and `pfd_offset_ps` and `pfd_reset_ps` are those of the point with the largest offset |
+| Pump over the window | The same sweeps at the ends of the widest window under the four seeds of the ring bench's trip-point run (the lowest low trip and the highest high trip) and at 0.45 vdd, side by side. The linear loop takes Icp at every point, and the model takes the offset and reset there; the parameter file keeps Icp at 0.45 vdd |
 | `div_first_nN` | `blocks.divider_wake` at the top band and vmid: ring periods from release to the first fb edge. Every later fb period must count N |
 | `dcc_*` | Ring at the 6.0 GHz band with the corrector, vcp and vcn leaked to the rails, a 1 ns eq pulse, 30 ns at 1 ps steps. Each output's duty is fitted to first order from where both toggle between 30 and 70%. The model's start is the slower output's first duty, and `dcc_tau` puts the model inside 50 ±2% when that output is |
 | `servo_error`, `servo_settle` | `blocks.leaked_wake` at 125 C and 0.45 vdd: the pump settles, enters standby with its sink gate set to 0 V and then to vdd, stays 400 ns in standby and wakes into 50 lone pulses, dn and up in turn, 100 ps each, against the same pulses from a pump kept enabled. `servo_settle` is the longer time from en's rise until the sink gate stays within 1 mV of the kept pump's gate at the same time, and `servo_error` the sink error of largest size over both runs. The model's sink carries that error from every rise of pump_en until `servo_settle` has passed |
