@@ -29,8 +29,8 @@ VOLT_SHARES = (0.24, 0.45, 0.63)
 RESIDUAL_LIMIT = 0.005
 
 # The pump is swept at the widest seeded window's ends and at 0.45 vdd, and the model takes
-# the offset and reset pulse at each, since a seed's offset near vlo can be three times its
-# offset mid-window.
+# the offset and reset pulse at each, because the sink's headroom near vlo can move a seed's
+# offset far from its value mid-window.
 PUMP_POINTS = ("vlo", "mid", "vhi")
 PUMP_KEYS = tuple(f"pfd_{name}_{point}" for name in ("vctrl", "offset", "reset") for point in PUMP_POINTS)
 
