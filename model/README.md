@@ -112,6 +112,8 @@ Made by the CI run of commit 4c67bd6 (`signoff run signoff/recolo.toml`, fresh c
 
 With the pump's standby copy and the wake parameters `servo_error` and `servo_settle`, `signoff sim signoff/recolo.toml model --corner ss -j 1` on commit fd81d3a (model fitted to schematic runs) gave `relock_ns` 716 (692, 488, 716 and 712 ns for the high end warming and cooling and the low end warming and cooling), with a sink error of +1.16% for 34.5 ns after the pump is enabled, and took 37.0 CPU minutes. The same command at ff on commit 90c4997, whose settling measurement read the pulses' own ripple as unsettled, gave 340 ns with +2.91% held for 198.7 ns. At tt the bench was not run, and `model/run.py` with `tests/cases/model_tt.txt` gives 488 ns.
 
+With the pump's offset and reset taken at three points, `signoff sim signoff/recolo.toml model --corner ss` on commit 56da317 (model fitted to schematic runs, pump as on main) gave offsets of −7.87 ps at vlo (172.9 mV, seed 2, 125 C, reset 42.7 ps), −3.45 ps mid-window (299.3 mV, seed 1, −40 C, 35.0 ps) and −5.70 ps at vhi (413.2 mV, seed 2, 125 C, 41.7 ps). `relock_ns` was 780 (692, 480, 780 and 708 ns), and the low end's warmer case rested at −6.58 ps at 209.9 mV, the offset interpolated there. `ramp_settle_ns` was 604, and the bench took 31.9 CPU minutes.
+
 The rows of earlier runs, on the ring before the change, are in the history of this file; there the relock from the high end took 2604 ns at tt and 4644 ns at ff, because the fitted ring moved 11 to 14% between 25 C and either end and a 25 C change needed two band steps. On the linear-tail ring every relock needs at most one step.
 
 In the run above the cold starts and relock ran at 25 C at every corner. Started at the corner's own temperature (`signoff sim signoff/recolo.toml model --corner ss`, and the same with `--corner ff`, on commit 271cc1b, model figures):
