@@ -106,7 +106,7 @@ FORM = "two-run"
 
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "b5", "m5", "m6", "pump_en", "preset",
             "ring_en", "div_rst", "dcc_en", "dcc_eq", "bias_en"]
-PROBES = ["ref_buf", "fb", "clk_p", "clk_n", "xdut.ring_out", "xdut.vctrl", "xdut.vcp", "xdut.vcn"]
+PROBES = ["ref_buf", "fb", "clk_p", "clk_n", "xdut.ring_out", "xdut.vctrl", "xdut.vcp", "xdut.vcn", "ref"]
 SOURCES = {"vdd_ip", "vdd_bench", "ref_source"} | {f"{name}_n" for name in CONTROLS}
 
 
@@ -217,10 +217,10 @@ def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=N
         supply = "DC {vdd}"
         initial = start
     if reference is None:
-        source = "DC 0"
+        source = "DC {vdd}"
     else:
         delay, period = reference
-        source = f"PULSE(0 {{vdd}} {delay:.6f}n 20p 20p {min(period / 2, 2.0) - 0.02:.6f}n {period}n)"
+        source = f"PULSE({{vdd}} 0 {delay:.6f}n 20p 20p {min(period / 2, 2.0) - 0.02:.6f}n {period}n)"
     if save_all:
         output = f"set filetype=ascii\nwrite {name}.raw"
         saves = ""
@@ -232,9 +232,9 @@ def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=N
 Vip vdd_ip 0 {supply}
 Vbench vdd_bench 0 {supply}
 
-* reference through 50 ohm
+* reference through a kit inverter, as from the clock tree
 Vref ref_source 0 {source}
-Rref ref_source ref 50
+Xref 0 vdd_bench ref_source ref INVx2_ASAP7_75t_R
 Cw_ref ref 0 {{cwire}}
 
 * controls
@@ -298,16 +298,8 @@ def metered_top(text):
     return "\n".join(lines) + "\n", meters
 
 
-# At ff -40 C the standby run stopped with "timestep too small" under trapezoidal integration
-# at 5, 2 and 1 ps steps (at 23.0 ns on the reference's node at 5 ps), and ran through with
-# gear at 5 ps. With the wire loads doubled (make wires) gear at 5 ps stopped too, at the end of
-# a reference edge, and gear at 2 ps ran through. The stiff node is the reference input: the
-# bench's 50 ohm source into about 0.5 fF is a time constant of some 25 fs, and with 3 fF on
-# it, or a 1 kohm source, trap ran through at 5 ps. Standby holds every block still, so gear's
-# damping costs nothing there, and a run that stops is taken again with the next setting. It
-# first tries the quiet runs' setting, which gave the 5 ps run's power and buffer delay within
-# 0.01 mW and 0.01 ps at tt.
-STANDBY_SETTINGS = QUIET_SETTINGS[:1] + (("5p", "trap", ""), ("5p", "gear", ""), ("2p", "gear", ""))
+# Standby holds every block still, so it takes the quiet runs' settings.
+STANDBY_SETTINGS = QUIET_SETTINGS
 
 
 def retried(run, settings, name):
@@ -361,19 +353,41 @@ def standby(folder, cells, code, vctrl, vectors, vdd):
                                                 for name, value in sorted(shares.items(), key=lambda item: -item[1])))
     figures = {"standby_power_mw": total * 1e3}
     figures.update({f"standby_{name}_uw": value * 1e6 for name, value in shares.items()})
-    figures["refbuf_delay_ps"] = buffer_delay(time, columns[1], vdd, STANDBY_REFERENCE_NS, 4.0) * 1e12
+    ref_buf, ref = columns[1 + PROBES.index("ref_buf")], columns[1 + PROBES.index("ref")]
+    figures["reference_delay_ps"] = buffer_delay(time, ref_buf, vdd, STANDBY_REFERENCE_NS, 4.0) * 1e12
+    figures["refbuf_delay_ps"] = pin_delay(time, ref, ref_buf, vdd, 4.0) * 1e12
     return figures
 
 
 def buffer_delay(time, ref_buf, vdd, first_ns, period_ns):
-    """Delay of ref_buf's rising edges after the start of each source edge, taken over the
-    second half of the run, where the supply and bias have settled."""
+    """Delay of ref_buf's rising edges after the start of each source edge, through the bench's
+    kit inverter and the reference buffer, taken over the second half of the run, where the
+    supply and bias have settled."""
+    found = settled_edges(time, ref_buf, vdd)
+    starts = first_ns * 1e-9 + period_ns * 1e-9 * np.floor((found - first_ns * 1e-9) / (period_ns * 1e-9))
+    return steady_delay(found - starts, period_ns)
+
+
+def pin_delay(time, ref, ref_buf, vdd, period_ns):
+    """Delay of ref_buf's rising edges after the latest rising edge of the ref pin, the reference
+    buffer's own, over the second half of the run."""
+    found = settled_edges(time, ref_buf, vdd)
+    pins = measure.crossings(time, ref, vdd / 2)
+    index = np.searchsorted(pins, found) - 1
+    if np.any(index < 0):
+        raise measure.MeasurementError("a reference buffer edge with no ref edge before it")
+    return steady_delay(found - pins[index], period_ns)
+
+
+def settled_edges(time, ref_buf, vdd):
     found = measure.crossings(time, ref_buf, vdd / 2)
     found = found[found > time[-1] / 2]
     if found.size == 0:
         raise measure.MeasurementError("no reference buffer edge in the second half of the run")
-    starts = first_ns * 1e-9 + period_ns * 1e-9 * np.floor((found - first_ns * 1e-9) / (period_ns * 1e-9))
-    delays = found - starts
+    return found
+
+
+def steady_delay(delays, period_ns):
     if np.ptp(delays) > 1e-12 or not 0 < np.median(delays) < period_ns * 1e-9 / 2:
         raise measure.MeasurementError(f"reference buffer delays {np.round(delays * 1e12, 2)} ps")
     return float(np.median(delays))
@@ -537,10 +551,10 @@ def main():
     if up:
         raise measure.MeasurementError("the PFD raised up with no reference edge")
 
-    # standby supply power, block by block, and the reference buffer's delay
+    # standby supply power, block by block, and the reference's delays
     with timed(figures, "standby"):
         figures.update(standby(folder, cells, code, vctrl, vectors, vdd))
-    refbuf_delay = figures["refbuf_delay_ps"] * 1e-12
+    reference_delay = figures["reference_delay_ps"] * 1e-12
 
     # clear the PFD if the divider's reset edge set dn, then settle with the pump on
     # Whether dn is set depends on how the counter and PFD power up, so the
@@ -591,7 +605,7 @@ def main():
                     "whole_projected_min": projected})
 
     if args.form == "whole":
-        reference_ns = (first_fb - args.step_ps * 1e-12 - refbuf_delay) * 1e9
+        reference_ns = (first_fb - args.step_ps * 1e-12 - reference_delay) * 1e9
         stop_ns = first_fb * 1e9 + args.settle_ns
         say(f"whole run, {stop_ns:.0f} ns")
         with timed(figures, "whole"):
@@ -606,7 +620,7 @@ def main():
         figures.update(blocks.model_agreement(folder, code, vctrl, gain, seed, errors, args.step_ps * 1e-12))
     else:
         result, run, ref, errors = two_runs(folder, args, stand_ins, code, vctrl, gain, start,
-                                            first_fb, refbuf_delay, vdd, seed)
+                                            first_fb, reference_delay, vdd, seed)
         figures.update(result)
 
     figures["cpu_min"] = cpu_minutes()
@@ -616,7 +630,7 @@ def main():
         plot(args.plot, run["time"], run["xdut.vctrl"], ref, errors)
 
 
-def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf_delay, vdd, seed):
+def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, reference_delay, vdd, seed):
     """Settling run on the fitted oscillator and dividers, then ten transistor cycles.
 
     locked is 1 only when both runs lock: the settling run by its phase error and period, and
@@ -626,7 +640,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     # settle on the oscillator and dividers fitted at this corner, with the idle corrector
     # and the controls of blocks out of the run left out
     cells = cells_text(stand_ins, fitted=True, seed=seed)
-    cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + refbuf_delay, args.step_ps * 1e-12)
+    cells += "\n" + fitted_oscillator(vctrl, gain, FITTED_REFERENCE_NS * 1e-9 + reference_delay, args.step_ps * 1e-12)
     fitted_start = "\n".join(line for line in start.splitlines()
                              if not re.search(r"v\(xdut\.(xring|xprescaler|xcounter)\.|"
                                               r"v\(xdut\.(ring_out|prescaled)\)|v\(fb\)", line))
@@ -657,7 +671,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
     lag = lock["phase_error"] + SHORT_LAG_PS * 1e-12
     start_vctrl = locked_vctrl
     short, counted = ten_cycles(folder, stand_ins, seed, code, start_vctrl, start, first_fb, lag,
-                                refbuf_delay, vdd, figures, args.ring_step)
+                                reference_delay, vdd, figures, args.ring_step)
     figures["cycles_runs"] = 1
     if (np.all(counted["counts"] == N) and abs(counted["period_error"]) > FB_PERIOD_TOLERANCE
             and counted["ring_hz"] > 0):
@@ -668,7 +682,7 @@ def two_runs(folder, args, stand_ins, code, vctrl, gain, start, first_fb, refbuf
             f"so the run is taken again with vctrl moved {trim * 1e3:+.2f} mV")
         start_vctrl += trim
         short, counted = ten_cycles(folder, stand_ins, seed, code, start_vctrl, start, first_fb, lag,
-                                    refbuf_delay, vdd, figures, args.ring_step)
+                                    reference_delay, vdd, figures, args.ring_step)
         figures["cycles_runs"] = 2
     figures.update({
         "cycles_per_ten": counted["count"],
@@ -701,10 +715,10 @@ def spur_figures(run, lock, gain, name):
     return {"spur_dbc": spur, "vctrl_ripple_uv": ripple * 1e6}
 
 
-def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, refbuf_delay, vdd, figures,
+def ten_cycles(folder, stand_ins, seed, code, vctrl, start, first_fb, lag, reference_delay, vdd, figures,
                ring_step):
     """Ten reference cycles on transistors from vctrl, judged by count, period and correction."""
-    reference_ns = (first_fb - lag - refbuf_delay) * 1e9
+    reference_ns = (first_fb - lag - reference_delay) * 1e9
     stop_ns = first_fb * 1e9 + SHORT_CYCLES * 4 + 1
     say(f"transistor run from lock, {stop_ns:.0f} ns, vctrl {vctrl * 1e3:.2f} mV, "
         f"fb lagging by {lag * 1e12:.1f} ps")
