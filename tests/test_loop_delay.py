@@ -38,3 +38,40 @@ def test_buffer_delay_without_edges_raises():
     time, wave = buffer([22.0, 22.0])
     with pytest.raises(measure.MeasurementError):
         loop.buffer_delay(time, wave, VDD, 1.0, 4.0)
+
+
+def pin(delays_ps, first_ns=1.0, period_ns=4.0, stop_ns=24.0):
+    """The ref pin rising 14 ps after each source edge start, and ref_buf its delay later."""
+    time, ref = buffer([14.0] * len(delays_ps), first_ns, period_ns, stop_ns)
+    _, ref_buf = buffer([14.0 + delay for delay in delays_ps], first_ns, period_ns, stop_ns)
+    return time, ref, ref_buf
+
+
+def test_pin_delay_known_answer():
+    time, ref, ref_buf = pin([9.0] * 6)
+    assert loop.pin_delay(time, ref, ref_buf, VDD, 4.0) == pytest.approx(9e-12, abs=0.1e-12)
+    assert loop.buffer_delay(time, ref_buf, VDD, 1.0, 4.0) == pytest.approx(23e-12, abs=0.1e-12)
+
+
+def test_pin_delay_doubled_buffer():
+    time, ref, ref_buf = pin([18.0] * 6)
+    assert loop.pin_delay(time, ref, ref_buf, VDD, 4.0) == pytest.approx(18e-12, abs=0.1e-12)
+
+
+def test_pin_delay_swapped_waves_raise():
+    # ref_buf ahead of ref pairs each edge with the previous cycle's, far over half a period
+    time, ref, ref_buf = pin([9.0] * 6)
+    with pytest.raises(measure.MeasurementError):
+        loop.pin_delay(time, ref_buf, ref, VDD, 4.0)
+
+
+def test_pin_delay_without_ref_edges_raises():
+    time, ref, ref_buf = pin([9.0] * 6)
+    with pytest.raises(measure.MeasurementError):
+        loop.pin_delay(time, np.zeros_like(ref), ref_buf, VDD, 4.0)
+
+
+def test_pin_delay_moving_raises():
+    time, ref, ref_buf = pin([9.0, 9.0, 9.0, 9.0, 12.0, 15.0])
+    with pytest.raises(measure.MeasurementError):
+        loop.pin_delay(time, ref, ref_buf, VDD, 4.0)

@@ -126,6 +126,29 @@ def test_deck_takes_the_tolerances():
     assert re.search(r"^\.tran 1p 70\.000n 0\.000n 20p uic$", text, re.MULTILINE)
 
 
+def test_reference_comes_through_a_kit_inverter_on_the_bench_supply():
+    levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
+    text = loop.loop_deck("standby", loop.cells_text([]), loop.top_text(fitted=False), 51, 0.3, 24, (1.0, 4.0),
+                          levels, "", "5p")
+    assert "Xref 0 vdd_bench ref_source ref INVx2_ASAP7_75t_R" in text
+    assert "Cw_ref ref 0 {cwire}" in text
+    assert not re.search(r"^R\S* ref_source ref ", text, re.MULTILINE | re.IGNORECASE)
+    bench = text[text.index("* supplies"):].splitlines()
+    assert [line.split()[0] for line in bench if "ref" in line.split()[1:]] == ["Xref", "Cw_ref", "Xdut"]
+
+    # the source is inverted, so ref is low before the first edge and rises at its delay
+    assert re.search(r"^Vref ref_source 0 PULSE\(\{vdd\} 0 1\.000000n 20p 20p 1\.980000n 4\.0n\)$",
+                     text, re.MULTILINE)
+    quiet = loop.loop_deck("probe", loop.cells_text([]), loop.top_text(fitted=False), 51, 0.3, 24, None,
+                           levels, "", "5p")
+    assert re.search(r"^Vref ref_source 0 DC \{vdd\}$", quiet, re.MULTILINE)
+
+
+def test_every_loop_run_integrates_by_the_trapezoidal_rule():
+    for settings in (loop.SETTLING_SETTINGS, loop.QUIET_SETTINGS, loop.STANDBY_SETTINGS):
+        assert {method for _, method, _ in settings} == {"trap"}
+
+
 def test_runs_at_loose_steps_fall_back_to_fixed_steps():
     # a run that stops at the long steps is taken again at fixed steps and default tolerances
     for settings in (loop.SETTLING_SETTINGS, loop.QUIET_SETTINGS, loop.STANDBY_SETTINGS):
