@@ -221,11 +221,13 @@ def loop_deck(name, cells, top, code, vctrl, stop_ns, reference, levels, start=N
     else:
         delay, period = reference
         source = f"PULSE({{vdd}} 0 {delay:.6f}n 20p 20p {min(period / 2, 2.0) - 0.02:.6f}n {period}n)"
+    # Print times to 15 digits, because steps of under 1 fs after a reference edge printed
+    # as repeated times at the default 9.
     if save_all:
         output = f"set filetype=ascii\nwrite {name}.raw"
         saves = ""
     else:
-        output = f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {probes} i(vip)"
+        output = f"set wr_singlescale\nset wr_vecnames\nset numdgt=15\nwrdata {name}.txt {probes} i(vip)"
         saves = f".save {probes} i(vip)"
     body = f"""
 * supplies

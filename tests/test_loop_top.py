@@ -144,6 +144,14 @@ def test_reference_comes_through_a_kit_inverter_on_the_bench_supply():
     assert re.search(r"^Vref ref_source 0 DC \{vdd\}$", quiet, re.MULTILINE)
 
 
+def test_waveforms_print_times_finer_than_a_femtosecond():
+    levels = dict(ring_en=0, div_rst=1, dcc_en=0, dcc_eq=1, pump_en=0, preset=1)
+    text = loop.loop_deck("settling", loop.cells_text([]), loop.top_text(fitted=False), 51, 0.3, 601, (1.0, 4.0),
+                          levels, "", "10p")
+    control = text[text.index(".control"):]
+    assert control.index("set numdgt=15") < control.index("wrdata settling.txt")
+
+
 def test_every_loop_run_integrates_by_the_trapezoidal_rule():
     for settings in (loop.SETTLING_SETTINGS, loop.QUIET_SETTINGS, loop.STANDBY_SETTINGS):
         assert {method for _, method, _ in settings} == {"trap"}
