@@ -205,7 +205,7 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 |---|---|---|
 | Corrector bench at ss -40 C (slow cold crossing): the bench stopped because the standby current moved from 70.9 to 74.0 uA between its last two 5 ns windows | At slow cold the standby nodes settle more slowly than the 30 ns run | An unsettled standby run goes on from its end state, at most twice more; at slow cold the second run settled |
 | The same crossing after that mend: seed 2's amplifier sweep failed, "does not reach 0.345 V within 120 mV" | The sweep's output wiggled near the low rail (40 falling steps between 0.03 and 0.17 V), far from vcon, and the bench asked for a rising output over the whole sweep | Only a single rising crossing of vcon is asked for, interpolated between its two points; `signoff sim signoff/recolo.toml corrector --corner ss --at temp=-40 --at din=0.35 --at fin=6e9` on commit 73cd78c then met both duty rows (49.07 to 51.28%) |
-| Window trip points at ff 125 C and 0.665 V (fast hot low crossing): lo set at 200.88 mV, cleared at 199.88 mV and set again at 198.88 mV on three successive samples of the falling ramp, so the trip measurement stopped | The comparator decides inconsistently within about 1 mV of vlo there: vctrl 0.39 mV above vlo gave lo, and 0.61 mV below it did not. vlo itself does not move at the sampling edges, so it is not kickback on the ladder; a state-dependent load of the latch by the output holder is the likely cause, not yet shown | Open, in signoff/pending. The logic steps the band only after 16 successive samples, so a 2 mV band of chatter at a trip point moves the drift threshold by about 1% of the window |
+| Window trip points at ff 125 C and 0.665 V (fast hot low crossing): lo set at 200.88 mV, cleared at 199.88 mV and set again at 198.88 mV on three successive samples of the falling ramp, so the trip measurement stopped | The holder's write devices loaded the latch by the held state. Both latch nodes rise about 0.28 V together before they split, which half opens the writes, so each decision was pushed toward the opposite of the last (probe run of the trip deck at ff 125 C: 12.5 ps after an edge 0.16 mV below vlo with lo held high, lo_set led by 0.42 mV, and 5 ps later lo_clear led and lo cleared). With vctrl held at fixed offsets the lo output alternated every cycle from 0.5 mV below vlo to 1.0 mV above it, also at 1 ps steps, and narrower bands (0.25 to 1.75 mV on lo, up to 0.5 mV on hi) were found at every corner | Each latch node drives two minimum inverters ahead of its write device (commit 226d224). No fixed offset alternates at any corner or crossing at 0.25 mV steps, `benches/blocks.py window` runs to its end at all four crossings, and the tt, ss and ff trips moved by at most one 1 mV ramp step. The window's power rose by 0.14 to 0.21 uW and its output delay by 7 to 15 ps, within the 2 ns evaluation phase |
 
 
 ## Doubled wire loads
@@ -215,7 +215,7 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | `make wires` on commit 32dafb8: the model bench at ff with 0.30 fF stopped in its window trip run with "timestep too small" at 8.0 ns in the reference's kit inverter, and signoff sim then left every model row out of values.csv, at every corner | A numerical stop of the 5 ps run; the same deck at 2 ps steps runs through and gives trips of 220.99 and 440.51 mV | A window trip run that stops is taken again once at 2 ps (commit fb363f5); the wire table reads each run's own log, and the model rows were rerun on fb363f5 at both loads (all met) |
 | With the wire loads doubled, duty_wide_high (stretch) read 52.03% at ss, 6.0 GHz and 75% input, and duty_high 51.999% at 65% (`make wires` on commit 32dafb8) | Seed 1's clk_p and clk_n split to 48.2 and 52.0%. Its amplifier needed vcp − vcn of −60 mV to give the vcon of balance (gain 5.5 at ss), and the filter leaks differentially: the pump's steered source and sink nodes carry C(vcp − vcn) from one side to the other at every edge, like a resistor of 1/(C·f) between vcp and vcn, so the loop settles where the duty error feeds that leak. The doubled wire load adds to C on those nodes. Seeds with −2 to −25 mV split by 0.2 to 0.9% | Every device of dcc_ota is four 60 nm instances, and Cout is 60 fF for the doubled gm (commit d77bd00): the gain at ss rises from 9 to 16, the four offsets average, and seed 1 needs −20 mV. `make wires` on 8cfb41f gives 49.03 to 50.98% over every point at both loads except ff 4.0 GHz 75% (no value, see the pending list), ss 6.0 GHz 75% 49.03 to 51.00% at 0.30 fF |
 | `make wires` on commit 8cfb41f: the model bench at ss stopped at both loads with "a time constant of 74.67 ns does not fit a 29.7 ns span", so every model row at ss had no value | With the four-instance amplifier the corrector's duty moved from 48.0 to 46.6% in the 4 ns after the eq pulse before it turned and settled at 50.1% (the common mode leaving the eq level moves vcon), and the first-order fit from the first toggling cycle cannot follow a turn | The fit starts where the duty lies farthest from its end (commit adcb4ff), and the time to 50 ±2% counts from the release as before; the model rows at ss were rerun at both loads |
-| `make wires` on commit b4a54be: the loop bench at ff with 0.30 fF stopped in its standby run under gear at 5 ps too, with "timestep too small" on the reference's node at 5.02 ns, the end of a reference edge, so lock_corners, phase_error and model_agreement had no value there | The reference input is the stiff node: the bench's 50 ohm source into about 0.5 fF (wire and refbuf gates), a time constant of some 25 fs. In copies of the deck, trap ran through at 5 ps with 3 fF on the node or a 1 kohm source (45 s each), rshunt of 1 Tohm did not help, gear at 1 ps stopped at 9.0 ns, the next edge, and gear at 2 ps ran through (98 s) | A standby run that stops under gear at 5 ps is taken again with gear at 2 ps (commit 2e7da0d), and the loop bench at ff was run again at both loads on that commit for the wire table; driving the reference through a kit buffer, as a PHY would, is the mend at the cause and is not built (pending row standby_ff_trap) |
+| `make wires` on commit b4a54be: the loop bench at ff with 0.30 fF stopped in its standby run under gear at 5 ps too, with "timestep too small" on the reference's node at 5.02 ns, the end of a reference edge, so lock_corners, phase_error and model_agreement had no value there | The reference input is the stiff node: the bench's 50 ohm source into about 0.5 fF (wire and refbuf gates), a time constant of some 25 fs. In copies of the deck, trap ran through at 5 ps with 3 fF on the node or a 1 kohm source (45 s each), rshunt of 1 Tohm did not help, gear at 1 ps stopped at 9.0 ns, the next edge, and gear at 2 ps ran through (98 s) | A standby run that stops under gear at 5 ps is taken again with gear at 2 ps (commit 2e7da0d), and the loop bench at ff was run again at both loads on that commit for the wire table; the mend at the cause, the reference driven through a kit buffer as a PHY would, is in the section below |
 | `make wires` on commit b4a54be: the corrector bench at ff, 6.0 GHz and 75% input with 0.30 fF stopped with "the amplifier's sweep is not a rising input with outputs between the rails", so duty_wide_low and duty_wide_high (stretch) had no value there | The amplifier's DC sweep for seed 1 converged to vcon at -3.8 kV over its whole upper half, a false solution of the amplifier alone, as met before at ss and at tt 4 GHz; the nominal balance that places the sweep moves a little with the load | Every node of the sweep deck carries 1 Tohm (commit b3500b6), which moves the nominal sweep there by at most 27 uV; the point at both loads on that commit gives 49.52 to 50.35% at 0.15 fF and 49.49 to 50.41% at 0.30 fF |
 | `make wires` on commit b4a54be: the corrector bench at ff, 4.0 GHz and 75% input with 0.30 fF stopped with "a cycle is more than 20% off the median period" (stretch rows duty_wide_low and duty_wide_high) | Seed 3 from its low preset (read from the run's waveforms): no glitch, but clk_p's falling edge, and with it clk_n's rising edge, moved by up to 100 ps from cycle to cycle in a pattern of four to five cycles that decayed over about 5 ns, while vcp, vcn and vcon rang near 1 GHz (vcon 231 to 249 mV). clk_n's cycles spread 136 to 372 ps, against 250, up to 3.4 ns into the run, past the 3 ns that the bench lets a run's first cycles be anything; clk_p's period and ring_out ran regular. A per-cycle loop: the input stage's pull-up kick on vcon sets the next pulse width, little damped by the amplifier's Cout with the loads doubled. The same point at 0.15 fF gave 49.50 to 50.29% | Tried on a copy: 125 fF between vcp and vcn, worse (cycles 41% off 3 ns after the preset). Kept: the amplifier's Cout at 90 fF, from 60 (commit a68ffed): 13% at 3 ns, and the point gives 49.51 to 50.27% at 0.30 fF and 49.53 to 50.26% at 0.15 fF. `make wires` taken again for the model, loop and corrector rows on a68ffed (doc/wire_loads.md): every row holds at both loads, duty 49.04 to 51.35% over every point at 0.30 fF (ss 6.0 GHz 65% the widest, 51.02% before); the wake at ss is slower, 36.4 ns against 31.1 at 6.0 GHz 75% with 0.30 fF |
 | `make wires` on commit b4a54be: every model bench run, at both loads and every corner, was stopped by signoff after 40 minutes, so the model rows had no value | Six model benches (each about 50 CPU minutes and ten simulations side by side) ran beside the rest of make wires and, from minute 70, beside a whole release check on the same 8 cores (load average 32 to 42); in CI a model bench takes about 23 minutes | The model rows were taken again on commit 8490995, three benches at a time (the first three beside a CI run): met at both loads at tt and ff; at ss see the next row |
@@ -235,3 +235,12 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | Loop bench: fixed 3 and 5 ps steps in the settling run put the static phase error 0.40 and 0.74 ps off a 1 ps run; 10 ps and longer at default tolerances stopped with "timestep too small" on fb's edges | The stops name node ref but fall about 200 ps after a reference edge; 3 fF on ref, rshunt, itl4, vntol and reltol did not cure them, and the cause is not found | The settling run steps at up to 10 ps with chgtol=1e-17 and trtol=3, within 0.08 ps of the 1 ps run over every cycle of the phase step, and is taken again at trtol=1, then at 2 ps, if it stops (e75b5b1) |
 | Loop bench at ff: the tuning deck at 3 ps stopped with "timestep too small" at `xen.n_m0_d` | The ring's en node, as in the ring bench | The two-run form's tuning, probe and ten-cycle runs take the first of 3 and 2 ps at which the tuning decks run through |
 | `.ci/run` on a fresh clone of commit 397071e: the model bench at ff stopped in its leaked wake ("timestep too small" at `xref.n_m0_d`, 2.53 ns into the kept pump's 5 ps run, 125 C), so every model row at ff had no value and the spec check passed 16 of 26 items; the run was stopped in its faults check | The leaked wake's pulses had gone from 2 to 5 ps steps on the strength of a tt run alone | A pulse run that stops at 5 ps takes every kept and woken run again at 2 ps, so both pumps keep one step (commit 6a0f418); the model bench at ff then gave every row as in the release check of 146d1d2, and the CI run of 6a0f418 passed |
+
+## Static error and the reference drive
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model judged relock and ramp_settle with the pump's mid-window offset (-3.46 ps at ss) at every vctrl, while the worst seed reads -7.87 ps at vlo and -5.70 ps at vhi at ss (model bench, `signoff sim signoff/recolo.toml model --corner ss` on commit 56da317, pump as before) | The fit took the offset and reset of the 0.45 vdd sweep alone, though the bench swept the pump at all three points, and the loop holds near vlo after a wake from the low end and through a cooling ramp | The model takes the worst seed's offset and its run's reset at vlo, mid-window and vhi and interpolates both at the running vctrl (commit 56da317); in that run relock's lo_warmer case rested at -6.58 ps at 209.9 mV, the offset interpolated there, and relock was 780 ns. The pump itself is resized in the row below |
+| Loop bench standby deck at ff -40 C: "timestep too small" under trap at 5, 2 and 1 ps, and under gear at 5 ps with 0.30 fF, at the end of a reference edge | The bench's 50 ohm source into about 0.5 fF on ref, a time constant of some 25 fs | Every loop deck drives ref from a kit inverter (INVx2_ASAP7_75t_R) on the bench supply, as a PHY's clock tree would (commit d2d1e9d), and standby takes the quiet runs' trap settings. Trap ran through at tt, ss and ff and at ff with 0.30 fF (`signoff sim signoff/recolo.toml loop` on commit 1bb770f), with phase error, agreement and spur within 0.03 of the CI run of 6a0f418, and the gear fall-back is removed |
+| Loop bench at ff with 0.30 fF: "time does not rise" when reading the settling run | Steps under 1 fs after a reference edge printed as one repeated time at wrdata's default 9 digits | The loop's waveform files print 15 digits (commit 1bb770f) |
+| Corrector bench at ff, 6.0 GHz and 75% input: duty_min read 49.34% in the CI run of 6a0f418 against 49.52% in the release check of 146d1d2, a move past a tenth of the stretch row's margin | The preset and wake runs had gone from 2 to 3 ps steps, against output edges of about 7 ps at ff. At 6.0 GHz at ff (`signoff sim signoff/recolo.toml corrector --corner ff --at fin=6.0e9`, both steps) 3 ps gave 49.34% at 75% input against 49.52% at 2 ps, and duty_max at 35% 50.51% against 50.37% | ff keeps 2 ps (commit 26ad0f1); tt and ss stay at 3 ps |
