@@ -21,19 +21,52 @@ Non_base base_supply enb vdd vdd pmos_lvt l=20n nfin=80
 * steer both currents
 Nup_out vctrl upb up_common vdd pmos_slvt l=20n nfin=16
 Nup_replica replica up up_common vdd pmos_slvt l=20n nfin=16
-Ndown_out vctrl dn down_common vss nmos_slvt l=20n nfin=8
+Ndown_out vctrl dn down_common vss nmos_slvt l=20n nfin=8  ; 16 fins raise Icp by 1 to 2%
 Ndown_replica replica dnb down_common vss nmos_slvt l=20n nfin=8
 
 * servo the sink to the source
 * The amplifier sets the sink gate to hold the replica node at vctrl while both currents pass
 * through it, which makes the sink equal the source at the control voltage whatever the mirror
 * mismatch. The loop is slow and the sink gate holds its value through the short pulses in lock.
-Nsink down_common sink sink_source vss nmos_slvt l=20n nfin=24
-Nsink_on sink_source en vss vss nmos_slvt l=20n nfin=32
-Namp_replica mirror replica tail vdd pmos_slvt l=20n nfin=2
-Namp_vctrl servo vctrl tail vdd pmos_slvt l=20n nfin=2
-Nmirror mirror mirror vss vss nmos_lvt l=20n nfin=1
-Nmirror_out servo mirror vss vss nmos_lvt l=20n nfin=1
+Nsink down_common sink sink_source vss nmos_slvt l=20n nfin=48  ; at vlo 125 C 24 fins need a gate above the servo's output range
+Nsink_on sink_source en vss vss nmos_slvt l=20n nfin=64  ; 10 mV, leaves the sink 74 mV or more at vlo
+
+* repeat the amplifier devices
+* Each pair and mirror device is eight equal instances. The replica node sits at vctrl plus
+* the amplifier's input offset, and the sink current follows that offset, most steeply at the
+* window ends. Eight threshold draws average to about a third of one.
+Namp_replica1 mirror replica tail vdd pmos_slvt l=20n nfin=2  ; weak inversion at the tail's 3 to 11 uA
+Namp_replica2 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_replica3 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_replica4 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_replica5 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_replica6 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_replica7 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_replica8 mirror replica tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl1 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl2 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl3 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl4 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl5 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl6 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl7 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Namp_vctrl8 servo vctrl tail vdd pmos_slvt l=20n nfin=2
+Nmirror1 mirror mirror vss vss nmos_lvt l=20n nfin=1  ; gate 0.16 to 0.2 V, under the sink gate
+Nmirror2 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror3 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror4 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror5 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror6 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror7 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror8 mirror mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out1 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out2 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out3 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out4 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out5 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out6 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out7 servo mirror vss vss nmos_lvt l=20n nfin=1
+Nmirror_out8 servo mirror vss vss nmos_lvt l=20n nfin=1
 Rtail vdd tail {50k*rscale}
 Csink sink vss {2p*cscale}  ; dominant pole of the replica loop
 Creplica replica vss {0.5p*cscale}
@@ -55,12 +88,17 @@ Npark_p replica en vctrl vdd pmos_lvt l=20n nfin=1
 * moves it 1 mV in 1.25 ms. So while en is low a copy of the source and sink at 1/8 of the
 * source's fins, with the same degeneration and switches, runs as a diode on the sink gate and
 * holds it where the sink passes the source current. The servo trims only the copy's error
-* after wake. The copy draws 12.5 uA in standby and nothing while en is high.
+* after wake. The copy draws about 11 uA in standby and nothing while en is high.
+* The copy's sink runs at its gate voltage, below the sink's drain, and its source across
+* a larger drop than the cells, and both raise its gate. Rcopy is set 13% above 8 cells'
+* 6.4k to cut the copy's current by about 9%, which puts the gate within 0.1 mV of where the
+* servo leaves it at ss 125 C. At 6.4k the gate is held 4 mV high and the servo needs 68 ns
+* after wake to trim it.
 Ncopy_on copy_supply en vdd vdd pmos_lvt l=20n nfin=10
-Rcopy copy_supply copy_source {6.4k*rscale}
+Rcopy copy_supply copy_source {7.25k*rscale}  ; trimmed, as above
 Ncopy_source copy ibn copy_source vdd pmos_lvt l=20n nfin=5
-Ncopy_sink copy copy copy_sink_source vss nmos_slvt l=20n nfin=3
-Ncopy_sink_on copy_sink_source enb vss vss nmos_slvt l=20n nfin=4
+Ncopy_sink copy copy copy_sink_source vss nmos_slvt l=20n nfin=6  ; 1/8 of the sink
+Ncopy_sink_on copy_sink_source enb vss vss nmos_slvt l=20n nfin=8  ; 1/8 of sink_on
 Ntie_n sink enb copy vss nmos_lvt l=20n nfin=1
 Ntie_p sink en copy vdd pmos_lvt l=20n nfin=1
 
