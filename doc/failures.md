@@ -240,7 +240,9 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The model judged relock and ramp_settle with the pump's mid-window offset (-3.46 ps at ss) at every vctrl, while the worst seed reads -7.87 ps at vlo and -5.70 ps at vhi at ss (model bench, `signoff sim signoff/recolo.toml model --corner ss` on commit 56da317, pump as before) | The fit took the offset and reset of the 0.45 vdd sweep alone, though the bench swept the pump at all three points, and the loop holds near vlo after a wake from the low end and through a cooling ramp | The model takes the worst seed's offset and its run's reset at vlo, mid-window and vhi and interpolates both at the running vctrl (commit 56da317); in that run relock's lo_warmer case rested at -6.58 ps at 209.9 mV, the offset interpolated there, and relock was 780 ns. The pump itself is resized in the row below |
+| The model judged relock and ramp_settle with the pump's mid-window offset (-3.46 ps at ss) at every vctrl, while the worst seed reads -7.87 ps at vlo and -5.70 ps at vhi at ss (model bench, `signoff sim signoff/recolo.toml model --corner ss` on commit 56da317, pump as before) | The fit took the offset and reset of the 0.45 vdd sweep alone, though the bench swept the pump at all three points, and the loop holds near vlo after a wake from the low end and through a cooling ramp | The model takes the worst seed's offset and its run's reset at vlo, mid-window and vhi and interpolates both at the running vctrl (commit 56da317); in that run relock's lo_warmer case rested at -6.58 ps at 209.9 mV, the offset interpolated there, and relock was 780 ns. The pump itself is resized in the rows below |
 | Loop bench standby deck at ff -40 C: "timestep too small" under trap at 5, 2 and 1 ps, and under gear at 5 ps with 0.30 fF, at the end of a reference edge | The bench's 50 ohm source into about 0.5 fF on ref, a time constant of some 25 fs | Every loop deck drives ref from a kit inverter (INVx2_ASAP7_75t_R) on the bench supply, as a PHY's clock tree would (commit d2d1e9d), and standby takes the quiet runs' trap settings. Trap ran through at tt, ss and ff and at ff with 0.30 fF (`signoff sim signoff/recolo.toml loop` on commit 1bb770f), with phase error, agreement and spur within 0.03 of the CI run of 6a0f418, and the gear fall-back is removed |
 | Loop bench at ff with 0.30 fF: "time does not rise" when reading the settling run | Steps under 1 fs after a reference edge printed as one repeated time at wrdata's default 9 digits | The loop's waveform files print 15 digits (commit 1bb770f) |
 | Corrector bench at ff, 6.0 GHz and 75% input: duty_min read 49.34% in the CI run of 6a0f418 against 49.52% in the release check of 146d1d2, a move past a tenth of the stretch row's margin | The preset and wake runs had gone from 2 to 3 ps steps, against output edges of about 7 ps at ff. At 6.0 GHz at ff (`signoff sim signoff/recolo.toml corrector --corner ff --at fin=6.0e9`, both steps) 3 ps gave 49.34% at 75% input against 49.52% at 2 ps, and duty_max at 35% 50.51% against 50.37% | ff keeps 2 ps (commit 26ad0f1); tt and ss stay at 3 ps |
+| Zero-charge offset at the window ends, worst of four seeds: -9.97 ps at vlo and -7.11 ps at vhi at ss 125 C with 0.30 fF, -7.87 and -5.70 ps with 0.15 fF, and -5.34 ps at vhi at tt with 0.30 fF (`blocks.pump_modes` at the widest seeded window, every corner, both ends and loads, schematic) | The servo amplifier's threshold offset put the replica node 44 to 53 mV above vctrl under seed 2 and about 30 mV below under seed 4 at every point (with only the amplifier mismatched, seed 4 still read +7.9 ps at vlo 125 C), and at vlo the 24-fin sink ran with 80 mV across it, its current moving 0.31 uA per mV of vctrl, with a gate beyond the servo's reach at -40 C | A first sizing (sink 48 and sink_on 64 fins, down switches 16 fins, a degenerated slvt mirror in the servo) brought vlo within 5 ps except +5.29 ps at ss 0.30 fF, left vhi 125 C over (-6.96 ps at ss 0.30 fF), raised Icp 1 to 2% and slowed the pump's wake from 10.2 ns and 1.16% to 65.5 ns and 8.95%, so it was not kept. The kept sizing (commit 80ac6c8) repeats the amplifier's pair and mirror devices as eight instances each, so their offsets average, and widens the sink to 48 fins and sink_on to 64 with the down switches at 8 fins: the worst seed is within 4.2 ps at every point, end, corner and load (ss 0.30 fF, vlo, 125 C, -4.17 ps), and Icp at mid moves by at most 0.2% at tt |
+| Pump wake after the sink was widened: 67.9 ns and a 5.88% sink error at ss 125 C with 0.30 fF | The 1/8 standby copy held the sink gate 4 mV high, because its sink runs at its own gate voltage and its source across a larger drop than the main cells' | Rcopy trimmed from 6.4 to 7.25 kohm (7.0 k gave 35.3 ns and 1.97%, 7.4 k 39.4 ns and -1.13%): 0 ns and 0.41% there. At ff 125 C the woken pump's worst lone-pulse error is 5.88% for three pulses against 2.91% before, because the wider sink runs at a lower gate overdrive while the servo is cut off (pending row pump_wake_ff) |
