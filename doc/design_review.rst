@@ -557,3 +557,57 @@ measure the ring and in one claim of the page.
        ``noise_ring_tail_device_share_pct``. At ss on commit e052537 the
        reference gave 68.6%, Ntail 8.3%, the stages 22.0% and the en and
        band-bit drivers 1.1% of the ring's jitter power
+
+Review of the design with the quieter ring
+------------------------------------------
+
+The design as landed after the jitter and true-at-corner work (ring tail at a
+mirror ratio of 5, the pump's standby copy, the reference watchdog, the
+complete jitter estimate, the model at its corner's temperature, Icp at each
+hold point) was read, with no simulation, by a reviewer who checked the
+project's own records. One fault was found. The watchdog, the standby copy, the
+ratio-5 mirror and the jitter weighting held up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The model took the pump's static offset from the mid-window sweep
+       only (-3.46 ps at ss, seed 2) and applied it at every vctrl, while
+       the bench's own vlo sweep gave seed 2 at ss 125 C -7.8 ps with
+       0.15 fF of wire load and -9.97 ps with 0.30 fF, near the end of the
+       servo's range. The loop holds near vlo after a wake from the low end
+       and through a cooling ramp before each band step, where relock and
+       ramp_settle hold the phase error under 10 ps, so the model judged
+       those rows with a static error the loop does not have.
+     - Major
+     - The pump keeps its sink out of deep triode and its servo in range
+       down to the widest seeded low trip: the servo amplifier's pair and
+       mirror are eight instances each, so their offsets average, the sink
+       has 48 fins and its switch 64, and the standby copy follows at 1/8
+       with its resistor trimmed (commit 80ac6c8). The model takes the worst
+       seed's offset and that run's reset pulse at vlo, mid-window and vhi
+       and interpolates both at the running vctrl, held flat outside the
+       points (commit 56da317), and the model bench prints each point.
+     - Tests ``test_pump_fit_*``, ``test_model_rest_follows_the_offset_at_vctrl``
+       and ``test_model_rest_near_vlo_swapped_or_flipped`` of
+       ``tests/test_model_fit.py``, ``test_three_point_known_answers`` and
+       ``test_lock_rests_at_the_offset_of_its_vctrl`` of
+       ``tests/test_model.py`` with ``tests/sv/three_point_tb.sv``: an
+       offset of -9 ps at vlo and -3.5 ps at mid-window rests at -9.0 ps
+       at vlo, and a swapped point or sign fails. The model bench's ``pfd_offset_vlo_ps``,
+       ``pfd_offset_mid_ps`` and ``pfd_offset_vhi_ps`` at tt, ss and ff in
+       CI. ``signoff sim signoff/recolo.toml model --corner ss --at
+       cwire=1.5e-16`` and ``--at cwire=3e-16`` on commit 445cca0 (model
+       fitted to schematic runs): worst seed -3.29, -3.18 and -3.18 ps at
+       vlo, mid-window and vhi with 0.15 fF and -4.17, -3.89 and -3.86 ps
+       with 0.30 fF; relock 712 and 724 ns, ramp_settle 600 and 612 ns,
+       both met. A pump sweep of every corner, end and load at the three
+       points (``blocks.pump_modes`` at the widest seeded window, outside
+       CI) gave at most 4.17 ps (ss, 0.30 fF, vlo, 125 C)
