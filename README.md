@@ -12,13 +12,13 @@ ref ──► refbuf ──► pfd ──► pump ──► vctrl ──► ring
                                                           dcc_ota ◄── dcc_filter ◄── dcc_pump ◄─────┘
 ```
 
-The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 100 uA at every N, and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. In standby the pump's cells are opened at their supply, its servo's amplifier is cut off, and a copy of the source and sink at 1/8 of the source's fins holds the sink gate at its level, so the wake does not depend on how long standby lasted. The oscillator is a three-stage inverter ring of 90 nm devices with a 64-band binary switched-capacitor bank on each stage. Its tail current is linear in vctrl: a degenerated vctrl branch and a resistor-set branch are mirrored at 5 into one tail device that stays saturated, so the loop gain Icp·Kvco/N holds within 2.22 to 1 over bands, N and corners (`doc/loop_gain.md`). The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA. In standby a 2 MΩ divider holds the filter's nodes, and the strong equaliser acts only in the wake pulse.
+The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 100 uA at every N, and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. Its amplifier's pair and mirror are each eight repeated devices, so that their offsets average, and its sink is wide enough to stay in range down to the window's low trip; the worst seed's static offset is then within 4.2 ps at the window's ends and middle at every corner and both wire loads. In standby the pump's cells are opened at their supply, its servo's amplifier is cut off, and a copy of the source and sink at 1/8 of the source's fins holds the sink gate at its level, so the wake does not depend on how long standby lasted. The oscillator is a three-stage inverter ring of 90 nm devices with a 64-band binary switched-capacitor bank on each stage. Its tail current is linear in vctrl: a degenerated vctrl branch and a resistor-set branch are mirrored at 5 into one tail device that stays saturated, so the loop gain Icp·Kvco/N holds within 2.22 to 1 over bands, N and corners (`doc/loop_gain.md`). The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA. In standby a 2 MΩ divider holds the filter's nodes, and the strong equaliser acts only in the wake pulse.
 
 The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequencer, band search, lock and loss-of-lock detector, standby controller and drift tracking), and `model/` holds the real-number model of the analog top around the same logic, with its noise budget.
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 6a0f418 on a fresh clone on 2026-12-23 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 33.8 minutes of wall time; its faults check passed 4 of 4 in 22.1 minutes and its verdict was SIGNOFF PASS. The row-by-row figures of the release check of commit 146d1d2, the run before the benches were shortened, are within a tenth of each row's margin of these at every corner and point, except the stretch row duty_wide_low at ff, 6.0 GHz and 75% input (49.34% against 49.52%, see signoff/pending). The loop bench's ff standby deck fell back to gear integration, as the bench allows (pending row standby_ff_trap). Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 6a0f418 on a fresh clone on 2026-12-23 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 33.8 minutes of wall time; its faults check passed 4 of 4 in 22.1 minutes and its verdict was SIGNOFF PASS. The row-by-row figures of the release check of commit 146d1d2, the run before the benches were shortened, are within a tenth of each row's margin of these at every corner and point, except the stretch row duty_wide_low at ff, 6.0 GHz and 75% input (49.34% against 49.52%, see signoff/pending). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below is from the schematic netlists in ngspice 45 (no analog block
 | phase_error (static, worst seed on the PFD and pump) | 2.91 ps | 3.07 ps | 2.97 ps | 30 ps | loop, settling run |
 | power at 6.0 GHz, corrector included | 1.27 mW | | | 24 mW at tt | loop, ten-cycle transistor run |
 | model_agreement | 3.27% | 2.61% | 2.12% | 20% | loop, settling run against the model (model) |
-| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.9 dBc | −73.5 dBc | −66.5 dBc | −35 dBc | loop, settling run's last 19 cycles in lock |
+| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.9 dBc | −73.5 dBc | −66.5 dBc | −35 dBc | loop, settling run (transistor pump, PFD and filter, fitted oscillator), last 19 cycles in lock |
 | lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search, at the corner's temperature |
 | bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp at each hold point and seed, R and C ×0.8 and ×1.2) | 5.75, 24.63 MHz | 5.44, 23.19 MHz | 5.87, 24.08 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
 | phase_margin (least) | 52.45° | 51.58° | 52.77° | at least 50° | model, linear loop |
@@ -62,7 +62,7 @@ Every transistor row was also run with every local wire load doubled (`make wire
 
 The loop gain Icp·Kvco/N over the ring tables at tt 25 °C, ss 125 °C and ff −40 °C spans 2.22 to 1 (3.00 with Icp at ×0.85 and ×1.15) against the budget of 3.5 to 1 (`doc/loop_gain.md`, schematic tables). Over −40 to 125 °C at every corner the model bench's linear loop gives the bandwidths above; with R1 at 2.65 kΩ its greatest was 25.10 MHz at tt, so R1 is now 2.55 kΩ (`doc/loop_gain.md`).
 
-The whole transistor loop, every block on transistors from the 200 ps phase step for 607 ns, was run at each corner with `make whole CORNER=X` on commit 482e6c5 (schematic, three corners side by side on a machine shared with other simulations). It locked at every corner, and the model, started from the same state, followed it within the agreement row.
+The whole transistor loop, every block on transistors from the 200 ps phase step for 607 ns, was run at each corner with `make whole CORNER=X` on commit 482e6c5 (schematic, three corners side by side on a machine shared with other simulations). It locked at every corner, and the model, started from the same state, followed it within the agreement row. The doubled wire loads and the whole loop were run before the pump's resizing (commit 80ac6c8), the window's buffered latch (226d224) and the reference's kit inverter (d2d1e9d); `make crossings` was run again on 3d78204, after the last two, and the model rows at ss at both wire loads on 445cca0, after all three (`doc/design_review.rst`, entry 38).
 
 | Figure | tt, 25 °C | ss, 125 °C | ff, −40 °C |
 |---|---|---|---|

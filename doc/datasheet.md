@@ -30,7 +30,7 @@ These are the pins that you drive or read.
 
 | Pin | Part | Direction | Function |
 |---|---|---|---|
-| `ref` | analog top | in | Reference clock, 250 MHz. The benches drive it through 50 Ω with 20 ps edges |
+| `ref` | analog top | in | Reference clock, 250 MHz. The loop benches drive it from a kit inverter (INVx2_ASAP7_75t_R) on the bench supply, whose input has 20 ps edges, as a PHY's clock tree would |
 | `clk_p`, `clk_n` | analog top | out | Complementary output clock at N × 250 MHz, 50% duty, each specified into 20 fF |
 | `vdd`, `vss` | analog top | supply | 0.7 V supply and ground |
 | `rst_n` | logic | in | Asynchronous reset, active low, released through a two-flop synchroniser |
@@ -185,7 +185,7 @@ Run: CI run of commit 6a0f418.
 | ff | 1.939 | 1.756 | -231.8 |
 <!-- end merit -->
 
-The loop bench's ff standby deck stopped under trapezoidal integration and ran through with gear at 5 ps, which the bench falls back to (pending row standby_ff_trap); every loop row has a value at every corner in this run.
+Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter.
 
 ## Plots
 
