@@ -246,6 +246,7 @@ def test_edge_noise_deck_holds_the_sink_gate_when_given():
     held = noise_decks.edge_noise_deck(nodes, levels, switching, 0.3, sink=0.291)
     assert "Vsink xpump.sink 0 0.291000" in held
     assert "Vsink" not in noise_decks.edge_noise_deck(nodes, levels, switching, 0.3)
+    assert held.index(".options rshunt=1e12") < held.index(".control")
 
 
 def test_schedule_settles_for_cycles_of_the_floor():
