@@ -246,3 +246,4 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | Corrector bench at ff, 6.0 GHz and 75% input: duty_min read 49.34% in the CI run of 6a0f418 against 49.52% in the release check of 146d1d2, a move past a tenth of the stretch row's margin | The preset and wake runs had gone from 2 to 3 ps steps, against output edges of about 7 ps at ff. At 6.0 GHz at ff (`signoff sim signoff/recolo.toml corrector --corner ff --at fin=6.0e9`, both steps) 3 ps gave 49.34% at 75% input against 49.52% at 2 ps, and duty_max at 35% 50.51% against 50.37% | ff keeps 2 ps (commit 26ad0f1); tt and ss stay at 3 ps |
 | Zero-charge offset at the window ends, worst of four seeds: -9.97 ps at vlo and -7.11 ps at vhi at ss 125 C with 0.30 fF, -7.87 and -5.70 ps with 0.15 fF, and -5.34 ps at vhi at tt with 0.30 fF (`blocks.pump_modes` at the widest seeded window, every corner, both ends and loads, schematic) | The servo amplifier's threshold offset put the replica node 44 to 53 mV above vctrl under seed 2 and about 30 mV below under seed 4 at every point (with only the amplifier mismatched, seed 4 still read +7.9 ps at vlo 125 C), and at vlo the 24-fin sink ran with 80 mV across it, its current moving 0.31 uA per mV of vctrl, with a gate beyond the servo's reach at -40 C | A first sizing (sink 48 and sink_on 64 fins, down switches 16 fins, a degenerated slvt mirror in the servo) brought vlo within 5 ps except +5.29 ps at ss 0.30 fF, left vhi 125 C over (-6.96 ps at ss 0.30 fF), raised Icp 1 to 2% and slowed the pump's wake from 10.2 ns and 1.16% to 65.5 ns and 8.95%, so it was not kept. The kept sizing (commit 80ac6c8) repeats the amplifier's pair and mirror devices as eight instances each, so their offsets average, and widens the sink to 48 fins and sink_on to 64 with the down switches at 8 fins: the worst seed is within 4.2 ps at every point, end, corner and load (ss 0.30 fF, vlo, 125 C, -4.17 ps), and Icp at mid moves by at most 0.2% at tt |
 | Pump wake after the sink was widened: 67.9 ns and a 5.88% sink error at ss 125 C with 0.30 fF | The 1/8 standby copy held the sink gate 4 mV high, because its sink runs at its own gate voltage and its source across a larger drop than the main cells' | Rcopy trimmed from 6.4 to 7.25 kohm (7.0 k gave 35.3 ns and 1.97%, 7.4 k 39.4 ns and -1.13%): 0 ns and 0.41% there. At ff 125 C the woken pump's worst lone-pulse error is 5.88% for three pulses against 2.91% before, because the wider sink runs at a lower gate overdrive while the servo is cut off (pending row pump_wake_ff) |
+| `.ci/run` on a fresh clone of commit 81c8020: the jitter row had no value at ff, because the model bench's edge noise deck stopped ("Transient op failed, timestep too small" at the third switching node, singular matrix at `n.xpfd.nup_hold_n#di` and `vsense13`), so the spec check passed 25 of 26 items and the run was stopped in its faults check | At ff -40 C, with the pump's eight-instance servo, the operating point with refbuf and PFD nodes held by sources did not converge under gmin or source stepping | Every node of the edge noise deck carries a 1 Tohm shunt (rshunt, commit ca71872), as the pump and corrector decks do; the same deck with the shunt ran every edge, and the currents of the others matched the failed run's to seven digits |
