@@ -18,26 +18,26 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 6a0f418 on a fresh clone on 2026-12-23 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 33.8 minutes of wall time; its faults check passed 4 of 4 in 22.1 minutes and its verdict was SIGNOFF PASS. The row-by-row figures of the release check of commit 146d1d2, the run before the benches were shortened, are within a tenth of each row's margin of these at every corner and point, except the stretch row duty_wide_low at ff, 6.0 GHz and 75% input (49.34% against 49.52%, see signoff/pending). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit ca71872 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 37.2 minutes of wall time; its faults check had passed the logic and flow faults and was still running the ring and lpf faults' benches when this page was written, so the run's verdict is not given here. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | loop: settling run and ten-cycle transistor run |
-| phase_error (static, worst seed on the PFD and pump) | 2.91 ps | 3.07 ps | 2.97 ps | 30 ps | loop, settling run |
+| phase_error (static, worst seed on the PFD and pump) | 2.49 ps | 1.93 ps | 2.76 ps | 30 ps | loop, settling run |
 | power at 6.0 GHz, corrector included | 1.27 mW | | | 24 mW at tt | loop, ten-cycle transistor run |
-| model_agreement | 3.27% | 2.61% | 2.12% | 20% | loop, settling run against the model (model) |
-| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.9 dBc | −73.5 dBc | −66.5 dBc | −35 dBc | loop, settling run (transistor pump, PFD and filter, fitted oscillator), last 19 cycles in lock |
+| model_agreement | 2.96% | 3.57% | 1.90% | 20% | loop, settling run against the model (model) |
+| reference_spur (stretch), from vctrl's 250 MHz ripple through the measured gain | −69.9 dBc | −73.6 dBc | −66.4 dBc | −35 dBc | loop, settling run (transistor pump, PFD and filter, fitted oscillator), last 19 cycles in lock |
 | lock_n16, lock_n20, lock_n24 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 | model: cold start with the band search, at the corner's temperature |
-| bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp at each hold point and seed, R and C ×0.8 and ×1.2) | 5.75, 24.63 MHz | 5.44, 23.19 MHz | 5.87, 24.08 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
-| phase_margin (least) | 52.45° | 51.58° | 52.77° | at least 50° | model, linear loop |
+| bandwidth_low, bandwidth_high (over bands, N, −40 to 125 °C, Icp at each hold point and seed, R and C ×0.8 and ×1.2) | 5.76, 23.68 MHz | 5.44, 22.47 MHz | 5.85, 22.78 MHz | 5 to 25 MHz | model, linear loop on fitted tables |
+| phase_margin (least) | 52.48° | 51.59° | 52.71° | at least 50° | model, linear loop |
 | jitter at clk_p, 10 kHz to 100 MHz at 6.0 GHz (estimate) | 2.26 ps | 2.43 ps | 1.94 ps | at most 4 ps | model noise budget (estimate) |
-| relock after a 25 °C change in standby, with the pump's measured wake | 484 ns | 716 ns | 344 ns | at most 1500 ns | model |
-| ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 308 ns | 0, 604 ns | 0, 176 ns | 0, at most 1000 ns | model |
+| relock after a 25 °C change in standby, with the pump's measured wake | 480 ns | 712 ns | 344 ns | at most 1500 ns | model |
+| ramp_flags, ramp_settle (−40 to 125 °C at 20 °C/ms both ways) | 0, 308 ns | 0, 600 ns | 0, 176 ns | 0, at most 1000 ns | model |
 | range_low (slowest band at the low trip point), −40 / 25 / 125 °C | 2.05 / 2.07 / 2.11 GHz | 1.31 / 1.34 / 1.39 GHz | 3.22 / 3.21 / 3.23 GHz | at most 4.0 GHz | ring |
-| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.69 / 10.05 / 9.24 GHz | 9.35 / 8.79 / 8.14 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
-| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.38 / 11.03 / 6.17% | 13.71 / 9.41 / 3.42% | 16.64 / 12.68 / 7.52% | at least 3% | ring |
-| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.36 to 50.73% | 49.25 to 51.17% | 49.58 to 50.52% | 48 to 52% | corrector |
-| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.37 to 50.67% | 49.26 to 50.92% | 49.34 to 50.47% | 48 to 52% | corrector |
+| range_high (fastest band at the high trip point), −40 / 25 / 125 °C | 10.69 / 10.05 / 9.25 GHz | 9.35 / 8.79 / 8.14 GHz | 11.88 / 11.11 / 10.16 GHz | at least 6.0 GHz | ring |
+| band_overlap (least, narrowest window of four seeds), −40 / 25 / 125 °C | 15.38 / 11.03 / 5.96% | 13.71 / 9.41 / 3.42% | 16.64 / 12.68 / 7.52% | at least 3% | ring |
+| duty_low, duty_high (4.0 and 6.0 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 49.36 to 50.73% | 49.25 to 51.17% | 49.58 to 50.51% | 48 to 52% | corrector |
+| duty_wide_low, duty_wide_high (25 and 75% at the input pin, stretch) | 49.37 to 50.67% | 49.26 to 50.92% | 49.52 to 50.49% | 48 to 52% | corrector |
 | logic_failures, logic_cases, logic_unknowns | 0, 18, 0 | | | 0, at least 8, 0 | logic (model at the tt parameters of `tests/cases/model_tt.txt`) |
 | flow_violations, flow_setup, flow_hold (worst of the slow and fast corners, 5% derate) | 0, 0.789 ns, 0.017 ns | | | 0, at least 0, at least 0 | flow, routed logic |
 
@@ -90,18 +90,18 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss before it was shortened.
 
-Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit 6a0f418 with an empty HOME and alone on 8 cores, took 57.0 minutes: tests 1.0, spec 26 of 26 items in 33.8, faults 4 of 4 in 22.1 (the lpf fault's model benches 13.0, 12.3 and 9.8 minutes of wall time, 32.7 to 43.4 CPU minutes), SIGNOFF PASS, exit 0. A sampler of `pgrep -c -x ngspice` once a second saw at most 8 ngspice runs at once. Its benches' CPU minutes (from each bench's own cpu_min line, and wall time from its command log):
+Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit ca71872 with an empty HOME and alone on 8 cores, took 1.1 minutes for the tests and 37.2 for the spec check (26 of 26 items), and its faults check, which reruns the model bench at every corner for the lpf fault, was still running 40 minutes later, with at most 8 ngspice runs at once (a sampler counted them every 5 s). Each bench's CPU minutes in that run:
 
 | Bench | tt | ss | ff | Wall time, most of any point | Time-out |
 |---|---|---|---|---|---|
-| model | 35.5 | 37.5 | 40.1 | 18.0 minutes (ff) | 40 |
-| loop | 8.6 | 8.3 | 11.8 | 12.4 minutes (ff) | 60 |
-| ring, each of three temperatures | 2.67 to 2.93 | 3.39 to 3.61 | 2.47 to 2.78 | 5.1 minutes | 30 |
-| corrector, each of ten points | 2.0 to 3.6 | 2.5 to 4.07 | 1.3 to 3.0 | 4.6 minutes | 15 |
-| flow | 6.2 | | | 4.4 minutes | 20 |
-| logic | 0.5 | | | 0.5 minutes | 30 |
+| model | 39.3 | 41.0 | 48.5 | 21.9 minutes (ff) | 40 |
+| loop | 9.3 | 9.0 | 11.8 | 12.6 minutes (ff) | 60 |
+| ring, each of three temperatures | 2.32 to 2.44 | 2.95 to 3.03 | 2.20 to 2.33 | 3.1 minutes | 30 |
+| corrector, each of ten points | 1.93 to 3.41 | 2.58 to 3.64 | 1.64 to 3.37 | 6.7 minutes | 15 |
+| flow | 6.5 | | | 8.2 minutes | 20 |
+| logic | 0.7 | | | 0.8 minutes | 30 |
 
-The spec check's benches took 249 CPU minutes in all, so the spec check is bound by CPU, and the faults check reruns the model bench at every corner for the lpf fault, two at a time. The benches were shortened where their figures allowed: servo settles and standby runs of the model bench at 100 ps steps, its leaked wake's pulses at 5 ps (2 ps where 5 ps stops), its divider at 2 ps and the output path's settles at 3 ps; the loop bench's settling run at up to 10 ps with tight charge and truncation tolerances (175 s of analysis at tt in a `signoff sim` run, from 438 s) and its tuning, probe and ten-cycle runs at 3 ps (2 ps where 3 ps stops); the corrector's preset and wake runs at 3 ps, with the two presets of a seed side by side; the ring's slower codes at 3 ps in a deck of their own and an unsettled step run again alone. What was tried and not kept is in `doc/failures.md`. The model, corrector and CI time figures stay on the pending list (model_bench_cost, corrector_cost, ci_time).
+The spec check's benches took 266 CPU minutes in all (model 129, corrector 77, loop 30, ring 23), so the spec check is bound by CPU, and the faults check reruns the model bench at every corner for the lpf fault, two at a time. The benches were shortened where their figures allowed: servo settles and standby runs of the model bench at 100 ps steps, its leaked wake's pulses at 5 ps (2 ps where 5 ps stops), its divider at 2 ps and the output path's settles at 3 ps; the loop bench's settling run at up to 10 ps with tight charge and truncation tolerances (175 s of analysis at tt in a `signoff sim` run, from 438 s) and its tuning, probe and ten-cycle runs at 3 ps (2 ps where 3 ps stops); the corrector's preset and wake runs at 3 ps (2 ps at ff, where the edges are about 7 ps), with the two presets of a seed side by side; the ring's slower codes at 3 ps in a deck of their own and an unsettled step run again alone. What was tried and not kept is in `doc/failures.md`. The model and CI time figures stay on the pending list (model_bench_cost, ci_time). Every corrector point took under 4 CPU minutes in this run, so corrector_cost has left it.
 
 The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.789 ns (flow_setup, at least 0) and a worst hold slack of 0.017 ns (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 
