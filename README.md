@@ -18,7 +18,7 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit ca71872 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 37.2 minutes of wall time; its faults check had passed the logic and flow faults and was still running the ring and lpf faults' benches when this page was written, so the run's verdict is not given here. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit ca71872 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 37.2 minutes of wall time; its faults check passed 4 of 4 in 32.8 minutes and its verdict was SIGNOFF PASS (exit 0), 71.1 minutes in all. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss before it was shortened.
 
-Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit ca71872 with an empty HOME and alone on 8 cores, took 1.1 minutes for the tests and 37.2 for the spec check (26 of 26 items), and its faults check, which reruns the model bench at every corner for the lpf fault, was still running 40 minutes later, with at most 8 ngspice runs at once (a sampler counted them every 5 s). Each bench's CPU minutes in that run:
+Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit ca71872 with an empty HOME and alone on 8 cores, took 71.1 minutes: tests 1.1, spec 26 of 26 items in 37.2, faults 4 of 4 in 32.8 (the lpf fault reruns the model bench at every corner), with at most 8 ngspice runs at once (a sampler counted them every 5 s). Each bench's CPU minutes in that run:
 
 | Bench | tt | ss | ff | Wall time, most of any point | Time-out |
 |---|---|---|---|---|---|
