@@ -673,8 +673,8 @@ def edge_noise_deck(nodes, levels, switching, vctrl, sink=None):
         lines += [f"Vhold{index} hold{index} 0 {levels[switching[0]][node]:.6f}",
                   f"Vsense{index} hold{index} {node} 0",
                   f"Hsense{index} sense{index} 0 Vsense{index} 1"]
-    # Shunt every node, because at ff -40 C the pump with its eight-instance servo left the
-    # third edge's operating point singular at PFD nodes under every stepping method.
+    # Shunt every node, because at ff -40 C, once the pump was resized, the third edge's
+    # operating point was singular at PFD nodes under every stepping method.
     lines += [".options rshunt=1e12", ".control", "set filetype=ascii"]
     for number, node in enumerate(switching):
         lines += [f"alter Vhold{index} dc = {levels[node][other]:.6f}" for index, other in enumerate(held)]
