@@ -27,6 +27,22 @@ FIN = 6.0e9
 DIN = 0.5
 EDGE_PS = 20.0
 
+# bench lines around the corrector
+DRIVER = ["drive_1 0 vdd_bench clock_source clock_mid INVx2_ASAP7_75t_R",
+          "drive_2 0 vdd_bench clock_mid ring_out INVx2_ASAP7_75t_R"]
+DUT = "Xdut ring_out clk_p clk_n dcc_en dcc_eq bias_en ibn vdd_ip 0 corrector"
+# the pins, the logic's clock input and the main pump's diode on ibn
+LOADS = """Cload_p clk_p 0 20f
+Cload_n clk_n 0 20f
+Xload_clk 0 vdd_bench clk_p clk_logic INVx1_ASAP7_75t_R
+Nibn ibn ibn vdd_bench vdd_bench pmos_lvt l=20n nfin=8
+Cw_clk_p clk_p 0 {cwire}
+Cw_clk_n clk_n 0 {cwire}"""
+# the sink of the pump's unit current in the balance sweep
+BIAS = """Xbias en ibn ibd vlo vmid vhi vdd 0 bias
+Nibn ibn ibn vdd vdd pmos_lvt l=20n nfin=8"""
+FILTER_NODES = ["xdut.xdcc_filter.miller"]
+
 # The supplies rise over 1 ns, because the kit inverters stopped a 100 ps ramp at ff with
 # "timestep too small".
 RAMP_NS = 1.0
@@ -198,11 +214,71 @@ def top_text():
                       *wires, ".ends"]) + "\n"
 
 
+TOP = top_text
+
+
 def cells_text(seed=None, sigma=None):
     text = sim.netlist(BLOCKS + KIT)
     if seed is not None:
-        text = sim.mismatch(text, seed, sigma, BLOCKS)
+        text = sim.area_mismatch(text, seed, BLOCKS) if sigma is None else sim.mismatch(text, seed, sigma, BLOCKS)
     return text
+
+
+def sg13g2_top():
+    """The corrector's top on IHP SG13G2, which joins its leaves; not a listed cell."""
+    return (sim.ROOT / "spice/sg13g2/dcc_top.sp").read_text()
+
+
+# The kit's settings replace the module's above. On IHP SG13G2 the corrector runs at 1.0 to
+# 1.5 GHz and has its own bias, and the kit's area coefficients set each device's mismatch.
+SETTINGS = {
+    "asap7": {},
+    "sg13g2": dict(
+        BLOCKS=["dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter", "dcc_ota", "dcc_bias"],
+        KIT=["sg13g2_inv_1"],
+        CONTROLS=["dcc_en", "dcc_eq"],
+        CURRENTS=["i(vip)"],
+        FIN=1.5e9,
+        EDGE_PS=30.0,
+        DRIVER=["drive_1 clock_mid clock_source vdd_bench 0 sg13g2_inv_1",
+                "drive_2 ring_out clock_mid vdd_bench 0 sg13g2_inv_1"],
+        DUT="Xdut ring_out clk_p clk_n dcc_en dcc_eq vdd_ip 0 dcc_top",
+        LOADS="""Cload_p clk_p 0 20f
+Cload_n clk_n 0 20f
+Cw_clk_p clk_p 0 {cwire}
+Cw_clk_n clk_n 0 {cwire}""",
+        BIAS="Xbias en ibd vdd 0 dcc_bias",
+        FILTER_NODES=["xdut.xdcc_filter.miller"],
+        TOP=sg13g2_top,
+        STEPS={},
+        DEFAULT_STEP="5p",
+        TRIM_STEP="5p",
+        QUIET_STEP="50p",
+        STANDBY_NS=100.0,
+        STANDBY_WINDOW_NS=20.0,
+        RUN_NS=40.0,
+        SETTLE_SKIP_NS=15.0,
+        FINAL_NS=10.0,
+        TRIM_NS=10.0,
+        TRIM_WINDOW_NS=4.0,
+        WAKE_AT_NS=4.0,
+        WAKE_RUN_NS=150.0,
+        OTA_SPAN=0.3,
+    ),
+}
+
+
+def use_kit(name):
+    """Take the named kit's settings for every later run of this process."""
+    sim.use_kit(name)
+    globals().update(SETTINGS[name])
+
+
+def controls(**levels):
+    """Control levels, with the bias enabled where the kit's bench has its own control for it."""
+    if "bias_en" in CONTROLS:
+        levels["bias_en"] = 1
+    return levels
 
 
 def control_sources(levels, vdd):
@@ -243,23 +319,18 @@ Vbench vdd_bench 0 {supply}
 
 * input clock through two kit inverters
 Vclock clock_source 0 {clock_source(fin, din, clock_at_ns, stopped)}
-Xdrive_1 0 vdd_bench clock_source clock_mid INVx2_ASAP7_75t_R
-Xdrive_2 0 vdd_bench clock_mid ring_out INVx2_ASAP7_75t_R
+X{DRIVER[0]}
+X{DRIVER[1]}
 Cw_clock_mid clock_mid 0 {{cwire}}
 
 * controls
 {control_sources(levels, vdd)}
 
 * device under test
-Xdut ring_out clk_p clk_n dcc_en dcc_eq bias_en ibn vdd_ip 0 corrector
+{DUT}
 
-* loads: pins, the logic's clock input, the main pump's diode on ibn
-Cload_p clk_p 0 20f
-Cload_n clk_n 0 20f
-Xload_clk 0 vdd_bench clk_p clk_logic INVx1_ASAP7_75t_R
-Nibn ibn ibn vdd_bench vdd_bench pmos_lvt l=20n nfin=8
-Cw_clk_p clk_p 0 {{cwire}}
-Cw_clk_n clk_n 0 {{cwire}}
+* loads
+{LOADS}
 
 * start state
 {initial}
@@ -278,7 +349,7 @@ rusage all
 .endc
 """
     return "\n".join([f"* Duty corrector at {fin / 1e9:.2f} GHz, {din * 100:.0f}% input",
-                      sim.header(), cells, top_text(), body, ".end\n"])
+                      sim.header(), cells, TOP(), body, ".end\n"])
 
 
 SOURCES = {"vdd_ip", "vdd_bench", "clock_source"} | {f"{name}_n" for name in CONTROLS}
@@ -330,16 +401,16 @@ def run(folder, name, text):
 
 def standby(folder, cells, fin, din, vdd):
     """Supply current of the corrector and bias in standby, and the state it leaves."""
-    levels = dict(dcc_en=0, dcc_eq=1, bias_en=1)
+    levels = controls(dcc_en=0, dcc_eq=1)
     mid = 0.5 * vdd
-    state = f".ic v(xdut.vcp)={mid:.6f} v(xdut.vcn)={mid:.6f} v(xdut.xdcc_filter.miller)={mid:.6f}"
+    state = " ".join([".ic"] + [f"v({node})={mid:.6f}" for node in ["xdut.vcp", "xdut.vcn"] + FILTER_NODES])
     window = STANDBY_WINDOW_NS * 1e-9
     for attempt in range(STANDBY_RUNS):
         name = "standby" if attempt == 0 else f"standby_{attempt + 1}"
         run(folder, name, deck(name, cells, fin, din, STANDBY_NS, levels, state, QUIET_STEP,
                                ramp=attempt == 0, stopped=True))
         data = waves(folder, name)
-        time, supply, bias = data["time"], data["i(vip)"], data["i(v.xdut.vmeter_bias)"]
+        time, supply = data["time"], data["i(vip)"]
         stop = time[-1]
         if stop < 0.999 * STANDBY_NS * 1e-9:
             raise sim.SimulationError(f"{name}: the run ended at {stop * 1e9:.3f} ns")
@@ -352,8 +423,11 @@ def standby(folder, cells, fin, din, vdd):
     else:
         raise CorrectorError(f"standby current still moving after {STANDBY_RUNS} runs: "
                              f"{earlier * 1e6:.3f} uA, then {total * 1e6:.3f} uA")
-    own = measure.power(time, -bias, 1.0, stop - window, stop)
-    return {"standby_ua": total * 1e6, "standby_bias_ua": own * 1e6, "standby_runs": attempt + 1}, state
+    figures = {"standby_ua": total * 1e6}
+    if "i(v.xdut.vmeter_bias)" in data:
+        figures["standby_bias_ua"] = measure.power(time, -data["i(v.xdut.vmeter_bias)"], 1.0, stop - window, stop) * 1e6
+    figures["standby_runs"] = attempt + 1
+    return figures, state
 
 
 def trim_source(din, measure_pin, runs=TRIM_RUNS, band=TRIM_BAND):
@@ -376,7 +450,7 @@ def trim_source(din, measure_pin, runs=TRIM_RUNS, band=TRIM_BAND):
 
 def input_duty(folder, cells, fin, din, vdd):
     """Source duty for din at ring_out, from short runs of the driver into the enabled corrector."""
-    levels = dict(dcc_en=1, dcc_eq=1, bias_en=1)
+    levels = controls(dcc_en=1, dcc_eq=1)
     stop_ns = periods(fin, TRIM_NS)
     count = [0]
 
@@ -397,25 +471,30 @@ def input_duty(folder, cells, fin, din, vdd):
 def wake(folder, cells, fin, din, vdd, state):
     """From vcp at vdd and vcn at 0 with the corrector stopped, through the eq pulse.
 
-    The run is extended from its own end until both outputs hold 50 +-2% to the end.
+    The run is extended from its own end until both outputs hold 50 +-2% to the end. The
+    supply power is read over the final window of the settled run.
     """
     wake_at = periods(fin, WAKE_AT_NS)
     stop_ns = periods(fin, wake_at + WAKE_EQ_NS + WAKE_RUN_NS)
-    levels = dict(dcc_en=(0, 1, wake_at), dcc_eq=(1, 0, wake_at + WAKE_EQ_NS), bias_en=1)
-    initial = override(state, {"xdut.vcp": vdd, "xdut.vcn": 0.0, "xdut.xdcc_filter.miller": vdd})
+    levels = controls(dcc_en=(0, 1, wake_at), dcc_eq=(1, 0, wake_at + WAKE_EQ_NS))
+    initial = override(state, {"xdut.vcp": vdd, "xdut.vcn": 0.0, **dict.fromkeys(FILTER_NODES, vdd)})
     parts = []
     for extension in range(WAKE_EXTENSIONS + 1):
         name = f"wake_{extension}"
         if extension:
             stop_ns = periods(fin, WAKE_RUN_NS)
-            levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
+            levels = controls(dcc_en=1, dcc_eq=0)
         run(folder, name, deck(name, cells, fin, din, stop_ns, levels, initial, max_step(),
                                clock_at_ns=0.0 if extension else wake_at))
         parts.append(waves(folder, name))
         initial, values = end_state(folder, name, stop_ns)
         settle = wake_settling(parts, vdd, wake_at)
         if np.isfinite(settle):
-            return {"wake_settle_ns": settle * 1e9, "wake_extensions": extension}, initial, values
+            last = parts[-1]
+            stop = last["time"][-1]
+            power = measure.power(last["time"], last["i(vip)"], vdd, stop - FINAL_NS * 1e-9, stop)
+            return ({"wake_settle_ns": settle * 1e9, "wake_extensions": extension, "power_mw": power * 1e3},
+                    initial, values)
     raise CorrectorError(f"wake: the duty is still outside 50 +-{WAKE_BAND_PCT}% after "
                          f"{WAKE_EXTENSIONS} extensions")
 
@@ -498,8 +577,7 @@ Vckp ckp 0 {{vdd}}
 Vckn ckn 0 0
 Vcm vcp 0 {vdd / 2:.6f}
 Rtie vcp vcn 1
-Xbias en ibn ibd vlo vmid vhi vdd 0 bias
-Nibn ibn ibn vdd vdd pmos_lvt l=20n nfin=8
+{BIAS}
 Xpump ckp ckn en ibd vcp vcn vdd 0 dcc_pump
 .dc Vcm {CM_LOW * vdd:.6f} {CM_HIGH * vdd:.6f} {vdd / 1000:.6g}
 .control
@@ -592,12 +670,12 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
     offset = ota_offset(folder, cells, middle, balance["vcon"], vdd, f"ota_{seed}")
     difference = balance["vcp"] - balance["vcn"] + offset - balance["ota"]
     say(f"seed {seed}: presets about {middle * 1e3:.2f} mV common, {difference * 1e3:.2f} mV apart")
-    levels = dict(dcc_en=1, dcc_eq=0, bias_en=1)
+    levels = controls(dcc_en=1, dcc_eq=0)
     starts = {}
     for side, sign in (("low", -1), ("high", 1)):
         vcp = middle + sign * PRESET_CM_V + (difference + sign * PRESET_V) / 2
         vcn = middle + sign * PRESET_CM_V - (difference + sign * PRESET_V) / 2
-        starts[side] = override(state, {"xdut.vcp": vcp, "xdut.vcn": vcn, "xdut.xdcc_filter.miller": vcp})
+        starts[side] = override(state, {"xdut.vcp": vcp, "xdut.vcn": vcn, **dict.fromkeys(FILTER_NODES, vcp)})
     stop_ns = periods(fin, RUN_NS)
     results = dict.fromkeys(starts)
 
@@ -621,24 +699,60 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
                 break
     return results, differ, extension
 
+def point():
+    """What the point asks for: duty with fin and din, wake with fin alone, standby with neither.
+
+    A run outside signoff measures duty at the kit's default point.
+    """
+    fin, din = os.environ.get("SIGNOFF_FIN"), os.environ.get("SIGNOFF_DIN")
+    if fin is None and din is None and "SIGNOFF_CORNER" not in os.environ:
+        return "duty", FIN, DIN
+    kind = "duty" if din is not None else "wake" if fin is not None else "standby"
+    return kind, float(fin) if fin is not None else FIN, float(din) if din is not None else DIN
+
+
+def print_figures(figures):
+    """Every figure as 'name = value', the worst seed's input pin beside the nominal one."""
+    names = list(figures)
+    if "input_duty_worst_pct" in names:
+        for name in ("input_duty_worst_seed", "input_duty_worst_pct"):
+            names.remove(name)
+            names.insert(names.index("input_duty_pct") + 1, name)
+    for name in names:
+        print(f"{name} = {figures[name]:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", choices=list(SETTINGS), default="asap7")
     parser.add_argument("--seeds", type=int, nargs="*", default=list(blocks.SEEDS))
     args = parser.parse_args()
+    use_kit(args.kit)
     folder = Path(os.environ.get("SIGNOFF_DIR", sim.ROOT / "build/corrector"))
-    fin = float(os.environ.get("SIGNOFF_FIN", FIN))
-    din = float(os.environ.get("SIGNOFF_DIN", DIN))
+    kind, fin, din = point()
     vdd = sim.corner_value("vdd")
-    sigma = sim.corner_value("vt_sigma")
-    say(f"{fin / 1e9:.2f} GHz, {din * 100:.0f}% input, seeds {args.seeds} at {sigma * 1e3:.1f} mV")
+    sigma = sim.corner_value("vt_sigma") if args.kit == "asap7" else None
+    spread = f"{sigma * 1e3:.1f} mV" if sigma is not None else "the kit's area coefficients"
+    say(f"{kind}: {fin / 1e9:.2f} GHz, {din * 100:.0f}% input, seeds {args.seeds} at {spread}")
+
+    # standby alone
+    nominal = cells_text()
+    if kind == "standby":
+        figures, _ = standby(folder, nominal, fin, din, vdd)
+        figures["cpu_min"] = cpu_minutes()
+        print_figures(figures)
+        return
 
     # set the source for din at the input pin, then standby and wake, nominal devices
-    nominal = cells_text()
     source, trimmed = input_duty(folder, nominal, fin, din, vdd)
     figures, state = standby(folder, nominal, fin, source, vdd)
     figures.update(trimmed)
     found, state, values = wake(folder, nominal, fin, source, vdd, state)
     figures.update(found)
+    if kind == "wake":
+        figures["cpu_min"] = cpu_minutes()
+        print_figures(figures)
+        return
     balance = {"vcp": values["v(xdut.vcp)"], "vcn": values["v(xdut.vcn)"], "vcon": values["v(xdut.vcon)"]}
     balance["common_mode"] = 0.5 * (balance["vcp"] + balance["vcn"])
     balance["pump"] = pump_balance(folder, nominal, vdd, "pump_nominal")
@@ -652,16 +766,10 @@ def main():
     figures.update(summary(results, din))
     say(f"input pin: {figures['input_duty_pct']:.3f}% on nominal devices, {figures['input_duty_worst_pct']:.3f}% "
         f"under seed {figures['input_duty_worst_seed']:g}, the farthest from {din * 100:.1f}%")
-    figures.update({"vt_sigma_mv": sigma * 1e3, "seeds": len(args.seeds), "cpu_min": cpu_minutes()})
-
-    # print the worst seed's input pin beside the nominal one
-    names = list(figures)
-    for name in ("input_duty_worst_seed", "input_duty_worst_pct"):
-        names.remove(name)
-        names.insert(names.index("input_duty_pct") + 1, name)
-    for name in names:
-        value = figures[name]
-        print(f"{name} = {value:.6g}")
+    if sigma is not None:
+        figures["vt_sigma_mv"] = sigma * 1e3
+    figures.update({"seeds": len(args.seeds), "cpu_min": cpu_minutes()})
+    print_figures(figures)
 
     # presets that never agreed fail the bench
     apart = [seed for seed, (_, differ, _) in results.items() if differ > AGREE_PCT]

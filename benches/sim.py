@@ -14,8 +14,39 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CELLS = PDK / "asap7/netlist/asap7sc7p5t_28_R.sp"
+OSDI = PDK / "asap7/models/osdi/bsimcmg.osdi"
+IHP = PDK / "ihp-sg13g2"
+IHP_MODELS = IHP / "libs.tech/ngspice/models"
+
+
+class Kit:
+    """What the benches need of one kit: limits, models, cells and the control driver."""
+
+    def __init__(self, name, limits, spice, cells, osdi, inverter):
+        self.name, self.limits, self.spice, self.cells = name, limits, ROOT / spice, cells
+        self.osdi, self.inverter = osdi, inverter
+
+
+KITS = {
+    "asap7": Kit("asap7", "signoff/recolo.limits.toml", "spice", KIT_CELLS, [OSDI],
+                 lambda a, y, vdd: f"0 {vdd} {a} {y} INVx2_ASAP7_75t_R"),
+    "sg13g2": Kit("sg13g2", "signoff/dcc_sg13g2.limits.toml", "spice/sg13g2",
+                  IHP / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+                  sorted((IHP / "libs.tech/ngspice/osdi").glob("*.osdi")),
+                  lambda a, y, vdd: f"{y} {a} {vdd} 0 sg13g2_inv_1"),
+}
+KIT = KITS["asap7"]
+
+
+def use_kit(name):
+    """Make every later deck, header and run of this process the named kit's."""
+    global KIT
+    if name not in KITS:
+        raise SimulationError(f"no kit {name}; the benches know {', '.join(KITS)}")
+    KIT = KITS[name]
+    return KIT
 
 FATAL = re.compile(
     r"(timestep too small|simulation\(s\) aborted|aborted|"
@@ -82,7 +113,7 @@ def slot(count=1):
 
 
 def corner(name):
-    limits = tomllib.loads((ROOT / "signoff/recolo.limits.toml").read_text())
+    limits = tomllib.loads((ROOT / KIT.limits).read_text())
     for entry in limits["corner"]:
         if entry["name"] == name:
             return entry
@@ -92,13 +123,23 @@ def corner(name):
 def corner_header(name, temp=None):
     """Header as signoff writes it, for runs outside signoff."""
     entry = corner(name)
-    process = entry["process"].upper()
-    lines = [f"* {name}",
-             f".include {KIT_CELLS.parent.parent}/models/ngspice/7nm_{process}.pm",
+    lines = [f"* {name}", *model_lines(entry),
              f".temp {entry['temp'] if temp is None else temp}",
              f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry["params"].items()]
     return "\n".join(lines) + "\n"
+
+
+def model_lines(entry):
+    """The lines that load the kit's models at a corner of its limits."""
+    if KIT.name == "asap7":
+        return [f".include {KIT_CELLS.parent.parent}/models/ngspice/7nm_{entry['process'].upper()}.pm"]
+    process = entry["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
+                "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    return ([f".lib {IHP_MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
+            + [f".include {IHP_MODELS}/sg13g2_bondpad.lib"])
 
 
 def header(temp=None):
@@ -128,13 +169,15 @@ def corner_value(key):
 
 def kit_cell(name):
     """One kit cell with the parasitic subcircuits it calls."""
-    text = KIT_CELLS.read_text()
+    text = KIT.cells.read_text()
     blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     bodies = re.findall(r"^(\.subckt\s+\S+.*?^\.ends.*?$)", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     wanted = [body for block, body in zip(blocks, bodies)
               if block == name or block.startswith(f"PM_{name}%")]
     if not wanted:
         raise SimulationError(f"no kit cell {name}")
+    if KIT.name != "asap7":
+        return "\n".join(wanted) + "\n"
     # rename devices for OSDI and drop the width, as signoff does
     text = "\n".join(wanted) + "\n"
     text = re.sub(r"^M(\S+)", r"NM\1", text, flags=re.MULTILINE)
@@ -148,7 +191,7 @@ def netlist(cells):
         return Path(path).read_text()
     parts = []
     for cell in cells:
-        own = ROOT / "spice" / f"{cell}.sp"
+        own = KIT.spice / f"{cell}.sp"
         parts.append(own.read_text() if own.exists() else kit_cell(cell))
     return "\n".join(parts)
 
@@ -168,7 +211,7 @@ def run(text, folder, name):
     # Runs side by side may share a folder: the init file is replaced whole, never rewritten in
     # place, so that no ngspice reads it half written.
     init = folder / ".spiceinit"
-    text_init = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
+    text_init = "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in KIT.osdi)
     if not init.exists() or init.read_text() != text_init:
         spare = folder / f".spiceinit.{name}"
         spare.write_text(text_init)
@@ -360,6 +403,99 @@ def mismatch(text, seed, sigma, cells):
     return "\n".join(lines) + "\n"
 
 
+# area coefficients of the kit's low-voltage devices: threshold (V um) and current factor (um)
+AREA_MISMATCH = {"sg13_lv_nmos": (3.9e-3, 0.5e-2), "sg13_lv_pmos": (2.2e-3, 0.33e-2)}
+
+
+def mismatch_models():
+    """The kit's low-voltage devices as subcircuits that take a threshold offset (dvt) and a
+    current factor (fu), written from the kit's own model file, where both are fixed."""
+    text = (IHP_MODELS / "sg13g2_moslv_mod.lib").read_text()
+    parts = []
+    for model in AREA_MISMATCH:
+        match = re.search(rf"^\.subckt {model}\b.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL)
+        if not match:
+            raise SimulationError(f"no subcircuit {model} in the kit's models")
+        body = match.group(0)
+        for old, new in ((f".subckt {model}", f".subckt {model}_mm"), ("delvto=0", "delvto=dvt"),
+                         ("factuo=1", "factuo=fu"),
+                         (".include sg13g2_moslv_parm.lib", f".include {IHP_MODELS}/sg13g2_moslv_parm.lib")):
+            if old not in body:
+                raise SimulationError(f"{model}: no '{old}' in the kit's subcircuit")
+            body = body.replace(old, new)
+        first, rest = body.split("\n", 1)
+        parts.append(f"{first} dvt=0 fu=1\n{rest}")
+    return "\n".join(parts) + "\n"
+
+
+def _size(words, key, default):
+    for word in words:
+        name, _, value = word.partition("=")
+        if name.lower() == key:
+            match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", value)
+            scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}.get(match.group(2).lower()) if match else None
+            if scale is None:
+                raise SimulationError(f"can't read {word}")
+            return float(match.group(1)) * scale
+    return default
+
+
+def area_mismatch(text, seed, cells):
+    """The netlist with every low-voltage transistor of the named subcircuits offset in threshold
+    and current factor, drawn from the seed and the device itself.
+
+    A device is known by its subcircuit, model, gate, body, source and drain (in either order)
+    and size, and devices alike in all of these by their count, so reordering the lines, renaming
+    the instances or exchanging source and drain leaves every offset where it was. Each sigma is
+    the kit's area coefficient over the square root of w l m in um2.
+    """
+    wanted = {name.lower() for name in cells}
+    found = set()
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    current, seen = None, {}
+    for index, line in enumerate(lines):
+        word = line.split()
+        if not word:
+            continue
+        if word[0].lower() == ".subckt":
+            current = word[1].lower() if len(word) > 1 else None
+            if current in wanted:
+                found.add(current)
+            continue
+        if word[0].lower() == ".ends":
+            current = None
+            continue
+        if current not in wanted or word[0][0] not in "xX":
+            continue
+        match = re.search(r"\s[;$]", line)
+        body, comment = (line[:match.start()], line[match.start():]) if match else (line, "")
+        word = body.split()
+        model = word[5].lower() if len(word) > 5 else ""
+        if model not in AREA_MISMATCH:
+            continue
+        if any(token.lower().startswith(("dvt=", "fu=")) for token in word):
+            raise SimulationError(f"{current}: {word[0]} already has an offset")
+        drain, gate, source, bulk = (net.lower() for net in word[1:5])
+        w, l = _size(word[6:], "w", None), _size(word[6:], "l", None)
+        if w is None or l is None:
+            raise SimulationError(f"{current}: {word[0]} has no w or l")
+        ng, m = _size(word[6:], "ng", 1.0), _size(word[6:], "m", 1.0)
+        name = (f"{current}/{model}/{gate}/{bulk}/{'/'.join(sorted((drain, source)))}"
+                f"/{w * 1e6:.6g}/{l * 1e6:.6g}/{ng:g}/{m:g}")
+        count = seen[name] = seen.get(name, 0) + 1
+        area = w * l * m * 1e12
+        vt_area, factor_area = AREA_MISMATCH[model]
+        draw = np.random.default_rng([seed, zlib.crc32(f"{name}#{count}".encode())]).normal(size=2)
+        dvt = draw[0] * vt_area / np.sqrt(area)
+        factor = 1 + draw[1] * factor_area / np.sqrt(area)
+        word[5] = f"{model}_mm"
+        lines[index] = f"{' '.join(word)} dvt={dvt:.6g} fu={factor:.6g}{comment}"
+    missing = wanted - found
+    if missing:
+        raise SimulationError(f"no subcircuit {', '.join(sorted(missing))} to put mismatch on")
+    return mismatch_models() + "\n".join(lines) + "\n"
+
+
 def control_driver(name, level, vdd):
     """One control from a source through a kit inverter, as the logic drives it.
 
@@ -372,7 +508,7 @@ def control_driver(name, level, vdd):
     else:
         source = f"DC {vdd * (1 - level)}"
     return [f"V{name} {name}_n 0 {source}",
-            f"X{name} 0 vdd_bench {name}_n {name} INVx2_ASAP7_75t_R",
+            f"X{name} {KIT.inverter(f'{name}_n', name, 'vdd_bench')}",
             f"Cw_{name} {name} 0 {{cwire}}"]
 
 
