@@ -42,6 +42,8 @@ Cw_clk_n clk_n 0 {cwire}"""
 BIAS = """Xbias en ibn ibd vlo vmid vhi vdd 0 bias
 Nibn ibn ibn vdd vdd pmos_lvt l=20n nfin=8"""
 FILTER_NODES = ["xdut.xdcc_filter.miller"]
+# A run starts from its .ic values as they stand (see the pending row corrector_restart_kick).
+START = " uic"
 
 # The supplies rise over 1 ns, because the kit inverters stopped a 100 ps ramp at ff with
 # "timestep too small".
@@ -264,8 +266,15 @@ Cw_clk_n clk_n 0 {cwire}""",
         WAKE_AT_NS=4.0,
         WAKE_RUN_NS=150.0,
         OTA_SPAN=0.3,
+        # The kit's devices have inner nodes that .ic can't reach and uic starts at 0 V, which
+        # pulled vcp from 0.42 to 0.26 V in the first picosecond through the gates' charge, so
+        # each run starts from an operating point with the .ic nodes held.
+        START="",
     ),
 }
+
+
+SETTINGS["asap7"] = {key: globals()[key] for key in SETTINGS["sg13g2"]}
 
 
 def use_kit(name):
@@ -336,7 +345,7 @@ Cw_clock_mid clock_mid 0 {{cwire}}
 {initial}
 
 .options method=trap rshunt=1e12
-.tran {stop_ns / 4:.6f}n {stop_ns:.6f}n 0 {max_step} uic
+.tran {stop_ns / 4:.6f}n {stop_ns:.6f}n 0 {max_step}{START}
 .control
 run
 set wr_singlescale
@@ -365,11 +374,55 @@ def end_state(folder, name, stop_ns):
     return sim.state(vectors, skip=SOURCES), values
 
 
+# inner nodes that follow a preset node, filled from the netlist by main
+FOLLOWERS = {}
+
+
+def capacitor_followers(text, top="dcc_top", instance="xdut"):
+    """Each node of the top's leaves that is a kit capacitor's plus terminal, with the
+    capacitor's inner node behind its series resistor.
+
+    A preset that moves only the outer node leaves the capacitor's charge where it was, so the
+    inner node must move with it.
+    """
+    bodies = sim.subcircuits(text)
+    if top not in bodies:
+        raise sim.SimulationError(f"no subcircuit {top} in the netlist")
+    found = {}
+    for line in re.sub(r"\n\+", " ", bodies[top]).splitlines()[1:]:
+        word = line.split()
+        if not word or word[0][0] not in "xX":
+            continue
+        nets, cell = word[1:-1], word[-1].lower()
+        body = bodies.get(cell)
+        if body is None:
+            continue
+        ports = re.sub(r"\n\+", " ", body).splitlines()[0].split()[2:]
+        outer = dict(zip([port.lower() for port in ports], nets))
+        path = f"{instance}.{word[0].lower()}"
+        for inner in re.sub(r"\n\+", " ", body).splitlines()[1:]:
+            part = inner.split()
+            if len(part) > 3 and part[0][0] in "xX" and part[3].lower() in ("cap_cmim", "cap_rfcmim"):
+                plus = part[1].lower()
+                node = f"{instance}.{outer[plus].lower()}" if plus in outer else f"{path}.{plus}"
+                found.setdefault(node, []).append(f"{path}.{part[0].lower()}.1")
+    return found
+
+
+def preset(nodes):
+    """.ic lines for the named nodes and the inner nodes that follow them."""
+    lines = []
+    for node, value in nodes.items():
+        lines += [f".ic v({name})={value:.6f}" for name in [node] + FOLLOWERS.get(node, [])]
+    return lines
+
+
 def override(state, nodes):
-    """A start state with the named nodes set to new values."""
+    """A start state with the named nodes, and the inner nodes that follow them, set to new values."""
+    moved = {name for node in nodes for name in [node] + FOLLOWERS.get(node, [])}
     lines = [line for line in state.splitlines()
-             if not any(line.lower().startswith(f".ic v({node})=") for node in nodes)]
-    lines += [f".ic v({node})={value:.6f}" for node, value in nodes.items()]
+             if not any(line.lower().startswith(f".ic v({node})=") for node in moved)]
+    lines += preset(nodes)
     return "\n".join(lines)
 
 
@@ -403,7 +456,7 @@ def standby(folder, cells, fin, din, vdd):
     """Supply current of the corrector and bias in standby, and the state it leaves."""
     levels = controls(dcc_en=0, dcc_eq=1)
     mid = 0.5 * vdd
-    state = " ".join([".ic"] + [f"v({node})={mid:.6f}" for node in ["xdut.vcp", "xdut.vcn"] + FILTER_NODES])
+    state = "\n".join(preset(dict.fromkeys(["xdut.vcp", "xdut.vcn"] + FILTER_NODES, mid)))
     window = STANDBY_WINDOW_NS * 1e-9
     for attempt in range(STANDBY_RUNS):
         name = "standby" if attempt == 0 else f"standby_{attempt + 1}"
@@ -737,6 +790,8 @@ def main():
 
     # standby alone
     nominal = cells_text()
+    if args.kit != "asap7":
+        FOLLOWERS.update(capacitor_followers(nominal + TOP()))
     if kind == "standby":
         figures, _ = standby(folder, nominal, fin, din, vdd)
         figures["cpu_min"] = cpu_minutes()
