@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/recolo.toml
 
-.PHONY: all setup lock whole wires crossings datasheet test signoff clean
+.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff clean
 
 all: lock
 
@@ -25,6 +25,10 @@ wires: setup
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: setup
 	$(PYTHON) benches/crossings.py
+
+# the SG13G2 corrector at the crossings its corners leave out, outside CI
+crossings_sg13g2: setup
+	$(PYTHON) benches/crossings.py --kit sg13g2 --jobs 6
 
 # datasheet tables and duty plot from a signoff output folder: make datasheet RUN=DIR NAME="CI run of commit abc1234"
 datasheet: setup
