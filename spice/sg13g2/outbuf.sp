@@ -7,9 +7,9 @@
 * ratios of both stages are set together so that it stays under 0.1% and the
 * pins cross near vdd/2 at every corner. Check both with a corner run before
 * changing either.
-XMppre_p pre_p inp vdd vdd sg13_lv_pmos w=4.28u l=0.13u ng=2 ; sets the two delays of a half equal
+XMppre_p pre_p inp vdd vdd sg13_lv_pmos w=4.36u l=0.13u ng=2 ; sets the two delays of a half equal
 XMnpre_p pre_p inp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; wide for its threshold mismatch, the largest unseen error
-XMppre_n pre_n inn vdd vdd sg13_lv_pmos w=4.28u l=0.13u ng=2
+XMppre_n pre_n inn vdd vdd sg13_lv_pmos w=4.36u l=0.13u ng=2
 XMnpre_n pre_n inn vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * hold the predrivers in antiphase
