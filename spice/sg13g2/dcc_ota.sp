@@ -1,0 +1,31 @@
+* Duty corrector amplifier
+.subckt dcc_ota vcp vcn en vcon vdd vss
+
+* compare with the NMOS half
+* Each half is a pair without a tail source, so vcon is the only
+* high-impedance node. The pump holds vcp and vcn near the gate voltage of
+* its own sink pair, so the NMOS half draws a fixed share of the pump current.
+XMin_np pdiode vcp foot vss sg13_lv_nmos w=1u l=4u ; long, for offset and 5 uA at the pump's common mode
+XMin_nn vcon vcn foot vss sg13_lv_nmos w=1u l=4u
+XMload_pd pdiode pdiode vdd vdd sg13_lv_pmos w=2u l=2u ; long, for low gm against the input pair
+XMload_pm vcon pdiode vdd vdd sg13_lv_pmos w=2u l=2u
+
+* compare with the PMOS half
+XMin_pp ndiode vcp vdd vdd sg13_lv_pmos w=2u l=2u ; about 3 uA at 0.6 V below vdd
+XMin_pn vcon vcn vdd vdd sg13_lv_pmos w=2u l=2u
+XMload_nd ndiode ndiode foot vss sg13_lv_nmos w=1u l=4u
+XMload_nm vcon ndiode foot vss sg13_lv_nmos w=1u l=4u
+
+* set the single pole
+XCout vcon vss cap_cmim w=10u l=10u ; 150 fF
+
+* park vcon at vdd while disabled
+* The footer stops every current and vcon rises to vdd, which also turns off
+* the pull-up of the input stage.
+XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u
+XMpark vcon en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+Cwpdiode pdiode vss {cwire}
+Cwndiode ndiode vss {cwire}
+Cwfoot foot vss {cwire}
+.ends

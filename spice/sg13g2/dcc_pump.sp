@@ -1,0 +1,33 @@
+* Duty corrector charge pump
+.subckt dcc_pump ckp ckn en ibd vcp vcn vdd vss
+
+* mirror the unit current
+XMdiode ibd ibd vdd vdd sg13_lv_pmos w=1u l=0.5u
+XMsource source ibd vdd vdd sg13_lv_pmos w=1u l=0.5u m=4 ; 4x the unit, 20 uA
+
+* hold the mirror off while disabled
+* The bias sink's off-current would otherwise leave a few nA in the diode and
+* four times that in the source, which has nowhere to go but vcp or vcn.
+XMpark ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* sink the same through the common-mode pair
+* The sink gates are vcp and vcn, so the sink grows with their mean and holds
+* it where it matches the source, near 0.6 V. The difference vcp - vcn leaves
+* the sum of the two currents alone to first order.
+XMsense_p sink vcp foot vss sg13_lv_nmos w=1u l=2u ; long, for a 0.6 V gate at 10 uA
+XMsense_n sink vcn foot vss sg13_lv_nmos w=1u l=2u
+XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ; stops the sink while en is low
+
+* steer source and sink between vcp and vcn
+* ckp high sends the source to vcp and the sink to vcn, and ckn high the
+* reverse, so the current always has a path and a source-to-sink mismatch
+* leaves vcp - vcn alone.
+XMsource_p vcp ckn source vdd sg13_lv_pmos w=2u l=0.13u ; wide, for a small drop near mid-supply
+XMsource_n vcn ckp source vdd sg13_lv_pmos w=2u l=0.13u
+XMsink_p vcp ckn sink vss sg13_lv_nmos w=1u l=0.13u
+XMsink_n vcn ckp sink vss sg13_lv_nmos w=1u l=0.13u
+
+Cwsource source vss {cwire}
+Cwsink sink vss {cwire}
+Cwfoot foot vss {cwire}
+.ends
