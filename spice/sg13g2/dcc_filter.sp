@@ -2,12 +2,14 @@
 .subckt dcc_filter vcp vcn eq en vdd vss
 
 * bypass each side
-XC1p vcp vss cap_cmim w=8u l=8u ; 100 fF
-XC1n vcn vss cap_cmim w=8u l=8u
+* The OTA's and the pump's gates add some 70 fF to each side. C1 stays small,
+* because with Rzero it sets the filter's upper pole near 1.3e9 rad/s.
+XC1p vcp vss cap_cmim w=4.5u l=4.5u ; 30 fF
+XC1n vcn vss cap_cmim w=4.5u l=4.5u
 
 * add the Miller branch and its zero
-XRzero vcp miller vss rppd w=0.5u l=50u b=0
-XCmiller miller vcn cap_cmim w=17u l=17u ; 440 fF
+XRzero vcp miller vss rppd w=0.5u l=29u b=0 ; 15 kohm, zero near 5.6e7 rad/s
+XCmiller miller vcn cap_cmim w=28u l=28u ; 1.2 pF
 
 * hold both nodes at mid-supply in standby
 * Only this divider holds vcp and vcn while eq is high and en low. rhigh
