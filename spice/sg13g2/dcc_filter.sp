@@ -14,7 +14,7 @@ XCmiller miller vcn cap_cmim w=28u l=28u ; 1.2 pF
 * hold both nodes at mid-supply in standby
 * Only this divider holds vcp and vcn while eq is high and en low. rhigh
 * keeps it to 0.5 uA at tt, and its 2300 ppm/K and process corner cancel, so
-* it draws 0.8 uA at most at bcs and 125 C.
+* it draws about 0.8 uA at bcs and 125 C.
 XRhold_top_1 vdd hold_1 vss rhigh w=0.5u l=100u b=0
 XRhold_top_2 hold_1 hold_2 vss rhigh w=0.5u l=100u b=0
 XRhold_top_3 hold_2 mid vss rhigh w=0.5u l=100u b=0

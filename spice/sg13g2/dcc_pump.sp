@@ -12,7 +12,7 @@ XMpark ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * sink the same through the common-mode pair
 * The sink gates are vcp and vcn, so the sink grows with their mean and holds
-* it where it matches the source, near 0.5 V. The difference vcp - vcn leaves
+* it where it matches the source, near 0.44 V. The difference vcp - vcn leaves
 * the sum of the two currents alone to first order.
 XMsense_p sink vcp foot vss sg13_lv_nmos w=2u l=1u ; near weak inversion at 10 uA, so the OTA's NMOS half keeps its swing
 XMsense_n sink vcn foot vss sg13_lv_nmos w=2u l=1u
