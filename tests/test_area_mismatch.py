@@ -98,3 +98,50 @@ def test_unknown_kit_fails():
     print("a kit the benches do not know fails")
     with pytest.raises(sim.SimulationError):
         sim.use_kit("nokit")
+
+
+LEAVES = ["dcc_input", "dcc_chain", "outbuf", "dcc_pump", "dcc_filter", "dcc_ota", "dcc_bias"]
+
+
+def reversed_devices(text):
+    """The netlist with the device lines of every subcircuit in reverse order and renamed."""
+    out, devices = [], []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line[:1] in "xX" and re.search(r"\ssg13_lv_[np]mos\s", line):
+            name, rest = line.split(None, 1)
+            devices.append(f"{name}_moved {rest}")
+            continue
+        if line.lower().startswith(".ends"):
+            out += devices[::-1]
+            devices = []
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_every_leaf_keeps_its_offsets_when_reordered():
+    print("every SG13G2 leaf, its transistors reversed and renamed, draws the same offsets")
+    text = sim.netlist(LEAVES)
+    for seed in (1, 2, 3, 4):
+        first = offsets(sim.area_mismatch(text, seed, LEAVES))
+        second = offsets(sim.area_mismatch(reversed_devices(text), seed, LEAVES))
+        assert len(first) > 50
+        assert {row[0]: row[3:] for row in first} == {row[0][:-len("_moved")]: row[3:] for row in second}
+
+
+def test_reordered_leaves_give_the_same_amplifier_offset_and_pump_balance(tmp_path):
+    print("the amplifier's offset and the pump's balance under seed 2 at tt, leaves in order and reversed")
+    corrector.use_kit("sg13g2")
+    try:
+        text = sim.netlist(LEAVES)
+        found = []
+        for label, netlist in (("order", text), ("reversed", reversed_devices(text))):
+            cells = sim.area_mismatch(netlist, 2, LEAVES)
+            found.append((corrector.ota_offset(tmp_path, cells, 0.45, 0.6, 1.2, f"ota_{label}"),
+                          corrector.pump_balance(tmp_path, cells, 1.2, f"pump_{label}")))
+            print(f"{label}: amplifier offset {found[-1][0] * 1e3:.4f} mV, pump balance {found[-1][1] * 1e3:.3f} mV")
+        assert found[0] == pytest.approx(found[1], rel=0, abs=1e-9)
+        nominal = corrector.ota_offset(tmp_path, sim.netlist(LEAVES), 0.45, 0.6, 1.2, "ota_nominal")
+        assert abs(found[0][0] - nominal) > 1e-5
+    finally:
+        corrector.use_kit("asap7")
+    assert corrector.FIN == 6.0e9 and corrector.BLOCKS[-1] == "bias"
