@@ -31,8 +31,10 @@ crossings_sg13g2: setup
 	$(PYTHON) benches/crossings.py --kit sg13g2 --jobs 6
 
 # datasheet tables and duty plot from a signoff output folder: make datasheet RUN=DIR NAME="CI run of commit abc1234"
+# (and SG13G2_RUN=DIR SG13G2_NAME="..." for the corrector on both kits)
 datasheet: setup
-	$(PYTHON) benches/datasheet.py --run "$(RUN)" --name "$(NAME)"
+	$(PYTHON) benches/datasheet.py --run "$(RUN)" --name "$(NAME)" \
+		$(if $(SG13G2_RUN),--sg13g2-run "$(SG13G2_RUN)" --sg13g2-name "$(SG13G2_NAME)")
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -513,6 +513,85 @@ def page_lines(folder, pages=PAGES):
     return lines
 
 
+# the corrector on both kits: (figure, words, reduce, selection of points, unit)
+CORRECTOR_FIGURES = (
+    ("duty", "Output duty at clk_p and clk_n, 35 to 65% input, four seeds", "span",
+     lambda point: point.get("din") in (0.35, 0.5, 0.65), "%"),
+    ("duty", "Output duty, 25 and 75% input (stretch)", "span",
+     lambda point: point.get("din") in (0.25, 0.75), "%"),
+    ("input_shift", "Input pin's worst seed, distance from the asked duty", "max",
+     lambda point: "din" in point, "%"),
+    ("wake_settle_ns", "Wake from filter nodes leaked to the rails, to 50 +-2%", "max",
+     lambda point: "fin" in point, "ns"),
+    ("power_mw", "Supply power with 20 fF loads, highest frequency, 50% input", "max", None, "mW"),
+    ("standby_ua", "Standby current", "max", lambda point: True, "uA"),
+    ("edges", "Output rise and fall, 20 to 80% into 20 fF", "span", lambda point: "din" in point, "ps"),
+    ("cpu_min", "Bench CPU minutes, largest point", "max", lambda point: True, "min"),
+)
+
+
+def corrector_points(run, corners):
+    """{(corner, settings): figures} of every corrector bench log of a run; a figure line that
+    does not parse stops the run."""
+    paths = sorted(Path(run).glob("spec/corrector/*/command.log"))
+    if not paths:
+        raise DatasheetError(f"no spec/corrector/*/command.log in {run}")
+    found = {}
+    for path in paths:
+        words = path.parent.name.split("_")
+        if words[0] not in corners or len(words) % 2 != 1:
+            raise DatasheetError(f"{path}: the folder names no known corner and settings")
+        settings = {key: number(value, str(path)) for key, value in zip(words[1::2], words[2::2])}
+        figures = {}
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match[1]] = number(match[2].strip(), f"{path}: '{line.strip()}'")
+        found[(words[0], tuple(sorted(settings.items())))] = figures
+    return found
+
+
+def corrector_cell(points, corner, figure, reduce, chosen):
+    """One kit's figure at one corner over the chosen points, as text."""
+    values = []
+    fastest = max((dict(settings).get("fin", 0) for name, settings in points if name == corner), default=0)
+    for (name, settings), figures in points.items():
+        point = dict(settings)
+        if name != corner:
+            continue
+        if chosen is None and not (point.get("fin") == fastest and point.get("din") == 0.5):
+            continue
+        if chosen is not None and not chosen(point):
+            continue
+        if figure == "duty":
+            values += [figures[key] for key in ("duty_min_pct", "duty_max_pct") if key in figures]
+        elif figure == "edges":
+            values += [figures[key] for key in ("edge_min_ps", "edge_max_ps") if key in figures]
+        elif figure == "input_shift":
+            if "input_duty_worst_pct" in figures:
+                values.append(abs(figures["input_duty_worst_pct"] - 100 * point["din"]))
+        elif figure in figures:
+            values.append(figures[figure])
+    if not values:
+        return "not in this run"
+    if reduce == "max":
+        return value_text(max(values))
+    return span_text(values).replace("no tt value", "")
+
+
+def corrector_lines(kits):
+    """The corrector's figures on each kit side by side; kits is [(label, run, corners, name)]."""
+    lines = [f"{label}: {name}." for label, _, _, name in kits] + [""]
+    head = ["Figure", "Unit"] + [f"{label} {corner}" for label, _, corners, _ in kits for corner in corners]
+    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    points = [corrector_points(run, corners) for _, run, corners, _ in kits]
+    for figure, words, reduce, chosen, unit in CORRECTOR_FIGURES:
+        cells = [corrector_cell(found, corner, figure, reduce, chosen)
+                 for found, (_, _, corners, _) in zip(points, kits) for corner in corners]
+        lines.append("| " + " | ".join([words, unit] + cells) + " |")
+    return lines
+
+
 def pending_lines(pending):
     if not pending:
         return ["The pending list is empty."]
@@ -542,7 +621,12 @@ def main(arguments):
     parser.add_argument("--plot", default=str(PLOT))
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--sg13g2-run", help="signoff output folder of signoff/dcc_sg13g2.toml")
+    parser.add_argument("--sg13g2-name", help="that run as the datasheet names it")
+    parser.add_argument("--sg13g2-limits", default=str(ROOT / "signoff/dcc_sg13g2.limits.toml"))
     args = parser.parse_args(arguments)
+    if bool(args.sg13g2_run) != bool(args.sg13g2_name):
+        raise DatasheetError("the SG13G2 run needs both --sg13g2-run and --sg13g2-name")
     if not args.name.strip():
         raise DatasheetError("the run needs a name")
 
@@ -567,6 +651,13 @@ def main(arguments):
     text = fill(text, "duty", duty_lines(series, args.name, plot.name))
     text = fill(text, "pages", page_lines(doc.parent))
     text = fill(text, "pending", pending_lines(pending))
+    if args.sg13g2_run:
+        kits = [("ASAP7", args.run, list(corners), args.name),
+                ("SG13G2", args.sg13g2_run, list(read_limits(Path(args.sg13g2_limits).read_text())[0]),
+                 args.sg13g2_name)]
+        text = fill(text, "corrector", corrector_lines(kits))
+    else:
+        say("no SG13G2 run given: the corrector's table of both kits is left as it was")
 
     # write the page and its plot
     draw(plot, series, list(corners), args.name)

@@ -271,3 +271,47 @@ def test_whole_run_on_garbled_input_exits_non_zero(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 1 and "extra" in result.stderr
     assert doc.read_text() == template() and not (tmp_path / "duty.png").exists()
+
+
+def corrector_log(folder, lines):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("corrector: running\n" + "\n".join(lines) + "\n")
+
+
+def test_corrector_table_of_two_kits(tmp_path):
+    print("the corrector's figures of two kits side by side, worst taken in either order")
+    first, second = tmp_path / "first", tmp_path / "second"
+    corrector_log(first / "spec/corrector/tt_din_0.35_fin_4000000000.0",
+                  ["duty_min_pct = 49.5", "duty_max_pct = 50.4", "input_duty_worst_pct = 35.3", "cpu_min = 2"])
+    corrector_log(first / "spec/corrector/tt_din_0.5_fin_6000000000.0",
+                  ["duty_min_pct = 49.1", "duty_max_pct = 50.2", "input_duty_worst_pct = 49.6", "power_mw = 0.25",
+                   "cpu_min = 3"])
+    corrector_log(second / "spec/corrector/ss_din_0.5_fin_1500000000.0",
+                  ["duty_min_pct = 48.5", "duty_max_pct = 51.5", "power_mw = 0.6"])
+    corrector_log(second / "spec/corrector/ss_din_0.5_fin_1000000000.0", ["power_mw = 0.4"])
+    corrector_log(second / "spec/corrector/ss_fin_1000000000.0", ["wake_settle_ns = 120"])
+    corrector_log(second / "spec/corrector/ss_fin_1500000000.0", ["wake_settle_ns = 90"])
+    corrector_log(second / "spec/corrector/ss_temp_-40", ["standby_ua = 0.4"])
+    corrector_log(second / "spec/corrector/ss_temp_125", ["standby_ua = 1.5"])
+    lines = datasheet.corrector_lines([("A", first, ["tt"], "run one"), ("B", second, ["ss"], "run two")])
+    assert lines[:2] == ["A: run one.", "B: run two."]
+    table = {line.split(" | ")[0][2:]: line.split(" | ")[2:] for line in lines if line.startswith("| ")}
+    assert table["Output duty at clk_p and clk_n, 35 to 65% input, four seeds"] == ["49.1 to 50.4", "48.5 to 51.5 |"]
+    assert table["Input pin's worst seed, distance from the asked duty"][0] == "0.4"
+    assert table["Wake from filter nodes leaked to the rails, to 50 +-2%"] == ["not in this run", "120 |"]
+    assert table["Supply power with 20 fF loads, highest frequency, 50% input"] == ["0.25", "0.6 |"]
+    assert table["Standby current"][1] == "1.5 |"
+    assert table["Bench CPU minutes, largest point"][0] == "3"
+
+
+def test_corrector_table_on_garbled_or_missing_logs_fails(tmp_path):
+    print("a corrector log with a garbled figure, a folder without a corner, or no logs fails")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corrector_points(tmp_path, ["tt"])
+    corrector_log(tmp_path / "spec/corrector/xx_din_0.5_fin_1e9", ["duty_min_pct = 50"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corrector_points(tmp_path, ["tt"])
+    other = tmp_path / "other"
+    corrector_log(other / "spec/corrector/tt_din_0.5_fin_1e9", ["duty_min_pct = fifty"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corrector_points(other, ["tt"])
