@@ -611,3 +611,74 @@ ratio-5 mirror and the jitter weighting held up.
        both met. A pump sweep of every corner, end and load at the three
        points (``blocks.pump_modes`` at the widest seeded window, outside
        CI) gave at most 4.17 ps (ss, 0.30 fF, vlo, 125 C)
+
+
+Review of the plan to carry the corrector to IHP SG13G2
+-------------------------------------------------------
+
+The plan to carry the duty corrector to IHP SG13G2 at 1.2 V, its limits and the
+ASAP7 corrector as built were read by one reviewer, with short single-thread
+ngspice checks on the kit and no corrector simulated. Five faults were found,
+and the plan and its limits were fixed for each before the port was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The input driver shifts the input duty and the bench never measured
+       it: a 30 ps source through two sg13g2_inv_1 into a 4 um gate gives
+       36.7% for 35% at ss and 1.5 GHz.
+     - Major
+     - The bench measures the duty at the corrector's input pin and sets
+       the source in short first runs until the pin is within ±0.2% of the
+       row's duty, at every point and on both kits, and prints
+       ``input_duty_pct`` and the worst seed's ``input_duty_worst_pct``.
+     - ``trim_source`` tests of ``tests/test_corrector.py``; every duty
+       point of ``signoff/dcc_sg13g2.toml`` in CI prints its pin duty.
+   * - 40
+     - Mismatch was drawn at tt alone, where the design is strongest.
+     - Major
+     - The duty rows hold under four fixed seeds at every corner, both
+       frequencies and every input duty.
+     - duty_low, duty_high, duty_wide_low and duty_wide_high of
+       ``signoff/dcc_sg13g2.toml`` at tt, ss and ff in CI.
+   * - 41
+     - The corners cancel rhigh's spread (2300 ppm/K), so wake, loop gain
+       and standby never reached their ends, and the hot leakage was hidden.
+     - Major
+     - rppd sets every current and time constant (the unit current, the
+       filter's zero, the wake divider); rhigh is used only in the hold
+       divider. Standby is judged at −40 and 125 °C, and the bench is run
+       once at the crossings the corners leave out.
+     - The standby row at both temperatures in CI, and
+       ``make crossings_sg13g2`` (``doc/crossings_sg13g2.md``).
+   * - 42
+     - The kit's mismatch follows the order of the instances, so an extracted
+       netlist is a different sample and the schematic-to-extraction move is
+       noise.
+     - Major
+     - The kit's mismatch is off. ``sim.area_mismatch`` draws each
+       transistor's threshold and current-factor offset from the seed and
+       the device's subcircuit, model, gate, body, source and drain (either
+       order) and size, with the kit's area coefficients, through a copy of
+       the kit's device subcircuit that takes both offsets.
+     - ``tests/test_area_mismatch.py``: reordered, renamed and
+       source-drain-swapped devices keep their offsets; every SG13G2 leaf
+       reversed and renamed draws the same offsets under four seeds; the
+       amplifier's offset and the pump's balance under seed 2 agree within
+       1 nV; the sigmas follow 3.9 and 2.2 mV·um and 0.5 and 0.33 %·um.
+   * - 43
+     - The corrector's own top was never drawn or checked, so the wires
+       between the leaves carried only the 0.5 fF estimate.
+     - Major
+     - The leaves are drawn with their joining ports on their edges, and
+       dcc_top is drawn by a short script whose strap lengths set the top's
+       net loads.
+     - Not yet covered: the SG13G2 corrector is not drawn
+       (``signoff/pending``, dcc_sg13g2_layout).
