@@ -3,13 +3,13 @@
 
 * bypass each side
 * The OTA's and the pump's gates add some 70 fF to each side. C1 stays small,
-* because with Rzero it sets the filter's upper pole near 1.3e9 rad/s.
+* because with Rzero it sets the filter's upper pole near 4e9 rad/s.
 XC1p vcp vss cap_cmim w=4.5u l=4.5u ; 30 fF
 XC1n vcn vss cap_cmim w=4.5u l=4.5u
 
 * add the Miller branch and its zero
-XRzero vcp miller vss rppd w=0.5u l=29u b=0 ; 15 kohm, zero near 5.6e7 rad/s
-XCmiller miller vcn cap_cmim w=28u l=28u ; 1.2 pF
+XRzero vcp miller vss rppd w=0.5u l=9.7u b=0 ; 5 kohm, zero near 8e7 rad/s
+XCmiller miller vcn cap_cmim w=40u l=40u ; 2.4 pF, for an integral path that settles the low-gain corners in about 40 ns
 
 * hold both nodes at mid-supply in standby
 * Only this divider holds vcp and vcn while eq is high and en low. rhigh
@@ -44,6 +44,12 @@ XMptie_p vcp wakeb mid vdd sg13_lv_pmos w=4u l=0.13u
 XMptie_n vcn wakeb mid vdd sg13_lv_pmos w=4u l=0.13u
 XMshort_n vcp wake vcn vss sg13_lv_nmos w=4u l=0.13u
 XMshort_p vcp wakeb vcn vdd sg13_lv_pmos w=8u l=0.13u
+
+* empty the Miller capacitor in the wake pulse
+* Through Rzero alone it keeps some 0.45 V of its leaked charge after 12 ns
+* and throws vcp and vcn apart when eq falls, so it is shorted directly.
+XMempty_n miller wake vcn vss sg13_lv_nmos w=4u l=0.13u
+XMempty_p miller wakeb vcn vdd sg13_lv_pmos w=8u l=0.13u
 
 Cwmiller miller vss {cwire}
 Cwmid mid vss {cwire}

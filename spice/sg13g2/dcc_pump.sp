@@ -3,7 +3,7 @@
 
 * mirror the unit current
 XMdiode ibd ibd vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMsource source ibd vdd vdd sg13_lv_pmos w=1u l=0.5u m=4 ; 4x the unit, 20 uA
+XMsource source ibd vdd vdd sg13_lv_pmos w=0.75u l=0.5u ; 3.75 uA, for a crossover of 2.5e7 to 9.5e8 rad/s over the path gain's spread
 
 * hold the mirror off while disabled
 * The bias sink's off-current would otherwise leave a few nA in the diode and
@@ -14,8 +14,8 @@ XMpark ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * The sink gates are vcp and vcn, so the sink grows with their mean and holds
 * it where it matches the source, near 0.44 V. The difference vcp - vcn leaves
 * the sum of the two currents alone to first order.
-XMsense_p sink vcp foot vss sg13_lv_nmos w=2u l=1u ; near weak inversion at 10 uA, so the OTA's NMOS half keeps its swing
-XMsense_n sink vcn foot vss sg13_lv_nmos w=2u l=1u
+XMsense_p sink vcp foot vss sg13_lv_nmos w=0.38u l=1u ; the density of 2u at 10 uA, so the common mode stays near 0.44 V
+XMsense_n sink vcn foot vss sg13_lv_nmos w=0.38u l=1u
 XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ; stops the sink while en is low
 
 * steer source and sink between vcp and vcn
