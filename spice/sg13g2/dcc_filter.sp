@@ -2,10 +2,11 @@
 .subckt dcc_filter vcp vcn eq en vdd vss
 
 * bypass each side
-* The OTA's and the pump's gates add some 70 fF to each side. C1 stays small,
-* because with Rzero it sets the filter's upper pole near 4e9 rad/s.
-XC1p vcp vss cap_cmim w=4.5u l=4.5u ; 30 fF
-XC1n vcn vss cap_cmim w=4.5u l=4.5u
+* The OTA's and the pump's gates add some 70 fF to each side. C1 halves the
+* clock ripple, which the amplifier's pairs rectify, and with Rzero it keeps
+* the filter's upper pole near 2.4e9 rad/s.
+XC1p vcp vss cap_cmim w=8.2u l=8.2u ; 100 fF
+XC1n vcn vss cap_cmim w=8.2u l=8.2u
 
 * add the Miller branch and its zero
 XRzero vcp miller vss rppd w=0.5u l=9.7u b=0 ; 5 kohm, zero near 8e7 rad/s

@@ -14,18 +14,21 @@ XMpark ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * The sink gates are vcp and vcn, so the sink grows with their mean and holds
 * it where it matches the source, near 0.44 V. The difference vcp - vcn leaves
 * the sum of the two currents alone to first order.
-XMsense_p sink vcp foot vss sg13_lv_nmos w=0.38u l=1u ; the density of 2u at 10 uA, so the common mode stays near 0.44 V
-XMsense_n sink vcn foot vss sg13_lv_nmos w=0.38u l=1u
+XMsense_p sink vcp foot vss sg13_lv_nmos w=0.76u l=2u ; the density of 2u/1u at 10 uA keeps the common mode; long, so a seed's balance stays above 0.3 vdd at ff
+XMsense_n sink vcn foot vss sg13_lv_nmos w=0.76u l=2u
 XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ; stops the sink while en is low
 
 * steer source and sink between vcp and vcn
 * ckp high sends the source to vcp and the sink to vcn, and ckn high the
 * reverse, so the current always has a path and a source-to-sink mismatch
 * leaves vcp - vcn alone.
-XMsource_p vcp ckn source vdd sg13_lv_pmos w=2u l=0.13u ; wide, for a small drop near mid-supply
-XMsource_n vcn ckp source vdd sg13_lv_pmos w=2u l=0.13u
-XMsink_p vcp ckn sink vss sg13_lv_nmos w=1u l=0.13u
-XMsink_n vcn ckp sink vss sg13_lv_nmos w=1u l=0.13u
+* Source and sink swing by vcp - vcn at every edge, and the charge of their
+* capacitance acts as a conductance across the filter that turns the
+* amplifier's input offset into a duty error, so the switches are small.
+XMsource_p vcp ckn source vdd sg13_lv_pmos w=0.5u l=0.13u ; about 20 mV of drop at 3.75 uA
+XMsource_n vcn ckp source vdd sg13_lv_pmos w=0.5u l=0.13u
+XMsink_p vcp ckn sink vss sg13_lv_nmos w=0.3u l=0.13u
+XMsink_n vcn ckp sink vss sg13_lv_nmos w=0.3u l=0.13u
 
 Cwsource source vss {cwire}
 Cwsink sink vss {cwire}
