@@ -17,8 +17,9 @@ XMload_nd ndiode ndiode foot vss sg13_lv_nmos w=2u l=1u
 XMload_nm vcon ndiode foot vss sg13_lv_nmos w=2u l=1u
 
 * set the single pole
-* With the input stage's gate and the drains, vcon carries some 120 fF, which
-* puts the loop's crossover near 2.7e8 rad/s at tt for a path gain of 0.67 per volt.
+* With the input stage's gate and the drains, vcon carries some 120 fF. A
+* larger Cout slows the loop's slowest pole, near ro * Cout, at the low-gain
+* corners.
 XCout vcon vss cap_cmim w=7.3u l=7.3u ; 80 fF
 
 * park vcon at vdd while disabled

@@ -7,7 +7,7 @@ XMsource source ibd vdd vdd sg13_lv_pmos w=0.75u l=0.5u ; 3.75 uA, for a crossov
 
 * hold the mirror off while disabled
 * The bias sink's off-current would otherwise leave a few nA in the diode and
-* four times that in the source, which has nowhere to go but vcp or vcn.
+* three quarters of that in the source, which has nowhere to go but vcp or vcn.
 XMpark ibd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * sink the same through the common-mode pair
