@@ -28,7 +28,7 @@ crossings: setup
 
 # the SG13G2 corrector at the crossings its corners leave out, outside CI
 crossings_sg13g2: setup
-	$(PYTHON) benches/crossings.py --kit sg13g2 --jobs 6
+	$(PYTHON) benches/crossings.py --kit sg13g2 --jobs 3
 
 # datasheet tables and duty plot from a signoff output folder: make datasheet RUN=DIR NAME="CI run of commit abc1234"
 # (and SG13G2_RUN=DIR SG13G2_NAME="..." for the corrector on both kits)

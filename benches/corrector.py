@@ -748,7 +748,10 @@ def seed_runs(folder, seed, sigma, fin, din, vdd, balance, state):
             say(f"seed {seed}: " + ", ".join(f"{side} {result['clk_p']:.3f}/{result['clk_n']:.3f}%"
                                              for side, result in results.items())
                 + f", apart by {differ:.3f}%")
-            if differ <= AGREE_PCT:
+            # Presets that agree while both still drift on the same slow tail are taken on too.
+            settled = all(np.isfinite(result[f"{pin}_settle"]) for result in results.values()
+                          for pin in ("clk_p", "clk_n"))
+            if differ <= AGREE_PCT and settled:
                 break
     return results, differ, extension
 

@@ -191,8 +191,12 @@ def sg13g2(args):
     specs = wire_loads.rows((ROOT / "signoff/dcc_sg13g2.limits.toml").read_text(), ("corrector",))
     lines = ["| Crossing | Row (points) | Value | Limit | Verdict | Command |", "|---|---|---|---|---|---|"]
     misses = []
-    for name, corner, settings, words in SG13G2_CROSSINGS:
-        rows, command = bench_run(args.out, name, corner, settings, "corrector", args.jobs, SG13G2_CONFIG, {})
+    # the crossings side by side, sharing the machine's ngspice slots
+    with ThreadPoolExecutor(max_workers=len(SG13G2_CROSSINGS)) as pool:
+        runs = [pool.submit(bench_run, args.out, name, corner, settings, "corrector", args.jobs, SG13G2_CONFIG, {})
+                for name, corner, settings, _ in SG13G2_CROSSINGS]
+        runs = [run.result() for run in runs]
+    for (name, corner, settings, words), (rows, command) in zip(SG13G2_CROSSINGS, runs):
         found, missed = row_lines(specs, rows, f"{words} ({corner})", command, "corrector")
         lines += ["| " + line.split(" | ", 1)[1] for line in found]
         misses += missed
