@@ -247,3 +247,15 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | Zero-charge offset at the window ends, worst of four seeds: -9.97 ps at vlo and -7.11 ps at vhi at ss 125 C with 0.30 fF, -7.87 and -5.70 ps with 0.15 fF, and -5.34 ps at vhi at tt with 0.30 fF (`blocks.pump_modes` at the widest seeded window, every corner, both ends and loads, schematic) | The servo amplifier's threshold offset put the replica node 44 to 53 mV above vctrl under seed 2 and about 30 mV below under seed 4 at every point (with only the amplifier mismatched, seed 4 still read +7.9 ps at vlo 125 C), and at vlo the 24-fin sink ran with 80 mV across it, its current moving 0.31 uA per mV of vctrl, with a gate beyond the servo's reach at -40 C | A first sizing (sink 48 and sink_on 64 fins, down switches 16 fins, a degenerated slvt mirror in the servo) brought vlo within 5 ps except +5.29 ps at ss 0.30 fF, left vhi 125 C over (-6.96 ps at ss 0.30 fF), raised Icp 1 to 2% and slowed the pump's wake from 10.2 ns and 1.16% to 65.5 ns and 8.95%, so it was not kept. The kept sizing (commit 80ac6c8) repeats the amplifier's pair and mirror devices as eight instances each, so their offsets average, and widens the sink to 48 fins and sink_on to 64 with the down switches at 8 fins: the worst seed is within 4.2 ps at every point, end, corner and load (ss 0.30 fF, vlo, 125 C, -4.17 ps), and Icp at mid moves by at most 0.2% at tt |
 | Pump wake after the sink was widened: 67.9 ns and a 5.88% sink error at ss 125 C with 0.30 fF | The 1/8 standby copy held the sink gate 4 mV high, because its sink runs at its own gate voltage and its source across a larger drop than the main cells' | Rcopy trimmed from 6.4 to 7.25 kohm (7.0 k gave 35.3 ns and 1.97%, 7.4 k 39.4 ns and -1.13%): 0 ns and 0.41% there. At ff 125 C the woken pump's worst lone-pulse error is 5.88% for three pulses against 2.91% before, because the wider sink runs at a lower gate overdrive while the servo is cut off (pending row pump_wake_ff) |
 | `.ci/run` on a fresh clone of commit 81c8020: the jitter row had no value at ff, because the model bench's edge noise deck stopped ("Transient op failed, timestep too small" at the third switching node, singular matrix at `n.xpfd.nup_hold_n#di` and `vsense13`), so the spec check passed 25 of 26 items and the run was stopped in its faults check | At ff -40 C, with the pump's eight-instance servo, the operating point with refbuf and PFD nodes held by sources did not converge under gmin or source stepping | Every node of the edge noise deck carries a 1 Tohm shunt (rshunt, commit ca71872), as the pump and corrector decks do; the same deck with the shunt ran every edge, and the currents of the others matched the failed run's to seven digits |
+
+## The corrector on IHP SG13G2
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A seeded preset run at tt, 1.5 GHz and 50% input lost output pulses about every 4 ns, with vcp and vcn swinging 0.16 to 0.65 V, though each run was preset to the nominal balance (corrector bench, first SG13G2 runs) | The preset moved vcp and vcn but not the inner node behind each MIM capacitor's 55 mohm series resistor, so the capacitors kept their old charge; and uic started every device's inner nodes, which .ic can't reach, at 0 V, so the gates' charge pulled vcp from 0.42 to 0.26 V in the first picosecond | A preset moves each kit capacitor's inner node with its plus node (`capacitor_followers`), and every SG13G2 run starts from an operating point with its .ic nodes held instead of uic. The same seed then settled at 50.56 and 49.28%, both presets within 0.05% |
+| The signal path's duty gain came out at 0.8 to 7 /V of vcon (steepest at 75% input), against the 0.67 to 0.95 /V that the loop leaves were sized for on a stand-in path, and the closed loop limit-cycled with vcon swinging 0.38 to 0.71 V over about 30 ns at ss and lost cycles at 25 and 75% input (`signoff sim signoff/dcc_sg13g2.toml corrector` at tt, ss and ff, merged leaves) | The loop's crossover scales with the path's gain, and the filter's upper pole and the half-period delay took the phase at the high-gain points | The pump runs at 3.75 uA against a 2.4 pF, 5 kohm Miller branch (commit 7b64679), which a small-signal model of the loop puts at 2.5e7 to 9.5e8 rad/s of crossover with at least 47 degrees over the whole range of gains |
+| At ss, 1.0 GHz and 35% input clk_p settled at 52.2% and clk_n at 47.6% under every seed, Dp - Dn 4.2% at every threshold from 0.2 to 0.95 V | Not mismatch: the pump balanced at unequal pin duties, with about 70 mV of clock ripple on vcp and vcn (20 uA for half a period into about 100 fF), which the sense pair and switches turn into a differential current | A smaller pump current, pump switches of 0.5 and 0.3 um and 100 fF of bypass on each side (commit 54d80af), because the shared source and sink nodes also swing by vcp - vcn at every edge and act as a conductance across the filter (about 0.05% per mV) |
+| A pump at 1/8 of the current with its sense pair at 1/8 width and 210 fF at vcon settled at every ff point tried (48.86 to 51.02%) but stuck at tt and ss: right after the wake pulse vcn fell to 0.11 V, vcon railed at 1.17 V and clk_p stayed low, recovering 28 mV per 12 ns (trial run, not kept) | The small pump current slews the 1.2 pF Miller capacitor too slowly to pull the nodes back | Not kept |
+| The same trial's wake at tt and ss: vcn at 0.11 V and vcon at 1.17 V after the eq pulse | The 1.2 pF Miller capacitor emptied only through Rzero (about 18 ns against the 12 ns pulse), so some 0.45 V of leaked charge remained | Two switches short the Miller node to vcn during the wake pulse (commit 7b64679); wake 50 to 126 ns at every corner (`signoff sim signoff/dcc_sg13g2.toml corrector`, commit 54d80af) |
+| ff 125 C: "the pump's net current crosses zero 0 times" in a seed's balance sweep | Seed 3's sense-pair mismatch put its balance under the sweep's 0.3 vdd | The sense pair is 0.76/2 um, the same current density at four times the area (commit 54d80af) |
+| ss 1.0 GHz 35%, ff 1.5 GHz 25% and 65% and ff 1.0 GHz 75%: "a figure is not finite", every finished seed within 48.09 to 51.97% (commit 54d80af) | Both presets of a seed rode the same slow tail and agreed within 0.2% after 40 ns, so the run stopped while its last cycle was still more than 0.5% from the final mean, and the settle time was NaN | The bench extends a seed's runs until both presets agree and have settled |
