@@ -191,6 +191,13 @@ def sg13g2(args):
     specs = wire_loads.rows((ROOT / "signoff/dcc_sg13g2.limits.toml").read_text(), ("corrector",))
     lines = ["| Crossing | Row (points) | Value | Limit | Verdict | Command |", "|---|---|---|---|---|---|"]
     misses = []
+    # signoff sim's --at adds res, cap and hbt as parameters and keeps the corner's passive models
+    for name, _, settings, _ in SG13G2_CROSSINGS:
+        passive = sorted({"res", "cap", "hbt"} & set(settings))
+        if passive:
+            raise CrossingError(f"{name}: signoff sim --at can't set the passive corners ({', '.join(passive)}); "
+                                "that crossing needs a header of its own")
+
     # the crossings side by side, sharing the machine's ngspice slots
     with ThreadPoolExecutor(max_workers=len(SG13G2_CROSSINGS)) as pool:
         runs = [pool.submit(bench_run, args.out, name, corner, settings, "corrector", args.jobs, SG13G2_CONFIG, {})
