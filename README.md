@@ -88,6 +88,20 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 ![Ring tuning curves at tt](doc/ring_tuning_tt.png)
 
+### The duty corrector on IHP SG13G2
+
+These figures are from the schematics, in the SG13G2 half (`signoff run signoff/dcc_sg13g2.toml`) of the CI run of commit 5e4d035 on a fresh clone with an empty HOME, started on 2026-12-24 beside `signoff/recolo.toml`. When this was written the SG13G2 half had written its values, and the ASAP7 half was still running, so that run's verdict and wall time are not given here. Every binding row's schematic item is met at tt, ss and ff under four seeds. The rows themselves stay open on `signoff/pending` until the corrector is drawn.
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| duty_low, duty_high (1.0 and 1.5 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 48.64 to 51.00% | 48.21 to 51.19% | 48.83 to 50.96% | 48 to 52% |
+| duty_wide_low, duty_wide_high (25 and 75%, stretch) | 48.72 to 50.82% | 48.13 to 51.33% | 48.89 to 50.89% | 48 to 52% |
+| wake from filter nodes leaked to the rails | 89.4 ns | 113.6 ns | 72.3 ns | at most 400 ns |
+| power at 1.5 GHz and 50% input, 20 fF loads | 0.534 mW | | | at most 1.0 mW at tt |
+| standby current, −40 / 125 °C | 0.55 / 0.74 µA | 0.39 / 0.60 µA | 0.66 / 1.32 µA | at most 5 µA |
+
+The bench used 2.2 to 5.9 CPU minutes for each duty point. ff at 125 °C and 1.14 V meets every row (`doc/crossings_sg13g2.md`). The two crossings with the passives at the other side have not been run.
+
 ## Simulation cost and the two-run form
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss before it was shortened.
