@@ -259,3 +259,4 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | The same trial's wake at tt and ss: vcn at 0.11 V and vcon at 1.17 V after the eq pulse | The 1.2 pF Miller capacitor emptied only through Rzero (about 18 ns against the 12 ns pulse), so some 0.45 V of leaked charge remained | Two switches short the Miller node to vcn during the wake pulse (commit 7b64679); wake 50 to 126 ns at every corner (`signoff sim signoff/dcc_sg13g2.toml corrector`, commit 54d80af) |
 | ff 125 C: "the pump's net current crosses zero 0 times" in a seed's balance sweep | Seed 3's sense-pair mismatch put its balance under the sweep's 0.3 vdd | The sense pair is 0.76/2 um, the same current density at four times the area (commit 54d80af) |
 | ss 1.0 GHz 35%, ff 1.5 GHz 25% and 65% and ff 1.0 GHz 75%: "a figure is not finite", every finished seed within 48.09 to 51.97% (commit 54d80af) | Both presets of a seed rode the same slow tail and agreed within 0.2% after 40 ns, so the run stopped while its last cycle was still more than 0.5% from the final mean, and the settle time was NaN | The bench extends a seed's runs until both presets agree and have settled |
+| The CI run of commit 5e4d035 exited 1 after 75.8 minutes: signoff/dcc_sg13g2.toml gave SIGNOFF FAIL with drc, lvs, pex and lef in error, "no cell has a layout yet", while its spec check was open only on the pending rows; its exit code was also missing from build/ci | The leaves have empty layout keys, and the drawn checks fail rather than pass without a layout; the exit code lived under build/, which the runs may rewrite | dcc_sg13g2:drc, lvs, pex and lef stand on the pending list until the leaves are drawn, and CI keeps logs and exit codes in a temporary folder (commit 7d6848c) |
