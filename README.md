@@ -90,7 +90,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 ### The duty corrector on IHP SG13G2
 
-These figures are from the schematics, in the SG13G2 half (`signoff run signoff/dcc_sg13g2.toml`) of the CI run of commit 5e4d035 on a fresh clone with an empty HOME, started on 2026-12-24 beside `signoff/recolo.toml`. That run took 75.8 minutes and exited 1: `signoff/recolo.toml` gave SIGNOFF PASS, and `signoff/dcc_sg13g2.toml` SIGNOFF FAIL, because its drc, lvs, pex and lef checks have no layout to judge, which the pending list now holds until the leaves are drawn. Every binding row's schematic item is met at tt, ss and ff under four seeds. The rows themselves stay open on `signoff/pending` until the corrector is drawn.
+These figures are from the schematics, in the SG13G2 half (`signoff run signoff/dcc_sg13g2.toml`) of the CI run of commit 5e4d035 on a fresh clone with an empty HOME, started on 2026-12-24 beside `signoff/recolo.toml`. That run took 75.8 minutes and exited 1: `signoff/recolo.toml` gave SIGNOFF PASS, and `signoff/dcc_sg13g2.toml` SIGNOFF FAIL, because its drc, lvs, pex and lef checks have no layout to judge, which the pending list now holds until the leaves are drawn. The CI run of commit d58c5d0, with those checks on the pending list, passed (exit 0) in 72.2 minutes alone on 8 cores: `signoff/recolo.toml` SIGNOFF PASS (spec 26 of 26, faults 4 of 4) and `signoff/dcc_sg13g2.toml` SIGNOFF OPEN, its design unchanged from 5e4d035. That is over the 30-minute aim and inside the 120-minute limit, and corrector points on both kits took up to 10.4 and 11.6 minutes of wall time there, over half of their 15-minute time-out (signoff/pending). Every binding row's schematic item is met at tt, ss and ff under four seeds. The rows themselves stay open on `signoff/pending` until the corrector is drawn.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
