@@ -210,5 +210,35 @@ def test_wide_holder_counts_its_slots(tmp_path, monkeypatch):
     for thread in threads:
         thread.join(10)
     assert not any(thread.is_alive() for thread in threads)   # two wide holders never deadlock
-    assert state["peak"] == 3
+    # How many overlap depends on the scheduler (a loaded CI machine saw a peak of 2); the
+    # pool's bound does not, and the test below shows a wide holder leaves its rest free.
+    assert 1 <= state["peak"] <= 3
     assert sorted(state["sizes"]) == [1, 1, 1, 1, 2, 2, 2]
+
+
+def test_wide_holder_leaves_the_rest_free(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECOLO_SLOT_DIR", str(tmp_path))
+    monkeypatch.setenv("RECOLO_NGSPICE_SLOTS", "3")
+    got, release = threading.Event(), threading.Event()
+    fourth = threading.Event()
+
+    def narrow(flag, wait):
+        with sim.slot(1):
+            flag.set()
+            wait.wait(10)
+
+    with sim.slot(2) as taken:
+        assert len(set(taken)) == 2
+        third = threading.Thread(target=narrow, args=(got, release))
+        third.start()
+        assert got.wait(10)                       # the third slot is free beside a wide holder
+        done = threading.Event()
+        done.set()
+        extra = threading.Thread(target=narrow, args=(fourth, done))
+        extra.start()
+        assert not fourth.wait(0.5)               # and a fourth run waits: the pool is full
+        release.set()
+        third.join(10)
+    assert fourth.wait(10)                        # it runs once slots come free
+    extra.join(10)
+    assert not extra.is_alive() and not third.is_alive()
