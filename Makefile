@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/recolo.toml
 
-.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff clean
+.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff layout clean
 
 all: lock
 
@@ -36,10 +36,19 @@ datasheet: setup
 	$(PYTHON) benches/datasheet.py --run "$(RUN)" --name "$(NAME)" \
 		$(if $(SG13G2_RUN),--sg13g2-run "$(SG13G2_RUN)" --sg13g2-name "$(SG13G2_NAME)")
 
+# the SG13G2 corrector's leaves, then the top that places them, into build/layout/
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LEAF_SCRIPTS = $(filter-out layout/sg13g2/kit.py layout/sg13g2/dcc_top.py layout/sg13g2/pictures.py,$(wildcard layout/sg13g2/*.py))
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	@for script in $(LEAF_SCRIPTS) $(wildcard layout/sg13g2/dcc_top.py); do \
+		$(KLAYOUT_PYTHON) $$script || exit 1; \
+	done
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 clean:

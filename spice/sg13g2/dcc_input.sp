@@ -11,5 +11,4 @@ XMfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u
 * park out high while disabled
 XMpark out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-Cwfoot foot vss {cwire}
 .ends
