@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/recolo.toml
 
-.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff layout clean
+.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff layout pictures clean
 
 all: lock
 
@@ -44,6 +44,10 @@ layout:
 	@for script in $(LEAF_SCRIPTS) $(wildcard layout/sg13g2/dcc_top.py); do \
 		$(KLAYOUT_PYTHON) $$script || exit 1; \
 	done
+
+# a PNG of each drawn block, from build/layout/, into doc/
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/sg13g2/pictures.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests
