@@ -10,9 +10,4 @@ XRset_1 set set_1 vss rppd w=0.5u l=50u b=0
 XRset_2 set_1 set_2 vss rppd w=0.5u l=50u b=0
 XRset_3 set_2 set_3 vss rppd w=0.5u l=50u b=0
 XRset_4 set_3 vss vss rppd w=0.5u l=50u b=0
-
-Cwset set vss {cwire}
-Cwset_1 set_1 vss {cwire}
-Cwset_2 set_2 vss {cwire}
-Cwset_3 set_3 vss {cwire}
 .ends
