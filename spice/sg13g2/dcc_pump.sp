@@ -30,7 +30,4 @@ XMsource_n vcn ckp source vdd sg13_lv_pmos w=0.5u l=0.13u
 XMsink_p vcp ckn sink vss sg13_lv_nmos w=0.3u l=0.13u
 XMsink_n vcn ckp sink vss sg13_lv_nmos w=0.3u l=0.13u
 
-Cwsource source vss {cwire}
-Cwsink sink vss {cwire}
-Cwfoot foot vss {cwire}
 .ends
