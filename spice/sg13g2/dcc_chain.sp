@@ -24,6 +24,4 @@ XMnblend1 outn outp vss vss sg13_lv_nmos w=0.2u l=0.13u
 XMpblend2 outp outn vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XMnblend2 outp outn vss vss sg13_lv_nmos w=0.2u l=0.13u
 
-Cwsquare square vss {cwire}
-Cwsharp sharp vss {cwire}
 .ends
