@@ -24,6 +24,4 @@ XMnout_p outp pre_p vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XMpout_n outn pre_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
 XMnout_n outn pre_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
-Cwpre_p pre_p vss {cwire}
-Cwpre_n pre_n vss {cwire}
 .ends
