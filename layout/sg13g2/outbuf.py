@@ -2,8 +2,8 @@
 
 Two halves mirrored about x = 0, p on the left and n on the right, each from the centre outward:
 blend inverter, predriver, output inverter and a dummy in each row. NMOS row at the bottom, PMOS
-row above, gates joined across the channel between them. Ports: inp and inn (Metal3) on the left
-edge, outp and outn (Metal2) on the top edge toward dcc_pump, vdd and vss on their rails (Metal1).
+row above, gates joined across the channel between them. Ports: inp and inn (Metal3, over the vss rail) on
+the left edge, outp and outn (Metal2) on the top edge toward dcc_pump, vdd and vss on their rails (Metal1).
 All coordinates in um."""
 import kit
 
@@ -13,12 +13,12 @@ X = 7.1                                     # half width
 PB = 2.2                                    # PMOS Activ bottom
 BAND_B = 1.35                               # predriver gate pads
 BAND_A = 1.85                               # blend and output gate pads, pre_n or pre_p
-CROSS = {"n": 1.23, "p": 1.85}              # height of the cross wire leaving each half's blend drain
-TRACK = {"p": 0.76, "n": 0.35}              # input tracks
+CROSS = 1.23                                # cross wires leave the blend drains here and land on band A
+TRACK = {"p": -0.6, "n": -1.02}             # input tracks, over the vss rail
 BLEND, PRE, OUT = 0.2, 1.75, 3.3            # inner Activ edge of each inverter
 DUMMY_N, DUMMY_P = OUT + 1.62, OUT + 2.64
-VSS = (-1.11, -0.51)
-VDD = (5.0, 5.96)
+VSS = (-1.23, -0.51)
+VDD = (5.0, 6.22)
 TOP = 6.22
 
 
@@ -52,8 +52,6 @@ def gate_pad(side, x, y, metal=0.155):
 
 
 for side in ("p", "n"):
-    other = "n" if side == "p" else "p"
-
     # place both rows
     mos(side, "nmos", BLEND, 0.0, 0.81, w="1.2u", ng=1)
     mos(side, "nmos", PRE, 0.0, 1.32, w="2u", ng=2)
@@ -84,20 +82,16 @@ for side in ("p", "n"):
 
     # run the own pre net from the blend gate to the output gate
     rect(side, "Metal1", BLEND + 0.955, BAND_A - 0.15, OUT + 0.355, BAND_A + 0.15)
-    rect(side, "Metal1", BLEND + 0.955, CROSS[other] - 0.145, BLEND + 1.165, BAND_A)
 
-    # cross the blend drain over to the other half's pre net
-    via1(side, BLEND + 0.66, CROSS[side])
-    via1(side, BLEND + 1.06, CROSS[other])
-    a, b = span(side, BLEND + 0.66, BLEND + 0.66)
-    c, d = span(other, BLEND + 1.06, BLEND + 1.06)
-    kit.rect(top, "Metal2", min(a, c) - 0.145, CROSS[side] - 0.1, max(a, c) + 0.145, CROSS[side] + 0.1)
+    # land the cross wires
+    via1(side, BLEND + 0.66, CROSS)
+    via1(side, BLEND + 1.06, BAND_A)
 
     # bring the input down to the predriver gate
     kit.device(top, "via_stack", span(side, PRE + 0.2, PRE + 0.2)[0], BAND_B, b_layer="Metal1", t_layer="Metal2",
                vn_columns=1, vn_rows=1)
     rect(side, "Metal2", PRE + 0.1, min(TRACK.values()) - 0.1, PRE + 0.3, BAND_B + 0.1)
-    kit.device(top, "via_stack", span(side, PRE + 0.2, PRE + 0.2)[0], TRACK[side], b_layer="Metal2",
+    kit.device(top, "via_stack", span(side, PRE + 0.2, PRE + 0.2)[0], TRACK["p"], b_layer="Metal2",
                t_layer="Metal3", vn_columns=1, vn_rows=1)
 
     # join the output drains and run them up to the top edge
@@ -120,6 +114,20 @@ for side in ("p", "n"):
     gate_pad(side, DUMMY_P + 0.8, 3.95)
     rect(side, "Metal1", DUMMY_P + 0.58, 3.6, DUMMY_P + 0.955, VDD[0] + 0.05)
 
+# cross the blend drains over to the other half's pre net
+# Both wires leave at CROSS and land on band A in the mirrored places, so only the hop in the
+# middle differs: pre_n turns up on Metal2 at x = 0 and pre_p bridges over it on Metal3.
+drain, land = BLEND + 0.66, BLEND + 1.06
+kit.rect(top, "Metal2", -drain - 0.145, CROSS - 0.1, 0.1, CROSS + 0.1)
+kit.rect(top, "Metal2", -0.1, CROSS - 0.1, 0.1, BAND_A + 0.1)
+kit.rect(top, "Metal2", -0.1, BAND_A - 0.1, land + 0.145, BAND_A + 0.1)
+kit.rect(top, "Metal2", 0.355, CROSS - 0.1, drain + 0.145, CROSS + 0.1)
+kit.device(top, "via_stack", 0.5, CROSS, b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
+kit.rect(top, "Metal3", -0.645, CROSS - 0.1, 0.645, CROSS + 0.1)
+kit.rect(top, "Metal3", -0.6, CROSS - 0.1, -0.4, BAND_A + 0.1)
+kit.device(top, "via_stack", -0.5, BAND_A, b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
+kit.rect(top, "Metal2", -land - 0.145, BAND_A - 0.1, -0.355, BAND_A + 0.1)
+
 # wells and implants
 kit.rect(top, "NWell", -X, PB - 0.31, X, TOP)
 kit.rect(top, "pSD", -(DUMMY_P + 0.99), PB - 0.3, DUMMY_P + 0.99, 4.68)
@@ -127,14 +135,25 @@ kit.rect(top, "pSD", -(DUMMY_P + 0.99), PB - 0.3, DUMMY_P + 0.99, 4.68)
 # rails with their taps
 kit.rect(top, "Metal1", -X, VSS[0], X, VSS[1])
 kit.rect(top, "Metal1", -X, VDD[0], X, VDD[1])
-kit.device(top, "ptap1", -6.5, VSS[0] - 0.09, w="13u", l="0.78u")
+kit.device(top, "ptap1", -6.5, VSS[1] - 0.69, w="13u", l="0.78u")
 kit.device(top, "ntap1", -6.5, 4.98, w="13u", l="1u")
 
-# input tracks from the left edge, equal in length
-right = PRE + 0.2 + 0.145
-for side, name in (("p", "inp"), ("n", "inn")):
-    kit.rect(top, "Metal3", -X, TRACK[side] - 0.1, right, TRACK[side] + 0.1)
-    kit.label(top, "Metal3", name, -X + 0.1, TRACK[side])
+# input tracks from the left edge, twisted at x = 0
+# Each input runs the upper track over its own half, so the two see the same neighbours. The
+# tracks run on past the right predriver to match the left half's surroundings there.
+upper, lower = TRACK["p"], TRACK["n"]
+right = PRE + 1.4
+kit.rect(top, "Metal3", -X, upper - 0.1, 0.1, upper + 0.1)
+kit.rect(top, "Metal3", -0.1, lower - 0.1, 0.1, upper + 0.1)
+kit.rect(top, "Metal3", -0.1, lower - 0.1, right, lower + 0.1)
+kit.rect(top, "Metal3", -X, lower - 0.1, -0.355, lower + 0.1)
+kit.device(top, "via_stack", -0.5, lower, b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1)
+kit.rect(top, "Metal4", -0.645, lower - 0.1, 0.6, lower + 0.1)
+kit.rect(top, "Metal4", 0.4, lower - 0.1, 0.6, upper + 0.1)
+kit.device(top, "via_stack", 0.5, upper, b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1)
+kit.rect(top, "Metal3", 0.355, upper - 0.1, right, upper + 0.1)
+kit.label(top, "Metal3", "inp", -X + 0.1, upper)
+kit.label(top, "Metal3", "inn", -X + 0.1, lower)
 
 # labels
 kit.label(top, "Metal2", "outp", -(OUT + 1.17), TOP - 0.1)
