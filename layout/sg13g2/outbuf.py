@@ -2,8 +2,9 @@
 
 Two halves mirrored about x = 0, p on the left and n on the right, each from the centre outward:
 blend inverter, predriver, output inverter and a dummy in each row. NMOS row at the bottom, PMOS
-row above, gates joined across the channel between them. Ports: inp and inn (Metal3, over the vss rail) on
-the left edge, outp and outn (Metal2) on the top edge toward dcc_pump, vdd and vss on their rails (Metal1).
+row above, gates joined across the channel between them. Ports: inp and inn (Metal3, over the
+vss rail) on the left edge, outp and outn (Metal2) on the top edge toward dcc_pump, vdd and vss
+on their rails (Metal1).
 All coordinates in um."""
 import kit
 
