@@ -28,7 +28,4 @@ XCout vcon vss cap_cmim w=7.3u l=7.3u ; 80 fF
 XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u
 XMpark vcon en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-Cwpdiode pdiode vss {cwire}
-Cwndiode ndiode vss {cwire}
-Cwfoot foot vss {cwire}
 .ends
