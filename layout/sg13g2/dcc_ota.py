@@ -26,7 +26,7 @@ def column(x, y1, y2):
     kit.rect(top, "Metal1", x, y1, x + 0.16, y2)
 
 
-# Rails with their taps
+# Draw the rails, their taps and the NWell
 kit.rect(top, "Metal1", 0, VSS, W, VSS + 0.6)
 for x in (3.0, 6.0, 11.0):
     kit.device(top, "ptap1", x, VSS - 0.09)
