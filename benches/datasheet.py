@@ -86,6 +86,7 @@ class Point:
     settings: dict
     seed: int = None
     value: float = None
+    netlist: str = None
 
 
 @dataclass
@@ -161,7 +162,7 @@ def read_values(path, specs, corners):
     for fields in lines[1:]:
         if len(fields) != len(HEADER):
             raise DatasheetError(f"unparsed line '{','.join(fields)}' in {path}")
-        row, where, value, unit, _ = fields
+        row, where, value, unit, netlist = fields
         if row not in by_name:
             raise DatasheetError(f"{path} names a row '{row}' that the limits lack")
         if unit != by_name[row].get("unit", ""):
@@ -171,7 +172,7 @@ def read_values(path, specs, corners):
         seen.add((row, where))
         corner, settings, seed = parse_where(where, corners)
         figure = number(value, f"row {row} at '{where}'") if value.strip() else None
-        found.setdefault(row, []).append(Point(corner, settings, seed, figure))
+        found.setdefault(row, []).append(Point(corner, settings, seed, figure, netlist))
     if not found:
         raise DatasheetError(f"{path} holds no values")
     return found
@@ -592,6 +593,69 @@ def corrector_lines(kits):
     return lines
 
 
+def sg13g2_values(folder, specs, corners, netlist):
+    """The values of one SG13G2 run, every one simulated on the expected netlist."""
+    path = Path(folder) / "spec/values.csv"
+    values = read_values(path, specs, corners)
+    for row, points in values.items():
+        others = sorted({point.netlist for point in points} - {netlist})
+        if others:
+            raise DatasheetError(f"row {row} in {path} is on the {listing(others)} netlist, not the {netlist}")
+    return values
+
+
+def worst_at(spec, points, corner):
+    """The point nearest the row's limit at one corner (None without a value) and how many lack a value."""
+    here = [point for point in points if point.corner == corner]
+    present = [point for point in here if point.value is not None]
+    worst = min(present, key=lambda point: margin(spec, point.value), default=None)
+    return worst, len(here) - len(present)
+
+
+def signed(value):
+    return f"{value:+.4g}"
+
+
+def worst_cells(spec, worst):
+    if worst is None:
+        return ["not run", "not run"]
+    left = margin(spec, worst.value)
+    return [value_text(worst.value), signed(left) + (" (missed)" if left < 0 else "")]
+
+
+def move_text(spec, schematic, extracted):
+    if schematic is None and extracted is None:
+        return "no value in either run"
+    if schematic is None:
+        return "no schematic value"
+    if extracted is None:
+        return "no extracted value"
+    return signed(margin(spec, extracted.value) - margin(spec, schematic.value))
+
+
+def extraction_lines(specs, corners, schematic, extracted, names):
+    """Each row's worst point at each corner on the schematics and on the extracted netlists."""
+    lines = [f"Schematic: {names[0]}.", f"Extracted: {names[1]}.", "",
+             "| Row | Corner | Unit | Limit | Schematic worst | Schematic margin | Extracted worst | "
+             "Extracted margin | Move |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for spec in specs:
+        title = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        for corner in [name for name in corners if name in (spec.get("corners") or corners)]:
+            pair = []
+            for label, values in (("schematic", schematic), ("extracted", extracted)):
+                worst, lacking = worst_at(spec, values.get(spec["name"], []), corner)
+                if lacking:
+                    notes.append(f"{spec['name']} at {corner}: no {label} value at {lacking} "
+                                 f"point{'s' if lacking > 1 else ''}.")
+                pair.append(worst)
+            cells = [title, corner, spec.get("unit", ""), limit_text(spec), *worst_cells(spec, pair[0]),
+                     *worst_cells(spec, pair[1]), move_text(spec, *pair)]
+            lines.append("| " + " | ".join(cell(text) for text in cells) + " |")
+    return lines + ([""] + notes if notes else [])
+
+
 def pending_lines(pending):
     if not pending:
         return ["The pending list is empty."]
@@ -624,9 +688,13 @@ def main(arguments):
     parser.add_argument("--sg13g2-run", help="signoff output folder of signoff/dcc_sg13g2.toml")
     parser.add_argument("--sg13g2-name", help="that run as the datasheet names it")
     parser.add_argument("--sg13g2-limits", default=str(ROOT / "signoff/dcc_sg13g2.limits.toml"))
+    parser.add_argument("--sg13g2-schematic-run", help="signoff output folder of signoff/dcc_sg13g2.toml on the schematics")
+    parser.add_argument("--sg13g2-schematic-name", help="that run as the datasheet names it")
     args = parser.parse_args(arguments)
     if bool(args.sg13g2_run) != bool(args.sg13g2_name):
         raise DatasheetError("the SG13G2 run needs both --sg13g2-run and --sg13g2-name")
+    if bool(args.sg13g2_schematic_run) != bool(args.sg13g2_schematic_name):
+        raise DatasheetError("the SG13G2 schematic run needs both --sg13g2-schematic-run and --sg13g2-schematic-name")
     if not args.name.strip():
         raise DatasheetError("the run needs a name")
 
@@ -658,6 +726,17 @@ def main(arguments):
         text = fill(text, "corrector", corrector_lines(kits))
     else:
         say("no SG13G2 run given: the corrector's table of both kits is left as it was")
+    if args.sg13g2_run and args.sg13g2_schematic_run:
+        kit_corners, kit_specs = read_limits(Path(args.sg13g2_limits).read_text())
+        schematic = sg13g2_values(args.sg13g2_schematic_run, kit_specs, kit_corners, "schematic")
+        extracted = sg13g2_values(args.sg13g2_run, kit_specs, kit_corners, "layout")
+        names = (args.sg13g2_schematic_name, args.sg13g2_name)
+        text = fill(text, "sg13g2_extraction",
+                    extraction_lines(kit_specs, list(kit_corners), schematic, extracted, names))
+    else:
+        lacking = [words for given, words in ((args.sg13g2_schematic_run, "schematic"), (args.sg13g2_run, "extracted"))
+                   if not given]
+        say(f"no SG13G2 {listing(lacking)} run given: the table of schematic to extraction is left as it was")
 
     # write the page and its plot
     draw(plot, series, list(corners), args.name)
