@@ -22,6 +22,11 @@ PAGES = (("wire_loads", "Doubled wire loads"), ("crossings", "Crossings"))
 TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+STRAPS = ROOT / "spice/sg13g2/dcc_top_straps.sp"
+TOP_NETS = ("ibd", "vcp", "vcn", "vcon", "pulse", "chain_p", "chain_n")
+AREA = re.compile(r"^\* area (\S+) um2, (\S+) x (\S+) um$")
+STRAP = re.compile(r"^\.param strap_(\w+)\s*=\s*([^\s;]+)\s*(?:;\s*(.*))?$")
+LENGTH = re.compile(r"^(\S+) um of ([A-Za-z]\w*)$")
 
 SOURCES = {
     "model": "model fitted at each corner",
@@ -656,6 +661,65 @@ def extraction_lines(specs, corners, schematic, extracted, names):
     return lines + ([""] + notes if notes else [])
 
 
+def strap_lengths(text, where):
+    """{layer: um} from '42.10 um of Metal3, 10.00 um of Metal4'."""
+    lengths = {}
+    for part in text.split(","):
+        match = LENGTH.match(part.strip())
+        if not match or match[2] in lengths:
+            raise DatasheetError(f"{where}: unparsed or repeated length '{part.strip()}'")
+        lengths[match[2]] = number(match[1], where)
+        if lengths[match[2]] <= 0:
+            raise DatasheetError(f"{where}: a strap length must be positive")
+    return lengths
+
+
+def read_straps(path):
+    """dcc_top's (area, width, height) and {net: (farads, {layer: um})} from its straps file."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("* dcc_top's straps"):
+        raise DatasheetError(f"{path} does not start with the straps' title line")
+    size, nets = None, {}
+    for line in lines[1:]:
+        text = line.strip()
+        area, strap = AREA.match(text), STRAP.match(text)
+        where = f"{path}: '{text}'"
+        if not text:
+            continue
+        if area:
+            if size:
+                raise DatasheetError(f"{path} gives the area twice")
+            size = tuple(number(field, where) for field in area.groups())
+        elif strap:
+            net, farads, lengths = strap.groups()
+            if net in nets:
+                raise DatasheetError(f"{path} gives net {net} twice")
+            if not lengths:
+                raise DatasheetError(f"{where}: net {net} has no strap lengths")
+            nets[net] = (number(farads, where), strap_lengths(lengths, where))
+            if nets[net][0] <= 0:
+                raise DatasheetError(f"{where}: a strap capacitance must be positive")
+        else:
+            raise DatasheetError(f"unparsed line {where}")
+    if size is None or min(size) <= 0:
+        raise DatasheetError(f"{path} has no area line with a positive area and size")
+    if set(nets) != set(TOP_NETS):
+        raise DatasheetError(f"{path} must give exactly the top nets {listing(TOP_NETS)}, not {listing(sorted(nets))}")
+    return size, nets
+
+
+def top_lines(size, nets):
+    """dcc_top's area and a table of its straps."""
+    area, width, height = size
+    lines = [f"Drawn dcc_top: {width:.2f} by {height:.2f} um, {area:.2f} um2.", "",
+             "| Net | Drawn length | Capacitance in the deck (fF) |", "|---|---|---|"]
+    for net in TOP_NETS:
+        farads, lengths = nets[net]
+        drawn = ", ".join(f"{length:.2f} um of {layer}" for layer, length in lengths.items())
+        lines.append(f"| {net} | {drawn} | {farads * 1e15:.2f} |")
+    return lines
+
+
 def pending_lines(pending):
     if not pending:
         return ["The pending list is empty."]
@@ -690,6 +754,7 @@ def main(arguments):
     parser.add_argument("--sg13g2-limits", default=str(ROOT / "signoff/dcc_sg13g2.limits.toml"))
     parser.add_argument("--sg13g2-schematic-run", help="signoff output folder of signoff/dcc_sg13g2.toml on the schematics")
     parser.add_argument("--sg13g2-schematic-name", help="that run as the datasheet names it")
+    parser.add_argument("--sg13g2-straps", default=str(STRAPS), help="dcc_top's straps as its layout script wrote them")
     args = parser.parse_args(arguments)
     if bool(args.sg13g2_run) != bool(args.sg13g2_name):
         raise DatasheetError("the SG13G2 run needs both --sg13g2-run and --sg13g2-name")
@@ -737,6 +802,11 @@ def main(arguments):
         lacking = [words for given, words in ((args.sg13g2_schematic_run, "schematic"), (args.sg13g2_run, "extracted"))
                    if not given]
         say(f"no SG13G2 {listing(lacking)} run given: the table of schematic to extraction is left as it was")
+    straps = Path(args.sg13g2_straps)
+    if straps.exists():
+        text = fill(text, "sg13g2_top", top_lines(*read_straps(straps)))
+    else:
+        say(f"no {straps}: dcc_top's area and straps are left as they were")
 
     # write the page and its plot
     draw(plot, series, list(corners), args.name)

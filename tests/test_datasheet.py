@@ -249,7 +249,8 @@ def test_whole_run_fills_the_page_and_draws_the_plot(tmp_path):
     doc, plot = tmp_path / "datasheet.md", tmp_path / "duty_transfer.png"
     doc.write_text(template())
     print("datasheet test: whole run on the case")
-    assert datasheet.main(["--run", str(RUN), "--name", NAME, "--doc", str(doc), "--plot", str(plot)]) == 0
+    assert datasheet.main(["--run", str(RUN), "--name", NAME, "--doc", str(doc), "--plot", str(plot),
+                          "--sg13g2-straps", str(tmp_path / "no_straps.sp")]) == 0
     text = doc.read_text()
     assert "old text" not in text
     for name in BLOCKS:
@@ -319,6 +320,7 @@ def test_corrector_table_on_garbled_or_missing_logs_fails(tmp_path):
 
 SCHEMATIC = CASES / "sg13g2_schematic"
 EXTRACTED = CASES / "sg13g2_extracted"
+STRAPS = CASES / "dcc_top_straps.sp"
 KIT_LIMITS = datasheet.ROOT / "signoff/dcc_sg13g2.limits.toml"
 
 
@@ -400,24 +402,58 @@ def test_extraction_garbled_values_fail(tmp_path, line):
         datasheet.sg13g2_values(tmp_path, specs, corners, "layout")
 
 
+def test_straps_table():
+    lines = datasheet.top_lines(*datasheet.read_straps(STRAPS))
+    assert lines[0] == "Drawn dcc_top: 30.12 by 40.99 um, 1234.56 um2."
+    assert lines[2:5] == ["| Net | Drawn length | Capacitance in the deck (fF) |", "|---|---|---|",
+                          "| ibd | 20.45 um of Metal2 | 6.05 |"]
+    assert lines[5] == "| vcp | 42.10 um of Metal3, 10.00 um of Metal4 | 15.41 |"
+    assert [line.split(" | ")[0][2:] for line in lines[4:]] == list(datasheet.TOP_NETS)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("* area", "* size"),
+    lambda text: text.replace("* area 1234.56 um2, 30.12 x 40.99 um\n", ""),
+    lambda text: text.replace("* area 1234.56", "* area 12a4.56"),
+    lambda text: text.replace(" ; 20.45 um of Metal2", ""),
+    lambda text: text.replace(" ; 20.45 um of Metal2", " ;"),
+    lambda text: text.replace("20.45 um of Metal2", "20.45 of Metal2"),
+    lambda text: text.replace("12.00 um of Metal3\n", "12.00 um of Metal3, 1.00 um of Metal3\n"),
+    lambda text: text + ".param strap_vcp=15.41e-15 ; 42.10 um of Metal3\n",
+    lambda text: text.replace(".param strap_pulse", ".param strap_pulse_x"),
+    lambda text: text.replace("strap_ibd=6.05e-15", "strap_ibd=-6.05e-15"),
+    lambda text: text + "* area 1234.56 um2, 30.12 x 40.99 um\n",
+    lambda text: text.split("\n", 1)[1],
+    lambda text: text + "R1 vcp vcn 1k\n",
+])
+def test_garbled_straps_fail(tmp_path, change):
+    path = tmp_path / "straps.sp"
+    path.write_text(change(STRAPS.read_text()))
+    assert path.read_text() != STRAPS.read_text()
+    with pytest.raises(DatasheetError):
+        datasheet.read_straps(path)
+
+
 def test_whole_run_fills_the_sg13g2_blocks_or_leaves_them(tmp_path, capsys):
-    blocks = BLOCKS + ("corrector", "sg13g2_extraction")
+    blocks = BLOCKS + ("corrector", "sg13g2_extraction", "sg13g2_top")
     extracted = tmp_path / "extracted"
     shutil.copytree(EXTRACTED, extracted)
     corrector_log(extracted / "spec/corrector/tt_din_0.5_fin_1500000000.0", ["duty_min_pct = 48.9"])
     doc, plot = tmp_path / "datasheet.md", tmp_path / "duty.png"
     common = ["--run", str(RUN), "--name", NAME, "--doc", str(doc), "--plot", str(plot)]
-    print("datasheet test: a whole run with the schematic run alone, then with both runs")
+    print("datasheet test: a whole run with the schematic run alone and no straps, then with everything")
     doc.write_text(template(blocks))
-    datasheet.main(common + ["--sg13g2-schematic-run", str(SCHEMATIC), "--sg13g2-schematic-name", "one"])
-    said = capsys.readouterr().err
-    assert "no SG13G2 extracted run given" in said
-    assert doc.read_text().count("old text") == 2
     datasheet.main(common + ["--sg13g2-schematic-run", str(SCHEMATIC), "--sg13g2-schematic-name", "one",
-                             "--sg13g2-run", str(extracted), "--sg13g2-name", "two"])
+                             "--sg13g2-straps", str(tmp_path / "no_straps.sp")])
+    said = capsys.readouterr().err
+    assert "no SG13G2 extracted run given" in said and "no_straps.sp" in said
+    assert doc.read_text().count("old text") == 3
+    datasheet.main(common + ["--sg13g2-schematic-run", str(SCHEMATIC), "--sg13g2-schematic-name", "one",
+                             "--sg13g2-run", str(extracted), "--sg13g2-name", "two", "--sg13g2-straps", str(STRAPS)])
     text = doc.read_text()
     assert "old text" not in text
     assert "| duty_low | tt | % | at least 48% | 48.6 | +0.6 | 48.4 | +0.4 | -0.2 |" in text
+    assert "| vcp | 42.10 um of Metal3, 10.00 um of Metal4 | 15.41 |" in text
 
 
 def test_schematic_run_without_its_name_fails(tmp_path):
