@@ -31,10 +31,13 @@ crossings_sg13g2: setup
 	$(PYTHON) benches/crossings.py --kit sg13g2 --jobs 3
 
 # datasheet tables and duty plot from a signoff output folder: make datasheet RUN=DIR NAME="CI run of commit abc1234"
-# (and SG13G2_RUN=DIR SG13G2_NAME="..." for the corrector on both kits)
+# (and SG13G2_RUN=DIR SG13G2_NAME="..." for the corrector on both kits, with
+# SG13G2_SCHEMATIC_RUN=DIR SG13G2_SCHEMATIC_NAME="..." to set its schematics beside its extraction)
 datasheet: setup
 	$(PYTHON) benches/datasheet.py --run "$(RUN)" --name "$(NAME)" \
-		$(if $(SG13G2_RUN),--sg13g2-run "$(SG13G2_RUN)" --sg13g2-name "$(SG13G2_NAME)")
+		$(if $(SG13G2_RUN),--sg13g2-run "$(SG13G2_RUN)" --sg13g2-name "$(SG13G2_NAME)") \
+		$(if $(SG13G2_SCHEMATIC_RUN)$(SG13G2_SCHEMATIC_NAME),--sg13g2-schematic-run "$(SG13G2_SCHEMATIC_RUN)" \
+			--sg13g2-schematic-name "$(SG13G2_SCHEMATIC_NAME)")
 
 # the SG13G2 corrector's leaves, then the top that places them, into build/layout/
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
