@@ -22,6 +22,11 @@ PAGES = (("wire_loads", "Doubled wire loads"), ("crossings", "Crossings"))
 TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+STRAPS = ROOT / "spice/sg13g2/dcc_top_straps.sp"
+TOP_NETS = ("ibd", "vcp", "vcn", "vcon", "pulse", "chain_p", "chain_n")
+AREA = re.compile(r"^\* area (\S+) um2, (\S+) x (\S+) um$")
+STRAP = re.compile(r"^\.param strap_(\w+)\s*=\s*([^\s;]+)\s*(?:;\s*(.*))?$")
+LENGTH = re.compile(r"^(\S+) um of ([A-Za-z]\w*)$")
 
 SOURCES = {
     "model": "model fitted at each corner",
@@ -86,6 +91,7 @@ class Point:
     settings: dict
     seed: int = None
     value: float = None
+    netlist: str = None
 
 
 @dataclass
@@ -161,7 +167,7 @@ def read_values(path, specs, corners):
     for fields in lines[1:]:
         if len(fields) != len(HEADER):
             raise DatasheetError(f"unparsed line '{','.join(fields)}' in {path}")
-        row, where, value, unit, _ = fields
+        row, where, value, unit, netlist = fields
         if row not in by_name:
             raise DatasheetError(f"{path} names a row '{row}' that the limits lack")
         if unit != by_name[row].get("unit", ""):
@@ -171,7 +177,7 @@ def read_values(path, specs, corners):
         seen.add((row, where))
         corner, settings, seed = parse_where(where, corners)
         figure = number(value, f"row {row} at '{where}'") if value.strip() else None
-        found.setdefault(row, []).append(Point(corner, settings, seed, figure))
+        found.setdefault(row, []).append(Point(corner, settings, seed, figure, netlist))
     if not found:
         raise DatasheetError(f"{path} holds no values")
     return found
@@ -592,6 +598,128 @@ def corrector_lines(kits):
     return lines
 
 
+def sg13g2_values(folder, specs, corners, netlist):
+    """The values of one SG13G2 run, every one simulated on the expected netlist."""
+    path = Path(folder) / "spec/values.csv"
+    values = read_values(path, specs, corners)
+    for row, points in values.items():
+        others = sorted({point.netlist for point in points} - {netlist})
+        if others:
+            raise DatasheetError(f"row {row} in {path} is on the {listing(others)} netlist, not the {netlist}")
+    return values
+
+
+def worst_at(spec, points, corner):
+    """The point nearest the row's limit at one corner (None without a value) and how many lack a value."""
+    here = [point for point in points if point.corner == corner]
+    present = [point for point in here if point.value is not None]
+    worst = min(present, key=lambda point: margin(spec, point.value), default=None)
+    return worst, len(here) - len(present)
+
+
+def signed(value):
+    return f"{value:+.4g}"
+
+
+def worst_cells(spec, worst):
+    if worst is None:
+        return ["not run", "not run"]
+    left = margin(spec, worst.value)
+    return [value_text(worst.value), signed(left) + (" (missed)" if left < 0 else "")]
+
+
+def move_text(spec, schematic, extracted):
+    if schematic is None and extracted is None:
+        return "no value in either run"
+    if schematic is None:
+        return "no schematic value"
+    if extracted is None:
+        return "no extracted value"
+    return signed(margin(spec, extracted.value) - margin(spec, schematic.value))
+
+
+def extraction_lines(specs, corners, schematic, extracted, names):
+    """Each row's worst point at each corner on the schematics and on the extracted netlists."""
+    lines = [f"Schematic: {names[0]}.", f"Extracted: {names[1]}.", "",
+             "| Row | Corner | Unit | Limit | Schematic worst | Schematic margin | Extracted worst | "
+             "Extracted margin | Move |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for spec in specs:
+        title = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        for corner in [name for name in corners if name in (spec.get("corners") or corners)]:
+            pair = []
+            for label, values in (("schematic", schematic), ("extracted", extracted)):
+                worst, lacking = worst_at(spec, values.get(spec["name"], []), corner)
+                if lacking:
+                    notes.append(f"{spec['name']} at {corner}: no {label} value at {lacking} "
+                                 f"point{'s' if lacking > 1 else ''}.")
+                pair.append(worst)
+            cells = [title, corner, spec.get("unit", ""), limit_text(spec), *worst_cells(spec, pair[0]),
+                     *worst_cells(spec, pair[1]), move_text(spec, *pair)]
+            lines.append("| " + " | ".join(cell(text) for text in cells) + " |")
+    return lines + ([""] + notes if notes else [])
+
+
+def strap_lengths(text, where):
+    """{layer: um} from '42.10 um of Metal3, 10.00 um of Metal4'."""
+    lengths = {}
+    for part in text.split(","):
+        match = LENGTH.match(part.strip())
+        if not match or match[2] in lengths:
+            raise DatasheetError(f"{where}: unparsed or repeated length '{part.strip()}'")
+        lengths[match[2]] = number(match[1], where)
+        if lengths[match[2]] <= 0:
+            raise DatasheetError(f"{where}: a strap length must be positive")
+    return lengths
+
+
+def read_straps(path):
+    """dcc_top's (area, width, height) and {net: (farads, {layer: um})} from its straps file."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("* dcc_top's straps"):
+        raise DatasheetError(f"{path} does not start with the straps' title line")
+    size, nets = None, {}
+    for line in lines[1:]:
+        text = line.strip()
+        area, strap = AREA.match(text), STRAP.match(text)
+        where = f"{path}: '{text}'"
+        if not text:
+            continue
+        if area:
+            if size:
+                raise DatasheetError(f"{path} gives the area twice")
+            size = tuple(number(field, where) for field in area.groups())
+        elif strap:
+            net, farads, lengths = strap.groups()
+            if net in nets:
+                raise DatasheetError(f"{path} gives net {net} twice")
+            if not lengths:
+                raise DatasheetError(f"{where}: net {net} has no strap lengths")
+            nets[net] = (number(farads, where), strap_lengths(lengths, where))
+            if nets[net][0] <= 0:
+                raise DatasheetError(f"{where}: a strap capacitance must be positive")
+        else:
+            raise DatasheetError(f"unparsed line {where}")
+    if size is None or min(size) <= 0:
+        raise DatasheetError(f"{path} has no area line with a positive area and size")
+    if set(nets) != set(TOP_NETS):
+        raise DatasheetError(f"{path} must give exactly the top nets {listing(TOP_NETS)}, not {listing(sorted(nets))}")
+    return size, nets
+
+
+def top_lines(size, nets):
+    """dcc_top's area and a table of its straps."""
+    area, width, height = size
+    lines = [f"Drawn dcc_top: {width:.2f} by {height:.2f} um, {area:.2f} um2.", "",
+             "| Net | Drawn length | Capacitance in the deck (fF) |", "|---|---|---|"]
+    for net in TOP_NETS:
+        farads, lengths = nets[net]
+        drawn = ", ".join(f"{length:.2f} um of {layer}" for layer, length in lengths.items())
+        lines.append(f"| {net} | {drawn} | {farads * 1e15:.2f} |")
+    return lines
+
+
 def pending_lines(pending):
     if not pending:
         return ["The pending list is empty."]
@@ -624,9 +752,14 @@ def main(arguments):
     parser.add_argument("--sg13g2-run", help="signoff output folder of signoff/dcc_sg13g2.toml")
     parser.add_argument("--sg13g2-name", help="that run as the datasheet names it")
     parser.add_argument("--sg13g2-limits", default=str(ROOT / "signoff/dcc_sg13g2.limits.toml"))
+    parser.add_argument("--sg13g2-schematic-run", help="signoff output folder of signoff/dcc_sg13g2.toml on the schematics")
+    parser.add_argument("--sg13g2-schematic-name", help="that run as the datasheet names it")
+    parser.add_argument("--sg13g2-straps", default=str(STRAPS), help="dcc_top's straps as its layout script wrote them")
     args = parser.parse_args(arguments)
     if bool(args.sg13g2_run) != bool(args.sg13g2_name):
         raise DatasheetError("the SG13G2 run needs both --sg13g2-run and --sg13g2-name")
+    if bool(args.sg13g2_schematic_run) != bool(args.sg13g2_schematic_name):
+        raise DatasheetError("the SG13G2 schematic run needs both --sg13g2-schematic-run and --sg13g2-schematic-name")
     if not args.name.strip():
         raise DatasheetError("the run needs a name")
 
@@ -658,6 +791,22 @@ def main(arguments):
         text = fill(text, "corrector", corrector_lines(kits))
     else:
         say("no SG13G2 run given: the corrector's table of both kits is left as it was")
+    if args.sg13g2_run and args.sg13g2_schematic_run:
+        kit_corners, kit_specs = read_limits(Path(args.sg13g2_limits).read_text())
+        schematic = sg13g2_values(args.sg13g2_schematic_run, kit_specs, kit_corners, "schematic")
+        extracted = sg13g2_values(args.sg13g2_run, kit_specs, kit_corners, "layout")
+        names = (args.sg13g2_schematic_name, args.sg13g2_name)
+        text = fill(text, "sg13g2_extraction",
+                    extraction_lines(kit_specs, list(kit_corners), schematic, extracted, names))
+    else:
+        lacking = [words for given, words in ((args.sg13g2_schematic_run, "schematic"), (args.sg13g2_run, "extracted"))
+                   if not given]
+        say(f"no SG13G2 {listing(lacking)} run given: the table of schematic to extraction is left as it was")
+    straps = Path(args.sg13g2_straps)
+    if straps.exists():
+        text = fill(text, "sg13g2_top", top_lines(*read_straps(straps)))
+    else:
+        say(f"no {straps}: dcc_top's area and straps are left as they were")
 
     # write the page and its plot
     draw(plot, series, list(corners), args.name)
