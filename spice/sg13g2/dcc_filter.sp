@@ -52,15 +52,4 @@ XMshort_p vcp wakeb vcn vdd sg13_lv_pmos w=8u l=0.13u
 XMempty_n miller wake vcn vss sg13_lv_nmos w=4u l=0.13u
 XMempty_p miller wakeb vcn vdd sg13_lv_pmos w=8u l=0.13u
 
-Cwmiller miller vss {cwire}
-Cwmid mid vss {cwire}
-Cwhold_1 hold_1 vss {cwire}
-Cwhold_2 hold_2 vss {cwire}
-Cwhold_3 hold_3 vss {cwire}
-Cwhold_4 hold_4 vss {cwire}
-Cwwakeb wakeb vss {cwire}
-Cwstack stack vss {cwire}
-Cwwake wake vss {cwire}
-Cwtop top vss {cwire}
-Cwbottom bottom vss {cwire}
 .ends
