@@ -227,8 +227,10 @@ def cells_text(seed=None, sigma=None):
 
 
 def sg13g2_top():
-    """The corrector's top on IHP SG13G2, which joins its leaves; not a listed cell."""
-    return (sim.ROOT / "spice/sg13g2/dcc_top.sp").read_text()
+    """The corrector's top on IHP SG13G2, which joins its leaves, with its drawn straps' loads;
+    not a listed cell."""
+    folder = sim.ROOT / "spice/sg13g2"
+    return (folder / "dcc_top_straps.sp").read_text() + (folder / "dcc_top.sp").read_text()
 
 
 # The kit's settings replace the module's above. On IHP SG13G2 the corrector runs at 1.0 to

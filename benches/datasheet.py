@@ -23,7 +23,7 @@ TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
 STRAPS = ROOT / "spice/sg13g2/dcc_top_straps.sp"
-TOP_NETS = ("ibd", "vcp", "vcn", "vcon", "pulse", "chain_p", "chain_n")
+TOP_NETS = ("ibd", "vcp", "vcn", "vcon", "pulse", "chain_p", "chain_n", "clk_p", "clk_n", "in", "en", "eq")
 AREA = re.compile(r"^\* area (\S+) um2, (\S+) x (\S+) um$")
 STRAP = re.compile(r"^\.param strap_(\w+)\s*=\s*([^\s;]+)\s*(?:;\s*(.*))?$")
 LENGTH = re.compile(r"^(\S+) um of ([A-Za-z]\w*)$")

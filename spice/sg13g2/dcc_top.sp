@@ -12,12 +12,17 @@ Xdcc_input in vcon en pulse vdd vss dcc_input
 Xdcc_chain pulse chain_p chain_n vdd vss dcc_chain
 Xoutbuf chain_p chain_n clk_p clk_n vdd vss outbuf
 
-* wires between the leaves
-Cwibd ibd vss {cwire}
-Cwvcp vcp vss {cwire}
-Cwvcn vcn vss {cwire}
-Cwvcon vcon vss {cwire}
-Cwpulse pulse vss {cwire}
-Cwchain_p chain_p vss {cwire}
-Cwchain_n chain_n vss {cwire}
+* straps between the leaves, twice their drawn capacitance (dcc_top_straps.sp)
+Cwibd ibd vss {strap_ibd}
+Cwvcp vcp vss {strap_vcp}
+Cwvcn vcn vss {strap_vcn}
+Cwvcon vcon vss {strap_vcon}
+Cwpulse pulse vss {strap_pulse}
+Cwchain_p chain_p vss {strap_chain_p}
+Cwchain_n chain_n vss {strap_chain_n}
+Cwclk_p clk_p vss {strap_clk_p}
+Cwclk_n clk_n vss {strap_clk_n}
+Cwin in vss {strap_in}
+Cwen en vss {strap_en}
+Cweq eq vss {strap_eq}
 .ends

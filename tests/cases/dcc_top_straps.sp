@@ -7,3 +7,8 @@
 .param strap_pulse=4.18e-15 ; 14.13 um of Metal2
 .param strap_chain_p=3.55e-15 ; 12.00 um of Metal3
 .param strap_chain_n=3.61e-15 ; 12.20 um of Metal3
+.param strap_clk_p=3.46e-15 ; 4.72 um of Metal3, 5.20 um of Metal4
+.param strap_clk_n=3.46e-15 ; 4.72 um of Metal3, 5.20 um of Metal4
+.param strap_in=1.02e-15 ; 3.00 um of Metal2
+.param strap_en=95.4e-15 ; 104.78 um of Metal3, 171.50 um of Metal4
+.param strap_eq=5.81e-15 ; 2.00 um of Metal3, 15.24 um of Metal4
