@@ -260,3 +260,15 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | ff 125 C: "the pump's net current crosses zero 0 times" in a seed's balance sweep | Seed 3's sense-pair mismatch put its balance under the sweep's 0.3 vdd | The sense pair is 0.76/2 um, the same current density at four times the area (commit 54d80af) |
 | ss 1.0 GHz 35%, ff 1.5 GHz 25% and 65% and ff 1.0 GHz 75%: "a figure is not finite", every finished seed within 48.09 to 51.97% (commit 54d80af) | Both presets of a seed rode the same slow tail and agreed within 0.2% after 40 ns, so the run stopped while its last cycle was still more than 0.5% from the final mean, and the settle time was NaN | The bench extends a seed's runs until both presets agree and have settled |
 | The CI run of commit 5e4d035 exited 1 after 75.8 minutes: signoff/dcc_sg13g2.toml gave SIGNOFF FAIL with drc, lvs, pex and lef in error, "no cell has a layout yet", while its spec check was open only on the pending rows; its exit code was also missing from build/ci | The leaves have empty layout keys, and the drawn checks fail rather than pass without a layout; the exit code lived under build/, which the runs may rewrite | dcc_sg13g2:drc, lvs, pex and lef stand on the pending list until the leaves are drawn, and CI keeps logs and exit codes in a temporary folder (commit 7d6848c) |
+
+## The corrector drawn on IHP SG13G2
+
+| Failure | Cause | Fix |
+|---|---|---|
+| dcc_input: "Min. Metal1 area 0.09" at a via, then M2.b beside a single via (`signoff run` on a scratch copy of signoff/dcc_sg13g2.toml, `--only drc,lvs,pex`) | The via_stack PCell's pads around one via are under the metals' minimum area | `kit.via` adds a square pad of the minimum area on each metal of a single via, and the in stub's via moved clear of out's strap |
+| Shorted vcp and vcn in dcc_filter's LVS, and V1.b in outbuf | The via_stack PCell draws 2 by 2 vias unless told otherwise, and its wide Metal2 bridged neighbouring straps | Every via passes its column and row counts; a via that lands on a strap in a dense row is drawn bare, without pads |
+| NBL.a and NBL.b at the vdd taps of outbuf, dcc_pump and dcc_filter | The rule deck derives nBuLay under any NWell wider than about 3 um, and each ntap1 PCell draws its own 1.26 um square of it; the union left 1 um stubs and narrow notches | One long ntap1 under outbuf's rail, taps on a 3 um pitch in dcc_pump, and dcc_filter's NWell widened to cover its tap's nBuLay |
+| pSD.b and EXTB.b between dcc_bias's rppd bars | The PCell's head implants are 0.04 um narrower than the block layer over the body, leaving notches between neighbours | One pSD and one EXTBlock rectangle over all four bars and their heads |
+| pSD.j under dcc_chain's NMOS row, Sal.d beside dcc_bias's stop switch | A ptap1's pSD 0.23 um from the NMOS gates (0.30 needed), and the bars' SalBlock 0.19 um from the switch's Activ (0.20 needed) | The chain's vss rail and taps moved 0.1 um lower; the switch moved 0.05 um left |
+| dcc_ota's LVS and pex stopped with "magic had not finished after 3 minutes" and an empty flat.spice, with Gat.b beside Mfoot | The poly stub to Mfoot's gate contact ended 20 nm short of the gate poly, so the gate floated and Magic wrote an infinite coupling that stalled ext2spice | The stub overlaps the gate poly's end |
+| dcc_pump's first drawing extracted 1.18 fF from sink to vcn against 0.10 fF to vcp, and 0.59 fF from source to vcp | vcp and vcn ran on Metal2 at minimum spacing beside the sink and source lines | vcp and vcn moved to Metal3 on stacked vias: sink 0.27 and 0.16 fF, source 0.12 and 0.09 fF |
