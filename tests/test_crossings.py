@@ -78,3 +78,48 @@ def test_rows_left_without_value_are_misses():
     lines, misses = crossings.row_lines(specs, [], "slow cold", "signoff sim x corrector", "corrector")
     assert len(lines) == 1 and "duty_low" in lines[0] and "no value" in lines[0]
     assert misses == ["duty_low at slow cold (every point): no value"]
+
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.20
+temp = 25
+params = {cwire = 0.5e-15}
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.14
+temp = 125
+params = {cwire = 0.5e-15}
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+"""
+
+
+def test_crossing_corner_takes_the_passives():
+    import tomllib
+    text = crossings.crossing_corner(LIMITS, "slow_hot_fast_passives", "ss", {"res": "bcs", "cap": "bcs", "hbt": "bcs"})
+    entry = tomllib.loads(text)["corner"][0]
+    assert entry == {"name": "slow_hot_fast_passives", "process": "ss", "vdd": 1.14, "temp": 125,
+                     "params": {"cwire": 0.5e-15}, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+    entry = tomllib.loads(crossings.crossing_corner(LIMITS, "typ_wcs", "tt", {"res": "wcs"}))["corner"][0]
+    assert entry["res"] == "wcs" and "cap" not in entry and entry["temp"] == 25
+
+
+@pytest.mark.parametrize("corner, settings", [("nokit", {"res": "bcs"}), ("ss", {"temp": 125}), ("ss", {"vdd": 1.0})])
+def test_crossing_corner_refuses(corner, settings):
+    with pytest.raises(crossings.CrossingError):
+        crossings.crossing_corner(LIMITS, "x", corner, settings)
+
+
+def test_crossing_config_only_for_passives(tmp_path):
+    assert crossings.crossing_config(tmp_path, "fast_hot_low", "ff", {"temp": 125, "vdd": 1.14}) == (
+        crossings.SG13G2_CONFIG, "ff", {"temp": 125, "vdd": 1.14})
+    config, corner, rest = crossings.crossing_config(tmp_path, "slow_hot", "ss", {"res": "bcs", "temp": 100})
+    assert corner == "slow_hot" and rest == {"temp": 100}
+    text = (tmp_path / "slow_hot.toml").read_text()
+    assert text.startswith(f'include = "{crossings.SG13G2_CONFIG}"') and 'res = "bcs"' in text and 'cap = "wcs"' in text
