@@ -2,18 +2,24 @@
 
 The analog row (dcc_ota, dcc_filter, dcc_pump, dcc_bias) stands over the clock row (dcc_input,
 dcc_chain, outbuf), with outbuf under the pump so that clk_p and clk_n stay short. Straps run
-horizontally on Metal3 and vertically on Metal4 between the leaves, never over them. vcon crosses
-the channel between the rows between two vss lines, and the clocks stay at its far end. The
-straps' lengths give each top net's capacitance for the deck: spice/sg13g2/dcc_top_straps.sp is
-copied from build/layout/dcc_top_straps.sp, which this script writes."""
+between the leaves, never over them, and each leaves its port on the port's own metal before its
+first via. vcon crosses the channel between the rows between two vss lines, and the clocks stay at
+its far end. The straps' lengths give each top net's capacitance for the deck:
+spice/sg13g2/dcc_top_straps.sp is copied from build/layout/dcc_top_straps.sp, which this script
+writes."""
 from collections import defaultdict
 
 import kit
 
 LEAVES = ["dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias", "dcc_input", "dcc_chain", "outbuf"]
-WIDTH = 0.2                                  # strap width, Metal3 and Metal4
-# OpenROAD's per-layer wire capacitance for the kit (the flow's setRC.tcl), fF/um
-UNIT_FF = {"Metal2": 0.169121, "Metal3": 0.182832, "Metal4": 0.166454}
+WIDTH = 0.2                                  # strap width on every metal
+ENDCAP = 0.05                                # metal past a via at a wire's end (Vn.c1, Mn.c1)
+CUT = 0.19
+PIECE = 0.72                                 # a 0.2 um piece of this length meets the minimum area
+VIA = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+# OpenROAD's per-layer wire capacitance for the kit (the flow's setRC.tcl), fF/um. The flow's
+# Metal1 entry is a placeholder, so Metal1 takes the flow's signal wire value.
+UNIT_FF = {"Metal1": 0.173072, "Metal2": 0.169121, "Metal3": 0.182832, "Metal4": 0.166454}
 STRAPPED = ["ibd", "vcp", "vcn", "vcon", "pulse", "chain_p", "chain_n", "clk_p", "clk_n", "in", "en", "eq"]
 
 
@@ -50,7 +56,7 @@ def place(name, left, bottom):
 
 def port(name, net, which=0):
     metal, x, y = leaf[name][2][net][which]
-    return metal, x + origin[name][0], y + origin[name][1]
+    return metal, round(x + origin[name][0], 3), round(y + origin[name][1], 3)
 
 
 def box(name):
@@ -74,131 +80,177 @@ place("dcc_input", box("dcc_chain").left - GAP - leaf["dcc_input"][1].width(), 0
 length = defaultdict(lambda: defaultdict(float))
 
 
-def segment(net, layer, x1, y1, x2, y2):
-    """One straight strap piece; its length counts toward the net's capacitance."""
-    half = WIDTH / 2
-    kit.rect(top, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-    length[net][layer] += abs(x2 - x1) + abs(y2 - y1)
+def wire(net, layer, *points):
+    """A 0.2 um wire through points on one metal. Its two ends reach ENDCAP past the end points,
+    so that a via there has its endcap; its length counts toward the net's capacitance."""
+    points = [point[-2:] for point in points]
+    for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+        first = WIDTH / 2 + (ENDCAP if index == 0 else 0)
+        last = WIDTH / 2 + (ENDCAP if index == len(points) - 2 else 0)
+        if abs(y2 - y1) < 1e-9:
+            low, high = (first, last) if x2 >= x1 else (last, first)
+            kit.rect(top, layer, min(x1, x2) - low, y1 - WIDTH / 2, max(x1, x2) + high, y1 + WIDTH / 2)
+        else:
+            low, high = (first, last) if y2 >= y1 else (last, first)
+            kit.rect(top, layer, x1 - WIDTH / 2, min(y1, y2) - low, x1 + WIDTH / 2, max(y1, y2) + high)
+        length[net][layer] += abs(x2 - x1) + abs(y2 - y1)
 
 
-def strap(net, start, corners, end):
-    """A strap from one port to another through the given corners, horizontal on Metal3 and
-    vertical on Metal4, with a via at every corner and down to each port's own metal."""
-    points = [start[1:], *corners, end[1:]]
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        segment(net, "Metal3" if abs(y2 - y1) < 1e-9 else "Metal4", x1, y1, x2, y2)
-    for x, y in corners:
-        kit.via(top, x, y, bottom="Metal3", top="Metal4")
-    for (metal, x, y), (nx, ny) in ((start, points[1]), (end, points[-2])):
-        wanted = "Metal3" if abs(ny - y) < 1e-9 else "Metal4"
-        if metal != wanted:
-            kit.via(top, x, y, bottom=min(metal, wanted, key=kit.METALS.index), top=max(metal, wanted, key=kit.METALS.index))
+def cuts(x, y, lower, upper, vertical=True):
+    """Via cuts from one metal up to another at (x, y); a metal between them gets a 0.2 um piece
+    along the wire, long enough for its minimum area."""
+    metals = kit.METALS[kit.METALS.index(lower):kit.METALS.index(upper) + 1]
+    for metal in metals[:-1]:
+        kit.rect(top, VIA[metal], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    along, across = PIECE / 2, WIDTH / 2
+    for metal in metals[1:-1]:
+        if vertical:
+            kit.rect(top, metal, x - across, y - along, x + across, y + along)
+        else:
+            kit.rect(top, metal, x - along, y - across, x + along, y + across)
+
+
+def strap(net, *points):
+    """Horizontal legs on Metal3 and vertical ones on Metal4, with a cut at every corner."""
+    layers = ["Metal3" if abs(y2 - y1) < 1e-9 else "Metal4" for (x1, y1), (x2, y2) in zip(points, points[1:])]
+    for (start, end), layer in zip(zip(points, points[1:]), layers):
+        wire(net, layer, start, end)
+    for (x, y), before, after in zip(points[1:-1], layers, layers[1:]):
+        if before != after:
+            cuts(x, y, "Metal3", "Metal4")
 
 
 def pin(net, x, y, layer="Metal3"):
     kit.label(top, layer, net, x, y)
 
 
-# ibd: pump to bias
+# ibd: pump to bias on Metal2 across their gap
 start, end = port("dcc_pump", "ibd"), port("dcc_bias", "ibd")
 middle = (box("dcc_pump").right + box("dcc_bias").left) / 2
-strap("ibd", start, [(middle, start[2]), (middle, end[2])], end)
+wire("ibd", "Metal2", start, (middle, start[2]), (middle, end[2]), end)
 
-# vcp and vcn: ota to filter, filter to pump; they change sides once, Metal3 over Metal4
-gap_left = (box("dcc_ota").right, box("dcc_filter").left)
+# vcp and vcn: ota to filter (they change sides once, Metal3 over Metal4), filter to pump
 for net, step in (("vcp", 1.0), ("vcn", 2.0)):
     start, end = port("dcc_ota", net), min((port("dcc_filter", net, k) for k in (0, 1)), key=lambda p: p[1])
-    x = gap_left[0] + step
-    strap(net, start, [(x, start[2]), (x, end[2])], end)
-gap_right = (box("dcc_filter").right, box("dcc_pump").left)
+    x = box("dcc_ota").right + step
+    strap(net, start[1:], (x, start[2]), (x, end[2]), end[1:])
 for net, step in (("vcn", 1.0), ("vcp", 2.0)):
     start, end = max((port("dcc_filter", net, k) for k in (0, 1)), key=lambda p: p[1]), port("dcc_pump", net)
-    x = gap_right[0] + step
-    strap(net, start, [(x, start[2]), (x, end[2])], end)
+    x = box("dcc_filter").right + step
+    strap(net, start[1:], (x, start[2]), (x, end[2]), end[1:])
 
 # vcon: ota down to the input stage, between two vss lines in the channel
-low, high = clock_height, row
-track = (low + high) / 2
+track = (clock_height + row) / 2
 start, end = port("dcc_ota", "vcon"), port("dcc_input", "vcon")
-strap("vcon", start, [(start[1], track), (end[1], track)], end)
-for y in (track - 0.8, track + 0.8):
-    kit.rect(top, "Metal3", start[1] - 1.0, y - WIDTH / 2, end[1] + 1.0, y + WIDTH / 2)
-    pin("vss", start[1] - 0.9, y)
+landing = box("dcc_input").top + 0.5
+wire("vcon", "Metal2", start, (start[1], track))
+cuts(start[1], track, "Metal2", "Metal3")
+strap("vcon", (start[1], track), (end[1], track), (end[1], landing))
+wire("vcon", "Metal3", (end[1], landing), end)
+cuts(end[1], landing, "Metal3", "Metal4")
 
-# pulse, chain_p and chain_n along the clock row
+# tie the vss lines to the analog row's vss bar on Metal2
+tie = start[1] - 0.9
+for y in (track - 0.8, track + 0.8):
+    wire("vss", "Metal3", (tie, y), (end[1] + 1.0, y))
+    cuts(tie, y, "Metal2", "Metal3")
+wire("vss", "Metal2", (tie, track - 0.8), (tie, row - 0.4))
+cuts(tie, row - 0.4, "Metal1", "Metal2")
+
+# pulse, chain_p and chain_n along the clock row on Metal2, into outbuf's Metal3 ports
 start, end = port("dcc_input", "out"), port("dcc_chain", "in")
 middle = (box("dcc_input").right + box("dcc_chain").left) / 2
-strap("pulse", start, [(middle, start[2]), (middle, end[2])], end)
-gap = (box("dcc_chain").right, box("outbuf").left)
-for net, own, other, step in (("chain_n", "outn", "inn", 1.5), ("chain_p", "outp", "inp", 2.5)):
+wire("pulse", "Metal2", start, (middle, start[2]), (middle, end[2]), end)
+for net, own, other, step in (("chain_n", "outn", "inn", 1.0), ("chain_p", "outp", "inp", 2.0)):
     start, end = port("dcc_chain", own), port("outbuf", other)
-    strap(net, start, [(gap[0] + step, start[2]), (gap[0] + step, end[2])], end)
+    x = box("dcc_chain").right + step
+    wire(net, "Metal2", start, (x, start[2]), (x, end[2]))
+    cuts(x, end[2], "Metal2", "Metal3")
+    wire(net, "Metal3", (x, end[2]), end)
 
-# clk_p and clk_n: outbuf up to the pump, crossing once in the channel
-for net, own, other, height in (("clk_p", "outp", "ckp", 0.35), ("clk_n", "outn", "ckn", 0.65)):
+# clk_p and clk_n: outbuf up to the pump, crossing once in the channel, equal in length
+low, high = box("outbuf").top + 0.6, box("dcc_pump").bottom - 0.6
+for net, own, other, y in (("clk_p", "outp", "ckp", track - 0.5), ("clk_n", "outn", "ckn", track + 0.5)):
     start, end = port("outbuf", own), port("dcc_pump", other)
-    y = low + height * CHANNEL
-    strap(net, start, [(start[1], y), (end[1], y)], end)
+    wire(net, "Metal2", start, (start[1], low))
+    cuts(start[1], low, "Metal2", "Metal4")
+    strap(net, (start[1], low), (start[1], y), (end[1], y), (end[1], high))
+    cuts(end[1], high, "Metal2", "Metal4")
+    wire(net, "Metal2", (end[1], high), end)
     pin(net, (start[1] + end[1]) / 2, y)
 
-# in: from the left of the clock row
+# in: a Metal2 stub out of the input stage's left edge
 start = port("dcc_input", "in")
-segment("in", "Metal2", start[1] - 3.0, start[2], start[1], start[2])
-kit.label(top, "Metal2", "in", start[1] - 2.9, start[2])
+wire("in", "Metal2", start, (box("dcc_input").left - 1.0, start[2]))
+kit.label(top, "Metal2", "in", box("dcc_input").left - 1.0, start[2])
 
-# en and eq: a bus over the analog row, and down the left gap to the input stage
+# en: a Metal3 bus over the analog row, fed by each leaf's riser, and down the left gap to the
+# input stage's Metal1 port
 bus = max(box(name).top for name in ("dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias")) + 1.5
-drop = gap_left[0] + 3.0
-
-
-def riser(net, start, y):
-    """A Metal4 strap straight up from a port on a leaf's top edge to a Metal3 line at y."""
-    metal, x, bottom = start
-    segment(net, "Metal4", x, bottom, x, y)
-    kit.via(top, x, bottom, bottom=metal, top="Metal4")
-    kit.via(top, x, y, bottom="Metal3", top="Metal4")
-
-
-ends = []
+drop = box("dcc_ota").right + 3.0
+ends = [drop]
 for name in ("dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias"):
-    riser("en", port(name, "en"), bus)
-    ends.append(port(name, "en")[1])
-segment("en", "Metal3", min(ends + [drop]), bus, max(ends), bus)
-start = port("dcc_input", "en")
-strap("en", start, [(start[1] - 1.0, start[2]), (start[1] - 1.0, track + 1.6), (drop, track + 1.6)], ("Metal4", drop, bus))
-kit.via(top, drop, bus, bottom="Metal3", top="Metal4")
+    metal, x, y = port(name, "en")
+    if metal == "Metal3":
+        wire("en", metal, (x, y), (x, bus - ENDCAP))
+    else:
+        wire("en", metal, (x, y), (x, bus))
+        cuts(x, bus, metal, "Metal3")
+    ends.append(x)
+wire("en", "Metal3", (min(ends), bus), (max(ends), bus))
 pin("en", max(ends), bus)
-start = port("dcc_filter", "eq")
-riser("eq", start, bus + 1.0)
-segment("eq", "Metal3", start[1], bus + 1.0, start[1] + 2.0, bus + 1.0)
-pin("eq", start[1] + 2.0, bus + 1.0)
+start = port("dcc_input", "en")
+corner = (box("dcc_input").left - 2.0, start[2])
+wire("en", "Metal1", start, corner)
+kit.via(top, *corner, bottom="Metal1", top="Metal4")
+strap("en", corner, (corner[0], row - 0.9), (drop, row - 0.9), (drop, bus))
+cuts(drop, bus, "Metal3", "Metal4")
 
-# supplies: vss under the clock row, vdd over the bus; the rails of a row are bridged on
-# Metal1 across its gaps, and the clock row's vdd rails meet on a line at the channel's foot
-bottom, roof, feed = -1.5, bus + 2.5, clock_height + 0.6
-left, right = -1.5, x + 1.0
-kit.rect(top, "Metal3", left, bottom - 0.3, right, bottom + 0.3)
-kit.rect(top, "Metal3", left, roof - 0.3, right, roof + 0.3)
-kit.rect(top, "Metal3", left, feed - 0.3, box("outbuf").right, feed + 0.3)
-pin("vss", 0.0, bottom)
-pin("vdd", 0.0, roof)
-for y, far in ((bottom, row + 0.42), (feed, roof)):
-    kit.via(top, left + 0.5, y, bottom="Metal3", top="Metal4")
-    kit.rect(top, "Metal4", left + 0.2, min(y, far), left + 0.8, max(y, far))
-kit.via(top, left + 0.5, row + 0.42, bottom="Metal1", top="Metal4")
-kit.rect(top, "Metal1", left + 0.2, row + 0.12, box("dcc_ota").left, row + 0.72)
-for first, second in zip(("dcc_ota", "dcc_filter", "dcc_pump"), ("dcc_filter", "dcc_pump", "dcc_bias")):
-    kit.rect(top, "Metal1", box(first).right - 0.1, row + 0.12, box(second).left + 0.1, row + 0.72)
-for name in LEAVES:
-    analog = name in ("dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias")
-    for net, far in (("vss", bottom), ("vdd", roof if analog else feed)):
-        if analog and net == "vss":
-            continue
-        metal, px, py = port(name, net)
-        rail_x = box(name).left + 0.6
-        kit.via(top, rail_x, py, bottom="Metal1", top="Metal4")
-        kit.rect(top, "Metal4", rail_x - 0.3, min(py, far), rail_x + 0.3, max(py, far))
-        kit.via(top, rail_x, far, bottom="Metal3", top="Metal4")
+# eq: up past the bus to a Metal3 pin
+metal, x, y = port("dcc_filter", "eq")
+lift = box("dcc_filter").top + 0.6
+wire("eq", metal, (x, y), (x, lift))
+strap("eq", (x, lift), (x, bus + 1.0), (x - 2.0, bus + 1.0))
+cuts(x, lift, "Metal3", "Metal4")
+pin("eq", x - 2.0, bus + 1.0)
+
+
+def bar(name, net, far, left=None, right=None):
+    """Metal1 from a leaf's rail, from its label outwards, to far past the leaf's edge."""
+    y = port(name, net)[2]
+    edges = box(name)
+    kit.rect(top, "Metal1", edges.left if left is None else left, y, edges.right if right is None else right, far)
+
+
+# vss: bars under both rows, joined on Metal1 right of outbuf
+bottom = -0.7
+for name in ("dcc_input", "dcc_chain", "outbuf"):
+    bar(name, "vss", bottom)
+join = box("outbuf").right + 0.8
+kit.rect(top, "Metal1", box("dcc_input").left, bottom, join + 0.8, bottom + 0.6)
+kit.rect(top, "Metal1", join, bottom, join + 0.8, row - 0.1)
+for name in ("dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias"):
+    bar(name, "vss", row - 0.7)
+kit.rect(top, "Metal1", box("dcc_ota").left, row - 0.7, box("dcc_bias").right, row - 0.1)
+pin("vss", box("dcc_input").left + 0.5, bottom + 0.3, "Metal1")
+
+# vdd: a bar over the clock row, one over each analog leaf, Metal1 columns in the analog row's
+# gaps, and a Metal2 riser from the clock row's bar to the pump's
+feed = clock_height + 0.2
+for name in ("dcc_input", "dcc_chain", "outbuf"):
+    bar(name, "vdd", feed + 1.0)
+kit.rect(top, "Metal1", box("dcc_input").left, feed, box("outbuf").right, feed + 1.0)
+columns = [box("dcc_ota").right + 0.25, box("dcc_pump").left - 0.95, box("dcc_pump").right + 0.35]
+for name, left, right in (("dcc_ota", None, columns[0] + 0.6), ("dcc_filter", columns[0], columns[1] + 0.6),
+                          ("dcc_pump", columns[1], columns[2] + 0.6), ("dcc_bias", columns[2], None)):
+    bar(name, "vdd", box(name).top + 0.6, left, right)
+for column, first, second in zip(columns, ("dcc_ota", "dcc_pump", "dcc_pump"), ("dcc_filter", "dcc_filter", "dcc_bias")):
+    kit.rect(top, "Metal1", column, port(first, "vdd")[2], column + 0.6, box(second).top + 0.6)
+riser = columns[1] + 0.3
+kit.rect(top, "Metal2", riser - 0.3, feed, riser + 0.3, port("dcc_pump", "vdd")[2] + 1.0)
+for y in (feed + 0.25, feed + 0.7, port("dcc_pump", "vdd")[2] + 0.25, port("dcc_pump", "vdd")[2] + 0.7):
+    cuts(riser, y, "Metal1", "Metal2")
+pin("vdd", box("dcc_filter").left + 0.5, box("dcc_filter").top + 0.3, "Metal1")
 
 # capacitance of each strap for the deck
 whole = top.dbbox()
