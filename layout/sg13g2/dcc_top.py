@@ -124,12 +124,12 @@ def pin(net, x, y, layer="Metal3"):
     kit.label(top, layer, net, x, y)
 
 
-# ibd: pump to bias on Metal2 across their gap
+# join ibd from the pump to the bias on Metal2
 start, end = port("dcc_pump", "ibd"), port("dcc_bias", "ibd")
 middle = (box("dcc_pump").right + box("dcc_bias").left) / 2
 wire("ibd", "Metal2", start, (middle, start[2]), (middle, end[2]), end)
 
-# vcp and vcn: ota to filter (they change sides once, Metal3 over Metal4), filter to pump
+# strap vcp and vcn from the ota to the filter, where they change sides once, and on to the pump
 for net, step in (("vcp", 1.0), ("vcn", 2.0)):
     start, end = port("dcc_ota", net), min((port("dcc_filter", net, k) for k in (0, 1)), key=lambda p: p[1])
     x = box("dcc_ota").right + step
@@ -139,7 +139,7 @@ for net, step in (("vcn", 1.0), ("vcp", 2.0)):
     x = box("dcc_filter").right + step
     strap(net, start[1:], (x, start[2]), (x, end[2]), end[1:])
 
-# vcon: ota down to the input stage, between two vss lines in the channel
+# bring vcon down from the ota to the input stage between two vss lines
 track = (clock_height + row) / 2
 start, end = port("dcc_ota", "vcon"), port("dcc_input", "vcon")
 landing = box("dcc_input").top + 0.5
@@ -157,7 +157,7 @@ for y in (track - 0.8, track + 0.8):
 wire("vss", "Metal2", (tie, track - 0.8), (tie, row - 0.4))
 cuts(tie, row - 0.4, "Metal1", "Metal2")
 
-# pulse, chain_p and chain_n along the clock row on Metal2, into outbuf's Metal3 ports
+# join the clock row on Metal2, into outbuf's Metal3 ports
 start, end = port("dcc_input", "out"), port("dcc_chain", "in")
 middle = (box("dcc_input").right + box("dcc_chain").left) / 2
 wire("pulse", "Metal2", start, (middle, start[2]), (middle, end[2]), end)
@@ -168,7 +168,7 @@ for net, own, other, step in (("chain_n", "outn", "inn", 1.0), ("chain_p", "outp
     cuts(x, end[2], "Metal2", "Metal3")
     wire(net, "Metal3", (x, end[2]), end)
 
-# clk_p and clk_n: outbuf up to the pump, crossing once in the channel, equal in length
+# take clk_p and clk_n up to the pump, equal in length, crossing once
 low, high = box("outbuf").top + 0.6, box("dcc_pump").bottom - 0.6
 for net, own, other, y in (("clk_p", "outp", "ckp", track - 0.5), ("clk_n", "outn", "ckn", track + 0.5)):
     start, end = port("outbuf", own), port("dcc_pump", other)
@@ -179,13 +179,13 @@ for net, own, other, y in (("clk_p", "outp", "ckp", track - 0.5), ("clk_n", "out
     wire(net, "Metal2", (end[1], high), end)
     pin(net, (start[1] + end[1]) / 2, y)
 
-# in: a Metal2 stub out of the input stage's left edge
+# bring in out of the input stage's left edge
 start = port("dcc_input", "in")
 wire("in", "Metal2", start, (box("dcc_input").left - 1.0, start[2]))
 kit.label(top, "Metal2", "in", box("dcc_input").left - 1.0, start[2])
 
-# en: a Metal3 bus over the analog row, fed by each leaf's riser, and down the left gap to the
-# input stage's Metal1 port
+# gather en on a Metal3 bus over the analog row, then take it down the left gap to the input
+# stage's Metal1 port
 bus = max(box(name).top for name in ("dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias")) + 1.5
 drop = box("dcc_ota").right + 3.0
 ends = [drop]
@@ -206,7 +206,7 @@ kit.via(top, *corner, bottom="Metal1", top="Metal4")
 strap("en", corner, (corner[0], row - 0.9), (drop, row - 0.9), (drop, bus))
 cuts(drop, bus, "Metal3", "Metal4")
 
-# eq: up past the bus to a Metal3 pin
+# lift eq past the bus to its pin
 metal, x, y = port("dcc_filter", "eq")
 lift = box("dcc_filter").top + 0.6
 wire("eq", metal, (x, y), (x, lift))
@@ -222,7 +222,7 @@ def bar(name, net, far, left=None, right=None):
     kit.rect(top, "Metal1", edges.left if left is None else left, y, edges.right if right is None else right, far)
 
 
-# vss: bars under both rows, joined on Metal1 right of outbuf
+# lay vss bars under both rows, joined on Metal1 right of outbuf
 bottom = -0.7
 for name in ("dcc_input", "dcc_chain", "outbuf"):
     bar(name, "vss", bottom)
@@ -234,8 +234,8 @@ for name in ("dcc_ota", "dcc_filter", "dcc_pump", "dcc_bias"):
 kit.rect(top, "Metal1", box("dcc_ota").left, row - 0.7, box("dcc_bias").right, row - 0.1)
 pin("vss", box("dcc_input").left + 0.5, bottom + 0.3, "Metal1")
 
-# vdd: a bar over the clock row, one over each analog leaf, Metal1 columns in the analog row's
-# gaps, and a Metal2 riser from the clock row's bar to the pump's
+# lay vdd bars over the clock row and each analog leaf, join the analog ones by Metal1 columns
+# in the gaps, and lift the clock row's bar to the pump's on Metal2
 feed = clock_height + 0.2
 for name in ("dcc_input", "dcc_chain", "outbuf"):
     bar(name, "vdd", feed + 1.0)
@@ -252,7 +252,7 @@ for y in (feed + 0.25, feed + 0.7, port("dcc_pump", "vdd")[2] + 0.25, port("dcc_
     cuts(riser, y, "Metal1", "Metal2")
 pin("vdd", box("dcc_filter").left + 0.5, box("dcc_filter").top + 0.3, "Metal1")
 
-# capacitance of each strap for the deck
+# write each strap's capacitance for the deck
 whole = top.dbbox()
 lines = ["* dcc_top's straps, written by layout/sg13g2/dcc_top.py from its drawn GDS; do not edit",
          f"* area {whole.width() * whole.height():.2f} um2, {whole.width():.2f} x {whole.height():.2f} um"]
