@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/recolo.toml
 
-.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff layout pictures clean
+.PHONY: all setup lock whole wires crossings crossings_sg13g2 datasheet test signoff layout pictures top_check clean
 
 all: lock
 
@@ -60,3 +60,12 @@ signoff: setup layout
 
 clean:
 	rm -rf build
+
+# dcc_top's own DRC and LVS (outside CI: signoff lists the leaves alone), from a configuration in build/
+top_check: layout
+	mkdir -p build/top_check
+	for leaf in dcc_input dcc_chain outbuf dcc_pump dcc_filter dcc_ota dcc_bias; do cat spice/sg13g2/$$leaf.sp; done > build/top_check/dcc_top.sp
+	grep -v '^Cw' spice/sg13g2/dcc_top.sp >> build/top_check/dcc_top.sp
+	printf '%s\n' 'include = "signoff/dcc_sg13g2.limits.toml"' '[library]' 'cells = ["dcc_top"]' '[[cell]]' \
+		'name = "dcc_top"' 'schematic = "build/top_check/dcc_top.sp"' 'layout = "build/layout/dcc_top.gds"' > build/top_check/dcc_top.toml
+	signoff run build/top_check/dcc_top.toml --only drc,lvs
