@@ -89,16 +89,19 @@ for x in (VCP_X, VCN_X):
     kit.rect(top, "Metal1", x - 0.08, ROW_N + 0.3, x + 0.08, ROW_P)
 
 # Carry sink from the switches to the sense drain
+# The sink and source lines start left of vcp's drain, so that they cross ckn and vcp as they
+# cross ckp and vcn: with sink crossing ckp alone, 40 aF of ckp feedthrough into sink moved the
+# balance by 1.1% of duty at ss.
 kit.rect(top, "Metal1", MID_X - 0.105, ROW_N, MID_X + 0.105, 2.0)
 via1(MID_X, 1.7)
 landing(SENSE + 2.53, 1.7)
-kit.rect(top, "Metal2", MID_X - 0.15, 1.6, SENSE + 2.68, 1.8)
+kit.rect(top, "Metal2", VCP_X - 0.12, 1.6, SENSE + 2.68, 1.8)
 
 # Carry source from Msource to the switches
 kit.rect(top, "Metal1", MID_X - 0.105, ROW_P, MID_X + 0.105, ROW_P + 0.5)
 via1(MID_X, 2.93)
 landing(SOURCE + 0.15, 2.93)
-kit.rect(top, "Metal2", MID_X - 0.15, 2.83, SOURCE + 0.3, 3.03)
+kit.rect(top, "Metal2", VCP_X - 0.12, 2.83, SOURCE + 0.3, 3.03)
 
 # Route vcp and vcn as equal Metal3 tracks from the left edge to the sense gates
 # They run on Metal3, clear of the sink and source lines on Metal2, because any capacitance to
