@@ -673,6 +673,9 @@ and the plan and its limits were fixed for each before the port was built.
        reversed and renamed draws the same offsets under four seeds; the
        amplifier's offset and the pump's balance under seed 2 agree within
        1 nV; the sigmas follow 3.9 and 2.2 mV·um and 0.5 and 0.33 %·um.
+       Magic writes a device of several fingers as one device a finger,
+       so those devices draw new offsets on the extracted netlist (the same
+       sigma over the whole width); every other device keeps its offsets.
    * - 43
      - The corrector's own top was never drawn or checked, so the wires
        between the leaves carried only the 0.5 fF estimate.
@@ -680,5 +683,12 @@ and the plan and its limits were fixed for each before the port was built.
      - The leaves are drawn with their joining ports on their edges, and
        dcc_top is drawn by a short script whose strap lengths set the top's
        net loads.
-     - Not yet covered: the SG13G2 corrector is not drawn
-       (``signoff/pending``, dcc_sg13g2_layout).
+     - Every leaf is drawn (``layout/sg13g2/``) and passes drc, lvs and
+       pex in ``signoff/dcc_sg13g2.toml``; the duty rows run on the
+       extracted leaves in CI. ``layout/sg13g2/dcc_top.py`` places the leaf
+       GDS, draws the straps (vcon between vss lines, the clocks at the far
+       end) and writes ``spice/sg13g2/dcc_top_straps.sp``, which the deck
+       includes and signoff's rebuilt check holds equal to a fresh build;
+       the datasheet gives the strap table and the top's area. The top's own
+       DRC and LVS (``make top_check``) are run outside CI, because signoff
+       lists the leaves alone.
