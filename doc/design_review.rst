@@ -675,7 +675,8 @@ and the plan and its limits were fixed for each before the port was built.
        1 nV; the sigmas follow 3.9 and 2.2 mV·um and 0.5 and 0.33 %·um.
        Magic writes a device of several fingers as one device a finger,
        so those devices draw new offsets on the extracted netlist (the same
-       sigma over the whole width); every other device keeps its offsets.
+       sigma over the whole width); a device drawn as one keeps its offsets
+       where the extraction names its nets as the schematic does.
    * - 43
      - The corrector's own top was never drawn or checked, so the wires
        between the leaves carried only the 0.5 fF estimate.

@@ -11,7 +11,7 @@ LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g
 HIDDEN = {(51, 0), (52, 0), (63, 0), (40, 0), (111, 0), (128, 0), (28, 0)}   # heat, text and marker layers
 
 
-def picture(gds, png, pixels=640):
+def picture(gds, png, pixels=480):
     """Draw every level of a GDS with the kit's layer colours into a PNG at most pixels wide."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
