@@ -14,7 +14,7 @@ ref ──► refbuf ──► pfd ──► pump ──► vctrl ──► ring
 
 The PFD is two TSPC flops, with weak holders on their armed nodes, and a NAND-and-delay reset. The pump steers 100 uA at every N, and an amplifier servos its sink so that the sink equals the source at the control voltage whatever the mirrors' mismatch. Its amplifier's pair and mirror are each eight repeated devices, so that their offsets average, and its sink is wide enough to stay in range down to the window's low trip; the worst seed's static offset is then within 4.2 ps at the window's ends and middle at every corner and both wire loads. In standby the pump's cells are opened at their supply, its servo's amplifier is cut off, and a copy of the source and sink at 1/8 of the source's fins holds the sink gate at its level, so the wake does not depend on how long standby lasted. The oscillator is a three-stage inverter ring of 90 nm devices with a 64-band binary switched-capacitor bank on each stage. Its tail current is linear in vctrl: a degenerated vctrl branch and a resistor-set branch are mirrored at 5 into one tail device that stays saturated, so the loop gain Icp·Kvco/N holds within 2.22 to 1 over bands, N and corners (`doc/loop_gain.md`). The duty corrector follows "1~99% Input Duty 50% Output Duty Cycle Corrector" (H.-Y. Huang, C.-M. Liang and W.-M. Chiu): a pseudo-NMOS control input stage, mutually corrected chains with phase blending, a combined charge pump with a common-mode loop that senses the output pins, a differential Miller filter with bypass capacitors, and a simplified complementary OTA. In standby a 2 MΩ divider holds the filter's nodes, and the strong equaliser acts only in the wake pulse.
 
-The duty corrector is also carried to IHP SG13G2 at 1.2 V, where it serves 1.0 to 1.5 GHz: the same function and architecture with its own sizes and its own bias, in `spice/sg13g2/`, joined by `spice/sg13g2/dcc_top.sp`, and judged by `signoff/dcc_sg13g2.toml`. It is not drawn yet.
+The duty corrector is also carried to IHP SG13G2 at 1.2 V, where it serves 1.0 to 1.5 GHz: the same function and architecture with its own sizes and its own bias, in `spice/sg13g2/`, joined by `spice/sg13g2/dcc_top.sp`, and judged by `signoff/dcc_sg13g2.toml`. Each leaf is drawn by a short KLayout script with the kit's PCells (`layout/sg13g2/`), and `signoff` judges every row on the extracted leaves.
 
 The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequencer, band search, lock and loss-of-lock detector, standby controller and drift tracking), and `model/` holds the real-number model of the analog top around the same logic, with its noise budget.
 
@@ -135,17 +135,21 @@ You need ngspice 45 with OSDI, the ASAP7 and IHP SG13G2 kits in `$PDK_ROOT`, Pyt
 | `make crossings_sg13g2` | The SG13G2 corrector bench at ss with best-case passives at 125 °C, ff with worst-case passives at −40 °C, and ff at 125 °C and 1.14 V, every point of its rows, written to `doc/crossings_sg13g2.md` (outside CI) |
 | `make datasheet RUN=DIR NAME="..." [SG13G2_RUN=DIR SG13G2_NAME="..."]` | Fills the datasheet's tables and duty plot from the `signoff` output folder DIR, naming the run as NAME, and the corrector's table of both kits from the SG13G2 configuration's folder |
 | `make signoff` | `signoff run signoff/recolo.toml`, every row at every corner |
+| `make layout` | Draws the SG13G2 corrector's seven leaves and its top into `build/layout/` (GDS, never committed) and writes the top's strap loads; CI runs it before the sign-off |
+| `make pictures` | Draws `doc/layout_*.png` from the GDS in `build/layout/` |
+| `make top_check` | DRC and LVS of the drawn `dcc_top` against the leaves' schematics, through a configuration in `build/top_check/` (outside CI, because `signoff/dcc_sg13g2.toml` lists the leaves alone) |
 
 The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. It was run again on a fresh clone of commit c15659e: its spec check passed all 26 items, and its faults check stopped with "signoff itself failed" when the disk filled, so its verdict was SIGNOFF FAIL after 80.4 minutes. It was run again on a fresh clone of commit 146d1d2, the design as it stands: spec 26 of 26 items in 56.6 minutes, faults 4 of 4 in 30.1 minutes, SIGNOFF PASS, exit 0. The release bars judge the specification's rows; the project's own open items stay on signoff/pending.
 
-CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` whole on every configuration in `signoff/` side by side (`recolo.toml` and `dcc_sg13g2.toml`), prints each log, fails if either fails, and prints `signoff/pending`.
+CI (`.ci/run`) installs what it uses, runs `make layout` and `make test`, runs `signoff run` whole on every configuration in `signoff/` side by side (`recolo.toml` and `dcc_sg13g2.toml`), prints each log, fails if either fails, and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit per block, and the analog top `recolo.sp` |
-| `spice/sg13g2/` | The duty corrector's seven leaves on IHP SG13G2 and `dcc_top.sp`, which joins them |
+| `spice/sg13g2/` | The duty corrector's seven leaves on IHP SG13G2, `dcc_top.sp`, which joins them, and `dcc_top_straps.sp`, the top's strap loads written by `layout/sg13g2/dcc_top.py` |
+| `layout/sg13g2/` | One KLayout script a leaf, `dcc_top.py` (places the leaves and draws the straps), `kit.py` (the kit's PCells and layers) and `pictures.py` |
 | `benches/loop.py` | Closed-loop bench (`signoff` bench `loop`): settling run and ten-cycle transistor run, standby power, agreement with the model |
 | `benches/ring.py` | Ring bench: window trip points under four seeds, every band code at both trip points, range, overlap, supply sensitivity |
 | `benches/corrector.py` | Corrector bench on either kit (`--kit sg13g2`): the input pin's duty trimmed, four seeds from presets on both sides of balance, duty, common mode, settling, standby current, wake from leaked nodes, power |
