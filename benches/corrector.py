@@ -255,7 +255,9 @@ Cw_clk_n clk_n 0 {cwire}""",
         FILTER_NODES=["xdut.xdcc_filter.miller"],
         TOP=sg13g2_top,
         STEPS={},
-        DEFAULT_STEP="5p",
+        # 10 ps, about 67 steps a cycle at 1.5 GHz: on the extracted netlists at ss, 1.0 GHz and
+        # 50% input every seed's duty read within 0.02% of 5 ps, at half the cost
+        DEFAULT_STEP="10p",
         TRIM_STEP="5p",
         QUIET_STEP="50p",
         STANDBY_NS=100.0,
