@@ -821,10 +821,13 @@ def main():
     balance["ota"] = ota_offset(folder, nominal, balance["common_mode"], balance["vcon"], vdd, "ota_nominal")
     say("nominal balance: " + ", ".join(f"{key} {value * 1e3:.2f} mV" for key, value in balance.items()))
 
-    # both presets of every seed
-    results = {}
-    for seed in args.seeds:
-        results[seed] = seed_runs(folder, seed, sigma, fin, source, vdd, balance, state)
+    # both presets of every seed, the seeds side by side
+    # A point takes up to eight of the machine's slots, so that under a full machine its wall
+    # time follows its own work rather than its queue behind longer benches.
+    with ThreadPoolExecutor(len(args.seeds)) as pool:
+        runs = {seed: pool.submit(seed_runs, folder, seed, sigma, fin, source, vdd, balance, state)
+                for seed in args.seeds}
+        results = {seed: run.result() for seed, run in runs.items()}
     figures.update(summary(results, din))
     say(f"input pin: {figures['input_duty_pct']:.3f}% on nominal devices, {figures['input_duty_worst_pct']:.3f}% "
         f"under seed {figures['input_duty_worst_seed']:g}, the farthest from {din * 100:.1f}%")
