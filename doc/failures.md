@@ -272,4 +272,4 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | pSD.j under dcc_chain's NMOS row, Sal.d beside dcc_bias's stop switch | A ptap1's pSD 0.23 um from the NMOS gates (0.30 needed), and the bars' SalBlock 0.19 um from the switch's Activ (0.20 needed) | The chain's vss rail and taps moved 0.1 um lower; the switch moved 0.05 um left |
 | dcc_ota's LVS and pex stopped with "magic had not finished after 3 minutes" and an empty flat.spice, with Gat.b beside Mfoot | The poly stub to Mfoot's gate contact ended 20 nm short of the gate poly, so the gate floated and Magic wrote an infinite coupling that stalled ext2spice | The stub overlaps the gate poly's end |
 | dcc_pump's first drawing extracted 1.18 fF from sink to vcn against 0.10 fF to vcp, and 0.59 fF from source to vcp | vcp and vcn ran on Metal2 at minimum spacing beside the sink and source lines | vcp and vcn moved to Metal3 on stacked vias: sink 0.27 and 0.16 fF, source 0.12 and 0.09 fF |
-| The first extracted run at ss (`signoff sim signoff/dcc_sg13g2.toml corrector --corner ss` on commit 8f70fc4) missed duty_low and duty_high: 47.82 to 52.69% at 35% input and 1.5 GHz, every seed's clk_p 1.2 to 1.4% higher than on the schematics (seed 1 at 50%: 51.70 against 50.39%) | Runs of the same point with one leaf at a time back on its schematic, then with parts of the pump's extraction removed: the outbuf and the filter moved nothing, the pump 1.0%, its junction areas nothing and its wiring 1.1%, of which the clocks' couplings and the sink and source couplings each gave back most. The sink line on Metal2 crossed ckp's gate line and vcn's drain but not ckn's or vcp's, so ckp fed 45 aF into the shared sink node against ckn's 5 aF | The sink and source lines start left of vcp's drain, so that they cross both clocks and both drains (commit after 8f70fc4): ckn and ckp to sink 46 and 45 aF |
+| The first extracted run at ss (`signoff sim signoff/dcc_sg13g2.toml corrector --corner ss` on commit 8f70fc4) missed duty_low and duty_high: 47.82 to 52.69% at 35% input and 1.5 GHz, every seed's clk_p 1.2 to 1.4% higher than on the schematics (seed 1 at 50%: 51.70 against 50.39%) | Runs of the same point with one leaf at a time back on its schematic, then with parts of the pump's extraction removed: the outbuf and the filter moved nothing, the pump 1.0%, its junction areas nothing and its wiring 1.1%, of which the clocks' couplings and the sink and source couplings each gave back most. The sink line on Metal2 crossed ckp's gate line and vcn's drain but not ckn's or vcp's, so ckp fed 45 aF into the shared sink node against ckn's 5 aF | The sink and source lines start left of vcp's drain, so that they cross both clocks and both drains (commit 0175298): ckn and ckp to sink 46 and 45 aF |
