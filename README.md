@@ -20,7 +20,9 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice 45 (no analog block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit ca71872 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 37.2 minutes of wall time; its faults check passed 4 of 4 in 32.8 minutes and its verdict was SIGNOFF PASS (exit 0), 71.1 minutes in all. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+The latest CI run, on a fresh clone of commit 23d8bbc with an empty HOME, alone on 8 cores, passed (exit 0) in 86.8 minutes: `signoff/recolo.toml` SIGNOFF PASS (spec 26 of 26 in 58.6 minutes, faults 4 of 4 in 26.1) and `signoff/dcc_sg13g2.toml` SIGNOFF PASS, with at most 8 ngspice runs at once; the datasheet's tables come from that run. That is over the 30-minute aim (signoff/pending, ci_time) and inside the 120-minute limit.
+
+Every ASAP7 figure below is from the schematic netlists in ngspice 45 (no ASAP7 block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit ca71872 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 37.2 minutes of wall time; its faults check passed 4 of 4 in 32.8 minutes and its verdict was SIGNOFF PASS (exit 0), 71.1 minutes in all. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -90,17 +92,40 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 ### The duty corrector on IHP SG13G2
 
-These figures are from the schematics, in the SG13G2 half (`signoff run signoff/dcc_sg13g2.toml`) of the CI run of commit 5e4d035 on a fresh clone with an empty HOME, started on 2026-12-24 beside `signoff/recolo.toml`. That run took 75.8 minutes and exited 1: `signoff/recolo.toml` gave SIGNOFF PASS, and `signoff/dcc_sg13g2.toml` SIGNOFF FAIL, because its drc, lvs, pex and lef checks have no layout to judge, which the pending list now holds until the leaves are drawn. The CI run of commit d58c5d0, with those checks on the pending list, passed (exit 0) in 72.2 minutes alone on 8 cores: `signoff/recolo.toml` SIGNOFF PASS (spec 26 of 26, faults 4 of 4) and `signoff/dcc_sg13g2.toml` SIGNOFF OPEN, its design unchanged from 5e4d035. That is over the 30-minute aim and inside the 120-minute limit, and corrector points on both kits took up to 10.4 and 11.6 minutes of wall time there, over half of their 15-minute time-out (signoff/pending). Every binding row's schematic item is met at tt, ss and ff under four seeds. The rows themselves stay open on `signoff/pending` until the corrector is drawn.
+The seven leaves are drawn on IHP SG13G2 (`layout/sg13g2/`, one KLayout script a leaf with the kit's PCells) and each passes the kit's DRC deck with no error, LVS against its schematic and parasitic extraction in `signoff run signoff/dcc_sg13g2.toml`. `dcc_top` places the leaf GDS and draws the straps between them, and its nets carry twice their straps' capacitance in the deck (`spice/sg13g2/dcc_top_straps.sp`). The top's own DRC and LVS pass too (`make top_check` on commit 23d8bbc, outside CI). The pictures below are drawn from the GDS by `make pictures`.
 
-| Row | tt | ss | ff | Limit |
+These figures are from the extracted netlists, in the SG13G2 half of the CI run of commit 23d8bbc on a fresh clone with an empty HOME, alone on 8 cores beside `signoff/recolo.toml`, where `signoff/dcc_sg13g2.toml` gave SIGNOFF PASS (drc, lvs and pex 7 of 7, spec 6 of 6 in 33.2 minutes, faults 1 of 1). The schematic column is the CI run of commit d58c5d0. Every binding row is met at tt, ss and ff under four seeds.
+
+| Row | Corner | Schematic (d58c5d0) | Extracted (23d8bbc) | Limit |
 |---|---|---|---|---|
-| duty_low, duty_high (1.0 and 1.5 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | 48.64 to 51.00% | 48.21 to 51.19% | 48.83 to 50.96% | 48 to 52% |
-| duty_wide_low, duty_wide_high (25 and 75%, stretch) | 48.72 to 50.82% | 48.13 to 51.33% | 48.89 to 50.89% | 48 to 52% |
-| wake from filter nodes leaked to the rails | 89.4 ns | 113.6 ns | 72.3 ns | at most 400 ns |
-| power at 1.5 GHz and 50% input, 20 fF loads | 0.534 mW | | | at most 1.0 mW at tt |
-| standby current, −40 / 125 °C | 0.55 / 0.74 µA | 0.39 / 0.60 µA | 0.66 / 1.32 µA | at most 5 µA |
+| duty_low, duty_high (1.0 and 1.5 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | tt | 48.64 to 51.00% | 48.55 to 51.31% | 48 to 52% |
+| | ss | 48.21 to 51.19% | 48.71 to 51.74% | |
+| | ff | 48.83 to 50.96% | 49.04 to 50.73% | |
+| duty_wide_low, duty_wide_high (25 and 75%, stretch) | tt | 48.72 to 50.82% | 48.82 to 51.06% | 48 to 52% |
+| | ss | 48.13 to 51.33% | 48.53 to 52.12% (missed by 0.12%) | |
+| | ff | 48.89 to 50.89% | 48.89 to 51.21% | |
+| wake from filter nodes leaked to the rails | tt, ss, ff | 89.4, 113.6, 72.3 ns | 93.4, 164.1, 76.3 ns | at most 400 ns |
+| power at 1.5 GHz and 50% input, 20 fF loads | tt | 0.534 mW | 0.583 mW | at most 1.0 mW |
+| standby current, −40 / 125 °C | tt | 0.55 / 0.74 µA | 0.48 / 0.74 µA | at most 5 µA |
+| | ss | 0.39 / 0.60 µA | 0.40 / 0.54 µA | |
+| | ff | 0.66 / 1.32 µA | 0.65 / 1.31 µA | |
 
-The bench used 2.2 to 5.9 CPU minutes for each duty point. ff at 125 °C and 1.14 V meets every row (`doc/crossings_sg13g2.md`). The two crossings with the passives at the other side have not been run.
+The extraction moved duty_high at ss from 0.81% of margin to 0.26%. The pump's drawn couplings first moved every seed by 1.2 to 1.4%, which `doc/failures.md` traces and mends; the rest is spread over the other leaves (with the pump alone on its schematic, seed 1 at ss, 1.5 GHz and 50% read 0.34% over the schematic run). Magic writes a device of several fingers as one device a finger, so those devices draw new offsets on the extracted netlist, with the same sigma over the whole width. The datasheet gives each row's margin and its move at every corner. The bench used 134 CPU minutes in all (at most 6.9 a point) at 10 ps steps, and its points took up to 10.6 minutes of wall time, over half of their 15-minute time-out (signoff/pending). The stretch miss at ss is on the pending list.
+
+At the crossings that the corners leave out (`make crossings_sg13g2`, on the extracted netlists, `doc/crossings_sg13g2.md`), ss at 125 °C with best-case passives meets every row, and ff at 125 °C and 1.14 V meets every row at every point that ended. At ff and −40 °C with worst-case passives every duty point stopped in the bench's balance sweep for seed 3 (signoff/pending).
+
+| Leaf | Area (µm²) |
+|---|---|
+| dcc_input | 31.6 |
+| dcc_chain | 47.6 |
+| dcc_pump | 58.4 |
+| outbuf | 105.8 |
+| dcc_ota | 201.4 |
+| dcc_bias | 226.1 |
+| dcc_filter | 2109.4 |
+| dcc_top, placed and strapped | 6418.0 (92.16 by 69.64 µm) |
+
+![dcc_top on IHP SG13G2](doc/layout_dcc_top.png)
 
 ## Simulation cost and the two-run form
 
