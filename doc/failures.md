@@ -273,3 +273,5 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | dcc_ota's LVS and pex stopped with "magic had not finished after 3 minutes" and an empty flat.spice, with Gat.b beside Mfoot | The poly stub to Mfoot's gate contact ended 20 nm short of the gate poly, so the gate floated and Magic wrote an infinite coupling that stalled ext2spice | The stub overlaps the gate poly's end |
 | dcc_pump's first drawing extracted 1.18 fF from sink to vcn against 0.10 fF to vcp, and 0.59 fF from source to vcp | vcp and vcn ran on Metal2 at minimum spacing beside the sink and source lines | vcp and vcn moved to Metal3 on stacked vias: sink 0.27 and 0.16 fF, source 0.12 and 0.09 fF |
 | The first extracted run at ss (`signoff sim signoff/dcc_sg13g2.toml corrector --corner ss` on commit 8f70fc4) missed duty_low and duty_high: 47.82 to 52.69% at 35% input and 1.5 GHz, every seed's clk_p 1.2 to 1.4% higher than on the schematics (seed 1 at 50%: 51.70 against 50.39%) | Runs of the same point with one leaf at a time back on its schematic, then with parts of the pump's extraction removed: the outbuf and the filter moved nothing, the pump 1.0%, its junction areas nothing and its wiring 1.1%, of which the clocks' couplings and the sink and source couplings each gave back most. The sink line on Metal2 crossed ckp's gate line and vcn's drain but not ckn's or vcp's, so ckp fed 45 aF into the shared sink node against ckn's 5 aF | The sink and source lines start left of vcp's drain, so that they cross both clocks and both drains (commit 0175298): ckn and ckp to sink 46 and 45 aF |
+| The crossing ff at −40 °C with worst-case passives (`make crossings_sg13g2` on commit a2c08e5, extracted netlists): every duty point stopped with "pump_3: the pump's net current crosses zero 0 times" | The nominal common mode there is 386.6 mV (0.307 vdd), and seed 3's pump balance lies under the balance sweep's 0.3 vdd | Not mended yet (signoff/pending, dcc_sg13g2_crossings) |
+| Points of the extracted tt and ff corners and of the ff 125 °C crossing had not finished after their 15 minutes | Five corner and crossing runs were started side by side on 8 cores, so each point waited for ngspice slots; the runs themselves took about 4 minutes | Those runs are not counted; the CI run of 23d8bbc, alone, ended every point within 10.6 minutes on SG13G2 |
