@@ -27,10 +27,6 @@ def new(name):
     return layout, layout.create_cell(name)
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
 def _typed(kind, params):
     """Each parameter in the type of the PCell's own default (text such as '2u', or a count)."""
     declaration = db.Library.library_by_name("SG13_dev").layout().pcell_declaration(kind)
@@ -53,20 +49,6 @@ def device(cell, kind, x, y, rotate=0, mirror=False, **params):
     trans = db.DCplxTrans(1, rotate, mirror, x, y)
     cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
     return (trans * pcell.dbbox())
-
-
-def shapes(cell, kind, params):
-    """The shapes of a PCell, as {layer name: Region} in its own frame, to find its terminals."""
-    layout = cell.layout()
-    pcell = layout.create_cell(kind, "SG13_dev", _typed(kind, params))
-    found = {}
-    for name, (number, datatype) in LAYER.items():
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            region = db.Region(pcell.begin_shapes_rec(index))
-            if not region.is_empty():
-                found[name] = region
-    return found
 
 
 def rect(cell, layer, x1, y1, x2, y2):
