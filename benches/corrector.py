@@ -80,7 +80,9 @@ STANDBY_RUNS = 3
 PRESET_V = 1.0e-3
 PRESET_CM_V = 3.0e-3
 OTA_SPAN = 0.12
-CM_LOW = 0.3
+# The pump's balance sweep spans 0.15 to 0.7 vdd: on IHP SG13G2 at ff, -40 C with worst-case
+# passives seed 3 balances under 0.3 vdd (the nominal common mode is 0.307 vdd there).
+CM_LOW = 0.15
 CM_HIGH = 0.7
 RUN_NS = 8.0
 EXTENSIONS = 6

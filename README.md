@@ -166,7 +166,7 @@ You need ngspice 45 with OSDI, the ASAP7 and IHP SG13G2 kits in `$PDK_ROOT`, Pyt
 
 The release check, `signoff run signoff/recolo.toml --release`, was run once on a fresh clone of commit 9a0a2eb with an empty HOME: every one of the 26 spec items and the 4 faults passed, in 61.0 minutes of wall time, and its verdict was SIGNOFF PASS. It was run again on a fresh clone of commit c15659e: its spec check passed all 26 items, and its faults check stopped with "signoff itself failed" when the disk filled, so its verdict was SIGNOFF FAIL after 80.4 minutes. It was run again on a fresh clone of commit 146d1d2, the design as it stands: spec 26 of 26 items in 56.6 minutes, faults 4 of 4 in 30.1 minutes, SIGNOFF PASS, exit 0. The release bars judge the specification's rows; the project's own open items stay on signoff/pending.
 
-CI (`.ci/run`) installs what it uses, runs `make layout` and `make test`, runs `signoff run` whole on every configuration in `signoff/` side by side (`recolo.toml` and `dcc_sg13g2.toml`), prints each log, fails if either fails, and prints `signoff/pending`.
+CI (`.ci/run`) installs what it uses, runs `make layout` and `make test`, runs `signoff run` whole on every configuration in `signoff/` one after the other (`dcc_sg13g2.toml`, then `recolo.toml`), so that the points of one never queue for slots behind the other's benches under their time-outs, prints each log as its run ends, fails if either fails, prints `signoff/pending`, and ends with every configuration's exit code, failed checks and verdict.
 
 ## Layout of the repository
 
