@@ -6,7 +6,7 @@ the bottom edge, vcp and vcn on the left, ibd on the right and en on the top. Un
 import kit
 
 layout, top = kit.new("dcc_pump")
-W = 10.9
+W = 12.38
 H = 5.36
 
 
@@ -33,21 +33,21 @@ def gate_contact(x, y):
     kit.rect(top, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-# Place the switch quad between dummies
-SWITCH = 1.42
-DUMMIES = (0.40, 2.95)
+# Place the switch quad between dummies of the same length
+SWITCH = 1.79
+DUMMIES = (0.40, 4.06)
 ROW_N, ROW_P = 1.55, 2.78
-kit.device(top, "nmos", SWITCH, ROW_N, w="0.6u", l="0.13u", ng=2)     # Msink_p, Msink_n
-kit.device(top, "pmos", SWITCH, ROW_P, w="1u", l="0.13u", ng=2)       # Msource_p, Msource_n
+kit.device(top, "nmos", SWITCH, ROW_N, w="0.6u", l="0.5u", ng=2)      # Msink_p, Msink_n
+kit.device(top, "pmos", SWITCH, ROW_P, w="1u", l="0.5u", ng=2)        # Msource_p, Msource_n
 for x in DUMMIES:
-    kit.device(top, "nmos", x, ROW_N, w="0.3u", l="0.13u", ng=1)
-    kit.device(top, "pmos", x, ROW_P, w="0.5u", l="0.13u", ng=1)
-VCP_X, MID_X, VCN_X = SWITCH + 0.15, SWITCH + 0.66, SWITCH + 1.17
-CKN_X, CKP_X = SWITCH + 0.405, SWITCH + 0.915
+    kit.device(top, "nmos", x, ROW_N, w="0.3u", l="0.5u", ng=1)
+    kit.device(top, "pmos", x, ROW_P, w="0.5u", l="0.5u", ng=1)
+VCP_X, MID_X, VCN_X = SWITCH + 0.15, SWITCH + 1.03, SWITCH + 1.91
+CKN_X, CKP_X = SWITCH + 0.59, SWITCH + 1.47
 
 # Place the sense pair, Mfoot and the mirror
-SENSE, FOOT = 3.97, 9.24
-SOURCE, DIODE, PARK = 3.97, 5.8, FOOT + 0.51
+SENSE, FOOT = 5.45, 10.72
+SOURCE, DIODE, PARK = 5.45, 7.28, FOOT + 0.51
 kit.device(top, "nmos", SENSE, 1.40, w="1.52u", l="2u", ng=2)          # Msense_p, Msense_n
 kit.device(top, "nmos", FOOT, 1.02, w="2u", l="0.13u", ng=2)
 kit.device(top, "pmos", SOURCE, ROW_P, w="0.75u", l="0.5u", ng=1)
@@ -68,16 +68,16 @@ kit.rect(top, "NWell", 0, 2.47, W, H)
 
 # Tie the dummies to their rails
 for x in DUMMIES:
-    kit.rect(top, "GatPoly", x + 0.34, 1.2, x + 0.47, ROW_N)
-    gate_contact(x + 0.405, 1.2)
-    kit.rect(top, "Metal1", x + 0.07, 0.84, x + 0.74, ROW_N)
-    kit.rect(top, "GatPoly", x + 0.34, ROW_P + 0.5, x + 0.47, 3.5)
-    gate_contact(x + 0.405, 3.5)
-    kit.rect(top, "Metal1", x + 0.07, ROW_P + 0.5, x + 0.74, 4.31)
+    kit.rect(top, "GatPoly", x + 0.34, 1.2, x + 0.84, ROW_N)
+    gate_contact(x + 0.59, 1.2)
+    kit.rect(top, "Metal1", x + 0.07, 0.84, x + 1.11, ROW_N)
+    kit.rect(top, "GatPoly", x + 0.34, ROW_P + 0.5, x + 0.84, 3.5)
+    gate_contact(x + 0.59, 3.5)
+    kit.rect(top, "Metal1", x + 0.07, ROW_P + 0.5, x + 1.11, 4.31)
 
 # Run ckn and ckp as single poly lines through both rows, down to the bottom edge
 for x, name in ((CKN_X, "ckn"), (CKP_X, "ckp")):
-    kit.rect(top, "GatPoly", x - 0.065, 1.2, x + 0.065, ROW_P)
+    kit.rect(top, "GatPoly", x - 0.25, 1.2, x + 0.25, ROW_P)
     gate_contact(x, 1.2)
     kit.rect(top, "Metal1", x - 0.13, 1.02, x + 0.13, 1.37)
     via1(x, 1.2)

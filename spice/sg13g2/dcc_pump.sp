@@ -25,9 +25,13 @@ XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ; stops the sink while en is lo
 * Source and sink swing by vcp - vcn at every edge, and the charge of their
 * capacitance acts as a conductance across the filter that turns the
 * amplifier's input offset into a duty error, so the switches are small.
-XMsource_p vcp ckn source vdd sg13_lv_pmos w=0.5u l=0.13u ; about 20 mV of drop at 3.75 uA
-XMsource_n vcn ckp source vdd sg13_lv_pmos w=0.5u l=0.13u
-XMsink_p vcp ckn sink vss sg13_lv_nmos w=0.3u l=0.13u
-XMsink_n vcn ckp sink vss sg13_lv_nmos w=0.3u l=0.13u
+* A threshold mismatch between the two switches of a side moves source or sink
+* by that much at every edge, and its charge is a fixed differential current:
+* with 0.13 um switches, seed 4 at ss read 51.5/48.8% at clk_p/clk_n. At 0.5 um
+* the threshold spread halves while the channels add about 1 fF to each node.
+XMsource_p vcp ckn source vdd sg13_lv_pmos w=0.5u l=0.5u ; about 40 mV of drop at 3.75 uA
+XMsource_n vcn ckp source vdd sg13_lv_pmos w=0.5u l=0.5u
+XMsink_p vcp ckn sink vss sg13_lv_nmos w=0.3u l=0.5u ; 10 mV threshold sigma, against 20 at 0.13 um
+XMsink_n vcn ckp sink vss sg13_lv_nmos w=0.3u l=0.5u
 
 .ends
