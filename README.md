@@ -112,7 +112,7 @@ These figures are from the extracted netlists, in the SG13G2 half of the CI run 
 
 The extraction moved duty_high at ss from 0.81% of margin to 0.26%. The pump's drawn couplings first moved every seed by 1.2 to 1.4%, which `doc/failures.md` traces and mends; the rest is spread over the other leaves (with the pump alone on its schematic, seed 1 at ss, 1.5 GHz and 50% read 0.34% over the schematic run). Magic writes a device of several fingers as one device a finger, so those devices draw new offsets on the extracted netlist, with the same sigma over the whole width. The datasheet gives each row's margin and its move at every corner. The bench used 134 CPU minutes in all (at most 6.9 a point) at 10 ps steps, and its points took up to 10.6 minutes of wall time, over half of their 15-minute time-out (signoff/pending). The stretch miss at ss is on the pending list.
 
-At the crossings that the corners leave out (`make crossings_sg13g2`, on the extracted netlists, `doc/crossings_sg13g2.md`), ss at 125 °C with best-case passives meets every row, and ff at 125 °C and 1.14 V meets every row at every point that ended. At ff and −40 °C with worst-case passives every duty point stopped in the bench's balance sweep for seed 3 (signoff/pending).
+At the crossings that the corners leave out (`make crossings_sg13g2` on commit b81173e, on the extracted netlists, `doc/crossings_sg13g2.md`, 18 minutes on 8 cores) every point ended and every row is met: duty 49.44 to 50.76% at 35 to 65% input (49.29 to 51.08% at 25 and 75%) at ss, 125 °C with best-case passives; 48.54 to 51.45% (48.90 to 51.14%) at ff, −40 °C with worst-case passives, where the bench's balance sweep now starts at 0.15 vdd, under seed 3's balance; and 48.88 to 51.41% (48.68 to 51.60%) at ff, 125 °C and 1.14 V.
 
 | Leaf | Area (µm²) |
 |---|---|

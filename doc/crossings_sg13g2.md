@@ -6,65 +6,83 @@ The corrector bench was run once, on the netlists that signoff gives it (each dr
 
 A crossing of the passive models runs as a corner of its own, in a configuration that includes signoff/dcc_sg13g2.toml and adds that corner, because `signoff sim --at res=bcs` sets a parameter and keeps the corner's passive models.
 
-Run on commit a2c08e5, 2026-12-24, 23 minutes of wall time.
+Run on commit b81173e, 2026-12-24, 18 minutes of wall time.
 
 | Crossing | Row (points) | Value | Limit | Verdict | Command |
 |---|---|---|---|---|---|
-| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.35 fin=1000000000.0) | 48.94 % | at least 48 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.35 fin=1500000000.0) | 48.81 % | at least 48 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.5 fin=1000000000.0) | 49.4 % | at least 48 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.5 fin=1500000000.0) | 48.6 % | at least 48 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.65 fin=1000000000.0) | 49.23 % | at least 48 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.65 fin=1500000000.0) | 48.91 % | at least 48 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.35 fin=1000000000.0) | 51.21 % | at most 52 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.35 fin=1500000000.0) | 51.64 % | at most 52 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.5 fin=1000000000.0) | 50.75 % | at most 52 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.5 fin=1500000000.0) | 51.73 % | at most 52 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.65 fin=1000000000.0) | 50.96 % | at most 52 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.65 fin=1500000000.0) | 51.32 % | at most 52 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.25 fin=1000000000.0) | 48.67 % | at least 48 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.25 fin=1500000000.0) | 48.67 % | at least 48 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.75 fin=1000000000.0) | 49.33 % | at least 48 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.75 fin=1500000000.0) | 49.01 % | at least 48 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.25 fin=1000000000.0) | 51.52 % | at most 52 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.25 fin=1500000000.0) | 51.99 % | at most 52 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.75 fin=1000000000.0) | 50.89 % | at most 52 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.75 fin=1500000000.0) | 51.02 % | at most 52 | met (stretch) | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | wake (slow_hot_fast_passives fin=1000000000.0) | 129.6 ns | at most 400 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | wake (slow_hot_fast_passives fin=1500000000.0) | 93.94 ns | at most 400 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | power (slow_hot_fast_passives din=0.5 fin=1500000000.0) | 0.4911 mW | at most 1 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | standby (slow_hot_fast_passives temp=-40) | 0.6545 uA | at most 5 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| slow transistors at 125 C with best-case passives (ss) | standby (slow_hot_fast_passives temp=125) | 0.9256 uA | at most 5 | met | `signoff sim /work/runs/cross-sg/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | wake (fast_cold_slow_passives fin=1000000000.0) | 98.32 ns | at most 400 | met | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | wake (fast_cold_slow_passives fin=1500000000.0) | 88.32 ns | at most 400 | met | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | standby (fast_cold_slow_passives temp=-40) | 0.3836 uA | at most 5 | met | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | standby (fast_cold_slow_passives temp=125) | 0.903 uA | at most 5 | met | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | duty_low (every point) | no value % | at least 48 | no value | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | duty_high (every point) | no value % | at most 52 | no value | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | duty_wide_low (every point) | no value % | at least 48 | no value (stretch) | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | duty_wide_high (every point) | no value % | at most 52 | no value (stretch) | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast transistors at -40 C with worst-case passives (ff) | power (every point) | no value mW | at most 1 | no value | `signoff sim /work/runs/cross-sg/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.25 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.07 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.35 fin=1000000000.0) | 49.44 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.35 fin=1500000000.0) | 49.67 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.5 fin=1000000000.0) | 49.79 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.5 fin=1500000000.0) | 49.55 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.65 fin=1000000000.0) | 49.89 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_low (slow_hot_fast_passives din=0.65 fin=1500000000.0) | 49.78 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.35 fin=1000000000.0) | 50.74 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.35 fin=1500000000.0) | 50.76 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.5 fin=1000000000.0) | 50.42 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.5 fin=1500000000.0) | 50.66 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.65 fin=1000000000.0) | 50.34 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_high (slow_hot_fast_passives din=0.65 fin=1500000000.0) | 50.34 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.25 fin=1000000000.0) | 49.29 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.25 fin=1500000000.0) | 49.55 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.75 fin=1000000000.0) | 49.8 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_low (slow_hot_fast_passives din=0.75 fin=1500000000.0) | 49.58 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.25 fin=1000000000.0) | 50.85 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.25 fin=1500000000.0) | 51.08 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.75 fin=1000000000.0) | 50.46 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | duty_wide_high (slow_hot_fast_passives din=0.75 fin=1500000000.0) | 50.33 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | wake (slow_hot_fast_passives fin=1000000000.0) | 130.6 ns | at most 400 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | wake (slow_hot_fast_passives fin=1500000000.0) | 93.94 ns | at most 400 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | power (slow_hot_fast_passives din=0.5 fin=1500000000.0) | 0.4956 mW | at most 1 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | standby (slow_hot_fast_passives temp=-40) | 0.6541 uA | at most 5 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| slow transistors at 125 C with best-case passives (ss) | standby (slow_hot_fast_passives temp=125) | 0.9242 uA | at most 5 | met | `signoff sim /work/main/build/crossings_sg13g2/slow_hot_fast_passives.toml corrector --corner slow_hot_fast_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_low (fast_cold_slow_passives din=0.35 fin=1000000000.0) | 49.13 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_low (fast_cold_slow_passives din=0.35 fin=1500000000.0) | 49 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_low (fast_cold_slow_passives din=0.5 fin=1000000000.0) | 49.54 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_low (fast_cold_slow_passives din=0.5 fin=1500000000.0) | 48.54 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_low (fast_cold_slow_passives din=0.65 fin=1000000000.0) | 49.86 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_low (fast_cold_slow_passives din=0.65 fin=1500000000.0) | 49.86 % | at least 48 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_high (fast_cold_slow_passives din=0.35 fin=1000000000.0) | 50.87 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_high (fast_cold_slow_passives din=0.35 fin=1500000000.0) | 51.01 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_high (fast_cold_slow_passives din=0.5 fin=1000000000.0) | 50.47 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_high (fast_cold_slow_passives din=0.5 fin=1500000000.0) | 51.45 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_high (fast_cold_slow_passives din=0.65 fin=1000000000.0) | 50.19 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_high (fast_cold_slow_passives din=0.65 fin=1500000000.0) | 50.24 % | at most 52 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_low (fast_cold_slow_passives din=0.25 fin=1000000000.0) | 49.18 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_low (fast_cold_slow_passives din=0.25 fin=1500000000.0) | 48.9 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_low (fast_cold_slow_passives din=0.75 fin=1000000000.0) | 49.84 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_low (fast_cold_slow_passives din=0.75 fin=1500000000.0) | 49.59 % | at least 48 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_high (fast_cold_slow_passives din=0.25 fin=1000000000.0) | 50.84 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_high (fast_cold_slow_passives din=0.25 fin=1500000000.0) | 51.14 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_high (fast_cold_slow_passives din=0.75 fin=1000000000.0) | 50.3 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | duty_wide_high (fast_cold_slow_passives din=0.75 fin=1500000000.0) | 50.53 % | at most 52 | met (stretch) | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | wake (fast_cold_slow_passives fin=1000000000.0) | 99.32 ns | at most 400 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | wake (fast_cold_slow_passives fin=1500000000.0) | 89.65 ns | at most 400 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | power (fast_cold_slow_passives din=0.5 fin=1500000000.0) | 0.6938 mW | at most 1 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | standby (fast_cold_slow_passives temp=-40) | 0.3834 uA | at most 5 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast transistors at -40 C with worst-case passives (ff) | standby (fast_cold_slow_passives temp=125) | 0.9016 uA | at most 5 | met | `signoff sim /work/main/build/crossings_sg13g2/fast_cold_slow_passives.toml corrector --corner fast_cold_slow_passives` |
+| fast process at 125 C and 1.14 V (ff) | duty_low (ff din=0.35 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.19 % | at least 48 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_low (ff din=0.35 fin=1500000000.0 temp=125.0 vdd=1.14) | 48.88 % | at least 48 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_low (ff din=0.5 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.38 % | at least 48 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_low (ff din=0.5 fin=1500000000.0 temp=125.0 vdd=1.14) | 49.26 % | at least 48 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_low (ff din=0.65 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.72 % | at least 48 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_low (ff din=0.65 fin=1500000000.0 temp=125.0 vdd=1.14) | 49.48 % | at least 48 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_high (ff din=0.35 fin=1000000000.0 temp=125.0 vdd=1.14) | 51.01 % | at most 52 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_high (ff din=0.35 fin=1500000000.0 temp=125.0 vdd=1.14) | 51.41 % | at most 52 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_high (ff din=0.5 fin=1000000000.0 temp=125.0 vdd=1.14) | 50.75 % | at most 52 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_high (ff din=0.5 fin=1500000000.0 temp=125.0 vdd=1.14) | 51.04 % | at most 52 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_high (ff din=0.65 fin=1000000000.0 temp=125.0 vdd=1.14) | 50.54 % | at most 52 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_high (ff din=0.65 fin=1500000000.0 temp=125.0 vdd=1.14) | 50.85 % | at most 52 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.25 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.18 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
 | fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.25 fin=1500000000.0 temp=125.0 vdd=1.14) | 48.68 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.75 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.36 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.75 fin=1500000000.0 temp=125.0 vdd=1.14) | 49.38 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.25 fin=1000000000.0 temp=125.0 vdd=1.14) | 51.15 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.25 fin=1500000000.0 temp=125.0 vdd=1.14) | 51.61 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.75 fin=1000000000.0 temp=125.0 vdd=1.14) | 50.81 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.75 fin=1500000000.0 temp=125.0 vdd=1.14) | 50.98 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | wake (ff fin=1000000000.0 temp=125.0 vdd=1.14) | 82.91 ns | at most 400 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | wake (ff fin=1500000000.0 temp=125.0 vdd=1.14) | 73.41 ns | at most 400 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | power (ff din=0.5 fin=1500000000.0 temp=125.0 vdd=1.14) | 0.5511 mW | at most 1 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | standby (ff temp=125.0 vdd=1.14) | 1.19 uA | at most 5 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_low (every point) | no value % | at least 48 | no value | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
-| fast process at 125 C and 1.14 V (ff) | duty_high (every point) | no value % | at most 52 | no value | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.75 fin=1000000000.0 temp=125.0 vdd=1.14) | 49.61 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_low (ff din=0.75 fin=1500000000.0 temp=125.0 vdd=1.14) | 49.64 % | at least 48 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.25 fin=1000000000.0 temp=125.0 vdd=1.14) | 51.02 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.25 fin=1500000000.0 temp=125.0 vdd=1.14) | 51.6 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.75 fin=1000000000.0 temp=125.0 vdd=1.14) | 50.68 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | duty_wide_high (ff din=0.75 fin=1500000000.0 temp=125.0 vdd=1.14) | 50.7 % | at most 52 | met (stretch) | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | wake (ff fin=1000000000.0 temp=125.0 vdd=1.14) | 84.91 ns | at most 400 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | wake (ff fin=1500000000.0 temp=125.0 vdd=1.14) | 74.75 ns | at most 400 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | power (ff din=0.5 fin=1500000000.0 temp=125.0 vdd=1.14) | 0.5569 mW | at most 1 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
+| fast process at 125 C and 1.14 V (ff) | standby (ff temp=125.0 vdd=1.14) | 1.188 uA | at most 5 | met | `signoff sim signoff/dcc_sg13g2.toml corrector --corner ff --at temp=125 --at vdd=1.14` |
 
-## Misses
-
-- duty_low at fast transistors at -40 C with worst-case passives (ff) (every point): no value
-- duty_high at fast transistors at -40 C with worst-case passives (ff) (every point): no value
-- duty_wide_low at fast transistors at -40 C with worst-case passives (ff) (every point): no value (stretch)
-- duty_wide_high at fast transistors at -40 C with worst-case passives (ff) (every point): no value (stretch)
-- power at fast transistors at -40 C with worst-case passives (ff) (every point): no value
-- duty_low at fast process at 125 C and 1.14 V (ff) (every point): no value
-- duty_high at fast process at 125 C and 1.14 V (ff) (every point): no value
+Every row is met at every crossing.
