@@ -92,7 +92,7 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 ### The duty corrector on IHP SG13G2
 
-The seven leaves are drawn on IHP SG13G2 (`layout/sg13g2/`, one KLayout script a leaf with the kit's PCells) and each passes the kit's DRC deck with no error, LVS against its schematic and parasitic extraction in `signoff run signoff/dcc_sg13g2.toml`. `dcc_top` places the leaf GDS and draws the straps between them, and its nets carry twice their straps' capacitance in the deck (`spice/sg13g2/dcc_top_straps.sp`). The top's own DRC and LVS pass too (`make top_check` on commit 23d8bbc, outside CI). The pictures below are drawn from the GDS by `make pictures`.
+The seven leaves are drawn on IHP SG13G2 (`layout/sg13g2/`, one KLayout script a leaf with the kit's PCells) and each passes the kit's DRC deck with no error, LVS against its schematic and parasitic extraction in `signoff run signoff/dcc_sg13g2.toml`. `dcc_top` places the leaf GDS and draws the straps between them, and its nets carry twice their straps' capacitance in the deck (`spice/sg13g2/dcc_top_straps.sp`). The top's own DRC and LVS pass too (`make top_check` on commit 4f2d29a, outside CI). The pictures below are drawn from the GDS by `make pictures`.
 
 These figures are from the extracted netlists, in the SG13G2 half of the CI run of commit 23d8bbc on a fresh clone with an empty HOME, alone on 8 cores beside `signoff/recolo.toml`, where `signoff/dcc_sg13g2.toml` gave SIGNOFF PASS (drc, lvs and pex 7 of 7, spec 6 of 6 in 33.2 minutes, faults 1 of 1). The schematic column is the CI run of commit d58c5d0. Every binding row is met at tt, ss and ff under four seeds.
 
@@ -118,12 +118,12 @@ At the crossings that the corners leave out (`make crossings_sg13g2` on commit b
 |---|---|
 | dcc_input | 31.6 |
 | dcc_chain | 47.6 |
-| dcc_pump | 58.4 |
+| dcc_pump | 66.4 |
 | outbuf | 105.8 |
 | dcc_ota | 201.4 |
 | dcc_bias | 226.1 |
 | dcc_filter | 2109.4 |
-| dcc_top, placed and strapped | 6418.0 (92.16 by 69.64 µm) |
+| dcc_top, placed and strapped | 6521.1 (93.64 by 69.64 µm) |
 
 ![dcc_top on IHP SG13G2](doc/layout_dcc_top.png)
 
