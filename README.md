@@ -20,9 +20,9 @@ The logic in `rtl/` is synthesisable SystemVerilog (registers, start-up sequence
 
 ## Results
 
-The latest CI run, on a fresh clone of commit 23d8bbc with an empty HOME, alone on 8 cores, passed (exit 0) in 86.8 minutes: `signoff/recolo.toml` SIGNOFF PASS (spec 26 of 26 in 58.6 minutes, faults 4 of 4 in 26.1) and `signoff/dcc_sg13g2.toml` SIGNOFF PASS, with at most 8 ngspice runs at once; the datasheet's tables come from that run. That is over the 30-minute aim (signoff/pending, ci_time) and inside the 120-minute limit.
+The latest CI run, on a fresh clone of commit 293cb16 with an empty HOME, alone on 8 cores, passed (exit 0) in 93.1 minutes: `signoff/dcc_sg13g2.toml` SIGNOFF PASS in 19 minutes (spec 6 of 6 in 19.1), then `signoff/recolo.toml` SIGNOFF PASS in 71 minutes (spec 26 of 26 in 44.8, faults 4 of 4 in 27.2), with at most 8 ngspice runs at once (a sampler counted them every 2 s); the datasheet's tables come from that run. That is over the 30-minute aim (signoff/pending, ci_time) and inside the 120-minute limit.
 
-Every ASAP7 figure below is from the schematic netlists in ngspice 45 (no ASAP7 block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit ca71872 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone. Its spec check passed 26 of 26 items in 37.2 minutes of wall time; its faults check passed 4 of 4 in 32.8 minutes and its verdict was SIGNOFF PASS (exit 0), 71.1 minutes in all. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+Every ASAP7 figure below is from the schematic netlists in ngspice 45 (no ASAP7 block is laid out), the model fitted to them, or the routed logic, and unless named otherwise from one run: the CI run of commit 293cb16 on a fresh clone on 2026-12-24 (`.ci/run` with an empty HOME, alone on 8 cores), logs in `build/signoff/recolo/spec/BENCH/POINT/command.log` of that clone; every row's figure at every corner is the same as in the CI run of commit ca71872, to the digits below. Against the release check of commit 146d1d2, the run before the benches were shortened, duty_wide_low at ff, 6.0 GHz and 75% input reads 49.52% again, with the corrector's ff runs back at 2 ps; the pump, window and reference drive have changed since, so the loop and model rows moved with the design (static phase error 1.93 to 2.76 ps against 2.91 to 3.07 ps, bandwidth_high 22.47 to 23.68 MHz against 23.19 to 24.63 MHz). Every loop run integrates with the trapezoidal rule at every corner, with the reference driven through a kit inverter on the bench's supply. Model figures are marked as such; the jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -94,23 +94,23 @@ The tuning curves below are every band code at the window's narrowest trip point
 
 The seven leaves are drawn on IHP SG13G2 (`layout/sg13g2/`, one KLayout script a leaf with the kit's PCells) and each passes the kit's DRC deck with no error, LVS against its schematic and parasitic extraction in `signoff run signoff/dcc_sg13g2.toml`. `dcc_top` places the leaf GDS and draws the straps between them, and its nets carry twice their straps' capacitance in the deck (`spice/sg13g2/dcc_top_straps.sp`). The top's own DRC and LVS pass too (`make top_check` on commit 4f2d29a, outside CI). The pictures below are drawn from the GDS by `make pictures`.
 
-These figures are from the extracted netlists, in the SG13G2 half of the CI run of commit 23d8bbc on a fresh clone with an empty HOME, alone on 8 cores beside `signoff/recolo.toml`, where `signoff/dcc_sg13g2.toml` gave SIGNOFF PASS (drc, lvs and pex 7 of 7, spec 6 of 6 in 33.2 minutes, faults 1 of 1). The schematic column is the CI run of commit d58c5d0. Every binding row is met at tt, ss and ff under four seeds.
+These figures are from the extracted netlists, in the SG13G2 half of the CI run of commit 293cb16 on a fresh clone with an empty HOME, alone on 8 cores, where `signoff/dcc_sg13g2.toml` ran before `signoff/recolo.toml` and gave SIGNOFF PASS (drc, lvs and pex 7 of 7, spec 6 of 6 in 19.1 minutes, faults 1 of 1). The schematic column is `signoff sim signoff/dcc_sg13g2.toml corrector --schematic` on commit b81173e, alone on 8 cores. Every row is met at tt, ss and ff under four seeds, the stretch rows too.
 
-| Row | Corner | Schematic (d58c5d0) | Extracted (23d8bbc) | Limit |
+| Row | Corner | Schematic (b81173e) | Extracted (293cb16) | Limit |
 |---|---|---|---|---|
-| duty_low, duty_high (1.0 and 1.5 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | tt | 48.64 to 51.00% | 48.55 to 51.31% | 48 to 52% |
-| | ss | 48.21 to 51.19% | 48.71 to 51.74% | |
-| | ff | 48.83 to 50.96% | 49.04 to 50.73% | |
-| duty_wide_low, duty_wide_high (25 and 75%, stretch) | tt | 48.72 to 50.82% | 48.82 to 51.06% | 48 to 52% |
-| | ss | 48.13 to 51.33% | 48.53 to 52.12% (missed by 0.12%) | |
-| | ff | 48.89 to 50.89% | 48.89 to 51.21% | |
-| wake from filter nodes leaked to the rails | tt, ss, ff | 89.4, 113.6, 72.3 ns | 93.4, 164.1, 76.3 ns | at most 400 ns |
-| power at 1.5 GHz and 50% input, 20 fF loads | tt | 0.534 mW | 0.583 mW | at most 1.0 mW |
+| duty_low, duty_high (1.0 and 1.5 GHz, 35 to 65% at the input pin, four seeds, both presets, both outputs) | tt | 49.14 to 50.58% | 49.24 to 50.69% | 48 to 52% |
+| | ss | 49.22 to 50.37% | 48.79 to 51.37% | |
+| | ff | 49.58 to 50.38% | 49.53 to 50.49% | |
+| duty_wide_low, duty_wide_high (25 and 75%, stretch) | tt | 49.28 to 50.36% | 49.25 to 50.61% | 48 to 52% |
+| | ss | 49.07 to 50.63% | 49.43 to 51.15% | |
+| | ff | 49.11 to 50.67% | 49.07 to 50.96% | |
+| wake from filter nodes leaked to the rails | tt, ss, ff | 92.4, 165.1, 76.3 ns | 94.4, 163.6, 77.3 ns | at most 400 ns |
+| power at 1.5 GHz and 50% input, 20 fF loads | tt | 0.564 mW | 0.588 mW | at most 1.0 mW |
 | standby current, −40 / 125 °C | tt | 0.55 / 0.74 µA | 0.48 / 0.74 µA | at most 5 µA |
 | | ss | 0.39 / 0.60 µA | 0.40 / 0.54 µA | |
 | | ff | 0.66 / 1.32 µA | 0.65 / 1.31 µA | |
 
-The extraction moved duty_high at ss from 0.81% of margin to 0.26%. The pump's drawn couplings first moved every seed by 1.2 to 1.4%, which `doc/failures.md` traces and mends; the rest is spread over the other leaves (with the pump alone on its schematic, seed 1 at ss, 1.5 GHz and 50% read 0.34% over the schematic run). Magic writes a device of several fingers as one device a finger, so those devices draw new offsets on the extracted netlist, with the same sigma over the whole width. The datasheet gives each row's margin and its move at every corner. The bench used 134 CPU minutes in all (at most 6.9 a point) at 10 ps steps, and its points took up to 10.6 minutes of wall time, over half of their 15-minute time-out (signoff/pending). The stretch miss at ss is on the pending list.
+The pump's four steering switches are 0.5 µm long (commit b81173e), from 0.13: seed 4's switch threshold mismatch had set the duty at ss (52.12% at 25% input on the extracted netlists in the CI run of 23d8bbc), and on the schematics the duty at ss went from 48.21 to 51.19% (CI run of d58c5d0) to 49.22 to 50.37% with them (`doc/failures.md`). The extraction still moves duty_high at ss from 1.63% of margin to 0.63%: the pump's drawn couplings first moved every seed by 1.2 to 1.4%, which `doc/failures.md` traces and mends, and the rest is spread over the other leaves. Magic writes a device of several fingers as one device a finger, so those devices draw new offsets on the extracted netlist, with the same sigma over the whole width. The datasheet gives each row's margin and its move at every corner. The bench used 148 CPU minutes in all (at most 7.9 a point) at 10 ps steps, and its points took up to 7.3 minutes of wall time, inside half of their 15-minute time-out; the configuration's 19 minutes are over the plan's 15 (signoff/pending).
 
 At the crossings that the corners leave out (`make crossings_sg13g2` on commit b81173e, on the extracted netlists, `doc/crossings_sg13g2.md`, 18 minutes on 8 cores) every point ended and every row is met: duty 49.44 to 50.76% at 35 to 65% input (49.29 to 51.08% at 25 and 75%) at ss, 125 °C with best-case passives; 48.54 to 51.45% (48.90 to 51.14%) at ff, −40 °C with worst-case passives, where the bench's balance sweep now starts at 0.15 vdd, under seed 3's balance; and 48.88 to 51.41% (48.68 to 51.60%) at ff, 125 °C and 1.14 V.
 
@@ -131,18 +131,18 @@ At the crossings that the corners leave out (`make crossings_sg13g2` on commit b
 
 A 20 ns run of the whole transistor loop at tt (the probe run of `benches/loop.py`) costs 6.67 us per device evaluation at 3.16 iterations a time point on an idle machine (287 transistors, before the PFD's holders), with the time step held at 1 ps by the 6 GHz ring, and 7.30 us with 294 transistors in the `make lock` run above, which shared the machine with other simulations. That projects the whole run of about 460 ns at 52.8 and 59.5 minutes at tt, and the ss run projected 75.7 minutes, over the 30 minutes allowed for one corner. The whole run at tt took 59.3 minutes when made. CI therefore uses the two-run form at every corner, and the whole transistor run stays a make target (`make whole`). The settling run took 13.3 minutes at tt and 14.1 at ss before it was shortened.
 
-Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit ca71872 with an empty HOME and alone on 8 cores, took 71.1 minutes: tests 1.1, spec 26 of 26 items in 37.2, faults 4 of 4 in 32.8 (the lpf fault reruns the model bench at every corner), with at most 8 ngspice runs at once (a sampler counted them every 5 s). Each bench's CPU minutes in that run:
+Every ngspice run takes one of the machine's slots (`benches/sim.py`, one flock'd file under /tmp a core, shared by every bench, its thread pools, signoff's corners side by side and the fault copies), and the flow takes two for its two cores, so a sign-off never runs more ngspice at once than there are cores; a bench's own pool only queues for slots. The CI run of 7f1bdae, before the slots, had about 30 ngspice runs on 8 cores and failed after 158 minutes with time-outs. The last whole CI run, on a fresh clone of commit 293cb16 with an empty HOME and alone on 8 cores, took 93.1 minutes: tests 1.7, then `signoff/dcc_sg13g2.toml` in 19 (spec 19.1, 148 CPU minutes of the SG13G2 corrector), then `signoff/recolo.toml` in 71: spec 26 of 26 items in 44.8, faults 4 of 4 in 27.2 (the lpf fault reruns the model bench at every corner), with at most 8 ngspice runs at once (a sampler counted them every 2 s). Each recolo bench's CPU minutes in that run, and its longest wall time (from its log files' times):
 
 | Bench | tt | ss | ff | Wall time, most of any point | Time-out |
 |---|---|---|---|---|---|
-| model | 39.3 | 41.0 | 48.5 | 21.9 minutes (ff) | 40 |
-| loop | 9.3 | 9.0 | 11.8 | 12.6 minutes (ff) | 60 |
-| ring, each of three temperatures | 2.32 to 2.44 | 2.95 to 3.03 | 2.20 to 2.33 | 3.1 minutes | 30 |
-| corrector, each of ten points | 1.93 to 3.41 | 2.58 to 3.64 | 1.64 to 3.37 | 6.7 minutes | 15 |
-| flow | 6.5 | | | 8.2 minutes | 20 |
-| logic | 0.7 | | | 0.8 minutes | 30 |
+| model | 45.3 | 48.3 | 52.4 | 23.5 minutes (ff; 20.3 at tt and ss) | 40 |
+| loop | 13.0 | 12.7 | 16.7 | 20.2 minutes (ff) | 60 |
+| ring, each of three temperatures | 3.12 to 3.21 | 3.98 to 4.15 | 2.79 to 3.16 | 4.4 minutes | 30 |
+| corrector, each of ten points | 2.33 to 4.22 | 3.20 to 5.28 | 2.30 to 5.64 | 5.1 minutes | 15 |
+| flow | 8.2 | | | 5.7 minutes | 20 |
+| logic | 0.8 | | | 0.9 minutes | 30 |
 
-The spec check's benches took 266 CPU minutes in all (model 129, corrector 77, loop 30, ring 23), so the spec check is bound by CPU, and the faults check reruns the model bench at every corner for the lpf fault, two at a time. The benches were shortened where their figures allowed: servo settles and standby runs of the model bench at 100 ps steps, its leaked wake's pulses at 5 ps (2 ps where 5 ps stops), its divider at 2 ps and the output path's settles at 3 ps; the loop bench's settling run at up to 10 ps with tight charge and truncation tolerances (175 s of analysis at tt in a `signoff sim` run, from 438 s) and its tuning, probe and ten-cycle runs at 3 ps (2 ps where 3 ps stops); the corrector's preset and wake runs at 3 ps (2 ps at ff, where the edges are about 7 ps), with the two presets of a seed side by side; the ring's slower codes at 3 ps in a deck of their own and an unsettled step run again alone. What was tried and not kept is in `doc/failures.md`. The model and CI time figures stay on the pending list (model_bench_cost, ci_time). Every corrector point took under 4 CPU minutes in this run, so corrector_cost has left it.
+The spec check's benches took 331 CPU minutes in all (model 146, corrector 103, loop 42, ring 31, flow 8), so the spec check is bound by CPU, and the faults check reruns the model bench at every corner for the lpf fault, two at a time. Every bench but the model ended within half of its time-out; the model bench took 20.3 to 23.5 of its 40 minutes (signoff/pending, model_bench_half_timeout). The benches were shortened where their figures allowed: servo settles and standby runs of the model bench at 100 ps steps, its leaked wake's pulses at 5 ps (2 ps where 5 ps stops), its divider at 2 ps and the output path's settles at 3 ps; the loop bench's settling run at up to 10 ps with tight charge and truncation tolerances (175 s of analysis at tt in a `signoff sim` run, from 438 s) and its tuning, probe and ten-cycle runs at 3 ps (2 ps where 3 ps stops); the corrector's preset and wake runs at 3 ps (2 ps at ff, where the edges are about 7 ps), with the two presets of a seed side by side; the ring's slower codes at 3 ps in a deck of their own and an unsettled step run again alone. What was tried and not kept is in `doc/failures.md`. The model, corrector and CI time figures stay on the pending list (model_bench_cost, corrector_cost, ci_time): ten corrector points took over 4 CPU minutes in this run, against none in the CI run of ca71872.
 
 The flow rows come from the routed logic in the same run: no route violation (flow_violations, at most 0), a worst setup slack of 0.789 ns (flow_setup, at least 0) and a worst hold slack of 0.017 ns (flow_hold, at least 0), with a 5% derate at both corners. `flow/README.md` gives the constraints, both corners' figures and the routed layout.
 

@@ -275,5 +275,5 @@ The crossings are run by `make crossings` (`benches/crossings.py`), outside CI. 
 | The first extracted run at ss (`signoff sim signoff/dcc_sg13g2.toml corrector --corner ss` on commit 8f70fc4) missed duty_low and duty_high: 47.82 to 52.69% at 35% input and 1.5 GHz, every seed's clk_p 1.2 to 1.4% higher than on the schematics (seed 1 at 50%: 51.70 against 50.39%) | Runs of the same point with one leaf at a time back on its schematic, then with parts of the pump's extraction removed: the outbuf and the filter moved nothing, the pump 1.0%, its junction areas nothing and its wiring 1.1%, of which the clocks' couplings and the sink and source couplings each gave back most. The sink line on Metal2 crossed ckp's gate line and vcn's drain but not ckn's or vcp's, so ckp fed 45 aF into the shared sink node against ckn's 5 aF | The sink and source lines start left of vcp's drain, so that they cross both clocks and both drains (commit 0175298): ckn and ckp to sink 46 and 45 aF |
 | The crossing ff at −40 °C with worst-case passives (`make crossings_sg13g2` on commit a2c08e5, extracted netlists): every duty point stopped with "pump_3: the pump's net current crosses zero 0 times" | The nominal common mode there is 386.6 mV (0.307 vdd), and seed 3's pump balance lies under the balance sweep's 0.3 vdd | The balance sweep starts at 0.15 vdd (commit f515e8e). `make crossings_sg13g2` on commit b81173e, with the 0.5 um pump switches, ended every point of the three crossings and met every row: duty 48.54 to 51.45% at ff, −40 °C with worst-case passives (doc/crossings_sg13g2.md) |
 | Points of the extracted tt and ff corners and of the ff 125 °C crossing had not finished after their 15 minutes | Five corner and crossing runs were started side by side on 8 cores, so each point waited for ngspice slots; the runs themselves took about 4 minutes | Those runs are not counted; the CI run of 23d8bbc, alone, ended every point within 10.6 minutes on SG13G2 |
-| The landing CI of commit 0507c3f failed with exit 1 after 76 minutes; recolo's sign-off passed, and the printed part of the output, its last lines, did not reach dcc_sg13g2's log, which was printed first | Not shown. The two configurations ran side by side, and in the CI run of 23d8bbc SG13G2 points took up to 10.6 of their 15 minutes queueing for slots behind recolo's benches; recolo's spec check took 51 minutes there against 58.6 here, as if it had the machine more to itself | .ci/run runs the configurations one after the other, prints each log when its run ends, and ends with every configuration's exit code, failed checks and verdict, so that the tail of the output names what failed (commit f515e8e) |
+| The landing CI of commit 0507c3f failed with exit 1 after 76 minutes; recolo's sign-off passed, and the printed part of the output, its last lines, did not reach dcc_sg13g2's log, which was printed first | Not shown. The two configurations ran side by side, and in the CI run of 23d8bbc SG13G2 points took up to 10.6 of their 15 minutes queueing for slots behind recolo's benches; recolo's spec check took 51 minutes there against 58.6 here, as if it had the machine more to itself | .ci/run runs the configurations one after the other, prints each log when its run ends, and ends with every configuration's exit code, failed checks and verdict, so that the tail of the output names what failed (commit f515e8e). The CI run of 293cb16 so passed (exit 0) in 93.1 minutes, with SG13G2 points at most 7.3 minutes |
 | duty_wide_high at ss on the extracted netlists read 52.12% at 25% input and 1.5 GHz (seed 4: clk_p 52.12%, clk_n 48.54%); at 50% input seed 4 still read 51.48/48.84% | Runs of seed 4 with the mismatch drawn in one leaf at a time, then in one group of the pump's devices: the pump alone gave 51.30/48.74% and its four steering switches alone 51.29/48.75% (NMOS and PMOS pairs about half each), the other leaves under 0.15%. A switch pair's threshold mismatch moves the source or sink node by that much at every edge, and the node's charge is a fixed differential current against the pump's 3.75 uA | The switches are 0.5 um long, from 0.13 (half the threshold spread), with dummies of the same length; the pump cell is 1.48 um wider. `signoff run signoff/dcc_sg13g2.toml` on the extracted netlists after the change (SIGNOFF PASS, spec alone in 18.1 minutes): duty 48.79 to 51.37% at ss and duty_wide_high at ss 51.15%, against 48.71 to 51.74% and 52.12% before |
