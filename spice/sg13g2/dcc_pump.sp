@@ -28,10 +28,11 @@ XMfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u ; stops the sink while en is lo
 * A threshold mismatch between the two switches of a side moves source or sink
 * by that much at every edge, and its charge is a fixed differential current:
 * with 0.13 um switches, seed 4 at ss read 51.5/48.8% at clk_p/clk_n. At 0.5 um
-* the threshold spread halves while the channels add about 1 fF to each node.
-XMsource_p vcp ckn source vdd sg13_lv_pmos w=0.5u l=0.5u ; about 40 mV of drop at 3.75 uA
+* the threshold spread halves, and the longer channels load source and sink more.
+* Drops at tt with vcp = vcn = 0.41 V, the common mode, from a DC operating point:
+XMsource_p vcp ckn source vdd sg13_lv_pmos w=0.5u l=0.5u ; 0.34 V from source to vcp (0.26 V at 0.13 um)
 XMsource_n vcn ckp source vdd sg13_lv_pmos w=0.5u l=0.5u
-XMsink_p vcp ckn sink vss sg13_lv_nmos w=0.3u l=0.5u ; 10 mV threshold sigma, against 20 at 0.13 um
+XMsink_p vcp ckn sink vss sg13_lv_nmos w=0.3u l=0.5u ; 42 mV (32 at 0.13 um); 10 mV threshold sigma, against 20
 XMsink_n vcn ckp sink vss sg13_lv_nmos w=0.3u l=0.5u
 
 .ends
